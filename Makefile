@@ -1,0 +1,54 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt_0v70_25c
+KIT_LIBRARY := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.sp
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+BENCH_KIT_CELLS := INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx4_ASAP7_75t_L AND2x2_ASAP7_75t_L TIEHIx1_ASAP7_75t_L TIELOx1_ASAP7_75t_L
+KIT_CELLS := $(sort $(notdir $(basename $(wildcard xschem/sym/kit/*.sym))) $(BENCH_KIT_CELLS))
+VERILOGA := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
+XSCHEM_HOME := $(CURDIR)/build/home
+
+.PHONY: all netlists kit osdi build test pytest signoff loop loop48 clean
+all: build
+
+build: netlists kit osdi
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym xschem/sym/kit/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+kit: build/kit/cells.sp
+
+build/kit/cells.sp: tools/kitcells.py $(wildcard xschem/sym/kit/*.sym) Makefile
+	$(PYTHON) tools/kitcells.py $(KIT_LIBRARY) $@ $(KIT_CELLS)
+
+osdi: $(OSDI)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	openvaf -q $< -o $@
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run signoff/celfvc.toml
+
+test: build pytest signoff
+
+loop: build
+	$(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER)
+	$(PYTHON) -m celfvc.plots lock build/signoff/celfvc.sim.loop/spec/loop/$(CORNER) doc/lock_transient.png
+
+loop48: build
+	CELFVC_LOOP_CYCLES=48 $(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER)
+
+clean:
+	rm -rf build

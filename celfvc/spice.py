@@ -1,0 +1,134 @@
+"""ngspice runs inside a signoff bench folder."""
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BSIMCMG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+# lines that mean a run cannot be trusted even when ngspice exits 0
+FATAL = re.compile(
+    r"^\s*(error\b|.*\berror:|.*simulation interrupted|.*timestep too small"
+    r"|.*aborted|.*no such (device|model)|.*could not find|.*unknown (parameter|subckt))",
+    re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str = ""
+
+    @classmethod
+    def from_env(cls):
+        env = os.environ
+        try:
+            params = {key[len("SIGNOFF_"):].lower(): float(env[key])
+                      for key in ("SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_CWIRE",
+                                  "SIGNOFF_VT_SIGMA", "SIGNOFF_FREF")}
+            return cls(name=env["SIGNOFF_CORNER"], process=env["SIGNOFF_PROCESS"],
+                       vdd=float(env["SIGNOFF_VDD"]), temp=float(env["SIGNOFF_TEMP"]),
+                       params=params, header=Path(env["SIGNOFF_HEADER"]),
+                       netlist=Path(env["SIGNOFF_NETLIST"]), folder=Path(env["SIGNOFF_DIR"]),
+                       seed=env.get("SIGNOFF_SEED", ""))
+        except KeyError as missing:
+            raise SimulationError(f"not run by signoff: {missing} is not set") from None
+
+    @property
+    def fref(self):
+        return self.params["fref"]
+
+
+@dataclass
+class Result:
+    name: str
+    data: dict = field(default_factory=dict)
+    values: dict = field(default_factory=dict)
+    cpu_s: float = 0.0
+    log: str = ""
+
+    def __getitem__(self, key):
+        return self.data[key]
+
+
+def osdi_files():
+    return [BSIMCMG] + sorted((ROOT / "build/osdi").glob("*.osdi"))
+
+
+def write_spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi_files()]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def read_wrdata(path):
+    """Columns written by wrdata with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = np.loadtxt(handle, ndmin=2)
+    if rows.shape[0] == 0 or rows.shape[1] != len(names):
+        raise SimulationError(f"{path}: {rows.shape} values for {len(names)} names")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def run(corner, name, body, save=(), includes=(), analysis=None):
+    """Run one deck in the corner's folder.
+
+    body holds the circuit; analysis is the line that the control block runs
+    (default: the deck's own .tran), and save lists the vectors written out.
+    Values printed by meas come back in Result.values.
+    """
+    folder = corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    data = folder / f"{name}.dat"
+    log = folder / f"{name}.log"
+    for stale in (data, log):
+        stale.unlink(missing_ok=True)
+
+    lines = [f"* celfvc {name} at {corner.name}",
+             f".include {corner.header}",
+             f".include {corner.netlist}"]
+    lines += [f".include {ROOT / path}" for path in includes]
+    lines += [body, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    lines.append(analysis or "run")
+    if save:
+        lines.append(f"wrdata {data} " + " ".join(save))
+    lines += [".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+
+    result = Result(name=name, log=text,
+                    cpu_s=(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
+    problem = FATAL.search(text)
+    if proc.returncode != 0 or problem:
+        where = problem.group(0).strip() if problem else f"exit {proc.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({where}); see {log}")
+    for match in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", text, re.M):
+        result.values[match.group(1).lower()] = float(match.group(2))
+    if save:
+        if not data.exists():
+            raise SimulationError(f"{name}: no data written; see {log}")
+        result.data = read_wrdata(data)
+    return result

@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each row below is a fault that was shown on a
+concrete case, the fix that the plan now carries, and the test or run that covers it. "Not built
+yet" marks a row whose covering test belongs to a part that does not exist yet; such rows also stand
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocking
+     - Sampling DIV with a two-flop synchroniser on REF aliases, because both run at 250 MHz in lock.
+       A 256-cycle window then counts almost nothing, lock never asserts, and bands 7 % fast and 7 %
+       slow read alike in the band search.
+     - DIV drives its own 5-bit Gray counter. The Gray word crosses into the REF domain through two
+       flops and is differenced per window. The flow declares DIV as a second, asynchronous clock.
+     - Logic bench with DIV unrelated to REF at 0.93, 0.995, 1, 1.07 and 2.4 times f_ref, and the flow
+       run with both clocks. Not built yet.
+   * - R2
+     - blocking
+     - Eight bands 7 % apart cover only about 2:1 at one corner, while an unstarved ring runs about
+       twice as fast at ff as at ss, so the low end is lost at ff and M = 10 pins VCTRL.
+     - Bands 15 % apart, each at least 13 % either side, and a starving current taken from the
+       constant-gm bias so that the ff/ss ratio at equal codes stays within 1.6.
+     - ``vco`` bench at three corners and both supplies (rows ``range_low``, ``range_high``,
+       ``band_overlap``); the ff/ss ratio is printed in its log.
+   * - R3
+     - blocking
+     - A trim update of TRIM·K_v/K_target squares the bandwidth error, STEP's effect was taken as 1/TRIM
+       instead of (1 − τ/T)/(TRIM + 1), and a single toggle of about 3 edges of lag reads with 7 %
+       quantisation.
+     - TRIM := round(TRIM·K_target/K_v), δ measured from DIV counts over 1024 cycles with STEP on and
+       off, 16 toggles summed, target 0.75 MHz, repeated until the code moves by one or less.
+     - Logic bench with K_v at 0.5, 1 and 2 times target and τ from 0.5 to 1 ns, and the
+       ``bandwidth`` row. Not built yet.
+   * - R4
+     - major
+     - The trim moves the hold voltage inversely with K_vco/f. A wide spread of K_vco/f pushes it to
+       0.60 V, out of the OTA's input range, where an NMOS switch at 0.665 V has no drive left and the
+       hold lags until the trim runs away.
+     - K_vco/f held between 0.65 and 1.2 /V so the hold stays between 0.30 and 0.55 V, an OTA input
+       stage in saturation over that range, transmission gates with complementary dummies, and TRIM
+       bounded to 8 to 31.
+     - ``ota`` bench at 0.30 and 0.55 V common mode; ``converter`` bench settling per phase.
+   * - R5
+     - major
+     - The loop settles with a time constant of about 57 REF cycles, so a 48-cycle transistor run
+       started 1 % off lock still drifts at its end and a sound design would read as unlocked.
+     - Two runs: a settling run of the transistor converter, sequencer, OTA, bias and DAC with a
+       fitted Verilog-A oscillator and divider over at least 250 cycles, then a short whole
+       transistor run from the settled state.
+     - ``loop`` bench (rows ``lock_tt``, ``lock_all``, ``freq_error``); each run's CPU time is in
+       its log.
+   * - R6
+     - major
+     - REF clocks the bias's switched-capacitor resistor, so a REF step also moves Ic, and the first
+       correction of a transistor run disagrees with a fixed-Ic model by 80 to 165 %.
+     - The 2 % step is made on the oscillator's side: VCTRL is preset so that the oscillator runs
+       2 % fast, and the model starts the same way.
+     - ``loop`` bench, row ``model_agreement``.
+   * - R7
+     - major
+     - At the fast corner's top the program counter runs near 3 GHz, and a dropped count reads as a
+       slow oscillator, so the loop drives VCTRL further up and stays there.
+     - Prescaler and counters divide correctly up to 1.1 times the oscillator's top at each corner.
+       A count far below target sends the sequencer back to preset and band search.
+     - ``divider`` bench, project row ``divider_speed``. The logic case with a dropping divider is
+       not built yet.
+   * - R8
+     - major
+     - Lock asserted at a count error of 1 never asserts on a part with 0.7 % error, and each STEP
+       toggle of the trim drops lock.
+     - Lock at an error of 3 or less in two windows, loss beyond 5, masked while the trim steps.
+     - Logic bench cases. Not built yet.
+   * - R9
+     - minor
+     - The converter's gain is V·T/(T − τ), about 1.2·V, not V, so a loop sized from V is 21 % off.
+     - Loop sizing and the mismatch figure use 1.2·V.
+     - ``loop`` bench fits the converter gain from the converter characterisation.
+   * - R10
+     - minor
+     - A short transistor run that starts in an X phase completes no comparison.
+     - The whole transistor run starts in a Y phase.
+     - ``loop`` bench log states the phase at the start.
+   * - R11
+     - major
+     - An OTA with 0.65 µA a side runs at the off-current of its fins at ss and 125 °C, and loads in
+       weak inversion double the offset.
+     - Resistor-degenerated PMOS loads with few units, at least 5 µA a side, Cc about 10 pF.
+     - ``ota`` bench at every corner; row ``freq_error_mismatch`` (not built yet).
+   * - R12
+     - major
+     - A 48-cycle whole transistor run takes about 42 min a corner, beyond CI's time at three corners.
+     - In CI the whole transistor run lasts 12 REF cycles from a Y phase. The 48-cycle run is the make
+       target ``loop48``, recorded in the datasheet.
+     - ``loop`` bench CPU figures in its log, ``loop48`` record.
+   * - R13
+     - minor
+     - A Y window holds one REF edge and an X window none, so any disturbance of Ic at REF edges gives
+       an error that depends on the phase between the clocks.
+     - Bias ripple on Ic held below 0.05 %, and the converter's benches sweep the phase.
+     - ``bias`` bench ripple figure; converter phase sweep (a make target).
+   * - R14
+     - minor
+     - The ring slows about 12 % from −40 to 125 °C, so a lock held through a temperature drift can
+       run VCTRL to a rail and the band table goes stale.
+     - Loss of lock re-measures the neighbouring bands and re-picks the band.
+     - Model case with a temperature ramp and a logic case with a drifting oscillator. Not built yet.
+   * - R15
+     - minor
+     - The logic's power is missing from the transistor run, the short run holds less than one ripple
+       period, and fixed cycle numbers miss phases that take 18 cycles.
+     - The flow bench reports the logic's power, the spur comes from the settling run, and the benches
+       find phases from PHY.
+     - ``loop`` bench (``spur``, phase from PHY); flow power figure not built yet.
+
+Second review
+-------------
+
+A later reading of the plan found five more cases. Their status is kept here and in
+``signoff/pending`` where a case is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - Ic taken from the constant-gm bias rises with absolute temperature, so a trim made cold leaves
+       the hold voltage far above the OTA's range when the part heats up while locked.
+     - STATUS_S1
+     - ``bias`` bench temperature figures.
+   * - S2
+     - A 5-bit Gray count differenced over windows that are multiples of 32 aliases, so a stopped or
+       12.5 % slow divider reads as exact lock.
+     - Difference the Gray word on every REF cycle and accumulate it over the window in a 12-bit
+       register.
+     - Logic cases with DIV stopped and 12.5 % slow. Not built yet.
+   * - S3
+     - VCTRL can rest at its rail with a 1.5 % error while the lock detector, which tolerates 5 counts,
+       still asserts lock.
+     - Detect VCTRL leaving a window inside its usable range and re-pick the band then.
+     - Model case with a temperature drift. Not built yet.
+   * - S4
+     - STEP can push the oscillator past the edge of its band when the target sits high in the band,
+       which saturates VCTRL and corrupts the gain measurement of the trim.
+     - Apply STEP's unit in the phase that moves the oscillator towards the band centre, and carry its
+       sign in the trim.
+     - Logic trim case with the target high in a band. Not built yet.
+   * - S5
+     - A 4-bit M port cannot hold M = 16, and no encoding of M is defined.
+     - The port and register become m[4:0] holding M directly. Values outside 10 to 16 are refused
+       and leave the previous M in force.
+     - Logic bench cold start at M = 16 and a case with M out of range. Not built yet.

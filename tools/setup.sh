@@ -1,0 +1,38 @@
+#!/usr/bin/env bash
+# Installs what the build, the benches and the tests use. Safe to run again.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+if [ -z "${HOME:-}" ] || [ ! -d "$HOME" ] || [ ! -w "$HOME" ]; then
+  export HOME="$PWD/build/home"
+fi
+mkdir -p "$HOME/.xschem" build
+
+# debian packages
+packages=()
+command -v make >/dev/null || packages+=(make)
+command -v ngspice >/dev/null || packages+=(ngspice)
+command -v xschem >/dev/null || packages+=(xschem)
+command -v rsync >/dev/null || packages+=(rsync)
+if [ ${#packages[@]} -gt 0 ]; then
+  export DEBIAN_FRONTEND=noninteractive
+  apt-get update -q
+  apt-get install -y -q "${packages[@]}"
+fi
+
+# python packages
+if ! python3 -c 'import numpy, matplotlib, pytest' 2>/dev/null; then
+  python3 -m pip install --no-cache-dir -q -r requirements.txt
+fi
+
+# tools that no registry here serves
+missing=()
+for tool in ngspice xschem openvaf signoff; do
+  command -v "$tool" >/dev/null || missing+=("$tool")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+  echo "setup: not on PATH and not installable here: ${missing[*]}" >&2
+  exit 1
+fi
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/asap7" ] || { echo "setup: PDK_ROOT has no asap7" >&2; exit 1; }
+echo "setup: ngspice, xschem, openvaf, signoff and the python packages are in place"
