@@ -33,7 +33,7 @@ osdi: $(OSDI)
 
 build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
-	openvaf -q $< -o $@
+	openvaf $< -o $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,159 @@
+import numpy as np
+import pytest
+
+from celfvc import measure
+from celfvc.measure import MeasurementError
+
+
+def clock(t, period, delay=0.0, width=0.5, vdd=0.7):
+    fraction = ((t - delay) / period) % 1.0
+    return np.where(fraction < width, vdd, 0.0)
+
+
+def test_crossings_edges_and_frequency():
+    t = np.linspace(0.0, 10e-9, 10001)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * (t - 0.25e-9) / 1e-9)
+    rise = measure.crossings(t, v, 0.35, "rise")
+    fall = measure.crossings(t, v, 0.35, "fall")
+    assert rise[0] == pytest.approx(0.25e-9, abs=1e-14)
+    assert fall[0] == pytest.approx(0.75e-9, abs=1e-14)
+    assert measure.frequency(t, v, 0.35) == pytest.approx(1e9, rel=1e-6)
+
+
+def test_window_error_from_phase():
+    t = np.linspace(0.0, 200e-9, 2001)
+    cycles = 4.04e9 * t
+    errors = measure.window_error_pct(t, cycles, [0.0, 68e-9, 136e-9], 4.0e9)
+    assert errors == pytest.approx([1.0, 1.0], abs=1e-9)
+    slow = measure.window_error_pct(t, 3.96e9 * t, [0.0, 68e-9], 4.0e9)
+    assert slow == pytest.approx([-1.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("starts", [[0.0], [0.0, 300e-9], [68e-9, 10e-9], [0.0, np.nan]])
+def test_window_error_rejects_bad_starts(starts):
+    t = np.linspace(0.0, 200e-9, 201)
+    with pytest.raises(MeasurementError):
+        measure.window_error_pct(t, 4e9 * t, starts, 4e9)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_static_error_extrapolates_tail(sign):
+    n = np.arange(12)
+    errors = 0.3 + sign * 2.0 * 0.8 ** n
+    settled, drift, last = measure.static_error(errors)
+    assert settled == pytest.approx(0.3, abs=1e-9)
+    assert drift == pytest.approx(sign * 2.0 * (0.8 ** 11 - 0.8 ** 10), rel=1e-9)
+    assert last == errors[-1]
+
+
+def test_static_error_ringing_and_flat_tails():
+    n = np.arange(10)
+    settled, _, _ = measure.static_error(-0.1 + 0.5 * (-0.6) ** n)
+    assert settled == pytest.approx(-0.1, abs=1e-9)
+    settled, drift, _ = measure.static_error(np.full(8, 0.12))
+    assert (settled, drift) == (pytest.approx(0.12), 0.0)
+
+
+def test_static_error_does_not_extrapolate_a_runaway():
+    errors = 0.05 * np.arange(8)
+    settled, drift, last = measure.static_error(errors)
+    assert settled == last == pytest.approx(0.35)
+    assert drift == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("errors", [[0.1, 0.2, 0.3], [0.1, 0.2, np.nan, 0.3, 0.3, 0.3], []])
+def test_static_error_rejects_bad_input(errors):
+    with pytest.raises(MeasurementError):
+        measure.static_error(errors)
+
+
+def test_spur_known_answer():
+    beta = 4e9 * 1e-5 / 14.7e6
+    assert measure.spur_dbc(1e-5, 4e9, 14.7e6) == pytest.approx(20 * np.log10(beta / 2), abs=1e-9)
+    assert measure.spur_dbc(2e-5, 4e9, 14.7e6) - measure.spur_dbc(1e-5, 4e9, 14.7e6) \
+        == pytest.approx(6.0206, abs=1e-3)
+    assert measure.spur_dbc(1e-5, -4e9, 14.7e6) == measure.spur_dbc(1e-5, 4e9, 14.7e6)
+
+
+@pytest.mark.parametrize("args", [(0.0, 4e9, 14.7e6), (-1e-5, 4e9, 14.7e6), (1e-5, 4e9, 0.0),
+                                  (np.nan, 4e9, 14.7e6), (1e-2, 4e9, 14.7e6)])
+def test_spur_rejects_bad_input(args):
+    with pytest.raises(MeasurementError):
+        measure.spur_dbc(*args)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_ripple_of_a_drifting_sine(sign):
+    period = 68e-9
+    t = np.sort(np.random.default_rng(1).uniform(0.0, 5.3 * period, 4000))
+    v = 0.35 + 2e-4 * t / period + sign * 3e-3 * np.sin(2 * np.pi * t / period + 0.4)
+    assert measure.ripple(t, v, period) == pytest.approx(6e-3, rel=2e-3)
+    assert measure.ripple(t, v, period, "fundamental") == pytest.approx(3e-3, rel=2e-3)
+
+
+def test_ripple_of_a_square_wave():
+    period = 68e-9
+    t = np.linspace(0.0, 4 * period, 40001)
+    v = np.where((t / period) % 1.0 < 0.5, 1e-3, -1e-3)
+    assert measure.ripple(t, v, period, detrend=False) == pytest.approx(2e-3)
+    assert measure.ripple(t, v, period, "fundamental", detrend=False) \
+        == pytest.approx(4e-3 / np.pi, rel=1e-3)
+
+
+def test_ripple_rejects_bad_input():
+    t = np.linspace(0.0, 50e-9, 101)
+    v = np.sin(t / 10e-9)
+    with pytest.raises(MeasurementError):
+        measure.ripple(t, v, 68e-9)
+    with pytest.raises(MeasurementError):
+        measure.ripple(t, v, 10e-9, kind="rms")
+    with pytest.raises(MeasurementError):
+        measure.ripple(t, np.where(t > 20e-9, np.nan, v), 10e-9)
+
+
+def test_power_mean_over_window():
+    t = np.linspace(0.0, 10e-9, 1001)
+    current = np.where(t < 5e-9, -1e-3, -3e-3)
+    assert measure.power_mw(t, current, 0.7, 2e-9, 8e-9) == pytest.approx(1.4, rel=1e-3)
+    assert measure.power_mw(t, current, 0.7, 0.0, 4e-9) == pytest.approx(0.7, rel=1e-9)
+
+
+def test_power_rejects_bad_input():
+    t = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        measure.power_mw(t, np.full(101, 1e-3), 0.7, 0.0, 5e-9)
+    with pytest.raises(MeasurementError):
+        measure.power_mw(t, np.full(101, -1e-3), 0.7, 5e-9, 20e-9)
+    with pytest.raises(MeasurementError):
+        measure.power_mw(t, np.full(100, -1e-3), 0.7, 0.0, 5e-9)
+
+
+def test_agreement_in_both_orders():
+    assert measure.agreement_pct(0.9, 1.0) == pytest.approx(10.0)
+    assert measure.agreement_pct(1.0, 0.9) == pytest.approx(11.111, rel=1e-4)
+    assert measure.agreement_pct(-0.011, -0.010) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("pair", [(1.0, 0.0), (1.0, np.nan), (np.nan, 1.0)])
+def test_agreement_rejects_bad_input(pair):
+    with pytest.raises(MeasurementError):
+        measure.agreement_pct(*pair)
+
+
+def test_count_periods():
+    period = 0.25e-9
+    t = np.arange(0.0, 20e-9, 1e-12)
+    fast = clock(t, period, delay=0.1e-9)
+    starts = np.array([0.0, 16, 31, 47, 63]) * period + 0.15e-9
+    div = np.zeros_like(t)
+    for start in starts:
+        div[(t >= start) & (t < start + 0.6e-9)] = 0.7
+    assert list(measure.count_periods(t, fast, div, 0.35)) == [16, 15, 16, 16]
+
+
+def test_count_periods_needs_two_div_edges():
+    t = np.arange(0.0, 5e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        measure.count_periods(t, clock(t, 0.25e-9), clock(t, 4e-9, delay=1e-9), 0.35)
+    with pytest.raises(MeasurementError):
+        measure.count_periods(t, clock(t, 0.25e-9), np.zeros(10), 0.35)

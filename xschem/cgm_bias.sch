@@ -1,0 +1,468 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 0 0 0 0 {name=p6 lab=VDD}
+C {iopin.sym} 0 30 0 0 {name=p7 lab=VSS}
+C {ipin.sym} 0 60 0 0 {name=p8 lab=REF}
+C {ipin.sym} 0 90 0 0 {name=p9 lab=EN}
+C {opin.sym} 0 120 0 0 {name=p10 lab=VBN}
+C {opin.sym} 0 150 0 0 {name=p11 lab=VBP}
+C {opin.sym} 0 180 0 0 {name=p12 lab=VBC}
+C {opin.sym} 0 210 0 0 {name=p13 lab=VPRE}
+T {non-overlapping phases from REF} 0 300 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 100 400 0 0 {name=NC1N model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 120 370 0 1 {name=l1 sig_type=std_logic lab=refb}
+C {lab_pin.sym} 80 400 0 0 {name=l2 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 120 430 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 400 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 320 400 0 0 {name=NC1P model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 340 430 0 1 {name=l5 sig_type=std_logic lab=refb}
+C {lab_pin.sym} 300 400 0 0 {name=l6 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 340 370 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 340 400 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {sym/nfet.sym} 540 400 0 0 {name=NC2N model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 560 370 0 1 {name=l9 sig_type=std_logic lab=refd}
+C {lab_pin.sym} 520 400 0 0 {name=l10 sig_type=std_logic lab=refb}
+C {lab_pin.sym} 560 430 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 560 400 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 760 400 0 0 {name=NC2P model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 780 430 0 1 {name=l13 sig_type=std_logic lab=refd}
+C {lab_pin.sym} 740 400 0 0 {name=l14 sig_type=std_logic lab=refb}
+C {lab_pin.sym} 780 370 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 400 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {sym/nfet.sym} 980 400 0 0 {name=NC3NA model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1000 370 0 1 {name=l17 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 960 400 0 0 {name=l18 sig_type=std_logic lab=refb}
+C {lab_pin.sym} 1000 430 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 400 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sym/nfet.sym} 1200 400 0 0 {name=NC3NB model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 370 0 1 {name=l21 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 1180 400 0 0 {name=l22 sig_type=std_logic lab=ph2d}
+C {lab_pin.sym} 1220 430 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 1420 400 0 0 {name=NC3PA model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1440 430 0 1 {name=l25 sig_type=std_logic lab=ph1m}
+C {lab_pin.sym} 1400 400 0 0 {name=l26 sig_type=std_logic lab=refb}
+C {lab_pin.sym} 1440 370 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1440 400 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 1640 400 0 0 {name=NC3PB model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 430 0 1 {name=l29 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 1620 400 0 0 {name=l30 sig_type=std_logic lab=ph2d}
+C {lab_pin.sym} 1660 370 0 1 {name=l31 sig_type=std_logic lab=ph1m}
+C {lab_pin.sym} 1660 400 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {sym/nfet.sym} 1860 400 0 0 {name=NC4NA model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1880 370 0 1 {name=l33 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 1840 400 0 0 {name=l34 sig_type=std_logic lab=refd}
+C {lab_pin.sym} 1880 430 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1880 400 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sym/nfet.sym} 2080 400 0 0 {name=NC4NB model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2100 370 0 1 {name=l37 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 2060 400 0 0 {name=l38 sig_type=std_logic lab=ph1d}
+C {lab_pin.sym} 2100 430 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 400 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 2300 400 0 0 {name=NC4PA model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2320 430 0 1 {name=l41 sig_type=std_logic lab=ph2m}
+C {lab_pin.sym} 2280 400 0 0 {name=l42 sig_type=std_logic lab=refd}
+C {lab_pin.sym} 2320 370 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 400 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 100 600 0 0 {name=NC4PB model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 120 630 0 1 {name=l45 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 80 600 0 0 {name=l46 sig_type=std_logic lab=ph1d}
+C {lab_pin.sym} 120 570 0 1 {name=l47 sig_type=std_logic lab=ph2m}
+C {lab_pin.sym} 120 600 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {sym/nfet.sym} 320 600 0 0 {name=NC5N model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 340 570 0 1 {name=l49 sig_type=std_logic lab=ph1b}
+C {lab_pin.sym} 300 600 0 0 {name=l50 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 340 630 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 600 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 540 600 0 0 {name=NC5P model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 560 630 0 1 {name=l53 sig_type=std_logic lab=ph1b}
+C {lab_pin.sym} 520 600 0 0 {name=l54 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 560 570 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 560 600 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {sym/nfet.sym} 760 600 0 0 {name=NC6N model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 780 570 0 1 {name=l57 sig_type=std_logic lab=ph1d}
+C {lab_pin.sym} 740 600 0 0 {name=l58 sig_type=std_logic lab=ph1b}
+C {lab_pin.sym} 780 630 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 600 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 980 600 0 0 {name=NC6P model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1000 630 0 1 {name=l61 sig_type=std_logic lab=ph1d}
+C {lab_pin.sym} 960 600 0 0 {name=l62 sig_type=std_logic lab=ph1b}
+C {lab_pin.sym} 1000 570 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1000 600 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {sym/nfet.sym} 1200 600 0 0 {name=NC7N model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 570 0 1 {name=l65 sig_type=std_logic lab=ph2b}
+C {lab_pin.sym} 1180 600 0 0 {name=l66 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 1220 630 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 600 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 1420 600 0 0 {name=NC7P model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1440 630 0 1 {name=l69 sig_type=std_logic lab=ph2b}
+C {lab_pin.sym} 1400 600 0 0 {name=l70 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 1440 570 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1440 600 0 1 {name=l72 sig_type=std_logic lab=VDD}
+C {sym/nfet.sym} 1640 600 0 0 {name=NC8N model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 570 0 1 {name=l73 sig_type=std_logic lab=ph2d}
+C {lab_pin.sym} 1620 600 0 0 {name=l74 sig_type=std_logic lab=ph2b}
+C {lab_pin.sym} 1660 630 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1660 600 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {two gates in each feedback path set the non-overlap} 1580 650 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1860 600 0 0 {name=NC8P model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1880 630 0 1 {name=l77 sig_type=std_logic lab=ph2d}
+C {lab_pin.sym} 1840 600 0 0 {name=l78 sig_type=std_logic lab=ph2b}
+C {lab_pin.sym} 1880 570 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1880 600 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {sym/nfet.sym} 2080 600 0 0 {name=NE1N model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2100 570 0 1 {name=l81 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2060 600 0 0 {name=l82 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2100 630 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 600 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 2300 600 0 0 {name=NE1P model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2320 630 0 1 {name=l85 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2280 600 0 0 {name=l86 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2320 570 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 600 0 1 {name=l88 sig_type=std_logic lab=VDD}
+T {constant-gm core} 0 600 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 100 700 0 0 {name=NB1[1:0] model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 120 670 0 1 {name=l89 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 80 700 0 0 {name=l90 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 120 730 0 1 {name=l91 sig_type=std_logic lab=nb[1:0]}
+C {lab_pin.sym} 120 700 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {two unit stacks at I_B each} 40 750 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 320 700 0 0 {name=NB2[1:0] model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 340 670 0 1 {name=l93 sig_type=std_logic lab=nb[1:0]}
+C {lab_pin.sym} 300 700 0 0 {name=l94 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 340 730 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 700 0 1 {name=l96 sig_type=std_logic lab=VSS}
+C {sym/nfet.sym} 540 700 0 0 {name=NR1[7:0] model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 560 670 0 1 {name=l97 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 520 700 0 0 {name=l98 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 560 730 0 1 {name=l99 sig_type=std_logic lab=nr[7:0]}
+C {lab_pin.sym} 560 700 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {four times the diode side} 480 750 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 760 700 0 0 {name=NR2[7:0] model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 780 670 0 1 {name=l101 sig_type=std_logic lab=nr[7:0]}
+C {lab_pin.sym} 740 700 0 0 {name=l102 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 780 730 0 1 {name=l103 sig_type=std_logic lab=xs}
+C {lab_pin.sym} 780 700 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 980 700 0 0 {name=NPB1[1:0] model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1000 730 0 1 {name=l105 sig_type=std_logic lab=pb[1:0]}
+C {lab_pin.sym} 960 700 0 0 {name=l106 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1000 670 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1000 700 0 1 {name=l108 sig_type=std_logic lab=VDD}
+T {pmos unit stacks, diode} 920 750 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1200 700 0 0 {name=NPB2[1:0] model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 730 0 1 {name=l109 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1180 700 0 0 {name=l110 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1220 670 0 1 {name=l111 sig_type=std_logic lab=pb[1:0]}
+C {lab_pin.sym} 1220 700 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 1420 700 0 0 {name=NPM1[1:0] model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1440 730 0 1 {name=l113 sig_type=std_logic lab=pm[1:0]}
+C {lab_pin.sym} 1400 700 0 0 {name=l114 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1440 670 0 1 {name=l115 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1440 700 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 1640 700 0 0 {name=NPM2[1:0] model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 730 0 1 {name=l117 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1620 700 0 0 {name=l118 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1660 670 0 1 {name=l119 sig_type=std_logic lab=pm[1:0]}
+C {lab_pin.sym} 1660 700 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {sym/cap.sym} 1860 700 0 0 {name=CN value=0.5p}
+C {lab_pin.sym} 1860 670 0 1 {name=l121 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1860 730 0 1 {name=l122 sig_type=std_logic lab=VSS}
+T {keeps REF ripple off the consumers} 1800 750 0 0 0.15 0.15 {}
+C {sym/cap.sym} 2080 700 0 0 {name=CP value=0.5p}
+C {lab_pin.sym} 2080 670 0 1 {name=l123 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2080 730 0 1 {name=l124 sig_type=std_logic lab=VBP}
+T {switched-capacitor resistor} 0 900 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 100 1000 0 0 {name=NS1 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 120 970 0 1 {name=l125 sig_type=std_logic lab=xs}
+C {lab_pin.sym} 80 1000 0 0 {name=l126 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 120 1030 0 1 {name=l127 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 120 1000 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {settles cs well inside a phase} 40 1050 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 320 1000 0 0 {name=NS2 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 340 970 0 1 {name=l129 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 300 1000 0 0 {name=l130 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 340 1030 0 1 {name=l131 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 1000 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {sym/cap.sym} 540 1000 0 0 {name=CS value=150f}
+C {lab_pin.sym} 540 970 0 1 {name=l133 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 540 1030 0 1 {name=l134 sig_type=std_logic lab=VSS}
+T {I_B = dVgs f_ref Cs, 1 uA at tt} 480 1050 0 0 0.15 0.15 {}
+C {sym/cap.sym} 760 1000 0 0 {name=CX value=2p}
+C {lab_pin.sym} 760 970 0 1 {name=l135 sig_type=std_logic lab=xs}
+C {lab_pin.sym} 760 1030 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {holds the source between transfers} 700 1050 0 0 0.15 0.15 {}
+T {start-up and power-down} 0 1200 0 0 0.2 0.2 {}
+C {sym/res.sym} 100 1300 0 0 {name=RS value=1.5meg}
+C {lab_pin.sym} 100 1270 0 1 {name=l137 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 100 1330 0 1 {name=l138 sig_type=std_logic lab=st}
+T {weaker than half a unit current} 40 1350 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 320 1300 0 0 {name=NSA model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 340 1270 0 1 {name=l139 sig_type=std_logic lab=st}
+C {lab_pin.sym} 300 1300 0 0 {name=l140 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 340 1330 0 1 {name=l141 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 340 1300 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {sym/nfet.sym} 540 1300 0 0 {name=NSB model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 560 1270 0 1 {name=l143 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 520 1300 0 0 {name=l144 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 560 1330 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 560 1300 0 1 {name=l146 sig_type=std_logic lab=VSS}
+C {sym/nfet.sym} 760 1300 0 0 {name=NST model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 780 1270 0 1 {name=l147 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 740 1300 0 0 {name=l148 sig_type=std_logic lab=st}
+C {lab_pin.sym} 780 1330 0 1 {name=l149 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 780 1300 0 1 {name=l150 sig_type=std_logic lab=VSS}
+T {off once VBN holds st low} 700 1350 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 980 1300 0 0 {name=NPD model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1000 1270 0 1 {name=l151 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 960 1300 0 0 {name=l152 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1000 1330 0 1 {name=l153 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 1300 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 1200 1300 0 0 {name=NPPD model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 1330 0 1 {name=l155 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1180 1300 0 0 {name=l156 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1220 1270 0 1 {name=l157 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1300 0 1 {name=l158 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 1420 1300 0 0 {name=NPPC model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1440 1330 0 1 {name=l159 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 1400 1300 0 0 {name=l160 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1440 1270 0 1 {name=l161 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1440 1300 0 1 {name=l162 sig_type=std_logic lab=VDD}
+T {temperature-flat charging unit} 0 1500 0 0 0.2 0.2 {}
+C {sym/res.sym} 100 1600 0 0 {name=RR1 value=1meg}
+C {lab_pin.sym} 100 1570 0 1 {name=l163 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 1630 0 1 {name=l164 sig_type=std_logic lab=vr}
+T {vr = VDD/2 by ratio} 40 1650 0 0 0.15 0.15 {}
+C {sym/res.sym} 320 1600 0 0 {name=RR2 value=1meg}
+C {lab_pin.sym} 320 1570 0 1 {name=l165 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 320 1630 0 1 {name=l166 sig_type=std_logic lab=VSS}
+C {sym/cap.sym} 540 1600 0 0 {name=CR value=1p}
+C {lab_pin.sym} 540 1570 0 1 {name=l167 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 540 1630 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {sym/nfet.sym} 760 1600 0 0 {name=NA model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 780 1570 0 1 {name=l169 sig_type=std_logic lab=pl}
+C {lab_pin.sym} 740 1600 0 0 {name=l170 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 780 1630 0 1 {name=l171 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 780 1600 0 1 {name=l172 sig_type=std_logic lab=VSS}
+T {pair in weak inversion} 700 1650 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 980 1600 0 0 {name=NC model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1000 1570 0 1 {name=l173 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 960 1600 0 0 {name=l174 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1000 1630 0 1 {name=l175 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 1000 1600 0 1 {name=l176 sig_type=std_logic lab=VSS}
+C {sym/nfet.sym} 1200 1600 0 0 {name=NT1[1:0] model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 1570 0 1 {name=l177 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 1180 1600 0 0 {name=l178 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1220 1630 0 1 {name=l179 sig_type=std_logic lab=nt[1:0]}
+C {lab_pin.sym} 1220 1600 0 1 {name=l180 sig_type=std_logic lab=VSS}
+T {tail of two unit currents} 1140 1650 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1420 1600 0 0 {name=NT2[1:0] model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1440 1570 0 1 {name=l181 sig_type=std_logic lab=nt[1:0]}
+C {lab_pin.sym} 1400 1600 0 0 {name=l182 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1440 1630 0 1 {name=l183 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1440 1600 0 1 {name=l184 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 1640 1600 0 0 {name=NPLA model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 1630 0 1 {name=l185 sig_type=std_logic lab=pl}
+C {lab_pin.sym} 1620 1600 0 0 {name=l186 sig_type=std_logic lab=pl}
+C {lab_pin.sym} 1660 1570 0 1 {name=l187 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1660 1600 0 1 {name=l188 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 1860 1600 0 0 {name=NPLB model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1880 1630 0 1 {name=l189 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 1840 1600 0 0 {name=l190 sig_type=std_logic lab=pl}
+C {lab_pin.sym} 1880 1570 0 1 {name=l191 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1880 1600 0 1 {name=l192 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 2080 1600 0 0 {name=NPR1[3:0] model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2100 1630 0 1 {name=l193 sig_type=std_logic lab=pr[3:0]}
+C {lab_pin.sym} 2060 1600 0 0 {name=l194 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 2100 1570 0 1 {name=l195 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2100 1600 0 1 {name=l196 sig_type=std_logic lab=VDD}
+T {four Iu unit stacks} 2020 1650 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 2300 1600 0 0 {name=NPR2[3:0] model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2320 1630 0 1 {name=l197 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2280 1600 0 0 {name=l198 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 2320 1570 0 1 {name=l199 sig_type=std_logic lab=pr[3:0]}
+C {lab_pin.sym} 2320 1600 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {sym/nfet.sym} 100 1800 0 0 {name=NT3 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 120 1770 0 1 {name=l201 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 80 1800 0 0 {name=l202 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 120 1830 0 1 {name=l203 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 120 1800 0 1 {name=l204 sig_type=std_logic lab=VSS}
+T {transmission gate, x2 sits at mid-rail} 40 1850 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 320 1800 0 0 {name=NPT3 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 340 1830 0 1 {name=l205 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 300 1800 0 0 {name=l206 sig_type=std_logic lab=ph1b}
+C {lab_pin.sym} 340 1770 0 1 {name=l207 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 340 1800 0 1 {name=l208 sig_type=std_logic lab=VDD}
+C {sym/nfet.sym} 540 1800 0 0 {name=NT4 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 560 1770 0 1 {name=l209 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 520 1800 0 0 {name=l210 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 560 1830 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 560 1800 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {sym/cap.sym} 760 1800 0 0 {name=CS2 value=37.2f}
+C {lab_pin.sym} 760 1770 0 1 {name=l213 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 760 1830 0 1 {name=l214 sig_type=std_logic lab=VSS}
+T {4 Iu = f_ref Cs2 VDD/2} 700 1850 0 0 0.15 0.15 {}
+C {sym/cap.sym} 980 1800 0 0 {name=CX2 value=1p}
+C {lab_pin.sym} 980 1770 0 1 {name=l215 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 980 1830 0 1 {name=l216 sig_type=std_logic lab=VSS}
+C {sym/nfet.sym} 1200 1800 0 0 {name=NXN model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1220 1770 0 1 {name=l217 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1180 1800 0 0 {name=l218 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1220 1830 0 1 {name=l219 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1800 0 1 {name=l220 sig_type=std_logic lab=VSS}
+T {low threshold, flags x2 far below vr} 1140 1850 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1420 1800 0 0 {name=NXP1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1440 1830 0 1 {name=l221 sig_type=std_logic lab=xm}
+C {lab_pin.sym} 1400 1800 0 0 {name=l222 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1440 1770 0 1 {name=l223 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1440 1800 0 1 {name=l224 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 1640 1800 0 0 {name=NXP2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1660 1830 0 1 {name=l225 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1620 1800 0 0 {name=l226 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1660 1770 0 1 {name=l227 sig_type=std_logic lab=xm}
+C {lab_pin.sym} 1660 1800 0 1 {name=l228 sig_type=std_logic lab=VDD}
+C {sym/nfet.sym} 1860 1800 0 0 {name=NK1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1880 1770 0 1 {name=l229 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 1840 1800 0 0 {name=l230 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1880 1830 0 1 {name=l231 sig_type=std_logic lab=kb}
+C {lab_pin.sym} 1880 1800 0 1 {name=l232 sig_type=std_logic lab=VSS}
+T {start-up slew aid, off once x2 is up} 1800 1850 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 2080 1800 0 0 {name=NK2[3:0] model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2100 1770 0 1 {name=l233 sig_type=std_logic lab=kb}
+C {lab_pin.sym} 2060 1800 0 0 {name=l234 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2100 1830 0 1 {name=l235 sig_type=std_logic lab=km[3:0]}
+C {lab_pin.sym} 2100 1800 0 1 {name=l236 sig_type=std_logic lab=VSS}
+C {sym/nfet.sym} 2300 1800 0 0 {name=NK3[3:0] model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2320 1770 0 1 {name=l237 sig_type=std_logic lab=km[3:0]}
+C {lab_pin.sym} 2280 1800 0 0 {name=l238 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2320 1830 0 1 {name=l239 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 1800 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {sym/cap.sym} 100 2000 0 0 {name=CA value=1p}
+C {lab_pin.sym} 100 1970 0 1 {name=l241 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 100 2030 0 1 {name=l242 sig_type=std_logic lab=cz}
+C {sym/res.sym} 320 2000 0 0 {name=RZ value=110k}
+C {lab_pin.sym} 320 1970 0 1 {name=l243 sig_type=std_logic lab=cz}
+C {lab_pin.sym} 320 2030 0 1 {name=l244 sig_type=std_logic lab=VDD}
+T {zero on the pole of x2} 260 2050 0 0 0.15 0.15 {}
+C {sym/cap.sym} 540 2000 0 0 {name=CB value=0.2p}
+C {lab_pin.sym} 540 1970 0 1 {name=l245 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 2030 0 1 {name=l246 sig_type=std_logic lab=vbci}
+C {sym/res.sym} 760 2000 0 0 {name=RF1 value=30k}
+C {lab_pin.sym} 760 1970 0 1 {name=l247 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 760 2030 0 1 {name=l248 sig_type=std_logic lab=vbf}
+T {two short sections filter as much as one long one and settle sooner} 700 2050 0 0 0.15 0.15 {}
+C {sym/cap.sym} 980 2000 0 0 {name=CF1 value=0.3p}
+C {lab_pin.sym} 980 1970 0 1 {name=l249 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 2030 0 1 {name=l250 sig_type=std_logic lab=vbf}
+C {sym/res.sym} 1200 2000 0 0 {name=RF2 value=30k}
+C {lab_pin.sym} 1200 1970 0 1 {name=l251 sig_type=std_logic lab=vbf}
+C {lab_pin.sym} 1200 2030 0 1 {name=l252 sig_type=std_logic lab=VBC}
+C {sym/cap.sym} 1420 2000 0 0 {name=CF2 value=0.3p}
+C {lab_pin.sym} 1420 1970 0 1 {name=l253 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 2030 0 1 {name=l254 sig_type=std_logic lab=VBC}
+T {preset level} 0 1800 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 100 1900 0 0 {name=NPV model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 120 1930 0 1 {name=l255 sig_type=std_logic lab=va}
+C {lab_pin.sym} 80 1900 0 0 {name=l256 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 120 1870 0 1 {name=l257 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 1900 0 1 {name=l258 sig_type=std_logic lab=VDD}
+T {divider off with EN} 40 1950 0 0 0.15 0.15 {}
+C {sym/res.sym} 320 1900 0 0 {name=RV1 value=10k}
+C {lab_pin.sym} 320 1870 0 1 {name=l259 sig_type=std_logic lab=va}
+C {lab_pin.sym} 320 1930 0 1 {name=l260 sig_type=std_logic lab=VPRE}
+T {5 k and 50 pF preset a 10 pF node} 260 1950 0 0 0.15 0.15 {}
+C {sym/res.sym} 540 1900 0 0 {name=RV2 value=10k}
+C {lab_pin.sym} 540 1870 0 1 {name=l261 sig_type=std_logic lab=VPRE}
+C {lab_pin.sym} 540 1930 0 1 {name=l262 sig_type=std_logic lab=vb}
+C {sym/nfet.sym} 760 1900 0 0 {name=NV model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 780 1870 0 1 {name=l263 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 740 1900 0 0 {name=l264 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 780 1930 0 1 {name=l265 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 1900 0 1 {name=l266 sig_type=std_logic lab=VSS}
+C {sym/res.sym} 980 1900 0 0 {name=RK1 value=1meg}
+C {lab_pin.sym} 980 1870 0 1 {name=l267 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 1930 0 1 {name=l268 sig_type=std_logic lab=VPRE}
+T {keeps VPRE near mid-rail while EN is low} 920 1950 0 0 0.15 0.15 {}
+C {sym/res.sym} 1200 1900 0 0 {name=RK2 value=1meg}
+C {lab_pin.sym} 1200 1870 0 1 {name=l269 sig_type=std_logic lab=VPRE}
+C {lab_pin.sym} 1200 1930 0 1 {name=l270 sig_type=std_logic lab=VSS}
+C {sym/cap.sym} 1420 1900 0 0 {name=CV1 value=25p}
+C {lab_pin.sym} 1420 1870 0 1 {name=l271 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 1930 0 1 {name=l272 sig_type=std_logic lab=VPRE}
+C {sym/cap.sym} 1640 1900 0 0 {name=CV2 value=25p}
+C {lab_pin.sym} 1640 1870 0 1 {name=l273 sig_type=std_logic lab=VPRE}
+C {lab_pin.sym} 1640 1930 0 1 {name=l274 sig_type=std_logic lab=VSS}
+T {wire load} 0 2100 0 0 0.2 0.2 {}
+C {sym/cwire.sym} 100 2200 0 0 {name=CW0}
+C {lab_pin.sym} 100 2200 0 1 {name=l275 sig_type=std_logic lab=refb}
+C {sym/cwire.sym} 180 2200 0 0 {name=CW1}
+C {lab_pin.sym} 180 2200 0 1 {name=l276 sig_type=std_logic lab=refd}
+C {sym/cwire.sym} 260 2200 0 0 {name=CW2}
+C {lab_pin.sym} 260 2200 0 1 {name=l277 sig_type=std_logic lab=ph1}
+C {sym/cwire.sym} 340 2200 0 0 {name=CW3}
+C {lab_pin.sym} 340 2200 0 1 {name=l278 sig_type=std_logic lab=ph2}
+C {sym/cwire.sym} 420 2200 0 0 {name=CW4}
+C {lab_pin.sym} 420 2200 0 1 {name=l279 sig_type=std_logic lab=ph1b}
+C {sym/cwire.sym} 500 2200 0 0 {name=CW5}
+C {lab_pin.sym} 500 2200 0 1 {name=l280 sig_type=std_logic lab=ph1d}
+C {sym/cwire.sym} 580 2200 0 0 {name=CW6}
+C {lab_pin.sym} 580 2200 0 1 {name=l281 sig_type=std_logic lab=ph2b}
+C {sym/cwire.sym} 660 2200 0 0 {name=CW7}
+C {lab_pin.sym} 660 2200 0 1 {name=l282 sig_type=std_logic lab=ph2d}
+C {sym/cwire.sym} 740 2200 0 0 {name=CW8}
+C {lab_pin.sym} 740 2200 0 1 {name=l283 sig_type=std_logic lab=enb}
+C {sym/cwire.sym} 820 2200 0 0 {name=CW9}
+C {lab_pin.sym} 820 2200 0 1 {name=l284 sig_type=std_logic lab=ph1m}
+C {sym/cwire.sym} 900 2200 0 0 {name=CW10}
+C {lab_pin.sym} 900 2200 0 1 {name=l285 sig_type=std_logic lab=ph2m}
+C {sym/cwire.sym} 980 2200 0 0 {name=CW11[1:0]}
+C {lab_pin.sym} 980 2200 0 1 {name=l286 sig_type=std_logic lab=nb[1:0]}
+C {sym/cwire.sym} 1060 2200 0 0 {name=CW12[7:0]}
+C {lab_pin.sym} 1060 2200 0 1 {name=l287 sig_type=std_logic lab=nr[7:0]}
+C {sym/cwire.sym} 1140 2200 0 0 {name=CW13[1:0]}
+C {lab_pin.sym} 1140 2200 0 1 {name=l288 sig_type=std_logic lab=pb[1:0]}
+C {sym/cwire.sym} 1220 2200 0 0 {name=CW14[1:0]}
+C {lab_pin.sym} 1220 2200 0 1 {name=l289 sig_type=std_logic lab=pm[1:0]}
+C {sym/cwire.sym} 1300 2200 0 0 {name=CW15}
+C {lab_pin.sym} 1300 2200 0 1 {name=l290 sig_type=std_logic lab=xs}
+C {sym/cwire.sym} 1380 2200 0 0 {name=CW16}
+C {lab_pin.sym} 1380 2200 0 1 {name=l291 sig_type=std_logic lab=ct}
+C {sym/cwire.sym} 1460 2200 0 0 {name=CW17}
+C {lab_pin.sym} 1460 2200 0 1 {name=l292 sig_type=std_logic lab=st}
+C {sym/cwire.sym} 1540 2200 0 0 {name=CW18}
+C {lab_pin.sym} 1540 2200 0 1 {name=l293 sig_type=std_logic lab=ns}
+C {sym/cwire.sym} 1620 2200 0 0 {name=CW19}
+C {lab_pin.sym} 1620 2200 0 1 {name=l294 sig_type=std_logic lab=vr}
+C {sym/cwire.sym} 1700 2200 0 0 {name=CW20}
+C {lab_pin.sym} 1700 2200 0 1 {name=l295 sig_type=std_logic lab=pl}
+C {sym/cwire.sym} 1780 2200 0 0 {name=CW21}
+C {lab_pin.sym} 1780 2200 0 1 {name=l296 sig_type=std_logic lab=x2}
+C {sym/cwire.sym} 1860 2200 0 0 {name=CW22}
+C {lab_pin.sym} 1860 2200 0 1 {name=l297 sig_type=std_logic lab=tl}
+C {sym/cwire.sym} 1940 2200 0 0 {name=CW23[1:0]}
+C {lab_pin.sym} 1940 2200 0 1 {name=l298 sig_type=std_logic lab=nt[1:0]}
+C {sym/cwire.sym} 2020 2200 0 0 {name=CW24}
+C {lab_pin.sym} 2020 2200 0 1 {name=l299 sig_type=std_logic lab=vbci}
+C {sym/cwire.sym} 2100 2200 0 0 {name=CW25}
+C {lab_pin.sym} 2100 2200 0 1 {name=l300 sig_type=std_logic lab=vbf}
+C {sym/cwire.sym} 2180 2200 0 0 {name=CW26}
+C {lab_pin.sym} 2180 2200 0 1 {name=l301 sig_type=std_logic lab=xb}
+C {sym/cwire.sym} 2260 2200 0 0 {name=CW27}
+C {lab_pin.sym} 2260 2200 0 1 {name=l302 sig_type=std_logic lab=xm}
+C {sym/cwire.sym} 2340 2200 0 0 {name=CW28}
+C {lab_pin.sym} 2340 2200 0 1 {name=l303 sig_type=std_logic lab=kb}
+C {sym/cwire.sym} 2420 2200 0 0 {name=CW29[3:0]}
+C {lab_pin.sym} 2420 2200 0 1 {name=l304 sig_type=std_logic lab=km[3:0]}
+C {sym/cwire.sym} 2500 2200 0 0 {name=CW30[3:0]}
+C {lab_pin.sym} 2500 2200 0 1 {name=l305 sig_type=std_logic lab=pr[3:0]}
+C {sym/cwire.sym} 100 2400 0 0 {name=CW31}
+C {lab_pin.sym} 100 2400 0 1 {name=l306 sig_type=std_logic lab=c2}
+C {sym/cwire.sym} 180 2400 0 0 {name=CW32}
+C {lab_pin.sym} 180 2400 0 1 {name=l307 sig_type=std_logic lab=cz}
+C {sym/cwire.sym} 260 2400 0 0 {name=CW33}
+C {lab_pin.sym} 260 2400 0 1 {name=l308 sig_type=std_logic lab=va}
+C {sym/cwire.sym} 340 2400 0 0 {name=CW34}
+C {lab_pin.sym} 340 2400 0 1 {name=l309 sig_type=std_logic lab=vb}

@@ -1,0 +1,24 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=primitive
+format="@name @pinlist AOI21xp5_ASAP7_75t_L"
+template="name=X1"}
+V {}
+S {}
+E {}
+L 4 -30 -60 30 -60 {}
+L 4 -30 60 30 60 {}
+L 4 -30 -60 -30 60 {}
+L 4 30 -60 30 60 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=VSS dir=inout}
+B 5 -2.5 37.5 2.5 42.5 {name=VDD dir=inout}
+B 5 -42.5 -22.5 -37.5 -17.5 {name=A2 dir=in}
+B 5 -42.5 -2.5 -37.5 2.5 {name=A1 dir=in}
+B 5 -42.5 17.5 -37.5 22.5 {name=B dir=in}
+B 5 37.5 -2.5 42.5 2.5 {name=Y dir=out}
+T {A2} -36 -24 0 0 0.1 0.1 {}
+T {A1} -36 -4 0 0 0.1 0.1 {}
+T {B} -36 16 0 0 0.1 0.1 {}
+T {Y} 20 -4 0 0 0.1 0.1 {}
+T {@name} -25 -55 0 0 0.12 0.12 {}
+T {AOI21xp5} -25 45 0 0 0.12 0.12 {}
