@@ -86,14 +86,12 @@ def read_wrdata(path):
     return {name: rows[:, index] for index, name in enumerate(names)}
 
 
-def run(corner, name, body, save=(), includes=(), analysis=None, keep=None):
+def run(corner, name, body, save=(), includes=(), analysis=None):
     """Run one deck in the corner's folder.
 
     body holds the circuit; analysis is the line that the control block runs
     (default: the deck's own .tran), and save lists the vectors written out.
-    Values printed by meas come back in Result.values. keep, a list of node
-    vectors, limits what is stored and writes it, resampled on the run's tstep
-    grid, to NAME.raw for celfvc.raw.state_at.
+    Values printed by meas come back in Result.values.
     """
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
@@ -109,15 +107,10 @@ def run(corner, name, body, save=(), includes=(), analysis=None, keep=None):
              f".include {corner.netlist}"]
     lines += [f".include {ROOT / path}" for path in includes]
     lines.append(body)
-    if keep is not None:
-        vectors = list(dict.fromkeys(list(save) + list(keep)))
-        lines += [".save " + " ".join(vectors[index:index + 20]) for index in range(0, len(vectors), 20)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     lines.append(analysis or "run")
     if save:
         lines.append(f"wrdata {data} " + " ".join(save))
-    if keep is not None:
-        lines += ["linearize", f"write {folder / (name + '.raw')}"]
     lines += [".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
 
@@ -141,13 +134,3 @@ def run(corner, name, body, save=(), includes=(), analysis=None, keep=None):
         result.data = read_wrdata(data)
     return result
 
-
-def node_names(corner, name, body, includes=()):
-    """Node voltages of a circuit, from its operating point, without device-internal nodes."""
-    result = run(corner, name, body, includes=includes, analysis="op\nwrite " +
-                 str(corner.folder / (name + ".raw")))
-    from celfvc.raw import read_header
-    with open(corner.folder / (name + ".raw"), "rb") as handle:
-        names, _ = read_header(handle)
-    del result
-    return [vector for vector in names if vector.startswith("v(") and "#" not in vector]

@@ -1,0 +1,59 @@
+# celfvc
+
+celfvc is a frequency-locked loop that generates 2.5 to 4.0 GHz from a 250 MHz reference on the
+ASAP7 predictive kit (low-threshold FinFETs, 0.70 V ±5 %, −40 to 125 °C). It carries the
+offset-free charge-redistribution loop of *New Frequency-Locked Loop Based on CMOS
+Frequency-to-Voltage Converter: Design and Implementation* (Section V) to 7 nm. One integrating
+capacitor and one charging current convert eight reference periods and then eight periods of the
+divided oscillator, so their values and mismatch cancel, and a Miller OTA integrates the difference
+of the two hold voltages onto the oscillator's control voltage. There is no phase detector, charge
+pump or loop filter.
+
+```
+ REF ──┬──────────────► fvc_seq ◄──────────────────────── DIV ◄── divps ◄── presc23 ◄─┐
+       │ (bias clock)      │ RDX RDY DIS INT PHY                    P S                │
+   cgm_bias ──► ichg_dac ──► fvc ──VX VY──► ota ──VCTRL──► vco (vco_bias + 5 vco_cell) ─┤
+       │           ▲ TRIM STEP                 ▲ PRE               ▲ BAND             │
+       │           └──────── fll_ctrl (logic, not built yet) ──────┘                  │
+       │                                                              fo4_buf ──► CKOUT (20 fF)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure is from the schematic (ASAP7 BSIM-CMG through ngspice, ideal passives with the corner's
+spread, 0.15 fF of wire on every net) unless it says model. The datasheet
+(`doc/datasheet.md`) gives the blocks, their figures and what changed from the original design.
+Rows that are not met yet, and every part of the specification that is not built yet, are listed
+in `signoff/pending`, which CI prints.
+
+## Use
+
+Two commands do all set-up on a fresh machine and then their job. The first runs the main job, the
+loop at the typical corner, and writes the lock transient to `doc/lock_transient.png`:
+
+    bash tools/setup.sh && make loop
+
+The second runs the tests, the pytest suite and the whole sign-off, and is what CI runs:
+
+    bash tools/setup.sh && make test
+
+The project needs the `signoff` command of this machine, the ASAP7 kit under `$PDK_ROOT`, ngspice
+with OSDI, OpenVAF and xschem. `tools/setup.sh` installs the Debian and Python packages and stops
+with a message where a tool that no registry serves is missing. Only a last line of `SIGNOFF PASS`
+from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
+pending list.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `xschem/` | leaf schematics, one block a file, and the device and kit-cell symbols |
+| `spice/` | the SPICE levels above the leaves: `vco_ring`, `divider`, `fll_core` |
+| `model/` | the fitted Verilog-A oscillator and divider of the settling run |
+| `celfvc/` | ngspice runner, measurements, behavioural loop model, plots |
+| `benches/` | the command benches that `signoff` runs |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tools/` | set-up and the kit-cell extraction for ngspice |
+| `doc/` | datasheet, design review, failure notes, plots |
