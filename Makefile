@@ -11,7 +11,7 @@ VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists kit osdi build test pytest signoff loop loop48 clean
+.PHONY: all netlists kit osdi build test pytest signoff loop loop48 plots clean
 all: build
 
 build: netlists kit osdi
@@ -39,16 +39,23 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	@echo "pending items (signoff/pending):"
+	@cat signoff/pending
 	$(SIGNOFF) run signoff/celfvc.toml
 
 test: build pytest signoff
 
+# the whole transistor run of the main job holds a whole comparison (20 REF cycles)
 loop: build
-	$(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER)
-	$(PYTHON) -m celfvc.plots lock build/signoff/celfvc.sim.loop/spec/loop/$(CORNER) doc/lock_transient.png
+	CELFVC_LOOP_CYCLES=20 $(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER) --out build/loop
+	$(PYTHON) -m celfvc.plots lock build/loop/spec/loop/$(CORNER) doc/lock_transient.png
 
 loop48: build
-	CELFVC_LOOP_CYCLES=48 $(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER)
+	CELFVC_LOOP_CYCLES=48 $(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER) --out build/loop48
+
+plots: build
+	$(SIGNOFF) sim signoff/celfvc.toml vco --corner $(CORNER) --out build/plots
+	$(PYTHON) -m celfvc.plots tuning build/plots/spec/vco/$(CORNER)/tuning.csv doc/tuning_tt.png
 
 clean:
 	rm -rf build

@@ -12,9 +12,10 @@ RAMP = 50e-12
 RELEASE = 0.3e-9
 STEP = 3e-12
 INCLUDES = ["spice/divider.sp"]
-# highest ring frequency at each corner, fastest band with VCTRL at VDD; a fixed table until the
-# transistor ring's own top can be found within the bench's CPU budget
-RING_TOP = {"tt": 5.5e9, "ss": 4.8e9, "ff": 7.0e9}
+# Highest ring frequency at each corner, fastest band with VCTRL at VDD. The vco bench reads 6.22 GHz
+# at tt and 6.02 GHz at ss (0.735 V, VCTRL 0.5 V); VCTRL above 0.5 V and the ff corner are not
+# measured, so the table holds a margin above the measured tops and ff is an estimate.
+RING_TOP = {"tt": 7.0e9, "ss": 6.5e9, "ff": 9.0e9}
 
 
 def codes(modulus):
@@ -61,7 +62,9 @@ def chain(frequency, modulus, stop):
               "xload 0 vbench div divload INVx2_ASAP7_75t_L"]
     lines += wires(["inp", "inn", "ck", "div", "divload"])
     # the operating point does not converge at ff with the prescaler's dynamic nodes, so
-    # every run starts from a supply ramp instead
+    # every run starts from a supply ramp instead; the default charge tolerance lets a step jump
+    # a 20 ps edge of these femtofarad nodes, so it is set near the charge of one of them
+    lines.append(".option chgtol=1e-17")
     lines.append(f".tran {STEP:.3e} {stop:.6e} uic")
     return "\n".join(lines)
 

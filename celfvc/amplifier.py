@@ -1,0 +1,114 @@
+"""Measurements on the error amplifier's waveforms."""
+import numpy as np
+
+from celfvc.measure import MeasurementError
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasurementError("time and value must be equal-length vectors of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("waveform holds a NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    return t, v
+
+
+def _inside(t, start, stop):
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasurementError(f"window {start:g} to {stop:g} s is not inside {t[0]:g} to {t[-1]:g} s")
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v over [start, stop]."""
+    t, v = _checked(t, v)
+    _inside(t, start, stop)
+    grid = np.linspace(start, stop, 401)
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (stop - start))
+
+
+def window_slope(t, v, start, stop):
+    """Least-squares slope of v over [start, stop], in units of v per second."""
+    t, v = _checked(t, v)
+    _inside(t, start, stop)
+    grid = np.linspace(start, stop, 401)
+    return float(np.polyfit(grid - start, np.interp(grid, t, v), 1)[0])
+
+
+def _points(points):
+    try:
+        out, vin = (np.asarray(column, dtype=float) for column in zip(*points))
+    except (TypeError, ValueError):
+        raise MeasurementError("points must be (output, input difference) pairs") from None
+    if out.size < 2 or not (np.all(np.isfinite(out)) and np.all(np.isfinite(vin))):
+        raise MeasurementError("need two or more finite (output, input difference) points")
+    order = np.argsort(out)
+    out, vin = out[order], vin[order]
+    if np.any(np.diff(out) <= 0):
+        raise MeasurementError("two points hold the same output")
+    return out, vin
+
+
+def static_gain(points, low, high, margin=0.02):
+    """Worst small-signal DC gain between neighbouring held points.
+
+    points are (output, input difference) pairs taken with the output held at
+    several levels; they must span low to high within margin volts.
+    """
+    out, vin = _points(points)
+    if out[0] > low + margin or out[-1] < high - margin:
+        raise MeasurementError(f"held outputs {out[0]:.3f} to {out[-1]:.3f} V do not span {low} to {high} V")
+    gains = np.diff(out) / np.diff(vin)
+    if np.any(~np.isfinite(gains)) or np.any(gains <= 0):
+        raise MeasurementError("output does not rise with the input difference")
+    return float(gains.min())
+
+
+def offset_at(points, level):
+    """Input difference that holds the output at level, interpolated between held points."""
+    out, vin = _points(points)
+    if not out[0] <= level <= out[-1]:
+        raise MeasurementError(f"level {level} V is outside the held outputs {out[0]:.3f} to {out[-1]:.3f} V")
+    return float(np.interp(level, out, vin))
+
+
+def integration_rate(t, out, step_time, step, before, after):
+    """gm/Cc from the change of output slope at a small input step.
+
+    before and after are (start, stop) offsets from step_time in seconds; the
+    rate is the slope after the step less the slope before it, per volt of step.
+    """
+    if step == 0 or not np.isfinite(step):
+        raise MeasurementError("input step must be finite and non-zero")
+    t, out = _checked(t, out)
+    slope_before = window_slope(t, out, step_time + before[0], step_time + before[1])
+    slope_after = window_slope(t, out, step_time + after[0], step_time + after[1])
+    return (slope_after - slope_before) / step
+
+
+def preset_error(t, out, vpre, hold_time, release_time, delay):
+    """Worst distance of the output from VPRE at the end of a preset and just after its release."""
+    t, out = _checked(t, out)
+    t, vpre = _checked(t, vpre)
+    for moment in (hold_time, release_time + delay):
+        if not t[0] <= moment <= t[-1]:
+            raise MeasurementError(f"time {moment:g} s is outside the waveform")
+    held = np.interp(hold_time, t, out) - np.interp(hold_time, t, vpre)
+    started = np.interp(release_time + delay, t, out) - np.interp(release_time, t, vpre)
+    return float(max(abs(held), abs(started)))
+
+
+def rate_from_response(frequency, gain, at):
+    """gm/Cc as 2 pi f |A| from an open-loop AC response, which must fall at 20 dB a decade there."""
+    frequency, gain = _checked(frequency, gain)
+    if not (frequency[0] <= at / 2 and at * 2 <= frequency[-1]):
+        raise MeasurementError(f"{at:g} Hz needs the response from {at / 2:g} to {at * 2:g} Hz")
+    if np.any(gain <= 0):
+        raise MeasurementError("gain magnitude must be positive")
+    log_gain = np.interp(np.log10([at / 2, at * 2]), np.log10(frequency), np.log10(gain))
+    slope = (log_gain[1] - log_gain[0]) / np.log10(4)
+    if abs(slope + 1) > 0.05:
+        raise MeasurementError(f"response falls {-20 * slope:.1f} dB a decade at {at:g} Hz, not 20")
+    return float(2 * np.pi * at * 10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(gain)))

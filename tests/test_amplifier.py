@@ -1,0 +1,106 @@
+import numpy as np
+import pytest
+
+from celfvc import amplifier
+from celfvc.measure import MeasurementError
+
+
+def held_points(gain_low, gain_high, offset=0.5e-3):
+    """Output held at 0.2, 0.35 and 0.5 V with a gain change at 0.35 V."""
+    return [(0.2, offset - 0.15 / gain_low), (0.35, offset), (0.5, offset + 0.15 / gain_high)]
+
+
+def test_window_mean_of_a_ramp():
+    t = np.linspace(0, 10e-9, 101)
+    assert amplifier.window_mean(t, 2 * t / 10e-9, 2e-9, 4e-9) == pytest.approx(0.6)
+
+
+def test_window_outside_the_waveform_fails():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        amplifier.window_mean(t, t, 5e-9, 12e-9)
+
+
+def test_static_gain_picks_the_lower_segment_in_either_order():
+    assert amplifier.static_gain(held_points(800, 2000), 0.2, 0.5) == pytest.approx(800)
+    assert amplifier.static_gain(held_points(2000, 800), 0.2, 0.5) == pytest.approx(800)
+    assert amplifier.static_gain(list(reversed(held_points(800, 2000))), 0.2, 0.5) == pytest.approx(800)
+
+
+def test_static_gain_rejects_a_falling_output():
+    points = [(out, -vin) for out, vin in held_points(1000, 1000, offset=0.0)]
+    with pytest.raises(MeasurementError):
+        amplifier.static_gain(points, 0.2, 0.5)
+
+
+def test_static_gain_needs_the_whole_range():
+    with pytest.raises(MeasurementError):
+        amplifier.static_gain(held_points(1000, 1000)[:2], 0.2, 0.5)
+
+
+def test_offset_is_signed():
+    assert amplifier.offset_at(held_points(1000, 1000, 0.7e-3), 0.35) == pytest.approx(0.7e-3)
+    assert amplifier.offset_at(held_points(1000, 1000, -0.7e-3), 0.35) == pytest.approx(-0.7e-3)
+
+
+@pytest.mark.parametrize("points", [[], [(0.35, 1e-3)], [(0.2, 0.0), (0.5, float("nan"))], ["garbled"]])
+def test_garbled_points_fail(points):
+    with pytest.raises(MeasurementError):
+        amplifier.offset_at(points, 0.35)
+
+
+def test_integration_rate_from_slope_change():
+    t = np.linspace(0, 60e-9, 6001)
+    step_time, step, rate = 30e-9, 1e-3, 1.2e7
+    drift = 5e3
+    out = 0.35 + drift * t + np.where(t > step_time, rate * step * (t - step_time), 0.0)
+    measured = amplifier.integration_rate(t, out, step_time, step, (-20e-9, -2e-9), (2e-9, 12e-9))
+    assert measured == pytest.approx(rate, rel=1e-3)
+    falling = amplifier.integration_rate(t, 0.7 - out, step_time, step, (-20e-9, -2e-9), (2e-9, 12e-9))
+    assert falling == pytest.approx(-rate, rel=1e-3)
+
+
+def test_integration_rate_needs_a_step():
+    t = np.linspace(0, 60e-9, 601)
+    with pytest.raises(MeasurementError):
+        amplifier.integration_rate(t, t, 30e-9, 0.0, (-20e-9, -2e-9), (2e-9, 12e-9))
+
+
+def test_preset_error_takes_the_worse_moment_in_either_order():
+    t = np.linspace(0, 100e-9, 1001)
+    vpre = np.full_like(t, 0.35)
+    late = np.where(t < 70e-9, 0.352, 0.345)
+    early = np.where(t < 70e-9, 0.345, 0.352)
+    assert amplifier.preset_error(t, late, vpre, 60e-9, 70e-9, 5e-9) == pytest.approx(0.005)
+    assert amplifier.preset_error(t, early, vpre, 60e-9, 70e-9, 5e-9) == pytest.approx(0.005)
+
+
+def test_preset_error_outside_the_waveform_fails():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasurementError):
+        amplifier.preset_error(t, t, t, 60e-9, 98e-9, 5e-9)
+
+
+def integrator(rate, pole=2e3):
+    frequency = np.logspace(4, 7, 31)
+    gain = rate / (2 * np.pi * np.sqrt(frequency ** 2 + pole ** 2))
+    return frequency, gain
+
+
+def test_rate_from_an_integrator_response():
+    frequency, gain = integrator(1.2e7)
+    assert amplifier.rate_from_response(frequency, gain, 1e5) == pytest.approx(1.2e7, rel=1e-3)
+    frequency, gain = integrator(2.4e7)
+    assert amplifier.rate_from_response(frequency, gain, 1e5) == pytest.approx(2.4e7, rel=1e-3)
+
+
+def test_rate_rejects_a_flat_response():
+    frequency = np.logspace(4, 7, 31)
+    with pytest.raises(MeasurementError):
+        amplifier.rate_from_response(frequency, np.full_like(frequency, 30.0), 1e5)
+
+
+def test_rate_needs_the_band_around_the_point():
+    frequency, gain = integrator(1.2e7)
+    with pytest.raises(MeasurementError):
+        amplifier.rate_from_response(frequency, gain, 8e6)
