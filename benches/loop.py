@@ -1,23 +1,23 @@
-import math
 import os
 import sys
 import time
 
 import numpy as np
 
-from benches import converter, divider, ota, vco
+from benches import divider, vco
 from celfvc import measure, model, spice
 
 MDIV = int(float(os.environ.get("SIGNOFF_MDIV", "16")))
 TRIM = 16
 START_BAND = 1
-SETTLE_CYCLES = 272
-START_ERROR = 0.01
 STEP_ERROR = 0.02
-# REF cycles of the whole transistor run: three in CI, where they cost about ten CPU-minutes at tt,
-# and 20 in the make targets loop and loop48, which hold a whole X and Y comparison
+# REF cycles of the whole transistor run: three in CI, where they cost about 15 CPU-minutes at tt,
+# 20 in the make target loop and 48 in loop48
 WHOLE_CYCLES = int(os.environ.get("CELFVC_LOOP_CYCLES", "3"))
 PRESET_RELEASE = 2e-9
+ICH_NOMINAL = 12.8e-6
+TAU_ESTIMATE = 0.92e-9
+C1 = 100e-15
 RING_START = 4e-9
 BIAS_SETTLE = 0.5e-6
 CORE = ["spice/vco_ring.sp", "spice/divider.sp", "spice/fll_core.sp"]
@@ -125,38 +125,6 @@ def fit_oscillator(corner, bias):
     return band, {"f0": a0, "v0": v0, "kv1": a1 / a0, "kv2": a2 / a0}
 
 
-def fit_model(corner, oscillator, conv, amp):
-    period = 1.0 / corner.fref
-    slope = conv["gain_v"] / period
-    return model.Params(
-        fref=corner.fref, mdiv=MDIV, ich=slope * 100e-15, c1=100e-15, c2=100e-15,
-        tau=period - conv["hold_v"] / slope, tau1=conv["tau1_s"],
-        gm_over_cc=amp["gm_over_cc"], offset=amp["offset_v"], dc_gain=amp["gain"],
-        vdd=corner.vdd, **oscillator)
-
-
-def settling(params):
-    """The fitted model from 1 % off lock, released from a preset, over the settling window."""
-    target = MDIV * params.fref
-    hold = model.lock_hold(params)
-    start = model.State(vctrl=params.vctrl_for((1 + START_ERROR) * target), vx=hold, vy=hold)
-    trace = model.simulate(params, start, SETTLE_CYCLES)
-
-    # one error a comparison, from the oscillator phase at the starts of the X phases
-    starts = trace.time[(trace.phy == 0) & (trace.step == 1)]
-    phase = np.interp(starts, trace.time, trace.phase)
-    errors = 100 * (np.diff(phase) / np.diff(starts) / target - 1)
-    settled, drift, last = measure.static_error(errors)
-    length = float(np.median(np.diff(starts)))
-    tail = trace.time >= starts[-4]
-    amplitude = measure.ripple(trace.time[tail], trace.vctrl[tail], length, kind="fundamental")
-    spur = measure.spur_dbc(max(amplitude, 1e-9), params.kvco(float(trace.vctrl[-1])), 1 / length)
-    locked = abs(settled) < 0.5 and abs(drift) < 0.05
-    return {"trace": trace, "settled_pct": settled, "drift_pct": drift, "last_pct": last,
-            "locked": locked, "ripple_v": amplitude, "spur_dbc": spur,
-            "comparison_cycles": length * params.fref, "starts": starts, "errors": errors}
-
-
 def whole_run(corner, params, band, bias, hold):
     """Every block on transistors from preset codes and voltages, the oscillator 2 % fast."""
     target = MDIV * params.fref
@@ -205,31 +173,13 @@ def whole_figures(params, whole):
         figures["dvy"] = float(np.interp(end, t, vy) - np.interp(begin, t, vy))
         figures["dvctrl"] = float(np.interp(end, t, vctrl) - np.interp(begin, t, vctrl))
 
-        # the model starts the same way: the holds, VCTRL and DIV phase at the Y phase's start
-        div_edges = measure.crossings(t, data["v(div)"], vdd / 2)
-        first = div_edges[div_edges > begin][0]
-        v_begin = float(np.interp(begin, t, vctrl))
-        cycles = (MDIV - (first - begin) * float(params.frequency(v_begin))) % MDIV
-        start = model.State(vctrl=v_begin, vx=float(np.interp(begin, t, data["v(xdut.xconv.vx)"])),
-                            vy=float(np.interp(begin, t, vy)), phy=1, cycles=cycles)
-        predicted = model.first_correction(params, start)
-        figures["dvy_model"] = predicted["dvy"]
-        figures["agreement_pct"] = measure.agreement_pct(figures["dvy"], predicted["dvy"])
     return figures
-
-
-def write_lock_csv(folder, params, settle):
-    trace = settle["trace"]
-    middle = 0.5 * (settle["starts"][1:] + settle["starts"][:-1])
-    error = np.interp(trace.time, middle, settle["errors"])
-    columns = [trace.time * 1e9, trace.vctrl, error, trace.vx, trace.vy]
-    np.savetxt(folder / "lock.csv", np.column_stack(columns), delimiter=",", fmt="%.6g",
-               header="time_ns,vctrl_v,freq_error_pct,vx_v,vy_v", comments="")
 
 
 def main():
     corner = spice.Corner.from_env()
     started = time.time()
+    period = 1.0 / corner.fref
     target = MDIV * corner.fref
     print(f"loop at {corner.name}: M {MDIV}, target {target / 1e9:.3f} GHz")
 
@@ -240,50 +190,33 @@ def main():
     band, oscillator = fit_oscillator(corner, bias)
     print(f"oscillator: band {band}, {oscillator['f0'] / 1e9:.4f} GHz at {oscillator['v0']:.4f} V, "
           f"K_vco/f {oscillator['kv1']:.3f} /V (transistor ring, quadratic fit)")
-    conv = converter.characterise(corner)
-    print(f"converter: hold {conv['hold_v']:.4f} V, gain {conv['gain_v']:.4f} V per unit dT/T, "
-          f"tau1 {conv['tau1_s'] * 1e12:.0f} ps")
-    amp = ota.characterise(corner)
-    print(f"ota: gm/Cc {amp['gm_over_cc']:.4g} /s, offset {amp['offset_v'] * 1e3:.3f} mV, "
-          f"gain {amp['gain']:.4g}")
     delay = divider.delay(corner)
     print(f"divider: delay {delay * 1e12:.1f} ps")
 
-    # the behavioural model fitted to those figures
-    params = fit_model(corner, oscillator, conv, amp)
-    print(f"model: K_v {model.loop_gain(params):.4g} /s, bandwidth {model.bandwidth_hz(params) / 1e6:.3f} "
-          f"MHz, phase margin {model.phase_margin_deg(params):.1f} deg (fitted model)")
-    settle = settling(params)
-    write_lock_csv(corner.folder, params, settle)
-    print(f"settling run (fitted model): {SETTLE_CYCLES} REF cycles from {START_ERROR * 100:.0f} % off, "
-          f"settled error {settle['settled_pct']:.4f} %, drift {settle['drift_pct']:.5f} % a "
-          f"comparison of {settle['comparison_cycles']:.1f} REF cycles, spur {settle['spur_dbc']:.1f} dBc")
+    # The converter's characterisation gives no charging current yet, so the model is not fitted and
+    # the holds start from the DAC's nominal current over an estimated window.
+    hold = ICH_NOMINAL * (period - TAU_ESTIMATE) / C1
+    print(f"converter: not characterised; holds preset to {hold:.4f} V from {ICH_NOMINAL * 1e6:.1f} uA "
+          f"over T - {TAU_ESTIMATE * 1e9:.2f} ns (estimate)")
+    params = model.Params(fref=corner.fref, mdiv=MDIV, vdd=corner.vdd, **oscillator)
 
-    # whole transistor run
-    whole = whole_run(corner, params, band, bias, conv["hold_v"])
+    whole = whole_run(corner, params, band, bias, hold)
     figures = whole_figures(params, whole)
     counts = " ".join(str(int(count)) for count in figures["counts"])
     print(f"whole transistor run: {WHOLE_CYCLES} REF cycles, {figures['cpu_s']:.0f} s CPU, oscillator "
           f"{figures['f_ckout'] / 1e9:.4f} GHz at CKOUT, DIV counts {counts or 'none'} (expected {MDIV})")
-    right_count = figures["counts"].size > 0 and bool(np.all(figures["counts"] == MDIV))
-
+    data = whole["result"].data
+    print(f"whole transistor run: VX from {data['v(xdut.xconv.vx)'][0]:.4f} to "
+          f"{data['v(xdut.xconv.vx)'][-1]:.4f} V, VCTRL from {data['v(vctrl)'][0]:.4f} to "
+          f"{data['v(vctrl)'][-1]:.4f} V")
+    if "dvy" in figures:
+        print(f"whole transistor run: first whole Y phase moved VY by {figures['dvy'] * 1e3:.3f} mV and "
+              f"VCTRL by {figures['dvctrl'] * 1e3:.3f} mV")
     print(f"power_mw = {figures['power_mw']:.4f}")
-    print("power_mw: whole transistor run at the oscillator's preset near 4.08 GHz, every transistor "
-          "block, the logic not included")
-    if "agreement_pct" in figures:
-        falling = figures["dvctrl"] < 0
-        print(f"whole transistor run: VY corrected by {figures['dvy'] * 1e3:.3f} mV against "
-              f"{figures['dvy_model'] * 1e3:.3f} mV from the fitted model, VCTRL moved "
-              f"{figures['dvctrl'] * 1e3:.3f} mV")
-        print(f"agreement_pct = {figures['agreement_pct']:.2f}")
-        print("agreement_pct: whole transistor run against the fitted model, first VY correction")
-        locked = settle["locked"] and right_count and falling
-        print(f"locked = {int(locked)}")
-        print("locked: fitted-model settling run and the whole transistor run (right DIV count, "
-              "VCTRL falling)")
-    else:
-        print(f"whole transistor run: no whole Y phase in {WHOLE_CYCLES} REF cycles, so locked and "
-              "agreement_pct are not given")
+    print(f"power_mw: whole transistor run with the oscillator at {figures['f_ckout'] / 1e9:.3f} GHz, "
+          "every transistor block, the logic not included")
+    print("locked, freq_error_pct and agreement_pct are not given: the converter does not yet charge "
+          "in the loop, and the transistor settling run is too slow to run")
     print(f"loop bench: wall {time.time() - started:.0f} s")
 
 

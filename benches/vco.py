@@ -17,6 +17,9 @@ TARGET = 4.0e9
 BIAS_SETTLE = 0.5e-6
 BIAS_STEP = 5e-12
 BIAS_DRIFT = 0.002
+# the default charge tolerance lets a step jump a 20 ps edge of these femtofarad nodes and Newton
+# then fails, so it is set near the charge of one of them
+CHARGE = ".option chgtol=1e-17\n"
 
 
 def window(band):
@@ -75,7 +78,7 @@ def settled_bias(corner):
 def _settle(corner):
     tail = BIAS_SETTLE - 20e-9
     result = spice.run(corner, "vco_bias_settle",
-                       bias_deck() + f".tran {BIAS_STEP} {BIAS_SETTLE} {tail} {BIAS_STEP}\n", save=["all"])
+                       bias_deck() + CHARGE + f".tran {BIAS_STEP} {BIAS_SETTLE} {tail} {BIAS_STEP}\n", save=["all"])
     vbn = result["vbn"]
     if abs(vbn[-1] - vbn[0]) > BIAS_DRIFT * abs(vbn[-1]):
         raise spice.SimulationError(f"VBN still moves from {vbn[0]:.4f} to {vbn[-1]:.4f} V in the last 20 ns")
@@ -117,7 +120,7 @@ cctl VCTRL 0 {{cwire*cscale}}
 {ring_deck()}
 {initial}
 .ic v(CKP)=0 v(CKN)={{vdd}}
-.tran {STEP} {stop:.4e} 0 {STEP}
+{CHARGE}.tran {STEP} {stop:.4e} 0 {STEP}
 """, length
 
 

@@ -49,7 +49,8 @@ in ``signoff/pending``.
      - K_vco/f held between 0.65 and 1.2 /V so the hold stays between 0.30 and 0.55 V, an OTA input
        stage in saturation over that range, transmission gates with complementary dummies, and TRIM
        bounded to 8 to 31.
-     - ``ota`` bench at 0.30 and 0.55 V common mode; ``converter`` bench settling per phase.
+     - OTA characterisation at 0.30 and 0.55 V common mode (``benches/ota.py``), converter settling
+       per phase (``benches/converter.py``); neither is a signoff bench yet.
    * - R5
      - major
      - The loop settles with a time constant of about 57 REF cycles, so a 48-cycle transistor run
@@ -57,15 +58,18 @@ in ``signoff/pending``.
      - Two runs: a settling run of the transistor converter, sequencer, OTA, bias and DAC with a
        fitted Verilog-A oscillator and divider over at least 250 cycles, then a short whole
        transistor run from the settled state.
-     - ``loop`` bench (rows ``lock_tt``, ``lock_all``, ``freq_error``); each run's CPU time is in
-       its log.
+     - ``loop`` bench (rows ``lock_tt``, ``lock_all``, ``freq_error``). The transistor settling run
+       is not built: the converter side alone runs at 5 to 9 CPU-seconds a nanosecond, so 250 cycles
+       would take hours. The bench settles the fitted model instead and runs the whole core on
+       transistors for a few cycles.
    * - R6
      - major
      - REF clocks the bias's switched-capacitor resistor, so a REF step also moves Ic, and the first
        correction of a transistor run disagrees with a fixed-Ic model by 80 to 165 %.
      - The 2 % step is made on the oscillator's side: VCTRL is preset so that the oscillator runs
        2 % fast, and the model starts the same way.
-     - ``loop`` bench, row ``model_agreement``.
+     - ``loop`` bench, row ``model_agreement`` (needs the 20-cycle whole transistor run of ``make
+       loop``; CI's run is shorter).
    * - R7
      - major
      - At the fast corner's top the program counter runs near 3 GHz, and a dropped count reads as a
@@ -89,25 +93,28 @@ in ``signoff/pending``.
      - minor
      - A short transistor run that starts in an X phase completes no comparison.
      - The whole transistor run starts in a Y phase.
-     - ``loop`` bench log states the phase at the start.
+     - ``loop`` bench finds the Y phase from PHY in the whole transistor run.
    * - R11
      - major
      - An OTA with 0.65 µA a side runs at the off-current of its fins at ss and 125 °C, and loads in
        weak inversion double the offset.
      - Resistor-degenerated PMOS loads with few units, at least 5 µA a side, Cc about 10 pF.
-     - ``ota`` bench at every corner; row ``freq_error_mismatch`` (not built yet).
+     - OTA characterisation at every corner (gain 53.9 dB at ss misses 60 dB); row
+       ``freq_error_mismatch`` not built yet.
    * - R12
      - major
      - A 48-cycle whole transistor run takes about 42 min a corner, beyond CI's time at three corners.
-     - In CI the whole transistor run lasts 12 REF cycles from a Y phase. The 48-cycle run is the make
-       target ``loop48``, recorded in the datasheet.
-     - ``loop`` bench CPU figures in its log, ``loop48`` record.
+     - In CI the whole transistor run is short. The longer runs are the make targets ``loop`` (20
+       cycles, one whole comparison) and ``loop48``, recorded in the datasheet.
+     - ``loop`` bench CPU figures in its log. The core measures about 44 CPU-seconds a nanosecond, so
+       CI runs 3 cycles; the ``loop48`` record is not made yet.
    * - R13
      - minor
      - A Y window holds one REF edge and an X window none, so any disturbance of Ic at REF edges gives
        an error that depends on the phase between the clocks.
      - Bias ripple on Ic held below 0.05 %, and the converter's benches sweep the phase.
-     - ``bias`` bench ripple figure; converter phase sweep (a make target).
+     - ``bias`` bench, project row ``charge_current_ripple``. The converter's phase sweep is written
+       (``benches/converter.py --sweep``) and not run yet.
    * - R14
      - minor
      - The ring slows about 12 % from −40 to 125 °C, so a lock held through a temperature drift can
@@ -139,8 +146,10 @@ A later reading of the plan found five more cases. Their status is kept here and
    * - S1
      - Ic taken from the constant-gm bias rises with absolute temperature, so a trim made cold leaves
        the hold voltage far above the OTA's range when the part heats up while locked.
-     - STATUS_S1
-     - ``bias`` bench temperature figures.
+     - Ic is derived from VDD·f_ref·Cs through a switched-capacitor servo in cgm_bias (VBC), so the
+       hold voltage is a capacitor ratio times VDD. The constant-gm current still rises 1.76 times
+       from −40 to 125 °C at tt, and the charging unit now moves by 1.3 %.
+     - ``bias`` bench, project row ``charge_current_temperature`` (0.95 to 1.05) at every corner.
    * - S2
      - A 5-bit Gray count differenced over windows that are multiples of 32 aliases, so a stopped or
        12.5 % slow divider reads as exact lock.

@@ -1,0 +1,113 @@
+import numpy as np
+import pytest
+
+from celfvc import holds
+from celfvc.measure import MeasurementError
+
+PERIOD = 4e-9
+LEVEL = 0.35
+
+
+def square(t, edges, high=0.7):
+    """High between successive (rise, fall) pairs, with 10 ps edges."""
+    v = np.zeros_like(t)
+    for rise, fall in edges:
+        v += np.clip((t - rise) / 10e-12, 0, 1) - np.clip((t - fall) / 10e-12, 0, 1)
+    return high * v
+
+
+def timing():
+    t = np.arange(0, 20e-9, 1e-12)
+    edge = 5e-9
+    integrate = 0.7 - square(t, [(edge, edge + 0.9e-9)])
+    redistribute = square(t, [(edge + 0.03e-9, edge + 0.38e-9)])
+    discharge = square(t, [(edge + 0.41e-9, edge + 0.86e-9)])
+    return t, integrate, redistribute, discharge
+
+
+def test_sequence_widths_and_gaps():
+    t, integrate, redistribute, discharge = timing()
+    result = holds.sequence(t, integrate, redistribute, discharge, LEVEL)
+    assert result["tau1"] == pytest.approx(0.35e-9, abs=2e-12)
+    assert result["tau2"] == pytest.approx(0.45e-9, abs=2e-12)
+    assert result["int_to_rd"] == pytest.approx(0.03e-9, abs=2e-12)
+    assert result["rd_to_dis"] == pytest.approx(0.03e-9, abs=2e-12)
+    assert result["dis_to_int"] == pytest.approx(0.04e-9, abs=2e-12)
+
+
+def test_sequence_with_swapped_pulses_fails():
+    t, integrate, redistribute, discharge = timing()
+    with pytest.raises(MeasurementError):
+        holds.sequence(t, integrate, discharge, redistribute, LEVEL)
+
+
+def test_holds_read_after_the_y_phase():
+    t = np.arange(0, 100e-9, 0.1e-9)
+    phy = square(t, [(30e-9, 60e-9)])
+    vx = np.where(t < 30e-9, 0.30, 0.42)
+    vy = np.where(t < 60e-9, 0.30, 0.45)
+    x, y = holds.holds(t, phy, vx, vy, LEVEL)
+    assert x == pytest.approx(0.42)
+    assert y == pytest.approx(0.45)
+
+
+def test_holds_without_a_y_phase_fails():
+    t = np.arange(0, 100e-9, 0.1e-9)
+    phy = square(t, [(30e-9, 200e-9)])
+    with pytest.raises(MeasurementError):
+        holds.holds(t, phy, t * 0, t * 0, LEVEL)
+
+
+def test_comparison_cycles_counts_reference_periods():
+    t = np.arange(0, 160e-9, 2e-12)
+    starts = [5e-9, 5e-9 + 17 * PERIOD, 5e-9 + 35 * PERIOD]
+    integrate = square(t, [(s + 0.9e-9, s + 3e-9) for s in starts])
+    phy = square(t, [(s + 35e-9, s + 17 * PERIOD - 2e-9) for s in starts[:2]])
+    assert list(holds.comparison_cycles(t, integrate, phy, LEVEL, PERIOD)) == [17, 18]
+
+
+def test_comparison_cycles_needs_two_x_phases():
+    t = np.arange(0, 60e-9, 2e-12)
+    integrate = square(t, [(6e-9, 8e-9)])
+    with pytest.raises(MeasurementError):
+        holds.comparison_cycles(t, integrate, t * 0, LEVEL, PERIOD)
+
+
+def test_share_of_one_redistribution():
+    t = np.arange(0, 10e-9, 1e-12)
+    redistribute = square(t, [(5e-9, 5.35e-9)])
+    ramp = np.where(t < 5e-9, 0.42, 0.38)
+    hold = np.where(t < 5.2e-9, 0.30, 0.34)
+    assert holds.share(t, ramp, hold, redistribute, LEVEL) == pytest.approx(1 / 3)
+
+
+def test_share_without_a_gap_fails():
+    t = np.arange(0, 10e-9, 1e-12)
+    redistribute = square(t, [(5e-9, 5.35e-9)])
+    with pytest.raises(MeasurementError):
+        holds.share(t, t * 0 + 0.4, t * 0 + 0.4, redistribute, LEVEL)
+
+
+def test_phase_settling():
+    assert holds.phase_settling(0.5) == pytest.approx(1 - 2 ** -8)
+    assert holds.phase_settling(0.25) == pytest.approx(1 - 0.75 ** 8)
+    with pytest.raises(MeasurementError):
+        holds.phase_settling(1.2)
+
+
+def test_gain_and_static_error_signs():
+    gain = holds.converter_gain(0.425, 0.415, 0.01)
+    assert gain == pytest.approx(0.5)
+    with pytest.raises(MeasurementError):
+        holds.converter_gain(0.415, 0.425, 0.01)
+    assert holds.static_error_pct(0.421, 0.420, gain) == pytest.approx(0.2)
+    assert holds.static_error_pct(0.420, 0.421, gain) == pytest.approx(-0.2)
+
+
+def test_garbled_waveform_fails():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = np.full_like(t, np.nan)
+    with pytest.raises(MeasurementError):
+        holds.pulses(t, v, LEVEL)
+    with pytest.raises(MeasurementError):
+        holds.value_at(t, t, 11e-9)

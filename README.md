@@ -20,7 +20,20 @@ pump or loop filter.
 
 ## Results
 
-RESULTS_TABLE
+| row | limit | result | run and source | status |
+|---|---|---|---|---|
+| range_low | ≤ 2.5 GHz | 1.59 to 1.77 GHz | vco bench, every corner, both supplies; schematic | met |
+| range_high | ≥ 4.0 GHz | 5.38 to 6.10 GHz | vco bench, every corner, both supplies; schematic | met |
+| band_overlap | ≥ 2 % | −4.78 % at ss, 11.5 % at tt, 24.2 % at ff | vco bench; schematic | not met |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring tops; schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.013 to 1.017 | bias bench, −40 against 125 °C at each corner; schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0023 to 0.0151 % | bias bench; schematic | met |
+| power | ≤ 3 mW at tt | 0.264 mW at 4.19 GHz | loop bench, whole transistor run of 3 REF cycles; schematic, logic not included | met |
+| lock_tt, lock_all | locked | not locked | loop bench; the converter gets no charging current in the loop | not met |
+| freq_error | ≤ 0.5 % | not measured | no settling run yet | not met |
+| model_agreement | ≤ 20 % | not measured | needs a working whole transistor run | not met |
+| spur (stretch) | ≤ −35 dBc | not measured | | not met |
+| freq_error_mismatch, bandwidth, phase_margin, relock, jitter, logic and flow rows | | not built | | pending |
 
 Every figure is from the schematic (ASAP7 BSIM-CMG through ngspice, ideal passives with the corner's
 spread, 0.15 fF of wire on every net) unless it says model. The datasheet
