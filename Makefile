@@ -48,14 +48,14 @@ test: build pytest signoff
 # the whole transistor run of the main job holds a whole comparison (20 REF cycles)
 loop: build
 	CELFVC_LOOP_CYCLES=20 $(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER) --out build/loop
-	$(PYTHON) -m celfvc.plots lock build/loop/spec/loop/$(CORNER) doc/lock_transient.png
+	$(PYTHON) -m celfvc.plots lock build/loop/spec/loop/$(CORNER)_mdiv_16 doc/lock_transient.png
 
 loop48: build
 	CELFVC_LOOP_CYCLES=48 $(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER) --out build/loop48
 
 plots: build
 	$(SIGNOFF) sim signoff/celfvc.toml vco --corner $(CORNER) --out build/plots
-	$(PYTHON) -m celfvc.plots tuning build/plots/spec/vco/$(CORNER)/tuning.csv doc/tuning_tt.png
+	$(PYTHON) -m celfvc.plots tuning build/plots/spec/vco/$(CORNER)_vdd_0.665/tuning.csv doc/tuning_tt.png
 
 clean:
 	rm -rf build

@@ -176,6 +176,22 @@ def whole_figures(params, whole):
     return figures
 
 
+def write_lock_csv(folder, params, whole):
+    """Oscillator error, VCTRL and holds of the whole transistor run on a 0.1 ns grid."""
+    data = whole["result"].data
+    t = data["time"]
+    edges = measure.crossings(t, data["v(ckout)"], params.vdd / 2)
+    if edges.size < 3:
+        raise measure.MeasurementError("CKOUT holds fewer than three edges")
+    error = 100 * (1 / np.diff(edges) / (MDIV * params.fref) - 1)
+    grid = np.arange(edges[1], t[-1], 0.1e-9)
+    columns = [grid * 1e9, np.interp(grid, t, data["v(vctrl)"]),
+               np.interp(grid, 0.5 * (edges[1:] + edges[:-1]), error),
+               np.interp(grid, t, data["v(xdut.xconv.vx)"]), np.interp(grid, t, data["v(xdut.xconv.vy)"])]
+    np.savetxt(folder / "lock.csv", np.column_stack(columns), delimiter=",", fmt="%.6g",
+               header="time_ns,vctrl_v,freq_error_pct,vx_v,vy_v", comments="")
+
+
 def main():
     corner = spice.Corner.from_env()
     started = time.time()
@@ -202,6 +218,7 @@ def main():
 
     whole = whole_run(corner, params, band, bias, hold)
     figures = whole_figures(params, whole)
+    write_lock_csv(corner.folder, params, whole)
     counts = " ".join(str(int(count)) for count in figures["counts"])
     print(f"whole transistor run: {WHOLE_CYCLES} REF cycles, {figures['cpu_s']:.0f} s CPU, oscillator "
           f"{figures['f_ckout'] / 1e9:.4f} GHz at CKOUT, DIV counts {counts or 'none'} (expected {MDIV})")

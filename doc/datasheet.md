@@ -93,6 +93,17 @@ Both stand in the pending list.
 
 ![tuning curves at tt, 0.665 V](tuning_tt.png)
 
+## Whole transistor run
+
+The loop bench's whole transistor run starts every block from preset voltages (bias nodes from a
+settled bias run, holds at 0.42 V, VCTRL aimed 2 % fast) with a `uic` start and PRE held for 2 ns.
+The plot below is a 3-cycle run at tt made while the bench was written (its oscillator preset used
+band 1 of the vco bench, not the bench's own fit). The ring, buffers and divider run (DIV counts 16
+at 4.19 GHz, 0.264 mW), but the loop does not lock: VX halves at every redistribution because C1
+gets no charging current, and VCTRL is not held at the preset level during PRE.
+
+![whole transistor run at tt, 3 REF cycles](lock_transient.png)
+
 ## Changes from the original design
 
 | original | here | reason |
