@@ -124,7 +124,7 @@ def characterise(corner, trim=TRIM):
     third = (HOLD_HIGH + 20e-9, END)
 
     def mean(vector, window):
-        return currents.window_mean(t, result[vector], *window)
+        return measure.window_mean(t, result[vector], *window)
 
     iu = mean("i(viu)", first)
     early = mean("i(viu)", (SETTLED - 100e-9, SETTLED - 50e-9))
@@ -154,9 +154,9 @@ def at_temperature(corner, temp, name, state):
     result = simulate(corner, name, lines, REPEAT, ["i(vib)", "i(viu)"], temp)
     t = result["time"]
     window = (REPEAT - 100e-9, REPEAT)
-    iu = currents.window_mean(t, result["i(viu)"], *window)
-    early = currents.window_mean(t, result["i(viu)"], REPEAT - 150e-9, REPEAT - 100e-9)
-    return {"ib_a": -currents.window_mean(t, result["i(vib)"], *window),
+    iu = measure.window_mean(t, result["i(viu)"], *window)
+    early = measure.window_mean(t, result["i(viu)"], REPEAT - 150e-9, REPEAT - 100e-9)
+    return {"ib_a": -measure.window_mean(t, result["i(vib)"], *window),
             "iu_a": iu, "iu_drift": (iu - early) / iu, "cpu_s": result.cpu_s}
 
 

@@ -102,8 +102,8 @@ def delay_and_power(corner):
         raise measure.MeasurementError(f"{div.size} DIV edges at {DELAY_FREQUENCY / 1e9:g} GHz; three are needed")
     delays = counting.causal_delay([edges["ck"], edges["xdut.ckp"], div[1:]])
     t = result["time"]
-    divider = -corner.vdd * counting.mean_between(t, result["i(vdiv)"], div[1], div[2])
-    buffer = -corner.vdd * counting.mean_between(t, result["i(vbuf)"], div[1], div[2])
+    divider = -corner.vdd * measure.window_mean(t, result["i(vdiv)"], div[1], div[2])
+    buffer = -corner.vdd * measure.window_mean(t, result["i(vbuf)"], div[1], div[2])
     return float(np.mean(delays)), divider, buffer
 
 

@@ -61,8 +61,8 @@ cload load 0 {{cwire*cscale}}
             if attempt == len(ATTEMPTS) - 1:
                 raise
     start, stop = (edge * NS for edge in BIAS_WINDOW)
-    return {"vbn": amplifier.window_mean(result["time"], result["v(vbn)"], start, stop),
-            "vpre": amplifier.window_mean(result["time"], result["v(vpre)"], start, stop),
+    return {"vbn": measure.window_mean(result["time"], result["v(vbn)"], start, stop),
+            "vpre": measure.window_mean(result["time"], result["v(vpre)"], start, stop),
             "cpu_s": result.cpu_s}
 
 

@@ -1,32 +1,12 @@
 """Measurements on the error amplifier's waveforms."""
 import numpy as np
 
-from celfvc.measure import MeasurementError
-
-
-def _checked(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasurementError("time and value must be equal-length vectors of two or more points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("waveform holds a NaN or infinity")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("time is not strictly increasing")
-    return t, v
+from celfvc.measure import MeasurementError, checked as _checked
 
 
 def _inside(t, start, stop):
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasurementError(f"window {start:g} to {stop:g} s is not inside {t[0]:g} to {t[-1]:g} s")
-
-
-def window_mean(t, v, start, stop):
-    """Time average of v over [start, stop]."""
-    t, v = _checked(t, v)
-    _inside(t, start, stop)
-    grid = np.linspace(start, stop, 401)
-    return float(np.trapezoid(np.interp(grid, t, v), grid) / (stop - start))
 
 
 def window_slope(t, v, start, stop):

@@ -58,21 +58,3 @@ def causal_delay(chain):
     if not delays:
         raise MeasurementError("no effect edge has a cause before it")
     return np.array(delays)
-
-
-def mean_between(t, value, start, stop):
-    """Time average of a waveform from start to stop, trapezoidal, with the ends interpolated."""
-    t = np.asarray(t, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if t.ndim != 1 or t.shape != value.shape or t.size < 2:
-        raise MeasurementError("time and value must be equal-length vectors of two or more points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds a NaN or infinity")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("time is not strictly increasing")
-    if not t[0] <= start < stop <= t[-1]:
-        raise MeasurementError(f"window {start:g} to {stop:g} s is empty or outside the waveform")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.interp(times, t, value)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))

@@ -1,30 +1,14 @@
 """Bias and charging currents read from bench waveforms."""
 import numpy as np
 
-from celfvc.measure import MeasurementError
+from celfvc.measure import MeasurementError, checked
 
 
 def _checked(t, y, start, stop):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
-        raise MeasurementError("time and value must be equal-length vectors of two or more points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise MeasurementError("waveform holds a NaN or infinity")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("time is not strictly increasing")
+    t, y = checked(t, y)
     if not (np.isfinite(start) and np.isfinite(stop)) or not t[0] <= start < stop <= t[-1]:
         raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is not inside the data")
     return t, y
-
-
-def window_mean(t, y, start, stop):
-    """Time average of y over [start, stop]."""
-    t, y = _checked(t, y, start, stop)
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.interp(times, t, y)
-    return float(np.trapezoid(values, times) / (stop - start))
 
 
 def folded_ripple(t, y, period, start, stop, points=400):

@@ -6,7 +6,8 @@ class MeasurementError(ValueError):
     pass
 
 
-def _checked(t, v):
+def checked(t, v):
+    """Time and value as float vectors, refused when unequal, non-finite or not increasing."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -22,7 +23,7 @@ def crossings(t, v, level, edge="rise"):
     """Times at which v crosses level, linearly interpolated."""
     if edge not in ("rise", "fall"):
         raise MeasurementError(f"edge must be rise or fall, not {edge!r}")
-    t, v = _checked(t, v)
+    t, v = checked(t, v)
     above = v > level
     if edge == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -48,6 +49,17 @@ def _finite(name, *values):
             raise MeasurementError(f"{name}: input is empty, NaN or infinite")
 
 
+def window_mean(t, v, start, stop):
+    """Time average of v over [start, stop], trapezoidal, with the ends interpolated."""
+    t, v = checked(t, v)
+    _finite("window_mean", start, stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s is empty or outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    return float(np.trapezoid(np.interp(times, t, v), times) / (stop - start))
+
+
 def _window(t, v, start, stop):
     """Samples of v on [start, stop], with the end points interpolated."""
     if not (t[0] <= start < stop <= t[-1]):
@@ -65,7 +77,7 @@ def window_error_pct(t, cycles, starts, target_hz):
     cycles is the oscillator phase in cycles (the phase node of fll_osc), so the
     frequency of an interval is its phase advance over its length.
     """
-    t, cycles = _checked(t, cycles)
+    t, cycles = checked(t, cycles)
     starts = np.asarray(starts, dtype=float)
     _finite("window_error_pct", starts, target_hz)
     if starts.ndim != 1 or starts.size < 2 or np.any(np.diff(starts) <= 0):
@@ -127,7 +139,7 @@ def ripple(t, v, period, kind="pp", detrend=True):
     """
     if kind not in ("pp", "fundamental"):
         raise MeasurementError(f"kind must be pp or fundamental, not {kind!r}")
-    t, v = _checked(t, v)
+    t, v = checked(t, v)
     _finite("ripple", period)
     if period <= 0:
         raise MeasurementError("period must be positive")
@@ -155,7 +167,7 @@ def ripple(t, v, period, kind="pp", detrend=True):
 
 def power_mw(t, current, voltage, start, stop):
     """Mean of -I*V in mW over [start, stop], for a source whose current ngspice reports."""
-    t, current = _checked(t, current)
+    t, current = checked(t, current)
     voltage = np.broadcast_to(np.asarray(voltage, dtype=float), t.shape)
     _finite("power_mw", voltage, start, stop)
     times, power = _window(t, -current * voltage, start, stop)
@@ -175,8 +187,8 @@ def agreement_pct(transistor, model):
 
 def count_periods(t, clock, div, level):
     """Rising edges of clock between successive rising edges of div."""
-    t, clock = _checked(t, clock)
-    _, div = _checked(t, div)
+    t, clock = checked(t, clock)
+    _, div = checked(t, div)
     inputs = crossings(t, clock, level)
     outputs = crossings(t, div, level)
     if outputs.size < 2:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from celfvc import amplifier
+from celfvc import amplifier, measure
 from celfvc.measure import MeasurementError
 
 
@@ -12,13 +12,13 @@ def held_points(gain_low, gain_high, offset=0.5e-3):
 
 def test_window_mean_of_a_ramp():
     t = np.linspace(0, 10e-9, 101)
-    assert amplifier.window_mean(t, 2 * t / 10e-9, 2e-9, 4e-9) == pytest.approx(0.6)
+    assert measure.window_mean(t, 2 * t / 10e-9, 2e-9, 4e-9) == pytest.approx(0.6)
 
 
 def test_window_outside_the_waveform_fails():
     t = np.linspace(0, 10e-9, 101)
     with pytest.raises(MeasurementError):
-        amplifier.window_mean(t, t, 5e-9, 12e-9)
+        measure.window_mean(t, t, 5e-9, 12e-9)
 
 
 def test_static_gain_picks_the_lower_segment_in_either_order():

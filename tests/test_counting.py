@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from celfvc import counting
+from celfvc import counting, measure
 from celfvc.measure import MeasurementError
 
 
@@ -61,20 +61,20 @@ def test_delay_skips_effects_without_cause_and_is_positive():
         counting.causal_delay([ck])
 
 
-def test_mean_between_interpolates_the_window():
+def test_window_mean_interpolates_the_window():
     t = np.linspace(0.0, 4e-9, 401)
     current = np.where(t < 2e-9, 1e-3, 3e-3)
-    assert counting.mean_between(t, current, 1e-9, 3e-9) == pytest.approx(2e-3, rel=1e-2)
-    assert counting.mean_between(t, current, 0.0, 1e-9) == pytest.approx(1e-3)
+    assert measure.window_mean(t, current, 1e-9, 3e-9) == pytest.approx(2e-3, rel=1e-2)
+    assert measure.window_mean(t, current, 0.0, 1e-9) == pytest.approx(1e-3)
     ramp = t * 1e6
-    assert counting.mean_between(t, ramp, 1.005e-9, 2.005e-9) == pytest.approx(1.505e-3)
+    assert measure.window_mean(t, ramp, 1.005e-9, 2.005e-9) == pytest.approx(1.505e-3)
 
 
-def test_mean_between_rejects_bad_windows():
+def test_window_mean_rejects_bad_windows():
     t = np.linspace(0.0, 1e-9, 11)
     with pytest.raises(MeasurementError):
-        counting.mean_between(t, t, 0.5e-9, 2e-9)
+        measure.window_mean(t, t, 0.5e-9, 2e-9)
     with pytest.raises(MeasurementError):
-        counting.mean_between(t, t, 0.6e-9, 0.5e-9)
+        measure.window_mean(t, t, 0.6e-9, 0.5e-9)
     with pytest.raises(MeasurementError):
-        counting.mean_between(t, t[:-1], 0.1e-9, 0.5e-9)
+        measure.window_mean(t, t[:-1], 0.1e-9, 0.5e-9)

@@ -1,22 +1,22 @@
 import numpy as np
 import pytest
 
-from celfvc import currents
+from celfvc import currents, measure
 from celfvc.measure import MeasurementError
 
 
 def test_window_mean_of_ramp_and_step():
     t = np.linspace(0.0, 1e-6, 1001)
-    assert currents.window_mean(t, 2.0 * t / 1e-6, 0.0, 1e-6) == pytest.approx(1.0, rel=1e-9)
+    assert measure.window_mean(t, 2.0 * t / 1e-6, 0.0, 1e-6) == pytest.approx(1.0, rel=1e-9)
     step = np.where(t < 0.5e-6, 1e-6, 3e-6)
-    assert currents.window_mean(t, step, 0.6e-6, 0.9e-6) == pytest.approx(3e-6, rel=1e-6)
-    assert currents.window_mean(t, step, 0.0, 0.4e-6) == pytest.approx(1e-6, rel=1e-6)
+    assert measure.window_mean(t, step, 0.6e-6, 0.9e-6) == pytest.approx(3e-6, rel=1e-6)
+    assert measure.window_mean(t, step, 0.0, 0.4e-6) == pytest.approx(1e-6, rel=1e-6)
 
 
 def test_window_mean_between_samples():
     t = np.array([0.0, 1.0, 2.0])
     y = np.array([0.0, 2.0, 2.0])
-    assert currents.window_mean(t, y, 0.5, 1.5) == pytest.approx(1.75)
+    assert measure.window_mean(t, y, 0.5, 1.5) == pytest.approx(1.75)
 
 
 def test_folded_ripple_keeps_only_the_clocked_part():
@@ -53,18 +53,18 @@ def test_folded_ripple_of_a_spike_grows_with_its_height():
 def test_window_outside_data_fails(start, stop):
     t = np.linspace(0.0, 20e-9, 201)
     with pytest.raises(MeasurementError):
-        currents.window_mean(t, np.ones_like(t), start, stop)
+        measure.window_mean(t, np.ones_like(t), start, stop)
 
 
 def test_garbled_waveforms_fail():
     t = np.linspace(0.0, 20e-9, 201)
     y = np.ones_like(t)
     with pytest.raises(MeasurementError):
-        currents.window_mean(t, np.where(t > 5e-9, np.nan, 1.0), 0.0, 10e-9)
+        measure.window_mean(t, np.where(t > 5e-9, np.nan, 1.0), 0.0, 10e-9)
     with pytest.raises(MeasurementError):
-        currents.window_mean(t[::-1], y, 0.0, 10e-9)
+        measure.window_mean(t[::-1], y, 0.0, 10e-9)
     with pytest.raises(MeasurementError):
-        currents.window_mean(t, y[:-1], 0.0, 10e-9)
+        measure.window_mean(t, y[:-1], 0.0, 10e-9)
     with pytest.raises(MeasurementError):
         currents.folded_ripple(t, y, 0.0, 0.0, 20e-9)
     with pytest.raises(MeasurementError):
