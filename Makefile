@@ -41,7 +41,10 @@ pytest:
 signoff: build
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run signoff/celfvc.toml
+	$(SIGNOFF) run signoff/celfvc.toml; status=$$?; \
+	  echo "bench wall and CPU times:"; \
+	  grep -h " bench: wall " build/signoff/celfvc/spec/*/*/command.log; \
+	  exit $$status
 
 test: build pytest signoff
 

@@ -189,7 +189,8 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        with spice.timed("bias"):
+            main()
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"bias bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -128,4 +128,5 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    with spice.timed("divider"):
+        main()

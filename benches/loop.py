@@ -1,6 +1,5 @@
 import os
 import sys
-import time
 
 import numpy as np
 
@@ -194,7 +193,6 @@ def write_lock_csv(folder, params, whole):
 
 def main():
     corner = spice.Corner.from_env()
-    started = time.time()
     period = 1.0 / corner.fref
     target = MDIV * corner.fref
     print(f"loop at {corner.name}: M {MDIV}, target {target / 1e9:.3f} GHz")
@@ -234,12 +232,12 @@ def main():
           "every transistor block, the logic not included")
     print("locked, freq_error_pct and agreement_pct are not given: the converter does not yet charge "
           "in the loop, and the transistor settling run is too slow to run")
-    print(f"loop bench: wall {time.time() - started:.0f} s")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        with spice.timed("loop"):
+            main()
     except (spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

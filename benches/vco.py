@@ -183,4 +183,5 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    with spice.timed("vco"):
+        main()

@@ -3,6 +3,8 @@ import os
 import re
 import resource
 import subprocess
+import time
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -134,3 +136,17 @@ def run(corner, name, body, save=(), includes=(), analysis=None):
         result.data = read_wrdata(data)
     return result
 
+
+
+@contextmanager
+def timed(bench):
+    """Print a bench's wall and CPU time when it ends, also when it fails."""
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        yield
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        print(f"{bench} bench: wall {time.time() - started:.0f} s, CPU {cpu + own.ru_utime + own.ru_stime:.0f} s")
