@@ -20,15 +20,18 @@ pump or loop filter.
 
 ## Results
 
+Figures from the whole `signoff run` of `make test` on a clean clone of this revision (SIGNOFF
+OPEN, 6 of 22 rows met, 31 minutes on 8 cores).
+
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.59 to 1.77 GHz | vco bench, every corner, both supplies; schematic | met |
-| range_high | ≥ 4.0 GHz | 5.38 to 6.10 GHz | vco bench, every corner, both supplies; schematic | met |
-| band_overlap | ≥ 2 % | −4.78 % at ss, 11.5 % at tt, 24.2 % at ff | vco bench; schematic | not met |
+| range_low | ≤ 2.5 GHz | 1.589 to 1.775 GHz | vco bench, every corner, both supplies; schematic | met |
+| range_high | ≥ 4.0 GHz | 5.382 to 6.103 GHz | vco bench, every corner, both supplies; schematic | met |
+| band_overlap | ≥ 2 % | −4.78 % at ss, 11.5 % at tt, 24.2 % at ff (0.665 V) | vco bench; schematic | not met |
 | divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring tops; schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.013 to 1.017 | bias bench, −40 against 125 °C at each corner; schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0132 to 1.0173 | bias bench, −40 against 125 °C at each corner; schematic | met |
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0023 to 0.0151 % | bias bench; schematic | met |
-| power | ≤ 3 mW at tt | 0.264 mW at 4.19 GHz | loop bench, whole transistor run of 3 REF cycles; schematic, logic not included | met |
+| power | ≤ 3 mW at tt | 0.264 mW at 4.18 GHz | loop bench, whole transistor run of 3 REF cycles; schematic, logic not included | met |
 | lock_tt, lock_all | locked | not locked | loop bench; the converter gets no charging current in the loop | not met |
 | freq_error | ≤ 0.5 % | not measured | no settling run yet | not met |
 | model_agreement | ≤ 20 % | not measured | needs a working whole transistor run | not met |

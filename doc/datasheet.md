@@ -52,15 +52,18 @@ other, so the control ripple lies at about 14.7 MHz.
 
 ## Results
 
+Figures from the whole `signoff run` of `make test` on a clean clone of this revision (SIGNOFF
+OPEN, 6 of 22 rows met, 31 minutes on 8 cores).
+
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.59 to 1.77 GHz | vco bench, every corner, both supplies; schematic | met |
-| range_high | ≥ 4.0 GHz | 5.38 to 6.10 GHz | vco bench, every corner, both supplies; schematic | met |
-| band_overlap | ≥ 2 % | −4.78 % at ss, 11.5 % at tt, 24.2 % at ff | vco bench; schematic | not met |
+| range_low | ≤ 2.5 GHz | 1.589 to 1.775 GHz | vco bench, every corner, both supplies; schematic | met |
+| range_high | ≥ 4.0 GHz | 5.382 to 6.103 GHz | vco bench, every corner, both supplies; schematic | met |
+| band_overlap | ≥ 2 % | −4.78 % at ss, 11.5 % at tt, 24.2 % at ff (0.665 V) | vco bench; schematic | not met |
 | divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring tops; schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.013 to 1.017 | bias bench, −40 against 125 °C at each corner; schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0132 to 1.0173 | bias bench, −40 against 125 °C at each corner; schematic | met |
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0023 to 0.0151 % | bias bench; schematic | met |
-| power | ≤ 3 mW at tt | 0.264 mW at 4.19 GHz | loop bench, whole transistor run of 3 REF cycles; schematic, logic not included | met |
+| power | ≤ 3 mW at tt | 0.264 mW at 4.18 GHz | loop bench, whole transistor run of 3 REF cycles; schematic, logic not included | met |
 | lock_tt, lock_all | locked | not locked | loop bench; the converter gets no charging current in the loop | not met |
 | freq_error | ≤ 0.5 % | not measured | no settling run yet | not met |
 | model_agreement | ≤ 20 % | not measured | needs a working whole transistor run | not met |
@@ -87,9 +90,8 @@ VCTRL from 0.20 to 0.50 V, the ring loaded by both buffers and 20 fF on CKOUT (s
 the nearer band edge. K_vco/f there is 1.36 to 1.37 /V, above the 0.65 to 1.2 /V that the plan
 holds, because the curves flatten towards the top of the control range. The ring with vco_bias
 draws 0.099 mW at 0.665 V and 0.122 mW at 0.735 V at 4 GHz. At the slow corner each band spans only
-about ±7 %, so adjacent bands leave gaps (overlap −5.2 % at 0.665 V in an earlier run of the same
-ring), and the fast corner's tuning is not measured because the bias fails its start-up there.
-Both stand in the pending list.
+about ±7 %, so adjacent bands leave gaps (overlap −4.78 % at 0.665 V and −1.75 % at 0.735 V), which
+stands in the pending list. The fast corner overlaps by 24.2 % and 31.3 %.
 
 ![tuning curves at tt, 0.665 V](tuning_tt.png)
 
@@ -98,9 +100,12 @@ Both stand in the pending list.
 The loop bench's whole transistor run starts every block from preset voltages (bias nodes from a
 settled bias run, holds at 0.42 V, VCTRL aimed 2 % fast) with a `uic` start and PRE held for 2 ns.
 The plot below is a 3-cycle run at tt made while the bench was written (its oscillator preset used
-band 1 of the vco bench, not the bench's own fit). The ring, buffers and divider run (DIV counts 16
-at 4.19 GHz, 0.264 mW), but the loop does not lock: VX halves at every redistribution because C1
-gets no charging current, and VCTRL is not held at the preset level during PRE.
+band 1 of the vco bench, not the bench's own fit). The bench's own run in the sign-off gives the same
+picture at tt: the ring, buffers and divider run (DIV counts 16 at 4.177 GHz, 0.264 mW, 792 CPU-seconds
+for 12 ns), but the loop does not lock. VX falls from 0.396 to 0.083 V, halving at every
+redistribution because C1 gets no charging current, and VCTRL rises from 0.437 to 0.524 V instead of
+holding the preset (0.315 V) during PRE. At ss the bench's fit puts 4.0 GHz in band 1 at
+VCTRL 0.275 V with K_vco/f 0.63 /V; at ff its bias run fails its operating point.
 
 ![whole transistor run at tt, 3 REF cycles](lock_transient.png)
 

@@ -16,6 +16,8 @@ near VDD. VBC was not saved in that run, so this is not yet confirmed.
 
 ## Fix
 
-None yet. The bench now saves VBC and stops with an error when less than 1 uA reaches fvc, so the
-condition cannot pass unseen. A start from the operating point at the typical and slow corners, or
-a preset of every bias and DAC node, is the next thing to try.
+The runs no longer use `uic`. The nine bias nodes are preset with `.ic` only for the operating
+point, so every other node of cgm_bias and ichg_dac is solved with them and the bias starts
+settled. In the converter bench at tt (schematic, runs converter_long and converter_short of
+`signoff sim` on a copy of the configuration) VBC stayed at 0.440 to 0.441 V and ichg_dac
+delivered 14.01 uA while INT was high in the middle of the X phase, so C1 ramps to about 0.44 V.

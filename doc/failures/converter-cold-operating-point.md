@@ -16,7 +16,13 @@ help. A shunt of 1 Gohm on every node did, but it would discharge the hold capac
 
 ## Fix
 
-The converter runs start with `uic` at every corner. EN is held low for the first 1.5 ns so that
-every flip-flop of fvc_seq is reset, the hold capacitors start at VDD/2 and the bias nodes start
-from the settled state of the bias bench. The delay line uses own starved stages, and the kit hold
-buffers are not used.
+The starved stages and the kit flip-flops are gone from fvc_seq, but the operating point of the
+sequencer, converter, DAC and bias at ff still failed without help, with the bias enabled or
+disabled. Two measures make it converge without `uic` at every corner:
+
+- The bias nodes that the bias bench hands over are preset with `.ic`, which holds them only
+  while the operating point is found. The bias is then settled from the start.
+- A 10 Gohm shunt is placed on every node at -40 C (`rshunt`), as in the bias bench. Warmer
+  corners use 1 Tohm, which droops a hold by about 0.1 mV over a comparison.
+
+EN is still held low for the first 1.5 ns, so every flop of fvc_seq starts reset.

@@ -15,9 +15,19 @@ collapses.
 
 ## Fix
 
-The converter decks run gear with a 5 ps step limit, and a run that stalls is repeated under
-gear at 3 ps and then under trap at 2 ps. With the stand-in current source the same 10 ns took 50 s
-under gear at 5 ps, and the C1 ramp peak moved by 0.8 mV (0.15 %) against trap at 2 ps. Both
-phases of a comparison see the same integration error, so the hold difference is not affected. A
-10 ps limit stalled under gear at start-up. With cgm_bias, ichg_dac and ota in the deck, gear at
-5 ps stalled at the first enabled REF edge as well, and gear at 3 ps ran 83 ns in 2 357 s of CPU.
+The kit cells are now extracted capacitance-only, and the decks set `chgtol=1e-17` so that the
+truncation check follows every edge. With the sequencer's own flops and loaded delay line (see the
+notes on the sequencer step and the starved delay line), the deck of fvc_seq, fvc, ichg_dac and
+cgm_bias runs 100 ns under trap and under gear at a 100 ps step limit at all three corners
+(schematic).
+
+| corner | method | time points a REF cycle | CPU for 100 ns |
+|---|---|---|---|
+| tt_0v70_25c | trap | 559 | 601 s |
+| tt_0v70_25c | gear | 898 | 1015 s |
+| ss_0v665_125c | trap | 480 | 484 s |
+| ss_0v665_125c | gear | 749 | 810 s |
+| ff_0v735_m40c | trap | 600 | 635 s |
+| ff_0v735_m40c | gear | 1000 | 945 s |
+
+The converter bench runs trap at 100 ps first and falls back to gear, then to a 20 ps limit.

@@ -1,0 +1,33 @@
+# fvc_seq: starved delay line breaks the step control
+
+## Seen
+
+With `chgtol=1e-17` the sequencer still stalled, at 6.4 to 22.6 ns depending on the corner and
+the tail. Each time the last starved stage (TA or TB) was midway through its ramp and the kit
+inverter behind it (D2A or D4A) switched within one step. The steps were 15 to 20 ps at tt and
+25 to 30 ps at ss just before the failure. Two tapering stages of two and one fins between the
+starved line and the kit inverter moved the failure but did not remove it (schematic, decks with
+cgm_bias, ichg_dac and fvc).
+
+## Cause
+
+A starved stage ramps almost linearly, so the truncation check lets the step grow to tens of
+picoseconds. The next gate switches about ten times faster than the ramp, inside one such step,
+and Newton fails there (see the note on the sequencer step). A chain of kit inverters alone
+showed the same trend: with 2 to 4 fF on each stage it failed at tt, with 1 fF or less it ran
+100 ns at every corner.
+
+## Fix
+
+tau1 and tau2 come from 14 INVxp33_ASAP7_75t_L stages each, every stage loaded with 1 fF. Each
+edge lasts about 20 ps, the step stays near 1 to 2 ps through the line and no gate switches
+faster than its input by a large factor. The line costs about seven time points per stage edge.
+
+| corner | tau1 | tau2 | INT to RD | RD to DIS | DIS to INT |
+|---|---|---|---|---|---|
+| tt_0v70_25c | 343 ps | 371 ps | 30 ps | 28 ps | 24 ps |
+| ss_0v665_125c | 544 ps | 585 ps | 44 ps | 40 ps | 35 ps |
+| ff_0v735_m40c | 216 ps | 236 ps | 21 ps | 20 ps | 17 ps |
+
+The figures are from the schematic, in the 100 ns decks of fvc_seq, fvc, ichg_dac and cgm_bias
+under trap at a 100 ps step limit.
