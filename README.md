@@ -51,6 +51,8 @@ loop at the typical corner, and writes the lock transient to `doc/lock_transient
 
     bash tools/setup.sh && make loop
 
+Its whole transistor run holds 20 REF cycles, about 80 CPU-minutes at tt on one core.
+
 The second runs the tests, the pytest suite and the whole sign-off, and is what CI runs:
 
     bash tools/setup.sh && make test
