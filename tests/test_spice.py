@@ -1,0 +1,31 @@
+import pytest
+
+from celfvc import spice
+
+
+def test_wrdata_columns_by_name(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a) v(b)\n 0 0.1 0.7\n 1e-12 0.2 0.6\n")
+    data = spice.read_wrdata(path)
+    assert list(data) == ["time", "v(a)", "v(b)"]
+    assert data["v(b)"][1] == pytest.approx(0.6)
+    assert data["v(a)"][0] == pytest.approx(0.1)
+
+
+def test_wrdata_short_row_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a) v(b)\n 0 0.1\n")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.read_wrdata(path)
+
+
+def test_fatal_lines_are_caught():
+    assert spice.FATAL.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert spice.FATAL.search("Error: no such vector v(x)")
+    assert not spice.FATAL.search("Warning: singular matrix:  check node n.x1.nn#t")
+
+
+def test_corner_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.Corner.from_env()
