@@ -17,9 +17,15 @@ ENABLE = 1.5e-9
 FIRST_EDGE = 1e-9
 SWEEP_POINTS = 8
 REDISTRIBUTIONS = 8
-# The extracted kit cells hold sub-femtofarad RC nets on which trap rings at steps above 2 ps.
-# Runs use gear at a 5 ps step limit, and a run that stalls is repeated with the next settings.
-ATTEMPTS = (("gear", "5p"), ("gear", "3p"), ("trap", "2p"))
+# Newton is never recovered once it fails at an edge, because ngspice retries from the failed
+# iterate of the OSDI devices, so the truncation check must see every femtofarad edge (chgtol).
+# A run that still stalls is repeated under gear, then at a 20 ps step limit.
+ATTEMPTS = (("trap", "100p"), ("gear", "100p"), ("trap", "20p"))
+CHARGE_TOLERANCE = "1e-17"
+# 10 Gohm on every node lets the operating point converge at -40 C; it would droop a hold by about
+# 10 mV over a comparison, so warmer corners take 1 Tohm.
+COLD_SHUNT = "1e10"
+SHUNT = "1e12"
 WAVES = ["v(ref)", "v(div)", "v(int)", "v(rdx)", "v(rdy)", "v(dis)", "v(phy)", "v(vx)", "v(vy)",
          "v(xconv.ramp)", "v(vbc)", "i(vich)"]
 
@@ -77,9 +83,11 @@ def deck(corner, delta, phase, stop, state):
     lines += [f"cw{net} {net} 0 {{cwire*cscale}}"
               for net in ("ref", "div", "en", "ich", "dac", "vx", "vy", "phy", "out")]
 
+    # the bias nodes and holds are preset for the operating point and released at the start
     start = {"vx": corner.vdd / 2, "vy": corner.vdd / 2}
     start.update(state)
-    lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items()))
+    cards = [f"v({node})={value:.5f}" for node, value in start.items()]
+    lines += [".ic " + " ".join(cards[index:index + 6]) for index in range(0, len(cards), 6)]
     return lines
 
 
@@ -94,8 +102,10 @@ def simulate(corner, name, delta, phase, state):
     period = 1.0 / corner.fref
     stop = stop_time(period, delta)
     lines = deck(corner, delta, phase, stop, state)
+    shunt = COLD_SHUNT if corner.temp < 0 else SHUNT
     for attempt, (method, limit) in enumerate(ATTEMPTS):
-        tran = [f".option method={method}", f".tran 1p {stop:.6e} 0 {limit} uic"]
+        tran = [f".option method={method} chgtol={CHARGE_TOLERANCE} rshunt={shunt}",
+                f".tran 10p {stop:.6e} 0 {limit}"]
         try:
             return spice.run(corner, name, "\n".join(lines + tran), save=WAVES)
         except spice.SimulationError as error:
