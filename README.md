@@ -21,7 +21,7 @@ pump or loop filter.
 ## Results
 
 Figures from the whole `signoff run` of `make test` on a clean clone of this revision (SIGNOFF
-OPEN, 6 of 22 rows met, 31 minutes on 8 cores).
+OPEN, 6 of 22 rows met, 20 minutes on 8 cores).
 
 | row | limit | result | run and source | status |
 |---|---|---|---|---|

@@ -43,8 +43,8 @@ other, so the control ripple lies at about 14.7 MHz.
 |---|---|---|
 | cgm_bias | β-multiplier whose resistor is a 150 fF capacitor switched by REF; start-up; VBC from a servo that forces four PMOS unit stacks into a REF-switched 37.2 fF capacitor at VDD/2; VPRE from a switched divider | unit-stack current 0.99 / 1.52 / 0.69 µA at tt / ss / ff (bias bench) |
 | ichg_dac | binary-weighted PMOS unit stacks switched at the gate; STEPY unit steered between ICH and a dump | Ic 12.79 / 13.52 / 11.51 µA at TRIM 16; Iu from −40 to 125 °C within 1.3 to 1.7 % (bias bench) |
-| fvc | C1 = C2x = C2y = 100 fF, transmission gates with half-size complementary dummies, ICH steered to a dump node between ramps | see the converter figures |
-| fvc_seq | edge capture per input, one shared delay line for τ1 and τ2, a 0 to 8 count per phase | τ1 391 ps, τ2 423 ps, non-overlap 31 to 46 ps at tt |
+| fvc | C1 = C2x = C2y = 100 fF, transmission gates with half-size complementary dummies, ICH steered to a dump node between ramps | hold 0.448 V, gain 0.483 V per unit dT/T, 99 % of a step settled per phase, at tt (converter bench with the real bias, DAC and OTA) |
+| fvc_seq | edge capture per input, static master-slave flip-flops of its own with reset, one delay line of 14 INVxp33 stages with 1 fF each for τ1 and for τ2, a 0 to 8 count per phase | τ1 343 / 544 / 216 ps and τ2 371 / 585 / 236 ps at tt / ss / ff, non-overlap 17 to 44 ps (sequencer decks of fvc_seq, fvc, ichg_dac and cgm_bias) |
 | ota | two-stage Miller, complementary input pairs of 256 unit transistors a side each, resistor-degenerated loads, Rz = 1 kΩ and Cc = 20 pF, PRE switch | gain 63.8 / 62.5 dB at tt (0.30 / 0.55 V common mode), 53.9 dB at ss; offset 0.42 mV at tt; gm/Cc 1.09e7 /s at a 0.42 V hold; 57.8 µA at tt (OTA characterisation, VBN and VPRE from DC sources) |
 | vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 28 constant-gm unit stacks plus a source-follower-degenerated VCTRL branch; 3-bit bottom-plate capacitor bank of 0.55 fF units | see the tuning table |
 | presc23, divps | TSPC 2/3 prescaler; TSPC Johnson program counter with its decode and a swallow count | no miscount for M = 10 to 16 at 1.1 times the ring's top (divider bench) |
@@ -53,7 +53,7 @@ other, so the control ripple lies at about 14.7 MHz.
 ## Results
 
 Figures from the whole `signoff run` of `make test` on a clean clone of this revision (SIGNOFF
-OPEN, 6 of 22 rows met, 31 minutes on 8 cores).
+OPEN, 6 of 22 rows met, 20 minutes on 8 cores).
 
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
@@ -101,10 +101,11 @@ The loop bench's whole transistor run starts every block from preset voltages (b
 settled bias run, holds at 0.42 V, VCTRL aimed 2 % fast) with a `uic` start and PRE held for 2 ns.
 The plot below is a 3-cycle run at tt made while the bench was written (its oscillator preset used
 band 1 of the vco bench, not the bench's own fit). The bench's own run in the sign-off gives the same
-picture at tt: the ring, buffers and divider run (DIV counts 16 at 4.177 GHz, 0.264 mW, 792 CPU-seconds
-for 12 ns), but the loop does not lock. VX falls from 0.396 to 0.083 V, halving at every
-redistribution because C1 gets no charging current, and VCTRL rises from 0.437 to 0.524 V instead of
-holding the preset (0.315 V) during PRE. At ss the bench's fit puts 4.0 GHz in band 1 at
+picture at tt with the present sequencer: the ring, buffers and divider run (DIV counts 16 and 16 at
+4.185 GHz, 0.264 mW, 793 CPU-seconds for 12 ns), but the loop does not lock. VX falls from 0.396 to
+0.084 V, halving at every redistribution because C1 gets no charging current after the `uic` start
+(the converter bench, which starts from an operating point, does charge C1 at 14 µA), and VCTRL
+rises from 0.437 to 0.524 V instead of holding the preset (0.315 V) during PRE. At ss the bench's fit puts 4.0 GHz in band 1 at
 VCTRL 0.275 V with K_vco/f 0.63 /V; at ff its bias run fails its operating point.
 
 ![whole transistor run at tt, 3 REF cycles](lock_transient.png)
