@@ -1,4 +1,3 @@
-import resource
 import sys
 
 from celfvc import currents, measure, spice
@@ -23,11 +22,6 @@ ATTEMPTS = (("100p", "3e-17"), ("40p", "1e-17"), ("10p", "1e-18"))
 # Nodes between two off devices (unused DAC units, stacks with EN low) are set by leakage
 # alone, and at -40 C the operating point fails without a shunt. 10 Gohm draws at most 70 pA.
 SHUNT = ".option rshunt=1e10"
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def bits(value, width):
@@ -96,7 +90,7 @@ def simulate(corner, name, lines, stop, save, temp=None):
     body = list(lines)
     if temp is not None:
         body.append(f".temp {temp:g}")
-    before = children_cpu()
+    before = spice.children_cpu()
     for attempt, (step, charge) in enumerate(ATTEMPTS):
         deck = body + [SHUNT, f".option chgtol={charge}", f".tran 10p {stop:.6e} 0 {step}"]
         try:
@@ -108,7 +102,7 @@ def simulate(corner, name, lines, stop, save, temp=None):
                 raise
             print(f"{name}: Newton stalled at step limit {step}, repeating with a smaller one")
             continue
-        result.cpu_s = children_cpu() - before
+        result.cpu_s = spice.children_cpu() - before
         return result
 
 

@@ -1,5 +1,4 @@
 import argparse
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -28,11 +27,6 @@ COLD_SHUNT = "1e10"
 SHUNT = "1e12"
 WAVES = ["v(ref)", "v(div)", "v(int)", "v(rdx)", "v(rdy)", "v(dis)", "v(phy)", "v(vx)", "v(vy)",
          "v(xconv.ramp)", "v(vbc)", "i(vich)"]
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def converter_lines(vdd="vdd", vss="0", ref="ref", div="div", en="en", ich="ich", vx="vx", vy="vy",
@@ -151,7 +145,7 @@ def settled_bias(corner):
 
 def characterise(corner, phase=PHASE):
     """Converter figures at the corner from runs at DIV periods T(1 + DELTA) and T(1 - DELTA)."""
-    before = children_cpu()
+    before = spice.children_cpu()
     state = settled_bias(corner)
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {sign: pool.submit(simulate, corner, f"converter_{name}", sign * DELTA, phase, state)
@@ -173,7 +167,7 @@ def characterise(corner, phase=PHASE):
         "comparison_cycles": [long["cycles"], short["cycles"]],
         "ich_a": long["ich_a"],
         "runs": runs,
-        "cpu_s": children_cpu() - before,
+        "cpu_s": spice.children_cpu() - before,
     }
 
 

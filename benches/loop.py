@@ -144,15 +144,14 @@ def whole_run(corner, params, band, bias, hold):
         TRAN_OPTIONS, f".tran 1p {stop:.6e} 0 20p uic"])
     waves = ["v(vctrl)", "v(phy)", "v(div)", "v(ckout)", "v(xdut.xclock.ckd)", "v(xdut.xconv.vx)",
              "v(xdut.xconv.vy)", "i(vip)"]
-    result = spice.run(corner, "whole", body, save=waves, includes=CORE)
-    return {"result": result, "vctrl_start": vctrl, "hold": hold, "cpu_s": result.cpu_s}
+    return spice.run(corner, "whole", body, save=waves, includes=CORE)
 
 
 def whole_figures(params, whole):
-    data = whole["result"].data
+    data = whole.data
     t = data["time"]
     vdd = params.vdd
-    figures = {"cpu_s": whole["cpu_s"]}
+    figures = {"cpu_s": whole.cpu_s}
 
     after = t >= RING_START
     figures["f_ckout"] = measure.frequency(t[after], data["v(ckout)"][after], vdd / 2)
@@ -177,7 +176,7 @@ def whole_figures(params, whole):
 
 def write_lock_csv(folder, params, whole):
     """Oscillator error, VCTRL and holds of the whole transistor run on a 0.1 ns grid."""
-    data = whole["result"].data
+    data = whole.data
     t = data["time"]
     edges = measure.crossings(t, data["v(ckout)"], params.vdd / 2)
     if edges.size < 3:
@@ -220,7 +219,7 @@ def main():
     counts = " ".join(str(int(count)) for count in figures["counts"])
     print(f"whole transistor run: {WHOLE_CYCLES} REF cycles, {figures['cpu_s']:.0f} s CPU, oscillator "
           f"{figures['f_ckout'] / 1e9:.4f} GHz at CKOUT, DIV counts {counts or 'none'} (expected {MDIV})")
-    data = whole["result"].data
+    data = whole.data
     print(f"whole transistor run: VX from {data['v(xdut.xconv.vx)'][0]:.4f} to "
           f"{data['v(xdut.xconv.vx)'][-1]:.4f} V, VCTRL from {data['v(vctrl)'][0]:.4f} to "
           f"{data['v(vctrl)'][-1]:.4f} V")

@@ -108,22 +108,21 @@ def run(corner, name, body, save=(), includes=(), analysis=None):
              f".include {corner.header}",
              f".include {corner.netlist}"]
     lines += [f".include {ROOT / path}" for path in includes]
-    lines.append(body)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    lines += [body, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     lines.append(analysis or "run")
     if save:
         lines.append(f"wrdata {data} " + " ".join(save))
     lines += [".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_cpu()
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = children_cpu() - before
     text = proc.stdout + proc.stderr
     log.write_text(text)
 
     result = Result(name=name, log=text,
-                    cpu_s=(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
+                    cpu_s=cpu_s)
     problem = FATAL.search(text)
     if proc.returncode != 0 or problem:
         where = problem.group(0).strip() if problem else f"exit {proc.returncode}"
@@ -137,16 +136,20 @@ def run(corner, name, body, save=(), includes=(), analysis=None):
     return result
 
 
+def children_cpu():
+    """CPU seconds of every finished child process, ngspice runs above all."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
 
 @contextmanager
 def timed(bench):
     """Print a bench's wall and CPU time when it ends, also when it fails."""
     started = time.time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_cpu()
     try:
         yield
     finally:
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
         own = resource.getrusage(resource.RUSAGE_SELF)
-        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        print(f"{bench} bench: wall {time.time() - started:.0f} s, CPU {cpu + own.ru_utime + own.ru_stime:.0f} s")
+        cpu = children_cpu() - before + own.ru_utime + own.ru_stime
+        print(f"{bench} bench: wall {time.time() - started:.0f} s, CPU {cpu:.0f} s")
