@@ -51,7 +51,7 @@ def ring_deck(band_nets=("B2", "B1", "B0"), vctrl="VCTRL", ring_supply="VDDR"):
     lines = [
         f"vring {ring_supply} 0 {{vdd}}",
         "xcgm VDD 0 REF EN VBN vbp vbc vpre cgm_bias",
-        f"xring {ring_supply} 0 {vctrl} VBN EN {b2} {b1} {b0} CKP CKN DVP DVN vco_ring",
+        f"xring {ring_supply} 0 {vctrl} VBN vbc EN {b2} {b1} {b0} CKP CKN DVP DVN vco_ring",
         "xbufo VDD 0 CKP CKN CKOUT fo4_buf",
         "cout CKOUT 0 {20f*cscale}",
         "xbufd VDD 0 DVP DVN DIVCK fo4_buf",

@@ -1,6 +1,6 @@
 * celfvc analog core: converter side, clock side and the whole core
 
-.subckt fll_conv VDD VSS REF EN PRE T4 T3 T2 T1 T0 STEP DIV VCTRL VBN PHY
+.subckt fll_conv VDD VSS REF EN PRE T4 T3 T2 T1 T0 STEP DIV VCTRL VBN VBC PHY
 xbias VDD VSS REF EN VBN VBP VBC VPRE cgm_bias
 xdac VDD VSS VBC T4 T3 T2 T1 T0 STEPY ICH ichg_dac
 * STEP adds its unit during Y only
@@ -10,7 +10,6 @@ xfvc VDD VSS ICH RDX RDY DIS INT VX VY fvc
 * DIV hold on the non-inverting input: a slow oscillator raises VCTRL
 xota VDD VSS VY VX VBN PRE VPRE VCTRL ota
 cw1 VBP VSS {cwire*cscale}
-cw2 VBC VSS {cwire*cscale}
 cw3 VPRE VSS {cwire*cscale}
 cw4 ICH VSS {cwire*cscale}
 cw5 STEPY VSS {cwire*cscale}
@@ -22,8 +21,8 @@ cw10 VX VSS {cwire*cscale}
 cw11 VY VSS {cwire*cscale}
 .ends fll_conv
 
-.subckt fll_clock VDD VSS VCTRL VBN EN B2 B1 B0 P3 P2 P1 P0 S CKOUT DIV
-xring VDD VSS VCTRL VBN EN B2 B1 B0 CKP CKN DVP DVN vco_ring
+.subckt fll_clock VDD VSS VCTRL VBN VBC EN B2 B1 B0 P3 P2 P1 P0 S CKOUT DIV
+xring VDD VSS VCTRL VBN VBC EN B2 B1 B0 CKP CKN DVP DVN vco_ring
 xbufo VDD VSS CKP CKN CKOUT fo4_buf
 xbufd VDD VSS DVP DVN CKD fo4_buf
 xdiv VDD VSS CKD P3 P2 P1 P0 S EN DIV divider
@@ -35,10 +34,11 @@ cw5 CKD VSS {cwire*cscale}
 .ends fll_clock
 
 .subckt fll_core VDD VSS REF EN PRE B2 B1 B0 T4 T3 T2 T1 T0 STEP P3 P2 P1 P0 S CKOUT DIV PHY VCTRL
-xconv VDD VSS REF EN PRE T4 T3 T2 T1 T0 STEP DIV VCTRL VBN PHY fll_conv
-xclock VDD VSS VCTRL VBN EN B2 B1 B0 P3 P2 P1 P0 S CKOUT DIV fll_clock
+xconv VDD VSS REF EN PRE T4 T3 T2 T1 T0 STEP DIV VCTRL VBN VBC PHY fll_conv
+xclock VDD VSS VCTRL VBN VBC EN B2 B1 B0 P3 P2 P1 P0 S CKOUT DIV fll_clock
 cw1 VCTRL VSS {cwire*cscale}
 cw2 VBN VSS {cwire*cscale}
+cw5 VBC VSS {cwire*cscale}
 cw3 DIV VSS {cwire*cscale}
 cw4 PHY VSS {cwire*cscale}
 .ends fll_core

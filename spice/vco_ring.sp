@@ -1,6 +1,6 @@
 * vco_ring: vco_bias and five vco_cell stages in a ring
-.subckt vco_ring VDD VSS VCTRL VBN EN B2 B1 B0 CKP CKN DVP DVN
-xbias VDD VSS VCTRL VBN EN vsp vsn vco_bias
+.subckt vco_ring VDD VSS VCTRL VBN VBC EN B2 B1 B0 CKP CKN DVP DVN
+xbias VDD VSS VCTRL VBN VBC EN vsp vsn vco_bias
 
 * stages, tap on stage 5 for the output buffer and on stage 2 for the divider
 xs1 VDD VSS CKP CKN p1 n1 vsp vsn B2 B1 B0 vco_cell

@@ -8,6 +8,7 @@ C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 30 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 60 0 0 {name=p3 lab=VCTRL}
 C {ipin.sym} -200 90 0 0 {name=p4 lab=VBN}
+C {ipin.sym} -200 105 0 0 {name=p8 lab=VBC}
 C {ipin.sym} -200 120 0 0 {name=p5 lab=EN}
 C {opin.sym} -200 150 0 0 {name=p6 lab=VSP}
 C {opin.sym} -200 180 0 0 {name=p7 lab=VSN}
