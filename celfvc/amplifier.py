@@ -1,4 +1,6 @@
 """Measurements on the error amplifier's waveforms."""
+import math
+
 import numpy as np
 
 from celfvc.measure import MeasurementError, checked as _checked
@@ -92,3 +94,31 @@ def rate_from_response(frequency, gain, at):
     if abs(slope + 1) > 0.05:
         raise MeasurementError(f"response falls {-20 * slope:.1f} dB a decade at {at:g} Hz, not 20")
     return float(2 * np.pi * at * 10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(gain)))
+
+
+def zero_from_response(frequency, gain, at):
+    """Zero of an integrator A = (gm/Cc)(1 + s/wz)/s from the phase of the complex gain at `at` Hz.
+
+    The result is signed: positive for a phase lead (a left-half-plane zero), negative for a net lag
+    such as a right-half-plane zero or the second pole. A phase of exactly -90 degrees gives inf.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.shape != gain.shape or frequency.size < 2:
+        raise MeasurementError("frequency and gain must be equal-length arrays of two or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))) or np.any(gain == 0):
+        raise MeasurementError("frequency and gain must be finite and the gain non-zero")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must rise")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"{at:g} Hz is outside the response")
+    rotated = 1j * gain
+    where = np.log10(at)
+    value = complex(np.interp(where, np.log10(frequency), rotated.real),
+                    np.interp(where, np.log10(frequency), rotated.imag))
+    phase = math.atan2(value.imag, value.real)
+    if value.real <= 0 or abs(phase) > math.radians(60):
+        raise MeasurementError(f"phase {math.degrees(phase) - 90:.1f} degrees at {at:g} Hz is not an integrator's")
+    if phase == 0:
+        return math.inf
+    return at / math.tan(phase)

@@ -104,3 +104,44 @@ def test_rate_needs_the_band_around_the_point():
     frequency, gain = integrator(1.2e7)
     with pytest.raises(MeasurementError):
         amplifier.rate_from_response(frequency, gain, 8e6)
+
+
+def integrator_with_zero(rate, zero, pole=2e3):
+    frequency = np.logspace(4, 8, 81)
+    s = 2j * np.pi * frequency
+    return frequency, rate * (1 + s / (2 * np.pi * zero)) / (s + 2 * np.pi * pole)
+
+
+def test_zero_from_a_lead_and_a_lag():
+    frequency, gain = integrator_with_zero(2e7, 8e6)
+    assert amplifier.zero_from_response(frequency, gain, 1e6) == pytest.approx(8e6, rel=0.03)
+    frequency, gain = integrator_with_zero(2e7, -4e6)
+    assert amplifier.zero_from_response(frequency, gain, 1e6) == pytest.approx(-4e6, rel=0.03)
+
+
+def test_zero_of_a_pure_integrator_is_far_away():
+    frequency = np.logspace(4, 8, 81)
+    gain = 2e7 / (2j * np.pi * frequency)
+    assert abs(amplifier.zero_from_response(frequency, gain, 1e6)) > 1e12
+
+
+def test_zero_rejects_a_flat_response():
+    frequency = np.logspace(4, 8, 81)
+    with pytest.raises(MeasurementError):
+        amplifier.zero_from_response(frequency, np.full(frequency.shape, 30.0 + 0j), 1e6)
+
+
+@pytest.mark.parametrize("at", [1e3, 1e9])
+def test_zero_needs_the_point_inside_the_response(at):
+    frequency, gain = integrator_with_zero(2e7, 8e6)
+    with pytest.raises(MeasurementError):
+        amplifier.zero_from_response(frequency, gain, at)
+
+
+def test_zero_rejects_garbled_input():
+    frequency, gain = integrator_with_zero(2e7, 8e6)
+    with pytest.raises(MeasurementError):
+        amplifier.zero_from_response(frequency[:-1], gain, 1e6)
+    gain[10] = np.nan
+    with pytest.raises(MeasurementError):
+        amplifier.zero_from_response(frequency, gain, 1e6)
