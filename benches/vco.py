@@ -2,29 +2,41 @@ import re
 
 import numpy as np
 
-from celfvc import spice
+from celfvc import measure, spice
 from celfvc import tuning as curves
 
 VCTRL_POINTS = [round(0.20 + 0.05 * step, 2) for step in range(7)]
 BANDS = list(range(8))
-STEP = 2e-12
-START = 0.6e-9
-SETTLE = 0.3e-9
 TARGET = 4.0e9
 
-# cgm_bias needs about 0.4 us to settle on REF and fails with steps above 5 ps, so it settles once
-# on its own and every ring run starts from its node voltages
-BIAS_SETTLE = 0.5e-6
-BIAS_STEP = 5e-12
-BIAS_DRIFT = 0.002
+# 50 trap steps a cycle of the fastest point of a band; one whole period is measured per point,
+# between rising or between falling crossings, so a window of 1.5 periods always holds one
+STEPS_PER_CYCLE = 50
+PERIODS = 1
+SPARE = 0.5
+START = 0.3e-9
+SETTLE = 0.12e-9
+
+# a ceiling on a band's top and a floor under its bottom at every corner, used only for the first
+# band of a call (the loop bench fits one band); every later band takes its step and window from
+# the band before it, which is always faster
+FASTEST = 8.0e9
+SLOWEST = 3.5e9
+FASTEST_RATIO = 1.1
+SLOWEST_RATIO = 1.2
+SLOWER_NEXT = 1.3
+
+# cgm_bias settles on REF once on its own and every ring run starts from its node voltages. VBN
+# is there within 100 ns of EN, but VBC takes about 250 ns at ss. REF's edges set the step, and a
+# 50 ps limit between them gives the same voltages as 5 ps to within a microvolt.
+BIAS_SETTLE = 0.3e-6
+BIAS_STEP = 50e-12
+BIAS_DRIFT = 0.0005
+BIAS_OUTPUTS = ("vbn", "vbp", "vbc", "vpre")
+
 # the default charge tolerance lets a step jump a 20 ps edge of these femtofarad nodes and Newton
 # then fails, so it is set near the charge of one of them
 CHARGE = ".option chgtol=1e-17\n"
-
-
-def window(band):
-    """Measurement time per control step; slower bands need more to hold three edges."""
-    return 0.8e-9 + 0.15e-9 * band
 
 
 def drivers():
@@ -79,32 +91,42 @@ def _settle(corner):
     tail = BIAS_SETTLE - 20e-9
     result = spice.run(corner, "vco_bias_settle",
                        bias_deck() + CHARGE + f".tran {BIAS_STEP} {BIAS_SETTLE} {tail} {BIAS_STEP}\n", save=["all"])
+    for name in ("vbn", "vbc"):
+        wave = result[name]
+        if abs(wave[-1] - wave[0]) > BIAS_DRIFT * abs(wave[-1]):
+            raise spice.SimulationError(
+                f"{name.upper()} still moves from {wave[0]:.4f} to {wave[-1]:.4f} V in the last 20 ns")
     vbn = result["vbn"]
-    if abs(vbn[-1] - vbn[0]) > BIAS_DRIFT * abs(vbn[-1]):
-        raise spice.SimulationError(f"VBN still moves from {vbn[0]:.4f} to {vbn[-1]:.4f} V in the last 20 ns")
-    print(f"VBN settled at {vbn[-1]:.4f} V")
+    print(f"bias settling run took {result.cpu_s:.1f} s of CPU, VBN {vbn[-1]:.4f} V, "
+          f"VBC {result['vbc'][-1]:.4f} V")
     lines = []
     for name, values in result.data.items():
-        match = re.fullmatch(r"(?:v\()?(xcgm\.[\w\[\]]+|vbn)\)?", name, re.I)
+        match = re.fullmatch(r"(?:v\()?(xcgm\.[\w\[\]]+|vbn|vbp|vbc|vpre)\)?", name, re.I)
         if match and "#" not in name:
             lines.append(f".ic v({match.group(1)})={values[-1]:.6g}")
-    if not any(line.lower().startswith(".ic v(vbn)") for line in lines):
-        raise spice.SimulationError("bias settling run wrote no VBN")
+    found = {line[len(".ic v("):].split(")")[0].lower() for line in lines}
+    missing = [name for name in BIAS_OUTPUTS if name not in found]
+    if missing:
+        raise spice.SimulationError(f"bias settling run wrote no {', '.join(missing)}")
     return "\n".join(lines) + "\n"
 
 
-def band_deck(corner, band, vctrl_points, initial):
+def schedule(vctrl_points, slowest):
+    """Start and measuring window of each control point, for a band no slower than slowest."""
+    window = SETTLE + (PERIODS + SPARE) / slowest
+    steps = [(START + index * window, START + (index + 1) * window) for index in range(len(vctrl_points))]
+    return [(0.0 if index == 0 else begin, stop) for index, (begin, stop) in enumerate(steps)]
+
+
+def band_deck(corner, band, vctrl_points, initial, fastest, slowest):
     level = [(corner.vdd if (band >> bit) & 1 == 0 else 0.0) for bit in (2, 1, 0)]
-    length = window(band) + SETTLE
-    wave = []
-    for index, vctrl in enumerate(vctrl_points):
-        begin = START + index * length if index else 0.0
-        if index:
-            wave.append(f"{begin:.4e} {vctrl_points[index - 1]}")
-            wave.append(f"{begin + 20e-12:.4e} {vctrl}")
-        else:
-            wave.append(f"0 {vctrl}")
-    stop = START + len(vctrl_points) * length
+    windows = schedule(vctrl_points, slowest)
+    wave = [f"0 {vctrl_points[0]}"]
+    for index in range(1, len(vctrl_points)):
+        begin = windows[index][0]
+        wave.append(f"{begin:.4e} {vctrl_points[index - 1]}")
+        wave.append(f"{begin + 20e-12:.4e} {vctrl_points[index]}")
+    limit = 1.0 / (STEPS_PER_CYCLE * fastest)
     return f"""
 vdd VDD 0 {{vdd}}
 {drivers()}
@@ -120,30 +142,42 @@ cctl VCTRL 0 {{cwire*cscale}}
 {ring_deck()}
 {initial}
 .ic v(CKP)=0 v(CKN)={{vdd}}
-{CHARGE}.tran {STEP} {stop:.4e} 0 {STEP}
-""", length
+{CHARGE}.tran {limit:.4e} {windows[-1][1] + 2 * limit:.4e} 0 {limit:.4e}
+""", windows, limit
 
 
 def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None):
-    """Run every band once and return the rows (band, vctrl, freq_hz) with the ring power."""
+    """Run every band once and return the rows (band, vctrl, freq_hz) with the ring power.
+
+    Bands run in the order given; each one after the first takes its time step and windows
+    from the band before it, so a list should go from fast (band 0) to slow.
+    """
     if initial is None:
         initial = settled_bias(corner)
     rows, power = [], []
+    fastest, slowest = FASTEST / FASTEST_RATIO ** bands[0], SLOWEST / SLOWEST_RATIO ** bands[0]
     for band in bands:
-        body, length = band_deck(corner, band, vctrl_points, initial)
+        body, windows, limit = band_deck(corner, band, vctrl_points, initial, fastest, slowest)
         result = spice.run(corner, f"vco_band{band}", body, includes=["spice/vco_ring.sp"],
                            save=["v(CKP)", "v(CKN)", "i(vring)"])
         t = result["time"]
         differential = result["v(CKP)"] - result["v(CKN)"]
-        for index, vctrl in enumerate(vctrl_points):
-            begin = START + index * length if index else 0.0
-            start, stop = begin + (SETTLE if index else START), START + (index + 1) * length
-            freq = curves.window_frequency(t, differential, 0.0, start, stop)
-            inside = (t >= start) & (t <= stop)
-            current = -np.trapezoid(result["i(vring)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+        measured = []
+        for vctrl, (begin, stop) in zip(vctrl_points, windows):
+            start = begin + (SETTLE if begin else START)
+            freq = curves.window_frequency(t, differential, 0.0, start, stop, PERIODS, "either")
+            current = -measure.window_mean(t, result["i(vring)"], start, stop)
             rows.append((band, vctrl, freq))
             power.append((band, vctrl, current * corner.vdd))
-        print(f"band {band} run took {result.cpu_s:.1f} s of CPU")
+            measured.append(freq)
+        top = max(measured)
+        if top * limit > 1.0 / (0.9 * STEPS_PER_CYCLE):
+            raise measure.MeasurementError(
+                f"band {band} reached {top / 1e9:.3f} GHz, over the {fastest / 1e9:.3f} GHz that its "
+                f"time step allows")
+        print(f"band {band} run took {result.cpu_s:.1f} s of CPU, "
+              f"{(windows[-1][1] - windows[0][0]) * 1e9:.2f} ns at {limit * 1e12:.2f} ps")
+        fastest, slowest = top, min(measured) / SLOWER_NEXT
     return rows, power
 
 
@@ -152,18 +186,18 @@ def tuning(corner, bands=BANDS, vctrl_points=VCTRL_POINTS):
     return tuning_table(corner, bands, vctrl_points)[0]
 
 
-def main():
-    corner = spice.Corner.from_env()
-    rows, power = tuning_table(corner)
-    curves.write_csv(corner.folder / "tuning.csv", rows)
-
+def report(rows, power):
+    """Print the band table, the 4.0 GHz point and the figures."""
     by_band = {}
     for band, vctrl, freq in rows:
         by_band.setdefault(band, []).append((vctrl, freq))
+    gains = []
     for band in sorted(by_band):
         vctrl, freq = zip(*by_band[band])
-        print(f"band {band}: {freq[0] / 1e9:.3f} to {freq[-1] / 1e9:.3f} GHz, "
-              f"kvco/f {curves.relative_gain(vctrl, freq):.2f} /V")
+        gain = curves.relative_gain(vctrl, freq)
+        gains.append(gain)
+        print(f"band {band}: {freq[0] / 1e9:.3f} to {freq[-1] / 1e9:.3f} GHz, kvco/f {gain:.2f} /V")
+    print(f"kvco/f over the bands {min(gains):.2f} to {max(gains):.2f} /V")
 
     try:
         band, vctrl, margin = curves.locate(rows, TARGET)
@@ -180,6 +214,13 @@ def main():
     print(f"fmin_ghz = {min(f for _, _, f in rows) / 1e9:.4f}")
     print(f"fmax_ghz = {max(f for _, _, f in rows) / 1e9:.4f}")
     print(f"overlap_pct = {curves.overlap_pct(rows):.2f}")
+
+
+def main():
+    corner = spice.Corner.from_env()
+    rows, power = tuning_table(corner)
+    curves.write_csv(corner.folder / "tuning.csv", rows)
+    report(rows, power)
 
 
 if __name__ == "__main__":

@@ -7,18 +7,26 @@ import numpy as np
 from celfvc.measure import MeasurementError, crossings
 
 
-def window_frequency(t, v, level, start, stop, periods=2):
-    """Frequency over the last whole periods that end inside [start, stop]."""
+def window_frequency(t, v, level, start, stop, periods=2, edge="rise"):
+    """Frequency over the last whole periods that end inside [start, stop].
+
+    edge "either" takes rising or falling crossings, whichever set ends later, so a window of
+    periods + 0.5 cycles always holds one.
+    """
     if stop <= start:
         raise MeasurementError(f"empty window {start:.3e} to {stop:.3e} s")
-    edges = crossings(t, v, level, "rise")
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < periods + 1:
+    kinds = ("rise", "fall") if edge == "either" else (edge,)
+    best = None
+    for kind in kinds:
+        edges = crossings(t, v, level, kind)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size >= periods + 1 and (best is None or edges[-1] > best[-1]):
+            best = edges[-(periods + 1):]
+    if best is None:
         raise MeasurementError(
-            f"{edges.size} rising edges between {start:.3e} and {stop:.3e} s, "
-            f"{periods + 1} needed: no oscillation there")
-    edges = edges[-(periods + 1):]
-    return periods / (edges[-1] - edges[0])
+            f"fewer than {periods + 1} {edge} edges between {start:.3e} and {stop:.3e} s: "
+            f"no oscillation there")
+    return periods / (best[-1] - best[0])
 
 
 def _curves(table):

@@ -32,6 +32,36 @@ def test_window_frequency_fails_without_oscillation():
         tuning.window_frequency(t, ring(t, 4e9), 0.35, 1.0e-9, 0.5e-9)
 
 
+def chirp(t, first, second, switch, vdd=0.7):
+    phase = 2 * np.pi * np.where(t < switch, first * t, first * switch + second * (t - switch))
+    return 0.5 * vdd * (1 + np.sin(phase))
+
+
+def test_window_frequency_either_edge_takes_the_later_pair():
+    t = np.linspace(0, 4e-9, 80001)
+    v = ring(t, 4e9)
+    # rising crossings at k/f, falling at (k + 0.5)/f: only falls make a pair in this window
+    start, stop = 0.1 / 4e9, 1.6 / 4e9
+    with pytest.raises(MeasurementError):
+        tuning.window_frequency(t, v, 0.35, start, stop, 1, "rise")
+    assert tuning.window_frequency(t, v, 0.35, start, stop, 1, "either") == pytest.approx(4e9, rel=1e-4)
+    assert tuning.window_frequency(t, v, 0.35, start, stop, 1, "fall") == pytest.approx(4e9, rel=1e-4)
+
+    # 2 GHz up to 1 ns, then 3 GHz: rises at 0.5 and 1.0 ns, falls at 0.75 and 1.167 ns, so the
+    # falling pair ends later and spans the change
+    v = chirp(t, 2e9, 3e9, 1e-9)
+    spanning = 1 / (1e-9 + 0.5 / 3e9 - 0.75e-9)
+    assert tuning.window_frequency(t, v, 0.35, 0.45e-9, 1.2e-9, 1, "rise") == pytest.approx(2e9, rel=1e-3)
+    assert tuning.window_frequency(t, v, 0.35, 0.45e-9, 1.2e-9, 1, "fall") == pytest.approx(spanning, rel=1e-3)
+    assert tuning.window_frequency(t, v, 0.35, 0.45e-9, 1.2e-9, 1, "either") == pytest.approx(spanning, rel=1e-3)
+
+
+def test_window_frequency_refuses_unknown_edge():
+    t = np.linspace(0, 2e-9, 20001)
+    with pytest.raises(MeasurementError):
+        tuning.window_frequency(t, ring(t, 4e9), 0.35, 0.1e-9, 1.9e-9, 1, "sideways")
+
+
 def test_overlap_known_answer_either_order():
     table = [(0, 0.2, 4.0e9), (0, 0.5, 5.0e9), (1, 0.2, 3.5e9), (1, 0.5, 4.2e9)]
     expected = 100 * 0.2 / 4.1

@@ -8,10 +8,10 @@ C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 30 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 60 0 0 {name=p3 lab=VCTRL}
 C {ipin.sym} -200 90 0 0 {name=p4 lab=VBN}
-C {ipin.sym} -200 105 0 0 {name=p8 lab=VBC}
-C {ipin.sym} -200 120 0 0 {name=p5 lab=EN}
-C {opin.sym} -200 150 0 0 {name=p6 lab=VSP}
-C {opin.sym} -200 180 0 0 {name=p7 lab=VSN}
+C {ipin.sym} -200 120 0 0 {name=p5 lab=VBC}
+C {ipin.sym} -200 150 0 0 {name=p6 lab=EN}
+C {opin.sym} -200 180 0 0 {name=p7 lab=VSP}
+C {opin.sym} -200 210 0 0 {name=p8 lab=VSN}
 C {sym/nfet.sym} 100 0 0 0 {name=NEN model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 120 -30 0 0 {name=l1 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 80 0 0 1 {name=l2 sig_type=std_logic lab=EN}
@@ -27,158 +27,147 @@ C {lab_pin.sym} 520 30 0 0 {name=l9 sig_type=std_logic lab=VSP}
 C {lab_pin.sym} 480 0 0 1 {name=l10 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 520 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {en low: sources off, ring stops} 530 40 0 0 0.2 0.2 {}
+T {en low: both rails of the sources off, ring stops} 530 40 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 700 0 0 0 {name=NOFFN model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 720 -30 0 0 {name=l13 sig_type=std_logic lab=VSN}
 C {lab_pin.sym} 680 0 0 1 {name=l14 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 720 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sym/pfet.sym} 900 0 0 0 {name=NOFFL model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 920 30 0 0 {name=l17 sig_type=std_logic lab=vbl}
+C {sym/pfet.sym} 900 0 0 0 {name=NOFFV model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 920 30 0 0 {name=l17 sig_type=std_logic lab=dv}
 C {lab_pin.sym} 880 0 0 1 {name=l18 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 920 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sym/nfet.sym} 1100 0 0 0 {name=NR1 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1120 -30 0 0 {name=l21 sig_type=std_logic lab=vbl}
-C {lab_pin.sym} 1080 0 0 1 {name=l22 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1120 30 0 0 {name=l23 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 1120 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {one unit stack, about 1 uA for the follower} 1130 40 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 100 180 0 0 {name=NR2 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 120 150 0 0 {name=l25 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 80 180 0 1 {name=l26 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 120 210 0 0 {name=l27 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 120 180 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sym/nfet.sym} 300 180 0 0 {name=NRE model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 320 150 0 0 {name=l29 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 280 180 0 1 {name=l30 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 320 210 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 180 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sym/pfet.sym} 500 180 0 0 {name=NL1 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 520 210 0 0 {name=l33 sig_type=std_logic lab=vbl}
-C {lab_pin.sym} 480 180 0 1 {name=l34 sig_type=std_logic lab=vbl}
-C {lab_pin.sym} 520 150 0 0 {name=l35 sig_type=std_logic lab=l1}
-C {lab_pin.sym} 520 180 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sym/pfet.sym} 700 180 0 0 {name=NL2 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 720 210 0 0 {name=l37 sig_type=std_logic lab=l1}
-C {lab_pin.sym} 680 180 0 1 {name=l38 sig_type=std_logic lab=vbl}
-C {lab_pin.sym} 720 150 0 0 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 180 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sym/pfet.sym} 900 180 0 0 {name=NF1 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 920 210 0 0 {name=l41 sig_type=std_logic lab=shift}
-C {lab_pin.sym} 880 180 0 1 {name=l42 sig_type=std_logic lab=vbl}
-C {lab_pin.sym} 920 150 0 0 {name=l43 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 920 180 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sym/pfet.sym} 1100 180 0 0 {name=NF2 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1120 210 0 0 {name=l45 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 1080 180 0 1 {name=l46 sig_type=std_logic lab=vbl}
-C {lab_pin.sym} 1120 150 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 180 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {sym/pfet.sym} 100 360 0 0 {name=NFO model=pmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 120 390 0 0 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 80 360 0 1 {name=l50 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 120 330 0 0 {name=l51 sig_type=std_logic lab=shift}
-C {lab_pin.sym} 120 360 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {p follower lifts vctrl by a vsg, which tracks the vgs of nv1} 130 400 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 300 360 0 0 {name=NV1 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 320 330 0 0 {name=l53 sig_type=std_logic lab=VSP}
-C {lab_pin.sym} 280 360 0 1 {name=l54 sig_type=std_logic lab=shift}
-C {lab_pin.sym} 320 390 0 0 {name=l55 sig_type=std_logic lab=vs}
-C {lab_pin.sym} 320 360 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {v-i converter, weak inversion} 330 400 0 0 0.2 0.2 {}
-C {sym/res.sym} 500 360 0 0 {name=RDG value=8k}
-C {lab_pin.sym} 500 330 0 0 {name=l57 sig_type=std_logic lab=vs}
-C {lab_pin.sym} 500 390 0 0 {name=l58 sig_type=std_logic lab=ve}
-T {sets the tuning slope} 530 400 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 700 360 0 0 {name=NVE model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 720 330 0 0 {name=l59 sig_type=std_logic lab=ve}
-C {lab_pin.sym} 680 360 0 1 {name=l60 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 720 390 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 360 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sym/nfet.sym} 900 360 0 0 {name=NA1 model=nmos_lvt l=20n nfin=56}
-C {lab_pin.sym} 920 330 0 0 {name=l63 sig_type=std_logic lab=VSP}
-C {lab_pin.sym} 880 360 0 1 {name=l64 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 920 390 0 0 {name=l65 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 920 360 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {28 unit stacks, the constant-gm share} 930 400 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1100 360 0 0 {name=NA2 model=nmos_lvt l=20n nfin=56}
-C {lab_pin.sym} 1120 330 0 0 {name=l67 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 1080 360 0 1 {name=l68 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1120 390 0 0 {name=l69 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 1120 360 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {sym/nfet.sym} 100 540 0 0 {name=NAE model=nmos_lvt l=20n nfin=56}
-C {lab_pin.sym} 120 510 0 0 {name=l71 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 80 540 0 1 {name=l72 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 120 570 0 0 {name=l73 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 1100 0 0 0 {name=NC1 model=pmos_lvt l=20n nfin=88}
+C {lab_pin.sym} 1120 30 0 0 {name=l21 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1080 0 0 1 {name=l22 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1120 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
+T {44 charging units: fixed share, flat over temperature} 1130 40 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 100 180 0 0 {name=NC2 model=pmos_lvt l=20n nfin=88}
+C {lab_pin.sym} 120 210 0 0 {name=l25 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 80 180 0 1 {name=l26 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 120 150 0 0 {name=l27 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 120 180 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 300 180 0 0 {name=NCE model=pmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 320 210 0 0 {name=l29 sig_type=std_logic lab=VSN}
+C {lab_pin.sym} 280 180 0 1 {name=l30 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 320 150 0 0 {name=l31 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 320 180 0 0 {name=l32 sig_type=std_logic lab=VDD}
+T {enable switches sit at the drain side, where their drop only takes headroom} 330 220 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 500 180 0 0 {name=NBE model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 520 150 0 0 {name=l33 sig_type=std_logic lab=VSN}
+C {lab_pin.sym} 480 180 0 1 {name=l34 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 520 210 0 0 {name=l35 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 520 180 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {sym/nfet.sym} 700 180 0 0 {name=NB1 model=nmos_lvt l=20n nfin=41}
+C {lab_pin.sym} 720 150 0 0 {name=l37 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 680 180 0 1 {name=l38 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 720 210 0 0 {name=l39 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 720 180 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {41 fins (20.5 constant-gm units) taken back out: more at ss and 125 C, less at ff and -40 C, so the tuning gain holds over corners} 730 220 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 900 180 0 0 {name=NB2 model=nmos_lvt l=20n nfin=41}
+C {lab_pin.sym} 920 150 0 0 {name=l41 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 880 180 0 1 {name=l42 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 920 210 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 180 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {sym/nfet.sym} 1100 180 0 0 {name=NV1 model=nmos_lvt l=20n nfin=32}
+C {lab_pin.sym} 1120 150 0 0 {name=l45 sig_type=std_logic lab=dv}
+C {lab_pin.sym} 1080 180 0 1 {name=l46 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 1120 210 0 0 {name=l47 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 1120 180 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {32 fins, near weak inversion: at 0.5 V its drain dv still sits 0.11 V or more above vs} 1130 220 0 0 0.2 0.2 {}
+C {sym/res.sym} 100 360 0 0 {name=RDG value=28k}
+C {lab_pin.sym} 100 330 0 0 {name=l49 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 100 390 0 0 {name=l50 sig_type=std_logic lab=ve}
+T {sets the tuning slope with the 44 and 20.5 units} 130 400 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 300 360 0 0 {name=NVE model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 320 330 0 0 {name=l51 sig_type=std_logic lab=ve}
+C {lab_pin.sym} 280 360 0 1 {name=l52 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 320 390 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 360 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 500 360 0 0 {name=ND1 model=pmos_lvt l=20n nfin=24}
+C {lab_pin.sym} 520 390 0 0 {name=l55 sig_type=std_logic lab=dv}
+C {lab_pin.sym} 480 360 0 1 {name=l56 sig_type=std_logic lab=dv}
+C {lab_pin.sym} 520 330 0 0 {name=l57 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 520 360 0 0 {name=l58 sig_type=std_logic lab=VDD}
+T {own diode, 24 fins keep dv high for nv1} 530 400 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 700 360 0 0 {name=ND2 model=pmos_lvt l=20n nfin=24}
+C {lab_pin.sym} 720 390 0 0 {name=l59 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 680 360 0 1 {name=l60 sig_type=std_logic lab=dv}
+C {lab_pin.sym} 720 330 0 0 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 360 0 0 {name=l62 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 900 360 0 0 {name=NM1 model=pmos_lvt l=20n nfin=24}
+C {lab_pin.sym} 920 390 0 0 {name=l63 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 880 360 0 1 {name=l64 sig_type=std_logic lab=dv}
+C {lab_pin.sym} 920 330 0 0 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 360 0 0 {name=l66 sig_type=std_logic lab=VDD}
+T {unity mirror into the sum} 930 400 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1100 360 0 0 {name=NM2 model=pmos_lvt l=20n nfin=24}
+C {lab_pin.sym} 1120 390 0 0 {name=l67 sig_type=std_logic lab=VSN}
+C {lab_pin.sym} 1080 360 0 1 {name=l68 sig_type=std_logic lab=dv}
+C {lab_pin.sym} 1120 330 0 0 {name=l69 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 1120 360 0 0 {name=l70 sig_type=std_logic lab=VDD}
+C {sym/nfet.sym} 100 540 0 0 {name=NS1 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 120 510 0 0 {name=l71 sig_type=std_logic lab=VSN}
+C {lab_pin.sym} 80 540 0 1 {name=l72 sig_type=std_logic lab=VSN}
+C {lab_pin.sym} 120 570 0 0 {name=l73 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 120 540 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {sym/pfet.sym} 300 540 0 0 {name=ND1 model=pmos_lvt l=20n nfin=32}
-C {lab_pin.sym} 320 570 0 0 {name=l75 sig_type=std_logic lab=VSP}
-C {lab_pin.sym} 280 540 0 1 {name=l76 sig_type=std_logic lab=VSP}
-C {lab_pin.sym} 320 510 0 0 {name=l77 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 320 540 0 0 {name=l78 sig_type=std_logic lab=VDD}
-T {wide diode keeps vsp high enough for nv1} 330 580 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 500 540 0 0 {name=ND2 model=pmos_lvt l=20n nfin=32}
-C {lab_pin.sym} 520 570 0 0 {name=l79 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 480 540 0 1 {name=l80 sig_type=std_logic lab=VSP}
-C {lab_pin.sym} 520 510 0 0 {name=l81 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 540 0 0 {name=l82 sig_type=std_logic lab=VDD}
-C {sym/pfet.sym} 700 540 0 0 {name=NM1 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 720 570 0 0 {name=l83 sig_type=std_logic lab=VSN}
-C {lab_pin.sym} 680 540 0 1 {name=l84 sig_type=std_logic lab=VSP}
-C {lab_pin.sym} 720 510 0 0 {name=l85 sig_type=std_logic lab=mm}
-C {lab_pin.sym} 720 540 0 0 {name=l86 sig_type=std_logic lab=VDD}
-T {quarter current into the n diode} 730 580 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 900 540 0 0 {name=NM2 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 920 570 0 0 {name=l87 sig_type=std_logic lab=mm}
+T {sum diode: ring n sources copy it 2.5 times} 130 580 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 300 540 0 0 {name=NS2 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 320 510 0 0 {name=l75 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 280 540 0 1 {name=l76 sig_type=std_logic lab=VSN}
+C {lab_pin.sym} 320 570 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 540 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {sym/nfet.sym} 500 540 0 0 {name=NP1 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 520 510 0 0 {name=l79 sig_type=std_logic lab=VSP}
+C {lab_pin.sym} 480 540 0 1 {name=l80 sig_type=std_logic lab=VSN}
+C {lab_pin.sym} 520 570 0 0 {name=l81 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 520 540 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {sym/nfet.sym} 700 540 0 0 {name=NP2 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 720 510 0 0 {name=l83 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 680 540 0 1 {name=l84 sig_type=std_logic lab=VSN}
+C {lab_pin.sym} 720 570 0 0 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 540 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 900 540 0 0 {name=NQ1 model=pmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 920 570 0 0 {name=l87 sig_type=std_logic lab=VSP}
 C {lab_pin.sym} 880 540 0 1 {name=l88 sig_type=std_logic lab=VSP}
-C {lab_pin.sym} 920 510 0 0 {name=l89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 510 0 0 {name=l89 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 920 540 0 0 {name=l90 sig_type=std_logic lab=VDD}
-C {sym/nfet.sym} 1100 540 0 0 {name=NN1 model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 1120 510 0 0 {name=l91 sig_type=std_logic lab=VSN}
-C {lab_pin.sym} 1080 540 0 1 {name=l92 sig_type=std_logic lab=VSN}
-C {lab_pin.sym} 1120 570 0 0 {name=l93 sig_type=std_logic lab=nn}
-C {lab_pin.sym} 1120 540 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {sym/nfet.sym} 100 720 0 0 {name=NN2 model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 120 690 0 0 {name=l95 sig_type=std_logic lab=nn}
-C {lab_pin.sym} 80 720 0 1 {name=l96 sig_type=std_logic lab=VSN}
-C {lab_pin.sym} 120 750 0 0 {name=l97 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 720 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {sym/cap.sym} 300 720 0 0 {name=CDP value=0.2p}
-C {lab_pin.sym} 300 690 0 0 {name=l99 sig_type=std_logic lab=VSP}
-C {lab_pin.sym} 300 750 0 0 {name=l100 sig_type=std_logic lab=VDD}
-T {filters ring kickback, tau near 0.2 ns} 330 760 0 0 0.2 0.2 {}
-C {sym/cap.sym} 500 720 0 0 {name=CDN value=0.1p}
-C {lab_pin.sym} 500 690 0 0 {name=l101 sig_type=std_logic lab=VSN}
-C {lab_pin.sym} 500 750 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {sym/cwire.sym} 700 720 0 0 {name=CW1}
-C {lab_pin.sym} 700 720 0 0 {name=l103 sig_type=std_logic lab=enb}
-C {sym/cwire.sym} 900 720 0 0 {name=CW2}
-C {lab_pin.sym} 900 720 0 0 {name=l104 sig_type=std_logic lab=vbl}
-C {sym/cwire.sym} 1100 720 0 0 {name=CW3}
-C {lab_pin.sym} 1100 720 0 0 {name=l105 sig_type=std_logic lab=r1}
-C {sym/cwire.sym} 100 900 0 0 {name=CW4}
-C {lab_pin.sym} 100 900 0 0 {name=l106 sig_type=std_logic lab=r2}
-C {sym/cwire.sym} 300 900 0 0 {name=CW5}
-C {lab_pin.sym} 300 900 0 0 {name=l107 sig_type=std_logic lab=l1}
-C {sym/cwire.sym} 500 900 0 0 {name=CW6}
-C {lab_pin.sym} 500 900 0 0 {name=l108 sig_type=std_logic lab=f1}
-C {sym/cwire.sym} 700 900 0 0 {name=CW7}
-C {lab_pin.sym} 700 900 0 0 {name=l109 sig_type=std_logic lab=shift}
-C {sym/cwire.sym} 900 900 0 0 {name=CW8}
-C {lab_pin.sym} 900 900 0 0 {name=l110 sig_type=std_logic lab=vs}
-C {sym/cwire.sym} 1100 900 0 0 {name=CW9}
-C {lab_pin.sym} 1100 900 0 0 {name=l111 sig_type=std_logic lab=ve}
-C {sym/cwire.sym} 100 1080 0 0 {name=CW10}
-C {lab_pin.sym} 100 1080 0 0 {name=l112 sig_type=std_logic lab=a1}
-C {sym/cwire.sym} 300 1080 0 0 {name=CW11}
-C {lab_pin.sym} 300 1080 0 0 {name=l113 sig_type=std_logic lab=a2}
-C {sym/cwire.sym} 500 1080 0 0 {name=CW12}
-C {lab_pin.sym} 500 1080 0 0 {name=l114 sig_type=std_logic lab=dm}
-C {sym/cwire.sym} 700 1080 0 0 {name=CW13}
-C {lab_pin.sym} 700 1080 0 0 {name=l115 sig_type=std_logic lab=mm}
-C {sym/cwire.sym} 900 1080 0 0 {name=CW14}
-C {lab_pin.sym} 900 1080 0 0 {name=l116 sig_type=std_logic lab=nn}
-C {sym/cwire.sym} 1100 1080 0 0 {name=CW15}
-C {lab_pin.sym} 1100 1080 0 0 {name=l117 sig_type=std_logic lab=VSP}
-C {sym/cwire.sym} 100 1260 0 0 {name=CW16}
-C {lab_pin.sym} 100 1260 0 0 {name=l118 sig_type=std_logic lab=VSN}
+T {p diode: ring p sources copy it 2.6 times} 930 580 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1100 540 0 0 {name=NQ2 model=pmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 1120 570 0 0 {name=l91 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 1080 540 0 1 {name=l92 sig_type=std_logic lab=VSP}
+C {lab_pin.sym} 1120 510 0 0 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 540 0 0 {name=l94 sig_type=std_logic lab=VDD}
+C {sym/cwire.sym} 100 720 0 0 {name=CW1}
+C {lab_pin.sym} 100 720 0 0 {name=l95 sig_type=std_logic lab=enb}
+C {sym/cwire.sym} 300 720 0 0 {name=CW2}
+C {lab_pin.sym} 300 720 0 0 {name=l96 sig_type=std_logic lab=c1}
+C {sym/cwire.sym} 500 720 0 0 {name=CW3}
+C {lab_pin.sym} 500 720 0 0 {name=l97 sig_type=std_logic lab=c2}
+C {sym/cwire.sym} 700 720 0 0 {name=CW4}
+C {lab_pin.sym} 700 720 0 0 {name=l98 sig_type=std_logic lab=b1}
+C {sym/cwire.sym} 900 720 0 0 {name=CW5}
+C {lab_pin.sym} 900 720 0 0 {name=l99 sig_type=std_logic lab=b2}
+C {sym/cwire.sym} 1100 720 0 0 {name=CW6}
+C {lab_pin.sym} 1100 720 0 0 {name=l100 sig_type=std_logic lab=vs}
+C {sym/cwire.sym} 100 900 0 0 {name=CW7}
+C {lab_pin.sym} 100 900 0 0 {name=l101 sig_type=std_logic lab=ve}
+C {sym/cwire.sym} 300 900 0 0 {name=CW8}
+C {lab_pin.sym} 300 900 0 0 {name=l102 sig_type=std_logic lab=dv}
+C {sym/cwire.sym} 500 900 0 0 {name=CW9}
+C {lab_pin.sym} 500 900 0 0 {name=l103 sig_type=std_logic lab=d1}
+C {sym/cwire.sym} 700 900 0 0 {name=CW10}
+C {lab_pin.sym} 700 900 0 0 {name=l104 sig_type=std_logic lab=m1}
+C {sym/cwire.sym} 900 900 0 0 {name=CW11}
+C {lab_pin.sym} 900 900 0 0 {name=l105 sig_type=std_logic lab=s1}
+C {sym/cwire.sym} 1100 900 0 0 {name=CW12}
+C {lab_pin.sym} 1100 900 0 0 {name=l106 sig_type=std_logic lab=p1}
+C {sym/cwire.sym} 100 1080 0 0 {name=CW13}
+C {lab_pin.sym} 100 1080 0 0 {name=l107 sig_type=std_logic lab=q1}
+C {sym/cwire.sym} 300 1080 0 0 {name=CW14}
+C {lab_pin.sym} 300 1080 0 0 {name=l108 sig_type=std_logic lab=VSP}
+C {sym/cwire.sym} 500 1080 0 0 {name=CW15}
+C {lab_pin.sym} 500 1080 0 0 {name=l109 sig_type=std_logic lab=VSN}
+T {no filter capacitors on VSP and VSN: the ring gates load them, and the diodes must settle within a ring period} 700 1080 0 0 0.2 0.2 {}

@@ -35,23 +35,23 @@ C {lab_pin.sym} 720 -30 0 0 {name=l13 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 680 0 0 1 {name=l14 sig_type=std_logic lab=VSN}
 C {lab_pin.sym} 720 30 0 0 {name=l15 sig_type=std_logic lab=nmid}
 C {lab_pin.sym} 720 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sym/pfet.sym} 900 0 0 0 {name=NPA model=pmos_lvt l=20n nfin=6}
+C {sym/pfet.sym} 900 0 0 0 {name=NPA model=pmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 920 30 0 0 {name=l17 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 880 0 0 1 {name=l18 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 920 -30 0 0 {name=l19 sig_type=std_logic lab=top}
 C {lab_pin.sym} 920 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {input inverter, sets the unstarved speed} 930 40 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1100 0 0 0 {name=NNA model=nmos_lvt l=20n nfin=5}
+T {9p/8n: stronger inverters starve the ring more at the slow corner, which keeps its tuning gain up} 930 40 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1100 0 0 0 {name=NNA model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1120 -30 0 0 {name=l21 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1080 0 0 1 {name=l22 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1120 30 0 0 {name=l23 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 1120 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sym/pfet.sym} 100 180 0 0 {name=NPB model=pmos_lvt l=20n nfin=6}
+C {sym/pfet.sym} 100 180 0 0 {name=NPB model=pmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 120 210 0 0 {name=l25 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 80 180 0 1 {name=l26 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 120 150 0 0 {name=l27 sig_type=std_logic lab=top}
 C {lab_pin.sym} 120 180 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sym/nfet.sym} 300 180 0 0 {name=NNB model=nmos_lvt l=20n nfin=5}
+C {sym/nfet.sym} 300 180 0 0 {name=NNB model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 320 150 0 0 {name=l29 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 280 180 0 1 {name=l30 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 320 210 0 0 {name=l31 sig_type=std_logic lab=bot}
@@ -77,17 +77,17 @@ C {lab_pin.sym} 1120 150 0 0 {name=l45 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1080 180 0 1 {name=l46 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1120 210 0 0 {name=l47 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 1120 180 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sym/cap.sym} 100 360 0 0 {name=C0P value=0.55f}
+C {sym/cap.sym} 100 360 0 0 {name=C0P value=0.65f}
 C {lab_pin.sym} 100 330 0 0 {name=l49 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 100 390 0 0 {name=l50 sig_type=std_logic lab=x0p}
-T {0.55f unit, first band step near 18 %} 130 400 0 0 0.2 0.2 {}
+T {0.65f unit: 2.3:1 from band 0 to band 7 at ff keeps fmin under 2.5 GHz, widest step 23 % at ss} 130 400 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 300 360 0 0 {name=NSW0P model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 320 330 0 0 {name=l51 sig_type=std_logic lab=x0p}
 C {lab_pin.sym} 280 360 0 1 {name=l52 sig_type=std_logic lab=B[0]}
 C {lab_pin.sym} 320 390 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 360 0 0 {name=l54 sig_type=std_logic lab=VSS}
 T {bottom-plate switch, fins scale with the bit} 330 400 0 0 0.2 0.2 {}
-C {sym/cap.sym} 500 360 0 0 {name=C1P value=1.1f}
+C {sym/cap.sym} 500 360 0 0 {name=C1P value=1.3f}
 C {lab_pin.sym} 500 330 0 0 {name=l55 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 500 390 0 0 {name=l56 sig_type=std_logic lab=x1p}
 C {sym/nfet.sym} 700 360 0 0 {name=NSW1P model=nmos_lvt l=20n nfin=2}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 720 330 0 0 {name=l57 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 680 360 0 1 {name=l58 sig_type=std_logic lab=B[1]}
 C {lab_pin.sym} 720 390 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 360 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sym/cap.sym} 900 360 0 0 {name=C2P value=2.2f}
+C {sym/cap.sym} 900 360 0 0 {name=C2P value=2.6f}
 C {lab_pin.sym} 900 330 0 0 {name=l61 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 900 390 0 0 {name=l62 sig_type=std_logic lab=x2p}
 C {sym/nfet.sym} 1100 360 0 0 {name=NSW2P model=nmos_lvt l=20n nfin=4}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1120 330 0 0 {name=l63 sig_type=std_logic lab=x2p}
 C {lab_pin.sym} 1080 360 0 1 {name=l64 sig_type=std_logic lab=B[2]}
 C {lab_pin.sym} 1120 390 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 360 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {sym/cap.sym} 100 540 0 0 {name=C0N value=0.55f}
+C {sym/cap.sym} 100 540 0 0 {name=C0N value=0.65f}
 C {lab_pin.sym} 100 510 0 0 {name=l67 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 100 570 0 0 {name=l68 sig_type=std_logic lab=x0n}
 C {sym/nfet.sym} 300 540 0 0 {name=NSW0N model=nmos_lvt l=20n nfin=1}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 320 510 0 0 {name=l69 sig_type=std_logic lab=x0n}
 C {lab_pin.sym} 280 540 0 1 {name=l70 sig_type=std_logic lab=B[0]}
 C {lab_pin.sym} 320 570 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 540 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sym/cap.sym} 500 540 0 0 {name=C1N value=1.1f}
+C {sym/cap.sym} 500 540 0 0 {name=C1N value=1.3f}
 C {lab_pin.sym} 500 510 0 0 {name=l73 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 500 570 0 0 {name=l74 sig_type=std_logic lab=x1n}
 C {sym/nfet.sym} 700 540 0 0 {name=NSW1N model=nmos_lvt l=20n nfin=2}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 720 510 0 0 {name=l75 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 680 540 0 1 {name=l76 sig_type=std_logic lab=B[1]}
 C {lab_pin.sym} 720 570 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 540 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {sym/cap.sym} 900 540 0 0 {name=C2N value=2.2f}
+C {sym/cap.sym} 900 540 0 0 {name=C2N value=2.6f}
 C {lab_pin.sym} 900 510 0 0 {name=l79 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 900 570 0 0 {name=l80 sig_type=std_logic lab=x2n}
 C {sym/nfet.sym} 1100 540 0 0 {name=NSW2N model=nmos_lvt l=20n nfin=4}

@@ -21,3 +21,11 @@ VCTRL now drives a PMOS source follower (NFO) and the follower output drives the
 (NV1). The PMOS source-gate voltage moves with temperature and process in the same direction as the
 NMOS gate-source voltage, so the voltage across RDG stays near VCTRL. At VCTRL = 0.20 V it reads
 0.10 V at ss, 0.12 V at tt and 0.14 V at ff.
+
+## Later
+
+The follower was removed when vco_bias was redrawn (see Band gaps at the slow corner). Its output
+sat at VCTRL plus 0.17 to 0.21 V, which at VCTRL = 0.50 V is above a 0.665 V supply at ff, so the
+top of the control range was lost. NV1 now takes VCTRL on its gate, 32 fins wide so that it stays
+near weak inversion, and the threshold's corner shift is taken up by the VBN units that are
+subtracted from the fixed share.

@@ -18,3 +18,9 @@ saturation voltage.
 
 The diode (ND1, ND2) was widened to 32 fins, which keeps VSP near 0.40 V. The ring sources (26 fins)
 take 0.81 of the diode current, and the VSN branch takes a quarter of it.
+
+## Later
+
+NV1 no longer works into VSP. It has its own PMOS diode (dv) and a unity mirror into the summing
+node, so its drain sits at 0.37 V or more with VCTRL at 0.50 V and it stays in saturation over the
+whole control range at every corner and supply.
