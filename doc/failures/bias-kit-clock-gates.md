@@ -17,3 +17,8 @@ unless the step and the charge tolerance are small.
 The phase generator was rebuilt from the block's own transistors (two NOR gates and six
 inverters, 22 devices). The bench still drives REF through a kit inverter, so it runs with a
 tightened charge tolerance and repeats a run that stalls with a smaller step limit.
+
+The fast-start latch of the later design (an inverter on the pump node acc with a PMOS that pulls
+acc to VDD) stopped the fast corner's run at 20 ps steps in the same way, at the moment it
+flipped, because its output had only the wire capacitance. 5 fF on that output slows the edge,
+and the fast corner's runs pass at 20 ps (and the temperature runs at 40 ps).

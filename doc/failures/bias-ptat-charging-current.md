@@ -16,5 +16,5 @@ temperature.
 
 Iu no longer comes from I_B. cgm_bias servoes four PMOS unit stacks into a REF-clocked
 capacitor Cs2 held at VDD/2, so Iu = f_ref Cs2 VDD/8 and the hold voltage becomes a
-capacitor ratio times VDD. VBC carries this current to ichg_dac. The same runs gave an Iu
-ratio of 1.02 from -40 to 125 C.
+capacitor ratio times VDD. VBC carries this current to ichg_dac. The bias bench gives an Iu
+ratio of 1.019 to 1.026 from -40 to 125 C at the three corners, against 1.75 to 1.76 for I_B.

@@ -1,0 +1,58 @@
+# cgm_bias: settling after EN takes about 200 ns, not 50 ns
+
+## Seen
+
+The bias must bring VBN, VBC, VPRE and the charging current within 0.2 % of their final values
+within 50 ns of EN at every corner. The first loop's bias took about 300 ns (VBN 276 ns, Ic
+284 ns, VPRE more than 600 ns at tt), and every bench paid 0.4 to 0.6 us of simulation on REF
+to settle it.
+
+## Cause
+
+Three separate time constants set the start:
+
+- The constant-gm core starts at about a fifth of its current, and the current grows slowly
+  through 0.5 pF on VBN and VBP and 2 pF on the switched-capacitor node xs.
+- The Iu servo slews vbci from VDD with its tail current, winds up while x2 climbs, and then
+  settles through two 9 ns filter sections. Ic follows VBC at about 30 /V (weak inversion), so
+  0.2 % of Ic is 0.07 mV of VBC.
+- The switched preset divider (5 k and 50 pF) moves 8 mV from its keeper level with a 250 ns
+  time constant.
+
+## Fix
+
+- A pump counter of REF cycles (10 fF into 140 fF, detected by an inverter and latched) holds
+  a fast-start signal for about ten cycles after EN. While it is high the two filter resistors
+  are bypassed.
+- The core's capacitors are smaller (CN, CP 0.3 pF, CX 0.5 pF) and its start-up device stronger.
+- x2 and xs are cleared while EN is low. The servo's tail is doubled and its compensation
+  halved.
+- The preset divider is always on (see the VPRE note), so VPRE needs no settling.
+
+The bias bench gives the settling times in the table (cold start, EN low at the start, TRIM 16,
+schematic). The 50 ns target is not met for VBC and Ic.
+
+| corner | VBN | VBC | VPRE | Ic |
+|---|---|---|---|---|
+| tt_0v70_25c | 60 ns | 160 ns | 0 | 240 ns, still moving at 201 to 241 ns |
+| ss_0v665_125c | 88 ns | 176 ns | 0 | 240 ns, still moving at 201 to 241 ns |
+| ff_0v735_m40c | 72 ns | 132 ns | 0 | 188 ns |
+
+With 0.2 pF instead of 0.3 pF on VBC (CD in ichg_dac) Ic settled in 152 ns at tt and 140 ns at
+ff, but the ripple on Ic reached 0.0506 % at ff, over its 0.05 % limit.
+
+Attempts that did not help: a fast divider scaled by 40 for VPRE (its ratio differs by 0.4 %),
+a diode-connected unit that prebiases vbci during the fast start, parking x2 at VDD/2 while EN
+is low, a stronger slew aid, which overshoots Ic by a factor of 5 to 9, and a fast start of 20
+cycles, which overshoots it by a factor of 3 to 6. The remaining delay
+is the servo's own small-signal settling (a tail of about 25 ns time constant once x2 has
+arrived) and its slew from VDD. A servo that compares a sampled x2 (sample and hold at the end of
+each charge transfer) would leave the amplifier no sawtooth to filter and could run several
+times faster, and is the next step.
+
+## Cost
+
+With every array of identical units drawn as one device, cgm_bias and ichg_dac hold 123 transistors
+together (184 in the first loop, before the fast-start and tie devices were added). On the bias
+bench's deck at tt with a 20 ps step limit the first loop's netlists ran at 0.33 CPU-s a
+nanosecond, and the present ones at 0.23.
