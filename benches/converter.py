@@ -16,17 +16,34 @@ ENABLE = 1.5e-9
 FIRST_EDGE = 1e-9
 SWEEP_POINTS = 8
 REDISTRIBUTIONS = 8
+HOLD_PRESET = 0.6
 # Newton is never recovered once it fails at an edge, because ngspice retries from the failed
 # iterate of the OSDI devices, so the truncation check must see every femtofarad edge (chgtol).
 # A run that still stalls is repeated under gear, then at a 20 ps step limit.
 ATTEMPTS = (("trap", "100p"), ("gear", "100p"), ("trap", "20p"))
 CHARGE_TOLERANCE = "1e-17"
-# 10 Gohm on every node lets the operating point converge at -40 C; it would droop a hold by about
-# 10 mV over a comparison, so warmer corners take 1 Tohm.
-COLD_SHUNT = "1e10"
-SHUNT = "1e12"
 WAVES = ["v(ref)", "v(div)", "v(int)", "v(rdx)", "v(rdy)", "v(dis)", "v(phy)", "v(vx)", "v(vy)",
          "v(xconv.ramp)", "v(vbc)", "i(vich)"]
+
+# storage nodes of the sequencer's flops (master m1 m2, slave s1 s2) as shares of VDD
+RESET = {"ex": (1, 0, 0, 1), "ey": (1, 0, 0, 1), "c0": (0, 0, 0, 1), "c1": (1, 0, 0, 1),
+         "c2": (1, 0, 0, 1), "c3": (1, 0, 0, 1), "ph": (1, 0, 0, 1), "hd": (0, 0, 0, 1)}
+Y_START = {"ex": (1, 0, 0, 1), "ey": (0, 1, 0, 1), "c0": (0, 1, 0, 1), "c1": (1, 0, 0, 1),
+           "c2": (1, 0, 0, 1), "c3": (1, 0, 0, 1), "ph": (0, 1, 1, 0), "hd": (0, 1, 0, 1)}
+
+
+def flop_levels(table, vdd, instance):
+    return {f"{instance}.{flop}{node}": level * vdd
+            for flop, levels in table.items()
+            for node, level in zip(("m1", "m2", "s1", "s2"), levels)}
+
+
+def y_start(vdd, instance="xseq"):
+    """fvc_seq at the start of a Y phase: PHY high, count 0, HOLD set, both edge flops clear.
+
+    DIV must be low at the start, or the open slave of the DIV flop takes the armed master.
+    """
+    return flop_levels(Y_START, vdd, instance)
 
 
 def converter_lines(vdd="vdd", vss="0", ref="ref", div="div", en="en", ich="ich", vx="vx", vy="vy",
@@ -49,10 +66,33 @@ def tie(net, level):
     return [f"xtie{net} 0 vbench {net} {cell}"]
 
 
-def deck(corner, delta, phase, stop, state):
+def cards(kind, values):
+    items = [f"v({node})={value:.5f}" for node, value in values.items()]
+    return [f"{kind} " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+
+
+def charging_lines():
+    """cgm_bias and ichg_dac at TRIM, feeding ICH through a current probe."""
+    lines = tie("enbias", 1) + tie("stepy", 0)
+    codes = [(TRIM >> bit) & 1 for bit in reversed(range(5))]
+    for bit, level in enumerate(codes):
+        lines += tie(f"trim{4 - bit}", level)
+    lines += ["xbias vdd 0 ref enbias vbn vbp vbc vpre cgm_bias",
+              "xdac vdd 0 vbc trim4 trim3 trim2 trim1 trim0 stepy dac ichg_dac",
+              "vich dac ich 0"]
+    return lines
+
+
+def deck(corner, delta, phase, state, enable=ENABLE, start=None, div_start=None):
+    """Converter with its bias, DAC and the OTA's input on the holds.
+
+    With start=None EN is low until enable and the flops start reset; otherwise EN is high and
+    start holds the sequencer's storage nodes for the operating point.
+    """
     period = 1.0 / corner.fref
     div_period = period * (1 + delta)
-    div_start = FIRST_EDGE + phase * period
+    if div_start is None:
+        div_start = FIRST_EDGE + phase * period
     lines = ["vip vdd 0 {vdd}", "vbench vbench 0 {vdd}"]
 
     # clocks and enable
@@ -60,28 +100,26 @@ def deck(corner, delta, phase, stop, state):
                            f"{period:.6e})")
     lines += driven("div", f"pulse({{vdd}} 0 {div_start:.6e} 20p 20p {DIV_WIDTH - 20e-12:.6e} "
                            f"{div_period:.6e})")
-    lines += driven("en", f"pwl(0 {{vdd}} {ENABLE:.6e} {{vdd}} {ENABLE + 20e-12:.6e} 0)")
+    if start is None:
+        lines += driven("en", f"pwl(0 {{vdd}} {enable:.6e} {{vdd}} {enable + 20e-12:.6e} 0)")
+    else:
+        lines += driven("en", "0")
 
-    # bias and charging current
-    lines += tie("enbias", 1) + tie("stepy", 0) + tie("pre", 1)
-    codes = [(TRIM >> bit) & 1 for bit in reversed(range(5))]
-    for bit, level in enumerate(codes):
-        lines += tie(f"trim{4 - bit}", level)
-    lines += ["xbias vdd 0 ref enbias vbn vbp vbc vpre cgm_bias",
-              "xdac vdd 0 vbc trim4 trim3 trim2 trim1 trim0 stepy dac ichg_dac",
-              "vich dac ich 0"]
+    lines += charging_lines() + converter_lines()
 
-    # converter, loaded by the amplifier parked on VPRE
-    lines += converter_lines()
-    lines += ["xota vdd 0 vy vx vbn pre vpre out ota"]
+    # the reworked ota's input (512-fin pmos and nmos a side) loads the holds
+    lines += ["xload vdd 0 vy vx vbn ota_input"]
     lines += [f"cw{net} {net} 0 {{cwire*cscale}}"
-              for net in ("ref", "div", "en", "ich", "dac", "vx", "vy", "phy", "out")]
+              for net in ("ref", "div", "en", "ich", "dac", "vx", "vy", "phy")]
 
-    # the bias nodes and holds are preset for the operating point and released at the start
-    start = {"vx": corner.vdd / 2, "vy": corner.vdd / 2}
-    start.update(state)
-    cards = [f"v({node})={value:.5f}" for node, value in start.items()]
-    lines += [".ic " + " ".join(cards[index:index + 6]) for index in range(0, len(cards), 6)]
+    # bias and holds preset for the operating point only, flops reset or held
+    preset = {"vx": HOLD_PRESET * corner.vdd, "vy": HOLD_PRESET * corner.vdd}
+    preset.update(state)
+    if start is None:
+        lines += cards(".nodeset", flop_levels(RESET, corner.vdd, "xseq"))
+    else:
+        preset.update(start)
+    lines += cards(".ic", preset)
     return lines
 
 
@@ -92,16 +130,13 @@ def stop_time(period, delta):
     return y_end + 2 * period + 1.5e-9
 
 
-def simulate(corner, name, delta, phase, state):
-    period = 1.0 / corner.fref
-    stop = stop_time(period, delta)
-    lines = deck(corner, delta, phase, stop, state)
-    shunt = COLD_SHUNT if corner.temp < 0 else SHUNT
+def simulate(corner, name, lines, stop, save=WAVES):
     for attempt, (method, limit) in enumerate(ATTEMPTS):
-        tran = [f".option method={method} chgtol={CHARGE_TOLERANCE} rshunt={shunt}",
+        tran = [f".option method={method} chgtol={CHARGE_TOLERANCE}",
                 f".tran 10p {stop:.6e} 0 {limit}"]
         try:
-            return spice.run(corner, name, "\n".join(lines + tran), save=WAVES)
+            return spice.run(corner, name, "\n".join(lines + tran), save=save,
+                             includes=["benches/converter_load.sp"])
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error) or attempt == len(ATTEMPTS) - 1:
                 raise
@@ -130,25 +165,39 @@ def read(corner, result):
                                f"VBC at {np.mean(result['v(vbc)'][inside]):.3f} V")
 
     # phase of DIV against REF at the start of the Y phase
-    y_start = crossings(t, result["v(phy)"], level, "rise")[0]
+    y_begin = crossings(t, result["v(phy)"], level, "rise")[0]
     ref_edges = crossings(t, result["v(ref)"], level, "rise")
     div_edges = crossings(t, result["v(div)"], level, "rise")
-    first_div = div_edges[div_edges > y_start][0]
+    first_div = div_edges[div_edges > y_begin][0]
     last_ref = ref_edges[ref_edges <= first_div][-1]
     return {"vx": vx, "vy": vy, "cycles": int(cycles[0]), "share": step, "ich_a": ich,
             "phase": (first_div - last_ref) / period, **timing}
 
 
 def settled_bias(corner):
-    return bias.characterise(corner)["state"]
+    """Bias node voltages after the bias bench's cold start at TRIM, as .ic values."""
+    period = 1.0 / corner.fref
+    lines = bias.common(period) + bias.charging(TRIM)
+    result = bias.simulate(corner, "converter_bias", lines, bias.SETTLED_END, ["all"])
+    state = {}
+    for name, values in result.data.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if node in ("vbn", "vbp", "vbc", "vpre") or (node.startswith("xbias.") and "#" not in node):
+            state[node] = float(values[-1])
+    if not {"vbn", "vbp", "vbc", "vpre"} <= state.keys():
+        raise spice.SimulationError("converter_bias wrote no bias node voltages")
+    return state, result.cpu_s
 
 
 def characterise(corner, phase=PHASE):
     """Converter figures at the corner from runs at DIV periods T(1 + DELTA) and T(1 - DELTA)."""
     before = spice.children_cpu()
-    state = settled_bias(corner)
+    state, bias_cpu = settled_bias(corner)
+    period = 1.0 / corner.fref
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {sign: pool.submit(simulate, corner, f"converter_{name}", sign * DELTA, phase, state)
+        jobs = {sign: pool.submit(simulate, corner, f"converter_{name}",
+                                  deck(corner, sign * DELTA, phase, state),
+                                  stop_time(period, sign * DELTA))
                 for sign, name in ((1, "long"), (-1, "short"))}
         runs = {sign: read(corner, job.result()) for sign, job in jobs.items()}
     long, short = runs[1], runs[-1]
@@ -161,22 +210,54 @@ def characterise(corner, phase=PHASE):
         "gain_v": gain,
         "offset_pct": holds.static_error_pct(equal, hold, gain),
         "settle_pct": 100 * holds.phase_settling(long["share"], REDISTRIBUTIONS),
+        "share": long["share"],
         "tau_s": long["int_low"],
         "tau1_s": long["tau1"],
         "tau2_s": long["tau2"],
         "comparison_cycles": [long["cycles"], short["cycles"]],
         "ich_a": long["ich_a"],
+        "state": state,
         "runs": runs,
+        "bias_cpu_s": bias_cpu,
         "cpu_s": spice.children_cpu() - before,
     }
 
 
-def phase_sweep(corner, gain, points=SWEEP_POINTS):
+def y_start_run(corner, state, hold):
+    """From y_start, the next DIV edge must start a Y sequence without a redistribution."""
+    period = 1.0 / corner.fref
+    div_start = FIRST_EDGE + PHASE * period
+    preset = y_start(corner.vdd)
+    lines = deck(corner, 0.0, PHASE, {**state, "vx": hold, "vy": hold}, start=preset,
+                 div_start=div_start)
+    stop = div_start + 0.9 * period
+    result = simulate(corner, "converter_ystart", lines, stop)
+    t = result["time"]
+    level = corner.vdd / 2
+    div_edge = crossings(t, result["v(div)"], level, "rise")[0]
+    int_falls = crossings(t, result["v(int)"], level, "fall")
+    int_rises = crossings(t, result["v(int)"], level, "rise")
+    if result["v(phy)"][0] < level or result["v(phy)"][-1] < level:
+        raise MeasurementError("PHY is not high through the start of the Y phase")
+    if result["v(xconv.ramp)"][0] > 0.05 * corner.vdd:
+        raise MeasurementError(f"C1 starts at {result['v(xconv.ramp)'][0]:.3f} V, not discharged")
+    if int_falls.size or int_rises.size != 1 or int_rises[0] < div_edge:
+        raise MeasurementError("INT does not stay low until the first DIV edge and then rise")
+    if np.max(result["v(rdy)"]) > level or np.max(result["v(rdx)"]) > level:
+        raise MeasurementError("a redistribution pulse in the first sequence of the Y phase")
+    ramp_end = float(result["v(xconv.ramp)"][-1])
+    return {"div_edge_s": div_edge, "int_rise_s": int_rises[0], "ramp_end_v": ramp_end,
+            "ramp_start_v": float(result["v(xconv.ramp)"][0]), "cpu_s": result.cpu_s,
+            "stop_s": stop}
+
+
+def phase_sweep(corner, gain, state, points=SWEEP_POINTS):
     """Static error at equal periods for DIV placed at points phases across the REF period."""
-    state = settled_bias(corner)
+    period = 1.0 / corner.fref
     phases = [index / points for index in range(points)]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(simulate, corner, f"converter_phase{index}", 0.0, phase, state)
+        jobs = [pool.submit(simulate, corner, f"converter_phase{index}",
+                            deck(corner, 0.0, phase, state), stop_time(period, 0.0))
                 for index, phase in enumerate(phases)]
         runs = [read(corner, job.result()) for job in jobs]
     errors = [holds.static_error_pct(run["vy"], run["vx"], gain) for run in runs]
@@ -186,25 +267,42 @@ def phase_sweep(corner, gain, points=SWEEP_POINTS):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", action="store_true", help="also sweep the DIV phase")
+    parser.add_argument("--y-start", action="store_true",
+                        help="only the short run from the start of a Y phase")
     args = parser.parse_args()
     corner = spice.Corner.from_env()
-    result = characterise(corner)
 
+    if args.y_start:
+        state, bias_cpu = settled_bias(corner)
+        start = y_start_run(corner, state, HOLD_PRESET * corner.vdd)
+        print(f"Y start: C1 at {start['ramp_start_v'] * 1e3:.1f} mV, DIV edge at "
+              f"{start['div_edge_s'] * 1e9:.3f} ns, INT rises at {start['int_rise_s'] * 1e9:.3f} ns "
+              f"with no redistribution, C1 at {start['ramp_end_v']:.3f} V at "
+              f"{start['stop_s'] * 1e9:.2f} ns; {bias_cpu:.0f} s CPU for the bias, "
+              f"{start['cpu_s']:.0f} s for the run")
+        print(f"ystart_int_rise_ns = {start['int_rise_s'] * 1e9:.4f}")
+        return
+
+    result = characterise(corner)
+    print(f"bias settled in its own cold-start run, {result['bias_cpu_s']:.0f} s CPU")
     for sign, run in sorted(result["runs"].items(), reverse=True):
         print(f"run at DIV period T*(1{sign * DELTA:+.2f}): comparison of {run['cycles']} REF cycles, "
               f"DIV {run['phase']:.3f} T after REF at the Y start, VX {run['vx']:.5f} V, "
               f"VY {run['vy']:.5f} V")
     print(f"sequence: tau1 {result['tau1_s'] * 1e12:.0f} ps, tau2 {result['tau2_s'] * 1e12:.0f} ps, "
-          f"INT low {(result['tau_s']) * 1e12:.0f} ps in all, ICH {result['ich_a'] * 1e6:.2f} uA")
-    print(f"converter runs took {result['cpu_s']:.0f} s of CPU (schematic fvc, fvc_seq, ota, "
-          f"cgm_bias and ichg_dac)")
+          f"INT low {result['tau_s'] * 1e12:.0f} ps in all, ICH {result['ich_a'] * 1e6:.2f} uA, "
+          f"one redistribution closes {result['share'] * 100:.1f} % of the gap")
+    print(f"converter bench took {result['cpu_s']:.0f} s of CPU (schematic fvc, fvc_seq, cgm_bias, "
+          f"ichg_dac and the ota's input devices)")
     print(f"hold_v = {result['hold_v']:.5f}")
     print(f"gain_v = {result['gain_v']:.5f}")
+    print(f"tau_ns = {result['tau_s'] * 1e9:.4f}")
     print(f"offset_pct = {result['offset_pct']:.4f}")
     print(f"settle_pct = {result['settle_pct']:.3f}")
+    print(f"cpu_s = {result['cpu_s']:.1f}")
 
     if args.sweep:
-        phases, runs, errors = phase_sweep(corner, result["gain_v"])
+        phases, runs, errors = phase_sweep(corner, result["gain_v"], result["state"])
         for phase, run, error in zip(phases, runs, errors):
             print(f"phase {phase:.3f} T: static error {error:.4f} %, comparison of "
                   f"{run['cycles']} REF cycles")
@@ -213,7 +311,8 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        with spice.timed("converter"):
+            main()
     except (spice.SimulationError, MeasurementError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         sys.exit(1)

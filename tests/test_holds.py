@@ -111,3 +111,19 @@ def test_garbled_waveform_fails():
         holds.pulses(t, v, LEVEL)
     with pytest.raises(MeasurementError):
         holds.value_at(t, t, 11e-9)
+
+
+def test_y_start_holds_the_sequencer_armed_for_div():
+    from benches.converter import y_start
+    state = y_start(0.7, "xcore.xseq")
+    assert state["xcore.xseq.phs1"] == pytest.approx(0.7)
+    assert state["xcore.xseq.phs2"] == pytest.approx(0.0)
+    assert state["xcore.xseq.hds1"] == pytest.approx(0.0)
+    assert state["xcore.xseq.eym1"] == pytest.approx(0.0)
+    assert state["xcore.xseq.exm1"] == pytest.approx(0.7)
+    for flop in ("ex", "ey", "c0", "c1", "c2", "c3"):
+        assert state[f"xcore.xseq.{flop}s1"] == pytest.approx(0.0)
+    for flop in ("ex", "ey", "c0", "c1", "c2", "c3", "ph", "hd"):
+        assert state[f"xcore.xseq.{flop}s1"] + state[f"xcore.xseq.{flop}s2"] == pytest.approx(0.7)
+        assert state[f"xcore.xseq.{flop}m1"] + state[f"xcore.xseq.{flop}m2"] == pytest.approx(0.7)
+    assert len(state) == 32

@@ -79,17 +79,17 @@ C {lab_pin.sym} 1120 150 0 0 {name=l45 lab=DUMP}
 C {lab_pin.sym} 1120 210 0 0 {name=l46 lab=VSS}
 T {holds DUMP through the ramp} 1100 230 0 0 0.2 0.2 {}
 T {integrating capacitor and reset} 0 280 0 0 0.2 0.2 {}
-C {sym/cap.sym} 0 360 0 0 {name=C1 value=100f}
+C {sym/cap.sym} 0 360 0 0 {name=C1 value=120f}
 C {lab_pin.sym} 0 330 0 0 {name=l47 lab=RAMP}
 C {lab_pin.sym} 0 390 0 0 {name=l48 lab=VSS}
-T {shared by REF and DIV} -20 410 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 100 360 0 0 {name=NNDIS model=nmos_lvt l=20n nfin=8}
+T {120 fF keeps the hold at TRIM 16 under 0.45 V at ff, where tau is shortest} -20 410 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 100 360 0 0 {name=NNDIS model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 120 330 0 0 {name=l49 lab=RAMP}
 C {lab_pin.sym} 80 360 0 0 {name=l50 lab=DIS}
 C {lab_pin.sym} 120 390 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 120 360 0 0 {name=l52 lab=VSS}
-T {empties C1 well inside tau2} 80 410 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 260 360 0 0 {name=NNDISD model=nmos_lvt l=20n nfin=4}
+T {16 fins: C1 from 0.45 V to a few mV within tau2 at ss} 80 410 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 260 360 0 0 {name=NNDISD model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 280 330 0 0 {name=l53 lab=RAMP}
 C {lab_pin.sym} 240 360 0 0 {name=l54 lab=DISN}
 C {lab_pin.sym} 280 390 0 0 {name=l55 lab=RAMP}
@@ -119,6 +119,7 @@ C {lab_pin.sym} 460 540 0 0 {name=l70 lab=RDX}
 C {lab_pin.sym} 500 510 0 0 {name=l71 lab=VX}
 C {lab_pin.sym} 500 540 0 0 {name=l72 lab=VDD}
 C {sym/cap.sym} 640 540 0 0 {name=C2x value=100f}
+T {with the ota's input, one redistribution closes about half the gap} 600 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 510 0 0 {name=l73 lab=VX}
 C {lab_pin.sym} 640 570 0 0 {name=l74 lab=VSS}
 C {sym/nfet.sym} 0 720 0 0 {name=NNRDY model=nmos_lvt l=20n nfin=8}

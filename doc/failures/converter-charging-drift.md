@@ -22,6 +22,9 @@ node), and VBC moved by 0.6 mV during the run, which is enough for 1 % of Iu.
 
 ## Fix
 
-None yet. The figure is kept as a bench result, not as the converter's offset. The next step is a
-settling stretch of the same deck before the comparison, or a preset taken from this deck's own
-settled state.
+None yet. The figure is kept as a bench result, not as the converter's offset. The bench now takes
+the bias state from the bias bench's cold start (241 ns) and runs without a shunt, and the drift
+is still there. At tt (runs converter_long and converter_short, 120 fF C1, 12 and 8 delay stages)
+the ramp peak rises from 0.389 to 0.4016 V over the X phase and falls by 4 mV over the Y phase,
+so VY at T(1 + 0.01) ends 1.8 mV below VX and the static error reads -1.31 %. The next step is a
+preset taken from this deck's own settled state, or the bias's fast start.

@@ -2,27 +2,24 @@
 
 ## Seen
 
-At ff, 0.735 V and -40 C the DC operating point of the sequencer failed: gmin stepping, true gmin
-stepping and source stepping all gave up and every node of the first kit cell went to NaN. A chain
-of five starved inverters behind one kit inverter failed the same way, and so did three kit hold
-buffers (HB4xp67_ASAP7_75t_L). Single devices, one kit inverter and the typical and slow corners
-converged.
+At ff, 0.735 V and -40 C the DC operating point of the converter deck fails: gmin stepping, true
+gmin stepping, source stepping and the transient operating point all give up, and every node goes
+to NaN. The typical and slow corners converge without a shunt. Run alone at ff, fvc converges and
+so does the bias deck, but fvc_seq with fvc does not, from reset (EN low) with `.nodeset` on every
+flop, with `.ic` on every node of fvc_seq, or with `itl1=2000`, which ran over 5 CPU-minutes
+without an answer. A shunt of 1 Tohm or 1 Pohm on every node does not help, 10 Gohm does.
 
 ## Cause
 
-Near -40 C the stacked fins are deep in subthreshold with very high gain, and Newton from an
-all-zero start does not find the operating point of cascaded stages. More gmin (1e-9) did not
-help. A shunt of 1 Gohm on every node did, but it would discharge the hold capacitors.
+Part of it is the kit's NOR3xp33_ASAP7_75t_L. With all three inputs high its two PMOS stack nodes
+sit between off devices, and a lone NOR3 with its inputs tied to VDD has no operating point at ff
+and -40 C (NOR2, NOR4, AOI21, AO21 and the inverters converge alone). The counter's NEXT3 was such
+a NOR3 of Q2N, Q1N and Q0N, all high at reset. The rest was not found. Removing single kit cells or
+single flops of fvc_seq does not make the deck converge, so more than one stage of it is involved.
 
 ## Fix
 
-The starved stages and the kit flip-flops are gone from fvc_seq, but the operating point of the
-sequencer, converter, DAC and bias at ff still failed without help, with the bias enabled or
-disabled. Two measures make it converge without `uic` at every corner:
-
-- The bias nodes that the bias bench hands over are preset with `.ic`, which holds them only
-  while the operating point is found. The bias is then settled from the start.
-- A 10 Gohm shunt is placed on every node at -40 C (`rshunt`), as in the bias bench. Warmer
-  corners use 1 Tohm, which droops a hold by about 0.1 mV over a comparison.
-
-EN is still held low for the first 1.5 ns, so every flop of fvc_seq starts reset.
+NEXT3 is now a NOR2 of Q2N and the inverted CARRY. The converter bench no longer sets `rshunt` at
+any corner (a 10 Gohm shunt droops a hold by about 10 mV over a comparison) and starts with EN low
+and `.nodeset` on the flops, so it runs at tt and ss and fails at ff. The operating point at ff
+without a shunt is still open.

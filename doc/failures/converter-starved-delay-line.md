@@ -19,9 +19,11 @@ showed the same trend: with 2 to 4 fF on each stage it failed at tt, with 1 fF o
 
 ## Fix
 
-tau1 and tau2 come from 14 INVxp33_ASAP7_75t_L stages each, every stage loaded with 1 fF. Each
+tau1 and tau2 come from chains of INVxp33_ASAP7_75t_L stages, every stage loaded with 1 fF. Each
 edge lasts about 20 ps, the step stays near 1 to 2 ps through the line and no gate switches
 faster than its input by a large factor. The line costs about seven time points per stage edge.
+The chains had 14 stages each when the table below was taken. They now have 12 and 8 (see the note
+on the long tau).
 
 | corner | tau1 | tau2 | INT to RD | RD to DIS | DIS to INT |
 |---|---|---|---|---|---|

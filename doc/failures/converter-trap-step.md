@@ -31,3 +31,16 @@ cgm_bias runs 100 ns under trap and under gear at a 100 ps step limit at all thr
 | ff_0v735_m40c | gear | 1000 | 945 s |
 
 The converter bench runs trap at 100 ps first and falls back to gear, then to a 20 ps limit.
+
+The cost of the converter side at tt, trap at a 100 ps step limit, schematic, 21.5 ns from EN low:
+
+| deck | time points a ns | CPU a ns |
+|---|---|---|
+| fvc_seq with 14 + 14 delay stages, fvc, cgm_bias, ichg_dac, ota of 1 141 devices, 1 Tohm shunt | 119 | 14.1 s |
+| the same with 12 + 8 delay stages, 16-fin discharge and 120 fF C1 | 109 | 15.0 s |
+| converter bench, with the ota's input devices alone and the reworked bias (91 ns runs) | 121 | 3.0 s |
+
+Most time points fall within 1.5 ns of each REF edge, where the sequence and then the reset of
+GO run through the delay line at steps of about 4 ps. Eight fewer stages saved 8 % of the time
+points. The cost of a time point follows the device count, and the old OTA's arrays were
+most of it. The CPU figures vary by about 10 % with the load of the shared machine.

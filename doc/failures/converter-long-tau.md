@@ -1,0 +1,38 @@
+# tau too long at the slow corner
+
+## Seen
+
+With 14 loaded kit-inverter stages for each of tau1 and tau2, INT stayed low for 795 ps at tt
+(schematic, 21.5 ns deck of fvc_seq, fvc, cgm_bias, ichg_dac and ota). The delay line scales with
+the process, about 0.63 times the typical delay at ff and 1.59 times at ss, so tau1 + tau2 reached
+1.13 ns at ss, 28 % of the REF period. The hold at ss then falls by the same share, and the trim
+must raise it towards the top of the OTA's input range.
+
+## Cause
+
+Every stage of the line is a kit gate, so its delay follows the process, supply and temperature
+of the corner by about 2.5 to 1 from ss to ff. A line that is long enough for the redistribution
+at ff is far too long at ss.
+
+## Fix
+
+tau1 now comes from 12 stages and tau2 from 8. C1 empties through 16 fins (see the note on the
+incomplete discharge), so tau2 needs fewer stages than tau1. The figures below are from the
+converter bench (`signoff sim` on a copy of the configuration), except ff, where the bench has no
+operating point (see the note on the cold operating point) and the timing comes from a 14 ns run
+of the same deck with a 10 Gohm shunt and no bias preset, which leave the timing as it is.
+
+| corner | tau1 | tau2 | INT low (tau) | one redistribution | settled in a phase |
+|---|---|---|---|---|---|
+| tt_0v70_25c | 293 ps | 223 ps | 598 ps | 48.5 % | 99.50 % |
+| ss_0v665_125c | 465 ps | 350 ps | 934 ps | 49.4 % | 99.57 % |
+| ff_0v735_m40c | 185 ps | 143 ps | 385 ps | not run | not run |
+
+The hold at TRIM 16 and equal periods is 0.398 V at tt and 0.327 V at ss, in the same runs.
+
+tau at ss is 34 ps above the 0.9 ns aim and tau at ff stays below the 0.6 ns aim, because no gate delay of the kit tracks less than 2.5 to 1
+over the corners. A delay from a capacitor and a resistor tracks 1.8 to 1 (both scale with the
+corner), and a line of one resistor and 10 fF per tau, detected by a kit inverter, was tried at tt.
+It stopped with "Timestep too small" at the first sequence at both a 100 ps and a 20 ps step
+limit, for the reason given in the note on the starved delay line, so it was dropped. A delay
+that holds 0.6 to 0.9 ns at every corner needs a bias current into fvc_seq.
