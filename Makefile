@@ -11,7 +11,7 @@ VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists kit osdi build test pytest signoff loop loop48 plots clean
+.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 plots clean
 all: build
 
 build: netlists kit osdi
@@ -43,18 +43,26 @@ signoff: build
 	@cat signoff/pending
 	$(SIGNOFF) run signoff/celfvc.toml; status=$$?; \
 	  echo "bench wall and CPU times:"; \
-	  grep -h " bench: wall " build/signoff/celfvc/spec/*/*/command.log; \
+	  grep -H " bench: wall " build/signoff/celfvc/spec/*/*/command.log; \
+	  grep -h " bench: wall " build/signoff/celfvc/spec/*/*/command.log | awk \
+	    '{ for (i = 1; i < NF; i++) if ($$i == "CPU") sum += $$(i + 1) } \
+	     END { printf "CPU of every bench job: %.1f minutes\n", sum / 60 }'; \
 	  exit $$status
 
 test: build pytest signoff
 
-# the whole transistor run of the main job holds a whole comparison (20 REF cycles)
+# the main job: the whole transistor run at the corner and its lock plot
 loop: build
-	CELFVC_LOOP_CYCLES=20 $(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER) --out build/loop
-	$(PYTHON) -m celfvc.plots lock build/loop/spec/loop/$(CORNER)_mdiv_16 doc/lock_transient.png
+	$(SIGNOFF) sim signoff/celfvc.toml whole --corner $(CORNER) --out build/loop
+	$(PYTHON) -m celfvc.plots lock build/loop/spec/whole/$(CORNER)_mdiv_16 doc/lock_transient.png
+
+# the settling run at the corner and its plot
+settle: build
+	$(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER) --out build/settle
+	$(PYTHON) -m celfvc.plots lock build/settle/spec/loop/$(CORNER)_mdiv_16 doc/settling_tt.png
 
 loop48: build
-	CELFVC_LOOP_CYCLES=48 $(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER) --out build/loop48
+	CELFVC_WHOLE_CYCLES=48 $(SIGNOFF) sim signoff/celfvc.toml whole --corner $(CORNER) --out build/loop48
 
 plots: build
 	$(SIGNOFF) sim signoff/celfvc.toml vco --corner $(CORNER) --out build/plots

@@ -1,114 +1,59 @@
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from benches import divider, vco
-from celfvc import measure, model, spice
+from benches import bias, converter, ota, vco
+from celfvc import holds, measure, model, spice
 
 MDIV = int(float(os.environ.get("SIGNOFF_MDIV", "16")))
 TRIM = 16
-START_BAND = 1
+START_BAND = 2
+SETTLE_ERROR = 0.005
 STEP_ERROR = 0.02
-# REF cycles of the whole transistor run: three in CI, where they cost about 15 CPU-minutes at tt,
-# 20 in the make target loop and 48 in loop48
-WHOLE_CYCLES = int(os.environ.get("CELFVC_LOOP_CYCLES", "3"))
-PRESET_RELEASE = 2e-9
-ICH_NOMINAL = 12.8e-6
-TAU_ESTIMATE = 0.92e-9
-C1 = 100e-15
-RING_START = 4e-9
-BIAS_SETTLE = 0.5e-6
+SETTLE_CYCLES = int(os.environ.get("CELFVC_SETTLE_CYCLES", "80"))
+WHOLE_CYCLES = int(os.environ.get("CELFVC_WHOLE_CYCLES", "12"))
+C1 = 120e-15
+C2 = 100e-15
+TAU_GUESS = 0.6e-9
+BALANCE_TOLERANCE = 2e-3
+# REF rises at whole periods, and the fitted oscillator's DIV half a period later
+PHASE0 = MDIV / 2
+POWER_FROM = 2e-9
+DECKS = Path(__file__).resolve().parent
 CORE = ["spice/vco_ring.sp", "spice/divider.sp", "spice/fll_core.sp"]
-
-# The default charge tolerance lets a step jump a 20 ps edge of these femtofarad nodes, and Newton
-# then fails, so it is set near the charge of one of them.
-TRAN_OPTIONS = ".option method=gear chgtol=1e-17"
+TRAN = ".option method=trap chgtol=1e-17 gminsteps=200"
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def ties(codes):
-    """Static codes from kit tie cells, as the logic's flops would hold them."""
-    lines = []
-    for net, level in codes.items():
-        cell = "TIEHIx1_ASAP7_75t_L" if level else "TIELOx1_ASAP7_75t_L"
-        lines.append(f"xtie_{net} 0 vbench {net} {cell}")
-    return lines
-
-
-def reference(period):
-    """REF from a pulse with 20 ps edges through two kit inverters."""
-    half = period / 2
-    return [f"vrefsrc refsrc 0 pulse(0 {{vdd}} {half:.6e} 20p 20p {half - 20e-12:.6e} {period:.6e})",
-            "xrefa 0 vbench refsrc refb INVx2_ASAP7_75t_L",
-            "xrefb 0 vbench refb ref INVx4_ASAP7_75t_L"]
-
-
-def preset_driver(release):
-    """PRE held high from a PWL through two kit inverters until release."""
-    return [f"vpresrc presrc 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)",
-            "xprea 0 vbench presrc preb INVx1_ASAP7_75t_L",
-            "xpreb 0 vbench preb pre INVx1_ASAP7_75t_L"]
-
-
-def supplies():
-    # the IP's supply is kept apart from the bench drivers' so that its current is the IP's alone
-    return ["vip vdd 0 {vdd}", "vbench vbench 0 {vdd}"]
+def params_lines(values):
+    return [f".param {name}={value:.9g}" for name, value in values.items()]
 
 
 def ic_lines(values):
     cards = [f"v({name})={value:.9f}" for name, value in sorted(values.items())]
-    return [".ic " + " ".join(cards[index:index + 8]) for index in range(0, len(cards), 8)]
+    return [".ic " + " ".join(cards[index:index + 6]) for index in range(0, len(cards), 6)]
 
 
-def bias_state(corner):
-    """Settled voltages of the bias nodes, named as in the whole transistor run."""
-    codes = {"en": 1, "stepy": 0}
-    codes.update(zip(["t4", "t3", "t2", "t1", "t0"], bits(TRIM, 5)))
-    body = "\n".join(supplies() + reference(1.0 / corner.fref) + ties(codes) + [
-        "xbias vdd 0 ref en vbn vbp vbc vpre cgm_bias",
-        "xdac vdd 0 vbc t4 t3 t2 t1 t0 stepy ich ichg_dac",
-        "rload ich 0 {33k*rscale}",
-        TRAN_OPTIONS, f".tran 50p {BIAS_SETTLE:.6e} {BIAS_SETTLE - 20e-9:.6e} 50p"])
-    result = spice.run(corner, "loop_bias", body, save=["all"])
-    vbn = result["vbn"]
-    if abs(vbn[-1] - vbn[0]) > 0.002 * abs(vbn[-1]):
-        raise measure.MeasurementError(f"VBN still moves from {vbn[0]:.4f} to {vbn[-1]:.4f} V")
-    outputs = {"vbn": "xdut.vbn", "vbp": "xdut.xconv.vbp", "vbc": "xdut.xconv.vbc",
-               "vpre": "xdut.xconv.vpre"}
-    state = {}
-    for name, values in result.data.items():
-        node = name[2:-1] if name.startswith("v(") else name
-        if node in outputs:
-            state[outputs[node]] = float(values[-1])
-        elif node.startswith("xbias.") and "#" not in node:
-            state[f"xdut.xconv.{node}"] = float(values[-1])
-    return state, result.cpu_s
+def codes(band):
+    values = dict(zip(["t4", "t3", "t2", "t1", "t0"], bits(TRIM, 5)))
+    values.update(zip(["b2", "b1", "b0"], bits(band, 3)))
+    values.update(zip(["p3", "p2", "p1", "p0"], bits(MDIV // 2, 4)))
+    values["s"] = MDIV % 2
+    return values
 
 
-def ring_initial(state):
-    """The settled bias as the oscillator bench's initial conditions."""
-    names = {"xdut.vbn": "VBN", "xdut.xconv.vbp": "vbp", "xdut.xconv.vbc": "vbc",
-             "xdut.xconv.vpre": "vpre"}
-    lines = []
-    for node, value in state.items():
-        if node in names:
-            lines.append(f".ic v({names[node]})={value:.6g}")
-        elif node.startswith("xdut.xconv.xbias."):
-            lines.append(f".ic v(xcgm.{node[len('xdut.xconv.xbias.'):]})={value:.6g}")
-    return "\n".join(lines) + "\n"
-
-
-def fit_oscillator(corner, bias):
-    """Band that holds the target and its tuning polynomial, from the transistor ring."""
+def fit_oscillator(corner, state):
+    """Band that holds M*f_ref and its tuning polynomial, from the transistor ring."""
     target = MDIV * corner.fref
     points = list(np.round(np.arange(0.20, 0.501, 0.05), 3))
     band, tried = START_BAND, set()
     while True:
-        rows = vco.tuning_table(corner, [band], points, initial=ring_initial(bias))[0]
+        rows = vco.tuning_table(corner, [band], points, initial=vco_initial(state))[0]
         tried.add(band)
         volts = np.array([v for _, v, _ in rows])
         freqs = np.array([f for _, _, f in rows])
@@ -124,59 +69,277 @@ def fit_oscillator(corner, bias):
     return band, {"f0": a0, "v0": v0, "kv1": a1 / a0, "kv2": a2 / a0}
 
 
-def whole_run(corner, params, band, bias, hold):
-    """Every block on transistors from preset codes and voltages, the oscillator 2 % fast."""
-    target = MDIV * params.fref
-    vctrl = params.vctrl_for((1 + STEP_ERROR) * target)
-    preset = dict(bias)
-    preset.update({"xdut.xconv.vx": hold, "xdut.xconv.vy": hold, "xdut.xconv.vpre": vctrl,
-                   "vctrl": vctrl, "xdut.xclock.xring.p1": params.vdd, "xdut.xclock.xring.n1": 0.0})
-    codes = {"en": 1, "step": 0, "s": MDIV % 2}
-    codes.update(zip(["t4", "t3", "t2", "t1", "t0"], bits(TRIM, 5)))
-    codes.update(zip(["b2", "b1", "b0"], bits(band, 3)))
-    codes.update(zip(["p3", "p2", "p1", "p0"], bits(MDIV // 2, 4)))
+PORTS = ("VBN", "VBP", "VBC", "VPRE")
 
-    # PRE holds VCTRL on the preset while the bias and the ring start, then the loop runs
+
+def bias_nodes(state):
+    """Node voltages of the settled bias: ports by their net names, the rest inside cgm_bias."""
+    return {key: value for key, value in state.items() if key not in ("ic_a", "cpu_s")}
+
+
+def vco_initial(state):
+    """The settled bias as .ic lines of the oscillator bench, whose bias instance is xcgm."""
+    return "\n".join(f".ic v({node.lower() if node in PORTS else 'xcgm.' + node})={value:.6g}"
+                     for node, value in bias_nodes(state).items()) + "\n"
+
+
+def bias_ic(state, top, conv):
+    """The settled bias as .ic values: VBN and VBC under the core's path, the rest under fll_conv's."""
+    values = {}
+    for node, value in bias_nodes(state).items():
+        if node in ("VBN", "VBC"):
+            values[f"{top}{node.lower()}"] = value
+        elif node in PORTS:
+            values[f"{conv}{node.lower()}"] = value
+        else:
+            values[f"{conv}xbias.{node}"] = value
+    return values
+
+
+def characterise(corner):
+    """Block figures at the corner and the loop model fitted to them."""
+    period = 1.0 / corner.fref
+    state = bias.settled(corner, TRIM)
+    print(f"bias: VBN {state['VBN']:.4f} V, VBC {state['VBC']:.4f} V, VPRE {state['VPRE']:.4f} V, "
+          f"Ic {state['ic_a'] * 1e6:.3f} uA at TRIM {TRIM}, {state['cpu_s']:.0f} s CPU")
+
+    band, oscillator = fit_oscillator(corner, state)
+    print(f"oscillator: band {band}, {oscillator['f0'] / 1e9:.4f} GHz at VCTRL {oscillator['v0']:.4f} V, "
+          f"K_vco/f {oscillator['kv1']:.3f} /V (transistor ring, quadratic fit)")
+
+    estimate = state["ic_a"] * (period - TAU_GUESS) / (C1 * corner.params["cscale"])
+    levels = {"vbn": state["VBN"], "vbc": state["VBC"], "vpre": state["VPRE"], "cpu_s": 0.0}
+    amp = ota.characterise(corner, estimate, levels)
+    print(f"ota: gain {20 * np.log10(amp['gain']):.1f} dB, offset {amp['offset_v'] * 1e3:.3f} mV at "
+          f"{estimate:.3f} V, gm1/Cc {amp['gm_over_cc']:.4g} /s, zero {amp['zero_hz'] / 1e6:.1f} MHz, "
+          f"{amp['cpu_s']:.0f} s CPU")
+
+    conv = converter_hold(corner, state, oscillator, estimate)
+    print(f"converter: hold {conv['hold_v']:.4f} V at equal periods, tau {conv['tau_s'] * 1e9:.3f} ns, "
+          f"gain {conv['gain_v']:.4f} V per unit dT/T (one Y phase of the settling deck at lock, "
+          f"{conv['cpu_s']:.0f} s CPU)")
+
+    # the ramp slope comes from the measured gain and tau from the hold, so the model's hold and
+    # gain are the converter's own
+    slope = conv["gain_v"] / period
+    tau = period - conv["hold_v"] / slope
+    c1, c2 = C1 * corner.params["cscale"], C2 * corner.params["cscale"]
+    params = model.Params(
+        fref=corner.fref, mdiv=MDIV, vdd=corner.vdd, c1=c1, c2=c2, ich=state["ic_a"],
+        ramp_gain=slope * c1 / state["ic_a"], tau=tau, tau1=conv["tau1_s"],
+        ramp_limit=corner.vdd, gm_over_cc=amp["gm_over_cc"], offset=amp["offset_v"],
+        dc_gain=amp["gain"], **oscillator)
+    kv = model.loop_gain(params)
+    print(f"model: K_v {kv:.4g} /s, time constant {1 / kv / period:.1f} REF cycles, bandwidth "
+          f"{model.bandwidth_hz(params) / 1e6:.3f} MHz, phase margin {model.phase_margin_deg(params):.1f} deg "
+          f"(fitted at TRIM {TRIM}, not trimmed)")
+    return params, band, state, conv
+
+
+def amplifier_balance(corner, state, vctrl, hold):
+    """Second-stage gate of the amplifier with VCTRL at vctrl and both inputs at hold.
+
+    An operating point with VCTRL forced leaves the Miller capacitor charged to whatever the first
+    stage's offset gives, and VCTRL steps by that much when it is released. Returns .ic values
+    under fll_conv's path.
+    """
+    body = "\n".join(params_lines({"vctrl": vctrl, "hold": hold})
+                     + [f".include {DECKS / 'loop_amplifier_balance.sp'}"]
+                     + ic_lines(bias_ic(state, "", "")) + [TRAN])
+    # .ic holds its nodes only in a transient's operating point, so the bias is held through one
+    run = spice.run(corner, "amplifier_balance", body,
+                    analysis="tran 1p 2p\nlet gate = v(xota.x)[0]\nlet output = v(out)[0]\nprint gate output")
+    if "gate" not in run.values or "output" not in run.values:
+        raise spice.SimulationError("the amplifier balance run printed no second-stage gate")
+    if abs(run.values["output"] - vctrl) > BALANCE_TOLERANCE:
+        raise measure.MeasurementError(f"the amplifier balance holds OUT at {run.values['output']:.4f} V, "
+                                       f"not {vctrl:.4f} V")
+    return {"xota.x": run.values["gate"], "xota.xc": run.values["gate"]}
+
+
+def preset_lines(corner, state, oscillator, vctrl, hold):
+    """Parameters and .ic lines of the settling deck from a preset Y phase."""
+    values = dict(oscillator, mdiv=MDIV, phase0=PHASE0)
+    values.update((name, level) for name, level in codes(0).items() if name.startswith("t"))
+    preset = {"vctrl": vctrl, "xconv.vx": hold, "xconv.vy": hold}
+    preset.update(bias_ic(state, "", "xconv."))
+    preset.update({f"xconv.{node}": level for node, level in converter.y_start(corner.vdd).items()})
+    preset.update({f"xconv.{node}": level
+                   for node, level in amplifier_balance(corner, state, vctrl, hold).items()})
+    return params_lines(values) + [f".include {DECKS / 'loop_settle.sp'}"] + ic_lines(preset) + [TRAN]
+
+
+def converter_hold(corner, state, oscillator, estimate):
+    """Hold at equal periods and tau, from one Y phase of the settling deck with DIV at REF's period."""
+    period = 1.0 / corner.fref
+    fit = model.Params(fref=corner.fref, mdiv=MDIV, vdd=corner.vdd, **oscillator)
+    vctrl = fit.vctrl_for(MDIV * corner.fref)
+    stop = (PHASE0 / MDIV + model.Params.conversions + 0.5) * period
+    body = "\n".join(preset_lines(corner, state, oscillator, vctrl, estimate) + [f".tran 10p {stop:.6e} 0 50p"])
+    run = spice.run(corner, "converter_hold", body, save=["v(phy)", "v(xconv.vy)", "v(xconv.int)"],
+                    includes=["spice/fll_core.sp"])
+    t = run["time"]
+    level = corner.vdd / 2
+    ends = measure.crossings(t, run["v(phy)"], level, edge="fall")
+    if ends.size == 0:
+        raise measure.MeasurementError("the Y phase of the converter run did not end")
+    hold = float(np.interp(ends[0], t, run["v(xconv.vy)"]))
+    lows = holds.pulses(t, corner.vdd - run["v(xconv.int)"], level)
+    # the last redistribution's pulse may run on into the X phase, so seven must be whole
+    if lows.shape[0] < model.Params.conversions - 1:
+        raise measure.MeasurementError(f"{lows.shape[0]} whole INT pulses in the Y phase, "
+                                       f"{model.Params.conversions - 1} expected")
+    tau = float(np.mean(np.diff(lows, axis=1)))
+    return {"hold_v": hold, "tau_s": tau, "tau1_s": tau / 2, "gain_v": hold * period / (period - tau),
+            "cpu_s": run.cpu_s}
+
+
+def settling_run(corner, params, state):
+    """Transistor converter side with the fitted oscillator, 0.5 % off lock."""
+    hold = model.lock_hold(params)
+    vctrl = params.vctrl_for((1 + SETTLE_ERROR) * MDIV * params.fref)
+    oscillator = {"f0": params.f0, "v0": params.v0, "kv1": params.kv1, "kv2": params.kv2}
+    stop = SETTLE_CYCLES * params.period
+    body = "\n".join(preset_lines(corner, state, oscillator, vctrl, hold) + [f".tran 10p {stop:.6e} 0 50p"])
+    print(f"settling run: {SETTLE_CYCLES} REF cycles ({SETTLE_CYCLES * params.period * model.loop_gain(params):.1f} "
+          f"time constants of the model) from VCTRL {vctrl:.4f} V (oscillator {SETTLE_ERROR * 100:+.1f} %), "
+          f"holds {hold:.4f} V, a preset Y phase, DIV half a period from REF")
+    waves = ["v(phase)", "v(phy)", "v(vctrl)", "v(xconv.vx)", "v(xconv.vy)", "v(div)", "v(ref)"]
+    return spice.run(corner, "settle", body, save=waves, includes=["spice/fll_core.sp"])
+
+
+def settle_figures(params, run):
+    data = run.data
+    t = data["time"]
+    target = MDIV * params.fref
+    ends = measure.crossings(t, data["v(phy)"], params.vdd / 2, edge="fall")
+    errors = measure.window_error_pct(t, data["v(phase)"], ends, target)
+    locked, settled, drift, last = measure.lock_verdict(errors, tail=3)
+
+    # VCTRL ripple over the last three comparisons, one comparison a period
+    lengths = np.diff(ends)
+    period = float(np.mean(lengths[-3:]))
+    tail = t >= ends[-1] - 3 * period
+    amplitude = measure.ripple(t[tail], data["v(vctrl)"][tail], period, kind="fundamental")
+    kvco = params.kvco(params.vctrl_for(target))
+    spur = measure.spur_dbc(amplitude, kvco, 1 / period)
+    return {"errors": errors, "ends": ends, "locked": locked, "settled": settled, "drift": drift,
+            "last": last, "ripple_v": amplitude, "comparison_s": period, "spur": spur,
+            "cycles": lengths / params.period}
+
+
+def write_settle_csv(folder, params, run):
+    """Oscillator error per DIV period, VCTRL and holds of the settling run on a 1 ns grid."""
+    data = run.data
+    t = data["time"]
+    edges = measure.crossings(t, data["v(div)"], params.vdd / 2)
+    if edges.size < 3:
+        raise measure.MeasurementError("DIV holds fewer than three edges")
+    error = 100 * (params.period / np.diff(edges) - 1)
+    grid = np.arange(edges[1], t[-1], 1e-9)
+    columns = [grid * 1e9, np.interp(grid, t, data["v(vctrl)"]),
+               np.interp(grid, 0.5 * (edges[1:] + edges[:-1]), error),
+               np.interp(grid, t, data["v(xconv.vx)"]), np.interp(grid, t, data["v(xconv.vy)"])]
+    np.savetxt(folder / "lock.csv", np.column_stack(columns), delimiter=",", fmt="%.6g",
+               header="time_ns,vctrl_v,freq_error_pct,vx_v,vy_v", comments="")
+
+
+def model_errors(params, ends):
+    """Per-comparison errors of the model started as the settling run."""
+    start = model.stepped_start(params, SETTLE_ERROR, phy=1, cycles=PHASE0)
+    trace = model.simulate(params, start, SETTLE_CYCLES)
+    times = np.concatenate(([0.0], trace.time))
+    phase = np.concatenate(([start.cycles], trace.phase))
+    inside = (ends >= times[0]) & (ends <= times[-1])
+    return measure.window_error_pct(times, phase, ends[inside], MDIV * params.fref)
+
+
+def settle(corner):
+    params, band, state, conv = characterise(corner)
+    run = settling_run(corner, params, state)
+    figures = settle_figures(params, run)
+    write_settle_csv(corner.folder, params, run)
+    errors = " ".join(f"{value:+.4f}" for value in figures["errors"])
+    cycles = " ".join(f"{value:.2f}" for value in figures["cycles"])
+    print(f"settling run: {run.cpu_s:.0f} s CPU; comparison lengths in REF cycles: {cycles}")
+    print(f"settling run: frequency error per comparison (%): {errors}")
+    try:
+        predicted = " ".join(f"{value:+.4f}" for value in model_errors(params, figures["ends"]))
+        print(f"model from the same start (%): {predicted}")
+    except (model.ModelError, measure.MeasurementError) as error:
+        print(f"model from the same start: not computed ({error})")
+    print(f"settling run: last {figures['last']:+.4f} %, drift {figures['drift']:+.4f} % a comparison, "
+          f"settled {figures['settled']:+.4f} % (extrapolated by {figures['settled'] - figures['last']:+.4f} %)")
+    print(f"settling run: VCTRL ripple {figures['ripple_v'] * 1e6:.2f} uV at "
+          f"{1e-6 / figures['comparison_s']:.2f} MHz")
+    print(f"locked = {int(figures['locked'])}")
+    print(f"freq_error_pct = {figures['settled']:.4f}")
+    print(f"spur_dbc = {figures['spur']:.2f}")
+
+
+def divider_state(corner):
+    """Node voltages of the divider just out of reset with its clock high, under the core's path."""
+    values = {name: level for name, level in codes(0).items() if name[0] in "ps"}
+    body = "\n".join(params_lines(values) + [f".include {DECKS / 'loop_divider_state.sp'}", TRAN,
+                                             ".tran 2p 1.5n 0 5p uic"])
+    run = spice.run(corner, "divider_state", body, save=["all"], includes=["spice/divider.sp"])
+    state = {}
+    for name, values in run.data.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if node.startswith("xdiv.") and "#" not in node:
+            state[f"xdut.xclock.{node}"] = float(values[-1])
+    if not state:
+        raise spice.SimulationError("the divider state run wrote no divider node")
+    return state, run.cpu_s
+
+
+def whole_run(corner, params, band, state, conv):
+    """Every block on transistors from a preset Y phase, the oscillator 2 % fast."""
+    hold = model.lock_hold(params)
+    vctrl = params.vctrl_for((1 + STEP_ERROR) * MDIV * params.fref)
+    values = codes(band)
+    preset = {"vctrl": vctrl, "xdut.xconv.vx": hold, "xdut.xconv.vy": hold,
+              "xdut.xclock.xring.p1": corner.vdd, "xdut.xclock.xring.n1": 0.0}
+    preset.update(bias_ic(state, "xdut.", "xdut.xconv."))
+    preset.update({f"xdut.xconv.{node}": level for node, level in converter.y_start(corner.vdd).items()})
+    preset.update({f"xdut.xconv.{node}": level
+                   for node, level in amplifier_balance(corner, state, vctrl, hold).items()})
+    divider, divider_cpu = divider_state(corner)
+    preset.update(divider)
+    print(f"divider: {len(divider)} nodes preset from its state after reset, {divider_cpu:.0f} s CPU")
     stop = WHOLE_CYCLES * params.period
-    body = "\n".join(supplies() + reference(params.period) + preset_driver(PRESET_RELEASE) + ties(codes) + [
-        "xdut vdd 0 ref en pre b2 b1 b0 t4 t3 t2 t1 t0 step p3 p2 p1 p0 s ckout div phy vctrl fll_core",
-        "cload ckout 0 {20f*cscale}"] + ic_lines(preset) + [
-        TRAN_OPTIONS, f".tran 1p {stop:.6e} 0 20p uic"])
+    body = "\n".join(params_lines(values) + [f".include {DECKS / 'loop_whole.sp'}"] + ic_lines(preset) + [
+        TRAN, f".tran 2p {stop:.6e} 0 5p"])
+    print(f"whole transistor run: {WHOLE_CYCLES} REF cycles from a preset Y phase, band {band}, "
+          f"VCTRL {vctrl:.4f} V (oscillator {STEP_ERROR * 100:+.0f} %), holds {hold:.4f} V")
     waves = ["v(vctrl)", "v(phy)", "v(div)", "v(ckout)", "v(xdut.xclock.ckd)", "v(xdut.xconv.vx)",
              "v(xdut.xconv.vy)", "i(vip)"]
     return spice.run(corner, "whole", body, save=waves, includes=CORE)
 
 
-def whole_figures(params, whole):
-    data = whole.data
+def whole_figures(params, run):
+    data = run.data
     t = data["time"]
     vdd = params.vdd
-    figures = {"cpu_s": whole.cpu_s}
+    counts = measure.count_periods(t, data["v(xdut.xclock.ckd)"], data["v(div)"], vdd / 2)
+    f_ckout = measure.frequency(t[t >= POWER_FROM], data["v(ckout)"][t >= POWER_FROM], vdd / 2)
 
-    after = t >= RING_START
-    figures["f_ckout"] = measure.frequency(t[after], data["v(ckout)"][after], vdd / 2)
-    figures["power_mw"] = measure.power_mw(t, data["i(vip)"], vdd, RING_START, t[-1])
-    counts = measure.count_periods(t, data["v(xdut.xclock.ckd)"], data["v(div)"], vdd / 2)[1:]
-    figures["counts"] = counts
-
-    # a whole Y phase is where PHY rises and then falls within the run
-    rises = measure.crossings(t, data["v(phy)"], vdd / 2)
-    falls = measure.crossings(t, data["v(phy)"], vdd / 2, edge="fall")
-    rises = rises[rises > PRESET_RELEASE]
-    ends = falls[falls > rises[0]] if rises.size else falls[:0]
-    if ends.size:
-        begin, end = rises[0], ends[0] + 0.1e-9
-        vy = data["v(xdut.xconv.vy)"]
-        vctrl = data["v(vctrl)"]
-        figures["dvy"] = float(np.interp(end, t, vy) - np.interp(begin, t, vy))
-        figures["dvctrl"] = float(np.interp(end, t, vctrl) - np.interp(begin, t, vctrl))
-
-    return figures
+    # the first whole Y phase ends where PHY falls; its DIV edges all lie inside the run
+    ends = measure.crossings(t, data["v(phy)"], vdd / 2, edge="fall")
+    if ends.size == 0:
+        raise measure.MeasurementError("PHY never falls: the Y phase did not end within the run")
+    end = ends[0]
+    vy, vctrl = data["v(xdut.xconv.vy)"], data["v(vctrl)"]
+    dvy = float(np.interp(end + 0.2e-9, t, vy) - vy[0])
+    dvctrl = float(vctrl[-1] - np.interp(end, t, vctrl))
+    return {"counts": counts, "f_ckout": f_ckout, "end": end, "dvy": dvy, "dvctrl": dvctrl,
+            "ok": measure.response_ok(counts, MDIV, dvctrl, +1),
+            "power": measure.power_mw(t, data["i(vip)"], vdd, POWER_FROM, t[-1])}
 
 
-def write_lock_csv(folder, params, whole):
+def write_lock_csv(folder, params, run):
     """Oscillator error, VCTRL and holds of the whole transistor run on a 0.1 ns grid."""
-    data = whole.data
+    data = run.data
     t = data["time"]
     edges = measure.crossings(t, data["v(ckout)"], params.vdd / 2)
     if edges.size < 3:
@@ -190,53 +353,39 @@ def write_lock_csv(folder, params, whole):
                header="time_ns,vctrl_v,freq_error_pct,vx_v,vy_v", comments="")
 
 
-def main():
-    corner = spice.Corner.from_env()
-    period = 1.0 / corner.fref
-    target = MDIV * corner.fref
-    print(f"loop at {corner.name}: M {MDIV}, target {target / 1e9:.3f} GHz")
-
-    # block characterisation at the corner, on transistors
-    bias, bias_cpu = bias_state(corner)
-    print(f"bias: settled over {BIAS_SETTLE * 1e9:.0f} ns, VBN {bias['xdut.vbn']:.4f} V, "
-          f"{bias_cpu:.0f} s CPU")
-    band, oscillator = fit_oscillator(corner, bias)
-    print(f"oscillator: band {band}, {oscillator['f0'] / 1e9:.4f} GHz at {oscillator['v0']:.4f} V, "
-          f"K_vco/f {oscillator['kv1']:.3f} /V (transistor ring, quadratic fit)")
-    delay = divider.delay(corner)
-    print(f"divider: delay {delay * 1e12:.1f} ps")
-
-    # The converter's characterisation gives no charging current yet, so the model is not fitted and
-    # the holds start from the DAC's nominal current over an estimated window.
-    hold = ICH_NOMINAL * (period - TAU_ESTIMATE) / C1
-    print(f"converter: not characterised; holds preset to {hold:.4f} V from {ICH_NOMINAL * 1e6:.1f} uA "
-          f"over T - {TAU_ESTIMATE * 1e9:.2f} ns (estimate)")
-    params = model.Params(fref=corner.fref, mdiv=MDIV, vdd=corner.vdd, **oscillator)
-
-    whole = whole_run(corner, params, band, bias, hold)
-    figures = whole_figures(params, whole)
-    write_lock_csv(corner.folder, params, whole)
+def whole(corner):
+    params, band, state, conv = characterise(corner)
+    run = whole_run(corner, params, band, state, conv)
+    figures = whole_figures(params, run)
+    write_lock_csv(corner.folder, params, run)
+    start = model.stepped_start(params, STEP_ERROR, phy=1)
+    predicted = model.first_correction(params, start)
     counts = " ".join(str(int(count)) for count in figures["counts"])
-    print(f"whole transistor run: {WHOLE_CYCLES} REF cycles, {figures['cpu_s']:.0f} s CPU, oscillator "
-          f"{figures['f_ckout'] / 1e9:.4f} GHz at CKOUT, DIV counts {counts or 'none'} (expected {MDIV})")
-    data = whole.data
-    print(f"whole transistor run: VX from {data['v(xdut.xconv.vx)'][0]:.4f} to "
-          f"{data['v(xdut.xconv.vx)'][-1]:.4f} V, VCTRL from {data['v(vctrl)'][0]:.4f} to "
-          f"{data['v(vctrl)'][-1]:.4f} V")
-    if "dvy" in figures:
-        print(f"whole transistor run: first whole Y phase moved VY by {figures['dvy'] * 1e3:.3f} mV and "
-              f"VCTRL by {figures['dvctrl'] * 1e3:.3f} mV")
-    print(f"power_mw = {figures['power_mw']:.4f}")
-    print(f"power_mw: whole transistor run with the oscillator at {figures['f_ckout'] / 1e9:.3f} GHz, "
-          "every transistor block, the logic not included")
-    print("locked, freq_error_pct and agreement_pct are not given: the converter does not yet charge "
-          "in the loop, and the transistor settling run is too slow to run")
+    print(f"whole transistor run: {run.cpu_s:.0f} s CPU, CKOUT {figures['f_ckout'] / 1e9:.4f} GHz, "
+          f"DIV counts {counts} (expected {MDIV})")
+    print(f"whole transistor run: the Y phase ends at {figures['end'] * 1e9:.2f} ns, VY moved "
+          f"{figures['dvy'] * 1e3:+.3f} mV (model {predicted['dvy'] * 1e3:+.3f} mV), VCTRL then moved "
+          f"{figures['dvctrl'] * 1e3:+.3f} mV by the end")
+    print(f"response_ok = {int(figures['ok'])}")
+    print(f"power_mw = {figures['power']:.4f}")
+    print(f"power_mw: every transistor block with the oscillator at {figures['f_ckout'] / 1e9:.3f} GHz, "
+          "the logic not included")
+    print(f"agreement_pct = {measure.agreement_pct(figures['dvy'], predicted['dvy']):.2f}")
+
+
+def main(argv):
+    modes = {"settle": settle, "whole": whole}
+    if len(argv) != 2 or argv[1] not in modes:
+        raise SystemExit(f"usage: python3 -m benches.loop {{{','.join(modes)}}}")
+    corner = spice.Corner.from_env()
+    print(f"{argv[1]} at {corner.name}: M {MDIV}, target {MDIV * corner.fref / 1e9:.3f} GHz")
+    modes[argv[1]](corner)
 
 
 if __name__ == "__main__":
     try:
-        with spice.timed("loop"):
-            main()
+        with spice.timed(f"loop {sys.argv[1] if len(sys.argv) > 1 else ''}".strip()):
+            main(sys.argv)
     except (spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -148,9 +148,12 @@ def measure_at(corner, levels, common_mode):
             "cpu_s": static["cpu_s"] + dynamic["cpu_s"]}
 
 
-def characterise(corner, hold=0.42):
-    """Amplifier figures at both common modes; offset, gm1/Cc and the zero interpolated to the hold."""
-    levels = bias(corner)
+def characterise(corner, hold=0.42, levels=None):
+    """Amplifier figures at both common modes; offset, gm1/Cc and the zero interpolated to the hold.
+
+    levels holds a settled bias (vbn, vbc, vpre, cpu_s) where the caller has one already.
+    """
+    levels = bias(corner) if levels is None else levels
     low, high = (measure_at(corner, levels, common_mode) for common_mode in COMMON_MODES)
     share = (hold - COMMON_MODES[0]) / (COMMON_MODES[1] - COMMON_MODES[0])
 

@@ -194,3 +194,27 @@ def count_periods(t, clock, div, level):
     if outputs.size < 2:
         raise MeasurementError(f"{outputs.size} DIV edges; a count needs two")
     return np.diff(np.searchsorted(inputs, outputs, side="right"))
+
+
+def lock_verdict(errors_pct, limit_pct=0.5, drift_limit_pct=0.05, tail=4):
+    """Lock from per-comparison errors: settled and last error within limit, drift below its own.
+
+    Returns (locked, settled_pct, drift_pct, last_pct).
+    """
+    settled, drift, last = static_error(errors_pct, tail)
+    locked = abs(settled) <= limit_pct and abs(last) <= limit_pct and abs(drift) < drift_limit_pct
+    return locked, settled, drift, last
+
+
+def response_ok(counts, mdiv, dvctrl, error_sign, least_v=0.1e-3):
+    """Whole-run response: every whole DIV period counts mdiv and VCTRL moves against the error.
+
+    error_sign is +1 for an oscillator that starts fast, so VCTRL must fall by at least least_v.
+    """
+    counts = np.asarray(counts)
+    _finite("response_ok", counts, dvctrl)
+    if counts.ndim != 1 or counts.size == 0:
+        raise MeasurementError("no whole DIV period to count")
+    if error_sign not in (1, -1):
+        raise MeasurementError("error_sign must be +1 or -1")
+    return bool(np.all(counts == mdiv) and -error_sign * dvctrl >= least_v)

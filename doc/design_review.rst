@@ -172,3 +172,74 @@ A later reading of the plan found five more cases. Their status is kept here and
      - The port and register become m[4:0] holding M directly. Values outside 10 to 16 are refused
        and leave the previous M in force.
      - Logic bench cold start at M = 16 and a case with M out of range. Not built yet.
+
+Review of the first loop
+------------------------
+
+The first landing was read as a design review of its netlists, benches and sign-off logs. The loop
+did not lock at any corner. The rows below are the faults found there and what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R16
+     - blocking
+     - The whole transistor run began with ``uic`` and a partial ``.ic`` list. Every node left out,
+       VDD included, started at 0 V, so VBC jumped to about 1.1 V at the first step and turned the
+       DAC off, VPRE rose by VDD/2, and the sequencer was never reset. The holds were a fixed
+       0.394 V at every corner, 60 to 90 mV from the slow and fast corners' own holds.
+     - Both runs start from an operating point in which ``.ic`` holds only the state nodes (holds,
+       VCTRL, the bias's switched-capacitor nodes, one ring node, and the sequencer's storage nodes
+       where a run starts in a given phase). Holds and VCTRL come from the corner's own
+       characterisation. The settling run holds EN low for its first nanosecond.
+     - ``loop`` and ``whole`` benches (``lock_tt``, ``lock_all``, ``whole_response``,
+       ``model_agreement``); their logs print the preset and the bias.
+   * - R17
+     - blocking
+     - The slow corner's bands left gaps (overlap −4.78 % at 0.665 V), because the ring's fixed
+       starving share came from the constant-gm bias and rose at ss and 125 °C while the VCTRL branch
+       left saturation above about 0.35 V.
+     - The fixed share comes from the temperature-flat charging-unit bias (VBC) with few units, and
+       the VCTRL branch has its own diode and mirror.
+     - ``vco`` bench at all six corner and supply points (``band_overlap``).
+   * - R18
+     - major
+     - Cc and Rz returned to VCTRL through the preset transmission gate, whose resistance added a
+       proportional path and pulled the zero onto the loop's crossover.
+     - Cc and Rz connect to the second stage's own output, and the preset switch clamps VCTRL from
+       the side.
+     - OTA characterisation in the loop benches (zero frequency, gm1/Cc) and the model's margin.
+   * - R19
+     - major
+     - The first stage's output did not match the second stage's gate, which gave 2.8 mV of
+       systematic offset at ss and 0.30 V common mode, and the loads were degenerated only to
+       gm·R ≈ 1.5.
+     - Matched current density and degeneration between the first stage's output and the second
+       stage's gate, load degeneration gm·R ≥ 4, offset measured at both ends of the hold range.
+     - OTA characterisation at every corner, ``freq_error``; ``freq_error_mismatch`` not built yet.
+   * - R20
+     - major
+     - After trim at ss the hold had to rise to about 0.53 V, which starved the DAC and the OTA's
+       input tail, so the trim would run to its end.
+     - The oscillator gain spread of R17, a hold of at most 0.45 V at the nominal trim at every
+       corner, and a shorter τ at ss.
+     - Converter characterisation at every corner; ``bandwidth`` not built yet.
+   * - R21
+     - major
+     - The whole core ran at 44 CPU-seconds a nanosecond, half of its devices identical OTA units,
+       and every bench spent 200 to 400 CPU-seconds settling the bias.
+     - Every array of identical parallel units is one device of the same total fins, trap
+       integration, and a fast start of the bias's switched-capacitor filters after EN.
+     - Each bench prints its CPU time, and ``make test`` prints them all after the sign-off run.
+   * - R22
+     - minor
+     - The converter bench at −40 °C used ``rshunt`` = 10 GΩ, which droops a 100 fF hold by about
+       10 mV over a comparison.
+     - Operating points are found without a shunt (EN low at start), and no accuracy run uses one.
+     - Converter characterisation and the ``loop`` bench at ff.

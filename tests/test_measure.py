@@ -157,3 +157,46 @@ def test_count_periods_needs_two_div_edges():
         measure.count_periods(t, clock(t, 0.25e-9), clock(t, 4e-9, delay=1e-9), 0.35)
     with pytest.raises(MeasurementError):
         measure.count_periods(t, clock(t, 0.25e-9), np.zeros(10), 0.35)
+
+
+def test_lock_verdict_settled_loop():
+    errors = 0.3 * 0.4 ** np.arange(8) + 0.02
+    locked, settled, drift, last = measure.lock_verdict(errors)
+    assert locked
+    assert settled == pytest.approx(0.02, abs=1e-6)
+    assert abs(drift) < 0.05
+
+
+@pytest.mark.parametrize("offset", [0.6, -0.6])
+def test_lock_verdict_static_error_beyond_limit(offset):
+    errors = 0.3 * 0.4 ** np.arange(8) + offset
+    assert not measure.lock_verdict(errors)[0]
+
+
+def test_lock_verdict_still_moving():
+    # settles towards zero but still moves 0.08 % a comparison at the end
+    errors = 1.0 * 0.85 ** np.arange(6)
+    locked, settled, drift, last = measure.lock_verdict(errors)
+    assert abs(drift) > 0.05
+    assert not locked
+
+
+@pytest.mark.parametrize("errors", [[0.1, 0.05, 0.02], [0.1, np.nan, 0.0, 0.0, 0.0]])
+def test_lock_verdict_rejects_short_or_garbled(errors):
+    with pytest.raises(MeasurementError):
+        measure.lock_verdict(errors)
+
+
+def test_response_ok_sign_and_count():
+    assert measure.response_ok([16, 16, 16], 16, -2e-3, +1)
+    assert not measure.response_ok([16, 16, 16], 16, +2e-3, +1)
+    assert measure.response_ok([16, 16], 16, +2e-3, -1)
+    assert not measure.response_ok([16, 15, 16], 16, -2e-3, +1)
+    assert not measure.response_ok([16, 32, 16], 16, -2e-3, +1)
+    assert not measure.response_ok([16, 16], 16, -0.05e-3, +1)
+
+
+@pytest.mark.parametrize("args", [([], 16, -1e-3, 1), ([16], 16, np.nan, 1), ([16], 16, -1e-3, 0)])
+def test_response_ok_rejects_bad_input(args):
+    with pytest.raises(MeasurementError):
+        measure.response_ok(*args)

@@ -1,0 +1,45 @@
+* celfvc settling run: transistor converter side, fitted oscillator and divider
+* the script sets the .param lines above this file and the .ic lines below it
+
+vip vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* reference, 20 ps edges through two kit inverters, high for the first half period as in the
+* bias run whose state the .ic lines carry
+vrefsrc refsrc 0 pulse({vdd} 0 {0.5/fref} 20p 20p {0.5/fref-20p} {1/fref})
+xrefa 0 vbench refsrc refb INVx2_ASAP7_75t_L
+xrefb 0 vbench refb ref INVx4_ASAP7_75t_L
+
+* enabled from the start, because the sequencer starts from a preset Y phase
+vensrc ens 0 0
+xen 0 vbench ens en INVx1_ASAP7_75t_L
+
+* codes as the logic's flops hold them, each from a level through a kit inverter
+vt4 t4s 0 {vdd*(1-t4)}
+vt3 t3s 0 {vdd*(1-t3)}
+vt2 t2s 0 {vdd*(1-t2)}
+vt1 t1s 0 {vdd*(1-t1)}
+vt0 t0s 0 {vdd*(1-t0)}
+vstep steps 0 {vdd}
+vpre pres 0 {vdd}
+xt4 0 vbench t4s t4 INVx1_ASAP7_75t_L
+xt3 0 vbench t3s t3 INVx1_ASAP7_75t_L
+xt2 0 vbench t2s t2 INVx1_ASAP7_75t_L
+xt1 0 vbench t1s t1 INVx1_ASAP7_75t_L
+xt0 0 vbench t0s t0 INVx1_ASAP7_75t_L
+xstep 0 vbench steps step INVx1_ASAP7_75t_L
+xpre 0 vbench pres pre INVx1_ASAP7_75t_L
+
+xconv vdd 0 ref en pre t4 t3 t2 t1 t0 step div vctrl vbn vbc phy fll_conv
+
+* the ring's bias stands on VCTRL as the amplifier's load
+xload vdd 0 vctrl vbn vbc en vsp vsn vco_bias
+cwvc vctrl 0 {cwire*cscale}
+
+* fitted oscillator and divider; its phase node counts oscillator cycles
+nosc vctrl divraw phase 0 osc
+.model osc fll_osc f0={f0} v0={v0} kv1={kv1} kv2={kv2} mdiv={mdiv} vdd={vdd} phase0={phase0}
++ width=0.15 tedge=30p rout=100
+xdiva 0 vbench divraw divb INVx1_ASAP7_75t_L
+xdivb 0 vbench divb div INVx2_ASAP7_75t_L
+cwdiv div 0 {cwire*cscale}
