@@ -20,38 +20,44 @@ pump or loop filter.
 
 ## Results
 
-Figures from the whole `signoff run` of `make test` on a clean clone of this revision (SIGNOFF
-OPEN, 6 of 22 rows met, 20 minutes on 8 cores).
+Figures from the whole `signoff run` of `make test` (`.ci/run`) on a clean clone of revision
+5493c9c, whose circuits and benches this revision keeps: SIGNOFF OPEN, 8 of 23 rows met, 35 minutes
+on 8 cores and 182.6 CPU-minutes. Every figure is from the schematic (ASAP7 BSIM-CMG through
+ngspice, ideal passives with the corner's spread, 0.15 fF of wire on every net). The settling run
+has the transistor bias, DAC, sequencer, converter and OTA with a Verilog-A oscillator and divider
+fitted at the corner; the whole transistor run has every analog block on transistors.
 
-| row | limit | result | run and source | status |
+| row | limit | result | run | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.589 to 1.775 GHz | vco bench, every corner, both supplies; schematic | met |
-| range_high | ≥ 4.0 GHz | 5.382 to 6.103 GHz | vco bench, every corner, both supplies; schematic | met |
-| band_overlap | ≥ 2 % | −4.78 % at ss, 11.5 % at tt, 24.2 % at ff (0.665 V) | vco bench; schematic | not met |
-| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring tops; schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0132 to 1.0173 | bias bench, −40 against 125 °C at each corner; schematic | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0023 to 0.0151 % | bias bench; schematic | met |
-| power | ≤ 3 mW at tt | 0.264 mW at 4.18 GHz | loop bench, whole transistor run of 3 REF cycles; schematic, logic not included | met |
-| lock_tt, lock_all | locked | not locked | loop bench; the converter gets no charging current in the loop | not met |
-| freq_error | ≤ 0.5 % | not measured | no settling run yet | not met |
-| model_agreement | ≤ 20 % | not measured | needs a working whole transistor run | not met |
-| spur (stretch) | ≤ −35 dBc | not measured | | not met |
+| range_low | ≤ 2.5 GHz | 1.356 to 2.300 GHz | vco bench, every corner, both supplies | met |
+| range_high | ≥ 4.0 GHz | 5.191 to 7.347 GHz | vco bench, every corner, both supplies | met |
+| band_overlap | ≥ 2 % | 5.91 % (ss, 0.735 V) to 18.9 % (ff, 0.665 V) | vco bench, every corner, both supplies | met |
+| lock_tt | locked at tt | locked, error +0.444, +0.179, +0.062, +0.017 % over four comparisons | loop bench, settling run at tt | met |
+| lock_all | locked at every corner | locked at tt; three comparisons only at ss; no operating point at ff | loop bench | not met |
+| freq_error | ≤ 0.5 % | −0.0144 % at tt | loop bench, settling run | not met at ss and ff (no figure) |
+| whole_response | 1 | 1 at tt and ss | whole bench, 12 REF cycles on transistors | not met at ff (no run) |
+| model_agreement | ≤ 20 % | 3.88 % at ss, 94.6 % at tt | whole bench | not met |
+| power | ≤ 3 mW at tt | 0.395 mW at 4.03 GHz, logic not included | whole bench at tt | met |
+| spur (stretch) | ≤ −35 dBc | −34.68 dBc at tt | loop bench, settling run | printed, not met |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench | met |
 | freq_error_mismatch, bandwidth, phase_margin, relock, jitter, logic and flow rows | | not built | | pending |
 
-Every figure is from the schematic (ASAP7 BSIM-CMG through ngspice, ideal passives with the corner's
-spread, 0.15 fF of wire on every net) unless it says model. The datasheet
-(`doc/datasheet.md`) gives the blocks, their figures and what changed from the original design.
-Rows that are not met yet, and every part of the specification that is not built yet, are listed
-in `signoff/pending`, which CI prints.
+Each unmet row, and every part of the specification that is not built yet, is listed with its
+reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,
+their figures and what changed from the original design.
 
 ## Use
 
 Two commands do all set-up on a fresh machine and then their job. The first runs the main job, the
-loop at the typical corner, and writes the lock transient to `doc/lock_transient.png`:
+whole transistor loop at the typical corner, and writes its transient to `doc/lock_transient.png`:
 
     bash tools/setup.sh && make loop
 
-Its whole transistor run holds 20 REF cycles, about 80 CPU-minutes at tt on one core.
+It characterises the blocks at tt and runs every block on transistors for 12 REF cycles from a
+preset Y phase, about 30 CPU-minutes on one core. `make settle` runs the settling run at tt and
+writes `doc/settling_tt.png`, and `make loop48` runs the 48-cycle whole transistor run.
 
 The second runs the tests, the pytest suite and the whole sign-off, and is what CI runs:
 
