@@ -228,22 +228,6 @@ def settle_figures(params, run):
             "cycles": lengths / params.period}
 
 
-def write_settle_csv(folder, params, run):
-    """Oscillator error per DIV period, VCTRL and holds of the settling run on a 1 ns grid."""
-    data = run.data
-    t = data["time"]
-    edges = measure.crossings(t, data["v(div)"], params.vdd / 2)
-    if edges.size < 3:
-        raise measure.MeasurementError("DIV holds fewer than three edges")
-    error = 100 * (params.period / np.diff(edges) - 1)
-    grid = np.arange(edges[1], t[-1], 1e-9)
-    columns = [grid * 1e9, np.interp(grid, t, data["v(vctrl)"]),
-               np.interp(grid, 0.5 * (edges[1:] + edges[:-1]), error),
-               np.interp(grid, t, data["v(xconv.vx)"]), np.interp(grid, t, data["v(xconv.vy)"])]
-    np.savetxt(folder / "lock.csv", np.column_stack(columns), delimiter=",", fmt="%.6g",
-               header="time_ns,vctrl_v,freq_error_pct,vx_v,vy_v", comments="")
-
-
 def model_errors(params, ends):
     """Per-comparison errors of the model started as the settling run."""
     start = model.stepped_start(params, SETTLE_ERROR, phy=1, cycles=PHASE0)
@@ -258,7 +242,7 @@ def settle(corner):
     params, band, state, conv = characterise(corner)
     run = settling_run(corner, params, state)
     figures = settle_figures(params, run)
-    write_settle_csv(corner.folder, params, run)
+    write_lock_csv(corner.folder, run, "v(div)", params.period, "xconv.", 1e-9, params.vdd / 2)
     errors = " ".join(f"{value:+.4f}" for value in figures["errors"])
     cycles = " ".join(f"{value:.2f}" for value in figures["cycles"])
     print(f"settling run: {run.cpu_s:.0f} s CPU; comparison lengths in REF cycles: {cycles}")
@@ -337,18 +321,18 @@ def whole_figures(params, run):
             "power": measure.power_mw(t, data["i(vip)"], vdd, POWER_FROM, t[-1])}
 
 
-def write_lock_csv(folder, params, run):
-    """Oscillator error, VCTRL and holds of the whole transistor run on a 0.1 ns grid."""
+def write_lock_csv(folder, run, clock, clock_period, holds, step, level):
+    """Error of each period of clock, VCTRL and the holds (under the path holds) on a grid of step."""
     data = run.data
     t = data["time"]
-    edges = measure.crossings(t, data["v(ckout)"], params.vdd / 2)
+    edges = measure.crossings(t, data[clock], level)
     if edges.size < 3:
-        raise measure.MeasurementError("CKOUT holds fewer than three edges")
-    error = 100 * (1 / np.diff(edges) / (MDIV * params.fref) - 1)
-    grid = np.arange(edges[1], t[-1], 0.1e-9)
+        raise measure.MeasurementError(f"{clock} holds fewer than three edges")
+    error = 100 * (clock_period / np.diff(edges) - 1)
+    grid = np.arange(edges[1], t[-1], step)
     columns = [grid * 1e9, np.interp(grid, t, data["v(vctrl)"]),
                np.interp(grid, 0.5 * (edges[1:] + edges[:-1]), error),
-               np.interp(grid, t, data["v(xdut.xconv.vx)"]), np.interp(grid, t, data["v(xdut.xconv.vy)"])]
+               np.interp(grid, t, data[f"v({holds}vx)"]), np.interp(grid, t, data[f"v({holds}vy)"])]
     np.savetxt(folder / "lock.csv", np.column_stack(columns), delimiter=",", fmt="%.6g",
                header="time_ns,vctrl_v,freq_error_pct,vx_v,vy_v", comments="")
 
@@ -357,7 +341,8 @@ def whole(corner):
     params, band, state, conv = characterise(corner)
     run = whole_run(corner, params, band, state, conv)
     figures = whole_figures(params, run)
-    write_lock_csv(corner.folder, params, run)
+    write_lock_csv(corner.folder, run, "v(ckout)", 1 / (MDIV * params.fref), "xdut.xconv.", 0.1e-9,
+                   params.vdd / 2)
     start = model.stepped_start(params, STEP_ERROR, phy=1)
     predicted = model.first_correction(params, start)
     counts = " ".join(str(int(count)) for count in figures["counts"])
