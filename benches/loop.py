@@ -133,7 +133,7 @@ def characterise(corner):
     print(f"model: K_v {kv:.4g} /s, time constant {1 / kv / period:.1f} REF cycles, bandwidth "
           f"{model.bandwidth_hz(params) / 1e6:.3f} MHz, phase margin {model.phase_margin_deg(params):.1f} deg "
           f"(fitted at TRIM {TRIM}, not trimmed)")
-    return params, band, state, conv
+    return params, band, state
 
 
 def amplifier_balance(corner, state, vctrl, hold):
@@ -239,7 +239,7 @@ def model_errors(params, ends):
 
 
 def settle(corner):
-    params, band, state, conv = characterise(corner)
+    params, band, state = characterise(corner)
     run = settling_run(corner, params, state)
     figures = settle_figures(params, run)
     write_lock_csv(corner.folder, run, "v(div)", params.period, "xconv.", 1e-9, params.vdd / 2)
@@ -277,7 +277,7 @@ def divider_state(corner):
     return state, run.cpu_s
 
 
-def whole_run(corner, params, band, state, conv):
+def whole_run(corner, params, band, state):
     """Every block on transistors from a preset Y phase, the oscillator 2 % fast."""
     hold = model.lock_hold(params)
     vctrl = params.vctrl_for((1 + STEP_ERROR) * MDIV * params.fref)
@@ -338,8 +338,8 @@ def write_lock_csv(folder, run, clock, clock_period, holds, step, level):
 
 
 def whole(corner):
-    params, band, state, conv = characterise(corner)
-    run = whole_run(corner, params, band, state, conv)
+    params, band, state = characterise(corner)
+    run = whole_run(corner, params, band, state)
     figures = whole_figures(params, run)
     write_lock_csv(corner.folder, run, "v(ckout)", 1 / (MDIV * params.fref), "xdut.xconv.", 0.1e-9,
                    params.vdd / 2)
