@@ -11,7 +11,7 @@ VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 plots clean
+.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 plots logic clean
 all: build
 
 build: netlists kit osdi
@@ -63,6 +63,10 @@ settle: build
 
 loop48: build
 	CELFVC_WHOLE_CYCLES=48 $(SIGNOFF) sim signoff/celfvc.toml whole --corner $(CORNER) --out build/loop48
+
+# fll_ctrl's self-checking bench and reset test
+logic:
+	$(PYTHON) -m benches.logic --work build/logic
 
 plots: build
 	$(SIGNOFF) sim signoff/celfvc.toml vco --corner $(CORNER) --out build/plots

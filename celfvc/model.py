@@ -421,3 +421,199 @@ def settling_rate(params, lag=None):
     poles = np.linalg.eigvals(state)
     slowest = max(abs(pole) for pole in poles)
     return -math.log(slowest) / comparison
+
+
+@dataclass(frozen=True)
+class Ring:
+    """Banded ring of the logic bench's plant, band 0 the fastest."""
+    top: float = 5.16e9
+    spacing: float = 1.15
+    kvf: float = 0.9
+    vpre: float = 0.35
+    tune_low: float = 0.18
+    tune_high: float = 0.52
+    window_low: float = 0.2
+    window_high: float = 0.5
+    slowdown: float = 0.12
+    scale: float = 1.0
+
+    def centre(self, band, temp=25.0):
+        # the ring slows by slowdown from -40 to 125 C
+        drift = 1.0 - self.slowdown * (temp - 25.0) / 165.0
+        return self.scale * drift * self.top / self.spacing ** band
+
+    def frequency(self, band, vctrl, temp=25.0):
+        tuned = min(max(vctrl, self.tune_low), self.tune_high)
+        return self.centre(band, temp) * (1.0 + self.kvf * (tuned - self.vpre))
+
+
+class LogicPlant:
+    """The loop around fll_ctrl, stepped one REF cycle at a time.
+
+    The converter, amplifier and charging current follow Params, and the oscillator is a Ring.
+    The divider mode is "normal", "stopped", "fixed" (edges at ratio*f_ref whatever the loop
+    does) or "drop" (every other DIV edge lost while the ring runs above drop_above).
+    """
+
+    BIAS_READY = 150
+    PRESET_TAU = 2e-9
+    TIMEOUT = 24
+
+    def __init__(self, params=None, ring=None, error=0.0, unit=None):
+        self.p = params or Params(ich=9.12e-6, ramp_limit=0.65, gm_over_cc=1.44e7, tau=0.7e-9)
+        self.ring = ring or Ring()
+        self.unit = unit if unit is not None else self.p.ich / 16.0
+        # amplifier offset that moves lock by error at TRIM 16
+        slope = 16 * self.unit / self.p.c1
+        self.offset = slope * self.p.period * (1.0 / (1.0 + error) - 1.0)
+        self.temp = 25.0
+        self.divider = "normal"
+        self.ratio = 1.0
+        self.drop_above = math.inf
+        self.vctrl = self.ring.vpre
+        self.vx = self.vy = 0.0
+        self.time = 0.0
+        self.enabled = 0
+        self.phase = 0.0
+        self.next_edge = None
+        self.fixed_phase = 0.0
+        self.phy = 0
+        self.updates = 0
+        self.y_started = False
+        self.last_edge = 0.0
+        self.idle_cycles = 0
+        self.x_pending = False
+
+    def frequency(self, band, vctrl):
+        return self.ring.frequency(band, vctrl, self.temp)
+
+    def _ramp(self, window, current):
+        return min(current / self.p.c1 * max(window - self.p.tau, 0.0), self.p.ramp_limit)
+
+    def _hold(self, hold, window, current):
+        share = self.p.share
+        return (1.0 - share) * hold + share * self._ramp(window, current)
+
+    def _rate(self):
+        return self.p.gm_over_cc * (self.vy - self.vx - self.offset)
+
+    def _vctrl_after(self, codes, dt):
+        if codes["pre"]:
+            target = self.ring.vpre
+            return target + (self.vctrl - target) * math.exp(-dt / self.PRESET_TAU)
+        value = self.vctrl + self._rate() * dt
+        return min(max(value, self.p.vctrl_min), self.p.vctrl_max)
+
+    def _currents(self, codes):
+        step = codes["step"]
+        y_unit = step and codes["step_y"]
+        x_unit = step and not codes["step_y"]
+        return self.unit * (codes["trim"] + x_unit), self.unit * (codes["trim"] + y_unit)
+
+    def _div_edge(self, when, codes):
+        """Converter action at a DIV edge."""
+        if self.phy != 1:
+            return
+        if not self.y_started:
+            self.y_started = True
+        else:
+            self.vy = self._hold(self.vy, when - self.last_edge, self._currents(codes)[1])
+            self.updates += 1
+        self.last_edge = when
+        self.idle_cycles = 0
+        if self.updates == self.p.conversions:
+            self.phy, self.updates, self.x_pending = 0, 0, True
+
+    def _ref_edge(self, codes):
+        if self.phy == 0:
+            if self.x_pending:
+                self.x_pending = False
+            else:
+                self.vx = self._hold(self.vx, self.p.period, self._currents(codes)[0])
+                self.updates += 1
+            if self.updates == self.p.conversions:
+                self.phy, self.updates, self.y_started = 1, 0, False
+                self.idle_cycles = 0
+        else:
+            self.idle_cycles += 1
+            if self.idle_cycles >= self.TIMEOUT:
+                # c1 clips high, which reads as too slow
+                self.vy = (1.0 - self.p.share) * self.vy + self.p.share * self.p.ramp_limit
+                self.phy, self.updates, self.x_pending = 0, 0, True
+
+    def _modulus(self, codes, frequency):
+        modulus = 2 * codes["p"] + codes["s"]
+        if self.divider == "drop" and frequency > self.drop_above:
+            return 2 * modulus
+        return modulus
+
+    def step(self, codes):
+        """Advance one REF period with the logic's codes; return the DIV edge times in it."""
+        period = self.p.period
+        start, end = self.time, self.time + period
+        edges = []
+        if not codes["en_core"]:
+            self.enabled = 0
+            self.vx = self.vy = 0.0
+            self.vctrl = self.p.vctrl_min
+            self.time = end
+            return edges
+        self.enabled += 1
+        if self.enabled < self.BIAS_READY:
+            self.time = end
+            return edges
+        if self.enabled == self.BIAS_READY:
+            self.phase, self.next_edge = 0.0, None
+            self.phy, self.updates, self.x_pending = 0, 0, True
+
+        self._ref_edge(codes)
+        band = codes["band"]
+        if self.divider == "fixed":
+            rate = self.ratio * self.p.fref
+            now_phase = self.fixed_phase
+            count = math.floor(now_phase + rate * period) - math.floor(now_phase)
+            for index in range(1, count + 1):
+                edges.append(start + (math.floor(now_phase) + index - now_phase) / rate)
+            self.fixed_phase = now_phase + rate * period
+
+        t = start
+        while True:
+            span = end - t
+            v_end = self._vctrl_after(codes, span)
+            f_start = self.frequency(band, self.vctrl)
+            f_end = self.frequency(band, v_end)
+            if self.next_edge is None:
+                self.next_edge = self.phase + self._modulus(codes, f_start)
+            need = self.next_edge - self.phase
+            gain = 0.5 * (f_start + f_end) * span
+            if self.divider == "fixed" or gain < need:
+                self.phase += gain
+                self.vctrl = v_end
+                break
+            slope = (f_end - f_start) / span
+            if abs(slope) * need < 1e-9 * f_start * f_start:
+                dt = need / f_start
+            else:
+                dt = (math.sqrt(f_start * f_start + 2.0 * slope * need) - f_start) / slope
+            dt = min(max(dt, 0.0), span)
+            self.vctrl = self._vctrl_after(codes, dt)
+            t += dt
+            self.phase = self.next_edge
+            self.next_edge = self.phase + self._modulus(codes, self.frequency(band, self.vctrl))
+            if self.divider != "stopped":
+                edges.append(t)
+                self._div_edge(t, codes)
+
+        if self.divider == "fixed":
+            for when in edges:
+                self._div_edge(when, codes)
+        self.time = end
+        return edges
+
+    def window_flags(self):
+        return int(self.vctrl > self.ring.window_high), int(self.vctrl < self.ring.window_low)
+
+    def loop_gain(self, trim):
+        """K_v in 1/s at a trim code."""
+        slope = trim * self.unit / self.p.c1
+        return self.ring.kvf * self.p.gm_over_cc * slope * self.p.period

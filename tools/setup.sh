@@ -14,6 +14,7 @@ command -v make >/dev/null || packages+=(make)
 command -v ngspice >/dev/null || packages+=(ngspice)
 command -v xschem >/dev/null || packages+=(xschem)
 command -v rsync >/dev/null || packages+=(rsync)
+command -v iverilog >/dev/null || packages+=(iverilog)
 if [ ${#packages[@]} -gt 0 ]; then
   export DEBIAN_FRONTEND=noninteractive
   apt-get update -q
@@ -21,13 +22,13 @@ if [ ${#packages[@]} -gt 0 ]; then
 fi
 
 # python packages
-if ! python3 -c 'import numpy, matplotlib, pytest' 2>/dev/null; then
+if ! python3 -c 'import numpy, matplotlib, pytest, cocotb' 2>/dev/null; then
   python3 -m pip install --no-cache-dir -q -r requirements.txt
 fi
 
 # tools that no registry here serves
 missing=()
-for tool in ngspice xschem openvaf signoff; do
+for tool in ngspice xschem openvaf iverilog vvp signoff; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -35,4 +36,4 @@ if [ ${#missing[@]} -gt 0 ]; then
   exit 1
 fi
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/asap7" ] || { echo "setup: PDK_ROOT has no asap7" >&2; exit 1; }
-echo "setup: ngspice, xschem, openvaf, signoff and the python packages are in place"
+echo "setup: ngspice, xschem, openvaf, icarus, signoff and the python packages are in place"

@@ -1,0 +1,563 @@
+module fll_ctrl #(
+    parameter int BIAS_WAIT       = 256,
+    parameter int BAND_WINDOW     = 128,
+    parameter int PRESET_WAIT     = 16,
+    parameter int SETTLE_WAIT     = 512,
+    parameter int DELTA_WINDOW    = 1024,
+    parameter int TOGGLE_WINDOW   = 512,
+    parameter int TOGGLES         = 16,
+    parameter int LOCK_WINDOW     = 256,
+    parameter int LOCK_ENTER      = 3,
+    parameter int LOCK_EXIT       = 5,
+    parameter int ACQUIRE_WINDOWS = 16,
+    parameter int TRIM_START      = 16,
+    parameter int TRIM_PASSES     = 4,
+    parameter int TRIM_LOWEST     = 7,
+    parameter int TRIM_HIGHEST    = 38,
+    parameter int DELTA_MIN       = 8,
+    // 256 * DELTA_WINDOW * K_target / (TOGGLES * f_ref), K_target = 2*pi*0.75 MHz
+    parameter int LAG_SCALE       = 309
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [4:0] m,
+    input  logic       en,
+    input  logic       div,
+    input  logic       vc_high,
+    input  logic       vc_low,
+    output logic [2:0] band,
+    output logic [4:0] trim,
+    output logic       step,
+    output logic       step_y,
+    output logic [3:0] p,
+    output logic       s,
+    output logic       pre,
+    output logic       en_core,
+    output logic       lock,
+    output logic       cal_done,
+    output logic       cal_fail
+);
+
+    localparam logic [4:0] M_RESET = 5'd16;
+    localparam int DELTA_SHARE = TOGGLES * TOGGLE_WINDOW / (2 * DELTA_WINDOW);
+    localparam int QUOTIENT_BITS = 7;
+    localparam logic signed [12:0] LOCK_TARGET = 13'(LOCK_WINDOW);
+    localparam logic signed [12:0] ENTER_LIMIT = 13'(LOCK_ENTER);
+    localparam logic signed [12:0] EXIT_LIMIT  = 13'(LOCK_EXIT);
+    localparam logic signed [12:0] DELTA_LIMIT = 13'(DELTA_MIN);
+
+    typedef enum logic [4:0] {
+        IDLE,
+        BIAS,
+        SEARCH_SET,
+        SEARCH_COUNT,
+        SEARCH_STORE,
+        PICK,
+        PICK_DONE,
+        PRESET,
+        TRACK,
+        TRIM_OFF,
+        TRIM_ON_SETTLE,
+        TRIM_ON,
+        TRIM_TOGGLE,
+        TRIM_LAG,
+        TRIM_PRODUCT,
+        TRIM_SCALE,
+        TRIM_RANGE,
+        TRIM_DIVIDE,
+        TRIM_APPLY,
+        TRIM_SETTLE,
+        FAIL
+    } state_t;
+
+    // reset release and input synchronisers
+
+    logic [1:0] rst_sync;
+    logic       rst_core_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+    end
+    assign rst_core_n = rst_sync[1];
+
+    logic [1:0] en_sync, high_sync, low_sync;
+
+    always_ff @(posedge clk or negedge rst_core_n) begin
+        if (!rst_core_n) begin
+            en_sync   <= 2'b00;
+            high_sync <= 2'b00;
+            low_sync  <= 2'b00;
+        end else begin
+            en_sync   <= {en_sync[0], en};
+            high_sync <= {high_sync[0], vc_high};
+            low_sync  <= {low_sync[0], vc_low};
+        end
+    end
+
+    // div domain gray counter, held in reset by en_core, which also falls with rst_n
+
+    logic [4:0] div_binary, div_gray;
+
+    always_ff @(posedge div or negedge en_core) begin
+        if (!en_core) begin
+            div_binary <= 5'd0;
+            div_gray   <= 5'd0;
+        end else begin
+            div_binary <= div_binary + 5'd1;
+            div_gray   <= (div_binary + 5'd1) ^ ((div_binary + 5'd1) >> 1);
+        end
+    end
+
+    // gray word into the ref domain, differenced every cycle
+
+    logic [4:0] gray_meta, gray_sync, count_last, count_now, edges;
+
+    always_ff @(posedge clk or negedge rst_core_n) begin
+        if (!rst_core_n) begin
+            gray_meta  <= 5'd0;
+            gray_sync  <= 5'd0;
+            count_last <= 5'd0;
+            edges      <= 5'd0;
+        end else begin
+            gray_meta  <= div_gray;
+            gray_sync  <= gray_meta;
+            count_last <= count_now;
+            edges      <= count_now - count_last;
+        end
+    end
+
+    always_comb begin
+        for (int i = 0; i < 5; i++) count_now[i] = ^(gray_sync >> i);
+    end
+
+    // window accumulator
+
+    logic [11:0] window_count, window_total;
+    logic [10:0] timer;
+    logic [11:0] last_count;
+
+    always_comb begin
+        if (window_count + {7'd0, edges} > 13'd4095) window_total = 12'd4095;
+        else                                         window_total = window_count + {7'd0, edges};
+    end
+
+    // divide ratio register
+
+    // a new M is taken once it has been steady for a cycle
+    logic [4:0] m_reg, m_last;
+    logic       m_write;
+
+    assign m_write = (m >= 5'd10) && (m <= 5'd16) && (m == m_last) && (m != m_reg);
+
+    always_ff @(posedge clk or negedge rst_core_n) begin
+        if (!rst_core_n) begin
+            m_reg  <= M_RESET;
+            m_last <= M_RESET;
+        end else begin
+            m_last <= m;
+            if (m_write) m_reg <= m;
+        end
+    end
+
+    assign p = m_reg[4:1];
+    assign s = m_reg[0];
+
+    // band table
+
+    logic [11:0] band_table [8];
+    logic [11:0] target;
+    logic [16:0] scaled;
+
+    assign target = 12'(BAND_WINDOW) * {7'd0, m_reg};
+    assign scaled = last_count * {12'd0, m_reg};
+
+    // sequencer state
+
+    state_t      state;
+    logic [2:0]  search_band, search_last, pick_index, best_band;
+    logic [11:0] best_error, pick_error;
+    logic        best_above;
+    logic        good, counting, trim_final;
+    logic [4:0]  unlocked_windows;
+    logic        high_all, low_all;
+    logic [2:0]  pass;
+    logic [4:0]  toggle;
+    logic signed [12:0] delta_count;
+    logic signed [16:0] lag_sum;
+    logic [11:0] count_off;
+    logic [11:0] lag, delta_size;
+    logic [31:0] numerator, denominator;
+    logic [QUOTIENT_BITS-1:0] quotient;
+    logic [2:0]  divide_bit;
+
+    logic signed [12:0] lock_error;
+    logic               lock_inside, lock_outside, lock_far_below;
+
+    assign lock_error     = $signed({1'b0, window_total}) - LOCK_TARGET;
+    assign lock_inside    = (lock_error <= ENTER_LIMIT) && (lock_error >= -ENTER_LIMIT);
+    assign lock_outside   = (lock_error > EXIT_LIMIT) || (lock_error < -EXIT_LIMIT);
+    assign lock_far_below = window_total <= 12'(LOCK_WINDOW - LOCK_WINDOW / 8);
+
+    always_comb begin
+        if (band_table[pick_index] > target) pick_error = band_table[pick_index] - target;
+        else                                 pick_error = target - band_table[pick_index];
+    end
+
+    logic signed [16:0] lag_signed;
+    logic [16:0]        lag_size;
+    logic [4:0]         trim_new;
+    logic [QUOTIENT_BITS-1:0] trim_move;
+
+    assign lag_signed = lag_sum + 17'(DELTA_SHARE) * {{4{delta_count[12]}}, delta_count};
+    assign lag_size   = lag_signed[16] ? -lag_signed : lag_signed;
+
+    assign trim_new  = (quotient < 7'd8) ? 5'd8 : (quotient > 7'd31) ? 5'd31 : quotient[4:0];
+    assign trim_move = (trim_new > trim) ? 7'(trim_new - trim) : 7'(trim - trim_new);
+
+    logic [32:0] remainder;
+    assign remainder = {1'b0, numerator} - {1'b0, denominator};
+
+    always_ff @(posedge clk or negedge rst_core_n) begin
+        if (!rst_core_n) begin
+            state            <= IDLE;
+            band             <= 3'd3;
+            trim             <= 5'(TRIM_START);
+            step             <= 1'b0;
+            step_y           <= 1'b0;
+            pre              <= 1'b0;
+            en_core          <= 1'b0;
+            lock             <= 1'b0;
+            cal_done         <= 1'b0;
+            cal_fail         <= 1'b0;
+            timer            <= 11'd0;
+            window_count     <= 12'd0;
+            last_count       <= 12'd0;
+            search_band      <= 3'd0;
+            search_last      <= 3'd0;
+            pick_index       <= 3'd0;
+            best_band        <= 3'd0;
+            best_error       <= 12'd0;
+            best_above       <= 1'b0;
+            good             <= 1'b0;
+            counting         <= 1'b0;
+            trim_final       <= 1'b0;
+            unlocked_windows <= 5'd0;
+            high_all         <= 1'b0;
+            low_all          <= 1'b0;
+            pass             <= 3'd0;
+            toggle           <= 5'd0;
+            delta_count      <= '0;
+            lag_sum          <= '0;
+            count_off        <= 12'd0;
+            lag              <= 12'd0;
+            delta_size       <= 12'd0;
+            numerator        <= 32'd0;
+            denominator      <= 32'd0;
+            quotient         <= '0;
+            divide_bit       <= 3'd0;
+            for (int i = 0; i < 8; i++) band_table[i] <= 12'd0;
+        end else if (!en_sync[1]) begin
+            state    <= IDLE;
+            band     <= 3'd3;
+            trim     <= 5'(TRIM_START);
+            step     <= 1'b0;
+            step_y   <= 1'b0;
+            pre      <= 1'b0;
+            en_core  <= 1'b0;
+            lock     <= 1'b0;
+            cal_done <= 1'b0;
+            cal_fail <= 1'b0;
+        end else begin
+            window_count <= window_total;
+            if (timer != 11'd0) timer <= timer - 11'd1;
+
+            case (state)
+
+                IDLE: begin
+                    en_core <= 1'b1;
+                    timer   <= 11'(BIAS_WAIT - 1);
+                    state   <= BIAS;
+                end
+
+                BIAS: begin
+                    if (timer == 11'd0) begin
+                        search_band <= 3'd0;
+                        search_last <= 3'd7;
+                        state       <= SEARCH_SET;
+                    end
+                end
+
+                // preset vctrl, select the band, then count it
+                SEARCH_SET: begin
+                    pre   <= 1'b1;
+                    band  <= search_band;
+                    timer <= 11'(PRESET_WAIT - 1);
+                    state <= SEARCH_COUNT;
+                    window_count <= 12'd0;
+                end
+
+                SEARCH_COUNT: begin
+                    if (timer == 11'd0 && !counting) begin
+                        timer        <= 11'(BAND_WINDOW - 1);
+                        window_count <= 12'd0;
+                        counting     <= 1'b1;
+                    end else if (timer == 11'd0) begin
+                        counting   <= 1'b0;
+                        last_count <= window_total;
+                        state      <= SEARCH_STORE;
+                    end
+                end
+
+                // oscillator cycles in the window, count times M
+                SEARCH_STORE: begin
+                    band_table[search_band] <= (scaled > 17'd4095) ? 12'd4095 : scaled[11:0];
+                    if (search_band == search_last) begin
+                        pick_index <= 3'd0;
+                        state      <= PICK;
+                    end else begin
+                        search_band <= search_band + 3'd1;
+                        state       <= SEARCH_SET;
+                    end
+                end
+
+                // nearest band to M*f_ref, one entry a cycle
+                PICK: begin
+                    if (pick_index == 3'd0 || pick_error < best_error) begin
+                        best_error <= pick_error;
+                        best_band  <= pick_index;
+                        best_above <= band_table[pick_index] > target;
+                    end
+                    if (pick_index == 3'd7) state <= PICK_DONE;
+                    else                    pick_index <= pick_index + 3'd1;
+                end
+
+                PICK_DONE: begin
+                    if ({best_error, 3'd0} > {3'd0, target}) begin
+                        pre      <= 1'b0;
+                        lock     <= 1'b0;
+                        cal_fail <= 1'b1;
+                        state    <= FAIL;
+                    end else begin
+                        step_y <= best_above;
+                        if (best_band != band || pre) begin
+                            band  <= best_band;
+                            pre   <= 1'b1;
+                            timer <= 11'(PRESET_WAIT - 1);
+                            state <= PRESET;
+                        end else begin
+                            timer <= 11'(LOCK_WINDOW - 1);
+                            window_count <= 12'd0;
+                            state <= TRACK;
+                        end
+                        good             <= 1'b0;
+                        unlocked_windows <= 5'd0;
+                        high_all         <= 1'b1;
+                        low_all          <= 1'b1;
+                    end
+                end
+
+                PRESET: begin
+                    if (timer == 11'd0) begin
+                        pre          <= 1'b0;
+                        timer        <= 11'(LOCK_WINDOW - 1);
+                        window_count <= 12'd0;
+                        high_all     <= 1'b1;
+                        low_all      <= 1'b1;
+                        state        <= TRACK;
+                    end
+                end
+
+                // lock detector
+                TRACK: begin
+                    high_all <= high_all & high_sync[1];
+                    low_all  <= low_all & low_sync[1];
+                    if (timer == 11'd0) begin
+                        last_count   <= window_total;
+                        timer        <= 11'(LOCK_WINDOW - 1);
+                        window_count <= 12'd0;
+                        high_all     <= 1'b1;
+                        low_all      <= 1'b1;
+                        if (lock_far_below) begin
+                            lock        <= 1'b0;
+                            good        <= 1'b0;
+                            search_band <= 3'd0;
+                            search_last <= 3'd7;
+                            state       <= SEARCH_SET;
+                        end else if ((high_all & high_sync[1]) || (low_all & low_sync[1])
+                                     || (lock && lock_outside)
+                                     || (!lock && !lock_inside
+                                         && unlocked_windows == 5'(ACQUIRE_WINDOWS - 1))) begin
+                            // refresh the neighbours and pick again
+                            lock        <= 1'b0;
+                            good        <= 1'b0;
+                            search_band <= (band == 3'd0) ? 3'd0 : band - 3'd1;
+                            search_last <= (band == 3'd7) ? 3'd7 : band + 3'd1;
+                            state       <= SEARCH_SET;
+                        end else if (lock_inside) begin
+                            good             <= 1'b1;
+                            unlocked_windows <= 5'd0;
+                            if (good || lock) begin
+                                lock <= 1'b1;
+                                if (!cal_done) begin
+                                    pass       <= 3'd0;
+                                    trim_final <= 1'b0;
+                                    timer <= 11'(DELTA_WINDOW - 1);
+                                    state <= TRIM_OFF;
+                                end
+                            end
+                        end else if (!lock) begin
+                            good             <= 1'b0;
+                            unlocked_windows <= unlocked_windows + 5'd1;
+                        end
+                    end
+                end
+
+                // trim, step off then on
+                TRIM_OFF: begin
+                    if (timer == 11'd0) begin
+                        count_off <= window_total;
+                        step      <= 1'b1;
+                        timer     <= 11'(SETTLE_WAIT - 1);
+                        state     <= TRIM_ON_SETTLE;
+                    end
+                end
+
+                TRIM_ON_SETTLE: begin
+                    if (timer == 11'd0) begin
+                        timer        <= 11'(DELTA_WINDOW - 1);
+                        window_count <= 12'd0;
+                        state        <= TRIM_ON;
+                    end
+                end
+
+                TRIM_ON: begin
+                    if (timer == 11'd0) begin
+                        delta_count  <= $signed({1'b0, window_total}) - $signed({1'b0, count_off});
+                        step         <= 1'b0;
+                        toggle       <= 5'd0;
+                        lag_sum      <= '0;
+                        timer        <= 11'(TOGGLE_WINDOW - 1);
+                        window_count <= 12'd0;
+                        state        <= TRIM_TOGGLE;
+                    end
+                end
+
+                // lag of each toggle, off windows add and on windows subtract
+                TRIM_TOGGLE: begin
+                    if (timer == 11'd0) begin
+                        if (step) lag_sum <= lag_sum - $signed({5'd0, window_total});
+                        else      lag_sum <= lag_sum + $signed({5'd0, window_total});
+                        timer        <= 11'(TOGGLE_WINDOW - 1);
+                        window_count <= 12'd0;
+                        if (toggle == 5'(TOGGLES - 1)) begin
+                            step  <= 1'b0;
+                            state <= TRIM_LAG;
+                        end else begin
+                            step   <= ~step;
+                            toggle <= toggle + 5'd1;
+                        end
+                    end
+                end
+
+                TRIM_LAG: begin
+                    lag        <= (lag_size > 17'd4095) ? 12'd4095 : lag_size[11:0];
+                    delta_size <= delta_count[12] ? 12'(-delta_count) : 12'(delta_count);
+                    if ((delta_count[12] ? -delta_count : delta_count) < DELTA_LIMIT
+                        || delta_count[12] == step_y) begin
+                        // the step did not move the lock, or moved it the wrong way
+                        cal_fail <= 1'b1;
+                        state    <= FAIL;
+                    end else begin
+                        state <= TRIM_PRODUCT;
+                    end
+                end
+
+                // round(trim * lag * scale / (256 * delta)), one quotient bit a cycle
+                TRIM_PRODUCT: begin
+                    numerator <= 32'(trim) * 32'(lag);
+                    state     <= TRIM_SCALE;
+                end
+
+                TRIM_SCALE: begin
+                    numerator   <= 2 * (numerator * 32'(LAG_SCALE)) + {12'd0, delta_size, 8'd0};
+                    denominator <= 32'({delta_size, 9'd0}) << QUOTIENT_BITS;
+                    quotient    <= '0;
+                    divide_bit  <= 3'(QUOTIENT_BITS - 1);
+                    state       <= TRIM_RANGE;
+                end
+
+                TRIM_RANGE: begin
+                    if (numerator >= denominator) begin
+                        cal_fail <= 1'b1;
+                        state    <= FAIL;
+                    end else begin
+                        denominator <= denominator >> 1;
+                        state       <= TRIM_DIVIDE;
+                    end
+                end
+
+                TRIM_DIVIDE: begin
+                    if (!remainder[32]) begin
+                        numerator            <= remainder[31:0];
+                        quotient[divide_bit] <= 1'b1;
+                    end
+                    denominator <= denominator >> 1;
+                    if (divide_bit == 3'd0) state <= TRIM_APPLY;
+                    else                    divide_bit <= divide_bit - 3'd1;
+                end
+
+                // a code past either end is held at the end while that leaves 0.6 to 0.9 MHz
+                TRIM_APPLY: begin
+                    if (quotient < 7'(TRIM_LOWEST) || quotient > 7'(TRIM_HIGHEST)
+                        || (trim_move > 7'd1 && pass == 3'(TRIM_PASSES - 1))) begin
+                        cal_fail <= 1'b1;
+                        state    <= FAIL;
+                    end else begin
+                        trim       <= trim_new;
+                        pass       <= pass + 3'd1;
+                        trim_final <= trim_move <= 7'd1;
+                        timer      <= 11'(SETTLE_WAIT - 1);
+                        state    <= TRIM_SETTLE;
+                    end
+                end
+
+                TRIM_SETTLE: begin
+                    if (timer == 11'd0) begin
+                        if (trim_final) begin
+                            cal_done     <= 1'b1;
+                            timer        <= 11'(LOCK_WINDOW - 1);
+                            window_count <= 12'd0;
+                            high_all     <= 1'b1;
+                            low_all      <= 1'b1;
+                            state        <= TRACK;
+                        end else begin
+                            timer        <= 11'(DELTA_WINDOW - 1);
+                            window_count <= 12'd0;
+                            state        <= TRIM_OFF;
+                        end
+                    end
+                end
+
+                FAIL: begin
+                    step <= 1'b0;
+                    pre  <= 1'b0;
+                end
+
+                default: state <= IDLE;
+
+            endcase
+
+            // a new M picks the band again from the table
+            if (m_write && (state == TRACK || state == PRESET || state == TRIM_OFF
+                            || state == TRIM_ON_SETTLE || state == TRIM_ON || state == TRIM_TOGGLE
+                            || state == TRIM_SETTLE)) begin
+                lock       <= 1'b0;
+                step       <= 1'b0;
+                pick_index <= 3'd0;
+                state      <= PICK;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,191 @@
+# fll_ctrl
+
+fll_ctrl is the loop's controller, written in synthesisable SystemVerilog (`rtl/fll_ctrl.sv`) and
+clocked by REF at 250 MHz. It enables the analog core, finds the oscillator band for the divide
+ratio M, trims the charging current so that the loop bandwidth sits near 0.75 MHz, and then watches
+lock. Every decision is taken from DIV counts over windows of REF cycles, so the logic needs no
+analog measurement beyond the two window comparators on VCTRL.
+
+DIV is counted in its own clock domain by a 5-bit Gray counter. The Gray word crosses into the REF
+domain through two flops, and its change is taken on every REF cycle (modulo 32) and added to a
+12-bit window count. A count that is differenced only at the ends of a window would alias at
+multiples of 32, which is why a stopped divider or one 12.5 % slow must be summed cycle by cycle.
+Sampling DIV itself with REF would alias too, because both run at 250 MHz in lock. The DIV
+domain is held in reset by en_core, which falls with rst_n and rises only when the bias wait starts,
+so the counter is cleared whenever the divider is off.
+
+## Ports
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | REF, 250 MHz |
+| rst_n | in | 1 | asynchronous reset, active low, released through two flops |
+| m | in | 5 | divide ratio M (10 to 16), held by the system in the REF domain |
+| en | in | 1 | enable, low turns the core off and returns the codes to their reset values |
+| div | in | 1 | DIV from the divider, counted on its rising edge |
+| vc_high | in | 1 | VCTRL above its window (asynchronous) |
+| vc_low | in | 1 | VCTRL below its window (asynchronous) |
+| band | out | 3 | oscillator band, 0 is the fastest |
+| trim | out | 5 | charging-current code, 8 to 31 in use |
+| step | out | 1 | adds one charging unit for the gain measurement |
+| step_y | out | 1 | phase that takes the unit: 1 is Y (raises the lock frequency), 0 is X (lowers it) |
+| p | out | 4 | program count, P = ⌊M/2⌋ |
+| s | out | 1 | swallow count, S = M mod 2 |
+| pre | out | 1 | presets VCTRL to VPRE |
+| en_core | out | 1 | enables the bias, converter, oscillator and divider |
+| lock | out | 1 | lock status |
+| cal_done | out | 1 | band search and trim finished |
+| cal_fail | out | 1 | calibration cannot succeed, and the codes are held |
+
+The analog top applies the unit as STEPY = step and (PHY xnor step_y).
+
+## Registers
+
+| register | reset | function |
+|---|---|---|
+| M | 16 (P = 8, S = 0) | taken from m when m holds a value from 10 to 16 for two REF cycles running, while any other value is refused and the previous M stays |
+| enable | 0 | en through two flops |
+| band | 3 | band code |
+| trim | 16 | charging-current code |
+| band table | 0 | 8 entries of 12 bits, the oscillator cycles of each band over 128 REF cycles with VCTRL at VPRE (DIV count times M) |
+| status | 0 | lock, cal_done, cal_fail |
+
+en low holds every output at its reset value except p and s, which always follow M. The band table
+is kept through en low and is rewritten by the next search.
+
+## Parameters
+
+The defaults are the values below, and the logic bench runs them.
+
+| parameter | default | use |
+|---|---|---|
+| BIAS_WAIT | 256 | REF cycles from en_core to the first band |
+| PRESET_WAIT | 16 | REF cycles of preset before a band is counted, and after a new band is picked |
+| BAND_WINDOW | 128 | REF cycles counted for each band |
+| LOCK_WINDOW | 256 | lock detector window |
+| LOCK_ENTER, LOCK_EXIT | 3, 5 | lock at \|count − 256\| ≤ 3 in two windows running, loss beyond 5 |
+| ACQUIRE_WINDOWS | 16 | windows without lock before the neighbouring bands are measured again |
+| DELTA_WINDOW | 1024 | windows of the step's effect, STEP off and on |
+| SETTLE_WAIT | 512 | REF cycles after STEP turns on and after a new trim code |
+| TOGGLE_WINDOW, TOGGLES | 512, 16 | the lag measurement |
+| TRIM_START | 16 | first trim code |
+| TRIM_PASSES | 4 | trim passes before cal_fail |
+| TRIM_LOWEST, TRIM_HIGHEST | 7, 38 | accepted range of the computed code |
+| DELTA_MIN | 8 | smallest step effect, in DIV counts over DELTA_WINDOW |
+| LAG_SCALE | 309 | 256 · DELTA_WINDOW · K_target / (TOGGLES · f_ref), with K_target = 2π · 0.75 MHz |
+
+## Cold start
+
+| step | pre | time (REF cycles) | action |
+|---|---|---|---|
+| bias | 0 | 256 | en_core high, the bias settles |
+| band search | 1 | 8 × 146 | each band is selected under preset and counted, and its entry is count × M |
+| pick | 1 | 9 | the entry nearest 128·M is taken, or cal_fail is raised if it is more than 1/8 away |
+| release | 1 | 16 | the new band under preset, then pre low |
+| acquire | 0 | 512 or more | lock detector until two windows within 3 |
+| trim | 0 | 11 264 a pass | see Trim, with lock held and not judged |
+| track | 0 | | lock detector |
+
+step_y is chosen at the pick. When the table entry of the chosen band lies above 128·M, the lock
+point sits below the band centre and the unit goes to Y, which raises the lock frequency towards the
+centre. Otherwise it goes to X.
+
+## Trim
+
+Because the loop is type 1, the DIV edges that lag behind after a step δ of the lock frequency add
+up to δ·f_ref/K_v, whatever the loop's dynamics. Each pass measures both.
+
+| phase | length (REF cycles) | STEP |
+|---|---|---|
+| count N_off | 1024 | off |
+| settle | 512 | on |
+| count N_on | 1024 | on |
+| 16 toggles, each counted | 16 × 512 | off, on, off, … |
+| compute | 12 | off |
+| settle on the new code | 512 | off |
+
+With Σ_off and Σ_on the sums of the eight off and eight on toggle windows, the summed lag is
+L = \|Σ_off − Σ_on + 4·(N_on − N_off)\|, and the new code is
+
+    TRIM_new = round(TRIM · L · LAG_SCALE / (256 · |N_on − N_off|))
+
+which is TRIM·K_target/K_v. The product is formed in two cycles and the quotient by restoring
+division, one bit a cycle. The trim stops when the code moves by one or less. A code computed
+below 8 or above 31 is held at 8 or 31 as long as the bandwidth there stays within 0.6 to 0.9 MHz,
+that is for computed codes from 7 to 38. This matters at the top, where a loop gain of half the
+target at TRIM 16 needs code 32. Any of these raises cal_fail and holds the codes:
+
+- a computed code below 7 or above 38,
+- a step effect of fewer than 8 counts, or one of the wrong sign for step_y,
+- a code that still moves by more than one after four passes.
+
+Each window is counted to within one DIV edge, and the alternating sums keep the error of every
+window boundary, while the summed lag at the target gain is only about 41 counts. The computed code
+therefore scatters by a few per cent when the DIV phase drifts against REF. In the logic bench the
+trims at the target gain ended on codes 15 to 17 (the ideal is 16) after one pass, and gains of 0.5
+and 2 times the target took two passes.
+
+## Lock detector and relock
+
+| event | test | action |
+|---|---|---|
+| lock | \|count − 256\| ≤ 3 in two windows running | lock high, and the trim starts if cal_done is low |
+| loss | \|count − 256\| > 5 in one window while locked | lock low, the band and its two neighbours are counted again under preset, the band is picked again |
+| no lock in 16 windows | | as loss |
+| count far below | count ≤ 224 | lock low, preset and the whole band search |
+| VCTRL outside its window | vc_high or vc_low in every cycle of a window | as loss, without waiting for the count to move |
+| new M | m valid, steady for a cycle | lock low and the band picked from the table, with pre for 16 cycles only if the band changes |
+
+A stopped or overrunning divider reads as far below, so the sequencer returns to the search. A
+table whose every entry is then zero cannot reach 128·M, and the pick ends in cal_fail. The search
+after a far-below count keeps the trim code when cal_done is already high.
+
+## Verification
+
+The logic bench (`python3 -m benches.logic`) runs two simulations in Icarus Verilog. The first is a
+cocotb testbench (`tests/logic/`) that closes the loop around fll_ctrl with the plant of
+`celfvc.model.LogicPlant`, stepped once per REF cycle. The plant has the converter with one
+charging current for both phases, the amplifier's integration, a ring of 8 bands 15 % apart with
+K_vco/f of 0.9 /V over VCTRL from 0.18 to 0.52 V, a temperature slowing of 12 % from −40 to 125 °C,
+and a divider that can stop, drop counts or run from an unrelated clock. DIV edges reach fll_ctrl as
+0.5 ns pulses at the plant's times. Its loop gain is the target at TRIM 16. The second simulation
+is the reset test (`tests/reset/`). It holds rst_n low from time zero with unknown inputs, then
+asserts it 24 times between clock edges with unknown or random inputs and DIV toggling at random or
+unknown levels, and counts unknown output bits during reset and for 16 cycles after each release.
+
+| case | expected outcome |
+|---|---|
+| cold_start_m10, _m13, _m16 | all 8 bands searched, band 5, 3 and 2, lock within 3, 0.6 to 0.9 MHz |
+| relock_m12_to_m13 | band 4 to 3 with one preset and no search, lock within 1000 cycles, trim kept |
+| relock_same_band | M from 13 to 14 in band 3: no preset, lock within 1000 cycles |
+| enable_off_and_on | core off and reset codes at once with en low, then a new cold start |
+| trim_gain_half | gain 0.5 at TRIM 16, τ = 1 ns: TRIM 31 held, 0.6 to 0.9 MHz, lock held |
+| trim_gain_one | gain 1, τ = 0.7 ns: one pass |
+| trim_gain_double_high_in_band | gain 2, τ = 0.5 ns, M·f_ref 7 % above its band centre: step_y = 0, VCTRL inside the tuning range |
+| temperature_ramp_window | −40 to 125 °C: re-pick on vc_high before the count moves, band 4 to 3, lock again |
+| temperature_ramp_loss | comparators held low: loss on the count, neighbours only, lock again |
+| div_stopped | lock low within two windows, never again, search, cal_fail with the codes held |
+| div_slow | DIV at 0.875·f_ref: lock low within two windows, never again |
+| div_rates | DIV at 0.93, 0.995, 1, 1.07 and 2.4 times f_ref: band counts within 1 of 128 times the ratio |
+| static_error_fast, _slow | loop settled 0.7 % off: lock held, 0.6 to 0.9 MHz |
+| m_out_of_range | M = 9, 17, 0, 31 refused, lock held |
+| cal_fail_band_reach | every band far too slow: cal_fail, codes held, no lock |
+| cal_fail_trim_range | gain 0.2: cal_fail, codes held |
+| reset_in_trim | reset values while rst_n is low, then a new cold start |
+| div_dropping | divider halving above 0.98·M·f_ref: search, no lock while dropping, lock after repair |
+
+Results of the logic bench, run by `signoff sim` as the bench `logic`
+(RTL simulation, no corner applies):
+
+| figure | result |
+|---|---|
+| failures | 0 |
+| cases | 21 |
+| reset_unknowns | 0 in 433 checks |
+| CPU | 65 s |
+
+The trimmed bandwidths were 0.752 MHz (TRIM 16) at M = 10 and 13 with gain 1, 0.705 MHz (TRIM 15)
+at M = 16, 0.729 MHz (TRIM 31) at gain 0.5, 0.752 MHz (TRIM 8) at gain 2 and 0.799 MHz (TRIM 17)
+with the loop 0.7 % off. Lock returned 539 REF cycles (2.2 µs) after M went from 12 to 13 and 523
+cycles after M went from 13 to 14. These are figures of the plant, and the loop's own bandwidth and
+relock come from the model bench.
