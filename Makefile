@@ -11,7 +11,7 @@ VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 plots logic clean
+.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 plots logic phase_sweep clean
 all: build
 
 build: netlists kit osdi
@@ -67,6 +67,13 @@ loop48: build
 # fll_ctrl's self-checking bench and reset test
 logic:
 	$(PYTHON) -m benches.logic --work build/logic
+
+# the converter's static error at 8 phases of DIV against REF at the nominal seed, outside CI;
+# signoff sim exits 1 here because the sweep prints no row figure, so its own lines are checked
+phase_sweep: build
+	-CELFVC_MISMATCH_MODE=phase_sweep $(SIGNOFF) sim signoff/celfvc.toml mismatch --corner $(CORNER) --out build/phase_sweep
+	grep "^phase [0-9]" build/phase_sweep/spec/mismatch/$(CORNER)/command.log
+	grep "^phase_spread_pct = " build/phase_sweep/spec/mismatch/$(CORNER)/command.log
 
 plots: build
 	$(SIGNOFF) sim signoff/celfvc.toml vco --corner $(CORNER) --out build/plots

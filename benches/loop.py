@@ -5,14 +5,15 @@ from pathlib import Path
 import numpy as np
 
 from benches import bias, converter, ota, vco
-from celfvc import holds, measure, model, spice
+from celfvc import currents, holds, measure, model, spice
 
 MDIV = int(float(os.environ.get("SIGNOFF_MDIV", "16")))
 TRIM = 16
 START_BAND = 2
 SETTLE_ERROR = 0.005
 STEP_ERROR = 0.02
-SETTLE_CYCLES = int(os.environ.get("CELFVC_SETTLE_CYCLES", "80"))
+RUNAWAY = 0.1
+SETTLE_CYCLES = int(os.environ.get("CELFVC_SETTLE_CYCLES", "120"))
 WHOLE_CYCLES = int(os.environ.get("CELFVC_WHOLE_CYCLES", "12"))
 C1 = 120e-15
 C2 = 100e-15
@@ -161,12 +162,18 @@ def preset_lines(corner, state, oscillator, vctrl, hold):
     """Parameters and .ic lines of the settling deck from a preset Y phase."""
     values = dict(oscillator, mdiv=MDIV, phase0=PHASE0)
     values.update((name, level) for name, level in codes(0).items() if name.startswith("t"))
-    preset = {"vctrl": vctrl, "xconv.vx": hold, "xconv.vy": hold}
-    preset.update(bias_ic(state, "", "xconv."))
-    preset.update({f"xconv.{node}": level for node, level in converter.y_start(corner.vdd).items()})
-    preset.update({f"xconv.{node}": level
-                   for node, level in amplifier_balance(corner, state, vctrl, hold).items()})
+    preset = converter_preset(corner, state, vctrl, hold, "", "xconv.")
     return params_lines(values) + [f".include {DECKS / 'loop_settle.sp'}"] + ic_lines(preset) + [TRAN]
+
+
+def converter_preset(corner, state, vctrl, hold, top, conv):
+    """.ic values of a Y phase's start: holds, VCTRL, the settled bias, the sequencer and the OTA."""
+    preset = {"vctrl": vctrl, f"{conv}vx": hold, f"{conv}vy": hold}
+    preset.update(bias_ic(state, top, conv))
+    preset.update({f"{conv}{node}": level for node, level in converter.y_start(corner.vdd).items()})
+    preset.update({f"{conv}{node}": level
+                   for node, level in amplifier_balance(corner, state, vctrl, hold).items()})
+    return preset
 
 
 def converter_hold(corner, state, oscillator, estimate):
@@ -205,7 +212,22 @@ def settling_run(corner, params, state):
           f"time constants of the model) from VCTRL {vctrl:.4f} V (oscillator {SETTLE_ERROR * 100:+.1f} %), "
           f"holds {hold:.4f} V, a preset Y phase, DIV half a period from REF")
     waves = ["v(phase)", "v(phy)", "v(vctrl)", "v(xconv.vx)", "v(xconv.vy)", "v(div)", "v(ref)"]
-    return spice.run(corner, "settle", body, save=waves, includes=["spice/fll_core.sp"])
+    # a loop that runs VCTRL this far from its start is not settling, and the rest of the run is spent
+    stops = (f"stop when v(vctrl) > {vctrl + RUNAWAY:.4f}\n"
+             f"stop when v(vctrl) < {vctrl - RUNAWAY:.4f}\nrun")
+    return spice.run(corner, "settle", body, save=waves, includes=["spice/fll_core.sp"], analysis=stops,
+                     may_stop=True)
+
+
+def runaway_figures(params, run):
+    """Frequency error at the stop of a run whose VCTRL left the window, on the fitted curve."""
+    t = run.data["time"]
+    vctrl = float(run.data["v(vctrl)"][-1])
+    error = (float(params.frequency(vctrl)) / (MDIV * params.fref) - 1.0) * 100.0
+    print(f"settling run: stopped at {t[-1] * 1e9:.1f} ns of {SETTLE_CYCLES * params.period * 1e9:.0f}, "
+          f"VCTRL {vctrl:.4f} V left the {RUNAWAY * 1e3:.0f} mV window around its start, "
+          f"oscillator {error:+.3f} % on the fitted curve")
+    return error
 
 
 def settle_figures(params, run):
@@ -241,6 +263,12 @@ def model_errors(params, ends):
 def settle(corner):
     params, band, state = characterise(corner)
     run = settling_run(corner, params, state)
+    if run.stopped:
+        error = runaway_figures(params, run)
+        print(f"settling run: {run.cpu_s:.0f} s CPU")
+        print("locked = 0")
+        print(f"freq_error_pct = {error:.4f}")
+        return
     figures = settle_figures(params, run)
     write_lock_csv(corner.folder, run, "v(div)", params.period, "xconv.", 1e-9, params.vdd / 2)
     errors = " ".join(f"{value:+.4f}" for value in figures["errors"])
@@ -282,12 +310,8 @@ def whole_run(corner, params, band, state):
     hold = model.lock_hold(params)
     vctrl = params.vctrl_for((1 + STEP_ERROR) * MDIV * params.fref)
     values = codes(band)
-    preset = {"vctrl": vctrl, "xdut.xconv.vx": hold, "xdut.xconv.vy": hold,
-              "xdut.xclock.xring.p1": corner.vdd, "xdut.xclock.xring.n1": 0.0}
-    preset.update(bias_ic(state, "xdut.", "xdut.xconv."))
-    preset.update({f"xdut.xconv.{node}": level for node, level in converter.y_start(corner.vdd).items()})
-    preset.update({f"xdut.xconv.{node}": level
-                   for node, level in amplifier_balance(corner, state, vctrl, hold).items()})
+    preset = converter_preset(corner, state, vctrl, hold, "xdut.", "xdut.xconv.")
+    preset.update({"xdut.xclock.xring.p1": corner.vdd, "xdut.xclock.xring.n1": 0.0})
     divider, divider_cpu = divider_state(corner)
     preset.update(divider)
     print(f"divider: {len(divider)} nodes preset from its state after reset, {divider_cpu:.0f} s CPU")
@@ -297,7 +321,7 @@ def whole_run(corner, params, band, state):
     print(f"whole transistor run: {WHOLE_CYCLES} REF cycles from a preset Y phase, band {band}, "
           f"VCTRL {vctrl:.4f} V (oscillator {STEP_ERROR * 100:+.0f} %), holds {hold:.4f} V")
     waves = ["v(vctrl)", "v(phy)", "v(div)", "v(ckout)", "v(xdut.xclock.ckd)", "v(xdut.xconv.vx)",
-             "v(xdut.xconv.vy)", "i(vip)"]
+             "v(xdut.xconv.vy)", "i(vip)", "v(xdut.vbc)", "v(xdut.vbn)"]
     return spice.run(corner, "whole", body, save=waves, includes=CORE)
 
 
@@ -351,6 +375,11 @@ def whole(corner):
     print(f"whole transistor run: the Y phase ends at {figures['end'] * 1e9:.2f} ns, VY moved "
           f"{figures['dvy'] * 1e3:+.3f} mV (model {predicted['dvy'] * 1e3:+.3f} mV), VCTRL then moved "
           f"{figures['dvctrl'] * 1e3:+.3f} mV by the end")
+    t = run["time"]
+    for node in ("vbc", "vbn"):
+        means = currents.period_means(t, run[f"v(xdut.{node})"], params.period, 0.0, t[-1])
+        print(f"whole transistor run: {node.upper()} {means[0] * 1e3:.2f} mV over the first REF period, "
+              f"{means[-1] * 1e3:.2f} mV over the last (settled bias {state[node.upper()] * 1e3:.2f} mV)")
     print(f"response_ok = {int(figures['ok'])}")
     print(f"power_mw = {figures['power']:.4f}")
     print(f"power_mw: every transistor block with the oscillator at {figures['f_ckout'] / 1e9:.3f} GHz, "

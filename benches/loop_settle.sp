@@ -28,9 +28,10 @@ xt2 0 vbench t2s t2 INVx1_ASAP7_75t_L
 xt1 0 vbench t1s t1 INVx1_ASAP7_75t_L
 xt0 0 vbench t0s t0 INVx1_ASAP7_75t_L
 xstep 0 vbench steps step INVx1_ASAP7_75t_L
+xstepy 0 vbench steps stepy INVx1_ASAP7_75t_L
 xpre 0 vbench pres pre INVx1_ASAP7_75t_L
 
-xconv vdd 0 ref en pre t4 t3 t2 t1 t0 step div vctrl vbn vbc phy fll_conv
+xconv vdd 0 ref en pre t4 t3 t2 t1 t0 step stepy div vctrl vbn vbc phy fll_conv
 
 * the ring's bias stands on VCTRL as the amplifier's load
 xload vdd 0 vctrl vbn vbc en vsp vsn vco_bias

@@ -31,6 +31,7 @@ vs ss 0 {vdd*(1-s)}
 xen 0 vbench ens en INVx1_ASAP7_75t_L
 xpre 0 vbench pres pre INVx1_ASAP7_75t_L
 xstep 0 vbench steps step INVx1_ASAP7_75t_L
+xstepy 0 vbench steps stepy INVx1_ASAP7_75t_L
 xb2 0 vbench b2s b2 INVx1_ASAP7_75t_L
 xb1 0 vbench b1s b1 INVx1_ASAP7_75t_L
 xb0 0 vbench b0s b0 INVx1_ASAP7_75t_L
@@ -45,5 +46,5 @@ xp1 0 vbench p1s p1 INVx1_ASAP7_75t_L
 xp0 0 vbench p0s p0 INVx1_ASAP7_75t_L
 xs 0 vbench ss s INVx1_ASAP7_75t_L
 
-xdut vdd 0 ref en pre b2 b1 b0 t4 t3 t2 t1 t0 step p3 p2 p1 p0 s ckout div phy vctrl fll_core
+xdut vdd 0 ref en pre b2 b1 b0 t4 t3 t2 t1 t0 step stepy p3 p2 p1 p0 s ckout div phy vctrl fll_core
 cload ckout 0 {20f*cscale}

@@ -40,9 +40,14 @@ CHARGE = ".option chgtol=1e-17\n"
 
 
 def drivers():
-    """REF through a kit inverter, and the enable."""
+    """REF through a kit inverter, high for its first half period, and the enable.
+
+    The bias's switched-capacitor nodes are preset from a run that ends on a whole REF period with
+    this phase, whether from the settling run below or from the bias bench's, so the ring runs start
+    with the phase that the preset holds.
+    """
     return """
-vref refs 0 pulse({vdd} 0 1n 20p 20p 1.98n 4n)
+vref refs 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)
 xrefd 0 VDD refs REF INVx2_ASAP7_75t_L
 ven ens 0 0
 xend 0 VDD ens EN INVx1_ASAP7_75t_L
@@ -72,6 +77,11 @@ def ring_deck(band_nets=("B2", "B1", "B0"), vctrl="VCTRL", ring_supply="VDDR"):
         "xpre2 0 VDD DIVCK pre2 INVx1_ASAP7_75t_L",
         "cwck DIVCK 0 {cwire*cscale}",
         "cwco CKOUT 0 {cwire*cscale}",
+        # the ring's port nets carry their wire loads in fll_clock, so they carry them here
+        "cwckp CKP 0 {cwire*cscale}",
+        "cwckn CKN 0 {cwire*cscale}",
+        "cwdvp DVP 0 {cwire*cscale}",
+        "cwdvn DVN 0 {cwire*cscale}",
     ]
     return "\n".join(lines) + "\n"
 

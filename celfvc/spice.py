@@ -18,6 +18,8 @@ FATAL = re.compile(
     r"^\s*(error\b|.*\berror:|.*simulation interrupted|.*timestep too small"
     r"|.*aborted|.*no such (device|model)|.*could not find|.*unknown (parameter|subckt))",
     re.I | re.M)
+STOPPED = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when", re.M)
+INTERRUPTED = re.compile(r"^\s*run simulation interrupted\s*$", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -63,6 +65,7 @@ class Result:
     values: dict = field(default_factory=dict)
     cpu_s: float = 0.0
     log: str = ""
+    stopped: bool = False
 
     def __getitem__(self, key):
         return self.data[key]
@@ -88,12 +91,14 @@ def read_wrdata(path):
     return {name: rows[:, index] for index, name in enumerate(names)}
 
 
-def run(corner, name, body, save=(), includes=(), analysis=None):
+def run(corner, name, body, save=(), includes=(), analysis=None, may_stop=False):
     """Run one deck in the corner's folder.
 
     body holds the circuit; analysis is the line that the control block runs
     (default: the deck's own .tran), and save lists the vectors written out.
-    Values printed by meas come back in Result.values.
+    Values printed by meas come back in Result.values. With may_stop, a run
+    halted by one of the analysis's own `stop when` conditions is not a failure,
+    and Result.stopped says so.
     """
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
@@ -123,7 +128,8 @@ def run(corner, name, body, save=(), includes=(), analysis=None):
 
     result = Result(name=name, log=text,
                     cpu_s=cpu_s)
-    problem = FATAL.search(text)
+    result.stopped = may_stop and bool(STOPPED.search(text))
+    problem = FATAL.search(INTERRUPTED.sub("", text) if result.stopped else text)
     if proc.returncode != 0 or problem:
         where = problem.group(0).strip() if problem else f"exit {proc.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({where}); see {log}")

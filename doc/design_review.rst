@@ -22,8 +22,8 @@ in ``signoff/pending``.
        slow read alike in the band search.
      - DIV drives its own 5-bit Gray counter. The Gray word crosses into the REF domain through two
        flops and is differenced per window. The flow declares DIV as a second, asynchronous clock.
-     - Logic bench with DIV unrelated to REF at 0.93, 0.995, 1, 1.07 and 2.4 times f_ref, and the flow
-       run with both clocks. Not built yet.
+     - Logic bench case ``div_rates`` (DIV unrelated to REF at 0.93, 0.995, 1, 1.07 and 2.4 times
+       f_ref, band counts within 1). The flow run with both clocks is not built yet.
    * - R2
      - blocking
      - Eight bands 7 % apart cover only about 2:1 at one corner, while an unstarved ring runs about
@@ -39,8 +39,9 @@ in ``signoff/pending``.
        quantisation.
      - TRIM := round(TRIM·K_target/K_v), δ measured from DIV counts over 1024 cycles with STEP on and
        off, 16 toggles summed, target 0.75 MHz, repeated until the code moves by one or less.
-     - Logic bench with K_v at 0.5, 1 and 2 times target and τ from 0.5 to 1 ns, and the
-       ``bandwidth`` row. Not built yet.
+     - Logic bench cases ``trim_gain_half``, ``trim_gain_one`` and ``trim_gain_double_high_in_band``
+       (0.6 to 0.9 MHz on the plant). A computed code of 7 to 38 is clamped to 8 or 31, because the
+       trim's scatter put a sound part at 32. The ``bandwidth`` row comes from the model bench.
    * - R4
      - major
      - The trim moves the hold voltage inversely with K_vco/f. A wide spread of K_vco/f pushes it to
@@ -76,14 +77,14 @@ in ``signoff/pending``.
        slow oscillator, so the loop drives VCTRL further up and stays there.
      - Prescaler and counters divide correctly up to 1.1 times the oscillator's top at each corner.
        A count far below target sends the sequencer back to preset and band search.
-     - ``divider`` bench, project row ``divider_speed``. The logic case with a dropping divider is
-       not built yet.
+     - ``divider`` bench, project row ``divider_speed``, and the logic bench case ``div_dropping``.
    * - R8
      - major
      - Lock asserted at a count error of 1 never asserts on a part with 0.7 % error, and each STEP
        toggle of the trim drops lock.
      - Lock at an error of 3 or less in two windows, loss beyond 5, masked while the trim steps.
-     - Logic bench cases. Not built yet.
+     - Logic bench cases ``static_error_fast`` and ``static_error_slow`` (0.7 % off, lock held) and
+       the trim cases (lock masked while STEP toggles).
    * - R9
      - minor
      - The converter's gain is V·T/(T − τ), about 1.2·V, not V, so a loop sized from V is 21 % off.
@@ -99,8 +100,8 @@ in ``signoff/pending``.
      - An OTA with 0.65 µA a side runs at the off-current of its fins at ss and 125 °C, and loads in
        weak inversion double the offset.
      - Resistor-degenerated PMOS loads with few units, at least 5 µA a side, Cc about 10 pF.
-     - OTA characterisation at every corner (gain 53.9 dB at ss misses 60 dB); row
-       ``freq_error_mismatch`` not built yet.
+     - OTA characterisation at every corner (gain 53.9 dB at ss misses 60 dB); ``mismatch`` bench,
+       row ``freq_error_mismatch`` (16 seeds at tt).
    * - R12
      - major
      - A 48-cycle whole transistor run takes about 42 min a corner, beyond CI's time at three corners.
@@ -113,14 +114,16 @@ in ``signoff/pending``.
      - A Y window holds one REF edge and an X window none, so any disturbance of Ic at REF edges gives
        an error that depends on the phase between the clocks.
      - Bias ripple on Ic held below 0.05 %, and the converter's benches sweep the phase.
-     - ``bias`` bench, project row ``charge_current_ripple``. The converter's phase sweep is written
-       (``benches/converter.py --sweep``) and not run yet.
+     - ``bias`` bench, project row ``charge_current_ripple``, and the make target ``phase_sweep``
+       (the mismatch bench's converter at the nominal seed, 8 phases of DIV against REF, recorded in
+       the datasheet).
    * - R14
      - minor
      - The ring slows about 12 % from −40 to 125 °C, so a lock held through a temperature drift can
        run VCTRL to a rail and the band table goes stale.
      - Loss of lock re-measures the neighbouring bands and re-picks the band.
-     - Model case with a temperature ramp and a logic case with a drifting oscillator. Not built yet.
+     - Logic bench cases ``temperature_ramp_window`` and ``temperature_ramp_loss``. The model case
+       with a temperature ramp is not built yet.
    * - R15
      - minor
      - The logic's power is missing from the transistor run, the short run holds less than one ripple
@@ -155,23 +158,24 @@ A later reading of the plan found five more cases. Their status is kept here and
        12.5 % slow divider reads as exact lock.
      - Difference the Gray word on every REF cycle and accumulate it over the window in a 12-bit
        register.
-     - Logic cases with DIV stopped and 12.5 % slow. Not built yet.
+     - Logic bench cases ``div_stopped`` and ``div_slow``.
    * - S3
      - VCTRL can rest at its rail with a 1.5 % error while the lock detector, which tolerates 5 counts,
        still asserts lock.
      - Detect VCTRL leaving a window inside its usable range and re-pick the band then.
-     - Model case with a temperature drift. Not built yet.
+     - Logic bench case ``temperature_ramp_window``. No transistor window comparator drives
+       vc_high and vc_low yet, and the model case with a temperature drift is not built yet.
    * - S4
      - STEP can push the oscillator past the edge of its band when the target sits high in the band,
        which saturates VCTRL and corrupts the gain measurement of the trim.
      - Apply STEP's unit in the phase that moves the oscillator towards the band centre, and carry its
        sign in the trim.
-     - Logic trim case with the target high in a band. Not built yet.
+     - Logic bench case ``trim_gain_double_high_in_band``.
    * - S5
      - A 4-bit M port cannot hold M = 16, and no encoding of M is defined.
      - The port and register become m[4:0] holding M directly. Values outside 10 to 16 are refused
        and leave the previous M in force.
-     - Logic bench cold start at M = 16 and a case with M out of range. Not built yet.
+     - Logic bench cases ``cold_start_m16`` and ``m_out_of_range``.
 
 Review of the first loop
 ------------------------
@@ -222,7 +226,8 @@ did not lock at any corner. The rows below are the faults found there and what w
        gm·R ≈ 1.5.
      - Matched current density and degeneration between the first stage's output and the second
        stage's gate, load degeneration gm·R ≥ 4, offset measured at both ends of the hold range.
-     - OTA characterisation at every corner, ``freq_error``; ``freq_error_mismatch`` not built yet.
+     - OTA characterisation at every corner, ``freq_error``, and ``freq_error_mismatch`` (the
+       ``mismatch`` bench's DC servo gives each seed's offset).
    * - R20
      - major
      - After trim at ss the hold had to rise to about 0.53 V, which starved the DAC and the OTA's

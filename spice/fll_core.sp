@@ -1,10 +1,11 @@
 * celfvc analog core: converter side, clock side and the whole core
 
-.subckt fll_conv VDD VSS REF EN PRE T4 T3 T2 T1 T0 STEP DIV VCTRL VBN VBC PHY
+.subckt fll_conv VDD VSS REF EN PRE T4 T3 T2 T1 T0 STEP STEP_Y DIV VCTRL VBN VBC PHY
 xbias VDD VSS REF EN VBN VBP VBC VPRE cgm_bias
 xdac VDD VSS VBC T4 T3 T2 T1 T0 STEPY ICH ichg_dac
-* STEP adds its unit during Y only
-xstep VSS VDD PHY STEP STEPY AND2x2_ASAP7_75t_L
+* STEP adds its unit in Y when STEP_Y is high, in X when it is low
+xsel VSS VDD PHY STEP_Y STEPPH XNOR2xp5_ASAP7_75t_L
+xstep VSS VDD STEPPH STEP STEPY AND2x2_ASAP7_75t_L
 xseq VDD VSS REF DIV EN RDX RDY DIS INT PHY fvc_seq
 xfvc VDD VSS ICH RDX RDY DIS INT VX VY fvc
 * DIV hold on the non-inverting input: a slow oscillator raises VCTRL
@@ -13,6 +14,7 @@ cw1 VBP VSS {cwire*cscale}
 cw3 VPRE VSS {cwire*cscale}
 cw4 ICH VSS {cwire*cscale}
 cw5 STEPY VSS {cwire*cscale}
+cw12 STEPPH VSS {cwire*cscale}
 cw6 RDX VSS {cwire*cscale}
 cw7 RDY VSS {cwire*cscale}
 cw8 DIS VSS {cwire*cscale}
@@ -33,8 +35,8 @@ cw4 DVN VSS {cwire*cscale}
 cw5 CKD VSS {cwire*cscale}
 .ends fll_clock
 
-.subckt fll_core VDD VSS REF EN PRE B2 B1 B0 T4 T3 T2 T1 T0 STEP P3 P2 P1 P0 S CKOUT DIV PHY VCTRL
-xconv VDD VSS REF EN PRE T4 T3 T2 T1 T0 STEP DIV VCTRL VBN VBC PHY fll_conv
+.subckt fll_core VDD VSS REF EN PRE B2 B1 B0 T4 T3 T2 T1 T0 STEP STEP_Y P3 P2 P1 P0 S CKOUT DIV PHY VCTRL
+xconv VDD VSS REF EN PRE T4 T3 T2 T1 T0 STEP STEP_Y DIV VCTRL VBN VBC PHY fll_conv
 xclock VDD VSS VCTRL VBN VBC EN B2 B1 B0 P3 P2 P1 P0 S CKOUT DIV fll_clock
 cw1 VCTRL VSS {cwire*cscale}
 cw2 VBN VSS {cwire*cscale}

@@ -29,3 +29,12 @@ def test_corner_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.Corner.from_env()
+
+
+def test_stop_condition_is_told_apart_from_an_abort():
+    stopped = "1 : condition met: stop  when v(vctrl) > 0.45\ndoAnalyses: pause requested\n\nrun simulation interrupted\n"
+    assert spice.STOPPED.search(stopped)
+    assert not spice.FATAL.search(spice.INTERRUPTED.sub("", stopped))
+    aborted = "doAnalyses: TRAN:  Timestep too small\nrun simulation interrupted\n"
+    assert not spice.STOPPED.search(aborted)
+    assert spice.FATAL.search(spice.INTERRUPTED.sub("", aborted))

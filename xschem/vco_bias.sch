@@ -171,3 +171,10 @@ C {lab_pin.sym} 300 1080 0 0 {name=l108 sig_type=std_logic lab=VSP}
 C {sym/cwire.sym} 500 1080 0 0 {name=CW15}
 C {lab_pin.sym} 500 1080 0 0 {name=l109 sig_type=std_logic lab=VSN}
 T {no filter capacitors on VSP and VSN: the ring gates load them, and the diodes must settle within a ring period} 700 1080 0 0 0.2 0.2 {}
+T {bias line decoupling: the ring's start kicks VBC and VBN through the 88 and 41-fin gates, and 0.3 pF at the bias alone let them move 2.5 mV, 3.7 % of frequency} 100 1240 0 0 0.2 0.2 {}
+C {sym/cap.sym} 100 1320 0 0 {name=CBC value=2p}
+C {lab_pin.sym} 100 1290 0 0 {name=l110 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 1350 0 0 {name=l111 sig_type=std_logic lab=VBC}
+C {sym/cap.sym} 400 1320 0 0 {name=CBN value=2p}
+C {lab_pin.sym} 400 1290 0 0 {name=l112 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 400 1350 0 0 {name=l113 sig_type=std_logic lab=VSS}

@@ -151,3 +151,22 @@ C {sym/cwire.sym} 900 900 0 0 {name=CW11}
 C {lab_pin.sym} 900 900 0 0 {name=l95 sig_type=std_logic lab=x1n}
 C {sym/cwire.sym} 1100 900 0 0 {name=CW12}
 C {lab_pin.sym} 1100 900 0 0 {name=l96 sig_type=std_logic lab=x2n}
+T {1 Meg across each band capacitor holds an open switch's bottom plate at the output's mean, so the swing never turns the switch on; at 2.5 GHz that is ten times the reactance of the smallest unit} 100 1000 0 0 0.2 0.2 {}
+C {sym/res.sym} 100 1100 0 0 {name=RB0P value=1meg}
+C {lab_pin.sym} 100 1070 0 0 {name=l200 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 100 1130 0 0 {name=l201 sig_type=std_logic lab=x0p}
+C {sym/res.sym} 500 1100 0 0 {name=RB1P value=1meg}
+C {lab_pin.sym} 500 1070 0 0 {name=l202 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 500 1130 0 0 {name=l203 sig_type=std_logic lab=x1p}
+C {sym/res.sym} 900 1100 0 0 {name=RB2P value=1meg}
+C {lab_pin.sym} 900 1070 0 0 {name=l204 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 900 1130 0 0 {name=l205 sig_type=std_logic lab=x2p}
+C {sym/res.sym} 100 1280 0 0 {name=RB0N value=1meg}
+C {lab_pin.sym} 100 1250 0 0 {name=l206 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 100 1310 0 0 {name=l207 sig_type=std_logic lab=x0n}
+C {sym/res.sym} 500 1280 0 0 {name=RB1N value=1meg}
+C {lab_pin.sym} 500 1250 0 0 {name=l208 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 500 1310 0 0 {name=l209 sig_type=std_logic lab=x1n}
+C {sym/res.sym} 900 1280 0 0 {name=RB2N value=1meg}
+C {lab_pin.sym} 900 1250 0 0 {name=l210 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 900 1310 0 0 {name=l211 sig_type=std_logic lab=x2n}

@@ -1,0 +1,362 @@
+import dataclasses
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import bias, converter, ota
+from celfvc import holds, measure, mismatch, spice
+
+CELLS = ("cgm_bias", "ichg_dac", "fvc", "fvc_seq", "ota")
+# seeds of the numpy generator that writes every device's delvtrand, one sample each
+SEEDS = (1, 2, 3, 5, 8, 13, 21, 34, 55, 89, 144, 233, 377, 610, 987, 1597)
+TRIM = 16
+# DIV edges on REF's, so that each X and Y run see the same drift of a sample's bias; the phase
+# sweep gives the error's dependence on the phase at the nominal seed
+PHASE = 0.0
+SWEEP_POINTS = 8
+DIV_WIDTH = 0.5e-9
+ENABLE = 1e-9
+REF_RISE = 1.5e-9
+# OUT drives the gate of vco_bias's 32-fin control device in the core, about 1 fF
+VCTRL_LOAD = 1e-15
+HOLD_GUARD = 0.3e-9
+# near the nominal balance at tt; the nominal X runs start NOMINAL_STEP either side of it
+HOLD_PRESET = 0.393
+NOMINAL_STEP = 0.003
+# the nominal bias starts from the bias bench's cold start at another REF phase, every sample
+# from the settled nominal state
+NOMINAL_SETTLE_PERIODS = 64
+SAMPLE_SETTLE_PERIODS = 16
+DECKS = Path(__file__).resolve().parent
+TRAN = ".option method=trap chgtol=1e-17 gminsteps=200"
+# a run that stalls at an edge of the kit gates is repeated at the next smaller step limit
+STEP_LIMITS = ("100p", "20p", "5p")
+WAVES = ["v(int)", "v(rdx)", "v(rdy)", "v(phy)", "v(vx)", "v(vy)"]
+PORTS = ("vbn", "vbp", "vbc", "vpre")
+
+
+def params_lines(values):
+    return [f".param {name}={value:.9g}" for name, value in values.items()]
+
+
+def ic_lines(values):
+    cards = [f"v({name})={value:.9f}" for name, value in sorted(values.items())]
+    return [".ic " + " ".join(cards[index:index + 6]) for index in range(0, len(cards), 6)]
+
+
+def trim_bits(trim):
+    return {f"t{bit}": (trim >> bit) & 1 for bit in range(5)}
+
+
+def node_name(vector):
+    return vector[2:-1] if vector.startswith("v(") else vector
+
+
+def sequencer_y_start(vdd):
+    """fvc_seq's storage nodes at the start of a Y phase, as the converter bench keeps them."""
+    return converter.y_start(vdd, "xseq")
+
+
+def sampled(corner, seed):
+    """The corner with its netlist swapped for the mismatched copy of seed."""
+    text, draws = mismatch.apply(corner.netlist.read_text(), [mismatch.expanded(corner.header)],
+                                 CELLS, corner.params["vt_sigma"], seed)
+    definitions = mismatch.library([mismatch.expanded(corner.header), corner.netlist.read_text()])
+    expected = sum(mismatch.expanded_devices(definitions, cell) for cell in CELLS)
+    if len(draws) != expected:
+        raise mismatch.MismatchError(f"{len(draws)} values drawn for {expected} devices")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    path = corner.folder / f"netlist_seed{seed}.sp"
+    path.write_text(text)
+    return dataclasses.replace(corner, netlist=path), draws
+
+
+def transient(corner, name, lines, stop, save):
+    """One transient, repeated at smaller step limits while ngspice stalls at an edge."""
+    for attempt, limit in enumerate(STEP_LIMITS):
+        body = "\n".join(lines + [TRAN, f".tran 10p {stop:.6e} 0 {limit}"])
+        try:
+            return spice.run(corner, name, body, save=save)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(STEP_LIMITS) - 1:
+                raise
+            print(f"{name}: stalled at a {limit} step limit, repeating at {STEP_LIMITS[attempt + 1]}")
+
+
+def printed(log, name):
+    match = re.search(rf"^{re.escape(name)}\s+=\s+([-+0-9.eE]+)", log, re.M | re.I)
+    return float(match.group(1)) if match else None
+
+
+def check_draws(corner):
+    """delvtrand as ngspice reads it: two instances of one kit cell, two seeds, one seed twice."""
+    probes = ["@n.xfvc.xintn.nm0[delvtrand]", "@n.xfvc.xrdxn.nm0[delvtrand]"]
+    body = "\n".join(["vdd vdd 0 {vdd}", "xfvc vdd 0 vdd 0 0 0 0 vx vy fvc",
+                      "cx vx 0 {100f*cscale}", "cy vy 0 {100f*cscale}"])
+    read = []
+    for index, seed in enumerate((SEEDS[0], SEEDS[1], SEEDS[0])):
+        sample, draws = sampled(corner, seed)
+        run = spice.run(sample, f"check_{index}", body, analysis="op\nprint " + " ".join(probes))
+        values = [printed(run.log, probe) for probe in probes]
+        expected = {draw.path: draw.value for draw in draws}
+        if None in values:
+            raise spice.SimulationError(f"check_{index} printed no delvtrand")
+        for probe, value in zip(probes, values):
+            path = f"fvc/{probe.split('.')[2].upper()}/NM0"
+            if abs(value - expected[path]) > 1e-7:
+                raise mismatch.MismatchError(f"{probe} reads {value} in ngspice, {expected[path]} drawn")
+        read.append(values)
+    if read[0][0] == read[0][1] or read[0] == read[1] or read[0] != read[2]:
+        raise mismatch.MismatchError(f"delvtrand does not differ or repeat as drawn: {read}")
+    return read
+
+
+def bias_preset(state):
+    return {name if name in PORTS else f"xbias.{name}": value for name, value in state.items()}
+
+
+def settle_bias(corner, tag, state, periods, hold):
+    """cgm_bias and ichg_dac from a preset state, run a whole number of REF periods.
+
+    The state at the end has REF REF_RISE before a rising edge, as every converter run starts.
+    Returns the bias nodes, the charging current over the last four periods and its drift.
+    """
+    period = 1.0 / corner.fref
+    stop = periods * period
+    values = {"ref_rise": REF_RISE, "hold": hold, **trim_bits(TRIM)}
+    lines = (params_lines(values) + [f".include {DECKS / 'mismatch_bias.sp'}"]
+             + ic_lines(bias_preset(state)))
+    save = [f"v({name})" for name in PORTS] + ["i(vich)"]
+    save += [f"v(xbias.{node})" for node in bias.bias_nodes(corner.netlist)]
+    run = transient(corner, f"bias_{tag}", lines, stop, save)
+    t = run["time"]
+    settled = {}
+    for vector, values in run.data.items():
+        name = node_name(vector)
+        if name in PORTS:
+            settled[name] = float(values[-1])
+        elif name.startswith("xbias."):
+            settled[name[len("xbias."):]] = float(values[-1])
+    if not set(PORTS) <= settled.keys():
+        raise spice.SimulationError(f"bias_{tag} wrote no bias ports")
+    current, end = run["i(vich)"], t[-1]
+    last = measure.window_mean(t, current, end - 4 * period, end)
+    before = measure.window_mean(t, current, end - 8 * period, end - 4 * period)
+    return settled, {"ich_a": last, "drift": (last - before) / last, "cpu_s": run.cpu_s}
+
+
+def servo(corner, tag, state, hold, vctrl):
+    """Input offset of the amplifier (INN - INP at balance) and its node voltages there."""
+    values = {"hold": hold, "vctrl": vctrl, "vctrl_load": VCTRL_LOAD}
+    body = "\n".join(params_lines(values) + [f".include {DECKS / 'mismatch_servo.sp'}"]
+                     + ic_lines(bias_preset(state)) + [TRAN])
+    # .ic holds its nodes only in a transient's operating point, so the bias is held through one
+    run = spice.run(corner, f"servo_{tag}", body, save=["all"], analysis="tran 1p 2p")
+    first = {node_name(name): float(values[0]) for name, values in run.data.items()}
+    try:
+        offset = first["inn"] - first["inp"]
+        out = first["vctrl"]
+    except KeyError as missing:
+        raise spice.SimulationError(f"servo_{tag} wrote no {missing}") from None
+    amplifier = {name: value for name, value in first.items()
+                 if name.startswith("xota.") and "#" not in name}
+    if not amplifier:
+        raise spice.SimulationError(f"servo_{tag} wrote no node inside the amplifier")
+    return {"offset_v": offset, "out_v": out, "nodes": amplifier, "hold_v": hold, "cpu_s": run.cpu_s}
+
+
+def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None):
+    """Holds before and after each redistribution of one phase, from the start of that phase.
+
+    An X phase starts from reset (EN low for ENABLE), a Y phase from the sequencer's preset Y
+    start. Every run starts from the same bias, hold and amplifier state, and its first input
+    edges fall within a period of each other, so a slow drift of the bias is nearly common to
+    X and Y. guess holds node voltages of a run of the same kind for the operating point.
+    """
+    period = 1.0 / corner.fref
+    first = REF_RISE if phy == "x" else REF_RISE + phase * period
+    stop = first + (steps + 0.15) * period + HOLD_GUARD
+    hold = amplifier["hold_v"]
+    values = {"ref_rise": REF_RISE, "div_rise": REF_RISE + phase * period, "div_period": period,
+              "div_width": DIV_WIDTH - 20e-12, "enable": ENABLE, "reset": int(phy == "x"),
+              "vctrl_load": VCTRL_LOAD, **trim_bits(TRIM)}
+    preset = {"vx": hold, "vy": hold, "vctrl": amplifier["out_v"]}
+    preset.update(bias_preset(state))
+    preset.update(amplifier["nodes"])
+    if phy == "y":
+        preset.update(sequencer_y_start(corner.vdd))
+    lines = params_lines(values) + [f".include {DECKS / 'mismatch_converter.sp'}"] + ic_lines(preset)
+    if guess:
+        nodeset = {name: value for name, value in guess.items() if name not in preset}
+        lines += [line.replace(".ic", ".nodeset", 1) for line in ic_lines(nodeset)]
+    run = transient(corner, f"converter_{tag}", lines, stop, WAVES)
+    t = run["time"]
+    level = corner.vdd / 2
+    pulse, node = ("v(rdx)", "v(vx)") if phy == "x" else ("v(rdy)", "v(vy)")
+    other = "v(rdy)" if phy == "x" else "v(rdx)"
+    if np.max(run[other]) > level:
+        raise measure.MeasurementError(f"converter_{tag}: a redistribution into the other hold")
+    if (run["v(phy)"][0] > level) != (phy == "y") or (run["v(phy)"][-1] > level) != (phy == "y"):
+        raise measure.MeasurementError(f"converter_{tag}: PHY does not hold the {phy.upper()} phase "
+                                       "(for Y, the converter bench's Y-start preset may not fit fvc_seq)")
+    values = mismatch.hold_steps(t, run[pulse], run[node], level, HOLD_GUARD)
+    if len(values) != steps + 1:
+        raise measure.MeasurementError(f"converter_{tag}: {len(values) - 1} redistributions, "
+                                       f"{steps} expected")
+    lows = holds.pulses(t, corner.vdd - run["v(int)"], level)
+    if lows.size == 0:
+        raise measure.MeasurementError(f"converter_{tag}: INT never falls and rises again")
+    return {"values": values, "tau_s": float(np.mean(np.diff(lows, axis=1))),
+            "solution": mismatch.initial_solution(run.log), "cpu_s": run.cpu_s}
+
+
+def one_step(result, share):
+    return mismatch.one_step(*result["values"][:2], share)
+
+
+def nominal(corner, phase):
+    """Bias state, amplifier, share of a redistribution, balance and gain without mismatch.
+
+    Two X runs from either side of the balance give the share that one redistribution closes
+    near balance and the balance itself, as the samples are read.
+    """
+    period = 1.0 / corner.fref
+    cold = bias.settled(corner, TRIM)
+    start = {name.lower() if name.lower() in PORTS else name: value
+             for name, value in cold.items() if name not in ("ic_a", "cpu_s")}
+    state, current = settle_bias(corner, "nominal", start, NOMINAL_SETTLE_PERIODS, HOLD_PRESET)
+    cpu = cold["cpu_s"] + current["cpu_s"]
+
+    sides, guess = [], None
+    for name, preset in (("low", HOLD_PRESET - NOMINAL_STEP), ("high", HOLD_PRESET + NOMINAL_STEP)):
+        amplifier = servo(corner, f"nominal_{name}", state, preset, ota.OUT_HELD)
+        run = conversion(corner, f"nominal_x_{name}", state, amplifier, phase, "x", 1, guess)
+        guess = run["solution"]
+        sides.append(run)
+        cpu += amplifier["cpu_s"] + run["cpu_s"]
+    hold, share = mismatch.balance_and_share(*(run["values"][:2] for run in sides))
+    tau = float(np.mean([run["tau_s"] for run in sides]))
+    # the converter's gain V*T/(T - tau), with V and tau from these runs
+    gain = hold * period / (period - tau)
+
+    amplifier = servo(corner, "nominal", state, hold, ota.OUT_HELD)
+    x = conversion(corner, "nominal_x", state, amplifier, phase, "x", 1, guess)
+    y = conversion(corner, "nominal_y", state, amplifier, phase, "y", 1)
+    vx, vy = one_step(x, share), one_step(y, share)
+    cpu += amplifier["cpu_s"] + x["cpu_s"] + y["cpu_s"]
+    return {"state": state, "ich_a": current["ich_a"], "drift": current["drift"],
+            "amplifier": amplifier, "hold_v": hold, "share": share, "sides": sides, "tau_s": tau,
+            "gain_v": gain, "vx": vx, "vy": vy,
+            "error_pct": mismatch.frequency_error_pct(vy - vx, amplifier["offset_v"], gain),
+            "guess": {"x": x["solution"], "y": y["solution"]}, "cpu_s": cpu}
+
+
+def sample(corner, seed, base):
+    """Frequency error of one seed: bias settled from the nominal state, servo, X and Y runs."""
+    before = spice.children_cpu()
+    sample_corner, draws = sampled(corner, seed)
+    tag = f"seed{seed}"
+    state, current = settle_bias(sample_corner, tag, base["state"], SAMPLE_SETTLE_PERIODS,
+                                 base["hold_v"])
+    # the hold follows the charging current, so each sample starts near its own balance
+    hold = base["hold_v"] * current["ich_a"] / base["ich_a"]
+    amplifier = servo(sample_corner, tag, state, hold, ota.OUT_HELD)
+    runs = {phy: conversion(sample_corner, f"{tag}_{phy}", state, amplifier, PHASE, phy, 1,
+                            base["guess"][phy])
+            for phy in ("x", "y")}
+    vx, vy = (one_step(runs[phy], base["share"]) for phy in ("x", "y"))
+    # the amplifier's offset where the holds settle, which the preset only approaches
+    offset = servo(sample_corner, f"{tag}_balance", state, vx, ota.OUT_HELD)["offset_v"]
+    # the gain V*T/(T - tau) follows the sample's own hold, with T/(T - tau) from the nominal runs
+    gain = base["gain_v"] * vx / base["hold_v"]
+    error = mismatch.frequency_error_pct(vy - vx, offset, gain)
+    return {"seed": seed, "devices": len(draws), "hold_v": vx, "gain_v": gain, "dv": vy - vx,
+            "offset_v": offset, "error_pct": error, "ich_a": current["ich_a"],
+            "drift": current["drift"], "extrapolated_v": max(abs(vx - runs["x"]["values"][1]),
+                                                              abs(vy - runs["y"]["values"][1])),
+            "cpu_s": spice.children_cpu() - before}
+
+
+def report_nominal(base):
+    sides = ", ".join(f"{run['values'][0] * 1e3:.3f} to {run['values'][1] * 1e3:.3f}"
+                      for run in base["sides"])
+    print(f"nominal: bias settled {NOMINAL_SETTLE_PERIODS} REF periods from the bias bench's cold "
+          f"start, Ic {base['ich_a'] * 1e6:.3f} uA (drift {base['drift'] * 100:+.4f} % over its last "
+          f"4 periods), amplifier offset {base['amplifier']['offset_v'] * 1e3:+.4f} mV")
+    print(f"nominal X runs from either side: VX {sides} mV in one redistribution, which closes "
+          f"{base['share']:.4f} of the gap; balance {base['hold_v']:.5f} V, tau {base['tau_s'] * 1e9:.3f} ns, "
+          f"gain V*T/(T - tau) {base['gain_v']:.4f} V per unit dT/T")
+    print(f"nominal one-step runs from the balance: VX {base['vx']:.5f} V, VY {base['vy']:.5f} V, "
+          f"error {base['error_pct']:+.4f} % with the amplifier; {base['cpu_s']:.0f} s CPU")
+
+
+def main_mismatch(corner):
+    read = check_draws(corner)
+    print(f"delvtrand read back by ngspice, xfvc.xintn.nm0 and xfvc.xrdxn.nm0: seed {SEEDS[0]} "
+          f"{read[0][0] * 1e3:+.3f} and {read[0][1] * 1e3:+.3f} mV, seed {SEEDS[1]} "
+          f"{read[1][0] * 1e3:+.3f} and {read[1][1] * 1e3:+.3f} mV, seed {SEEDS[0]} again "
+          f"{read[2][0] * 1e3:+.3f} and {read[2][1] * 1e3:+.3f} mV")
+    base = nominal(corner, PHASE)
+    report_nominal(base)
+
+    errors, total = {}, base["cpu_s"]
+    for seed in SEEDS:
+        result = sample(corner, seed, base)
+        errors[seed] = result["error_pct"]
+        total += result["cpu_s"]
+        print(f"seed {seed}: {result['devices']} devices, dV {result['dv'] * 1e3:+.4f} mV, "
+              f"Vos {result['offset_v'] * 1e3:+.4f} mV, hold {result['hold_v']:.5f} V, "
+              f"gain {result['gain_v']:.4f} V "
+              f"(one-step extrapolation up to {result['extrapolated_v'] * 1e3:.3f} mV), "
+              f"Ic {result['ich_a'] * 1e6:.3f} uA (drift {result['drift'] * 100:+.4f} %), "
+              f"{result['cpu_s']:.0f} s CPU")
+        print(f"freq_error_pct = {result['error_pct']:.4f}")
+    seed, value = mismatch.worst(errors)
+    print(f"worst seed {seed}: {value:+.4f} %; {total:.0f} s CPU for the nominal runs and "
+          f"{len(SEEDS)} seeds")
+    print(f"cpu_s = {total:.0f}")
+
+
+def main_phase_sweep(corner):
+    base = nominal(corner, PHASE)
+    report_nominal(base)
+    phases = [index / SWEEP_POINTS for index in range(SWEEP_POINTS)]
+    amplifier, state = base["amplifier"], base["state"]
+    runs = {(phase, phy): conversion(corner, f"phase{index}_{phy}", state, amplifier, phase, phy, 1,
+                                     base["guess"][phy])
+            for index, phase in enumerate(phases) for phy in ("x", "y")}
+    errors = []
+    for phase in phases:
+        vx, vy = (one_step(runs[(phase, phy)], base["share"]) for phy in ("x", "y"))
+        error = mismatch.frequency_error_pct(vy - vx, amplifier["offset_v"], base["gain_v"])
+        errors.append(error)
+        print(f"phase {phase:.3f} T: VX {vx:.5f} V, VY {vy:.5f} V, static error {error:+.4f} %")
+        print(f"phase_error_pct = {error:.4f}")
+    cpu = base["cpu_s"] + sum(run["cpu_s"] for run in runs.values())
+    print(f"phase sweep: nominal seed, amplifier offset {amplifier['offset_v'] * 1e3:+.4f} mV "
+          f"included, {cpu:.0f} s CPU")
+    print(f"phase_spread_pct = {mismatch.spread(errors):.4f}")
+
+
+def main(argv):
+    modes = {"mismatch": main_mismatch, "phase_sweep": main_phase_sweep}
+    # the make target phase_sweep selects its mode through the environment of signoff sim
+    mode = argv[1] if len(argv) > 1 else os.environ.get("CELFVC_MISMATCH_MODE", "mismatch")
+    if len(argv) > 2 or mode not in modes:
+        raise SystemExit(f"usage: python3 -m benches.mismatch [{'|'.join(modes)}]")
+    corner = spice.Corner.from_env()
+    print(f"{mode} at {corner.name}: TRIM {TRIM}, vt_sigma {corner.params['vt_sigma'] * 1e3:.1f} mV "
+          f"for two fins, DIV {PHASE} T after REF in the nominal and sample runs")
+    modes[mode](corner)
+
+
+if __name__ == "__main__":
+    try:
+        with spice.timed("mismatch"):
+            main(sys.argv)
+    except (spice.SimulationError, measure.MeasurementError, mismatch.MismatchError) as error:
+        print(f"mismatch bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -30,7 +30,8 @@ other, so the control ripple lies at about 14.7 MHz.
 | PRE | in | connects VCTRL to the preset level and parks the OTA's first stage |
 | B2 B1 B0 | in | oscillator band, 0 is the fastest |
 | T4 to T0 | in | charging-current code TRIM, 8 to 31 |
-| STEP | in | adds one current unit during Y (the trim's stimulus) |
+| STEP | in | adds one charging unit (the trim's stimulus) |
+| STEP_Y | in | phase of the STEP unit: high puts it into Y and raises the lock frequency, low into X |
 | P3 to P0, S | in | program and swallow counts, P = ⌊M/2⌋, S = M mod 2 |
 | CKOUT | out | output clock, drives 20 fF |
 | DIV | out | divided oscillator, one pulse per M cycles |
@@ -48,9 +49,10 @@ bench, and the bench runs at every corner in the sign-off.
 | ichg_dac | binary-weighted PMOS unit stacks, one device a bit, switched at the gate; the STEPY unit steered between ICH and a dump | Ic 12.77 / 13.61 / 11.51 µA at TRIM 16; Iu at 125 °C over −40 °C 1.0197 / 1.0185 / 1.0257; REF ripple on Ic 0.0158 / 0.0057 / 0.0426 %; Ic 7.7 / 8.4 / 10.7 % low at 0.125 V of headroom (bias bench) |
 | fvc | C1 = 120 fF, C2x = C2y = 100 fF, transmission gates with half-size complementary dummies, a 16-fin discharge switch, ICH steered to a dump node between ramps | hold 0.363 / 0.298 V at equal periods, τ 0.598 / 0.933 ns, gain V·T/(T − τ) 0.427 / 0.389 V per unit dT/T (loop benches' converter run) |
 | fvc_seq | edge capture per input, static master-slave flip-flops of its own with reset, τ1 from 12 and τ2 from 8 INVxp33 stages with 1 fF each, a 0 to 8 count per phase | τ (INT low) 0.598 / 0.934 ns at tt / ss, about 0.385 ns at ff (converter bench and an exploratory deck) |
-| ota | two-stage Miller, complementary input pairs of 512 fins a side in four-device stacks, resistor-degenerated PMOS loads, a second stage biased from a filtered replica of the first stage's diode, Rz = 2.7 kΩ and Cc = 10 pF returned to the second stage's own output, PRE clamps OUT to VPRE from the side and parks Cc | gain 77.1 / 63.8 / 79.0 dB; offset −0.021 / −0.085 / −0.017 mV near the hold; gm1/Cc 2.25e7 / 2.20e7 / 2.29e7 /s; 166 / 265 / 116 µA (OTA characterisation in the loop benches and the ota bench) |
-| vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 44 VBC charging units less 20.5 constant-gm units, plus a VCTRL branch (32-fin device, 28 kΩ) with its own diode and mirror; 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units | see the tuning table |
+| ota | two-stage Miller, complementary input pairs of 512 fins a side in four-device stacks, resistor-degenerated PMOS loads, a second stage biased from a filtered replica of the first stage's diode, Rz = 2.7 kΩ and Cc = 20 pF returned to the second stage's own output, PRE clamps OUT to VPRE from the side and parks Cc | gain 77.1 / 63.8 / 79.0 dB; offset −0.021 / −0.085 / −0.017 mV near the hold; gm1/Cc 2.25e7 / 2.20e7 / 2.29e7 /s; 166 / 265 / 116 µA (OTA characterisation in the loop benches and the ota bench) |
+| vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 44 VBC charging units less 20.5 constant-gm units, plus a VCTRL branch (32-fin device, 28 kΩ) with its own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
 | presc23, divps | TSPC 2/3 prescaler; TSPC Johnson program counter with its decode and a swallow count | no miscount for M = 10 to 16 at 1.1 times the ring's top (divider bench) |
+| fll_ctrl | synthesisable SystemVerilog clocked by REF: start-up sequencer, band search, trim, lock detector and relock, DIV counted in its own Gray-coded domain (see the fll_ctrl reference page) | 21 cases of the logic bench pass, no unknown output after reset (logic bench, RTL) |
 | fo4_buf | INVx1 on each ring node, a weak latch, INVx1 and INVx4 to 20 fF | 18.1 µW at 4 GHz into 20 fF at tt (divider bench) |
 
 ## Results

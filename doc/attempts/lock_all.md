@@ -1,0 +1,10 @@
+# lock_all and freq_error
+
+Rows: `lock_all` (the settling run locks at every corner) and `freq_error` (static error at most
+0.5 %, every corner). Figures are from the schematic, in the settling run of the `loop` bench at
+M = 16, each from a whole `signoff run` on a clean clone.
+
+| attempt | revision | design and bench | tt | ss | ff |
+|---|---|---|---|---|---|
+| 1 | 9c82b08 | whole core on transistors for 3 REF cycles from `uic` | not locked, no figure | not locked, no figure | not locked, no figure |
+| 2 | 5493c9c | settling run of 80 REF cycles from an operating point, transistor converter side with the fitted oscillator | locked, −0.0144 % | three comparisons in 80 cycles, no verdict | no operating point of the converter side without a shunt |

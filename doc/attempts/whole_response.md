@@ -1,0 +1,11 @@
+# whole_response
+
+Row: `whole_response` (the whole transistor run of 12 REF cycles from a Y phase with the
+oscillator 2 % fast counts M in every DIV period and corrects VCTRL with the right sign), every
+corner. Figures are from the schematic, in the `whole` bench at M = 16, each from a whole
+`signoff run` on a clean clone.
+
+| attempt | revision | design and bench | tt | ss | ff |
+|---|---|---|---|---|---|
+| 1 | 9c82b08 | 3 REF cycles from `uic` in the loop bench | C1 got no charging current | C1 got no charging current | operating point failed |
+| 2 | 5493c9c | 12 REF cycles from an operating point at a preset Y phase | 1 | 1 | no operating point of the converter side without a shunt |
