@@ -11,7 +11,7 @@ VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 plots logic phase_sweep clean
+.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 plots logic model phase_sweep clean
 all: build
 
 build: netlists kit osdi
@@ -63,6 +63,10 @@ settle: build
 
 loop48: build
 	CELFVC_WHOLE_CYCLES=48 $(SIGNOFF) sim signoff/celfvc.toml whole --corner $(CORNER) --out build/loop48
+
+# the behavioural loop with fll_ctrl at the corner: cold start at every M, trim and relock
+model: build
+	$(SIGNOFF) sim signoff/celfvc.toml model --corner $(CORNER) --out build/model
 
 # fll_ctrl's self-checking bench and reset test
 logic:

@@ -12,8 +12,10 @@ TRIM = 16
 START_BAND = 2
 SETTLE_ERROR = 0.005
 STEP_ERROR = 0.02
-RUNAWAY = 0.1
-SETTLE_CYCLES = int(os.environ.get("CELFVC_SETTLE_CYCLES", "120"))
+RUNAWAY = 0.010
+SETTLE_CYCLES = os.environ.get("CELFVC_SETTLE_CYCLES")
+SETTLE_TIME_CONSTANTS = 2.0
+SETTLE_MARGIN = 4
 WHOLE_CYCLES = int(os.environ.get("CELFVC_WHOLE_CYCLES", "12"))
 C1 = 120e-15
 C2 = 100e-15
@@ -51,7 +53,7 @@ def codes(band):
 def fit_oscillator(corner, state):
     """Band that holds M*f_ref and its tuning polynomial, from the transistor ring."""
     target = MDIV * corner.fref
-    points = list(np.round(np.arange(0.20, 0.501, 0.05), 3))
+    points = vco.VCTRL_POINTS
     band, tried = START_BAND, set()
     while True:
         rows = vco.tuning_table(corner, [band], points, initial=vco_initial(state))[0]
@@ -201,18 +203,27 @@ def converter_hold(corner, state, oscillator, estimate):
             "cpu_s": run.cpu_s}
 
 
+def settle_cycles(params):
+    """Two of the fitted loop's time constants and a margin, or the count that the environment sets."""
+    if SETTLE_CYCLES:
+        return int(SETTLE_CYCLES)
+    return int(np.ceil(SETTLE_TIME_CONSTANTS / (model.loop_gain(params) * params.period))) + SETTLE_MARGIN
+
+
 def settling_run(corner, params, state):
     """Transistor converter side with the fitted oscillator, 0.5 % off lock."""
     hold = model.lock_hold(params)
     vctrl = params.vctrl_for((1 + SETTLE_ERROR) * MDIV * params.fref)
     oscillator = {"f0": params.f0, "v0": params.v0, "kv1": params.kv1, "kv2": params.kv2}
-    stop = SETTLE_CYCLES * params.period
+    cycles = settle_cycles(params)
+    stop = cycles * params.period
     body = "\n".join(preset_lines(corner, state, oscillator, vctrl, hold) + [f".tran 10p {stop:.6e} 0 50p"])
-    print(f"settling run: {SETTLE_CYCLES} REF cycles ({SETTLE_CYCLES * params.period * model.loop_gain(params):.1f} "
+    print(f"settling run: {cycles} REF cycles ({cycles * params.period * model.loop_gain(params):.1f} "
           f"time constants of the model) from VCTRL {vctrl:.4f} V (oscillator {SETTLE_ERROR * 100:+.1f} %), "
           f"holds {hold:.4f} V, a preset Y phase, DIV half a period from REF")
     waves = ["v(phase)", "v(phy)", "v(vctrl)", "v(xconv.vx)", "v(xconv.vy)", "v(div)", "v(ref)"]
-    # a loop that runs VCTRL this far from its start is not settling, and the rest of the run is spent
+    # a settling run moves VCTRL 4 to 6 mV, towards lock; twice that away from the start means a
+    # loop that is not settling, and the rest of the run would be spent for nothing
     stops = (f"stop when v(vctrl) > {vctrl + RUNAWAY:.4f}\n"
              f"stop when v(vctrl) < {vctrl - RUNAWAY:.4f}\nrun")
     return spice.run(corner, "settle", body, save=waves, includes=["spice/fll_core.sp"], analysis=stops,
@@ -224,7 +235,7 @@ def runaway_figures(params, run):
     t = run.data["time"]
     vctrl = float(run.data["v(vctrl)"][-1])
     error = (float(params.frequency(vctrl)) / (MDIV * params.fref) - 1.0) * 100.0
-    print(f"settling run: stopped at {t[-1] * 1e9:.1f} ns of {SETTLE_CYCLES * params.period * 1e9:.0f}, "
+    print(f"settling run: stopped at {t[-1] * 1e9:.1f} ns of {settle_cycles(params) * params.period * 1e9:.0f}, "
           f"VCTRL {vctrl:.4f} V left the {RUNAWAY * 1e3:.0f} mV window around its start, "
           f"oscillator {error:+.3f} % on the fitted curve")
     return error
@@ -253,7 +264,7 @@ def settle_figures(params, run):
 def model_errors(params, ends):
     """Per-comparison errors of the model started as the settling run."""
     start = model.stepped_start(params, SETTLE_ERROR, phy=1, cycles=PHASE0)
-    trace = model.simulate(params, start, SETTLE_CYCLES)
+    trace = model.simulate(params, start, settle_cycles(params))
     times = np.concatenate(([0.0], trace.time))
     phase = np.concatenate(([start.cycles], trace.phase))
     inside = (ends >= times[0]) & (ends <= times[-1])

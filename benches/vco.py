@@ -5,7 +5,7 @@ import numpy as np
 from celfvc import measure, spice
 from celfvc import tuning as curves
 
-VCTRL_POINTS = [round(0.20 + 0.05 * step, 2) for step in range(7)]
+VCTRL_POINTS = [round(0.20 + 0.075 * step, 3) for step in range(5)]
 BANDS = list(range(8))
 TARGET = 4.0e9
 

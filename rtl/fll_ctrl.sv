@@ -12,6 +12,7 @@ module fll_ctrl #(
     parameter int ACQUIRE_WINDOWS = 16,
     parameter int TRIM_START      = 16,
     parameter int TRIM_PASSES     = 4,
+    parameter int TRIM_SPREAD     = 3,
     parameter int TRIM_LOWEST     = 7,
     parameter int TRIM_HIGHEST    = 38,
     parameter int DELTA_MIN       = 8,
@@ -206,7 +207,7 @@ module fll_ctrl #(
 
     logic signed [16:0] lag_signed;
     logic [16:0]        lag_size;
-    logic [4:0]         trim_new;
+    logic [4:0]         trim_new, trim_mean;
     logic [QUOTIENT_BITS-1:0] trim_move;
 
     assign lag_signed = lag_sum + 17'(DELTA_SHARE) * {{4{delta_count[12]}}, delta_count};
@@ -214,6 +215,7 @@ module fll_ctrl #(
 
     assign trim_new  = (quotient < 7'd8) ? 5'd8 : (quotient > 7'd31) ? 5'd31 : quotient[4:0];
     assign trim_move = (trim_new > trim) ? 7'(trim_new - trim) : 7'(trim - trim_new);
+    assign trim_mean = 5'((6'(trim) + 6'(trim_new) + 6'd1) >> 1);
 
     logic [32:0] remainder;
     assign remainder = {1'b0, numerator} - {1'b0, denominator};
@@ -507,12 +509,20 @@ module fll_ctrl #(
                     else                    divide_bit <= divide_bit - 3'd1;
                 end
 
-                // a code past either end is held at the end while that leaves 0.6 to 0.9 MHz
+                // A code past either end is held at the end while that leaves 0.6 to 0.9 MHz. The
+                // lags are counted in whole DIV edges, so the last pass may still move the code by
+                // a few; it then takes the mean of its two estimates, and a wider move fails.
                 TRIM_APPLY: begin
                     if (quotient < 7'(TRIM_LOWEST) || quotient > 7'(TRIM_HIGHEST)
-                        || (trim_move > 7'd1 && pass == 3'(TRIM_PASSES - 1))) begin
+                        || (trim_move > 7'(TRIM_SPREAD) && pass == 3'(TRIM_PASSES - 1))) begin
                         cal_fail <= 1'b1;
                         state    <= FAIL;
+                    end else if (trim_move > 7'd1 && pass == 3'(TRIM_PASSES - 1)) begin
+                        trim       <= trim_mean;
+                        pass       <= pass + 3'd1;
+                        trim_final <= 1'b1;
+                        timer      <= 11'(SETTLE_WAIT - 1);
+                        state      <= TRIM_SETTLE;
                     end else begin
                         trim       <= trim_new;
                         pass       <= pass + 3'd1;

@@ -35,5 +35,8 @@ if [ ${#missing[@]} -gt 0 ]; then
   echo "setup: not on PATH and not installable here: ${missing[*]}" >&2
   exit 1
 fi
+# the model bench runs fll_ctrl in Icarus through ngspice's d_cosim
+[ -f "$(dirname "$(command -v ngspice)")/../lib/ngspice/ivlng.so" ] || {
+  echo "setup: ngspice has no ivlng.so beside it for d_cosim with Icarus" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/asap7" ] || { echo "setup: PDK_ROOT has no asap7" >&2; exit 1; }
 echo "setup: ngspice, xschem, openvaf, icarus, signoff and the python packages are in place"

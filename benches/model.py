@@ -1,0 +1,521 @@
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from benches import bias, divider, loop, ota, vco
+from celfvc import counting, dynamics, holds, measure, model, spice, tuning
+
+DECKS = Path(__file__).resolve().parent
+SOURCES = [DECKS / "model_logic.sv", spice.ROOT / "rtl/fll_ctrl.sv"]
+RATIOS = range(10, 17)
+RELOCK = (12, 13)
+RELOCK_TOLERANCE = 0.005
+BANDS = list(range(8))
+POINTS = [0.20, 0.35, 0.50]
+FITTED_TRIM = 16
+C1 = loop.C1
+C2 = loop.C2
+
+# converter run: a preset Y phase of the settling deck, long enough for three redistributions.
+# Newton now and then stalls at a REF edge in the kit inverters, and a stalled run is repeated
+# with a smaller step limit.
+CONVERTER_UPDATES = 3
+CONVERTER_STEP_LIMITS = ("50p", "20p", "10p")
+# divider delay: one DIV period at 4 GHz and M = 16 after the reset's release
+DIVIDER_FREQUENCY = 4.0e9
+DIVIDER_RATIO = 16
+
+# behavioural loop: the holds' full scale, the preset's pull on the integrator (5 ns), and the
+# output grid
+HOLD_FULL_SCALE = 1.0
+PRESET_SIEMENS = 0.2e-3
+GRID = 1e-9
+MAX_STEP = 1e-9
+# a cold start may take COLD_CYCLES REF cycles; M is written RELOCK_WAIT after cal_done, and
+# the relock run goes on for RELOCK_RUN after the write
+COLD_CYCLES = 48000
+RELOCK_WAIT = 3e-6
+RELOCK_RUN = 8e-6
+COMPARISONS = 4
+BAND = ("b2", "b1", "b0")
+# A margin and a transient overshoot agree when the margins or the overshoots are this close. The
+# comparison errors carry the hold codes' steps and the ripple, so an overshoot under 1 % of a
+# STEP release is not resolved.
+CROSS_CHECK_DEG = 10
+OVERSHOOT_FLOOR = 1.0
+# level of a code bit read from the run
+BIT = 0.5
+# Icarus cannot step back when ngspice rejects a time step after an input event, and its shim
+# says so. The digital part acts on input events only, so these lines are counted, the converter
+# is checked to run on to the end, and the rest of the log is judged as usual.
+REVERSAL = re.compile(r"^Error: time reversal \([-+0-9.e>]+\) in Icarus Shim VPI!\s*$", re.M)
+# converter activity: a run whose last comparison ends longer ago than this has stopped
+STALL_CYCLES = 40
+# a pause that the deck's own stop condition asks for, and the line that each one prints
+PAUSE = re.compile(r"^doAnalyses: pause requested\s*\n\s*(run )?simulation interrupted\s*$", re.M)
+STOP = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when", re.M)
+
+
+@dataclass
+class Fit:
+    """Block figures at the corner that the behavioural loop takes."""
+    corner: spice.Corner
+    state: dict
+    table: list
+    amplifier: dict
+    converter: dict
+    delay: float
+
+    @property
+    def period(self):
+        return 1.0 / self.corner.fref
+
+    @property
+    def c1(self):
+        return C1 * self.corner.params["cscale"]
+
+    @property
+    def c2(self):
+        return C2 * self.corner.params["cscale"]
+
+    @property
+    def slope(self):
+        """Ramp slope at FITTED_TRIM, from the converter's hold and tau."""
+        return self.converter["hold_v"] / (self.period - self.converter["tau_s"])
+
+    def hold(self, trim):
+        return self.slope * trim / FITTED_TRIM * (self.period - self.converter["tau_s"])
+
+    def curve(self, band):
+        points = sorted((v, f) for b, v, f in self.table if b == band)
+        if len(points) != len(POINTS):
+            raise measure.MeasurementError(f"band {band} has {len(points)} tuning points")
+        return np.array([v for v, _ in points]), np.array([f for _, f in points])
+
+    def quadratic(self, band):
+        volts, freqs = self.curve(band)
+        return np.polyfit(volts, freqs, 2)
+
+    def lock_vctrl(self, band, target):
+        """VCTRL at which band runs at target, on the fitted quadratic."""
+        roots = np.roots(self.quadratic(band) - np.array([0, 0, target]))
+        real = [root.real for root in roots if abs(root.imag) < 1e-9 and 0 < root.real < self.corner.vdd]
+        if not real:
+            raise measure.MeasurementError(f"band {band} does not reach {target / 1e9:.3f} GHz")
+        return min(real, key=lambda root: abs(root - POINTS[1]))
+
+    def kvf(self, band, vctrl):
+        poly = self.quadratic(band)
+        return float(np.polyval(np.polyder(poly), vctrl) / np.polyval(poly, vctrl))
+
+    def loop(self, band, vctrl, trim):
+        amp = self.amplifier
+        base = dynamics.Loop(
+            kvf=self.kvf(band, vctrl), gm_over_cc=amp["gm_over_cc"], dc_gain=amp["gain"],
+            zero_hz=amp["zero_hz"], slope=self.slope, period=self.period,
+            share=self.c1 / (self.c1 + self.c2), tau1=self.converter["tau_s"] / 2,
+            tau=self.converter["tau_s"], delay=self.delay)
+        return dynamics.with_trim(base, trim, FITTED_TRIM)
+
+    def python_model(self, ratio, band, trim):
+        """The project's sampled-data model at the same corner, band and trim."""
+        target = ratio * self.corner.fref
+        v0 = self.lock_vctrl(band, target)
+        volts, freqs = self.curve(band)
+        a2, a1, a0 = np.polyfit(volts - v0, freqs, 2)
+        ich = self.slope * self.c1 * trim / FITTED_TRIM
+        return model.Params(
+            fref=self.corner.fref, mdiv=ratio, vdd=self.corner.vdd, c1=self.c1, c2=self.c2,
+            ich=ich, ramp_gain=1.0, tau=self.converter["tau_s"], tau1=self.converter["tau_s"] / 2,
+            ramp_limit=self.corner.vdd, gm_over_cc=self.amplifier["gm_over_cc"],
+            offset=self.amplifier["offset_v"], dc_gain=self.amplifier["gain"],
+            f0=a0, v0=v0, kv1=a1 / a0, kv2=a2 / a0)
+
+    def pick_band(self, ratio):
+        return tuning.locate(self.table, ratio * self.corner.fref)[0]
+
+
+def block(label, function, *args):
+    """Run one block characterisation and log its CPU seconds."""
+    before = spice.children_cpu()
+    result = function(*args)
+    print(f"{label}: {spice.children_cpu() - before:.0f} s CPU")
+    return result
+
+
+# block runs, through the benches that own them
+
+def settled_bias(corner):
+    return bias.settled(corner, FITTED_TRIM)
+
+
+def band_table(corner, state):
+    rows, _ = vco.tuning_table(corner, BANDS, POINTS, initial=loop.vco_initial(state))
+    return rows
+
+
+def amplifier(corner, state, hold):
+    levels = {"vbn": state["VBN"], "vbc": state["VBC"], "vpre": state["VPRE"], "cpu_s": 0.0}
+    return ota.characterise(corner, hold, levels)
+
+
+def converter(corner, state, table, estimate):
+    """Hold at equal periods and tau from a preset Y phase of the transistor converter side.
+
+    The hold is the limit of the geometric approach over the last three redistributions.
+    """
+    period = 1.0 / corner.fref
+    target = loop.MDIV * corner.fref
+    band, vctrl, _ = tuning.locate(table, target)
+    points = sorted((v, f) for b, v, f in table if b == band)
+    volts = np.array([v for v, _ in points]) - vctrl
+    a2, a1, a0 = np.polyfit(volts, [f for _, f in points], 2)
+    oscillator = {"f0": a0, "v0": vctrl, "kv1": a1 / a0, "kv2": a2 / a0}
+    stop = (loop.PHASE0 / loop.MDIV + CONVERTER_UPDATES + 0.5) * period
+    lines = loop.preset_lines(corner, state, oscillator, vctrl, estimate)
+    for limit in CONVERTER_STEP_LIMITS:
+        try:
+            run = spice.run(corner, "model_converter", "\n".join(lines + [f".tran 10p {stop:.6e} 0 {limit}"]),
+                            save=["v(xconv.vy)", "v(xconv.int)"], includes=["spice/fll_core.sp"])
+            break
+        except spice.SimulationError:
+            stalled = "Timestep too small" in (corner.folder / "model_converter.log").read_text()
+            if not stalled or limit == CONVERTER_STEP_LIMITS[-1]:
+                raise
+            print(f"converter: Newton stalled at a step limit of {limit}, repeating with a smaller one")
+    t = run["time"]
+    lows = holds.pulses(t, corner.vdd - run["v(xconv.int)"], corner.vdd / 2)
+    if lows.shape[0] < 3:
+        raise measure.MeasurementError(f"{lows.shape[0]} whole INT pulses in the converter run, 3 needed")
+    values = [holds.value_at(t, run["v(xconv.vy)"], end + 50e-12) for end in lows[:, 1]]
+    tau = float(np.mean(lows[:, 1] - lows[:, 0]))
+    hold = dynamics.geometric_limit(values[-3:])
+    return {"hold_v": hold, "tau_s": tau, "gain_v": hold * period / (period - tau), "band": band,
+            "updates": values}
+
+
+def divider_delay(corner):
+    _, edges = divider.run_chain(corner, DIVIDER_FREQUENCY, DIVIDER_RATIO, 1)
+    if edges["div"].size == 0:
+        raise measure.MeasurementError("the divider gave no DIV edge at 4 GHz")
+    return float(np.mean(counting.causal_delay([edges["ck"], edges["xdut.ckp"], edges["div"]])))
+
+
+def characterise(corner):
+    state = block("bias (settled cgm_bias and ichg_dac at TRIM 16, bias bench)", settled_bias, corner)
+    print(f"bias: VBN {state['VBN']:.4f} V, VBC {state['VBC']:.4f} V, VPRE {state['VPRE']:.4f} V, "
+          f"Ic {state['ic_a'] * 1e6:.3f} uA at TRIM {FITTED_TRIM}")
+
+    table = block("oscillator (8 bands at VCTRL 0.20, 0.35 and 0.50 V, vco bench runs)",
+                  band_table, corner, state)
+    for band in BANDS:
+        freqs = [f for b, _, f in table if b == band]
+        print(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in freqs) + " GHz")
+
+    period = 1.0 / corner.fref
+    estimate = state["ic_a"] * (period - loop.TAU_GUESS) / (C1 * corner.params["cscale"])
+    amp = block("amplifier (DC and AC at 0.30 and 0.55 V common mode, ota bench runs)",
+                amplifier, corner, state, estimate)
+    print(f"amplifier: gain {20 * math.log10(amp['gain']):.1f} dB, offset {amp['offset_v'] * 1e3:.3f} mV, "
+          f"gm1/Cc {amp['gm_over_cc']:.4g} /s, zero {amp['zero_hz'] / 1e6:.1f} MHz, "
+          f"output {amp['out_low_v']:.3f} to {amp['out_high_v']:.3f} V at a hold of {estimate:.3f} V")
+
+    conv = block(f"converter ({CONVERTER_UPDATES} Y redistributions of the settling deck at lock)",
+                 converter, corner, state, table, estimate)
+    print(f"converter: hold {conv['hold_v']:.4f} V at equal periods (extrapolated from "
+          + " ".join(f"{value:.4f}" for value in conv["updates"]) + f" V), tau {conv['tau_s'] * 1e9:.3f} ns, "
+          f"gain {conv['gain_v']:.4f} V per unit dT/T")
+
+    delay = block("divider (CK to DIV at 4 GHz, M = 16, divider bench chain)", divider_delay, corner)
+    print(f"divider: delay {delay * 1e12:.1f} ps")
+    return Fit(corner=corner, state=state, table=table, amplifier=amp, converter=conv, delay=delay)
+
+
+# behavioural loop
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def named_bits(prefix, value, width):
+    return {f"{prefix}{index}": bit for index, bit in zip(reversed(range(width)), bits(value, width))}
+
+
+def compile_logic(fit, top, sources, start_trim):
+    """Icarus image of the digital part in the run folder, with the converter's figures."""
+    corner = fit.corner
+    image = corner.folder / f"{top}.vvp"
+    image.unlink(missing_ok=True)
+    values = {"SLOPE": fit.slope / FITTED_TRIM, "TAU": fit.converter["tau_s"],
+              "SHARE": fit.c1 / (fit.c1 + fit.c2), "LIMIT": corner.vdd, "HOLD": fit.hold(start_trim),
+              "FULL": HOLD_FULL_SCALE}
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
+    command += [f"-P{top}.{name}={value:.9g}" for name, value in values.items()]
+    command += [str(path) for path in sources]
+    try:
+        proc = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise spice.SimulationError("iverilog is not installed") from None
+    if proc.returncode != 0 or not image.exists():
+        raise spice.SimulationError(f"iverilog failed on {top}: {proc.stderr.strip()}")
+    return image
+
+
+def loop_params(fit):
+    amp = fit.amplifier
+    tau = fit.converter["tau_s"]
+    values = {"vlow": POINTS[0], "vhigh": POINTS[-1], "vwlow": POINTS[0], "vwhigh": POINTS[-1],
+              "divdelay": fit.delay, "tau1": tau / 2, "tau": tau, "holdfull": HOLD_FULL_SCALE,
+              "gpre": PRESET_SIEMENS, "vpre": fit.state["VPRE"],
+              "gm": amp["gm_over_cc"], "offset": amp["offset_v"], "dcgain": amp["gain"],
+              "vmid": ota.OUT_HELD, "outlow": amp["out_low_v"], "outhigh": amp["out_high_v"],
+              "zerogain": amp["gm_over_cc"] / (2 * math.pi * amp["zero_hz"])}
+    for band in BANDS:
+        volts, freqs = fit.curve(band)
+        for name, freq in zip(("flow", "fmid", "fhigh"), freqs):
+            values[f"{name}{band}"] = freq
+    return values
+
+
+def ic_lines(values):
+    return [".ic " + " ".join(f"v({node})={level:.6f}" for node, level in values.items())]
+
+
+def behavioural_run(fit, name, values, stop, start_trim, halt=None, after=0.0):
+    """One run of the behavioural loop with fll_ctrl co-simulated.
+
+    With halt, the run stops after more seconds once the condition first holds, or at stop.
+    """
+    corner = fit.corner
+    compile_logic(fit, "model_logic", SOURCES, start_trim)
+    params = {**loop_params(fit), **values}
+    lines = [f".param {key}={value:.9g}" for key, value in params.items()]
+    lines += [f".include {DECKS / 'model_loop.sp'}", f".include {DECKS / 'model_logic.sp'}"]
+    lines += ic_lines({"vi": fit.state["VPRE"]})
+    lines += [".option method=trap chgtol=1e-17", f".tran {GRID:.3e} {stop:.6e} 0 {MAX_STEP:.3e}"]
+    save = ["v(vctrl)", "v(phase)", "v(freq)", "v(vx)", "v(vy)", "v(phy)", "v(pre)", "v(mdiv)",
+            "v(ntrim)", "v(b2)", "v(b1)", "v(b0)", "v(lock)", "v(caldone)", "v(calfail)", "v(encore)",
+            "v(step)", "v(mswitch)"]
+    run = run_deck(corner, name, "\n".join(lines), save, stop, halt, after)
+    t = run.data["time"]
+    print(f"{name}: {t[-1] * 1e6:.2f} us ({t[-1] * corner.fref:.0f} REF cycles) in {run.cpu_s:.1f} s CPU, "
+          f"{run.values['reversals']} time reversals of the Icarus shim")
+    rises = measure.crossings(t, run.data["v(phy)"], corner.vdd / 2, "rise")
+    if rises.size == 0 or t[-1] - rises[-1] > STALL_CYCLES / corner.fref:
+        raise measure.MeasurementError(f"{name}: the converter stopped converting before the end")
+    return run
+
+
+def run_deck(corner, name, body, save, stop, halt=None, after=0.0):
+    """One ngspice run of a behavioural deck in the corner's folder.
+
+    The deck takes the corner's header but not its netlist, because it holds no cell and the
+    unused subcircuits cost about a third of the run's time.
+    """
+    folder = corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder)
+    deck, data, log = (folder / f"{name}.{suffix}" for suffix in ("sp", "dat", "log"))
+    for stale in (data, log):
+        stale.unlink(missing_ok=True)
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    if halt:
+        # pause at the condition, then run on for after seconds unless the stop comes first
+        control += [f"stop when {halt}", "run", "let tend = time[length(time)-1] + " + f"{after:.6e}",
+                    f"if tend < {stop:.6e}", 'set tendv = "$&tend"', "delete all",
+                    "stop when time > $tendv", "resume", "end"]
+    else:
+        control.append("run")
+    # linearize fills the grid up to the analysis's stop, so the run's own end is printed
+    control += ["let runend = time[length(time)-1]", "print runend", "linearize",
+                f"wrdata {data} " + " ".join(save)]
+    lines = [f"* celfvc {name} at {corner.name}", f".include {corner.header}", body, ".control"]
+    lines += control + [".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+
+    before = spice.children_cpu()
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    result = spice.Result(name=name, log=text, cpu_s=spice.children_cpu() - before)
+    rest, reversals = REVERSAL.subn("", text)
+    rest, pauses = PAUSE.subn("", rest)
+    problem = spice.FATAL.search(rest)
+    if proc.returncode != 0 or problem or pauses != len(STOP.findall(text)):
+        where = problem.group(0).strip() if problem else f"exit {proc.returncode}"
+        raise spice.SimulationError(f"{name}: ngspice failed ({where}); see {log}")
+    if not data.exists():
+        raise spice.SimulationError(f"{name}: no data written; see {log}")
+    ends = re.findall(r"^runend\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if len(ends) != 1:
+        raise spice.SimulationError(f"{name}: the run's end was not printed; see {log}")
+    columns = spice.read_wrdata(data)
+    inside = columns["time"] <= float(ends[0]) * (1 + 1e-9)
+    result.data = {key: values[inside] for key, values in columns.items()}
+    result.values["reversals"] = reversals
+    return result
+
+
+def code_at(data, when, names, vdd):
+    t = data["time"]
+    value = 0
+    for name in names:
+        value = 2 * value + int(np.interp(when, t, data[f"v({name})"]) > BIT * vdd)
+    return value
+
+
+def comparison_errors(data, vdd, fref, start):
+    """Frequency error of DIV in % over each comparison that begins after start (at PHY rises)."""
+    t = data["time"]
+    rises = measure.crossings(t, data["v(phy)"], vdd / 2, "rise")
+    rises = rises[rises >= start]
+    if rises.size < 4:
+        raise measure.MeasurementError(f"{rises.size} comparisons after {start * 1e6:.2f} us, 4 needed")
+    return measure.window_error_pct(t, data["v(phase)"], rises, fref), rises
+
+
+def loop_figures(fit, ratio, band, trim, vctrl):
+    """Bandwidth and margin of the ngspice model's loop and of the Python model at one point."""
+    bandwidth, margin = dynamics.margins(fit.loop(band, vctrl, trim))
+    params = fit.python_model(ratio, band, trim)
+    return {"bandwidth": bandwidth, "margin": margin, "python_bandwidth": model.bandwidth_hz(params),
+            "python_margin": model.phase_margin_deg(params)}
+
+
+def report_ratio(ratio, band, trim, vctrl, figures, label):
+    print(f"M {ratio}: {label}, band {band}, TRIM {trim}, VCTRL {vctrl:.4f} V; ngspice model "
+          f"{figures['bandwidth'] / 1e6:.3f} MHz, {figures['margin']:.1f} deg (transfer function with "
+          f"the measured tau1, divider delay and amplifier zero); Python model "
+          f"{figures['python_bandwidth'] / 1e6:.3f} MHz, {figures['python_margin']:.1f} deg (no zero)")
+    print(f"bandwidth_mhz = {figures['bandwidth'] / 1e6:.4f}")
+    print(f"phase_margin_deg = {figures['margin']:.2f}")
+
+
+def cross_check(errors, margin, after):
+    """Transfer function's margin against the overshoot of the comparison errors after a step."""
+    overshoot = dynamics.overshoot_pct(errors)
+    equivalent = dynamics.second_order_margin(overshoot)
+    expected = dynamics.second_order_overshoot(margin)
+    agree = abs(overshoot - expected) <= OVERSHOOT_FLOOR or abs(equivalent - margin) <= CROSS_CHECK_DEG
+    print(f"cross-check after {after}: transient overshoot {overshoot:.2f} % of the first comparison's "
+          f"error ({errors[0]:+.3f} %), second-order equivalent margin {equivalent:.1f} deg"
+          f"{' or more' if overshoot == 0 else ''}; transfer function {margin:.1f} deg, whose "
+          f"second-order overshoot is {expected:.2f} %; {'consistent' if agree else 'NOT consistent'}")
+
+
+def logic_values(first, second):
+    values = {"mwait": RELOCK_WAIT}
+    values.update(named_bits("mfirst", first, 5))
+    values.update(named_bits("msecond", second, 5))
+    return values
+
+
+def level_at(data, name, when, vdd):
+    return bool(np.interp(when, data["time"], data[f"v({name})"]) > BIT * vdd)
+
+
+def cold_start(fit, ratio):
+    """Cold start of fll_ctrl at M = ratio, and for the relock's first ratio the step after it."""
+    vdd, period = fit.corner.vdd, fit.period
+    relock = ratio == RELOCK[0]
+    second = RELOCK[1] if relock else ratio
+    after = RELOCK_WAIT + RELOCK_RUN if relock else RELOCK_WAIT
+    run = behavioural_run(fit, f"model_m{ratio}", logic_values(ratio, second),
+                          COLD_CYCLES * period, FITTED_TRIM, halt=f"v(caldone) > {BIT * vdd:.4f}",
+                          after=after)
+    data = run.data
+    t = data["time"]
+    done = measure.crossings(t, data["v(caldone)"], BIT * vdd, "rise")
+    if done.size == 0:
+        failed = level_at(data, "calfail", t[-1], vdd)
+        raise measure.MeasurementError(
+            f"M {ratio}: no cal_done within {COLD_CYCLES} REF cycles (cal_fail {int(failed)}, band "
+            f"{code_at(data, t[-1], BAND, vdd)}, TRIM {np.interp(t[-1], t, data['v(ntrim)']):.0f})")
+    check = done[0] + RELOCK_WAIT - period
+    if check > t[-1]:
+        raise measure.MeasurementError(f"M {ratio}: the run ends {(check - t[-1]) * 1e9:.0f} ns before "
+                                       "the lock check")
+    state = {name: level_at(data, name, check, vdd) for name in ("caldone", "calfail", "lock")}
+    if state["calfail"] or not state["caldone"] or not state["lock"]:
+        raise measure.MeasurementError(
+            f"M {ratio}: {RELOCK_WAIT * 1e6:.1f} us after cal_done the logic shows cal_done "
+            f"{int(state['caldone'])}, cal_fail {int(state['calfail'])} and lock {int(state['lock'])}")
+    band = code_at(data, check, BAND, vdd)
+    trim = int(round(np.interp(check, t, data["v(ntrim)"])))
+    vctrl = measure.window_mean(t, data["v(vctrl)"], check - COMPARISONS * 17 * period, check)
+    error = 100 * (np.interp(check, t, data["v(freq)"]) * 1e9 / (ratio * fit.corner.fref) - 1)
+    rises = measure.crossings(t, data["v(phy)"], vdd / 2, "rise")
+    lengths = np.round(np.diff(rises[(rises > done[0]) & (rises <= check)]) * fit.corner.fref)
+    if lengths.size == 0:
+        raise measure.MeasurementError(f"M {ratio}: no whole comparison between cal_done and the check")
+    figures = loop_figures(fit, ratio, band, trim, vctrl)
+    report_ratio(ratio, band, trim, vctrl, figures,
+                 f"cal_done at {done[0] * 1e6:.2f} us, lock, {error:+.4f} % from M*f_ref, comparisons of "
+                 f"{', '.join(str(int(n)) for n in sorted(set(lengths)))} REF cycles (mean {lengths.mean():.2f})")
+
+    # the trim's last STEP release is a frequency step of about 1/(TRIM + 1)
+    releases = measure.crossings(t, data["v(step)"], vdd / 2, "fall")
+    releases = releases[releases < done[0]]
+    if releases.size == 0:
+        raise measure.MeasurementError(f"M {ratio}: no STEP release before cal_done to cross-check")
+    errors, starts = comparison_errors(data, vdd, fit.corner.fref, float(releases[-1]))
+    cross_check(errors[starts[1:] <= check], figures["margin"], "the last STEP release")
+    if relock:
+        relock_figures(fit, data, band, trim)
+    return figures
+
+
+def relock_figures(fit, data, band_before, trim):
+    vdd, period = fit.corner.vdd, fit.period
+    t = data["time"]
+    steps = measure.crossings(t, data["v(mswitch)"], BIT * vdd, "rise")
+    if steps.size == 0:
+        raise measure.MeasurementError("M was never written in the relock run")
+    step = float(steps[0])
+    band_after = code_at(data, t[-1], BAND, vdd)
+    relock = dynamics.settle_time(t, data["v(freq)"] * 1e9, RELOCK[1] * fit.corner.fref,
+                                  RELOCK_TOLERANCE, step)
+    print(f"relock: M {RELOCK[0]} to {RELOCK[1]} at {step * 1e6:.2f} us, band {band_before} to "
+          f"{band_after}, within {RELOCK_TOLERANCE:.1%} of {RELOCK[1] * fit.corner.fref / 1e9:.3f} GHz "
+          f"{relock * 1e6:.3f} us after the write")
+    print(f"relock_us = {relock * 1e6:.4f}")
+
+    # the step response from the preset's release, or from the write where the band holds
+    releases = measure.crossings(t, data["v(pre)"], vdd / 2, "fall")
+    releases = releases[releases > step]
+    start = float(releases[0]) if releases.size else step
+    errors, _ = comparison_errors(data, vdd, fit.corner.fref, start)
+    vctrl = measure.window_mean(t, data["v(vctrl)"], t[-1] - COMPARISONS * 17 * period, t[-1])
+    after = loop_figures(fit, RELOCK[1], band_after, trim, vctrl)
+    cross_check(errors, after["margin"], "the relock")
+
+
+def main():
+    corner = spice.Corner.from_env()
+    print(f"model at {corner.name}: the oscillator is a phase-domain Verilog-A model fitted per band "
+          "that drives a behavioural divider emitting DIV edges, so the time points follow REF and DIV, "
+          "not the ring; fll_ctrl and the converter's arithmetic run in Icarus")
+    fit = characterise(corner)
+    failures = []
+    for ratio in RATIOS:
+        try:
+            cold_start(fit, ratio)
+        except (measure.MeasurementError, model.ModelError) as error:
+            print(f"M {ratio}: {error}")
+            failures.append(ratio)
+    if failures:
+        raise measure.MeasurementError(f"no figures at M {', '.join(map(str, failures))}")
+
+
+if __name__ == "__main__":
+    try:
+        with spice.timed("model"):
+            main()
+    except (spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
