@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -21,29 +22,75 @@ HOLD_PRESET = 0.6
 # iterate of the OSDI devices, so the truncation check must see every femtofarad edge (chgtol).
 # A run that still stalls is repeated under gear, then at a 20 ps step limit.
 ATTEMPTS = (("trap", "100p"), ("gear", "100p"), ("trap", "20p"))
+# The cold fast corner's operating point depends on where Newton starts, because BSIM-CMG through
+# OSDI has no step limiting; a run without one is repeated with the holds preset a little away,
+# which the first X phase's eight redistributions remove.
+OPERATING_POINT_SHIFTS = (0.002, -0.002)
 CHARGE_TOLERANCE = "1e-17"
 WAVES = ["v(ref)", "v(div)", "v(int)", "v(rdx)", "v(rdy)", "v(dis)", "v(phy)", "v(vx)", "v(vy)",
          "v(xconv.ramp)", "v(vbc)", "i(vich)"]
 
-# storage nodes of the sequencer's flops (master m1 m2, slave s1 s2) as shares of VDD
-RESET = {"ex": (1, 0, 0, 1), "ey": (1, 0, 0, 1), "c0": (0, 0, 0, 1), "c1": (1, 0, 0, 1),
-         "c2": (1, 0, 0, 1), "c3": (1, 0, 0, 1), "ph": (1, 0, 0, 1), "hd": (0, 0, 0, 1)}
-Y_START = {"ex": (1, 0, 0, 1), "ey": (0, 1, 0, 1), "c0": (0, 1, 0, 1), "c1": (1, 0, 0, 1),
-           "c2": (1, 0, 0, 1), "c3": (1, 0, 0, 1), "ph": (0, 1, 1, 0), "hd": (0, 1, 0, 1)}
+# fvc_seq's delay line: stage numbers of the taps, every fourth stage from the fifth gated by GO
+TAPS = {"d1": 2, "e2": 11, "d3": 12, "e4": 19, "e5": 21}
+STAGES = TAPS["e5"] + 1
+GATED = range(5, STAGES + 1, 4)
+
+# flops of fvc_seq as (master, stored) levels: the edge flop, the five-flop counter, the phase
+RESET = {"e": (1, 0), "c0": (1, 0), "c1": (0, 0), "c2": (0, 0), "c3": (0, 0), "c4": (0, 0),
+         "ph": (0, 0)}
+Y_START = {**RESET, "ph": (1, 1)}
 
 
-def flop_levels(table, vdd, instance):
-    return {f"{instance}.{flop}{node}": level * vdd
-            for flop, levels in table.items()
-            for node, level in zip(("m1", "m2", "s1", "s2"), levels)}
+def sequencer_logic(flops, en=1, ref=1, div=0):
+    """Level (0 or 1) of every fvc_seq net except the stack nodes, with the line idle.
+
+    flops gives each flop's master input and stored bit; a flop held clear stores 0.
+    """
+    q = {flop: stored for flop, (_, stored) in flops.items()}
+    ph = q["ph"]
+    clock = div if ph else ref
+    go = q["e"] & en
+    level = {"enn": 1 - en, "ph": ph, "phb": 1 - ph, "ckm": clock, "ckmb": 1 - clock,
+             "cke": clock, "go": go}
+
+    stage = go
+    for index in range(1, STAGES + 1):
+        stage = 1 - (stage & go) if index in GATED else 1 - stage
+        level[f"l{index}"] = stage
+    tap = {name: level[f"l{index}"] for name, index in TAPS.items()}
+    end = level[f"l{STAGES}"]
+    clear = 1 - (end | (1 - en))
+    level.update(d5b=1 - end, d5d=end, clrn=clear, clr=1 - clear, ckb=1 - tap["d3"], ck=tap["d3"])
+
+    for flop, (master, stored) in flops.items():
+        clrn = clear if flop == "e" else en
+        held = master & clrn
+        kept = stored & clrn
+        level.update({f"{flop}m1": master, f"{flop}m2": 1 - held, f"{flop}mf": held,
+                      f"{flop}s1": 1 - kept, f"{flop}s2": kept, f"{flop}sf": 1 - kept})
+
+    hold = 1 - (q["c0"] | q["c4"])
+    last = q["c4"] & (1 - q["c3"])
+    level.update(hold=hold, holdb=1 - hold, next=1 - (q["c4"] | q["c3"]), last=last,
+                 lastb=1 - last, phd=(1 - ph) if last else ph,
+                 rdenb=1 - (tap["d1"] & tap["e2"] & go), xselb=1 - ((1 - ph) & (1 - hold)),
+                 yselb=1 - (ph & (1 - hold)), dispb=1 - (tap["d3"] & tap["e4"] & go))
+    return level
+
+
+def sequencer_levels(flops, vdd, instance, **inputs):
+    return {f"{instance}.{node}": level * vdd
+            for node, level in sequencer_logic(flops, **inputs).items()}
 
 
 def y_start(vdd, instance="xseq"):
-    """fvc_seq at the start of a Y phase: PHY high, count 0, HOLD set, both edge flops clear.
+    """fvc_seq at the start of a Y phase: PHY high, count 00000 (HOLD), the edge flop clear.
 
-    DIV must be low at the start, or the open slave of the DIV flop takes the armed master.
+    Every net but the stack nodes is listed, because the cold fast corner finds no operating
+    point from the storage nodes alone. DIV must be low at the start, or the open slave of the
+    edge flop takes the armed master, and EN high.
     """
-    return flop_levels(Y_START, vdd, instance)
+    return sequencer_levels(Y_START, vdd, instance, en=1, ref=1, div=0)
 
 
 def converter_lines(vdd="vdd", vss="0", ref="ref", div="div", en="en", ich="ich", vx="vx", vy="vy",
@@ -86,8 +133,8 @@ def charging_lines():
 def deck(corner, delta, phase, state, enable=ENABLE, start=None, div_start=None):
     """Converter with its bias, DAC and the OTA's input on the holds.
 
-    With start=None EN is low until enable and the flops start reset; otherwise EN is high and
-    start holds the sequencer's storage nodes for the operating point.
+    With start=None EN is low until enable and the sequencer starts reset; otherwise EN is high
+    and start holds the sequencer's nets for the operating point.
     """
     period = 1.0 / corner.fref
     div_period = period * (1 + delta)
@@ -112,12 +159,14 @@ def deck(corner, delta, phase, state, enable=ENABLE, start=None, div_start=None)
     lines += [f"cw{net} {net} 0 {{cwire*cscale}}"
               for net in ("ref", "div", "en", "ich", "dac", "vx", "vy", "phy")]
 
-    # bias and holds preset for the operating point only, flops reset or held
+    # bias, holds, inputs and the sequencer held for the operating point only
     preset = {"vx": HOLD_PRESET * corner.vdd, "vy": HOLD_PRESET * corner.vdd}
     preset.update(state)
     if start is None:
-        lines += cards(".nodeset", flop_levels(RESET, corner.vdd, "xseq"))
+        preset.update({"ref": 0.0, "div": 0.0, "en": 0.0})
+        preset.update(sequencer_levels(RESET, corner.vdd, "xseq", en=0, ref=0, div=0))
     else:
+        preset.update({"ref": 0.0, "div": 0.0, "en": corner.vdd})
         preset.update(start)
     lines += cards(".ic", preset)
     return lines
@@ -130,17 +179,33 @@ def stop_time(period, delta):
     return y_end + 2 * period + 1.5e-9
 
 
+def shifted(lines, offset):
+    """The deck with the holds' preset moved by offset volts."""
+    hold = re.compile(r"(v\(v[xy]\)=)([-0-9.]+)")
+    return [hold.sub(lambda match: f"{match.group(1)}{float(match.group(2)) + offset:.5f}", line)
+            if line.startswith(".ic") else line for line in lines]
+
+
 def simulate(corner, name, lines, stop, save=WAVES):
     for attempt, (method, limit) in enumerate(ATTEMPTS):
         tran = [f".option method={method} chgtol={CHARGE_TOLERANCE}",
                 f".tran 10p {stop:.6e} 0 {limit}"]
-        try:
-            return spice.run(corner, name, "\n".join(lines + tran), save=save,
-                             includes=["benches/converter_load.sp"])
-        except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or attempt == len(ATTEMPTS) - 1:
-                raise
-            print(f"{name}: stalled under {method} at {limit}, repeating with the next settings")
+        for offset in (0.0,) + OPERATING_POINT_SHIFTS:
+            try:
+                return spice.run(corner, name, "\n".join(shifted(lines, offset) + tran), save=save,
+                                 includes=["benches/converter_load.sp"])
+            except spice.SimulationError:
+                log = (corner.folder / f"{name}.log").read_text()
+                if "initial timepoint" in log or "could not be simulated" in log:
+                    if offset == OPERATING_POINT_SHIFTS[-1]:
+                        raise
+                    print(f"{name}: no operating point with the holds preset {offset * 1e3:+.0f} mV "
+                          f"away, repeating")
+                    continue
+                if "Timestep too small" not in log or attempt == len(ATTEMPTS) - 1:
+                    raise
+                print(f"{name}: stalled under {method} at {limit}, repeating with the next settings")
+                break
 
 
 def read(corner, result):

@@ -165,12 +165,15 @@ def preset_lines(corner, state, oscillator, vctrl, hold):
     values = dict(oscillator, mdiv=MDIV, phase0=PHASE0)
     values.update((name, level) for name, level in codes(0).items() if name.startswith("t"))
     preset = converter_preset(corner, state, vctrl, hold, "", "xconv.")
+    preset.update({"divb": corner.vdd, "div": 0.0})
     return params_lines(values) + [f".include {DECKS / 'loop_settle.sp'}"] + ic_lines(preset) + [TRAN]
 
 
 def converter_preset(corner, state, vctrl, hold, top, conv):
     """.ic values of a Y phase's start: holds, VCTRL, the settled bias, the sequencer and the OTA."""
-    preset = {"vctrl": vctrl, f"{conv}vx": hold, f"{conv}vy": hold}
+    # the drivers too: a kit inverter left to the operating point can settle on a false solution
+    preset = {"vctrl": vctrl, f"{conv}vx": hold, f"{conv}vy": hold,
+              "refb": 0.0, "ref": corner.vdd, "en": corner.vdd}
     preset.update(bias_ic(state, top, conv))
     preset.update({f"{conv}{node}": level for node, level in converter.y_start(corner.vdd).items()})
     preset.update({f"{conv}{node}": level

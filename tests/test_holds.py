@@ -114,16 +114,49 @@ def test_garbled_waveform_fails():
 
 
 def test_y_start_holds_the_sequencer_armed_for_div():
-    from benches.converter import y_start
+    from benches.converter import STAGES, y_start
     state = y_start(0.7, "xcore.xseq")
-    assert state["xcore.xseq.phs1"] == pytest.approx(0.7)
-    assert state["xcore.xseq.phs2"] == pytest.approx(0.0)
-    assert state["xcore.xseq.hds1"] == pytest.approx(0.0)
-    assert state["xcore.xseq.eym1"] == pytest.approx(0.0)
-    assert state["xcore.xseq.exm1"] == pytest.approx(0.7)
-    for flop in ("ex", "ey", "c0", "c1", "c2", "c3"):
-        assert state[f"xcore.xseq.{flop}s1"] == pytest.approx(0.0)
-    for flop in ("ex", "ey", "c0", "c1", "c2", "c3", "ph", "hd"):
-        assert state[f"xcore.xseq.{flop}s1"] + state[f"xcore.xseq.{flop}s2"] == pytest.approx(0.7)
-        assert state[f"xcore.xseq.{flop}m1"] + state[f"xcore.xseq.{flop}m2"] == pytest.approx(0.7)
-    assert len(state) == 32
+    node = lambda name: state[f"xcore.xseq.{name}"]
+    assert node("phs2") == pytest.approx(0.7)
+    assert node("ph") == pytest.approx(0.7)
+    assert node("hold") == pytest.approx(0.7)
+    assert node("ckm") == pytest.approx(0.0)
+    assert node("em1") == pytest.approx(0.7)
+    assert node("es2") == pytest.approx(0.0)
+    assert node("go") == pytest.approx(0.0)
+    assert node("clr") == pytest.approx(0.0)
+    for flop in ("e", "c0", "c1", "c2", "c3", "c4", "ph"):
+        assert node(f"{flop}s1") + node(f"{flop}s2") == pytest.approx(0.7)
+        assert node(f"{flop}m1") + node(f"{flop}m2") == pytest.approx(0.7)
+    for bit in range(5):
+        assert node(f"c{bit}s2") == pytest.approx(0.0)
+    for stage in range(1, STAGES + 1):
+        assert node(f"l{stage}") == pytest.approx(0.7 if stage % 2 else 0.0)
+    assert all(key.startswith("xcore.xseq.") for key in state)
+
+
+def test_reset_clears_every_flop_and_holds_c1_empty():
+    from benches.converter import RESET, sequencer_logic
+    level = sequencer_logic(RESET, en=0, ref=0, div=0)
+    assert level["clr"] == 1 and level["clrn"] == 0
+    assert level["hold"] == 1 and level["ph"] == 0 and level["go"] == 0
+    assert level["rdenb"] == 1 and level["dispb"] == 1
+    for flop in ("e", "c0", "c1", "c2", "c3", "c4", "ph"):
+        assert level[f"{flop}s2"] == 0 and level[f"{flop}m2"] == 1
+
+
+def test_sequencer_logic_follows_the_selected_input():
+    from benches.converter import RESET, Y_START, sequencer_logic
+    assert sequencer_logic(RESET, en=1, ref=1, div=0)["ckm"] == 1
+    assert sequencer_logic(Y_START, en=1, ref=1, div=0)["ckm"] == 0
+    with pytest.raises(KeyError):
+        sequencer_logic({"e": (1, 0)})
+
+
+def test_shifted_moves_only_the_holds_preset():
+    from benches.converter import shifted
+    lines = [".ic v(vx)=0.42000 v(vy)=0.41000 v(xbias.vx)=0.1", "vvx vx 0 0.42"]
+    up = shifted(lines, 0.002)
+    assert up[0] == ".ic v(vx)=0.42200 v(vy)=0.41200 v(xbias.vx)=0.1"
+    assert up[1] == lines[1]
+    assert shifted(lines, -0.002)[0].startswith(".ic v(vx)=0.41800 v(vy)=0.40800")

@@ -2,24 +2,62 @@
 
 ## Seen
 
-At ff, 0.735 V and -40 C the DC operating point of the converter deck fails: gmin stepping, true
-gmin stepping, source stepping and the transient operating point all give up, and every node goes
-to NaN. The typical and slow corners converge without a shunt. Run alone at ff, fvc converges and
-so does the bias deck, but fvc_seq with fvc does not, from reset (EN low) with `.nodeset` on every
-flop, with `.ic` on every node of fvc_seq, or with `itl1=2000`, which ran over 5 CPU-minutes
-without an answer. A shunt of 1 Tohm or 1 Pohm on every node does not help, 10 Gohm does.
+At ff, 0.735 V and -40 C the DC operating point of the converter deck failed: gmin stepping, true
+gmin stepping, source stepping and the transient operating point all gave up. The typical and slow
+corners converged without a shunt. Run alone at ff, fvc converged and so did the bias deck, but
+fvc_seq with fvc did not, from reset (EN low) with `.nodeset` on every flop or from the preset Y
+phase of the settling deck. The loop bench therefore stopped at ff in `converter_hold`, and a
+shunt of 10 Gohm on every node (`rshunt`) was the only setting that helped.
+
+Smaller decks at ff, all without a shunt, narrowed it down:
+
+| deck | operating point |
+|---|---|
+| settling deck with fvc_seq replaced by resistors to its output levels | found |
+| fvc_seq alone, its storage nodes held by `.ic` | none |
+| one static flop of the old sequencer, REF low, no `.ic` | none |
+| the same flop with 10 Gohm from each of its ten stack nodes to VSS | found |
+| one master-slave flop of the new sequencer, clock high, clear low, master at 0 | none |
+| the same with 10 Gohm on its two stack nodes | found, in every clock, clear and data state |
+| kit NOR4xp25 alone with inputs 1, 0, 1, 1, or INVx2 alone with its input at 0 | none |
+| the new fvc_seq with bled stack nodes and only its storage nodes held | none |
+| the new fvc_seq with bled stack nodes and every net held | found, from reset and from a Y phase |
+
+The lone INVx2 shows how the failure looks. Newton stops with its output at 0.05 V and
+-2.7e9 A from VDD, a point that satisfies no device equation. A nodeset at VDD, or an input of
+1 mV instead of 0, gives the right answer at once.
 
 ## Cause
 
-Part of it is the kit's NOR3xp33_ASAP7_75t_L. With all three inputs high its two PMOS stack nodes
-sit between off devices, and a lone NOR3 with its inputs tied to VDD has no operating point at ff
-and -40 C (NOR2, NOR4, AOI21, AO21 and the inverters converge alone). The counter's NEXT3 was such
-a NOR3 of Q2N, Q1N and Q0N, all high at reset. The rest was not found. Removing single kit cells or
-single flops of fvc_seq does not make the deck converge, so more than one stage of it is involved.
+Two effects add up. A node between two off devices (the inner node of a NAND or NOR stack, or of
+a clocked inverter) has almost no conductance at -40 C on the fast models, so its row of the
+matrix is nearly singular. And BSIM-CMG through OSDI has no limiting of Newton's steps, so an
+iterate far from the answer can land where the model's currents are meaningless, and ngspice then
+accepts the point because the voltages stop moving. The more nets start far from their levels,
+the likelier one of them takes that path, which is why preset storage nodes alone were not
+enough.
 
 ## Fix
 
-NEXT3 is now a NOR2 of Q2N and the inverted CARRY. The converter bench no longer sets `rshunt` at
-any corner (a 10 Gohm shunt droops a hold by about 10 mV over a comparison) and starts with EN low
-and `.nodeset` on the flops, so it runs at tt and ss and fails at ff. The operating point at ff
-without a shunt is still open.
+fvc_seq was redrawn (see the note on the sequencer's cost) with a 10 Gohm resistor from every
+stack node to VSS, 34 in all. Each carries 70 pA at most and gives its node a DC path in every
+state. The benches hold every net of fvc_seq except the stack nodes in the operating point:
+`y_start` in the converter bench gives all of them for the start of a Y phase, and the converter
+bench holds the reset state and its own inputs (REF, DIV, EN) with `.ic` while EN is low.
+
+With that, the settling deck of the last sign-off run found its operating point at tt (14
+CPU-seconds) and at ff (25 CPU-seconds, through source stepping) with no shunt anywhere, and the
+loop bench at ff passed its converter run for the first time (hold 0.4393 V, tau 0.357 ns). The
+converter bench ran at all three corners.
+
+## Still open at ff
+
+The fast cold corner still depends on where Newton starts. The loop bench's settling run at ff
+then found no operating point, and the same deck found one for three of five hold presets (-15,
+-5 and +5 mV from the lock hold) and not for +15 and +30 mV. Removing or resizing a single dummy
+of fvc moved which presets failed, and every failing log names the internal nodes of fvc's
+dummies (drain tied to source) in its "singular matrix" warnings. The converter bench now repeats
+a run that has no operating point with the holds preset 2 mV higher and then 2 mV lower, which
+the first X phase's redistributions remove. A line of 1 fF stages, tried on the way, found no
+operating point in the converter bench at ff from the preset, and its loop bench run at ff
+stopped at 2.61 ns. A fix that holds at every preset is not found yet.

@@ -36,3 +36,24 @@ corner), and a line of one resistor and 10 fF per tau, detected by a kit inverte
 It stopped with "Timestep too small" at the first sequence at both a 100 ps and a 20 ps step
 limit, for the reason given in the note on the starved delay line, so it was dropped. A delay
 that holds 0.6 to 0.9 ns at every corner needs a bias current into fvc_seq.
+
+## Redrawn line
+
+The redrawn sequencer (see the note on the sequencer's cost) takes tau1 from 9 stages and tau2
+from 7, single-fin inverters and NANDs with 2 fF each, one stage of tau2 and the stages before D1
+and after E4 bare. Its delay still follows the gates. Converter bench (`signoff sim` on a copy
+of the configuration, schematic, hold at TRIM 16 and equal periods):
+
+| corner | tau1 | tau2 | INT low (tau) | hold |
+|---|---|---|---|---|
+| tt_0v70_25c | 295 ps | 208 ps | 581 ps | 0.402 V |
+| ss_0v665_125c | 484 ps | 338 ps | 944 ps | 0.328 V |
+| ff_0v735_m40c | 178 ps | 128 ps | 357 ps | 0.460 V |
+
+tau is 44 ps over 0.9 ns at ss and 243 ps under 0.6 ns at ff, and the hold at ff is 10 mV over
+0.45 V. The loop bench's own converter run, with the charging current of the bias bench, gave a
+hold of 0.3878 V at tt and 0.4393 V at ff, and tau of 0.581 and 0.357 ns.
+
+A ramp of VBC charging units into a capacitor would track the corners far less, since the current
+is VDD·f_ref·Cs and the capacitor scales with Cs, but its detector stops the transient at ff (see
+the note on the starved delay line), so fvc_seq has no bias port yet.

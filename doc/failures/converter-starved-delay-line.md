@@ -33,3 +33,17 @@ on the long tau).
 
 The figures are from the schematic, in the 100 ns decks of fvc_seq, fvc, ichg_dac and cgm_bias
 under trap at a 100 ps step limit.
+
+The redrawn sequencer (see the note on the sequencer's cost) uses hand-drawn single-fin inverter
+and NAND stages with 2 fF on each loaded stage. Its edges last about 50 ps and the step grows to
+8 to 10 ps through the line, half the time points of a 1 fF line. It runs the loop bench's
+settling run at tt (480 ns, trap at a 50 ps limit) and the converter bench at tt under trap at a
+100 ps limit, but the settling run at ss stopped at 298.2 ns ("Timestep too small", trouble
+reported at the bench's REF driver), which is still open. At ss and ff the converter bench's long-period run stops under trap at 100 ps and
+finishes under gear. At ss the stop came at 38.03 ns: the step had grown to 12 to 17 ps on the
+slow edge of the last stage, and the clear that this edge sets off switched a dozen fast nodes
+within one step. A line of 1 fF stages ran the converter bench at ss under trap, but stopped the
+loop bench's settling run at tt at 325.6 ns ("Timestep too small"), so the 2 fF line was kept.
+A line from one bias-current ramp and an inverter fails the same way: with two charging units at
+VBC into 2 fF, a deck at ff stopped at 1.61 ns, when the inverter switched inside one 50 ps step,
+and raising `itl4` to 200 did not change that.
