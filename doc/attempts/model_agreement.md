@@ -10,3 +10,4 @@ model, in the `whole` bench at M = 16.
 | 2 | 5493c9c, sign-off | 12 REF cycles from a preset Y phase | 94.6 % (the ring's step faded within 40 ns) | 3.88 % | no run |
 | 3 | `signoff sim ... whole --corner tt_0v70_25c`, working tree | 1 MΩ across each band capacitor, 2 pF on VBC and VBN at vco_bias, Cc 20 pF | 104.5 % (VY rose 0.36 mV: the ring ran only 0.44 % fast) | not run | not run |
 | 4 | the same, working tree | as 3, with the wire loads on the ring's port nets in the band runs and the reworked sequencer | 20.47 % (VY −6.447 mV against −8.107 mV, CKOUT 4.0822 GHz) | not run | not run |
+| 5 | the same | as 4 with the band runs' REF in the phase of the bias preset (tt), and with the final sequencer and the bench drivers held (ss) | 24.24 % (VY −6.137 mV against −8.101 mV) | 14.99 % | the converter run that sets the holds stops with "Timestep too small" |

@@ -9,3 +9,4 @@ corner. Figures are from the schematic, in the `whole` bench at M = 16, each fro
 |---|---|---|---|---|---|
 | 1 | 9c82b08 | 3 REF cycles from `uic` in the loop bench | C1 got no charging current | C1 got no charging current | operating point failed |
 | 2 | 5493c9c | 12 REF cycles from an operating point at a preset Y phase | 1 | 1 | no operating point of the converter side without a shunt |
+| 3 | working tree of this revision, `signoff sim ... whole` | ring's open band plates and bias lines held, band runs loaded as the core, redrawn sequencer | 1 (three runs) | 1, agreement 14.99 % | the converter run that sets the holds stops with "Timestep too small" |
