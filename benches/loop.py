@@ -229,6 +229,16 @@ def settling_run(corner, params, state):
     # loop that is not settling, and the rest of the run would be spent for nothing
     stops = (f"stop when v(vctrl) > {vctrl + RUNAWAY:.4f}\n"
              f"stop when v(vctrl) < {vctrl - RUNAWAY:.4f}\nrun")
+    try:
+        return spice.run(corner, "settle", body, save=waves, includes=["spice/fll_core.sp"], analysis=stops,
+                         may_stop=True)
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    # Newton can stall at a REF edge of the kit-inverter driver; the run is repeated once from the
+    # start at a 20 ps step limit, which costs about a third more
+    print("settling run: Newton stalled at a 50 ps step limit, repeating at 20 ps")
+    body = body.replace(f".tran 10p {stop:.6e} 0 50p", f".tran 10p {stop:.6e} 0 20p")
     return spice.run(corner, "settle", body, save=waves, includes=["spice/fll_core.sp"], analysis=stops,
                      may_stop=True)
 

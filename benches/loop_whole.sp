@@ -10,6 +10,8 @@ vbench vbench 0 {vdd}
 vrefsrc refsrc 0 pulse({vdd} 0 {0.5/fref} 20p 20p {0.5/fref-20p} {1/fref})
 xrefa 0 vbench refsrc refb INVx2_ASAP7_75t_L
 xrefb 0 vbench refb ref INVx4_ASAP7_75t_L
+cwrefb refb 0 {cwire*cscale}
+cwref ref 0 {cwire*cscale}
 
 * codes as the logic's flops hold them, each from a level through a kit inverter
 ven ens 0 0

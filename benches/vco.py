@@ -40,14 +40,9 @@ CHARGE = ".option chgtol=1e-17\n"
 
 
 def drivers():
-    """REF through a kit inverter, high for its first half period, and the enable.
-
-    The bias's switched-capacitor nodes are preset from a run that ends on a whole REF period with
-    this phase, whether from the settling run below or from the bias bench's, so the ring runs start
-    with the phase that the preset holds.
-    """
+    """REF through a kit inverter, and the enable."""
     return """
-vref refs 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)
+vref refs 0 pulse({vdd} 0 1n 20p 20p 1.98n 4n)
 xrefd 0 VDD refs REF INVx2_ASAP7_75t_L
 ven ens 0 0
 xend 0 VDD ens EN INVx1_ASAP7_75t_L
