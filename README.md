@@ -14,39 +14,50 @@ pump or loop filter.
        │ (bias clock)      │ RDX RDY DIS INT PHY                    P S                │
    cgm_bias ──► ichg_dac ──► fvc ──VX VY──► ota ──VCTRL──► vco (vco_bias + 5 vco_cell) ─┤
        │           ▲ TRIM STEP                 ▲ PRE               ▲ BAND             │
-       │           └──────── fll_ctrl (logic, not built yet) ──────┘                  │
+       │           └──────────── fll_ctrl (logic, REF) ────────────┘                  │
        │                                                              fo4_buf ──► CKOUT (20 fF)
 ```
 
 ## Results
 
-Figures from the whole `signoff run` of `make test` (`.ci/run`) on a clean clone of revision
-5493c9c, whose circuits and benches this revision keeps: SIGNOFF OPEN, 8 of 23 rows met, 35 minutes
-on 8 cores and 182.6 CPU-minutes. Every figure is from the schematic (ASAP7 BSIM-CMG through
-ngspice, ideal passives with the corner's spread, 0.15 fF of wire on every net). The settling run
-has the transistor bias, DAC, sequencer, converter and OTA with a Verilog-A oscillator and divider
-fitted at the corner; the whole transistor run has every analog block on transistors.
+Every figure below is from the schematic (ASAP7 BSIM-CMG through ngspice, ideal passives with the
+corner's spread, 0.15 fF of wire on every net) or from the behavioural model fitted at the corner,
+as its row says. The settling run has the transistor bias, DAC, sequencer, converter and OTA with a
+Verilog-A oscillator and divider fitted at the corner, and the whole transistor run has every
+analog block on transistors.
 
-| row | limit | result | run | status |
+| row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.356 to 2.300 GHz | vco bench, every corner, both supplies | met |
-| range_high | ≥ 4.0 GHz | 5.191 to 7.347 GHz | vco bench, every corner, both supplies | met |
-| band_overlap | ≥ 2 % | 5.91 % (ss, 0.735 V) to 18.9 % (ff, 0.665 V) | vco bench, every corner, both supplies | met |
-| lock_tt | locked at tt | locked, error +0.444, +0.179, +0.062, +0.017 % over four comparisons | loop bench, settling run at tt | met |
-| lock_all | locked at every corner | locked at tt; three comparisons only at ss; no operating point at ff | loop bench | not met |
-| freq_error | ≤ 0.5 % | −0.0144 % at tt | loop bench, settling run | not met at ss and ff (no figure) |
-| whole_response | 1 | 1 at tt and ss | whole bench, 12 REF cycles on transistors | not met at ff (no run) |
-| model_agreement | ≤ 20 % | 3.88 % at ss, 94.6 % at tt | whole bench | not met |
-| power | ≤ 3 mW at tt | 0.395 mW at 4.03 GHz, logic not included | whole bench at tt | met |
-| spur (stretch) | ≤ −35 dBc | −34.68 dBc at tt | loop bench, settling run | printed, not met |
-| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench | met |
-| freq_error_mismatch, bandwidth, phase_margin, relock, jitter, logic and flow rows | | not built | | pending |
+| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (A, B); schematic | met |
+| range_high | ≥ 4.0 GHz | 5.052 to 7.216 GHz | vco bench (A, B); schematic | met |
+| band_overlap | ≥ 2 % | 6.30 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (A, B); schematic | met |
+| lock_tt | locked at tt | locked, error +0.4574 +0.3302 +0.2268 +0.1548 +0.1063 % over its comparisons | loop bench, settling run at tt (B); schematic with the fitted oscillator | met |
+| lock_all | locked at every corner | locked at ss; at ff the converter run that sets the holds stops with "Timestep too small" | loop bench (A) | not met |
+| freq_error | ≤ 0.5 % | +0.0692 % at ss, +0.0009 % at tt | loop bench, settling run (A, B) | not met at ff (no figure) |
+| whole_response | 1 | 1 at tt and ss | whole bench, 12 REF cycles on transistors (A); schematic | not met at ff (no run) |
+| model_agreement | ≤ 20 % | 23.26 % at tt, 14.99 % at ss | whole bench (A); schematic against the fitted model | not met |
+| power | ≤ 3 mW at tt | 0.397 mW at 4.08 GHz, logic not included | whole bench at tt (A); schematic | met |
+| spur (stretch) | ≤ −35 dBc | −34.43 dBc at ss, -39.34 dBc at tt | loop bench, settling run (A, B) | printed |
+| freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds (range −0.2806 to +0.2156 %) | mismatch bench at tt (A); schematic | met |
+| bandwidth | 0.5 to 1 MHz | 0.694 to 0.848 MHz over M = 10 to 16 at every corner | model bench (A); model fitted at the corner | met |
+| phase_margin | ≥ 50° | 79.98° to 86.11° over M = 10 to 16 at every corner | model bench (A); model | met |
+| relock | ≤ 4 µs | 0.290 to 0.538 µs from M = 12 to 13 | model bench (A); model | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (A); RTL | met |
+| jitter, flow rows | | not built | | pending |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (A); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (A); schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (A); schematic | met |
+
+Run A is the `signoff run` of `make test` on a clean clone of revision 15ee17b (eight jobs on eight
+cores). It was stopped after its spec check, which gave 11 of 23 items passed: its vco bench
+stopped at tt and ff (0.665 V) and its settling run at tt stalled with "Timestep too small" at the
+REF driver, and the revision after it mends both. Run B is `signoff sim` of the vco bench at tt and
+ff and of the loop bench at tt on revision 893aec9, the bench revision that this one keeps. The
+vco figures at ss are from run A, whose band runs put REF in the other phase.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,
-their figures and what changed from the original design.
+their figures, the runs behind each row and what changed from the original design.
 
 ## Use
 
@@ -56,18 +67,21 @@ whole transistor loop at the typical corner, and writes its transient to `doc/lo
     bash tools/setup.sh && make loop
 
 It characterises the blocks at tt and runs every block on transistors for 12 REF cycles from a
-preset Y phase, about 30 CPU-minutes on one core. `make settle` runs the settling run at tt and
-writes `doc/settling_tt.png`, and `make loop48` runs the 48-cycle whole transistor run.
+preset Y phase, about 22 CPU-minutes on one core. `make settle` runs the settling run at tt and
+writes `doc/settling_tt.png`, `make loop48` runs the 48-cycle whole transistor run, `make model`
+runs the behavioural loop with the logic at the corner, `make logic` runs the logic bench, and
+`make phase_sweep` runs the converter's static error at 8 phases of DIV against REF.
 
 The second runs the tests, the pytest suite and the whole sign-off, and is what CI runs:
 
     bash tools/setup.sh && make test
 
 The project needs the `signoff` command of this machine, the ASAP7 kit under `$PDK_ROOT`, ngspice
-with OSDI, OpenVAF and xschem. `tools/setup.sh` installs the Debian and Python packages and stops
-with a message where a tool that no registry serves is missing. Only a last line of `SIGNOFF PASS`
-from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
-pending list.
+with OSDI and `d_cosim` (Icarus's `ivlng`), OpenVAF, xschem and Icarus Verilog. `tools/setup.sh`
+installs the Debian and Python packages (cocotb among them) and stops with a message where a tool
+that no registry serves is missing. `signoff` is the project's sign-off tool: only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that everything that
+failed is on the pending list.
 
 ## Layout
 
@@ -75,9 +89,11 @@ pending list.
 |---|---|
 | `xschem/` | leaf schematics, one block a file, and the device and kit-cell symbols |
 | `spice/` | the SPICE levels above the leaves: `vco_ring`, `divider`, `fll_core` |
-| `model/` | the fitted Verilog-A oscillator and divider of the settling run |
-| `celfvc/` | ngspice runner, measurements, behavioural loop model, plots |
-| `benches/` | the command benches that `signoff` runs |
+| `rtl/` | fll_ctrl in SystemVerilog |
+| `model/` | the Verilog-A oscillators of the settling run and of the model bench |
+| `celfvc/` | ngspice runner, measurements, the Python loop model, loop dynamics, mismatch transform, plots |
+| `benches/` | the command benches that `signoff` runs and their ngspice decks |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest cases, the logic bench and reset test, the planted faults |
 | `tools/` | set-up and the kit-cell extraction for ngspice |
-| `doc/` | datasheet, design review, failure notes, plots |
+| `doc/` | datasheet, fll_ctrl reference page, design review, failure notes, attempt records, plots |

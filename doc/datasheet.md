@@ -47,9 +47,9 @@ bench, and the bench runs at every corner in the sign-off.
 |---|---|---|
 | cgm_bias | β-multiplier whose resistor is a 150 fF capacitor switched by REF, with start-up; VBC from a servo that forces a PMOS unit stack into a REF-switched capacitor at VDD/2; a REF-cycle pump counter bypasses the filter resistors for about ten cycles after EN; VPRE from an always-on 10 kΩ / 10 kΩ divider; every array one device of the summed fins | constant-gm unit 0.970 / 1.470 / 0.678 µA; settled 240 / 240 / 188 ns after EN; 35 µA drawn by the VPRE divider (bias bench) |
 | ichg_dac | binary-weighted PMOS unit stacks, one device a bit, switched at the gate; the STEPY unit steered between ICH and a dump | Ic 12.77 / 13.61 / 11.51 µA at TRIM 16; Iu at 125 °C over −40 °C 1.0197 / 1.0185 / 1.0257; REF ripple on Ic 0.0158 / 0.0057 / 0.0426 %; Ic 7.7 / 8.4 / 10.7 % low at 0.125 V of headroom (bias bench) |
-| fvc | C1 = 120 fF, C2x = C2y = 100 fF, transmission gates with half-size complementary dummies, a 16-fin discharge switch, ICH steered to a dump node between ramps | hold 0.363 / 0.298 V at equal periods, τ 0.598 / 0.933 ns, gain V·T/(T − τ) 0.427 / 0.389 V per unit dT/T (loop benches' converter run) |
-| fvc_seq | edge capture per input, static master-slave flip-flops of its own with reset, τ1 from 12 and τ2 from 8 INVxp33 stages with 1 fF each, a 0 to 8 count per phase | τ (INT low) 0.598 / 0.934 ns at tt / ss, about 0.385 ns at ff (converter bench and an exploratory deck) |
-| ota | two-stage Miller, complementary input pairs of 512 fins a side in four-device stacks, resistor-degenerated PMOS loads, a second stage biased from a filtered replica of the first stage's diode, Rz = 2.7 kΩ and Cc = 20 pF returned to the second stage's own output, PRE clamps OUT to VPRE from the side and parks Cc | gain 77.1 / 63.8 / 79.0 dB; offset −0.021 / −0.085 / −0.017 mV near the hold; gm1/Cc 2.25e7 / 2.20e7 / 2.29e7 /s; 166 / 265 / 116 µA (OTA characterisation in the loop benches and the ota bench) |
+| fvc | C1 = 120 fF, C2x = C2y = 100 fF, transmission gates with half-size complementary dummies, a 16-fin discharge switch, ICH steered to a dump node between ramps | hold 0.388 / 0.324 V at equal periods, τ 0.581 / 0.942 ns, gain V·T/(T − τ) 0.454 / 0.424 V per unit dT/T (loop benches' converter run in run A); the run stops at ff with "Timestep too small" |
+| fvc_seq | one edge-capture flop clocked by REF or DIV through a transmission-gate select, 20-device transmission-gate flops with the clear inside each latch, a five-flop twisted-ring count of nine states, τ1 and τ2 from a 22-stage line of its own (2 fF on 17 stages) whose every fourth stage is cleared by GO, 10 GΩ on each series-stack node for the operating point; 284 devices | τ (INT low) 0.581 / 0.944 / 0.357 ns (converter bench); 2.14 CPU-s a simulated nanosecond of the settling deck at tt against 3.72 for the sequencer before it |
+| ota | two-stage Miller, complementary input pairs of 512 fins a side in four-device stacks, resistor-degenerated PMOS loads, a second stage biased from a filtered replica of the first stage's diode, Rz = 2.7 kΩ and Cc = 20 pF returned to the second stage's own output, PRE clamps OUT to VPRE from the side and parks Cc | gain 77.1 / 63.8 / 79.0 dB; offset −0.021 / −0.085 / −0.017 mV near the hold; gm1/Cc 1.13e7 / 1.11e7 / 1.15e7 /s (OTA characterisation in the loop benches of run A) |
 | vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 44 VBC charging units less 20.5 constant-gm units, plus a VCTRL branch (32-fin device, 28 kΩ) with its own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
 | presc23, divps | TSPC 2/3 prescaler; TSPC Johnson program counter with its decode and a swallow count | no miscount for M = 10 to 16 at 1.1 times the ring's top (divider bench) |
 | fll_ctrl | synthesisable SystemVerilog clocked by REF: start-up sequencer, band search, trim, lock detector and relock, DIV counted in its own Gray-coded domain (see the fll_ctrl reference page) | 21 cases of the logic bench pass, no unknown output after reset (logic bench, RTL) |
@@ -57,61 +57,67 @@ bench, and the bench runs at every corner in the sign-off.
 
 ## Results
 
-Figures from the whole `signoff run` of `make test` (`.ci/run`) on a clean clone of revision
-5493c9c, whose circuits and benches this revision keeps: SIGNOFF OPEN, 8 of 23 rows met, 35 minutes
-on 8 cores and 182.6 CPU-minutes. Every figure is from the schematic (ASAP7 BSIM-CMG through
-ngspice, ideal passives with the corner's spread, 0.15 fF of wire on every net). The settling run
-has the transistor bias, DAC, sequencer, converter and OTA with a Verilog-A oscillator and divider
-fitted at the corner; the whole transistor run has every analog block on transistors.
-
-| row | limit | result | run | status |
+| row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.356 to 2.300 GHz | vco bench, every corner, both supplies | met |
-| range_high | ≥ 4.0 GHz | 5.191 to 7.347 GHz | vco bench, every corner, both supplies | met |
-| band_overlap | ≥ 2 % | 5.91 % (ss, 0.735 V) to 18.9 % (ff, 0.665 V) | vco bench, every corner, both supplies | met |
-| lock_tt | locked at tt | locked, error +0.444, +0.179, +0.062, +0.017 % over four comparisons | loop bench, settling run at tt | met |
-| lock_all | locked at every corner | locked at tt; three comparisons only at ss; no operating point at ff | loop bench | not met |
-| freq_error | ≤ 0.5 % | −0.0144 % at tt | loop bench, settling run | not met at ss and ff (no figure) |
-| whole_response | 1 | 1 at tt and ss | whole bench, 12 REF cycles on transistors | not met at ff (no run) |
-| model_agreement | ≤ 20 % | 3.88 % at ss, 94.6 % at tt | whole bench | not met |
-| power | ≤ 3 mW at tt | 0.395 mW at 4.03 GHz, logic not included | whole bench at tt | met |
-| spur (stretch) | ≤ −35 dBc | −34.68 dBc at tt | loop bench, settling run | printed, not met |
-| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench | met |
-| freq_error_mismatch, bandwidth, phase_margin, relock, jitter, logic and flow rows | | not built | | pending |
+| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (A, B); schematic | met |
+| range_high | ≥ 4.0 GHz | 5.052 to 7.216 GHz | vco bench (A, B); schematic | met |
+| band_overlap | ≥ 2 % | 6.30 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (A, B); schematic | met |
+| lock_tt | locked at tt | locked, error +0.4574 +0.3302 +0.2268 +0.1548 +0.1063 % over its comparisons | loop bench, settling run at tt (B); schematic with the fitted oscillator | met |
+| lock_all | locked at every corner | locked at ss; at ff the converter run that sets the holds stops with "Timestep too small" | loop bench (A) | not met |
+| freq_error | ≤ 0.5 % | +0.0692 % at ss, +0.0009 % at tt | loop bench, settling run (A, B) | not met at ff (no figure) |
+| whole_response | 1 | 1 at tt and ss | whole bench, 12 REF cycles on transistors (A); schematic | not met at ff (no run) |
+| model_agreement | ≤ 20 % | 23.26 % at tt, 14.99 % at ss | whole bench (A); schematic against the fitted model | not met |
+| power | ≤ 3 mW at tt | 0.397 mW at 4.08 GHz, logic not included | whole bench at tt (A); schematic | met |
+| spur (stretch) | ≤ −35 dBc | −34.43 dBc at ss, -39.34 dBc at tt | loop bench, settling run (A, B) | printed |
+| freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds (range −0.2806 to +0.2156 %) | mismatch bench at tt (A); schematic | met |
+| bandwidth | 0.5 to 1 MHz | 0.694 to 0.848 MHz over M = 10 to 16 at every corner | model bench (A); model fitted at the corner | met |
+| phase_margin | ≥ 50° | 79.98° to 86.11° over M = 10 to 16 at every corner | model bench (A); model | met |
+| relock | ≤ 4 µs | 0.290 to 0.538 µs from M = 12 to 13 | model bench (A); model | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (A); RTL | met |
+| jitter, flow rows | | not built | | pending |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (A); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (A); schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (A); schematic | met |
+
+Run A is the `signoff run` of `make test` on a clean clone of revision 15ee17b (eight jobs on eight
+cores). It was stopped after its spec check, which gave 11 of 23 items passed: its vco bench
+stopped at tt and ff (0.665 V) and its settling run at tt stalled with "Timestep too small" at the
+REF driver, and the revision after it mends both. Run B is `signoff sim` of the vco bench at tt and
+ff and of the loop bench at tt on revision 893aec9, the bench revision that this one keeps. The
+vco figures at ss are from run A, whose band runs put REF in the other phase.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`.
 
 ## Oscillator tuning
 
-Band table from the vco bench at tt in the sign-off run named under Results, VCTRL from 0.20 to
-0.50 V, the ring loaded by both buffers and 20 fF on CKOUT (schematic).
+Band table from the vco bench at tt in run B of the Results, VCTRL from 0.20 to 0.50 V in five
+points, the ring loaded by both buffers, the wire loads of its port nets and 20 fF on CKOUT
+(schematic).
 
 | band | 0.665 V (GHz) | 0.735 V (GHz) | mean K_vco/f (/V), 0.665 / 0.735 V |
 |---|---|---|---|
-| 0 | 4.828 to 6.394 | 5.373 to 6.952 | 0.94 / 0.86 |
-| 1 | 4.007 to 5.371 | 4.477 to 5.856 | 0.98 / 0.89 |
-| 2 | 3.309 to 4.453 | 3.712 to 4.867 | 0.99 / 0.90 |
-| 3 | 2.894 to 3.904 | 3.254 to 4.272 | 1.00 / 0.91 |
-| 4 | 2.446 to 3.296 | 2.757 to 3.616 | 0.99 / 0.90 |
-| 5 | 2.211 to 2.980 | 2.496 to 3.275 | 1.00 / 0.91 |
-| 6 | 1.981 to 2.669 | 2.240 to 2.936 | 0.99 / 0.90 |
-| 7 | 1.823 to 2.455 | 2.064 to 2.706 | 0.99 / 0.90 |
+| 0 | 4.707 to 6.246 | 5.243 to 6.795 | 0.94 / 0.86 |
+| 1 | 3.946 to 5.290 | 4.410 to 5.770 | 0.98 / 0.90 |
+| 2 | 3.270 to 4.402 | 3.668 to 4.812 | 0.99 / 0.90 |
+| 3 | 2.879 to 3.881 | 3.235 to 4.249 | 1.00 / 0.91 |
+| 4 | 2.426 to 3.268 | 2.734 to 3.587 | 0.99 / 0.91 |
+| 5 | 2.205 to 2.971 | 2.488 to 3.264 | 0.99 / 0.90 |
+| 6 | 1.977 to 2.663 | 2.234 to 2.928 | 0.99 / 0.90 |
+| 7 | 1.829 to 2.462 | 2.068 to 2.710 | 0.99 / 0.90 |
 
-The 4.0 GHz point at every corner and supply (same run):
+The 4.0 GHz point at every corner and supply (runs B at tt and ff, run A at ss):
 
 | corner, supply | band | VCTRL | from the nearer band edge | K_vco/f there | ring power |
 |---|---|---|---|---|---|
-| tt, 0.665 V | 2 | 0.382 V | 10.7 % | 0.97 /V | 0.124 mW |
-| tt, 0.735 V | 2 | 0.281 V | 7.5 % | 0.95 /V | 0.151 mW |
-| ss, 0.665 V | 1 | 0.419 V | 6.9 % | 0.91 /V | 0.119 mW |
-| ss, 0.735 V | 1 | 0.291 V | 8.6 % | 0.96 /V | 0.142 mW |
-| ff, 0.665 V | 2 | 0.304 V | 12.8 % | 1.27 /V | 0.115 mW |
-| ff, 0.735 V | 3 | 0.329 V | 14.6 % | 1.16 /V | 0.159 mW |
+| tt, 0.665 V | 2 | 0.395 V | 9.6 % | 0.97 /V | 0.127 mW |
+| tt, 0.735 V | 2 | 0.294 V | 8.7 % | 0.94 /V | 0.154 mW |
+| ss, 0.665 V | 0 | 0.257 V | 5.5 % | 1.03 /V | 0.101 mW |
+| ss, 0.735 V | 1 | 0.311 V | 10.3 % | 0.93 /V | 0.146 mW |
+| ff, 0.665 V | 2 | 0.313 V | 13.8 % | 1.24 /V | 0.118 mW |
+| ff, 0.735 V | 3 | 0.333 V | 15.1 % | 1.15 /V | 0.165 mW |
 
-Band means of K_vco/f lie between 0.83 and 1.19 /V over every corner and supply (1.43:1). The
+Band means of K_vco/f lie between 0.84 and 1.19 /V over every corner and supply (1.42:1). The
 4.0 GHz point at ff and 0.665 V is above the 1.2 /V aim, which stays in the pending list. The
 fixed share of the starving current is 44 charging units from VBC less 20.5 constant-gm units from
 VBN. The first cancels the passives' spread and the second the devices', so the oscillator gain
@@ -121,61 +127,179 @@ follows VBN closely: three VBN units move K_vco/f at ss and 0.735 V by about 30 
 
 ## Settling run
 
-The settling run (`loop` bench) fits the loop model at the corner and then runs 80 REF cycles of
-the transistor converter side with the fitted oscillator. The characterisation takes the bias from
-a settled run (Ic 12.77 µA at tt), tunes the ring at the band that holds 4.0 GHz (band 2 at tt,
-K_vco/f 0.94 /V), measures the OTA (77.1 dB, −0.021 mV, gm1/Cc 2.25e7 /s at tt), and measures the
-hold at equal periods and τ from one Y phase of the same deck at lock (0.3796 V and 0.598 ns at
-tt). The fitted model gives a loop time constant of 26.6 REF cycles at tt and 29.5 at ss at TRIM 16
-(1.48 and 1.34 MHz untrimmed, before the trim that the logic will hold at 0.75 MHz).
+The settling run (`loop` bench) fits the loop model at the corner and then runs the transistor
+converter side with the fitted oscillator for two of the model's time constants and four REF
+cycles more. The characterisation takes the bias from a settled run, tunes the ring at the band
+that holds 4.0 GHz, measures the OTA, and measures the hold at equal periods and τ from one Y phase
+of the same deck at lock. With Cc at 20 pF the fitted loop at TRIM 16 has a time constant of about
+50 REF cycles at tt and 55 at ss, close to the 0.75 MHz that the trim aims at.
 
 The run starts from an operating point with the sequencer at the start of a Y phase, the holds at
-the measured lock hold, VCTRL 0.5 % fast on the fitted curve, and DIV half a REF period away from
-REF. The frequency error of each comparison is the oscillator's phase advance between the ends of
-successive Y phases. The static error is the limit of the geometric series that the last three
-changes of that error describe, and the run counts as locked when the last error and that limit
-are within 0.5 % and the last change is below 0.05 %. The spur is the narrow-band FM sideband of the
-VCTRL ripple's fundamental at the comparison rate over the last three comparisons, times K_vco.
+the measured lock hold, VCTRL 0.5 % fast on the fitted curve, DIV half a REF period away from REF,
+and the bench's drivers held at their levels of time zero. The frequency error of each comparison
+is the oscillator's phase advance between the ends of successive Y phases. The static error is the
+limit of the geometric series that the last three changes of that error describe, so it differs
+from the last comparison by the extrapolation given below. The run counts as locked when the last
+error and that limit are within 0.5 % and the last change is below 0.05 %. A run whose VCTRL moves
+10 mV from its start, twice a healthy run's travel, is stopped and reads as not locked. The spur is
+the narrow-band FM sideband of the VCTRL ripple's fundamental at the comparison rate over the last
+three comparisons, times K_vco.
 
-| figure at tt | transistors | model from the same start |
-|---|---|---|
-| error per comparison | +0.444, +0.179, +0.062, +0.017 % | +0.270, +0.122, +0.057, +0.027 % |
-| comparison length | 16.92, 16.97, 16.99, 18.00 REF cycles | |
-| static error | −0.0144 % (extrapolated by −0.032 %) | |
-| VCTRL ripple, spur | 142 µV at 14.44 MHz, −34.68 dBc | |
-| CPU | 1 754 s for the run, 2 104 s for the bench | |
+Figures from the loop bench: tt in run B, ss and ff in run A of the Results (schematic with the fitted oscillator). At ff the converter run that sets the holds stopped with "Timestep too small" before the settling run.
 
-At ss the error falls +0.290, +0.189, +0.126 % over the three comparisons that end within 80 REF
-cycles, one short of the verdict's four. At ff the converter side finds no operating point
-without a shunt, so the bench stops before its runs.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, K_vco/f | band 2, 0.954 /V | band 1, 0.970 /V | band 2, 1.165 /V |
+| hold, τ at equal periods | 0.3878 V, 0.581 ns | 0.3240 V, 0.942 ns | stopped |
+| OTA gain, gm1/Cc | 77.1 dB, 1.134e+07 /s | 63.8 dB, 1.107e+07 /s | 79.0 dB, 1.153e+07 /s |
+| model time constant, bandwidth at TRIM 16 | 50.9 cycles, 0.779 MHz | 54.9 cycles, 0.722 MHz | no run |
+| cycles run | 106 | 114 | no run |
+| error per comparison (%) | +0.4574 +0.3302 +0.2268 +0.1548 +0.1063 | +0.3838 +0.2841 +0.2045 +0.1475 +0.1208 +0.1007 | no run |
+| model from the same start (%) | +0.3703 +0.2572 +0.1788 +0.1248 +0.0875 | +0.3773 +0.2683 +0.1906 +0.1340 +0.0932 | no run |
+| static error | +0.0009 % (extrapolated by -0.1054 %) | +0.0692 % (extrapolated by -0.0315 %) | no run |
+| VCTRL ripple, spur | 83.33 µV, -39.34 dBc | 136.08 µV, -34.43 dBc | no run |
+| locked | 1 | 1 | no run |
+| CPU of the run / bench | 1226 / 1527 s | 1522 / 1826 s | 357 s (bench) |
 
-![settling run at tt, 80 REF cycles](settling_tt.png)
+![settling run at tt](settling_tt.png)
 
 ## Whole transistor run
 
 The whole transistor run (`whole` bench) repeats the characterisation and then runs every analog
 block on transistors for 12 REF cycles from a preset Y phase, with VCTRL set 2 % fast on the fitted
-curve. Every DIV period counts 16 at tt and ss, and VCTRL falls after the Y phase ends, so
-`response_ok` is 1 at both. The IP draws 0.395 mW at tt with the oscillator at 4.03 GHz, the logic
-not included (the flow bench that gives the logic's power is not built yet).
+curve. `response_ok` is 1 when every whole DIV period counts 16 and VCTRL falls after the Y phase.
+`agreement_pct` compares the change of VY over that Y phase with the model's started the same way.
+The IP's power is taken with the oscillator near 4.0 GHz, the logic not included (the flow bench
+that gives the logic's power is not built yet).
 
-| figure | tt | ss |
-|---|---|---|
-| CKOUT over the run | 4.033 GHz | 4.053 GHz |
-| DIV counts | eleven of 16 | twelve of 16 |
-| change of VY over the first Y phase, transistors / model | −0.393 / −7.303 mV | −7.306 / −7.033 mV |
-| agreement | 94.6 % | 3.88 % |
-| VCTRL after the Y phase | −0.180 mV | −1.736 mV |
-| power | 0.395 mW | 0.433 mW |
-| CPU of the run / of the bench | 1 360 / 1 730 s | 1 069 / 1 432 s |
+Figures from the whole bench in the sign-off run of revision 15ee17b on a clean clone (schematic). At ff the converter run that sets the holds stopped with "Timestep too small", so the whole transistor run did not start there.
 
-At tt the ring starts 2 % fast but reaches the target within about 40 ns while VCTRL holds within
-0.5 mV. The cause is not confirmed. The ring's bias nodes, which start from the operating point
-with one ring node preset, are the first suspect. The first Y phase therefore sees the oscillator
-about 0.8 % fast on average, and VY moves far less than the model predicts. The ss run holds its
-step and agrees within 4 %.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| CKOUT over the run | 4.0801 GHz | 4.0819 GHz | no run |
+| DIV counts | 16 16 16 16 16 16 16 16 16 16 16 16 | 16 16 16 16 16 16 16 16 16 16 16 16 | no run |
+| change of VY over the Y phase, transistors / model | -6.219 / -8.105 mV | -8.775 / -7.631 mV | no run |
+| agreement | 23.26 % | 14.99 % | no run |
+| VCTRL after the Y phase | -0.928 mV | -1.208 mV | no run |
+| VBC first / last REF period | 440.95 / 441.16 mV | 445.72 / 445.91 mV | no run |
+| VBN first / last REF period | 258.03 / 257.75 mV | 260.11 / 259.73 mV | no run |
+| power | 0.3973 mW | 0.4334 mW | no run |
+| response_ok | 1 | 1 | no run |
+| CPU of the run / bench | 1322 / 1611 s | 1091 / 1385 s | 352 s (bench) |
+
+Three faults of the earlier runs were found and mended on the way to these figures. An open band
+switch's bottom plate floated, was pumped below VSS by the ring's swing and loaded the ring less and
+less over tens of nanoseconds, so a 1 MΩ resistor now sits across every band capacitor. The ring's
+start moved VBC and VBN by 2 to 2.5 mV, worth 3.7 % of frequency through the starving current's
+difference of two shares, so vco_bias now carries 2 pF on each, which leaves a drift of about 0.6 %
+over 28 ns and keeps the bias's cold start within the logic's wait. The band runs that fit the
+oscillator lacked the wire loads of the ring's port nets, which made the fit 1.7 % fast.
+
+At tt the run still corrects VY by about three quarters of the model's step. VX, which no
+redistribution touches in Y, follows about 0.28 of every step of VY through the OTA's input
+capacitance (512 fins a side against 100 fF holds), and the first Y conversion from the preset
+moves VY further than the following ones. Neither is in the model, and the row stays open.
 
 ![whole transistor run at tt, 12 REF cycles](lock_transient.png)
+
+## Model
+
+The model bench (`model`) characterises the blocks at the corner and then runs the behavioural
+ngspice loop with fll_ctrl in it. The characterisation takes the settled bias at TRIM 16, tunes the
+ring in all eight bands at VCTRL 0.20, 0.35 and 0.50 V, measures the OTA at 0.30 and 0.55 V common
+mode (gain, offset, gm1/Cc, the zero of Rz and Cc, the output's rails), runs three Y
+redistributions of the settling deck for the hold (their geometric limit), τ and the gain
+V·T/(T − τ), and measures the divider's delay from CK to DIV at 4 GHz.
+
+The loop holds a phase-domain Verilog-A oscillator fitted in every band, which drives a
+behavioural divider that emits DIV edges after the measured delay, so the time points follow REF
+and DIV rather than the ring. The OTA is a B-source integrator with its gm1/Cc, DC gain, offset,
+zero and rails, and PRE pulls VCTRL to VPRE. A window comparator sets vc_high and vc_low at 0.50
+and 0.20 V. fll_ctrl is compiled from its source by Icarus and co-simulated through `d_cosim`. The
+converter's sequence and its update V_hold += share·(V_ramp − V_hold) run in Verilog beside
+fll_ctrl, from exact edge times, because a switched-capacitor B-source converter cost five times
+as much.
+
+Each M from 10 to 16 starts cold, runs band search and trim to cal_done, and is judged 3 µs later.
+The bandwidth and phase margin come from the loop's transfer function with the logic's final codes,
+K_vco/f at the settled VCTRL, the measured τ1 and divider delay, the OTA's zero, and the worst of 16
+DIV lags. They are cross-checked against the overshoot of the comparison errors after the trim's
+last STEP release. At M = 12 the bench then writes M = 13, and `relock_us` runs from that write
+until the oscillator stays within 0.5 % of 3.25 GHz. The Python model's figures are printed beside
+each M. It has no zero, so its margin differs by a degree or two.
+
+Figures from the model bench in the sign-off run of revision 15ee17b on a clean clone (model, fitted at each corner to schematic block runs). Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
+
+| M | tt | ss | ff |
+|---|---|---|---|
+| 10 | band 6, TRIM 17: 0.811 MHz, 82.4° (Python 0.811 MHz, 83.7°) | band 3, TRIM 16: 0.820 MHz, 85.4° (Python 0.820 MHz, 83.6°) | band 7, TRIM 12: 0.757 MHz, 81.1° (Python 0.756 MHz, 84.1°) |
+| 11 | band 5, TRIM 15: 0.724 MHz, 83.2° (Python 0.724 MHz, 84.4°) | band 2, TRIM 15: 0.803 MHz, 85.5° (Python 0.803 MHz, 83.8°) | band 7, TRIM 14: 0.845 MHz, 80.0° (Python 0.844 MHz, 83.4°) |
+| 12 | band 4, TRIM 16: 0.777 MHz, 82.7° (Python 0.777 MHz, 83.9°) | band 2, TRIM 15: 0.731 MHz, 86.0° (Python 0.730 MHz, 84.3°) | band 6, TRIM 13: 0.781 MHz, 80.8° (Python 0.780 MHz, 83.9°) |
+| 13 | band 4, TRIM 15: 0.694 MHz, 83.5° (Python 0.694 MHz, 84.6°) | band 1, TRIM 13: 0.719 MHz, 86.0° (Python 0.719 MHz, 84.4°) | band 5, TRIM 14: 0.848 MHz, 80.0° (Python 0.847 MHz, 83.4°) |
+| 14 | band 3, TRIM 15: 0.738 MHz, 83.1° (Python 0.738 MHz, 84.2°) | band 1, TRIM 15: 0.762 MHz, 85.8° (Python 0.762 MHz, 84.1°) | band 4, TRIM 13: 0.792 MHz, 80.6° (Python 0.791 MHz, 83.9°) |
+| 15 | band 3, TRIM 17: 0.800 MHz, 82.5° (Python 0.800 MHz, 83.8°) | band 1, TRIM 15: 0.704 MHz, 86.1° (Python 0.704 MHz, 84.5°) | band 4, TRIM 13: 0.770 MHz, 80.9° (Python 0.769 MHz, 84.0°) |
+| 16 | band 2, TRIM 15: 0.730 MHz, 83.1° (Python 0.730 MHz, 84.3°) | band 0, TRIM 16: 0.809 MHz, 85.5° (Python 0.809 MHz, 83.7°) | band 3, TRIM 12: 0.739 MHz, 81.3° (Python 0.738 MHz, 84.3°) |
+| relock 12 to 13 | 0.5214 µs, band 4 to 4 | 0.5378 µs, band 2 to 1 | 0.2904 µs, band 6 to 5 |
+| bench CPU | 618 s | 582 s | 1133 s |
+
+## Mismatch
+
+The mismatch bench (`mismatch`) runs cgm_bias, ichg_dac, fvc, fvc_seq and the OTA at tt with 16
+fixed seeds. Every device of the five cells, the kit gates inside fvc_seq included, gets its own
+`delvtrand`, drawn in Python from the seed and written into a copy of the netlist. A device of n
+fins gets vt_sigma·√(2/n) with vt_sigma = 15 mV, and a device of two fins or fewer gets 15 mV
+(Pelgrom), which is why every array of identical units is drawn as one device of the summed fins.
+
+A nominal run first measures the share that one redistribution closes (0.447), the balance, τ and
+the gain. Each seed then runs its bias and DAC from the nominal state, an X run from reset and a Y
+run from the Y-phase preset, with DIV on REF's edges, and reads the hold difference dV from one
+redistribution extrapolated by the nominal share. A DC servo around the OTA alone gives its offset
+Vos, and the error is (dV + Vos)/G, G being the seed's V·T/(T − τ). Each seed's error is printed and
+judged.
+
+Figures from the mismatch bench in the same sign-off run (schematic, tt, 1317 CPU-seconds for the bench). The worst seed is 1597 at −0.2806 %, against the 1 % limit.
+
+| seed | dV (mV) | Vos (mV) | hold (V) | Ic (µA) | error (%) |
+|---|---|---|---|---|---|
+| 1 | +0.1441 | -0.1833 | 0.24339 | 7.315 | -0.0138 |
+| 2 | -0.0663 | +0.8796 | 0.32244 | 10.613 | 0.2156 |
+| 3 | -0.1771 | -0.0377 | 0.47665 | 16.210 | -0.0385 |
+| 5 | -0.0899 | +0.7216 | 0.33096 | 11.063 | 0.1631 |
+| 8 | -0.0317 | -0.9732 | 0.39045 | 13.033 | -0.2200 |
+| 13 | -0.0505 | +0.2948 | 0.37666 | 12.700 | 0.0554 |
+| 21 | -0.0300 | -0.5000 | 0.43231 | 14.501 | -0.1048 |
+| 34 | -0.0954 | -0.8566 | 0.40658 | 13.932 | -0.2001 |
+| 55 | -0.0737 | -0.4906 | 0.45735 | 15.451 | -0.1054 |
+| 89 | -0.2338 | +0.4782 | 0.39875 | 13.695 | 0.0524 |
+| 144 | -0.1175 | +0.8469 | 0.39388 | 13.445 | 0.1583 |
+| 233 | -0.3131 | -1.2012 | 0.51617 | 17.846 | -0.2507 |
+| 377 | -0.0105 | -0.7103 | 0.39908 | 13.170 | -0.1544 |
+| 610 | -0.0578 | -0.4891 | 0.32272 | 10.612 | -0.1449 |
+| 987 | +0.0277 | +0.0560 | 0.43691 | 14.441 | 0.0164 |
+| 1597 | -0.0420 | -1.2021 | 0.37888 | 12.357 | -0.2806 |
+
+The phase sweep (`make phase_sweep`) runs the converter side at the nominal seed with DIV at 8
+phases against REF (run on the sequencer of the mismatch bench's first figures, before its final
+redraw):
+
+| phase (T) | 0 | 0.125 | 0.25 | 0.375 | 0.5 | 0.625 | 0.75 | 0.875 |
+|---|---|---|---|---|---|---|---|---|
+| static error (%) | −0.0073 | −0.0023 | −0.0019 | −0.0064 | +0.0046 | +0.0036 | −0.0032 | −0.0171 |
+
+The spread is 0.0217 %.
+
+## Logic
+
+fll_ctrl's registers, sequences and timing are given in the fll_ctrl reference page. Its self-checking bench closes the loop around the Python loop model in cocotb with
+Icarus, and its reset test in Icarus counts unknown outputs after reset. Both run as the bench
+`logic` (RTL, no corner applies).
+
+| figure | result (logic bench in the same sign-off run, RTL) |
+|---|---|
+| failures | 0 |
+| cases | 21 |
+| reset_unknowns | 0 |
+| CPU | 61 s |
 
 ## Changes from the original design
 
@@ -203,16 +327,19 @@ parallel units is drawn as one device of the same total fins, which leaves the p
 and gives each device its own threshold spread by the mismatch rule (a device of n fins gets
 vt_sigma·√(2/n), vt_sigma being a two-fin device's).
 
-| deck, at tt | before the lumping | now |
-|---|---|---|
-| whole core (every analog block) | 44 CPU-s a nanosecond (first loop, 4 ns trial) | 28 CPU-s a nanosecond (whole bench at tt, 1 360 s for 48 ns with its operating point, eight jobs on eight cores) |
-| converter side (bias, DAC, sequencer, converter, OTA, fitted oscillator) | 5 to 9 CPU-s a nanosecond without the OTA's arrays, 22 with them | 5.5 CPU-s a nanosecond (loop bench at tt, 1 754 s for 320 ns with its operating point, same run) |
+| deck | first loop (tt) | before the sequencer's redraw | now |
+|---|---|---|---|
+| whole core (every analog block) | 44 CPU-s a nanosecond (4 ns trial) | 28 CPU-s a nanosecond (whole bench, 1 360 s for 48 ns, sign-off run of 5493c9c) | 27.5 CPU-s a nanosecond in the sign-off run of 15ee17b (1 322 s for 48 ns, eight jobs on eight cores); 21.6 in a run alone on the same tree (1 037 s) |
+| converter side (bias, DAC, sequencer, converter, OTA, fitted oscillator) | 5 to 9 CPU-s a nanosecond without the OTA's arrays, 22 with them | 5.5 CPU-s a nanosecond (settling run, 1 754 s for 320 ns, same run) | 3.3 CPU-s a nanosecond in run A (settling run at ss, 1 522 s for 456 ns, eight jobs on eight cores); 2.14 in a 68 ns settling deck run alone at tt against 3.72 for the sequencer before its redraw |
 
 Both loop decks start from an operating point in which `.ic` holds the state nodes: the settled
 bias's switched-capacitor and clock-phase nodes (taken at the REF level of time zero), the holds,
 VCTRL, the OTA's second-stage gate and Cc's inner plate at their balance for that VCTRL, the
-sequencer's flops at the start of a Y phase, and in the whole run one ring node and every divider
-node just out of reset. The operating point uses ngspice's default Newton limit with 200 gmin
+sequencer's nets at the start of a Y phase, the bench's REF and DIV drivers at their levels of
+time zero, and in the whole run one ring node and every divider node just out of reset. A kit
+inverter left to the operating point can settle on a false solution, and with the drivers free the
+settling run at ss stopped with "Timestep too small" at the REF driver after 298 ns. The operating point uses ngspice's default Newton limit with 200 gmin
 steps. Raising the Newton limit to 2 000 iterations cost about 190 CPU-seconds a deck before gmin
-stepping began. At ff the sequencer and converter find no operating point without a shunt, so
-neither loop bench runs there yet.
+stepping began. At ff the converter run that sets the holds stops with "Timestep too small", so
+neither loop bench runs there yet. The model bench's own converter run gets through at ff by
+repeating at step limits of 20 and 10 ps.
