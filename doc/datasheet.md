@@ -59,9 +59,9 @@ bench, and the bench runs at every corner in the sign-off.
 
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (A, B); schematic | met |
-| range_high | ≥ 4.0 GHz | 5.052 to 7.216 GHz | vco bench (A, B); schematic | met |
-| band_overlap | ≥ 2 % | 6.30 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (A, B); schematic | met |
+| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (B); schematic | met |
+| range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (B); schematic | met |
+| band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (B); schematic | met |
 | lock_tt | locked at tt | locked, error +0.4574 +0.3302 +0.2268 +0.1548 +0.1063 % over its comparisons | loop bench, settling run at tt (B); schematic with the fitted oscillator | met |
 | lock_all | locked at every corner | locked at ss; at ff the converter run that sets the holds stops with "Timestep too small" | loop bench (A) | not met |
 | freq_error | ≤ 0.5 % | +0.0692 % at ss, +0.0009 % at tt | loop bench, settling run (A, B) | not met at ff (no figure) |
@@ -82,9 +82,8 @@ bench, and the bench runs at every corner in the sign-off.
 Run A is the `signoff run` of `make test` on a clean clone of revision 15ee17b (eight jobs on eight
 cores). It was stopped after its spec check, which gave 11 of 23 items passed: its vco bench
 stopped at tt and ff (0.665 V) and its settling run at tt stalled with "Timestep too small" at the
-REF driver, and the revision after it mends both. Run B is `signoff sim` of the vco bench at tt and
-ff and of the loop bench at tt on revision 893aec9, the bench revision that this one keeps. The
-vco figures at ss are from run A, whose band runs put REF in the other phase.
+REF driver, and the revision after it mends both. Run B is `signoff sim` of the vco bench at every corner and of the loop bench at tt on revision
+893aec9, the bench revision that this one keeps.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`.
@@ -106,14 +105,14 @@ points, the ring loaded by both buffers, the wire loads of its port nets and 20 
 | 6 | 1.977 to 2.663 | 2.234 to 2.928 | 0.99 / 0.90 |
 | 7 | 1.829 to 2.462 | 2.068 to 2.710 | 0.99 / 0.90 |
 
-The 4.0 GHz point at every corner and supply (runs B at tt and ff, run A at ss):
+The 4.0 GHz point at every corner and supply (run B):
 
 | corner, supply | band | VCTRL | from the nearer band edge | K_vco/f there | ring power |
 |---|---|---|---|---|---|
 | tt, 0.665 V | 2 | 0.395 V | 9.6 % | 0.97 /V | 0.127 mW |
 | tt, 0.735 V | 2 | 0.294 V | 8.7 % | 0.94 /V | 0.154 mW |
-| ss, 0.665 V | 0 | 0.257 V | 5.5 % | 1.03 /V | 0.101 mW |
-| ss, 0.735 V | 1 | 0.311 V | 10.3 % | 0.93 /V | 0.146 mW |
+| ss, 0.665 V | 0 | 0.256 V | 5.5 % | 1.03 /V | 0.101 mW |
+| ss, 0.735 V | 1 | 0.311 V | 10.2 % | 0.93 /V | 0.146 mW |
 | ff, 0.665 V | 2 | 0.313 V | 13.8 % | 1.24 /V | 0.118 mW |
 | ff, 0.735 V | 3 | 0.333 V | 15.1 % | 1.15 /V | 0.165 mW |
 
