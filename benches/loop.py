@@ -6,6 +6,7 @@ import numpy as np
 
 from benches import bias, converter, ota, vco
 from celfvc import currents, holds, measure, model, spice
+from celfvc.spice import ic_lines, params_lines
 
 MDIV = int(float(os.environ.get("SIGNOFF_MDIV", "16")))
 TRIM = 16
@@ -31,15 +32,6 @@ TRAN = ".option method=trap chgtol=1e-17 gminsteps=200"
 
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
-
-
-def params_lines(values):
-    return [f".param {name}={value:.9g}" for name, value in values.items()]
-
-
-def ic_lines(values):
-    cards = [f"v({name})={value:.9f}" for name, value in sorted(values.items())]
-    return [".ic " + " ".join(cards[index:index + 6]) for index in range(0, len(cards), 6)]
 
 
 def codes(band):

@@ -8,6 +8,7 @@ import numpy as np
 
 from benches import bias, converter, ota
 from celfvc import holds, measure, mismatch, spice
+from celfvc.spice import ic_lines, params_lines
 
 CELLS = ("cgm_bias", "ichg_dac", "fvc", "fvc_seq", "ota")
 # seeds of the numpy generator that writes every device's delvtrand, one sample each
@@ -36,15 +37,6 @@ TRAN = ".option method=trap chgtol=1e-17 gminsteps=200"
 STEP_LIMITS = ("100p", "20p", "5p")
 WAVES = ["v(int)", "v(rdx)", "v(rdy)", "v(phy)", "v(vx)", "v(vy)"]
 PORTS = ("vbn", "vbp", "vbc", "vpre")
-
-
-def params_lines(values):
-    return [f".param {name}={value:.9g}" for name, value in values.items()]
-
-
-def ic_lines(values):
-    cards = [f"v({name})={value:.9f}" for name, value in sorted(values.items())]
-    return [".ic " + " ".join(cards[index:index + 6]) for index in range(0, len(cards), 6)]
 
 
 def trim_bits(trim):

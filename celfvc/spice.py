@@ -81,6 +81,17 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def params_lines(values):
+    """.param lines, one a value."""
+    return [f".param {name}={value:.9g}" for name, value in values.items()]
+
+
+def ic_lines(values):
+    """.ic lines of six node voltages each, in node order."""
+    cards = [f"v({name})={value:.9f}" for name, value in sorted(values.items())]
+    return [".ic " + " ".join(cards[index:index + 6]) for index in range(0, len(cards), 6)]
+
+
 def read_wrdata(path):
     """Columns written by wrdata with wr_singlescale and wr_vecnames."""
     with open(path) as handle:

@@ -38,3 +38,11 @@ def test_stop_condition_is_told_apart_from_an_abort():
     aborted = "doAnalyses: TRAN:  Timestep too small\nrun simulation interrupted\n"
     assert not spice.STOPPED.search(aborted)
     assert spice.FATAL.search(spice.INTERRUPTED.sub("", aborted))
+
+
+def test_ic_lines_hold_six_nodes_each_in_node_order():
+    lines = spice.ic_lines({f"n{index}": 0.1 * index for index in (6, 5, 4, 3, 2, 1, 0)})
+    assert lines[0] == (".ic v(n0)=0.000000000 v(n1)=0.100000000 v(n2)=0.200000000 "
+                        "v(n3)=0.300000000 v(n4)=0.400000000 v(n5)=0.500000000")
+    assert lines[1] == ".ic v(n6)=0.600000000"
+    assert spice.params_lines({"vdd": 0.7}) == [".param vdd=0.7"]
