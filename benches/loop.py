@@ -321,13 +321,28 @@ def divider_state(corner):
     return state, run.cpu_s
 
 
+def ring_preset(vdd):
+    """Every stage output of the ring at alternate rails, so that only its fifth stage fights.
+
+    With one pair held, the other stages are left to the operating point's Newton, which at ff
+    found no solution (gmin and source stepping both failed) for either pair tried.
+    """
+    levels = {}
+    for index, (positive, negative) in enumerate((("ckp", "ckn"), ("xring.p1", "xring.n1"), ("dvp", "dvn"),
+                                                  ("xring.p3", "xring.n3"), ("xring.p4", "xring.n4"))):
+        high = index % 2 == 1
+        levels[f"xdut.xclock.{positive}"] = vdd if high else 0.0
+        levels[f"xdut.xclock.{negative}"] = 0.0 if high else vdd
+    return levels
+
+
 def whole_run(corner, params, band, state):
     """Every block on transistors from a preset Y phase, the oscillator 2 % fast."""
     hold = model.lock_hold(params)
     vctrl = params.vctrl_for((1 + STEP_ERROR) * MDIV * params.fref)
     values = codes(band)
     preset = converter_preset(corner, state, vctrl, hold, "xdut.", "xdut.xconv.")
-    preset.update({"xdut.xclock.xring.p1": corner.vdd, "xdut.xclock.xring.n1": 0.0})
+    preset.update(ring_preset(corner.vdd))
     divider, divider_cpu = divider_state(corner)
     preset.update(divider)
     print(f"divider: {len(divider)} nodes preset from its state after reset, {divider_cpu:.0f} s CPU")

@@ -16,6 +16,11 @@ module fll_ctrl #(
     parameter int TRIM_LOWEST     = 7,
     parameter int TRIM_HIGHEST    = 38,
     parameter int DELTA_MIN       = 8,
+    // each on window of the toggles is followed by 1 to 127 uncounted REF cycles still on (a 7-bit
+    // LFSR), so that the DIV phase at the window edges does not repeat from toggle to toggle
+    parameter logic [6:0] GAP_SEED = 7'h5a,
+    // a new trim code is taken one step every RAMP_WAIT REF cycles
+    parameter int RAMP_WAIT       = 16,
     // 256 * DELTA_WINDOW * K_target / (TOGGLES * f_ref), K_target = 2*pi*0.75 MHz
     parameter int LAG_SCALE       = 309
 ) (
@@ -61,12 +66,14 @@ module fll_ctrl #(
         TRIM_ON_SETTLE,
         TRIM_ON,
         TRIM_TOGGLE,
+        TRIM_GAP,
         TRIM_LAG,
         TRIM_PRODUCT,
         TRIM_SCALE,
         TRIM_RANGE,
         TRIM_DIVIDE,
         TRIM_APPLY,
+        TRIM_RAMP,
         TRIM_SETTLE,
         FAIL
     } state_t;
@@ -184,6 +191,7 @@ module fll_ctrl #(
     logic        high_all, low_all;
     logic [2:0]  pass;
     logic [4:0]  toggle;
+    logic [6:0]  gap;
     logic signed [12:0] delta_count;
     logic signed [16:0] lag_sum;
     logic [11:0] count_off;
@@ -207,7 +215,7 @@ module fll_ctrl #(
 
     logic signed [16:0] lag_signed;
     logic [16:0]        lag_size;
-    logic [4:0]         trim_new, trim_mean;
+    logic [4:0]         trim_new, trim_mean, trim_goal;
     logic [QUOTIENT_BITS-1:0] trim_move;
 
     assign lag_signed = lag_sum + 17'(DELTA_SHARE) * {{4{delta_count[12]}}, delta_count};
@@ -249,6 +257,8 @@ module fll_ctrl #(
             low_all          <= 1'b0;
             pass             <= 3'd0;
             toggle           <= 5'd0;
+            gap              <= GAP_SEED;
+            trim_goal        <= 5'(TRIM_START);
             delta_count      <= '0;
             lag_sum          <= '0;
             count_off        <= 12'd0;
@@ -455,10 +465,28 @@ module fll_ctrl #(
                         if (toggle == 5'(TOGGLES - 1)) begin
                             step  <= 1'b0;
                             state <= TRIM_LAG;
+                        end else if (step) begin
+                            // the on window is counted; the loop stays on for the gap
+                            timer <= 11'(gap) - 11'd1;
+                            gap   <= {gap[5:0], gap[6] ^ gap[5]};
+                            state <= TRIM_GAP;
                         end else begin
-                            step   <= ~step;
+                            step   <= 1'b1;
                             toggle <= toggle + 5'd1;
                         end
+                    end
+                end
+
+                // Without the gap the DIV phase at the window edges takes only one or two values
+                // whenever an on window advances it by close to a whole or a half number of DIV
+                // periods, and the counts' edge errors then add up instead of averaging out.
+                TRIM_GAP: begin
+                    if (timer == 11'd0) begin
+                        step         <= 1'b0;
+                        toggle       <= toggle + 5'd1;
+                        timer        <= 11'(TOGGLE_WINDOW - 1);
+                        window_count <= 12'd0;
+                        state        <= TRIM_TOGGLE;
                     end
                 end
 
@@ -518,17 +546,30 @@ module fll_ctrl #(
                         cal_fail <= 1'b1;
                         state    <= FAIL;
                     end else if (trim_move > 7'd1 && pass == 3'(TRIM_PASSES - 1)) begin
-                        trim       <= trim_mean;
+                        trim_goal  <= trim_mean;
                         pass       <= pass + 3'd1;
                         trim_final <= 1'b1;
-                        timer      <= 11'(SETTLE_WAIT - 1);
-                        state      <= TRIM_SETTLE;
+                        timer      <= 11'(RAMP_WAIT - 1);
+                        state      <= TRIM_RAMP;
                     end else begin
-                        trim       <= trim_new;
+                        trim_goal  <= trim_new;
                         pass       <= pass + 3'd1;
                         trim_final <= trim_move <= 7'd1;
-                        timer      <= 11'(SETTLE_WAIT - 1);
-                        state    <= TRIM_SETTLE;
+                        timer      <= 11'(RAMP_WAIT - 1);
+                        state      <= TRIM_RAMP;
+                    end
+                end
+
+                // A code taken at once moves the charging current by up to a half while one hold
+                // still carries the old current, and VCTRL jumped by 0.16 V in the logic bench's
+                // plant on a move from 16 to 8; one code at a time splits such a jump into steps.
+                TRIM_RAMP: begin
+                    if (trim == trim_goal) begin
+                        timer <= 11'(SETTLE_WAIT - 1);
+                        state <= TRIM_SETTLE;
+                    end else if (timer == 11'd0) begin
+                        trim  <= (trim_goal > trim) ? trim + 5'd1 : trim - 5'd1;
+                        timer <= 11'(RAMP_WAIT - 1);
                     end
                 end
 
@@ -561,7 +602,7 @@ module fll_ctrl #(
             // a new M picks the band again from the table
             if (m_write && (state == TRACK || state == PRESET || state == TRIM_OFF
                             || state == TRIM_ON_SETTLE || state == TRIM_ON || state == TRIM_TOGGLE
-                            || state == TRIM_SETTLE)) begin
+                            || state == TRIM_GAP || state == TRIM_RAMP || state == TRIM_SETTLE)) begin
                 lock       <= 1'b0;
                 step       <= 1'b0;
                 pick_index <= 3'd0;

@@ -72,6 +72,8 @@ The defaults are the values below, and the logic bench runs them.
 | TRIM_PASSES | 4 | trim passes before cal_fail |
 | TRIM_LOWEST, TRIM_HIGHEST | 7, 38 | accepted range of the computed code |
 | DELTA_MIN | 8 | smallest step effect, in DIV counts over DELTA_WINDOW |
+| GAP_SEED | 0x5a | seed of the 7-bit LFSR (x⁷ + x⁶ + 1) that sets the uncounted gap of 1 to 127 REF cycles after each on window of the toggles |
+| RAMP_WAIT | 16 | REF cycles between the steps of one code that take a new trim code |
 | LAG_SCALE | 309 | 256 · DELTA_WINDOW · K_target / (TOGGLES · f_ref), with K_target = 2π · 0.75 MHz |
 
 ## Cold start
@@ -83,7 +85,7 @@ The defaults are the values below, and the logic bench runs them.
 | pick | 1 | 9 | the entry nearest 128·M is taken, or cal_fail is raised if it is more than 1/8 away |
 | release | 1 | 16 | the new band under preset, then pre low |
 | acquire | 0 | 512 or more | lock detector until two windows within 3 |
-| trim | 0 | 11 264 a pass | see Trim, with lock held and not judged |
+| trim | 0 | about 11 800 a pass | see Trim, with lock held and not judged |
 | track | 0 | | lock detector |
 
 step_y is chosen at the pick. When the table entry of the chosen band lies above 128·M, the lock
@@ -101,7 +103,9 @@ up to δ·f_ref/K_v, whatever the loop's dynamics. Each pass measures both.
 | settle | 512 | on |
 | count N_on | 1024 | on |
 | 16 toggles, each counted | 16 × 512 | off, on, off, … |
+| a gap after each of the first seven on windows, not counted | 1 to 127 each | on |
 | compute | 12 | off |
+| ramp to the new code, one code at a time | 16 a code | off |
 | settle on the new code | 512 | off |
 
 With Σ_off and Σ_on the sums of the eight off and eight on toggle windows, the summed lag is
@@ -120,10 +124,19 @@ target at TRIM 16 needs code 32. Any of these raises cal_fail and holds the code
 - a code that still moves by more than one after four passes.
 
 Each window is counted to within one DIV edge, and the alternating sums keep the error of every
-window boundary, while the summed lag at the target gain is only about 41 counts. The computed code
-therefore scatters by a few per cent when the DIV phase drifts against REF. In the logic bench the
-trims at the target gain ended on codes 15 to 17 (the ideal is 16) after one pass, and gains of 0.5
-and 2 times the target took two passes.
+window boundary, while the summed lag at the target gain is only about 41 counts. Without the gaps
+an on window advances the DIV phase by 512·δ periods, and when that lies close to a whole or a half
+number the boundaries of all sixteen windows fall at one or two DIV phases, so their errors add
+instead of averaging out. In the model bench at ff and M = 11 the windows counted 515 and 538
+every time against 514.3 and 538.7 from the oscillator's phase, and the code came out 17 for about
+12 (bandwidth 1.03 MHz). The gap after each on window, taken from an LFSR, leaves the loop on and
+settled for a varying time, so the phase at the next boundaries moves by the gap times δ and the
+boundary errors average out. The effect windows N_off and N_on are still counted once each, and
+their error of up to one count enters four times.
+
+A new code is taken one step at a time. Taken at once, a move from 16 to 8 halves the charging
+current while one hold still carries the old current, and in the logic bench's plant VCTRL jumped
+by 0.16 V, out of the tuning range, twelve cycles after the last release of STEP.
 
 ## Lock detector and relock
 
