@@ -212,7 +212,7 @@ def settling_run(corner, params, state):
     oscillator = {"f0": params.f0, "v0": params.v0, "kv1": params.kv1, "kv2": params.kv2}
     cycles = settle_cycles(params)
     stop = cycles * params.period
-    body = "\n".join(preset_lines(corner, state, oscillator, vctrl, hold) + [f".tran 10p {stop:.6e} 0 50p"])
+    deck = preset_lines(corner, state, oscillator, vctrl, hold)
     print(f"settling run: {cycles} REF cycles ({cycles * params.period * model.loop_gain(params):.1f} "
           f"time constants of the model) from VCTRL {vctrl:.4f} V (oscillator {SETTLE_ERROR * 100:+.1f} %), "
           f"holds {hold:.4f} V, a preset Y phase, DIV half a period from REF")
@@ -221,18 +221,17 @@ def settling_run(corner, params, state):
     # loop that is not settling, and the rest of the run would be spent for nothing
     stops = (f"stop when v(vctrl) > {vctrl + RUNAWAY:.4f}\n"
              f"stop when v(vctrl) < {vctrl - RUNAWAY:.4f}\nrun")
-    try:
-        return spice.run(corner, "settle", body, save=waves, includes=["spice/fll_core.sp"], analysis=stops,
-                         may_stop=True)
-    except spice.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-    # Newton can stall at a REF edge of the kit-inverter driver; the run is repeated once from the
-    # start at a 20 ps step limit, which costs about a third more
-    print("settling run: Newton stalled at a 50 ps step limit, repeating at 20 ps")
-    body = body.replace(f".tran 10p {stop:.6e} 0 50p", f".tran 10p {stop:.6e} 0 20p")
-    return spice.run(corner, "settle", body, save=waves, includes=["spice/fll_core.sp"], analysis=stops,
-                     may_stop=True)
+    for name, limit in (("settle", "50p"), ("settle_retry", "20p")):
+        body = "\n".join(deck + [f".tran 10p {stop:.6e} 0 {limit}"])
+        try:
+            return spice.run(corner, name, body, save=waves, includes=["spice/fll_core.sp"], analysis=stops,
+                             may_stop=True)
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or name == "settle_retry":
+                raise
+        # the run is repeated once from the start at a 20 ps step limit, which costs about a
+        # third more; its deck and log stand beside the first one's
+        print("settling run: Newton stalled at a 50 ps step limit, repeating at 20 ps")
 
 
 def runaway_figures(params, run):
