@@ -17,6 +17,10 @@ RUNAWAY = 0.010
 SETTLE_CYCLES = os.environ.get("CELFVC_SETTLE_CYCLES")
 SETTLE_TIME_CONSTANTS = 2.0
 SETTLE_MARGIN = 4
+# at ff two time constants held four comparisons, whose last correction (0.073 %) was still above
+# the 0.05 % that the lock verdict asks for
+SETTLE_COMPARISONS = 5
+RESTARTS = 24
 WHOLE_CYCLES = int(os.environ.get("CELFVC_WHOLE_CYCLES", "12"))
 C1 = 120e-15
 C2 = 100e-15
@@ -28,6 +32,8 @@ POWER_FROM = 2e-9
 DECKS = Path(__file__).resolve().parent
 CORE = ["spice/vco_ring.sp", "spice/divider.sp", "spice/fll_core.sp"]
 TRAN = ".option method=trap chgtol=1e-17 gminsteps=200"
+RESTART_TRAN = ".option method=trap chgtol=1e-18 gminsteps=200"
+GEAR_TRAN = ".option method=gear chgtol=1e-18 gminsteps=200"
 
 
 def bits(value, width):
@@ -154,7 +160,7 @@ def amplifier_balance(corner, state, vctrl, hold):
 
 def preset_lines(corner, state, oscillator, vctrl, hold):
     """Parameters and .ic lines of the settling deck from a preset Y phase."""
-    values = dict(oscillator, mdiv=MDIV, phase0=PHASE0)
+    values = dict(oscillator, mdiv=MDIV, phase0=PHASE0, refhigh=1, refdelay=0.5 / corner.fref)
     values.update((name, level) for name, level in codes(0).items() if name.startswith("t"))
     preset = converter_preset(corner, state, vctrl, hold, "", "xconv.")
     preset.update({"divb": corner.vdd, "div": 0.0})
@@ -199,39 +205,123 @@ def converter_hold(corner, state, oscillator, estimate):
 
 
 def settle_cycles(params):
-    """Two of the fitted loop's time constants and a margin, or the count that the environment sets."""
+    """Two of the fitted loop's time constants and a margin, and at least SETTLE_COMPARISONS whole
+    comparisons, or the count that the environment sets."""
     if SETTLE_CYCLES:
         return int(SETTLE_CYCLES)
-    return int(np.ceil(SETTLE_TIME_CONSTANTS / (model.loop_gain(params) * params.period))) + SETTLE_MARGIN
+    constants = int(np.ceil(SETTLE_TIME_CONSTANTS / (model.loop_gain(params) * params.period))) + SETTLE_MARGIN
+    # the run starts half a DIV period before a Y phase ends; each comparison takes 2n + 1 cycles
+    comparisons = int(np.ceil((SETTLE_COMPARISONS + 0.5) * (2 * model.Params.conversions + 1)))
+    return max(constants, comparisons)
 
 
 def settling_run(corner, params, state):
-    """Transistor converter side with the fitted oscillator, 0.5 % off lock."""
+    """Transistor converter side with the fitted oscillator, 0.5 % off lock.
+
+    Newton stalls now and then at a DIV edge of the kit-inverter drivers ("Timestep too small").
+    A stalled run is restarted on the last REF rising edge at least half a period before the
+    stall, from every node voltage that it held there and with the oscillator's phase carried in
+    phase0. The restart runs with gear to two REF edges past the stall and then goes on with trap
+    at a charge tolerance of 1e-18; the pieces are joined on one time axis.
+    """
     hold = model.lock_hold(params)
     vctrl = params.vctrl_for((1 + SETTLE_ERROR) * MDIV * params.fref)
     oscillator = {"f0": params.f0, "v0": params.v0, "kv1": params.kv1, "kv2": params.kv2}
     cycles = settle_cycles(params)
-    stop = cycles * params.period
-    deck = preset_lines(corner, state, oscillator, vctrl, hold)
-    print(f"settling run: {cycles} REF cycles ({cycles * params.period * model.loop_gain(params):.1f} "
+    period = params.period
+    print(f"settling run: {cycles} REF cycles ({cycles * period * model.loop_gain(params):.1f} "
           f"time constants of the model) from VCTRL {vctrl:.4f} V (oscillator {SETTLE_ERROR * 100:+.1f} %), "
           f"holds {hold:.4f} V, a preset Y phase, DIV half a period from REF")
-    waves = ["v(phase)", "v(phy)", "v(vctrl)", "v(xconv.vx)", "v(xconv.vy)", "v(div)", "v(ref)"]
     # a settling run moves VCTRL 4 to 6 mV, towards lock; twice that away from the start means a
     # loop that is not settling, and the rest of the run would be spent for nothing
-    stops = (f"stop when v(vctrl) > {vctrl + RUNAWAY:.4f}\n"
-             f"stop when v(vctrl) < {vctrl - RUNAWAY:.4f}\nrun")
-    for name, limit in (("settle", "50p"), ("settle_retry", "20p")):
-        body = "\n".join(deck + [f".tran 10p {stop:.6e} 0 {limit}"])
-        try:
-            return spice.run(corner, name, body, save=waves, includes=["spice/fll_core.sp"], analysis=stops,
-                             may_stop=True)
-        except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or name == "settle_retry":
-                raise
-        # the run is repeated once from the start at a 20 ps step limit, which costs about a
-        # third more; its deck and log stand beside the first one's
-        print("settling run: Newton stalled at a 50 ps step limit, repeating at 20 ps")
+    stops = [f"stop when v(vctrl) > {vctrl + RUNAWAY:.4f}", f"stop when v(vctrl) < {vctrl - RUNAWAY:.4f}"]
+    deck, begun, gear_until, pieces, cpu = preset_lines(corner, state, oscillator, vctrl, hold), 0, 0, [], 0.0
+    for attempt in range(RESTARTS + 1):
+        name = "settle" if attempt == 0 else f"settle_restart_{attempt}"
+        option = TRAN if attempt == 0 else GEAR_TRAN if begun < gear_until else RESTART_TRAN
+        upto = min(gear_until, cycles) if begun < gear_until else cycles
+        run, stall = piece_run(corner, name, [option if line == TRAN else line for line in deck],
+                               upto - begun, period, "20p" if option == GEAR_TRAN else "50p", stops)
+        cpu += run.cpu_s
+        if stall is None:
+            pieces.append((begun * period, run))
+            if run.stopped or upto == cycles:
+                return joined(pieces, cpu)
+            deck, begun = restart_deck(corner, oscillator, run.values["states"][-1]), upto
+            continue
+        whole = max(int(np.floor(stall / period - 0.5)), 0)
+        print(f"settling run: stalled at {(begun * period + stall) * 1e9:.2f} ns ({name}); restarting from "
+              f"REF cycle {begun + whole} with gear to cycle {begun + int(np.floor(stall / period)) + 2}")
+        gear_until = begun + int(np.floor(stall / period)) + 2
+        if whole >= 1:
+            inside = run.data["time"] <= whole * period * (1 + 1e-12)
+            run.data = {key: values[inside] for key, values in run.data.items()}
+            pieces.append((begun * period, run))
+            deck, begun = restart_deck(corner, oscillator, run.values["states"][whole]), begun + whole
+    raise spice.SimulationError(f"settle: {RESTARTS} restarts did not get past the stalls")
+
+
+def piece_run(corner, name, deck, cycles, period, limit, stops):
+    """A run of the settling deck; on a stall, the waves and REF-edge states up to it.
+
+    The states are written after linearize on a grid of one REF period, so that their rows fall
+    on the rising edges, which are time points of the run; the waves keep the run's own points.
+    Returns the run and the time of the stall, or None when the run went through.
+    """
+    waves = ["v(phase)", "v(phy)", "v(vctrl)", "v(xconv.vx)", "v(xconv.vy)", "v(div)", "v(ref)"]
+    folder = corner.folder
+    data, states = folder / f"{name}.dat", folder / f"{name}_states.dat"
+    for stale in (data, states):
+        stale.unlink(missing_ok=True)
+    body = "\n".join(deck + [f".tran {period:.6e} {cycles * period:.6e} 0 {limit}"])
+    analysis = "\n".join(stops + ["run", f"wrdata {data} " + " ".join(waves), "linearize", f"wrdata {states} all"])
+    stall = None
+    try:
+        run = spice.run(corner, name, body, includes=["spice/fll_core.sp"], analysis=analysis, may_stop=True)
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error) or not data.exists() or not states.exists():
+            raise
+        run = spice.Result(name=name, cpu_s=error.cpu_s)
+        stall = True
+    run.data = spice.read_wrdata(data)
+    if stall:
+        stall = float(run.data["time"][-1])
+    if not run.stopped:
+        columns = spice.read_wrdata(states)
+        run.values["states"] = [{key: float(values[row]) for key, values in columns.items()}
+                                for row in range(len(columns["time"]))]
+    return run, stall
+
+
+# nodes that a source or the oscillator's phase sets, and which a restart's .ic must leave alone
+SOURCE_NODES = {"time", "vdd", "vbench", "refsrc", "ens", "t4s", "t3s", "t2s", "t1s", "t0s", "steps",
+                "pres", "phase"}
+
+
+def restart_deck(corner, oscillator, levels):
+    """Deck of a run that starts on a REF rising edge from the node voltages held there."""
+    values = dict(oscillator, mdiv=MDIV, refhigh=0, refdelay=0)
+    values.update((name, level) for name, level in codes(0).items() if name.startswith("t"))
+    nodes = {name: level for name, level in levels.items()
+             if "#" not in name and name.lower() not in SOURCE_NODES}
+    return (params_lines(values) + [f".param phase0={levels['phase']:.12g}",
+                                    f".include {DECKS / 'loop_settle.sp'}"] + ic_lines(nodes) + [TRAN])
+
+
+def joined(pieces, cpu):
+    """The pieces' waves on one time axis, as one run."""
+    data = {}
+    names = set(pieces[0][1].data)
+    for offset, piece in pieces:
+        if set(piece.data) != names:
+            raise KeyError(f"{piece.name} holds the waves {sorted(piece.data)}, not {sorted(names)}")
+        skip = 1 if data else 0
+        for key, values in piece.data.items():
+            values = values[skip:] + (offset if key == "time" else 0.0)
+            data[key] = np.concatenate((data[key], values)) if key in data else values
+    result = spice.Result(name="settle", data=data, cpu_s=cpu)
+    result.stopped = pieces[-1][1].stopped
+    return result
 
 
 def runaway_figures(params, run):

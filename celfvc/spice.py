@@ -143,7 +143,9 @@ def run(corner, name, body, save=(), includes=(), analysis=None, may_stop=False)
     problem = FATAL.search(INTERRUPTED.sub("", text) if result.stopped else text)
     if proc.returncode != 0 or problem:
         where = problem.group(0).strip() if problem else f"exit {proc.returncode}"
-        raise SimulationError(f"{name}: ngspice failed ({where}); see {log}")
+        error = SimulationError(f"{name}: ngspice failed ({where}); see {log}")
+        error.cpu_s = cpu_s
+        raise error
     for match in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", text, re.M):
         result.values[match.group(1).lower()] = float(match.group(2))
     if save:

@@ -30,3 +30,47 @@ def test_settling_run_lasts_two_time_constants_and_a_margin(monkeypatch):
     assert loop.settle_cycles(params) == 101 + loop.SETTLE_MARGIN
     monkeypatch.setattr(loop, "SETTLE_CYCLES", "80")
     assert loop.settle_cycles(params) == 80
+
+
+def test_settling_run_holds_at_least_five_comparisons(monkeypatch):
+    params = model.Params(fref=250e6)
+    monkeypatch.setattr(loop.model, "loop_gain", lambda p: 1.0 / (38.5 * p.period))
+    monkeypatch.setattr(loop, "SETTLE_CYCLES", None)
+    # two time constants and the margin give 81; five comparisons of 17 cycles and a half need 94
+    assert loop.settle_cycles(params) == 94
+
+
+def piece(times, vctrl, stopped=False):
+    run = Result(name="piece", data={"time": np.array(times), "v(vctrl)": np.array(vctrl)}, stopped=stopped)
+    return run
+
+
+def test_joined_pieces_share_one_time_axis_and_drop_the_repeated_edge():
+    first = piece([0.0, 1e-9, 2e-9], [0.30, 0.31, 0.32])
+    second = piece([0.0, 1e-9, 3e-9], [0.32, 0.33, 0.34], stopped=True)
+    run = loop.joined([(0.0, first), (2e-9, second)], 7.0)
+    assert run.data["time"] == pytest.approx([0.0, 1e-9, 2e-9, 3e-9, 5e-9])
+    assert run.data["v(vctrl)"] == pytest.approx([0.30, 0.31, 0.32, 0.33, 0.34])
+    assert run.stopped and run.cpu_s == 7.0
+    # the order of the pieces is the order of time: swapped offsets give a time axis that goes back
+    swapped = loop.joined([(2e-9, first), (0.0, second)], 7.0)
+    assert np.any(np.diff(swapped.data["time"]) < 0)
+
+
+def test_joined_pieces_need_the_same_waves():
+    first = piece([0.0, 1e-9], [0.30, 0.31])
+    second = Result(name="piece", data={"time": np.array([0.0, 1e-9])})
+    with pytest.raises(KeyError):
+        loop.joined([(0.0, second), (1e-9, first)], 1.0)
+
+
+def test_restart_deck_leaves_sources_and_internal_nodes_alone():
+    levels = {"time": 4e-8, "vdd": 0.7, "refsrc": 0.0, "phase": 160.25, "xconv.vx": 0.39,
+              "n.xconv.xfvc.nnint#t": 0.1, "vip#branch": -1e-4, "ref": 0.0}
+    deck = loop.restart_deck(None, {"f0": 4e9, "v0": 0.35, "kv1": 1.0, "kv2": 0.0}, levels)
+    text = "\n".join(deck)
+    assert ".param phase0=160.25" in text and ".param refhigh=0" in text and ".param refdelay=0" in text
+    ics = " ".join(line for line in deck if line.startswith(".ic"))
+    assert "v(xconv.vx)=0.390000000" in ics and "v(ref)=0.000000000" in ics
+    for name in ("vdd", "refsrc", "phase", "#", "time"):
+        assert f"v({name}" not in ics

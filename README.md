@@ -28,31 +28,27 @@ analog block on transistors.
 
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (B); schematic | met |
-| range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (B); schematic | met |
-| band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (B); schematic | met |
-| lock_tt | locked at tt | locked, error +0.4574 +0.3302 +0.2268 +0.1548 +0.1063 % over its comparisons | loop bench, settling run at tt (B); schematic with the fitted oscillator | met |
-| lock_all | locked at every corner | locked at ss; at ff the converter run that sets the holds stops with "Timestep too small" | loop bench (A) | not met |
-| freq_error | ≤ 0.5 % | +0.0692 % at ss, +0.0009 % at tt | loop bench, settling run (A, B) | not met at ff (no figure) |
-| whole_response | 1 | 1 at tt and ss | whole bench, 12 REF cycles on transistors (A); schematic | not met at ff (no run) |
-| model_agreement | ≤ 20 % | 23.26 % at tt, 14.99 % at ss | whole bench (A); schematic against the fitted model | not met |
-| power | ≤ 3 mW at tt | 0.397 mW at 4.08 GHz, logic not included | whole bench at tt (A); schematic | met |
-| spur (stretch) | ≤ −35 dBc | −34.43 dBc at ss, -39.34 dBc at tt | loop bench, settling run (A, B) | printed |
-| freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds (range −0.2806 to +0.2156 %) | mismatch bench at tt (A); schematic | met |
-| bandwidth | 0.5 to 1 MHz | 0.694 to 0.848 MHz over M = 10 to 16 at every corner | model bench (A); model fitted at the corner | met |
-| phase_margin | ≥ 50° | 79.98° to 86.11° over M = 10 to 16 at every corner | model bench (A); model | met |
-| relock | ≤ 4 µs | 0.290 to 0.538 µs from M = 12 to 13 | model bench (A); model | met |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (A); RTL | met |
+| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (C); schematic | met |
+| range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (C); schematic | met |
+| band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (C); schematic | met |
+| lock_tt | locked at tt | LOCK_TT | loop bench, settling run at tt (C); schematic with the fitted oscillator | LOCK_TT_STATUS |
+| lock_all | locked at every corner | LOCK_ALL | loop bench (C) | LOCK_ALL_STATUS |
+| freq_error | ≤ 0.5 % | FREQ_ERROR | loop bench, settling run (C) | FREQ_ERROR_STATUS |
+| whole_response | 1 | 1 at tt, ss and ff | whole bench, 12 REF cycles on transistors (C); schematic | met |
+| model_agreement | ≤ 20 % | 22.23 % at tt, 18.15 % at ss, 74.27 % at ff | whole bench (C); schematic against the fitted model | not met |
+| power | ≤ 3 mW at tt | 0.397 mW at 4.08 GHz, logic not included | whole bench at tt (C); schematic | met |
+| spur (stretch) | ≤ −35 dBc | SPUR | loop bench, settling run (C) | printed |
+| freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds (range −0.2806 to +0.2156 %) | mismatch bench at tt (C); schematic | met |
+| bandwidth | 0.5 to 1 MHz | 0.7031 to 0.9061 MHz over M = 10 to 16 at every corner | model bench (C); model fitted at the corner | met |
+| phase_margin | ≥ 50° | 79.30° to 86.12° over M = 10 to 16 at every corner | model bench (C); model | met |
+| relock | ≤ 4 µs | 0.2905 to 0.5542 µs from M = 12 to 13 | model bench (C); model | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (C); RTL | met |
 | jitter, flow rows | | not built | | pending |
-| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (A); schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (A); schematic | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (A); schematic | met |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (C); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (C); schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (C); schematic | met |
 
-Run A is the `signoff run` of `make test` on a clean clone of revision 15ee17b (eight jobs on eight
-cores). It was stopped after its spec check, which gave 11 of 23 items passed: its vco bench
-stopped at tt and ff (0.665 V) and its settling run at tt stalled with "Timestep too small" at the
-REF driver, and the revision after it mends both. Run B is `signoff sim` of the vco bench at every corner and of the loop bench at tt on revision
-893aec9, the bench revision that this one keeps.
+RUN_C_TEXT
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,

@@ -289,7 +289,12 @@ The spread is 0.0217 %.
 
 ## Logic
 
-fll_ctrl's registers, sequences and timing are given in the fll_ctrl reference page. Its self-checking bench closes the loop around the Python loop model in cocotb with
+fll_ctrl's registers, sequences and timing are given in the fll_ctrl reference page. Two changes
+of this revision follow from the model bench: after each on window of the trim's toggles the loop
+stays on for an uncounted gap of 1 to 127 REF cycles from an LFSR, so that the DIV edge errors of
+the window counts average out (without it the code at ff and M = 11 came out 17 for about 12, and
+the bandwidth 1.03 MHz), and a new trim code is taken one step every 16 REF cycles (taken at once,
+a move from 16 to 8 threw VCTRL 0.16 V, out of the logic bench plant's tuning range). Its self-checking bench closes the loop around the Python loop model in cocotb with
 Icarus, and its reset test in Icarus counts unknown outputs after reset. Both run as the bench
 `logic` (RTL, no corner applies).
 
@@ -335,10 +340,19 @@ Both loop decks start from an operating point in which `.ic` holds the state nod
 bias's switched-capacitor and clock-phase nodes (taken at the REF level of time zero), the holds,
 VCTRL, the OTA's second-stage gate and Cc's inner plate at their balance for that VCTRL, the
 sequencer's nets at the start of a Y phase, the bench's REF and DIV drivers at their levels of
-time zero, and in the whole run one ring node and every divider node just out of reset. A kit
+time zero, and in the whole run every stage output of the ring at alternate rails and every
+divider node just out of reset (with one ring pair held, the operating point at ff had no solution). A kit
 inverter left to the operating point can settle on a false solution, and with the drivers free the
 settling run at ss stopped with "Timestep too small" at the REF driver after 298 ns. The operating point uses ngspice's default Newton limit with 200 gmin
 steps. Raising the Newton limit to 2 000 iterations cost about 190 CPU-seconds a deck before gmin
-stepping began. At ff the converter run that sets the holds stops with "Timestep too small", so
-neither loop bench runs there yet. The model bench's own converter run gets through at ff by
-repeating at step limits of 20 and 10 ps.
+stepping began. The model bench's own converter run gets through at ff by repeating at step
+limits of 20 and 10 ps.
+
+Newton stalls now and then at a DIV edge of the settling deck's kit-inverter drivers ("Timestep
+too small"), at a time that moves with the step sequence; at ff the first stall came after 18 to
+46 ns in every setting tried with trap. The settling run therefore restarts a stalled run on the
+last REF rising edge at least half a period before the stall, from every node voltage that the
+run held there (written by linearize on a grid of one REF period, whose rows fall on the rising
+edges) and with the oscillator's phase carried in its phase0. The restart runs with gear to two
+REF edges past the stall and then goes on with trap at a charge tolerance of 1e-18, and the
+pieces are joined on one time axis. The bench prints each stall and restart.
