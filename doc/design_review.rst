@@ -42,6 +42,8 @@ in ``signoff/pending``.
      - Logic bench cases ``trim_gain_half``, ``trim_gain_one`` and ``trim_gain_double_high_in_band``
        (0.6 to 0.9 MHz on the plant). A computed code of 7 to 38 is clamped to 8 or 31, because the
        trim's scatter put a sound part at 32. The ``bandwidth`` row comes from the model bench.
+       An uncounted gap of 1 to 127 cycles after each on window keeps the count errors from
+       adding up, and a new code is taken one step at a time.
    * - R4
      - major
      - The trim moves the hold voltage inversely with K_vco/f. A wide spread of K_vco/f pushes it to
@@ -199,9 +201,10 @@ did not lock at any corner. The rows below are the faults found there and what w
        DAC off, VPRE rose by VDD/2, and the sequencer was never reset. The holds were a fixed
        0.394 V at every corner, 60 to 90 mV from the slow and fast corners' own holds.
      - Both runs start from an operating point in which ``.ic`` holds only the state nodes (holds,
-       VCTRL, the bias's switched-capacitor nodes, one ring node, and the sequencer's storage nodes
-       where a run starts in a given phase). Holds and VCTRL come from the corner's own
-       characterisation. The settling run holds EN low for its first nanosecond.
+       VCTRL, the bias's switched-capacitor nodes, every stage output of the ring at alternate
+       rails, and the sequencer's storage nodes where a run starts in a given phase). Holds and
+       VCTRL come from the corner's own characterisation. A settling run that stalls is restarted
+       from every node voltage held on the last REF edge before the stall.
      - ``loop`` and ``whole`` benches (``lock_tt``, ``lock_all``, ``whole_response``,
        ``model_agreement``); their logs print the preset and the bias.
    * - R17

@@ -31,13 +31,13 @@ analog block on transistors.
 | range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (C); schematic | met |
 | range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (C); schematic | met |
 | band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (C); schematic | met |
-| lock_tt | locked at tt | LOCK_TT | loop bench, settling run at tt (C); schematic with the fitted oscillator | LOCK_TT_STATUS |
-| lock_all | locked at every corner | LOCK_ALL | loop bench (C) | LOCK_ALL_STATUS |
-| freq_error | ≤ 0.5 % | FREQ_ERROR | loop bench, settling run (C) | FREQ_ERROR_STATUS |
+| lock_tt | locked at tt | locked, +0.0009 % (run C, a single run without a stall) | loop bench, settling run at tt (C); schematic with the fitted oscillator | met in run C; not yet run with this revision's restarts |
+| lock_all | locked at every corner | locked at tt (run C) and at ss (`signoff sim` of this revision's loop bench, one stall restarted); at ff a run of 82 cycles went through four stalls but its last correction was 0.0725 %, above 0.05 %, and the run of 94 cycles that this revision makes has not finished a run yet | loop bench (C, and `signoff sim` of this revision at ss and ff) | not confirmed |
+| freq_error | ≤ 0.5 % | +0.0009 % at tt (run C), +0.0564 % at ss, −0.0506 % at ff (82 cycles) | loop bench (C, and `signoff sim` of this revision at ss and ff) | met where measured; not confirmed at ff with 94 cycles |
 | whole_response | 1 | 1 at tt, ss and ff | whole bench, 12 REF cycles on transistors (C); schematic | met |
 | model_agreement | ≤ 20 % | 22.23 % at tt, 18.15 % at ss, 74.27 % at ff | whole bench (C); schematic against the fitted model | not met |
 | power | ≤ 3 mW at tt | 0.397 mW at 4.08 GHz, logic not included | whole bench at tt (C); schematic | met |
-| spur (stretch) | ≤ −35 dBc | SPUR | loop bench, settling run (C) | printed |
+| spur (stretch) | ≤ −35 dBc | −39.34 dBc at tt (run C), −34.27 dBc at ss, −31.85 dBc at ff (82 cycles) | loop bench (C, and `signoff sim` of this revision at ss and ff) | printed |
 | freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds (range −0.2806 to +0.2156 %) | mismatch bench at tt (C); schematic | met |
 | bandwidth | 0.5 to 1 MHz | 0.7031 to 0.9061 MHz over M = 10 to 16 at every corner | model bench (C); model fitted at the corner | met |
 | phase_margin | ≥ 50° | 79.30° to 86.12° over M = 10 to 16 at every corner | model bench (C); model | met |
@@ -48,7 +48,19 @@ analog block on transistors.
 | charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (C); schematic | met |
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (C); schematic | met |
 
-RUN_C_TEXT
+Run C is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
+revision 6cb4bb7, eight jobs on eight cores. Its spec check was OPEN with 16 of 23 items passed
+and every failure on the pending list, but the run failed on its faults check: the planted OTA
+slip stalled the settling run at tt with "Timestep too small" before VCTRL ran away, which counts
+as a crash, not a catch. Its bench jobs took 235.0 CPU-minutes and the faults 8.5 more. The next
+revision, 7a8d775, restarts a stalled settling run (see the datasheet's Settling run) and changes
+only the loop bench. The `signoff run` on a clean clone of 7a8d775 did not give figures: a second
+copy of the same run, started by mistake, ran into the same build folder for 48 minutes, and at
+half speed the loop, whole and mismatch jobs reached signoff's time-outs. This revision's settling
+runs at ss and ff are therefore `signoff sim` runs of its loop bench, and every other row keeps
+run C, whose benches 7a8d775 does not change. Run B is `signoff sim` of the
+vco bench at every corner on revision 893aec9, whose vco bench this revision keeps; its range and
+overlap equal run C's, and the datasheet's tuning tables come from it.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,

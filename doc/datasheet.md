@@ -59,31 +59,39 @@ bench, and the bench runs at every corner in the sign-off.
 
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (B); schematic | met |
-| range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (B); schematic | met |
-| band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (B); schematic | met |
-| lock_tt | locked at tt | locked, error +0.4574 +0.3302 +0.2268 +0.1548 +0.1063 % over its comparisons | loop bench, settling run at tt (B); schematic with the fitted oscillator | met |
-| lock_all | locked at every corner | locked at ss; at ff the converter run that sets the holds stops with "Timestep too small" | loop bench (A) | not met |
-| freq_error | ≤ 0.5 % | +0.0692 % at ss, +0.0009 % at tt | loop bench, settling run (A, B) | not met at ff (no figure) |
-| whole_response | 1 | 1 at tt and ss | whole bench, 12 REF cycles on transistors (A); schematic | not met at ff (no run) |
-| model_agreement | ≤ 20 % | 23.26 % at tt, 14.99 % at ss | whole bench (A); schematic against the fitted model | not met |
-| power | ≤ 3 mW at tt | 0.397 mW at 4.08 GHz, logic not included | whole bench at tt (A); schematic | met |
-| spur (stretch) | ≤ −35 dBc | −34.43 dBc at ss, -39.34 dBc at tt | loop bench, settling run (A, B) | printed |
-| freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds (range −0.2806 to +0.2156 %) | mismatch bench at tt (A); schematic | met |
-| bandwidth | 0.5 to 1 MHz | 0.694 to 0.848 MHz over M = 10 to 16 at every corner | model bench (A); model fitted at the corner | met |
-| phase_margin | ≥ 50° | 79.98° to 86.11° over M = 10 to 16 at every corner | model bench (A); model | met |
-| relock | ≤ 4 µs | 0.290 to 0.538 µs from M = 12 to 13 | model bench (A); model | met |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (A); RTL | met |
+| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (C); schematic | met |
+| range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (C); schematic | met |
+| band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (C); schematic | met |
+| lock_tt | locked at tt | locked, +0.0009 % (run C, a single run without a stall) | loop bench, settling run at tt (C); schematic with the fitted oscillator | met in run C; not yet run with this revision's restarts |
+| lock_all | locked at every corner | locked at tt (run C) and at ss (`signoff sim` of this revision's loop bench, one stall restarted); at ff a run of 82 cycles went through four stalls but its last correction was 0.0725 %, above 0.05 %, and the run of 94 cycles that this revision makes has not finished a run yet | loop bench (C, and `signoff sim` of this revision at ss and ff) | not confirmed |
+| freq_error | ≤ 0.5 % | +0.0009 % at tt (run C), +0.0564 % at ss, −0.0506 % at ff (82 cycles) | loop bench (C, and `signoff sim` of this revision at ss and ff) | met where measured; not confirmed at ff with 94 cycles |
+| whole_response | 1 | 1 at tt, ss and ff | whole bench, 12 REF cycles on transistors (C); schematic | met |
+| model_agreement | ≤ 20 % | 22.23 % at tt, 18.15 % at ss, 74.27 % at ff | whole bench (C); schematic against the fitted model | not met |
+| power | ≤ 3 mW at tt | 0.397 mW at 4.08 GHz, logic not included | whole bench at tt (C); schematic | met |
+| spur (stretch) | ≤ −35 dBc | −39.34 dBc at tt (run C), −34.27 dBc at ss, −31.85 dBc at ff (82 cycles) | loop bench (C, and `signoff sim` of this revision at ss and ff) | printed |
+| freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds (range −0.2806 to +0.2156 %) | mismatch bench at tt (C); schematic | met |
+| bandwidth | 0.5 to 1 MHz | 0.7031 to 0.9061 MHz over M = 10 to 16 at every corner | model bench (C); model fitted at the corner | met |
+| phase_margin | ≥ 50° | 79.30° to 86.12° over M = 10 to 16 at every corner | model bench (C); model | met |
+| relock | ≤ 4 µs | 0.2905 to 0.5542 µs from M = 12 to 13 | model bench (C); model | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (C); RTL | met |
 | jitter, flow rows | | not built | | pending |
-| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (A); schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (A); schematic | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (A); schematic | met |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (C); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (C); schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (C); schematic | met |
 
-Run A is the `signoff run` of `make test` on a clean clone of revision 15ee17b (eight jobs on eight
-cores). It was stopped after its spec check, which gave 11 of 23 items passed: its vco bench
-stopped at tt and ff (0.665 V) and its settling run at tt stalled with "Timestep too small" at the
-REF driver, and the revision after it mends both. Run B is `signoff sim` of the vco bench at every corner and of the loop bench at tt on revision
-893aec9, the bench revision that this one keeps.
+Run C is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
+revision 6cb4bb7, eight jobs on eight cores. Its spec check was OPEN with 16 of 23 items passed
+and every failure on the pending list, but the run failed on its faults check: the planted OTA
+slip stalled the settling run at tt with "Timestep too small" before VCTRL ran away, which counts
+as a crash, not a catch. Its bench jobs took 235.0 CPU-minutes and the faults 8.5 more. The next
+revision, 7a8d775, restarts a stalled settling run (see the datasheet's Settling run) and changes
+only the loop bench. The `signoff run` on a clean clone of 7a8d775 did not give figures: a second
+copy of the same run, started by mistake, ran into the same build folder for 48 minutes, and at
+half speed the loop, whole and mismatch jobs reached signoff's time-outs. This revision's settling
+runs at ss and ff are therefore `signoff sim` runs of its loop bench, and every other row keeps
+run C, whose benches 7a8d775 does not change. Run B is `signoff sim` of the
+vco bench at every corner on revision 893aec9, whose vco bench this revision keeps; its range and
+overlap equal run C's, and the datasheet's tuning tables come from it.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`.
@@ -128,7 +136,7 @@ follows VBN closely: three VBN units move K_vco/f at ss and 0.735 V by about 30 
 
 The settling run (`loop` bench) fits the loop model at the corner and then runs the transistor
 converter side with the fitted oscillator for two of the model's time constants and four REF
-cycles more. The characterisation takes the bias from a settled run, tunes the ring at the band
+cycles more, and for at least five whole comparisons (94 REF cycles), which sets the length at ff. The characterisation takes the bias from a settled run, tunes the ring at the band
 that holds 4.0 GHz, measures the OTA, and measures the hold at equal periods and τ from one Y phase
 of the same deck at lock. With Cc at 20 pF the fitted loop at TRIM 16 has a time constant of about
 50 REF cycles at tt and 55 at ss, close to the 0.75 MHz that the trim aims at.
@@ -142,25 +150,28 @@ from the last comparison by the extrapolation given below. The run counts as loc
 error and that limit are within 0.5 % and the last change is below 0.05 %. A run whose VCTRL moves
 10 mV from its start, twice a healthy run's travel, is stopped and reads as not locked. The spur is
 the narrow-band FM sideband of the VCTRL ripple's fundamental at the comparison rate over the last
-three comparisons, times K_vco.
+three comparisons, times K_vco. A run that stalls with "Timestep too small" is restarted on the
+last REF rising edge before the stall from the node voltages held there (see Simulation notes);
+the table gives each stall.
 
-Figures from the loop bench: tt in run B, ss and ff in run A of the Results (schematic with the fitted oscillator). At ff the converter run that sets the holds stopped with "Timestep too small" before the settling run.
+Figures from `signoff sim` of the loop bench of this revision at ss and ff (schematic with the fitted oscillator), the ff run with 82 cycles, before the five-comparison floor. At tt run C gave locked = 1 and +0.0009 % from a single run without a stall (errors +0.4574 +0.3302 +0.2268 +0.1548 +0.1063 % over its comparisons in run B, the same deck); the run of this revision at tt has not finished yet.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| band, K_vco/f | band 2, 0.954 /V | band 1, 0.970 /V | band 2, 1.165 /V |
-| hold, τ at equal periods | 0.3878 V, 0.581 ns | 0.3240 V, 0.942 ns | stopped |
-| OTA gain, gm1/Cc | 77.1 dB, 1.134e+07 /s | 63.8 dB, 1.107e+07 /s | 79.0 dB, 1.153e+07 /s |
-| model time constant, bandwidth at TRIM 16 | 50.9 cycles, 0.779 MHz | 54.9 cycles, 0.722 MHz | no run |
-| cycles run | 106 | 114 | no run |
-| error per comparison (%) | +0.4574 +0.3302 +0.2268 +0.1548 +0.1063 | +0.3838 +0.2841 +0.2045 +0.1475 +0.1208 +0.1007 | no run |
-| model from the same start (%) | +0.3703 +0.2572 +0.1788 +0.1248 +0.0875 | +0.3773 +0.2683 +0.1906 +0.1340 +0.0932 | no run |
-| static error | +0.0009 % (extrapolated by -0.1054 %) | +0.0692 % (extrapolated by -0.0315 %) | no run |
-| VCTRL ripple, spur | 83.33 µV, -39.34 dBc | 136.08 µV, -34.43 dBc | no run |
-| locked | 1 | 1 | no run |
-| CPU of the run / bench | 1226 / 1527 s | 1522 / 1826 s | 357 s (bench) |
+| figure | ss | ff |
+|---|---|---|
+| band, K_vco/f | band 1, 0.962 /V | band 2, 1.167 /V |
+| hold, τ at equal periods | 0.3240 V, 0.943 ns | 0.4394 V, 0.357 ns |
+| OTA gain, gm1/Cc | 63.8 dB, 1.107e+07 /s | 79.0 dB, 1.153e+07 /s |
+| model time constant, bandwidth at TRIM 16 | 55.3 cycles, 0.717 MHz | 38.5 cycles, 1.026 MHz |
+| cycles run | 115 | 82 |
+| stalls restarted | 294.18 ns | 38.42 ns, 181.91 ns, 249.82 ns, 265.81 ns |
+| error per comparison (%) | +0.3841 +0.2833 +0.2033 +0.1463 +0.1199 +0.0977 | +0.4612 +0.2844 +0.1545 +0.0820 |
+| model from the same start (%) | +0.3781 +0.2696 +0.1920 +0.1354 +0.0944 +0.0658 | +0.3340 +0.2029 +0.1240 +0.0767 |
+| static error | +0.0564 % (extrapolated by -0.0413 %) | -0.0506 % (extrapolated by -0.1326 %) |
+| VCTRL ripple, spur | 139.68 µV, -34.27 dBc | 161.33 µV, -31.85 dBc |
+| locked | 1 | 0 |
+| CPU of the run / bench | 1036 / 1209 s | 1204 / 1381 s |
 
-![settling run at tt](settling_tt.png)
+![settling run at tt (schematic with the fitted oscillator; plotted from the loop bench run of run B on 893aec9, before the restarts)](settling_tt.png)
 
 ## Whole transistor run
 
@@ -171,20 +182,20 @@ curve. `response_ok` is 1 when every whole DIV period counts 16 and VCTRL falls 
 The IP's power is taken with the oscillator near 4.0 GHz, the logic not included (the flow bench
 that gives the logic's power is not built yet).
 
-Figures from the whole bench in the sign-off run of revision 15ee17b on a clean clone (schematic). At ff the converter run that sets the holds stopped with "Timestep too small", so the whole transistor run did not start there.
+Figures from the whole bench in run C of the Results (schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| CKOUT over the run | 4.0801 GHz | 4.0819 GHz | no run |
-| DIV counts | 16 16 16 16 16 16 16 16 16 16 16 16 | 16 16 16 16 16 16 16 16 16 16 16 16 | no run |
-| change of VY over the Y phase, transistors / model | -6.219 / -8.105 mV | -8.775 / -7.631 mV | no run |
-| agreement | 23.26 % | 14.99 % | no run |
-| VCTRL after the Y phase | -0.928 mV | -1.208 mV | no run |
-| VBC first / last REF period | 440.95 / 441.16 mV | 445.72 / 445.91 mV | no run |
-| VBN first / last REF period | 258.03 / 257.75 mV | 260.11 / 259.73 mV | no run |
-| power | 0.3973 mW | 0.4334 mW | no run |
-| response_ok | 1 | 1 | no run |
-| CPU of the run / bench | 1322 / 1611 s | 1091 / 1385 s | 352 s (bench) |
+| CKOUT over the run | 4.0809 GHz | 4.0851 GHz | 4.0478 GHz |
+| DIV counts | 16 16 16 16 16 16 16 16 16 16 16 16 | 16 16 16 16 16 16 16 16 16 16 16 16 | 16 16 16 16 16 16 16 16 16 16 16 16 |
+| change of VY over the Y phase, transistors / model | -6.306 / -8.108 mV | -9.022 / -7.636 mV | -2.149 / -8.352 mV |
+| agreement | 22.23 % | 18.15 % | 74.27 % |
+| VCTRL after the Y phase | -0.942 mV | -1.249 mV | -0.259 mV |
+| VBC first / last REF period | 440.95 / 441.16 mV | 445.72 / 445.91 mV | 454.28 / 454.49 mV |
+| VBN first / last REF period | 258.03 / 257.75 mV | 260.11 / 259.73 mV | 257.02 / 256.81 mV |
+| power | 0.3973 mW | 0.4335 mW | 0.3823 mW |
+| response_ok | 1 | 1 | 1 |
+| CPU of the bench | 1403 s | 1117 s | 1764 s |
 
 Three faults of the earlier runs were found and mended on the way to these figures. An open band
 switch's bottom plate floated, was pumped below VSS by the ring's swing and loaded the ring less and
@@ -194,12 +205,15 @@ difference of two shares, so vco_bias now carries 2 pF on each, which leaves a d
 over 28 ns and keeps the bias's cold start within the logic's wait. The band runs that fit the
 oscillator lacked the wire loads of the ring's port nets, which made the fit 1.7 % fast.
 
-At tt the run still corrects VY by about three quarters of the model's step. VX, which no
+At ff the ring runs 1.2 % fast where the fitted curve gives 2 % at the preset VCTRL, and VY moves
+a quarter of the model's step, which the row's 74.27 % reflects; the fit of the band run and the
+ring inside the core disagree there, and the row stays open. At tt the run still corrects VY by
+about three quarters of the model's step. VX, which no
 redistribution touches in Y, follows about 0.28 of every step of VY through the OTA's input
 capacitance (512 fins a side against 100 fF holds), and the first Y conversion from the preset
 moves VY further than the following ones. Neither is in the model, and the row stays open.
 
-![whole transistor run at tt, 12 REF cycles](lock_transient.png)
+![whole transistor run at tt, 12 REF cycles (schematic; `signoff sim` of the whole bench on 8b1dfd3, whose figures equal run C's)](lock_transient.png)
 
 ## Model
 
@@ -227,19 +241,22 @@ last STEP release. At M = 12 the bench then writes M = 13, and `relock_us` runs 
 until the oscillator stays within 0.5 % of 3.25 GHz. The Python model's figures are printed beside
 each M. It has no zero, so its margin differs by a degree or two.
 
-Figures from the model bench in the sign-off run of revision 15ee17b on a clean clone (model, fitted at each corner to schematic block runs). Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
+Figures from the model bench in run C of the Results (model, fitted at each corner to schematic block runs). Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
 
 | M | tt | ss | ff |
 |---|---|---|---|
-| 10 | band 6, TRIM 17: 0.811 MHz, 82.4° (Python 0.811 MHz, 83.7°) | band 3, TRIM 16: 0.820 MHz, 85.4° (Python 0.820 MHz, 83.6°) | band 7, TRIM 12: 0.757 MHz, 81.1° (Python 0.756 MHz, 84.1°) |
-| 11 | band 5, TRIM 15: 0.724 MHz, 83.2° (Python 0.724 MHz, 84.4°) | band 2, TRIM 15: 0.803 MHz, 85.5° (Python 0.803 MHz, 83.8°) | band 7, TRIM 14: 0.845 MHz, 80.0° (Python 0.844 MHz, 83.4°) |
-| 12 | band 4, TRIM 16: 0.777 MHz, 82.7° (Python 0.777 MHz, 83.9°) | band 2, TRIM 15: 0.731 MHz, 86.0° (Python 0.730 MHz, 84.3°) | band 6, TRIM 13: 0.781 MHz, 80.8° (Python 0.780 MHz, 83.9°) |
-| 13 | band 4, TRIM 15: 0.694 MHz, 83.5° (Python 0.694 MHz, 84.6°) | band 1, TRIM 13: 0.719 MHz, 86.0° (Python 0.719 MHz, 84.4°) | band 5, TRIM 14: 0.848 MHz, 80.0° (Python 0.847 MHz, 83.4°) |
-| 14 | band 3, TRIM 15: 0.738 MHz, 83.1° (Python 0.738 MHz, 84.2°) | band 1, TRIM 15: 0.762 MHz, 85.8° (Python 0.762 MHz, 84.1°) | band 4, TRIM 13: 0.792 MHz, 80.6° (Python 0.791 MHz, 83.9°) |
-| 15 | band 3, TRIM 17: 0.800 MHz, 82.5° (Python 0.800 MHz, 83.8°) | band 1, TRIM 15: 0.704 MHz, 86.1° (Python 0.704 MHz, 84.5°) | band 4, TRIM 13: 0.770 MHz, 80.9° (Python 0.769 MHz, 84.0°) |
-| 16 | band 2, TRIM 15: 0.730 MHz, 83.1° (Python 0.730 MHz, 84.3°) | band 0, TRIM 16: 0.809 MHz, 85.5° (Python 0.809 MHz, 83.7°) | band 3, TRIM 12: 0.739 MHz, 81.3° (Python 0.738 MHz, 84.3°) |
-| relock 12 to 13 | 0.5214 µs, band 4 to 4 | 0.5378 µs, band 2 to 1 | 0.2904 µs, band 6 to 5 |
-| bench CPU | 618 s | 582 s | 1133 s |
+| 10 | band 6, TRIM 16: 0.763 MHz, 82.8° (Python 0.762 MHz, 84.1°) | band 3, TRIM 15: 0.768 MHz, 85.7° (Python 0.768 MHz, 84.0°) | band 7, TRIM 13: 0.817 MHz, 80.3° (Python 0.816 MHz, 83.7°) |
+| 11 | band 5, TRIM 15: 0.723 MHz, 83.2° (Python 0.723 MHz, 84.4°) | band 2, TRIM 15: 0.803 MHz, 85.5° (Python 0.803 MHz, 83.8°) | band 7, TRIM 15: 0.906 MHz, 79.3° (Python 0.904 MHz, 83.0°) |
+| 12 | band 4, TRIM 16: 0.776 MHz, 82.7° (Python 0.776 MHz, 84.0°) | band 2, TRIM 16: 0.778 MHz, 85.7° (Python 0.778 MHz, 84.0°) | band 6, TRIM 13: 0.780 MHz, 80.8° (Python 0.779 MHz, 84.0°) |
+| 13 | band 4, TRIM 17: 0.784 MHz, 82.6° (Python 0.784 MHz, 83.9°) | band 1, TRIM 15: 0.829 MHz, 85.4° (Python 0.829 MHz, 83.5°) | band 5, TRIM 13: 0.787 MHz, 80.7° (Python 0.786 MHz, 83.9°) |
+| 14 | band 3, TRIM 16: 0.787 MHz, 82.6° (Python 0.787 MHz, 83.9°) | band 1, TRIM 14: 0.711 MHz, 86.1° (Python 0.711 MHz, 84.5°) | band 4, TRIM 14: 0.852 MHz, 79.9° (Python 0.851 MHz, 83.4°) |
+| 15 | band 3, TRIM 15: 0.705 MHz, 83.4° (Python 0.705 MHz, 84.5°) | band 1, TRIM 15: 0.703 MHz, 86.1° (Python 0.703 MHz, 84.5°) | band 4, TRIM 14: 0.827 MHz, 80.2° (Python 0.826 MHz, 83.6°) |
+| 16 | band 2, TRIM 15: 0.729 MHz, 83.1° (Python 0.729 MHz, 84.3°) | band 0, TRIM 16: 0.809 MHz, 85.5° (Python 0.809 MHz, 83.7°) | band 3, TRIM 14: 0.860 MHz, 79.8° (Python 0.858 MHz, 83.3°) |
+| relock 12 to 13 | 0.5542 µs, band 4 to 4 | 0.5102 µs, band 2 to 1 | 0.2905 µs, band 6 to 5 |
+| bench CPU | 505 s | 490 s | 784 s |
+
+The trim's toggles now leave an uncounted gap after each on window (see Logic). Before it, the
+model bench at ff ended M = 11 on TRIM 17 with 1.026 MHz, over the limit.
 
 ## Mismatch
 
@@ -256,7 +273,7 @@ redistribution extrapolated by the nominal share. A DC servo around the OTA alon
 Vos, and the error is (dV + Vos)/G, G being the seed's V·T/(T − τ). Each seed's error is printed and
 judged.
 
-Figures from the mismatch bench in the same sign-off run (schematic, tt, 1317 CPU-seconds for the bench). The worst seed is 1597 at −0.2806 %, against the 1 % limit.
+Figures from the mismatch bench in run C of the Results (schematic, tt, 1110 CPU-seconds for the bench). The worst seed is 1597 at −0.2806 %, against the 1 % limit.
 
 | seed | dV (mV) | Vos (mV) | hold (V) | Ic (µA) | error (%) |
 |---|---|---|---|---|---|
@@ -298,12 +315,12 @@ a move from 16 to 8 threw VCTRL 0.16 V, out of the logic bench plant's tuning ra
 Icarus, and its reset test in Icarus counts unknown outputs after reset. Both run as the bench
 `logic` (RTL, no corner applies).
 
-| figure | result (logic bench in the same sign-off run, RTL) |
+| figure | result (logic bench in run C of the Results, RTL) |
 |---|---|
 | failures | 0 |
 | cases | 21 |
 | reset_unknowns | 0 |
-| CPU | 61 s |
+| CPU | 59.2 s (run D) |
 
 ## Changes from the original design
 
@@ -334,7 +351,7 @@ vt_sigma·√(2/n), vt_sigma being a two-fin device's).
 | deck | first loop (tt) | before the sequencer's redraw | now |
 |---|---|---|---|
 | whole core (every analog block) | 44 CPU-s a nanosecond (4 ns trial) | 28 CPU-s a nanosecond (whole bench, 1 360 s for 48 ns, sign-off run of 5493c9c) | 27.5 CPU-s a nanosecond in the sign-off run of 15ee17b (1 322 s for 48 ns, eight jobs on eight cores); 21.6 in a run alone on the same tree (1 037 s) |
-| converter side (bias, DAC, sequencer, converter, OTA, fitted oscillator) | 5 to 9 CPU-s a nanosecond without the OTA's arrays, 22 with them | 5.5 CPU-s a nanosecond (settling run, 1 754 s for 320 ns, same run) | 3.3 CPU-s a nanosecond in run A (settling run at ss, 1 522 s for 456 ns, eight jobs on eight cores); 2.14 in a 68 ns settling deck run alone at tt against 3.72 for the sequencer before its redraw |
+| converter side (bias, DAC, sequencer, converter, OTA, fitted oscillator) | 5 to 9 CPU-s a nanosecond without the OTA's arrays, 22 with them | 5.5 CPU-s a nanosecond (settling run, 1 754 s for 320 ns, same run) | 3.3 CPU-s a nanosecond in the sign-off run of 15ee17b (settling run at ss, 1 522 s for 456 ns, eight jobs on eight cores); 2.14 in a 68 ns settling deck run alone at tt against 3.72 for the sequencer before its redraw |
 
 Both loop decks start from an operating point in which `.ic` holds the state nodes: the settled
 bias's switched-capacitor and clock-phase nodes (taken at the REF level of time zero), the holds,
