@@ -158,10 +158,16 @@ def amplifier_balance(corner, state, vctrl, hold):
     return {"xota.x": run.values["gate"], "xota.xc": run.values["gate"]}
 
 
+def settle_values(oscillator, **reference):
+    """.param values of the settling deck: the fitted oscillator, M, the trim code and REF's phase."""
+    values = dict(oscillator, mdiv=MDIV, **reference)
+    values.update((name, level) for name, level in codes(0).items() if name.startswith("t"))
+    return values
+
+
 def preset_lines(corner, state, oscillator, vctrl, hold):
     """Parameters and .ic lines of the settling deck from a preset Y phase."""
-    values = dict(oscillator, mdiv=MDIV, phase0=PHASE0, refhigh=1, refdelay=0.5 / corner.fref)
-    values.update((name, level) for name, level in codes(0).items() if name.startswith("t"))
+    values = settle_values(oscillator, phase0=PHASE0, refhigh=1, refdelay=0.5 / corner.fref)
     preset = converter_preset(corner, state, vctrl, hold, "", "xconv.")
     preset.update({"divb": corner.vdd, "div": 0.0})
     return params_lines(values) + [f".include {DECKS / 'loop_settle.sp'}"] + ic_lines(preset) + [TRAN]
@@ -250,9 +256,9 @@ def settling_run(corner, params, state):
             deck, begun = restart_deck(corner, oscillator, run.values["states"][-1]), upto
             continue
         whole = max(int(np.floor(stall / period - 0.5)), 0)
-        print(f"settling run: stalled at {(begun * period + stall) * 1e9:.2f} ns ({name}); restarting from "
-              f"REF cycle {begun + whole} with gear to cycle {begun + int(np.floor(stall / period)) + 2}")
         gear_until = begun + int(np.floor(stall / period)) + 2
+        print(f"settling run: stalled at {(begun * period + stall) * 1e9:.2f} ns ({name}); restarting from "
+              f"REF cycle {begun + whole} with gear to cycle {gear_until}")
         if whole >= 1:
             inside = run.data["time"] <= whole * period * (1 + 1e-12)
             run.data = {key: values[inside] for key, values in run.data.items()}
@@ -270,9 +276,9 @@ def piece_run(corner, name, deck, cycles, period, limit, stops):
     """
     waves = ["v(phase)", "v(phy)", "v(vctrl)", "v(xconv.vx)", "v(xconv.vy)", "v(div)", "v(ref)"]
     folder = corner.folder
+    # spice.run clears the run's own .dat and .log; the states file is this function's
     data, states = folder / f"{name}.dat", folder / f"{name}_states.dat"
-    for stale in (data, states):
-        stale.unlink(missing_ok=True)
+    states.unlink(missing_ok=True)
     body = "\n".join(deck + [f".tran {period:.6e} {cycles * period:.6e} 0 {limit}"])
     analysis = "\n".join(stops + ["run", f"wrdata {data} " + " ".join(waves), "linearize", f"wrdata {states} all"])
     stall = None
@@ -300,8 +306,7 @@ SOURCE_NODES = {"time", "vdd", "vbench", "refsrc", "ens", "t4s", "t3s", "t2s", "
 
 def restart_deck(corner, oscillator, levels):
     """Deck of a run that starts on a REF rising edge from the node voltages held there."""
-    values = dict(oscillator, mdiv=MDIV, refhigh=0, refdelay=0)
-    values.update((name, level) for name, level in codes(0).items() if name.startswith("t"))
+    values = settle_values(oscillator, refhigh=0, refdelay=0)
     nodes = {name: level for name, level in levels.items()
              if "#" not in name and name.lower() not in SOURCE_NODES}
     return (params_lines(values) + [f".param phase0={levels['phase']:.12g}",
