@@ -1,6 +1,6 @@
 import sys
 
-from celfvc import currents, measure, spice
+from celfvc import currents, measure, shared, spice
 
 TRIM = 16
 ENABLE = 1e-9
@@ -27,6 +27,9 @@ HOT = 125.0
 ATTEMPTS = (("20p", "1e-17"), ("10p", "1e-17"), ("5p", "1e-18"))
 # the temperature runs read a mean current only, and a longer step limit halves their cost
 COARSE = (("40p", "1e-17"),) + ATTEMPTS
+# the settled state at a 100 ps limit is within 2 uV and 20 ppm of Ic of the 20 ps run's, at two
+# thirds of its cost (ff)
+SETTLED = (("100p", "1e-17"),) + ATTEMPTS
 # With EN low at -40 C the off unit stacks leave nodes set by leakage alone, and the
 # operating point needs more Newton iterations than the default to find them.
 ITERATIONS = ".option itl1=2000 itl2=2000"
@@ -193,6 +196,11 @@ def bias_nodes(netlist):
 
 
 def settled(corner, trim=16):
+    """settled_run(), once a corner in a sign-off run."""
+    return shared.computed(corner, "bias_settled", lambda: settled_run(corner, trim), (trim,))
+
+
+def settled_run(corner, trim):
     """Settled node voltages of cgm_bias and the charging current at trim, after a cold start.
 
     Ports come as VBN, VBP, VBC and VPRE, the nodes inside cgm_bias by their own names
@@ -203,7 +211,8 @@ def settled(corner, trim=16):
     period = 1.0 / corner.fref
     save = ["i(vic)"] + [f"v({node})" for node in STATE]
     save += [f"v(xbias.{node})" for node in bias_nodes(corner.netlist)]
-    result = simulate(corner, "bias_settled", common(period) + charging(trim), SETTLED_END, save)
+    result = simulate(corner, "bias_settled", common(period) + charging(trim), SETTLED_END, save,
+                      attempts=SETTLED)
     t = result["time"]
     state = {}
     for name, values in result.data.items():

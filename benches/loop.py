@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import bias, converter, ota, vco
-from celfvc import currents, holds, measure, model, spice
+from celfvc import currents, holds, measure, model, shared, spice
 from celfvc.spice import ic_lines, params_lines
 
 MDIV = int(float(os.environ.get("SIGNOFF_MDIV", "16")))
@@ -32,7 +32,6 @@ POWER_FROM = 2e-9
 DECKS = Path(__file__).resolve().parent
 CORE = ["spice/vco_ring.sp", "spice/divider.sp", "spice/fll_core.sp"]
 TRAN = ".option method=trap chgtol=1e-17 gminsteps=200"
-RESTART_TRAN = ".option method=trap chgtol=1e-18 gminsteps=200"
 GEAR_TRAN = ".option method=gear chgtol=1e-18 gminsteps=200"
 
 
@@ -104,18 +103,21 @@ def characterise(corner):
     print(f"bias: VBN {state['VBN']:.4f} V, VBC {state['VBC']:.4f} V, VPRE {state['VPRE']:.4f} V, "
           f"Ic {state['ic_a'] * 1e6:.3f} uA at TRIM {TRIM}, {state['cpu_s']:.0f} s CPU")
 
-    band, oscillator = fit_oscillator(corner, state)
+    nodes = (sorted(bias_nodes(state).items()), state["ic_a"])
+    band, oscillator = shared.computed(corner, "loop_oscillator", lambda: fit_oscillator(corner, state), (MDIV, nodes))
     print(f"oscillator: band {band}, {oscillator['f0'] / 1e9:.4f} GHz at VCTRL {oscillator['v0']:.4f} V, "
           f"K_vco/f {oscillator['kv1']:.3f} /V (transistor ring, quadratic fit)")
 
     estimate = state["ic_a"] * (period - TAU_GUESS) / (C1 * corner.params["cscale"])
     levels = {"vbn": state["VBN"], "vbc": state["VBC"], "vpre": state["VPRE"], "cpu_s": 0.0}
-    amp = ota.characterise(corner, estimate, levels)
+    amp = shared.computed(corner, "loop_amplifier", lambda: ota.characterise(corner, estimate, levels),
+                          (estimate, levels))
     print(f"ota: gain {20 * np.log10(amp['gain']):.1f} dB, offset {amp['offset_v'] * 1e3:.3f} mV at "
           f"{estimate:.3f} V, gm1/Cc {amp['gm_over_cc']:.4g} /s, zero {amp['zero_hz'] / 1e6:.1f} MHz, "
           f"{amp['cpu_s']:.0f} s CPU")
 
-    conv = converter_hold(corner, state, oscillator, estimate)
+    conv = shared.computed(corner, "loop_converter", lambda: converter_hold(corner, state, oscillator, estimate),
+                           (MDIV, nodes, oscillator, estimate))
     print(f"converter: hold {conv['hold_v']:.4f} V at equal periods, tau {conv['tau_s'] * 1e9:.3f} ns, "
           f"gain {conv['gain_v']:.4f} V per unit dT/T (one Y phase of the settling deck at lock, "
           f"{conv['cpu_s']:.0f} s CPU)")
@@ -228,7 +230,7 @@ def settling_run(corner, params, state):
     A stalled run is restarted on the last REF rising edge at least half a period before the
     stall, from every node voltage that it held there and with the oscillator's phase carried in
     phase0. The restart runs with gear to two REF edges past the stall and then goes on with trap
-    at a charge tolerance of 1e-18; the pieces are joined on one time axis.
+    as before; the pieces are joined on one time axis.
     """
     hold = model.lock_hold(params)
     vctrl = params.vctrl_for((1 + SETTLE_ERROR) * MDIV * params.fref)
@@ -244,7 +246,7 @@ def settling_run(corner, params, state):
     deck, begun, gear_until, pieces, cpu = preset_lines(corner, state, oscillator, vctrl, hold), 0, 0, [], 0.0
     for attempt in range(RESTARTS + 1):
         name = "settle" if attempt == 0 else f"settle_restart_{attempt}"
-        option = TRAN if attempt == 0 else GEAR_TRAN if begun < gear_until else RESTART_TRAN
+        option = GEAR_TRAN if begun < gear_until else TRAN
         upto = min(gear_until, cycles) if begun < gear_until else cycles
         run, stall = piece_run(corner, name, [option if line == TRAN else line for line in deck],
                                upto - begun, period, "20p" if option == GEAR_TRAN else "50p", stops)
