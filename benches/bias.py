@@ -13,8 +13,13 @@ SECOND = (249e-9, 261e-9)
 HOLD_HIGH = 262e-9
 THIRD = (269e-9, 281e-9)
 END = 281e-9
-# the temperature runs and settled() start cold as well and read their last periods
-SETTLED_END = 241e-9
+# the temperature runs and settled() start cold as well and read their last periods. settled()
+# ends SETTLED_PHASE after a rising edge of REF, where the decks that take its state start: a
+# state taken 1 ns after the edge kicked the servo's output by 2.3 mV at tt. At 241 ns Ic was
+# still 0.36 % below its final value at tt, and at 400 ns 0.005 %.
+SETTLED_PHASE = 0.2e-9
+SETTLED_END = 400e-9 + SETTLED_PHASE
+SETTLED_DRIFT = 5e-4
 TEMPERATURE_END = 241e-9
 HEADROOM = 0.125
 LOAD_OHMS = 1e3
@@ -27,9 +32,6 @@ HOT = 125.0
 ATTEMPTS = (("20p", "1e-17"), ("10p", "1e-17"), ("5p", "1e-18"))
 # the temperature runs read a mean current only, and a longer step limit halves their cost
 COARSE = (("40p", "1e-17"),) + ATTEMPTS
-# the settled state at a 100 ps limit is within 2 uV and 20 ppm of Ic of the 20 ps run's, at two
-# thirds of its cost (ff)
-SETTLED = (("100p", "1e-17"),) + ATTEMPTS
 # With EN low at -40 C the off unit stacks leave nodes set by leakage alone, and the
 # operating point needs more Newton iterations than the default to find them.
 ITERATIONS = ".option itl1=2000 itl2=2000"
@@ -204,15 +206,14 @@ def settled_run(corner, trim):
     """Settled node voltages of cgm_bias and the charging current at trim, after a cold start.
 
     Ports come as VBN, VBP, VBC and VPRE, the nodes inside cgm_bias by their own names
-    (xs, x2, vbci, ...), and the current into 0.42 V as ic_a. The run ends on a whole REF
-    period, so the switched-capacitor nodes are taken at the phase that a bench starting
-    with the same REF source has at t = 0.
+    (xs, x2, vbci, ...), and the current into 0.42 V as ic_a. The run ends SETTLED_PHASE after
+    a rising edge of REF, so a deck that starts with REF high and lets it fall SETTLED_PHASE
+    before half a period takes the switched-capacitor nodes at their own phase.
     """
     period = 1.0 / corner.fref
     save = ["i(vic)"] + [f"v({node})" for node in STATE]
     save += [f"v(xbias.{node})" for node in bias_nodes(corner.netlist)]
-    result = simulate(corner, "bias_settled", common(period) + charging(trim), SETTLED_END, save,
-                      attempts=SETTLED)
+    result = simulate(corner, "bias_settled", common(period) + charging(trim), SETTLED_END, save)
     t = result["time"]
     state = {}
     for name, values in result.data.items():
@@ -230,6 +231,9 @@ def settled_run(corner, trim):
     means = currents.period_means(t, result["v(vbc)"], period, *window)
     if abs(means[-1] - means[0]) > SETTLE_TOLERANCE * abs(means[-1]):
         raise measure.MeasurementError(f"VBC still moves from {means[0]:.4f} to {means[-1]:.4f} V")
+    means = currents.period_means(t, result["i(vic)"], period, *window)
+    if abs(means[-1] - means[0]) > SETTLED_DRIFT * abs(means[-1]):
+        raise measure.MeasurementError(f"Ic still moves from {means[0] * 1e6:.4f} to {means[-1] * 1e6:.4f} uA")
     state["cpu_s"] = result.cpu_s
     return state
 

@@ -22,6 +22,7 @@ SETTLE_MARGIN = 4
 SETTLE_COMPARISONS = 5
 RESTARTS = 24
 WHOLE_CYCLES = int(os.environ.get("CELFVC_WHOLE_CYCLES", "12"))
+WHOLE_LIMITS = ("5p", "4p")
 C1 = 120e-15
 C2 = 100e-15
 TAU_GUESS = 0.6e-9
@@ -32,11 +33,31 @@ POWER_FROM = 2e-9
 DECKS = Path(__file__).resolve().parent
 CORE = ["spice/vco_ring.sp", "spice/divider.sp", "spice/fll_core.sp"]
 TRAN = ".option method=trap chgtol=1e-17 gminsteps=200"
+RESTART_TRAN = ".option method=trap chgtol=1e-18 gminsteps=200"
 GEAR_TRAN = ".option method=gear chgtol=1e-18 gminsteps=200"
+# Newton iterations a step of the operating point, where the default lets source stepping fail
+ITERATIONS = " itl1=1000 itl2=1000"
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def run_deck(corner, name, body, **options):
+    """spice.run of a deck with a TRAN or GEAR_TRAN line, repeated once with more Newton iterations
+    where its operating point was not found.
+
+    With every state node held by .ic, the operating point at ff now and then fails in gmin and
+    source stepping alike, and succeeds in source stepping with more iterations a step.
+    """
+    try:
+        return spice.run(corner, name, body, **options)
+    except spice.SimulationError:
+        if "operating point could not be simulated" not in (corner.folder / f"{name}.log").read_text():
+            raise
+    print(f"{name}: no operating point; repeating with{ITERATIONS}")
+    lines = [line + ITERATIONS if line in (TRAN, RESTART_TRAN, GEAR_TRAN) else line for line in body.split("\n")]
+    return spice.run(corner, name, "\n".join(lines), **options)
 
 
 def codes(band):
@@ -118,6 +139,8 @@ def characterise(corner):
 
     conv = shared.computed(corner, "loop_converter", lambda: converter_hold(corner, state, oscillator, estimate),
                            (MDIV, nodes, oscillator, estimate))
+    print("converter: C1 before each redistribution of the Y phase (mV): "
+          + " ".join(f"{value * 1e3:.2f}" for value in conv["ramps_v"]) + f"; VY {conv['vy_v'] * 1e3:.2f} mV at its end")
     print(f"converter: hold {conv['hold_v']:.4f} V at equal periods, tau {conv['tau_s'] * 1e9:.3f} ns, "
           f"gain {conv['gain_v']:.4f} V per unit dT/T (one Y phase of the settling deck at lock, "
           f"{conv['cpu_s']:.0f} s CPU)")
@@ -160,6 +183,11 @@ def amplifier_balance(corner, state, vctrl, hold):
     return {"xota.x": run.values["gate"], "xota.xc": run.values["gate"]}
 
 
+def reference_delay(corner):
+    """The first fall of REF in a deck that starts from the settled bias's state."""
+    return 0.5 / corner.fref - bias.SETTLED_PHASE
+
+
 def settle_values(oscillator, **reference):
     """.param values of the settling deck: the fitted oscillator, M, the trim code and REF's phase."""
     values = dict(oscillator, mdiv=MDIV, **reference)
@@ -169,7 +197,7 @@ def settle_values(oscillator, **reference):
 
 def preset_lines(corner, state, oscillator, vctrl, hold):
     """Parameters and .ic lines of the settling deck from a preset Y phase."""
-    values = settle_values(oscillator, phase0=PHASE0, refhigh=1, refdelay=0.5 / corner.fref)
+    values = settle_values(oscillator, phase0=PHASE0, refhigh=1, refdelay=reference_delay(corner))
     preset = converter_preset(corner, state, vctrl, hold, "", "xconv.")
     preset.update({"divb": corner.vdd, "div": 0.0})
     return params_lines(values) + [f".include {DECKS / 'loop_settle.sp'}"] + ic_lines(preset) + [TRAN]
@@ -193,22 +221,39 @@ def converter_hold(corner, state, oscillator, estimate):
     fit = model.Params(fref=corner.fref, mdiv=MDIV, vdd=corner.vdd, **oscillator)
     vctrl = fit.vctrl_for(MDIV * corner.fref)
     stop = (PHASE0 / MDIV + model.Params.conversions + 0.5) * period
-    body = "\n".join(preset_lines(corner, state, oscillator, vctrl, estimate) + [f".tran 10p {stop:.6e} 0 50p"])
-    run = spice.run(corner, "converter_hold", body, save=["v(phy)", "v(xconv.vy)", "v(xconv.int)"],
-                    includes=["spice/fll_core.sp"])
+    deck = preset_lines(corner, state, oscillator, vctrl, estimate) + [f".tran 10p {stop:.6e} 0 50p"]
+    # Newton stalls at a DIV edge now and then under trap, as in the settling run; gear goes through
+    for option in (TRAN, GEAR_TRAN):
+        body = "\n".join(option if line == TRAN else line for line in deck)
+        try:
+            run = run_deck(corner, "converter_hold", body,
+                           save=["v(phy)", "v(xconv.vy)", "v(xconv.int)", "v(xconv.rdy)", "v(xconv.xfvc.ramp)"],
+                           includes=["spice/fll_core.sp"])
+            break
+        except spice.SimulationError as error:
+            if option == GEAR_TRAN or "Timestep too small" not in str(error):
+                raise
+            print(f"converter_hold: stalled under trap, {error.cpu_s:.0f} s CPU; repeating with gear")
     t = run["time"]
     level = corner.vdd / 2
     ends = measure.crossings(t, run["v(phy)"], level, edge="fall")
     if ends.size == 0:
         raise measure.MeasurementError("the Y phase of the converter run did not end")
-    hold = float(np.interp(ends[0], t, run["v(xconv.vy)"]))
+    # VY starts from an estimate and is still a few millivolts from its level when the phase ends,
+    # so the hold is C1's last ramp, where VY would settle at this period
+    ramps = holds.ramp_ends(t, run["v(xconv.xfvc.ramp)"], run["v(xconv.rdy)"], level, 0.0, ends[0])
+    if ramps.size < model.Params.conversions - 1:
+        raise measure.MeasurementError(f"{ramps.size} redistributions in the Y phase, "
+                                       f"{model.Params.conversions - 1} expected")
+    hold = float(ramps[-1])
     lows = holds.pulses(t, corner.vdd - run["v(xconv.int)"], level)
     # the last redistribution's pulse may run on into the X phase, so seven must be whole
     if lows.shape[0] < model.Params.conversions - 1:
         raise measure.MeasurementError(f"{lows.shape[0]} whole INT pulses in the Y phase, "
                                        f"{model.Params.conversions - 1} expected")
     tau = float(np.mean(np.diff(lows, axis=1)))
-    return {"hold_v": hold, "tau_s": tau, "tau1_s": tau / 2, "gain_v": hold * period / (period - tau),
+    return {"hold_v": hold, "vy_v": float(np.interp(ends[0], t, run["v(xconv.vy)"])), "ramps_v": ramps.tolist(),
+            "tau_s": tau, "tau1_s": tau / 2, "gain_v": hold * period / (period - tau),
             "cpu_s": run.cpu_s}
 
 
@@ -230,7 +275,8 @@ def settling_run(corner, params, state):
     A stalled run is restarted on the last REF rising edge at least half a period before the
     stall, from every node voltage that it held there and with the oscillator's phase carried in
     phase0. The restart runs with gear to two REF edges past the stall and then goes on with trap
-    as before; the pieces are joined on one time axis.
+    at a charge tolerance of 1e-18, where the settling run at ff stalled four times in 376 ns
+    against ten times in 226 ns at 1e-17; the pieces are joined on one time axis.
     """
     hold = model.lock_hold(params)
     vctrl = params.vctrl_for((1 + SETTLE_ERROR) * MDIV * params.fref)
@@ -246,7 +292,7 @@ def settling_run(corner, params, state):
     deck, begun, gear_until, pieces, cpu = preset_lines(corner, state, oscillator, vctrl, hold), 0, 0, [], 0.0
     for attempt in range(RESTARTS + 1):
         name = "settle" if attempt == 0 else f"settle_restart_{attempt}"
-        option = GEAR_TRAN if begun < gear_until else TRAN
+        option = TRAN if attempt == 0 else GEAR_TRAN if begun < gear_until else RESTART_TRAN
         upto = min(gear_until, cycles) if begun < gear_until else cycles
         run, stall = piece_run(corner, name, [option if line == TRAN else line for line in deck],
                                upto - begun, period, "20p" if option == GEAR_TRAN else "50p", stops)
@@ -285,7 +331,7 @@ def piece_run(corner, name, deck, cycles, period, limit, stops):
     analysis = "\n".join(stops + ["run", f"wrdata {data} " + " ".join(waves), "linearize", f"wrdata {states} all"])
     stall = None
     try:
-        run = spice.run(corner, name, body, includes=["spice/fll_core.sp"], analysis=analysis, may_stop=True)
+        run = run_deck(corner, name, body, includes=["spice/fll_core.sp"], analysis=analysis, may_stop=True)
     except spice.SimulationError as error:
         if "Timestep too small" not in str(error) or not data.exists() or not states.exists():
             raise
@@ -443,13 +489,24 @@ def whole_run(corner, params, band, state):
     preset.update(divider)
     print(f"divider: {len(divider)} nodes preset from its state after reset, {divider_cpu:.0f} s CPU")
     stop = WHOLE_CYCLES * params.period
-    body = "\n".join(params_lines(values) + [f".include {DECKS / 'loop_whole.sp'}"] + ic_lines(preset) + [
-        TRAN, f".tran 2p {stop:.6e} 0 5p"])
     print(f"whole transistor run: {WHOLE_CYCLES} REF cycles from a preset Y phase, band {band}, "
           f"VCTRL {vctrl:.4f} V (oscillator {STEP_ERROR * 100:+.0f} %), holds {hold:.4f} V")
     waves = ["v(vctrl)", "v(phy)", "v(div)", "v(ckout)", "v(xdut.xclock.ckd)", "v(xdut.xconv.vx)",
              "v(xdut.xconv.vy)", "i(vip)", "v(xdut.vbc)", "v(xdut.vbn)"]
-    return spice.run(corner, "whole", body, save=waves, includes=CORE)
+    # Newton stalls at a DIV edge now and then, as in the settling run, and the stall moves with
+    # the step limit, so a stalled run is repeated once at another
+    for limit in WHOLE_LIMITS:
+        body = "\n".join(params_lines(dict(values, refdelay=reference_delay(corner)))
+                         + [f".include {DECKS / 'loop_whole.sp'}"] + ic_lines(preset) + [
+            TRAN, f".tran 2p {stop:.6e} 0 {limit}"])
+        try:
+            name = "whole" if limit == WHOLE_LIMITS[0] else "whole_retry"
+            return run_deck(corner, name, body, save=waves, includes=CORE)
+        except spice.SimulationError as error:
+            if limit == WHOLE_LIMITS[-1] or "Timestep too small" not in str(error):
+                raise
+            print(f"whole transistor run: stalled at a step limit of {limit}, {error.cpu_s:.0f} s CPU; "
+                  "repeating at the next")
 
 
 def whole_figures(params, run):

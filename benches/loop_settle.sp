@@ -4,8 +4,8 @@
 vip vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* reference, 20 ps edges through two kit inverters: from the start it is high for the first half
-* period, as in the bias run whose state the .ic lines carry (refhigh 1, refdelay half a period);
+* reference, 20 ps edges through two kit inverters: from the start it is high until refdelay,
+* because the bias run whose state the .ic lines carry ends just after a rising edge (refhigh 1);
 * a run restarted on a rising edge rises at once (refhigh 0, refdelay 0)
 vrefsrc refsrc 0 pulse({vdd*refhigh} {vdd*(1-refhigh)} {refdelay} 20p 20p {0.5/fref-20p} {1/fref})
 xrefa 0 vbench refsrc refb INVx2_ASAP7_75t_L

@@ -5,9 +5,9 @@
 vip vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* reference, 20 ps edges through two kit inverters, high for the first half period as in the
-* bias run whose state the .ic lines carry
-vrefsrc refsrc 0 pulse({vdd} 0 {0.5/fref} 20p 20p {0.5/fref-20p} {1/fref})
+* reference, 20 ps edges through two kit inverters, high until refdelay because the bias run whose
+* state the .ic lines carry ends just after a rising edge
+vrefsrc refsrc 0 pulse({vdd} 0 {refdelay} 20p 20p {0.5/fref-20p} {1/fref})
 xrefa 0 vbench refsrc refb INVx2_ASAP7_75t_L
 xrefb 0 vbench refb ref INVx4_ASAP7_75t_L
 cwrefb refb 0 {cwire*cscale}

@@ -125,3 +125,16 @@ def static_error_pct(v_div, v_ref, gain):
     if gain <= 0:
         raise MeasurementError("gain must be positive")
     return (v_div - v_ref) / gain * 100
+
+
+def ramp_ends(t, ramp, redistribute, level, begin, end, guard=20e-12):
+    """C1's voltage just before each redistribution that starts between begin and end.
+
+    This is the level that the hold tends to after enough redistributions at the same period, and
+    it does not depend on how far the hold still is from it.
+    """
+    starts = crossings(t, redistribute, level, "rise")
+    starts = starts[(starts > begin) & (starts < end)]
+    if starts.size == 0:
+        raise MeasurementError("no redistribution starts in the window")
+    return np.array([value_at(t, ramp, start - guard) for start in starts])

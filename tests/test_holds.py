@@ -160,3 +160,38 @@ def test_shifted_moves_only_the_holds_preset():
     assert up[0] == ".ic v(vx)=0.42200 v(vy)=0.41200 v(xbias.vx)=0.1"
     assert up[1] == lines[1]
     assert shifted(lines, -0.002)[0].startswith(".ic v(vx)=0.41800 v(vy)=0.40800")
+
+
+def ramp_and_pulses(peaks, period=4e-9):
+    """C1 ramps to each peak, RD rises 0.1 ns after the peak and C1 is then shared and cleared."""
+    t = np.arange(0.0, period * len(peaks), 1e-12)
+    ramp = np.zeros_like(t)
+    rd = np.zeros_like(t)
+    for index, peak in enumerate(peaks):
+        start = index * period
+        rising = (t >= start) & (t < start + 3e-9)
+        ramp[rising] = peak * (t[rising] - start) / 3e-9
+        held = (t >= start + 3e-9) & (t < start + 3.1e-9)
+        ramp[held] = peak
+        shared = (t >= start + 3.1e-9) & (t < start + 3.4e-9)
+        ramp[shared] = 0.5 * peak
+        rd[shared] = 0.7
+    return t, ramp, rd
+
+
+def test_ramp_ends_read_c1_before_each_redistribution():
+    t, ramp, rd = ramp_and_pulses([0.380, 0.390, 0.395])
+    levels = holds.ramp_ends(t, ramp, rd, 0.35, 0.0, t[-1])
+    assert levels == pytest.approx([0.380, 0.390, 0.395], abs=1e-4)
+
+
+def test_ramp_ends_keep_their_order_and_window():
+    t, ramp, rd = ramp_and_pulses([0.395, 0.380, 0.390])
+    levels = holds.ramp_ends(t, ramp, rd, 0.35, 4e-9, t[-1])
+    assert levels == pytest.approx([0.380, 0.390], abs=1e-4)
+
+
+def test_ramp_ends_without_a_redistribution_fail():
+    t, ramp, rd = ramp_and_pulses([0.380])
+    with pytest.raises(MeasurementError):
+        holds.ramp_ends(t, ramp, np.zeros_like(rd), 0.35, 0.0, t[-1])

@@ -74,3 +74,37 @@ def test_restart_deck_leaves_sources_and_internal_nodes_alone():
     assert "v(xconv.vx)=0.390000000" in ics and "v(ref)=0.000000000" in ics
     for name in ("vdd", "refsrc", "phase", "#", "time"):
         assert f"v({name}" not in ics
+
+
+class FailingOnce:
+    def __init__(self, folder, text):
+        self.folder, self.text, self.bodies = folder, text, []
+
+    def __call__(self, corner, name, body, **options):
+        self.bodies.append(body)
+        if len(self.bodies) == 1:
+            (self.folder / f"{name}.log").write_text(self.text)
+            raise loop.spice.SimulationError(f"{name}: ngspice failed")
+        return Result(name=name)
+
+
+class Folder:
+    def __init__(self, path):
+        self.folder = path
+
+
+def test_a_failed_operating_point_is_repeated_with_more_iterations(tmp_path, monkeypatch):
+    runner = FailingOnce(tmp_path, "Error: The operating point could not be simulated successfully.\n")
+    monkeypatch.setattr(loop.spice, "run", runner)
+    loop.run_deck(Folder(tmp_path), "settle", "\n".join(["r1 a 0 1k", loop.TRAN, ".tran 1p 1n"]))
+    assert len(runner.bodies) == 2
+    assert loop.TRAN + loop.ITERATIONS in runner.bodies[1].split("\n")
+    assert loop.TRAN in runner.bodies[0].split("\n")
+
+
+def test_a_stall_after_the_operating_point_is_not_repeated(tmp_path, monkeypatch):
+    runner = FailingOnce(tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 3.8e-08\n")
+    monkeypatch.setattr(loop.spice, "run", runner)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.run_deck(Folder(tmp_path), "settle", "\n".join([loop.TRAN, ".tran 1p 1n"]))
+    assert len(runner.bodies) == 1
