@@ -25,3 +25,12 @@ from every node voltage that it held there (written on a grid of one REF period 
 and with the oscillator's phase carried in phase0. The restart runs with gear to two REF edges
 past the stall and then goes on with trap at a charge tolerance of 1e-18. The pieces are joined
 on one time axis before the figures are taken.
+
+After a restart the run goes on at 1e-18 rather than at the first piece's 1e-17: at ff it then
+stalled four times in 376 ns, and at 1e-17 ten times in 226 ns, each stall costing two REF
+periods under gear.
+
+The converter's characterisation run (one Y phase of the same deck) and the whole transistor run
+stall the same way. The first is repeated with gear, which costs about 1.5 times as much for one
+short run, and the second is repeated once at a step limit of 4 ps instead of 5 ps, which moves the
+stall. Both repeats are printed in the bench log.
