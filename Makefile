@@ -11,7 +11,7 @@ VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 plots logic model phase_sweep clean
+.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 wire2 crossings plots logic model phase_sweep clean
 all: build
 
 build: netlists kit osdi
@@ -61,8 +61,38 @@ settle: build
 	$(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER) --out build/settle
 	$(PYTHON) -m celfvc.plots lock build/settle/spec/loop/$(CORNER)_mdiv_16 doc/settling_tt.png
 
-loop48: build
-	CELFVC_WHOLE_CYCLES=48 $(SIGNOFF) sim signoff/celfvc.toml whole --corner $(CORNER) --out build/loop48
+# the 48-cycle whole transistor run at every corner (make -j3 loop48 runs them side by side);
+# signoff sim exits 1 because no row reads whole48, so the runs' own lines are checked
+LONG_CORNERS := tt_0v70_25c ss_0v665_125c ff_0v735_m40c
+loop48: $(LONG_CORNERS:%=loop48-%)
+
+loop48-%: build
+	-$(SIGNOFF) sim signoff/celfvc_long.toml whole48 --corner $* -j 1 --out build/loop48/$*
+	grep -h "DIV counts\|VCTRL at\|^response_ok = \|^agreement_pct = \| bench: wall " \
+	  build/loop48/$*/spec/whole48/$*/command.log
+
+# every bench at the slow corner with every wire load doubled, and each block's shortest bench
+# at the crossings of process, temperature, supply and passives that the specification allows;
+# signoff sim exits 1 where a row misses, so the figures are read from its tables
+WIRE_BENCHES := vco divider bias loop whole model mismatch
+CROSSING_BENCHES := bias vco divider ota converter
+CROSSINGS := ss_cold ff_hot_low ff_passives_high ss_passives_low
+crossing_ss_cold := --corner ss_0v665_125c --at temp=-40
+crossing_ff_hot_low := --corner ff_0v735_m40c --at temp=125 --at vdd=0.665
+crossing_ff_passives_high := --corner ff_0v735_m40c --at rscale=1.15 --at cscale=1.15
+crossing_ss_passives_low := --corner ss_0v665_125c --at rscale=0.85 --at cscale=0.85
+JOBS ?= 4
+
+wire2: build
+	-$(SIGNOFF) sim signoff/celfvc.toml $(WIRE_BENCHES) --corner ss_0v665_125c --at cwire=0.3e-15 \
+	  -j $(JOBS) --out build/wire2
+	cat build/wire2/spec/table.md
+
+crossings: $(CROSSINGS:%=crossing-%)
+
+crossing-%: build
+	-$(SIGNOFF) sim signoff/celfvc_long.toml $(CROSSING_BENCHES) $(crossing_$*) -j $(JOBS) --out build/crossings/$*
+	cat build/crossings/$*/spec/table.md
 
 # the behavioural loop with fll_ctrl at the corner: cold start at every M, trim and relock
 model: build

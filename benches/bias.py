@@ -14,10 +14,10 @@ HOLD_HIGH = 262e-9
 THIRD = (269e-9, 281e-9)
 END = 281e-9
 # the temperature runs and settled() start cold as well and read their last periods. settled()
-# ends SETTLED_PHASE after a rising edge of REF, where the decks that take its state start: a
-# state taken 1 ns after the edge kicked the servo's output by 2.3 mV at tt. At 241 ns Ic was
-# still 0.36 % below its final value at tt, and at 400 ns 0.005 %.
-SETTLED_PHASE = 0.2e-9
+# ends SETTLED_PHASE, a quarter period, after a rising edge of REF, and the decks that take its
+# state start in that phase of REF. At 241 ns Ic was still 0.36 % below its final value at tt,
+# and at 401 ns 0.005 %.
+SETTLED_PHASE = 1e-9
 SETTLED_END = 400e-9 + SETTLED_PHASE
 SETTLED_DRIFT = 5e-4
 TEMPERATURE_END = 241e-9

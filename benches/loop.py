@@ -27,8 +27,10 @@ C1 = 120e-15
 C2 = 100e-15
 TAU_GUESS = 0.6e-9
 BALANCE_TOLERANCE = 2e-3
-# REF rises at whole periods, and the fitted oscillator's DIV half a period later
-PHASE0 = MDIV / 2
+# the decks start a quarter period after a rising edge of REF, as the settled bias ends, so REF
+# falls at a quarter period; the fitted oscillator has counted PHASE0 of its M cycles by then and
+# gives DIV on that fall, half a period from REF's rising edges
+PHASE0 = 0.75 * MDIV
 POWER_FROM = 2e-9
 DECKS = Path(__file__).resolve().parent
 CORE = ["spice/vco_ring.sp", "spice/divider.sp", "spice/fll_core.sp"]
@@ -185,6 +187,8 @@ def amplifier_balance(corner, state, vctrl, hold):
 
 def reference_delay(corner):
     """The first fall of REF in a deck that starts from the settled bias's state."""
+    if abs(bias.SETTLED_PHASE * corner.fref - 0.25) > 1e-9:
+        raise measure.MeasurementError("the settled bias is not taken a quarter period after REF rises")
     return 0.5 / corner.fref - bias.SETTLED_PHASE
 
 
@@ -529,6 +533,17 @@ def whole_figures(params, run):
             "power": measure.power_mw(t, data["i(vip)"], vdd, POWER_FROM, t[-1])}
 
 
+def trajectory(params, run, start):
+    """VCTRL of the run and of the model from the same start at the end of every whole phase."""
+    trace = model.simulate(params, start, ref_cycles=run["time"][-1] / params.period)
+    ends = np.nonzero(trace.step == params.conversions)[0]
+    if ends.size == 0:
+        raise measure.MeasurementError("no whole phase ends within the run")
+    t, vctrl = run["time"], run["v(vctrl)"]
+    return [(float(trace.time[index]), float(np.interp(trace.time[index], t, vctrl)), float(trace.vctrl[index]))
+            for index in ends]
+
+
 def write_lock_csv(folder, run, clock, clock_period, holds, step, level):
     """Error of each period of clock, VCTRL and the holds (under the path holds) on a grid of step."""
     data = run.data
@@ -568,6 +583,9 @@ def whole(corner):
     print(f"power_mw = {figures['power']:.4f}")
     print(f"power_mw: every transistor block with the oscillator at {figures['f_ckout'] / 1e9:.3f} GHz, "
           "the logic not included")
+    for when, transistor, behavioural in trajectory(params, run, start):
+        print(f"whole transistor run: VCTRL at {when * 1e9:.2f} ns {transistor * 1e3:.3f} mV, model from the same "
+              f"start {behavioural * 1e3:.3f} mV ({(transistor - behavioural) * 1e3:+.3f} mV)")
     print(f"agreement_pct = {measure.agreement_pct(figures['dvy'], predicted['dvy']):.2f}")
 
 

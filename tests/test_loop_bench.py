@@ -108,3 +108,24 @@ def test_a_stall_after_the_operating_point_is_not_repeated(tmp_path, monkeypatch
     with pytest.raises(loop.spice.SimulationError):
         loop.run_deck(Folder(tmp_path), "settle", "\n".join([loop.TRAN, ".tran 1p 1n"]))
     assert len(runner.bodies) == 1
+
+
+def test_trajectory_reads_vctrl_at_the_models_phase_ends():
+    params = model.Params(f0=4.0e9, v0=0.35, kv1=1.0, kv2=0.0, mdiv=16, fref=250e6)
+    start = model.stepped_start(params, 0.02, phy=1)
+    trace = model.simulate(params, start, ref_cycles=48)
+    t = np.linspace(0.0, 48 * params.period, 4801)
+    offset = 1e-3
+    run = Result(name="whole", data={"time": t, "v(vctrl)": np.interp(t, trace.time, trace.vctrl) + offset})
+    rows = loop.trajectory(params, run, start)
+    assert len(rows) >= 4
+    for when, transistor, behavioural in rows:
+        assert transistor - behavioural == pytest.approx(offset, abs=2e-5)
+    assert rows[1][0] > rows[0][0]
+
+
+def test_trajectory_needs_the_control_voltage():
+    params = model.Params(f0=4.0e9, v0=0.35, kv1=1.0, kv2=0.0, mdiv=16, fref=250e6)
+    start = model.stepped_start(params, 0.02, phy=1)
+    with pytest.raises(KeyError):
+        loop.trajectory(params, Result(name="whole", data={"time": np.linspace(0, 48 * params.period, 10)}), start)

@@ -24,7 +24,13 @@ moved its start by 0.7 mV, but the rise over the run was the same.
 
 ## Fix
 
-The settled run lasts 400.2 ns and ends 0.2 ns after a rising edge of REF, and the loop decks
-(settling, converter, whole) let REF fall 0.2 ns before half a period. With the phase aligned,
-the same characterisation run at tt held vbci within 0.02 mV over nine periods and VBC within
-0.03 mV.
+The loop decks (settling, converter, whole) now start in the phase where the settled state is
+taken, a quarter period after a rising edge of REF: REF falls 1 ns after the start, and the
+fitted oscillator starts three quarters of the way through its M cycles, so DIV still comes
+half a period from REF's rising edges. With the phase aligned, the characterisation run at tt
+held vbci within 0.02 mV over nine periods and VBC within 0.03 mV. The settled run also lasts
+401 ns instead of 241 ns.
+
+A state taken 0.2 ns after the edge, with the decks' REF falling 0.2 ns before half a period,
+sent every deck at ff into the repeat of its operating point with more Newton iterations (see the
+note on the operating point at ff), so the quarter period stays.
