@@ -250,8 +250,9 @@ def converter_hold(corner, state, oscillator, estimate):
         raise measure.MeasurementError(f"{ramps.size} redistributions in the Y phase, "
                                        f"{model.Params.conversions - 1} expected")
     hold = float(ramps[-1])
+    # the last redistribution's pulse runs on into the X phase, so only those ending in Y count
     lows = holds.pulses(t, corner.vdd - run["v(xconv.int)"], level)
-    # the last redistribution's pulse may run on into the X phase, so seven must be whole
+    lows = lows[lows[:, 1] < ends[0]]
     if lows.shape[0] < model.Params.conversions - 1:
         raise measure.MeasurementError(f"{lows.shape[0]} whole INT pulses in the Y phase, "
                                        f"{model.Params.conversions - 1} expected")
