@@ -141,10 +141,12 @@ def characterise(corner):
 
     conv = shared.computed(corner, "loop_converter", lambda: converter_hold(corner, state, oscillator, estimate),
                            (MDIV, nodes, oscillator, estimate))
-    print("converter: C1 before each redistribution of the Y phase (mV): "
-          + " ".join(f"{value * 1e3:.2f}" for value in conv["ramps_v"]) + f"; VY {conv['vy_v'] * 1e3:.2f} mV at its end")
+    print("converter: C1 before each redistribution of the Y phase after the first (mV): "
+          + " ".join(f"{value * 1e3:.2f}" for value in conv["ramps_v"]) + "; their windows (ps): "
+          + " ".join(f"{value * 1e12:.1f}" for value in conv["windows_s"]) + f"; VY {conv['vy_v'] * 1e3:.2f} mV at the end")
     print(f"converter: hold {conv['hold_v']:.4f} V at equal periods, tau {conv['tau_s'] * 1e9:.3f} ns, "
-          f"gain {conv['gain_v']:.4f} V per unit dT/T (one Y phase of the settling deck at lock, "
+          f"gain {conv['gain_v']:.4f} V per unit dT/T, from C1's levels against their windows (one Y phase "
+          "of the settling deck at lock, "
           f"{conv['cpu_s']:.0f} s CPU)")
 
     # the ramp slope comes from the measured gain and tau from the hold, so the model's hold and
@@ -244,12 +246,11 @@ def converter_hold(corner, state, oscillator, estimate):
     if ends.size == 0:
         raise measure.MeasurementError("the Y phase of the converter run did not end")
     # VY starts from an estimate and is still a few millivolts from its level when the phase ends,
-    # so the hold is C1's last ramp, where VY would settle at this period
-    ramps = holds.ramp_ends(t, run["v(xconv.xfvc.ramp)"], run["v(xconv.rdy)"], level, 0.0, ends[0])
-    if ramps.size < model.Params.conversions - 1:
-        raise measure.MeasurementError(f"{ramps.size} redistributions in the Y phase, "
-                                       f"{model.Params.conversions - 1} expected")
-    hold = float(ramps[-1])
+    # and the amplifier moves VCTRL, and so DIV's period, while it closes in. C1's level before
+    # each redistribution against the window that charged it gives the level at REF's period and
+    # the converter's own slope dV/dT.
+    hold, slope, windows, ramps = holds.ramp_line(t, run["v(xconv.xfvc.ramp)"], run["v(xconv.rdy)"], level,
+                                                  0.0, ends[0], period)
     # the last redistribution's pulse runs on into the X phase, so only those ending in Y count
     lows = holds.pulses(t, corner.vdd - run["v(xconv.int)"], level)
     lows = lows[lows[:, 1] < ends[0]]
@@ -258,7 +259,7 @@ def converter_hold(corner, state, oscillator, estimate):
                                        f"{model.Params.conversions - 1} expected")
     tau = float(np.mean(np.diff(lows, axis=1)))
     return {"hold_v": hold, "vy_v": float(np.interp(ends[0], t, run["v(xconv.vy)"])), "ramps_v": ramps.tolist(),
-            "tau_s": tau, "tau1_s": tau / 2, "gain_v": hold * period / (period - tau),
+            "windows_s": windows.tolist(), "tau_s": tau, "tau1_s": tau / 2, "gain_v": slope * period,
             "cpu_s": run.cpu_s}
 
 

@@ -138,3 +138,23 @@ def ramp_ends(t, ramp, redistribute, level, begin, end, guard=20e-12):
     if starts.size == 0:
         raise MeasurementError("no redistribution starts in the window")
     return np.array([value_at(t, ramp, start - guard) for start in starts])
+
+
+def ramp_line(t, ramp, redistribute, level, begin, end, period, spread=3e-12):
+    """C1's last level at the REF period and its slope against the window, from one phase.
+
+    The window of a redistribution is the time since the one before, so the first in the phase,
+    whose ramp starts from the preset state, gives none. A straight line through the rest gives
+    the level at a window of exactly period and the slope dV/dT, which is the converter's own
+    small-signal gain. The windows must spread by spread at least, or the slope is not defined.
+    """
+    starts = crossings(t, redistribute, level, "rise")
+    starts = starts[(starts > begin) & (starts < end)]
+    if starts.size < 4:
+        raise MeasurementError(f"{starts.size} redistributions in the phase, 4 needed for a line")
+    windows = np.diff(starts)
+    levels = np.array([value_at(t, ramp, start - 20e-12) for start in starts[1:]])
+    if np.ptp(windows) < spread:
+        raise MeasurementError(f"the windows spread by {np.ptp(windows) * 1e12:.2f} ps, too little for a slope")
+    slope, hold = np.polyfit(windows - period, levels, 1)
+    return float(hold), float(slope), windows, levels

@@ -195,3 +195,46 @@ def test_ramp_ends_without_a_redistribution_fail():
     t, ramp, rd = ramp_and_pulses([0.380])
     with pytest.raises(MeasurementError):
         holds.ramp_ends(t, ramp, np.zeros_like(rd), 0.35, 0.0, t[-1])
+
+
+def windowed_ramp(windows, hold=0.390, slope=0.1e9, period=4e-9, first=0.300):
+    """C1's level before each redistribution, hold + slope * (window - period); RD rises 3 ns after
+    each start of a window and C1 is cleared 0.3 ns after."""
+    starts = np.concatenate(([0.0], np.cumsum(windows)))
+    t = np.arange(0.0, starts[-1] + period, 1e-13)
+    ramp, rd = np.zeros_like(t), np.zeros_like(t)
+    for index, start in enumerate(starts):
+        peak = first if index == 0 else hold + slope * (windows[index - 1] - period)
+        before = (t >= start + 2.9e-9) & (t < start + 3e-9)
+        ramp[before] = peak
+        rd[(t >= start + 3e-9) & (t < start + 3.3e-9)] = 0.7
+    return t, ramp, rd
+
+
+def test_ramp_line_gives_the_hold_at_the_period_and_the_slope():
+    windows = np.array([4.010, 4.006, 4.002, 3.998, 3.994, 3.990]) * 1e-9
+    t, ramp, rd = windowed_ramp(windows)
+    hold, slope, found, levels = holds.ramp_line(t, ramp, rd, 0.35, 0.0, t[-1], 4e-9)
+    assert hold == pytest.approx(0.390, abs=2e-5)
+    assert slope == pytest.approx(0.1e9, rel=0.01)
+    assert found == pytest.approx(windows, abs=2e-12)
+
+
+def test_ramp_line_with_windows_growing():
+    windows = np.array([3.990, 3.994, 3.998, 4.002, 4.006, 4.010]) * 1e-9
+    t, ramp, rd = windowed_ramp(windows, hold=0.327, slope=0.2e9)
+    hold, slope, _, _ = holds.ramp_line(t, ramp, rd, 0.35, 0.0, t[-1], 4e-9)
+    assert hold == pytest.approx(0.327, abs=2e-5)
+    assert slope == pytest.approx(0.2e9, rel=0.01)
+
+
+def test_ramp_line_needs_a_spread_of_windows():
+    t, ramp, rd = windowed_ramp(np.full(6, 4.0e-9))
+    with pytest.raises(MeasurementError):
+        holds.ramp_line(t, ramp, rd, 0.35, 0.0, t[-1], 4e-9)
+
+
+def test_ramp_line_needs_four_redistributions():
+    t, ramp, rd = windowed_ramp(np.array([4.0, 4.01]) * 1e-9)
+    with pytest.raises(MeasurementError):
+        holds.ramp_line(t, ramp, rd, 0.35, 0.0, t[-1], 4e-9)
