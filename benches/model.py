@@ -36,9 +36,10 @@ HOLD_FULL_SCALE = 1.0
 PRESET_SIEMENS = 0.2e-3
 GRID = 1e-9
 MAX_STEP = 1e-9
-# a cold start may take COLD_CYCLES REF cycles; M is written RELOCK_WAIT after cal_done, and
-# the relock run goes on for RELOCK_RUN after the write
-COLD_CYCLES = 48000
+# a cold start may take COLD_CYCLES REF cycles, enough for the band search, four trim passes of
+# at most 12 600 cycles and the relock; M is written RELOCK_WAIT after cal_done, and the relock
+# run goes on for RELOCK_RUN after the write
+COLD_CYCLES = 56000
 RELOCK_WAIT = 3e-6
 RELOCK_RUN = 8e-6
 COMPARISONS = 4
@@ -331,9 +332,10 @@ def run_deck(corner, name, body, save, stop, halt=None, after=0.0):
                     "stop when time > $tendv", "resume", "end"]
     else:
         control.append("run")
-    # linearize fills the grid up to the analysis's stop, so the run's own end is printed
-    control += ["let runend = time[length(time)-1]", "print runend", "linearize",
-                f"wrdata {data} " + " ".join(save)]
+    # linearize fills the grid up to the analysis's stop unless lin-tstop is set, and the run's
+    # own end is printed so that the grid is cut there
+    control += ["let runend = time[length(time)-1]", "print runend", "let lin-tstop = runend",
+                "linearize", f"wrdata {data} " + " ".join(save)]
     lines = [f"* celfvc {name} at {corner.name}", f".include {corner.header}", body, ".control"]
     lines += control + [".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
@@ -382,9 +384,9 @@ def comparison_errors(data, vdd, fref, start):
 def loop_figures(fit, ratio, band, trim, vctrl):
     """Bandwidth and margin of the ngspice model's loop and of the Python model at one point."""
     bandwidth, margin = dynamics.margins(fit.loop(band, vctrl, trim))
-    params = fit.python_model(ratio, band, trim)
-    return {"bandwidth": bandwidth, "margin": margin, "python_bandwidth": model.bandwidth_hz(params),
-            "python_margin": model.phase_margin_deg(params)}
+    python_bandwidth, python_margin = model.margins(fit.python_model(ratio, band, trim))
+    return {"bandwidth": bandwidth, "margin": margin, "python_bandwidth": python_bandwidth,
+            "python_margin": python_margin}
 
 
 def report_ratio(ratio, band, trim, vctrl, figures, label):

@@ -350,14 +350,19 @@ def _lags(params):
     return params.period * (np.arange(16) + 0.5) / 16.0
 
 
+def margins(params):
+    """Unity-gain crossover in Hz and phase margin in degrees at the DIV lag that gives the lowest margin."""
+    return min((_margin(params, lag) for lag in _lags(params)), key=lambda pair: pair[1])
+
+
 def phase_margin_deg(params):
     """Lowest phase margin over the DIV lag in lock."""
-    return min(_margin(params, lag)[1] for lag in _lags(params))
+    return margins(params)[1]
 
 
 def bandwidth_hz(params):
     """Unity-gain crossover at the DIV lag that gives the lowest phase margin."""
-    return min((_margin(params, lag) for lag in _lags(params)), key=lambda pair: pair[1])[0]
+    return margins(params)[0]
 
 
 def _expm(matrix):

@@ -166,6 +166,11 @@ def test_margin_and_bandwidth():
     assert model.phase_margin_deg(model.Params(gm_over_cc=3e6)) > margin
 
 
+def test_margins_in_one_pass_equal_the_two_figures():
+    for params in (NOMINAL, model.Params(gm_over_cc=3e7)):
+        assert model.margins(params) == (model.bandwidth_hz(params), model.phase_margin_deg(params))
+
+
 def test_converter_gain_at_dc():
     response = model._converter_response(NOMINAL, 1.0, 2e-9)
     assert response.real == pytest.approx(-NOMINAL.ramp_slope * 4e-9, rel=1e-6)

@@ -40,6 +40,7 @@ analog block on transistors.
 | spur (stretch) | ≤ −35 dBc | −39.34 dBc at tt (run C), −34.27 dBc at ss, −31.85 dBc at ff (82 cycles) | loop bench (C, and `signoff sim` of this revision at ss and ff) | printed |
 | freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds (range −0.2806 to +0.2156 %) | mismatch bench at tt (C); schematic | met |
 | bandwidth | 0.5 to 1 MHz | 0.7031 to 0.9061 MHz over M = 10 to 16 at every corner | model bench (C); model fitted at the corner | met |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7049 to 0.7867 MHz over M = 10 to 16 | model bench at tt (C); model | met |
 | phase_margin | ≥ 50° | 79.30° to 86.12° over M = 10 to 16 at every corner | model bench (C); model | met |
 | relock | ≤ 4 µs | 0.2905 to 0.5542 µs from M = 12 to 13 | model bench (C); model | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (C); RTL | met |

@@ -71,6 +71,7 @@ bench, and the bench runs at every corner in the sign-off.
 | spur (stretch) | ≤ −35 dBc | −39.34 dBc at tt (run C), −34.27 dBc at ss, −31.85 dBc at ff (82 cycles) | loop bench (C, and `signoff sim` of this revision at ss and ff) | printed |
 | freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds (range −0.2806 to +0.2156 %) | mismatch bench at tt (C); schematic | met |
 | bandwidth | 0.5 to 1 MHz | 0.7031 to 0.9061 MHz over M = 10 to 16 at every corner | model bench (C); model fitted at the corner | met |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7049 to 0.7867 MHz over M = 10 to 16 | model bench at tt (C); model | met |
 | phase_margin | ≥ 50° | 79.30° to 86.12° over M = 10 to 16 at every corner | model bench (C); model | met |
 | relock | ≤ 4 µs | 0.2905 to 0.5542 µs from M = 12 to 13 | model bench (C); model | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (C); RTL | met |
@@ -233,7 +234,8 @@ converter's sequence and its update V_hold += share·(V_ramp − V_hold) run in 
 fll_ctrl, from exact edge times, because a switched-capacitor B-source converter cost five times
 as much.
 
-Each M from 10 to 16 starts cold, runs band search and trim to cal_done, and is judged 3 µs later.
+Each M from 10 to 16 starts cold, runs band search and trim to cal_done within 56 000 REF cycles,
+which hold four trim passes, and is judged 3 µs later.
 The bandwidth and phase margin come from the loop's transfer function with the logic's final codes,
 K_vco/f at the settled VCTRL, the measured τ1 and divider delay, the OTA's zero, and the worst of 16
 DIV lags. They are cross-checked against the overshoot of the comparison errors after the trim's
@@ -257,6 +259,27 @@ Figures from the model bench in run C of the Results (model, fitted at each corn
 
 The trim's toggles now leave an uncounted gap after each on window (see Logic). Before it, the
 model bench at ff ended M = 11 on TRIM 17 with 1.026 MHz, over the limit.
+
+This revision's model bench gives the same figures to the last printed digit (`signoff sim` of the
+model bench at tt, line by line against the same run of the previous revision, which gives run C's
+figures). Each cold start's data are written only up to the run's own end, and the Python model's
+bandwidth and margin come from one pass over the DIV lags, which together save about 10 CPU-seconds
+a corner. The parts of that run at tt, on a machine with a load of 10 to 12 on 8 cores, were:
+
+| part | CPU (s) |
+|---|---|
+| settled bias (cgm_bias and ichg_dac at TRIM 16) | 84 |
+| oscillator, 8 bands at 3 VCTRL points | 114 |
+| amplifier, DC and AC at 2 common modes | 30 |
+| converter, 3 Y redistributions | 54 |
+| divider delay | 23 |
+| 7 cold starts, with the relock at M = 12 | 158 |
+| Python model, transfer functions and data reading | 15 |
+| whole bench | 477 |
+
+The previous revision's bench took 472 CPU-seconds at tt with a load of about 4 (settled bias 68 s,
+bands 107 s, divider 18 s, cold starts 178 s, Python 25 s), so the characterisation's CPU moves by
+up to a fifth with the machine's load.
 
 ## Mismatch
 
@@ -321,6 +344,36 @@ Icarus, and its reset test in Icarus counts unknown outputs after reset. Both ru
 | cases | 21 |
 | reset_unknowns | 0 |
 | CPU | 59.2 s (run D) |
+
+## Planted faults
+
+Each planted slip is a patch in `tests/faults/` that signoff applies to a copy of the project, and
+the row that its entry names must go from pass to fail.
+
+| fault | slip | row |
+|---|---|---|
+| ota_inputs_swapped | the X and Y holds reach the OTA's inputs the other way round | lock_tt (settling run at tt) |
+| ota_rz_high | the OTA's Rz entered as 15 kΩ for 2.7 kΩ | bandwidth_tt (model bench at tt) |
+| logic_step_phase | the band pick records the wrong side of the band centre, so STEP goes into the phase that moves the oscillator away from it | logic_bench |
+
+The Rz slip turns the amplifier's net lag at 1 MHz (an equivalent zero at −36 MHz at tt) into a
+lead from a zero of Rz and Cc at about 0.7 MHz, below the loop's crossover. The amplifier then adds
+a proportional path, which the trim cannot take out because it sets the integrating gain. The
+patched model bench gave these figures (`signoff sim`, model):
+
+| corner | bandwidth | phase margin | relock | CPU |
+|---|---|---|---|---|
+| tt | 2.42 to 4.90 MHz, every M outside the limit | 134.6 to 145.4° | 0.920 µs | 555 s |
+| ff | 0.924 to 1.525 MHz, 6 of 7 M outside the limit | 125.7 to 135.1° | 0.259 µs | 720 s |
+
+At ss the amplifier characterisation refuses the patched response, which falls 19.0 dB a decade at
+100 kHz where the reading needs 20 ± 1 dB, so the bench stops without figures. The fault is
+therefore judged on the project row bandwidth_tt, which holds the locked bandwidth limits at tt
+alone. A fault reruns its row at every corner that the row names, so on the locked row it would
+also run the model bench at ss, where it stops, and at ff, for about 25 CPU-minutes in all. With
+the slip the converter run at tt gave a hold of 0.3782 V at equal periods against 0.3894 V, because
+its fitted oscillator follows VCTRL and the proportional path moves VCTRL within one Y window. The
+slip is caught through the amplifier's zero all the same.
 
 ## Changes from the original design
 
