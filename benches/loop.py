@@ -22,7 +22,6 @@ SETTLE_MARGIN = 4
 SETTLE_COMPARISONS = 5
 RESTARTS = 24
 WHOLE_CYCLES = int(os.environ.get("CELFVC_WHOLE_CYCLES", "12"))
-WHOLE_LIMITS = ("5p", "4p")
 C1 = 120e-15
 C2 = 100e-15
 TAU_GUESS = 0.6e-9
@@ -275,15 +274,7 @@ def settle_cycles(params):
 
 
 def settling_run(corner, params, state):
-    """Transistor converter side with the fitted oscillator, 0.5 % off lock.
-
-    Newton stalls now and then at a DIV edge of the kit-inverter drivers ("Timestep too small").
-    A stalled run is restarted on the last REF rising edge at least half a period before the
-    stall, from every node voltage that it held there and with the oscillator's phase carried in
-    phase0. The restart runs with gear to two REF edges past the stall and then goes on with trap
-    at a charge tolerance of 1e-18, where the settling run at ff stalled four times in 376 ns
-    against ten times in 226 ns at 1e-17; the pieces are joined on one time axis.
-    """
+    """Transistor converter side with the fitted oscillator, 0.5 % off lock, in pieces()."""
     hold = model.lock_hold(params)
     vctrl = params.vctrl_for((1 + SETTLE_ERROR) * MDIV * params.fref)
     oscillator = {"f0": params.f0, "v0": params.v0, "kv1": params.kv1, "kv2": params.kv2}
@@ -295,49 +286,65 @@ def settling_run(corner, params, state):
     # a settling run moves VCTRL 4 to 6 mV, towards lock; twice that away from the start means a
     # loop that is not settling, and the rest of the run would be spent for nothing
     stops = [f"stop when v(vctrl) > {vctrl + RUNAWAY:.4f}", f"stop when v(vctrl) < {vctrl - RUNAWAY:.4f}"]
-    deck, begun, gear_until, pieces, cpu = preset_lines(corner, state, oscillator, vctrl, hold), 0, 0, [], 0.0
+    deck = preset_lines(corner, state, oscillator, vctrl, hold)
+    waves = ["v(phase)", "v(phy)", "v(vctrl)", "v(xconv.vx)", "v(xconv.vy)", "v(div)", "v(ref)"]
+    return pieces(corner, "settle", deck, lambda levels: restart_deck(corner, oscillator, levels), cycles,
+                  period, ("50p", "20p"), waves, ["spice/fll_core.sp"], stops)
+
+
+def pieces(corner, stem, deck, restart, cycles, period, limits, waves, includes, stops=()):
+    """A run of cycles REF periods, restarted where Newton stalls, as one run.
+
+    Newton stalls now and then at a DIV edge of the kit-inverter drivers ("Timestep too small").
+    A stalled run is restarted at the last whole REF period of the run at least half a period
+    before the stall, where the decks start in REF's phase, from every node voltage that it held
+    there (restart(levels) gives the deck). The restart runs with gear to two periods past the
+    stall and then goes on with trap at a charge tolerance of 1e-18, where the settling run at
+    ff stalled four times in 376 ns against ten times in 226 ns at 1e-17. limits holds the step
+    limits under trap and under gear.
+    """
+    begun, gear_until, done, cpu = 0, 0, [], 0.0
     for attempt in range(RESTARTS + 1):
-        name = "settle" if attempt == 0 else f"settle_restart_{attempt}"
+        name = stem if attempt == 0 else f"{stem}_restart_{attempt}"
         option = TRAN if attempt == 0 else GEAR_TRAN if begun < gear_until else RESTART_TRAN
         upto = min(gear_until, cycles) if begun < gear_until else cycles
         run, stall = piece_run(corner, name, [option if line == TRAN else line for line in deck],
-                               upto - begun, period, "20p" if option == GEAR_TRAN else "50p", stops)
+                               upto - begun, period, limits[option == GEAR_TRAN], stops, waves, includes)
         cpu += run.cpu_s
         if stall is None:
-            pieces.append((begun * period, run))
+            done.append((begun * period, run))
             if run.stopped or upto == cycles:
-                return joined(pieces, cpu)
-            deck, begun = restart_deck(corner, oscillator, run.values["states"][-1]), upto
+                return joined(done, cpu)
+            deck, begun = restart(run.values["states"][-1]), upto
             continue
         whole = max(int(np.floor(stall / period - 0.5)), 0)
         gear_until = begun + int(np.floor(stall / period)) + 2
-        print(f"settling run: stalled at {(begun * period + stall) * 1e9:.2f} ns ({name}); restarting from "
+        print(f"{stem}: stalled at {(begun * period + stall) * 1e9:.2f} ns ({name}); restarting from "
               f"REF cycle {begun + whole} with gear to cycle {gear_until}")
         if whole >= 1:
             inside = run.data["time"] <= whole * period * (1 + 1e-12)
             run.data = {key: values[inside] for key, values in run.data.items()}
-            pieces.append((begun * period, run))
-            deck, begun = restart_deck(corner, oscillator, run.values["states"][whole]), begun + whole
-    raise spice.SimulationError(f"settle: {RESTARTS} restarts did not get past the stalls")
+            done.append((begun * period, run))
+            deck, begun = restart(run.values["states"][whole]), begun + whole
+    raise spice.SimulationError(f"{stem}: {RESTARTS} restarts did not get past the stalls")
 
 
-def piece_run(corner, name, deck, cycles, period, limit, stops):
-    """A run of the settling deck; on a stall, the waves and REF-edge states up to it.
+def piece_run(corner, name, deck, cycles, period, limit, stops, waves, includes):
+    """A run of a deck; on a stall, the waves and the states at whole REF periods up to it.
 
-    The states are written after linearize on a grid of one REF period, so that their rows fall
-    on the rising edges, which are time points of the run; the waves keep the run's own points.
-    Returns the run and the time of the stall, or None when the run went through.
+    The states are written after linearize on a grid of one REF period, at a quarter period after
+    REF's rising edges, where the circuit is quiet; the waves keep the run's own points. Returns
+    the run and the time of the stall, or None when the run went through.
     """
-    waves = ["v(phase)", "v(phy)", "v(vctrl)", "v(xconv.vx)", "v(xconv.vy)", "v(div)", "v(ref)"]
     folder = corner.folder
     # spice.run clears the run's own .dat and .log; the states file is this function's
     data, states = folder / f"{name}.dat", folder / f"{name}_states.dat"
     states.unlink(missing_ok=True)
     body = "\n".join(deck + [f".tran {period:.6e} {cycles * period:.6e} 0 {limit}"])
-    analysis = "\n".join(stops + ["run", f"wrdata {data} " + " ".join(waves), "linearize", f"wrdata {states} all"])
+    analysis = "\n".join(list(stops) + ["run", f"wrdata {data} " + " ".join(waves), "linearize", f"wrdata {states} all"])
     stall = None
     try:
-        run = run_deck(corner, name, body, includes=["spice/fll_core.sp"], analysis=analysis, may_stop=True)
+        run = run_deck(corner, name, body, includes=includes, analysis=analysis, may_stop=True)
     except spice.SimulationError as error:
         if "Timestep too small" not in str(error) or not data.exists() or not states.exists():
             raise
@@ -353,16 +360,21 @@ def piece_run(corner, name, deck, cycles, period, limit, stops):
     return run, stall
 
 
-# nodes that a source or the oscillator's phase sets, and which a restart's .ic must leave alone
-SOURCE_NODES = {"time", "vdd", "vbench", "refsrc", "ens", "t4s", "t3s", "t2s", "t1s", "t0s", "steps",
-                "pres", "phase"}
+def held_nodes(levels, deck):
+    """Node voltages for a restart's .ic, without those that the deck's sources set."""
+    sources = {"time"}
+    for line in deck.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "vV":
+            sources.add(fields[1].lower())
+    return {name: level for name, level in levels.items() if "#" not in name and name.lower() not in sources}
 
 
 def restart_deck(corner, oscillator, levels):
-    """Deck of a run that starts on a REF rising edge from the node voltages held there."""
-    values = settle_values(oscillator, refhigh=0, refdelay=0)
-    nodes = {name: level for name, level in levels.items()
-             if "#" not in name and name.lower() not in SOURCE_NODES}
+    """Deck of a settling run that starts at a whole REF period from the node voltages held there."""
+    values = settle_values(oscillator, refhigh=1, refdelay=reference_delay(corner))
+    nodes = held_nodes(levels, DECKS / "loop_settle.sp")
+    nodes.pop("phase", None)
     return (params_lines(values) + [f".param phase0={levels['phase']:.12g}",
                                     f".include {DECKS / 'loop_settle.sp'}"] + ic_lines(nodes) + [TRAN])
 
@@ -494,25 +506,17 @@ def whole_run(corner, params, band, state):
     divider, divider_cpu = divider_state(corner)
     preset.update(divider)
     print(f"divider: {len(divider)} nodes preset from its state after reset, {divider_cpu:.0f} s CPU")
-    stop = WHOLE_CYCLES * params.period
     print(f"whole transistor run: {WHOLE_CYCLES} REF cycles from a preset Y phase, band {band}, "
           f"VCTRL {vctrl:.4f} V (oscillator {STEP_ERROR * 100:+.0f} %), holds {hold:.4f} V")
     waves = ["v(vctrl)", "v(phy)", "v(div)", "v(ckout)", "v(xdut.xclock.ckd)", "v(xdut.xconv.vx)",
              "v(xdut.xconv.vy)", "i(vip)", "v(xdut.vbc)", "v(xdut.vbn)"]
-    # Newton stalls at a DIV edge now and then, as in the settling run, and the stall moves with
-    # the step limit, so a stalled run is repeated once at another
-    for limit in WHOLE_LIMITS:
-        body = "\n".join(params_lines(dict(values, refdelay=reference_delay(corner)))
-                         + [f".include {DECKS / 'loop_whole.sp'}"] + ic_lines(preset) + [
-            TRAN, f".tran 2p {stop:.6e} 0 {limit}"])
-        try:
-            name = "whole" if limit == WHOLE_LIMITS[0] else "whole_retry"
-            return run_deck(corner, name, body, save=waves, includes=CORE)
-        except spice.SimulationError as error:
-            if limit == WHOLE_LIMITS[-1] or "Timestep too small" not in str(error):
-                raise
-            print(f"whole transistor run: stalled at a step limit of {limit}, {error.cpu_s:.0f} s CPU; "
-                  "repeating at the next")
+    base = params_lines(dict(values, refdelay=reference_delay(corner))) + [f".include {DECKS / 'loop_whole.sp'}"]
+
+    def restart(levels):
+        return base + ic_lines(held_nodes(levels, DECKS / "loop_whole.sp")) + [TRAN]
+
+    return pieces(corner, "whole", base + ic_lines(preset) + [TRAN], restart, WHOLE_CYCLES, params.period,
+                  ("5p", "5p"), waves, CORE)
 
 
 def whole_figures(params, run):

@@ -64,16 +64,28 @@ def test_joined_pieces_need_the_same_waves():
         loop.joined([(0.0, second), (1e-9, first)], 1.0)
 
 
+class Fref:
+    fref = 250e6
+
+
 def test_restart_deck_leaves_sources_and_internal_nodes_alone():
-    levels = {"time": 4e-8, "vdd": 0.7, "refsrc": 0.0, "phase": 160.25, "xconv.vx": 0.39,
-              "n.xconv.xfvc.nnint#t": 0.1, "vip#branch": -1e-4, "ref": 0.0}
-    deck = loop.restart_deck(None, {"f0": 4e9, "v0": 0.35, "kv1": 1.0, "kv2": 0.0}, levels)
+    levels = {"time": 4e-8, "vdd": 0.7, "refsrc": 0.7, "phase": 160.25, "xconv.vx": 0.39,
+              "n.xconv.xfvc.nnint#t": 0.1, "vip#branch": -1e-4, "ref": 0.7, "t4s": 0.0}
+    deck = loop.restart_deck(Fref(), {"f0": 4e9, "v0": 0.35, "kv1": 1.0, "kv2": 0.0}, levels)
     text = "\n".join(deck)
-    assert ".param phase0=160.25" in text and ".param refhigh=0" in text and ".param refdelay=0" in text
+    # the restart starts in the first piece's phase of REF, high and falling 1 ns later
+    assert ".param phase0=160.25" in text and ".param refhigh=1" in text and ".param refdelay=1e-09" in text
     ics = " ".join(line for line in deck if line.startswith(".ic"))
-    assert "v(xconv.vx)=0.390000000" in ics and "v(ref)=0.000000000" in ics
-    for name in ("vdd", "refsrc", "phase", "#", "time"):
+    assert "v(xconv.vx)=0.390000000" in ics and "v(ref)=0.700000000" in ics
+    for name in ("vdd", "refsrc", "phase", "#", "time", "t4s"):
         assert f"v({name}" not in ics
+
+
+def test_held_nodes_leave_the_whole_decks_sources_alone():
+    levels = {"time": 8e-9, "vdd": 0.7, "vbench": 0.7, "b2s": 0.0, "ss": 0.7, "ckout": 0.3,
+              "xdut.xclock.xring.p1": 0.5, "vip#branch": -1e-4}
+    nodes = loop.held_nodes(levels, loop.DECKS / "loop_whole.sp")
+    assert nodes == {"ckout": 0.3, "xdut.xclock.xring.p1": 0.5}
 
 
 class FailingOnce:
@@ -129,3 +141,35 @@ def test_trajectory_needs_the_control_voltage():
     start = model.stepped_start(params, 0.02, phy=1)
     with pytest.raises(KeyError):
         loop.trajectory(params, Result(name="whole", data={"time": np.linspace(0, 48 * params.period, 10)}), start)
+
+
+def test_pieces_restart_at_the_last_whole_period_before_a_stall(monkeypatch):
+    period = 4e-9
+    calls = []
+
+    def piece(corner, name, deck, cycles, period_, limit, stops, waves, includes):
+        calls.append((name, deck[0], cycles, limit))
+        t = np.linspace(0.0, cycles * period, 4 * cycles + 1)
+        run = Result(name=name, data={"time": t, "v(vctrl)": np.full(t.size, float(len(calls)))})
+        run.values["states"] = [{"row": row} for row in range(cycles + 1)]
+        if len(calls) == 1:
+            stop = t <= 5.4 * period
+            run.data = {key: values[stop] for key, values in run.data.items()}
+            return run, 5.4 * period
+        return run, None
+
+    monkeypatch.setattr(loop, "piece_run", piece)
+    restarts = []
+
+    def restart(levels):
+        restarts.append(levels["row"])
+        return [f"restart from {levels['row']}", loop.TRAN]
+
+    run = loop.pieces(None, "whole", ["first", loop.TRAN], restart, 12, period, ("5p", "20p"), [], [])
+    # the stall at 5.4 periods restarts from period 4, under gear to period 7, then trap to 12
+    assert [call[0] for call in calls] == ["whole", "whole_restart_1", "whole_restart_2"]
+    assert [call[2] for call in calls] == [12, 3, 5]
+    assert [call[3] for call in calls] == ["5p", "20p", "5p"]
+    assert restarts == [4, 3]
+    assert run.data["time"][-1] == pytest.approx(12 * period)
+    assert np.all(np.diff(run.data["time"]) > 0)
