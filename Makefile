@@ -11,7 +11,7 @@ VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 wire2 crossings plots logic model phase_sweep clean
+.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 wire2 crossings plots logic model noise phase_sweep clean
 all: build
 
 build: netlists kit osdi
@@ -97,6 +97,13 @@ crossing-%: build
 # the behavioural loop with fll_ctrl at the corner: cold start at every M, trim and relock
 model: build
 	$(SIGNOFF) sim signoff/celfvc.toml model --corner $(CORNER) --out build/model
+
+# the noise bench at the corner and its phase noise by source; signoff sim exits 1 when a row is
+# missed, so the plot reads the table that this run writes, and fails without one
+noise: build
+	rm -f build/noise/spec/noise/$(CORNER)/phase_noise.csv
+	-$(SIGNOFF) sim signoff/celfvc.toml noise --corner $(CORNER) --out build/noise
+	$(PYTHON) -m celfvc.plots phase_noise build/noise/spec/noise/$(CORNER)/phase_noise.csv doc/phase_noise_tt.png
 
 # fll_ctrl's self-checking bench and reset test
 logic:

@@ -1,4 +1,4 @@
-"""Figures for the datasheet: tuning curves and the lock transient."""
+"""Figures for the datasheet: tuning curves, the lock transient and the phase noise."""
 import csv
 import sys
 from pathlib import Path
@@ -82,11 +82,34 @@ def lock(folder, png):
     _save(figure, png)
 
 
+def phase_noise(csv_path, png):
+    path = Path(csv_path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        names = next(csv.reader(handle), [])
+    if len(names) < 2 or names[0] != "offset_hz":
+        raise PlotError(f"{path}: the first column must be offset_hz, followed by the sources")
+    data = read_columns(path, names)
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for name in names[1:]:
+        style = {"total": dict(color="black", linewidth=2),
+                 "ring alone": dict(color="gray", linestyle="--")}.get(name, {})
+        axes.semilogx(data["offset_hz"], data[name], label=name, **style)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    _save(figure, png)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    kinds = {"tuning": tuning, "lock": lock}
+    kinds = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}
     if len(argv) != 3 or argv[0] not in kinds:
-        print("usage: python3 -m celfvc.plots tuning CSV PNG | lock FOLDER PNG", file=sys.stderr)
+        print("usage: python3 -m celfvc.plots tuning CSV PNG | lock FOLDER PNG | phase_noise CSV PNG",
+              file=sys.stderr)
         return 2
     try:
         kinds[argv[0]](argv[1], argv[2])

@@ -63,3 +63,26 @@ def test_usage(capsys):
     assert plots.main(["bode", "a", "b"]) == 2
     assert plots.main(["tuning", "a"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def write_phase_noise(path, header="offset_hz,vco_bias,converter,total,ring alone"):
+    rows = [header]
+    for offset in np.logspace(4, 8, 41):
+        level = -67.0 - 20 * np.log10(offset / 1e6)
+        rows.append(f"{offset:.4e},{level:.2f},{level - 10:.2f},{level + 0.4:.2f},{level + 1:.2f}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_phase_noise_plot(tmp_path):
+    write_phase_noise(tmp_path / "phase_noise.csv")
+    assert plots.main(["phase_noise", str(tmp_path / "phase_noise.csv"), str(tmp_path / "pn.png")]) == 0
+    check_png(tmp_path / "pn.png")
+
+
+def test_phase_noise_plot_needs_offsets_and_numbers(tmp_path):
+    write_phase_noise(tmp_path / "bad.csv", header="hz,vco_bias,converter,total,ring alone")
+    assert plots.main(["phase_noise", str(tmp_path / "bad.csv"), str(tmp_path / "pn.png")]) == 1
+    (tmp_path / "nan.csv").write_text("offset_hz,total\n1e4,-50\n1e5,nan\n")
+    assert plots.main(["phase_noise", str(tmp_path / "nan.csv"), str(tmp_path / "pn.png")]) == 1
+    assert plots.main(["phase_noise", str(tmp_path / "none.csv"), str(tmp_path / "pn.png")]) == 1
+    assert not (tmp_path / "pn.png").exists()

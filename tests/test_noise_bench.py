@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+from benches import noise
+
+CELL = """
+.subckt vco_cell VDD VSS INP INN OUTP OUTN VSP VSN B[2] B[1] B[0]
+NPS1 pmid VSP VDD VDD pmos_lvt l=20n nfin=26
+NPS2 top VSP pmid VDD pmos_lvt l=20n nfin=26
+NNS1 nmid VSN VSS VSS nmos_lvt l=20n nfin=20
+NNS2 bot VSN nmid VSS nmos_lvt l=20n nfin=20
+NPA OUTP INP top VDD pmos_lvt l=20n nfin=9
+NNA OUTP INP bot VSS nmos_lvt l=20n nfin=8
+NSW0P x0p B[0] VSS VSS nmos_lvt l=20n nfin=1
+C0P OUTP x0p 1f
+.ends
+"""
+
+
+def test_ring_nets_start_at_the_stage_that_drives_ckp():
+    stages = noise.ring_nets()
+    assert len(stages) == noise.STAGES
+    name, nets = stages[0]
+    assert (nets["OUTP"], nets["OUTN"]) == ("CKP", "CKN")
+    # every stage's input pair is the previous stage's output pair
+    for (_, before), (_, after) in zip(stages[-1:] + stages[:-1], stages):
+        assert {after["INP"], after["INN"]} == {before["OUTP"], before["OUTN"]}
+    assert name.startswith("xring.")
+
+
+def test_cell_devices_reads_transistors_only():
+    devices = noise.cell_devices(CELL, "vco_cell")
+    assert [device[0] for device in devices] == ["nps1", "nps2", "nns1", "nns2", "npa", "nna", "nsw0p"]
+    assert devices[4][1:5] == ("OUTP", "INP", "top", "VDD")
+    with pytest.raises(noise.NoiseError):
+        noise.cell_devices(CELL, "vco_bias")
+
+
+def test_effective_isf_signs_and_stacks():
+    devices = noise.cell_devices(CELL, "vco_cell")
+    ramp = np.linspace(0.0, 1.0, 4)
+    nodes = {"OUTP": ramp, "OUTN": 2 * ramp, "top": np.full(4, 3.0), "bot": np.full(4, -1.0),
+             "VDD": np.zeros(4), "VSS": np.zeros(4)}
+    effective = noise.effective_isf(devices, nodes)
+    # a noise current leaves the drain node and enters the source node
+    assert effective["npa"] == pytest.approx(3.0 - ramp)
+    assert effective["nna"] == pytest.approx(-1.0 - ramp)
+    # both devices of a stack reach the ring through the node that it feeds
+    assert effective["nps1"] == pytest.approx(effective["nps2"])
+    assert effective["nps2"] == pytest.approx(np.full(4, 3.0))
+    assert effective["nns1"] == pytest.approx(np.full(4, -1.0))
+    assert "nsw0p" not in effective
+    assert noise.is_stack(devices[0]) and noise.is_stack(devices[1]) and not noise.is_stack(devices[4])
+
+
+def test_kick_plan_steps_every_sweep_back_by_its_share_of_the_cover():
+    period = 250e-12
+    kicks, labels, stop = noise.kick_plan(period, noise.ring_nets())
+    assert len(kicks) == noise.RING_KICKS + 2 * noise.RAIL_KICKS <= 50
+    assert labels.count("ring") == noise.RING_KICKS
+    ring = np.array([time for (time, _, _), label in zip(kicks, labels) if label == "ring"])
+    assert np.diff(ring) / period == pytest.approx(1 - noise.SPANS["ring"] / noise.RING_KICKS)
+    top = np.array([time for (time, _, _), label in zip(kicks, labels) if label == "top"])
+    assert np.diff(top) / period == pytest.approx(1 - noise.SPANS["top"] / noise.RAIL_KICKS)
+    assert kicks[0][0] == noise.FIRST_KICK and {kick[1] for kick in kicks[:noise.RING_KICKS]} == {"CKP"}
+    assert stop == pytest.approx(kicks[-1][0] + noise.TAIL * period)
+
+
+def test_bias_levels_need_every_port():
+    lines = ".ic v(vbn)=0.258\n.ic v(vbc)=0.4408\n.ic v(vpre)=0.35\n.ic v(xcgm.nb)=0.02\n"
+    assert noise.bias_levels(lines) == {"vbn": 0.258, "vbc": 0.4408, "vpre": 0.35}
+    with pytest.raises(noise.NoiseError):
+        noise.bias_levels(lines.replace("vbc", "vbx"))
+
+
+def bent(band, vctrl):
+    # ln f bends like the slow corner's band 0: about 1.1 /V at 0.25 V and 0.8 /V at 0.45 V
+    return 3.8e9 / 1.3 ** band * np.exp(1.1 * (vctrl - 0.25) - 0.75 * (vctrl - 0.25) ** 2)
+
+
+class Corner:
+    process, name = "tt", "tt_test"
+
+
+def test_operating_point_finds_the_target_on_a_bent_curve(monkeypatch):
+    calls = []
+    monkeypatch.setattr(noise, "probe", lambda corner, band, vctrl, lines, name: calls.append(vctrl) or bent(
+        band - 2, vctrl))
+    band, vctrl, kvco = noise.operating_point(Corner, "")
+    assert band == 2 and len(calls) == 3
+    assert bent(0, vctrl) == pytest.approx(4.0e9, rel=1e-3)
+    exact = vctrl
+    assert kvco == pytest.approx(4.0e9 * (1.1 - 1.5 * (exact - 0.25)), rel=0.02)
+
+
+def test_operating_point_steps_to_the_band_that_holds_the_target(monkeypatch):
+    calls = []
+    monkeypatch.setattr(noise, "probe", lambda corner, band, vctrl, lines, name: calls.append(band) or bent(
+        band, vctrl))
+    band, vctrl, _ = noise.operating_point(Corner, "")
+    # bands 2 and 1 reach 4.0 GHz only above 0.5 V, band 0 near 0.3 V
+    assert calls == [2, 2, 1, 1, 0, 0, 0] and band == 0
+    assert bent(0, vctrl) == pytest.approx(4.0e9, rel=1e-3)
+    monkeypatch.setattr(noise, "probe", lambda corner, band, vctrl, lines, name: 9e9 * np.exp(vctrl))
+    with pytest.raises(noise.NoiseError):
+        noise.operating_point(Corner, "")
+    monkeypatch.setattr(noise, "probe", lambda corner, band, vctrl, lines, name: 4.4e9 - vctrl * 1e9)
+    with pytest.raises(noise.NoiseError):
+        noise.operating_point(Corner, "")
+
+
+def test_node_isf_uses_the_stage_symmetry():
+    ring = (np.arange(20) / 20, np.sin(2 * np.pi * np.arange(20) / 20) + 0.1)
+    folded = np.arange(12) / 12
+    sensitivity = {"ring": ring, "top": (folded, np.cos(2 * np.pi * folded)), "bot": (folded, -folded)}
+    nodes = noise.node_isf(sensitivity)
+    half = noise.INSTANTS // 2
+    assert nodes["OUTN"] == pytest.approx(np.roll(nodes["OUTP"], -half))
+    assert nodes["top"][:half] == pytest.approx(nodes["top"][half:])
+    # the top node's samples span half a cycle, so its cosine has two periods a cycle
+    assert nodes["top"][[0, noise.INSTANTS // 4, half]] == pytest.approx([1.0, -1.0, 1.0], abs=0.02)
+    assert not np.any(nodes["VDD"]) and not np.any(nodes["VSS"])
