@@ -583,7 +583,7 @@ def main():
     print(f"device fixtures: {len(white)} devices at {INSTANTS} instants, {fixture_cpu:.1f} s of CPU")
 
     # a change of VSP or VSN moves every stage's stack current, and its charge into top or bot.
-    # These weights set the mix of VSP and VSN, and they predict a K_vco 11 to 12 % below the
+    # These weights set the mix of VSP and VSN, and they predict a K_vco 10 to 16 % below the
     # probes'. vco_bias's devices reach VSP and VSN through the same mirrors as VCTRL, so their
     # noise is scaled by the ratio of the two.
     sensitivity_p = sensitivity_n = 0.0

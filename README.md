@@ -44,7 +44,9 @@ analog block on transistors.
 | phase_margin | ≥ 50° | 79.30° to 86.12° over M = 10 to 16 at every corner | model bench (C); model | met |
 | relock | ≤ 4 µs | 0.2905 to 0.5542 µs from M = 12 to 13 | model bench (C); model | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (C); RTL | met |
-| jitter, flow rows | | not built | | pending |
+| jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (N); schematic | not met |
+| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (N); schematic | printed |
+| flow rows | | not built | | pending |
 | divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (C); schematic | met |
 | charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (C); schematic | met |
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (C); schematic | met |
@@ -61,7 +63,9 @@ half speed the loop, whole and mismatch jobs reached signoff's time-outs. This r
 runs at ss and ff are therefore `signoff sim` runs of its loop bench, and every other row keeps
 run C, whose benches 7a8d775 does not change. Run B is `signoff sim` of the
 vco bench at every corner on revision 893aec9, whose vco bench this revision keeps; its range and
-overlap equal run C's, and the datasheet's tuning tables come from it.
+overlap equal run C's, and the datasheet's tuning tables come from it. Run N is `signoff sim` of the
+noise bench at each corner on revision fb61b4c, which run C did not hold; its jobs ran one a corner
+beside other work on the same eight cores, so their CPU times are on the high side.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,
@@ -77,8 +81,9 @@ whole transistor loop at the typical corner, and writes its transient to `doc/lo
 It characterises the blocks at tt and runs every block on transistors for 12 REF cycles from a
 preset Y phase, about 22 CPU-minutes on one core. `make settle` runs the settling run at tt and
 writes `doc/settling_tt.png`, `make loop48` runs the 48-cycle whole transistor run, `make model`
-runs the behavioural loop with the logic at the corner, `make logic` runs the logic bench, and
-`make phase_sweep` runs the converter's static error at 8 phases of DIV against REF.
+runs the behavioural loop with the logic at the corner, `make logic` runs the logic bench,
+`make phase_sweep` runs the converter's static error at 8 phases of DIV against REF, and `make noise`
+runs the noise bench at the corner and writes `doc/phase_noise_tt.png`.
 
 The second runs the tests, the pytest suite and the whole sign-off, and is what CI runs:
 
@@ -99,7 +104,7 @@ failed is on the pending list.
 | `spice/` | the SPICE levels above the leaves: `vco_ring`, `divider`, `fll_core` |
 | `rtl/` | fll_ctrl in SystemVerilog |
 | `model/` | the Verilog-A oscillators of the settling run and of the model bench |
-| `celfvc/` | ngspice runner, measurements, the Python loop model, loop dynamics, mismatch transform, plots |
+| `celfvc/` | ngspice runner, measurements, the Python loop model, loop dynamics, mismatch transform, the ISF fit and noise budget, plots |
 | `benches/` | the command benches that `signoff` runs and their ngspice decks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, the logic bench and reset test, the planted faults |

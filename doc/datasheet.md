@@ -75,7 +75,9 @@ bench, and the bench runs at every corner in the sign-off.
 | phase_margin | ≥ 50° | 79.30° to 86.12° over M = 10 to 16 at every corner | model bench (C); model | met |
 | relock | ≤ 4 µs | 0.2905 to 0.5542 µs from M = 12 to 13 | model bench (C); model | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (C); RTL | met |
-| jitter, flow rows | | not built | | pending |
+| jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (N); schematic | not met |
+| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (N); schematic | printed |
+| flow rows | | not built | | pending |
 | divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (C); schematic | met |
 | charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (C); schematic | met |
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (C); schematic | met |
@@ -92,7 +94,9 @@ half speed the loop, whole and mismatch jobs reached signoff's time-outs. This r
 runs at ss and ff are therefore `signoff sim` runs of its loop bench, and every other row keeps
 run C, whose benches 7a8d775 does not change. Run B is `signoff sim` of the
 vco bench at every corner on revision 893aec9, whose vco bench this revision keeps; its range and
-overlap equal run C's, and the datasheet's tuning tables come from it.
+overlap equal run C's, and the datasheet's tuning tables come from it. Run N is `signoff sim` of the
+noise bench at each corner on revision fb61b4c, which run C did not hold; its jobs ran one a corner
+beside other work on the same eight cores, so their CPU times are on the high side.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`.
@@ -326,6 +330,123 @@ redraw):
 | static error (%) | −0.0073 | −0.0023 | −0.0019 | −0.0064 | +0.0046 | +0.0036 | −0.0032 | −0.0171 |
 
 The spread is 0.0217 %.
+
+## Noise and jitter
+
+Every jitter and phase-noise figure in this section is an estimate from simulated sensitivities
+and device noise, because ngspice's devices are silent in a transient and it has no periodic noise
+analysis. The noise bench (`noise`) gives the period jitter of the ring at 4.0 GHz at every corner,
+from the schematic.
+
+### Method
+
+The bench takes cgm_bias's node voltages from the vco bench's settled bias run (33 to 39 CPU-s a
+corner). Three runs of the ring at fixed VCTRL, in the band of the vco bench's 4.0 GHz point, find
+the VCTRL for 4.0 GHz and K_vco. Each starts from its own operating point, because a run that steps
+VCTRL, as the tuning runs do, reads the ring before VSP and VSN have settled (1 % slow at ss
+0.12 ns after a step).
+
+One transient of the ring with vco_bias, cgm_bias, both fo4_buf loads and the divider's input, at
+200 steps a cycle, gives the impulse sensitivity. Current pulses of 60 aC, 4 ps long, are injected
+into CKP 20 times and into the top and bottom nodes (top, bot) of the stage that drives CKP 10 times
+each. The kicks of a sweep come a little less than a cycle apart, so that the sweep steps back
+through one cycle of phase, or through half a cycle on top and bot. The differential zero crossings
+of the five stages are fitted with one period, a slow drift and a time offset after each kick,
+without the 0.6 cycle that follows a kick. A kick's phase step is Δφ = −2π Δt / T, and the ISF is
+used as h(x) = Δφ / Δq = Γ(x) / q_max, which needs no choice of q_max. The phase x is counted from
+the rising zero crossing of CKP − CKN. The stage is symmetric, so OUTN's ISF is OUTP's half a cycle
+on, and the ISFs of top and bot, which serve both halves, repeat every half cycle. A periodic
+monotone cubic joins the samples. A second short run kicks CKP at the phase where |h| peaks and
+again a cycle later with twice the charge, and prints the ratio of the two phase steps.
+
+At 48 instants of the cycle before the first kick, every transistor of the stage that drives CKP is
+held at its terminal voltages of that instant, and `.noise` with SPARSE (KLU breaks `.noise`) gives
+its short-circuit drain current noise. The densities at 1 kHz, 10 kHz and 1 GHz split it into a
+white density A and a flicker coefficient B, S_i = A + B/f. A starving stack is held at its two ends
+and read at the node that it feeds. A noise current leaves a device's drain node and enters its
+source node, so its effective ISF is h_eff = h_source − h_drain, and both devices of a stack have
+the h of top or bot. Following *A General Theory of Phase Noise in Electrical Oscillators* and
+*Jitter and Phase Noise in Ring Oscillators*, the ring's one-sided frequency noise in (rad/s)²/Hz is
+
+    S_ω(f) = 5 Σ ⟨h_eff² A⟩ + 5 Σ ⟨h_eff √B⟩² / f
+
+where ⟨ ⟩ averages over the 48 instants and the sums run over the stage's devices. The white term
+weights the noise-modulating function inside Γ_rms, and only the cycle average converts baseband
+flicker. With white noise alone the period jitter is σ_T² = Γ_rms² (i_n²/Δf) T / (2 q_max² ω0²).
+
+vco_bias reaches all five stages through VSP and VSN. Its `.noise`, loaded by the five stages'
+stacks at the cycle's mean top and bot voltages, is read at c_P v(VSP) + c_N v(VSN), where
+c = 5 ⟨h g⟩ / 2π is the ring's frequency change per volt, with h of top or bot and g the stack's
+transconductance at the same instant. The same weights give a K_vco 10 to 16 % below the probes'.
+vco_bias's devices reach VSP and VSN through the same mirrors as VCTRL, so their noise is scaled by
+the square of that ratio. The five stages' weights add to a function of period T/10, so this
+baseband view holds well above f0, and vco_bias's noise, flat to about 1.5 GHz, is integrated to
+100 f0.
+
+Noise at the amplifier's input reaches the ring through the locked loop, as
+
+    S_VCTRL(f) = S_in (gm1/Cc / 2π f_L)² / (1 + (f/f_L)²),   S_ω = (2π K_vco)² S_VCTRL
+
+which within the bandwidth is f0² S_in / G², G being the converter's gain. S_in is the OTA's own
+input noise, from `.noise` of the OTA bench's fixture balanced with OUT at the ring's VCTRL, plus
+the holds' noise S_conv = 4 σ_hold² T_cmp with T_cmp = 17 T_ref, s = C1 / (C1 + C2) and
+
+    σ_ramp² = S_I T_ref / (2 C1²) + kT/C1,   σ_hold² = (s² σ_ramp² + kT/(C1 + C2)) / (1 − (1 − s)²)
+
+where S_I is the white noise of ichg_dac's output at TRIM 16. A whole REF period bounds the ramp
+from above.
+
+The loop removes the ring's own slow frequency noise, so those sources are weighted by
+f² / (f² + f_L²). f_L is 0.70 MHz, the lowest bandwidth of the model bench after trim, which lets
+the most of every source through. Then S_φ = S_ω / (2π f)², L(f) = S_φ / 2 and
+
+    σ_T² = ∫ S_φ(f) 4 sin²(π f / f0) / ω0² df
+
+from 1 kHz to 100 f0. The sources are independent, so their variances add. The figure of merit
+FoM = −L(1 MHz) + 20 log(f0 / 1 MHz) − 10 log(P / 1 mW) is taken for the ring alone, its own sources
+without the loop, with P the power of its supply.
+
+The budget leaves out cgm_bias, whose switched-capacitor resistor has no `.noise` operating point
+(its outputs carry 2 pF at vco_bias), fo4_buf, the band switches, whose noise current closes through
+their own channel and capacitor, and the charging current's flicker, which X and Y share within a
+comparison.
+
+### Results
+
+Figures from run N of the Results (schematic, estimates).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, VCTRL | 2, 0.3408 V | 0, 0.2494 V | 3, 0.3312 V |
+| f0 in the kick run | 4.0004 GHz | 4.0011 GHz | 4.0001 GHz |
+| K_vco, probes / from the ISF | 3.939 / 3.388 GHz/V | 4.338 / 3.883 GHz/V | 4.667 / 3.935 GHz/V |
+| h of CKP, rms / mean | 0.1037 / +0.0044 rad/fC | 0.1682 / +0.0069 rad/fC | 0.0870 / +0.0050 rad/fC |
+| h of top / bot, rms | 0.0742 / 0.0725 rad/fC | 0.1067 / 0.1140 rad/fC | 0.0741 / 0.0620 rad/fC |
+| crossing residual of the fit | 3.7 fs | 6.5 fs | 2.8 fs |
+| linearity ratio (2q over q at the peak) | 2.042 | 1.984 | 2.015 |
+| ring devices, thermal | 0.2915 ps | 0.4664 ps | 0.2496 ps |
+| ring devices, flicker | 0.0036 ps | 0.0047 ps | 0.0025 ps |
+| starving sources, thermal | 0.2939 ps | 0.3811 ps | 0.2851 ps |
+| starving sources, flicker | 0.0042 ps | 0.0043 ps | 0.0036 ps |
+| vco_bias | 1.4716 ps | 1.9270 ps | 1.4731 ps |
+| amplifier | 0.0285 ps | 0.0323 ps | 0.0258 ps |
+| converter | 0.3671 ps | 0.3519 ps | 0.4870 ps |
+| period jitter | 1.5724 ps | 2.0496 ps | 1.5973 ps |
+| L(1 MHz), ring alone | −66.68 dBc/Hz | −63.79 dBc/Hz | −66.98 dBc/Hz |
+| ring power | 0.1404 mW | 0.1013 mW | 0.1650 mW |
+| FoM | 147.25 dB | 145.78 dB | 146.85 dB |
+| CPU of the bench | 156 s | 149 s | 162 s |
+
+vco_bias sets 85 to 88 % of the variance at every corner, and the jitter row is not met. The fixed
+share of the starving current is the difference of 44 VBC units (NC1, NC2) and 20.5 VBN units (NB1,
+NB2). Their noise currents add while their currents subtract, and they reach VSN through the 8-fin
+diode NS1, NS2, filtered only by the stacks' gates and the wire, so the noise is flat to about
+1.5 GHz (NC1, NB2 and NS2 give about 28, 19 and 13 % of it at tt). The other sources together give
+0.55 ps at tt, 0.70 ps at ss and 0.62 ps at ff. Within the loop's bandwidth the holds' noise makes
+the FLL's frequency wander, which appears as the rise of L(f) below 1 MHz, and the ring's own
+flicker hardly reaches the period jitter because the loop removes it.
+
+![phase noise by source at tt, in the loop, and of the ring alone (estimate from the schematic; run N)](phase_noise_tt.png)
 
 ## Logic
 
