@@ -4,7 +4,7 @@
 
 REF modulates the ring's period by about ±0.02 ps with REF's own 4 ns period, through VSP and VSN
 (15 ns run of the ring with its bias and loads at tt, schematic). To keep that off the kicks, a run
-held REF at VDD. Its period then drifted from 248.78 to 247.03 ps over the same 15 ns.
+held REF low. Its period then drifted from 248.78 to 247.03 ps over the same 15 ns.
 
 ## Cause
 
