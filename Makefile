@@ -11,7 +11,7 @@ VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 wire2 crossings plots logic model noise phase_sweep clean
+.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 wire2 crossings plots logic model noise phase_sweep flow routed_png clean
 all: build
 
 build: netlists kit osdi
@@ -108,6 +108,16 @@ noise: build
 # fll_ctrl's self-checking bench and reset test
 logic:
 	$(PYTHON) -m benches.logic --work build/logic
+
+# fll_ctrl through the stock OpenROAD flow, and a picture of the routed block
+FLOW_RESULTS := build/flow/spec/flow/tt_0v70_25c/orfs/results/asap7/fll_ctrl/base
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+flow:
+	$(SIGNOFF) sim signoff/celfvc.toml flow --out build/flow
+
+routed_png:
+	$(KLAYOUT_PYTHON) tools/routed_png.py $(FLOW_RESULTS)/6_final.gds doc/fll_ctrl_routed.png
 
 # the converter's static error at 8 phases of DIV against REF at the nominal seed, outside CI;
 # signoff sim exits 1 here because the sweep prints no row figure, so its own lines are checked

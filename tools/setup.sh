@@ -28,7 +28,7 @@ fi
 
 # tools that no registry here serves
 missing=()
-for tool in ngspice xschem openvaf iverilog vvp signoff; do
+for tool in ngspice xschem openvaf iverilog vvp signoff yosys openroad klayout; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -39,4 +39,6 @@ fi
 [ -f "$(dirname "$(command -v ngspice)")/../lib/ngspice/ivlng.so" ] || {
   echo "setup: ngspice has no ivlng.so beside it for d_cosim with Icarus" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/asap7" ] || { echo "setup: PDK_ROOT has no asap7" >&2; exit 1; }
-echo "setup: ngspice, xschem, openvaf, icarus, signoff and the python packages are in place"
+# the flow bench runs the OpenROAD flow's own Makefile and asap7 platform
+[ -n "${FLOW_HOME:-}" ] && [ -d "$FLOW_HOME/platforms/asap7" ] || { echo "setup: FLOW_HOME has no asap7 platform" >&2; exit 1; }
+echo "setup: ngspice, xschem, openvaf, icarus, yosys, openroad, klayout, signoff and the python packages are in place"

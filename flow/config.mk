@@ -1,0 +1,33 @@
+export PLATFORM    = asap7
+export DESIGN_NAME = fll_ctrl
+
+export VERILOG_FILES      = $(FLL_CTRL_ROOT)/rtl/fll_ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLL_CTRL_ROOT)/flow/fll_ctrl.sdc
+
+# synthesis maps to the slow library, and every repair after it sees both corners
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+export CORE_UTILIZATION  = 55
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.70
+
+export HOLD_SLACK_MARGIN = 20
+
+# cost cuts, each worth tens of CPU-seconds or more on this block: setup slack is over a
+# nanosecond, so placement is not timing driven and global routing does no second repair
+export GPL_TIMING_DRIVEN       = 0
+export GPL_ROUTABILITY_DRIVEN  = 0
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# the detailed router takes the access points that global routing stored, instead of a
+# second pin access of about three CPU-minutes
+export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
+
+# no IR-drop analysis in the final report
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
