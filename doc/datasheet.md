@@ -141,10 +141,20 @@ follows VBN closely: three VBN units move K_vco/f at ss and 0.735 V by about 30 
 
 The settling run (`loop` bench) fits the loop model at the corner and then runs the transistor
 converter side with the fitted oscillator for two of the model's time constants and four REF
-cycles more, and for at least five whole comparisons (94 REF cycles), which sets the length at ff. The characterisation takes the bias from a settled run, tunes the ring at the band
-that holds 4.0 GHz, measures the OTA, and measures the hold at equal periods and τ from one Y phase
-of the same deck at lock. With Cc at 20 pF the fitted loop at TRIM 16 has a time constant of about
-50 REF cycles at tt and 55 at ss, close to the 0.75 MHz that the trim aims at.
+cycles more, and for at least five whole comparisons (94 REF cycles). The characterisation takes
+the bias from a settled run, tunes the ring at the band that holds 4.0 GHz, measures the OTA, and
+runs one Y phase of the same deck at lock. In that phase the amplifier moves VCTRL, and so DIV's
+period, while VY closes in from its estimate, so C1's level before each redistribution (after the
+first, whose ramp starts from the preset state) is fitted with a straight line against the window
+that charged it. The line gives the hold at REF's period and the converter's small-signal slope
+dV/dT, which the model uses as its gain. That slope is 0.77 of the mean slope hold / (T − τ) at
+tt, 0.97 at ss and 0.67 at ff (the converter runs of `signoff sim` of the whole bench on
+67fd38e), so C1's ramp is not straight over the window, which the bench does not analyse further.
+The fitted loop at TRIM 16 then has a time constant of about 65 REF cycles at tt and ss and 53 at
+ff.
+
+The characterisation of a corner is computed once in a sign-off run and shared by the loop and
+whole jobs, which run the same decks (see Simulation notes).
 
 The run starts from an operating point with the sequencer at the start of a Y phase, the holds at
 the measured lock hold, VCTRL 0.5 % fast on the fitted curve, DIV half a REF period away from REF,
