@@ -50,7 +50,7 @@ def run(work):
             raise BenchError(f"{tool} is not installed")
     work.mkdir(parents=True, exist_ok=True)
 
-    # report_metrics costs about 17 CPU-seconds a stage here, so only the final report is written
+    # only the final stage writes the flow's metrics report, which the figures come from
     make(work, work / "route.log", "route", "SKIP_REPORT_METRICS=1")
     make(work, work / "finish.log", "finish")
     print("flow: make lvs not run, because the stock flow's LVS fails as installed, so the routed layout "

@@ -21,8 +21,9 @@ pump or loop filter.
 ## Results
 
 Every figure below is from the schematic (ASAP7 BSIM-CMG through ngspice, ideal passives with the
-corner's spread, 0.15 fF of wire on every net) or from the behavioural model fitted at the corner,
-as its row says. The settling run has the transistor bias, DAC, sequencer, converter and OTA with a
+corner's spread, 0.15 fF of wire on every net), from the behavioural model fitted at the corner or,
+for the logic's flow rows, from the routed layout with the flow's extracted parasitics, as its row
+says. The settling run has the transistor bias, DAC, sequencer, converter and OTA with a
 Verilog-A oscillator and divider fitted at the corner, and the whole transistor run has every
 analog block on transistors.
 
@@ -46,7 +47,7 @@ analog block on transistors.
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (C); RTL | met |
 | jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (N); schematic | not met |
 | jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (N); schematic | printed |
-| flow rows | | not built | | pending |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8957 ns (slow corner), 0.0230 ns (fast corner), 0 violations | flow bench (F); routed layout with the flow's extracted parasitics | met in run F, pending: the bench takes 26.9 CPU-minutes and runs past its 20-minute time-out |
 | divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (C); schematic | met |
 | charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (C); schematic | met |
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (C); schematic | met |
@@ -66,6 +67,8 @@ vco bench at every corner on revision 893aec9, whose vco bench this revision kee
 overlap equal run C's, and the datasheet's tuning tables come from it. Run N is `signoff sim` of the
 noise bench at each corner on revision fb61b4c, which run C did not hold; its jobs ran one a corner
 beside other work on the same eight cores, so their CPU times are on the high side.
+Run F is `signoff sim` of the flow bench of revision 475c7ea with its time-out raised to 45 minutes
+in the working tree (see the datasheet's Logic implementation).
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,
@@ -84,13 +87,16 @@ writes `doc/settling_tt.png`, `make loop48` runs the 48-cycle whole transistor r
 runs the behavioural loop with the logic at the corner, `make logic` runs the logic bench,
 `make phase_sweep` runs the converter's static error at 8 phases of DIV against REF, and `make noise`
 runs the noise bench at the corner and writes `doc/phase_noise_tt.png`.
+`make flow` takes fll_ctrl through the stock OpenROAD flow (about 27 CPU-minutes), and
+`make routed_png` then redraws `doc/fll_ctrl_routed.png` from its GDS.
 
 The second runs the tests, the pytest suite and the whole sign-off, and is what CI runs:
 
     bash tools/setup.sh && make test
 
 The project needs the `signoff` command of this machine, the ASAP7 kit under `$PDK_ROOT`, ngspice
-with OSDI and `d_cosim` (Icarus's `ivlng`), OpenVAF, xschem and Icarus Verilog. `tools/setup.sh`
+with OSDI and `d_cosim` (Icarus's `ivlng`), OpenVAF, xschem, Icarus Verilog, and the OpenROAD flow
+under `$FLOW_HOME` with Yosys, OpenROAD and KLayout. `tools/setup.sh`
 installs the Debian and Python packages (cocotb among them) and stops with a message where a tool
 that no registry serves is missing. `signoff` is the project's sign-off tool: only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that everything that
@@ -103,10 +109,11 @@ failed is on the pending list.
 | `xschem/` | leaf schematics, one block a file, and the device and kit-cell symbols |
 | `spice/` | the SPICE levels above the leaves: `vco_ring`, `divider`, `fll_core` |
 | `rtl/` | fll_ctrl in SystemVerilog |
+| `flow/` | fll_ctrl's settings and constraints for the stock OpenROAD flow, and the bench's timing and power session |
 | `model/` | the Verilog-A oscillators of the settling run and of the model bench |
 | `celfvc/` | ngspice runner, measurements, the Python loop model, loop dynamics, mismatch transform, the ISF fit and noise budget, plots |
 | `benches/` | the command benches that `signoff` runs and their ngspice decks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, the logic bench and reset test, the planted faults |
-| `tools/` | set-up and the kit-cell extraction for ngspice |
+| `tools/` | set-up, the kit-cell extraction for ngspice and the routed-block picture |
 | `doc/` | datasheet, fll_ctrl reference page, design review, failure notes, attempt records, plots |

@@ -77,7 +77,7 @@ bench, and the bench runs at every corner in the sign-off.
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (C); RTL | met |
 | jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (N); schematic | not met |
 | jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (N); schematic | printed |
-| flow rows | | not built | | pending |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8957 ns (slow corner), 0.0230 ns (fast corner), 0 violations | flow bench (F); routed layout with the flow's extracted parasitics | met in run F, pending: the bench takes 26.9 CPU-minutes and runs past its 20-minute time-out |
 | divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (C); schematic | met |
 | charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (C); schematic | met |
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (C); schematic | met |
@@ -475,6 +475,81 @@ Icarus, and its reset test in Icarus counts unknown outputs after reset. Both ru
 | cases | 21 |
 | reset_unknowns | 0 |
 | CPU | 59.2 s (run D) |
+
+## Logic implementation
+
+fll_ctrl is taken from RTL to a routed block by the stock OpenROAD flow for asap7 in `$FLOW_HOME`,
+driven by the bench `flow` (`python3 -m benches.flow`, or `make flow`) with the design settings in
+`flow/config.mk` and the constraints in `flow/fll_ctrl.sdc`. Yosys reads the SystemVerilog with its
+built-in `read_slang` and maps it to the slow library. Floorplan, placement, clock-tree synthesis,
+global routing and detailed routing follow, and every timing repair sees the kit's slow and fast
+libraries at once. The ports and registers are those of the fll_ctrl reference page.
+
+| corner | library | supply | temperature |
+|---|---|---|---|
+| slow | SS, RVT | 0.63 V | 100 °C |
+| fast | FF, RVT | 0.77 V | 0 °C |
+| typical (power only) | TT, RVT | 0.70 V | 25 °C |
+
+| constraint | value |
+|---|---|
+| REF (`clk`) | 250 MHz |
+| DIV (`div`) | 440 MHz, the divided top of 4.4 GHz at M = 10, asynchronous to REF |
+| derate | 0.95 early and 1.05 late on every cell and net |
+| m | input delay of 20 % of REF |
+| outputs | output delay of 20 % of REF, 2 fF load |
+| inputs | driven by BUFx2 |
+| Gray count into REF, en_core into the DIV domain | max delay of one DIV period without clock latency, no hold check |
+| rst_n, en, vc_high, vc_low | max delay of one DIV period, no hold check, each into a two-flop synchroniser |
+| hold repair margin | 20 ps |
+
+The Gray count is bounded rather than cut so that its bits reach the first synchroniser flops
+within one DIV period of each other. The bench reads the worst setup and hold slack from the flow's
+final report and the violations from the detailed router's log and DRC report, which must agree. It
+then times the final layout again at each corner from the flow's extracted parasitics, and fails if
+the worse corner differs from the flow's own figure by more than 1 ps. The power is an estimate at
+the typical library, with DIV at 250 MHz (its rate in lock) and every other net toggling in a tenth
+of the REF cycles.
+
+| figure | result (run F, routed layout with the flow's extracted parasitics) |
+|---|---|
+| setup slack, slow / fast | 1.8957 / 2.1059 ns |
+| hold slack, slow / fast | 0.0522 / 0.0230 ns |
+| routing violations | 0 (842 after the router's first pass, 0 after its fourth) |
+| cells | 4 343 (407 flip-flops, 408 tie cells), besides 276 tap and 4 864 fill cells |
+| area | 528.3 µm² of cells in a core of 888.5 µm² (29.8 µm square) |
+| power at 250 MHz | 0.272 mW at the typical library (estimate) |
+| CPU | 1 614 s (26.9 minutes), wall 2 199 s on the shared machine |
+
+Run F is `signoff sim signoff/celfvc.toml flow` with the bench of revision 475c7ea and its time-out
+raised from 20 to 45 minutes in the working tree, one job on the shared machine. Every flop is the
+kit's only flop with an asynchronous reset, DFFASRHQNx1, whose unused set or reset input is tied
+high through a tie cell of its own.
+
+![fll_ctrl routed](fll_ctrl_routed.png)
+
+The picture shows M2 (blue), M3 (orange), M4 (red) and M5 (green) of the routed block, drawn from
+run F's GDS by `tools/routed_png.py` (`make routed_png`). The M2 rails and M5 stripes are the
+power grid.
+
+The flow's `make lvs` fails as installed, so the bench does not run it and the routed layout is not
+compared with its netlist. The KLayout DRC of `make drc` is not run either, and the routing is
+judged by the detailed router's own check. To keep the cost down, the bench turns off the steps
+below with the flow's own variables.
+
+| step | setting | saved (CPU) |
+|---|---|---|
+| metrics reports before the final one | `SKIP_REPORT_METRICS=1` up to routing, then `make finish` | 3 to 7 s a stage |
+| the detailed router's own pin access | `-no_pin_access` in `DETAILED_ROUTE_ARGS`, which reuses global routing's | one pass of 135 to 199 s |
+| timing- and routability-driven placement | `GPL_TIMING_DRIVEN=0`, `GPL_ROUTABILITY_DRIVEN=0` | about 20 s |
+| repair after global routing | `SKIP_INCREMENTAL_REPAIR=1` | about 20 s |
+| IR-drop analysis in the final report | `PWR_NETS_VOLTAGES`, `GND_NETS_VOLTAGES` empty | not measured |
+
+The bench still costs 26.9 CPU-minutes, over its share of 10 and past its 20-minute time-out in
+the sign-off. The detailed router takes 1 126 s of it (four passes of 406, 426, 198 and 68 s) and
+global routing's pin access 199 s. The router's first pass alone took 6.8 to 7.7 CPU-minutes in
+runs at core utilisations of 43 % and 55 %, was slower at 32 %, and took the same time with M5 as
+the top routing layer, so no floorplan setting tried brings the bench under its share.
 
 ## Planted faults
 
