@@ -114,7 +114,7 @@ FLOW_RESULTS := build/flow/spec/flow/tt_0v70_25c/orfs/results/asap7/fll_ctrl/bas
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 flow:
-	$(SIGNOFF) sim signoff/celfvc.toml flow --out build/flow
+	$(SIGNOFF) sim signoff/celfvc_long.toml flow --out build/flow
 
 routed_png:
 	$(KLAYOUT_PYTHON) tools/routed_png.py $(FLOW_RESULTS)/6_final.gds doc/fll_ctrl_routed.png

@@ -67,7 +67,7 @@ vco bench at every corner on revision 893aec9, whose vco bench this revision kee
 overlap equal run C's, and the datasheet's tuning tables come from it. Run N is `signoff sim` of the
 noise bench at each corner on revision fb61b4c, which run C did not hold; its jobs ran one a corner
 beside other work on the same eight cores, so their CPU times are on the high side.
-Run F is `signoff sim` of the flow bench of revision 475c7ea with its time-out raised to 45 minutes
+Run F is `signoff sim` of the flow bench as revision 44485f9 holds it, with its time-out raised to 45 minutes
 in the working tree (see the datasheet's Logic implementation).
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its

@@ -521,7 +521,7 @@ of the REF cycles.
 | power at 250 MHz | 0.272 mW at the typical library (estimate) |
 | CPU | 1 614 s (26.9 minutes), wall 2 199 s on the shared machine |
 
-Run F is `signoff sim signoff/celfvc.toml flow` with the bench of revision 475c7ea and its time-out
+Run F is `signoff sim` of the flow bench as revision 44485f9 holds it, with its time-out
 raised from 20 to 45 minutes in the working tree, one job on the shared machine. Every flop is the
 kit's only flop with an asynchronous reset, DFFASRHQNx1, whose unused set or reset input is tied
 high through a tie cell of its own.
