@@ -143,10 +143,11 @@ def characterise(corner):
     print("converter: C1 before each redistribution of the Y phase after the first (mV): "
           + " ".join(f"{value * 1e3:.2f}" for value in conv["ramps_v"]) + "; their windows (ps): "
           + " ".join(f"{value * 1e12:.1f}" for value in conv["windows_s"]) + f"; VY {conv['vy_v'] * 1e3:.2f} mV at the end")
+    print(f"converter: C1 {conv['fast_v'] * 1e3:.2f} mV at a period {STEP_ERROR * 100:.0f} % short; slope "
+          f"{conv['slope'] * 1e-9:.4f} V/ns at REF's period and {conv['fast_slope'] * 1e-9:.4f} V/ns there")
     print(f"converter: hold {conv['hold_v']:.4f} V at equal periods, tau {conv['tau_s'] * 1e9:.3f} ns, "
-          f"gain {conv['gain_v']:.4f} V per unit dT/T, from C1's levels against their windows (one Y phase "
-          "of the settling deck at lock, "
-          f"{conv['cpu_s']:.0f} s CPU)")
+          f"gain {conv['gain_v']:.4f} V per unit dT/T over the {STEP_ERROR * 100:.0f} % step, from C1's levels "
+          f"against their windows (two Y phases of the settling deck, {conv['cpu_s']:.0f} s CPU)")
 
     # the ramp slope comes from the measured gain and tau from the hold, so the model's hold and
     # gain are the converter's own
@@ -220,36 +221,57 @@ def converter_preset(corner, state, vctrl, hold, top, conv):
     return preset
 
 
-def converter_hold(corner, state, oscillator, estimate):
-    """Hold at equal periods and tau, from one Y phase of the settling deck with DIV at REF's period."""
+def converter_phase(corner, state, oscillator, estimate, error, name):
+    """One Y phase of the settling deck with the oscillator error fast on the fitted curve.
+
+    VY starts from an estimate and is still a few millivolts from its level when the phase ends,
+    and the amplifier moves VCTRL, and so DIV's period, while it closes in. C1's level before
+    each redistribution against the window that charged it gives a line, read at the window of
+    the oscillator's period.
+    """
     period = 1.0 / corner.fref
     fit = model.Params(fref=corner.fref, mdiv=MDIV, vdd=corner.vdd, **oscillator)
-    vctrl = fit.vctrl_for(MDIV * corner.fref)
+    vctrl = fit.vctrl_for((1 + error) * MDIV * corner.fref)
     stop = (PHASE0 / MDIV + model.Params.conversions + 0.5) * period
     deck = preset_lines(corner, state, oscillator, vctrl, estimate) + [f".tran 10p {stop:.6e} 0 50p"]
     # Newton stalls at a DIV edge now and then under trap, as in the settling run; gear goes through
     for option in (TRAN, GEAR_TRAN):
         body = "\n".join(option if line == TRAN else line for line in deck)
         try:
-            run = run_deck(corner, "converter_hold", body,
+            run = run_deck(corner, name, body,
                            save=["v(phy)", "v(xconv.vy)", "v(xconv.int)", "v(xconv.rdy)", "v(xconv.xfvc.ramp)"],
                            includes=["spice/fll_core.sp"])
             break
-        except spice.SimulationError as error:
-            if option == GEAR_TRAN or "Timestep too small" not in str(error):
+        except spice.SimulationError as error_:
+            if option == GEAR_TRAN or "Timestep too small" not in str(error_):
                 raise
-            print(f"converter_hold: stalled under trap, {error.cpu_s:.0f} s CPU; repeating with gear")
+            print(f"{name}: stalled under trap, {error_.cpu_s:.0f} s CPU; repeating with gear")
     t = run["time"]
     level = corner.vdd / 2
     ends = measure.crossings(t, run["v(phy)"], level, edge="fall")
     if ends.size == 0:
-        raise measure.MeasurementError("the Y phase of the converter run did not end")
-    # VY starts from an estimate and is still a few millivolts from its level when the phase ends,
-    # and the amplifier moves VCTRL, and so DIV's period, while it closes in. C1's level before
-    # each redistribution against the window that charged it gives the level at REF's period and
-    # the converter's own slope dV/dT.
-    hold, slope, windows, ramps = holds.ramp_line(t, run["v(xconv.xfvc.ramp)"], run["v(xconv.rdy)"], level,
-                                                  0.0, ends[0], period)
+        raise measure.MeasurementError(f"the Y phase of {name} did not end")
+    window = period / (1 + error)
+    level_at, slope, windows, ramps = holds.ramp_line(t, run["v(xconv.xfvc.ramp)"], run["v(xconv.rdy)"], level,
+                                                      0.0, ends[0], window)
+    return {"run": run, "ends": ends, "window_s": window, "level_v": level_at, "slope": slope,
+            "windows_s": windows.tolist(), "ramps_v": ramps.tolist(), "cpu_s": run.cpu_s,
+            "vy_v": float(np.interp(ends[0], t, run["v(xconv.vy)"]))}
+
+
+def converter_hold(corner, state, oscillator, estimate):
+    """Hold at equal periods, tau and the gain over a step of STEP_ERROR, from two Y phases.
+
+    The gain is the chord of C1's level between REF's period and the period STEP_ERROR fast,
+    which is the step that the whole transistor run takes; at tt it is about 1.15 times the
+    slope at REF's period.
+    """
+    period = 1.0 / corner.fref
+    equal = converter_phase(corner, state, oscillator, estimate, 0.0, "converter_hold")
+    fast = converter_phase(corner, state, oscillator, estimate, STEP_ERROR, "converter_fast")
+    run, ends = equal["run"], equal["ends"]
+    t = run["time"]
+    level = corner.vdd / 2
     # the last redistribution's pulse runs on into the X phase, so only those ending in Y count
     lows = holds.pulses(t, corner.vdd - run["v(xconv.int)"], level)
     lows = lows[lows[:, 1] < ends[0]]
@@ -257,9 +279,13 @@ def converter_hold(corner, state, oscillator, estimate):
         raise measure.MeasurementError(f"{lows.shape[0]} whole INT pulses in the Y phase, "
                                        f"{model.Params.conversions - 1} expected")
     tau = float(np.mean(np.diff(lows, axis=1)))
-    return {"hold_v": hold, "vy_v": float(np.interp(ends[0], t, run["v(xconv.vy)"])), "ramps_v": ramps.tolist(),
-            "windows_s": windows.tolist(), "tau_s": tau, "tau1_s": tau / 2, "gain_v": slope * period,
-            "cpu_s": run.cpu_s}
+    chord = (equal["level_v"] - fast["level_v"]) / (period - fast["window_s"])
+    if chord <= 0:
+        raise measure.MeasurementError(f"C1's level does not fall with the window ({chord:.4g} V/s)")
+    return {"hold_v": equal["level_v"], "vy_v": equal["vy_v"], "ramps_v": equal["ramps_v"],
+            "windows_s": equal["windows_s"], "slope": equal["slope"], "fast_v": fast["level_v"],
+            "fast_slope": fast["slope"], "tau_s": tau, "tau1_s": tau / 2, "gain_v": chord * period,
+            "cpu_s": equal["cpu_s"] + fast["cpu_s"]}
 
 
 def settle_cycles(params):
