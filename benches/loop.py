@@ -263,8 +263,8 @@ def converter_hold(corner, state, oscillator, estimate):
     """Hold at equal periods, tau and the gain over a step of STEP_ERROR, from two Y phases.
 
     The gain is the chord of C1's level between REF's period and the period STEP_ERROR fast,
-    which is the step that the whole transistor run takes; at tt it is about 1.15 times the
-    slope at REF's period.
+    which is the step that the whole transistor run takes. At tt it is about 1.2 times the slope
+    that either phase's line gives, so the two phases' levels do not lie on one straight line.
     """
     period = 1.0 / corner.fref
     equal = converter_phase(corner, state, oscillator, estimate, 0.0, "converter_hold")
