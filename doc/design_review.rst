@@ -203,8 +203,11 @@ did not lock at any corner. The rows below are the faults found there and what w
      - Both runs start from an operating point in which ``.ic`` holds only the state nodes (holds,
        VCTRL, the bias's switched-capacitor nodes, every stage output of the ring at alternate
        rails, and the sequencer's storage nodes where a run starts in a given phase). Holds and
-       VCTRL come from the corner's own characterisation. A settling run that stalls is restarted
-       from every node voltage held on the last REF edge before the stall.
+       VCTRL come from the corner's own characterisation. The settled bias is taken a quarter REF
+       period after a rising edge and every loop deck starts in that phase of REF, because a
+       nanosecond's offset kicked the bias servo by 2.3 mV and drifted VBC through the whole run.
+       A settling or whole run that stalls is restarted from every node voltage held at the last
+       whole REF period before the stall.
      - ``loop`` and ``whole`` benches (``lock_tt``, ``lock_all``, ``whole_response``,
        ``model_agreement``); their logs print the preset and the bias.
    * - R17
@@ -243,8 +246,12 @@ did not lock at any corner. The rows below are the faults found there and what w
      - The whole core ran at 44 CPU-seconds a nanosecond, half of its devices identical OTA units,
        and every bench spent 200 to 400 CPU-seconds settling the bias.
      - Every array of identical parallel units is one device of the same total fins, trap
-       integration, and a fast start of the bias's switched-capacitor filters after EN.
+       integration, and a fast start of the bias's switched-capacitor filters after EN. The settled
+       bias and the loop benches' characterisation are computed once a corner in a sign-off run and
+       shared between its jobs.
      - Each bench prints its CPU time, and ``make test`` prints them all after the sign-off run.
+       The bias still takes about 240 ns to settle (``bias_fast_start`` pending), and the sign-off
+       run is over its budget (``cpu_budget`` pending).
    * - R22
      - minor
      - The converter bench at −40 °C used ``rshunt`` = 10 GΩ, which droops a 100 fF hold by about

@@ -143,15 +143,15 @@ The settling run (`loop` bench) fits the loop model at the corner and then runs 
 converter side with the fitted oscillator for two of the model's time constants and four REF
 cycles more, and for at least five whole comparisons (94 REF cycles). The characterisation takes
 the bias from a settled run, tunes the ring at the band that holds 4.0 GHz, measures the OTA, and
-runs one Y phase of the same deck at lock. In that phase the amplifier moves VCTRL, and so DIV's
-period, while VY closes in from its estimate, so C1's level before each redistribution (after the
-first, whose ramp starts from the preset state) is fitted with a straight line against the window
-that charged it. The line gives the hold at REF's period and the converter's small-signal slope
-dV/dT, which the model uses as its gain. That slope is 0.77 of the mean slope hold / (T − τ) at
-tt, 0.97 at ss and 0.67 at ff (the converter runs of `signoff sim` of the whole bench on
-67fd38e), so C1's ramp is not straight over the window, which the bench does not analyse further.
-The fitted loop at TRIM 16 then has a time constant of about 65 REF cycles at tt and ss and 53 at
-ff.
+runs two Y phases of the same deck, one at lock and one with the oscillator 2 % fast. In each
+phase the amplifier moves VCTRL, and so DIV's period, while VY closes in from its estimate, so
+C1's level before each redistribution (after the first, whose ramp starts from the preset state)
+is fitted with a straight line against the window that charged it. The line of the first phase
+gives the hold at REF's period, and the chord between the two phases' levels at their own periods
+gives the converter's gain, which the model uses. At tt the chord is 0.105 V/ns, where the lines
+of the two phases give 0.089 and 0.092 V/ns and the mean slope hold / (T − τ) gives 0.115 V/ns, so
+C1's level is not one straight function of the window; the whole transistor run takes the 2 %
+step, and the chord is what it sees.
 
 The characterisation of a corner is computed once in a sign-off run and shared by the loop and
 whole jobs, which run the same decks (see Simulation notes).
