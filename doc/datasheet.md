@@ -613,22 +613,36 @@ vt_sigma·√(2/n), vt_sigma being a two-fin device's).
 | converter side (bias, DAC, sequencer, converter, OTA, fitted oscillator) | 5 to 9 CPU-s a nanosecond without the OTA's arrays, 22 with them | 5.5 CPU-s a nanosecond (settling run, 1 754 s for 320 ns, same run) | 3.3 CPU-s a nanosecond in the sign-off run of 15ee17b (settling run at ss, 1 522 s for 456 ns, eight jobs on eight cores); 2.14 in a 68 ns settling deck run alone at tt against 3.72 for the sequencer before its redraw |
 
 Both loop decks start from an operating point in which `.ic` holds the state nodes: the settled
-bias's switched-capacitor and clock-phase nodes (taken at the REF level of time zero), the holds,
-VCTRL, the OTA's second-stage gate and Cc's inner plate at their balance for that VCTRL, the
-sequencer's nets at the start of a Y phase, the bench's REF and DIV drivers at their levels of
-time zero, and in the whole run every stage output of the ring at alternate rails and every
-divider node just out of reset (with one ring pair held, the operating point at ff had no solution). A kit
-inverter left to the operating point can settle on a false solution, and with the drivers free the
-settling run at ss stopped with "Timestep too small" at the REF driver after 298 ns. The operating point uses ngspice's default Newton limit with 200 gmin
-steps. Raising the Newton limit to 2 000 iterations cost about 190 CPU-seconds a deck before gmin
-stepping began. The model bench's own converter run gets through at ff by repeating at step
-limits of 20 and 10 ps.
+bias's switched-capacitor and clock-phase nodes, the holds, VCTRL, the OTA's second-stage gate and
+Cc's inner plate at their balance for that VCTRL, the sequencer's nets at the start of a Y phase,
+the bench's REF and DIV drivers at their levels of time zero, and in the whole run every stage
+output of the ring at alternate rails and every divider node just out of reset (with one ring pair
+held, the operating point at ff had no solution). The settled bias is taken 401 ns after its cold
+start, a quarter period after a rising edge of REF, and every loop deck starts in that phase: REF
+falls 1 ns after the start and DIV comes with it. A nanosecond's offset between the two kicked the
+bias servo's output by 2.3 mV and moved VBC through the whole run, which slowed the ring at ff from
+1.6 % to 1.0 % fast at constant VCTRL. A kit inverter left to the operating point can settle on a
+false solution, and with the drivers free the settling run at ss stopped with "Timestep too small"
+at the REF driver after 298 ns. The operating point uses ngspice's default Newton limit with 200
+gmin steps; a deck whose operating point is not found is repeated once with 1 000 iterations a
+step (`itl1`), which lets source stepping through at ff.
 
-Newton stalls now and then at a DIV edge of the settling deck's kit-inverter drivers ("Timestep
-too small"), at a time that moves with the step sequence; at ff the first stall came after 18 to
-46 ns in every setting tried with trap. The settling run therefore restarts a stalled run on the
-last REF rising edge at least half a period before the stall, from every node voltage that the
-run held there (written by linearize on a grid of one REF period, whose rows fall on the rising
-edges) and with the oscillator's phase carried in its phase0. The restart runs with gear to two
-REF edges past the stall and then goes on with trap at a charge tolerance of 1e-18, and the
-pieces are joined on one time axis. The bench prints each stall and restart.
+Newton stalls now and then at a DIV edge of the loop decks' kit-inverter drivers ("Timestep too
+small"), at a time that moves with the step sequence; at ff the first stall came after 18 to 46 ns
+in every setting tried with trap. The settling and whole runs therefore restart a stalled run at the
+last whole REF period of the run at least half a period before the stall, from every node voltage
+that the run held there (written by linearize on a grid of one REF period, which falls a quarter
+period after REF's rising edges, where the circuit is quiet) and, in the settling run, with the
+oscillator's phase carried in its phase0. The restart runs with gear to two periods past the stall
+and then goes on with trap at a charge tolerance of 1e-18, and the pieces are joined on one time
+axis. The converter's characterisation runs are repeated with gear where they stall. The benches
+print each stall and restart.
+
+The characterisation of a corner (the settled bias, the ring's band fit, the OTA and the
+converter's two Y phases) is the same in the loop and whole jobs, and the settled bias the same in
+the model and mismatch jobs, so a sign-off run computes each once a corner: the first job to ask
+runs it, and the others wait for it and read it from the run's own folder, which signoff empties at
+every run (`celfvc/shared.py`). The key holds every source file of the benches, the model and the
+netlists, the corner's header and the call's inputs, so a planted fault, whose run has a folder of
+its own, computes its own. A job that reads a shared result prints which job computed it and the
+CPU spent there, and the sum of the jobs' CPU counts each result once.
