@@ -148,7 +148,8 @@ phase the amplifier moves VCTRL, and so DIV's period, while VY closes in from it
 C1's level before each redistribution (after the first, whose ramp starts from the preset state)
 is fitted with a straight line against the window that charged it. The line of the first phase
 gives the hold at REF's period, and the chord between the two phases' levels at their own periods
-gives the converter's gain, which the model uses. At tt the chord is 0.105 V/ns, where the lines
+gives the converter's gain, which the model uses. At tt the chord is 0.105 V/ns (whole bench,
+`signoff sim` on b1b431a), where the lines
 of the two phases give 0.089 and 0.092 V/ns and the mean slope hold / (T − τ) gives 0.115 V/ns, so
 C1's level is not one straight function of the window; the whole transistor run takes the 2 %
 step, and the chord is what it sees.
