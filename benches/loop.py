@@ -545,6 +545,14 @@ def whole_run(corner, params, band, state):
                   ("5p", "5p"), waves, CORE)
 
 
+def initial_error(t, div, level, period):
+    """The oscillator's frequency error over the run's first two whole DIV periods."""
+    edges = measure.crossings(t, div, level, edge="rise")
+    if edges.size < 3:
+        raise measure.MeasurementError(f"{edges.size} DIV edges, three needed for the starting error")
+    return float(period / np.mean(np.diff(edges[:3])) - 1.0)
+
+
 def whole_figures(params, run):
     data = run.data
     t = data["time"]
@@ -561,6 +569,7 @@ def whole_figures(params, run):
     dvy = float(np.interp(end + 0.2e-9, t, vy) - vy[0])
     dvctrl = float(vctrl[-1] - np.interp(end, t, vctrl))
     return {"counts": counts, "f_ckout": f_ckout, "end": end, "dvy": dvy, "dvctrl": dvctrl,
+            "start_error": initial_error(t, data["v(div)"], vdd / 2, params.period),
             "ok": measure.response_ok(counts, MDIV, dvctrl, +1),
             "power": measure.power_mw(t, data["i(vip)"], vdd, POWER_FROM, t[-1])}
 
@@ -598,8 +607,12 @@ def whole(corner):
     figures = whole_figures(params, run)
     write_lock_csv(corner.folder, run, "v(ckout)", 1 / (MDIV * params.fref), "xdut.xconv.", 0.1e-9,
                    params.vdd / 2)
-    start = model.stepped_start(params, STEP_ERROR, phy=1)
+    # the model starts at the error that the ring in the core runs at, which at ff is 0.4 % below
+    # the 2 % that the band run's fit gives at the preset VCTRL
+    start = model.stepped_start(params, figures["start_error"], phy=1)
     predicted = model.first_correction(params, start)
+    print(f"whole transistor run: the first two DIV periods give {figures['start_error'] * 100:+.3f} %, where the "
+          f"fitted curve gives {STEP_ERROR * 100:+.0f} % at the preset VCTRL; the model starts there")
     counts = " ".join(str(int(count)) for count in figures["counts"])
     print(f"whole transistor run: {run.cpu_s:.0f} s CPU, CKOUT {figures['f_ckout'] / 1e9:.4f} GHz, "
           f"DIV counts {counts} (expected {MDIV})")

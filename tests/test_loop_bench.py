@@ -173,3 +173,25 @@ def test_pieces_restart_at_the_last_whole_period_before_a_stall(monkeypatch):
     assert restarts == [4, 3]
     assert run.data["time"][-1] == pytest.approx(12 * period)
     assert np.all(np.diff(run.data["time"]) > 0)
+
+
+def test_initial_error_reads_the_first_two_div_periods():
+    period = 4e-9
+    fast = period / 1.016
+    edges = np.concatenate((0.5e-9 + fast * np.arange(3), 0.5e-9 + 2 * fast + period * np.arange(1, 6)))
+    t = np.arange(0.0, edges[-1] + 1e-9, 1e-12)
+    div = np.zeros_like(t)
+    for edge in edges:
+        div[(t >= edge) & (t < edge + 0.5e-9)] = 0.7
+    assert loop.initial_error(t, div, 0.35, period) == pytest.approx(0.016, abs=2e-4)
+    slow = np.zeros_like(t)
+    for edge in 0.5e-9 + period * 1.01 * np.arange(5):
+        slow[(t >= edge) & (t < edge + 0.5e-9)] = 0.7
+    assert loop.initial_error(t, slow, 0.35, period) == pytest.approx(1 / 1.01 - 1, abs=2e-4)
+
+
+def test_initial_error_needs_three_div_edges():
+    t = np.linspace(0.0, 10e-9, 1001)
+    div = np.where((t > 1e-9) & (t < 2e-9), 0.7, 0.0)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.initial_error(t, div, 0.35, 4e-9)
