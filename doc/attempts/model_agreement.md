@@ -12,3 +12,5 @@ model, in the `whole` bench at M = 16.
 | 4 | the same, working tree | as 3, with the wire loads on the ring's port nets in the band runs and the reworked sequencer | 20.47 % (VY −6.447 mV against −8.107 mV, CKOUT 4.0822 GHz) | not run | not run |
 | 5 | the same | as 4 with the band runs' REF in the phase of the bias preset (tt), and with the final sequencer and the bench drivers held (ss) | 24.24 % (VY −6.137 mV against −8.101 mV) | 14.99 % | the converter run that sets the holds stops with "Timestep too small" |
 | 6 | 8b1dfd3, `signoff sim ... whole` at each corner | whole transistor run with every ring stage preset; no change to the model | 22.23 % (VY −6.306 mV against −8.108 mV, CKOUT 4.0809 GHz) | 18.15 % (VY −9.022 mV against −7.636 mV) | 74.27 % (VY −2.149 mV against −8.352 mV: CKOUT 4.0478 GHz, 1.2 % fast where the fitted curve gives 2 %) |
+| 7 | b1b431a, `signoff sim ... whole` at each corner | the settled bias taken a quarter period after REF rises and every loop deck started in that phase (VBC flat through the run); the hold read from C1's level against its window at REF's period, and the gain from the chord of that level over the 2 % step | 5.11 % (VY −7.949 mV against −7.563 mV, CKOUT 4.0799 GHz) | 3.49 % (VY −7.511 mV against −7.257 mV) | 23.30 % (VY −5.758 mV against −7.507 mV: the ring's first two DIV periods +1.629 % where the fitted curve gives 2 %) |
+| 8 | 6209ded, the data of attempt 7 read again through the bench's own figures and model (a script, not a bench run) | as 7, with the model started at the error of the run's first two DIV periods | 2.39 % (model −8.144 mV from +2.156 %) | not read again | 6.10 % (model −6.132 mV from +1.629 %) |

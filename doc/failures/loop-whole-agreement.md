@@ -12,20 +12,25 @@ redistribution touches in Y, fell 1.06, 0.20, 0.16, 0.12, 0.09, 0.04 and 0.02 mV
 
 ## Cause
 
-Not confirmed. Two effects are seen in the run and neither is in the model.
+Three faults of the bench, none of the circuit, found in the runs of attempt 7 (see the attempt
+record of the row):
 
-VX follows about 0.28 of every step of VY. The OTA's input pairs of 512 fins a side couple the
-two holds through their gate capacitance, about 40 fF against the holds' 100 fF, so the
-difference that the OTA integrates is smaller than VY's own step.
+- The settled bias was taken 1 ns after a rising edge of REF while the decks started at the edge,
+  which kicked the bias servo and drifted VBC by about 0.2 mV over the run (see the note on the
+  bias preset's phase). At ff that slowed the ring from 1.6 % to 1.0 % fast at constant VCTRL.
+- The hold was VY at the end of one Y phase from an estimate, while the amplifier moved VCTRL and
+  DIV's period under it. C1's level before each redistribution, read against its own window, gives
+  a hold 1.5 mV (tt) to 1.8 mV (ff) above it at REF's period.
+- The model's gain was the mean slope hold / (T − τ). The chord of C1's level over the 2 % step is
+  0.91 of it at tt and 0.82 at ff.
 
-The first Y conversion from the preset moves VY five times as far as the second, where a
-geometric approach with a share of about 0.45 would give twice as far. The first ramp from the
-preset state ends about 3 mV lower than the following ones, and VY then creeps to a level only
-6.1 mV below the preset hold. The charging current measured from C1's ramp over the first 10 ns
-was 0.6 % lower in the whole core than in the converter run that sets the preset (13.40 against
-13.48 uA), which would move VY the other way, so the converter's own timing from the preset is
-the next suspect.
+At ff the ring in the core also runs 0.4 % slower than the band run's fit gives at the preset VCTRL
+(first two DIV periods +1.629 %), a load difference not found yet.
 
 ## Fix
 
-None yet. The row stays in the pending list with its best figure.
+The bias preset and the decks share REF's phase, the hold and the gain come from C1's levels against
+their windows in two Y phases (at REF's period and 2 % fast), and the model is started at the
+frequency error of the run's own first two DIV periods. The whole bench on b1b431a gave 5.11 % at
+tt, 3.49 % at ss and 23.30 % at ff with the model at 2 %; read again with the model at the run's own
+step, 2.39 % at tt and 6.10 % at ff.
