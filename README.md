@@ -82,13 +82,21 @@ whole transistor loop at the typical corner, and writes its transient to `doc/lo
     bash tools/setup.sh && make loop
 
 It characterises the blocks at tt and runs every block on transistors for 12 REF cycles from a
-preset Y phase, about 22 CPU-minutes on one core. `make settle` runs the settling run at tt and
-writes `doc/settling_tt.png`, `make loop48` runs the 48-cycle whole transistor run, `make model`
-runs the behavioural loop with the logic at the corner, `make logic` runs the logic bench,
-`make phase_sweep` runs the converter's static error at 8 phases of DIV against REF, and `make noise`
-runs the noise bench at the corner and writes `doc/phase_noise_tt.png`.
-`make flow` takes fll_ctrl through the stock OpenROAD flow (about 27 CPU-minutes), and
-`make routed_png` then redraws `doc/fll_ctrl_routed.png` from its GDS.
+preset Y phase, about 25 CPU-minutes on one core. Other targets:
+
+| target | runs |
+|---|---|
+| `make settle` | the settling run at the corner, and writes `doc/settling_tt.png` |
+| `make -j3 loop48` | the 48-cycle whole transistor run at tt, ss and ff (about 80 CPU-minutes each), from `signoff/celfvc_long.toml` |
+| `make model` | the behavioural loop with the logic at the corner |
+| `make logic` | the logic bench and the reset test |
+| `make noise` | the noise bench at the corner, and writes `doc/phase_noise_tt.png` |
+| `make flow` | fll_ctrl through the stock OpenROAD flow (about 27 CPU-minutes), from `signoff/celfvc_long.toml`; `make routed_png` then redraws `doc/fll_ctrl_routed.png` |
+| `make wire2` | every bench at ss with every wire load doubled (0.30 fF) |
+| `make crossings` | each block's shortest bench at ss and −40 °C, at ff, 125 °C and 0.665 V, and with the passives against the devices |
+| `make phase_sweep` | the converter's static error at 8 phases of DIV against REF |
+
+`CORNER` picks the corner where a target runs at one (tt_0v70_25c by default).
 
 The second runs the tests, the pytest suite and the whole sign-off, and is what CI runs:
 
