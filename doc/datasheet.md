@@ -191,12 +191,15 @@ Figures from `signoff sim` of the loop bench of this revision at ss and ff (sche
 
 ## Whole transistor run
 
-The whole transistor run (`whole` bench) repeats the characterisation and then runs every analog
-block on transistors for 12 REF cycles from a preset Y phase, with VCTRL set 2 % fast on the fitted
-curve. `response_ok` is 1 when every whole DIV period counts 16 and VCTRL falls after the Y phase.
-`agreement_pct` compares the change of VY over that Y phase with the model's started the same way.
-The IP's power is taken with the oscillator near 4.0 GHz, the logic not included (the flow bench
-that gives the logic's power is not built yet).
+The whole transistor run (`whole` bench) takes the corner's characterisation (computed once with
+the settling run's) and then runs every analog block on transistors for 12 REF cycles from a preset
+Y phase, with VCTRL set 2 % fast on the fitted curve. `response_ok` is 1 when every whole DIV
+period counts 16 and VCTRL falls after the Y phase. `agreement_pct` compares the change of VY over
+that Y phase with the model's, started at the frequency error that the run's first two DIV periods
+give: at ff the ring inside the core runs 0.4 % slower than the band run's fit at the preset
+VCTRL, so its step is 1.6 %, not 2 %. The bench also prints VCTRL at the end of every whole phase
+against the model's. The IP's power is taken with the oscillator near 4.0 GHz, the logic not
+included; the flow bench gives the logic's own power (see Logic implementation).
 
 Figures from the whole bench in run C of the Results (schematic).
 
