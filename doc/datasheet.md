@@ -241,7 +241,11 @@ ngspice loop with fll_ctrl in it. The characterisation takes the settled bias at
 ring in all eight bands at VCTRL 0.20, 0.35 and 0.50 V, measures the OTA at 0.30 and 0.55 V common
 mode (gain, offset, gm1/Cc, the zero of Rz and Cc, the output's rails), runs three Y
 redistributions of the settling deck for the hold (their geometric limit), τ and the gain
-V·T/(T − τ), and measures the divider's delay from CK to DIV at 4 GHz.
+V·T/(T − τ), and measures the divider's delay from CK to DIV at 4 GHz. That gain is the mean slope
+of C1's ramp. The loop benches take the chord of C1's level over a 2 % step instead, which is 0.91
+of it at tt and 0.82 at ff (see Settling run), so the model bench's loop gain before trim is high
+by up to a fifth; the trim then aims at the model's bandwidth, not the transistors', and this
+characterisation is not yet the loop benches' one (pending row `model_converter_gain`).
 
 The loop holds a phase-domain Verilog-A oscillator fitted in every band, which drives a
 behavioural divider that emits DIV edges after the measured delay, so the time points follow REF
