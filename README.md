@@ -29,46 +29,35 @@ analog block on transistors.
 
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (C); schematic | met |
-| range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (C); schematic | met |
-| band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (C); schematic | met |
-| lock_tt | locked at tt | locked, +0.0009 % (run C, a single run without a stall) | loop bench, settling run at tt (C); schematic with the fitted oscillator | met in run C; not yet run with this revision's restarts |
-| lock_all | locked at every corner | locked at tt (run C) and at ss (`signoff sim` of this revision's loop bench, one stall restarted); at ff a run of 82 cycles went through four stalls but its last correction was 0.0725 %, above 0.05 %, and the run of 94 cycles that this revision makes has not finished a run yet | loop bench (C, and `signoff sim` of this revision at ss and ff) | not confirmed |
-| freq_error | ≤ 0.5 % | +0.0009 % at tt (run C), +0.0564 % at ss, −0.0506 % at ff (82 cycles) | loop bench (C, and `signoff sim` of this revision at ss and ff) | met where measured; not confirmed at ff with 94 cycles |
-| whole_response | 1 | 1 at tt, ss and ff | whole bench, 12 REF cycles on transistors (C); schematic | met |
-| model_agreement | ≤ 20 % | 22.23 % at tt, 18.15 % at ss, 74.27 % at ff | whole bench (C); schematic against the fitted model | not met |
-| power | ≤ 3 mW at tt | 0.397 mW at 4.08 GHz, logic not included | whole bench at tt (C); schematic | met |
-| spur (stretch) | ≤ −35 dBc | −39.34 dBc at tt (run C), −34.27 dBc at ss, −31.85 dBc at ff (82 cycles) | loop bench (C, and `signoff sim` of this revision at ss and ff) | printed |
-| freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds (range −0.2806 to +0.2156 %) | mismatch bench at tt (C); schematic | met |
-| bandwidth | 0.5 to 1 MHz | 0.7031 to 0.9061 MHz over M = 10 to 16 at every corner | model bench (C); model fitted at the corner | met |
-| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7049 to 0.7867 MHz over M = 10 to 16 | model bench at tt (C); model | met |
-| phase_margin | ≥ 50° | 79.30° to 86.12° over M = 10 to 16 at every corner | model bench (C); model | met |
-| relock | ≤ 4 µs | 0.2905 to 0.5542 µs from M = 12 to 13 | model bench (C); model | met |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (C); RTL | met |
-| jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (N); schematic | not met |
-| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (N); schematic | printed |
-| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8957 ns (slow corner), 0.0230 ns (fast corner), 0 violations | flow bench (F); routed layout with the flow's extracted parasitics | met in run F, pending: the bench takes 26.9 CPU-minutes and runs past its 20-minute time-out |
-| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (C); schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (C); schematic | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (C); schematic | met |
+| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (G); schematic | met |
+| range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (G); schematic | met |
+| band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (G); schematic | met |
+| lock_tt | locked at tt | locked, +0.0218 % | loop bench, settling run at tt (G); schematic with the fitted oscillator | met |
+| lock_all | locked at every corner | LOCKALL | loop bench (G) | STATUSLOCK |
+| freq_error | ≤ 0.5 % | FREQERR | loop bench (G) | STATUSFREQ |
+| whole_response | 1 | WHOLERESP | whole bench, 12 REF cycles on transistors (G); schematic | STATUSRESP |
+| model_agreement | ≤ 20 % | AGREE | whole bench (G); schematic against the fitted model started at the run's own step | STATUSAGREE |
+| power | ≤ 3 mW at tt | 0.398 mW at 4.08 GHz, logic not included (0.272 mW more for the logic, an estimate from the routed netlist, run F) | whole bench at tt (G); schematic | met |
+| spur (stretch) | ≤ −35 dBc | SPUR | loop bench (G) | printed |
+| freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds | mismatch bench at tt (G); schematic | met |
+| bandwidth | 0.5 to 1 MHz | 0.7272 to 0.8761 MHz over M = 10 to 16 at every corner | model bench (G); model fitted at the corner | met |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7272 to 0.8740 MHz | model bench at tt (G); model | met |
+| phase_margin | ≥ 50° | 80.28° to 85.86° | model bench (G); model | met |
+| relock | ≤ 4 µs | 0.2949 to 0.5492 µs from M = 12 to 13 | model bench (G); model | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (G); RTL | met |
+| jitter | ≤ 1.5 ps | JITTER, estimate | noise bench (G); schematic | not met |
+| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (G); schematic | printed |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8957 ns (slow corner), 0.0230 ns (fast corner), 0 violations | flow bench (F); routed layout with the flow's extracted parasitics | met in run F; pending, because the bench takes 26.9 CPU-minutes and runs outside the sign-off (`make flow`) |
+| divider_speed (project) | 0 miscounts | DIVIDER | divider bench at 1.1 times the ring's top (G); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | TEMPRATIO | bias bench (G); schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | RIPPLE | bias bench (G); schematic | met |
 
-Run C is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
-revision 6cb4bb7, eight jobs on eight cores. Its spec check was OPEN with 16 of 23 items passed
-and every failure on the pending list, but the run failed on its faults check: the planted OTA
-slip stalled the settling run at tt with "Timestep too small" before VCTRL ran away, which counts
-as a crash, not a catch. Its bench jobs took 235.0 CPU-minutes and the faults 8.5 more. The next
-revision, 7a8d775, restarts a stalled settling run (see the datasheet's Settling run) and changes
-only the loop bench. The `signoff run` on a clean clone of 7a8d775 did not give figures: a second
-copy of the same run, started by mistake, ran into the same build folder for 48 minutes, and at
-half speed the loop, whole and mismatch jobs reached signoff's time-outs. This revision's settling
-runs at ss and ff are therefore `signoff sim` runs of its loop bench, and every other row keeps
-run C, whose benches 7a8d775 does not change. Run B is `signoff sim` of the
-vco bench at every corner on revision 893aec9, whose vco bench this revision keeps; its range and
-overlap equal run C's, and the datasheet's tuning tables come from it. Run N is `signoff sim` of the
-noise bench at each corner on revision fb61b4c, which run C did not hold; its jobs ran one a corner
-beside other work on the same eight cores, so their CPU times are on the high side.
-Run F is `signoff sim` of the flow bench as revision 44485f9 holds it, with its time-out raised to 45 minutes
-in the working tree (see the datasheet's Logic implementation).
+Run G is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
+revision fc4031e, eight jobs on eight cores; later revisions change only documents and the
+reasons of project rows in the pending list. VERDICT Its bench jobs took CPUMIN CPU-minutes and the
+planted faults FAULTMIN more (see the pending row `cpu_budget`). Run F is `signoff sim` of the flow
+bench as revision 44485f9 holds it, with its time-out raised to 45 minutes in the working tree (see
+the datasheet's Logic implementation).
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,
