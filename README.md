@@ -33,24 +33,24 @@ analog block on transistors.
 | range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (G); schematic | met |
 | band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (G); schematic | met |
 | lock_tt | locked at tt | locked, +0.0218 % | loop bench, settling run at tt (G); schematic with the fitted oscillator | met |
-| lock_all | locked at every corner | LOCKALL | loop bench (G) | STATUSLOCK |
-| freq_error | ≤ 0.5 % | FREQERR | loop bench (G) | STATUSFREQ |
-| whole_response | 1 | WHOLERESP | whole bench, 12 REF cycles on transistors (G); schematic | STATUSRESP |
-| model_agreement | ≤ 20 % | AGREE | whole bench (G); schematic against the fitted model started at the run's own step | STATUSAGREE |
+| lock_all | locked at every corner | locked at tt (+0.0218 %), ss (+0.0642 %, one stall restarted) and ff (+0.0053 %, six stalls restarted) | loop bench (G) | met |
+| freq_error | ≤ 0.5 % | +0.0053 to +0.0642 % | loop bench (G) | met |
+| whole_response | 1 | 1 at tt, ss and ff | whole bench, 12 REF cycles on transistors (G); schematic | met |
+| model_agreement | ≤ 20 % | 2.39 % at tt, 0.97 % at ss, 6.10 % at ff | whole bench (G); schematic against the fitted model started at the run's own step | met |
 | power | ≤ 3 mW at tt | 0.398 mW at 4.08 GHz, logic not included (0.272 mW more for the logic, an estimate from the routed netlist, run F) | whole bench at tt (G); schematic | met |
-| spur (stretch) | ≤ −35 dBc | SPUR | loop bench (G) | printed |
+| spur (stretch) | ≤ −35 dBc | −38.56 dBc at tt, −36.24 at ss, −34.29 at ff | loop bench (G) | printed |
 | freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds | mismatch bench at tt (G); schematic | met |
-| bandwidth | 0.5 to 1 MHz | 0.7272 to 0.8761 MHz over M = 10 to 16 at every corner | model bench (G); model fitted at the corner | met |
+| bandwidth | 0.5 to 1 MHz | 0.7140 to 0.8761 MHz over M = 10 to 16 at every corner | model bench (G); model fitted at the corner | met |
 | bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7272 to 0.8740 MHz | model bench at tt (G); model | met |
-| phase_margin | ≥ 50° | 80.28° to 85.86° | model bench (G); model | met |
+| phase_margin | ≥ 50° | 79.77° to 85.86° over M = 10 to 16 at every corner | model bench (G); model | met |
 | relock | ≤ 4 µs | 0.2949 to 0.5492 µs from M = 12 to 13 | model bench (G); model | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (G); RTL | met |
-| jitter | ≤ 1.5 ps | JITTER, estimate | noise bench (G); schematic | not met |
+| jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (G); schematic | not met |
 | jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (G); schematic | printed |
 | flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8957 ns (slow corner), 0.0230 ns (fast corner), 0 violations | flow bench (F); routed layout with the flow's extracted parasitics | met in run F; pending, because the bench takes 26.9 CPU-minutes and runs outside the sign-off (`make flow`) |
-| divider_speed (project) | 0 miscounts | DIVIDER | divider bench at 1.1 times the ring's top (G); schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | TEMPRATIO | bias bench (G); schematic | met |
-| charge_current_ripple (project) | ≤ 0.05 % | RIPPLE | bias bench (G); schematic | met |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (G); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (G); schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (G); schematic | met |
 
 Run G is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
 revision fc4031e, eight jobs on eight cores; later revisions change only documents and the

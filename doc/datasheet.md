@@ -59,44 +59,35 @@ bench, and the bench runs at every corner in the sign-off.
 
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (C); schematic | met |
-| range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (C); schematic | met |
-| band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (C); schematic | met |
-| lock_tt | locked at tt | locked, +0.0009 % (run C, a single run without a stall) | loop bench, settling run at tt (C); schematic with the fitted oscillator | met in run C; not yet run with this revision's restarts |
-| lock_all | locked at every corner | locked at tt (run C) and at ss (`signoff sim` of this revision's loop bench, one stall restarted); at ff a run of 82 cycles went through four stalls but its last correction was 0.0725 %, above 0.05 %, and the run of 94 cycles that this revision makes has not finished a run yet | loop bench (C, and `signoff sim` of this revision at ss and ff) | not confirmed |
-| freq_error | ≤ 0.5 % | +0.0009 % at tt (run C), +0.0564 % at ss, −0.0506 % at ff (82 cycles) | loop bench (C, and `signoff sim` of this revision at ss and ff) | met where measured; not confirmed at ff with 94 cycles |
-| whole_response | 1 | 1 at tt, ss and ff | whole bench, 12 REF cycles on transistors (C); schematic | met |
-| model_agreement | ≤ 20 % | 22.23 % at tt, 18.15 % at ss, 74.27 % at ff | whole bench (C); schematic against the fitted model | not met |
-| power | ≤ 3 mW at tt | 0.397 mW at 4.08 GHz, logic not included | whole bench at tt (C); schematic | met |
-| spur (stretch) | ≤ −35 dBc | −39.34 dBc at tt (run C), −34.27 dBc at ss, −31.85 dBc at ff (82 cycles) | loop bench (C, and `signoff sim` of this revision at ss and ff) | printed |
-| freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds (range −0.2806 to +0.2156 %) | mismatch bench at tt (C); schematic | met |
-| bandwidth | 0.5 to 1 MHz | 0.7031 to 0.9061 MHz over M = 10 to 16 at every corner | model bench (C); model fitted at the corner | met |
-| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7049 to 0.7867 MHz over M = 10 to 16 | model bench at tt (C); model | met |
-| phase_margin | ≥ 50° | 79.30° to 86.12° over M = 10 to 16 at every corner | model bench (C); model | met |
-| relock | ≤ 4 µs | 0.2905 to 0.5542 µs from M = 12 to 13 | model bench (C); model | met |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (C); RTL | met |
-| jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (N); schematic | not met |
-| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (N); schematic | printed |
-| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8957 ns (slow corner), 0.0230 ns (fast corner), 0 violations | flow bench (F); routed layout with the flow's extracted parasitics | met in run F, pending: the bench takes 26.9 CPU-minutes and runs past its 20-minute time-out |
-| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (C); schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (C); schematic | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (C); schematic | met |
+| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (G); schematic | met |
+| range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (G); schematic | met |
+| band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (G); schematic | met |
+| lock_tt | locked at tt | locked, +0.0218 % | loop bench, settling run at tt (G); schematic with the fitted oscillator | met |
+| lock_all | locked at every corner | locked at tt (+0.0218 %), ss (+0.0642 %, one stall restarted) and ff (+0.0053 %, six stalls restarted) | loop bench (G) | met |
+| freq_error | ≤ 0.5 % | +0.0053 to +0.0642 % | loop bench (G) | met |
+| whole_response | 1 | 1 at tt, ss and ff | whole bench, 12 REF cycles on transistors (G); schematic | met |
+| model_agreement | ≤ 20 % | 2.39 % at tt, 0.97 % at ss, 6.10 % at ff | whole bench (G); schematic against the fitted model started at the run's own step | met |
+| power | ≤ 3 mW at tt | 0.398 mW at 4.08 GHz, logic not included (0.272 mW more for the logic, an estimate from the routed netlist, run F) | whole bench at tt (G); schematic | met |
+| spur (stretch) | ≤ −35 dBc | −38.56 dBc at tt, −36.24 at ss, −34.29 at ff | loop bench (G) | printed |
+| freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds | mismatch bench at tt (G); schematic | met |
+| bandwidth | 0.5 to 1 MHz | 0.7140 to 0.8761 MHz over M = 10 to 16 at every corner | model bench (G); model fitted at the corner | met |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7272 to 0.8740 MHz | model bench at tt (G); model | met |
+| phase_margin | ≥ 50° | 79.77° to 85.86° over M = 10 to 16 at every corner | model bench (G); model | met |
+| relock | ≤ 4 µs | 0.2949 to 0.5492 µs from M = 12 to 13 | model bench (G); model | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (G); RTL | met |
+| jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (G); schematic | not met |
+| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (G); schematic | printed |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8957 ns (slow corner), 0.0230 ns (fast corner), 0 violations | flow bench (F); routed layout with the flow's extracted parasitics | met in run F; pending, because the bench takes 26.9 CPU-minutes and runs outside the sign-off (`make flow`) |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (G); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (G); schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (G); schematic | met |
 
-Run C is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
-revision 6cb4bb7, eight jobs on eight cores. Its spec check was OPEN with 16 of 23 items passed
-and every failure on the pending list, but the run failed on its faults check: the planted OTA
-slip stalled the settling run at tt with "Timestep too small" before VCTRL ran away, which counts
-as a crash, not a catch. Its bench jobs took 235.0 CPU-minutes and the faults 8.5 more. The next
-revision, 7a8d775, restarts a stalled settling run (see the datasheet's Settling run) and changes
-only the loop bench. The `signoff run` on a clean clone of 7a8d775 did not give figures: a second
-copy of the same run, started by mistake, ran into the same build folder for 48 minutes, and at
-half speed the loop, whole and mismatch jobs reached signoff's time-outs. This revision's settling
-runs at ss and ff are therefore `signoff sim` runs of its loop bench, and every other row keeps
-run C, whose benches 7a8d775 does not change. Run B is `signoff sim` of the
-vco bench at every corner on revision 893aec9, whose vco bench this revision keeps; its range and
-overlap equal run C's, and the datasheet's tuning tables come from it. Run N is `signoff sim` of the
-noise bench at each corner on revision fb61b4c, which run C did not hold; its jobs ran one a corner
-beside other work on the same eight cores, so their CPU times are on the high side.
+Run G is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
+revision fc4031e, eight jobs on eight cores; later revisions change only documents and the
+reasons of project rows in the pending list. VERDICT Its bench jobs took CPUMIN CPU-minutes and the
+planted faults FAULTMIN more (see the pending row `cpu_budget`). Run F is `signoff sim` of the flow
+bench as revision 44485f9 holds it, with its time-out raised to 45 minutes in the working tree (see
+the datasheet's Logic implementation).
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`.
@@ -214,16 +205,16 @@ Figures from the whole bench in run G of the Results (schematic).
 | DIV counts | 16 in each of 12 periods | 16 in each of 12 periods | 16 in each of 12 periods |
 | error of the first two DIV periods, where the model starts | +2.156 % | +2.092 % | +1.629 % |
 | change of VY over the Y phase, transistors / model | −7.949 / −8.144 mV | −7.511 / −7.584 mV | −5.758 / −6.132 mV |
-| agreement | 2.39 % | 0.97 % | AGREEFF |
+| agreement | 2.39 % | 0.97 % | 6.10 % |
 | VCTRL after the Y phase | −1.093 mV | −1.048 mV | −0.725 mV |
 | VBC first / last REF period | 440.80 / 440.81 mV | 445.28 / 445.28 mV | 454.26 / 454.27 mV |
 | VBN first / last REF period | 258.03 / 258.05 mV | 260.11 / 260.13 mV | 257.02 / 257.04 mV |
 | power | 0.3981 mW | 0.4337 mW | 0.3838 mW |
 | response_ok | 1 | 1 | 1 |
-| CPU of the run / job | 1 156 / 1 161 s | 891 / 896 s | WHOLEFFCPU |
+| CPU of the run / job | 1 156 / 1 161 s | 891 / 896 s | 1 575 / 2 171 s |
 
-The characterisation of each corner was computed in the loop job of the same run and read by the
-whole job, so the whole jobs' CPU is the run's own.
+At tt and ss the characterisation was computed in the loop job of the same run and read by the
+whole job, so those jobs' CPU is the run's own; at ff the whole job computed part of it.
 
 Three faults of the earlier runs were found and mended on the way to these figures. An open band
 switch's bottom plate floated, was pumped below VSS by the ring's swing and loaded the ring less and
@@ -274,27 +265,27 @@ last STEP release. At M = 12 the bench then writes M = 13, and `relock_us` runs 
 until the oscillator stays within 0.5 % of 3.25 GHz. The Python model's figures are printed beside
 each M. It has no zero, so its margin differs by a degree or two.
 
-Figures from the model bench in run C of the Results (model, fitted at each corner to schematic block runs). Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
+Figures from the model bench in run G of the Results (model, fitted at each corner to schematic block runs). Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
 
 | M | tt | ss | ff |
 |---|---|---|---|
-| 10 | band 6, TRIM 16: 0.763 MHz, 82.8° (Python 0.762 MHz, 84.1°) | band 3, TRIM 15: 0.768 MHz, 85.7° (Python 0.768 MHz, 84.0°) | band 7, TRIM 13: 0.817 MHz, 80.3° (Python 0.816 MHz, 83.7°) |
-| 11 | band 5, TRIM 15: 0.723 MHz, 83.2° (Python 0.723 MHz, 84.4°) | band 2, TRIM 15: 0.803 MHz, 85.5° (Python 0.803 MHz, 83.8°) | band 7, TRIM 15: 0.906 MHz, 79.3° (Python 0.904 MHz, 83.0°) |
-| 12 | band 4, TRIM 16: 0.776 MHz, 82.7° (Python 0.776 MHz, 84.0°) | band 2, TRIM 16: 0.778 MHz, 85.7° (Python 0.778 MHz, 84.0°) | band 6, TRIM 13: 0.780 MHz, 80.8° (Python 0.779 MHz, 84.0°) |
-| 13 | band 4, TRIM 17: 0.784 MHz, 82.6° (Python 0.784 MHz, 83.9°) | band 1, TRIM 15: 0.829 MHz, 85.4° (Python 0.829 MHz, 83.5°) | band 5, TRIM 13: 0.787 MHz, 80.7° (Python 0.786 MHz, 83.9°) |
-| 14 | band 3, TRIM 16: 0.787 MHz, 82.6° (Python 0.787 MHz, 83.9°) | band 1, TRIM 14: 0.711 MHz, 86.1° (Python 0.711 MHz, 84.5°) | band 4, TRIM 14: 0.852 MHz, 79.9° (Python 0.851 MHz, 83.4°) |
-| 15 | band 3, TRIM 15: 0.705 MHz, 83.4° (Python 0.705 MHz, 84.5°) | band 1, TRIM 15: 0.703 MHz, 86.1° (Python 0.703 MHz, 84.5°) | band 4, TRIM 14: 0.827 MHz, 80.2° (Python 0.826 MHz, 83.6°) |
-| 16 | band 2, TRIM 15: 0.729 MHz, 83.1° (Python 0.729 MHz, 84.3°) | band 0, TRIM 16: 0.809 MHz, 85.5° (Python 0.809 MHz, 83.7°) | band 3, TRIM 14: 0.860 MHz, 79.8° (Python 0.858 MHz, 83.3°) |
-| relock 12 to 13 | 0.5542 µs, band 4 to 4 | 0.5102 µs, band 2 to 1 | 0.2905 µs, band 6 to 5 |
-| bench CPU | 505 s | 490 s | 784 s |
+| 10 | band 6, TRIM 17: 0.808 MHz, 82.4° (Python 0.808 MHz, 83.7°) | band 3, TRIM 15: 0.762 MHz, 85.7° (Python 0.762 MHz, 84.1°) | band 7, TRIM 13: 0.822 MHz, 80.3° (Python 0.821 MHz, 83.6°) |
+| 11 | band 5, TRIM 17: 0.817 MHz, 82.3° (Python 0.817 MHz, 83.6°) | band 2, TRIM 15: 0.795 MHz, 85.6° (Python 0.795 MHz, 83.8°) | band 7, TRIM 13: 0.790 MHz, 80.7° (Python 0.789 MHz, 83.9°) |
+| 12 | band 4, TRIM 16: 0.774 MHz, 82.7° (Python 0.774 MHz, 84.0°) | band 2, TRIM 16: 0.771 MHz, 85.7° (Python 0.771 MHz, 84.0°) | band 6, TRIM 13: 0.784 MHz, 80.7° (Python 0.783 MHz, 83.9°) |
+| 13 | band 4, TRIM 19: 0.874 MHz, 81.7° (Python 0.874 MHz, 83.2°) | band 1, TRIM 16: 0.876 MHz, 85.1° (Python 0.876 MHz, 83.2°) | band 5, TRIM 13: 0.792 MHz, 80.6° (Python 0.790 MHz, 83.9°) |
+| 14 | band 3, TRIM 16: 0.785 MHz, 82.6° (Python 0.785 MHz, 83.9°) | band 1, TRIM 16: 0.805 MHz, 85.5° (Python 0.805 MHz, 83.7°) | band 4, TRIM 14: 0.857 MHz, 79.9° (Python 0.856 MHz, 83.4°) |
+| 15 | band 3, TRIM 16: 0.751 MHz, 82.9° (Python 0.751 MHz, 84.1°) | band 1, TRIM 16: 0.743 MHz, 85.9° (Python 0.743 MHz, 84.2°) | band 4, TRIM 12: 0.714 MHz, 81.6° (Python 0.713 MHz, 84.5°) |
+| 16 | band 2, TRIM 15: 0.727 MHz, 83.1° (Python 0.727 MHz, 84.3°) | band 0, TRIM 17: 0.843 MHz, 85.3° (Python 0.843 MHz, 83.4°) | band 3, TRIM 14: 0.865 MHz, 79.8° (Python 0.864 MHz, 83.3°) |
+| relock 12 to 13 | 0.5351 µs, band 4 to 4 | 0.5492 µs, band 2 to 1 | 0.2949 µs, band 6 to 5 |
+| bench CPU | 409 s | 454 s | 674 s |
 
 The trim's toggles now leave an uncounted gap after each on window (see Logic). Before it, the
 model bench at ff ended M = 11 on TRIM 17 with 1.026 MHz, over the limit.
 
-This revision's model bench gives the same figures to the last printed digit (`signoff sim` of the
-model bench at tt, line by line against the same run of the previous revision, which gives run C's
-figures). Each cold start's data are written only up to the run's own end, and the Python model's
-bandwidth and margin come from one pass over the DIV lags, which together save about 10 CPU-seconds
+The figures differ from the previous revision's in the last digits and, at some M, by a trim
+code, because the settled bias is now taken after 401 ns in REF's phase (see Simulation notes).
+Each cold start's data are written only up to the run's own end, and the Python model's bandwidth
+and margin come from one pass over the DIV lags, which together save about 10 CPU-seconds
 a corner. The parts of that run at tt, on a machine with a load of 10 to 12 on 8 cores, were:
 
 | part | CPU (s) |
