@@ -318,26 +318,26 @@ redistribution extrapolated by the nominal share. A DC servo around the OTA alon
 Vos, and the error is (dV + Vos)/G, G being the seed's V·T/(T − τ). Each seed's error is printed and
 judged.
 
-Figures from the mismatch bench in run C of the Results (schematic, tt, 1110 CPU-seconds for the bench). The worst seed is 1597 at −0.2806 %, against the 1 % limit.
+Figures from the mismatch bench in run G of the Results (schematic, tt, 1036 CPU-seconds for the bench). The worst seed is 1597 at −0.2806 %, against the 1 % limit.
 
 | seed | dV (mV) | Vos (mV) | hold (V) | Ic (µA) | error (%) |
 |---|---|---|---|---|---|
-| 1 | +0.1441 | -0.1833 | 0.24339 | 7.315 | -0.0138 |
-| 2 | -0.0663 | +0.8796 | 0.32244 | 10.613 | 0.2156 |
-| 3 | -0.1771 | -0.0377 | 0.47665 | 16.210 | -0.0385 |
-| 5 | -0.0899 | +0.7216 | 0.33096 | 11.063 | 0.1631 |
-| 8 | -0.0317 | -0.9732 | 0.39045 | 13.033 | -0.2200 |
-| 13 | -0.0505 | +0.2948 | 0.37666 | 12.700 | 0.0554 |
-| 21 | -0.0300 | -0.5000 | 0.43231 | 14.501 | -0.1048 |
-| 34 | -0.0954 | -0.8566 | 0.40658 | 13.932 | -0.2001 |
-| 55 | -0.0737 | -0.4906 | 0.45735 | 15.451 | -0.1054 |
-| 89 | -0.2338 | +0.4782 | 0.39875 | 13.695 | 0.0524 |
-| 144 | -0.1175 | +0.8469 | 0.39388 | 13.445 | 0.1583 |
-| 233 | -0.3131 | -1.2012 | 0.51617 | 17.846 | -0.2507 |
-| 377 | -0.0105 | -0.7103 | 0.39908 | 13.170 | -0.1544 |
-| 610 | -0.0578 | -0.4891 | 0.32272 | 10.612 | -0.1449 |
-| 987 | +0.0277 | +0.0560 | 0.43691 | 14.441 | 0.0164 |
-| 1597 | -0.0420 | -1.2021 | 0.37888 | 12.357 | -0.2806 |
+| 1 | +0.1440 | -0.1833 | 0.24339 | 7.315 | -0.0138 |
+| 2 | -0.1883 | +0.8795 | 0.32256 | 10.613 | 0.1831 |
+| 3 | -0.1770 | -0.0377 | 0.47665 | 16.210 | -0.0385 |
+| 5 | -0.0893 | +0.7216 | 0.33097 | 11.063 | 0.1633 |
+| 8 | -0.0159 | -0.9732 | 0.39045 | 13.033 | -0.2165 |
+| 13 | -0.0504 | +0.2948 | 0.37667 | 12.700 | 0.0554 |
+| 21 | -0.0306 | -0.5000 | 0.43231 | 14.501 | -0.1049 |
+| 34 | -0.0948 | -0.8566 | 0.40658 | 13.932 | -0.2000 |
+| 55 | -0.0642 | -0.4906 | 0.45736 | 15.451 | -0.1037 |
+| 89 | -0.2375 | +0.4782 | 0.39876 | 13.695 | 0.0516 |
+| 144 | -0.1273 | +0.8469 | 0.39389 | 13.445 | 0.1561 |
+| 233 | -0.3286 | -1.2013 | 0.51619 | 17.846 | -0.2533 |
+| 377 | -0.0209 | -0.7103 | 0.39909 | 13.170 | -0.1566 |
+| 610 | -0.0597 | -0.4891 | 0.32272 | 10.612 | -0.1453 |
+| 987 | +0.0277 | +0.0560 | 0.43692 | 14.441 | 0.0164 |
+| 1597 | -0.0419 | -1.2021 | 0.37888 | 12.357 | -0.2806 |
 
 The phase sweep (`make phase_sweep`) runs the converter side at the nominal seed with DIV at 8
 phases against REF (run on the sequencer of the mismatch bench's first figures, before its final
@@ -477,7 +477,7 @@ a move from 16 to 8 threw VCTRL 0.16 V, out of the logic bench plant's tuning ra
 Icarus, and its reset test in Icarus counts unknown outputs after reset. Both run as the bench
 `logic` (RTL, no corner applies).
 
-| figure | result (logic bench in run C of the Results, RTL) |
+| figure | result (logic bench in run G of the Results, RTL) |
 |---|---|
 | failures | 0 |
 | cases | 21 |
