@@ -54,8 +54,10 @@ analog block on transistors.
 
 Run G is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
 revision fc4031e, eight jobs on eight cores; later revisions change only documents and the
-reasons of project rows in the pending list. VERDICT Its bench jobs took 302.6 CPU-minutes and the
-planted faults FAULTMIN more, well over the budget (see the pending row `cpu_budget`). Run F is `signoff sim` of the flow
+reasons of project rows in the pending list. Its spec check was OPEN, with 20 of 24 items
+passed and every failure on the pending list. Its bench jobs took 302.6 CPU-minutes and the
+three planted faults, all caught, 35.6 more (the OTA slip's settling run 23.4 of them), well over
+the budget (see the pending row `cpu_budget`); the run took 93 minutes. Run F is `signoff sim` of the flow
 bench as revision 44485f9 holds it, with its time-out raised to 45 minutes in the working tree (see
 the datasheet's Logic implementation).
 
