@@ -221,8 +221,8 @@ def converter_preset(corner, state, vctrl, hold, top, conv):
     return preset
 
 
-def converter_phase(corner, state, oscillator, estimate, error, name):
-    """One Y phase of the settling deck with the oscillator error fast on the fitted curve.
+def converter_phase(corner, state, oscillator, estimate, step, name):
+    """One Y phase of the settling deck with the oscillator step fast on the fitted curve.
 
     VY starts from an estimate and is still a few millivolts from its level when the phase ends,
     and the amplifier moves VCTRL, and so DIV's period, while it closes in. C1's level before
@@ -231,7 +231,7 @@ def converter_phase(corner, state, oscillator, estimate, error, name):
     """
     period = 1.0 / corner.fref
     fit = model.Params(fref=corner.fref, mdiv=MDIV, vdd=corner.vdd, **oscillator)
-    vctrl = fit.vctrl_for((1 + error) * MDIV * corner.fref)
+    vctrl = fit.vctrl_for((1 + step) * MDIV * corner.fref)
     stop = (PHASE0 / MDIV + model.Params.conversions + 0.5) * period
     deck = preset_lines(corner, state, oscillator, vctrl, estimate) + [f".tran 10p {stop:.6e} 0 50p"]
     # Newton stalls at a DIV edge now and then under trap, as in the settling run; gear goes through
@@ -242,16 +242,16 @@ def converter_phase(corner, state, oscillator, estimate, error, name):
                            save=["v(phy)", "v(xconv.vy)", "v(xconv.int)", "v(xconv.rdy)", "v(xconv.xfvc.ramp)"],
                            includes=["spice/fll_core.sp"])
             break
-        except spice.SimulationError as error_:
-            if option == GEAR_TRAN or "Timestep too small" not in str(error_):
+        except spice.SimulationError as error:
+            if option == GEAR_TRAN or "Timestep too small" not in str(error):
                 raise
-            print(f"{name}: stalled under trap, {error_.cpu_s:.0f} s CPU; repeating with gear")
+            print(f"{name}: stalled under trap, {error.cpu_s:.0f} s CPU; repeating with gear")
     t = run["time"]
     level = corner.vdd / 2
     ends = measure.crossings(t, run["v(phy)"], level, edge="fall")
     if ends.size == 0:
         raise measure.MeasurementError(f"the Y phase of {name} did not end")
-    window = period / (1 + error)
+    window = period / (1 + step)
     level_at, slope, windows, ramps = holds.ramp_line(t, run["v(xconv.xfvc.ramp)"], run["v(xconv.rdy)"], level,
                                                       0.0, ends[0], window)
     return {"run": run, "ends": ends, "window_s": window, "level_v": level_at, "slope": slope,

@@ -153,7 +153,7 @@ def ramp_line(t, ramp, redistribute, level, begin, end, period, spread=3e-12):
     if starts.size < 4:
         raise MeasurementError(f"{starts.size} redistributions in the phase, 4 needed for a line")
     windows = np.diff(starts)
-    levels = np.array([value_at(t, ramp, start - 20e-12) for start in starts[1:]])
+    levels = ramp_ends(t, ramp, redistribute, level, starts[0], end)
     if np.ptp(windows) < spread:
         raise MeasurementError(f"the windows spread by {np.ptp(windows) * 1e12:.2f} ps, too little for a slope")
     slope, hold = np.polyfit(windows - period, levels, 1)
