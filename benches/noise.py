@@ -133,12 +133,7 @@ def ring_run(corner, name, band, vctrl, bias_lines, kicks, stop, period, save):
     body = f"""
 vdd VDD 0 {{vdd}}
 {vco.drivers()}
-vb2 b2s 0 {levels[0]}
-vb1 b1s 0 {levels[1]}
-vb0 b0s 0 {levels[2]}
-xb2 0 VDD b2s B2 INVx1_ASAP7_75t_L
-xb1 0 VDD b1s B1 INVx1_ASAP7_75t_L
-xb0 0 VDD b0s B0 INVx1_ASAP7_75t_L
+{vco.band_lines(levels)}
 vctl ctl 0 {vctrl:.6f}
 rctl ctl VCTRL {{20k*rscale}}
 cctl VCTRL 0 {{cwire*cscale}}

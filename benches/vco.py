@@ -123,6 +123,12 @@ def schedule(vctrl_points, slowest):
     return [(0.0 if index == 0 else begin, stop) for index, (begin, stop) in enumerate(steps)]
 
 
+def band_lines(levels):
+    """B2, B1 and B0 from their source levels through kit inverters, so the code is inverted."""
+    sources = [f"vb{bit} b{bit}s 0 {level}" for bit, level in zip((2, 1, 0), levels)]
+    return "\n".join(sources + [f"xb{bit} 0 VDD b{bit}s B{bit} INVx1_ASAP7_75t_L" for bit in (2, 1, 0)])
+
+
 def band_deck(corner, band, vctrl_points, initial, fastest, slowest):
     level = [(corner.vdd if (band >> bit) & 1 == 0 else 0.0) for bit in (2, 1, 0)]
     windows = schedule(vctrl_points, slowest)
@@ -135,12 +141,7 @@ def band_deck(corner, band, vctrl_points, initial, fastest, slowest):
     return f"""
 vdd VDD 0 {{vdd}}
 {drivers()}
-vb2 b2s 0 {level[0]}
-vb1 b1s 0 {level[1]}
-vb0 b0s 0 {level[2]}
-xb2 0 VDD b2s B2 INVx1_ASAP7_75t_L
-xb1 0 VDD b1s B1 INVx1_ASAP7_75t_L
-xb0 0 VDD b0s B0 INVx1_ASAP7_75t_L
+{band_lines(level)}
 vctl ctl 0 pwl({' '.join(wave)})
 rctl ctl VCTRL {{20k*rscale}}
 cctl VCTRL 0 {{cwire*cscale}}
