@@ -53,8 +53,9 @@ analog block on transistors.
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (G); schematic | met |
 
 Run G is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
-revision fc4031e, eight jobs on eight cores; later revisions change only documents and the
-reasons of project rows in the pending list. Its spec check was OPEN, with 20 of 24 items
+revision fc4031e, eight jobs on eight cores; later revisions change documents, the reasons of
+project rows in the pending list, and two refactors after which pytest passes and the decks that
+the benches write are unchanged (not run through the sign-off again). Its spec check was OPEN, with 20 of 24 items
 passed and every failure on the pending list. Its bench jobs took 302.6 CPU-minutes and the
 three planted faults, all caught, 35.6 more (the OTA slip's settling run 23.4 of them), well over
 the budget (see the pending row `cpu_budget`); the run took 93 minutes. Run F is `signoff sim` of the flow
