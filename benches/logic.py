@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl/fll_ctrl.sv"]
 TESTBENCH = ROOT / "tests/logic/fll_ctrl_tb.sv"
-CASES = ROOT / "tests/logic"
+CASES = ROOT / "tests/cases"
+HARNESS = ROOT / "tests/logic"
 RESET_BENCH = ROOT / "tests/reset/fll_ctrl_reset_tb.sv"
 
 
@@ -96,7 +97,7 @@ def run_cases(work, testcase=None):
         raise BenchError(f"fll_ctrl does not compile: {error} (see {work / 'build.log'})") from error
 
     # the runner hands its own sys.path to the simulator's python
-    for folder in (str(ROOT), str(CASES)):
+    for folder in (str(ROOT), str(CASES), str(HARNESS)):
         if folder not in sys.path:
             sys.path.insert(0, folder)
     try:

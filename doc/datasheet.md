@@ -564,7 +564,7 @@ the top routing layer, so no floorplan setting tried brings the bench under its 
 
 ## Planted faults
 
-Each planted slip is a patch in `tests/faults/` that signoff applies to a copy of the project, and
+Each planted slip is a patch in `tests/cases/faults/` that signoff applies to a copy of the project, and
 the row that its entry names must go from pass to fail.
 
 | fault | slip | row |
