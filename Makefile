@@ -42,23 +42,24 @@ signoff: build
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 	$(SIGNOFF) run signoff/celfvc.toml; status=$$?; \
-	  echo "bench wall and CPU times:"; \
-	  grep -H " bench: wall " build/signoff/celfvc/spec/*/*/command.log; \
-	  grep -h " bench: wall " build/signoff/celfvc/spec/*/*/command.log | awk \
-	    '{ for (i = 1; i < NF; i++) if ($$i == "CPU") sum += $$(i + 1) } \
-	     END { printf "CPU of every bench job: %.1f minutes\n", sum / 60 }'; \
+	  echo "CPU of every bench job and planted fault:"; \
+	  $(PYTHON) tools/cpu_table.py build/signoff/celfvc || status=1; \
 	  exit $$status
 
 test: build pytest signoff
 
 # the main job: the whole transistor run at the corner and its lock plot
 loop: build
-	$(SIGNOFF) sim signoff/celfvc.toml whole --corner $(CORNER) --out build/loop
+	rm -rf build/loop
+	tools/follow.sh build/loop/spec/whole/$(CORNER)_mdiv_16/command.log \
+	  $(SIGNOFF) sim signoff/celfvc.toml whole --corner $(CORNER) --out build/loop
 	$(PYTHON) -m celfvc.plots lock build/loop/spec/whole/$(CORNER)_mdiv_16 doc/lock_transient.png
 
 # the settling run at the corner and its plot
 settle: build
-	$(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER) --out build/settle
+	rm -rf build/settle
+	tools/follow.sh build/settle/spec/loop/$(CORNER)_mdiv_16/command.log \
+	  $(SIGNOFF) sim signoff/celfvc.toml loop --corner $(CORNER) --out build/settle
 	$(PYTHON) -m celfvc.plots lock build/settle/spec/loop/$(CORNER)_mdiv_16 doc/settling_tt.png
 
 # the 48-cycle whole transistor run at every corner (make -j3 loop48 runs them side by side);
@@ -67,7 +68,7 @@ LONG_CORNERS := tt_0v70_25c ss_0v665_125c ff_0v735_m40c
 loop48: $(LONG_CORNERS:%=loop48-%)
 
 loop48-%: build
-	-$(SIGNOFF) sim signoff/celfvc_long.toml whole48 --corner $* -j 1 --out build/loop48/$*
+	-$(SIGNOFF) sim sweeps/celfvc_long.toml whole48 --corner $* -j 1 --out build/loop48/$*
 	grep -h "DIV counts\|VCTRL at\|^response_ok = \|^agreement_pct = \| bench: wall " \
 	  build/loop48/$*/spec/whole48/$*/command.log
 
@@ -91,7 +92,7 @@ wire2: build
 crossings: $(CROSSINGS:%=crossing-%)
 
 crossing-%: build
-	-$(SIGNOFF) sim signoff/celfvc_long.toml $(CROSSING_BENCHES) $(crossing_$*) -j $(JOBS) --out build/crossings/$*
+	-$(SIGNOFF) sim sweeps/celfvc_long.toml $(CROSSING_BENCHES) $(crossing_$*) -j $(JOBS) --out build/crossings/$*
 	cat build/crossings/$*/spec/table.md
 
 # the behavioural loop with fll_ctrl at the corner: cold start at every M, trim and relock
@@ -113,11 +114,14 @@ logic:
 FLOW_RESULTS := build/flow/spec/flow/tt_0v70_25c/orfs/results/asap7/fll_ctrl/base
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-flow:
-	$(SIGNOFF) sim signoff/celfvc_long.toml flow --out build/flow
+flow: build
+	$(SIGNOFF) sim signoff/celfvc.toml flow --out build/flow
 
-routed_png:
+routed_png: $(FLOW_RESULTS)/6_final.gds
 	$(KLAYOUT_PYTHON) tools/routed_png.py $(FLOW_RESULTS)/6_final.gds doc/fll_ctrl_routed.png
+
+$(FLOW_RESULTS)/6_final.gds:
+	$(MAKE) flow
 
 # the converter's static error at 8 phases of DIV against REF at the nominal seed, outside CI;
 # signoff sim exits 1 here because the sweep prints no row figure, so its own lines are checked

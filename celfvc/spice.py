@@ -131,9 +131,12 @@ def run(corner, name, body, save=(), includes=(), analysis=None, may_stop=False)
     lines += [".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
 
+    span = simulated_span(body, analysis)
+    print(f"{name}: ngspice started" + (f", {span * 1e9:.4g} ns to simulate" if span else ""), flush=True)
     before = children_cpu()
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     cpu_s = children_cpu() - before
+    print(f"{name}: ngspice ended, {cpu_s:.1f} s CPU", flush=True)
     text = proc.stdout + proc.stderr
     log.write_text(text)
 
@@ -153,6 +156,23 @@ def run(corner, name, body, save=(), includes=(), analysis=None, may_stop=False)
             raise SimulationError(f"{name}: no data written; see {log}")
         result.data = read_wrdata(data)
     return result
+
+
+TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.I | re.M)
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def simulated_span(body, analysis=None):
+    """Stop time in seconds of the last transient that the deck or its control block asks for, or None."""
+    found = TRAN.findall(body + "\n" + (analysis or ""))
+    if not found:
+        return None
+    text = found[-1][1].lower().rstrip("s")
+    scale = SUFFIXES.get(text[-1], 1.0) if text and text[-1].isalpha() else 1.0
+    try:
+        return float(text[:-1] if scale != 1.0 else text) * scale
+    except ValueError:
+        return None
 
 
 def children_cpu():

@@ -46,3 +46,14 @@ def test_ic_lines_hold_six_nodes_each_in_node_order():
                         "v(n3)=0.300000000 v(n4)=0.400000000 v(n5)=0.500000000")
     assert lines[1] == ".ic v(n6)=0.600000000"
     assert spice.params_lines({"vdd": 0.7}) == [".param vdd=0.7"]
+
+
+def test_simulated_span_reads_the_last_transient():
+    assert spice.simulated_span(".tran 10p 2.5e-07 0 50p") == pytest.approx(250e-9)
+    assert spice.simulated_span(".param a=1", "tran 1p 12.4n\nlet a = 1") == pytest.approx(12.4e-9)
+    assert spice.simulated_span(".tran 1p 4n\n", "tran 1p 8ns") == pytest.approx(8e-9)
+
+
+def test_simulated_span_without_a_transient():
+    assert spice.simulated_span(".param a=1\n* tran 1p 2n") is None
+    assert spice.simulated_span(".tran 1p later") is None
