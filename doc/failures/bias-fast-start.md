@@ -56,3 +56,12 @@ With every array of identical units drawn as one device, cgm_bias and ichg_dac h
 together (184 in the first loop, before the fast-start and tie devices were added). On the bias
 bench's deck at tt with a 20 ps step limit the first loop's netlists ran at 0.33 CPU-s a
 nanosecond, and the present ones at 0.23.
+
+## Outcome
+
+The sampled-servo redesign settled in 60, 108 and 72 ns at tt, ss and ff on the bias bench, but
+it was never carried through the loop, whole, model, mismatch and noise benches, and it is not
+part of the design. cgm_bias keeps the start above. The benches do not pay for it in every run,
+because each corner's settled bias is computed once and every loop deck starts from it through
+`.ic`, and the mismatch bench settles each seed until its charging current stops moving. The
+bias is to be reworked for matching, and its start can be taken up again in that rework.
