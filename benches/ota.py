@@ -77,14 +77,18 @@ def levels_for(levels, common_mode):
 
 
 def transfer(corner, levels, common_mode, tag):
-    """Open-loop DC transfer with the input difference swept across the offset."""
+    """Open-loop DC transfer with the input difference swept across the offset.
+
+    The gain is signed, dOUT/d(INP - INN). fll_core drives INP from the Y hold, so VCTRL must
+    rise when VY rises above VX and a sound amplifier reads positive.
+    """
     body = deck("ota_fixture.sp", **levels_for(levels, common_mode))
     body += f"vinp inp_src 0 {common_mode}\nvpre_drive pre 0 0\n.option gminsteps=200\n"
     analysis = f"dc vinp {common_mode - SPAN:.6f} {common_mode + SPAN:.6f} {STEP:.3e}"
     result = spice.run(corner, f"{tag}_dc", body,
                        save=["v(out)", "v(inp)", "v(inn)", "i(vdda)"], analysis=analysis)
-    out = result["v(out)"]
-    difference = result["v(inp)"] - result["v(inn)"]
+    swept, out = measure.checked(result["v(inp)"], result["v(out)"])
+    difference = swept - measure.checked(swept, result["v(inn)"])[1]
     order = np.argsort(out)
     if out.min() > OUT_LEVELS[0] or out.max() < OUT_LEVELS[-1]:
         raise measure.MeasurementError(f"{tag}: OUT spans only {out.min():.3f} to {out.max():.3f} V")
@@ -115,8 +119,11 @@ def response(corner, levels, common_mode, static, tag):
     gain = ((result["real(v(out))"] + 1j * result["imag(v(out))"])
             / (result["real(v(inp))"] + 1j * result["imag(v(inp))"]))
     frequency = np.real(result["frequency"])
+    # The sign is judged on the DC gain, so the zero is read with the integrator's sign taken
+    # off (from the lowest frequency) and an inverting amplifier still gives its dynamics.
+    polarity = -np.sign(gain[0].imag)
     return {"gm_over_cc": amplifier.rate_from_response(frequency, np.abs(gain), RATE_FREQUENCY),
-            "zero_hz": amplifier.zero_from_response(frequency, gain, CROSSOVER),
+            "zero_hz": amplifier.zero_from_response(frequency, polarity * gain, CROSSOVER),
             "cpu_s": result.cpu_s}
 
 
@@ -125,7 +132,8 @@ def preset(corner, levels, common_mode, static, tag, start):
     balanced = amplifier.offset_at(static["sweep"], levels["vpre"]) + common_mode
     distance = PRESET_STARTS[start]
     if distance is None:
-        first = balanced + (RAIL_STEP if start == "from_vdd" else -RAIL_STEP)
+        towards = 1.0 if start == "from_vdd" else -1.0
+        first = balanced + towards * math.copysign(RAIL_STEP, static["gain"])
     else:
         first = amplifier.offset_at(static["sweep"], levels["vpre"] + distance) + common_mode
     release = PRESET_SWITCH + PRESET_HOLD
@@ -197,7 +205,7 @@ def main():
         errors = {}
         for common_mode, each in runs.items():
             suffix = f"cm{round(common_mode * 100)}"
-            print(f"gain_db_{suffix} = {20 * math.log10(each['gain']):.2f}")
+            print(f"gain_db_{suffix} = {20 * math.log10(abs(each['gain'])):.2f}")
             print(f"gain_{suffix} = {each['gain']:.1f}")
             print(f"offset_mv_{suffix} = {each['offset_v'] * 1e3:.4f}")
             print(f"gm_over_cc_{suffix} = {each['gm_over_cc']:.4g}")
@@ -213,7 +221,7 @@ def main():
                 each["cpu_s"] += held["cpu_s"]
                 figures["cpu_s"] += held["cpu_s"]
             print(f"amplifier runs at {common_mode} V common mode: {each['cpu_s']:.0f} s of CPU")
-        print(f"gain_db = {20 * math.log10(figures['gain']):.2f}")
+        print(f"gain_db = {20 * math.log10(abs(figures['gain'])):.2f}")
         print(f"gain = {figures['gain']:.1f}")
         print(f"offset_mv = {max((each['offset_v'] for each in runs.values()), key=abs) * 1e3:.4f}")
         print(f"gm_over_cc = {figures['gm_over_cc']:.4g}")

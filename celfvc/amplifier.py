@@ -34,18 +34,18 @@ def _points(points):
 
 
 def static_gain(points, low, high, margin=0.02):
-    """Worst small-signal DC gain between neighbouring held points.
+    """Lowest signed small-signal DC gain between neighbouring held points.
 
     points are (output, input difference) pairs taken with the output held at
-    several levels; they must span low to high within margin volts.
+    several levels; they must span low to high within margin volts. The gain is
+    negative where the output falls as the input difference rises.
     """
     out, vin = _points(points)
     if out[0] > low + margin or out[-1] < high - margin:
         raise MeasurementError(f"held outputs {out[0]:.3f} to {out[-1]:.3f} V do not span {low} to {high} V")
-    gains = np.diff(out) / np.diff(vin)
-    if np.any(~np.isfinite(gains)) or np.any(gains <= 0):
-        raise MeasurementError("output does not rise with the input difference")
-    return float(gains.min())
+    if np.any(np.diff(vin) == 0):
+        raise MeasurementError("two held outputs need the same input difference")
+    return float((np.diff(out) / np.diff(vin)).min())
 
 
 def offset_at(points, level):

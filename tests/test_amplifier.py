@@ -27,8 +27,25 @@ def test_static_gain_picks_the_lower_segment_in_either_order():
     assert amplifier.static_gain(list(reversed(held_points(800, 2000))), 0.2, 0.5) == pytest.approx(800)
 
 
-def test_static_gain_rejects_a_falling_output():
-    points = [(out, -vin) for out, vin in held_points(1000, 1000, offset=0.0)]
+def test_static_gain_is_signed():
+    falling = [(out, -vin) for out, vin in held_points(800, 2000, offset=0.0)]
+    assert amplifier.static_gain(falling, 0.2, 0.5) == pytest.approx(-2000)
+    assert amplifier.static_gain(held_points(800, 2000, offset=0.0), 0.2, 0.5) == pytest.approx(800)
+
+
+def test_static_gain_takes_a_falling_segment_as_the_worst():
+    points = [(0.2, -0.15 / 800), (0.35, 0.0), (0.5, -0.1 / 800)]
+    assert amplifier.static_gain(points, 0.2, 0.5) == pytest.approx(-1200)
+    assert amplifier.static_gain(list(reversed(points)), 0.2, 0.5) == pytest.approx(-1200)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.2, 0.0), (0.35, float("nan")), (0.5, 1e-4)],
+    [(0.2, 1e-4), (0.35, 1e-4), (0.5, 2e-4)],
+    [(0.2, 0.0), (0.2, 1e-4), (0.5, 2e-4)],
+    ["garbled", (0.5, 1e-4)],
+])
+def test_static_gain_rejects_garbled_points(points):
     with pytest.raises(MeasurementError):
         amplifier.static_gain(points, 0.2, 0.5)
 
