@@ -51,6 +51,7 @@ analog block on transistors.
 | divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (G); schematic | met |
 | charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (G); schematic | met |
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (G); schematic | met |
+| amplifier_gain (project) | ≥ 521 V/V at tt | 7138.4 V/V (1542.3 at ss and 8905.7 at ff, not gated) | amplifier bench, `signoff sim` on 4d0a738; schematic | met |
 
 Run G is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
 revision fc4031e, eight jobs on eight cores; later revisions change documents, the reasons of

@@ -81,6 +81,7 @@ bench, and the bench runs at every corner in the sign-off.
 | divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (G); schematic | met |
 | charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (G); schematic | met |
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (G); schematic | met |
+| amplifier_gain (project) | ≥ 521 V/V at tt | 7138.4 V/V (1542.3 at ss and 8905.7 at ff, not gated) | amplifier bench, `signoff sim` on 4d0a738; schematic | met |
 
 Run G is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
 revision fc4031e, eight jobs on eight cores; later revisions change documents, the reasons of
@@ -562,6 +563,37 @@ global routing's pin access 199 s. The router's first pass alone took 6.8 to 7.7
 runs at core utilisations of 43 % and 55 %, was slower at 32 %, and took the same time with M5 as
 the top routing layer, so no floorplan setting tried brings the bench under its share.
 
+## Amplifier
+
+The amplifier bench (`ota`) runs the OTA alone with vco_bias as its load and its inputs behind the
+holds' source impedance (10 kΩ and 100 fF). It settles cgm_bias at the corner first. Then, at 0.30
+and 0.55 V common mode, it sweeps the input difference for the DC transfer, takes the AC response
+with OUT balanced at 0.35 V, and presets OUT to VPRE from 0.15 V either side and from both rails.
+
+The gain is signed, as dOUT/d(INP − INN), and is the lowest slope between neighbouring points of
+the transfer from OUT = 0.20 to 0.50 V at either common mode. fll_core drives INP from VY, so VCTRL
+must rise when the Y hold rises above X, and a sound amplifier reads positive. The project row
+amplifier_gain asks for at least 521 V/V at tt, the finite-gain share of the static-error budget.
+At a 0.30 V hold the converter's gain is about 1.2·V = 0.36 V, so 0.08 % of frequency is 0.288 mV
+at the input. VCTRL may settle anywhere from 0.20 to 0.50 V, which is up to 0.15 V from the level
+at which the offset is taken, and 0.15 V / 0.288 mV gives 521.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gain, lowest of both common modes | 7138.4 V/V (77.07 dB) | 1542.3 V/V (63.76 dB) | 8905.7 V/V (78.99 dB) |
+| gain at 0.30 / 0.55 V common mode | 7138.4 / 7548.0 V/V | 1908.8 / 1542.3 V/V | 8905.7 / 9827.7 V/V |
+| offset at OUT = 0.35 V, larger of both common modes | −0.0221 mV | −0.1204 mV | −0.0172 mV |
+| gm1/Cc at the 0.42 V hold | 9.98e6 /s | 8.87e6 /s | 1.06e7 /s |
+| preset error from 0.15 V away / from a rail | 10.81 / 118.31 mV | 13.76 / 43.59 mV | 9.81 / 180.13 mV |
+| CPU of the bench | 168 s | 244 s | 169 s |
+
+The figures are from the schematic, by `signoff sim` of the amplifier bench on 4d0a738, one corner
+at a time while the machine carried other jobs (load about 8 on 8 cores). Earlier runs of the same
+bench code on a lighter load gave the same figures in 109 s at tt, 179 s at ss and 159 s at ff, so
+the bench costs about 7 to 10 CPU-minutes where it runs at all three corners. The preset errors
+are several times those recorded when the preset was mended, before Cc was doubled to 20 pF, and
+are not yet understood.
+
 ## Planted faults
 
 Each planted slip is a patch in `tests/cases/faults/` that signoff applies to a copy of the project, and
@@ -569,9 +601,14 @@ the row that its entry names must go from pass to fail.
 
 | fault | slip | row |
 |---|---|---|
-| ota_inputs_swapped | the X and Y holds reach the OTA's inputs the other way round | lock_tt (settling run at tt) |
+| ota_inputs_swapped | the gate labels of both input pairs exchanged in the OTA's schematic | amplifier_gain (amplifier bench at tt) |
 | ota_rz_high | the OTA's Rz entered as 15 kΩ for 2.7 kΩ | bandwidth_tt (model bench at tt) |
 | logic_step_phase | the band pick records the wrong side of the band centre, so STEP goes into the phase that moves the oscillator away from it | logic_bench |
+
+The input-pair slip makes the amplifier invert. With the patch applied to a copy of 4d0a738 and
+the netlists rebuilt, the amplifier bench at tt read −8330.6 V/V (−7934.0 at 0.30 V common mode)
+in 176 CPU-seconds, so amplifier_gain fails. The slip used to be planted in fll_core and judged
+on lock_tt, where the settling run took 23.4 CPU-minutes to run away (run G).
 
 The Rz slip turns the amplifier's net lag at 1 MHz (an equivalent zero at −36 MHz at tt) into a
 lead from a zero of Rz and Cc at about 0.7 MHz, below the loop's crossover. The amplifier then adds

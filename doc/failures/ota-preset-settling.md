@@ -38,3 +38,10 @@ off by that much at the release. From the VDD rail at 0.55 V common mode the xh 
 current, and OUT is 54 mV off at the release at ff (21 mV at tt, 9 mV at ss). The replica draws
 about 90 uA at tt all the time, because switching its source disturbed the load's gate node at the
 release.
+
+## Since Cc was doubled
+
+With Cc at 20 pF the ota bench on 4d0a738 (schematic) gives a worst preset error of 10.81 mV at
+tt, 13.76 mV at ss and 9.81 mV at ff from a start 0.15 V away, and 118.31, 43.59 and 180.13 mV from
+a rail, each at 0.55 V common mode. VPRE moves by 40 to 45 mV for a 0.15 V start at every corner.
+The cause has not been looked for yet.
