@@ -11,10 +11,18 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-export CORE_UTILIZATION  = 55
+export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.70
+export PLACE_DENSITY     = 0.55
+
+# Two sites either side of every cell in global placement and one in detailed placement, and M2
+# kept half free in global routing. Without them most of the detailed router's conflicts were
+# end-of-line spacing on M2 beside the cells' pins, and it took 17 to 20 CPU-minutes instead of 10,
+# several of them in stubborn-tile passes over the last few.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export FASTROUTE_TCL = $(FLL_CTRL_ROOT)/flow/fastroute.tcl
 
 export HOLD_SLACK_MARGIN = 20
 

@@ -46,7 +46,6 @@ module fll_ctrl #(
 
     localparam logic [4:0] M_RESET = 5'd16;
     localparam int DELTA_SHARE = TOGGLES * TOGGLE_WINDOW / (2 * DELTA_WINDOW);
-    localparam int QUOTIENT_BITS = 7;
     localparam logic signed [12:0] LOCK_TARGET = 13'(LOCK_WINDOW);
     localparam logic signed [12:0] ENTER_LIMIT = 13'(LOCK_ENTER);
     localparam logic signed [12:0] EXIT_LIMIT  = 13'(LOCK_EXIT);
@@ -69,7 +68,6 @@ module fll_ctrl #(
         TRIM_GAP,
         TRIM_LAG,
         TRIM_PRODUCT,
-        TRIM_SCALE,
         TRIM_RANGE,
         TRIM_DIVIDE,
         TRIM_APPLY,
@@ -150,37 +148,33 @@ module fll_ctrl #(
         else                                         window_total = window_count + {7'd0, edges};
     end
 
-    // divide ratio register
+    // divide ratio
 
-    // a new M is taken once it has been steady for a cycle
-    logic [4:0] m_reg, m_last;
-    logic       m_write;
+    // A value of m is accepted once it has held for two cycles. It is applied when the sequencer
+    // can pick the band again, so that p, s and band change together and no band count spans two
+    // ratios.
+    logic [4:0] m_reg, m_last, m_next, m_new;
+    logic       m_write, m_hold, m_take;
 
-    assign m_write = (m >= 5'd10) && (m <= 5'd16) && (m == m_last) && (m != m_reg);
+    assign m_write = (m >= 5'd10) && (m <= 5'd16) && (m == m_last) && (m != m_next);
+    assign m_new   = m_write ? m : m_next;
 
     always_ff @(posedge clk or negedge rst_core_n) begin
         if (!rst_core_n) begin
             m_reg  <= M_RESET;
             m_last <= M_RESET;
+            m_next <= M_RESET;
         end else begin
             m_last <= m;
-            if (m_write) m_reg <= m;
+            m_next <= m_new;
+            if (m_take) m_reg <= m_new;
         end
     end
 
     assign p = m_reg[4:1];
     assign s = m_reg[0];
 
-    // band table
-
-    logic [11:0] band_table [8];
-    logic [11:0] target;
-    logic [16:0] scaled;
-
-    assign target = 12'(BAND_WINDOW) * {7'd0, m_reg};
-    assign scaled = last_count * {12'd0, m_reg};
-
-    // sequencer state
+    // sequencer and datapath registers
 
     state_t      state;
     logic [2:0]  search_band, search_last, pick_index, best_band;
@@ -192,13 +186,33 @@ module fll_ctrl #(
     logic [2:0]  pass;
     logic [4:0]  toggle;
     logic [6:0]  gap;
-    logic signed [12:0] delta_count;
+    logic [4:0]  trim_goal;
+    logic        repick;
+
+    logic [11:0] band_table [8];
+    logic [11:0] target;
+    logic signed [12:0] delta_count, delta_now;
     logic signed [16:0] lag_sum;
-    logic [11:0] count_off;
+    logic [16:0] lag_size;
     logic [11:0] lag, delta_size;
-    logic [31:0] numerator, denominator;
-    logic [QUOTIENT_BITS-1:0] quotient;
-    logic [2:0]  divide_bit;
+    logic [26:0] work;
+    logic [3:0]  steps;
+
+    assign target = {m_reg, 7'd0};
+
+    always_comb begin
+        case (state)
+            SEARCH_SET, SEARCH_COUNT, PICK: m_hold = 1'b1;
+            SEARCH_STORE:                   m_hold = steps != 4'd0;
+            default:                        m_hold = 1'b0;
+        endcase
+    end
+
+    assign m_take = (m_new != m_reg) && !(en_sync[1] && m_hold);
+    assign repick = m_take && state != IDLE && state != BIAS && state != SEARCH_SET
+                    && state != SEARCH_COUNT && state != SEARCH_STORE;
+
+    // lock detector limits
 
     logic signed [12:0] lock_error;
     logic               lock_inside, lock_outside, lock_far_below;
@@ -208,25 +222,147 @@ module fll_ctrl #(
     assign lock_outside   = (lock_error > EXIT_LIMIT) || (lock_error < -EXIT_LIMIT);
     assign lock_far_below = window_total <= 12'(LOCK_WINDOW - LOCK_WINDOW / 8);
 
-    always_comb begin
-        if (band_table[pick_index] > target) pick_error = band_table[pick_index] - target;
-        else                                 pick_error = target - band_table[pick_index];
+    // band table
+
+    // The table turns like a ring, and band_table[0] always holds band table_head. The search
+    // turns it until the band being counted is at the head, and the pick reads the head while
+    // it turns the table once round, so there is no read or write decoder.
+    logic [2:0] table_head;
+    logic       table_turn;
+    logic [12:0] pick_difference;
+
+    assign table_turn = state == PICK
+                        || ((state == SEARCH_SET || state == SEARCH_COUNT) && table_head != search_band);
+
+    always_ff @(posedge clk or negedge rst_core_n) begin
+        if (!rst_core_n)     table_head <= 3'd0;
+        else if (table_turn) table_head <= table_head + 3'd1;
     end
 
-    logic signed [16:0] lag_signed;
-    logic [16:0]        lag_size;
-    logic [4:0]         trim_new, trim_mean, trim_goal;
-    logic [QUOTIENT_BITS-1:0] trim_move;
+    assign pick_difference = {1'b0, band_table[0]} - {1'b0, target};
+    assign pick_error      = pick_difference[12] ? 12'(-pick_difference) : pick_difference[11:0];
 
-    assign lag_signed = lag_sum + 17'(DELTA_SHARE) * {{4{delta_count[12]}}, delta_count};
-    assign lag_size   = lag_signed[16] ? -lag_signed : lag_signed;
+    // shared shift-and-add multiplier
+
+    // One adder serves the band table (count times M, five steps) and the trim (lag times
+    // trim * LAG_SCALE, twelve steps). The multiplier's bits leave the top of lag.
+    logic [13:0] trim_scaled, addend;
+    logic [26:0] product_next;
+
+    assign trim_scaled  = 14'(trim) * 14'(LAG_SCALE);
+    assign addend       = (state == SEARCH_STORE) ? {2'd0, last_count} : trim_scaled;
+    assign product_next = {work[25:0], 1'b0} + (lag[11] ? {13'd0, addend} : 27'd0);
+
+    // restoring divider
+
+    // work[26:7] holds the partial remainder above the dividend bits still to come, and each
+    // step shifts a quotient bit into work[7]. After seven steps work[13:7] is
+    // floor(product / (128 * delta)), twice the code, and the code is rounded from it.
+    logic [12:0] divide_top;
+    logic        divide_fits;
+    logic [26:0] divide_next;
+    logic [6:0]  quotient;
+
+    assign divide_top  = work[25:13];
+    assign divide_fits = divide_top >= {1'b0, delta_size};
+    assign divide_next = {divide_fits ? divide_top - {1'b0, delta_size} : divide_top, work[12:7],
+                          divide_fits, work[5:0], 1'b0};
+    assign quotient    = 7'((8'(work[13:7]) + 8'd1) >> 1);
+
+    // trim arithmetic
+
+    logic [4:0] trim_new, trim_mean;
+    logic [6:0] trim_move;
+
+    assign delta_now  = $signed({1'b0, window_total}) - delta_count;
+    assign delta_size = delta_count[12] ? 12'(-delta_count) : 12'(delta_count);
+    assign lag_size   = lag_sum[16] ? 17'(-lag_sum) : 17'(lag_sum);
 
     assign trim_new  = (quotient < 7'd8) ? 5'd8 : (quotient > 7'd31) ? 5'd31 : quotient[4:0];
     assign trim_move = (trim_new > trim) ? 7'(trim_new - trim) : 7'(trim - trim_new);
     assign trim_mean = 5'((6'(trim) + 6'(trim_new) + 6'd1) >> 1);
 
-    logic [32:0] remainder;
-    assign remainder = {1'b0, numerator} - {1'b0, denominator};
+    // datapath, written before it is read, so without reset
+
+    always_ff @(posedge clk) begin
+        case (state)
+
+            SEARCH_COUNT: begin
+                if (timer == 11'd0 && counting) begin
+                    lag   <= {m_reg, 7'd0};
+                    work  <= '0;
+                    steps <= 4'd4;
+                end
+            end
+
+            SEARCH_STORE: begin
+                work  <= product_next;
+                lag   <= {lag[10:0], 1'b0};
+                steps <= steps - 4'd1;
+            end
+
+            PICK: begin
+                if (pick_index == 3'd0 || pick_error < best_error) begin
+                    best_error <= pick_error;
+                    best_band  <= table_head;
+                    best_above <= !pick_difference[12] && pick_difference != '0;
+                end
+            end
+
+            // N_off is kept in delta_count until N_on is counted
+            TRIM_OFF: begin
+                if (timer == 11'd0) delta_count <= $signed({1'b0, window_total});
+            end
+
+            TRIM_ON: begin
+                if (timer == 11'd0) begin
+                    delta_count <= delta_now;
+                    lag_sum     <= 17'(DELTA_SHARE) * {{4{delta_now[12]}}, delta_now};
+                end
+            end
+
+            // off windows add and on windows subtract
+            TRIM_TOGGLE: begin
+                if (timer == 11'd0) begin
+                    if (step) lag_sum <= lag_sum - $signed({5'd0, window_total});
+                    else      lag_sum <= lag_sum + $signed({5'd0, window_total});
+                end
+            end
+
+            TRIM_LAG: begin
+                lag   <= (lag_size > 17'd4095) ? 12'd4095 : lag_size[11:0];
+                work  <= '0;
+                steps <= 4'd11;
+            end
+
+            TRIM_PRODUCT: begin
+                work  <= product_next;
+                lag   <= {lag[10:0], 1'b0};
+                steps <= steps - 4'd1;
+            end
+
+            TRIM_RANGE: steps <= 4'd6;
+
+            TRIM_DIVIDE: begin
+                work  <= divide_next;
+                steps <= steps - 4'd1;
+            end
+
+            default: ;
+
+        endcase
+    end
+
+    always_ff @(posedge clk) begin
+        if (table_turn) begin
+            for (int i = 0; i < 7; i++) band_table[i] <= band_table[i + 1];
+            band_table[7] <= band_table[0];
+        end else if (state == SEARCH_STORE && steps == 4'd0) begin
+            band_table[0] <= (product_next[26:12] != '0) ? 12'd4095 : product_next[11:0];
+        end
+    end
+
+    // sequencer
 
     always_ff @(posedge clk or negedge rst_core_n) begin
         if (!rst_core_n) begin
@@ -246,9 +382,6 @@ module fll_ctrl #(
             search_band      <= 3'd0;
             search_last      <= 3'd0;
             pick_index       <= 3'd0;
-            best_band        <= 3'd0;
-            best_error       <= 12'd0;
-            best_above       <= 1'b0;
             good             <= 1'b0;
             counting         <= 1'b0;
             trim_final       <= 1'b0;
@@ -259,16 +392,6 @@ module fll_ctrl #(
             toggle           <= 5'd0;
             gap              <= GAP_SEED;
             trim_goal        <= 5'(TRIM_START);
-            delta_count      <= '0;
-            lag_sum          <= '0;
-            count_off        <= 12'd0;
-            lag              <= 12'd0;
-            delta_size       <= 12'd0;
-            numerator        <= 32'd0;
-            denominator      <= 32'd0;
-            quotient         <= '0;
-            divide_bit       <= 3'd0;
-            for (int i = 0; i < 8; i++) band_table[i] <= 12'd0;
         end else if (!en_sync[1]) begin
             state    <= IDLE;
             band     <= 3'd3;
@@ -280,6 +403,16 @@ module fll_ctrl #(
             lock     <= 1'b0;
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
+            good     <= 1'b0;
+            counting <= 1'b0;
+        end else if (repick) begin
+            // a new M picks the band again from the table, whatever the sequencer was doing
+            window_count <= window_total;
+            lock         <= 1'b0;
+            step         <= 1'b0;
+            cal_fail     <= 1'b0;
+            pick_index   <= 3'd0;
+            state        <= PICK;
         end else begin
             window_count <= window_total;
             if (timer != 11'd0) timer <= timer - 11'd1;
@@ -302,11 +435,11 @@ module fll_ctrl #(
 
                 // preset vctrl, select the band, then count it
                 SEARCH_SET: begin
-                    pre   <= 1'b1;
-                    band  <= search_band;
-                    timer <= 11'(PRESET_WAIT - 1);
-                    state <= SEARCH_COUNT;
+                    pre          <= 1'b1;
+                    band         <= search_band;
+                    timer        <= 11'(PRESET_WAIT - 1);
                     window_count <= 12'd0;
+                    state        <= SEARCH_COUNT;
                 end
 
                 SEARCH_COUNT: begin
@@ -323,23 +456,19 @@ module fll_ctrl #(
 
                 // oscillator cycles in the window, count times M
                 SEARCH_STORE: begin
-                    band_table[search_band] <= (scaled > 17'd4095) ? 12'd4095 : scaled[11:0];
-                    if (search_band == search_last) begin
-                        pick_index <= 3'd0;
-                        state      <= PICK;
-                    end else begin
-                        search_band <= search_band + 3'd1;
-                        state       <= SEARCH_SET;
+                    if (steps == 4'd0) begin
+                        if (search_band == search_last) begin
+                            pick_index <= 3'd0;
+                            state      <= PICK;
+                        end else begin
+                            search_band <= search_band + 3'd1;
+                            state       <= SEARCH_SET;
+                        end
                     end
                 end
 
                 // nearest band to M*f_ref, one entry a cycle
                 PICK: begin
-                    if (pick_index == 3'd0 || pick_error < best_error) begin
-                        best_error <= pick_error;
-                        best_band  <= pick_index;
-                        best_above <= band_table[pick_index] > target;
-                    end
                     if (pick_index == 3'd7) state <= PICK_DONE;
                     else                    pick_index <= pick_index + 3'd1;
                 end
@@ -358,9 +487,9 @@ module fll_ctrl #(
                             timer <= 11'(PRESET_WAIT - 1);
                             state <= PRESET;
                         end else begin
-                            timer <= 11'(LOCK_WINDOW - 1);
+                            timer        <= 11'(LOCK_WINDOW - 1);
                             window_count <= 12'd0;
-                            state <= TRACK;
+                            state        <= TRACK;
                         end
                         good             <= 1'b0;
                         unlocked_windows <= 5'd0;
@@ -409,14 +538,15 @@ module fll_ctrl #(
                         end else if (lock_inside) begin
                             good             <= 1'b1;
                             unlocked_windows <= 5'd0;
-                            if (good || lock) begin
+                            if (!cal_done && good) begin
+                                // STEP moves CKOUT by several %, so lock waits for the trim's end
+                                good       <= 1'b0;
+                                pass       <= 3'd0;
+                                trim_final <= 1'b0;
+                                timer      <= 11'(DELTA_WINDOW - 1);
+                                state      <= TRIM_OFF;
+                            end else if (good || lock) begin
                                 lock <= 1'b1;
-                                if (!cal_done) begin
-                                    pass       <= 3'd0;
-                                    trim_final <= 1'b0;
-                                    timer <= 11'(DELTA_WINDOW - 1);
-                                    state <= TRIM_OFF;
-                                end
                             end
                         end else if (!lock) begin
                             good             <= 1'b0;
@@ -428,10 +558,9 @@ module fll_ctrl #(
                 // trim, step off then on
                 TRIM_OFF: begin
                     if (timer == 11'd0) begin
-                        count_off <= window_total;
-                        step      <= 1'b1;
-                        timer     <= 11'(SETTLE_WAIT - 1);
-                        state     <= TRIM_ON_SETTLE;
+                        step  <= 1'b1;
+                        timer <= 11'(SETTLE_WAIT - 1);
+                        state <= TRIM_ON_SETTLE;
                     end
                 end
 
@@ -445,28 +574,23 @@ module fll_ctrl #(
 
                 TRIM_ON: begin
                     if (timer == 11'd0) begin
-                        delta_count  <= $signed({1'b0, window_total}) - $signed({1'b0, count_off});
                         step         <= 1'b0;
                         toggle       <= 5'd0;
-                        lag_sum      <= '0;
                         timer        <= 11'(TOGGLE_WINDOW - 1);
                         window_count <= 12'd0;
                         state        <= TRIM_TOGGLE;
                     end
                 end
 
-                // lag of each toggle, off windows add and on windows subtract
                 TRIM_TOGGLE: begin
                     if (timer == 11'd0) begin
-                        if (step) lag_sum <= lag_sum - $signed({5'd0, window_total});
-                        else      lag_sum <= lag_sum + $signed({5'd0, window_total});
                         timer        <= 11'(TOGGLE_WINDOW - 1);
                         window_count <= 12'd0;
                         if (toggle == 5'(TOGGLES - 1)) begin
                             step  <= 1'b0;
                             state <= TRIM_LAG;
                         end else if (step) begin
-                            // the on window is counted; the loop stays on for the gap
+                            // the on window is counted, and the loop stays on for the gap
                             timer <= 11'(gap) - 11'd1;
                             gap   <= {gap[5:0], gap[6] ^ gap[5]};
                             state <= TRIM_GAP;
@@ -490,12 +614,10 @@ module fll_ctrl #(
                     end
                 end
 
+                // the step must move the lock by DELTA_MIN or more, and the way step_y says
                 TRIM_LAG: begin
-                    lag        <= (lag_size > 17'd4095) ? 12'd4095 : lag_size[11:0];
-                    delta_size <= delta_count[12] ? 12'(-delta_count) : 12'(delta_count);
-                    if ((delta_count[12] ? -delta_count : delta_count) < DELTA_LIMIT
-                        || delta_count[12] == step_y) begin
-                        // the step did not move the lock, or moved it the wrong way
+                    if (delta_size < 12'(DELTA_MIN) || delta_count[12] == step_y) begin
+                        lock     <= 1'b0;
                         cal_fail <= 1'b1;
                         state    <= FAIL;
                     end else begin
@@ -503,46 +625,33 @@ module fll_ctrl #(
                     end
                 end
 
-                // round(trim * lag * scale / (256 * delta)), one quotient bit a cycle
+                // round(trim * lag * LAG_SCALE / (256 * delta)) by shift and add, then division
                 TRIM_PRODUCT: begin
-                    numerator <= 32'(trim) * 32'(lag);
-                    state     <= TRIM_SCALE;
+                    if (steps == 4'd0) state <= TRIM_RANGE;
                 end
 
-                TRIM_SCALE: begin
-                    numerator   <= 2 * (numerator * 32'(LAG_SCALE)) + {12'd0, delta_size, 8'd0};
-                    denominator <= 32'({delta_size, 9'd0}) << QUOTIENT_BITS;
-                    quotient    <= '0;
-                    divide_bit  <= 3'(QUOTIENT_BITS - 1);
-                    state       <= TRIM_RANGE;
-                end
-
+                // twice the code at 128 or more is a code of 64 or more, far above TRIM_HIGHEST
                 TRIM_RANGE: begin
-                    if (numerator >= denominator) begin
+                    if (work[26:14] >= {1'b0, delta_size}) begin
+                        lock     <= 1'b0;
                         cal_fail <= 1'b1;
                         state    <= FAIL;
                     end else begin
-                        denominator <= denominator >> 1;
-                        state       <= TRIM_DIVIDE;
+                        state <= TRIM_DIVIDE;
                     end
                 end
 
                 TRIM_DIVIDE: begin
-                    if (!remainder[32]) begin
-                        numerator            <= remainder[31:0];
-                        quotient[divide_bit] <= 1'b1;
-                    end
-                    denominator <= denominator >> 1;
-                    if (divide_bit == 3'd0) state <= TRIM_APPLY;
-                    else                    divide_bit <= divide_bit - 3'd1;
+                    if (steps == 4'd0) state <= TRIM_APPLY;
                 end
 
                 // A code past either end is held at the end while that leaves 0.6 to 0.9 MHz. The
                 // lags are counted in whole DIV edges, so the last pass may still move the code by
-                // a few; it then takes the mean of its two estimates, and a wider move fails.
+                // a few. It then takes the mean of its two estimates, and a wider move fails.
                 TRIM_APPLY: begin
                     if (quotient < 7'(TRIM_LOWEST) || quotient > 7'(TRIM_HIGHEST)
                         || (trim_move > 7'(TRIM_SPREAD) && pass == 3'(TRIM_PASSES - 1))) begin
+                        lock     <= 1'b0;
                         cal_fail <= 1'b1;
                         state    <= FAIL;
                     end else if (trim_move > 7'd1 && pass == 3'(TRIM_PASSES - 1)) begin
@@ -562,7 +671,7 @@ module fll_ctrl #(
 
                 // A code taken at once moves the charging current by up to a half while one hold
                 // still carries the old current, and VCTRL jumped by 0.16 V in the logic bench's
-                // plant on a move from 16 to 8; one code at a time splits such a jump into steps.
+                // plant on a move from 16 to 8. One code at a time splits such a jump into steps.
                 TRIM_RAMP: begin
                     if (trim == trim_goal) begin
                         timer <= 11'(SETTLE_WAIT - 1);
@@ -575,17 +684,18 @@ module fll_ctrl #(
 
                 TRIM_SETTLE: begin
                     if (timer == 11'd0) begin
+                        window_count <= 12'd0;
                         if (trim_final) begin
-                            cal_done     <= 1'b1;
-                            timer        <= 11'(LOCK_WINDOW - 1);
-                            window_count <= 12'd0;
-                            high_all     <= 1'b1;
-                            low_all      <= 1'b1;
-                            state        <= TRACK;
+                            cal_done         <= 1'b1;
+                            good             <= 1'b0;
+                            unlocked_windows <= 5'd0;
+                            timer            <= 11'(LOCK_WINDOW - 1);
+                            high_all         <= 1'b1;
+                            low_all          <= 1'b1;
+                            state            <= TRACK;
                         end else begin
-                            timer        <= 11'(DELTA_WINDOW - 1);
-                            window_count <= 12'd0;
-                            state        <= TRIM_OFF;
+                            timer <= 11'(DELTA_WINDOW - 1);
+                            state <= TRIM_OFF;
                         end
                     end
                 end
@@ -593,21 +703,12 @@ module fll_ctrl #(
                 FAIL: begin
                     step <= 1'b0;
                     pre  <= 1'b0;
+                    lock <= 1'b0;
                 end
 
                 default: state <= IDLE;
 
             endcase
-
-            // a new M picks the band again from the table
-            if (m_write && (state == TRACK || state == PRESET || state == TRIM_OFF
-                            || state == TRIM_ON_SETTLE || state == TRIM_ON || state == TRIM_TOGGLE
-                            || state == TRIM_GAP || state == TRIM_RAMP || state == TRIM_SETTLE)) begin
-                lock       <= 1'b0;
-                step       <= 1'b0;
-                pick_index <= 3'd0;
-                state      <= PICK;
-            end
         end
     end
 

@@ -4,7 +4,9 @@ from harness import (Bench, Case, bandwidth_mhz, nearest_band, plant, until_fail
                      until_locked_and_trimmed)
 
 LOCK_WINDOW = 256
+LOCK_EXIT = 5
 COLD_LIMIT = 60000
+ARITHMETIC = ("TRIM_LAG", "TRIM_PRODUCT", "TRIM_RANGE", "TRIM_DIVIDE", "TRIM_APPLY")
 
 
 async def cold_start(bench, case, modulus, limit=COLD_LIMIT):
@@ -24,6 +26,34 @@ async def cold_start(bench, case, modulus, limit=COLD_LIMIT):
 def check_lock_error(bench, case, label="DIV count of the last window within 3"):
     count = bench.count(len(bench.edges) - LOCK_WINDOW, len(bench.edges))
     case.check(label, abs(count - LOCK_WINDOW) <= 3, f"{count} in {LOCK_WINDOW}")
+
+
+def check_lock_windows(bench, case, first=0):
+    """Lock never high with STEP, and every whole window of LOCK_WINDOW cycles while lock stays
+    high holds its DIV count within LOCK_EXIT of the target."""
+    lock, step = bench.series("lock"), bench.series("step")
+    both = sum(1 for index in range(first, len(lock)) if lock[index] and step[index])
+    case.check("lock low while STEP is high", both == 0, f"{both} cycles")
+    worst, windows, index = 0, 0, first
+    while index < len(lock):
+        if not lock[index]:
+            index += 1
+            continue
+        end = index
+        while end < len(lock) and lock[end]:
+            end += 1
+        for start in range(index, end - LOCK_WINDOW + 1, LOCK_WINDOW):
+            error = bench.count(start, start + LOCK_WINDOW) - LOCK_WINDOW
+            worst = max(worst, abs(error))
+            windows += 1
+        index = end
+    case.check(f"every window while locked within {LOCK_EXIT}", worst <= LOCK_EXIT,
+               f"worst {worst} in {windows} windows")
+
+
+def check_lock_after_fail(bench, case):
+    failed = bench.first("cal_fail", 1)
+    case.check("lock low from cal_fail on", failed is not None and not any(bench.series("lock", failed)))
 
 
 def check_search(bench, case):
@@ -58,6 +88,7 @@ async def cold_start_case(dut, name, modulus):
     await bench.run(2 * LOCK_WINDOW)
     check_lock_error(bench, case)
     case.check("lock held after trim", all(bench.series("lock", len(bench.trace) - 2 * LOCK_WINDOW)))
+    check_lock_windows(bench, case)
     case.finish()
 
 
@@ -153,10 +184,10 @@ async def trim_case(dut, name, gain, tau, modulus=13, step_y=None, **ring):
     await cold_start(bench, case, modulus)
     check_band(bench, case, modulus)
     trim = check_bandwidth(bench, case)
-    first = bench.first("lock", 1)
     start = bench.first("step", 1)
-    case.check("lock held from first lock through the trim",
-               first is not None and all(bench.series("lock", first)))
+    done = bench.first("cal_done", 1)
+    case.check("lock low from the first STEP to cal_done",
+               start is not None and done is not None and not any(bench.series("lock", start, done)))
     if start is not None:
         steps = bench.rises("step", start - 1)
         passes = round(steps / 9)
@@ -172,6 +203,7 @@ async def trim_case(dut, name, gain, tau, modulus=13, step_y=None, **ring):
                    f"step_y {bench.trace[-1]['step_y']}")
     await bench.run(LOCK_WINDOW)
     check_lock_error(bench, case)
+    check_lock_windows(bench, case)
     case.finish()
     return trim
 
@@ -270,6 +302,7 @@ async def div_stopped(dut):
     if failed is not None:
         held = bench.trace[failed:]
         case.check("codes held", len({(c["band"], c["trim"], c["step"], c["pre"]) for c in held}) == 1)
+    check_lock_after_fail(bench, case)
     case.finish()
 
 
@@ -372,24 +405,54 @@ async def cal_fail_band_reach(dut):
     case.check("preset released", bench.trace[-1]["pre"] == 0)
     case.check("never lock", not any(bench.series("lock")))
     case.check("no cal_done", not any(bench.series("cal_done")))
+    check_lock_after_fail(bench, case)
     case.finish()
 
 
-@cocotb.test()
-async def cal_fail_trim_range(dut):
-    """Loop gain 0.2 times target needs TRIM 80: cal_fail, codes held."""
-    case = Case("cal_fail_trim_range", dut._log)
-    bench = Bench(dut, plant(gain=0.2))
+async def trim_fail_case(dut, name, path, gain=1.0, view=None):
+    """The trim cannot succeed: cal_fail from the state named by path, lock low from then on,
+    codes held and STEP off."""
+    case = Case(name, dut._log)
+    bench = Bench(dut, plant(gain=gain))
+    bench.plant_view = view
+    states = []
+
+    def watch(b, codes):
+        states.append(b.state())
+
     await bench.begin(13)
-    failed = await bench.run(COLD_LIMIT, stop=until_fail)
+    failed = await bench.run(COLD_LIMIT, hook=watch, stop=until_fail)
     case.check("cal_fail after the trim", failed and bench.first("step", 1) is not None)
+    case.check(f"cal_fail from {path}", failed and len(states) > 1 and states[-2] == path,
+               f"from {states[-2] if len(states) > 1 else None}")
     mark = bench.cycle
     await bench.run(2000)
     held = bench.trace[mark:]
     case.check("codes held", len({(c["band"], c["trim"], c["step"], c["pre"]) for c in held}) == 1)
     case.check("step off", bench.trace[-1]["step"] == 0)
     case.check("no cal_done", not any(bench.series("cal_done")))
+    check_lock_after_fail(bench, case)
     case.finish()
+
+
+@cocotb.test()
+async def cal_fail_trim_range(dut):
+    # Gain 0.2 needs TRIM 80, but a toggle window of 512 cycles is shorter than a few of this
+    # loop's time constants, so the measured lag falls short and the code computed lies between
+    # 39 and 63, refused when it is applied rather than by the division's range test.
+    await trim_fail_case(dut, "cal_fail_trim_range", "TRIM_APPLY", gain=0.2)
+
+
+@cocotb.test()
+async def cal_fail_trim_low(dut):
+    # gain 3 needs TRIM 5, below TRIM_LOWEST
+    await trim_fail_case(dut, "cal_fail_trim_low", "TRIM_APPLY", gain=3.0)
+
+
+@cocotb.test()
+async def cal_fail_step_lost(dut):
+    # STEP never reaches the converter, so the step moves nothing
+    await trim_fail_case(dut, "cal_fail_step_lost", "TRIM_LAG", view=lambda codes: {**codes, "step": 0})
 
 
 @cocotb.test()
@@ -436,4 +499,159 @@ async def div_dropping(dut):
     repair = bench.cycle
     locked = await bench.run(6000, stop=lambda b, codes: codes["lock"])
     case.check("lock after repair", locked, f"{bench.cycle - repair} cycles")
+    case.finish()
+
+
+def table_error(bench):
+    """Worst distance of the band table from the ring's centres, in oscillator cycles over 128
+    REF cycles."""
+    table = bench.table()
+    centres = [bench.loop.ring.centre(band) * 128 / 250e6 for band in range(8)]
+    return max(abs(entry - centre) for entry, centre in zip(table, centres)), table
+
+
+async def after_write(bench, case, write, modulus, band_before):
+    """Lock and a finished trim at the new M from the table, without a band search."""
+    done = await bench.run(COLD_LIMIT, stop=until_locked_and_trimmed)
+    program, swallow = divmod(modulus, 2)
+    codes = bench.trace[-1]
+    case.check("no cal_fail after the write", not any(bench.series("cal_fail", write + 8)))
+    case.check("locked and trimmed at the new M", done and codes["lock"] and codes["cal_done"],
+               f"after {bench.cycle - write} cycles")
+    case.check("p and s of the new M", (codes["p"], codes["s"]) == (program, swallow))
+    check_band(bench, case, modulus)
+    bands = {c["band"] for c in bench.trace[write:] if c["pre"]}
+    case.check("no band search after the write", bands <= {band_before, codes["band"]}, f"{sorted(bands)}")
+    check_bandwidth(bench, case)
+    await bench.run(LOCK_WINDOW)
+    check_lock_error(bench, case)
+    check_lock_windows(bench, case, write)
+
+
+@cocotb.test()
+async def m_write_in_arithmetic(dut):
+    """M from 15 to 10 while the trim computes: p, s and the band change together at the next
+    cycle, the trim starts again at M = 10 and finishes, and cal_fail stays low."""
+    case = Case("m_write_in_arithmetic", dut._log)
+    bench = Bench(dut, plant())
+    marks = {}
+    states = []
+
+    def write(b, codes):
+        state = b.state()
+        if "write" not in marks and state == "TRIM_LAG":
+            dut.m.value = 10
+            marks["write"] = b.cycle
+            marks["band"] = codes["band"]
+        if "write" in marks and "taken" not in marks:
+            states.append(state)
+            if codes["p"] == 5:
+                marks["taken"] = b.cycle
+
+    await bench.begin(15)
+    await bench.run(COLD_LIMIT, hook=write, stop=lambda b, codes: "taken" in marks or codes["cal_fail"])
+    case.check("M written in the trim's arithmetic", "taken" in marks
+               and set(states[:-1]) <= set(ARITHMETIC) and states[-1] == "PICK", f"{states}")
+    if "taken" in marks:
+        case.check("p and s within 4 cycles", marks["taken"] - marks["write"] <= 4,
+                   f"{marks['taken'] - marks['write']} cycles")
+        case.check("STEP off", bench.trace[-1]["step"] == 0)
+        await after_write(bench, case, marks["write"], 10, marks["band"])
+    case.finish()
+
+
+@cocotb.test()
+async def m_write_in_search(dut):
+    """M from 16 to 12 inside band 2's count: M is taken when that count is stored, every table
+    entry matches the ring, and the search's own pick serves the new M."""
+    case = Case("m_write_in_search", dut._log)
+    bench = Bench(dut, plant())
+    marks = {}
+
+    def write(b, codes):
+        if codes["pre"] and codes["band"] == 2 and "band" not in marks:
+            marks["band"] = b.cycle
+        if "band" in marks and "write" not in marks and b.cycle == marks["band"] + 60:
+            dut.m.value = 12
+            marks["write"] = b.cycle
+            marks["state"] = b.state()
+            marks["counting"] = int(dut.u_ctrl.counting.value)
+
+    await bench.begin(16)
+    await bench.run(3000, hook=write, stop=lambda b, codes: "write" in marks)
+    case.check("M written inside band 2's count", marks.get("state") == "SEARCH_COUNT"
+               and marks.get("counting") == 1, f"{marks}")
+    await bench.run(400)
+    changed = bench.first("p", 6, after=marks.get("write", 0))
+    case.check("p and s change as band 3 is selected", changed is not None
+               and bench.trace[changed]["band"] == 2 and bench.trace[changed + 1]["band"] == 3,
+               f"p changed at {changed}")
+    done = await bench.run(COLD_LIMIT, stop=until_locked_and_trimmed)
+    case.check("locked and trimmed", done and not bench.trace[-1]["cal_fail"])
+    check_search(bench, case)
+    check_band(bench, case, 12)
+    # one DIV count at M = 16 and a little
+    error, table = table_error(bench)
+    case.check("band table within one count of the ring", error <= 18, f"{table}, {error:.1f}")
+    check_bandwidth(bench, case)
+    check_lock_windows(bench, case)
+    case.finish()
+
+
+@cocotb.test()
+async def m_write_in_fail(dut):
+    """Every band too slow for M = 16 gives cal_fail; a write of M = 10, which the slowed ring
+    reaches, clears it, picks the band from the table and locks."""
+    case = Case("m_write_in_fail", dut._log)
+    bench = Bench(dut, plant(scale=0.55))
+    await bench.begin(16)
+    failed = await bench.run(4000, stop=until_fail)
+    case.check("cal_fail at M = 16", failed)
+    await bench.run(200)
+    check_lock_after_fail(bench, case)
+    write = bench.cycle
+    band = bench.trace[-1]["band"]
+    dut.m.value = 10
+    await bench.run(12)
+    case.check("cal_fail cleared by the write", bench.trace[-1]["cal_fail"] == 0)
+    await after_write(bench, case, write, 10, band)
+    case.finish()
+
+
+@cocotb.test()
+async def en_low_in_band_count(dut):
+    """EN low inside band 2's count and high again: the new cold start stores the same table and
+    picks the same band as a clean cold start, and locks."""
+    case = Case("en_low_in_band_count", dut._log)
+
+    def released(b, codes):
+        return b.first("pre", 1) is not None and not codes["pre"]
+
+    clean = Bench(dut, plant())
+    await clean.begin(13)
+    await clean.run(3000, stop=released)
+    clean_table, clean_band = clean.table(), clean.trace[-1]["band"]
+
+    bench = Bench(dut, plant())
+    await bench.begin(13)
+    await bench.run(3000, stop=lambda b, codes: codes["pre"] and codes["band"] == 2
+                    and int(dut.u_ctrl.counting.value) == 1)
+    await bench.run(40)
+    case.check("EN falls inside band 2's count", bench.state() == "SEARCH_COUNT"
+               and int(dut.u_ctrl.counting.value) == 1)
+    dut.en.value = 0
+    await bench.run(50)
+    case.check("counting clear with EN low", int(dut.u_ctrl.counting.value) == 0)
+    dut.en.value = 1
+    mark = bench.cycle
+    await bench.run(3000, stop=lambda b, codes: b.first("pre", 1, after=mark) is not None and not codes["pre"])
+    table = bench.table()
+    worst = max(abs(a - b) for a, b in zip(table, clean_table))
+    case.check("table as a clean cold start's within one count", worst <= 14,
+               f"{table} against {clean_table}")
+    case.check("band as a clean cold start's", bench.trace[-1]["band"] == clean_band,
+               f"band {bench.trace[-1]['band']}, clean {clean_band}")
+    done = await bench.run(COLD_LIMIT, stop=until_locked_and_trimmed)
+    case.check("locked and trimmed", done and not bench.trace[-1]["cal_fail"])
+    check_bandwidth(bench, case)
     case.finish()

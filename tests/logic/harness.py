@@ -14,6 +14,10 @@ DIV_DELAY_PS = 400
 OUTPUTS = ("band", "trim", "step", "step_y", "p", "s", "pre", "en_core", "lock", "cal_done",
            "cal_fail")
 F_REF = 250e6
+# state_t of fll_ctrl, in its order
+STATES = ("IDLE", "BIAS", "SEARCH_SET", "SEARCH_COUNT", "SEARCH_STORE", "PICK", "PICK_DONE", "PRESET",
+          "TRACK", "TRIM_OFF", "TRIM_ON_SETTLE", "TRIM_ON", "TRIM_TOGGLE", "TRIM_GAP", "TRIM_LAG",
+          "TRIM_PRODUCT", "TRIM_RANGE", "TRIM_DIVIDE", "TRIM_APPLY", "TRIM_RAMP", "TRIM_SETTLE", "FAIL")
 
 
 def plant(gain=1.0, tau=0.7e-9, error=0.0, **ring):
@@ -73,6 +77,8 @@ class Bench:
         self.vctrl = []
         self.window_comparators = True
         self.flags = (0, 0)
+        # what the plant sees of the codes, for a broken path between the logic and the core
+        self.plant_view = None
 
     async def begin(self, modulus, cycles_in_reset=4):
         dut = self.dut
@@ -116,7 +122,7 @@ class Bench:
             self.trace.append(codes)
             if hook is not None:
                 hook(self, codes)
-            edges = self.loop.step(codes)
+            edges = self.loop.step(codes if self.plant_view is None else self.plant_view(dict(codes)))
             self.edges.append(len(edges))
             self.vctrl.append(self.loop.vctrl)
             if edges:
@@ -165,6 +171,15 @@ class Bench:
             if self.trace[index][name] == value:
                 return index
         return None
+
+    def state(self):
+        value = str(self.ctrl.state.value)
+        return STATES[int(value, 2)] if set(value) <= {"0", "1"} else None
+
+    def table(self):
+        """Band table entries in band order; band_table[0] holds band table_head."""
+        head = int(self.ctrl.table_head.value)
+        return [int(self.ctrl.band_table[(band - head) % 8].value) for band in range(8)]
 
     def rises(self, name, first=0, last=None):
         values = self.series(name, first, last)

@@ -33,7 +33,7 @@ so the counter is cleared whenever the divider is off.
 | s | out | 1 | swallow count, S = M mod 2 |
 | pre | out | 1 | presets VCTRL to VPRE |
 | en_core | out | 1 | enables the bias, converter, oscillator and divider |
-| lock | out | 1 | lock status |
+| lock | out | 1 | lock status, low through the band search, the trim and cal_fail |
 | cal_done | out | 1 | band search and trim finished |
 | cal_fail | out | 1 | calibration cannot succeed, and the codes are held |
 
@@ -43,15 +43,18 @@ The analog top applies the unit as STEPY = step and (PHY xnor step_y).
 
 | register | reset | function |
 |---|---|---|
-| M | 16 (P = 8, S = 0) | taken from m when m holds a value from 10 to 16 for two REF cycles running, while any other value is refused and the previous M stays |
+| M | 16 (P = 8, S = 0) | accepted from m when m holds a value from 10 to 16 for two REF cycles running, while any other value is refused and the previous M stays (see New M) |
 | enable | 0 | en through two flops |
 | band | 3 | band code |
 | trim | 16 | charging-current code |
-| band table | 0 | 8 entries of 12 bits, the oscillator cycles of each band over 128 REF cycles with VCTRL at VPRE (DIV count times M) |
+| band table | none | 8 entries of 12 bits, the oscillator cycles of each band over 128 REF cycles with VCTRL at VPRE (DIV count times M), held in a ring that turns |
+| table head | 0 | the band whose entry sits at the ring's head |
 | status | 0 | lock, cal_done, cal_fail |
 
-en low holds every output at its reset value except p and s, which always follow M. The band table
-is kept through en low and is rewritten by the next search.
+en low holds every output at its reset value except p and s, which follow M, and it clears the
+band count in progress. The band table and the trim's arithmetic registers have no reset, because
+each is written before it is read. Every search writes the whole table before the first pick, and
+the table is kept through en low.
 
 ## Parameters
 
@@ -76,17 +79,22 @@ The defaults are the values below, and the logic bench runs them.
 | RAMP_WAIT | 16 | REF cycles between the steps of one code that take a new trim code |
 | LAG_SCALE | 309 | 256 · DELTA_WINDOW · K_target / (TOGGLES · f_ref), with K_target = 2π · 0.75 MHz |
 
+The band table has no address decoder. Its eight entries form a ring that turns by one entry a
+cycle when asked, and only the entry at the head is read or written. During a band search the ring
+turns until the band being counted is at the head, which takes at most 7 of the count's 145
+cycles, and the pick reads the head while the ring turns once round.
+
 ## Cold start
 
 | step | pre | time (REF cycles) | action |
 |---|---|---|---|
 | bias | 0 | 256 | en_core high, the bias settles |
-| band search | 1 | 8 × 146 | each band is selected under preset and counted, and its entry is count × M |
+| band search | 1 | 8 × 150 | each band is selected under preset and counted, and its entry is count × M |
 | pick | 1 | 9 | the entry nearest 128·M is taken, or cal_fail is raised if it is more than 1/8 away |
 | release | 1 | 16 | the new band under preset, then pre low |
 | acquire | 0 | 512 or more | lock detector until two windows within 3 |
-| trim | 0 | about 11 800 a pass | see Trim, with lock held and not judged |
-| track | 0 | | lock detector |
+| trim | 0 | about 11 800 a pass | see Trim, with lock low |
+| track | 0 | 512 or more | lock detector, lock high after two windows within 3 |
 
 step_y is chosen at the pick. When the table entry of the chosen band lies above 128·M, the lock
 point sits below the band centre and the unit goes to Y, which raises the lock frequency towards the
@@ -104,7 +112,7 @@ up to δ·f_ref/K_v, whatever the loop's dynamics. Each pass measures both.
 | count N_on | 1024 | on |
 | 16 toggles, each counted | 16 × 512 | off, on, off, … |
 | a gap after each of the first seven on windows, not counted | 1 to 127 each | on |
-| compute | 12 | off |
+| compute | 22 | off |
 | ramp to the new code, one code at a time | 16 a code | off |
 | settle on the new code | 512 | off |
 
@@ -113,13 +121,16 @@ L = \|Σ_off − Σ_on + 4·(N_on − N_off)\|, and the new code is
 
     TRIM_new = round(TRIM · L · LAG_SCALE / (256 · |N_on − N_off|))
 
-which is TRIM·K_target/K_v. The product is formed in two cycles and the quotient by restoring
-division, one bit a cycle. The trim stops when the code moves by one or less. A code computed
+which is TRIM·K_target/K_v. The arithmetic is serial, because the trim has thousands of REF
+cycles to spare. L times TRIM·LAG_SCALE is formed by shift and add over the 12 bits of L, and
+restoring division by |N_on − N_off| then gives seven bits of twice the quotient, one bit a cycle,
+from which the code is rounded. The same adder forms the band table's count × M in five cycles
+during the search. The trim stops when the code moves by one or less. A code computed
 below 8 or above 31 is held at 8 or 31 as long as the bandwidth there stays within 0.6 to 0.9 MHz,
 that is for computed codes from 7 to 38. This matters at the top, where a loop gain of half the
-target at TRIM 16 needs code 32. Any of these raises cal_fail and holds the codes:
+target at TRIM 16 needs code 32. Any of these raises cal_fail, holds the codes and leaves lock low:
 
-- a computed code below 7 or above 38,
+- a computed code below 7 or above 38 (a quotient of 64 or more is refused before the division),
 - a step effect of fewer than 8 counts, or one of the wrong sign for step_y,
 - a code that still moves by more than one after four passes.
 
@@ -142,16 +153,33 @@ by 0.16 V, out of the tuning range, twelve cycles after the last release of STEP
 
 | event | test | action |
 |---|---|---|
-| lock | \|count − 256\| ≤ 3 in two windows running | lock high, and the trim starts if cal_done is low |
+| lock | \|count − 256\| ≤ 3 in two windows running | lock high if cal_done is high, otherwise the trim starts with lock low |
 | loss | \|count − 256\| > 5 in one window while locked | lock low, the band and its two neighbours are counted again under preset, the band is picked again |
 | no lock in 16 windows | | as loss |
 | count far below | count ≤ 224 | lock low, preset and the whole band search |
 | VCTRL outside its window | vc_high or vc_low in every cycle of a window | as loss, without waiting for the count to move |
-| new M | m valid, steady for a cycle | lock low and the band picked from the table, with pre for 16 cycles only if the band changes |
+| new M | m valid, steady for a cycle | see New M |
 
 A stopped or overrunning divider reads as far below, so the sequencer returns to the search. A
 table whose every entry is then zero cannot reach 128·M, and the pick ends in cal_fail. The search
 after a far-below count keeps the trim code when cal_done is already high.
+
+## New M
+
+An accepted M is held as pending until the sequencer can apply it. P, S and the choice of band
+then change together, so the divider never runs at one ratio in a band picked for another.
+
+| state when M is accepted | when M is applied | what follows |
+|---|---|---|
+| bias, or en low | at once | the coming search and pick use it |
+| band search | when the band being counted is stored | the search goes on, and its own pick serves the new M |
+| pick | at its end | the pick runs again |
+| track, preset, trim (arithmetic included), cal_fail | at once | lock, STEP and cal_fail low, the band picked from the table, with pre for 16 cycles only if the band changes |
+
+Table entries are oscillator cycles, so they hold for any M, and a search that spans a change of M
+stays valid. A trim that is cut short starts again from its first pass at the trim code reached,
+once lock is found at the new M. A write in cal_fail therefore recovers a part whose band search
+failed only for the old M.
 
 ## Verification
 
@@ -168,24 +196,30 @@ unknown levels, and counts unknown output bits during reset and for 16 cycles af
 
 | case | expected outcome |
 |---|---|
-| cold_start_m10, _m13, _m16 | all 8 bands searched, band 5, 3 and 2, lock within 3, 0.6 to 0.9 MHz |
+| cold_start_m10, _m13, _m16 | all 8 bands searched, band 5, 3 and 2, lock within 3, 0.6 to 0.9 MHz, lock never high with STEP, every window while locked within 5 |
 | relock_m12_to_m13 | band 4 to 3 with one preset and no search, lock within 1000 cycles, trim kept |
 | relock_same_band | M from 13 to 14 in band 3: no preset, lock within 1000 cycles |
 | enable_off_and_on | core off and reset codes at once with en low, then a new cold start |
-| trim_gain_half | gain 0.5 at TRIM 16, τ = 1 ns: TRIM 31 held, 0.6 to 0.9 MHz, lock held |
-| trim_gain_one | gain 1, τ = 0.7 ns: one pass |
-| trim_gain_double_high_in_band | gain 2, τ = 0.5 ns, M·f_ref 7 % above its band centre: step_y = 0, VCTRL inside the tuning range |
+| trim_gain_half | gain 0.5 at TRIM 16, τ = 1 ns: TRIM 31 held, 0.6 to 0.9 MHz, lock low from the first STEP to cal_done, every window while locked within 5 |
+| trim_gain_one | gain 1, τ = 0.7 ns: as trim_gain_half, one pass |
+| trim_gain_double_high_in_band | gain 2, τ = 0.5 ns, M·f_ref 7 % above its band centre: as trim_gain_half, step_y = 0, VCTRL inside the tuning range |
 | temperature_ramp_window | −40 to 125 °C: re-pick on vc_high before the count moves, band 4 to 3, lock again |
 | temperature_ramp_loss | comparators held low: loss on the count, neighbours only, lock again |
-| div_stopped | lock low within two windows, never again, search, cal_fail with the codes held |
+| div_stopped | lock low within two windows, never again, search, cal_fail with the codes held and lock low |
 | div_slow | DIV at 0.875·f_ref: lock low within two windows, never again |
 | div_rates | DIV at 0.93, 0.995, 1, 1.07 and 2.4 times f_ref: band counts within 1 of 128 times the ratio |
 | static_error_fast, _slow | loop settled 0.7 % off: lock held, 0.6 to 0.9 MHz |
 | m_out_of_range | M = 9, 17, 0, 31 refused, lock held |
-| cal_fail_band_reach | every band far too slow: cal_fail, codes held, no lock |
-| cal_fail_trim_range | gain 0.2: cal_fail, codes held |
+| cal_fail_band_reach | every band far too slow: cal_fail from the pick, codes held, no lock |
+| cal_fail_trim_range | gain 0.2: cal_fail from TRIM_APPLY, codes held, STEP off, lock low from cal_fail on |
+| cal_fail_trim_low | gain 3: as cal_fail_trim_range, the code computed below 7 |
+| cal_fail_step_lost | STEP kept from the plant: cal_fail from TRIM_LAG, codes held, lock low from cal_fail on |
 | reset_in_trim | reset values while rst_n is low, then a new cold start |
 | div_dropping | divider halving above 0.98·M·f_ref: search, no lock while dropping, lock after repair |
+| m_write_in_arithmetic | M from 15 to 10 in the trim's arithmetic: p and s within 4 cycles, band 5 from the table without a search, no cal_fail, locked and trimmed at M = 10 |
+| m_write_in_search | M from 16 to 12 inside band 2's count: p and s change as band 3 is selected, every table entry within 18 of the ring's centre, band 4, locked and trimmed |
+| m_write_in_fail | every band too slow for M = 16, then M = 10: cal_fail cleared, band from the table without a search, locked and trimmed |
+| en_low_in_band_count | EN low inside band 2's count, then high: counting clear with EN low, table within 14 and the same band as a clean cold start, locked and trimmed |
 
 Results of the logic bench, run by `signoff sim` as the bench `logic`
 (RTL simulation, no corner applies):
