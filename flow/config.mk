@@ -18,8 +18,8 @@ export PLACE_DENSITY     = 0.55
 
 # Two sites either side of every cell in global placement and one in detailed placement, and M2
 # kept half free in global routing. Without them most of the detailed router's conflicts were
-# end-of-line spacing on M2 beside the cells' pins, and it took 17 to 20 CPU-minutes instead of 10,
-# several of them in stubborn-tile passes over the last few.
+# end-of-line spacing on M2 beside the cells' pins, and it took 17 to 20 CPU-minutes instead of 10
+# to 12, several of them in stubborn-tile passes over the last few.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export FASTROUTE_TCL = $(FLL_CTRL_ROOT)/flow/fastroute.tcl

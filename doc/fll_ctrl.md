@@ -56,6 +56,11 @@ band count in progress. The band table and the trim's arithmetic registers have 
 each is written before it is read. Every search writes the whole table before the first pick, and
 the table is kept through en low.
 
+The band table has no address decoder. Its eight entries form a ring that turns by one entry a
+cycle when asked, and only the entry at the head is read or written. During a band search the ring
+turns until the band being counted is at the head, which takes at most 7 of the count's 145
+cycles, and the pick reads the head while the ring turns once round.
+
 ## Parameters
 
 The defaults are the values below, and the logic bench runs them.
@@ -78,11 +83,6 @@ The defaults are the values below, and the logic bench runs them.
 | GAP_SEED | 0x5a | seed of the 7-bit LFSR (x⁷ + x⁶ + 1) that sets the uncounted gap of 1 to 127 REF cycles after each on window of the toggles |
 | RAMP_WAIT | 16 | REF cycles between the steps of one code that take a new trim code |
 | LAG_SCALE | 309 | 256 · DELTA_WINDOW · K_target / (TOGGLES · f_ref), with K_target = 2π · 0.75 MHz |
-
-The band table has no address decoder. Its eight entries form a ring that turns by one entry a
-cycle when asked, and only the entry at the head is read or written. During a band search the ring
-turns until the band being counted is at the head, which takes at most 7 of the count's 145
-cycles, and the pick reads the head while the ring turns once round.
 
 ## Cold start
 
@@ -221,18 +221,22 @@ unknown levels, and counts unknown output bits during reset and for 16 cycles af
 | m_write_in_fail | every band too slow for M = 16, then M = 10: cal_fail cleared, band from the table without a search, locked and trimmed |
 | en_low_in_band_count | EN low inside band 2's count, then high: counting clear with EN low, table within 14 and the same band as a clean cold start, locked and trimmed |
 
-Results of the logic bench, run by `signoff sim` as the bench `logic`
+Results of the logic bench, run by `signoff sim` as the bench `logic` on 3a1b6b1
 (RTL simulation, no corner applies):
 
 | figure | result |
 |---|---|
 | failures | 0 |
-| cases | 21 |
+| cases | 27 |
 | reset_unknowns | 0 in 433 checks |
-| CPU | 65 s |
+| CPU | 90.2 s |
 
-The trimmed bandwidths were 0.752 MHz (TRIM 16) at M = 10 and 13 with gain 1, 0.705 MHz (TRIM 15)
-at M = 16, 0.729 MHz (TRIM 31) at gain 0.5, 0.752 MHz (TRIM 8) at gain 2 and 0.799 MHz (TRIM 17)
-with the loop 0.7 % off. Lock returned 539 REF cycles (2.2 µs) after M went from 12 to 13 and 523
+The trimmed bandwidths were 0.799 MHz (TRIM 17) at M = 10 and 13 with gain 1, 0.705 MHz (TRIM 15)
+at M = 16, 0.729 MHz (TRIM 31) at gain 0.5, 0.752 MHz (TRIM 8) at gain 2 and 0.847 MHz (TRIM 18)
+with the loop 0.7 % fast. Lock returned 539 REF cycles (2.2 µs) after M went from 12 to 13 and 779
 cycles after M went from 13 to 14. These are figures of the plant, and the loop's own bandwidth and
 relock come from the model bench.
+
+The planted slip of the logic records the wrong side of the band centre at the pick, so STEP goes
+to the phase that moves the oscillator away from the centre. With it applied to a copy of 3a1b6b1,
+the logic bench gave 8 failures in the three trim cases.

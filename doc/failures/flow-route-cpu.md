@@ -27,3 +27,17 @@ routing 1 126 s in four passes, pin access 199 s) and met every flow row. It is 
 share, so the flow rows stay pending. A lower top routing layer (M5) left the router's first pass
 unchanged. What is left is the detailed router's own work on this many cells, which no setting of
 the stock flow tried here removes.
+
+## Second fix
+
+fll_ctrl was made smaller. The trim's product and quotient are now formed serially by one
+shift-and-add adder and a restoring divider of 13 bits, the band table's count × M shares that
+adder, the table turns as a ring with no read or write decoder, and the registers that are written
+before they are read have no reset (so no tie cell). Synthesis gives 2 607 cells against 3 847.
+The detailed router still took 17 to 20 CPU-minutes on the smaller block at 55 % and 40 %
+utilisation, because most of its conflicts were end-of-line spacing on M2 beside the cells' pins
+and a few of them cost several minutes of stubborn-tile passes. Padding every cell by two sites in
+global placement and one in detailed placement, at 40 % utilisation and a density of 0.55, and
+keeping half of M2 free in global routing, brought the detailed router to 10 to 12 minutes and
+the bench to 15 to 17. The attempts and their figures are recorded in the attempt record for the flow
+bench's CPU. The bench is in the sign-off now, still over its share of 10.
