@@ -2,12 +2,13 @@ import argparse
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+
+from celfvc.spice import timed
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl/fll_ctrl.sv"]
@@ -19,11 +20,6 @@ RESET_BENCH = ROOT / "tests/reset/fll_ctrl_reset_tb.sv"
 
 class BenchError(RuntimeError):
     pass
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def tally(results_xml, results_lines):
@@ -144,20 +140,19 @@ def main(argv=None):
     work = args.work or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic"))
     work = work.resolve()
 
-    try:
-        failures, cases, misses = run_cases(work / "cases", args.case)
-        for miss in misses:
-            print(f"failed: {miss}")
-        unknowns = run_reset(work / "reset")
-    except BenchError as error:
-        print(f"logic bench: {error}", file=sys.stderr)
-        print(f"logic bench: CPU {child_cpu():.1f} s")
-        return 1
+    with timed("logic"):
+        try:
+            failures, cases, misses = run_cases(work / "cases", args.case)
+            for miss in misses:
+                print(f"failed: {miss}")
+            unknowns = run_reset(work / "reset")
+        except BenchError as error:
+            print(f"logic bench: {error}", file=sys.stderr)
+            return 1
 
-    print(f"failures = {failures}")
-    print(f"cases = {cases}")
-    print(f"reset_unknowns = {unknowns}")
-    print(f"logic bench: CPU {child_cpu():.1f} s")
+        print(f"failures = {failures}")
+        print(f"cases = {cases}")
+        print(f"reset_unknowns = {unknowns}")
     return 0
 
 
