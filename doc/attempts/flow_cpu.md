@@ -15,10 +15,13 @@ of `flow/config.mk` and a copy of the RTL, and attempt 8 is `signoff sim` of the
 | 6 | as 3a1b6b1, platform global-routing layers | band table as a ring, padded as 4 | 2 607 / 2 833 | 669 s | 949 s | met (1.8208 ns, 0.0270 ns, 0) |
 | 7 | 3a1b6b1 | as 6, M2 kept half free in global routing | 2 607 / 2 833 | 605 s | 893 s | met (1.8180 ns, 0.0270 ns, 0) |
 | 8 | 3a1b6b1, `signoff sim` of the bench `flow` | as 7 | 2 607 / 2 833 | 705 s | 995 s (wall 1 002 s) | met (1.8180 ns at the slow corner, 0.0270 ns at the fast corner, 0) |
+| 9 | 3a1b6b1 | as 7, the detailed router's own pin access in place of global routing's | 2 607 | first pass 226 s with the same 531 violations as 7, pin access 28 s, stopped | not read | not read |
+| 10 | 3a1b6b1 | as 7 at 50 % utilisation and a density of 0.65 | 2 607 / 2 831 | 615 s | 899 s | met (1.8290 ns, 0.0218 ns, 0) |
 
 The bench now costs 15 to 17 CPU-minutes, within the 25 that a job may take but over its share of
 10. Attempts 7 and 8 ran the same revision and settings, so the 102 s between them is the load of
-the shared machine. The detailed router still takes about two thirds of the bench, four to five
+the shared machine. Neither the router's own pin access nor a denser floorplan changed the
+router's work. The detailed router still takes about two thirds of the bench, four to five
 minutes of it in its first pass. The next levers are a controller with fewer registers (the band
 table's 96 bits and the trim's 17-bit lag sum are the largest) and settings of the detailed router
 that this flow has not tried.
