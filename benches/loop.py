@@ -14,12 +14,11 @@ START_BAND = 2
 SETTLE_ERROR = 0.005
 STEP_ERROR = 0.02
 RUNAWAY = 0.010
-SETTLE_CYCLES = os.environ.get("CELFVC_SETTLE_CYCLES")
-SETTLE_TIME_CONSTANTS = 2.0
-SETTLE_MARGIN = 4
-# at ff two time constants held four comparisons, whose last correction (0.073 %) was still above
-# the 0.05 % that the lock verdict asks for
-SETTLE_COMPARISONS = 5
+# the settling run ends once the lock condition has held at SETTLE_HELD comparisons in a row, and
+# after SETTLE_CAP comparisons at most
+SETTLE_HELD = 2
+SETTLE_CAP = 8
+LOCK_TAIL = 3
 RESTARTS = 24
 WHOLE_CYCLES = int(os.environ.get("CELFVC_WHOLE_CYCLES", "12"))
 C1 = 120e-15
@@ -211,9 +210,8 @@ def preset_lines(corner, state, oscillator, vctrl, hold):
 
 def converter_preset(corner, state, vctrl, hold, top, conv):
     """.ic values of a Y phase's start: holds, VCTRL, the settled bias, the sequencer and the OTA."""
-    # the drivers too: a kit inverter left to the operating point can settle on a false solution
-    preset = {"vctrl": vctrl, f"{conv}vx": hold, f"{conv}vy": hold,
-              "refb": 0.0, "ref": corner.vdd, "en": corner.vdd}
+    # EN's driver too: a kit inverter left to the operating point can settle on a false solution
+    preset = {"vctrl": vctrl, f"{conv}vx": hold, f"{conv}vy": hold, "en": corner.vdd}
     preset.update(bias_ic(state, top, conv))
     preset.update({f"{conv}{node}": level for node, level in converter.y_start(corner.vdd).items()})
     preset.update({f"{conv}{node}": level
@@ -288,38 +286,131 @@ def converter_hold(corner, state, oscillator, estimate):
             "cpu_s": equal["cpu_s"] + fast["cpu_s"]}
 
 
-def settle_cycles(params):
-    """Two of the fitted loop's time constants and a margin, and at least SETTLE_COMPARISONS whole
-    comparisons, or the count that the environment sets."""
-    if SETTLE_CYCLES:
-        return int(SETTLE_CYCLES)
-    constants = int(np.ceil(SETTLE_TIME_CONSTANTS / (model.loop_gain(params) * params.period))) + SETTLE_MARGIN
-    # the run starts half a DIV period before a Y phase ends; each comparison takes 2n + 1 cycles
-    comparisons = int(np.ceil((SETTLE_COMPARISONS + 0.5) * (2 * model.Params.conversions + 1)))
-    return max(constants, comparisons)
+def settle_cycles():
+    """REF cycles of the settling run's transient, enough for SETTLE_CAP comparisons of 2n + 2 cycles."""
+    return int(np.ceil(0.5 + SETTLE_CAP * (2 * model.Params.conversions + 2)))
+
+
+def settle_state(done, begun, level, target):
+    """Where the lock count stands at the end of the pieces run so far, in the next piece's time.
+
+    A restart goes on counting from the ends of Y phases that the earlier pieces saw.
+    """
+    state = {"ends": 0, "held": 0, "last_time": 0.0, "last_phase": 0.0, "last_error": 0.0, "high": 1}
+    if not done:
+        return state
+    run = joined(done, 0.0)
+    t = run.data["time"]
+    ends = measure.crossings(t, run.data["v(phy)"], level, edge="fall")
+    state["high"] = int(run.data["v(phy)"][-1] > level)
+    state["ends"] = int(ends.size)
+    if ends.size:
+        state["last_time"] = float(ends[-1] - begun)
+        state["last_phase"] = float(np.interp(ends[-1], t, run.data["v(phase)"]))
+    if ends.size >= 2:
+        errors = measure.window_error_pct(t, run.data["v(phase)"], ends, target)
+        state["last_error"] = float(errors[-1])
+        state["held"] = measure.lock_held(errors)
+    return state
+
+
+def settle_control(vctrl, period, level, target, stop, state):
+    """Control lines that run the settling transient and end it by the lock count.
+
+    Once a REF period, a quarter period after REF rises, the run halts and looks at PHY; after
+    each fall it takes the frequency error of the comparison just ended from the oscillator's
+    phase. The run ends once the lock condition has held SETTLE_HELD times in a row over at least
+    LOCK_TAIL + 1 comparisons, after SETTLE_CAP comparisons, or when VCTRL leaves the RUNAWAY
+    window. `print finish` gives 1, 3 or 2 for these, and 0 for a transient that ended or stalled.
+    """
+    # nutmeg takes > and < in a let or an if as a redirection, so those use gt and lt
+    halts = [f"stop when v(vctrl) > {vctrl + RUNAWAY:.4f}", f"stop when v(vctrl) < {vctrl - RUNAWAY:.4f}",
+             "stop when time > $&check"]
+    return [
+        f"let level = {level:.6g}", f"let target = {target:.9g}", f"let period = {period:.9g}",
+        f"let upper = {vctrl + RUNAWAY:.6g}", f"let lower = {vctrl - RUNAWAY:.6g}",
+        f"let ends = {state['ends']}", f"let held = {state['held']}", f"let high = {state['high']}",
+        f"let tprev = {state['last_time']:.12g}", f"let pprev = {state['last_phase']:.12g}",
+        f"let eprev = {state['last_error']:.12g}", f"let finish = 0", f"let done = 0",
+        f"let check = period", f"let ending = {stop * (1 - 1e-9):.9g}",
+        *halts,
+        "run",
+        "while done eq 0",
+        "let last = length(time) - 1",
+        "let tnow = time[last]",
+        "let vnow = v(vctrl)[last]",
+        "let pnow = v(phy)[last]",
+        "if (high eq 1) and (pnow lt level)",
+        f"meas tran tend when v(phy)={level:.6g} fall=last",
+        "meas tran pend find v(phase) at=tend",
+        "if ends gt 0",
+        "let deviation = 100 * ((pend - pprev) / (tend - tprev) / target - 1)",
+        "if ends gt 1",
+        f"if (abs(deviation) le {measure.LOCK_LIMIT_PCT}) and (abs(deviation - eprev) lt {measure.DRIFT_LIMIT_PCT})",
+        "let held = held + 1",
+        "else",
+        "let held = 0",
+        "end",
+        "end",
+        "let eprev = deviation",
+        "end",
+        "let tprev = tend",
+        "let pprev = pend",
+        "let ends = ends + 1",
+        f"if (held ge {SETTLE_HELD}) and (ends gt {LOCK_TAIL + 1})",
+        "let finish = 1",
+        "end",
+        f"if (finish eq 0) and (ends gt {SETTLE_CAP})",
+        "let finish = 3",
+        "end",
+        "end",
+        "let high = pnow gt level",
+        "if (vnow gt upper) or (vnow lt lower)",
+        "let finish = 2",
+        "end",
+        "if (finish gt 0) or (tnow lt check) or (tnow ge ending)",
+        "let done = 1",
+        "else",
+        "let check = check + period",
+        "delete all",
+        *halts,
+        "resume",
+        "end",
+        "end",
+        "print finish",
+    ]
 
 
 def settling_run(corner, params, state):
-    """Transistor converter side with the fitted oscillator, 0.5 % off lock, in pieces()."""
+    """Transistor converter side with the fitted oscillator, 0.5 % off lock, until the lock count."""
     hold = model.lock_hold(params)
     vctrl = params.vctrl_for((1 + SETTLE_ERROR) * MDIV * params.fref)
     oscillator = {"f0": params.f0, "v0": params.v0, "kv1": params.kv1, "kv2": params.kv2}
-    cycles = settle_cycles(params)
+    cycles = settle_cycles()
     period = params.period
-    print(f"settling run: {cycles} REF cycles ({cycles * period * model.loop_gain(params):.1f} "
-          f"time constants of the model) from VCTRL {vctrl:.4f} V (oscillator {SETTLE_ERROR * 100:+.1f} %), "
+    print(f"settling run: until the lock condition holds at {SETTLE_HELD} comparisons in a row, at most "
+          f"{SETTLE_CAP} comparisons ({cycles} REF cycles, {cycles * period * model.loop_gain(params):.1f} "
+          f"time constants of the model), from VCTRL {vctrl:.4f} V (oscillator {SETTLE_ERROR * 100:+.1f} %), "
           f"holds {hold:.4f} V, a preset Y phase, DIV half a period from REF")
-    # a settling run moves VCTRL 4 to 6 mV, towards lock; twice that away from the start means a
-    # loop that is not settling, and the rest of the run would be spent for nothing
-    stops = [f"stop when v(vctrl) > {vctrl + RUNAWAY:.4f}", f"stop when v(vctrl) < {vctrl - RUNAWAY:.4f}"]
+    level, target = params.vdd / 2, MDIV * params.fref
+
+    def control(begun, done):
+        return settle_control(vctrl, period, level, target, (cycles - begun) * period,
+                              settle_state(done, begun * period, level, target))
+
     deck = preset_lines(corner, state, oscillator, vctrl, hold)
     waves = ["v(phase)", "v(phy)", "v(vctrl)", "v(xconv.vx)", "v(xconv.vy)", "v(div)", "v(ref)"]
-    return pieces(corner, "settle", deck, lambda levels: restart_deck(corner, oscillator, levels), cycles,
-                  period, ("50p", "20p"), waves, ["spice/fll_core.sp"], stops)
+    run = pieces(corner, "settle", deck, lambda levels: restart_deck(corner, oscillator, levels), cycles,
+                 period, ("50p", "20p"), waves, ["spice/fll_core.sp"], control)
+    run.values["vctrl_start"] = vctrl
+    return run
 
 
 def pieces(corner, stem, deck, restart, cycles, period, limits, waves, includes, stops=()):
     """A run of cycles REF periods, restarted where Newton stalls, as one run.
+
+    stops holds control lines set before the run, or a function of the piece's first REF cycle
+    and the pieces done that gives control lines which run the transient themselves.
 
     Newton stalls now and then at a DIV edge of the kit-inverter drivers ("Timestep too small").
     A stalled run is restarted at the last whole REF period of the run at least half a period
@@ -334,8 +425,9 @@ def pieces(corner, stem, deck, restart, cycles, period, limits, waves, includes,
         name = stem if attempt == 0 else f"{stem}_restart_{attempt}"
         option = TRAN if attempt == 0 else GEAR_TRAN if begun < gear_until else RESTART_TRAN
         upto = min(gear_until, cycles) if begun < gear_until else cycles
+        script = stops(begun, done) if callable(stops) else list(stops) + ["run"]
         run, stall = piece_run(corner, name, [option if line == TRAN else line for line in deck],
-                               upto - begun, period, limits[option == GEAR_TRAN], stops, waves, includes)
+                               upto - begun, period, limits[option == GEAR_TRAN], script, waves, includes)
         cpu += run.cpu_s
         if stall is None:
             done.append((begun * period, run))
@@ -355,8 +447,9 @@ def pieces(corner, stem, deck, restart, cycles, period, limits, waves, includes,
     raise spice.SimulationError(f"{stem}: {RESTARTS} restarts did not get past the stalls")
 
 
-def piece_run(corner, name, deck, cycles, period, limit, stops, waves, includes):
-    """A run of a deck; on a stall, the waves and the states at whole REF periods up to it.
+def piece_run(corner, name, deck, cycles, period, limit, script, waves, includes):
+    """A run of a deck by the control lines script; on a stall, the waves and the states at whole
+    REF periods up to it.
 
     The states are written after linearize on a grid of one REF period, at a quarter period after
     REF's rising edges, where the circuit is quiet; the waves keep the run's own points. Returns
@@ -367,7 +460,7 @@ def piece_run(corner, name, deck, cycles, period, limit, stops, waves, includes)
     data, states = folder / f"{name}.dat", folder / f"{name}_states.dat"
     states.unlink(missing_ok=True)
     body = "\n".join(deck + [f".tran {period:.6e} {cycles * period:.6e} 0 {limit}"])
-    analysis = "\n".join(list(stops) + ["run", f"wrdata {data} " + " ".join(waves), "linearize", f"wrdata {states} all"])
+    analysis = "\n".join(list(script) + [f"wrdata {data} " + " ".join(waves), "linearize", f"wrdata {states} all"])
     stall = None
     try:
         run = run_deck(corner, name, body, includes=includes, analysis=analysis, may_stop=True)
@@ -377,6 +470,9 @@ def piece_run(corner, name, deck, cycles, period, limit, stops, waves, includes)
         run = spice.Result(name=name, cpu_s=error.cpu_s)
         stall = True
     run.data = spice.read_wrdata(data)
+    # a script that halts the run on its own prints why it ended
+    if "finish" in run.values:
+        run.stopped = run.values["finish"] > 0
     if stall:
         stall = float(run.data["time"][-1])
     if not run.stopped:
@@ -421,12 +517,17 @@ def joined(pieces, cpu):
     return result
 
 
+def ran_away(run):
+    """True when the run ended with VCTRL outside the RUNAWAY window around its start."""
+    return bool(abs(run.data["v(vctrl)"][-1] - run.values["vctrl_start"]) >= RUNAWAY)
+
+
 def runaway_figures(params, run):
     """Frequency error at the stop of a run whose VCTRL left the window, on the fitted curve."""
     t = run.data["time"]
     vctrl = float(run.data["v(vctrl)"][-1])
     error = (float(params.frequency(vctrl)) / (MDIV * params.fref) - 1.0) * 100.0
-    print(f"settling run: stopped at {t[-1] * 1e9:.1f} ns of {settle_cycles(params) * params.period * 1e9:.0f}, "
+    print(f"settling run: stopped at {t[-1] * 1e9:.1f} ns of {settle_cycles() * params.period * 1e9:.0f}, "
           f"VCTRL {vctrl:.4f} V left the {RUNAWAY * 1e3:.0f} mV window around its start, "
           f"oscillator {error:+.3f} % on the fitted curve")
     return error
@@ -438,7 +539,8 @@ def settle_figures(params, run):
     target = MDIV * params.fref
     ends = measure.crossings(t, data["v(phy)"], params.vdd / 2, edge="fall")
     errors = measure.window_error_pct(t, data["v(phase)"], ends, target)
-    locked, settled, drift, last = measure.lock_verdict(errors, tail=3)
+    locked, settled, drift, last = measure.lock_verdict(errors, tail=LOCK_TAIL)
+    held = measure.lock_held(errors)
 
     # VCTRL ripple over the last three comparisons, one comparison a period
     lengths = np.diff(ends)
@@ -447,7 +549,8 @@ def settle_figures(params, run):
     amplitude = measure.ripple(t[tail], data["v(vctrl)"][tail], period, kind="fundamental")
     kvco = params.kvco(params.vctrl_for(target))
     spur = measure.spur_dbc(amplitude, kvco, 1 / period)
-    return {"errors": errors, "ends": ends, "locked": locked, "settled": settled, "drift": drift,
+    return {"errors": errors, "ends": ends, "locked": locked and held >= SETTLE_HELD, "held": held,
+            "settled": settled, "drift": drift,
             "last": last, "ripple_v": amplitude, "comparison_s": period, "spur": spur,
             "cycles": lengths / params.period}
 
@@ -455,7 +558,7 @@ def settle_figures(params, run):
 def model_errors(params, ends):
     """Per-comparison errors of the model started as the settling run."""
     start = model.stepped_start(params, SETTLE_ERROR, phy=1, cycles=PHASE0)
-    trace = model.simulate(params, start, settle_cycles(params))
+    trace = model.simulate(params, start, int(np.ceil(ends[-1] / params.period)) + 1)
     times = np.concatenate(([0.0], trace.time))
     phase = np.concatenate(([start.cycles], trace.phase))
     inside = (ends >= times[0]) & (ends <= times[-1])
@@ -465,7 +568,7 @@ def model_errors(params, ends):
 def settle(corner):
     params, band, state = characterise(corner)
     run = settling_run(corner, params, state)
-    if run.stopped:
+    if ran_away(run):
         error = runaway_figures(params, run)
         print(f"settling run: {run.cpu_s:.0f} s CPU")
         print("locked = 0")
@@ -482,6 +585,10 @@ def settle(corner):
         print(f"model from the same start (%): {predicted}")
     except (model.ModelError, measure.MeasurementError) as error:
         print(f"model from the same start: not computed ({error})")
+    ending = "the lock count" if figures["held"] >= SETTLE_HELD else "the cap"
+    print(f"settling run: ended by {ending} at {run.data['time'][-1] * 1e9:.1f} ns, lock condition held at the "
+          f"last {figures['held']} of {figures['errors'].size} comparisons ({SETTLE_HELD} needed, "
+          f"{SETTLE_CAP} at most)")
     print(f"settling run: last {figures['last']:+.4f} %, drift {figures['drift']:+.4f} % a comparison, "
           f"settled {figures['settled']:+.4f} % (extrapolated by {figures['settled'] - figures['last']:+.4f} %)")
     print(f"settling run: VCTRL ripple {figures['ripple_v'] * 1e6:.2f} uV at "

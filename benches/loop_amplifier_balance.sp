@@ -3,8 +3,8 @@
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vref refs 0 0
-xref 0 vbench refs ref INVx2_ASAP7_75t_L
+vrefsrc refsrc 0 {vdd}
+rref refsrc ref {1k*rscale}
 ven ens 0 0
 xen 0 vbench ens en INVx1_ASAP7_75t_L
 vpre pres 0 {vdd}

@@ -4,13 +4,11 @@
 vip vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* reference, 20 ps edges through two kit inverters: from the start it is high until refdelay,
-* because the bias run whose state the .ic lines carry ends just after a rising edge, and a run
-* restarted at a whole period starts in the same phase (refhigh 1 in both)
-vrefsrc refsrc 0 pulse({vdd*refhigh} {vdd*(1-refhigh)} {refdelay} 20p 20p {0.5/fref-20p} {1/fref})
-xrefa 0 vbench refsrc refb INVx2_ASAP7_75t_L
-xrefb 0 vbench refb ref INVx4_ASAP7_75t_L
-cwrefb refb 0 {cwire*cscale}
+* reference through a 1 kohm source resistance with 30 ps edges: from the start it is high until
+* refdelay, because the bias run whose state the .ic lines carry ends just after a rising edge, and
+* a run restarted at a whole period starts in the same phase (refhigh 1 in both)
+vrefsrc refsrc 0 pulse({vdd*refhigh} {vdd*(1-refhigh)} {refdelay} 30p 30p {0.5/fref-30p} {1/fref})
+rref refsrc ref {1k*rscale}
 cwref ref 0 {cwire*cscale}
 
 * enabled from the start, because the sequencer starts from a preset Y phase

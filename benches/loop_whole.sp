@@ -5,12 +5,10 @@
 vip vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* reference, 20 ps edges through two kit inverters, high until refdelay because the bias run whose
-* state the .ic lines carry ends just after a rising edge
-vrefsrc refsrc 0 pulse({vdd} 0 {refdelay} 20p 20p {0.5/fref-20p} {1/fref})
-xrefa 0 vbench refsrc refb INVx2_ASAP7_75t_L
-xrefb 0 vbench refb ref INVx4_ASAP7_75t_L
-cwrefb refb 0 {cwire*cscale}
+* reference through a 1 kohm source resistance with 30 ps edges, high until refdelay because the
+* bias run whose state the .ic lines carry ends just after a rising edge
+vrefsrc refsrc 0 pulse({vdd} 0 {refdelay} 30p 30p {0.5/fref-30p} {1/fref})
+rref refsrc ref {1k*rscale}
 cwref ref 0 {cwire*cscale}
 
 * codes as the logic's flops hold them, each from a level through a kit inverter

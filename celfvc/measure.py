@@ -2,6 +2,10 @@
 import numpy as np
 
 
+LOCK_LIMIT_PCT = 0.5
+DRIFT_LIMIT_PCT = 0.05
+
+
 class MeasurementError(ValueError):
     pass
 
@@ -196,7 +200,7 @@ def count_periods(t, clock, div, level):
     return np.diff(np.searchsorted(inputs, outputs, side="right"))
 
 
-def lock_verdict(errors_pct, limit_pct=0.5, drift_limit_pct=0.05, tail=4):
+def lock_verdict(errors_pct, limit_pct=LOCK_LIMIT_PCT, drift_limit_pct=DRIFT_LIMIT_PCT, tail=4):
     """Lock from per-comparison errors: settled and last error within limit, drift below its own.
 
     Returns (locked, settled_pct, drift_pct, last_pct).
@@ -204,6 +208,21 @@ def lock_verdict(errors_pct, limit_pct=0.5, drift_limit_pct=0.05, tail=4):
     settled, drift, last = static_error(errors_pct, tail)
     locked = abs(settled) <= limit_pct and abs(last) <= limit_pct and abs(drift) < drift_limit_pct
     return locked, settled, drift, last
+
+
+def lock_held(errors_pct, limit_pct=LOCK_LIMIT_PCT, drift_limit_pct=DRIFT_LIMIT_PCT):
+    """Comparisons in a row, up to the last, whose error is within limit and whose change from the
+    comparison before is below drift_limit. The first comparison has no change and never counts."""
+    errors = np.asarray(errors_pct, dtype=float)
+    if errors.ndim != 1 or errors.size == 0:
+        raise MeasurementError("errors must be a vector of one or more comparisons")
+    _finite("lock_held", errors)
+    held = 0
+    for index in range(errors.size - 1, 0, -1):
+        if abs(errors[index]) > limit_pct or not abs(errors[index] - errors[index - 1]) < drift_limit_pct:
+            break
+        held += 1
+    return held
 
 
 def response_ok(counts, mdiv, dvctrl, error_sign, least_v=0.1e-3):

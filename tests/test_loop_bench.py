@@ -23,21 +23,23 @@ def test_runaway_needs_the_control_voltage():
         loop.runaway_figures(params, Result(name="settle", data={"time": np.zeros(3)}, stopped=True))
 
 
-def test_settling_run_lasts_two_time_constants_and_a_margin(monkeypatch):
-    params = model.Params(fref=250e6)
-    monkeypatch.setattr(loop.model, "loop_gain", lambda p: 1.0 / (50.2 * p.period))
-    monkeypatch.setattr(loop, "SETTLE_CYCLES", None)
-    assert loop.settle_cycles(params) == 101 + loop.SETTLE_MARGIN
-    monkeypatch.setattr(loop, "SETTLE_CYCLES", "80")
-    assert loop.settle_cycles(params) == 80
+def test_settling_cap_holds_its_comparisons_at_eighteen_cycles():
+    # a comparison takes 17 REF cycles, or 18 from some phases of DIV
+    assert loop.settle_cycles() == 145
+    assert loop.settle_cycles() >= 0.5 + loop.SETTLE_CAP * 18
 
 
-def test_settling_run_holds_at_least_five_comparisons(monkeypatch):
-    params = model.Params(fref=250e6)
-    monkeypatch.setattr(loop.model, "loop_gain", lambda p: 1.0 / (38.5 * p.period))
-    monkeypatch.setattr(loop, "SETTLE_CYCLES", None)
-    # two time constants and the margin give 81; five comparisons of 17 cycles and a half need 94
-    assert loop.settle_cycles(params) == 94
+def test_runaway_is_read_from_the_control_voltage_at_the_end():
+    run = stopped_run(0.361)
+    run.values["vctrl_start"] = 0.35
+    assert loop.ran_away(run)
+    run.values["vctrl_start"] = 0.352
+    assert not loop.ran_away(run)
+    falling = stopped_run(0.339)
+    falling.values["vctrl_start"] = 0.35
+    assert loop.ran_away(falling)
+    with pytest.raises(KeyError):
+        loop.ran_away(stopped_run(0.45))
 
 
 def piece(times, vctrl, stopped=False):
