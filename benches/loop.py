@@ -287,130 +287,77 @@ def converter_hold(corner, state, oscillator, estimate):
 
 
 def settle_cycles():
-    """REF cycles of the settling run's transient, enough for SETTLE_CAP comparisons of 2n + 2 cycles."""
+    """REF cycles that SETTLE_CAP comparisons of 2n + 2 cycles take from the start."""
     return int(np.ceil(0.5 + SETTLE_CAP * (2 * model.Params.conversions + 2)))
 
 
-def settle_state(done, begun, level, target):
-    """Where the lock count stands at the end of the pieces run so far, in the next piece's time.
-
-    A restart goes on counting from the ends of Y phases that the earlier pieces saw.
-    """
-    state = {"ends": 0, "held": 0, "last_time": 0.0, "last_phase": 0.0, "last_error": 0.0, "high": 1}
-    if not done:
-        return state
-    run = joined(done, 0.0)
+def settle_progress(run, level, target):
+    """Ends of the Y phases in a settling run, the error of each comparison and the lock count."""
     t = run.data["time"]
     ends = measure.crossings(t, run.data["v(phy)"], level, edge="fall")
-    state["high"] = int(run.data["v(phy)"][-1] > level)
-    state["ends"] = int(ends.size)
-    if ends.size:
-        state["last_time"] = float(ends[-1] - begun)
-        state["last_phase"] = float(np.interp(ends[-1], t, run.data["v(phase)"]))
-    if ends.size >= 2:
-        errors = measure.window_error_pct(t, run.data["v(phase)"], ends, target)
-        state["last_error"] = float(errors[-1])
-        state["held"] = measure.lock_held(errors)
-    return state
+    if ends.size < 2:
+        return ends, np.zeros(0), 0
+    errors = measure.window_error_pct(t, run.data["v(phase)"], ends, target)
+    return ends, errors, measure.lock_held(errors)
 
 
-def settle_control(vctrl, period, level, target, stop, state):
-    """Control lines that run the settling transient and end it by the lock count.
+def settle_extent(ends, begun, period):
+    """REF cycles to run on from cycle begun so that one more comparison ends inside the run.
 
-    Once a REF period, a quarter period after REF rises, the run halts and looks at PHY; after
-    each fall it takes the frequency error of the comparison just ended from the oscillator's
-    phase. The run ends once the lock condition has held SETTLE_HELD times in a row over at least
-    LOCK_TAIL + 1 comparisons, after SETTLE_CAP comparisons, or when VCTRL leaves the RUNAWAY
-    window. `print finish` gives 1, 3 or 2 for these, and 0 for a transient that ended or stalled.
+    A comparison takes 2n + 1 cycles, or one more at some phases of DIV, so the run goes on to the
+    first whole cycle a quarter period past 2n + 2 cycles after the last end (or after the start).
     """
-    # nutmeg takes > and < in a let or an if as a redirection, so those use gt and lt
-    halts = [f"stop when v(vctrl) > {vctrl + RUNAWAY:.4f}", f"stop when v(vctrl) < {vctrl - RUNAWAY:.4f}",
-             "stop when time > $&check"]
-    return [
-        f"let level = {level:.6g}", f"let target = {target:.9g}", f"let period = {period:.9g}",
-        f"let upper = {vctrl + RUNAWAY:.6g}", f"let lower = {vctrl - RUNAWAY:.6g}",
-        f"let ends = {state['ends']}", f"let held = {state['held']}", f"let high = {state['high']}",
-        f"let tprev = {state['last_time']:.12g}", f"let pprev = {state['last_phase']:.12g}",
-        f"let eprev = {state['last_error']:.12g}", f"let finish = 0", f"let done = 0",
-        f"let check = period", f"let ending = {stop * (1 - 1e-9):.9g}",
-        *halts,
-        "run",
-        "while done eq 0",
-        "let last = length(time) - 1",
-        "let tnow = time[last]",
-        "let vnow = v(vctrl)[last]",
-        "let pnow = v(phy)[last]",
-        "if (high eq 1) and (pnow lt level)",
-        f"meas tran tend when v(phy)={level:.6g} fall=last",
-        "meas tran pend find v(phase) at=tend",
-        "if ends gt 0",
-        "let deviation = 100 * ((pend - pprev) / (tend - tprev) / target - 1)",
-        "if ends gt 1",
-        f"if (abs(deviation) le {measure.LOCK_LIMIT_PCT}) and (abs(deviation - eprev) lt {measure.DRIFT_LIMIT_PCT})",
-        "let held = held + 1",
-        "else",
-        "let held = 0",
-        "end",
-        "end",
-        "let eprev = deviation",
-        "end",
-        "let tprev = tend",
-        "let pprev = pend",
-        "let ends = ends + 1",
-        f"if (held ge {SETTLE_HELD}) and (ends gt {LOCK_TAIL + 1})",
-        "let finish = 1",
-        "end",
-        f"if (finish eq 0) and (ends gt {SETTLE_CAP})",
-        "let finish = 3",
-        "end",
-        "end",
-        "let high = pnow gt level",
-        "if (vnow gt upper) or (vnow lt lower)",
-        "let finish = 2",
-        "end",
-        "if (finish gt 0) or (tnow lt check) or (tnow ge ending)",
-        "let done = 1",
-        "else",
-        "let check = check + period",
-        "delete all",
-        *halts,
-        "resume",
-        "end",
-        "end",
-        "print finish",
-    ]
+    last = ends[-1] / period if len(ends) else 0.0
+    return max(int(np.ceil(last + 2 * model.Params.conversions + 2.25)) - begun, 1)
 
 
 def settling_run(corner, params, state):
-    """Transistor converter side with the fitted oscillator, 0.5 % off lock, until the lock count."""
+    """Transistor converter side with the fitted oscillator, 0.5 % off lock, until the lock count.
+
+    The run goes in segments of whole REF cycles, each long enough for one more comparison, and
+    stops after the segment in which the lock condition has held SETTLE_HELD times in a row.
+    """
     hold = model.lock_hold(params)
     vctrl = params.vctrl_for((1 + SETTLE_ERROR) * MDIV * params.fref)
     oscillator = {"f0": params.f0, "v0": params.v0, "kv1": params.kv1, "kv2": params.kv2}
-    cycles = settle_cycles()
+    cap = settle_cycles()
     period = params.period
-    print(f"settling run: until the lock condition holds at {SETTLE_HELD} comparisons in a row, at most "
-          f"{SETTLE_CAP} comparisons ({cycles} REF cycles, {cycles * period * model.loop_gain(params):.1f} "
-          f"time constants of the model), from VCTRL {vctrl:.4f} V (oscillator {SETTLE_ERROR * 100:+.1f} %), "
-          f"holds {hold:.4f} V, a preset Y phase, DIV half a period from REF")
     level, target = params.vdd / 2, MDIV * params.fref
-
-    def control(begun, done):
-        return settle_control(vctrl, period, level, target, (cycles - begun) * period,
-                              settle_state(done, begun * period, level, target))
-
+    print(f"settling run: until the lock condition holds at {SETTLE_HELD} comparisons in a row, at most "
+          f"{SETTLE_CAP} comparisons or {cap} REF cycles ({cap * period * model.loop_gain(params):.1f} time "
+          f"constants of the model), from VCTRL {vctrl:.4f} V (oscillator {SETTLE_ERROR * 100:+.1f} %), "
+          f"holds {hold:.4f} V, a preset Y phase, DIV half a period from REF")
+    # a settling run moves VCTRL 4 to 6 mV, towards lock; twice that away from the start means a
+    # loop that is not settling, and the rest of the run would be spent for nothing
+    stops = [f"stop when v(vctrl) > {vctrl + RUNAWAY:.4f}", f"stop when v(vctrl) < {vctrl - RUNAWAY:.4f}"]
     deck = preset_lines(corner, state, oscillator, vctrl, hold)
     waves = ["v(phase)", "v(phy)", "v(vctrl)", "v(xconv.vx)", "v(xconv.vy)", "v(div)", "v(ref)"]
-    run = pieces(corner, "settle", deck, lambda levels: restart_deck(corner, oscillator, levels), cycles,
-                 period, ("50p", "20p"), waves, ["spice/fll_core.sp"], control)
-    run.values["vctrl_start"] = vctrl
-    return run
+    restart = lambda levels: restart_deck(corner, oscillator, levels)
+
+    # the first segment holds the LOCK_TAIL + 1 comparisons that the verdict needs
+    segments, begun = [], 0
+    length = settle_extent([], 0, period) + LOCK_TAIL * (2 * model.Params.conversions + 2)
+    while True:
+        name = "settle" if not segments else f"settle_{len(segments) + 1}"
+        segment = pieces(corner, name, deck, restart, length, period, ("50p", "20p"), waves,
+                         ["spice/fll_core.sp"], stops)
+        segments.append((begun * period, segment))
+        begun += length
+        run = joined(segments, sum(piece.cpu_s for _, piece in segments))
+        run.values["vctrl_start"] = vctrl
+        if run.stopped:
+            return run
+        ends, errors, held = settle_progress(run, level, target)
+        if (held >= SETTLE_HELD and errors.size > LOCK_TAIL) or errors.size >= SETTLE_CAP or begun >= cap:
+            return run
+        length = min(settle_extent(ends, begun, period), cap - begun)
+        print(f"settling run: {errors.size} comparisons by REF cycle {begun}, the lock condition held at the "
+              f"last {held}; going on for {length} cycles from the node voltages held there")
+        deck = restart(segment.values["states"][-1])
 
 
 def pieces(corner, stem, deck, restart, cycles, period, limits, waves, includes, stops=()):
     """A run of cycles REF periods, restarted where Newton stalls, as one run.
-
-    stops holds control lines set before the run, or a function of the piece's first REF cycle
-    and the pieces done that gives control lines which run the transient themselves.
 
     Newton stalls now and then at a DIV edge of the kit-inverter drivers ("Timestep too small").
     A stalled run is restarted at the last whole REF period of the run at least half a period
@@ -425,9 +372,8 @@ def pieces(corner, stem, deck, restart, cycles, period, limits, waves, includes,
         name = stem if attempt == 0 else f"{stem}_restart_{attempt}"
         option = TRAN if attempt == 0 else GEAR_TRAN if begun < gear_until else RESTART_TRAN
         upto = min(gear_until, cycles) if begun < gear_until else cycles
-        script = stops(begun, done) if callable(stops) else list(stops) + ["run"]
         run, stall = piece_run(corner, name, [option if line == TRAN else line for line in deck],
-                               upto - begun, period, limits[option == GEAR_TRAN], script, waves, includes)
+                               upto - begun, period, limits[option == GEAR_TRAN], stops, waves, includes)
         cpu += run.cpu_s
         if stall is None:
             done.append((begun * period, run))
@@ -447,9 +393,8 @@ def pieces(corner, stem, deck, restart, cycles, period, limits, waves, includes,
     raise spice.SimulationError(f"{stem}: {RESTARTS} restarts did not get past the stalls")
 
 
-def piece_run(corner, name, deck, cycles, period, limit, script, waves, includes):
-    """A run of a deck by the control lines script; on a stall, the waves and the states at whole
-    REF periods up to it.
+def piece_run(corner, name, deck, cycles, period, limit, stops, waves, includes):
+    """A run of a deck; on a stall, the waves and the states at whole REF periods up to it.
 
     The states are written after linearize on a grid of one REF period, at a quarter period after
     REF's rising edges, where the circuit is quiet; the waves keep the run's own points. Returns
@@ -460,7 +405,7 @@ def piece_run(corner, name, deck, cycles, period, limit, script, waves, includes
     data, states = folder / f"{name}.dat", folder / f"{name}_states.dat"
     states.unlink(missing_ok=True)
     body = "\n".join(deck + [f".tran {period:.6e} {cycles * period:.6e} 0 {limit}"])
-    analysis = "\n".join(list(script) + [f"wrdata {data} " + " ".join(waves), "linearize", f"wrdata {states} all"])
+    analysis = "\n".join(list(stops) + ["run", f"wrdata {data} " + " ".join(waves), "linearize", f"wrdata {states} all"])
     stall = None
     try:
         run = run_deck(corner, name, body, includes=includes, analysis=analysis, may_stop=True)
@@ -470,9 +415,6 @@ def piece_run(corner, name, deck, cycles, period, limit, script, waves, includes
         run = spice.Result(name=name, cpu_s=error.cpu_s)
         stall = True
     run.data = spice.read_wrdata(data)
-    # a script that halts the run on its own prints why it ended
-    if "finish" in run.values:
-        run.stopped = run.values["finish"] > 0
     if stall:
         stall = float(run.data["time"][-1])
     if not run.stopped:
@@ -514,6 +456,8 @@ def joined(pieces, cpu):
             data[key] = np.concatenate((data[key], values)) if key in data else values
     result = spice.Result(name="settle", data=data, cpu_s=cpu)
     result.stopped = pieces[-1][1].stopped
+    if "states" in pieces[-1][1].values:
+        result.values["states"] = pieces[-1][1].values["states"]
     return result
 
 

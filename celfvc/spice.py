@@ -19,8 +19,7 @@ FATAL = re.compile(
     r"|.*aborted|.*no such (device|model)|.*could not find|.*unknown (parameter|subckt))",
     re.I | re.M)
 STOPPED = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when", re.M)
-# a halt at a stop condition; after a resume ngspice drops the "run" of the second line
-INTERRUPTED = re.compile(r"^doAnalyses: pause requested\s*\n\s*(run )?simulation interrupted\s*$", re.M)
+INTERRUPTED = re.compile(r"^\s*run simulation interrupted\s*$", re.M)
 
 
 class SimulationError(RuntimeError):

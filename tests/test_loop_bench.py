@@ -197,3 +197,49 @@ def test_initial_error_needs_three_div_edges():
     div = np.where((t > 1e-9) & (t < 2e-9), 0.7, 0.0)
     with pytest.raises(loop.measure.MeasurementError):
         loop.initial_error(t, div, 0.35, 4e-9)
+
+
+def comparison_piece(start, stop, period, errors):
+    """PHY falling every 17 periods from half a period in, and the phase of an oscillator whose
+    error over each comparison is the next of errors (in %)."""
+    t = np.arange(start, stop + 1e-15, period / 40)
+    errors = list(errors) + [errors[-1]] * 4
+    ends = 0.5 * period + 17 * period * np.arange(-1, len(errors) + 1)
+    steps = 16 * 17 * (1 + np.array([errors[0]] + errors) / 100)
+    phase_at_ends = 10.0 - steps[0] + np.concatenate(([0.0], np.cumsum(steps)))
+    phase = np.interp(t, ends, phase_at_ends)
+    offset = (t - 0.5 * period) % (17 * period)
+    phy = np.where(offset < 8.5 * period, 0.0, 0.7)
+    return Result(name="piece", data={"time": t - start, "v(phy)": phy, "v(phase)": phase})
+
+
+def test_settle_progress_counts_the_comparisons_and_the_lock():
+    period, target = 4e-9, 4e9
+    errors = [0.40, 0.28, 0.19, 0.13, 0.09, 0.065]
+    run = comparison_piece(0.0, 104 * period, period, errors)
+    ends, measured, held = loop.settle_progress(run, 0.35, target)
+    assert ends / period == pytest.approx(0.5 + 17 * np.arange(7), abs=1 / 40)
+    assert measured == pytest.approx(errors, abs=2e-3)
+    assert held == 2
+    # one comparison fewer: the last correction below 0.05 % is not yet repeated
+    short = comparison_piece(0.0, 87 * period, period, errors)
+    assert loop.settle_progress(short, 0.35, target)[2] == 1
+    # a fast start reads the same count as a slow one
+    assert loop.settle_progress(comparison_piece(0.0, 104 * period, period, [-e for e in errors]),
+                                0.35, target)[2] == 2
+
+
+def test_settle_progress_needs_the_phase_and_phy():
+    run = comparison_piece(0.0, 40 * 4e-9, 4e-9, [0.4, 0.3])
+    del run.data["v(phase)"]
+    with pytest.raises(KeyError):
+        loop.settle_progress(run, 0.35, 4e9)
+
+
+def test_settle_extent_reaches_past_an_eighteen_cycle_comparison():
+    period = 4e-9
+    # first segment: four comparisons of up to 18 cycles from the end at half a cycle
+    assert loop.settle_extent([], 0, period) + loop.LOCK_TAIL * 18 == 73
+    assert loop.settle_extent(np.array([0.5, 17.5, 34.5, 51.5, 68.5]) * period, 73, period) == 14
+    assert loop.settle_extent(np.array([68.5, 86.5]) * period, 87, period) == 18
+    assert loop.settle_extent(np.array([68.5, 85.5]) * period, 87, period) == 17

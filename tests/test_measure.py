@@ -187,6 +187,32 @@ def test_lock_verdict_rejects_short_or_garbled(errors):
         measure.lock_verdict(errors)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_held_counts_the_settled_tail(sign):
+    # corrections 0.12, 0.09, 0.06, 0.04, 0.025: the last two are below 0.05
+    errors = sign * np.array([0.40, 0.28, 0.19, 0.13, 0.09, 0.065])
+    assert measure.lock_held(errors) == 2
+    # corrections of 0.08, 0.07 and 0.06 would all count at twice the drift limit
+    assert measure.lock_held(sign * np.array([0.40, 0.32, 0.25, 0.19])) == 0
+    # the order matters: the same errors rising away from lock count as long as their steps allow
+    assert measure.lock_held(errors[::-1]) == 0
+
+
+def test_lock_held_needs_the_error_within_its_limit():
+    assert measure.lock_held([0.62, 0.60, 0.58, 0.56]) == 0
+    assert measure.lock_held([0.54, 0.52, 0.50, 0.49]) == 2
+    # a ringing loop whose error swings through zero does not hold
+    assert measure.lock_held([0.1, -0.1, 0.08, -0.07]) == 0
+    assert measure.lock_held([0.30, 0.24, 0.23]) == 1
+    assert measure.lock_held([0.2]) == 0
+
+
+@pytest.mark.parametrize("errors", [[], [0.1, np.nan, 0.0], [[0.1, 0.0], [0.0, 0.0]]])
+def test_lock_held_rejects_missing_or_garbled(errors):
+    with pytest.raises(MeasurementError):
+        measure.lock_held(errors)
+
+
 def test_response_ok_sign_and_count():
     assert measure.response_ok([16, 16, 16], 16, -2e-3, +1)
     assert not measure.response_ok([16, 16, 16], 16, +2e-3, +1)
