@@ -301,14 +301,20 @@ def settle_progress(run, level, target):
     return ends, errors, measure.lock_held(errors)
 
 
+def settle_done(errors, held, begun):
+    """True once the lock condition has held SETTLE_HELD times over enough comparisons for the
+    verdict, or at the cap."""
+    return bool((held >= SETTLE_HELD and len(errors) > LOCK_TAIL) or len(errors) >= SETTLE_CAP
+                or begun >= settle_cycles())
+
+
 def settle_extent(ends, begun, period):
     """REF cycles to run on from cycle begun so that one more comparison ends inside the run.
 
     A comparison takes 2n + 1 cycles, or one more at some phases of DIV, so the run goes on to the
-    first whole cycle a quarter period past 2n + 2 cycles after the last end (or after the start).
+    first whole cycle a quarter period past 2n + 2 cycles after the last end.
     """
-    last = ends[-1] / period if len(ends) else 0.0
-    return max(int(np.ceil(last + 2 * model.Params.conversions + 2.25)) - begun, 1)
+    return max(int(np.ceil(ends[-1] / period + 2 * model.Params.conversions + 2.25)) - begun, 1)
 
 
 def settling_run(corner, params, state):
@@ -334,9 +340,11 @@ def settling_run(corner, params, state):
     waves = ["v(phase)", "v(phy)", "v(vctrl)", "v(xconv.vx)", "v(xconv.vy)", "v(div)", "v(ref)"]
     restart = lambda levels: restart_deck(corner, oscillator, levels)
 
-    # the first segment holds the LOCK_TAIL + 1 comparisons that the verdict needs
+    # the preset Y phase ends about n + 0.5 cycles in, and the first segment holds the
+    # LOCK_TAIL + 1 comparisons after it that the verdict needs
     segments, begun = [], 0
-    length = settle_extent([], 0, period) + LOCK_TAIL * (2 * model.Params.conversions + 2)
+    first = (model.Params.conversions + 0.5) * period
+    length = settle_extent([first], 0, period) + LOCK_TAIL * (2 * model.Params.conversions + 2)
     while True:
         name = "settle" if not segments else f"settle_{len(segments) + 1}"
         segment = pieces(corner, name, deck, restart, length, period, ("50p", "20p"), waves,
@@ -348,7 +356,7 @@ def settling_run(corner, params, state):
         if run.stopped:
             return run
         ends, errors, held = settle_progress(run, level, target)
-        if (held >= SETTLE_HELD and errors.size > LOCK_TAIL) or errors.size >= SETTLE_CAP or begun >= cap:
+        if settle_done(errors, held, begun):
             return run
         length = min(settle_extent(ends, begun, period), cap - begun)
         print(f"settling run: {errors.size} comparisons by REF cycle {begun}, the lock condition held at the "

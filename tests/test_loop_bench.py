@@ -238,8 +238,17 @@ def test_settle_progress_needs_the_phase_and_phy():
 
 def test_settle_extent_reaches_past_an_eighteen_cycle_comparison():
     period = 4e-9
-    # first segment: four comparisons of up to 18 cycles from the end at half a cycle
-    assert loop.settle_extent([], 0, period) + loop.LOCK_TAIL * 18 == 73
+    # first segment: four comparisons of up to 18 cycles from the preset Y phase's end at 8.5
+    assert loop.settle_extent([8.5 * period], 0, period) + loop.LOCK_TAIL * 18 == 81
     assert loop.settle_extent(np.array([0.5, 17.5, 34.5, 51.5, 68.5]) * period, 73, period) == 14
     assert loop.settle_extent(np.array([68.5, 86.5]) * period, 87, period) == 18
     assert loop.settle_extent(np.array([68.5, 85.5]) * period, 87, period) == 17
+
+
+def test_settle_done_waits_for_the_count_over_four_comparisons_or_the_cap():
+    assert not loop.settle_done([0.3, 0.04, 0.03], 2, 52)
+    assert loop.settle_done([0.4, 0.3, 0.04, 0.03], 2, 73)
+    assert not loop.settle_done([0.4, 0.3, 0.2, 0.1, 0.05], 1, 87)
+    assert not loop.settle_done([0.4] * 7, 0, 120)
+    assert loop.settle_done([0.4] * 8, 0, 140)
+    assert loop.settle_done([0.4] * 5, 0, 145)
