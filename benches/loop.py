@@ -204,7 +204,7 @@ def preset_lines(corner, state, oscillator, vctrl, hold):
     """Parameters and .ic lines of the settling deck from a preset Y phase."""
     values = settle_values(oscillator, phase0=PHASE0, refhigh=1, refdelay=reference_delay(corner))
     preset = converter_preset(corner, state, vctrl, hold, "", "xconv.")
-    preset.update({"divb": corner.vdd, "div": 0.0})
+    preset["div"] = 0.0
     return params_lines(values) + [f".include {DECKS / 'loop_settle.sp'}"] + ic_lines(preset) + [TRAN]
 
 

@@ -42,6 +42,7 @@ cwvc vctrl 0 {cwire*cscale}
 nosc vctrl divraw phase 0 osc
 .model osc fll_osc f0={f0} v0={v0} kv1={kv1} kv2={kv2} mdiv={mdiv} vdd={vdd} phase0={phase0}
 + width=0.15 tedge=30p rout=100
-xdiva 0 vbench divraw divb INVx1_ASAP7_75t_L
-xdivb 0 vbench divb div INVx2_ASAP7_75t_L
+* DIV comes through a resistor and not through kit inverters, because Newton stalled at DIV
+* edges behind the inverters under trap
+rdiv divraw div {1k*rscale}
 cwdiv div 0 {cwire*cscale}
