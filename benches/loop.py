@@ -314,6 +314,8 @@ def settle_extent(ends, begun, period):
     A comparison takes 2n + 1 cycles, or one more at some phases of DIV, so the run goes on to the
     first whole cycle a quarter period past 2n + 2 cycles after the last end.
     """
+    if len(ends) == 0:
+        raise measure.MeasurementError(f"no Y phase ended in the first {begun} REF cycles of the settling run")
     return max(int(np.ceil(ends[-1] / period + 2 * model.Params.conversions + 2.25)) - begun, 1)
 
 

@@ -243,6 +243,8 @@ def test_settle_extent_reaches_past_an_eighteen_cycle_comparison():
     assert loop.settle_extent(np.array([0.5, 17.5, 34.5, 51.5, 68.5]) * period, 73, period) == 14
     assert loop.settle_extent(np.array([68.5, 86.5]) * period, 87, period) == 18
     assert loop.settle_extent(np.array([68.5, 85.5]) * period, 87, period) == 17
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.settle_extent(np.zeros(0), 81, period)
 
 
 def test_settle_done_waits_for_the_count_over_four_comparisons_or_the_cap():

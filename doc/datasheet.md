@@ -134,8 +134,8 @@ follows VBN closely: three VBN units move K_vco/f at ss and 0.735 V by about 30 
 ## Settling run
 
 The settling run (`loop` bench) fits the loop model at the corner and then runs the transistor
-converter side with the fitted oscillator for two of the model's time constants and four REF
-cycles more, and for at least five whole comparisons (94 REF cycles). The characterisation takes
+converter side with the fitted oscillator until the lock condition has held at two comparisons in
+a row, and for eight comparisons at most. The characterisation takes
 the bias from a settled run, tunes the ring at the band that holds 4.0 GHz, measures the OTA, and
 runs two Y phases of the same deck, one at lock and one with the oscillator 2 % fast. In each
 phase the amplifier moves VCTRL, and so DIV's period, while VY closes in from its estimate, so
@@ -153,38 +153,62 @@ whole jobs, which run the same decks (see Simulation notes).
 
 The run starts from an operating point with the sequencer at the start of a Y phase, the holds at
 the measured lock hold, VCTRL 0.5 % fast on the fitted curve, DIV half a REF period away from REF,
-and the bench's drivers held at their levels of time zero. The frequency error of each comparison
-is the oscillator's phase advance between the ends of successive Y phases. The static error is the
-limit of the geometric series that the last three changes of that error describe, so it differs
-from the last comparison by the extrapolation given below. The run counts as locked when the last
-error and that limit are within 0.5 % and the last change is below 0.05 %. A run whose VCTRL moves
-10 mV from its start, twice a healthy run's travel, is stopped and reads as not locked. The spur is
-the narrow-band FM sideband of the VCTRL ripple's fundamental at the comparison rate over the last
-three comparisons, times K_vco. A run that stalls with "Timestep too small" is restarted on the
+and the bench's drivers held at their levels of time zero. REF reaches the IP through 1 kΩ from a
+source with 30 ps edges (18 ps from 20 to 80 % at REF), and DIV comes from the fitted divider
+through 1 kΩ. The frequency error of each comparison is the oscillator's phase advance between the
+ends of successive Y phases. The static error is the limit of the geometric series that the last
+three changes of that error describe, so it differs from the last comparison by the extrapolation
+given below. The lock condition holds at a comparison when its error is within 0.5 % and its
+change from the comparison before is below 0.05 %. The run counts as locked when that condition
+has held at the last two comparisons and the static error is within 0.5 %.
+
+The run stops once the lock condition has held at two comparisons in a row, over at least the four
+comparisons that the static error needs, or after eight comparisons. A comparison takes 17 REF
+cycles (18 at some phases of DIV) and the loop's time constant is 40 to 60 cycles, so each
+comparison leaves 0.65 to 0.75 of the error before it. The second comparison shows that the first
+small change was not a swing of a ringing error through its final value, and the two changes give
+the ratio from which the static error is extrapolated. With a change below 0.05 % and a ratio of
+at most 0.75 the extrapolation is at most 0.15 %. From the 0.5 % start even a loop of 60 cycles
+meets the condition twice by its sixth comparison, so the cap of eight comparisons (145 REF cycles,
+2.4 time constants of that loop) leaves two comparisons of margin. A run that reaches the cap
+without the count reads as not locked.
+
+ngspice cannot resume this deck after a halt of its transient, so the run is taken in segments of
+whole REF cycles. The first segment (81 cycles) holds the end of the preset Y phase, about 8.5
+cycles in, and four comparisons after it. Each later segment starts from the node voltages held at
+the end of the one before, as a restart after a stall does, and runs to the first whole cycle a
+quarter period past 18 cycles after the last end, so it holds one more comparison.
+
+A run whose VCTRL moves 10 mV from its start, twice a healthy run's travel, is stopped and reads as
+not locked. The spur is the narrow-band FM sideband of the VCTRL ripple's fundamental at the
+comparison rate over the last three comparisons, times K_vco. A run that stalls with "Timestep too small" is restarted on the
 last REF rising edge before the stall from the node voltages held there (see Simulation notes);
 the table gives each stall.
 
-Figures from the loop bench in run G of the Results (schematic with the fitted oscillator).
+Figures from `signoff sim` of the loop bench on a1a4787 at each corner (schematic with the fitted
+oscillator).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | band, K_vco/f | band 2, 0.950 /V | band 1, 0.959 /V | band 2, 1.167 /V |
-| hold at equal periods, τ | 0.3924 V, 0.581 ns | 0.3263 V, 0.942 ns | 0.4444 V, 0.357 ns |
-| converter gain over the 2 % step | 0.4200 V | 0.4006 V | 0.4274 V |
+| hold at equal periods, τ | 0.3924 V, 0.581 ns | 0.3263 V, 0.943 ns | 0.4444 V, 0.357 ns |
+| converter gain over the 2 % step | 0.4209 V | 0.3980 V | 0.4360 V |
 | OTA gain, gm1/Cc | 77.1 dB, 1.129e+07 /s | 63.8 dB, 1.098e+07 /s | 79.0 dB, 1.152e+07 /s |
-| model time constant, bandwidth at TRIM 16 | 55.5 cycles, 0.715 MHz | 59.3 cycles, 0.670 MHz | 43.5 cycles, 0.910 MHz |
-| cycles run | 115 | 123 | 94 |
-| stalls restarted | none | 33.87 ns | 29.47, 53.37, 105.18, 228.95, 240.94, 256.93 ns |
-| error per comparison (%) | +0.3977 +0.2779 +0.1895 +0.1306 +0.0921 +0.0674 | +0.3874 +0.2778 +0.1969 +0.1396 +0.1103 +0.0911 | +0.3838 +0.2338 +0.1287 +0.0696 +0.0397 |
-| model from the same start (%) | +0.3801 +0.2730 +0.1963 +0.1413 +0.1020 +0.0740 | +0.3859 +0.2822 +0.2059 +0.1489 +0.1067 +0.0766 | +0.3512 +0.2280 +0.1487 +0.0978 |
-| static error | +0.0218 % (extrapolated by −0.0456 %) | +0.0642 % (extrapolated by −0.0268 %) | +0.0053 % (extrapolated by −0.0344 %) |
-| VCTRL ripple, spur | 91.44 µV, −38.56 dBc | 111.68 µV, −36.24 dBc | 121.75 µV, −34.29 dBc |
+| model time constant, bandwidth at TRIM 16 | 55.4 cycles, 0.717 MHz | 59.7 cycles, 0.665 MHz | 42.7 cycles, 0.928 MHz |
+| REF cycles run, segments | 112 in 3 segments | 114 in 3 segments | 112 in 3 segments |
+| stalls restarted | none | 101.59 ns | none |
+| error per comparison (%) | +0.3970 +0.2752 +0.1854 +0.1259 +0.0851 +0.0593 | +0.3910 +0.2844 +0.2005 +0.1418 +0.1149 +0.0987 | +0.3838 +0.2368 +0.1323 +0.0730 +0.0436 +0.0293 |
+| model from the same start (%) | +0.3799 +0.2727 +0.1959 +0.1410 +0.1016 +0.0737 | +0.3866 +0.2833 +0.2072 +0.1502 +0.1079 +0.0776 | +0.3485 +0.2239 +0.1446 +0.0942 +0.0622 |
+| static error | +0.0097 % (extrapolated by −0.0497 %) | +0.0804 % (extrapolated by −0.0184 %) | +0.0154 % (extrapolated by −0.0139 %) |
+| VCTRL ripple, spur | 84.01 µV, −39.29 dBc | 123.07 µV, −35.40 dBc | 126.17 µV, −33.97 dBc |
 | locked | 1 | 1 | 1 |
-| CPU of the run / job | 1 380 / 1 745 s | 2 154 / 2 588 s | 2 479 / 3 393 s |
+| CPU of the run / job | 949 / 1 257 s | 1 247 / 1 614 s | 1 163 / 1 618 s |
 
-The CPU figures are those of `signoff sim` runs of the same code beside other work (the figures
-equal run G's); each job computed its own characterisation. A stall costs the remainder of the run
-at a charge tolerance of 1e-18, which is why ss and ff cost more than tt per cycle.
+The runs shared the machine's eight cores with four to eight other simulations, and each job
+computed its own characterisation (308 to 455 CPU-s). At every corner the change per comparison
+first fell below 0.05 % at the fifth comparison, so each run ended after six. The one stall at ss
+came 0.28 ns after PHY fell, inside the converter's own switching, and cost three REF cycles under
+gear and the rest of its segment at a charge tolerance of 1e-18.
 
 ![settling run at tt (schematic with the fitted oscillator; the loop bench of run G)](settling_tt.png)
 
