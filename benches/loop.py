@@ -14,12 +14,11 @@ START_BAND = 2
 SETTLE_ERROR = 0.005
 STEP_ERROR = 0.02
 RUNAWAY = 0.010
-SETTLE_CYCLES = os.environ.get("CELFVC_SETTLE_CYCLES")
-SETTLE_TIME_CONSTANTS = 2.0
-SETTLE_MARGIN = 4
-# at ff two time constants held four comparisons, whose last correction (0.073 %) was still above
-# the 0.05 % that the lock verdict asks for
-SETTLE_COMPARISONS = 5
+# the settling run ends once the lock condition has held at SETTLE_HELD comparisons in a row, and
+# after SETTLE_CAP comparisons at most
+SETTLE_HELD = 2
+SETTLE_CAP = 8
+LOCK_TAIL = 3
 RESTARTS = 24
 WHOLE_CYCLES = int(os.environ.get("CELFVC_WHOLE_CYCLES", "12"))
 C1 = 120e-15
@@ -205,15 +204,14 @@ def preset_lines(corner, state, oscillator, vctrl, hold):
     """Parameters and .ic lines of the settling deck from a preset Y phase."""
     values = settle_values(oscillator, phase0=PHASE0, refhigh=1, refdelay=reference_delay(corner))
     preset = converter_preset(corner, state, vctrl, hold, "", "xconv.")
-    preset.update({"divb": corner.vdd, "div": 0.0})
+    preset["div"] = 0.0
     return params_lines(values) + [f".include {DECKS / 'loop_settle.sp'}"] + ic_lines(preset) + [TRAN]
 
 
 def converter_preset(corner, state, vctrl, hold, top, conv):
     """.ic values of a Y phase's start: holds, VCTRL, the settled bias, the sequencer and the OTA."""
-    # the drivers too: a kit inverter left to the operating point can settle on a false solution
-    preset = {"vctrl": vctrl, f"{conv}vx": hold, f"{conv}vy": hold,
-              "refb": 0.0, "ref": corner.vdd, "en": corner.vdd}
+    # EN's driver too: a kit inverter left to the operating point can settle on a false solution
+    preset = {"vctrl": vctrl, f"{conv}vx": hold, f"{conv}vy": hold, "en": corner.vdd}
     preset.update(bias_ic(state, top, conv))
     preset.update({f"{conv}{node}": level for node, level in converter.y_start(corner.vdd).items()})
     preset.update({f"{conv}{node}": level
@@ -288,34 +286,84 @@ def converter_hold(corner, state, oscillator, estimate):
             "cpu_s": equal["cpu_s"] + fast["cpu_s"]}
 
 
-def settle_cycles(params):
-    """Two of the fitted loop's time constants and a margin, and at least SETTLE_COMPARISONS whole
-    comparisons, or the count that the environment sets."""
-    if SETTLE_CYCLES:
-        return int(SETTLE_CYCLES)
-    constants = int(np.ceil(SETTLE_TIME_CONSTANTS / (model.loop_gain(params) * params.period))) + SETTLE_MARGIN
-    # the run starts half a DIV period before a Y phase ends; each comparison takes 2n + 1 cycles
-    comparisons = int(np.ceil((SETTLE_COMPARISONS + 0.5) * (2 * model.Params.conversions + 1)))
-    return max(constants, comparisons)
+def settle_cycles():
+    """REF cycles that SETTLE_CAP comparisons of 2n + 2 cycles take from the start."""
+    return int(np.ceil(0.5 + SETTLE_CAP * (2 * model.Params.conversions + 2)))
+
+
+def settle_progress(run, level, target):
+    """Ends of the Y phases in a settling run, the error of each comparison and the lock count."""
+    t = run.data["time"]
+    ends = measure.crossings(t, run.data["v(phy)"], level, edge="fall")
+    if ends.size < 2:
+        return ends, np.zeros(0), 0
+    errors = measure.window_error_pct(t, run.data["v(phase)"], ends, target)
+    return ends, errors, measure.lock_held(errors)
+
+
+def settle_done(errors, held, begun):
+    """True once the lock condition has held SETTLE_HELD times over enough comparisons for the
+    verdict, or at the cap."""
+    return bool((held >= SETTLE_HELD and len(errors) > LOCK_TAIL) or len(errors) >= SETTLE_CAP
+                or begun >= settle_cycles())
+
+
+def settle_extent(ends, begun, period):
+    """REF cycles to run on from cycle begun so that one more comparison ends inside the run.
+
+    A comparison takes 2n + 1 cycles, or one more at some phases of DIV, so the run goes on to the
+    first whole cycle a quarter period past 2n + 2 cycles after the last end.
+    """
+    if len(ends) == 0:
+        raise measure.MeasurementError(f"no Y phase ended in the first {begun} REF cycles of the settling run")
+    return max(int(np.ceil(ends[-1] / period + 2 * model.Params.conversions + 2.25)) - begun, 1)
 
 
 def settling_run(corner, params, state):
-    """Transistor converter side with the fitted oscillator, 0.5 % off lock, in pieces()."""
+    """Transistor converter side with the fitted oscillator, 0.5 % off lock, until the lock count.
+
+    The run goes in segments of whole REF cycles, each long enough for one more comparison, and
+    stops after the segment in which the lock condition has held SETTLE_HELD times in a row.
+    """
     hold = model.lock_hold(params)
     vctrl = params.vctrl_for((1 + SETTLE_ERROR) * MDIV * params.fref)
     oscillator = {"f0": params.f0, "v0": params.v0, "kv1": params.kv1, "kv2": params.kv2}
-    cycles = settle_cycles(params)
+    cap = settle_cycles()
     period = params.period
-    print(f"settling run: {cycles} REF cycles ({cycles * period * model.loop_gain(params):.1f} "
-          f"time constants of the model) from VCTRL {vctrl:.4f} V (oscillator {SETTLE_ERROR * 100:+.1f} %), "
+    level, target = params.vdd / 2, MDIV * params.fref
+    print(f"settling run: until the lock condition holds at {SETTLE_HELD} comparisons in a row, at most "
+          f"{SETTLE_CAP} comparisons or {cap} REF cycles ({cap * period * model.loop_gain(params):.1f} time "
+          f"constants of the model), from VCTRL {vctrl:.4f} V (oscillator {SETTLE_ERROR * 100:+.1f} %), "
           f"holds {hold:.4f} V, a preset Y phase, DIV half a period from REF")
     # a settling run moves VCTRL 4 to 6 mV, towards lock; twice that away from the start means a
     # loop that is not settling, and the rest of the run would be spent for nothing
     stops = [f"stop when v(vctrl) > {vctrl + RUNAWAY:.4f}", f"stop when v(vctrl) < {vctrl - RUNAWAY:.4f}"]
     deck = preset_lines(corner, state, oscillator, vctrl, hold)
     waves = ["v(phase)", "v(phy)", "v(vctrl)", "v(xconv.vx)", "v(xconv.vy)", "v(div)", "v(ref)"]
-    return pieces(corner, "settle", deck, lambda levels: restart_deck(corner, oscillator, levels), cycles,
-                  period, ("50p", "20p"), waves, ["spice/fll_core.sp"], stops)
+    restart = lambda levels: restart_deck(corner, oscillator, levels)
+
+    # the preset Y phase ends about n + 0.5 cycles in, and the first segment holds the
+    # LOCK_TAIL + 1 comparisons after it that the verdict needs
+    segments, begun = [], 0
+    first = (model.Params.conversions + 0.5) * period
+    length = settle_extent([first], 0, period) + LOCK_TAIL * (2 * model.Params.conversions + 2)
+    while True:
+        name = "settle" if not segments else f"settle_{len(segments) + 1}"
+        segment = pieces(corner, name, deck, restart, length, period, ("50p", "20p"), waves,
+                         ["spice/fll_core.sp"], stops)
+        segments.append((begun * period, segment))
+        begun += length
+        run = joined(segments, sum(piece.cpu_s for _, piece in segments))
+        run.values["vctrl_start"] = vctrl
+        if run.stopped:
+            return run
+        ends, errors, held = settle_progress(run, level, target)
+        if settle_done(errors, held, begun):
+            return run
+        length = min(settle_extent(ends, begun, period), cap - begun)
+        print(f"settling run: {errors.size} comparisons by REF cycle {begun}, the lock condition held at the "
+              f"last {held}; going on for {length} cycles from the node voltages held there")
+        deck = restart(segment.values["states"][-1])
 
 
 def pieces(corner, stem, deck, restart, cycles, period, limits, waves, includes, stops=()):
@@ -418,7 +466,14 @@ def joined(pieces, cpu):
             data[key] = np.concatenate((data[key], values)) if key in data else values
     result = spice.Result(name="settle", data=data, cpu_s=cpu)
     result.stopped = pieces[-1][1].stopped
+    if "states" in pieces[-1][1].values:
+        result.values["states"] = pieces[-1][1].values["states"]
     return result
+
+
+def ran_away(run):
+    """True when the run ended with VCTRL outside the RUNAWAY window around its start."""
+    return bool(abs(run.data["v(vctrl)"][-1] - run.values["vctrl_start"]) >= RUNAWAY)
 
 
 def runaway_figures(params, run):
@@ -426,7 +481,7 @@ def runaway_figures(params, run):
     t = run.data["time"]
     vctrl = float(run.data["v(vctrl)"][-1])
     error = (float(params.frequency(vctrl)) / (MDIV * params.fref) - 1.0) * 100.0
-    print(f"settling run: stopped at {t[-1] * 1e9:.1f} ns of {settle_cycles(params) * params.period * 1e9:.0f}, "
+    print(f"settling run: stopped at {t[-1] * 1e9:.1f} ns of {settle_cycles() * params.period * 1e9:.0f}, "
           f"VCTRL {vctrl:.4f} V left the {RUNAWAY * 1e3:.0f} mV window around its start, "
           f"oscillator {error:+.3f} % on the fitted curve")
     return error
@@ -438,7 +493,8 @@ def settle_figures(params, run):
     target = MDIV * params.fref
     ends = measure.crossings(t, data["v(phy)"], params.vdd / 2, edge="fall")
     errors = measure.window_error_pct(t, data["v(phase)"], ends, target)
-    locked, settled, drift, last = measure.lock_verdict(errors, tail=3)
+    locked, settled, drift, last = measure.lock_verdict(errors, tail=LOCK_TAIL)
+    held = measure.lock_held(errors)
 
     # VCTRL ripple over the last three comparisons, one comparison a period
     lengths = np.diff(ends)
@@ -447,7 +503,8 @@ def settle_figures(params, run):
     amplitude = measure.ripple(t[tail], data["v(vctrl)"][tail], period, kind="fundamental")
     kvco = params.kvco(params.vctrl_for(target))
     spur = measure.spur_dbc(amplitude, kvco, 1 / period)
-    return {"errors": errors, "ends": ends, "locked": locked, "settled": settled, "drift": drift,
+    return {"errors": errors, "ends": ends, "locked": locked and held >= SETTLE_HELD, "held": held,
+            "settled": settled, "drift": drift,
             "last": last, "ripple_v": amplitude, "comparison_s": period, "spur": spur,
             "cycles": lengths / params.period}
 
@@ -455,7 +512,7 @@ def settle_figures(params, run):
 def model_errors(params, ends):
     """Per-comparison errors of the model started as the settling run."""
     start = model.stepped_start(params, SETTLE_ERROR, phy=1, cycles=PHASE0)
-    trace = model.simulate(params, start, settle_cycles(params))
+    trace = model.simulate(params, start, int(np.ceil(ends[-1] / params.period)) + 1)
     times = np.concatenate(([0.0], trace.time))
     phase = np.concatenate(([start.cycles], trace.phase))
     inside = (ends >= times[0]) & (ends <= times[-1])
@@ -465,7 +522,7 @@ def model_errors(params, ends):
 def settle(corner):
     params, band, state = characterise(corner)
     run = settling_run(corner, params, state)
-    if run.stopped:
+    if ran_away(run):
         error = runaway_figures(params, run)
         print(f"settling run: {run.cpu_s:.0f} s CPU")
         print("locked = 0")
@@ -482,6 +539,10 @@ def settle(corner):
         print(f"model from the same start (%): {predicted}")
     except (model.ModelError, measure.MeasurementError) as error:
         print(f"model from the same start: not computed ({error})")
+    ending = "the lock count" if figures["held"] >= SETTLE_HELD else "the cap"
+    print(f"settling run: ended by {ending} at {run.data['time'][-1] * 1e9:.1f} ns, lock condition held at the "
+          f"last {figures['held']} of {figures['errors'].size} comparisons ({SETTLE_HELD} needed, "
+          f"{SETTLE_CAP} at most)")
     print(f"settling run: last {figures['last']:+.4f} %, drift {figures['drift']:+.4f} % a comparison, "
           f"settled {figures['settled']:+.4f} % (extrapolated by {figures['settled'] - figures['last']:+.4f} %)")
     print(f"settling run: VCTRL ripple {figures['ripple_v'] * 1e6:.2f} uV at "
