@@ -135,9 +135,8 @@ follows VBN closely: three VBN units move K_vco/f at ss and 0.735 V by about 30 
 
 The settling run (`loop` bench) fits the loop model at the corner and then runs the transistor
 converter side with the fitted oscillator until the lock condition has held at two comparisons in
-a row, and for eight comparisons at most. The characterisation takes
-the bias from a settled run, tunes the ring at the band that holds 4.0 GHz, measures the OTA, and
-runs two Y phases of the same deck, one at lock and one with the oscillator 2 % fast. In each
+a row, and for eight comparisons at most. The characterisation takes the bias from a settled run,
+tunes the ring at the band that holds 4.0 GHz, measures the OTA, and runs two Y phases of the same deck, one at lock and one with the oscillator 2 % fast. In each
 phase the amplifier moves VCTRL, and so DIV's period, while VY closes in from its estimate, so
 C1's level before each redistribution (after the first, whose ramp starts from the preset state)
 is fitted with a straight line against the window that charged it. The line of the first phase
@@ -181,9 +180,9 @@ quarter period past 18 cycles after the last end, so it holds one more compariso
 
 A run whose VCTRL moves 10 mV from its start, twice a healthy run's travel, is stopped and reads as
 not locked. The spur is the narrow-band FM sideband of the VCTRL ripple's fundamental at the
-comparison rate over the last three comparisons, times K_vco. A run that stalls with "Timestep too small" is restarted on the
-last REF rising edge before the stall from the node voltages held there (see Simulation notes);
-the table gives each stall.
+comparison rate over the last three comparisons, times K_vco. A run that stalls with "Timestep too
+small" is restarted on the last REF rising edge before the stall from the node voltages held there
+(see Simulation notes), and the table gives each stall.
 
 Figures from `signoff sim` of the loop bench on a1a4787 at each corner (schematic with the fitted
 oscillator).
