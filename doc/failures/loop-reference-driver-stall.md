@@ -27,7 +27,9 @@ REF reaches the IP through 1 kΩ from a source with 30 ps edges in the settling,
 amplifier-balance decks (18 ps from 20 to 80 % at REF, with the IP's own REF load). In the
 settling deck DIV comes from the fitted divider through 1 kΩ. The settling run at ff then ran its
 448 ns with no stall and locked at +0.0154 % in 1 618 CPU-s for the job (`signoff sim` of the loop
-bench at ff on a1a4787).
+bench at ff on a1a4787). The whole transistor run at ff ran its 12 REF cycles with the new REF
+driver and no restart (1 179 CPU-s for the run and 1 518 for the job, `signoff sim` of the whole
+bench at ff on the same revision).
 
 The fix is partial. At ss the same revision stalled once at 101.59 ns, 0.28 ns after PHY fell and
 0.41 ns after a DIV fall, so at least one stall lies inside the converter's own switching at the
