@@ -13,6 +13,10 @@ TRIM = 16
 START_BAND = 2
 SETTLE_ERROR = 0.005
 STEP_ERROR = 0.02
+# the converter's slope at lock is taken between periods this far either side of REF's
+SLOPE_STEP = 0.0075
+# a whole run that starts closer to lock than this shows no correction to judge
+LEAST_START_ERROR = 0.005
 RUNAWAY = 0.010
 SETTLE_CYCLES = os.environ.get("CELFVC_SETTLE_CYCLES")
 SETTLE_TIME_CONSTANTS = 2.0
@@ -118,6 +122,41 @@ def bias_ic(state, top, conv):
     return values
 
 
+def ring(corner, state):
+    """Band that holds M*f_ref and its tuning fit, computed once a corner."""
+    nodes = (sorted(bias_nodes(state).items()), state["ic_a"])
+    return shared.computed(corner, "loop_oscillator", lambda: fit_oscillator(corner, state), (MDIV, nodes))
+
+
+def hold_estimate(corner, state):
+    return state["ic_a"] * (1.0 / corner.fref - TAU_GUESS) / (C1 * corner.params["cscale"])
+
+
+def amplifier(corner, state, estimate):
+    levels = {"vbn": state["VBN"], "vbc": state["VBC"], "vpre": state["VPRE"], "cpu_s": 0.0}
+    return shared.computed(corner, "loop_amplifier", lambda: ota.characterise(corner, estimate, levels),
+                           (estimate, levels))
+
+
+def converter(corner, state):
+    """The converter's hold, slope at lock and tau, computed once a corner for every bench."""
+    _, oscillator = ring(corner, state)
+    estimate = hold_estimate(corner, state)
+    nodes = (sorted(bias_nodes(state).items()), state["ic_a"])
+    return shared.computed(corner, "converter",
+                           lambda: characterise_converter(corner, state, oscillator, estimate),
+                           (MDIV, nodes, oscillator, estimate))
+
+
+def print_converter(conv):
+    points = ", ".join(f"{level * 1e3:.2f} mV at {window * 1e9:.4f} ns"
+                       for window, level in zip(conv["windows_s"], conv["levels_v"]))
+    print(f"converter: C1 before a redistribution, mean of each Y phase: {points}")
+    print(f"converter: hold {conv['hold_v']:.4f} V at equal periods, slope at lock {conv['slope'] * 1e-9:.4f} V/ns "
+          f"({conv['gain_v']:.4f} V per unit dT/T), tau {conv['tau_s'] * 1e9:.3f} ns; VX moved "
+          f"{conv['coupling']:.3f} of VY's change over the Y phase at lock ({conv['cpu_s']:.0f} s CPU)")
+
+
 def characterise(corner):
     """Block figures at the corner and the loop model fitted to them."""
     period = 1.0 / corner.fref
@@ -125,33 +164,21 @@ def characterise(corner):
     print(f"bias: VBN {state['VBN']:.4f} V, VBC {state['VBC']:.4f} V, VPRE {state['VPRE']:.4f} V, "
           f"Ic {state['ic_a'] * 1e6:.3f} uA at TRIM {TRIM}, {state['cpu_s']:.0f} s CPU")
 
-    nodes = (sorted(bias_nodes(state).items()), state["ic_a"])
-    band, oscillator = shared.computed(corner, "loop_oscillator", lambda: fit_oscillator(corner, state), (MDIV, nodes))
+    band, oscillator = ring(corner, state)
     print(f"oscillator: band {band}, {oscillator['f0'] / 1e9:.4f} GHz at VCTRL {oscillator['v0']:.4f} V, "
           f"K_vco/f {oscillator['kv1']:.3f} /V (transistor ring, quadratic fit)")
 
-    estimate = state["ic_a"] * (period - TAU_GUESS) / (C1 * corner.params["cscale"])
-    levels = {"vbn": state["VBN"], "vbc": state["VBC"], "vpre": state["VPRE"], "cpu_s": 0.0}
-    amp = shared.computed(corner, "loop_amplifier", lambda: ota.characterise(corner, estimate, levels),
-                          (estimate, levels))
+    estimate = hold_estimate(corner, state)
+    amp = amplifier(corner, state, estimate)
     print(f"ota: gain {20 * np.log10(amp['gain']):.1f} dB, offset {amp['offset_v'] * 1e3:.3f} mV at "
           f"{estimate:.3f} V, gm1/Cc {amp['gm_over_cc']:.4g} /s, zero {amp['zero_hz'] / 1e6:.1f} MHz, "
           f"{amp['cpu_s']:.0f} s CPU")
 
-    conv = shared.computed(corner, "loop_converter", lambda: converter_hold(corner, state, oscillator, estimate),
-                           (MDIV, nodes, oscillator, estimate))
-    print("converter: C1 before each redistribution of the Y phase after the first (mV): "
-          + " ".join(f"{value * 1e3:.2f}" for value in conv["ramps_v"]) + "; their windows (ps): "
-          + " ".join(f"{value * 1e12:.1f}" for value in conv["windows_s"]) + f"; VY {conv['vy_v'] * 1e3:.2f} mV at the end")
-    print(f"converter: C1 {conv['fast_v'] * 1e3:.2f} mV at a period {STEP_ERROR * 100:.0f} % short; slope "
-          f"{conv['slope'] * 1e-9:.4f} V/ns at REF's period and {conv['fast_slope'] * 1e-9:.4f} V/ns there")
-    print(f"converter: hold {conv['hold_v']:.4f} V at equal periods, tau {conv['tau_s'] * 1e9:.3f} ns, "
-          f"gain {conv['gain_v']:.4f} V per unit dT/T over the {STEP_ERROR * 100:.0f} % step, from C1's levels "
-          f"against their windows (two Y phases of the settling deck, {conv['cpu_s']:.0f} s CPU)")
+    conv = converter(corner, state)
+    print_converter(conv)
 
-    # the ramp slope comes from the measured gain and tau from the hold, so the model's hold and
-    # gain are the converter's own
-    slope = conv["gain_v"] / period
+    # tau here is the ramp's intercept, so that the model's hold and slope are the converter's own
+    slope = conv["slope"]
     tau = period - conv["hold_v"] / slope
     c1, c2 = C1 * corner.params["cscale"], C2 * corner.params["cscale"]
     params = model.Params(
@@ -224,23 +251,21 @@ def converter_preset(corner, state, vctrl, hold, top, conv):
 def converter_phase(corner, state, oscillator, estimate, step, name):
     """One Y phase of the settling deck with the oscillator step fast on the fitted curve.
 
-    VY starts from an estimate and is still a few millivolts from its level when the phase ends,
-    and the amplifier moves VCTRL, and so DIV's period, while it closes in. C1's level before
-    each redistribution against the window that charged it gives a line, read at the window of
-    the oscillator's period.
+    VY starts from an estimate and closes in on its level while the amplifier moves VCTRL, and so
+    DIV's period, under it. C1's level before each redistribution depends on its own window alone,
+    so the phase gives the mean window and the mean level of its redistributions after the first,
+    whose ramp starts from the preset state.
     """
-    period = 1.0 / corner.fref
     fit = model.Params(fref=corner.fref, mdiv=MDIV, vdd=corner.vdd, **oscillator)
     vctrl = fit.vctrl_for((1 + step) * MDIV * corner.fref)
-    stop = (PHASE0 / MDIV + model.Params.conversions + 0.5) * period
+    stop = (PHASE0 / MDIV + model.Params.conversions + 0.5) * fit.period
     deck = preset_lines(corner, state, oscillator, vctrl, estimate) + [f".tran 10p {stop:.6e} 0 50p"]
+    waves = ["v(phy)", "v(xconv.vx)", "v(xconv.vy)", "v(xconv.int)", "v(xconv.rdy)", "v(xconv.xfvc.ramp)"]
     # Newton stalls at a DIV edge now and then under trap, as in the settling run; gear goes through
     for option in (TRAN, GEAR_TRAN):
         body = "\n".join(option if line == TRAN else line for line in deck)
         try:
-            run = run_deck(corner, name, body,
-                           save=["v(phy)", "v(xconv.vy)", "v(xconv.int)", "v(xconv.rdy)", "v(xconv.xfvc.ramp)"],
-                           includes=["spice/fll_core.sp"])
+            run = run_deck(corner, name, body, save=waves, includes=["spice/fll_core.sp"])
             break
         except spice.SimulationError as error:
             if option == GEAR_TRAN or "Timestep too small" not in str(error):
@@ -251,41 +276,38 @@ def converter_phase(corner, state, oscillator, estimate, step, name):
     ends = measure.crossings(t, run["v(phy)"], level, edge="fall")
     if ends.size == 0:
         raise measure.MeasurementError(f"the Y phase of {name} did not end")
-    window = period / (1 + step)
-    level_at, slope, windows, ramps = holds.ramp_line(t, run["v(xconv.xfvc.ramp)"], run["v(xconv.rdy)"], level,
-                                                      0.0, ends[0], window)
-    return {"run": run, "ends": ends, "window_s": window, "level_v": level_at, "slope": slope,
-            "windows_s": windows.tolist(), "ramps_v": ramps.tolist(), "cpu_s": run.cpu_s,
-            "vy_v": float(np.interp(ends[0], t, run["v(xconv.vy)"]))}
+    windows, levels = holds.ramp_points(t, run["v(xconv.xfvc.ramp)"], run["v(xconv.rdy)"], level, 0.0, ends[0])
+    moved = {node: float(np.interp(ends[0], t, run[f"v(xconv.{node})"]) - run[f"v(xconv.{node})"][0])
+             for node in ("vx", "vy")}
+    return {"run": run, "ends": ends, "window_s": float(np.mean(windows)), "level_v": float(np.mean(levels)),
+            "cpu_s": run.cpu_s, "moved": moved}
 
 
-def converter_hold(corner, state, oscillator, estimate):
-    """Hold at equal periods, tau and the gain over a step of STEP_ERROR, from two Y phases.
-
-    The gain is the chord of C1's level between REF's period and the period STEP_ERROR fast,
-    which is the step that the whole transistor run takes. At tt it is about 1.2 times the slope
-    that either phase's line gives, so the two phases' levels do not lie on one straight line.
-    """
+def characterise_converter(corner, state, oscillator, estimate):
+    """Hold at equal periods, slope at lock and tau, from Y phases at lock and SLOPE_STEP either side."""
     period = 1.0 / corner.fref
-    equal = converter_phase(corner, state, oscillator, estimate, 0.0, "converter_hold")
-    fast = converter_phase(corner, state, oscillator, estimate, STEP_ERROR, "converter_fast")
+    phases = [converter_phase(corner, state, oscillator, estimate, step, name)
+              for step, name in ((-SLOPE_STEP, "converter_slow"), (0.0, "converter_hold"),
+                                 (SLOPE_STEP, "converter_fast"))]
+    windows = [phase["window_s"] for phase in phases]
+    levels = [phase["level_v"] for phase in phases]
+    hold, slope = holds.lock_slope(windows, levels, period)
+
+    equal = phases[1]
     run, ends = equal["run"], equal["ends"]
     t = run["time"]
-    level = corner.vdd / 2
     # the last redistribution's pulse runs on into the X phase, so only those ending in Y count
-    lows = holds.pulses(t, corner.vdd - run["v(xconv.int)"], level)
+    lows = holds.pulses(t, corner.vdd - run["v(xconv.int)"], corner.vdd / 2)
     lows = lows[lows[:, 1] < ends[0]]
     if lows.shape[0] < model.Params.conversions - 1:
         raise measure.MeasurementError(f"{lows.shape[0]} whole INT pulses in the Y phase, "
                                        f"{model.Params.conversions - 1} expected")
     tau = float(np.mean(np.diff(lows, axis=1)))
-    chord = (equal["level_v"] - fast["level_v"]) / (period - fast["window_s"])
-    if chord <= 0:
-        raise measure.MeasurementError(f"C1's level does not fall with the window ({chord:.4g} V/s)")
-    return {"hold_v": equal["level_v"], "vy_v": equal["vy_v"], "ramps_v": equal["ramps_v"],
-            "windows_s": equal["windows_s"], "slope": equal["slope"], "fast_v": fast["level_v"],
-            "fast_slope": fast["slope"], "tau_s": tau, "tau1_s": tau / 2, "gain_v": chord * period,
-            "cpu_s": equal["cpu_s"] + fast["cpu_s"]}
+    moved = equal["moved"]
+    coupling = moved["vx"] / moved["vy"] if abs(moved["vy"]) > 1e-4 else float("nan")
+    return {"hold_v": hold, "slope": slope, "gain_v": slope * period, "tau_s": tau, "tau1_s": tau / 2,
+            "windows_s": windows, "levels_v": levels, "coupling": coupling,
+            "cpu_s": sum(phase["cpu_s"] for phase in phases)}
 
 
 def settle_cycles(params):
@@ -553,6 +575,31 @@ def initial_error(t, div, level, period):
     return float(period / np.mean(np.diff(edges[:3])) - 1.0)
 
 
+def first_phase(t, phy, div, vx, vy, vctrl, level, settle=0.2e-9):
+    """The first whole Y phase: from DIV's first rising edge, which starts it, to PHY's fall.
+
+    Returns the times of both and the changes of VX, VY and VCTRL between them, with the holds read
+    settle after PHY falls, once the last redistribution is done.
+    """
+    edges = measure.crossings(t, div, level, edge="rise")
+    if edges.size == 0:
+        raise measure.MeasurementError("DIV never rises: the Y phase did not start")
+    begin = float(edges[0])
+    ends = measure.crossings(t, phy, level, edge="fall")
+    ends = ends[ends > begin]
+    if ends.size == 0:
+        raise measure.MeasurementError("PHY never falls: the Y phase did not end within the run")
+    end = float(ends[0])
+    if end + settle > t[-1]:
+        raise measure.MeasurementError("the run stops before the last redistribution of the Y phase settles")
+
+    def change(v, until):
+        return float(np.interp(until, t, v) - np.interp(begin, t, v))
+
+    return {"begin": begin, "end": end, "dvx": change(vx, end + settle), "dvy": change(vy, end + settle),
+            "dvctrl": change(vctrl, end)}
+
+
 def whole_figures(params, run):
     data = run.data
     t = data["time"]
@@ -560,29 +607,34 @@ def whole_figures(params, run):
     counts = measure.count_periods(t, data["v(xdut.xclock.ckd)"], data["v(div)"], vdd / 2)
     f_ckout = measure.frequency(t[t >= POWER_FROM], data["v(ckout)"][t >= POWER_FROM], vdd / 2)
 
-    # the first whole Y phase ends where PHY falls; its DIV edges all lie inside the run
-    ends = measure.crossings(t, data["v(phy)"], vdd / 2, edge="fall")
-    if ends.size == 0:
-        raise measure.MeasurementError("PHY never falls: the Y phase did not end within the run")
-    end = ends[0]
-    vy, vctrl = data["v(xdut.xconv.vy)"], data["v(vctrl)"]
-    dvy = float(np.interp(end + 0.2e-9, t, vy) - vy[0])
-    dvctrl = float(vctrl[-1] - np.interp(end, t, vctrl))
-    return {"counts": counts, "f_ckout": f_ckout, "end": end, "dvy": dvy, "dvctrl": dvctrl,
-            "start_error": initial_error(t, data["v(div)"], vdd / 2, params.period),
-            "ok": measure.response_ok(counts, MDIV, dvctrl, +1),
+    vx, vy, vctrl = data["v(xdut.xconv.vx)"], data["v(xdut.xconv.vy)"], data["v(vctrl)"]
+    phase = first_phase(t, data["v(phy)"], data["v(div)"], vx, vy, vctrl, vdd / 2)
+    dvctrl = float(vctrl[-1] - np.interp(phase["end"], t, vctrl))
+    start_error = initial_error(t, data["v(div)"], vdd / 2, params.period)
+    begin = phase["begin"]
+    return {"counts": counts, "f_ckout": f_ckout, "begin": begin, "end": phase["end"], "dvy": phase["dvy"],
+            "dvx": phase["dvx"], "dvctrl": dvctrl, "start_error": start_error,
+            "vx": float(np.interp(begin, t, vx)), "vy": float(np.interp(begin, t, vy)),
+            "vctrl": float(np.interp(begin, t, vctrl)),
+            "ok": measure.response_ok(counts, MDIV, dvctrl, start_error, least_error=LEAST_START_ERROR),
             "power": measure.power_mw(t, data["i(vip)"], vdd, POWER_FROM, t[-1])}
 
 
-def trajectory(params, run, start):
-    """VCTRL of the run and of the model from the same start at the end of every whole phase."""
-    trace = model.simulate(params, start, ref_cycles=run["time"][-1] / params.period)
-    ends = np.nonzero(trace.step == params.conversions)[0]
-    if ends.size == 0:
-        raise measure.MeasurementError("no whole phase ends within the run")
+def trajectory(run, begin, model_run, model_begin, vdd):
+    """VCTRL's change since the Y phase began, in the run and in the model, at the model's phase ends.
+
+    Times count from the Y phase's first DIV edge in each.
+    """
     t, vctrl = run["time"], run["v(vctrl)"]
-    return [(float(trace.time[index]), float(np.interp(trace.time[index], t, vctrl)), float(trace.vctrl[index]))
-            for index in ends]
+    times, levels = model_run["time"], model_run["v(vctrl)"]
+    phy = model_run["v(phy)"]
+    ends = np.sort(np.concatenate([measure.crossings(times, phy, vdd / 2, edge) for edge in ("rise", "fall")]))
+    ends = ends[(ends > model_begin) & (ends - model_begin <= t[-1] - begin)]
+    if ends.size == 0:
+        raise measure.MeasurementError("no phase of the model ends within the run")
+    start, model_start = np.interp(begin, t, vctrl), np.interp(model_begin, times, levels)
+    return [(float(when - model_begin), float(np.interp(when - model_begin + begin, t, vctrl) - start),
+             float(np.interp(when, times, levels) - model_start)) for when in ends]
 
 
 def write_lock_csv(folder, run, clock, clock_period, holds, step, level):
@@ -602,23 +654,34 @@ def write_lock_csv(folder, run, clock, clock_period, holds, step, level):
 
 
 def whole(corner):
+    # imported here because the model bench takes its converter and amplifier from this one
+    from benches import model as model_bench
+
     params, band, state = characterise(corner)
+    fit = model_bench.characterise(corner)
     run = whole_run(corner, params, band, state)
     figures = whole_figures(params, run)
     write_lock_csv(corner.folder, run, "v(ckout)", 1 / (MDIV * params.fref), "xdut.xconv.", 0.1e-9,
                    params.vdd / 2)
-    # the model starts at the error that the ring in the core runs at, which at ff is 0.4 % below
-    # the 2 % that the band run's fit gives at the preset VCTRL
-    start = model.stepped_start(params, figures["start_error"], phy=1)
-    predicted = model.first_correction(params, start)
-    print(f"whole transistor run: the first two DIV periods give {figures['start_error'] * 100:+.3f} %, where the "
-          f"fitted curve gives {STEP_ERROR * 100:+.0f} % at the preset VCTRL; the model starts there")
     counts = " ".join(str(int(count)) for count in figures["counts"])
     print(f"whole transistor run: {run.cpu_s:.0f} s CPU, CKOUT {figures['f_ckout'] / 1e9:.4f} GHz, "
           f"DIV counts {counts} (expected {MDIV})")
-    print(f"whole transistor run: the Y phase ends at {figures['end'] * 1e9:.2f} ns, VY moved "
-          f"{figures['dvy'] * 1e3:+.3f} mV (model {predicted['dvy'] * 1e3:+.3f} mV), VCTRL then moved "
-          f"{figures['dvctrl'] * 1e3:+.3f} mV by the end")
+    print(f"whole transistor run: the first two DIV periods give {figures['start_error'] * 100:+.3f} %, where the "
+          f"fitted curve gives {STEP_ERROR * 100:+.0f} % at the preset VCTRL; the Y phase starts at DIV's edge at "
+          f"{figures['begin'] * 1e9:.3f} ns and ends at {figures['end'] * 1e9:.2f} ns")
+
+    # the model bench's deck and figures, started where the run starts
+    start = {"error": figures["start_error"], "vx": figures["vx"], "vy": figures["vy"],
+             "div_edge": figures["begin"], "ref_rise": reference_delay(corner) + 0.5 * params.period}
+    held, vctrl = model_bench.held_run(fit, band, start, run["time"][-1])
+    data = held.data
+    predicted = first_phase(data["time"], data["v(phy)"], data["v(div)"], data["v(vx)"], data["v(vy)"],
+                            data["v(vctrl)"], params.vdd / 2)
+    print(f"model from the run's state: the Y phase from {predicted['begin'] * 1e9:.3f} to {predicted['end'] * 1e9:.2f} ns, "
+          f"VCTRL {vctrl:.4f} V against {figures['vctrl']:.4f} V in the run")
+    print(f"whole transistor run: over the Y phase VY moved {figures['dvy'] * 1e3:+.3f} mV (model "
+          f"{predicted['dvy'] * 1e3:+.3f} mV) and VX {figures['dvx'] * 1e3:+.3f} mV (model {predicted['dvx'] * 1e3:+.3f} mV); "
+          f"VCTRL then moved {figures['dvctrl'] * 1e3:+.3f} mV by the end")
     t = run["time"]
     for node in ("vbc", "vbn"):
         means = currents.period_means(t, run[f"v(xdut.{node})"], params.period, 0.0, t[-1])
@@ -628,9 +691,9 @@ def whole(corner):
     print(f"power_mw = {figures['power']:.4f}")
     print(f"power_mw: every transistor block with the oscillator at {figures['f_ckout'] / 1e9:.3f} GHz, "
           "the logic not included")
-    for when, transistor, behavioural in trajectory(params, run, start):
-        print(f"whole transistor run: VCTRL at {when * 1e9:.2f} ns {transistor * 1e3:.3f} mV, model from the same "
-              f"start {behavioural * 1e3:.3f} mV ({(transistor - behavioural) * 1e3:+.3f} mV)")
+    for when, transistor, behavioural in trajectory(run, figures["begin"], data, predicted["begin"], params.vdd):
+        print(f"whole transistor run: VCTRL moved {transistor * 1e3:+.3f} mV {when * 1e9:.2f} ns into the Y phase, "
+              f"the model {behavioural * 1e3:+.3f} mV ({(transistor - behavioural) * 1e3:+.3f} mV)")
     print(f"agreement_pct = {measure.agreement_pct(figures['dvy'], predicted['dvy']):.2f}")
 
 

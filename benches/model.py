@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import bias, divider, loop, ota, vco
-from celfvc import counting, dynamics, holds, measure, model, spice, tuning
+from celfvc import counting, dynamics, measure, model, shared, spice, tuning
 
 DECKS = Path(__file__).resolve().parent
 SOURCES = [DECKS / "model_logic.sv", spice.ROOT / "rtl/fll_ctrl.sv"]
@@ -21,11 +21,6 @@ FITTED_TRIM = 16
 C1 = loop.C1
 C2 = loop.C2
 
-# converter run: a preset Y phase of the settling deck, long enough for three redistributions.
-# Newton now and then stalls at a REF edge in the kit inverters, and a stalled run is repeated
-# with a smaller step limit.
-CONVERTER_UPDATES = 3
-CONVERTER_STEP_LIMITS = ("50p", "20p", "10p")
 # divider delay: one DIV period at 4 GHz and M = 16 after the reset's release
 DIVIDER_FREQUENCY = 4.0e9
 DIVIDER_RATIO = 16
@@ -36,6 +31,8 @@ HOLD_FULL_SCALE = 1.0
 PRESET_SIEMENS = 0.2e-3
 GRID = 1e-9
 MAX_STEP = 1e-9
+HELD_GRID = 10e-12
+HELD_STEP = 50e-12
 # a cold start may take COLD_CYCLES REF cycles, enough for the band search, four trim passes of
 # at most 12 600 cycles and the relock; M is written RELOCK_WAIT after cal_done, and the relock
 # run goes on for RELOCK_RUN after the write
@@ -86,11 +83,16 @@ class Fit:
 
     @property
     def slope(self):
-        """Ramp slope at FITTED_TRIM, from the converter's hold and tau."""
-        return self.converter["hold_v"] / (self.period - self.converter["tau_s"])
+        """Ramp slope at FITTED_TRIM: the converter's small-signal slope at lock."""
+        return self.converter["slope"]
+
+    @property
+    def intercept(self):
+        """Window at which the ramp, straight at the slope through the hold, starts."""
+        return self.period - self.converter["hold_v"] / self.slope
 
     def hold(self, trim):
-        return self.slope * trim / FITTED_TRIM * (self.period - self.converter["tau_s"])
+        return self.converter["hold_v"] * trim / FITTED_TRIM
 
     def curve(self, band):
         points = sorted((v, f) for b, v, f in self.table if b == band)
@@ -132,7 +134,7 @@ class Fit:
         ich = self.slope * self.c1 * trim / FITTED_TRIM
         return model.Params(
             fref=self.corner.fref, mdiv=ratio, vdd=self.corner.vdd, c1=self.c1, c2=self.c2,
-            ich=ich, ramp_gain=1.0, tau=self.converter["tau_s"], tau1=self.converter["tau_s"] / 2,
+            ich=ich, ramp_gain=1.0, tau=self.intercept, tau1=self.converter["tau_s"] / 2,
             ramp_limit=self.corner.vdd, gm_over_cc=self.amplifier["gm_over_cc"],
             offset=self.amplifier["offset_v"], dc_gain=self.amplifier["gain"],
             f0=a0, v0=v0, kv1=a1 / a0, kv2=a2 / a0)
@@ -156,51 +158,18 @@ def settled_bias(corner):
 
 
 def band_table(corner, state):
-    rows, _ = vco.tuning_table(corner, BANDS, POINTS, initial=loop.vco_initial(state))
+    nodes = sorted(loop.bias_nodes(state).items())
+    rows, _ = shared.computed(corner, "model_bands",
+                              lambda: vco.tuning_table(corner, BANDS, POINTS, initial=loop.vco_initial(state)),
+                              (nodes, state["ic_a"]))
     return rows
 
 
-def amplifier(corner, state, hold):
-    levels = {"vbn": state["VBN"], "vbc": state["VBC"], "vpre": state["VPRE"], "cpu_s": 0.0}
-    return ota.characterise(corner, hold, levels)
-
-
-def converter(corner, state, table, estimate):
-    """Hold at equal periods and tau from a preset Y phase of the transistor converter side.
-
-    The hold is the limit of the geometric approach over the last three redistributions.
-    """
-    period = 1.0 / corner.fref
-    target = loop.MDIV * corner.fref
-    band, vctrl, _ = tuning.locate(table, target)
-    points = sorted((v, f) for b, v, f in table if b == band)
-    volts = np.array([v for v, _ in points]) - vctrl
-    a2, a1, a0 = np.polyfit(volts, [f for _, f in points], 2)
-    oscillator = {"f0": a0, "v0": vctrl, "kv1": a1 / a0, "kv2": a2 / a0}
-    stop = (loop.PHASE0 / loop.MDIV + CONVERTER_UPDATES + 0.5) * period
-    lines = loop.preset_lines(corner, state, oscillator, vctrl, estimate)
-    for limit in CONVERTER_STEP_LIMITS:
-        try:
-            run = spice.run(corner, "model_converter", "\n".join(lines + [f".tran 10p {stop:.6e} 0 {limit}"]),
-                            save=["v(xconv.vy)", "v(xconv.int)"], includes=["spice/fll_core.sp"])
-            break
-        except spice.SimulationError:
-            stalled = "Timestep too small" in (corner.folder / "model_converter.log").read_text()
-            if not stalled or limit == CONVERTER_STEP_LIMITS[-1]:
-                raise
-            print(f"converter: Newton stalled at a step limit of {limit}, repeating with a smaller one")
-    t = run["time"]
-    lows = holds.pulses(t, corner.vdd - run["v(xconv.int)"], corner.vdd / 2)
-    if lows.shape[0] < 3:
-        raise measure.MeasurementError(f"{lows.shape[0]} whole INT pulses in the converter run, 3 needed")
-    values = [holds.value_at(t, run["v(xconv.vy)"], end + 50e-12) for end in lows[:, 1]]
-    tau = float(np.mean(lows[:, 1] - lows[:, 0]))
-    hold = dynamics.geometric_limit(values[-3:])
-    return {"hold_v": hold, "tau_s": tau, "gain_v": hold * period / (period - tau), "band": band,
-            "updates": values}
-
-
 def divider_delay(corner):
+    return shared.computed(corner, "model_divider", lambda: chain_delay(corner), ())
+
+
+def chain_delay(corner):
     _, edges = divider.run_chain(corner, DIVIDER_FREQUENCY, DIVIDER_RATIO, 1)
     if edges["div"].size == 0:
         raise measure.MeasurementError("the divider gave no DIV edge at 4 GHz")
@@ -218,19 +187,16 @@ def characterise(corner):
         freqs = [f for b, _, f in table if b == band]
         print(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in freqs) + " GHz")
 
-    period = 1.0 / corner.fref
-    estimate = state["ic_a"] * (period - loop.TAU_GUESS) / (C1 * corner.params["cscale"])
+    estimate = loop.hold_estimate(corner, state)
     amp = block("amplifier (DC and AC at 0.30 and 0.55 V common mode, ota bench runs)",
-                amplifier, corner, state, estimate)
+                loop.amplifier, corner, state, estimate)
     print(f"amplifier: gain {20 * math.log10(amp['gain']):.1f} dB, offset {amp['offset_v'] * 1e3:.3f} mV, "
           f"gm1/Cc {amp['gm_over_cc']:.4g} /s, zero {amp['zero_hz'] / 1e6:.1f} MHz, "
           f"output {amp['out_low_v']:.3f} to {amp['out_high_v']:.3f} V at a hold of {estimate:.3f} V")
 
-    conv = block(f"converter ({CONVERTER_UPDATES} Y redistributions of the settling deck at lock)",
-                 converter, corner, state, table, estimate)
-    print(f"converter: hold {conv['hold_v']:.4f} V at equal periods (extrapolated from "
-          + " ".join(f"{value:.4f}" for value in conv["updates"]) + f" V), tau {conv['tau_s'] * 1e9:.3f} ns, "
-          f"gain {conv['gain_v']:.4f} V per unit dT/T")
+    conv = block("converter (Y phases of the settling deck either side of lock and at it, the loop benches' "
+                 "characterisation)", loop.converter, corner, state)
+    loop.print_converter(conv)
 
     delay = block("divider (CK to DIV at 4 GHz, M = 16, divider bench chain)", divider_delay, corner)
     print(f"divider: delay {delay * 1e12:.1f} ps")
@@ -247,14 +213,16 @@ def named_bits(prefix, value, width):
     return {f"{prefix}{index}": bit for index, bit in zip(reversed(range(width)), bits(value, width))}
 
 
-def compile_logic(fit, top, sources, start_trim):
+def compile_logic(fit, top, sources, start_trim, extra=None):
     """Icarus image of the digital part in the run folder, with the converter's figures."""
     corner = fit.corner
     image = corner.folder / f"{top}.vvp"
     image.unlink(missing_ok=True)
-    values = {"SLOPE": fit.slope / FITTED_TRIM, "TAU": fit.converter["tau_s"],
+    # the ramp starts at the intercept rather than at tau, so that the slope at lock and the hold
+    # are both the converter's own
+    values = {"SLOPE": fit.slope / FITTED_TRIM, "TAU": fit.intercept,
               "SHARE": fit.c1 / (fit.c1 + fit.c2), "LIMIT": corner.vdd, "HOLD": fit.hold(start_trim),
-              "FULL": HOLD_FULL_SCALE}
+              "FULL": HOLD_FULL_SCALE, **(extra or {})}
     command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
     command += [f"-P{top}.{name}={value:.9g}" for name, value in values.items()]
     command += [str(path) for path in sources]
@@ -275,7 +243,8 @@ def loop_params(fit):
               "gpre": PRESET_SIEMENS, "vpre": fit.state["VPRE"],
               "gm": amp["gm_over_cc"], "offset": amp["offset_v"], "dcgain": amp["gain"],
               "vmid": ota.OUT_HELD, "outlow": amp["out_low_v"], "outhigh": amp["out_high_v"],
-              "zerogain": amp["gm_over_cc"] / (2 * math.pi * amp["zero_hz"])}
+              "zerogain": amp["gm_over_cc"] / (2 * math.pi * amp["zero_hz"]),
+              "refphase": 180, "divphase": 180}
     for band in BANDS:
         volts, freqs = fit.curve(band)
         for name, freq in zip(("flow", "fmid", "fhigh"), freqs):
@@ -310,6 +279,46 @@ def behavioural_run(fit, name, values, stop, start_trim, halt=None, after=0.0):
     if rises.size == 0 or t[-1] - rises[-1] > STALL_CYCLES / corner.fref:
         raise measure.MeasurementError(f"{name}: the converter stopped converting before the end")
     return run
+
+
+def held_run(fit, band, start, stop, name="model_held"):
+    """The behavioural loop with the codes held at band, TRIM 16 and M = 16 and no logic acting.
+
+    start holds the transistor run's own state: error (the oscillator's starting frequency error),
+    vx and vy (the holds), div_edge (the DIV edge that starts the Y phase) and ref_rise (REF's first
+    rising edge). The converter starts inside that Y phase, and VCTRL where the band's fitted curve
+    gives the error.
+    """
+    corner = fit.corner
+    ratio = loop.MDIV
+    target = (1 + start["error"]) * ratio * corner.fref
+    vctrl = fit.lock_vctrl(band, target)
+    amp = fit.amplifier
+    zerogain = amp["gm_over_cc"] / (2 * math.pi * amp["zero_hz"])
+    div_period = ratio / target
+    values = {**loop_params(fit), "divphase": edge_phase(start["div_edge"] - fit.delay, div_period),
+              "refphase": edge_phase(start["ref_rise"], fit.period)}
+    values.update(named_bits("b", band, 3))
+    values.update(named_bits("t", FITTED_TRIM, 5))
+    values.update(named_bits("p", ratio // 2, 4))
+    values["s"] = ratio % 2
+    compile_logic(fit, "model_hold", SOURCES[:1], FITTED_TRIM,
+                          {"HOLD": start["vx"], "HOLD_Y": start["vy"], "TRIM": FITTED_TRIM, "START_Y": 1})
+    lines = [f".param {key}={value:.9g}" for key, value in values.items()]
+    lines += [f".include {DECKS / 'model_loop.sp'}", f".include {DECKS / 'model_hold.sp'}"]
+    # the zero's proportional path moves VCTRL off the integrator by the offset
+    lines += ic_lines({"vi": vctrl + zerogain * amp["offset_v"]})
+    lines += [".option method=trap chgtol=1e-17", f".tran {HELD_GRID:.3e} {stop:.6e} 0 {HELD_STEP:.3e}"]
+    save = ["v(vctrl)", "v(phase)", "v(freq)", "v(vx)", "v(vy)", "v(phy)", "v(div)", "v(ntrim)", "v(mdiv)"]
+    run = run_deck(corner, name, "\n".join(lines), save, stop)
+    print(f"{name}: {run.data['time'][-1] * 1e9:.1f} ns in {run.cpu_s:.1f} s CPU, band {band}, VCTRL "
+          f"{vctrl:.4f} V on the fitted curve for {start['error'] * 100:+.3f} %")
+    return run, vctrl
+
+
+def edge_phase(when, period):
+    """init_phase of a d_osc whose first rising edge comes at when (modulo the period)."""
+    return (180.0 - 360.0 * (when / period % 1.0)) % 360.0
 
 
 def run_deck(corner, name, body, save, stop, halt=None, after=0.0):

@@ -14,7 +14,9 @@ module model_converter #(
     parameter real SHARE = 0.545,
     parameter real LIMIT = 0.7,
     parameter real HOLD = 0.4,
-    parameter real FULL = 1.0
+    parameter real HOLD_Y = HOLD,
+    parameter real FULL = 1.0,
+    parameter bit START_Y = 1'b0
 ) (
     input  logic        ref_clk,
     input  logic        div,
@@ -53,13 +55,14 @@ module model_converter #(
         count = 0;
         waited = 0;
         vx = HOLD;
-        vy = HOLD;
+        vy = HOLD_Y;
         started = 0.0;
         ramp = 0.0;
     end
 
     // codes set at time zero do not reach the deck, so they leave when the core is enabled
     always @(posedge en) begin
+        phy = START_Y;
         vx_code = code(vx);
         vy_code = code(vy);
     end
@@ -170,6 +173,39 @@ module model_logic #(
     ) converter (
         .ref_clk, .div, .en(en_core), .shared, .emptied, .trim, .step, .step_y, .phy, .act,
         .vx_code, .vy_code
+    );
+
+endmodule
+
+// the converter alone with fll_ctrl's codes held, for a run that starts inside a phase
+module model_hold #(
+    parameter real SLOPE = 2.0e6,
+    parameter real TAU = 600e-12,
+    parameter real SHARE = 0.545,
+    parameter real LIMIT = 0.7,
+    parameter real HOLD = 0.4,
+    parameter real HOLD_Y = 0.4,
+    parameter real FULL = 1.0,
+    parameter integer TRIM = 16,
+    parameter bit START_Y = 1'b1
+) (
+    input  logic        ref_clk,
+    input  logic        en,
+    input  logic        div,
+    input  logic        shared,
+    input  logic        emptied,
+    output logic        phy,
+    output logic        act,
+    output logic [15:0] vx_code,
+    output logic [15:0] vy_code
+);
+
+    model_converter #(
+        .SLOPE(SLOPE), .TAU(TAU), .SHARE(SHARE), .LIMIT(LIMIT), .HOLD(HOLD), .HOLD_Y(HOLD_Y),
+        .FULL(FULL), .START_Y(START_Y)
+    ) converter (
+        .ref_clk, .div, .en, .shared, .emptied, .trim(5'(TRIM)), .step(1'b0), .step_y(1'b0), .phy,
+        .act, .vx_code, .vy_code
     );
 
 endmodule

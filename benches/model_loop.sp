@@ -4,12 +4,12 @@
 
 vip vdd 0 {vdd}
 
-* The reference is a digital clock rising at half a period. An analog copy would add time
-* points at every edge and buys nothing in a behavioural loop.
+* The reference is a digital clock. An analog copy would add time points at every edge and buys
+* nothing in a behavioural loop. d_osc rises where its phase passes 180 degrees, so refphase 180
+* gives the first rising edge one period in.
 vfref reflevel 0 0
 aref reflevel dref reference
-.model reference d_osc cntl_array=[-1 1] freq_array=[{fref} {fref}] duty_cycle=0.5 init_phase=180
-+ rise_delay=10p fall_delay=10p
+.model reference d_osc cntl_array=[-1 1] freq_array=[{fref} {fref}] duty_cycle=0.5 init_phase={refphase}
 
 * window comparator on VCTRL
 bvch vch 0 v={vdd}*(0.5+0.5*tanh((v(vctrl)-{vwhigh})/2m))
@@ -60,6 +60,8 @@ nosc vctrl encore b2 b1 b0 mdiv divrate phase freq 0 osc
 + flow0={flow0} flow1={flow1} flow2={flow2} flow3={flow3} flow4={flow4} flow5={flow5} flow6={flow6} flow7={flow7}
 + fmid0={fmid0} fmid1={fmid1} fmid2={fmid2} fmid3={fmid3} fmid4={fmid4} fmid5={fmid5} fmid6={fmid6} fmid7={fmid7}
 + fhigh0={fhigh0} fhigh1={fhigh1} fhigh2={fhigh2} fhigh3={fhigh3} fhigh4={fhigh4} fhigh5={fhigh5} fhigh6={fhigh6} fhigh7={fhigh7}
-adivider divrate ddiv divider
-.model divider d_osc cntl_array=[0 1] freq_array=[1e3 1e9] duty_cycle=0.5 init_phase=180
-+ rise_delay={divdelay} fall_delay={divdelay}
+* d_osc takes no notice of its rise and fall delays, so the divider's delay is a buffer after it
+adivider divrate dcount divider
+.model divider d_osc cntl_array=[0 1] freq_array=[1e3 1e9] duty_cycle=0.5 init_phase={divphase}
+adivdelay dcount ddiv divdelay
+.model divdelay d_buffer rise_delay={divdelay} fall_delay={divdelay}

@@ -140,21 +140,38 @@ def ramp_ends(t, ramp, redistribute, level, begin, end, guard=20e-12):
     return np.array([value_at(t, ramp, start - guard) for start in starts])
 
 
-def ramp_line(t, ramp, redistribute, level, begin, end, period, spread=3e-12):
-    """C1's last level at the REF period and its slope against the window, from one phase.
+def ramp_points(t, ramp, redistribute, level, begin, end):
+    """Window and C1's level before each redistribution that starts between begin and end.
 
-    The window of a redistribution is the time since the one before, so the first in the phase,
-    whose ramp starts from the preset state, gives none. A straight line through the rest gives
-    the level at a window of exactly period and the slope dV/dT, which is the converter's own
-    small-signal gain. The windows must spread by spread at least, or the slope is not defined.
+    The window of a redistribution is the time since the one before, so the first, whose ramp
+    starts from the preset state, gives none. Needs three redistributions.
     """
     starts = crossings(t, redistribute, level, "rise")
     starts = starts[(starts > begin) & (starts < end)]
-    if starts.size < 4:
-        raise MeasurementError(f"{starts.size} redistributions in the phase, 4 needed for a line")
-    windows = np.diff(starts)
+    if starts.size < 3:
+        raise MeasurementError(f"{starts.size} redistributions in the phase, 3 needed")
     levels = ramp_ends(t, ramp, redistribute, level, starts[0], end)
-    if np.ptp(windows) < spread:
-        raise MeasurementError(f"the windows spread by {np.ptp(windows) * 1e12:.2f} ps, too little for a slope")
-    slope, hold = np.polyfit(windows - period, levels, 1)
-    return float(hold), float(slope), windows, levels
+    return np.diff(starts), levels
+
+
+def lock_slope(windows, levels, period):
+    """C1's level at a window of period and its slope dV/dT there, from phases either side of it.
+
+    The slope is the chord between the shortest and the longest window. The level is read along
+    that slope from the phase whose window lies nearest period, which must lie inside the chord.
+    """
+    windows = np.asarray(windows, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if windows.ndim != 1 or windows.shape != levels.shape or windows.size < 2:
+        raise MeasurementError("two or more windows, each with its level, are needed")
+    if not (np.all(np.isfinite(windows)) and np.all(np.isfinite(levels)) and np.isfinite(period)):
+        raise MeasurementError("a window or a level is not finite")
+    short, long = np.argmin(windows), np.argmax(windows)
+    if not windows[short] < period < windows[long]:
+        raise MeasurementError(f"the windows ({windows.min() * 1e9:.4f} to {windows.max() * 1e9:.4f} ns) "
+                               f"do not lie either side of {period * 1e9:.4f} ns")
+    slope = (levels[long] - levels[short]) / (windows[long] - windows[short])
+    if slope <= 0:
+        raise MeasurementError(f"C1's level does not rise with the window ({slope:.4g} V/s)")
+    nearest = np.argmin(np.abs(windows - period))
+    return float(levels[nearest] + slope * (period - windows[nearest])), float(slope)

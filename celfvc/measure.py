@@ -206,15 +206,17 @@ def lock_verdict(errors_pct, limit_pct=0.5, drift_limit_pct=0.05, tail=4):
     return locked, settled, drift, last
 
 
-def response_ok(counts, mdiv, dvctrl, error_sign, least_v=0.1e-3):
+def response_ok(counts, mdiv, dvctrl, start_error, least_v=0.1e-3, least_error=0.005):
     """Whole-run response: every whole DIV period counts mdiv and VCTRL moves against the error.
 
-    error_sign is +1 for an oscillator that starts fast, so VCTRL must fall by at least least_v.
+    start_error is the oscillator's measured fractional error at the start, positive for fast, so
+    a fast start must pull VCTRL down by at least least_v and a slow one push it up. A start within
+    least_error of lock sets no sign to judge and fails.
     """
     counts = np.asarray(counts)
-    _finite("response_ok", counts, dvctrl)
+    _finite("response_ok", counts, dvctrl, start_error)
     if counts.ndim != 1 or counts.size == 0:
         raise MeasurementError("no whole DIV period to count")
-    if error_sign not in (1, -1):
-        raise MeasurementError("error_sign must be +1 or -1")
-    return bool(np.all(counts == mdiv) and -error_sign * dvctrl >= least_v)
+    if abs(start_error) < least_error:
+        raise MeasurementError(f"the run starts {start_error * 100:+.3f} % from lock, too close to judge a sign")
+    return bool(np.all(counts == mdiv) and -np.sign(start_error) * dvctrl >= least_v)

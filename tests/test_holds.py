@@ -211,30 +211,51 @@ def windowed_ramp(windows, hold=0.390, slope=0.1e9, period=4e-9, first=0.300):
     return t, ramp, rd
 
 
-def test_ramp_line_gives_the_hold_at_the_period_and_the_slope():
-    windows = np.array([4.010, 4.006, 4.002, 3.998, 3.994, 3.990]) * 1e-9
+def test_ramp_points_pair_each_level_with_its_window():
+    windows = np.array([4.010, 4.006, 4.002, 3.998]) * 1e-9
     t, ramp, rd = windowed_ramp(windows)
-    hold, slope, found, levels = holds.ramp_line(t, ramp, rd, 0.35, 0.0, t[-1], 4e-9)
-    assert hold == pytest.approx(0.390, abs=2e-5)
-    assert slope == pytest.approx(0.1e9, rel=0.01)
+    found, levels = holds.ramp_points(t, ramp, rd, 0.35, 0.0, t[-1])
     assert found == pytest.approx(windows, abs=2e-12)
+    assert levels == pytest.approx(0.390 + 0.1e9 * (windows - 4e-9), abs=1e-6)
 
 
-def test_ramp_line_with_windows_growing():
-    windows = np.array([3.990, 3.994, 3.998, 4.002, 4.006, 4.010]) * 1e-9
-    t, ramp, rd = windowed_ramp(windows, hold=0.327, slope=0.2e9)
-    hold, slope, _, _ = holds.ramp_line(t, ramp, rd, 0.35, 0.0, t[-1], 4e-9)
-    assert hold == pytest.approx(0.327, abs=2e-5)
-    assert slope == pytest.approx(0.2e9, rel=0.01)
-
-
-def test_ramp_line_needs_a_spread_of_windows():
-    t, ramp, rd = windowed_ramp(np.full(6, 4.0e-9))
+def test_ramp_points_need_three_redistributions():
+    t, ramp, rd = windowed_ramp(np.array([4.01]) * 1e-9)
     with pytest.raises(MeasurementError):
-        holds.ramp_line(t, ramp, rd, 0.35, 0.0, t[-1], 4e-9)
+        holds.ramp_points(t, ramp, rd, 0.35, 0.0, t[-1])
 
 
-def test_ramp_line_needs_four_redistributions():
-    t, ramp, rd = windowed_ramp(np.array([4.0, 4.01]) * 1e-9)
+def test_lock_slope_reads_the_hold_at_the_period():
+    period = 4e-9
+    windows = [period / 0.9925, period, period / 1.0075]
+    levels = [0.390 + 0.1e9 * (window - period) for window in windows]
+    hold, slope = holds.lock_slope(windows, levels, period)
+    assert hold == pytest.approx(0.390, abs=1e-9)
+    assert slope == pytest.approx(0.1e9, rel=1e-9)
+    # phases in the other order, and a middle phase off the period
+    windows = [4.03e-9, 3.97e-9, 4.004e-9]
+    levels = [0.327 + 0.2e9 * (window - period) for window in windows]
+    hold, slope = holds.lock_slope(windows, levels, period)
+    assert hold == pytest.approx(0.327, abs=1e-9)
+    assert slope == pytest.approx(0.2e9, rel=1e-9)
+
+
+def test_lock_slope_takes_the_chord_of_a_curved_level():
+    period = 4e-9
+    windows = np.array([3.97e-9, 4.0e-9, 4.03e-9])
+    levels = 0.390 + 0.1e9 * (windows - period) - 1e16 * (windows - period) ** 2
+    hold, slope = holds.lock_slope(windows, levels, period)
+    assert hold == pytest.approx(0.390, abs=1e-9)
+    assert slope == pytest.approx(0.1e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("windows, levels", [
+    ([4.01e-9, 4.03e-9], [0.391, 0.393]),
+    ([3.97e-9, 4.03e-9], [0.393, 0.387]),
+    ([3.97e-9, 4.03e-9], [0.387]),
+    ([3.97e-9, float("nan")], [0.387, 0.393]),
+    ([], []),
+])
+def test_lock_slope_rejects_phases_it_cannot_read(windows, levels):
     with pytest.raises(MeasurementError):
-        holds.ramp_line(t, ramp, rd, 0.35, 0.0, t[-1], 4e-9)
+        holds.lock_slope(windows, levels, 4e-9)

@@ -122,25 +122,72 @@ def test_a_stall_after_the_operating_point_is_not_repeated(tmp_path, monkeypatch
     assert len(runner.bodies) == 1
 
 
-def test_trajectory_reads_vctrl_at_the_models_phase_ends():
-    params = model.Params(f0=4.0e9, v0=0.35, kv1=1.0, kv2=0.0, mdiv=16, fref=250e6)
-    start = model.stepped_start(params, 0.02, phy=1)
-    trace = model.simulate(params, start, ref_cycles=48)
-    t = np.linspace(0.0, 48 * params.period, 4801)
-    offset = 1e-3
-    run = Result(name="whole", data={"time": t, "v(vctrl)": np.interp(t, trace.time, trace.vctrl) + offset})
-    rows = loop.trajectory(params, run, start)
-    assert len(rows) >= 4
-    for when, transistor, behavioural in rows:
-        assert transistor - behavioural == pytest.approx(offset, abs=2e-5)
-    assert rows[1][0] > rows[0][0]
+def phase_waves(begin, end, t):
+    """DIV rising at begin and every 4 ns, PHY high until end, VY stepping down 1 mV a DIV period
+    with VX following a quarter of it, and VCTRL falling 0.1 mV a nanosecond after end."""
+    div = np.where(((t - begin) % 4e-9 < 2e-9) & (t >= begin), 0.7, 0.0)
+    phy = np.where(t < end, 0.7, 0.0)
+    steps = np.clip(np.floor((t - begin) / 4e-9), 0, 8)
+    vy = 0.40 - 1e-3 * steps
+    vx = 0.40 - 0.25e-3 * steps
+    vctrl = 0.35 - 0.1e6 * np.clip(t - end, 0, None)
+    return div, phy, vx, vy, vctrl
 
 
-def test_trajectory_needs_the_control_voltage():
-    params = model.Params(f0=4.0e9, v0=0.35, kv1=1.0, kv2=0.0, mdiv=16, fref=250e6)
-    start = model.stepped_start(params, 0.02, phy=1)
+def test_first_phase_runs_from_the_first_div_edge_to_phy_falling():
+    t = np.linspace(0.0, 48e-9, 48001)
+    div, phy, vx, vy, vctrl = phase_waves(3e-9, 35.1e-9, t)
+    phase = loop.first_phase(t, phy, div, vx, vy, vctrl, 0.35)
+    assert phase["begin"] == pytest.approx(3e-9, abs=2e-12)
+    assert phase["end"] == pytest.approx(35.1e-9, abs=2e-12)
+    assert phase["dvy"] == pytest.approx(-8e-3, abs=1e-6)
+    assert phase["dvx"] == pytest.approx(-2e-3, abs=1e-6)
+    assert phase["dvctrl"] == pytest.approx(0.0, abs=1e-7)
+
+
+def test_first_phase_needs_its_start_and_its_end():
+    t = np.linspace(0.0, 48e-9, 4801)
+    div, phy, vx, vy, vctrl = phase_waves(3e-9, 35.1e-9, t)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.first_phase(t, phy, np.zeros_like(t), vx, vy, vctrl, 0.35)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.first_phase(t, np.full_like(t, 0.7), div, vx, vy, vctrl, 0.35)
+    # PHY falling before DIV's first edge belongs to no Y phase of the run
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.first_phase(t, np.where(t < 2e-9, 0.7, 0.0), div, vx, vy, vctrl, 0.35)
+
+
+def test_trajectory_aligns_both_runs_on_their_y_phase():
+    t = np.linspace(0.0, 48e-9, 4801)
+    div, phy, vx, vy, vctrl = phase_waves(3e-9, 35.1e-9, t)
+    run = {"time": t, "v(vctrl)": vctrl}
+    # the model starts its Y phase 1 ns later and falls twice as fast
+    model_t = np.linspace(0.0, 49e-9, 4901)
+    _, model_phy, _, _, model_vctrl = phase_waves(4e-9, 36.1e-9, model_t)
+    model_vctrl = 0.35 + 2 * (model_vctrl - 0.35)
+    model_run = {"time": model_t, "v(vctrl)": model_vctrl, "v(phy)": model_phy}
+    rows = loop.trajectory(run, 3e-9, model_run, 4e-9, 0.7)
+    assert len(rows) == 1
+    when, transistor, behavioural = rows[0]
+    assert when == pytest.approx(32.1e-9, abs=2e-11)
+    assert transistor == pytest.approx(0.0, abs=1e-9)
+    # a later end of the model's phase reads both at the same time into the phase
+    model_phy = np.where((model_t < 36.1e-9) | (model_t > 40e-9), 0.7, 0.0)
+    rows = loop.trajectory(run, 3e-9, dict(model_run, **{"v(phy)": model_phy}), 4e-9, 0.7)
+    when, transistor, behavioural = rows[1]
+    assert when == pytest.approx(36.0e-9, abs=2e-11)
+    assert behavioural == pytest.approx(2 * transistor, rel=1e-3)
+    assert transistor == pytest.approx(-0.39e-3, rel=1e-2)
+
+
+def test_trajectory_needs_a_model_phase_inside_the_run():
+    t = np.linspace(0.0, 48e-9, 4801)
+    div, phy, vx, vy, vctrl = phase_waves(3e-9, 35.1e-9, t)
+    model_run = {"time": t, "v(vctrl)": vctrl, "v(phy)": np.full_like(t, 0.7)}
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.trajectory({"time": t, "v(vctrl)": vctrl}, 3e-9, model_run, 3e-9, 0.7)
     with pytest.raises(KeyError):
-        loop.trajectory(params, Result(name="whole", data={"time": np.linspace(0, 48 * params.period, 10)}), start)
+        loop.trajectory({"time": t}, 3e-9, dict(model_run, **{"v(phy)": phy}), 3e-9, 0.7)
 
 
 def test_pieces_restart_at_the_last_whole_period_before_a_stall(monkeypatch):

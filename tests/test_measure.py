@@ -187,16 +187,24 @@ def test_lock_verdict_rejects_short_or_garbled(errors):
         measure.lock_verdict(errors)
 
 
-def test_response_ok_sign_and_count():
-    assert measure.response_ok([16, 16, 16], 16, -2e-3, +1)
-    assert not measure.response_ok([16, 16, 16], 16, +2e-3, +1)
-    assert measure.response_ok([16, 16], 16, +2e-3, -1)
-    assert not measure.response_ok([16, 15, 16], 16, -2e-3, +1)
-    assert not measure.response_ok([16, 32, 16], 16, -2e-3, +1)
-    assert not measure.response_ok([16, 16], 16, -0.05e-3, +1)
+def test_response_ok_takes_its_sign_from_the_starting_error():
+    # started fast, VCTRL must fall
+    assert measure.response_ok([16, 16, 16], 16, -2e-3, +0.0216)
+    assert not measure.response_ok([16, 16, 16], 16, +2e-3, +0.0216)
+    # started slow (the design raised VCTRL 1.67 mV from -2.01 %), it must rise
+    assert measure.response_ok([16, 16], 16, +1.67e-3, -0.0201)
+    assert not measure.response_ok([16, 16], 16, -1.67e-3, -0.0201)
 
 
-@pytest.mark.parametrize("args", [([], 16, -1e-3, 1), ([16], 16, np.nan, 1), ([16], 16, -1e-3, 0)])
+def test_response_ok_needs_every_count_and_a_correction():
+    assert not measure.response_ok([16, 15, 16], 16, -2e-3, 0.02)
+    assert not measure.response_ok([16, 32, 16], 16, -2e-3, 0.02)
+    assert not measure.response_ok([16, 16], 16, -0.05e-3, 0.02)
+    assert not measure.response_ok([16, 16], 16, 0.05e-3, -0.02)
+
+
+@pytest.mark.parametrize("args", [([], 16, -1e-3, 0.02), ([16], 16, np.nan, 0.02), ([16], 16, -1e-3, np.nan),
+                                  ([16], 16, -1e-3, 0.0), ([16], 16, -1e-3, 0.001)])
 def test_response_ok_rejects_bad_input(args):
     with pytest.raises(MeasurementError):
         measure.response_ok(*args)
