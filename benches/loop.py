@@ -138,7 +138,7 @@ def amplifier(corner, state, estimate):
                            (estimate, levels))
 
 
-def converter(corner, state):
+def converter_figures(corner, state):
     """The converter's hold, slope at lock and tau, computed once a corner for every bench."""
     _, oscillator = ring(corner, state)
     estimate = hold_estimate(corner, state)
@@ -174,7 +174,7 @@ def characterise(corner):
           f"{estimate:.3f} V, gm1/Cc {amp['gm_over_cc']:.4g} /s, zero {amp['zero_hz'] / 1e6:.1f} MHz, "
           f"{amp['cpu_s']:.0f} s CPU")
 
-    conv = converter(corner, state)
+    conv = converter_figures(corner, state)
     print_converter(conv)
 
     # tau here is the ramp's intercept, so that the model's hold and slope are the converter's own

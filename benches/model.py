@@ -195,7 +195,7 @@ def characterise(corner):
           f"output {amp['out_low_v']:.3f} to {amp['out_high_v']:.3f} V at a hold of {estimate:.3f} V")
 
     conv = block("converter (Y phases of the settling deck either side of lock and at it, the loop benches' "
-                 "characterisation)", loop.converter, corner, state)
+                 "characterisation)", loop.converter_figures, corner, state)
     loop.print_converter(conv)
 
     delay = block("divider (CK to DIV at 4 GHz, M = 16, divider bench chain)", divider_delay, corner)
