@@ -673,12 +673,13 @@ def whole(corner):
     # the model bench's deck and figures, started where the run starts
     start = {"error": figures["start_error"], "vx": figures["vx"], "vy": figures["vy"],
              "div_edge": figures["begin"], "ref_rise": reference_delay(corner) + 0.5 * params.period}
-    held, vctrl = model_bench.held_run(fit, band, start, run["time"][-1])
+    held, vctrl, shift = model_bench.held_run(fit, band, start, run["time"][-1])
     data = held.data
     predicted = first_phase(data["time"], data["v(phy)"], data["v(div)"], data["v(vx)"], data["v(vy)"],
                             data["v(vctrl)"], params.vdd / 2)
-    print(f"model from the run's state: the Y phase from {predicted['begin'] * 1e9:.3f} to {predicted['end'] * 1e9:.2f} ns, "
-          f"VCTRL {vctrl:.4f} V against {figures['vctrl']:.4f} V in the run")
+    print(f"model from the run's state: the Y phase from {predicted['begin'] * 1e9:.3f} to {predicted['end'] * 1e9:.2f} ns "
+          f"(the model's time {shift * 1e9:+.3f} ns from the run's), VCTRL {vctrl:.4f} V against "
+          f"{figures['vctrl']:.4f} V in the run")
     print(f"whole transistor run: over the Y phase VY moved {figures['dvy'] * 1e3:+.3f} mV (model "
           f"{predicted['dvy'] * 1e3:+.3f} mV) and VX {figures['dvx'] * 1e3:+.3f} mV (model {predicted['dvx'] * 1e3:+.3f} mV); "
           f"VCTRL then moved {figures['dvctrl'] * 1e3:+.3f} mV by the end")

@@ -287,7 +287,7 @@ def held_run(fit, band, start, stop, name="model_held"):
     start holds the transistor run's own state: error (the oscillator's starting frequency error),
     vx and vy (the holds), div_edge (the DIV edge that starts the Y phase) and ref_rise (REF's first
     rising edge). The converter starts inside that Y phase, and VCTRL where the band's fitted curve
-    gives the error.
+    gives the error. The model's time runs ahead of the run's by the returned shift.
     """
     corner = fit.corner
     ratio = loop.MDIV
@@ -295,25 +295,28 @@ def held_run(fit, band, start, stop, name="model_held"):
     vctrl = fit.lock_vctrl(band, target)
     amp = fit.amplifier
     zerogain = amp["gm_over_cc"] / (2 * math.pi * amp["zero_hz"])
+    # d_osc loses a first rising edge that falls within an eighth of a period of the start, so the
+    # model's first DIV edge comes half a DIV period in and REF is moved with it
     div_period = ratio / target
-    values = {**loop_params(fit), "divphase": edge_phase(start["div_edge"] - fit.delay, div_period),
-              "refphase": edge_phase(start["ref_rise"], fit.period)}
+    shift = fit.delay + 0.5 * div_period - start["div_edge"]
+    values = {**loop_params(fit), "divphase": 0.0, "refphase": edge_phase(start["ref_rise"] + shift, fit.period)}
     values.update(named_bits("b", band, 3))
     values.update(named_bits("t", FITTED_TRIM, 5))
     values.update(named_bits("p", ratio // 2, 4))
     values["s"] = ratio % 2
     compile_logic(fit, "model_hold", SOURCES[:1], FITTED_TRIM,
-                          {"HOLD": start["vx"], "HOLD_Y": start["vy"], "TRIM": FITTED_TRIM, "START_Y": 1})
+                  {"HOLD": start["vx"], "HOLD_Y": start["vy"], "TRIM": FITTED_TRIM, "START_Y": 1})
     lines = [f".param {key}={value:.9g}" for key, value in values.items()]
     lines += [f".include {DECKS / 'model_loop.sp'}", f".include {DECKS / 'model_hold.sp'}"]
     # the zero's proportional path moves VCTRL off the integrator by the offset
     lines += ic_lines({"vi": vctrl + zerogain * amp["offset_v"]})
+    stop += max(shift, 0.0)
     lines += [".option method=trap chgtol=1e-17", f".tran {HELD_GRID:.3e} {stop:.6e} 0 {HELD_STEP:.3e}"]
     save = ["v(vctrl)", "v(phase)", "v(freq)", "v(vx)", "v(vy)", "v(phy)", "v(div)", "v(ntrim)", "v(mdiv)"]
     run = run_deck(corner, name, "\n".join(lines), save, stop)
     print(f"{name}: {run.data['time'][-1] * 1e9:.1f} ns in {run.cpu_s:.1f} s CPU, band {band}, VCTRL "
           f"{vctrl:.4f} V on the fitted curve for {start['error'] * 100:+.3f} %")
-    return run, vctrl
+    return run, vctrl, shift
 
 
 def edge_phase(when, period):

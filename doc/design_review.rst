@@ -258,3 +258,30 @@ did not lock at any corner. The rows below are the faults found there and what w
        10 mV over a comparison.
      - Operating points are found without a shunt (EN low at start), and no accuracy run uses one.
      - Converter characterisation and the ``loop`` bench at ff.
+   * - R27
+     - major
+     - The whole bench judged ``model_agreement`` against a model whose converter gain was the chord
+       of C1's level over the row's own 2 % step, while the model bench, which gives bandwidth,
+       phase margin and relock, took the mean slope hold / (T − τ), 1.10 times the chord at tt and
+       1.22 times at ff.
+     - One converter characterisation a corner, shared by the model, loop and whole benches: the
+       hold at equal periods and the small-signal slope at lock from three Y phases at REF's period
+       and 0.75 % either side. ``agreement_pct`` compares the transistors with the model bench's
+       own ngspice deck and figures, codes held, started at the run's state.
+     - ``model_agreement`` at every corner; ``bandwidth``, ``phase_margin`` and ``relock`` from the
+       same characterisation.
+   * - R30
+     - minor
+     - VX follows about a quarter of each step of VY through the OTA's input capacitance, which the
+       model leaves out.
+     - The converter's characterisation measures VX's share of VY's change, and the whole bench
+       prints VX over the Y phase beside the model's. The coupling enters the model only where the
+       agreement needs it (see the attempt record of ``model_agreement``).
+     - ``model_agreement``.
+   * - R32
+     - minor
+     - The whole bench judged the sign of the first correction against a fixed +1, so a run started
+       slow read ``response_ok = 0`` although the design corrected the right way.
+     - The expected sign comes from the run's own starting error, and a start within 0.5 % of lock
+       fails the check.
+     - Tests of ``response_ok`` with both signs of starting error.

@@ -137,19 +137,32 @@ The settling run (`loop` bench) fits the loop model at the corner and then runs 
 converter side with the fitted oscillator for two of the model's time constants and four REF
 cycles more, and for at least five whole comparisons (94 REF cycles). The characterisation takes
 the bias from a settled run, tunes the ring at the band that holds 4.0 GHz, measures the OTA, and
-runs two Y phases of the same deck, one at lock and one with the oscillator 2 % fast. In each
-phase the amplifier moves VCTRL, and so DIV's period, while VY closes in from its estimate, so
-C1's level before each redistribution (after the first, whose ramp starts from the preset state)
-is fitted with a straight line against the window that charged it. The line of the first phase
-gives the hold at REF's period, and the chord between the two phases' levels at their own periods
-gives the converter's gain, which the model uses. At tt the chord is 0.105 V/ns (whole bench,
-`signoff sim` on b1b431a), where the lines
-of the two phases give 0.089 and 0.092 V/ns and the mean slope hold / (T − τ) gives 0.115 V/ns, so
-C1's level is not one straight function of the window; the whole transistor run takes the 2 %
-step, and the chord is what it sees.
+characterises the converter as described below.
 
-The characterisation of a corner is computed once in a sign-off run and shared by the loop and
-whole jobs, which run the same decks (see Simulation notes).
+### Converter characterisation
+
+The converter's hold and its small-signal slope at lock are measured once a corner, and the
+settling run's model, the whole bench's model and the model bench all use them. Three Y phases of
+the settling deck are run from the same preset, with the fitted oscillator at REF's period and
+0.75 % either side of it. In each phase the amplifier moves VCTRL, and so DIV's period, while VY
+closes in from its estimate, but C1's level before a redistribution depends only on the window
+that charged it. Each phase therefore gives one point, the mean window and the mean level of its
+redistributions after the first (whose ramp starts from the preset state). The slope at lock is the
+chord between the two outer points. The hold at equal periods is the middle point moved along that
+slope to a window of exactly one REF period. τ is the mean width of INT's low pulses in the phase at
+lock. The models start the ramp at the intercept T − hold/slope rather than at τ, so that their
+hold and their slope are both the converter's.
+
+Figures of the characterisation (schematic, the settling deck with the fitted oscillator), from the
+whole bench runs listed under Whole transistor run.
+
+TABLE_CONVERTER
+
+The slope at lock is 0.92 of the mean slope hold / (T − τ) at tt and RATIO_FF at ff, because the
+charging current sags as C1 rises towards the end of its ramp. The model bench took that mean
+slope before this revision, so its loop gain before trim was high by up to a fifth, while the loop
+benches took the chord of C1's level over the whole run's 2 % step (0.105 V/ns at tt), which lies
+close to the slope at lock.
 
 The run starts from an operating point with the sequencer at the start of a Y phase, the holds at
 the measured lock hold, VCTRL 0.5 % fast on the fitted curve, DIV half a REF period away from REF,
@@ -192,13 +205,20 @@ at a charge tolerance of 1e-18, which is why ss and ff cost more than tt per cyc
 
 The whole transistor run (`whole` bench) takes the corner's characterisation (computed once with
 the settling run's) and then runs every analog block on transistors for 12 REF cycles from a preset
-Y phase, with VCTRL set 2 % fast on the fitted curve. `response_ok` is 1 when every whole DIV
-period counts 16 and VCTRL falls after the Y phase. `agreement_pct` compares the change of VY over
-that Y phase with the model's, started at the frequency error that the run's first two DIV periods
-give: at ff the ring inside the core runs 0.4 % slower than the band run's fit at the preset
-VCTRL, so its step is 1.6 %, not 2 %. The bench also prints VCTRL at the end of every whole phase
-against the model's. The IP's power is taken with the oscillator near 4.0 GHz, the logic not
-included; the flow bench gives the logic's own power (see Logic implementation).
+Y phase, with VCTRL set 2 % fast on the fitted curve. The Y phase starts at DIV's first rising edge
+and ends where PHY falls. The starting error is the frequency error of the run's first two DIV
+periods. `response_ok` is 1 when every whole DIV period counts 16 and VCTRL then moves against
+that error by at least 0.1 mV. A run that starts within 0.5 % of lock has no sign to judge and
+fails.
+
+`agreement_pct` compares the change of VY over that Y phase with the change that the model bench's
+own ngspice deck gives, with the model bench's figures at the corner. The model runs with the codes
+held (band, TRIM 16, M = 16) and no logic acting, and it starts at the run's own state: VCTRL where
+the band's fitted curve gives the starting error, both holds at the run's values, DIV's first
+rising edge at the run's and REF in the run's phase. The bench also prints the change of VX over
+the Y phase and VCTRL's change at the end of each of the model's phases against the run's. The
+IP's power is taken with the oscillator near 4.0 GHz without the logic, whose own power comes from
+the flow bench (see Logic implementation).
 
 Figures from the whole bench in run G of the Results (schematic).
 
@@ -242,22 +262,20 @@ the model does not hold that coupling, and the row is met without it.
 The model bench (`model`) characterises the blocks at the corner and then runs the behavioural
 ngspice loop with fll_ctrl in it. The characterisation takes the settled bias at TRIM 16, tunes the
 ring in all eight bands at VCTRL 0.20, 0.35 and 0.50 V, measures the OTA at 0.30 and 0.55 V common
-mode (gain, offset, gm1/Cc, the zero of Rz and Cc, the output's rails), runs three Y
-redistributions of the settling deck for the hold (their geometric limit), τ and the gain
-V·T/(T − τ), and measures the divider's delay from CK to DIV at 4 GHz. That gain is the mean slope
-of C1's ramp. The loop benches take the chord of C1's level over a 2 % step instead, which is 0.91
-of it at tt and 0.82 at ff (see Settling run), so the model bench's loop gain before trim is high
-by up to a fifth; the trim then aims at the model's bandwidth, not the transistors', and this
-characterisation is not yet the loop benches' one (pending row `model_converter_gain`).
+mode (gain, offset, gm1/Cc, the zero of Rz and Cc, the output's rails), takes the converter's hold,
+slope at lock and τ from the characterisation that the loop benches use (see Converter
+characterisation), and measures the divider's delay from CK to DIV at 4 GHz.
 
 The loop holds a phase-domain Verilog-A oscillator fitted in every band, which drives a
 behavioural divider that emits DIV edges after the measured delay, so the time points follow REF
-and DIV rather than the ring. The OTA is a B-source integrator with its gm1/Cc, DC gain, offset,
+and DIV rather than the ring. XSPICE's `d_osc` ignores its own delays, so the delay is a buffer
+after it. The OTA is a B-source integrator with its gm1/Cc, DC gain, offset,
 zero and rails, and PRE pulls VCTRL to VPRE. A window comparator sets vc_high and vc_low at 0.50
 and 0.20 V. fll_ctrl is compiled from its source by Icarus and co-simulated through `d_cosim`. The
 converter's sequence and its update V_hold += share·(V_ramp − V_hold) run in Verilog beside
 fll_ctrl, from exact edge times, because a switched-capacitor B-source converter cost five times
-as much.
+as much. The ramp is the slope at lock times the charging units times the window less the
+intercept T − hold/slope.
 
 Each M from 10 to 16 starts cold, runs band search and trim to cal_done within 56 000 REF cycles,
 which hold four trim passes, and is judged 3 µs later.
@@ -650,8 +668,9 @@ axis. The converter's characterisation runs are repeated with gear where they st
 print each stall and restart.
 
 The characterisation of a corner (the settled bias, the ring's band fit, the OTA and the
-converter's two Y phases) is the same in the loop and whole jobs, and the settled bias the same in
-the model and mismatch jobs, so a sign-off run computes each once a corner: the first job to ask
+converter's three Y phases) is the same in the loop, whole and model jobs, the eight-band table and
+the divider's delay the same in the model and whole jobs, and the settled bias the same in the
+mismatch job, so a sign-off run computes each once a corner: the first job to ask
 runs it, and the others wait for it and read it from the run's own folder, which signoff empties at
 every run (`celfvc/shared.py`). The key holds every source file of the benches, the model and the
 netlists, the corner's header and the call's inputs, so a planted fault, whose run has a folder of
