@@ -173,20 +173,6 @@ def second_order_margin(overshoot):
     return math.degrees(math.atan(2 * damping / math.sqrt(inner)))
 
 
-def geometric_limit(values):
-    """Limit of three successive values that approach it geometrically (Aitken)."""
-    values = np.asarray(values, dtype=float)
-    if values.shape != (3,) or not np.all(np.isfinite(values)):
-        raise MeasurementError("three finite values are needed")
-    first, second = values[1] - values[0], values[2] - values[1]
-    if first == 0:
-        return float(values[2])
-    ratio = second / first
-    if not -0.98 < ratio < 0.98:
-        raise MeasurementError(f"the values do not converge (ratio {ratio:.3f})")
-    return float(values[2] + second * ratio / (1 - ratio))
-
-
 def second_order_overshoot(margin):
     """Step overshoot in % of the second-order loop with this phase margin; none above 76.3 deg."""
     if not math.isfinite(margin) or margin <= 0:

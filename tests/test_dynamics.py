@@ -164,25 +164,6 @@ def test_second_order_margin_known_points():
         dynamics.second_order_margin(-1.0)
 
 
-# converter hold from its last redistributions
-
-def test_geometric_limit_known_answer():
-    limit, share = 0.385, 0.545
-    values = [limit - 0.02 * (1 - share) ** step for step in range(3)]
-    assert dynamics.geometric_limit(values) == pytest.approx(limit, abs=1e-12)
-    falling = [limit + 0.02 * (1 - share) ** step for step in range(3)]
-    assert dynamics.geometric_limit(falling) == pytest.approx(limit, abs=1e-12)
-
-
-def test_geometric_limit_refuses_a_diverging_or_garbled_series():
-    with pytest.raises(MeasurementError):
-        dynamics.geometric_limit([0.1, 0.2, 0.4])
-    with pytest.raises(MeasurementError):
-        dynamics.geometric_limit([0.1, 0.2])
-    with pytest.raises(MeasurementError):
-        dynamics.geometric_limit([0.1, float("inf"), 0.2])
-
-
 # log filters and code reading of the model bench
 
 def test_pauses_of_the_deck_are_told_from_an_abort():

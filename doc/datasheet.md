@@ -162,7 +162,8 @@ The slope at lock is 0.92 of the mean slope hold / (T − τ) at tt and RATIO_FF
 charging current sags as C1 rises towards the end of its ramp. The model bench took that mean
 slope before this revision, so its loop gain before trim was high by up to a fifth, while the loop
 benches took the chord of C1's level over the whole run's 2 % step (0.105 V/ns at tt), which lies
-close to the slope at lock.
+close to the slope at lock. The settling run's figures below are still run G's, with that chord,
+because the settling run has not been run with the slope at lock.
 
 The run starts from an operating point with the sequencer at the start of a Y phase, the holds at
 the measured lock hold, VCTRL 0.5 % fast on the fitted curve, DIV half a REF period away from REF,
