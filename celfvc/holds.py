@@ -154,11 +154,13 @@ def ramp_points(t, ramp, redistribute, level, begin, end):
     return np.diff(starts), levels
 
 
-def lock_slope(windows, levels, period):
-    """C1's level at a window of period and its slope dV/dT there, from phases either side of it.
+def lock_slope(windows, levels, period, reach=0.05):
+    """C1's level at a window of period and its slope dV/dT there, from phases around it.
 
     The slope is the chord between the shortest and the longest window. The level is read along
-    that slope from the phase whose window lies nearest period, which must lie inside the chord.
+    that slope from the phase whose window lies nearest period. The phases should lie either side
+    of period, but an amplifier that drags VCTRL within each phase can move them all to one side,
+    so period may lie outside them by up to reach of itself.
     """
     windows = np.asarray(windows, dtype=float)
     levels = np.asarray(levels, dtype=float)
@@ -167,9 +169,11 @@ def lock_slope(windows, levels, period):
     if not (np.all(np.isfinite(windows)) and np.all(np.isfinite(levels)) and np.isfinite(period)):
         raise MeasurementError("a window or a level is not finite")
     short, long = np.argmin(windows), np.argmax(windows)
-    if not windows[short] < period < windows[long]:
+    if not windows[short] - reach * period <= period <= windows[long] + reach * period:
         raise MeasurementError(f"the windows ({windows.min() * 1e9:.4f} to {windows.max() * 1e9:.4f} ns) "
-                               f"do not lie either side of {period * 1e9:.4f} ns")
+                               f"lie too far from {period * 1e9:.4f} ns")
+    if windows[long] - windows[short] < 1e-4 * period:
+        raise MeasurementError("the windows do not spread, so they give no slope")
     slope = (levels[long] - levels[short]) / (windows[long] - windows[short])
     if slope <= 0:
         raise MeasurementError(f"C1's level does not rise with the window ({slope:.4g} V/s)")

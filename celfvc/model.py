@@ -270,17 +270,6 @@ def simulate(params, start, ref_cycles):
     return Trace(**dict(zip(names, columns)))
 
 
-def first_correction(params, start):
-    """Change of VY and of VCTRL over the first whole Y phase from start."""
-    trace = simulate(params, start, ref_cycles=3 * params.conversions + 12)
-    ends = np.nonzero((trace.phy == 1) & (trace.step == params.conversions))[0]
-    if ends.size == 0:
-        raise ModelError("no whole Y phase in the run")
-    end = ends[0]
-    return {"dvy": trace.vy[end] - start.vy, "dvctrl": trace.vctrl[end] - start.vctrl,
-            "time": trace.time[end]}
-
-
 def loop_gain(params):
     """K_v in 1/s: K_vco/f times gm/Cc times the converter gain dV/d(dT/T)."""
     vctrl = lock_vctrl(params)

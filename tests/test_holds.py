@@ -249,8 +249,19 @@ def test_lock_slope_takes_the_chord_of_a_curved_level():
     assert slope == pytest.approx(0.1e9, rel=1e-6)
 
 
+def test_lock_slope_reaches_a_period_that_every_phase_missed():
+    # the Rz slip dragged VCTRL in every phase, and the windows came out 3.866 to 3.898 ns
+    period = 4e-9
+    windows = [3.898e-9, 3.882e-9, 3.866e-9]
+    levels = [0.380 + 0.1e9 * (window - period) for window in windows]
+    hold, slope = holds.lock_slope(windows, levels, period)
+    assert hold == pytest.approx(0.380, abs=1e-9)
+    assert slope == pytest.approx(0.1e9, rel=1e-9)
+
+
 @pytest.mark.parametrize("windows, levels", [
-    ([4.01e-9, 4.03e-9], [0.391, 0.393]),
+    ([4.30e-9, 4.35e-9], [0.391, 0.393]),
+    ([3.97e-9, 3.97e-9], [0.387, 0.393]),
     ([3.97e-9, 4.03e-9], [0.393, 0.387]),
     ([3.97e-9, 4.03e-9], [0.387]),
     ([3.97e-9, float("nan")], [0.387, 0.393]),

@@ -94,26 +94,6 @@ def test_loop_gain_known_answer():
     assert model.loop_gain(steeper) == pytest.approx(kvf * 1e7 * 0.512, rel=1e-6)
 
 
-def test_first_correction_exact_without_ota():
-    frozen = model.Params(gm_over_cc=0.0)
-    start = model.stepped_start(frozen, 0.02)
-    result = model.first_correction(frozen, start)
-    hold = model.lock_hold(frozen)
-    expected = -hold * 4e-9 / (4e-9 - 0.7e-9) * 0.02 / 1.02 * (1 - 2 ** -8)
-    assert result["dvy"] == pytest.approx(expected, rel=1e-4)
-    assert result["dvctrl"] == 0.0
-
-
-def test_first_correction_nominal_and_sign():
-    fast = model.first_correction(NOMINAL, model.stepped_start(NOMINAL, 0.02))
-    rough = -1.2 * model.lock_hold(NOMINAL) * 0.02 * (1 - 2 ** -8)
-    assert 0.95 * rough < fast["dvy"] < 0.8 * rough
-    assert fast["dvctrl"] < -1e-3
-
-    slow = model.first_correction(NOMINAL, model.stepped_start(NOMINAL, -0.02))
-    assert slow["dvy"] > 0 and slow["dvctrl"] > 1e-3
-
-
 def test_too_fast_pulls_vctrl_down():
     start = model.stepped_start(NOMINAL, 0.01, phy=0, cycles=5.0)
     trace = model.simulate(NOMINAL, start, 120)

@@ -35,15 +35,15 @@ analog block on transistors.
 | lock_tt | locked at tt | locked, +0.0218 % | loop bench, settling run at tt (G); schematic with the fitted oscillator | met |
 | lock_all | locked at every corner | locked at tt (+0.0218 %), ss (+0.0642 %, one stall restarted) and ff (+0.0053 %, six stalls restarted) | loop bench (G) | met |
 | freq_error | ≤ 0.5 % | +0.0053 to +0.0642 % | loop bench (G) | met |
-| whole_response | 1 | 1 at tt, ss and ff | whole bench, 12 REF cycles on transistors (G); schematic | met |
-| model_agreement | ≤ 20 % | 2.39 % at tt, 0.97 % at ss, 6.10 % at ff | whole bench (G); schematic against the fitted model started at the run's own step | met |
-| power | ≤ 3 mW at tt | 0.398 mW at 4.08 GHz, logic not included (0.272 mW more for the logic, an estimate from the routed netlist, run F) | whole bench at tt (G); schematic | met |
+| whole_response | 1 | 1 at tt, ss and ff | whole bench, 12 REF cycles on transistors, `signoff sim` on e6163ac (tt) and f2d1b33 (ss, ff); schematic | met |
+| model_agreement | ≤ 20 % | 3.00 % at tt, 1.21 % at ss, 14.62 % at ff | whole bench (same runs); schematic against the model bench's ngspice deck started at the run's state | met |
+| power | ≤ 3 mW at tt | 0.398 mW at 4.08 GHz, logic not included (0.272 mW more for the logic, an estimate from the routed netlist, run F) | whole bench at tt (same run); schematic | met |
 | spur (stretch) | ≤ −35 dBc | −38.56 dBc at tt, −36.24 at ss, −34.29 at ff | loop bench (G) | printed |
 | freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds | mismatch bench at tt (G); schematic | met |
-| bandwidth | 0.5 to 1 MHz | 0.7140 to 0.8761 MHz over M = 10 to 16 at every corner | model bench (G); model fitted at the corner | met |
-| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7272 to 0.8740 MHz | model bench at tt (G); model | met |
-| phase_margin | ≥ 50° | 79.77° to 85.86° over M = 10 to 16 at every corner | model bench (G); model | met |
-| relock | ≤ 4 µs | 0.2949 to 0.5492 µs from M = 12 to 13 | model bench (G); model | met |
+| bandwidth | 0.5 to 1 MHz | 0.6682 to 0.9041 MHz over M = 10 to 16 at every corner | model bench, `signoff sim` on 8f74d88 (tt, ss) and e6163ac (ff); model fitted at the corner | met |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6682 to 0.9041 MHz | model bench at tt (same run); model | met |
+| phase_margin | ≥ 50° | 79.57° to 86.07° over M = 10 to 16 at every corner | model bench (same runs); model | met |
+| relock | ≤ 4 µs | 0.2702 to 0.5829 µs from M = 12 to 13 | model bench (same runs); model | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (G); RTL | met |
 | jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (G); schematic | not met |
 | jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (G); schematic | printed |
@@ -61,6 +61,12 @@ three planted faults, all caught, 35.6 more (the OTA slip's settling run 23.4 of
 the budget (see the pending row `cpu_budget`); the run took 93 minutes. Run F is `signoff sim` of the flow
 bench as revision 44485f9 holds it, with its time-out raised to 45 minutes in the working tree (see
 the datasheet's Logic implementation).
+
+The converter's characterisation is now shared by the loop, whole and model benches, and the whole
+bench compares the transistors with the model bench's ngspice deck. The whole and model rows above
+come from `signoff sim` runs of those benches at each corner on the revisions named in their rows.
+The settling run (`loop` bench) takes the same characterisation but has not been run on them, so
+its rows are still run G's.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,

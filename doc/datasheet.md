@@ -65,15 +65,15 @@ bench, and the bench runs at every corner in the sign-off.
 | lock_tt | locked at tt | locked, +0.0218 % | loop bench, settling run at tt (G); schematic with the fitted oscillator | met |
 | lock_all | locked at every corner | locked at tt (+0.0218 %), ss (+0.0642 %, one stall restarted) and ff (+0.0053 %, six stalls restarted) | loop bench (G) | met |
 | freq_error | ≤ 0.5 % | +0.0053 to +0.0642 % | loop bench (G) | met |
-| whole_response | 1 | 1 at tt, ss and ff | whole bench, 12 REF cycles on transistors (G); schematic | met |
-| model_agreement | ≤ 20 % | 2.39 % at tt, 0.97 % at ss, 6.10 % at ff | whole bench (G); schematic against the fitted model started at the run's own step | met |
-| power | ≤ 3 mW at tt | 0.398 mW at 4.08 GHz, logic not included (0.272 mW more for the logic, an estimate from the routed netlist, run F) | whole bench at tt (G); schematic | met |
+| whole_response | 1 | 1 at tt, ss and ff | whole bench, 12 REF cycles on transistors, `signoff sim` on e6163ac (tt) and f2d1b33 (ss, ff); schematic | met |
+| model_agreement | ≤ 20 % | 3.00 % at tt, 1.21 % at ss, 14.62 % at ff | whole bench (same runs); schematic against the model bench's ngspice deck started at the run's state | met |
+| power | ≤ 3 mW at tt | 0.398 mW at 4.08 GHz, logic not included (0.272 mW more for the logic, an estimate from the routed netlist, run F) | whole bench at tt (same run); schematic | met |
 | spur (stretch) | ≤ −35 dBc | −38.56 dBc at tt, −36.24 at ss, −34.29 at ff | loop bench (G) | printed |
 | freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds | mismatch bench at tt (G); schematic | met |
-| bandwidth | 0.5 to 1 MHz | 0.7140 to 0.8761 MHz over M = 10 to 16 at every corner | model bench (G); model fitted at the corner | met |
-| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7272 to 0.8740 MHz | model bench at tt (G); model | met |
-| phase_margin | ≥ 50° | 79.77° to 85.86° over M = 10 to 16 at every corner | model bench (G); model | met |
-| relock | ≤ 4 µs | 0.2949 to 0.5492 µs from M = 12 to 13 | model bench (G); model | met |
+| bandwidth | 0.5 to 1 MHz | 0.6682 to 0.9041 MHz over M = 10 to 16 at every corner | model bench, `signoff sim` on 8f74d88 (tt, ss) and e6163ac (ff); model fitted at the corner | met |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6682 to 0.9041 MHz | model bench at tt (same run); model | met |
+| phase_margin | ≥ 50° | 79.57° to 86.07° over M = 10 to 16 at every corner | model bench (same runs); model | met |
+| relock | ≤ 4 µs | 0.2702 to 0.5829 µs from M = 12 to 13 | model bench (same runs); model | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (G); RTL | met |
 | jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (G); schematic | not met |
 | jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (G); schematic | printed |
@@ -153,12 +153,22 @@ slope to a window of exactly one REF period. τ is the mean width of INT's low p
 lock. The models start the ramp at the intercept T − hold/slope rather than at τ, so that their
 hold and their slope are both the converter's.
 
-Figures of the characterisation (schematic, the settling deck with the fitted oscillator), from the
-whole bench runs listed under Whole transistor run.
+Figures of the characterisation (schematic, the settling deck with the fitted oscillator), from
+the whole bench runs under Whole transistor run (the same at tt in the run on 8f74d88).
 
-TABLE_CONVERTER
+| figure | tt | ss | ff |
+|---|---|---|---|
+| C1's level, phase 0.75 % slow (mean window) | 394.92 mV (4.0228 ns) | 329.83 mV (4.0355 ns) | 447.80 mV (4.0290 ns) |
+| C1's level, phase at REF's period | 391.80 mV (3.9933 ns) | 326.97 mV (4.0068 ns) | 444.31 mV (3.9986 ns) |
+| C1's level, phase 0.75 % fast | 388.75 mV (3.9642 ns) | 324.16 mV (3.9785 ns) | 441.07 mV (3.9687 ns) |
+| hold at equal periods | 0.3925 V | 0.3263 V | 0.4445 V |
+| slope at lock | 0.1053 V/ns | 0.0996 V/ns | 0.1116 V/ns |
+| mean slope hold / (T − τ) | 0.1148 V/ns | 0.1067 V/ns | 0.1220 V/ns |
+| τ (INT low) | 0.581 ns | 0.942 ns | 0.357 ns |
+| VX's change over VY's in the phase at lock | 0.253 | 0.284 | 0.234 |
+| CPU of the three phases | 287 s | 332 s | 505 s (one phase repeated with gear) |
 
-The slope at lock is 0.92 of the mean slope hold / (T − τ) at tt and RATIO_FF at ff, because the
+The slope at lock is 0.92, 0.93 and 0.91 of the mean slope hold / (T − τ) at tt, ss and ff, because the
 charging current sags as C1 rises towards the end of its ramp. The model bench took that mean
 slope before this revision, so its loop gain before trim was high by up to a fifth, while the loop
 benches took the chord of C1's level over the whole run's 2 % step (0.105 V/ns at tt), which lies
@@ -221,24 +231,27 @@ the Y phase and VCTRL's change at the end of each of the model's phases against 
 IP's power is taken with the oscillator near 4.0 GHz without the logic, whose own power comes from
 the flow bench (see Logic implementation).
 
-Figures from the whole bench in run G of the Results (schematic).
+Figures from the whole bench, `signoff sim` on e6163ac at tt and on f2d1b33 at ss and ff (schematic
+against the model bench's ngspice deck).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| CKOUT over the run | 4.0799 GHz | 4.0777 GHz | 4.0596 GHz |
-| DIV counts | 16 in each of 12 periods | 16 in each of 12 periods | 16 in each of 12 periods |
-| error of the first two DIV periods, where the model starts | +2.156 % | +2.092 % | +1.629 % |
-| change of VY over the Y phase, transistors / model | −7.949 / −8.144 mV | −7.511 / −7.584 mV | −5.758 / −6.132 mV |
-| agreement | 2.39 % | 0.97 % | 6.10 % |
-| VCTRL after the Y phase | −1.093 mV | −1.048 mV | −0.725 mV |
+| CKOUT over the run | 4.0798 GHz | 4.0778 GHz | 4.0596 GHz |
+| DIV counts | 12 of 12 periods count 16 | 12 of 12 periods count 16 | 12 of 12 periods count 16 |
+| error of the first two DIV periods, where the model starts | +2.156 % | +2.092 % | +1.631 % |
+| change of VY over the Y phase, transistors / model | −8.037 / −8.286 mV | −7.413 / −7.324 mV | −5.798 / −6.790 mV |
+| agreement | 3.00 % | 1.21 % | 14.62 % |
+| change of VX over the Y phase, transistors / model | −2.195 / +0.000 mV | −2.163 / +0.000 mV | −1.700 / +0.000 mV |
+| VCTRL after the Y phase | −1.105 mV | −1.048 mV | −0.730 mV |
 | VBC first / last REF period | 440.80 / 440.81 mV | 445.28 / 445.28 mV | 454.26 / 454.27 mV |
 | VBN first / last REF period | 258.03 / 258.05 mV | 260.11 / 260.13 mV | 257.02 / 257.04 mV |
 | power | 0.3981 mW | 0.4337 mW | 0.3838 mW |
 | response_ok | 1 | 1 | 1 |
-| CPU of the run / job | 1 156 / 1 161 s | 891 / 896 s | 1 575 / 2 171 s |
+| CPU of the run / job | 959 / 1453 s | 829 / 1424 s | 1270 / 2245 s |
 
-At tt and ss the characterisation was computed in the loop job of the same run and read by the
-whole job, so those jobs' CPU is the run's own; at ff the whole job computed part of it.
+Each whole job computed its own characterisation and the model bench's figures (the eight-band
+table, the OTA, the converter's three Y phases and the divider's delay), which a sign-off run shares
+with the loop and model jobs.
 
 Three faults of the earlier runs were found and mended on the way to these figures. An open band
 switch's bottom plate floated, was pumped below VSS by the ring's swing and loaded the ring less and
@@ -248,13 +261,17 @@ difference of two shares, so vco_bias now carries 2 pF on each, which leaves a d
 over 28 ns and keeps the bias's cold start within the logic's wait. The band runs that fit the
 oscillator lacked the wire loads of the ring's port nets, which made the fit 1.7 % fast.
 
-The bias now holds still through the run (VBC within 0.01 mV), because the decks start in the
-settled bias's phase of REF. At ff the ring inside the core runs 0.4 % slower than the band run's
-fit at the preset VCTRL, so the run's step there is 1.6 %; the model is started at the step that
-the run's first two DIV periods give, and the difference of the band run's deck from the core is
-listed as pending (`whole_step_ff`). VX, which no redistribution touches in Y, follows about a quarter
-of every step of VY through the OTA's input capacitance (512 fins a side against 100 fF holds);
-the model does not hold that coupling, and the row is met without it.
+The bias holds still through the run (VBC within 0.01 mV), because the decks start in the settled
+bias's phase of REF. At ff the ring inside the core runs 0.4 % slower than the band run's fit at
+the preset VCTRL, so the run's step there is 1.6 %. The model starts at the step that the run's
+first two DIV periods give, and the difference of the band run's deck from the core is listed as
+pending (`whole_step_ff`). At ff the transistors' correction is 0.85 of the model's, because C1's
+level bends over the run's 1.6 % step (see Converter characterisation).
+
+VX, which no redistribution touches in Y, follows about a quarter of every step of VY through the
+OTA's input capacitance (512 fins a side against 100 fF holds). The model leaves that coupling out
+and still gives VCTRL's change over the Y phase within 0.5 mV of the run's, so the row is met
+without it.
 
 ![whole transistor run at tt, 12 REF cycles (schematic; the whole bench of run G)](lock_transient.png)
 
@@ -287,43 +304,42 @@ last STEP release. At M = 12 the bench then writes M = 13, and `relock_us` runs 
 until the oscillator stays within 0.5 % of 3.25 GHz. The Python model's figures are printed beside
 each M. It has no zero, so its margin differs by a degree or two.
 
-Figures from the model bench in run G of the Results (model, fitted at each corner to schematic block runs). Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
+Figures from the model bench, `signoff sim` on 8f74d88 at tt and ss and on e6163ac at ff (model, fitted at each corner to schematic block runs; the bench's code is the same in both). Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
 
 | M | tt | ss | ff |
 |---|---|---|---|
-| 10 | band 6, TRIM 17: 0.808 MHz, 82.4° (Python 0.808 MHz, 83.7°) | band 3, TRIM 15: 0.762 MHz, 85.7° (Python 0.762 MHz, 84.1°) | band 7, TRIM 13: 0.822 MHz, 80.3° (Python 0.821 MHz, 83.6°) |
-| 11 | band 5, TRIM 17: 0.817 MHz, 82.3° (Python 0.817 MHz, 83.6°) | band 2, TRIM 15: 0.795 MHz, 85.6° (Python 0.795 MHz, 83.8°) | band 7, TRIM 13: 0.790 MHz, 80.7° (Python 0.789 MHz, 83.9°) |
-| 12 | band 4, TRIM 16: 0.774 MHz, 82.7° (Python 0.774 MHz, 84.0°) | band 2, TRIM 16: 0.771 MHz, 85.7° (Python 0.771 MHz, 84.0°) | band 6, TRIM 13: 0.784 MHz, 80.7° (Python 0.783 MHz, 83.9°) |
-| 13 | band 4, TRIM 19: 0.874 MHz, 81.7° (Python 0.874 MHz, 83.2°) | band 1, TRIM 16: 0.876 MHz, 85.1° (Python 0.876 MHz, 83.2°) | band 5, TRIM 13: 0.792 MHz, 80.6° (Python 0.790 MHz, 83.9°) |
-| 14 | band 3, TRIM 16: 0.785 MHz, 82.6° (Python 0.785 MHz, 83.9°) | band 1, TRIM 16: 0.805 MHz, 85.5° (Python 0.805 MHz, 83.7°) | band 4, TRIM 14: 0.857 MHz, 79.9° (Python 0.856 MHz, 83.4°) |
-| 15 | band 3, TRIM 16: 0.751 MHz, 82.9° (Python 0.751 MHz, 84.1°) | band 1, TRIM 16: 0.743 MHz, 85.9° (Python 0.743 MHz, 84.2°) | band 4, TRIM 12: 0.714 MHz, 81.6° (Python 0.713 MHz, 84.5°) |
-| 16 | band 2, TRIM 15: 0.727 MHz, 83.1° (Python 0.727 MHz, 84.3°) | band 0, TRIM 17: 0.843 MHz, 85.3° (Python 0.843 MHz, 83.4°) | band 3, TRIM 14: 0.865 MHz, 79.8° (Python 0.864 MHz, 83.3°) |
-| relock 12 to 13 | 0.5351 µs, band 4 to 4 | 0.5492 µs, band 2 to 1 | 0.2949 µs, band 6 to 5 |
-| bench CPU | 409 s | 454 s | 674 s |
+| 10 | band 6, TRIM 16: 0.699 MHz, 83.4° (Python 0.699 MHz, 84.6°) | band 3, TRIM 16: 0.761 MHz, 85.8° (Python 0.760 MHz, 84.1°) | band 7, TRIM 15: 0.867 MHz, 79.7° (Python 0.866 MHz, 83.3°) |
+| 11 | band 5, TRIM 17: 0.751 MHz, 82.9° (Python 0.750 MHz, 84.1°) | band 2, TRIM 17: 0.843 MHz, 85.3° (Python 0.842 MHz, 83.4°) | band 7, TRIM 15: 0.834 MHz, 80.1° (Python 0.832 MHz, 83.5°) |
+| 12 | band 4, TRIM 16: 0.712 MHz, 83.3° (Python 0.711 MHz, 84.5°) | band 2, TRIM 17: 0.766 MHz, 85.7° (Python 0.766 MHz, 84.0°) | band 6, TRIM 16: 0.882 MHz, 79.6° (Python 0.881 MHz, 83.2°) |
+| 13 | band 4, TRIM 17: 0.719 MHz, 83.2° (Python 0.719 MHz, 84.4°) | band 1, TRIM 15: 0.769 MHz, 85.7° (Python 0.769 MHz, 84.0°) | band 5, TRIM 15: 0.835 MHz, 80.1° (Python 0.834 MHz, 83.5°) |
+| 14 | band 3, TRIM 18: 0.811 MHz, 82.3° (Python 0.810 MHz, 83.7°) | band 1, TRIM 15: 0.706 MHz, 86.1° (Python 0.706 MHz, 84.5°) | band 4, TRIM 15: 0.840 MHz, 80.1° (Python 0.839 MHz, 83.5°) |
+| 15 | band 3, TRIM 21: 0.904 MHz, 81.5° (Python 0.904 MHz, 82.9°) | band 1, TRIM 17: 0.739 MHz, 85.9° (Python 0.738 MHz, 84.3°) | band 4, TRIM 16: 0.870 MHz, 79.7° (Python 0.869 MHz, 83.3°) |
+| 16 | band 2, TRIM 15: 0.668 MHz, 83.7° (Python 0.668 MHz, 84.8°) | band 0, TRIM 17: 0.788 MHz, 85.6° (Python 0.788 MHz, 83.9°) | band 3, TRIM 15: 0.848 MHz, 80.0° (Python 0.847 MHz, 83.4°) |
+| relock 12 to 13 | 0.5829 µs, band 4 to 4 | 0.5554 µs, band 2 to 1 | 0.2702 µs, band 6 to 5 |
+| bench CPU | 920 s | 751 s | 1152 s |
 
 The trim's toggles now leave an uncounted gap after each on window (see Logic). Before it, the
 model bench at ff ended M = 11 on TRIM 17 with 1.026 MHz, over the limit.
 
-The figures differ from the previous revision's in the last digits and, at some M, by a trim
-code, because the settled bias is now taken after 401 ns in REF's phase (see Simulation notes).
-Each cold start's data are written only up to the run's own end, and the Python model's bandwidth
-and margin come from one pass over the DIV lags, which together save about 10 CPU-seconds
-a corner. The parts of that run at tt, on a machine with a load of 10 to 12 on 8 cores, were:
+The slope at lock lowers the model's loop gain at TRIM 16 by about a tenth against run G, and the
+trim makes most of it up. At tt the trim took three or four passes at M = 10, 13 and 15 (cal_done
+near 197 µs, where a single pass ends near 55 µs), with its code moving by 3 to 6 between passes,
+and it ended M = 15 on TRIM 21 at 0.904 MHz. At ss and ff one or two passes sufficed. The parts of
+the bench at tt, run alone with its own characterisation, were:
 
 | part | CPU (s) |
 |---|---|
-| settled bias (cgm_bias and ichg_dac at TRIM 16) | 84 |
-| oscillator, 8 bands at 3 VCTRL points | 114 |
-| amplifier, DC and AC at 2 common modes | 30 |
-| converter, 3 Y redistributions | 54 |
-| divider delay | 23 |
-| 7 cold starts, with the relock at M = 12 | 158 |
+| settled bias (cgm_bias and ichg_dac at TRIM 16) | 81 |
+| oscillator, 8 bands at 3 VCTRL points | 71 |
+| amplifier, DC and AC at 2 common modes | 16 |
+| converter, the ring's fit at 4 GHz and three Y phases | 328 |
+| divider delay | 21 |
+| 7 cold starts, with the relock at M = 12 | 388 |
 | Python model, transfer functions and data reading | 15 |
-| whole bench | 477 |
+| whole bench | 920 |
 
-The previous revision's bench took 472 CPU-seconds at tt with a load of about 4 (settled bias 68 s,
-bands 107 s, divider 18 s, cold starts 178 s, Python 25 s), so the characterisation's CPU moves by
-up to a fifth with the machine's load.
+In a sign-off run the converter's characterisation is computed once a corner for the loop, whole
+and model jobs, and the eight-band table and the divider's delay once for the model and whole jobs.
 
 ## Mismatch
 
