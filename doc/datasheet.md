@@ -611,21 +611,26 @@ the row that its entry names must go from pass to fail.
 The Rz slip turns the amplifier's net lag at 1 MHz (an equivalent zero at −36 MHz at tt) into a
 lead from a zero of Rz and Cc at about 0.7 MHz, below the loop's crossover. The amplifier then adds
 a proportional path, which the trim cannot take out because it sets the integrating gain. The
-patched model bench gave these figures (`signoff sim`, model):
+patched model bench gave these figures (`signoff sim`, model, at tt on a copy of 3c11e07 with the
+shared converter characterisation, at ff on a revision before it):
 
 | corner | bandwidth | phase margin | relock | CPU |
 |---|---|---|---|---|
-| tt | 2.42 to 4.90 MHz, every M outside the limit | 134.6 to 145.4° | 0.920 µs | 555 s |
+| tt | 1.441 to 5.815 MHz, every M outside the limit | 129.4 to 145.5° | 0.899 µs | 1 001 s |
 | ff | 0.924 to 1.525 MHz, 6 of 7 M outside the limit | 125.7 to 135.1° | 0.259 µs | 720 s |
 
 At ss the amplifier characterisation refuses the patched response, which falls 19.0 dB a decade at
 100 kHz where the reading needs 20 ± 1 dB, so the bench stops without figures. The fault is
 therefore judged on the project row bandwidth_tt, which holds the locked bandwidth limits at tt
 alone. A fault reruns its row at every corner that the row names, so on the locked row it would
-also run the model bench at ss, where it stops, and at ff, for about 25 CPU-minutes in all. With
-the slip the converter run at tt gave a hold of 0.3782 V at equal periods against 0.3894 V, because
-its fitted oscillator follows VCTRL and the proportional path moves VCTRL within one Y window. The
-slip is caught through the amplifier's zero all the same.
+also run the model bench at ss, where it stops, and at ff, for about 25 CPU-minutes in all.
+
+With the slip the proportional path drags VCTRL within every Y phase of the converter's
+characterisation, so the three phases' windows came out from 3.866 to 3.898 ns, all short of REF's
+period. The hold is then read along the slope from the nearest phase, which the measurement allows
+up to 5 % of the period away, and gave 0.3926 V and 0.1063 V/ns against 0.3925 V and 0.1053 V/ns
+without the slip. Before that allowance the patched bench stopped there at tt, which also fails the
+row but shows no bandwidth.
 
 ## Changes from the original design
 
