@@ -268,8 +268,8 @@ did not lock at any corner. The rows below are the faults found there and what w
        hold at equal periods and the small-signal slope at lock from three Y phases at REF's period
        and 0.75 % either side. ``agreement_pct`` compares the transistors with the model bench's
        own ngspice deck and figures, codes held, started at the run's state.
-     - ``model_agreement`` at every corner; ``bandwidth``, ``phase_margin`` and ``relock`` from the
-       same characterisation.
+     - ``model_agreement`` at every corner, and ``bandwidth``, ``phase_margin`` and ``relock`` from
+       the same characterisation.
    * - R30
      - minor
      - VX follows about a quarter of each step of VY through the OTA's input capacitance, which the

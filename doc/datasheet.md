@@ -304,7 +304,7 @@ last STEP release. At M = 12 the bench then writes M = 13, and `relock_us` runs 
 until the oscillator stays within 0.5 % of 3.25 GHz. The Python model's figures are printed beside
 each M. It has no zero, so its margin differs by a degree or two.
 
-Figures from the model bench, `signoff sim` on 8f74d88 at tt and ss and on e6163ac at ff (model, fitted at each corner to schematic block runs; the bench's code is the same in both). Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
+Figures from the model bench, `signoff sim` on 8f74d88 at tt and ss and on e6163ac at ff (model, fitted at each corner to schematic block runs). The bench's code is the same in both. Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
 
 | M | tt | ss | ff |
 |---|---|---|---|

@@ -17,7 +17,7 @@ REF's period).
 | 6 | 8b1dfd3, `signoff sim ... whole` at each corner | whole transistor run with every ring stage preset; no change to the model | 22.23 % (VY −6.306 mV against −8.108 mV, CKOUT 4.0809 GHz) | 18.15 % (VY −9.022 mV against −7.636 mV) | 74.27 % (VY −2.149 mV against −8.352 mV: CKOUT 4.0478 GHz, 1.2 % fast where the fitted curve gives 2 %) |
 | 7 | b1b431a, `signoff sim ... whole` at each corner | the settled bias taken a quarter period after REF rises and every loop deck started in that phase (VBC flat through the run); the hold read from C1's level against its window at REF's period, and the gain from the chord of that level over the 2 % step | 5.11 % (VY −7.949 mV against −7.563 mV, CKOUT 4.0799 GHz) | 3.49 % (VY −7.511 mV against −7.257 mV) | 23.30 % (VY −5.758 mV against −7.507 mV: the ring's first two DIV periods +1.629 % where the fitted curve gives 2 %) |
 | 8 | 6209ded, the data of attempt 7 read again through the bench's own figures and model (a script, not a bench run) | as 7, with the model started at the error of the run's first two DIV periods | 2.39 % (model −8.144 mV from +2.156 %) | not read again | 6.10 % (model −6.132 mV from +1.629 %) |
-| 9 | 8f74d88, `signoff sim ... whole --corner tt_0v70_25c` | the model bench's ngspice deck, codes held, started at the run's error, holds and VCTRL; its DIV came one period late (a first edge that `d_osc` lost) | 3.00 % (VY −8.037 mV against −8.286 mV from +2.156 %) | not run | stopped to run attempt 10 |
+| 9 | 8f74d88, `signoff sim ... whole --corner tt_0v70_25c` | the model bench's ngspice deck, codes held, started at the run's error, holds and VCTRL, but its DIV came one period late (a first edge that `d_osc` lost) | 3.00 % (VY −8.037 mV against −8.286 mV from +2.156 %) | not run | stopped to run attempt 10 |
 | 10 | e6163ac (tt) and f2d1b33 (ss, ff), `signoff sim ... whole` | as 9 with the model's first DIV edge half a DIV period in and REF moved with it, so both start their Y phase in the run's phase | 3.00 % (VY −8.037 mV against −8.286 mV from +2.156 %) | 1.21 % (VY −7.413 mV against −7.324 mV from +2.092 %) | 14.62 % (VY −5.798 mV against −6.790 mV from +1.631 %) |
 
 Met at every corner in attempt 10. At ff the transistors' correction is 0.85 of the model's. C1's
