@@ -258,6 +258,47 @@ did not lock at any corner. The rows below are the faults found there and what w
        10 mV over a comparison.
      - Operating points are found without a shunt (EN low at start), and no accuracy run uses one.
      - Converter characterisation and the ``loop`` bench at ff.
+
+Review of the second landing
+----------------------------
+
+The second landing was read as a design review of its netlists, RTL, benches, logs and sign-off
+configuration. The loop locked at every corner, but the sign-off did not fit its CPU budget with the
+flow in it. The rows below are the faults found there and what was done about each. R25 and R26
+(the oscillator bias's noise and matching) and R33 and R34 (the doubled wire loads and the
+crossings) change the ring and its bias, and they are not repaired in this landing; each stands in
+the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R23
+     - major
+     - The sign-off took 200 CPU-minutes on eight cores without the flow, the settling run at ff took
+       33 CPU-minutes alone, and every stall of the settling runs cost a gear restart. The planted
+       amplifier slip reran the settling run at tt until it ran away (23 CPU-minutes).
+     - REF reaches the loop decks from a 30 ps source through 1 kΩ, and DIV reaches the settling
+       deck from the fitted divider through 1 kΩ, because the stalls followed the DIV edges of the
+       kit inverters that drove it. The settling run ends once its lock condition has held at two
+       comparisons in a row, after at least four and at most eight. The amplifier slip is judged on
+       the amplifier bench at tt. The flow bench runs a smaller fll_ctrl at 40 % utilisation. The
+       bias's sampled-servo fast start was not carried through the benches and is not part of the
+       design.
+     - The CI log's table of every bench job's and fault's CPU, and the whole run's CPU. The
+       settling jobs still take 21 to 27 CPU-minutes each, so ``cpu_budget`` stays pending.
+   * - R24
+     - major
+     - A configuration inside ``signoff/`` held runs that CI did not make, and the flow rows stood
+       pending for their cost.
+     - The flow bench is in the sign-off configuration. The 48-cycle runs, the crossings and the
+       converter alone run from ``sweeps/celfvc_long.toml`` through make targets.
+     - ``flow_setup``, ``flow_hold`` and ``flow_route`` in every CI run.
    * - R27
      - major
      - The whole bench judged ``model_agreement`` against a model whose converter gain was the chord
@@ -270,6 +311,22 @@ did not lock at any corner. The rows below are the faults found there and what w
        own ngspice deck and figures, codes held, started at the run's state.
      - ``model_agreement`` at every corner, and ``bandwidth``, ``phase_margin`` and ``relock`` from
        the same characterisation.
+   * - R28
+     - major
+     - ``lock`` stayed high while the trim toggled STEP and after a calibration failure from the
+       trim's arithmetic, because no path into cal_fail cleared it.
+     - ``lock`` stays low through the trim and rises only once cal_done is high and two windows
+       agree. Every path into cal_fail clears it.
+     - Logic bench cases ``cal_fail_trim_low`` and ``cal_fail_step_lost``, and the lock checks of
+       the cold-start, trim and cal_fail cases.
+   * - R29
+     - major
+     - A write of M outside the tracking and trim states changed P and S but kept the band, and
+       cal_fail ignored later writes. EN falling inside a band count left ``counting`` set.
+     - An accepted M waits for the sequencer's next boundary, where the band is picked again. In
+       cal_fail it is applied at once and clears the failure. EN low clears ``counting``.
+     - Logic bench cases ``m_write_in_arithmetic``, ``m_write_in_search``, ``m_write_in_fail`` and
+       ``en_low_in_band_count``.
    * - R30
      - minor
      - VX follows about a quarter of each step of VY through the OTA's input capacitance, which the
@@ -278,6 +335,13 @@ did not lock at any corner. The rows below are the faults found there and what w
        prints VX over the Y phase beside the model's. The coupling enters the model only where the
        agreement needs it (see the attempt record of ``model_agreement``).
      - ``model_agreement``.
+   * - R31
+     - minor
+     - The mismatch bench settled each seed's bias for 16 REF periods while the charging current
+       still moved by up to 4.9 %, and read each phase from one redistribution.
+     - Each seed's bias runs until its charging current stops moving, and each phase is read from
+       its second redistribution.
+     - ``freq_error_mismatch``; the bench prints each seed's settling.
    * - R32
      - minor
      - The whole bench judged the sign of the first correction against a fixed +1, so a run started
