@@ -27,15 +27,20 @@ HOLD_GUARD = 0.3e-9
 # near the nominal balance at tt; the nominal X runs start NOMINAL_STEP either side of it
 HOLD_PRESET = 0.393
 NOMINAL_STEP = 0.003
-# the nominal bias starts from the bias bench's cold start at another REF phase, every sample
-# from the settled nominal state
-NOMINAL_SETTLE_PERIODS = 64
-SAMPLE_SETTLE_PERIODS = 16
+# the bias runs alone from a preset state until the mean of Ic over its last four REF periods
+# moves by less than SETTLE_DRIFT from the four before; each later run lasts as long as the
+# drift's decay predicts for SETTLE_TARGET, up to SETTLE_LONGEST periods
+SETTLE_DRIFT = 1e-3
+SETTLE_TARGET = 9e-4
+SETTLE_FIRST = 16
+SETTLE_LONGEST = 12
+SETTLE_CAP = 160
+STEPS = 2
 DECKS = Path(__file__).resolve().parent
 TRAN = ".option method=trap chgtol=1e-17 gminsteps=200"
 # a run that stalls at an edge of the kit gates is repeated at the next smaller step limit
 STEP_LIMITS = ("100p", "20p", "5p")
-WAVES = ["v(int)", "v(rdx)", "v(rdy)", "v(phy)", "v(vx)", "v(vy)"]
+WAVES = ["v(int)", "v(rdx)", "v(rdy)", "v(phy)", "v(vx)", "v(vy)", "v(xfvc.ramp)"]
 PORTS = ("vbn", "vbp", "vbc", "vpre")
 
 
@@ -110,34 +115,49 @@ def bias_preset(state):
     return {name if name in PORTS else f"xbias.{name}": value for name, value in state.items()}
 
 
-def settle_bias(corner, tag, state, periods, hold):
-    """cgm_bias and ichg_dac from a preset state, run a whole number of REF periods.
+def settle_bias(corner, tag, state, hold):
+    """cgm_bias and ichg_dac from a preset state, run whole REF periods until Ic has settled.
 
     The state at the end has REF REF_RISE before a rising edge, as every converter run starts.
-    Returns the bias nodes, the charging current over the last four periods and its drift.
+    Returns the bias nodes, and Ic over the last four periods with its drift from the four before.
     """
     period = 1.0 / corner.fref
-    stop = periods * period
     values = {"ref_rise": REF_RISE, "hold": hold, **trim_bits(TRIM)}
-    lines = (params_lines(values) + [f".include {DECKS / 'mismatch_bias.sp'}"]
-             + ic_lines(bias_preset(state)))
-    save = [f"v({name})" for name in PORTS] + ["i(vich)"]
+    save = [f"v({port})" for port in PORTS] + ["i(vich)"]
     save += [f"v(xbias.{node})" for node in bias.bias_nodes(corner.netlist)]
-    run = transient(corner, f"bias_{tag}", lines, stop, save)
-    t = run["time"]
-    settled = {}
-    for vector, values in run.data.items():
-        name = node_name(vector)
-        if name in PORTS:
-            settled[name] = float(values[-1])
-        elif name.startswith("xbias."):
-            settled[name[len("xbias."):]] = float(values[-1])
-    if not set(PORTS) <= settled.keys():
-        raise spice.SimulationError(f"bias_{tag} wrote no bias ports")
-    current, end = run["i(vich)"], t[-1]
-    last = measure.window_mean(t, current, end - 4 * period, end)
-    before = measure.window_mean(t, current, end - 8 * period, end - 4 * period)
-    return settled, {"ich_a": last, "drift": (last - before) / last, "cpu_s": run.cpu_s}
+    times, currents, begun, length, cpu = [], [], 0, SETTLE_FIRST, 0.0
+    while True:
+        name = f"bias_{tag}" if begun == 0 else f"bias_{tag}_from{begun}"
+        lines = (params_lines(values) + [f".include {DECKS / 'mismatch_bias.sp'}"]
+                 + ic_lines(bias_preset(state)))
+        run = transient(corner, name, lines, length * period, save)
+        cpu += run.cpu_s
+        t = run["time"]
+        state = {}
+        for vector, wave in run.data.items():
+            node = node_name(vector)
+            if node in PORTS:
+                state[node] = float(wave[-1])
+            elif node.startswith("xbias."):
+                state[node[len("xbias."):]] = float(wave[-1])
+        if not set(PORTS) <= state.keys():
+            raise spice.SimulationError(f"{name} wrote no bias ports")
+        keep = slice(1, None) if times else slice(None)
+        times.append(t[keep] + begun * period)
+        currents.append(run["i(vich)"][keep])
+        begun += length
+
+        drifts = [mismatch.settled_current(np.concatenate(times), np.concatenate(currents),
+                                           period, periods=periods)
+                  for periods in (begun - 4, begun) if periods >= 8]
+        ich, drift = drifts[-1][1:]
+        if abs(drift) < SETTLE_DRIFT:
+            return state, {"ich_a": ich, "drift": drift, "periods": begun, "cpu_s": cpu}
+        if begun >= SETTLE_CAP:
+            raise measure.MeasurementError(f"bias_{tag}: Ic still moves {drift * 100:+.4f} % over "
+                                           f"four REF periods after {begun}")
+        length = min(mismatch.periods_to_settle(drifts[0][2], drift, SETTLE_TARGET), SETTLE_LONGEST,
+                     SETTLE_CAP - begun)
 
 
 def servo(corner, tag, state, hold, vctrl):
@@ -201,48 +221,61 @@ def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None):
     lows = holds.pulses(t, corner.vdd - run["v(int)"], level)
     if lows.size == 0:
         raise measure.MeasurementError(f"converter_{tag}: INT never falls and rises again")
-    return {"values": values, "tau_s": float(np.mean(np.diff(lows, axis=1))),
+    starts = holds.pulses(t, run[pulse], level)[:, 0]
+    ramp = [holds.value_at(t, run["v(xfvc.ramp)"], start - 20e-12) for start in starts[:steps]]
+    return {"values": values, "ramp": ramp, "tau_s": float(np.mean(np.diff(lows, axis=1))),
             "solution": mismatch.initial_solution(run.log), "cpu_s": run.cpu_s}
 
 
-def one_step(result, share):
-    return mismatch.one_step(*result["values"][:2], share)
+def balance(run, share):
+    """A phase's balance from its second redistribution, which closes share of the gap.
+
+    The first ramp of a run starts from an empty C1 and lacks the residue that every later ramp
+    carries, so the first redistribution aims about 1 % low and serves only to bring the hold in.
+    """
+    before, first, second = run["values"][:3]
+    value = mismatch.one_step(first, second, share)
+    return {"value": value, "extrapolated": value - second}
 
 
 def nominal(corner, phase):
     """Bias state, amplifier, share of a redistribution, balance and gain without mismatch.
 
-    Two X runs from either side of the balance give the share that one redistribution closes
-    near balance and the balance itself, as the samples are read.
+    Two X runs from either side of the balance give the share that the second redistribution
+    closes near balance and the balance itself. A Y run from the upper side's start gives the
+    nominal error.
     """
     period = 1.0 / corner.fref
     cold = bias.settled(corner, TRIM)
     start = {name.lower() if name.lower() in PORTS else name: value
              for name, value in cold.items() if name not in ("ic_a", "cpu_s")}
-    state, current = settle_bias(corner, "nominal", start, NOMINAL_SETTLE_PERIODS, HOLD_PRESET)
+    state, current = settle_bias(corner, "nominal", start, HOLD_PRESET)
     cpu = cold["cpu_s"] + current["cpu_s"]
 
     sides, guess = [], None
     for name, preset in (("low", HOLD_PRESET - NOMINAL_STEP), ("high", HOLD_PRESET + NOMINAL_STEP)):
         amplifier = servo(corner, f"nominal_{name}", state, preset, ota.OUT_HELD)
-        run = conversion(corner, f"nominal_x_{name}", state, amplifier, phase, "x", 1, guess)
+        run = conversion(corner, f"nominal_x_{name}", state, amplifier, phase, "x", STEPS, guess)
         guess = run["solution"]
         sides.append(run)
         cpu += amplifier["cpu_s"] + run["cpu_s"]
-    hold, share = mismatch.balance_and_share(*(run["values"][:2] for run in sides))
+    hold, share = mismatch.balance_and_share(*(run["values"][1:3] for run in sides))
     tau = float(np.mean([run["tau_s"] for run in sides]))
     # the converter's gain V*T/(T - tau), with V and tau from these runs
     gain = hold * period / (period - tau)
 
-    amplifier = servo(corner, "nominal", state, hold, ota.OUT_HELD)
-    x = conversion(corner, "nominal_x", state, amplifier, phase, "x", 1, guess)
-    y = conversion(corner, "nominal_y", state, amplifier, phase, "y", 1)
-    vx, vy = one_step(x, share), one_step(y, share)
-    cpu += amplifier["cpu_s"] + x["cpu_s"] + y["cpu_s"]
+    # the first redistribution pulls the hold about 4 mV down, so runs start from the upper side
+    x = sides[1]
+    y = conversion(corner, "nominal_y", state, amplifier, phase, "y", STEPS)
+    vx, vy = balance(x, share), balance(y, share)
+    offset = servo(corner, "nominal_balance", state, vx["value"], ota.OUT_HELD)
+    cpu += y["cpu_s"] + offset["cpu_s"]
     return {"state": state, "ich_a": current["ich_a"], "drift": current["drift"],
-            "amplifier": amplifier, "hold_v": hold, "share": share, "sides": sides, "tau_s": tau,
-            "gain_v": gain, "vx": vx, "vy": vy,
-            "error_pct": mismatch.frequency_error_pct(vy - vx, amplifier["offset_v"], gain),
+            "periods": current["periods"], "amplifier": amplifier, "start_v": amplifier["hold_v"],
+            "offset_v": offset["offset_v"], "hold_v": hold, "share": share, "sides": sides,
+            "tau_s": tau, "gain_v": gain, "vx": vx, "vy": vy, "runs": (x, y),
+            "error_pct": mismatch.frequency_error_pct(vy["value"] - vx["value"],
+                                                      offset["offset_v"], gain),
             "guess": {"x": x["solution"], "y": y["solution"]}, "cpu_s": cpu}
 
 
@@ -251,38 +284,58 @@ def sample(corner, seed, base):
     before = spice.children_cpu()
     sample_corner, draws = sampled(corner, seed)
     tag = f"seed{seed}"
-    state, current = settle_bias(sample_corner, tag, base["state"], SAMPLE_SETTLE_PERIODS,
-                                 base["hold_v"])
-    # the hold follows the charging current, so each sample starts near its own balance
-    hold = base["hold_v"] * current["ich_a"] / base["ich_a"]
+    state, current = settle_bias(sample_corner, tag, base["state"], base["hold_v"])
+    # the hold follows the charging current, so each sample starts as far from its own balance
+    hold = base["start_v"] * current["ich_a"] / base["ich_a"]
     amplifier = servo(sample_corner, tag, state, hold, ota.OUT_HELD)
-    runs = {phy: conversion(sample_corner, f"{tag}_{phy}", state, amplifier, PHASE, phy, 1,
+    runs = {phy: conversion(sample_corner, f"{tag}_{phy}", state, amplifier, PHASE, phy, STEPS,
                             base["guess"][phy])
             for phy in ("x", "y")}
-    vx, vy = (one_step(runs[phy], base["share"]) for phy in ("x", "y"))
+    vx, vy = (balance(runs[phy], base["share"]) for phy in ("x", "y"))
     # the amplifier's offset where the holds settle, which the preset only approaches
-    offset = servo(sample_corner, f"{tag}_balance", state, vx, ota.OUT_HELD)["offset_v"]
+    offset = servo(sample_corner, f"{tag}_balance", state, vx["value"], ota.OUT_HELD)["offset_v"]
     # the gain V*T/(T - tau) follows the sample's own hold, with T/(T - tau) from the nominal runs
-    gain = base["gain_v"] * vx / base["hold_v"]
-    error = mismatch.frequency_error_pct(vy - vx, offset, gain)
-    return {"seed": seed, "devices": len(draws), "hold_v": vx, "gain_v": gain, "dv": vy - vx,
-            "offset_v": offset, "error_pct": error, "ich_a": current["ich_a"],
-            "drift": current["drift"], "extrapolated_v": max(abs(vx - runs["x"]["values"][1]),
-                                                              abs(vy - runs["y"]["values"][1])),
+    gain = base["gain_v"] * vx["value"] / base["hold_v"]
+    dv = vy["value"] - vx["value"]
+    return {"seed": seed, "devices": len(draws), "hold_v": vx["value"], "start_v": hold,
+            "gain_v": gain, "dv": dv, "offset_v": offset, "x": vx, "y": vy, "runs": runs,
+            "error_pct": mismatch.frequency_error_pct(dv, offset, gain),
+            "extrapolated_pct": 100.0 * (vy["extrapolated"] - vx["extrapolated"]) / gain,
+            "ich_a": current["ich_a"], "drift": current["drift"], "periods": current["periods"],
             "cpu_s": spice.children_cpu() - before}
 
 
+def holds_text(values):
+    return ", ".join(f"{value * 1e3:.4f}" for value in values)
+
+
 def report_nominal(base):
-    sides = ", ".join(f"{run['values'][0] * 1e3:.3f} to {run['values'][1] * 1e3:.3f}"
-                      for run in base["sides"])
-    print(f"nominal: bias settled {NOMINAL_SETTLE_PERIODS} REF periods from the bias bench's cold "
-          f"start, Ic {base['ich_a'] * 1e6:.3f} uA (drift {base['drift'] * 100:+.4f} % over its last "
-          f"4 periods), amplifier offset {base['amplifier']['offset_v'] * 1e3:+.4f} mV")
-    print(f"nominal X runs from either side: VX {sides} mV in one redistribution, which closes "
-          f"{base['share']:.4f} of the gap; balance {base['hold_v']:.5f} V, tau {base['tau_s'] * 1e9:.3f} ns, "
-          f"gain V*T/(T - tau) {base['gain_v']:.4f} V per unit dT/T")
-    print(f"nominal one-step runs from the balance: VX {base['vx']:.5f} V, VY {base['vy']:.5f} V, "
-          f"error {base['error_pct']:+.4f} % with the amplifier; {base['cpu_s']:.0f} s CPU")
+    print(f"nominal: bias settled in {base['periods']} REF periods from the bias bench's cold start, "
+          f"Ic {base['ich_a'] * 1e6:.4f} uA (drift {base['drift'] * 100:+.4f} % over its last 4)")
+    for name, run in zip(("low", "high"), base["sides"]):
+        print(f"nominal X run from the {name} side: VX {holds_text(run['values'])} mV, "
+              f"C1 {holds_text(run['ramp'])} mV before each redistribution")
+    print(f"the second redistribution closes {base['share']:.4f} of the gap; balance "
+          f"{base['hold_v']:.5f} V, tau {base['tau_s'] * 1e9:.3f} ns, gain V*T/(T - tau) "
+          f"{base['gain_v']:.4f} V per unit dT/T")
+    y = base["runs"][1]
+    print(f"nominal Y run from {base['start_v'] * 1e3:.4f} mV: VY {holds_text(y['values'][1:])} mV, "
+          f"C1 {holds_text(y['ramp'])} mV; balances VX {base['vx']['value']:.5f} and VY "
+          f"{base['vy']['value']:.5f} V, Vos {base['offset_v'] * 1e3:+.4f} mV, error "
+          f"{base['error_pct']:+.4f} %; {base['cpu_s']:.0f} s CPU")
+
+
+def report_sample(result):
+    x, y = result["runs"]["x"], result["runs"]["y"]
+    print(f"seed {result['seed']}: {result['devices']} devices, bias settled in {result['periods']} REF "
+          f"periods, Ic {result['ich_a'] * 1e6:.4f} uA (drift {result['drift'] * 100:+.4f} % over the "
+          f"last 4); holds from {result['start_v'] * 1e3:.4f} mV, VX {holds_text(x['values'][1:])}, "
+          f"VY {holds_text(y['values'][1:])} mV")
+    print(f"seed {result['seed']}: balances VX {result['x']['value']:.5f} V, VY {result['y']['value']:.5f} V "
+          f"({result['x']['extrapolated'] * 1e3:+.4f} and {result['y']['extrapolated'] * 1e3:+.4f} mV beyond "
+          f"the second redistribution, {result['extrapolated_pct']:+.4f} % of the error), "
+          f"dV {result['dv'] * 1e3:+.4f} mV, Vos {result['offset_v'] * 1e3:+.4f} mV, "
+          f"gain {result['gain_v']:.4f} V, error {result['error_pct']:+.4f} %, {result['cpu_s']:.0f} s CPU")
 
 
 def main_mismatch(corner):
@@ -299,12 +352,7 @@ def main_mismatch(corner):
         result = sample(corner, seed, base)
         errors[seed] = result["error_pct"]
         total += result["cpu_s"]
-        print(f"seed {seed}: {result['devices']} devices, dV {result['dv'] * 1e3:+.4f} mV, "
-              f"Vos {result['offset_v'] * 1e3:+.4f} mV, hold {result['hold_v']:.5f} V, "
-              f"gain {result['gain_v']:.4f} V "
-              f"(one-step extrapolation up to {result['extrapolated_v'] * 1e3:.3f} mV), "
-              f"Ic {result['ich_a'] * 1e6:.3f} uA (drift {result['drift'] * 100:+.4f} %), "
-              f"{result['cpu_s']:.0f} s CPU")
+        report_sample(result)
         print(f"freq_error_pct = {result['error_pct']:.4f}")
     seed, value = mismatch.worst(errors)
     print(f"worst seed {seed}: {value:+.4f} %; {total:.0f} s CPU for the nominal runs and "
@@ -317,18 +365,18 @@ def main_phase_sweep(corner):
     report_nominal(base)
     phases = [index / SWEEP_POINTS for index in range(SWEEP_POINTS)]
     amplifier, state = base["amplifier"], base["state"]
-    runs = {(phase, phy): conversion(corner, f"phase{index}_{phy}", state, amplifier, phase, phy, 1,
-                                     base["guess"][phy])
+    runs = {(phase, phy): conversion(corner, f"phase{index}_{phy}", state, amplifier, phase, phy,
+                                     STEPS, base["guess"][phy])
             for index, phase in enumerate(phases) for phy in ("x", "y")}
     errors = []
     for phase in phases:
-        vx, vy = (one_step(runs[(phase, phy)], base["share"]) for phy in ("x", "y"))
-        error = mismatch.frequency_error_pct(vy - vx, amplifier["offset_v"], base["gain_v"])
+        vx, vy = (balance(runs[(phase, phy)], base["share"])["value"] for phy in ("x", "y"))
+        error = mismatch.frequency_error_pct(vy - vx, base["offset_v"], base["gain_v"])
         errors.append(error)
         print(f"phase {phase:.3f} T: VX {vx:.5f} V, VY {vy:.5f} V, static error {error:+.4f} %")
         print(f"phase_error_pct = {error:.4f}")
     cpu = base["cpu_s"] + sum(run["cpu_s"] for run in runs.values())
-    print(f"phase sweep: nominal seed, amplifier offset {amplifier['offset_v'] * 1e3:+.4f} mV "
+    print(f"phase sweep: nominal seed, amplifier offset {base['offset_v'] * 1e3:+.4f} mV "
           f"included, {cpu:.0f} s CPU")
     print(f"phase_spread_pct = {mismatch.spread(errors):.4f}")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from celfvc import holds
+from celfvc import holds, measure
 
 BSIMCMG = {"nmos_lvt", "pmos_lvt", "nmos_rvt", "pmos_rvt", "nmos_slvt", "pmos_slvt",
            "nmos_sram", "pmos_sram"}
@@ -324,3 +324,40 @@ def one_step(before, after, share):
     if not 0 < share < 1 or not np.all(np.isfinite([before, after])):
         raise MismatchError(f"no balance from {before} and {after} at a share of {share}")
     return before + (after - before) / share
+
+
+def settled_current(t, current, period, window=4, periods=None):
+    """Whole periods in the waveform, the mean over the last window of them and its drift.
+
+    The drift is the change of that mean from the window before, as a share of it. periods
+    ends the reading at an earlier whole period.
+    """
+    t = np.asarray(t, dtype=float)
+    if t.size < 2 or not period > 0:
+        raise MismatchError("a settling needs a waveform and a positive period")
+    whole = int(np.floor(t[-1] / period * (1 + 1e-9)))
+    periods = whole if periods is None else periods
+    if not 2 * window <= periods <= whole:
+        raise MismatchError(f"{periods} periods hold no two windows of {window} inside {whole}")
+    end = min(periods * period, t[-1])
+    last = measure.window_mean(t, current, end - window * period, end)
+    prior = measure.window_mean(t, current, end - 2 * window * period, end - window * period)
+    if last == 0:
+        raise MismatchError("no current over the last window")
+    return periods, last, (last - prior) / last
+
+
+def periods_to_settle(earlier, later, target, spacing=4, fallback=8):
+    """Periods more until a drift that went from earlier to later in spacing periods reaches target.
+
+    The drift is taken to decay geometrically. Before it does (a change of sign or growth),
+    fallback periods are run.
+    """
+    if not np.all(np.isfinite([earlier, later, target])) or not target > 0:
+        raise MismatchError(f"no prediction from drifts {earlier} and {later} to {target}")
+    if abs(later) <= target:
+        return 1
+    ratio = later / earlier if earlier else 0.0
+    if not 0 < ratio < 1:
+        return fallback
+    return max(1, int(np.ceil(spacing * np.log(abs(later) / target) / -np.log(ratio))))

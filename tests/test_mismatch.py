@@ -244,3 +244,68 @@ def test_one_step_balance():
     assert mismatch.one_step(*step(0.380), 0.894) != pytest.approx(0.3895, abs=1e-3)
     with pytest.raises(mismatch.MismatchError):
         mismatch.one_step(0.38, 0.385, 1.2)
+
+
+def test_settled_current_reads_the_last_two_windows():
+    period = 4e-9
+    t = np.linspace(0, 40 * period + 0.3 * period, 40001)
+    tau = 40e-9
+    current = 10e-6 * (1 + 0.2 * np.exp(-t / tau))
+    periods, last, drift = mismatch.settled_current(t, current, period)
+    assert periods == 40
+
+    def mean(start, stop):
+        return 10e-6 * (1 + 0.2 * tau * (np.exp(-start / tau) - np.exp(-stop / tau)) / (stop - start))
+
+    expected_last = mean(36 * period, 40 * period)
+    assert last == pytest.approx(expected_last, rel=1e-6)
+    assert drift == pytest.approx((expected_last - mean(32 * period, 36 * period)) / expected_last, rel=1e-3)
+    assert drift < 0
+    # a rising current drifts the other way
+    assert mismatch.settled_current(t, 2 * current[-1] - current, period)[2] > 0
+    # a window of two periods compares periods 36 to 38 with 38 to 40
+    short = mean(38 * period, 40 * period)
+    assert mismatch.settled_current(t, current, period, window=2)[2] == pytest.approx(
+        (short - mean(36 * period, 38 * period)) / short, rel=1e-3)
+
+
+def test_settled_current_of_a_steady_ripple_has_no_drift():
+    period = 4e-9
+    t = np.linspace(0, 12 * period, 24001)
+    current = 13e-6 * (1 + 0.01 * np.sin(2 * np.pi * t / period))
+    periods, last, drift = mismatch.settled_current(t, current, period)
+    assert periods == 12
+    assert last == pytest.approx(13e-6, rel=1e-6)
+    assert abs(drift) < 1e-6
+
+
+@pytest.mark.parametrize("stop, scale", [(7.5, 1.0), (12.0, 0.0)])
+def test_settled_current_without_two_windows_or_current_fails(stop, scale):
+    period = 4e-9
+    t = np.linspace(0, stop * period, 1001)
+    with pytest.raises((mismatch.MismatchError, MeasurementError)):
+        mismatch.settled_current(t, scale * np.ones_like(t), period)
+
+
+def test_settled_current_at_an_earlier_period():
+    period = 4e-9
+    t = np.linspace(0, 20 * period, 20001)
+    current = 10e-6 * (1 + 0.2 * np.exp(-t / 40e-9))
+    whole = mismatch.settled_current(t[t <= 12 * period + 1e-15], current[t <= 12 * period + 1e-15], period)
+    assert mismatch.settled_current(t, current, period, periods=12) == pytest.approx(whole)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.settled_current(t, current, period, periods=21)
+
+
+def test_periods_to_settle_follows_the_decay():
+    # halving every four periods, 8e-3 needs four halvings to reach 5e-4
+    assert mismatch.periods_to_settle(16e-3, 8e-3, 5e-4) == 16
+    assert mismatch.periods_to_settle(-16e-3, -8e-3, 5e-4) == 16
+    # a decay twice as slow takes twice as long
+    assert mismatch.periods_to_settle(8e-3 * 2 ** 0.5, 8e-3, 5e-4) == 32
+    assert mismatch.periods_to_settle(1e-3, 4e-4, 5e-4) == 1
+    # a drift that grows or turns over has no decay to follow yet
+    assert mismatch.periods_to_settle(4e-3, 8e-3, 5e-4) == 8
+    assert mismatch.periods_to_settle(-4e-3, 2e-3, 5e-4) == 8
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.periods_to_settle(4e-3, float("nan"), 5e-4)
