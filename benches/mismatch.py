@@ -38,6 +38,9 @@ SETTLE_CAP = 160
 STEPS = 2
 DECKS = Path(__file__).resolve().parent
 TRAN = ".option method=trap chgtol=1e-17 gminsteps=200"
+# the bias deck alone runs at a charge tolerance of 1e-16, which moves seed 1's settled Ic by
+# 1e-5 of itself and saves two fifths of its CPU
+SETTLE_TRAN = ".option method=trap chgtol=1e-16 gminsteps=200"
 # a run that stalls at an edge of the kit gates is repeated at the next smaller step limit
 STEP_LIMITS = ("100p", "20p", "5p")
 WAVES = ["v(int)", "v(rdx)", "v(rdy)", "v(phy)", "v(vx)", "v(vy)", "v(xfvc.ramp)"]
@@ -71,10 +74,10 @@ def sampled(corner, seed):
     return dataclasses.replace(corner, netlist=path), draws
 
 
-def transient(corner, name, lines, stop, save):
+def transient(corner, name, lines, stop, save, option=TRAN):
     """One transient, repeated at smaller step limits while ngspice stalls at an edge."""
     for attempt, limit in enumerate(STEP_LIMITS):
-        body = "\n".join(lines + [TRAN, f".tran 10p {stop:.6e} 0 {limit}"])
+        body = "\n".join(lines + [option, f".tran 10p {stop:.6e} 0 {limit}"])
         try:
             return spice.run(corner, name, body, save=save)
         except spice.SimulationError as error:
@@ -130,7 +133,7 @@ def settle_bias(corner, tag, state, hold):
         name = f"bias_{tag}" if begun == 0 else f"bias_{tag}_from{begun}"
         lines = (params_lines(values) + [f".include {DECKS / 'mismatch_bias.sp'}"]
                  + ic_lines(bias_preset(state)))
-        run = transient(corner, name, lines, length * period, save)
+        run = transient(corner, name, lines, length * period, save, SETTLE_TRAN)
         cpu += run.cpu_s
         t = run["time"]
         state = {}
@@ -264,9 +267,10 @@ def nominal(corner, phase):
     # the converter's gain V*T/(T - tau), with V and tau from these runs
     gain = hold * period / (period - tau)
 
-    # the first redistribution pulls the hold about 4 mV down, so runs start from the upper side
+    # the first redistribution aims about 4 mV low, so every run starts from the upper side and
+    # begins its second redistribution near the balance
     x = sides[1]
-    y = conversion(corner, "nominal_y", state, amplifier, phase, "y", STEPS)
+    y = conversion(corner, "nominal_y", state, amplifier, phase, "y", STEPS, guess)
     vx, vy = balance(x, share), balance(y, share)
     offset = servo(corner, "nominal_balance", state, vx["value"], ota.OUT_HELD)
     cpu += y["cpu_s"] + offset["cpu_s"]
@@ -400,3 +404,4 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasurementError, mismatch.MismatchError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
