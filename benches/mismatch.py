@@ -28,8 +28,9 @@ HOLD_GUARD = 0.3e-9
 HOLD_PRESET = 0.393
 NOMINAL_STEP = 0.003
 # the bias runs alone from a preset state until the mean of Ic over its last four REF periods
-# moves by less than SETTLE_DRIFT from the four before; each later run lasts as long as the
-# drift's decay predicts for SETTLE_TARGET, up to SETTLE_LONGEST periods
+# moves by less than SETTLE_DRIFT from the four before, and by less than twice that in the four
+# before those; each later run lasts as long as the drift's decay predicts for SETTLE_TARGET, up
+# to SETTLE_LONGEST periods
 SETTLE_DRIFT = 1e-3
 SETTLE_TARGET = 9e-4
 SETTLE_FIRST = 16
@@ -154,12 +155,14 @@ def settle_bias(corner, tag, state, hold):
                                            period, periods=periods)
                   for periods in (begun - 4, begun) if periods >= 8]
         ich, drift = drifts[-1][1:]
-        if abs(drift) < SETTLE_DRIFT:
-            return state, {"ich_a": ich, "drift": drift, "periods": begun, "cpu_s": cpu}
+        earlier = drifts[0][2]
+        if len(drifts) == 2 and mismatch.settled(earlier, drift, SETTLE_DRIFT):
+            return state, {"ich_a": ich, "drift": drift, "earlier": earlier, "periods": begun,
+                           "cpu_s": cpu}
         if begun >= SETTLE_CAP:
             raise measure.MeasurementError(f"bias_{tag}: Ic still moves {drift * 100:+.4f} % over "
                                            f"four REF periods after {begun}")
-        length = min(mismatch.periods_to_settle(drifts[0][2], drift, SETTLE_TARGET), SETTLE_LONGEST,
+        length = min(mismatch.periods_to_settle(earlier, drift, SETTLE_TARGET), SETTLE_LONGEST,
                      SETTLE_CAP - begun)
 
 
@@ -275,6 +278,7 @@ def nominal(corner, phase):
     offset = servo(corner, "nominal_balance", state, vx["value"], ota.OUT_HELD)
     cpu += y["cpu_s"] + offset["cpu_s"]
     return {"state": state, "ich_a": current["ich_a"], "drift": current["drift"],
+            "earlier": current["earlier"],
             "periods": current["periods"], "amplifier": amplifier, "start_v": amplifier["hold_v"],
             "offset_v": offset["offset_v"], "hold_v": hold, "share": share, "sides": sides,
             "tau_s": tau, "gain_v": gain, "vx": vx, "vy": vy, "runs": (x, y),
@@ -305,7 +309,8 @@ def sample(corner, seed, base):
             "gain_v": gain, "dv": dv, "offset_v": offset, "x": vx, "y": vy, "runs": runs,
             "error_pct": mismatch.frequency_error_pct(dv, offset, gain),
             "extrapolated_pct": 100.0 * (vy["extrapolated"] - vx["extrapolated"]) / gain,
-            "ich_a": current["ich_a"], "drift": current["drift"], "periods": current["periods"],
+            "ich_a": current["ich_a"], "drift": current["drift"], "earlier": current["earlier"],
+            "periods": current["periods"],
             "cpu_s": spice.children_cpu() - before}
 
 
@@ -315,7 +320,8 @@ def holds_text(values):
 
 def report_nominal(base):
     print(f"nominal: bias settled in {base['periods']} REF periods from the bias bench's cold start, "
-          f"Ic {base['ich_a'] * 1e6:.4f} uA (drift {base['drift'] * 100:+.4f} % over its last 4)")
+          f"Ic {base['ich_a'] * 1e6:.4f} uA (drift {base['drift'] * 100:+.4f} % over the last 4, "
+          f"{base['earlier'] * 100:+.4f} % over the 4 before)")
     for name, run in zip(("low", "high"), base["sides"]):
         print(f"nominal X run from the {name} side: VX {holds_text(run['values'])} mV, "
               f"C1 {holds_text(run['ramp'])} mV before each redistribution")
@@ -333,7 +339,8 @@ def report_sample(result):
     x, y = result["runs"]["x"], result["runs"]["y"]
     print(f"seed {result['seed']}: {result['devices']} devices, bias settled in {result['periods']} REF "
           f"periods, Ic {result['ich_a'] * 1e6:.4f} uA (drift {result['drift'] * 100:+.4f} % over the "
-          f"last 4); holds from {result['start_v'] * 1e3:.4f} mV, VX {holds_text(x['values'][1:])}, "
+          f"last 4, {result['earlier'] * 100:+.4f} % over the 4 before); holds from "
+          f"{result['start_v'] * 1e3:.4f} mV, VX {holds_text(x['values'][1:])}, "
           f"VY {holds_text(y['values'][1:])} mV")
     print(f"seed {result['seed']}: balances VX {result['x']['value']:.5f} V, VY {result['y']['value']:.5f} V "
           f"({result['x']['extrapolated'] * 1e3:+.4f} and {result['y']['extrapolated'] * 1e3:+.4f} mV beyond "
@@ -404,4 +411,3 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasurementError, mismatch.MismatchError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-

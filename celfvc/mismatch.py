@@ -347,16 +347,27 @@ def settled_current(t, current, period, window=4, periods=None):
     return periods, last, (last - prior) / last
 
 
+def settled(earlier, later, bound):
+    """A drift below bound, after one below twice the bound a window earlier.
+
+    The drift passes through zero where Ic turns, so the window before must be small as well.
+    """
+    if not np.all(np.isfinite([earlier, later, bound])) or not bound > 0:
+        raise MismatchError(f"no settling from drifts {earlier} and {later} at {bound}")
+    return abs(later) < bound and abs(earlier) < 2 * bound
+
+
 def periods_to_settle(earlier, later, target, spacing=4, fallback=8):
     """Periods more until a drift that went from earlier to later in spacing periods reaches target.
 
     The drift is taken to decay geometrically. Before it does (a change of sign or growth),
-    fallback periods are run.
+    fallback periods are run, and a drift already at target waits one spacing for the window
+    before it.
     """
     if not np.all(np.isfinite([earlier, later, target])) or not target > 0:
         raise MismatchError(f"no prediction from drifts {earlier} and {later} to {target}")
     if abs(later) <= target:
-        return 1
+        return spacing
     ratio = later / earlier if earlier else 0.0
     if not 0 < ratio < 1:
         return fallback

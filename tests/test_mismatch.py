@@ -303,9 +303,22 @@ def test_periods_to_settle_follows_the_decay():
     assert mismatch.periods_to_settle(-16e-3, -8e-3, 5e-4) == 16
     # a decay twice as slow takes twice as long
     assert mismatch.periods_to_settle(8e-3 * 2 ** 0.5, 8e-3, 5e-4) == 32
-    assert mismatch.periods_to_settle(1e-3, 4e-4, 5e-4) == 1
+    # a drift inside the target waits a window for the one before it
+    assert mismatch.periods_to_settle(1e-3, 4e-4, 5e-4) == 4
     # a drift that grows or turns over has no decay to follow yet
     assert mismatch.periods_to_settle(4e-3, 8e-3, 5e-4) == 8
     assert mismatch.periods_to_settle(-4e-3, 2e-3, 5e-4) == 8
     with pytest.raises(mismatch.MismatchError):
         mismatch.periods_to_settle(4e-3, float("nan"), 5e-4)
+
+
+def test_settled_needs_the_window_before_as_well():
+    assert mismatch.settled(1.4e-3, 9e-4, 1e-3)
+    assert mismatch.settled(-1.4e-3, -9e-4, 1e-3)
+    # where Ic turns the drift passes through zero after a large one
+    assert not mismatch.settled(7e-3, 1e-4, 1e-3)
+    assert not mismatch.settled(9e-4, 1.1e-3, 1e-3)
+    # a bound half as large rejects what the full bound takes
+    assert not mismatch.settled(1.4e-3, 9e-4, 5e-4)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.settled(float("nan"), 1e-4, 1e-3)
