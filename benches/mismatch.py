@@ -75,12 +75,19 @@ def sampled(corner, seed):
     return dataclasses.replace(corner, netlist=path), draws
 
 
-def transient(corner, name, lines, stop, save, option=TRAN):
-    """One transient, repeated at smaller step limits while ngspice stalls at an edge."""
+def transient(corner, name, lines, stop, save, option=TRAN, first=0):
+    """One transient, repeated at smaller step limits while ngspice stalls at an edge.
+
+    first is the index in STEP_LIMITS to start at, and the run's limit_index the one it ran at.
+    """
     for attempt, limit in enumerate(STEP_LIMITS):
+        if attempt < first:
+            continue
         body = "\n".join(lines + [option, f".tran 10p {stop:.6e} 0 {limit}"])
         try:
-            return spice.run(corner, name, body, save=save)
+            run = spice.run(corner, name, body, save=save)
+            run.limit_index = attempt
+            return run
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(STEP_LIMITS) - 1:
                 raise
@@ -186,7 +193,7 @@ def servo(corner, tag, state, hold, vctrl):
     return {"offset_v": offset, "out_v": out, "nodes": amplifier, "hold_v": hold, "cpu_s": run.cpu_s}
 
 
-def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None):
+def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None, first=0):
     """Holds before and after each redistribution of one phase, from the start of that phase.
 
     An X phase starts from reset (EN low for ENABLE), a Y phase from the sequencer's preset Y
@@ -210,7 +217,7 @@ def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None):
     if guess:
         nodeset = {name: value for name, value in guess.items() if name not in preset}
         lines += [line.replace(".ic", ".nodeset", 1) for line in ic_lines(nodeset)]
-    run = transient(corner, f"converter_{tag}", lines, stop, WAVES)
+    run = transient(corner, f"converter_{tag}", lines, stop, WAVES, first=first)
     t = run["time"]
     level = corner.vdd / 2
     pulse, node = ("v(rdx)", "v(vx)") if phy == "x" else ("v(rdy)", "v(vy)")
@@ -230,7 +237,28 @@ def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None):
     starts = holds.pulses(t, run[pulse], level)[:, 0]
     ramp = [holds.value_at(t, run["v(xfvc.ramp)"], start - 20e-12) for start in starts[:steps]]
     return {"values": values, "ramp": ramp, "tau_s": float(np.mean(np.diff(lows, axis=1))),
+            "limit": run.limit_index,
             "solution": mismatch.initial_solution(run.log), "cpu_s": run.cpu_s}
+
+
+def phase_pair(corner, tag, state, amplifier, phase, guess):
+    """X and Y runs of one state at one step limit.
+
+    A run that stalled went on at a smaller step limit, and the hold it reads moves with the
+    limit by up to about 0.15 mV, so the other phase is repeated at the same limit.
+    """
+    runs = {phy: conversion(corner, f"{tag}_{phy}", state, amplifier, phase, phy, STEPS, guess[phy])
+            for phy in ("x", "y")}
+    finest = max(run["limit"] for run in runs.values())
+    for phy, run in runs.items():
+        if run["limit"] < finest:
+            print(f"converter_{tag}_{phy}: repeated at a {STEP_LIMITS[finest]} step limit, as the "
+                  f"other phase ran")
+            cpu = run["cpu_s"]
+            runs[phy] = conversion(corner, f"{tag}_{phy}", state, amplifier, phase, phy, STEPS,
+                                   guess[phy], finest)
+            runs[phy]["cpu_s"] += cpu
+    return runs
 
 
 def balance(run, share):
@@ -296,9 +324,7 @@ def sample(corner, seed, base):
     # the hold follows the charging current, so each sample starts as far from its own balance
     hold = base["start_v"] * current["ich_a"] / base["ich_a"]
     amplifier = servo(sample_corner, tag, state, hold, ota.OUT_HELD)
-    runs = {phy: conversion(sample_corner, f"{tag}_{phy}", state, amplifier, PHASE, phy, STEPS,
-                            base["guess"][phy])
-            for phy in ("x", "y")}
+    runs = phase_pair(sample_corner, tag, state, amplifier, PHASE, base["guess"])
     vx, vy = (balance(runs[phy], base["share"]) for phy in ("x", "y"))
     # the amplifier's offset where the holds settle, which the preset only approaches
     offset = servo(sample_corner, f"{tag}_balance", state, vx["value"], ota.OUT_HELD)["offset_v"]
@@ -376,9 +402,10 @@ def main_phase_sweep(corner):
     report_nominal(base)
     phases = [index / SWEEP_POINTS for index in range(SWEEP_POINTS)]
     amplifier, state = base["amplifier"], base["state"]
-    runs = {(phase, phy): conversion(corner, f"phase{index}_{phy}", state, amplifier, phase, phy,
-                                     STEPS, base["guess"][phy])
-            for index, phase in enumerate(phases) for phy in ("x", "y")}
+    runs = {}
+    for index, phase in enumerate(phases):
+        pair = phase_pair(corner, f"phase{index}", state, amplifier, phase, base["guess"])
+        runs.update({(phase, phy): run for phy, run in pair.items()})
     errors = []
     for phase in phases:
         vx, vy = (balance(runs[(phase, phy)], base["share"])["value"] for phy in ("x", "y"))
