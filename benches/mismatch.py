@@ -193,13 +193,14 @@ def servo(corner, tag, state, hold, vctrl):
     return {"offset_v": offset, "out_v": out, "nodes": amplifier, "hold_v": hold, "cpu_s": run.cpu_s}
 
 
-def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None, first=0):
+def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None, limit=0):
     """Holds before and after each redistribution of one phase, from the start of that phase.
 
     An X phase starts from reset (EN low for ENABLE), a Y phase from the sequencer's preset Y
     start. Every run starts from the same bias, hold and amplifier state, and its first input
     edges fall within a period of each other, so a slow drift of the bias is nearly common to
-    X and Y. guess holds node voltages of a run of the same kind for the operating point.
+    X and Y. guess holds node voltages of a run of the same kind for the operating point, and
+    limit the index in STEP_LIMITS to start at.
     """
     period = 1.0 / corner.fref
     first = REF_RISE if phy == "x" else REF_RISE + phase * period
@@ -217,7 +218,7 @@ def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None, fir
     if guess:
         nodeset = {name: value for name, value in guess.items() if name not in preset}
         lines += [line.replace(".ic", ".nodeset", 1) for line in ic_lines(nodeset)]
-    run = transient(corner, f"converter_{tag}", lines, stop, WAVES, first=first)
+    run = transient(corner, f"converter_{tag}", lines, stop, WAVES, first=limit)
     t = run["time"]
     level = corner.vdd / 2
     pulse, node = ("v(rdx)", "v(vx)") if phy == "x" else ("v(rdy)", "v(vy)")
