@@ -42,8 +42,11 @@ TRAN = ".option method=trap chgtol=1e-17 gminsteps=200"
 # the bias deck alone runs at a charge tolerance of 1e-16, which moves seed 1's settled Ic by
 # 1e-5 of itself and saves two fifths of its CPU
 SETTLE_TRAN = ".option method=trap chgtol=1e-16 gminsteps=200"
-# a run that stalls at an edge of the kit gates is repeated at the next smaller step limit
+# a run that stalls at an edge of the kit gates is repeated at the next smaller step limit; the
+# converter runs start at 20 ps, where the edges set their steps, and cost about as much as at
+# 100 ps with readings that moved the errors by up to 0.017 %
 STEP_LIMITS = ("100p", "20p", "5p")
+CONVERTER_LIMIT = 1
 WAVES = ["v(int)", "v(rdx)", "v(rdy)", "v(phy)", "v(vx)", "v(vy)", "v(xfvc.ramp)"]
 PORTS = ("vbn", "vbp", "vbc", "vpre")
 
@@ -193,7 +196,7 @@ def servo(corner, tag, state, hold, vctrl):
     return {"offset_v": offset, "out_v": out, "nodes": amplifier, "hold_v": hold, "cpu_s": run.cpu_s}
 
 
-def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None, limit=0):
+def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None, limit=CONVERTER_LIMIT):
     """Holds before and after each redistribution of one phase, from the start of that phase.
 
     An X phase starts from reset (EN low for ENABLE), a Y phase from the sequencer's preset Y
