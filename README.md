@@ -39,7 +39,7 @@ analog block on transistors.
 | model_agreement | ≤ 20 % | 2.39 % at tt, 0.97 % at ss, 6.10 % at ff | whole bench (G); schematic against the fitted model started at the run's own step | met |
 | power | ≤ 3 mW at tt | 0.398 mW at 4.08 GHz, logic not included (0.272 mW more for the logic, an estimate from the routed netlist, run F) | whole bench at tt (G); schematic | met |
 | spur (stretch) | ≤ −35 dBc | −38.56 dBc at tt, −36.24 at ss, −34.29 at ff | loop bench (G) | printed |
-| freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds | mismatch bench at tt (G); schematic | met |
+| freq_error_mismatch | ≤ 1 % | −0.2684 % worst of 16 seeds | mismatch bench at tt (`signoff sim` on aec3644); schematic | met |
 | bandwidth | 0.5 to 1 MHz | 0.7140 to 0.8761 MHz over M = 10 to 16 at every corner | model bench (G); model fitted at the corner | met |
 | bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7272 to 0.8740 MHz | model bench at tt (G); model | met |
 | phase_margin | ≥ 50° | 79.77° to 85.86° over M = 10 to 16 at every corner | model bench (G); model | met |
@@ -61,6 +61,9 @@ three planted faults, all caught, 35.6 more (the OTA slip's settling run 23.4 of
 the budget (see the pending row `cpu_budget`); the run took 93 minutes. Run F is `signoff sim` of the flow
 bench as revision 44485f9 holds it, with its time-out raised to 45 minutes in the working tree (see
 the datasheet's Logic implementation).
+
+The mismatch row comes from `signoff sim` of the mismatch bench alone on aec3644, because the
+bench changed after run G.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,

@@ -69,7 +69,7 @@ bench, and the bench runs at every corner in the sign-off.
 | model_agreement | ≤ 20 % | 2.39 % at tt, 0.97 % at ss, 6.10 % at ff | whole bench (G); schematic against the fitted model started at the run's own step | met |
 | power | ≤ 3 mW at tt | 0.398 mW at 4.08 GHz, logic not included (0.272 mW more for the logic, an estimate from the routed netlist, run F) | whole bench at tt (G); schematic | met |
 | spur (stretch) | ≤ −35 dBc | −38.56 dBc at tt, −36.24 at ss, −34.29 at ff | loop bench (G) | printed |
-| freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds | mismatch bench at tt (G); schematic | met |
+| freq_error_mismatch | ≤ 1 % | −0.2684 % worst of 16 seeds | mismatch bench at tt (`signoff sim` on aec3644); schematic | met |
 | bandwidth | 0.5 to 1 MHz | 0.7140 to 0.8761 MHz over M = 10 to 16 at every corner | model bench (G); model fitted at the corner | met |
 | bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7272 to 0.8740 MHz | model bench at tt (G); model | met |
 | phase_margin | ≥ 50° | 79.77° to 85.86° over M = 10 to 16 at every corner | model bench (G); model | met |
@@ -91,6 +91,9 @@ three planted faults, all caught, 35.6 more (the OTA slip's settling run 23.4 of
 the budget (see the pending row `cpu_budget`); the run took 93 minutes. Run F is `signoff sim` of the flow
 bench as revision 44485f9 holds it, with its time-out raised to 45 minutes in the working tree (see
 the datasheet's Logic implementation).
+
+The mismatch row comes from `signoff sim` of the mismatch bench alone on aec3644, because the
+bench changed after run G (see Mismatch).
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`.
@@ -314,37 +317,62 @@ fixed seeds. Every device of the five cells, the kit gates inside fvc_seq includ
 fins gets vt_sigma·√(2/n) with vt_sigma = 15 mV, and a device of two fins or fewer gets 15 mV
 (Pelgrom), which is why every array of identical units is drawn as one device of the summed fins.
 
-A nominal run first measures the share that one redistribution closes (0.447), the balance, τ and
-the gain. Each seed then runs its bias and DAC from the nominal state, an X run from reset and a Y
-run from the Y-phase preset, with DIV on REF's edges, and reads the hold difference dV from one
-redistribution extrapolated by the nominal share. A DC servo around the OTA alone gives its offset
-Vos, and the error is (dV + Vos)/G, G being the seed's V·T/(T − τ). Each seed's error is printed and
-judged.
+Each seed's bias and DAC first run alone from the nominal settled state until the mean of Ic over
+the last four REF periods moves by less than 0.1 % from the four before, and by less than 0.2 % in
+the four before those. The second condition keeps a turning point of Ic, where the drift passes
+through zero, from passing as settled. The first run lasts 16 periods and each later one as long
+as the decay of the drift predicts, at most 12, restarted from every node voltage of cgm_bias at a
+whole REF period. A seed that has not settled after 160 periods fails. The drift that is left
+moves Ic by about 0.2 % more, and the seed's error by that share of itself. This deck alone runs
+at a charge tolerance of 1e-16, which moved seed 1's settled Ic by 1e-5 of itself against 1e-17.
 
-Figures from the mismatch bench in run G of the Results (schematic, tt, 1036 CPU-seconds for the bench). The worst seed is 1597 at −0.2806 %, against the 1 % limit.
+Every conversion run reads two redistributions. DIS leaves a residue of about 3.7 mV on C1, and
+every ramp but the first of a run starts from it, so the first redistribution aims about 1 % low
+and only brings the hold in. A phase's balance is the hold after the second redistribution,
+extrapolated by the share that the second redistribution closes. Two nominal X runs started at
+0.390 and 0.396 V give that share, the nominal balance, τ and the gain. Each seed then runs an X
+phase from reset and a Y phase from the Y-phase preset, both from its settled bias and from holds
+at 0.396 V scaled by its Ic, with DIV on REF's edges. Because both runs start from the same hold,
+most of the extrapolation is common to X and Y, and the part that reaches dV is printed as a share
+of the error. A DC servo around the OTA alone gives its offset Vos at the X balance, and the error
+is (dV + Vos)/G, G being the seed's V·T/(T − τ). Each seed's error is printed and judged.
 
-| seed | dV (mV) | Vos (mV) | hold (V) | Ic (µA) | error (%) |
-|---|---|---|---|---|---|
-| 1 | +0.1440 | -0.1833 | 0.24339 | 7.315 | -0.0138 |
-| 2 | -0.1883 | +0.8795 | 0.32256 | 10.613 | 0.1831 |
-| 3 | -0.1770 | -0.0377 | 0.47665 | 16.210 | -0.0385 |
-| 5 | -0.0893 | +0.7216 | 0.33097 | 11.063 | 0.1633 |
-| 8 | -0.0159 | -0.9732 | 0.39045 | 13.033 | -0.2165 |
-| 13 | -0.0504 | +0.2948 | 0.37667 | 12.700 | 0.0554 |
-| 21 | -0.0306 | -0.5000 | 0.43231 | 14.501 | -0.1049 |
-| 34 | -0.0948 | -0.8566 | 0.40658 | 13.932 | -0.2000 |
-| 55 | -0.0642 | -0.4906 | 0.45736 | 15.451 | -0.1037 |
-| 89 | -0.2375 | +0.4782 | 0.39876 | 13.695 | 0.0516 |
-| 144 | -0.1273 | +0.8469 | 0.39389 | 13.445 | 0.1561 |
-| 233 | -0.3286 | -1.2013 | 0.51619 | 17.846 | -0.2533 |
-| 377 | -0.0209 | -0.7103 | 0.39909 | 13.170 | -0.1566 |
-| 610 | -0.0597 | -0.4891 | 0.32272 | 10.612 | -0.1453 |
-| 987 | +0.0277 | +0.0560 | 0.43692 | 14.441 | 0.0164 |
-| 1597 | -0.0419 | -1.2021 | 0.37888 | 12.357 | -0.2806 |
+The converter runs start at a 20 ps step limit. A run that stalls is repeated at 5 ps, and the
+other phase of the seed is then repeated at 5 ps as well, because the hold read at another step
+limit moves by up to 0.16 mV (seed 2's Y phase, 20 ps against 5 ps). Run at 100 ps on 476b277,
+the seeds that ran at one step limit in both runs gave errors within 0.018 % of those below, and
+seeds 377 and 1597, repeated here at 5 ps, moved by 0.031 and 0.023 %. That is the resolution of
+the figures.
+
+Figures from `signoff sim` of the mismatch bench at tt on aec3644 (schematic, 1 663 CPU-seconds and
+1 664 s of wall time for the bench). The worst seed is 1597 at −0.2684 %, against the 1 % limit.
+The nominal seed gives +0.0096 %, with the second redistribution closing 0.4169 of the gap and a
+balance of 0.39349 V. The extrapolation beyond the second redistribution reaches at most 0.0280 %
+of a seed's error.
+
+| seed | periods | drift (%) | Ic (µA) | hold (V) | dV (mV) | Vos (mV) | extrapolation (%) | error (%) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 55 | +0.0798 | 8.5914 | 0.26892 | +0.0984 | −0.1834 | +0.0132 | −0.0270 |
+| 2 | 32 | −0.0540 | 10.6203 | 0.32393 | +0.0072 | +0.8790 | +0.0189 | +0.2338 |
+| 3 | 36 | +0.0860 | 16.3585 | 0.48698 | −0.0812 | −0.0624 | +0.0039 | −0.0252 |
+| 5 | 48 | −0.0813 | 10.5368 | 0.32452 | +0.0918 | +0.7238 | +0.0280 | +0.2148 |
+| 8 | 28 | +0.0378 | 13.0648 | 0.39476 | −0.0195 | −0.9751 | −0.0095 | −0.2153 |
+| 13 | 35 | −0.0769 | 12.3519 | 0.37512 | −0.0563 | +0.2942 | −0.0011 | +0.0542 |
+| 21 | 37 | +0.0822 | 14.8731 | 0.44465 | +0.0031 | −0.5033 | −0.0032 | −0.0961 |
+| 34 | 44 | −0.0967 | 13.3265 | 0.40353 | −0.0212 | −0.8561 | −0.0024 | −0.1858 |
+| 55 | 44 | +0.0798 | 15.8929 | 0.47110 | −0.0205 | −0.4953 | +0.0071 | −0.0936 |
+| 89 | 40 | −0.0229 | 12.7784 | 0.38857 | +0.0015 | +0.4799 | +0.0139 | +0.1059 |
+| 144 | 48 | −0.0657 | 12.8538 | 0.38866 | −0.0132 | +0.8457 | +0.0171 | +0.1831 |
+| 233 | 39 | +0.0844 | 18.0054 | 0.52749 | −0.2154 | −1.2348 | −0.0116 | −0.2350 |
+| 377 | 48 | +0.0868 | 13.7741 | 0.41559 | −0.0312 | −0.7079 | −0.0058 | −0.1520 |
+| 610 | 29 | +0.0100 | 10.6329 | 0.32608 | +0.0244 | −0.4900 | +0.0035 | −0.1220 |
+| 987 | 52 | +0.0857 | 15.4656 | 0.46318 | −0.0009 | +0.0614 | +0.0066 | +0.0112 |
+| 1597 | 48 | +0.0968 | 13.1543 | 0.39666 | −0.0340 | −1.2115 | −0.0118 | −0.2684 |
 
 The phase sweep (`make phase_sweep`) runs the converter side at the nominal seed with DIV at 8
-phases against REF (run on the sequencer of the mismatch bench's first figures, before its final
-redraw):
+phases against REF. The table below was taken on the sequencer of the mismatch bench's first
+figures, before its final redraw, with every hold read from its first redistribution. The sweep
+has not been run with the second-redistribution reading.
 
 | phase (T) | 0 | 0.125 | 0.25 | 0.375 | 0.5 | 0.625 | 0.75 | 0.875 |
 |---|---|---|---|---|---|---|---|---|

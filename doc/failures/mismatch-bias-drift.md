@@ -19,10 +19,9 @@ the same share.
 
 ## Fix
 
-Each sample first runs cgm_bias and ichg_dac alone for 16 REF periods from the settled nominal
-state (about 0.2 CPU-s a nanosecond, against 1.7 for the converter deck held in reset), which
-brings most of the current's change behind it. Settling every sample fully would cost more than
-the bench's CPU budget, so the X and Y runs of a sample start from the same state with DIV's
-edges on REF's. Both windows then span the same stretch of the drift, which cancels in VY - VX.
-The dependence of the error on the phase between REF and DIV comes from the phase sweep at the
-nominal seed instead.
+Each sample runs cgm_bias and ichg_dac alone from the settled nominal state until the mean of Ic
+over the last four REF periods moves by less than 0.1 % from the four before (about 0.1 CPU-s a
+nanosecond at a charge tolerance of 1e-16, against 2.4 for the converter deck). The seeds need 28
+to 55 periods (mismatch bench on aec3644).
+The drift that is left is common to X and Y, because both runs of a sample start from the same
+state with DIV's edges on REF's, so both windows span the same stretch of it.

@@ -16,9 +16,11 @@ extrapolate wrongly.
 
 ## Fix
 
-Every hold is read from a single redistribution that starts within a few millivolts of its
-balance. Two nominal X runs started 3 mV apart near the balance give the share that one
-redistribution closes there and the balance itself (0.4472 and 389.12 mV at tt, from 389.966 to
-389.585 mV and from 395.966 to 392.902 mV). Each sample starts at the nominal balance scaled by its
-own charging current, and its X and Y runs start from the same hold, so the share enters their
-difference only as a small second-order term.
+Every hold is read from the second redistribution of its phase, which starts within a few
+millivolts of its balance. Two nominal X runs started at 0.390 and 0.396 V give the share that the
+second redistribution closes there and the balance itself (0.4169 and 393.49 mV at tt, from
+389.802 to 391.340 mV and from 393.120 to 393.275 mV, mismatch bench on aec3644). Each sample
+starts at 0.396 V scaled by its own charging current, and its X and Y runs start from the same
+hold, so the share enters their difference only as a small second-order term, which the bench
+prints for every seed. The first redistribution of a run also aims low for another reason, given
+in the note on the first ramp.

@@ -17,3 +17,7 @@ is enough to place one inside a step that Newton cannot recover.
 A run that stalls is repeated at a 20 ps and then a 5 ps step limit, and fails after the third
 attempt. Seed 2's X run went through at 20 ps (82 CPU-s for the sample against about 50 for the
 others).
+
+The hold read after a repeat moves with the step limit (seed 2's VY by 0.16 mV between 20 and
+5 ps), so the converter runs now start at 20 ps, which costs about as much as 100 ps, and when one
+phase of a seed is repeated at 5 ps the other phase is repeated there too.
