@@ -38,12 +38,15 @@ SETTLE_LONGEST = 12
 SETTLE_CAP = 160
 STEPS = 2
 DECKS = Path(__file__).resolve().parent
-# a charge tolerance of 1e-16 moved seed 1's settled Ic by 1e-5 of itself against 1e-17 and took
-# two fifths off the bias deck's CPU
-TRAN = ".option method=trap chgtol=1e-16 gminsteps=200"
-# a run that stalls at an edge of the kit gates is repeated at the next smaller step limit
+TRAN = ".option method=trap chgtol=1e-17 gminsteps=200"
+# the bias deck alone runs at a charge tolerance of 1e-16, which moves seed 1's settled Ic by
+# 1e-5 of itself and saves two fifths of its CPU
+SETTLE_TRAN = ".option method=trap chgtol=1e-16 gminsteps=200"
+# a run that stalls at an edge of the kit gates is repeated at the next smaller step limit; the
+# converter runs start at 20 ps, where the edges set their steps, and cost about as much as at
+# 100 ps with readings that moved the errors by up to 0.017 %
 STEP_LIMITS = ("100p", "20p", "5p")
-CONVERTER_LIMIT = 0
+CONVERTER_LIMIT = 1
 WAVES = ["v(int)", "v(rdx)", "v(rdy)", "v(phy)", "v(vx)", "v(vy)", "v(xfvc.ramp)"]
 PORTS = ("vbn", "vbp", "vbc", "vpre")
 
@@ -75,7 +78,7 @@ def sampled(corner, seed):
     return dataclasses.replace(corner, netlist=path), draws
 
 
-def transient(corner, name, lines, stop, save, first=0):
+def transient(corner, name, lines, stop, save, option=TRAN, first=0):
     """One transient, repeated at smaller step limits while ngspice stalls at an edge.
 
     first is the index in STEP_LIMITS to start at, and the run's limit_index the one it ran at.
@@ -83,7 +86,7 @@ def transient(corner, name, lines, stop, save, first=0):
     for attempt, limit in enumerate(STEP_LIMITS):
         if attempt < first:
             continue
-        body = "\n".join(lines + [TRAN, f".tran 10p {stop:.6e} 0 {limit}"])
+        body = "\n".join(lines + [option, f".tran 10p {stop:.6e} 0 {limit}"])
         try:
             run = spice.run(corner, name, body, save=save)
             run.limit_index = attempt
@@ -141,7 +144,7 @@ def settle_bias(corner, tag, state, hold):
         name = f"bias_{tag}" if begun == 0 else f"bias_{tag}_from{begun}"
         lines = (params_lines(values) + [f".include {DECKS / 'mismatch_bias.sp'}"]
                  + ic_lines(bias_preset(state)))
-        run = transient(corner, name, lines, length * period, save)
+        run = transient(corner, name, lines, length * period, save, SETTLE_TRAN)
         cpu += run.cpu_s
         t = run["time"]
         state = {}
