@@ -43,8 +43,8 @@ TRAN = ".option method=trap chgtol=1e-17 gminsteps=200"
 # 1e-5 of itself and saves two fifths of its CPU
 SETTLE_TRAN = ".option method=trap chgtol=1e-16 gminsteps=200"
 # a run that stalls at an edge of the kit gates is repeated at the next smaller step limit; the
-# converter runs start at 20 ps, where the edges set their steps, and cost about as much as at
-# 100 ps with readings that moved the errors by up to 0.017 %
+# converter runs start at 20 ps, which costs about as much as 100 ps because the edges set
+# their steps
 STEP_LIMITS = ("100p", "20p", "5p")
 CONVERTER_LIMIT = 1
 WAVES = ["v(int)", "v(rdx)", "v(rdy)", "v(phy)", "v(vx)", "v(vy)", "v(xfvc.ramp)"]

@@ -10,6 +10,7 @@ tt_0v70_25c` on the shared machine (load 6 to 8 on eight cores), unless a row na
 | 2 | 476b277 | bias run until its drift over four periods is below 0.1 %, two redistributions a phase | 1 638 s (27.3 min) |
 | 3 | c70982c | as 2, with the bias deck at a charge tolerance of 1e-16 and a settled bias also needing the window before under 0.2 %; a slip started every converter run at 20 ps | stopped after 9 seeds, 79.8 s a seed, against 89 s over the first 7 seeds at 100 ps on 6a14ca6 |
 | 4 | aec3644 | as 3, converter runs started at 20 ps on purpose, both phases of a seed at one step limit | 1 663 s (27.7 min); seeds 2, 377 and 1597 ran both phases at 5 ps |
+| 5 | 65bb94a | as 4, with the converter runs at a charge tolerance of 1e-16 from a 100 ps step limit | both nominal X runs stalled at 100 and at 20 ps and went on at 5 ps, so the run was stopped and the change reverted |
 
 The settling of seed 1's bias was timed at several settings in two trial runs of the bench, the
 first three rows in one and the last three in the other, at different loads. The step limit gains
@@ -31,6 +32,7 @@ and costs 126 to 159 s, and seeds 377 and 1597 each stalled in one phase at 20 p
 these figures move by up to a third with the machine's load. In a sign-off run the bias bench's
 cold start (about 85 s) is computed once for the model and mismatch jobs.
 
-The 15-minute aim is not met. The levers left are the bias's fast start, which would shorten
-every seed's settling, and fewer or shorter converter runs, which the two redistributions a phase
-do not allow.
+Neither the 15-minute aim nor the 25-minute cap is met, and the bench stays at attempt 4. The
+three seeds that stalled took about 240 CPU-s more than the others, a seventh of the run, and
+without them the run would have taken about 1 420 s. The levers left are the bias's fast start,
+which would shorten every seed's settling, and a cure for the stalls at the kit gates' edges.
