@@ -5,8 +5,9 @@
 The bias deck of the mismatch bench was run as one transient that paused at every whole REF period
 (`stop when time > ...`), measured the drift of Ic with `meas` and went on with `resume`. The first
 pause printed "Too many iterations without convergence", and the run stopped 0.7 ps after the third
-resume with "Timestep too small" at `refb`, the bench's kit-inverter REF driver (tt, schematic). The
-same control block runs through on an RC deck.
+resume with "Timestep too small" at `refb`, the bench's kit-inverter REF driver (tt, schematic, a
+trial `signoff sim` of the mismatch bench on the working tree of acc982b). The same control block
+runs through on an RC deck.
 
 ## Cause
 
