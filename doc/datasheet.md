@@ -370,15 +370,15 @@ of a seed's error.
 | 1597 | 48 | +0.0968 | 13.1543 | 0.39666 | −0.0340 | −1.2115 | −0.0118 | −0.2684 |
 
 The phase sweep (`make phase_sweep`) runs the converter side at the nominal seed with DIV at 8
-phases against REF. The table below was taken on the sequencer of the mismatch bench's first
-figures, before its final redraw, with every hold read from its first redistribution. The sweep
-has not been run with the second-redistribution reading.
+phases against REF, reading both redistributions of each phase as the seeds are read and including
+the nominal amplifier offset. Figures from `signoff sim` of the mismatch bench in its phase_sweep
+mode at tt on c2f22eb (schematic, 659 CPU-seconds).
 
 | phase (T) | 0 | 0.125 | 0.25 | 0.375 | 0.5 | 0.625 | 0.75 | 0.875 |
 |---|---|---|---|---|---|---|---|---|
-| static error (%) | −0.0073 | −0.0023 | −0.0019 | −0.0064 | +0.0046 | +0.0036 | −0.0032 | −0.0171 |
+| static error (%) | +0.0086 | +0.0048 | +0.0183 | +0.0156 | +0.0105 | +0.0100 | +0.0077 | +0.0050 |
 
-The spread is 0.0217 %.
+The spread is 0.0135 %.
 
 ## Noise and jitter
 
