@@ -39,7 +39,7 @@ analog block on transistors.
 | model_agreement | ≤ 20 % | 3.00 % at tt, 1.21 % at ss, 14.62 % at ff | whole bench (same runs); schematic against the model bench's ngspice deck started at the run's state | met |
 | power | ≤ 3 mW at tt | 0.398 mW at 4.08 GHz, logic not included (0.272 mW more for the logic, an estimate from the routed netlist, run F) | whole bench at tt (same run); schematic | met |
 | spur (stretch) | ≤ −35 dBc | −38.56 dBc at tt, −36.24 at ss, −34.29 at ff | loop bench (G) | printed |
-| freq_error_mismatch | ≤ 1 % | −0.2806 % worst of 16 seeds | mismatch bench at tt (G); schematic | met |
+| freq_error_mismatch | ≤ 1 % | −0.2684 % worst of 16 seeds | mismatch bench at tt (`signoff sim` on aec3644); schematic | met |
 | bandwidth | 0.5 to 1 MHz | 0.6682 to 0.9041 MHz over M = 10 to 16 at every corner | model bench, `signoff sim` on 8f74d88 (tt, ss) and e6163ac (ff); model fitted at the corner | met |
 | bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6682 to 0.9041 MHz | model bench at tt (same run); model | met |
 | phase_margin | ≥ 50° | 79.57° to 86.07° over M = 10 to 16 at every corner | model bench (same runs); model | met |
@@ -68,6 +68,9 @@ bench compares the transistors with the model bench's ngspice deck. The whole an
 come from `signoff sim` runs of those benches at each corner on the revisions named in their rows.
 The settling run (`loop` bench) takes the same characterisation but has not been run on them, so
 its rows are still run G's.
+
+The mismatch row comes from `signoff sim` of the mismatch bench alone on aec3644, because the
+bench changed after run G.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,
