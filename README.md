@@ -84,18 +84,19 @@ whole transistor loop at the typical corner, and writes its transient to `doc/lo
     bash tools/setup.sh && make loop
 
 It characterises the blocks at tt and runs every block on transistors for 12 REF cycles from a
-preset Y phase, about 25 CPU-minutes on one core. Other targets:
+preset Y phase, about 25 CPU-minutes on one core. It prints each stage and each ngspice run as it
+starts, with the span to simulate, and its CPU time when it ends. Other targets:
 
 | target | runs |
 |---|---|
 | `make settle` | the settling run at the corner, and writes `doc/settling_tt.png` |
-| `make -j3 loop48` | the 48-cycle whole transistor run at tt, ss and ff (about 80 CPU-minutes each), from `signoff/celfvc_long.toml` |
+| `make -j3 loop48` | the 48-cycle whole transistor run at tt, ss and ff (about 80 CPU-minutes each), from `sweeps/celfvc_long.toml` |
 | `make model` | the behavioural loop with the logic at the corner |
 | `make logic` | the logic bench and the reset test |
 | `make noise` | the noise bench at the corner, and writes `doc/phase_noise_tt.png` |
-| `make flow` | fll_ctrl through the stock OpenROAD flow (about 27 CPU-minutes), from `signoff/celfvc_long.toml`; `make routed_png` then redraws `doc/fll_ctrl_routed.png` |
+| `make flow` | fll_ctrl through the stock OpenROAD flow (about 16 CPU-minutes), as the sign-off runs it; `make routed_png` then redraws `doc/fll_ctrl_routed.png` |
 | `make wire2` | every bench at ss with every wire load doubled (0.30 fF) |
-| `make crossings` | each block's shortest bench at ss and −40 °C, at ff, 125 °C and 0.665 V, and with the passives against the devices |
+| `make crossings` | each block's shortest bench at ss and −40 °C, at ff, 125 °C and 0.665 V, and with the passives against the devices, from `sweeps/celfvc_long.toml` |
 | `make phase_sweep` | the converter's static error at 8 phases of DIV against REF |
 
 `CORNER` picks the corner where a target runs at one (tt_0v70_25c by default).
@@ -103,6 +104,9 @@ preset Y phase, about 25 CPU-minutes on one core. Other targets:
 The second runs the tests, the pytest suite and the whole sign-off, and is what CI runs:
 
     bash tools/setup.sh && make test
+
+After the sign-off it prints a table of every bench job's and planted fault's CPU time with their
+sum, and `.ci/run` adds the CPU of the whole run.
 
 The project needs the `signoff` command of this machine, the ASAP7 kit under `$PDK_ROOT`, ngspice
 with OSDI and `d_cosim` (Icarus's `ivlng`), OpenVAF, xschem, Icarus Verilog, and the OpenROAD flow
@@ -123,7 +127,8 @@ failed is on the pending list.
 | `model/` | the Verilog-A oscillators of the settling run and of the model bench |
 | `celfvc/` | ngspice runner, measurements, the Python loop model, loop dynamics, mismatch transform, the ISF fit and noise budget, plots |
 | `benches/` | the command benches that `signoff` runs and their ngspice decks |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, the logic bench and reset test, the planted faults |
-| `tools/` | set-up, the kit-cell extraction for ngspice and the routed-block picture |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `sweeps/` | the configuration of the longer runs that only make targets use |
+| `tests/` | pytest cases, the logic bench's harness and reset test; `tests/cases/` holds the logic cases and the planted faults |
+| `tools/` | set-up, the kit-cell extraction for ngspice, the routed-block picture, the CPU table and the log follower |
 | `doc/` | datasheet, fll_ctrl reference page, design review, failure notes, attempt records, plots |
