@@ -661,7 +661,10 @@ module fll_ctrl #(
                         timer      <= 11'(RAMP_WAIT - 1);
                         state      <= TRIM_RAMP;
                     end else begin
-                        trim_goal  <= trim_new;
+                        // A wider move goes halfway, because the lag measured at one code
+                        // overshoots at the next: at ss and M = 15 the estimates swung between 16
+                        // and 18 from 18 and 16 until the last pass moved by four and failed.
+                        trim_goal  <= (trim_move <= 7'd1) ? trim_new : trim_mean;
                         pass       <= pass + 3'd1;
                         trim_final <= trim_move <= 7'd1;
                         timer      <= 11'(RAMP_WAIT - 1);
