@@ -762,21 +762,25 @@ start, a quarter period after a rising edge of REF, and every loop deck starts i
 falls 1 ns after the start and DIV comes with it. A nanosecond's offset between the two kicked the
 bias servo's output by 2.3 mV and moved VBC through the whole run, which slowed the ring at ff from
 1.6 % to 1.0 % fast at constant VCTRL. A kit inverter left to the operating point can settle on a
-false solution, and with the drivers free the settling run at ss stopped with "Timestep too small"
-at the REF driver after 298 ns. The operating point uses ngspice's default Newton limit with 200
+false solution, so EN's driver is held by `.ic` as well. The operating point uses ngspice's default Newton limit with 200
 gmin steps; a deck whose operating point is not found is repeated once with 1 000 iterations a
 step (`itl1`), which lets source stepping through at ff.
 
-Newton stalls now and then at a DIV edge of the loop decks' kit-inverter drivers ("Timestep too
-small"), at a time that moves with the step sequence; at ff the first stall came after 18 to 46 ns
-in every setting tried with trap. The settling and whole runs therefore restart a stalled run at the
-last whole REF period of the run at least half a period before the stall, from every node voltage
-that the run held there (written by linearize on a grid of one REF period, which falls a quarter
-period after REF's rising edges, where the circuit is quiet) and, in the settling run, with the
-oscillator's phase carried in its phase0. The restart runs with gear to two periods past the stall
-and then goes on with trap at a charge tolerance of 1e-18, and the pieces are joined on one time
-axis. The converter's characterisation runs are repeated with gear where they stall. The benches
-print each stall and restart.
+REF reaches the loop decks from a source with 30 ps edges through 1 kΩ (18 ps from 20 to 80 % at
+the IP's REF input), and in the settling deck DIV reaches the converter from the fitted divider
+through 1 kΩ. With two kit inverters in each path, Newton stalled now and then at a DIV edge
+("Timestep too small"), twelve times at ff in one settling run. ngspice names the first node that
+no source holds, so the stalls were first put down to the REF driver's output, but with REF on a
+resistor the ff run still stalled at the same time, and with DIV on a resistor it ran without one.
+A run that still stalls (the settling runs at tt and ss once each in the sign-off run of cf2e84f) is restarted at
+the last whole REF period at least half a period before the stall, from every node voltage held
+there (written by linearize on a grid of one REF period, a quarter period after REF's rising
+edges, where the circuit is quiet) and, in the settling run, with the oscillator's phase carried in
+its phase0. The restart runs with gear to two periods past the stall and then goes on with trap at
+a charge tolerance of 1e-18. The settling run itself goes in segments restarted the same way,
+because ngspice 45 stalls at once when it resumes this deck after a `stop when` halt. The
+converter's characterisation runs are repeated with gear where they stall. The benches print each
+stall and restart.
 
 The characterisation of a corner (the settled bias, the ring's band fit, the OTA and the
 converter's three Y phases) is the same in the loop, whole and model jobs, the eight-band table and
