@@ -559,21 +559,23 @@ flicker hardly reaches the period jitter because the loop removes it.
 
 ## Logic
 
-fll_ctrl's registers, sequences and timing are given in the fll_ctrl reference page. Two changes
-of this revision follow from the model bench: after each on window of the trim's toggles the loop
-stays on for an uncounted gap of 1 to 127 REF cycles from an LFSR, so that the DIV edge errors of
-the window counts average out (without it the code at ff and M = 11 came out 17 for about 12, and
-the bandwidth 1.03 MHz), and a new trim code is taken one step every 16 REF cycles (taken at once,
-a move from 16 to 8 threw VCTRL 0.16 V, out of the logic bench plant's tuning range). Its self-checking bench closes the loop around the Python loop model in cocotb with
-Icarus, and its reset test in Icarus counts unknown outputs after reset. Both run as the bench
-`logic` (RTL, no corner applies).
+fll_ctrl's registers, sequences and timing are given in the fll_ctrl reference page. `lock` stays
+low through the whole trim, rises only once cal_done is high and two lock windows agree, and is
+cleared on every path into cal_fail. An accepted write of M waits for the sequencer's next
+boundary, where the band is picked again, and in cal_fail it is applied at once and clears the
+failure. After each on window of the trim's toggles the loop stays on for an uncounted gap of 1 to
+127 REF cycles from an LFSR, so that the DIV edge errors of the window counts average out, and a new
+trim code is taken one step every 16 REF cycles. A trim pass whose estimate lies more than one code
+away moves halfway to it, because the lag measured at one code overshoots at the next (at ss and
+M = 15 the estimates swung between 16 and 18 until the fourth pass failed). The self-checking
+bench closes the loop around the Python loop model in cocotb with Icarus, and the reset test in
+Icarus counts unknown outputs after reset. Both run as the bench `logic` (RTL, no corner applies).
 
-| figure | result (logic bench in run G of the Results, RTL) |
+| figure | result (logic bench, RTL) |
 |---|---|
 | failures | 0 |
-| cases | 21 |
+| cases | 27 |
 | reset_unknowns | 0 |
-| CPU | 59.2 s (run D) |
 
 ## Logic implementation
 
