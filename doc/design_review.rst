@@ -291,7 +291,7 @@ the pending list.
        bias's sampled-servo fast start was not carried through the benches and is not part of the
        design.
      - The CI log's table of every bench job's and fault's CPU, and the whole run's CPU. The
-       settling jobs still take 21 to 27 CPU-minutes each, so ``cpu_budget`` stays pending.
+       settling jobs still take about 30 CPU-minutes each, so ``cpu_budget`` stays pending.
    * - R24
      - major
      - A configuration inside ``signoff/`` held runs that CI did not make, and the flow rows stood
