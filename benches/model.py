@@ -157,11 +157,15 @@ def settled_bias(corner):
     return bias.settled(corner, FITTED_TRIM)
 
 
-def band_table(corner, state):
+def band_table(corner, state, own=False):
+    """The eight bands' tuning points, shared with the other jobs of the corner unless own."""
+    def compute():
+        return vco.tuning_table(corner, BANDS, POINTS, initial=loop.vco_initial(state))
+
+    if own:
+        return compute()[0]
     nodes = sorted(loop.bias_nodes(state).items())
-    rows, _ = shared.computed(corner, "model_bands",
-                              lambda: vco.tuning_table(corner, BANDS, POINTS, initial=loop.vco_initial(state)),
-                              (nodes, state["ic_a"]))
+    rows, _ = shared.computed(corner, "model_bands", compute, (nodes, state["ic_a"]))
     return rows
 
 
@@ -176,13 +180,13 @@ def chain_delay(corner):
     return float(np.mean(counting.causal_delay([edges["ck"], edges["xdut.ckp"], edges["div"]])))
 
 
-def characterise(corner):
+def characterise(corner, own_bands=False):
     state = block("bias (settled cgm_bias and ichg_dac at TRIM 16, bias bench)", settled_bias, corner)
     print(f"bias: VBN {state['VBN']:.4f} V, VBC {state['VBC']:.4f} V, VPRE {state['VPRE']:.4f} V, "
           f"Ic {state['ic_a'] * 1e6:.3f} uA at TRIM {FITTED_TRIM}")
 
     table = block("oscillator (8 bands at VCTRL 0.20, 0.35 and 0.50 V, vco bench runs)",
-                  band_table, corner, state)
+                  band_table, corner, state, own_bands)
     for band in BANDS:
         freqs = [f for b, _, f in table if b == band]
         print(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in freqs) + " GHz")
@@ -514,7 +518,9 @@ def main():
     print(f"model at {corner.name}: the oscillator is a phase-domain Verilog-A model fitted per band "
           "that drives a behavioural divider emitting DIV edges, so the time points follow REF and DIV, "
           "not the ring; fll_ctrl and the converter's arithmetic run in Icarus")
-    fit = characterise(corner)
+    # the bench runs its own band table, because a job whose every block figure came from the other
+    # jobs of the corner would simulate none of this corner's netlist itself
+    fit = characterise(corner, own_bands=True)
     failures = []
     for ratio in RATIOS:
         try:

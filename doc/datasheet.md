@@ -571,7 +571,7 @@ M = 15 the estimates swung between 16 and 18 until the fourth pass failed). The 
 bench closes the loop around the Python loop model in cocotb with Icarus, and the reset test in
 Icarus counts unknown outputs after reset. Both run as the bench `logic` (RTL, no corner applies).
 
-| figure | result (logic bench, RTL) |
+| figure | result (logic bench in run I, RTL) |
 |---|---|
 | failures | 0 |
 | cases | 27 |
@@ -612,25 +612,27 @@ the worse corner differs from the flow's own figure by more than 1 ps. The power
 the typical library, with DIV at 250 MHz (its rate in lock) and every other net toggling in a tenth
 of the REF cycles.
 
-| figure | result (run F, routed layout with the flow's extracted parasitics) |
+| figure | result (flow bench in run I, routed layout with the flow's extracted parasitics) |
 |---|---|
-| setup slack, slow / fast | 1.8957 / 2.1059 ns |
-| hold slack, slow / fast | 0.0522 / 0.0230 ns |
-| routing violations | 0 (842 after the router's first pass, 0 after its fourth) |
-| cells | 4 343 (407 flip-flops, 408 tie cells), besides 276 tap and 4 864 fill cells |
-| area | 528.3 µm² of cells in a core of 888.5 µm² (29.8 µm square) |
-| power at 250 MHz | 0.272 mW at the typical library (estimate) |
-| CPU | 1 614 s (26.9 minutes), wall 2 199 s on the shared machine |
+| setup slack, slow / fast | 1.8555 / 2.1104 ns |
+| hold slack, slow / fast | 0.0510 / 0.0220 ns |
+| routing violations | 0 |
+| cells | 2 939 after routing, besides tap and fill cells |
+| area | 371.76 µm² of cells in a core of 870.89 µm² |
+| power at 250 MHz | 0.233 mW at the typical library (estimate) |
+| CPU | 1224 s, wall 1227 s |
 
-Run F is `signoff sim` of the flow bench as revision 44485f9 holds it, with its time-out
-raised from 20 to 45 minutes in the working tree, one job on the shared machine. Every flop is the
-kit's only flop with an asynchronous reset, DFFASRHQNx1, whose unused set or reset input is tied
-high through a tie cell of its own.
+The core is placed at 40 % utilisation with a placement density of 0.55, every cell is padded by
+two sites in global placement and one in detailed placement, and global routing keeps half of M2
+free (`flow/fastroute.tcl`). Without them most of the detailed router's conflicts were end-of-line
+spacing on M2 beside the cells' pins. The flops that hold the trim's and the band table's
+arithmetic are written before they are read and have no reset, and every other flop is the kit's
+flop with an asynchronous reset, DFFASRHQNx1, whose unused input is tied high through a tie cell.
 
 ![fll_ctrl routed](fll_ctrl_routed.png)
 
 The picture shows M2 (blue), M3 (orange), M4 (red) and M5 (green) of the routed block, drawn from
-run F's GDS by `tools/routed_png.py` (`make routed_png`). The M2 rails and M5 stripes are the
+run I's GDS by `tools/routed_png.py` (`make routed_png`). The M2 rails and M5 stripes are the
 power grid.
 
 The flow's `make lvs` fails as installed, so the bench does not run it and the routed layout is not
@@ -646,11 +648,9 @@ below with the flow's own variables.
 | repair after global routing | `SKIP_INCREMENTAL_REPAIR=1` | about 20 s |
 | IR-drop analysis in the final report | `PWR_NETS_VOLTAGES`, `GND_NETS_VOLTAGES` empty | not measured |
 
-The bench still costs 26.9 CPU-minutes, over its share of 10 and past its 20-minute time-out in
-the sign-off. The detailed router takes 1 126 s of it (four passes of 406, 426, 198 and 68 s) and
-global routing's pin access 199 s. The router's first pass alone took 6.8 to 7.7 CPU-minutes in
-runs at core utilisations of 43 % and 55 %, was slower at 32 %, and took the same time with M5 as
-the top routing layer, so no floorplan setting tried brings the bench under its share.
+The bench took 20.4 CPU-minutes in run I, within the 25 that a job may take and over its share of 10. The
+detailed router takes about two thirds of it. The settings and the smaller controller that brought
+it down from 26.9 CPU-minutes are recorded with their figures in the flow bench's CPU attempt record.
 
 ## Amplifier
 
