@@ -29,48 +29,38 @@ analog block on transistors.
 
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (G); schematic | met |
-| range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (G); schematic | met |
-| band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (G); schematic | met |
-| lock_tt | locked at tt | locked, +0.0218 % | loop bench, settling run at tt (G); schematic with the fitted oscillator | met |
-| lock_all | locked at every corner | locked at tt (+0.0218 %), ss (+0.0642 %, one stall restarted) and ff (+0.0053 %, six stalls restarted) | loop bench (G) | met |
-| freq_error | ≤ 0.5 % | +0.0053 to +0.0642 % | loop bench (G) | met |
-| whole_response | 1 | 1 at tt, ss and ff | whole bench, 12 REF cycles on transistors, `signoff sim` on e6163ac (tt) and f2d1b33 (ss, ff); schematic | met |
-| model_agreement | ≤ 20 % | 3.00 % at tt, 1.21 % at ss, 14.62 % at ff | whole bench (same runs); schematic against the model bench's ngspice deck started at the run's state | met |
-| power | ≤ 3 mW at tt | 0.398 mW at 4.08 GHz, logic not included (0.272 mW more for the logic, an estimate from the routed netlist, run F) | whole bench at tt (same run); schematic | met |
-| spur (stretch) | ≤ −35 dBc | −38.56 dBc at tt, −36.24 at ss, −34.29 at ff | loop bench (G) | printed |
-| freq_error_mismatch | ≤ 1 % | −0.2684 % worst of 16 seeds | mismatch bench at tt (`signoff sim` on aec3644); schematic | met |
-| bandwidth | 0.5 to 1 MHz | 0.6682 to 0.9041 MHz over M = 10 to 16 at every corner | model bench, `signoff sim` on 8f74d88 (tt, ss) and e6163ac (ff); model fitted at the corner | met |
-| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6682 to 0.9041 MHz | model bench at tt (same run); model | met |
-| phase_margin | ≥ 50° | 79.57° to 86.07° over M = 10 to 16 at every corner | model bench (same runs); model | met |
-| relock | ≤ 4 µs | 0.2702 to 0.5829 µs from M = 12 to 13 | model bench (same runs); model | met |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 21 cases, 0 unknown outputs after reset | logic bench (G); RTL | met |
-| jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (G); schematic | not met |
-| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (G); schematic | printed |
-| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8957 ns (slow corner), 0.0230 ns (fast corner), 0 violations | flow bench (F); routed layout with the flow's extracted parasitics | met in run F; pending, because the bench takes 26.9 CPU-minutes and runs outside the sign-off (`make flow`) |
-| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (G); schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (G); schematic | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (G); schematic | met |
-| amplifier_gain (project) | ≥ 521 V/V at tt | 7138.4 V/V (1542.3 at ss and 8905.7 at ff, not gated) | amplifier bench, `signoff sim` on 4d0a738; schematic | met |
+| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (I); schematic | met |
+| range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (I); schematic | met |
+| band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (I); schematic | met |
+| lock_tt | locked at tt | locked, +0.0110 % | loop bench, settling run at tt (I); schematic with the fitted oscillator | met |
+| lock_all | locked at every corner | locked at tt (+0.0110 %, one stall restarted), ss (+0.0820 %, one stall restarted) and ff (+0.0112 %, no stall) | loop bench (I) | met |
+| freq_error | within ±0.5 % | +0.0110 to +0.0820 % | loop bench (I) | met |
+| whole_response | 1 | 1 at tt, ss and ff, every DIV period counting 16 | whole bench, 12 REF cycles on transistors (I); schematic | met |
+| model_agreement | ≤ 20 % | 3.70 % at tt, 1.10 % at ss, 12.40 % at ff | whole bench (I); schematic against the model bench's ngspice deck started at the run's state | met |
+| power | ≤ 3 mW at tt | 0.398 mW at 4.08 GHz, logic not included (0.233 mW more for the logic, an estimate from the routed netlist in the flow bench of I, 0.631 mW in all) | whole bench at tt (I); schematic | met |
+| spur (stretch) | ≤ −35 dBc | −39.26 dBc at tt, −35.41 at ss, −34.01 at ff | loop bench (I) | printed |
+| freq_error_mismatch | within ±1 % | −0.2684 to +0.2338 % over 16 seeds | mismatch bench at tt (I); schematic | met |
+| bandwidth | 0.5 to 1 MHz | 0.6916 to 0.8479 MHz over M = 10 to 16 at every corner | model bench logs (I); model fitted at the corner | met in the logs, no value read at ss and ff |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6916 to 0.7675 MHz | model bench at tt (I); model | met |
+| phase_margin | ≥ 50° | 79.98° to 86.04° over M = 10 to 16 at every corner | model bench logs (I); model | met in the logs, no value read at ss and ff |
+| relock | ≤ 4 µs | 0.2996 to 0.5560 µs from M = 12 to 13 | model bench logs (I); model | met in the logs, no value read at ss and ff |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (I); RTL | met |
+| jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (I); schematic | not met |
+| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (I); schematic | printed |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8555 ns (slow corner), 0.0220 ns (fast corner), 0 violations | flow bench (I); routed layout with the flow's extracted parasitics | met |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (I); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (I); schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (I); schematic | met |
+| amplifier_gain (project) | ≥ 521 V/V at tt | 7138.4 V/V | amplifier bench at tt (I); schematic | met |
 
-Run G is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
-revision fc4031e, eight jobs on eight cores; later revisions change documents, the reasons of
-project rows in the pending list, and two refactors after which pytest passes and the decks that
-the benches write are unchanged (not run through the sign-off again). Its spec check was OPEN, with 20 of 24 items
-passed and every failure on the pending list. Its bench jobs took 302.6 CPU-minutes and the
-three planted faults, all caught, 35.6 more (the OTA slip's settling run 23.4 of them), well over
-the budget (see the pending row `cpu_budget`); the run took 93 minutes. Run F is `signoff sim` of the flow
-bench as revision 44485f9 holds it, with its time-out raised to 45 minutes in the working tree (see
-the datasheet's Logic implementation).
-
-The converter's characterisation is now shared by the loop, whole and model benches, and the whole
-bench compares the transistors with the model bench's ngspice deck. The whole and model rows above
-come from `signoff sim` runs of those benches at each corner on the revisions named in their rows.
-The settling run (`loop` bench) takes the same characterisation but has not been run on them, so
-its rows are still run G's.
-
-The mismatch row comes from `signoff sim` of the mismatch bench alone on aec3644, because the
-bench changed after run G.
+Run I is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
+revision eb086fb, eight jobs on eight cores. Its spec check met every row above that is marked met,
+but signoff read no value for `bandwidth`, `phase_margin` and `relock` at ss and ff, because the
+model job there took every block figure from the other jobs of the run and simulated none of its
+corner's netlist itself. The figures of those rows come from the model bench's own logs of run I.
+Revision 99794e1 makes the model bench run its own band table, and has not been through a whole
+sign-off run. Run I's faults check caught all three planted faults. The bench jobs and faults of run I took 282.5 CPU-minutes and the whole run
+283.5, over the budget of 180 (see the pending row `cpu_budget`).
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,
