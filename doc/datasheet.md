@@ -234,7 +234,7 @@ first fell below 0.05 % at the fifth comparison, so each run ended after six. Th
 came 0.28 ns after PHY fell, inside the converter's own switching, and cost three REF cycles under
 gear and the rest of its segment at a charge tolerance of 1e-18.
 
-![settling run at tt (schematic with the fitted oscillator; the loop bench of run G)](settling_tt.png)
+![settling run at tt (schematic with the fitted oscillator; the loop bench of run I)](settling_tt.png)
 
 ## Whole transistor run
 
@@ -297,7 +297,7 @@ OTA's input capacitance (512 fins a side against 100 fF holds). The model leaves
 and still gives VCTRL's change over the Y phase within 0.5 mV of the run's, so the row is met
 without it.
 
-![whole transistor run at tt, 12 REF cycles (schematic; the whole bench of run G)](lock_transient.png)
+![whole transistor run at tt, 12 REF cycles (schematic; the whole bench of run I)](lock_transient.png)
 
 ## Model
 
