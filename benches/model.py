@@ -297,8 +297,6 @@ def held_run(fit, band, start, stop, name="model_held"):
     ratio = loop.MDIV
     target = (1 + start["error"]) * ratio * corner.fref
     vctrl = fit.lock_vctrl(band, target)
-    amp = fit.amplifier
-    zerogain = amp["gm_over_cc"] / (2 * math.pi * amp["zero_hz"])
     # d_osc loses a first rising edge that falls within an eighth of a period of the start, so the
     # model's first DIV edge comes half a DIV period in and REF is moved with it
     div_period = ratio / target
@@ -313,7 +311,7 @@ def held_run(fit, band, start, stop, name="model_held"):
     lines = [f".param {key}={value:.9g}" for key, value in values.items()]
     lines += [f".include {DECKS / 'model_loop.sp'}", f".include {DECKS / 'model_hold.sp'}"]
     # the zero's proportional path moves VCTRL off the integrator by the offset
-    lines += ic_lines({"vi": vctrl + zerogain * amp["offset_v"]})
+    lines += ic_lines({"vi": vctrl + values["zerogain"] * values["offset"]})
     stop += max(shift, 0.0)
     lines += [".option method=trap chgtol=1e-17", f".tran {HELD_GRID:.3e} {stop:.6e} 0 {HELD_STEP:.3e}"]
     save = ["v(vctrl)", "v(phase)", "v(freq)", "v(vx)", "v(vy)", "v(phy)", "v(div)", "v(ntrim)", "v(mdiv)"]
