@@ -1,6 +1,7 @@
 import sys
 
-from celfvc import currents, measure, shared, spice
+from celfvc import currents, measure, spice
+from celfvc.once import once
 
 TRIM = 16
 ENABLE = 1e-9
@@ -198,8 +199,8 @@ def bias_nodes(netlist):
 
 
 def settled(corner, trim=16):
-    """settled_run(), once a corner in a sign-off run."""
-    return shared.computed(corner, "bias_settled", lambda: settled_run(corner, trim), (trim,))
+    """settled_run(), once a job."""
+    return once("bias_settled", lambda: settled_run(corner, trim), (corner.name, trim))
 
 
 def settled_run(corner, trim):

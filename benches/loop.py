@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import bias, converter, ota, vco
-from celfvc import currents, holds, measure, model, shared, spice
+from celfvc import currents, holds, measure, model, spice
+from celfvc.once import once
 from celfvc.spice import ic_lines, params_lines
 
 MDIV = int(float(os.environ.get("SIGNOFF_MDIV", "16")))
@@ -24,7 +25,7 @@ SETTLE_HELD = 2
 SETTLE_CAP = 8
 LOCK_TAIL = 3
 RESTARTS = 24
-WHOLE_CYCLES = int(os.environ.get("CELFVC_WHOLE_CYCLES", "12"))
+WHOLE_CYCLES = int(os.environ.get("CELFVC_WHOLE_CYCLES", "10"))
 C1 = 120e-15
 C2 = 100e-15
 TAU_GUESS = 0.6e-9
@@ -73,7 +74,7 @@ def codes(band):
 
 
 def fit_oscillator(corner, state):
-    """Band that holds M*f_ref and its tuning polynomial, from the transistor ring."""
+    """Band that holds M*f_ref, its tuning polynomial and the band's tuning rows, from the transistor ring."""
     target = MDIV * corner.fref
     points = vco.VCTRL_POINTS
     band, tried = START_BAND, set()
@@ -91,7 +92,7 @@ def fit_oscillator(corner, state):
 
     v0 = float(np.interp(target, freqs, volts))
     a2, a1, a0 = np.polyfit(volts - v0, freqs, 2)
-    return band, {"f0": a0, "v0": v0, "kv1": a1 / a0, "kv2": a2 / a0}
+    return band, {"f0": a0, "v0": v0, "kv1": a1 / a0, "kv2": a2 / a0}, rows
 
 
 PORTS = ("VBN", "VBP", "VBC", "VPRE")
@@ -121,10 +122,16 @@ def bias_ic(state, top, conv):
     return values
 
 
-def ring(corner, state):
-    """Band that holds M*f_ref and its tuning fit, computed once a corner."""
+def ring_rows(corner, state):
+    """Band that holds M*f_ref, its tuning fit and its tuning rows, once a job."""
     nodes = (sorted(bias_nodes(state).items()), state["ic_a"])
-    return shared.computed(corner, "loop_oscillator", lambda: fit_oscillator(corner, state), (MDIV, nodes))
+    return once("loop_oscillator", lambda: fit_oscillator(corner, state), (corner.name, MDIV, nodes))
+
+
+def ring(corner, state):
+    """Band that holds M*f_ref and its tuning fit."""
+    band, oscillator, _ = ring_rows(corner, state)
+    return band, oscillator
 
 
 def hold_estimate(corner, state):
@@ -133,18 +140,16 @@ def hold_estimate(corner, state):
 
 def amplifier(corner, state, estimate):
     levels = {"vbn": state["VBN"], "vbc": state["VBC"], "vpre": state["VPRE"], "cpu_s": 0.0}
-    return shared.computed(corner, "loop_amplifier", lambda: ota.characterise(corner, estimate, levels),
-                           (estimate, levels))
+    return once("loop_amplifier", lambda: ota.characterise(corner, estimate, levels), (corner.name, estimate, levels))
 
 
 def converter_figures(corner, state):
-    """The converter's hold, slope at lock and tau, computed once a corner for every bench."""
+    """The converter's hold, slope at lock and tau, once a job."""
     _, oscillator = ring(corner, state)
     estimate = hold_estimate(corner, state)
     nodes = (sorted(bias_nodes(state).items()), state["ic_a"])
-    return shared.computed(corner, "converter",
-                           lambda: characterise_converter(corner, state, oscillator, estimate),
-                           (MDIV, nodes, oscillator, estimate))
+    return once("converter", lambda: characterise_converter(corner, state, oscillator, estimate),
+                (corner.name, MDIV, nodes, oscillator, estimate))
 
 
 def print_converter(conv):
@@ -719,7 +724,7 @@ def whole(corner):
     from benches import model as model_bench
 
     params, band, state = characterise(corner)
-    fit = model_bench.characterise(corner)
+    fit = model_bench.characterise(corner, held=True)
     run = whole_run(corner, params, band, state)
     figures = whole_figures(params, run)
     write_lock_csv(corner.folder, run, "v(ckout)", 1 / (MDIV * params.fref), "xdut.xconv.", 0.1e-9,

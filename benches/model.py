@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import bias, divider, loop, ota, vco
-from celfvc import counting, dynamics, measure, model, shared, spice, tuning
+from celfvc import counting, dynamics, measure, model, spice, tuning
+from celfvc.once import once
 
 DECKS = Path(__file__).resolve().parent
 SOURCES = [DECKS / "model_logic.sv", spice.ROOT / "rtl/fll_ctrl.sv"]
@@ -46,6 +47,16 @@ BAND = ("b2", "b1", "b0")
 # STEP release is not resolved.
 CROSS_CHECK_DEG = 10
 OVERSHOOT_FLOOR = 1.0
+# temperature drift: the ring slows by DRIFT from -40 to 125 C against its fit; the part is
+# cold-started at one end and taken to the other over DRIFT_RAMP from DRIFT_WAIT after cal_done,
+# then held for DRIFT_HOLD. The ramp is far faster than any package heats, so the tracking error
+# is an upper bound.
+DRIFT = 0.12
+DRIFT_RATIO = 16
+DRIFT_WAIT = 2e-6
+DRIFT_RAMP = 16e-6
+DRIFT_HOLD = 8e-6
+DRIFT_LIMIT_PCT = 0.5
 # level of a code bit read from the run
 BIT = 0.5
 # Icarus cannot step back when ngspice rejects a time step after an input event, and its shim
@@ -157,20 +168,22 @@ def settled_bias(corner):
     return bias.settled(corner, FITTED_TRIM)
 
 
-def band_table(corner, state, own=False):
-    """The eight bands' tuning points, shared with the other jobs of the corner unless own."""
-    def compute():
-        return vco.tuning_table(corner, BANDS, POINTS, initial=loop.vco_initial(state))
+def band_table(corner, state):
+    """The eight bands' tuning points at POINTS."""
+    return vco.tuning_table(corner, BANDS, POINTS, initial=loop.vco_initial(state))[0]
 
-    if own:
-        return compute()[0]
-    nodes = sorted(loop.bias_nodes(state).items())
-    rows, _ = shared.computed(corner, "model_bands", compute, (nodes, state["ic_a"]))
-    return rows
+
+def held_band_table(corner, state):
+    """The tuning points at POINTS of the one band that the loop benches hold, from their own ring fit."""
+    band, _, rows = loop.ring_rows(corner, state)
+    table = [row for row in rows if any(abs(row[1] - point) < 1e-9 for point in POINTS)]
+    if len(table) != len(POINTS):
+        raise measure.MeasurementError(f"the ring fit of band {band} holds {len(table)} of the points {POINTS}")
+    return table
 
 
 def divider_delay(corner):
-    return shared.computed(corner, "model_divider", lambda: chain_delay(corner), ())
+    return once("model_divider", lambda: chain_delay(corner), (corner.name,))
 
 
 def chain_delay(corner):
@@ -180,14 +193,18 @@ def chain_delay(corner):
     return float(np.mean(counting.causal_delay([edges["ck"], edges["xdut.ckp"], edges["div"]])))
 
 
-def characterise(corner, own_bands=False):
+def characterise(corner, held=False):
+    """Block figures at the corner; with held, the band table holds only the band of the loop benches."""
     state = block("bias (settled cgm_bias and ichg_dac at TRIM 16, bias bench)", settled_bias, corner)
     print(f"bias: VBN {state['VBN']:.4f} V, VBC {state['VBC']:.4f} V, VPRE {state['VPRE']:.4f} V, "
           f"Ic {state['ic_a'] * 1e6:.3f} uA at TRIM {FITTED_TRIM}")
 
-    table = block("oscillator (8 bands at VCTRL 0.20, 0.35 and 0.50 V, vco bench runs)",
-                  band_table, corner, state, own_bands)
-    for band in BANDS:
+    if held:
+        table = block("oscillator (the held band at VCTRL 0.20, 0.35 and 0.50 V, from the loop bench's ring fit)",
+                      held_band_table, corner, state)
+    else:
+        table = block("oscillator (8 bands at VCTRL 0.20, 0.35 and 0.50 V, vco bench runs)", band_table, corner, state)
+    for band in sorted({row[0] for row in table}):
         freqs = [f for b, _, f in table if b == band]
         print(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in freqs) + " GHz")
 
@@ -248,9 +265,12 @@ def loop_params(fit):
               "gm": amp["gm_over_cc"], "offset": amp["offset_v"], "dcgain": amp["gain"],
               "vmid": ota.OUT_HELD, "outlow": amp["out_low_v"], "outhigh": amp["out_high_v"],
               "zerogain": amp["gm_over_cc"] / (2 * math.pi * amp["zero_hz"]),
-              "refphase": 180, "divphase": 180}
+              "refphase": 180, "divphase": 180, "speed0": 1.0, "speed1": 1.0, "driftramp": DRIFT_RAMP}
+    # a table of the held band alone serves a run whose band codes never change, so the deck's
+    # other bands repeat that band's curve and are never selected
+    present = sorted({row[0] for row in fit.table})
     for band in BANDS:
-        volts, freqs = fit.curve(band)
+        volts, freqs = fit.curve(band if band in present else present[0])
         for name, freq in zip(("flow", "fmid", "fhigh"), freqs):
             values[f"{name}{band}"] = freq
     return values
@@ -511,6 +531,90 @@ def relock_figures(fit, data, band_before, trim):
     cross_check(errors, after["margin"], "the relock")
 
 
+def relock_spans(t, lock, vdd, start):
+    """(begin, end) of every span after start where lock is low, an open one ending at t[-1]."""
+    high = lock > BIT * vdd
+    spans, begin = [], None
+    for when, level in zip(t, high):
+        if when < start:
+            continue
+        if not level and begin is None:
+            begin = when
+        elif level and begin is not None:
+            spans.append((begin, when))
+            begin = None
+    if begin is not None:
+        spans.append((begin, t[-1]))
+    return spans
+
+
+def outside_error(errors, starts, ends, spans):
+    """Worst |error| in % of the comparisons from starts to ends that overlap no span."""
+    worst = 0.0
+    counted = 0
+    for error, begin, end in zip(errors, starts, ends):
+        if any(begin < stop and end > first for first, stop in spans):
+            continue
+        worst = max(worst, abs(error))
+        counted += 1
+    if counted == 0:
+        raise measure.MeasurementError("no comparison outside a relock")
+    return worst
+
+
+def rail_dwell(t, vctrl, low, high, margin=10e-3):
+    """Longest time VCTRL stays within margin of either of its output rails."""
+    near = (vctrl < low + margin) | (vctrl > high - margin)
+    longest, begin = 0.0, None
+    for when, flag in zip(t, near):
+        if flag and begin is None:
+            begin = when
+        elif not flag and begin is not None:
+            longest, begin = max(longest, when - begin), None
+    if begin is not None:
+        longest = max(longest, t[-1] - begin)
+    return longest
+
+
+def drift_case(fit, heat):
+    """Cold start and trim at one end of the temperature range, then the ring taken to the other."""
+    vdd, period = fit.corner.vdd, fit.period
+    speeds = (1.0, 1.0 - DRIFT) if heat else (1.0 - DRIFT, 1.0)
+    label = "heated" if heat else "cooled"
+    values = {**logic_values(DRIFT_RATIO, DRIFT_RATIO), "mwait": DRIFT_WAIT, "speed0": speeds[0],
+              "speed1": speeds[1]}
+    run = behavioural_run(fit, f"model_drift_{label}", values, COLD_CYCLES * period, FITTED_TRIM,
+                          halt=f"v(caldone) > {BIT * vdd:.4f}", after=DRIFT_WAIT + DRIFT_RAMP + DRIFT_HOLD)
+    data = run.data
+    t = data["time"]
+    done = measure.crossings(t, data["v(caldone)"], BIT * vdd, "rise")
+    if done.size == 0:
+        raise measure.MeasurementError(f"drift {label}: no cal_done within {COLD_CYCLES} REF cycles")
+    begin = float(done[0]) + DRIFT_WAIT
+    if t[-1] < begin + DRIFT_RAMP + DRIFT_HOLD - period:
+        raise measure.MeasurementError(f"drift {label}: the run ends at {t[-1] * 1e6:.2f} us, before the hold")
+
+    # lock follows cal_done by two lock windows; relocks are the losses after that
+    locked = measure.crossings(t, data["v(lock)"], BIT * vdd, "rise")
+    locked = locked[locked >= done[0]]
+    if locked.size == 0:
+        raise measure.MeasurementError(f"drift {label}: no lock after cal_done")
+    spans = relock_spans(t, data["v(lock)"], vdd, float(locked[0]))
+    errors, starts = comparison_errors(data, vdd, fit.corner.fref, float(locked[0]))
+    worst = outside_error(errors, starts[:-1], starts[1:], spans)
+    after = t >= done[0]
+    dwell = rail_dwell(t[after], data["v(vctrl)"][after], fit.amplifier["out_low_v"], fit.amplifier["out_high_v"])
+    bands = sorted({code_at(data, when, BAND, vdd) for when in t[t >= done[0]]})
+    for first, stop in spans:
+        print(f"drift {label}: lock low from {first * 1e6:.2f} to {stop * 1e6:.2f} us "
+              f"({(stop - first) * 1e6:.2f} us)")
+    print(f"drift {label}: cal_done at {done[0] * 1e6:.2f} us, lock at {locked[0] * 1e6:.2f} us")
+    print(f"drift {label}: ring speed {speeds[0]:.2f} to {speeds[1]:.2f} of its fit from {begin * 1e6:.2f} to "
+          f"{(begin + DRIFT_RAMP) * 1e6:.2f} us; bands {bands}, {len(spans)} relocks, worst error outside "
+          f"relocks {worst:.4f} %, longest stay of VCTRL within 10 mV of a rail {dwell * 1e9:.0f} ns")
+    return worst, dwell
+
+
 def main():
     corner = spice.Corner.from_env()
     print(f"model at {corner.name}: the oscillator is a phase-domain Verilog-A model fitted per band "
@@ -518,16 +622,25 @@ def main():
           "not the ring; fll_ctrl and the converter's arithmetic run in Icarus")
     # the bench runs its own band table, because a job whose every block figure came from the other
     # jobs of the corner would simulate none of this corner's netlist itself
-    fit = characterise(corner, own_bands=True)
+    fit = characterise(corner)
     failures = []
     for ratio in RATIOS:
         try:
             cold_start(fit, ratio)
         except (measure.MeasurementError, model.ModelError) as error:
             print(f"M {ratio}: {error}")
-            failures.append(ratio)
+            failures.append(f"M {ratio}")
+    worst = []
+    for heat in (True, False):
+        try:
+            worst.append(drift_case(fit, heat)[0])
+        except (measure.MeasurementError, model.ModelError) as error:
+            print(f"drift: {error}")
+            failures.append("drift")
+    if len(worst) == 2:
+        print(f"drift_error_pct = {max(worst):.4f}")
     if failures:
-        raise measure.MeasurementError(f"no figures at M {', '.join(map(str, failures))}")
+        raise measure.MeasurementError(f"no figures at {', '.join(map(str, failures))}")
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ vp2 p2 0 {vdd*p2}
 vp1 p1 0 {vdd*p1}
 vp0 p0 0 {vdd*p0}
 vs s 0 {vdd*s}
+vspeed speed 0 1
 
 aenable [ens] [den] toevent
 alogic [dref den ddiv dshared demptied] [dphy dact dx15 dx14 dx13 dx12 dx11 dx10 dx9 dx8 dx7 dx6 dx5

@@ -21,6 +21,13 @@ amlatch dhigh ddonelate null null dmswitch null mlatch
 amswitch [dmswitch] [mswitch] switchlevel
 .model switchlevel dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=5p t_fall=5p
 
+* the ring's speed moves from speed0 to speed1 over driftramp once M is written, and stays at
+* speed0 where the two are equal
+bdrift 0 drift i=1p*v(mswitch)/{vdd}/{driftramp}
+cdrift drift 0 1p
+.ic v(drift)=0
+bspeed speed 0 v={speed0}+({speed1}-{speed0})*min(max(v(drift),0),1)
+
 acontrol [rsts ens m4s m3s m2s m1s m0s] [drst den dm4 dm3 dm2 dm1 dm0] toevent
 
 alogic [dref drst dm4 dm3 dm2 dm1 dm0 den ddiv dvch dvcl dshared demptied]

@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from celfvc import measure, shared, spice
+from celfvc import measure, spice
 from celfvc import tuning as curves
 
 VCTRL_POINTS = [round(0.20 + 0.075 * step, 3) for step in range(5)]
@@ -88,7 +88,7 @@ def settled_bias(corner):
     """Node voltages of cgm_bias after it has settled on REF, as .ic lines (once per process)."""
     key = (corner.name, corner.vdd, str(corner.folder))
     if key not in _settled:
-        _settled[key] = shared.computed(corner, "vco_bias_settle", lambda: _settle(corner), ())
+        _settled[key] = _settle(corner)
     return _settled[key]
 
 

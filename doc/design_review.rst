@@ -246,9 +246,8 @@ did not lock at any corner. The rows below are the faults found there and what w
      - The whole core ran at 44 CPU-seconds a nanosecond, half of its devices identical OTA units,
        and every bench spent 200 to 400 CPU-seconds settling the bias.
      - Every array of identical parallel units is one device of the same total fins, trap
-       integration, and a fast start of the bias's switched-capacitor filters after EN. The settled
-       bias and the loop benches' characterisation are computed once a corner in a sign-off run and
-       shared between its jobs.
+       integration, and a fast start of the bias's switched-capacitor filters after EN. Each job
+       characterises its own blocks, and nothing is kept between jobs.
      - Each bench prints its CPU time, and ``make test`` prints them all after the sign-off run.
        The bias still takes about 240 ns to settle (``bias_fast_start`` pending), and the sign-off
        run is over its budget (``cpu_budget`` pending).
@@ -305,8 +304,8 @@ the pending list.
        of C1's level over the row's own 2 % step, while the model bench, which gives bandwidth,
        phase margin and relock, took the mean slope hold / (T − τ), 1.10 times the chord at tt and
        1.22 times at ff.
-     - One converter characterisation a corner, shared by the model, loop and whole benches: the
-       hold at equal periods and the small-signal slope at lock from three Y phases at REF's period
+     - One converter characterisation, the same in the model, loop and whole benches, each of which
+       runs it for itself: the hold at equal periods and the small-signal slope at lock from three Y phases at REF's period
        and 0.75 % either side. ``agreement_pct`` compares the transistors with the model bench's
        own ngspice deck and figures, codes held, started at the run's state.
      - ``model_agreement`` at every corner, and ``bandwidth``, ``phase_margin`` and ``relock`` from

@@ -1,11 +1,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module model_osc(vctrl, en, b2, b1, b0, mdiv, divrate, phase, freq, gnd);
-    input vctrl, en, b2, b1, b0, mdiv;
+module model_osc(vctrl, en, b2, b1, b0, mdiv, speed, divrate, phase, freq, gnd);
+    input vctrl, en, b2, b1, b0, mdiv, speed;
     output divrate, phase, freq;
     inout gnd;
-    electrical vctrl, en, b2, b1, b0, mdiv, divrate, phase, freq, gnd;
+    electrical vctrl, en, b2, b1, b0, mdiv, speed, divrate, phase, freq, gnd;
 
     // tuning of each band at three control levels
     parameter real flow0 = 4.828e9 from (0:inf);
@@ -87,6 +87,9 @@ module model_osc(vctrl, en, b2, b1, b0, mdiv, divrate, phase, freq, gnd);
         // soft floor at 5 % of the band's middle
         ffloor = 0.05*f2;
         fosc = 0.5*(fpoly + ffloor + sqrt((fpoly - ffloor)*(fpoly - ffloor) + 1e-6*f2*f2));
+
+        // the ring's speed against its fit, which temperature moves
+        fosc = fosc*V(speed, gnd);
 
         // the divider's ratio comes in as a level; the ring and divider stop with EN
         on = 0.5*(1.0 + tanh(20.0*(V(en, gnd)/vdd - 0.5)));

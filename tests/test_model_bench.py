@@ -29,3 +29,60 @@ def test_the_ramp_holds_the_converter_hold_and_slope():
     assert model.hold(8) == pytest.approx(0.3925 / 2)
     # a steeper slope through the same hold starts the ramp later
     assert fit(slope=0.2106e9).intercept > model.intercept
+
+
+def test_held_band_table_takes_the_model_points_from_the_ring_fit(monkeypatch):
+    rows = [(3, vctrl, 3.5e9 + 2e9 * vctrl) for vctrl in (0.20, 0.275, 0.35, 0.425, 0.50)]
+    monkeypatch.setattr(bench.loop, "ring_rows", lambda corner, state: (3, {}, rows))
+    table = bench.held_band_table(Corner(), {})
+    assert [row[1] for row in table] == [0.20, 0.35, 0.50]
+    assert {row[0] for row in table} == {3}
+
+
+def test_held_band_table_fails_without_every_point(monkeypatch):
+    rows = [(3, vctrl, 3.5e9) for vctrl in (0.20, 0.275, 0.425, 0.50)]
+    monkeypatch.setattr(bench.loop, "ring_rows", lambda corner, state: (3, {}, rows))
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.held_band_table(Corner(), {})
+
+
+def test_a_held_table_fills_every_band_of_the_deck_with_its_own_curve():
+    table = [(5, 0.20, 3.6e9), (5, 0.35, 4.0e9), (5, 0.50, 4.3e9)]
+    model = bench.Fit(corner=Corner(), state={"VPRE": 0.35}, table=table,
+                      amplifier={"gm_over_cc": 1e7, "offset_v": 0.0, "gain": 5e3, "out_low_v": 0.1,
+                                 "out_high_v": 0.6, "zero_hz": 14e6},
+                      converter={"hold_v": 0.39, "slope": 0.105e9, "tau_s": 0.58e-9}, delay=50e-12)
+    values = bench.loop_params(model)
+    assert values["fmid5"] == pytest.approx(4.0e9)
+    assert values["flow0"] == pytest.approx(3.6e9) and values["fhigh7"] == pytest.approx(4.3e9)
+
+
+def test_relock_spans_finds_each_low_stretch_after_the_start():
+    import numpy as np
+    t = np.arange(0, 10.0, 1.0)
+    lock = np.array([0, 0, 0.7, 0.7, 0, 0, 0.7, 0.7, 0.7, 0])
+    assert bench.relock_spans(t, lock, 0.7, 2.0) == [(4.0, 6.0), (9.0, 9.0)]
+    # before the start a low lock is the cold start, not a relock
+    assert bench.relock_spans(t, lock, 0.7, 6.0) == [(9.0, 9.0)]
+
+
+def test_outside_error_skips_comparisons_inside_a_relock_and_takes_the_worst_magnitude():
+    errors = [0.1, -0.4, 3.0, 0.2]
+    starts, ends = [0.0, 1.0, 2.0, 3.0], [1.0, 2.0, 3.0, 4.0]
+    assert bench.outside_error(errors, starts, ends, [(2.5, 2.8)]) == pytest.approx(0.4)
+    assert bench.outside_error(errors[::-1], starts, ends, [(1.5, 1.8)]) == pytest.approx(0.4)
+    assert bench.outside_error(errors, starts, ends, []) == pytest.approx(3.0)
+
+
+def test_outside_error_fails_when_every_comparison_is_in_a_relock():
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.outside_error([0.1, 0.2], [0.0, 1.0], [1.0, 2.0], [(0.0, 2.0)])
+
+
+def test_rail_dwell_takes_the_longest_stay_near_either_rail():
+    import numpy as np
+    t = np.arange(0, 8.0, 1.0)
+    vctrl = np.array([0.30, 0.04, 0.04, 0.30, 0.69, 0.69, 0.69, 0.30])
+    assert bench.rail_dwell(t, vctrl, 0.037, 0.699) == pytest.approx(3.0)
+    assert bench.rail_dwell(t, vctrl[::-1], 0.037, 0.699) == pytest.approx(3.0)
+    assert bench.rail_dwell(t, np.full(8, 0.35), 0.037, 0.699) == 0.0

@@ -780,12 +780,8 @@ because ngspice 45 stalls at once when it resumes this deck after a `stop when` 
 converter's characterisation runs are repeated with gear where they stall. The benches print each
 stall and restart.
 
-The characterisation of a corner (the settled bias, the ring's band fit, the OTA and the
-converter's three Y phases) is the same in the loop, whole and model jobs, the eight-band table and
-the divider's delay the same in the model and whole jobs, and the settled bias the same in the
-mismatch job, so a sign-off run computes each once a corner: the first job to ask
-runs it, and the others wait for it and read it from the run's own folder, which signoff empties at
-every run (`celfvc/shared.py`). The key holds every source file of the benches, the model and the
-netlists, the corner's header and the call's inputs, so a planted fault, whose run has a folder of
-its own, computes its own. A job that reads a shared result prints which job computed it and the
-CPU spent there, and the sum of the jobs' CPU counts each result once.
+Every job characterises its own blocks through its own corner's header and netlist, and nothing is
+kept between jobs. The loop and whole jobs run the settled bias, the ring's band fit, the OTA and
+the converter, the whole job takes the model's table of its one held band from its own ring fit,
+and the model job runs all eight bands and the divider's delay. Within one job a result that two
+steps need is computed once (`celfvc/once.py`).
