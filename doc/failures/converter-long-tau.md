@@ -57,3 +57,7 @@ hold of 0.3878 V at tt and 0.4393 V at ff, and tau of 0.581 and 0.357 ns.
 A ramp of VBC charging units into a capacitor would track the corners far less, since the current
 is VDD·f_ref·Cs and the capacitor scales with Cs, but its detector stops the transient at ff (see
 the note on the starved delay line), so fvc_seq has no bias port yet.
+
+Two RC sections with gate sensing, in place of the whole line, stopped ngspice at every corner
+and step limit, and the RC product alone spans 1.83 to 1 over the corners (see the note on the
+passive delay).

@@ -43,3 +43,7 @@ points an edge, the clear and the counter about 50, and the line's wave about 90
 10 ps. Slower stages
 would let the step grow further before an edge, which already stops the converter bench at ss
 and ff under trap at a 100 ps limit (see the note on the starved delay line).
+
+A delay from the kit's resistors and capacitors was tried in place of the line and stopped the
+transient at its first crossings (see the note on the passive delay). The record of the
+sequencer's CPU attempts gives the line's own share of the settling run's time points.
