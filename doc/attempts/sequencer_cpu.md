@@ -24,9 +24,12 @@ point at ff needs.
 | 4 | as 1 | sequencer deck, gear at 50 ps | stopped at 1.223 ns |
 | 5 | one RC section (60 kΩ, 4 fF) and nine sensing stages | six-device deck, trap at 50 ps | every sensing stage stopped within four crossings (see the note on the passive delay) |
 | 6 | as 5, emptied by an NMOS, three tapers of the two sensing stages | the same deck, 40 ns, trap at 50 and 100 ps, tt, ss and ff | all 18 runs stopped at the first or second rising crossing |
+| 7 | the line as built with 10 kΩ between each of its 17 loaded stages and its 2 fF | sequencer deck, tt, ss and ff | stopped at 1.92, 6.40 and 1.60 ns |
+| 8 | the line as built with every stage in rvt | sequencer deck, tt, ss and ff | ran; tau 761 ps at tt and 452 ps at ff, RD 389, 652 and 227 ps |
 
-No RC delay ran far enough to give a settling figure or a tau at ss and ff, so the converter bench
-and the loop bench were not run. fvc_seq is unchanged.
+No RC delay ran far enough to give a settling figure or a tau at ss and ff, and the rvt line
+tracks no better than the lvt one, so the converter bench and the loop bench were not run.
+fvc_seq is unchanged.
 
 ## Where the time points go
 
