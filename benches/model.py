@@ -600,6 +600,10 @@ def drift_case(fit, heat):
     if locked.size == 0:
         raise measure.MeasurementError(f"drift {label}: no lock after cal_done")
     spans = relock_spans(t, data["v(lock)"], vdd, float(locked[0]))
+    # a loss that has not ended by the end of the run is no relock, so its comparisons count
+    if spans and spans[-1][1] >= t[-1]:
+        print(f"drift {label}: lock lost at {spans[-1][0] * 1e6:.2f} us and not regained by the end")
+        spans = spans[:-1]
     errors, starts = comparison_errors(data, vdd, fit.corner.fref, float(locked[0]))
     worst = outside_error(errors, starts[:-1], starts[1:], spans)
     after = t >= done[0]

@@ -362,8 +362,20 @@ the bench at tt, run alone with its own characterisation, were:
 | Python model, transfer functions and data reading | 15 |
 | whole bench | 920 |
 
-In a sign-off run the converter's characterisation is computed once a corner for the loop, whole
-and model jobs, and the eight-band table and the divider's delay once for the model and whole jobs.
+Each of the loop, whole and model jobs runs its own characterisation.
+
+### Temperature drift
+
+The ring slows by about 12 % from −40 to 125 °C, while the trim is taken once, at the temperature
+of the cold start. The model's oscillator takes a speed factor against its fit, and the drift case
+runs M = 16 twice at each corner. Heated, the part is cold-started with the ring at its fit and,
+2 µs after cal_done, the ring slows by 12 % over 16 µs and is then held for 8 µs. Cooled, it starts
+12 % slow and speeds up to its fit. The ramp is far faster than any package heats, so its tracking
+error bounds a real part's. VCTRL follows the ring until the window comparator holds vc_high or
+vc_low for a lock window, and fll_ctrl then picks the band again among the neighbours and relocks.
+The bench prints every loss of lock after the first lock and the longest stay of VCTRL within
+10 mV of the amplifier's rails, and `drift_error_pct` is the worst error of any comparison that
+overlaps no relock (project row `drift_error`, at most 0.5 %).
 
 ## Mismatch
 
