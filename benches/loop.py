@@ -15,6 +15,12 @@ SETTLE_ERROR = 0.005
 STEP_ERROR = 0.02
 # the converter's slope at lock is taken between periods this far either side of REF's
 SLOPE_STEP = 0.0075
+# DIV windows of the converter run in SLOPE_STEP. The first redistribution, whose ramp starts from
+# the preset, gives no point; the others pair off about the middle of the run, so a level drifting
+# in time moves the hold but not the slope, and the last window ends VY near the lock hold.
+CONVERTER_STEPS = (0, -1, 1, 1, -1, 0)
+CONVERTER_TAIL = 1e-9
+WINDOW_TOLERANCE = 5e-12
 # a whole run that starts closer to lock than this shows no correction to judge
 LEAST_START_ERROR = 0.005
 RUNAWAY = 0.010
@@ -150,10 +156,10 @@ def converter_figures(corner, state):
 def print_converter(conv):
     points = ", ".join(f"{level * 1e3:.2f} mV at {window * 1e9:.4f} ns"
                        for window, level in zip(conv["windows_s"], conv["levels_v"]))
-    print(f"converter: C1 before a redistribution, mean of each Y phase: {points}")
+    print(f"converter: C1 before each redistribution after the first: {points}")
     print(f"converter: hold {conv['hold_v']:.4f} V at equal periods, slope at lock {conv['slope'] * 1e-9:.4f} V/ns "
           f"({conv['gain_v']:.4f} V per unit dT/T), tau {conv['tau_s'] * 1e9:.3f} ns; VX moved "
-          f"{conv['coupling']:.3f} of VY's change over the Y phase at lock ({conv['cpu_s']:.0f} s CPU)")
+          f"{conv['coupling']:.3f} of VY's change over the run ({conv['cpu_s']:.0f} s CPU)")
 
 
 def characterise(corner):
@@ -227,14 +233,6 @@ def settle_values(oscillator, **reference):
     return values
 
 
-def preset_lines(corner, state, oscillator, vctrl, hold):
-    """Parameters and .ic lines of the settling deck from a preset Y phase."""
-    values = settle_values(oscillator, phase0=PHASE0, refhigh=1, refdelay=reference_delay(corner))
-    preset = converter_preset(corner, state, vctrl, hold, "", "xconv.")
-    preset["div"] = 0.0
-    return params_lines(values) + [f".include {DECKS / 'loop_settle.sp'}"] + ic_lines(preset) + [TRAN]
-
-
 def converter_preset(corner, state, vctrl, hold, top, conv):
     """.ic values of a Y phase's start: holds, VCTRL, the settled bias, the sequencer and the OTA."""
     # EN's driver too: a kit inverter left to the operating point can settle on a false solution
@@ -246,66 +244,86 @@ def converter_preset(corner, state, vctrl, hold, top, conv):
     return preset
 
 
-def converter_phase(corner, state, oscillator, estimate, step, name):
-    """One Y phase of the settling deck with the oscillator step fast on the fitted curve.
+def div_source(corner, steps):
+    """DIV's source: a rising edge where REF falls, then one a window later for each step.
 
-    VY starts from an estimate and closes in on its level while the amplifier moves VCTRL, and so
-    DIV's period, under it. C1's level before each redistribution depends on its own window alone,
-    so the phase gives the mean window and the mean level of its redistributions after the first,
-    whose ramp starts from the preset state.
+    Each window is a REF period lengthened by its step in SLOPE_STEP; the pulses are 0.15 of a
+    period wide with 30 ps edges, as the fitted oscillator gives them.
+    """
+    period = 1.0 / corner.fref
+    edge, high = 30e-12, 0.15 * period
+    rises = [reference_delay(corner)]
+    for step in steps:
+        rises.append(rises[-1] + period * (1 + step * SLOPE_STEP))
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + edge, corner.vdd), (rise + edge + high, corner.vdd),
+                   (rise + 2 * edge + high, 0.0)]
+    text = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
+    return f"vdivsrc divsrc 0 pwl({text})", rises
+
+
+def converter_phase(corner, state, oscillator, estimate, steps, name):
+    """A Y phase from its preset start with DIV from a source, windows set by steps.
+
+    VCTRL starts at the fitted oscillator's lock level and both holds at the estimate, as in a
+    settling run at lock. The amplifier and the ring's bias load VCTRL, but DIV does not follow it.
     """
     fit = model.Params(fref=corner.fref, mdiv=MDIV, vdd=corner.vdd, **oscillator)
-    vctrl = fit.vctrl_for((1 + step) * MDIV * corner.fref)
-    stop = (PHASE0 / MDIV + model.Params.conversions + 0.5) * fit.period
-    deck = preset_lines(corner, state, oscillator, vctrl, estimate) + [f".tran 10p {stop:.6e} 0 50p"]
-    waves = ["v(phy)", "v(xconv.vx)", "v(xconv.vy)", "v(xconv.int)", "v(xconv.rdy)", "v(xconv.xfvc.ramp)"]
+    vctrl = fit.vctrl_for(MDIV * corner.fref)
+    values = settle_values(oscillator, phase0=PHASE0, refhigh=1, refdelay=reference_delay(corner))
+    preset = converter_preset(corner, state, vctrl, estimate, "", "xconv.")
+    preset["div"] = 0.0
+    source, rises = div_source(corner, steps)
+    stop = rises[-1] + CONVERTER_TAIL
+    deck = (params_lines(values) + [f".include {DECKS / 'loop_converter.sp'}", source] + ic_lines(preset)
+            + [TRAN, f".tran 10p {stop:.6e} 0 50p"])
+    waves = ["v(div)", "v(xconv.vx)", "v(xconv.vy)", "v(xconv.int)", "v(xconv.rdy)",
+             "v(xconv.xfvc.ramp)", "v(vctrl)"]
     # Newton stalls at a DIV edge now and then under trap, as in the settling run; gear goes through
     for option in (TRAN, GEAR_TRAN):
         body = "\n".join(option if line == TRAN else line for line in deck)
         try:
-            run = run_deck(corner, name, body, save=waves, includes=["spice/fll_core.sp"])
-            break
+            return run_deck(corner, name, body, save=waves, includes=["spice/fll_core.sp"])
         except spice.SimulationError as error:
             if option == GEAR_TRAN or "Timestep too small" not in str(error):
                 raise
             print(f"{name}: stalled under trap, {error.cpu_s:.0f} s CPU; repeating with gear")
-    t = run["time"]
-    level = corner.vdd / 2
-    ends = measure.crossings(t, run["v(phy)"], level, edge="fall")
-    if ends.size == 0:
-        raise measure.MeasurementError(f"the Y phase of {name} did not end")
-    windows, levels = holds.ramp_points(t, run["v(xconv.xfvc.ramp)"], run["v(xconv.rdy)"], level, 0.0, ends[0])
-    moved = {node: float(np.interp(ends[0], t, run[f"v(xconv.{node})"]) - run[f"v(xconv.{node})"][0])
-             for node in ("vx", "vy")}
-    return {"run": run, "ends": ends, "window_s": float(np.mean(windows)), "level_v": float(np.mean(levels)),
-            "cpu_s": run.cpu_s, "moved": moved}
 
 
 def characterise_converter(corner, state, oscillator, estimate):
-    """Hold at equal periods, slope at lock and tau, from Y phases at lock and SLOPE_STEP either side."""
+    """Hold at equal periods, slope at lock and tau, from one Y phase whose windows straddle REF's period."""
     period = 1.0 / corner.fref
-    phases = [converter_phase(corner, state, oscillator, estimate, step, name)
-              for step, name in ((-SLOPE_STEP, "converter_slow"), (0.0, "converter_hold"),
-                                 (SLOPE_STEP, "converter_fast"))]
-    windows = [phase["window_s"] for phase in phases]
-    levels = [phase["level_v"] for phase in phases]
-    hold, slope = holds.lock_slope(windows, levels, period)
-
-    equal = phases[1]
-    run, ends = equal["run"], equal["ends"]
+    before = spice.children_cpu()
+    run = converter_phase(corner, state, oscillator, estimate, CONVERTER_STEPS, "converter_windows")
     t = run["time"]
-    # the last redistribution's pulse runs on into the X phase, so only those ending in Y count
-    lows = holds.pulses(t, corner.vdd - run["v(xconv.int)"], corner.vdd / 2)
-    lows = lows[lows[:, 1] < ends[0]]
-    if lows.shape[0] < model.Params.conversions - 1:
-        raise measure.MeasurementError(f"{lows.shape[0]} whole INT pulses in the Y phase, "
-                                       f"{model.Params.conversions - 1} expected")
+    level = corner.vdd / 2
+    windows, levels = holds.ramp_points(t, run["v(xconv.xfvc.ramp)"], run["v(xconv.rdy)"], level, 0.0, t[-1])
+    planned = period * (1 + np.array(CONVERTER_STEPS[1:]) * SLOPE_STEP)
+    if windows.shape != planned.shape or np.max(np.abs(windows - planned)) > WINDOW_TOLERANCE:
+        raise measure.MeasurementError(f"redistributions {np.round(windows * 1e9, 4)} ns apart, "
+                                       f"not the {np.round(planned * 1e9, 4)} ns of DIV's source")
+    hold, slope = holds.level_line(windows, levels, period)
+
+    # the last sequence's INT rise lies after the stop
+    lows = holds.pulses(t, corner.vdd - run["v(xconv.int)"], level)
+    if lows.shape[0] < len(CONVERTER_STEPS) - 1:
+        raise measure.MeasurementError(f"{lows.shape[0]} whole INT pulses in the run, "
+                                       f"{len(CONVERTER_STEPS) - 1} expected")
     tau = float(np.mean(np.diff(lows, axis=1)))
-    moved = equal["moved"]
+
+    # the holds' moves up to the end of the last redistribution
+    shares = holds.pulses(t, run["v(xconv.rdy)"], level)
+    if shares.shape[0] != len(CONVERTER_STEPS):
+        raise measure.MeasurementError(f"{shares.shape[0]} whole redistributions in the run, "
+                                       f"{len(CONVERTER_STEPS)} expected")
+    end = shares[-1, 1] + 20e-12
+    moved = {node: holds.value_at(t, run[f"v(xconv.{node})"], end) - run[f"v(xconv.{node})"][0]
+             for node in ("vx", "vy")}
     coupling = moved["vx"] / moved["vy"] if abs(moved["vy"]) > 1e-4 else float("nan")
     return {"hold_v": hold, "slope": slope, "gain_v": slope * period, "tau_s": tau, "tau1_s": tau / 2,
-            "windows_s": windows, "levels_v": levels, "coupling": coupling,
-            "cpu_s": sum(phase["cpu_s"] for phase in phases)}
+            "windows_s": list(windows), "levels_v": list(levels), "coupling": coupling,
+            "cpu_s": spice.children_cpu() - before}
 
 
 def settle_cycles():

@@ -154,28 +154,20 @@ def ramp_points(t, ramp, redistribute, level, begin, end):
     return np.diff(starts), levels
 
 
-def lock_slope(windows, levels, period, reach=0.05):
-    """C1's level at a window of period and its slope dV/dT there, from phases around it.
-
-    The slope is the chord between the shortest and the longest window. The level is read along
-    that slope from the phase whose window lies nearest period. The phases should lie either side
-    of period, but an amplifier that drags VCTRL within each phase can move them all to one side,
-    so period may lie outside them by up to reach of itself.
-    """
+def level_line(windows, levels, period):
+    """C1's level at a window of period and its slope dV/dT, from a least-squares line."""
     windows = np.asarray(windows, dtype=float)
     levels = np.asarray(levels, dtype=float)
-    if windows.ndim != 1 or windows.shape != levels.shape or windows.size < 2:
-        raise MeasurementError("two or more windows, each with its level, are needed")
+    if windows.ndim != 1 or windows.shape != levels.shape or windows.size < 3:
+        raise MeasurementError("three or more windows, each with its level, are needed")
     if not (np.all(np.isfinite(windows)) and np.all(np.isfinite(levels)) and np.isfinite(period)):
         raise MeasurementError("a window or a level is not finite")
-    short, long = np.argmin(windows), np.argmax(windows)
-    if not windows[short] - reach * period <= period <= windows[long] + reach * period:
+    if not windows.min() <= period <= windows.max():
         raise MeasurementError(f"the windows ({windows.min() * 1e9:.4f} to {windows.max() * 1e9:.4f} ns) "
-                               f"lie too far from {period * 1e9:.4f} ns")
-    if windows[long] - windows[short] < 1e-4 * period:
+                               f"do not straddle {period * 1e9:.4f} ns")
+    if windows.max() - windows.min() < 1e-4 * period:
         raise MeasurementError("the windows do not spread, so they give no slope")
-    slope = (levels[long] - levels[short]) / (windows[long] - windows[short])
+    slope, intercept = np.polyfit(windows - period, levels, 1)
     if slope <= 0:
         raise MeasurementError(f"C1's level does not rise with the window ({slope:.4g} V/s)")
-    nearest = np.argmin(np.abs(windows - period))
-    return float(levels[nearest] + slope * (period - windows[nearest])), float(slope)
+    return float(intercept), float(slope)

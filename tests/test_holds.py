@@ -225,48 +225,37 @@ def test_ramp_points_need_three_redistributions():
         holds.ramp_points(t, ramp, rd, 0.35, 0.0, t[-1])
 
 
-def test_lock_slope_reads_the_hold_at_the_period():
+def test_level_line_reads_the_hold_at_the_period():
     period = 4e-9
-    windows = [period / 0.9925, period, period / 1.0075]
-    levels = [0.390 + 0.1e9 * (window - period) for window in windows]
-    hold, slope = holds.lock_slope(windows, levels, period)
+    windows = np.array([4.0, 3.97, 4.03, 4.0, 4.03, 3.97]) * 1e-9
+    hold, slope = holds.level_line(windows, 0.390 + 0.1e9 * (windows - period), period)
     assert hold == pytest.approx(0.390, abs=1e-9)
     assert slope == pytest.approx(0.1e9, rel=1e-9)
-    # phases in the other order, and a middle phase off the period
-    windows = [4.03e-9, 3.97e-9, 4.004e-9]
-    levels = [0.327 + 0.2e9 * (window - period) for window in windows]
-    hold, slope = holds.lock_slope(windows, levels, period)
+    # windows in the other order, another hold and slope
+    windows = windows[::-1] + 0.01e-9
+    hold, slope = holds.level_line(windows, 0.327 + 0.2e9 * (windows - period), period)
     assert hold == pytest.approx(0.327, abs=1e-9)
     assert slope == pytest.approx(0.2e9, rel=1e-9)
 
 
-def test_lock_slope_takes_the_chord_of_a_curved_level():
+def test_level_line_averages_scatter_about_the_line():
     period = 4e-9
-    windows = np.array([3.97e-9, 4.0e-9, 4.03e-9])
-    levels = 0.390 + 0.1e9 * (windows - period) - 1e16 * (windows - period) ** 2
-    hold, slope = holds.lock_slope(windows, levels, period)
+    windows = np.array([3.97, 4.03, 4.0, 4.03, 3.97]) * 1e-9
+    scatter = np.array([0.2, -0.2, 0.0, 0.2, -0.2]) * 1e-3
+    hold, slope = holds.level_line(windows, 0.390 + 0.1e9 * (windows - period) + scatter, period)
     assert hold == pytest.approx(0.390, abs=1e-9)
-    assert slope == pytest.approx(0.1e9, rel=1e-6)
-
-
-def test_lock_slope_reaches_a_period_that_every_phase_missed():
-    # the Rz slip dragged VCTRL in every phase, and the windows came out 3.866 to 3.898 ns
-    period = 4e-9
-    windows = [3.898e-9, 3.882e-9, 3.866e-9]
-    levels = [0.380 + 0.1e9 * (window - period) for window in windows]
-    hold, slope = holds.lock_slope(windows, levels, period)
-    assert hold == pytest.approx(0.380, abs=1e-9)
     assert slope == pytest.approx(0.1e9, rel=1e-9)
 
 
 @pytest.mark.parametrize("windows, levels", [
-    ([4.30e-9, 4.35e-9], [0.391, 0.393]),
-    ([3.97e-9, 3.97e-9], [0.387, 0.393]),
-    ([3.97e-9, 4.03e-9], [0.393, 0.387]),
-    ([3.97e-9, 4.03e-9], [0.387]),
-    ([3.97e-9, float("nan")], [0.387, 0.393]),
+    ([4.03e-9, 4.05e-9, 4.07e-9], [0.391, 0.393, 0.395]),
+    ([3.97e-9, 3.97e-9, 3.97e-9], [0.387, 0.390, 0.393]),
+    ([3.97e-9, 4.0e-9, 4.03e-9], [0.393, 0.390, 0.387]),
+    ([3.97e-9, 4.0e-9, 4.03e-9], [0.387, 0.390]),
+    ([3.97e-9, 4.03e-9], [0.387, 0.393]),
+    ([3.97e-9, float("nan"), 4.03e-9], [0.387, 0.390, 0.393]),
     ([], []),
 ])
-def test_lock_slope_rejects_phases_it_cannot_read(windows, levels):
+def test_level_line_rejects_points_it_cannot_read(windows, levels):
     with pytest.raises(MeasurementError):
-        holds.lock_slope(windows, levels, 4e-9)
+        holds.level_line(windows, levels, 4e-9)

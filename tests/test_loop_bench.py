@@ -301,3 +301,17 @@ def test_settle_done_waits_for_the_count_over_four_comparisons_or_the_cap():
     assert not loop.settle_done([0.4] * 7, 0, 120)
     assert loop.settle_done([0.4] * 8, 0, 140)
     assert loop.settle_done([0.4] * 5, 0, 145)
+
+
+def test_div_source_steps_each_window_from_the_reference_fall():
+    corner = type("Corner", (), {"fref": 250e6, "vdd": 0.7})()
+    line, rises = loop.div_source(corner, (0, -1, 1))
+    period, step = 4e-9, loop.SLOPE_STEP
+    assert rises[0] == pytest.approx(1e-9, abs=1e-15)
+    assert np.diff(rises) == pytest.approx([period, period * (1 - step), period * (1 + step)], abs=1e-15)
+    values = [float(value) for value in line[line.index("(") + 1:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
+    assert times[:-1][np.diff(levels) > 0] == pytest.approx(rises, abs=1e-15)
+    assert np.diff(times)[np.diff(levels) > 0] == pytest.approx(30e-12, abs=1e-15)
+    assert levels[0] == 0.0 and levels.max() == pytest.approx(0.7)
