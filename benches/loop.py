@@ -16,8 +16,9 @@ STEP_ERROR = 0.02
 # the converter's slope at lock is taken between periods this far either side of REF's
 SLOPE_STEP = 0.0075
 # DIV windows of the converter run in SLOPE_STEP. The first redistribution, whose ramp starts from
-# the preset, gives no point; the others pair off about the middle of the run, so a level drifting
-# in time moves the hold but not the slope, and the last window ends VY near the lock hold.
+# the preset, gives no point. C1's level also rises by about 0.018 of the holds' own rise, and the
+# holds close in through the run, so the other windows pair off about its middle to keep that out
+# of the slope. The last window ends VY near the lock hold.
 CONVERTER_STEPS = (0, -1, 1, 1, -1, 0)
 CONVERTER_TAIL = 1e-9
 WINDOW_TOLERANCE = 5e-12

@@ -142,33 +142,45 @@ as described below.
 ### Converter characterisation
 
 The converter's hold and its small-signal slope at lock are measured once a corner, and the
-settling run's model, the whole bench's model and the model bench all use them. Three Y phases of
-the settling deck are run from the same preset, with the fitted oscillator at REF's period and
-0.75 % either side of it. In each phase the amplifier moves VCTRL, and so DIV's period, while VY
-closes in from its estimate, but C1's level before a redistribution depends only on the window
-that charged it. Each phase therefore gives one point, the mean window and the mean level of its
-redistributions after the first (whose ramp starts from the preset state). The slope at lock is the
-chord between the two outer points. The hold at equal periods is the middle point moved along that
-slope to a window of exactly one REF period. τ is the mean width of INT's low pulses in the phase at
-lock. The models start the ramp at the intercept T − hold/slope rather than at τ, so that their
-hold and their slope are both the converter's.
+settling run's model, the whole bench's model and the model bench all use them. One Y phase is run
+from the Y-phase preset with the transistor converter side, the amplifier and the ring's bias on
+VCTRL as in the settling deck (`benches/loop_converter.sp`). DIV comes from a PWL source through
+1 kΩ with 30 ps edges instead of the fitted oscillator, so its windows do not follow VCTRL. VCTRL
+starts at the fitted curve's lock level and both holds at the estimate I_C (T − 0.6 ns) / C1. DIV's
+first rising edge comes where REF falls and starts the first ramp, and the six windows after it
+are T, T − 0.75 %, T + 0.75 %, T + 0.75 %, T − 0.75 % and T. The run stops 1 ns after the last edge,
+26 ns in all.
 
-Figures of the characterisation (schematic, the settling deck with the fitted oscillator), from
-the whole bench runs under Whole transistor run (the same at tt in the run on 8f74d88).
+C1's level before a redistribution is set by the window that charged it, so each redistribution
+after the first (whose ramp starts from the preset state) gives one point. The hold at equal
+periods and the slope at lock are the least-squares line through the five points, read at a window
+of one REF period. The level also rises by about 0.018 of the holds' own rise (with both holds preset
+56 mV higher at tt, every level rose by 0.018 of VY's change before it). The holds close in
+through the run, so the windows pair off about its middle to keep that out of the slope. The slope
+still comes out about 1 % below the three-phase method's, whose phases let VY follow each level. τ is the mean width of INT's low pulses.
+The coupling is VX's change over VY's from the start of the run to the end of the last
+redistribution. The run fails if a redistribution is missing or if its window lies more than 5 ps
+from the source's. The models start the ramp at the intercept T − hold/slope rather than at τ, so
+that their hold and their slope are both the converter's.
+
+Figures of the characterisation (schematic, `signoff sim` of a command bench that settles the
+bias, fits the ring and runs the characterisation, on c7ea4af at each corner). The three-phase
+method that it replaced, with the fitted oscillator stepped in three separate Y phases, gave the
+figures in parentheses in run I.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| C1's level, phase 0.75 % slow (mean window) | 394.92 mV (4.0228 ns) | 329.83 mV (4.0355 ns) | 447.80 mV (4.0290 ns) |
-| C1's level, phase at REF's period | 391.80 mV (3.9933 ns) | 326.97 mV (4.0068 ns) | 444.31 mV (3.9986 ns) |
-| C1's level, phase 0.75 % fast | 388.75 mV (3.9642 ns) | 324.16 mV (3.9785 ns) | 441.07 mV (3.9687 ns) |
-| hold at equal periods | 0.3925 V | 0.3263 V | 0.4445 V |
-| slope at lock | 0.1053 V/ns | 0.0996 V/ns | 0.1116 V/ns |
+| C1's level at T − 0.75 % (3.970 ns) | 389.15, 389.40 mV | 323.40, 323.25 mV | 440.76, 441.38 mV |
+| C1's level at T | 392.53 mV | 326.25 mV | 444.59 mV |
+| C1's level at T + 0.75 % (4.030 ns) | 395.50, 395.63 mV | 329.30, 329.29 mV | 447.46, 447.69 mV |
+| hold at equal periods | 0.3924 V (0.3925) | 0.3263 V (0.3263) | 0.4444 V (0.4445) |
+| slope at lock | 0.1042 V/ns (0.1055) | 0.0984 V/ns (0.0994) | 0.1076 V/ns (0.1087) |
 | mean slope hold / (T − τ) | 0.1148 V/ns | 0.1067 V/ns | 0.1220 V/ns |
-| τ (INT low) | 0.581 ns | 0.942 ns | 0.357 ns |
-| VX's change over VY's in the phase at lock | 0.253 | 0.284 | 0.234 |
-| CPU of the three phases | 287 s | 332 s | 505 s (one phase repeated with gear) |
+| τ (INT low) | 0.581 ns (0.581) | 0.943 ns (0.943) | 0.357 ns (0.357) |
+| VX's change over VY's | 0.250 (0.253) | 0.278 (0.284) | 0.233 (0.234) |
+| CPU of the run and its amplifier balance | 50 s (270) | 45 s (253) | 60 s (359) |
 
-The slope at lock is 0.92, 0.93 and 0.91 of the mean slope hold / (T − τ) at tt, ss and ff, because the
+The slope at lock is 0.91, 0.92 and 0.88 of the mean slope hold / (T − τ) at tt, ss and ff, because the
 charging current sags as C1 rises towards the end of its ramp. The model bench took that mean
 slope before this revision, so its loop gain before trim was high by up to a fifth, while the loop
 benches took the chord of C1's level over the whole run's 2 % step (0.105 V/ns at tt), which lies
@@ -274,7 +286,7 @@ against the model bench's ngspice deck).
 | CPU of the run / job | 959 / 1453 s | 829 / 1424 s | 1270 / 2245 s |
 
 Each whole job computed its own characterisation and the model bench's figures (the eight-band
-table, the OTA, the converter's three Y phases and the divider's delay), which a sign-off run shares
+table, the OTA, the converter's run and the divider's delay), which a sign-off run shares
 with the loop and model jobs.
 
 Three faults of the earlier runs were found and mended on the way to these figures. An open band
@@ -712,12 +724,11 @@ therefore judged on the project row bandwidth_tt, which holds the locked bandwid
 alone. A fault reruns its row at every corner that the row names, so on the locked row it would
 also run the model bench at ss, where it stops, and at ff, for about 25 CPU-minutes in all.
 
-With the slip the proportional path drags VCTRL within every Y phase of the converter's
-characterisation, so the three phases' windows came out from 3.866 to 3.898 ns, all short of REF's
-period. The hold is then read along the slope from the nearest phase, which the measurement allows
-up to 5 % of the period away, and gave 0.3926 V and 0.1063 V/ns against 0.3925 V and 0.1053 V/ns
-without the slip. Before that allowance the patched bench stopped there at tt, which also fails the
-row but shows no bandwidth.
+The converter's characterisation takes DIV from a source, so the slip cannot move its windows. The
+three-phase method that came before took DIV from the fitted oscillator, and with the slip the
+proportional path dragged VCTRL within every phase, so the windows came out from 3.866 to 3.898 ns,
+all short of REF's period, and the hold had to be read along the slope from up to 5 % of the period
+away.
 
 ## Changes from the original design
 
@@ -781,7 +792,7 @@ converter's characterisation runs are repeated with gear where they stall. The b
 stall and restart.
 
 The characterisation of a corner (the settled bias, the ring's band fit, the OTA and the
-converter's three Y phases) is the same in the loop, whole and model jobs, the eight-band table and
+converter's run) is the same in the loop, whole and model jobs, the eight-band table and
 the divider's delay the same in the model and whole jobs, and the settled bias the same in the
 mismatch job, so a sign-off run computes each once a corner: the first job to ask
 runs it, and the others wait for it and read it from the run's own folder, which signoff empties at
