@@ -29,6 +29,7 @@ SLOWER_NEXT = 1.3
 # cgm_bias settles on REF once on its own and every ring run starts from its node voltages. VBN
 # is there within 100 ns of EN, but VBC takes about 250 ns at ss. REF's edges set the step, and a
 # 50 ps limit between them gives the same voltages as 5 ps to within a microvolt.
+BIAS_ENABLE = 1e-9
 BIAS_SETTLE = 0.3e-6
 BIAS_STEP = 50e-12
 BIAS_DRIFT = 0.0005
@@ -39,21 +40,27 @@ BIAS_OUTPUTS = ("vbn", "vbp", "vbc", "vpre")
 CHARGE = ".option chgtol=1e-17\n"
 
 
-def drivers():
-    """REF through a kit inverter, and the enable."""
-    return """
-vref refs 0 pulse({vdd} 0 1n 20p 20p 1.98n 4n)
-xrefd 0 VDD refs REF INVx2_ASAP7_75t_L
-ven ens 0 0
+def drivers(enable=None):
+    """REF through 1 kOhm from a 30 ps source, and EN through a kit inverter, high from the start
+    or rising at enable."""
+    source = "0" if enable is None else f"pwl(0 {{vdd}} {enable:.4e} {{vdd}} {enable + 20e-12:.4e} 0)"
+    return f"""
+vref refs 0 pulse(0 {{vdd}} 1n 30p 30p 1.97n 4n)
+rref refs REF {{1k*rscale}}
+cwref REF 0 {{cwire*cscale}}
+ven ens 0 {source}
 xend 0 VDD ens EN INVx1_ASAP7_75t_L
 """
 
 
 def bias_deck():
+    # The bias starts cold: the operating point is found with EN low and the outputs at their
+    # disabled levels, because with EN high at ss and -40 C Newton found no solution at all.
     return f"""
 vdd VDD 0 {{vdd}}
-{drivers()}
+{drivers(BIAS_ENABLE)}
 xcgm VDD 0 REF EN VBN vbp vbc vpre cgm_bias
+.nodeset v(VBN)=0 v(vbc)={{vdd}}
 """
 
 
