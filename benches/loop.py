@@ -239,6 +239,14 @@ def settle_values(oscillator, **reference):
     return values
 
 
+def preset_lines(corner, state, oscillator, vctrl, hold):
+    """Parameters and .ic lines of the settling deck from a preset Y phase."""
+    values = settle_values(oscillator, phase0=PHASE0, refhigh=1, refdelay=reference_delay(corner))
+    preset = converter_preset(corner, state, vctrl, hold, "", "xconv.")
+    preset["div"] = 0.0
+    return params_lines(values) + [f".include {DECKS / 'loop_settle.sp'}"] + ic_lines(preset) + [TRAN]
+
+
 def converter_preset(corner, state, vctrl, hold, top, conv):
     """.ic values of a Y phase's start: holds, VCTRL, the settled bias, the sequencer and the OTA."""
     # EN's driver too: a kit inverter left to the operating point can settle on a false solution
