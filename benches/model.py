@@ -2,7 +2,7 @@ import math
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -48,6 +48,10 @@ CROSS_CHECK_DEG = 10
 OVERSHOOT_FLOOR = 1.0
 # level of a code bit read from the run
 BIT = 0.5
+# the bias lines' lag is read at this frequency against a tenth of a kilohertz, and the single pole
+# that lags as much there stands for them
+POLE_PROBE = 1e6
+POLE_FLOOR = 1e2
 # Icarus cannot step back when ngspice rejects a time step after an input event, and its shim
 # says so. The digital part acts on input events only, so these lines are counted, the converter
 # is checked to run on to the end, and the rest of the log is judged as usual.
@@ -68,6 +72,7 @@ class Fit:
     amplifier: dict
     converter: dict
     delay: float
+    poles: tuple = ()
 
     @property
     def period(self):
@@ -116,13 +121,20 @@ class Fit:
         poly = self.quadratic(band)
         return float(np.polyval(np.polyder(poly), vctrl) / np.polyval(poly, vctrl))
 
+    def pole(self, vctrl):
+        """The bias lines' pole at vctrl, straight between the measured points and flat beyond."""
+        if not self.poles:
+            raise measure.MeasurementError("the bias lines' pole was not measured")
+        volts, poles = zip(*sorted(self.poles))
+        return float(np.interp(vctrl, volts, poles))
+
     def loop(self, band, vctrl, trim):
         amp = self.amplifier
         base = dynamics.Loop(
             kvf=self.kvf(band, vctrl), gm_over_cc=amp["gm_over_cc"], dc_gain=amp["gain"],
             zero_hz=amp["zero_hz"], slope=self.slope, period=self.period,
             share=self.c1 / (self.c1 + self.c2), tau1=self.converter["tau_s"] / 2,
-            tau=self.converter["tau_s"], delay=self.delay)
+            tau=self.converter["tau_s"], delay=self.delay, pole_hz=self.pole(vctrl))
         return dynamics.with_trim(base, trim, FITTED_TRIM)
 
     def python_model(self, ratio, band, trim):
@@ -137,7 +149,7 @@ class Fit:
             ich=ich, ramp_gain=1.0, tau=self.intercept, tau1=self.converter["tau_s"] / 2,
             ramp_limit=self.corner.vdd, gm_over_cc=self.amplifier["gm_over_cc"],
             offset=self.amplifier["offset_v"], dc_gain=self.amplifier["gain"],
-            f0=a0, v0=v0, kv1=a1 / a0, kv2=a2 / a0)
+            f0=a0, v0=v0, kv1=a1 / a0, kv2=a2 / a0, pole_hz=self.pole(v0))
 
     def pick_band(self, ratio):
         return tuning.locate(self.table, ratio * self.corner.fref)[0]
@@ -180,6 +192,64 @@ def chain_delay(corner):
     return float(np.mean(counting.causal_delay([edges["ck"], edges["xdut.ckp"], edges["div"]])))
 
 
+def pole_deck(state, vctrl):
+    """vco_ring at its operating point with VBN and VBC held at the settled bias, for AC from VCTRL."""
+    return f"""
+vdd VDD 0 {{vdd}}
+vbn VBN 0 {state['VBN']:.6f}
+vbc vbc 0 {state['VBC']:.6f}
+ven ens 0 0
+xend 0 VDD ens EN INVx1_ASAP7_75t_L
+{vco.band_lines(['{vdd}'] * 3)}
+vctl ctl 0 dc {vctrl:.4f} ac 1
+rctl ctl VCTRL {{20k*rscale}}
+cctl VCTRL 0 {{cwire*cscale}}
+xring VDD 0 VCTRL VBN vbc EN B2 B1 B0 CKP CKN DVP DVN vco_ring
+"""
+
+
+def equivalent_pole(low_phase, high_phase, probe=POLE_PROBE):
+    """The single pole that lags as much at probe as the phase falls from low_phase to high_phase (rad)."""
+    for value in (low_phase, high_phase):
+        if not math.isfinite(value):
+            raise measure.MeasurementError(f"bias line phase {value!r} is not a number")
+    lag = math.remainder(low_phase - high_phase, 2 * math.pi)
+    if not 0 < lag < math.pi / 2:
+        raise measure.MeasurementError(f"the bias lines lag {math.degrees(lag):.2f} deg at "
+                                       f"{probe / 1e6:g} MHz, not between 0 and 90")
+    return probe / math.tan(lag)
+
+
+def bias_poles(corner, state):
+    """Equivalent pole of the bias lines at each of POINTS, from VCTRL to the slower of VSN and VSP.
+
+    VSP follows VSN through a second diode, so its lag holds both poles, and the slower line
+    bounds the ring's own lag from above.
+    """
+    lines = []
+    for index, vctrl in enumerate(POINTS):
+        lines += [f"alter vctl dc = {vctrl:.4f}", f"ac dec 1 {POLE_FLOOR:g} {POLE_PROBE:g}"]
+        for line in ("vsn", "vsp"):
+            lines += [f"let {line}{index} = ph(v(xring.{line})/v(VCTRL))",
+                      f"let {line}{index}low = {line}{index}[0]",
+                      f"let {line}{index}high = {line}{index}[length({line}{index})-1]",
+                      f"print {line}{index}low {line}{index}high"]
+    run = spice.run(corner, "model_bias_pole", pole_deck(state, POINTS[0]), includes=["spice/vco_ring.sp"],
+                    analysis="\n".join(lines))
+    poles = []
+    for index, vctrl in enumerate(POINTS):
+        found = {}
+        for line in ("vsn", "vsp"):
+            keys = (f"{line}{index}low", f"{line}{index}high")
+            if not all(key in run.values for key in keys):
+                raise measure.MeasurementError(f"the bias pole run printed no phase of {line.upper()} at {vctrl} V")
+            found[line] = equivalent_pole(*(run.values[key] for key in keys))
+        poles.append((vctrl, min(found.values())))
+        print(f"bias lines at VCTRL {vctrl:.2f} V: VSN {found['vsn'] / 1e6:.1f} MHz, VSP (both poles) "
+              f"{found['vsp'] / 1e6:.1f} MHz, single poles lagging as much at {POLE_PROBE / 1e6:g} MHz")
+    return tuple(poles)
+
+
 def characterise(corner, own_bands=False):
     state = block("bias (settled cgm_bias and ichg_dac at TRIM 16, bias bench)", settled_bias, corner)
     print(f"bias: VBN {state['VBN']:.4f} V, VBC {state['VBC']:.4f} V, VPRE {state['VPRE']:.4f} V, "
@@ -204,7 +274,9 @@ def characterise(corner, own_bands=False):
 
     delay = block("divider (CK to DIV at 4 GHz, M = 16, divider bench chain)", divider_delay, corner)
     print(f"divider: delay {delay * 1e12:.1f} ps")
-    return Fit(corner=corner, state=state, table=table, amplifier=amp, converter=conv, delay=delay)
+
+    poles = block("bias lines (AC from VCTRL to VSN and VSP of vco_ring at POINTS)", bias_poles, corner, state)
+    return Fit(corner=corner, state=state, table=table, amplifier=amp, converter=conv, delay=delay, poles=poles)
 
 
 # behavioural loop
@@ -248,6 +320,7 @@ def loop_params(fit):
               "gm": amp["gm_over_cc"], "offset": amp["offset_v"], "dcgain": amp["gain"],
               "vmid": ota.OUT_HELD, "outlow": amp["out_low_v"], "outhigh": amp["out_high_v"],
               "zerogain": amp["gm_over_cc"] / (2 * math.pi * amp["zero_hz"]),
+              "tpole": 1 / (2 * math.pi * min(pole for _, pole in fit.poles)),
               "refphase": 180, "divphase": 180}
     for band in BANDS:
         volts, freqs = fit.curve(band)
@@ -397,16 +470,19 @@ def comparison_errors(data, vdd, fref, start):
 
 def loop_figures(fit, ratio, band, trim, vctrl):
     """Bandwidth and margin of the ngspice model's loop and of the Python model at one point."""
-    bandwidth, margin = dynamics.margins(fit.loop(band, vctrl, trim))
+    loop = fit.loop(band, vctrl, trim)
+    bandwidth, margin = dynamics.margins(loop)
+    _, unfiltered = dynamics.margins(replace(loop, pole_hz=math.inf))
     python_bandwidth, python_margin = model.margins(fit.python_model(ratio, band, trim))
     return {"bandwidth": bandwidth, "margin": margin, "python_bandwidth": python_bandwidth,
-            "python_margin": python_margin}
+            "python_margin": python_margin, "pole": loop.pole_hz, "unfiltered": unfiltered}
 
 
 def report_ratio(ratio, band, trim, vctrl, figures, label):
     print(f"M {ratio}: {label}, band {band}, TRIM {trim}, VCTRL {vctrl:.4f} V; ngspice model "
           f"{figures['bandwidth'] / 1e6:.3f} MHz, {figures['margin']:.1f} deg (transfer function with "
-          f"the measured tau1, divider delay and amplifier zero); Python model "
+          f"the measured tau1, divider delay, amplifier zero and bias pole of {figures['pole'] / 1e6:.1f} MHz; "
+          f"{figures['unfiltered']:.1f} deg without the pole); Python model "
           f"{figures['python_bandwidth'] / 1e6:.3f} MHz, {figures['python_margin']:.1f} deg (no zero)")
     print(f"bandwidth_mhz = {figures['bandwidth'] / 1e6:.4f}")
     print(f"phase_margin_deg = {figures['margin']:.2f}")

@@ -53,10 +53,10 @@ bout vo 0 v=min(max(v(vi)+{zerogain}*(v(vy)-v(vx)-{offset})*(1-v(pre)/{vdd}),{ou
 rout vo vctrl 100
 cvc vctrl 0 {cwire*cscale}
 
-* fitted ring: phase counts DIV cycles, freq is the ring's frequency in GHz and divrate the
+* fitted ring behind the bias lines' pole: phase counts DIV cycles, freq is the ring's frequency in GHz and divrate the
 * divided one, which the behavioural divider integrates into DIV edges after its delay
 nosc vctrl encore b2 b1 b0 mdiv divrate phase freq 0 osc
-.model osc model_osc vdd={vdd} phase0=0.5 vlow={vlow} vhigh={vhigh}
+.model osc model_osc vdd={vdd} phase0=0.5 vlow={vlow} vhigh={vhigh} tpole={tpole}
 + flow0={flow0} flow1={flow1} flow2={flow2} flow3={flow3} flow4={flow4} flow5={flow5} flow6={flow6} flow7={flow7}
 + fmid0={fmid0} fmid1={fmid1} fmid2={fmid2} fmid3={fmid3} fmid4={fmid4} fmid5={fmid5} fmid6={fmid6} fmid7={fmid7}
 + fhigh0={fhigh0} fhigh1={fhigh1} fhigh2={fhigh2} fhigh3={fhigh3} fhigh4={fhigh4} fhigh5={fhigh5} fhigh6={fhigh6} fhigh7={fhigh7}

@@ -60,6 +60,20 @@ TAU_GUESS = loop.TAU_GUESS
 COMPARISON_CYCLES = 17
 CHARGE_OPTION = ".option chgtol=1e-17"
 NOISE_OPTION = ".option sparse gminsteps=200"
+# cgm_bias's switched capacitors run on these phases of REF; .noise needs a DC path, so each one
+# becomes the resistor that it stands for, 1/(f_ref C), and the held bias must land within
+# HELD_TOLERANCE of the settled one
+CLOCK_PHASES = ("ph1", "ph2", "ph1b", "ph2b")
+RAILS = ("VDD", "VSS")
+HELD_TOLERANCE = 0.01
+# direct Newton and gmin stepping fail on the held bias with ichg_dac behind it, and source
+# stepping then finds it, so both held fixtures go straight there
+HELD_OPTION = ".option noopiter"
+# fo4_buf's edge: CKOUT rises; each node on the way counts from its 10 % point to its threshold
+BUFFER = "xbufo"
+BUFFER_PORTS = {"INP": "CKP", "INN": "CKN", "OUT": "CKOUT"}
+EDGE_START = 0.1
+HELD_PRINT = "let vbnheld=v(vbn)\nlet vbcheld=v(vbc)\nprint vbnheld vbcheld"
 
 
 class NoiseError(measure.MeasurementError):
@@ -192,11 +206,12 @@ def operating_point(corner, bias_lines):
     return band, vctrl, slope * TARGET
 
 
-def stage_save(stages):
+def stage_save(stages, buffer=()):
     _, nets = stages[0]
     pairs = [(nets["OUTP"], nets["OUTN"]) for _, nets in stages]
     stage = stages[0][0]
     extra = [nets["INP"], nets["INN"], f"{stage}.top", f"{stage}.bot", nets["VSP"], nets["VSN"]]
+    extra += [net for net in buffer if net not in extra + [net for pair in pairs for net in pair]]
     return pairs, [f"v({net})" for pair in pairs for net in pair] + [f"v({net})" for net in extra] + ["i(vring)"]
 
 
@@ -221,7 +236,7 @@ def crossings_of(run, pairs):
 
 def measure_isf(corner, band, vctrl, bias_lines, stages):
     period = 1.0 / TARGET
-    pairs, save = stage_save(stages)
+    pairs, save = stage_save(stages, buffer_nets(corner.netlist.read_text()).values())
     kicks, labels, stop = kick_plan(period, stages)
     run = ring_run(corner, "noise_kicks", band, vctrl, bias_lines, kicks, stop, period, save)
     times, series = crossings_of(run, pairs)
@@ -437,15 +452,261 @@ def bias_levels(bias_lines):
     return levels
 
 
-def vco_bias_noise(corner, levels, vctrl, devices, means, sensitivity_p, sensitivity_n):
-    """Frequency noise of vco_bias through VSP and VSN, and the K_vco that the ISF predicts.
+def switched_resistors(body, fref_expression="fref"):
+    """A subcircuit body with every switched capacitor replaced by its resistor 1/(f_ref C).
 
-    vco_bias sits at its operating point with the ring's starving stacks as its load, and a
-    noiseless output sums sensitivity_p v(VSP) + sensitivity_n v(VSN) in Hz/V. Only vco_bias's
-    own devices are summed: the stacks' noise is the ring's.
+    A switched capacitor is a node whose every channel connection is a switch gated by one of
+    CLOCK_PHASES. Its switches and capacitors go, and a resistor joins the two other ends of the
+    switches. Returns the new body and the nodes that went.
+    """
+    lines = body.strip().splitlines()
+    switches, capacitors, others = {}, {}, set()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        kind = fields[0][0].upper()
+        if kind == "N":
+            drain, gate, source = fields[1:4]
+            for node, other in ((drain, source), (source, drain)):
+                if gate in CLOCK_PHASES:
+                    switches.setdefault(node, []).append((index, other))
+                else:
+                    others.add(node)
+        elif kind == "C":
+            for node in fields[1:3]:
+                capacitors.setdefault(node, []).append(index)
+        elif kind in "RX":
+            others.update(fields[1:3] if kind == "R" else fields[1:-1])
+    if not switches:
+        raise NoiseError(f"no switch gated by {', '.join(CLOCK_PHASES)}: the switched capacitors are not found")
+    removed, resistors, gone = [], [], set()
+    for node, attached in switches.items():
+        if node in others or node in RAILS or node not in capacitors:
+            continue
+        ends = sorted({other for _, other in attached})
+        if len(ends) != 2:
+            raise NoiseError(f"switched node {node} reaches {len(ends)} nodes, not two")
+        values = []
+        for index in capacitors[node]:
+            fields = lines[index].split()
+            value = " ".join(fields[3:]).strip("{}")
+            values.append(f"({value})")
+            gone.add(index)
+        gone.update(index for index, _ in attached)
+        resistors.append(f"rsc{node} {ends[0]} {ends[1]} {{1/({fref_expression}*({'+'.join(values)}))}}")
+        removed.append(node)
+    if not removed:
+        raise NoiseError("no switched capacitor found")
+    kept = [line for index, line in enumerate(lines) if index not in gone]
+    return "\n".join(kept + resistors), removed
+
+
+def held_bias(corner, bias_lines):
+    """cgm_bias as instance xcgm with its switched capacitors as resistors, at the settled state.
+
+    REF and EN are held, and the settled node voltages are nodesets, so the fast start's latch
+    comes up off as it is in operation.
+    """
+    ports, body = subckt(corner.netlist.read_text(), "cgm_bias")
+    held, removed = switched_resistors(body)
+    lines = [f".subckt cgm_bias_held {' '.join(ports)}", held, ".ends cgm_bias_held",
+             "vref ref 0 0", "xcgm vdd 0 ref en vbn vbp vbc vpre cgm_bias_held"]
+    for match in re.finditer(r"^\.ic v\(([\w.\[\]]+)\)=([-+0-9.eE]+)$", bias_lines, re.M):
+        node = match.group(1)
+        if node.lower().startswith("xcgm.") and node.split(".", 1)[1] in removed:
+            continue
+        lines.append(f".nodeset v({node})={match.group(2)}")
+    return "\n".join(lines), removed
+
+
+def held_levels(run, levels):
+    """VBN and VBC of the held bias, checked against the settled ones."""
+    held = {}
+    for name in ("vbn", "vbc"):
+        if f"{name}held" not in run.values:
+            raise NoiseError(f"the held bias printed no {name}")
+        held[name] = run.values[f"{name}held"]
+        if abs(held[name] - levels[name]) > HELD_TOLERANCE:
+            raise NoiseError(f"the held bias gives {name.upper()} {held[name]:.4f} V against the settled "
+                             f"{levels[name]:.4f} V")
+    return held
+
+
+def buffer_nets(netlist):
+    """Every node of fo4_buf between the ring and CKOUT, as nets of the bench."""
+    _, body = subckt(netlist, "fo4_buf")
+    return {node: BUFFER_PORTS.get(node, f"{BUFFER}.{node}") for node in buffer_directions(buffer_cells(body))}
+
+
+def buffer_cells(body):
+    """(instance, input, output, cell) of every kit inverter of fo4_buf."""
+    cells = []
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and fields[-1].upper().startswith("INV"):
+            if len(fields) != 6:
+                raise NoiseError(f"fo4_buf line {line!r} is not an inverter VSS VDD A Y")
+            cells.append((fields[0].lower(), fields[3], fields[4], fields[5]))
+    if not cells:
+        raise NoiseError("fo4_buf holds no kit inverter")
+    return cells
+
+
+def buffer_directions(cells):
+    """Each node on the way to OUT, with the way it moves when OUT rises (+1 rise, -1 fall)."""
+    directions = {"OUT": 1}
+    waiting = ["OUT"]
+    while waiting:
+        node = waiting.pop()
+        for _, source, output, _ in cells:
+            if output == node and source not in BUFFER_PORTS and source not in directions:
+                directions[source] = -directions[node]
+                waiting.append(source)
+    if len(directions) < 2:
+        raise NoiseError("no inverter of fo4_buf drives OUT")
+    return directions
+
+
+def buffer_edges(run, netlist, reference, period, vdd):
+    """Threshold time, slewing window and drivers' input levels of every buffer node at one CKOUT rise.
+
+    The rise is the first after reference, which comes before any kick.
+    """
+    _, body = subckt(netlist, "fo4_buf")
+    cells = buffer_cells(body)
+    directions = buffer_directions(cells)
+    nets = buffer_nets(netlist)
+    t = run["time"]
+    rises = measure.crossings(t, run[f"v({nets['OUT']})"], vdd / 2, "rise")
+    rises = rises[rises > reference]
+    if rises.size == 0 or rises[0] > FIRST_KICK:
+        raise NoiseError("CKOUT does not rise in the unkicked cycle")
+    edge = rises[0]
+    found = {}
+    for node, direction in directions.items():
+        wave = run[f"v({nets[node]})"]
+        kind = "rise" if direction > 0 else "fall"
+        middle = measure.crossings(t, wave, vdd / 2, kind)
+        middle = middle[middle <= edge + 1e-15]
+        start = measure.crossings(t, wave, vdd * (EDGE_START if direction > 0 else 1 - EDGE_START), kind)
+        if middle.size == 0 or start.size == 0:
+            raise NoiseError(f"buffer node {node} does not cross before CKOUT rises")
+        start = start[start <= middle[-1]]
+        if start.size == 0 or middle[-1] - start[-1] > period / 2:
+            raise NoiseError(f"buffer node {node} has no edge before its threshold")
+        drivers = []
+        for instance, source, output, cell in cells:
+            if output == node:
+                level = float(np.interp(middle[-1], t, run[f"v({nets.get(source, BUFFER_PORTS.get(source))})"]))
+                drivers.append((instance, cell, level))
+        found[node] = {"time": middle[-1], "window": middle[-1] - start[-1], "drivers": drivers}
+    return found
+
+
+def buffer_noise(corner, edges, vdd):
+    """Edge jitter of CKOUT's rise from fo4_buf's own devices.
+
+    Each driver of a node is a copy held at its input's level and with its output at the threshold,
+    its current sensed into a noiseless sum; the node's edge moves by the charge of their white noise
+    over its window, over the net current that slews it.
+    """
+    lines = ["vdd vdd 0 {vdd}", "vin nin 0 dc 0 ac 1", "rin nin 0 1k noisy=0"]
+    senses, owners = [], []
+    for node, edge in edges.items():
+        for instance, cell, level in edge["drivers"]:
+            index = len(senses)
+            lines += [f"va{index} a{index} 0 {level:.6f}", f"vy{index} y{index} 0 {vdd / 2:.6f}",
+                      f"vs{index} y{index} o{index} 0", f"xcell{index} 0 vdd a{index} o{index} {cell}"]
+            senses.append(f"vs{index}")
+            owners.append(node)
+    previous = "0"
+    for index, sense in enumerate(senses):
+        lines.append(f"hsum{index} sum{index} {previous} {sense} 1")
+        previous = f"sum{index}"
+    lines.append(NOISE_OPTION)
+    data = corner.folder / "noise_buffer.dat"
+    prints = [f"let drive{index}={sense}#branch" for index, sense in enumerate(senses)]
+    analysis = "\n".join(["op"] + prints + [f"print {' '.join(f'drive{index}' for index in range(len(senses)))}",
+                                           f"noise v({previous}) vin {NOISE_POINTS} 1", "setplot noise1",
+                                           f"wrdata {data} all"])
+    run = spice.run(corner, "noise_buffer", "\n".join(lines), analysis=analysis)
+    columns = noise_columns(data)
+    frequency = columns["frequency"]
+    variance, rows = 0.0, []
+    for node in edges:
+        density, current = 0.0, 0.0
+        for index, owner in enumerate(owners):
+            if owner != node:
+                continue
+            key = f"drive{index}"
+            if key not in run.values:
+                raise NoiseError(f"the buffer fixture printed no {key}")
+            # the sense current flows from the held output into the cell
+            current -= run.values[key]
+            white, _ = budget.split_flicker(frequency, summed_noise(columns, rf"onoise_[a-z]\.xcell{index}\.[a-z0-9]+"),
+                                            FLICKER_LOW, FLICKER_HIGH, WHITE)
+            density += white
+        sigma = budget.edge_jitter(density, edges[node]["window"], current)
+        variance += sigma ** 2
+        rows.append((node, sigma, edges[node]["window"], current))
+    return math.sqrt(variance), rows, run.cpu_s
+
+
+def band_switch_noise(corner, band, level, devices):
+    """Noise current that each band unit (switch, capacitor and bias resistor) drives into its ring node.
+
+    The ring node is held at level and the unit's current sensed; a unit whose switch is off still
+    carries its resistor's noise.
+    """
+    _, body = subckt(corner.netlist.read_text(), "vco_cell")
+    switches = [device for device in devices if device[2].upper().startswith("B[")]
+    if not switches:
+        raise NoiseError("vco_cell holds no band switch")
+    lines = ["vdd vdd 0 {vdd}", f"vnode node 0 {level:.6f}", "vin nin 0 dc 0 ac 1", "rin nin 0 1k noisy=0"]
+    senses = []
+    for name, drain, gate, source, bulk, model, parameters in switches:
+        bit = int(gate[2:-1])
+        on = (band >> bit) & 1
+        index = len(senses)
+        ring = None
+        for line in body.splitlines():
+            fields = line.split()
+            if len(fields) >= 4 and fields[0][0] in "CR" and drain in fields[1:3]:
+                other = fields[2] if fields[1] == drain else fields[1]
+                if other in ("OUTP", "OUTN"):
+                    ring = other
+                    lines.append(f"{fields[0]}u{index} o{index} x{index} {' '.join(fields[3:])}")
+                elif other == "VSS":
+                    lines.append(f"{fields[0]}u{index} x{index} 0 {' '.join(fields[3:])}")
+        if ring is None:
+            raise NoiseError(f"band switch {name} reaches no ring node")
+        lines += [f"vs{index} node o{index} 0", f"vg{index} g{index} 0 {'{vdd}' if on else '0'}",
+                  f"n{name}u{index} x{index} g{index} 0 0 {model} {parameters}"]
+        senses.append(f"vs{index}")
+    previous = "0"
+    for index, sense in enumerate(senses):
+        lines.append(f"hsum{index} sum{index} {previous} {sense} 1")
+        previous = f"sum{index}"
+    lines.append(NOISE_OPTION)
+    data = corner.folder / "noise_band.dat"
+    run = spice.run(corner, "noise_band", "\n".join(lines),
+                    analysis=f"noise v({previous}) vin {NOISE_POINTS} 1\nsetplot noise1\nwrdata {data} all")
+    columns = noise_columns(data)
+    density = summed_noise(columns, r"onoise_[a-z0-9.]+u[0-9]+")
+    return columns["frequency"], density, len(senses), run.cpu_s
+
+
+def vco_bias_noise(corner, levels, bias_lines, vctrl, devices, means, sensitivity_p, sensitivity_n):
+    """Frequency noise of vco_bias and of cgm_bias through VSP and VSN, and the K_vco that the ISF predicts.
+
+    vco_bias sits at its operating point with the ring's starving stacks as its load and the held
+    cgm_bias behind VBN and VBC, and a noiseless output sums sensitivity_p v(VSP) +
+    sensitivity_n v(VSN) in Hz/V. The stacks' noise is the ring's and is left out.
     """
     stacks = [device for device in devices if device[2] in ("VSP", "VSN")]
-    lines = ["vdd vdd 0 {vdd}", f"vbn vbn 0 {levels['vbn']:.6f}", f"vbc vbc 0 {levels['vbc']:.6f}",
+    held, _ = held_bias(corner, bias_lines)
+    lines = ["vdd vdd 0 {vdd}", held,
              f"vctl vctrl 0 dc {vctrl:.6f} ac 1", "ven_src en_src 0 0", "xen 0 vdd en_src en INVx2_ASAP7_75t_L",
              "xbias vdd 0 vctrl vbn vbc en vsp vsn vco_bias",
              "cwsp vsp 0 {cwire*cscale}", "cwsn vsn 0 {cwire*cscale}",
@@ -458,33 +719,46 @@ def vco_bias_noise(corner, levels, vctrl, devices, means, sensitivity_p, sensiti
                                   "bot": "bot"}.get(port, f"{port}{stage}"))
             lines.append(f"n{name}s{stage} {' '.join(terminals)} {model} {parameters}")
     lines.append(f"eout out 0 poly(2) vsp 0 vsn 0 0 {sensitivity_p:.6e} {sensitivity_n:.6e}")
-    lines.append(NOISE_OPTION)
+    lines += [NOISE_OPTION, HELD_OPTION]
     data = corner.folder / "noise_vco_bias.dat"
-    analysis = f"noise v(out) vctl {NOISE_POINTS} 1\nsetplot noise1\nwrdata {data} all"
+    analysis = f"op\n{HELD_PRINT}\nnoise v(out) vctl {NOISE_POINTS} 1\nsetplot noise1\nwrdata {data} all"
     run = spice.run(corner, "noise_vco_bias", "\n".join(lines), analysis=analysis)
+    held_levels(run, levels)
     columns = noise_columns(data)
-    density = summed_noise(columns, r"onoise_[a-z]\.xbias\.[a-z0-9]+")
+    own = summed_noise(columns, r"onoise_[a-z]\.xbias\.[a-z0-9]+")
+    behind = summed_noise(columns, r"onoise_[a-z]\.xcgm\.[a-z0-9]+")
     gain = columns["onoise_spectrum"][0] / columns["inoise_spectrum"][0]
-    return columns["frequency"], density, gain, run.cpu_s
+    return columns["frequency"], own, behind, gain, run.cpu_s
 
 
-def charging_noise(corner, levels):
-    """Charging current at TRIM and its white noise, from ichg_dac into a held hold voltage."""
-    lines = ["vip vdd 0 {vdd}", "vbench vbench 0 {vdd}", f"vbc vbc 0 {levels['vbc']:.6f}"]
+def charging_noise(corner, levels, bias_lines):
+    """Charging current at TRIM, its white noise and its noise above that level, from ichg_dac and
+    the held cgm_bias into a held hold voltage."""
+    held, _ = held_bias(corner, bias_lines)
+    lines = ["vip vdd 0 {vdd}", "vbench vbench 0 {vdd}", held, "ven_src en_src 0 0",
+             "xen 0 vbench en_src en INVx2_ASAP7_75t_L"]
     for net, bit in zip(["t4", "t3", "t2", "t1", "t0", "stepy"], loop.bits(TRIM, 5) + [0]):
         lines += [f"v{net}src {net}src 0 {'0' if bit else '{vdd}'}",
                   f"x{net}drv 0 vbench {net}src {net} INVx1_ASAP7_75t_L"]
     lines += ["xdac vdd 0 vbc t4 t3 t2 t1 t0 stepy ich ichg_dac", "vic ich hold 0", f"vhold hold 0 {HOLD_LEVEL}",
-              "hout out 0 vic 1", "vin nin 0 dc 0 ac 1", "rin nin 0 1k noisy=0", NOISE_OPTION]
+              "hout out 0 vic 1", "vin nin 0 dc 0 ac 1", "rin nin 0 1k noisy=0", NOISE_OPTION, HELD_OPTION]
     data = corner.folder / "noise_dac.dat"
-    analysis = f"op\nlet charging=vic#branch\nprint charging\nnoise v(out) vin {NOISE_POINTS} 1\nsetplot noise1\nwrdata {data} all"
+    analysis = (f"op\nlet charging=vic#branch\nprint charging\n{HELD_PRINT}\nnoise v(out) vin {NOISE_POINTS} 1\n"
+                f"setplot noise1\nwrdata {data} all")
     run = spice.run(corner, "noise_dac", "\n".join(lines), analysis=analysis)
     if "charging" not in run.values:
         raise NoiseError("the charging-current fixture printed no current")
+    held_levels(run, levels)
     columns = noise_columns(data)
-    density = summed_noise(columns, r"onoise_[a-z]\.xdac\.[a-z0-9]+")
-    white, _ = budget.split_flicker(columns["frequency"], density, FLICKER_LOW, FLICKER_HIGH, WHITE)
-    return abs(run.values["charging"]), white, run.cpu_s
+    own = summed_noise(columns, r"onoise_[a-z]\.xdac\.[a-z0-9]+")
+    behind = summed_noise(columns, r"onoise_[a-z]\.xcgm\.[a-z0-9]+")
+    # cgm_bias's servo shapes the slow part, which is not A + B/f, so the part above the white
+    # level is kept as a table
+    frequency, total = columns["frequency"], own + behind
+    white = float(np.interp(WHITE, frequency, total))
+    slow = np.maximum(total - white, 0.0)
+    share = float(np.interp(OFFSET, frequency, behind / total))
+    return abs(run.values["charging"]), white, (frequency, slow), share, run.cpu_s
 
 
 def amplifier_noise(corner, levels, common_mode, vctrl):
@@ -517,7 +791,8 @@ def amplifier_noise(corner, levels, common_mode, vctrl):
 # the budget
 
 SOURCES = ("ring devices, thermal", "ring devices, flicker", "starving sources, thermal",
-           "starving sources, flicker", "vco_bias", "amplifier", "converter")
+           "starving sources, flicker", "band switches", "vco_bias", "cgm_bias", "fo4_buf", "amplifier",
+           "converter", "charging current, slow")
 
 
 def write_spectra(folder, grid, spectra, free_running):
@@ -589,19 +864,38 @@ def main():
                 sensitivity_p += share
             else:
                 sensitivity_n += share
-    means = {"top": float(np.mean(levels_at["top"])), "bot": float(np.mean(levels_at["bot"]))}
-    bias_frequency, bias_density, kvco_isf, bias_cpu = vco_bias_noise(
-        corner, levels, vctrl, devices, means, sensitivity_p, sensitivity_n)
+    means = {port: float(np.mean(levels_at[port])) for port in ("top", "bot", "OUTP")}
+    bias_frequency, bias_density, behind_density, kvco_isf, bias_cpu = vco_bias_noise(
+        corner, levels, bias_lines, vctrl, devices, means, sensitivity_p, sensitivity_n)
     print(f"vco_bias fixture: VSP moves the ring by {sensitivity_p / 1e9:+.3f} GHz/V and VSN by "
           f"{sensitivity_n / 1e9:+.3f} GHz/V; K_vco from the ISF {kvco_isf / 1e9:.3f} GHz/V against "
-          f"{kvco / 1e9:.3f} GHz/V from the probes; {bias_cpu:.1f} s of CPU")
+          f"{kvco / 1e9:.3f} GHz/V from the probes; cgm_bias held behind VBN and VBC with its switched "
+          f"capacitors as resistors; {bias_cpu:.1f} s of CPU")
 
-    charging, charging_density, dac_cpu = charging_noise(corner, levels)
+    band_frequency, band_density, units, band_cpu = band_switch_noise(corner, band, means["OUTP"], devices)
+    band_rate = STAGES * budget.coloured_rate(nodes["OUTP"], band_frequency, band_density, 1.0 / fit.period)
+    print(f"band switch fixture: {units} units a stage (switch, capacitor and bias resistor) at band {band}, "
+          f"{math.sqrt(float(np.interp(1.0 / fit.period, band_frequency, band_density))) * 1e12:.3f} pA/rtHz "
+          f"a stage at f0, {band_cpu:.1f} s of CPU")
+
+    edges = buffer_edges(run, corner.netlist.read_text(), fit.reference, fit.period, corner.vdd)
+    buffer_sigma, buffer_rows, buffer_cpu = buffer_noise(corner, edges, corner.vdd)
+    for node, sigma, window, current in buffer_rows:
+        print(f"fo4_buf node {node}: {window * 1e12:.2f} ps from {EDGE_START:.0%} to threshold, "
+              f"{current * 1e6:+.2f} uA slewing it, edge jitter {sigma * 1e15:.1f} fs")
+    print(f"fo4_buf: CKOUT edge jitter {buffer_sigma * 1e15:.1f} fs, {buffer_cpu:.1f} s of CPU")
+
+    charging, charging_density, (slow_frequency, slow_density), behind_share, dac_cpu = charging_noise(
+        corner, levels, bias_lines)
     period_ref = 1.0 / corner.fref
     hold = charging * (period_ref - TAU_GUESS) / (loop.C1 * corner.params["cscale"])
     amp_frequency, amp_density, gm_over_cc, amp_cpu = amplifier_noise(corner, levels, hold, vctrl)
     print(f"charging current {charging * 1e6:.3f} uA at TRIM {TRIM}, white noise "
-          f"{math.sqrt(charging_density) * 1e12:.3f} pA/rtHz, {dac_cpu:.1f} s of CPU; amplifier at "
+          f"{math.sqrt(charging_density) * 1e12:.3f} pA/rtHz, above it "
+          f"{math.sqrt(float(np.interp(FLICKER_LOW, slow_frequency, slow_density))) * 1e12:.3f} pA/rtHz at 1 kHz "
+          f"and {math.sqrt(float(np.interp(OFFSET, slow_frequency, slow_density))) * 1e12:.3f} at 1 MHz "
+          f"({behind_share:.0%} of the noise at 1 MHz from cgm_bias), {dac_cpu:.1f} s of CPU; "
+          f"amplifier at "
           f"{hold:.3f} V common mode, gm1/Cc {gm_over_cc:.4g} /s, input noise "
           f"{math.sqrt(float(np.interp(1e6, amp_frequency, amp_density))) * 1e9:.2f} nV/rtHz at 1 MHz, "
           f"{amp_cpu:.1f} s of CPU")
@@ -613,7 +907,10 @@ def main():
         "ring devices, flicker": budget.ring_spectrum(grid, 0.0, rates["ring devices, flicker"]),
         "starving sources, thermal": budget.ring_spectrum(grid, rates["starving sources, thermal"], 0.0),
         "starving sources, flicker": budget.ring_spectrum(grid, 0.0, rates["starving sources, flicker"]),
+        "band switches": budget.ring_spectrum(grid, band_rate, 0.0),
         "vco_bias": (2.0 * math.pi * kvco / kvco_isf) ** 2 * budget.tabulated(grid, bias_frequency, bias_density,
+                                                                              grid[-1]),
+        "cgm_bias": (2.0 * math.pi * kvco / kvco_isf) ** 2 * budget.tabulated(grid, bias_frequency, behind_density,
                                                                               grid[-1]),
     }
     converter = budget.converter_density(charging_density, period_ref, loop.C1 * corner.params["cscale"],
@@ -622,10 +919,17 @@ def main():
     control = {
         "amplifier": budget.tabulated(grid, amp_frequency, amp_density, f0 / 2),
         "converter": np.full(grid.size, converter),
+        "charging current, slow": budget.charging_slow_density(
+            grid, budget.tabulated(grid, slow_frequency, slow_density, grid[-1]), charging, hold,
+            COMPARISON_CYCLES / 2 * period_ref),
     }
     spectra = {name: budget.phase_spectrum(grid, values * highpass) for name, values in own.items()}
     spectra.update({name: budget.phase_spectrum(grid, budget.control_spectrum(
         grid, values, gm_over_cc, kvco, LOOP_BANDWIDTH)) for name, values in control.items()})
+    # the output buffer sits after the ring, outside the loop, and adds its jitter to every edge
+    spectra["fo4_buf"] = budget.edge_phase_noise(grid, buffer_sigma, f0)
+    if set(spectra) != set(SOURCES):
+        raise NoiseError(f"the budget holds {sorted(spectra)}, not {sorted(SOURCES)}")
     jitters = {name: budget.period_jitter(grid, values, f0) for name, values in spectra.items()}
     # the white rates' closed form, as a check of the integral
     closed = budget.white_period_jitter(rates["ring devices, thermal"], f0)
@@ -644,8 +948,9 @@ def main():
     print(f"  {'total':28s} {total * 1e12:12.4f} {100.0:10.1f}")
     print(f"ring thermal by the closed form {closed * 1e12:.4f} ps against {jitters['ring devices, thermal'] * 1e12:.4f} ps "
           "by the integral")
-    print("not in the budget: cgm_bias (its switched-capacitor resistor has no .noise operating point), "
-          "fo4_buf, the band switches, and the charging current's flicker, which X and Y share")
+    print("every block of the clock path is in the budget: the ring's devices and band switches, vco_bias, "
+          "cgm_bias (held, its switched capacitors as resistors), fo4_buf to CKOUT, the amplifier, the "
+          "converter's holds and the charging current's slow noise between the X and Y phases")
     print(f"f0_ghz = {f0 / 1e9:.4f}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"band = {band}")

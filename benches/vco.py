@@ -9,17 +9,25 @@ VCTRL_POINTS = [round(0.20 + 0.075 * step, 3) for step in range(5)]
 BANDS = list(range(8))
 TARGET = 4.0e9
 
-# 50 trap steps a cycle of the fastest point of a band; one whole period is measured per point,
+# 50 trap steps a cycle of the point's fastest estimate; one whole period is measured per point,
 # between rising or between falling crossings, so a window of 1.5 periods always holds one
 STEPS_PER_CYCLE = 50
 PERIODS = 1
 SPARE = 0.5
 START = 0.3e-9
-SETTLE = 0.12e-9
+
+# VSN and VSP carry a pole of 25 to 71 MHz, so a step of VCTRL takes tens of nanoseconds to reach
+# the ring. Every control point therefore starts the ring from its own operating point, one
+# transient after another in a single ngspice run per band. Direct Newton never finds that
+# operating point, so it is skipped and gmin stepping starts at once (half the iterations).
+OPERATING_POINT = ".option noopiter\n"
+# trap stalls at REF's driver while the ring starts from its preset with a step over about 13 ps
+# (band 7 at ss and VCTRL 0.2 V), so no point's step goes above this
+LONGEST_STEP = 10e-12
 
 # a ceiling on a band's top and a floor under its bottom at every corner, used only for the first
-# band of a call (the loop bench fits one band); every later band takes its step and window from
-# the band before it, which is always faster
+# band of a call (the loop bench fits one band); every later band takes each point's step and
+# window from the same point of the band before it, which is always faster
 FASTEST = 8.0e9
 SLOWEST = 3.5e9
 FASTEST_RATIO = 1.1
@@ -116,74 +124,85 @@ def _settle(corner):
     return "\n".join(lines) + "\n"
 
 
-def schedule(vctrl_points, slowest):
-    """Start and measuring window of each control point, for a band no slower than slowest."""
-    window = SETTLE + (PERIODS + SPARE) / slowest
-    steps = [(START + index * window, START + (index + 1) * window) for index in range(len(vctrl_points))]
-    return [(0.0 if index == 0 else begin, stop) for index, (begin, stop) in enumerate(steps)]
-
-
 def band_lines(levels):
     """B2, B1 and B0 from their source levels through kit inverters, so the code is inverted."""
     sources = [f"vb{bit} b{bit}s 0 {level}" for bit, level in zip((2, 1, 0), levels)]
     return "\n".join(sources + [f"xb{bit} 0 VDD b{bit}s B{bit} INVx1_ASAP7_75t_L" for bit in (2, 1, 0)])
 
 
-def band_deck(corner, band, vctrl_points, initial, fastest, slowest):
+def band_deck(corner, band, vctrl, initial):
     level = [(corner.vdd if (band >> bit) & 1 == 0 else 0.0) for bit in (2, 1, 0)]
-    windows = schedule(vctrl_points, slowest)
-    wave = [f"0 {vctrl_points[0]}"]
-    for index in range(1, len(vctrl_points)):
-        begin = windows[index][0]
-        wave.append(f"{begin:.4e} {vctrl_points[index - 1]}")
-        wave.append(f"{begin + 20e-12:.4e} {vctrl_points[index]}")
-    limit = 1.0 / (STEPS_PER_CYCLE * fastest)
     return f"""
 vdd VDD 0 {{vdd}}
 {drivers()}
 {band_lines(level)}
-vctl ctl 0 pwl({' '.join(wave)})
+vctl ctl 0 {vctrl:.4f}
 rctl ctl VCTRL {{20k*rscale}}
 cctl VCTRL 0 {{cwire*cscale}}
 {ring_deck()}
 {initial}
 .ic v(CKP)=0 v(CKN)={{vdd}}
-{CHARGE}.tran {limit:.4e} {windows[-1][1] + 2 * limit:.4e} 0 {limit:.4e}
-""", windows, limit
+{CHARGE}{OPERATING_POINT}"""
+
+
+def point_plan(vctrl_points, fastest, slowest):
+    """(vctrl, step limit, end of window) of each point from its fastest and slowest estimates."""
+    plan = []
+    for vctrl, high, low in zip(vctrl_points, fastest, slowest):
+        plan.append((vctrl, min(1.0 / (STEPS_PER_CYCLE * high), LONGEST_STEP), START + (PERIODS + SPARE) / low))
+    return plan
+
+
+def point_analysis(folder, name, plan):
+    """One transient a point, each from its own operating point, each written to its own file."""
+    lines = []
+    for index, (vctrl, limit, stop) in enumerate(plan):
+        lines += [f"alter vctl dc = {vctrl:.4f}", f"tran {limit:.4e} {stop + 2 * limit:.4e} 0 {limit:.4e}",
+                  f"wrdata {folder / f'{name}_{index}.dat'} v(CKP) v(CKN) i(vring)"]
+    return "\n".join(lines)
 
 
 def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None):
     """Run every band once and return the rows (band, vctrl, freq_hz) with the ring power.
 
-    Bands run in the order given; each one after the first takes its time step and windows
+    Bands run in the order given; each one after the first takes its time steps and windows
     from the band before it, so a list should go from fast (band 0) to slow.
     """
     if initial is None:
         initial = settled_bias(corner)
     rows, power = [], []
-    fastest, slowest = FASTEST / FASTEST_RATIO ** bands[0], SLOWEST / SLOWEST_RATIO ** bands[0]
+    count = len(vctrl_points)
+    fastest = [FASTEST / FASTEST_RATIO ** bands[0]] * count
+    slowest = [SLOWEST / SLOWEST_RATIO ** bands[0]] * count
     for band in bands:
-        body, windows, limit = band_deck(corner, band, vctrl_points, initial, fastest, slowest)
-        result = spice.run(corner, f"vco_band{band}", body, includes=["spice/vco_ring.sp"],
-                           save=["v(CKP)", "v(CKN)", "i(vring)"])
-        t = result["time"]
-        differential = result["v(CKP)"] - result["v(CKN)"]
+        name = f"vco_band{band}"
+        plan = point_plan(vctrl_points, fastest, slowest)
+        for index in range(count):
+            (corner.folder / f"{name}_{index}.dat").unlink(missing_ok=True)
+        result = spice.run(corner, name, band_deck(corner, band, vctrl_points[0], initial),
+                           includes=["spice/vco_ring.sp"],
+                           analysis=point_analysis(corner.folder, name, plan))
         measured = []
-        for vctrl, (begin, stop) in zip(vctrl_points, windows):
-            start = begin + (SETTLE if begin else START)
-            freq = curves.window_frequency(t, differential, 0.0, start, stop, PERIODS, "either")
-            current = -measure.window_mean(t, result["i(vring)"], start, stop)
+        for index, (vctrl, limit, stop) in enumerate(plan):
+            path = corner.folder / f"{name}_{index}.dat"
+            if not path.exists():
+                raise spice.SimulationError(f"{name}: no data for VCTRL {vctrl} V; see {name}.log")
+            data = spice.read_wrdata(path)
+            t = data["time"]
+            freq = curves.window_frequency(t, data["v(CKP)"] - data["v(CKN)"], 0.0, START, stop, PERIODS,
+                                           "either")
+            if freq * limit > 1.0 / (0.9 * STEPS_PER_CYCLE):
+                raise measure.MeasurementError(
+                    f"band {band} reached {freq / 1e9:.3f} GHz at VCTRL {vctrl} V, over the "
+                    f"{1e-9 / (STEPS_PER_CYCLE * limit):.3f} GHz that its time step allows")
+            current = -measure.window_mean(t, data["i(vring)"], START, stop)
             rows.append((band, vctrl, freq))
             power.append((band, vctrl, current * corner.vdd))
             measured.append(freq)
-        top = max(measured)
-        if top * limit > 1.0 / (0.9 * STEPS_PER_CYCLE):
-            raise measure.MeasurementError(
-                f"band {band} reached {top / 1e9:.3f} GHz, over the {fastest / 1e9:.3f} GHz that its "
-                f"time step allows")
-        print(f"band {band} run took {result.cpu_s:.1f} s of CPU, "
-              f"{(windows[-1][1] - windows[0][0]) * 1e9:.2f} ns at {limit * 1e12:.2f} ps")
-        fastest, slowest = top, min(measured) / SLOWER_NEXT
+        simulated = sum(stop for _, _, stop in plan)
+        print(f"band {band} run took {result.cpu_s:.1f} s of CPU, {count} points from their own "
+              f"operating points, {simulated * 1e9:.2f} ns in all")
+        fastest, slowest = measured, [freq / SLOWER_NEXT for freq in measured]
     return rows, power
 
 

@@ -16,7 +16,8 @@ class Loop:
 
     kvf is K_vco/f in 1/V, slope the ramp's dV/dt in V/s, zero_hz the amplifier's zero (signed,
     negative for a net lag, inf for none), tau1 the redistribution pulse and tau the whole
-    redistribution and discharge, delay the divider's delay.
+    redistribution and discharge, delay the divider's delay, and pole_hz the pole of the
+    oscillator's bias lines between VCTRL and the ring (inf for none).
     """
     kvf: float
     gm_over_cc: float
@@ -28,6 +29,7 @@ class Loop:
     tau1: float
     tau: float
     delay: float = 0.0
+    pole_hz: float = math.inf
 
     def __post_init__(self):
         values = (self.kvf, self.gm_over_cc, self.dc_gain, self.slope, self.period, self.share,
@@ -38,6 +40,8 @@ class Loop:
             raise MeasurementError("gains, slope and period must be positive")
         if not 0 < self.share < 1 or not 0 <= self.tau1 <= self.tau < self.period:
             raise MeasurementError("share must lie in (0, 1) and 0 <= tau1 <= tau < T")
+        if math.isnan(self.pole_hz) or self.pole_hz <= 0:
+            raise MeasurementError("the bias pole must be a positive frequency or inf")
 
     @property
     def gain(self):
@@ -86,10 +90,15 @@ def amplifier(loop, omega):
     return loop.gm_over_cc * (1.0 + zero) / (jw + loop.gm_over_cc / loop.dc_gain)
 
 
+def bias_lines(loop, omega):
+    """Ring frequency over its quasi-static value: the single pole of VSN and VSP."""
+    return 1.0 / (1.0 + 1j * omega / (2 * math.pi * loop.pole_hz))
+
+
 def open_loop(loop, freq_hz, lag):
     """Return ratio at freq_hz; negative feedback gives about K_v/s well below crossover."""
     omega = 2 * math.pi * freq_hz
-    return -loop.kvf * amplifier(loop, omega) * converter_response(loop, omega, lag)
+    return -loop.kvf * amplifier(loop, omega) * bias_lines(loop, omega) * converter_response(loop, omega, lag)
 
 
 def crossing(loop, lag):

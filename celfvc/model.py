@@ -39,6 +39,10 @@ class Params:
     v0: float = 0.35
     kv1: float = 1.0
     kv2: float = 0.0
+    # single pole of the bias lines VSN and VSP between VCTRL and the ring, inf for none; the
+    # transfer function carries it, and simulate and comparison_map, whose comparisons last 17 REF
+    # cycles against the pole's few nanoseconds, leave it out
+    pole_hz: float = math.inf
 
     @property
     def period(self):
@@ -314,7 +318,8 @@ def open_loop(params, freq_hz, lag=None):
     vctrl = lock_vctrl(params)
     kvf = params.kvco(vctrl) / float(params.frequency(vctrl))
     integrator = params.gm_over_cc / (1j * omega + params.gm_over_cc / params.dc_gain)
-    return -kvf * integrator * _converter_response(params, omega, lag)
+    bias = 1.0 / (1.0 + 1j * freq_hz / params.pole_hz)
+    return -kvf * integrator * bias * _converter_response(params, omega, lag)
 
 
 def _margin(params, lag):

@@ -75,6 +75,78 @@ def flicker_rate(isf, coefficient):
     return float(np.mean(isf * np.sqrt(coefficient)) ** 2)
 
 
+def coloured_rate(isf, frequencies, density, f0):
+    """Frequency noise in (rad/s)^2/Hz of a stationary current source whose density is not white.
+
+    Each harmonic n of the ISF (power P_n, Parseval's share of <h^2>) converts the noise near
+    n f0 down to the carrier, so the rate is the sum of P_n S(n f0), with S(0) read at the table's
+    lowest frequency. A white density gives white_rate.
+    """
+    isf = _array("ISF", isf)
+    frequencies = _array("table frequencies", frequencies)
+    density = _array("table density", density)
+    _positive("f0", f0)
+    if frequencies.shape != density.shape or frequencies.size < 2:
+        raise MeasurementError("a table needs two or more (frequency, density) points")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0 or np.any(density < 0):
+        raise MeasurementError("table frequencies must be positive and increasing, densities non-negative")
+    count = isf.size
+    spectrum = np.abs(np.fft.rfft(isf) / count) ** 2
+    spectrum[1:(count + 1) // 2] *= 2.0
+    harmonics = np.arange(spectrum.size) * f0
+    if harmonics[-1] > frequencies[-1]:
+        raise MeasurementError(f"the noise table ends at {frequencies[-1]:.3g} Hz, below harmonic "
+                               f"{spectrum.size - 1} of the carrier ({harmonics[-1]:.3g} Hz)")
+    levels = np.exp(np.interp(np.log(np.maximum(harmonics[1:], frequencies[0])), np.log(frequencies),
+                              np.log(np.maximum(density, 1e-300))))
+    return float(spectrum[0] * density[0] + np.sum(spectrum[1:] * levels))
+
+
+def edge_jitter(density, window, current):
+    """rms time noise of one edge of a buffer node, in s.
+
+    A white noise current of one-sided density S (A^2/Hz) that flows while the node moves from its
+    rail to its threshold (window, s) moves the threshold crossing by its charge over the current
+    that slews the node: sigma^2 = S window / (2 i^2).
+    """
+    _positive("window", window)
+    if not (math.isfinite(density) and density >= 0):
+        raise MeasurementError(f"noise density must be non-negative, not {density!r}")
+    if not (math.isfinite(current) and current != 0):
+        raise MeasurementError(f"the slewing current must be a non-zero number, not {current!r}")
+    return math.sqrt(density * window / (2.0 * current ** 2))
+
+
+def edge_phase_noise(grid, sigma, f0):
+    """S_phi of independent edge jitter sigma on every edge: flat to f0/2, 2 (w0 sigma)^2 / f0."""
+    grid = _array("grid", grid)
+    _positive("f0", f0)
+    if not (math.isfinite(sigma) and sigma >= 0):
+        raise MeasurementError(f"edge jitter must be non-negative, not {sigma!r}")
+    level = 2.0 * (2.0 * math.pi * f0 * sigma) ** 2 / f0
+    return np.where(grid <= f0 / 2.0, level, 0.0)
+
+
+def charging_slow_density(grid, density, current, hold, spacing):
+    """Noise density in V^2/Hz at the amplifier's input from the charging current's slow noise.
+
+    density is the current's noise above its white level (flicker and what the bias passes), in
+    A^2/Hz on the grid. X and Y ramp on the same current, so only its change between the two
+    phases (spacing apart) reaches VY - VX, as a share of the hold:
+    S = hold^2 S_I / I^2 * 4 sin^2(pi f spacing).
+    """
+    grid = _array("grid", grid)
+    density = _array("current density", density)
+    if density.shape != grid.shape:
+        raise MeasurementError("current density and grid differ in length")
+    if np.any(density < 0):
+        raise MeasurementError("a current density is negative")
+    _positive("current", current)
+    _positive("hold", hold)
+    _positive("spacing", spacing)
+    return (hold / current) ** 2 * density * 4.0 * np.sin(math.pi * grid * spacing) ** 2
+
+
 def white_period_jitter(rate, f0):
     """sigma_T = sqrt(<h^2 S> T / (2 w0^2)), the period jitter of white noise alone, in s."""
     _positive("f0", f0)

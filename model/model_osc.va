@@ -6,6 +6,7 @@ module model_osc(vctrl, en, b2, b1, b0, mdiv, divrate, phase, freq, gnd);
     output divrate, phase, freq;
     inout gnd;
     electrical vctrl, en, b2, b1, b0, mdiv, divrate, phase, freq, gnd;
+    electrical tuned;
 
     // tuning of each band at three control levels
     parameter real flow0 = 4.828e9 from (0:inf);
@@ -36,6 +37,8 @@ module model_osc(vctrl, en, b2, b1, b0, mdiv, divrate, phase, freq, gnd);
     parameter real vhigh = 0.50 from (vlow:inf);
     parameter real vdd = 0.7 from (0:inf);
     parameter real phase0 = 0.0;
+    // time constant of the bias lines VSN and VSP, which the ring follows; 0 for none
+    parameter real tpole = 0.0 from [0:inf);
 
     integer code;
     real f1, f2, f3, vmid, span, x, c1, c2, fpoly, ffloor, fosc, on, ratio, rate, cycles;
@@ -71,12 +74,15 @@ module model_osc(vctrl, en, b2, b1, b0, mdiv, divrate, phase, freq, gnd);
             f1 = flow7; f2 = fmid7; f3 = fhigh7;
         end
 
+        // the ring's control after the bias lines' pole
+        I(tuned, gnd) <+ V(tuned, gnd) - V(vctrl, gnd) + tpole*ddt(V(tuned, gnd));
+
         // quadratic through the three points, straight beyond them
         vmid = 0.5*(vlow + vhigh);
         span = 0.5*(vhigh - vlow);
         c1 = 0.5*(f3 - f1)/span;
         c2 = 0.5*(f3 - 2.0*f2 + f1)/(span*span);
-        x = V(vctrl, gnd) - vmid;
+        x = V(tuned, gnd) - vmid;
         if (x > span)
             fpoly = f3 + (c1 + 2.0*c2*span)*(x - span);
         else if (x < -span)

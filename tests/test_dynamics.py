@@ -209,3 +209,18 @@ def test_second_order_overshoot_inverts_the_margin():
         assert dynamics.second_order_overshoot(margin) == pytest.approx(overshoot, rel=1e-3)
     with pytest.raises(MeasurementError):
         dynamics.second_order_overshoot(float("nan"))
+
+
+def test_bias_pole_costs_its_phase_at_crossover():
+    bandwidth, margin = dynamics.margins(LOOP)
+    pole = 30e6
+    _, slower = dynamics.margins(replace(LOOP, pole_hz=pole))
+    # a single pole lags atan(f/p) at the crossover, about 1.4 degrees here
+    assert margin - slower == pytest.approx(math.degrees(math.atan(bandwidth / pole)), rel=0.05)
+    _, faster = dynamics.margins(replace(LOOP, pole_hz=3 * pole))
+    assert slower < faster < margin
+    # the Python model carries the same pole
+    assert slower == pytest.approx(model.phase_margin_deg(replace(PARAMS, pole_hz=pole)), abs=1e-6)
+    for bad in (0.0, -30e6, float("nan")):
+        with pytest.raises(MeasurementError):
+            replace(LOOP, pole_hz=bad)

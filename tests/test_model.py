@@ -161,3 +161,47 @@ def test_bad_start_fails():
         model.simulate(NOMINAL, model.State(0.35, 0.42, 0.42), 1)
     with pytest.raises(model.ModelError):
         model.Params(kv1=0.0).vctrl_for(4e9)
+
+
+# the banded oscillator behind the bias lines' pole
+
+def run_banded(folder, tpole):
+    library = folder / "model_osc.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model/model_osc.va"), "-o", str(library)], check=True,
+                   capture_output=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {library}\n")
+    deck = folder / "banded.sp"
+    deck.write_text(f"""* model_osc with a VCTRL step at 10 ns
+vc vc 0 pwl(0 0.35 10n 0.35 10.001n 0.45)
+ven en 0 0.7
+vb b 0 0
+vm m 0 16
+n1 vc en b b b m rate ph fr 0 osc
+.model osc model_osc vdd=0.7 tpole={tpole}
+.tran 0.1n 40n 0 0.1n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata {folder / 'banded.dat'} v(fr)
+.endc
+.end
+""")
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    text = proc.stdout + proc.stderr
+    assert proc.returncode == 0 and "error" not in text.lower(), text
+    data = read_wrdata(folder / "banded.dat")
+    return data["time"], data["v(fr)"]
+
+
+def test_banded_oscillator_follows_vctrl_through_its_pole(tmp_path):
+    t, freq = run_banded(tmp_path, 5e-9)
+    before, after = np.interp(9e-9, t, freq), freq[-1]
+    assert after > before
+    # one time constant after the step the frequency has gone 1 - 1/e of the way
+    share = (np.interp(15e-9, t, freq) - before) / (after - before)
+    assert share == pytest.approx(1 - math.exp(-1), abs=0.02)
+    assert not share == pytest.approx(1 - math.exp(-0.5), abs=0.05)
+    t, freq = run_banded(tmp_path, 0.0)
+    assert np.interp(10.5e-9, t, freq) == pytest.approx(freq[-1], rel=1e-6)

@@ -142,3 +142,81 @@ def test_shares_put_the_largest_first_in_either_order(order):
 def test_missing_or_garbled_inputs_raise(call):
     with pytest.raises(MeasurementError):
         call()
+
+
+# coloured sources, buffer edges and the charging current's flicker
+
+def table(shape):
+    frequencies = np.logspace(3, 12, 181)
+    return frequencies, shape(frequencies)
+
+
+def test_coloured_rate_of_white_noise_is_the_white_rate():
+    h = 0.3 + np.cos(2 * np.pi * cycle()) - 0.4 * np.sin(6 * np.pi * cycle())
+    frequencies, density = table(lambda f: np.full(f.size, 3e-24))
+    assert noise.coloured_rate(h, frequencies, density, F0) == pytest.approx(
+        noise.white_rate(h, np.full(INSTANTS, 3e-24)), rel=1e-9)
+
+
+def test_coloured_rate_reads_each_harmonic_where_it_folds():
+    # a density rising as f^2 weighs harmonic n by n^2: cos(wt) gives S(f0)/2, cos(3wt) 9 S(f0)/2
+    frequencies, density = table(lambda f: 1e-24 * (f / F0) ** 2)
+    first = noise.coloured_rate(np.cos(2 * np.pi * cycle()), frequencies, density, F0)
+    third = noise.coloured_rate(np.cos(6 * np.pi * cycle()), frequencies, density, F0)
+    assert first == pytest.approx(0.5e-24, rel=0.01)
+    assert third == pytest.approx(4.5e-24, rel=0.01)
+    # the cycle average folds the lowest frequency of the table
+    assert noise.coloured_rate(np.full(INSTANTS, 2.0), frequencies, density, F0) == pytest.approx(
+        4 * density[0], rel=1e-9)
+
+
+def test_coloured_rate_refuses_a_short_or_garbled_table():
+    h = np.cos(2 * np.pi * cycle())
+    frequencies, density = table(lambda f: np.full(f.size, 1e-24))
+    with pytest.raises(MeasurementError):
+        noise.coloured_rate(h, frequencies[:100], density[:100], F0)
+    with pytest.raises(MeasurementError):
+        noise.coloured_rate(h, frequencies, -density, F0)
+    with pytest.raises(MeasurementError):
+        noise.coloured_rate(h, frequencies[::-1], density, F0)
+    with pytest.raises(MeasurementError):
+        noise.coloured_rate(h, frequencies, density[:-1], F0)
+
+
+def test_edge_jitter_known_answer():
+    # 1e-22 A^2/Hz over 10 ps with 50 uA slewing the node
+    sigma = noise.edge_jitter(1e-22, 10e-12, 50e-6)
+    assert sigma == pytest.approx(math.sqrt(1e-22 * 10e-12 / 2) / 50e-6, rel=1e-12)
+    assert noise.edge_jitter(1e-22, 10e-12, -50e-6) == pytest.approx(sigma)
+    assert noise.edge_jitter(4e-22, 10e-12, 50e-6) == pytest.approx(2 * sigma)
+    assert noise.edge_jitter(1e-22, 10e-12, 100e-6) == pytest.approx(sigma / 2)
+    for bad in ((-1e-22, 10e-12, 50e-6), (1e-22, 0.0, 50e-6), (1e-22, 10e-12, 0.0), (float("nan"), 1e-11, 1e-5)):
+        with pytest.raises(MeasurementError):
+            noise.edge_jitter(*bad)
+
+
+def test_edge_phase_noise_gives_twice_the_edge_variance_per_period():
+    grid = noise.frequency_grid(F0)
+    spectrum = noise.edge_phase_noise(grid, 50e-15, F0)
+    assert noise.period_jitter(grid, spectrum, F0) == pytest.approx(math.sqrt(2) * 50e-15, rel=0.01)
+    assert not noise.period_jitter(grid, spectrum, F0) == pytest.approx(50e-15, rel=0.2, abs=0)
+    assert np.all(spectrum[grid > F0 / 2] == 0)
+    with pytest.raises(MeasurementError):
+        noise.edge_phase_noise(grid, -1e-15, F0)
+
+
+def test_charging_noise_reaches_the_input_only_as_a_change_between_phases():
+    spacing = 34e-9
+    grid = np.array([1e3, 2e3, 1 / (2 * spacing)])
+    flicker = 1e-20 / grid
+    density = noise.charging_slow_density(grid, flicker, 13e-6, 0.4, spacing)
+    # sin^2 is one at f = 1/(2 spacing): hold^2 S / I^2 * 4
+    assert density[2] == pytest.approx(0.4 ** 2 * flicker[2] / 13e-6 ** 2 * 4, rel=1e-9)
+    # far below 1/spacing the difference of a flicker current grows as f
+    assert density[1] / density[0] == pytest.approx(2.0, rel=1e-3)
+    assert not density[1] / density[0] == pytest.approx(4.0, rel=0.2)
+    assert np.all(noise.charging_slow_density(grid, 0 * grid, 13e-6, 0.4, spacing) == 0.0)
+    for bad in ((-flicker, 13e-6, 0.4, spacing), (flicker, 0.0, 0.4, spacing), (flicker, 13e-6, 0.4, 0.0),
+                (flicker[:2], 13e-6, 0.4, spacing)):
+        with pytest.raises(MeasurementError):
+            noise.charging_slow_density(grid, *bad)

@@ -120,3 +120,60 @@ def test_node_isf_uses_the_stage_symmetry():
     # the top node's samples span half a cycle, so its cosine has two periods a cycle
     assert nodes["top"][[0, noise.INSTANTS // 4, half]] == pytest.approx([1.0, -1.0, 1.0], abs=0.02)
     assert not np.any(nodes["VDD"]) and not np.any(nodes["VSS"])
+
+
+BIAS = """NS1 xs ph1 ct VSS nmos_lvt l=20n nfin=4
+NS2 ct ph2 VSS VSS nmos_lvt l=20n nfin=4
+CS ct VSS {150f *cscale}
+CW16 ct VSS {cwire*cscale}
+CX xs VSS {0.5p *cscale}
+NSR xs enb VSS VSS nmos_lvt l=20n nfin=2
+NT3 x2 ph1 c2 VSS nmos_lvt l=20n nfin=8
+NPT3 c2 ph1b x2 VDD pmos_lvt l=20n nfin=8
+NT4 c2 ph2 VSS VSS nmos_lvt l=20n nfin=4
+CS2 c2 VSS {37.2f *cscale}
+NQR acc enb VSS VSS nmos_lvt l=20n nfin=2
+NQN1 cq ph1 acc VSS nmos_lvt l=20n nfin=1
+CQA acc VSS {140f *cscale}
+"""
+
+
+def test_switched_capacitors_become_their_resistors():
+    body, removed = noise.switched_resistors(BIAS)
+    assert sorted(removed) == ["c2", "ct"]
+    lines = body.splitlines()
+    assert "rscct VSS xs {1/(fref*((150f *cscale)+(cwire*cscale)))}" in lines
+    assert "rscc2 VSS x2 {1/(fref*((37.2f *cscale)))}" in lines
+    # the switches and capacitors of a switched node go, every other line stays
+    for gone in ("NS1", "NS2", "CS ", "CW16", "NT3", "NPT3", "NT4", "CS2"):
+        assert not any(line.startswith(gone) for line in lines)
+    for kept in ("CX", "NSR", "NQR", "NQN1", "CQA"):
+        assert any(line.startswith(kept) for line in lines)
+
+
+def test_switched_capacitors_need_their_clocks_and_two_ends():
+    with pytest.raises(noise.NoiseError):
+        noise.switched_resistors(BIAS.replace("ph", "clk"))
+    with pytest.raises(noise.NoiseError):
+        noise.switched_resistors(BIAS + "NS3 ct ph1 other VSS nmos_lvt l=20n nfin=1\n")
+
+
+BUFFER = """XI1 VSS VDD INP inb INVx1_ASAP7_75t_L
+XI2 VSS VDD INN ina INVx1_ASAP7_75t_L
+XL1 VSS VDD inb ina INVxp33_ASAP7_75t_L
+XL2 VSS VDD ina inb INVxp33_ASAP7_75t_L
+XT1 VSS VDD inb mid INVx1_ASAP7_75t_L
+XT2 VSS VDD ina spare INVx1_ASAP7_75t_L
+XT3 VSS VDD mid OUT INVx4_ASAP7_75t_L
+CW1 inb VSS {cwire*cscale}
+"""
+
+
+def test_buffer_directions_follow_the_inversions_to_out():
+    cells = noise.buffer_cells(BUFFER)
+    assert len(cells) == 7 and cells[0] == ("xi1", "INP", "inb", "INVx1_ASAP7_75t_L")
+    assert noise.buffer_directions(cells) == {"OUT": 1, "mid": -1, "inb": 1, "ina": -1}
+    with pytest.raises(noise.NoiseError):
+        noise.buffer_directions(noise.buffer_cells(BUFFER.replace("mid OUT", "mid out2")))
+    with pytest.raises(noise.NoiseError):
+        noise.buffer_cells("XT3 VSS VDD mid OUT extra INVx4_ASAP7_75t_L\n")

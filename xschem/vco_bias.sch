@@ -43,7 +43,7 @@ C {lab_pin.sym} 1120 30 0 0 {name=l21 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1080 0 0 1 {name=l22 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1120 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {44 charging units: fixed share, flat over temperature} 1130 40 0 0 0.2 0.2 {}
+T {44 charging units: fixed share, flat over temperature. Its noise is the channel's thermal noise at VBC's gm/I, so four in series at 176 fins (the same ratio) cut vco_bias's jitter by only 2.6 %, and CSN and CSP filter it instead} 1130 40 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 100 180 0 0 {name=NC2 model=pmos_lvt l=20n nfin=88}
 C {lab_pin.sym} 120 210 0 0 {name=l25 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 80 180 0 1 {name=l26 sig_type=std_logic lab=VBC}
@@ -170,7 +170,6 @@ C {sym/cwire.sym} 300 1080 0 0 {name=CW14}
 C {lab_pin.sym} 300 1080 0 0 {name=l108 sig_type=std_logic lab=VSP}
 C {sym/cwire.sym} 500 1080 0 0 {name=CW15}
 C {lab_pin.sym} 500 1080 0 0 {name=l109 sig_type=std_logic lab=VSN}
-T {no filter capacitors on VSP and VSN: the ring gates load them, and the diodes must settle within a ring period} 700 1080 0 0 0.2 0.2 {}
 T {bias line decoupling: the ring's start kicks VBC and VBN through the 88 and 41-fin gates, and 0.3 pF at the bias alone let them move 2.5 mV, 3.7 % of frequency} 100 1240 0 0 0.2 0.2 {}
 C {sym/cap.sym} 100 1320 0 0 {name=CBC value=2p}
 C {lab_pin.sym} 100 1290 0 0 {name=l110 sig_type=std_logic lab=VDD}
@@ -178,3 +177,11 @@ C {lab_pin.sym} 100 1350 0 0 {name=l111 sig_type=std_logic lab=VBC}
 C {sym/cap.sym} 400 1320 0 0 {name=CBN value=2p}
 C {lab_pin.sym} 400 1290 0 0 {name=l112 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 400 1350 0 0 {name=l113 sig_type=std_logic lab=VSS}
+T {VSN and VSP poles, 25 to 71 MHz over corners (about 45 at tt): the fixed share's noise reached the ring flat to 1.5 GHz and gave 85 % of the jitter. The line sits inside a loop of under 1 MHz, where each pole costs under 2 degrees, and 0.75 pF keeps the pole above 20 MHz at ss, where the diodes run least current} 100 1420 0 0 0.2 0.2 {}
+C {sym/cap.sym} 100 1500 0 0 {name=CSN value=0.75p}
+C {lab_pin.sym} 100 1470 0 0 {name=l114 sig_type=std_logic lab=VSN}
+C {lab_pin.sym} 100 1530 0 0 {name=l115 sig_type=std_logic lab=VSS}
+T {to VDD, so that VSP holds its gate drive when VDD moves} 430 1540 0 0 0.2 0.2 {}
+C {sym/cap.sym} 400 1500 0 0 {name=CSP value=0.75p}
+C {lab_pin.sym} 400 1470 0 0 {name=l116 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 1530 0 0 {name=l117 sig_type=std_logic lab=VSP}

@@ -50,7 +50,7 @@ bench, and the bench runs at every corner in the sign-off.
 | fvc | C1 = 120 fF, C2x = C2y = 100 fF, transmission gates with half-size complementary dummies, a 16-fin discharge switch, ICH steered to a dump node between ramps | hold 0.388 / 0.324 V at equal periods, τ 0.581 / 0.942 ns, gain V·T/(T − τ) 0.454 / 0.424 V per unit dT/T (loop benches' converter run in run A); the run stops at ff with "Timestep too small" |
 | fvc_seq | one edge-capture flop clocked by REF or DIV through a transmission-gate select, 20-device transmission-gate flops with the clear inside each latch, a five-flop twisted-ring count of nine states, τ1 and τ2 from a 22-stage line of its own (2 fF on 17 stages) whose every fourth stage is cleared by GO, 10 GΩ on each series-stack node for the operating point; 284 devices | τ (INT low) 0.581 / 0.944 / 0.357 ns (converter bench); 2.14 CPU-s a simulated nanosecond of the settling deck at tt against 3.72 for the sequencer before it |
 | ota | two-stage Miller, complementary input pairs of 512 fins a side in four-device stacks, resistor-degenerated PMOS loads, a second stage biased from a filtered replica of the first stage's diode, Rz = 2.7 kΩ and Cc = 20 pF returned to the second stage's own output, PRE clamps OUT to VPRE from the side and parks Cc | gain 77.1 / 63.8 / 79.0 dB; offset −0.021 / −0.085 / −0.017 mV near the hold; gm1/Cc 1.13e7 / 1.11e7 / 1.15e7 /s (OTA characterisation in the loop benches of run A) |
-| vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 44 VBC charging units less 20.5 constant-gm units, plus a VCTRL branch (32-fin device, 28 kΩ) with its own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
+| vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 44 VBC charging units less 20.5 constant-gm units, plus a VCTRL branch (32-fin device, 28 kΩ) with its own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 0.75 pF on VSN (to VSS) and on VSP (to VDD), a pole of 15 to 70 MHz in each bias line; 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
 | presc23, divps | TSPC 2/3 prescaler; TSPC Johnson program counter with its decode and a swallow count | no miscount for M = 10 to 16 at 1.1 times the ring's top (divider bench) |
 | fll_ctrl | synthesisable SystemVerilog clocked by REF: start-up sequencer, band search, trim, lock detector and relock, DIV counted in its own Gray-coded domain (see the fll_ctrl reference page) | 21 cases of the logic bench pass, no unknown output after reset (logic bench, RTL) |
 | fo4_buf | INVx1 on each ring node, a weak latch, INVx1 and INVx4 to 20 fF | 18.1 µW at 4 GHz into 20 fF at tt (divider bench) |
@@ -97,8 +97,11 @@ reason in `signoff/pending`.
 
 ## Oscillator tuning
 
-Band table from the vco bench at tt in run B of the Results, VCTRL from 0.20 to 0.50 V in five
-points, the ring loaded by both buffers, the wire loads of its port nets and 20 fF on CKOUT
+The vco bench runs one ngspice run a band. Each of its five VCTRL points (0.20 to 0.50 V) starts the
+ring from its own operating point, because CSN and CSP hold VSN and VSP for several nanoseconds
+after a step of VCTRL, and reads one whole period from 0.3 ns on, at 50 trap steps a cycle of the
+same point of the band before (at most 10 ps). Band table from the vco bench at tt in run B of the
+Results, the ring loaded by both buffers, the wire loads of its port nets and 20 fF on CKOUT
 (schematic).
 
 | band | 0.665 V (GHz) | 0.735 V (GHz) | mean K_vco/f (/V), 0.665 / 0.735 V |
@@ -306,9 +309,14 @@ ngspice loop with fll_ctrl in it. The characterisation takes the settled bias at
 ring in all eight bands at VCTRL 0.20, 0.35 and 0.50 V, measures the OTA at 0.30 and 0.55 V common
 mode (gain, offset, gm1/Cc, the zero of Rz and Cc, the output's rails), takes the converter's hold,
 slope at lock and τ from the characterisation that the loop benches use (see Converter
-characterisation), and measures the divider's delay from CK to DIV at 4 GHz.
+characterisation), measures the divider's delay from CK to DIV at 4 GHz, and takes the bias lines' pole from an AC run
+of vco_ring from VCTRL at 0.20, 0.35 and 0.50 V (VBN and VBC held at the settled bias). VSP follows
+VSN through a second diode, so its lag holds both poles. The single pole that lags as much as VSP at
+1 MHz stands for the lines, which bounds the ring's own lag from above, and it is interpolated in
+VCTRL for each M.
 
-The loop holds a phase-domain Verilog-A oscillator fitted in every band, which drives a
+The loop holds a phase-domain Verilog-A oscillator fitted in every band, behind a first-order lag
+at the slowest of the three poles, which drives a
 behavioural divider that emits DIV edges after the measured delay, so the time points follow REF
 and DIV rather than the ring. XSPICE's `d_osc` ignores its own delays, so the delay is a buffer
 after it. The OTA is a B-source integrator with its gm1/Cc, DC gain, offset,
@@ -322,8 +330,8 @@ intercept T − hold/slope.
 Each M from 10 to 16 starts cold, runs band search and trim to cal_done within 56 000 REF cycles,
 which hold four trim passes, and is judged 3 µs later.
 The bandwidth and phase margin come from the loop's transfer function with the logic's final codes,
-K_vco/f at the settled VCTRL, the measured τ1 and divider delay, the OTA's zero, and the worst of 16
-DIV lags. They are cross-checked against the overshoot of the comparison errors after the trim's
+K_vco/f at the settled VCTRL, the measured τ1 and divider delay, the OTA's zero, the bias lines'
+pole, and the worst of 16 DIV lags. They are cross-checked against the overshoot of the comparison errors after the trim's
 last STEP release. At M = 12 the bench then writes M = 13, and `relock_us` runs from that write
 until the oscillator stays within 0.5 % of 3.25 GHz. The Python model's figures are printed beside
 each M. It has no zero, so its margin differs by a degree or two.
@@ -447,9 +455,8 @@ from the schematic.
 
 The bench takes cgm_bias's node voltages from the vco bench's settled bias run (33 to 39 CPU-s a
 corner). Three runs of the ring at fixed VCTRL, in the band of the vco bench's 4.0 GHz point, find
-the VCTRL for 4.0 GHz and K_vco. Each starts from its own operating point, because a run that steps
-VCTRL, as the tuning runs do, reads the ring before VSP and VSN have settled (1 % slow at ss
-0.12 ns after a step).
+the VCTRL for 4.0 GHz and K_vco. Each starts from its own operating point, as every tuning point
+does, because VSN and VSP follow a step of VCTRL with a time constant of several nanoseconds.
 
 One transient of the ring with vco_bias, cgm_bias, both fo4_buf loads and the divider's input, at
 200 steps a cycle, gives the impulse sensitivity. Current pulses of 60 aC, 4 ps long, are injected
@@ -480,13 +487,38 @@ weights the noise-modulating function inside Γ_rms, and only the cycle average 
 flicker. With white noise alone the period jitter is σ_T² = Γ_rms² (i_n²/Δf) T / (2 q_max² ω0²).
 
 vco_bias reaches all five stages through VSP and VSN. Its `.noise`, loaded by the five stages'
-stacks at the cycle's mean top and bot voltages, is read at c_P v(VSP) + c_N v(VSN), where
+stacks at the cycle's mean top and bot voltages and fed by cgm_bias, is read at c_P v(VSP) +
+c_N v(VSN), where
 c = 5 ⟨h g⟩ / 2π is the ring's frequency change per volt, with h of top or bot and g the stack's
 transconductance at the same instant. The same weights give a K_vco 10 to 16 % below the probes'.
 vco_bias's devices reach VSP and VSN through the same mirrors as VCTRL, so their noise is scaled by
 the square of that ratio. The five stages' weights add to a function of period T/10, so this
-baseband view holds well above f0, and vco_bias's noise, flat to about 1.5 GHz, is integrated to
-100 f0.
+baseband view holds well above f0, and the noise, which CSN and CSP roll off above 15 to 70 MHz, is
+integrated to 100 f0. cgm_bias's devices are read from the same run and booked as a source of their
+own.
+
+cgm_bias has no `.noise` operating point as built, because its resistors are capacitors switched by
+REF. The noise fixtures therefore hold a copy in which every node whose channels are all switches
+gated by ph1, ph2, ph1b or ph2b becomes the resistor 1/(f_ref C) between the switches' other ends,
+C being every capacitor on the node (the β-multiplier's 150 fF, the servo's 37.2 fF and the fast
+start's 10 fF pump). REF is held, the settled node voltages are nodesets, and the fixture must land
+within 10 mV of the settled VBN and VBC. A switched capacitor's noise is about that of its
+resistor.
+
+Each stage's band units (switch, capacitor and 1 MΩ bias resistor) are held with their ring node
+at its mean level, and `.noise` gives the current that they drive into it. That current rises as f²
+up to the unit's corner 1/(2π R_on C), so it is not white: harmonic n of h, with power P_n (so that
+Σ P_n = ⟨h²⟩), converts the noise near n f0, and the stage adds Σ P_n S(n f0) to the white rate.
+
+fo4_buf adds its noise to every CKOUT edge after the ring. For a CKOUT rise, every node on the way
+(OUT, mid, inb, and ina, which reaches inb through the latch) is taken at its threshold crossing in
+the kick run's unkicked cycle. Each of its drivers is held at its input's level of that instant with
+its output at VDD/2, and `.noise` gives its white current S and the op its current. A node's edge
+moves by the charge that the noise delivers while the node swings from 10 % to its threshold (t_w)
+over the net current i that slews it, σ² = S t_w / (2 i²). ina counts as if it drove the path, which
+bounds its share from above. The nodes are independent, and each period holds two edges, so the
+buffer's period jitter is √2 times its edge jitter. In the phase-noise sum it is a flat
+S_φ = 2 (ω0 σ)² / f0 up to f0/2, outside the loop.
 
 Noise at the amplifier's input reaches the ring through the locked loop, as
 
@@ -498,8 +530,12 @@ the holds' noise S_conv = 4 σ_hold² T_cmp with T_cmp = 17 T_ref, s = C1 / (C1 
 
     σ_ramp² = S_I T_ref / (2 C1²) + kT/C1,   σ_hold² = (s² σ_ramp² + kT/(C1 + C2)) / (1 − (1 − s)²)
 
-where S_I is the white noise of ichg_dac's output at TRIM 16. A whole REF period bounds the ramp
-from above.
+where S_I is the white noise of ichg_dac's output at TRIM 16 with the held cgm_bias behind VBC. A
+whole REF period bounds the ramp from above. The charging current's flicker B/f ramps X and Y alike,
+so only its change between the two phases, half a comparison apart (Δ = 8.5 T_ref), reaches the
+input, as a share of the hold:
+
+    S_flicker(f) = V_hold² (B/f) / I_c² · 4 sin²(π f Δ)
 
 The loop removes the ring's own slow frequency noise, so those sources are weighted by
 f² / (f² + f_L²). f_L is 0.70 MHz, the lowest bandwidth of the model bench after trim, which lets
@@ -511,10 +547,10 @@ from 1 kHz to 100 f0. The sources are independent, so their variances add. The f
 FoM = −L(1 MHz) + 20 log(f0 / 1 MHz) − 10 log(P / 1 mW) is taken for the ring alone, its own sources
 without the loop, with P the power of its supply.
 
-The budget leaves out cgm_bias, whose switched-capacitor resistor has no `.noise` operating point
-(its outputs carry 2 pF at vco_bias), fo4_buf, the band switches, whose noise current closes through
-their own channel and capacitor, and the charging current's flicker, which X and Y share within a
-comparison.
+Every block in the clock path is in the budget: the ring's devices and band units, vco_bias,
+cgm_bias, fo4_buf to CKOUT, the amplifier, the holds and the charging current. The divider's own
+edge noise (the second fo4_buf, presc23 and divps), which the converter reads through its DIV
+windows, is not in it.
 
 ### Results
 
