@@ -22,8 +22,11 @@ START = 0.3e-9
 # operating point, so it is skipped and gmin stepping starts at once (half the iterations).
 OPERATING_POINT = ".option noopiter\n"
 # trap stalls at REF's driver while the ring starts from its preset with a step over about 13 ps
-# (band 7 at ss and VCTRL 0.2 V), so no point's step goes above this
+# (band 7 at ss and VCTRL 0.2 V), so no point's step goes above this; a point that still stalls
+# (band 7 at ff and 0.665 V with 9 ps) runs again under gear, which passes there
 LONGEST_STEP = 10e-12
+STALL = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
+GEAR = ".option method=gear\n"
 
 # a ceiling on a band's top and a floor under its bottom at every corner, used only for the first
 # band of a call (the loop bench fits one band); every later band takes each point's step and
@@ -156,17 +159,46 @@ def point_plan(vctrl_points, fastest, slowest):
 def point_analysis(folder, name, plan):
     """One transient a point, each from its own operating point, each written to its own file."""
     lines = []
-    for index, (vctrl, limit, stop) in enumerate(plan):
+    for index, (vctrl, limit, stop) in plan:
         lines += [f"alter vctl dc = {vctrl:.4f}", f"tran {limit:.4e} {stop + 2 * limit:.4e} 0 {limit:.4e}",
                   f"wrdata {folder / f'{name}_{index}.dat'} v(CKP) v(CKN) i(vring)"]
     return "\n".join(lines)
+
+
+def run_points(corner, name, band, plan, initial, method=""):
+    """The points of plan (index, (vctrl, limit, stop)) in one run; the data of those that ran to the end.
+
+    A point that stalls ("Timestep too small") ends its own transient only, and is left out of
+    the result; any other fault of the run fails it.
+    """
+    for index, _ in plan:
+        (corner.folder / f"{name}_{index}.dat").unlink(missing_ok=True)
+    deck = band_deck(corner, band, plan[0][1][0], initial) + method
+    try:
+        cpu = spice.run(corner, name, deck, includes=["spice/vco_ring.sp"],
+                        analysis=point_analysis(corner.folder, name, plan)).cpu_s
+    except spice.SimulationError as error:
+        log = corner.folder / f"{name}.log"
+        problems = [match.group(0) for match in spice.FATAL.finditer(log.read_text())] if log.exists() else []
+        if not problems or not all(STALL.search(problem) for problem in problems):
+            raise
+        cpu = error.cpu_s
+    done = {}
+    for index, (vctrl, limit, stop) in plan:
+        path = corner.folder / f"{name}_{index}.dat"
+        if path.exists():
+            data = spice.read_wrdata(path)
+            if data["time"][-1] >= stop:
+                done[index] = data
+    return done, cpu
 
 
 def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None):
     """Run every band once and return the rows (band, vctrl, freq_hz) with the ring power.
 
     Bands run in the order given; each one after the first takes its time steps and windows
-    from the band before it, so a list should go from fast (band 0) to slow.
+    from the band before it, so a list should go from fast (band 0) to slow. A point that stalls
+    under trap runs again under gear.
     """
     if initial is None:
         initial = settled_bias(corner)
@@ -176,18 +208,21 @@ def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None):
     slowest = [SLOWEST / SLOWEST_RATIO ** bands[0]] * count
     for band in bands:
         name = f"vco_band{band}"
-        plan = point_plan(vctrl_points, fastest, slowest)
-        for index in range(count):
-            (corner.folder / f"{name}_{index}.dat").unlink(missing_ok=True)
-        result = spice.run(corner, name, band_deck(corner, band, vctrl_points[0], initial),
-                           includes=["spice/vco_ring.sp"],
-                           analysis=point_analysis(corner.folder, name, plan))
+        plan = list(enumerate(point_plan(vctrl_points, fastest, slowest)))
+        done, cpu = run_points(corner, name, band, plan, initial)
+        stalled = [(index, point) for index, point in plan if index not in done]
+        if stalled:
+            again, extra = run_points(corner, f"{name}g", band, stalled, initial, GEAR)
+            cpu += extra
+            missing = [f"{point[0]:.3f} V" for index, point in stalled if index not in again]
+            if missing:
+                raise spice.SimulationError(f"{name}: no whole run at VCTRL {', '.join(missing)} under trap or gear")
+            print(f"band {band}: VCTRL {', '.join(f'{point[0]:.3f}' for _, point in stalled)} V stalled "
+                  f"under trap and ran again under gear")
+            done.update(again)
         measured = []
-        for index, (vctrl, limit, stop) in enumerate(plan):
-            path = corner.folder / f"{name}_{index}.dat"
-            if not path.exists():
-                raise spice.SimulationError(f"{name}: no data for VCTRL {vctrl} V; see {name}.log")
-            data = spice.read_wrdata(path)
+        for index, (vctrl, limit, stop) in plan:
+            data = done[index]
             t = data["time"]
             freq = curves.window_frequency(t, data["v(CKP)"] - data["v(CKN)"], 0.0, START, stop, PERIODS,
                                            "either")
@@ -199,8 +234,8 @@ def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None):
             rows.append((band, vctrl, freq))
             power.append((band, vctrl, current * corner.vdd))
             measured.append(freq)
-        simulated = sum(stop for _, _, stop in plan)
-        print(f"band {band} run took {result.cpu_s:.1f} s of CPU, {count} points from their own "
+        simulated = sum(stop for _, (_, _, stop) in plan)
+        print(f"band {band} run took {cpu:.1f} s of CPU, {count} points from their own "
               f"operating points, {simulated * 1e9:.2f} ns in all")
         fastest, slowest = measured, [freq / SLOWER_NEXT for freq in measured]
     return rows, power

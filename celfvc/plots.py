@@ -91,15 +91,26 @@ def phase_noise(csv_path, png):
     if len(names) < 2 or names[0] != "offset_hz":
         raise PlotError(f"{path}: the first column must be offset_hz, followed by the sources")
     data = read_columns(path, names)
-    figure, axes = plt.subplots(figsize=(6, 4))
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    sources = [name for name in names[1:] if name not in ("total", "ring alone")]
+    # a dozen sources outrun the default cycle of ten colours; the darker ten come first
+    colours = plt.get_cmap("tab20").colors
+    palette = colours[0::2] + colours[1::2]
     for name in names[1:]:
         style = {"total": dict(color="black", linewidth=2),
-                 "ring alone": dict(color="gray", linestyle="--")}.get(name, {})
+                 "ring alone": dict(color="gray", linestyle="--")}.get(name)
+        if style is None:
+            style = dict(color=palette[sources.index(name) % len(palette)])
         axes.semilogx(data["offset_hz"], data[name], label=name, **style)
+    # a source that cancels at some offsets dips without bound, so the floor sits 60 dB under the total
+    lowest = min(float(np.min(data[name])) for name in names[1:])
+    if "total" in data:
+        lowest = max(lowest, float(np.min(data["total"])) - 60)
+    axes.set_ylim(bottom=lowest)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     _save(figure, png)
 

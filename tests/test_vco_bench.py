@@ -1,0 +1,55 @@
+from pathlib import Path
+
+import pytest
+
+from benches import vco
+from celfvc import spice
+
+
+def test_point_plan_steps_and_windows():
+    plan = vco.point_plan([0.2, 0.5], [4e9, 2e9], [3e9, 1e9])
+    assert plan[0] == pytest.approx((0.2, 1 / (50 * 4e9), vco.START + 1.5 / 3e9))
+    # a slow point's step stops at the longest step
+    assert plan[1] == pytest.approx((0.5, vco.LONGEST_STEP, vco.START + 1.5 / 1e9))
+
+
+class Corner:
+    name, vdd = "tt_test", 0.7
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+
+def fake_run(ends, log):
+    def run(corner, name, body, includes=(), analysis=None):
+        for index, end in ends.items():
+            times = [0.0, end / 2, end]
+            rows = "\n".join(f"{t:.6e} 0 0 0" for t in times)
+            (corner.folder / f"{name}_{index}.dat").write_text("time v(CKP) v(CKN) i(vring)\n" + rows + "\n")
+        (corner.folder / f"{name}.log").write_text(log)
+        if spice.FATAL.search(log):
+            error = spice.SimulationError(f"{name}: ngspice failed")
+            error.cpu_s = 2.0
+            raise error
+        return spice.Result(name=name, cpu_s=1.0)
+    return run
+
+
+PLAN = [(0, (0.2, 1e-11, 1e-9)), (1, (0.275, 1e-11, 1e-9))]
+
+
+def test_a_stalled_point_is_left_out(tmp_path, monkeypatch):
+    log = "doAnalyses: TRAN:  Timestep too small; time = 5e-10\ntran simulation(s) aborted\n"
+    monkeypatch.setattr(spice, "run", fake_run({0: 4e-10, 1: 1.02e-9}, log))
+    done, cpu = vco.run_points(Corner(tmp_path), "vco_band7", 7, PLAN, "")
+    assert sorted(done) == [1] and cpu == 2.0
+    monkeypatch.setattr(spice, "run", fake_run({0: 1.02e-9, 1: 1.02e-9}, "all well\n"))
+    done, cpu = vco.run_points(Corner(tmp_path), "vco_band7", 7, PLAN, "")
+    assert sorted(done) == [0, 1] and cpu == 1.0
+
+
+def test_any_other_fault_fails_the_run(tmp_path, monkeypatch):
+    log = "doAnalyses: TRAN:  Timestep too small; time = 5e-10\nError: no such device\n"
+    monkeypatch.setattr(spice, "run", fake_run({0: 4e-10, 1: 1.02e-9}, log))
+    with pytest.raises(spice.SimulationError):
+        vco.run_points(Corner(tmp_path), "vco_band7", 7, PLAN, "")
