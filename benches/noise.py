@@ -66,8 +66,8 @@ NOISE_OPTION = ".option sparse gminsteps=200"
 CLOCK_PHASES = ("ph1", "ph2", "ph1b", "ph2b")
 RAILS = ("VDD", "VSS")
 HELD_TOLERANCE = 0.01
-# direct Newton and gmin stepping fail on the held bias with ichg_dac behind it, and source
-# stepping then finds it, so both held fixtures go straight there
+# direct Newton and gmin stepping can fail on the held bias (at tt with ichg_dac behind it), and
+# source stepping then finds it, so the fixture goes straight there
 HELD_OPTION = ".option noopiter"
 # fo4_buf's edge: CKOUT rises; each node on the way counts from its 10 % point to its threshold
 BUFFER = "xbufo"
@@ -721,40 +721,52 @@ def vco_bias_noise(corner, levels, bias_lines, vctrl, devices, means, sensitivit
     lines.append(f"eout out 0 poly(2) vsp 0 vsn 0 0 {sensitivity_p:.6e} {sensitivity_n:.6e}")
     lines += [NOISE_OPTION, HELD_OPTION]
     data = corner.folder / "noise_vco_bias.dat"
-    analysis = f"op\n{HELD_PRINT}\nnoise v(out) vctl {NOISE_POINTS} 1\nsetplot noise1\nwrdata {data} all"
+    line = corner.folder / "noise_vbc.dat"
+    analysis = (f"op\n{HELD_PRINT}\nnoise v(out) vctl {NOISE_POINTS} 1\nsetplot noise1\nwrdata {data} all\n"
+                f"noise v(vbc) vctl {NOISE_POINTS} 1\nsetplot noise3\nwrdata {line} all")
     run = spice.run(corner, "noise_vco_bias", "\n".join(lines), analysis=analysis)
     held_levels(run, levels)
     columns = noise_columns(data)
     own = summed_noise(columns, r"onoise_[a-z]\.xbias\.[a-z0-9]+")
     behind = summed_noise(columns, r"onoise_[a-z]\.xcgm\.[a-z0-9]+")
     gain = columns["onoise_spectrum"][0] / columns["inoise_spectrum"][0]
-    return columns["frequency"], own, behind, gain, run.cpu_s
+    vbc = noise_columns(line)
+    if not np.array_equal(vbc["frequency"], columns["frequency"]):
+        raise NoiseError("the VBC noise run has its own frequencies")
+    vbc_noise = summed_noise(vbc, r"onoise_[a-z]\.xcgm\.[a-z0-9]+")
+    return columns["frequency"], own, behind, vbc_noise, gain, run.cpu_s
 
 
-def charging_noise(corner, levels, bias_lines):
-    """Charging current at TRIM, its white noise and its noise above that level, from ichg_dac and
-    the held cgm_bias into a held hold voltage."""
-    held, _ = held_bias(corner, bias_lines)
-    lines = ["vip vdd 0 {vdd}", "vbench vbench 0 {vdd}", held, "ven_src en_src 0 0",
-             "xen 0 vbench en_src en INVx2_ASAP7_75t_L"]
+def charging_noise(corner, levels, vbc_frequency, vbc_noise):
+    """Charging current at TRIM, its white noise and its noise above that level.
+
+    ichg_dac drives a held hold voltage from VBC held at the settled level, and `.noise` from that
+    source gives both its own noise and its gain from VBC. cgm_bias's noise at VBC, read in the
+    vco_bias fixture (where VBC carries vco_bias's gates, not the DAC's), passes at that gain.
+    The held cgm_bias with ichg_dac behind it finds no operating point at ff.
+    """
+    lines = ["vip vdd 0 {vdd}", "vbench vbench 0 {vdd}", f"vbc vbc 0 dc {levels['vbc']:.6f} ac 1"]
     for net, bit in zip(["t4", "t3", "t2", "t1", "t0", "stepy"], loop.bits(TRIM, 5) + [0]):
         lines += [f"v{net}src {net}src 0 {'0' if bit else '{vdd}'}",
                   f"x{net}drv 0 vbench {net}src {net} INVx1_ASAP7_75t_L"]
     lines += ["xdac vdd 0 vbc t4 t3 t2 t1 t0 stepy ich ichg_dac", "vic ich hold 0", f"vhold hold 0 {HOLD_LEVEL}",
-              "hout out 0 vic 1", "vin nin 0 dc 0 ac 1", "rin nin 0 1k noisy=0", NOISE_OPTION, HELD_OPTION]
+              "hout out 0 vic 1", NOISE_OPTION]
     data = corner.folder / "noise_dac.dat"
-    analysis = (f"op\nlet charging=vic#branch\nprint charging\n{HELD_PRINT}\nnoise v(out) vin {NOISE_POINTS} 1\n"
+    analysis = (f"op\nlet charging=vic#branch\nprint charging\nnoise v(out) vbc {NOISE_POINTS} 1\n"
                 f"setplot noise1\nwrdata {data} all")
     run = spice.run(corner, "noise_dac", "\n".join(lines), analysis=analysis)
     if "charging" not in run.values:
         raise NoiseError("the charging-current fixture printed no current")
-    held_levels(run, levels)
     columns = noise_columns(data)
+    frequency = columns["frequency"]
+    if not np.array_equal(frequency, vbc_frequency):
+        raise NoiseError("the charging-current fixture and the VBC noise have different frequencies")
     own = summed_noise(columns, r"onoise_[a-z]\.xdac\.[a-z0-9]+")
-    behind = summed_noise(columns, r"onoise_[a-z]\.xcgm\.[a-z0-9]+")
+    gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
+    behind = gain ** 2 * vbc_noise
     # cgm_bias's servo shapes the slow part, which is not A + B/f, so the part above the white
     # level is kept as a table
-    frequency, total = columns["frequency"], own + behind
+    total = own + behind
     white = float(np.interp(WHITE, frequency, total))
     slow = np.maximum(total - white, 0.0)
     share = float(np.interp(OFFSET, frequency, behind / total))
@@ -865,7 +877,7 @@ def main():
             else:
                 sensitivity_n += share
     means = {port: float(np.mean(levels_at[port])) for port in ("top", "bot", "OUTP")}
-    bias_frequency, bias_density, behind_density, kvco_isf, bias_cpu = vco_bias_noise(
+    bias_frequency, bias_density, behind_density, vbc_noise, kvco_isf, bias_cpu = vco_bias_noise(
         corner, levels, bias_lines, vctrl, devices, means, sensitivity_p, sensitivity_n)
     print(f"vco_bias fixture: VSP moves the ring by {sensitivity_p / 1e9:+.3f} GHz/V and VSN by "
           f"{sensitivity_n / 1e9:+.3f} GHz/V; K_vco from the ISF {kvco_isf / 1e9:.3f} GHz/V against "
@@ -886,7 +898,7 @@ def main():
     print(f"fo4_buf: CKOUT edge jitter {buffer_sigma * 1e15:.1f} fs, {buffer_cpu:.1f} s of CPU")
 
     charging, charging_density, (slow_frequency, slow_density), behind_share, dac_cpu = charging_noise(
-        corner, levels, bias_lines)
+        corner, levels, bias_frequency, vbc_noise)
     period_ref = 1.0 / corner.fref
     hold = charging * (period_ref - TAU_GUESS) / (loop.C1 * corner.params["cscale"])
     amp_frequency, amp_density, gm_over_cc, amp_cpu = amplifier_noise(corner, levels, hold, vctrl)

@@ -177,3 +177,45 @@ def test_buffer_directions_follow_the_inversions_to_out():
         noise.buffer_directions(noise.buffer_cells(BUFFER.replace("mid OUT", "mid out2")))
     with pytest.raises(noise.NoiseError):
         noise.buffer_cells("XT3 VSS VDD mid OUT extra INVx4_ASAP7_75t_L\n")
+
+
+class Held:
+    def __init__(self, **values):
+        self.values = values
+
+
+def test_held_bias_must_land_on_the_settled_one():
+    settled = {"vbn": 0.2581, "vbc": 0.4408}
+    assert noise.held_levels(Held(vbnheld=0.2590, vbcheld=0.4412), settled) == pytest.approx(
+        {"vbn": 0.2590, "vbc": 0.4412})
+    for values in ({"vbnheld": 0.2581}, {"vbnheld": 0.2781, "vbcheld": 0.4408},
+                   {"vbnheld": 0.2581, "vbcheld": 0.4208}):
+        with pytest.raises(noise.NoiseError):
+            noise.held_levels(Held(**values), settled)
+
+
+def edge(t, start, slope, vdd, rising):
+    ramp = np.clip((t - start) * slope, 0, vdd)
+    return ramp if rising else vdd - ramp
+
+
+def test_buffer_edges_read_each_node_before_out_rises():
+    netlist = ".subckt fo4_buf VDD VSS INP INN OUT\n" + BUFFER + ".ends\n"
+    vdd, t = 0.7, np.linspace(0, 1e-9, 100001)
+    # CKP falls at 0.6 ns; inb rises, mid falls and OUT rises 10 ps apart, each over 14 ps (10 to 90 %)
+    run = {"time": t, "v(CKP)": edge(t, 0.6e-9, 5e10, vdd, False), "v(CKN)": edge(t, 0.6e-9, 5e10, vdd, True),
+           "v(xbufo.inb)": edge(t, 0.61e-9, 5e10, vdd, True), "v(xbufo.ina)": edge(t, 0.61e-9, 5e10, vdd, False),
+           "v(xbufo.mid)": edge(t, 0.62e-9, 5e10, vdd, False), "v(CKOUT)": edge(t, 0.63e-9, 5e10, vdd, True)}
+    found = noise.buffer_edges(run, netlist, 0.5e-9, 0.25e-9, vdd)
+    assert set(found) == {"OUT", "mid", "inb", "ina"}
+    assert found["OUT"]["time"] == pytest.approx(0.63e-9 + 7e-12, abs=1e-14)
+    # from 10 % of the swing to half of it at 50 V/ns
+    assert found["mid"]["window"] == pytest.approx(0.4 * vdd / 5e10, rel=1e-3)
+    drivers = {instance: level for instance, _, level in found["inb"]["drivers"]}
+    assert drivers["xi1"] == pytest.approx(float(np.interp(found["inb"]["time"], t, run["v(CKP)"])))
+    assert drivers["xl2"] == pytest.approx(float(np.interp(found["inb"]["time"], t, run["v(xbufo.ina)"])))
+    assert set(drivers) == {"xi1", "xl2"}
+    # an edge that never comes fails
+    run["v(xbufo.mid)"] = np.full(t.size, vdd)
+    with pytest.raises(noise.NoiseError):
+        noise.buffer_edges(run, netlist, 0.5e-9, 0.25e-9, vdd)

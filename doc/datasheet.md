@@ -132,6 +132,21 @@ fixed share of the starving current is 44 charging units from VBC less 20.5 cons
 VBN. The first cancels the passives' spread and the second the devices', so the oscillator gain
 follows VBN closely: three VBN units move K_vco/f at ss and 0.735 V by about 30 %.
 
+With CSN and CSP in place, the six vco jobs (`signoff sim` of the vco bench on e2e93c9 at tt and ss
+and on 0113cbd at ff, schematic) give:
+
+| corner, supply | fmin | fmax | least overlap | 4.0 GHz point | CPU |
+|---|---|---|---|---|---|
+| tt, 0.665 V | 1.8304 GHz | 6.2535 GHz | 10.94 % | band 2, 0.393 V, 0.97 /V | 161 s |
+| tt, 0.735 V | 2.0701 GHz | 6.8053 GHz | 8.72 % | band 2, 0.291 V, 0.94 /V | 153 s |
+| ss, 0.665 V | 1.3645 GHz | 5.0620 GHz | 10.05 % | band 0, 0.249 V, 1.08 /V | 151 s |
+| ss, 0.735 V | 1.5941 GHz | 5.6257 GHz | 6.36 % | band 1, 0.306 V, 0.92 /V | 147 s |
+| ff, 0.665 V | 2.0683 GHz | 6.7797 GHz | 19.30 % | band 2, 0.311 V, 1.24 /V | 220 s |
+| ff, 0.735 V | 2.3072 GHz | 7.2318 GHz | 17.19 % | band 3, 0.331 V, 1.15 /V | 200 s |
+
+The capacitors move no band edge by more than 0.2 %. At ff the VCTRL 0.20 V point of band 7 stalled
+under trap at both supplies and ran again under gear.
+
 ![tuning curves at tt, 0.665 V](tuning_tt.png)
 
 ## Settling run
@@ -336,7 +351,7 @@ last STEP release. At M = 12 the bench then writes M = 13, and `relock_us` runs 
 until the oscillator stays within 0.5 % of 3.25 GHz. The Python model's figures are printed beside
 each M. It has no zero, so its margin differs by a degree or two.
 
-Figures from the model bench, `signoff sim` on 8f74d88 at tt and ss and on e6163ac at ff (model, fitted at each corner to schematic block runs). The bench's code is the same in both. Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
+Figures from the model bench, `signoff sim` on 8f74d88 at tt and ss and on e6163ac at ff (model, fitted at each corner to schematic block runs), before the bias lines had their pole. The bench's code is the same in both. Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
 
 | M | tt | ss | ff |
 |---|---|---|---|
@@ -349,6 +364,12 @@ Figures from the model bench, `signoff sim` on 8f74d88 at tt and ss and on e6163
 | 16 | band 2, TRIM 15: 0.668 MHz, 83.7° (Python 0.668 MHz, 84.8°) | band 0, TRIM 17: 0.788 MHz, 85.6° (Python 0.788 MHz, 83.9°) | band 3, TRIM 15: 0.848 MHz, 80.0° (Python 0.847 MHz, 83.4°) |
 | relock 12 to 13 | 0.5829 µs, band 4 to 4 | 0.5554 µs, band 2 to 1 | 0.2702 µs, band 6 to 5 |
 | bench CPU | 920 s | 751 s | 1152 s |
+
+With CSN and CSP, the model bench at tt (`signoff sim` on e2e93c9, 660 CPU-s) measures the bias
+lines' pole at 27.5, 30.8 and 33.8 MHz at VCTRL 0.20, 0.35 and 0.50 V (VSN alone 59.4 to 73.2 MHz),
+and over M = 10 to 16 gives 0.717 to 0.816 MHz and a phase margin of 80.75° to 81.90°, 1.3° to 1.6°
+below the same loops without the pole (82.3° to 83.2°). Relock from M = 12 to 13 takes 0.573 µs.
+The settling run's fitted oscillator (`fll_osc`) does not carry the pole.
 
 The trim's toggles now leave an uncounted gap after each on window (see Logic). Before it, the
 model bench at ff ended M = 11 on TRIM 17 with 1.026 MHz, over the limit.
@@ -501,9 +522,9 @@ cgm_bias has no `.noise` operating point as built, because its resistors are cap
 REF. The noise fixtures therefore hold a copy in which every node whose channels are all switches
 gated by ph1, ph2, ph1b or ph2b becomes the resistor 1/(f_ref C) between the switches' other ends,
 C being every capacitor on the node (the β-multiplier's 150 fF, the servo's 37.2 fF and the fast
-start's 10 fF pump). REF is held, the settled node voltages are nodesets, and the fixture must land
-within 10 mV of the settled VBN and VBC. A switched capacitor's noise is about that of its
-resistor.
+start's 10 fF pump). REF is held, the settled node voltages are nodesets, the operating point is
+found by source stepping, and the fixture must land within 10 mV of the settled VBN and VBC. A
+switched capacitor's noise is about that of its resistor.
 
 Each stage's band units (switch, capacitor and 1 MΩ bias resistor) are held with their ring node
 at its mean level, and `.noise` gives the current that they drive into it. That current rises as f²
@@ -530,8 +551,10 @@ the holds' noise S_conv = 4 σ_hold² T_cmp with T_cmp = 17 T_ref, s = C1 / (C1 
 
     σ_ramp² = S_I T_ref / (2 C1²) + kT/C1,   σ_hold² = (s² σ_ramp² + kT/(C1 + C2)) / (1 − (1 − s)²)
 
-where S_I is the white noise of ichg_dac's output at TRIM 16 with the held cgm_bias behind VBC. A
-whole REF period bounds the ramp from above. The charging current's flicker B/f ramps X and Y alike,
+where S_I is the white noise of ichg_dac's output at TRIM 16. ichg_dac is held with VBC at the settled
+level, and its `.noise` from that source gives its own noise and its gain from VBC, at which
+cgm_bias's noise at VBC (read in the vco_bias fixture) is added. A whole REF period bounds the ramp
+from above. The charging current's flicker B/f ramps X and Y alike,
 so only its change between the two phases, half a comparison apart (Δ = 8.5 T_ref), reaches the
 input, as a share of the hold:
 
