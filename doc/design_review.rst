@@ -264,10 +264,9 @@ Review of the second landing
 
 The second landing was read as a design review of its netlists, RTL, benches, logs and sign-off
 configuration. The loop locked at every corner, but the sign-off did not fit its CPU budget with the
-flow in it. The rows below are the faults found there and what was done about each. R25 and R26
-(the oscillator bias's noise and matching) and R33 and R34 (the doubled wire loads and the
-crossings) change the ring and its bias, and they are not repaired in this landing; each stands in
-the pending list.
+flow in it. The rows below are the faults found there and what was done about each. R26 (the
+oscillator bias's matching) and R33 and R34 (the doubled wire loads and the crossings) change the
+ring and its bias, and they are not repaired in this landing; each stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -299,6 +298,18 @@ the pending list.
      - The flow bench is in the sign-off configuration. The 48-cycle runs, the crossings and the
        converter alone run from ``sweeps/celfvc_long.toml`` through make targets.
      - ``flow_setup``, ``flow_hold`` and ``flow_route`` in every CI run.
+   * - R25
+     - major
+     - Period jitter 1.57 ps at tt and 2.05 ps at ss (estimate) against 1.5 ps; vco_bias's fixed
+       share reached VSN and VSP unfiltered, flat to about 1.5 GHz.
+     - 0.75 pF on VSN and on VSP. Seen from VCTRL, VSN lags like a pole at 34 to 73 MHz and VSP
+       like one at 15 to 34 MHz. The fixed share keeps its sizes, because its noise is thermal at
+       VBC's gm/I. The model bench measures the pole and carries it in the transfer function and
+       the Verilog-A oscillator. The vco bench starts every tuning point from its own operating
+       point. The noise budget now holds cgm_bias, fo4_buf, the band units and the charging
+       current's slow noise.
+     - ``jitter`` at every corner (0.79, 1.00 and 0.94 ps at tt, ss and ff); ``phase_margin`` at tt
+       with the pole (80.75° to 81.90°); the range rows at all six corner and supply points.
    * - R27
      - major
      - The whole bench judged ``model_agreement`` against a model whose converter gain was the chord

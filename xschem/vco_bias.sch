@@ -177,7 +177,7 @@ C {lab_pin.sym} 100 1350 0 0 {name=l111 sig_type=std_logic lab=VBC}
 C {sym/cap.sym} 400 1320 0 0 {name=CBN value=2p}
 C {lab_pin.sym} 400 1290 0 0 {name=l112 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 400 1350 0 0 {name=l113 sig_type=std_logic lab=VSS}
-T {VSN and VSP poles, 25 to 71 MHz over corners (about 45 at tt): the fixed share's noise reached the ring flat to 1.5 GHz and gave 85 % of the jitter. The line sits inside a loop of under 1 MHz, where each pole costs under 2 degrees, and 0.75 pF keeps the pole above 20 MHz at ss, where the diodes run least current} 100 1420 0 0 0.2 0.2 {}
+T {VSN and VSP poles: the ring's response from VCTRL falls 3 dB at 25 to 71 MHz over corners (about 50 at tt). The fixed share's noise reached the ring flat to 1.5 GHz and gave 85 % of the jitter. The line sits inside a loop of under 1 MHz, where each pole costs under 2 degrees, and 0.75 pF keeps the pole above 20 MHz at ss, where the diodes run least current} 100 1420 0 0 0.2 0.2 {}
 C {sym/cap.sym} 100 1500 0 0 {name=CSN value=0.75p}
 C {lab_pin.sym} 100 1470 0 0 {name=l114 sig_type=std_logic lab=VSN}
 C {lab_pin.sym} 100 1530 0 0 {name=l115 sig_type=std_logic lab=VSS}

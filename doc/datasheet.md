@@ -50,7 +50,7 @@ bench, and the bench runs at every corner in the sign-off.
 | fvc | C1 = 120 fF, C2x = C2y = 100 fF, transmission gates with half-size complementary dummies, a 16-fin discharge switch, ICH steered to a dump node between ramps | hold 0.388 / 0.324 V at equal periods, τ 0.581 / 0.942 ns, gain V·T/(T − τ) 0.454 / 0.424 V per unit dT/T (loop benches' converter run in run A); the run stops at ff with "Timestep too small" |
 | fvc_seq | one edge-capture flop clocked by REF or DIV through a transmission-gate select, 20-device transmission-gate flops with the clear inside each latch, a five-flop twisted-ring count of nine states, τ1 and τ2 from a 22-stage line of its own (2 fF on 17 stages) whose every fourth stage is cleared by GO, 10 GΩ on each series-stack node for the operating point; 284 devices | τ (INT low) 0.581 / 0.944 / 0.357 ns (converter bench); 2.14 CPU-s a simulated nanosecond of the settling deck at tt against 3.72 for the sequencer before it |
 | ota | two-stage Miller, complementary input pairs of 512 fins a side in four-device stacks, resistor-degenerated PMOS loads, a second stage biased from a filtered replica of the first stage's diode, Rz = 2.7 kΩ and Cc = 20 pF returned to the second stage's own output, PRE clamps OUT to VPRE from the side and parks Cc | gain 77.1 / 63.8 / 79.0 dB; offset −0.021 / −0.085 / −0.017 mV near the hold; gm1/Cc 1.13e7 / 1.11e7 / 1.15e7 /s (OTA characterisation in the loop benches of run A) |
-| vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 44 VBC charging units less 20.5 constant-gm units, plus a VCTRL branch (32-fin device, 28 kΩ) with its own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 0.75 pF on VSN (to VSS) and on VSP (to VDD), a pole of 15 to 70 MHz in each bias line; 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
+| vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 44 VBC charging units less 20.5 constant-gm units, plus a VCTRL branch (32-fin device, 28 kΩ) with its own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 0.75 pF on VSN (to VSS) and on VSP (to VDD), so that seen from VCTRL VSN lags like a pole at 34 to 73 MHz and VSP like one at 15 to 34 MHz (ss and tt, model bench); 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
 | presc23, divps | TSPC 2/3 prescaler; TSPC Johnson program counter with its decode and a swallow count | no miscount for M = 10 to 16 at 1.1 times the ring's top (divider bench) |
 | fll_ctrl | synthesisable SystemVerilog clocked by REF: start-up sequencer, band search, trim, lock detector and relock, DIV counted in its own Gray-coded domain (see the fll_ctrl reference page) | 21 cases of the logic bench pass, no unknown output after reset (logic bench, RTL) |
 | fo4_buf | INVx1 on each ring node, a weak latch, INVx1 and INVx4 to 20 fF | 18.1 µW at 4 GHz into 20 fF at tt (divider bench) |
@@ -72,11 +72,11 @@ bench, and the bench runs at every corner in the sign-off.
 | freq_error_mismatch | within ±1 % | −0.2684 to +0.2338 % over 16 seeds | mismatch bench at tt (I); schematic | met |
 | bandwidth | 0.5 to 1 MHz | 0.6916 to 0.8479 MHz over M = 10 to 16 at every corner | model bench logs (I); model fitted at the corner | met in the logs, no value read at ss and ff |
 | bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6916 to 0.7675 MHz | model bench at tt (I); model | met |
-| phase_margin | ≥ 50° | 79.98° to 86.04° over M = 10 to 16 at every corner | model bench logs (I); model | met in the logs, no value read at ss and ff |
+| phase_margin | ≥ 50° | 79.98° to 86.04° over M = 10 to 16 at every corner before the bias lines' pole; 80.75° to 81.90° at tt with it | model bench logs (I); model bench at tt on e2e93c9; model | met in the logs, no value read at ss and ff in I |
 | relock | ≤ 4 µs | 0.2996 to 0.5560 µs from M = 12 to 13 | model bench logs (I); model | met in the logs, no value read at ss and ff |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (I); RTL | met |
-| jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (I); schematic | not met |
-| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (I); schematic | printed |
+| jitter | ≤ 1.5 ps | 0.7924 ps at tt, 0.9977 ps at ss, 0.9429 ps at ff, estimate | noise bench on e4297ae; schematic | met |
+| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench on e4297ae; schematic | printed, met |
 | flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8555 ns (slow corner), 0.0220 ns (fast corner), 0 violations | flow bench (I); routed layout with the flow's extracted parasitics | met |
 | divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (I); schematic | met |
 | charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (I); schematic | met |
@@ -511,11 +511,11 @@ vco_bias reaches all five stages through VSP and VSN. Its `.noise`, loaded by th
 stacks at the cycle's mean top and bot voltages and fed by cgm_bias, is read at c_P v(VSP) +
 c_N v(VSN), where
 c = 5 ⟨h g⟩ / 2π is the ring's frequency change per volt, with h of top or bot and g the stack's
-transconductance at the same instant. The same weights give a K_vco 10 to 16 % below the probes'.
+transconductance at the same instant. The same weights give a K_vco 5 to 40 % below the probes'.
 vco_bias's devices reach VSP and VSN through the same mirrors as VCTRL, so their noise is scaled by
 the square of that ratio. The five stages' weights add to a function of period T/10, so this
-baseband view holds well above f0, and the noise, which CSN and CSP roll off above 15 to 70 MHz, is
-integrated to 100 f0. cgm_bias's devices are read from the same run and booked as a source of their
+baseband view holds well above f0, and the noise, which CSN and CSP roll off above some tens of
+megahertz, is integrated to 100 f0. cgm_bias's devices are read from the same run and booked as a source of their
 own.
 
 cgm_bias has no `.noise` operating point as built, because its resistors are capacitors switched by
@@ -577,40 +577,49 @@ windows, is not in it.
 
 ### Results
 
-Figures from run N of the Results (schematic, estimates).
+Figures from `signoff sim` of the noise bench on e4297ae at each corner (schematic, estimates).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, VCTRL | 2, 0.3408 V | 0, 0.2494 V | 3, 0.3312 V |
-| f0 in the kick run | 4.0004 GHz | 4.0011 GHz | 4.0001 GHz |
-| K_vco, probes / from the ISF | 3.939 / 3.388 GHz/V | 4.338 / 3.883 GHz/V | 4.667 / 3.935 GHz/V |
-| h of CKP, rms / mean | 0.1037 / +0.0044 rad/fC | 0.1682 / +0.0069 rad/fC | 0.0870 / +0.0050 rad/fC |
-| h of top / bot, rms | 0.0742 / 0.0725 rad/fC | 0.1067 / 0.1140 rad/fC | 0.0741 / 0.0620 rad/fC |
-| crossing residual of the fit | 3.7 fs | 6.5 fs | 2.8 fs |
-| linearity ratio (2q over q at the peak) | 2.042 | 1.984 | 2.015 |
-| ring devices, thermal | 0.2915 ps | 0.4664 ps | 0.2496 ps |
-| ring devices, flicker | 0.0036 ps | 0.0047 ps | 0.0025 ps |
-| starving sources, thermal | 0.2939 ps | 0.3811 ps | 0.2851 ps |
-| starving sources, flicker | 0.0042 ps | 0.0043 ps | 0.0036 ps |
-| vco_bias | 1.4716 ps | 1.9270 ps | 1.4731 ps |
+| band, VCTRL | 2, 0.3394 V | 0, 0.2484 V | 3, 0.3293 V |
+| f0 in the kick run | 3.9976 GHz | 3.9991 GHz | 3.9956 GHz |
+| K_vco, probes / from the ISF | 3.929 / 3.084 GHz/V | 4.331 / 4.103 GHz/V | 4.666 / 2.800 GHz/V |
+| h of CKP, rms / mean | 0.1034 / −0.0167 rad/fC | 0.1639 / −0.0067 rad/fC | 0.0987 / −0.0463 rad/fC |
+| h of top / bot, rms | 0.0792 / 0.0667 rad/fC | 0.1113 / 0.1158 rad/fC | 0.0748 / 0.0553 rad/fC |
+| crossing residual of the fit | 4.6 fs | 4.3 fs | 9.1 fs |
+| linearity ratio (2q over q at the peak) | 1.993 | 1.941 | 1.962 |
+| CKOUT edge jitter of fo4_buf | 155.4 fs | 242.5 fs | 113.4 fs |
+| ring devices, thermal | 0.3465 ps | 0.4869 ps | 0.5001 ps |
+| ring devices, flicker | 0.0043 ps | 0.0040 ps | 0.0069 ps |
+| starving sources, thermal | 0.2952 ps | 0.3941 ps | 0.2841 ps |
+| starving sources, flicker | 0.0037 ps | 0.0043 ps | 0.0024 ps |
+| band units | 0.0706 ps | 0.0146 ps | 0.0574 ps |
+| vco_bias | 0.2993 ps | 0.2967 ps | 0.3634 ps |
+| cgm_bias | 0.3763 ps | 0.5214 ps | 0.3944 ps |
+| fo4_buf | 0.2197 ps | 0.3428 ps | 0.1604 ps |
 | amplifier | 0.0285 ps | 0.0323 ps | 0.0258 ps |
-| converter | 0.3671 ps | 0.3519 ps | 0.4870 ps |
-| period jitter | 1.5724 ps | 2.0496 ps | 1.5973 ps |
-| L(1 MHz), ring alone | −66.68 dBc/Hz | −63.79 dBc/Hz | −66.98 dBc/Hz |
-| ring power | 0.1404 mW | 0.1013 mW | 0.1650 mW |
-| FoM | 147.25 dB | 145.78 dB | 146.85 dB |
-| CPU of the bench | 156 s | 149 s | 162 s |
+| converter | 0.3667 ps | 0.3517 ps | 0.4879 ps |
+| charging current, slow | 0.0304 ps | 0.0233 ps | 0.0528 ps |
+| period jitter | **0.7924 ps** | **0.9977 ps** | **0.9429 ps** |
+| L(1 MHz), ring alone | −50.96 dBc/Hz | −47.67 dBc/Hz | −51.17 dBc/Hz |
+| ring power | 0.1404 mW | 0.1012 mW | 0.1649 mW |
+| FoM | 131.52 dB | 129.66 dB | 131.03 dB |
+| CPU of the bench | 123 s | 125 s | 124 s |
 
-vco_bias sets 85 to 88 % of the variance at every corner, and the jitter row is not met. The fixed
-share of the starving current is the difference of 44 VBC units (NC1, NC2) and 20.5 VBN units (NB1,
-NB2). Their noise currents add while their currents subtract, and they reach VSN through the 8-fin
-diode NS1, NS2, filtered only by the stacks' gates and the wire, so the noise is flat to about
-1.5 GHz (NC1, NB2 and NS2 give about 28, 19 and 13 % of it at tt). The other sources together give
-0.55 ps at tt, 0.70 ps at ss and 0.62 ps at ff. Within the loop's bandwidth the holds' noise makes
-the FLL's frequency wander, which appears as the rise of L(f) below 1 MHz, and the ring's own
-flicker hardly reaches the period jitter because the loop removes it.
+The period jitter meets 1.5 ps at every corner and the 1.0 ps stretch as well, at ss by 0.002 ps.
+Before CSN and CSP, vco_bias alone gave 1.47 ps at tt and 1.93 ps at ss (noise bench, `signoff sim` on fb61b4c; see
+the failure note Bias line noise flat to 1.5 GHz). No source now sets more than 30 % of the variance. cgm_bias
+is the largest at tt and ss: its 30 kΩ filter resistors RF1 and RF2 and the VBN diode's devices put
+noise on VBC and VBN that the 2 pF at vco_bias passes up to a few megahertz, just above the loop's
+bandwidth. The ring's own thermal noise comes next, then the holds' noise inside the loop and
+vco_bias, now rolled off by the bias lines' pole. At ff the ISF predicts a K_vco 40 % below the
+probes' (5 to 22 % at tt and ss), so the bias sources there are scaled up by 2.8 in variance. The
+noise that cgm_bias passes below the loop's bandwidth makes the ring alone 16 dB noisier at 1 MHz
+than the earlier budget, which left cgm_bias out, and sets its figure of merit. The loop removes
+that part, and it does not reach the period jitter. Within the loop's bandwidth the holds' noise
+makes the FLL's frequency wander, which appears as the rise of L(f) below 1 MHz.
 
-![phase noise by source at tt, in the loop, and of the ring alone (estimate from the schematic; run N)](phase_noise_tt.png)
+![phase noise by source at tt, in the loop, and of the ring alone (estimate from the schematic; noise bench at tt on e4297ae)](phase_noise_tt.png)
 
 ## Logic
 
