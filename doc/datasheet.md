@@ -369,7 +369,10 @@ With CSN and CSP, the model bench at tt (`signoff sim` on e2e93c9, 660 CPU-s) me
 lines' pole at 27.5, 30.8 and 33.8 MHz at VCTRL 0.20, 0.35 and 0.50 V (VSN alone 59.4 to 73.2 MHz),
 and over M = 10 to 16 gives 0.717 to 0.816 MHz and a phase margin of 80.75° to 81.90°, 1.3° to 1.6°
 below the same loops without the pole (82.3° to 83.2°). Relock from M = 12 to 13 takes 0.573 µs.
-The settling run's fitted oscillator (`fll_osc`) does not carry the pole.
+The settling run's fitted oscillator (`fll_osc`) does not carry the pole. The whole bench at tt (`signoff sim` on
+eae8e1c), whose transistor ring carries CSN and CSP and whose ngspice model carries the pole, gives
+`response_ok` 1 and `model_agreement` 6.96 % (VCTRL −1.714 mV against the model's −1.840 mV), in
+1 539 CPU-s with its own characterisation.
 
 The trim's toggles now leave an uncounted gap after each on window (see Logic). Before it, the
 model bench at ff ended M = 11 on TRIM 17 with 1.026 MHz, over the limit.
