@@ -51,7 +51,8 @@ def test_a_held_table_fills_every_band_of_the_deck_with_its_own_curve():
     model = bench.Fit(corner=Corner(), state={"VPRE": 0.35}, table=table,
                       amplifier={"gm_over_cc": 1e7, "offset_v": 0.0, "gain": 5e3, "out_low_v": 0.1,
                                  "out_high_v": 0.6, "zero_hz": 14e6},
-                      converter={"hold_v": 0.39, "slope": 0.105e9, "tau_s": 0.58e-9}, delay=50e-12)
+                      converter={"hold_v": 0.39, "slope": 0.105e9, "tau_s": 0.58e-9}, delay=50e-12,
+                      poles=((0.20, 30e6), (0.35, 25e6), (0.50, 20e6)))
     values = bench.loop_params(model)
     assert values["fmid5"] == pytest.approx(4.0e9)
     assert values["flow0"] == pytest.approx(3.6e9) and values["fhigh7"] == pytest.approx(4.3e9)
@@ -86,3 +87,28 @@ def test_rail_dwell_takes_the_longest_stay_near_either_rail():
     assert bench.rail_dwell(t, vctrl, 0.037, 0.699) == pytest.approx(3.0)
     assert bench.rail_dwell(t, vctrl[::-1], 0.037, 0.699) == pytest.approx(3.0)
     assert bench.rail_dwell(t, np.full(8, 0.35), 0.037, 0.699) == 0.0
+
+
+def test_equivalent_pole_known_answer_both_signs_of_line():
+    import math
+    # a 20 MHz pole lags atan(1/20) at 1 MHz; VSP starts at -180 degrees and lags the same
+    lag = math.atan(1e6 / 20e6)
+    assert bench.equivalent_pole(0.0, -lag) == pytest.approx(20e6, rel=1e-9)
+    assert bench.equivalent_pole(math.pi, math.pi - lag) == pytest.approx(20e6, rel=1e-9)
+    assert bench.equivalent_pole(-math.pi + 1e-9, math.pi - lag) == pytest.approx(20e6, rel=1e-6)
+    assert not bench.equivalent_pole(0.0, -lag) == pytest.approx(40e6, rel=0.2)
+    # a lead, no lag at all and a garbled phase fail
+    for low, high in ((0.0, lag), (0.0, 0.0), (float("nan"), 0.0)):
+        with pytest.raises(bench.measure.MeasurementError):
+            bench.equivalent_pole(low, high)
+
+
+def test_fit_pole_is_straight_between_points_and_flat_beyond():
+    model = fit()
+    with pytest.raises(bench.measure.MeasurementError):
+        model.pole(0.35)
+    for poles in (((0.2, 15e6), (0.35, 17e6), (0.5, 19e6)), ((0.5, 19e6), (0.2, 15e6), (0.35, 17e6))):
+        model = bench.Fit(corner=Corner(), state={}, table=[], amplifier={}, converter={}, delay=0.0,
+                          poles=poles)
+        assert model.pole(0.275) == pytest.approx(16e6)
+        assert model.pole(0.1) == pytest.approx(15e6) and model.pole(0.6) == pytest.approx(19e6)

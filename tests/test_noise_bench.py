@@ -120,3 +120,102 @@ def test_node_isf_uses_the_stage_symmetry():
     # the top node's samples span half a cycle, so its cosine has two periods a cycle
     assert nodes["top"][[0, noise.INSTANTS // 4, half]] == pytest.approx([1.0, -1.0, 1.0], abs=0.02)
     assert not np.any(nodes["VDD"]) and not np.any(nodes["VSS"])
+
+
+BIAS = """NS1 xs ph1 ct VSS nmos_lvt l=20n nfin=4
+NS2 ct ph2 VSS VSS nmos_lvt l=20n nfin=4
+CS ct VSS {150f *cscale}
+CW16 ct VSS {cwire*cscale}
+CX xs VSS {0.5p *cscale}
+NSR xs enb VSS VSS nmos_lvt l=20n nfin=2
+NT3 x2 ph1 c2 VSS nmos_lvt l=20n nfin=8
+NPT3 c2 ph1b x2 VDD pmos_lvt l=20n nfin=8
+NT4 c2 ph2 VSS VSS nmos_lvt l=20n nfin=4
+CS2 c2 VSS {37.2f *cscale}
+NQR acc enb VSS VSS nmos_lvt l=20n nfin=2
+NQN1 cq ph1 acc VSS nmos_lvt l=20n nfin=1
+CQA acc VSS {140f *cscale}
+"""
+
+
+def test_switched_capacitors_become_their_resistors():
+    body, removed = noise.switched_resistors(BIAS)
+    assert sorted(removed) == ["c2", "ct"]
+    lines = body.splitlines()
+    assert "rscct VSS xs {1/(fref*((150f *cscale)+(cwire*cscale)))}" in lines
+    assert "rscc2 VSS x2 {1/(fref*((37.2f *cscale)))}" in lines
+    # the switches and capacitors of a switched node go, every other line stays
+    for gone in ("NS1", "NS2", "CS ", "CW16", "NT3", "NPT3", "NT4", "CS2"):
+        assert not any(line.startswith(gone) for line in lines)
+    for kept in ("CX", "NSR", "NQR", "NQN1", "CQA"):
+        assert any(line.startswith(kept) for line in lines)
+
+
+def test_switched_capacitors_need_their_clocks_and_two_ends():
+    with pytest.raises(noise.NoiseError):
+        noise.switched_resistors(BIAS.replace("ph", "clk"))
+    with pytest.raises(noise.NoiseError):
+        noise.switched_resistors(BIAS + "NS3 ct ph1 other VSS nmos_lvt l=20n nfin=1\n")
+
+
+BUFFER = """XI1 VSS VDD INP inb INVx1_ASAP7_75t_L
+XI2 VSS VDD INN ina INVx1_ASAP7_75t_L
+XL1 VSS VDD inb ina INVxp33_ASAP7_75t_L
+XL2 VSS VDD ina inb INVxp33_ASAP7_75t_L
+XT1 VSS VDD inb mid INVx1_ASAP7_75t_L
+XT2 VSS VDD ina spare INVx1_ASAP7_75t_L
+XT3 VSS VDD mid OUT INVx4_ASAP7_75t_L
+CW1 inb VSS {cwire*cscale}
+"""
+
+
+def test_buffer_directions_follow_the_inversions_to_out():
+    cells = noise.buffer_cells(BUFFER)
+    assert len(cells) == 7 and cells[0] == ("xi1", "INP", "inb", "INVx1_ASAP7_75t_L")
+    assert noise.buffer_directions(cells) == {"OUT": 1, "mid": -1, "inb": 1, "ina": -1}
+    with pytest.raises(noise.NoiseError):
+        noise.buffer_directions(noise.buffer_cells(BUFFER.replace("mid OUT", "mid out2")))
+    with pytest.raises(noise.NoiseError):
+        noise.buffer_cells("XT3 VSS VDD mid OUT extra INVx4_ASAP7_75t_L\n")
+
+
+class Held:
+    def __init__(self, **values):
+        self.values = values
+
+
+def test_held_bias_must_land_on_the_settled_one():
+    settled = {"vbn": 0.2581, "vbc": 0.4408}
+    assert noise.held_levels(Held(vbnheld=0.2590, vbcheld=0.4412), settled) == pytest.approx(
+        {"vbn": 0.2590, "vbc": 0.4412})
+    for values in ({"vbnheld": 0.2581}, {"vbnheld": 0.2781, "vbcheld": 0.4408},
+                   {"vbnheld": 0.2581, "vbcheld": 0.4208}):
+        with pytest.raises(noise.NoiseError):
+            noise.held_levels(Held(**values), settled)
+
+
+def edge(t, start, slope, vdd, rising):
+    ramp = np.clip((t - start) * slope, 0, vdd)
+    return ramp if rising else vdd - ramp
+
+
+def test_buffer_edges_read_each_node_before_out_rises():
+    netlist = ".subckt fo4_buf VDD VSS INP INN OUT\n" + BUFFER + ".ends\n"
+    vdd, t = 0.7, np.linspace(0, 1e-9, 100001)
+    # CKP falls at 0.6 ns; inb rises, mid falls and OUT rises 10 ps apart, each over 14 ps (10 to 90 %)
+    run = {"time": t, "v(CKP)": edge(t, 0.6e-9, 5e10, vdd, False), "v(CKN)": edge(t, 0.6e-9, 5e10, vdd, True),
+           "v(xbufo.inb)": edge(t, 0.61e-9, 5e10, vdd, True), "v(xbufo.ina)": edge(t, 0.61e-9, 5e10, vdd, False),
+           "v(xbufo.mid)": edge(t, 0.62e-9, 5e10, vdd, False), "v(CKOUT)": edge(t, 0.63e-9, 5e10, vdd, True)}
+    found = noise.buffer_edges(run, netlist, 0.5e-9, 0.25e-9, vdd)
+    assert set(found) == {"OUT", "mid", "inb", "ina"}
+    assert found["OUT"]["time"] == pytest.approx(0.63e-9 + 7e-12, abs=1e-14)
+    # from 10 % of the swing to half of it at 50 V/ns
+    assert found["mid"]["window"] == pytest.approx(0.4 * vdd / 5e10, rel=1e-3)
+    drivers = {instance: level for instance, _, level in found["inb"]["drivers"]}
+    assert drivers["xi1"] == pytest.approx(float(np.interp(found["inb"]["time"], t, run["v(CKP)"])))
+    assert drivers["xl2"] == pytest.approx(float(np.interp(found["inb"]["time"], t, run["v(xbufo.ina)"])))
+    assert set(drivers) == {"xi1", "xl2"}
+    # an edge that never comes fails
+    run["v(xbufo.mid)"] = np.full(t.size, vdd)
+    with pytest.raises(noise.NoiseError):
+        noise.buffer_edges(run, netlist, 0.5e-9, 0.25e-9, vdd)

@@ -50,7 +50,7 @@ bench, and the bench runs at every corner in the sign-off.
 | fvc | C1 = 120 fF, C2x = C2y = 100 fF, transmission gates with half-size complementary dummies, a 16-fin discharge switch, ICH steered to a dump node between ramps | hold 0.388 / 0.324 V at equal periods, τ 0.581 / 0.942 ns, gain V·T/(T − τ) 0.454 / 0.424 V per unit dT/T (loop benches' converter run in run A); the run stops at ff with "Timestep too small" |
 | fvc_seq | one edge-capture flop clocked by REF or DIV through a transmission-gate select, 20-device transmission-gate flops with the clear inside each latch, a five-flop twisted-ring count of nine states, τ1 and τ2 from a 22-stage line of its own (2 fF on 17 stages) whose every fourth stage is cleared by GO, 10 GΩ on each series-stack node for the operating point; 284 devices | τ (INT low) 0.581 / 0.944 / 0.357 ns (converter bench); 2.14 CPU-s a simulated nanosecond of the settling deck at tt against 3.72 for the sequencer before it |
 | ota | two-stage Miller, complementary input pairs of 512 fins a side in four-device stacks, resistor-degenerated PMOS loads, a second stage biased from a filtered replica of the first stage's diode, Rz = 2.7 kΩ and Cc = 20 pF returned to the second stage's own output, PRE clamps OUT to VPRE from the side and parks Cc | gain 77.1 / 63.8 / 79.0 dB; offset −0.021 / −0.085 / −0.017 mV near the hold; gm1/Cc 1.13e7 / 1.11e7 / 1.15e7 /s (OTA characterisation in the loop benches of run A) |
-| vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 44 VBC charging units less 20.5 constant-gm units, plus a VCTRL branch (32-fin device, 28 kΩ) with its own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
+| vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 44 VBC charging units less 20.5 constant-gm units, plus a VCTRL branch (32-fin device, 28 kΩ) with its own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 0.75 pF on VSN (to VSS) and on VSP (to VDD), so that seen from VCTRL VSN lags like a pole at 34 to 73 MHz and VSP like one at 15 to 34 MHz (ss and tt, model bench); 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
 | presc23, divps | TSPC 2/3 prescaler; TSPC Johnson program counter with its decode and a swallow count | no miscount for M = 10 to 16 at 1.1 times the ring's top (divider bench) |
 | fll_ctrl | synthesisable SystemVerilog clocked by REF: start-up sequencer, band search, trim, lock detector and relock, DIV counted in its own Gray-coded domain (see the fll_ctrl reference page) | 21 cases of the logic bench pass, no unknown output after reset (logic bench, RTL) |
 | fo4_buf | INVx1 on each ring node, a weak latch, INVx1 and INVx4 to 20 fF | 18.1 µW at 4 GHz into 20 fF at tt (divider bench) |
@@ -72,11 +72,11 @@ bench, and the bench runs at every corner in the sign-off.
 | freq_error_mismatch | within ±1 % | −0.2684 to +0.2338 % over 16 seeds | mismatch bench at tt (I); schematic | met |
 | bandwidth | 0.5 to 1 MHz | 0.6916 to 0.8479 MHz over M = 10 to 16 at every corner | model bench logs (I); model fitted at the corner | met in the logs, no value read at ss and ff |
 | bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6916 to 0.7675 MHz | model bench at tt (I); model | met |
-| phase_margin | ≥ 50° | 79.98° to 86.04° over M = 10 to 16 at every corner | model bench logs (I); model | met in the logs, no value read at ss and ff |
+| phase_margin | ≥ 50° | 79.98° to 86.04° over M = 10 to 16 at every corner before the bias lines' pole; 80.75° to 81.90° at tt with it | model bench logs (I); model bench at tt on e2e93c9; model | met in the logs, no value read at ss and ff in I |
 | relock | ≤ 4 µs | 0.2996 to 0.5560 µs from M = 12 to 13 | model bench logs (I); model | met in the logs, no value read at ss and ff |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (I); RTL | met |
-| jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (I); schematic | not met |
-| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (I); schematic | printed |
+| jitter | ≤ 1.5 ps | 0.7924 ps at tt, 0.9977 ps at ss, 0.9429 ps at ff, estimate | noise bench on e4297ae; schematic | met |
+| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench on e4297ae; schematic | printed, met |
 | flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8555 ns (slow corner), 0.0220 ns (fast corner), 0 violations | flow bench (I); routed layout with the flow's extracted parasitics | met |
 | divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (I); schematic | met |
 | charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (I); schematic | met |
@@ -97,8 +97,11 @@ reason in `signoff/pending`.
 
 ## Oscillator tuning
 
-Band table from the vco bench at tt in run B of the Results, VCTRL from 0.20 to 0.50 V in five
-points, the ring loaded by both buffers, the wire loads of its port nets and 20 fF on CKOUT
+The vco bench runs one ngspice run a band. Each of its five VCTRL points (0.20 to 0.50 V) starts the
+ring from its own operating point, because CSN and CSP hold VSN and VSP for several nanoseconds
+after a step of VCTRL, and reads one whole period from 0.3 ns on, at 50 trap steps a cycle of the
+same point of the band before (at most 10 ps). Band table from the vco bench at tt in run B of the
+Results, the ring loaded by both buffers, the wire loads of its port nets and 20 fF on CKOUT
 (schematic).
 
 | band | 0.665 V (GHz) | 0.735 V (GHz) | mean K_vco/f (/V), 0.665 / 0.735 V |
@@ -128,6 +131,21 @@ Band means of K_vco/f lie between 0.84 and 1.19 /V over every corner and supply 
 fixed share of the starving current is 44 charging units from VBC less 20.5 constant-gm units from
 VBN. The first cancels the passives' spread and the second the devices', so the oscillator gain
 follows VBN closely: three VBN units move K_vco/f at ss and 0.735 V by about 30 %.
+
+With CSN and CSP in place, the six vco jobs (`signoff sim` of the vco bench on e2e93c9 at tt and ss
+and on 0113cbd at ff, schematic) give:
+
+| corner, supply | fmin | fmax | least overlap | 4.0 GHz point | CPU |
+|---|---|---|---|---|---|
+| tt, 0.665 V | 1.8304 GHz | 6.2535 GHz | 10.94 % | band 2, 0.393 V, 0.97 /V | 161 s |
+| tt, 0.735 V | 2.0701 GHz | 6.8053 GHz | 8.72 % | band 2, 0.291 V, 0.94 /V | 153 s |
+| ss, 0.665 V | 1.3645 GHz | 5.0620 GHz | 10.05 % | band 0, 0.249 V, 1.08 /V | 151 s |
+| ss, 0.735 V | 1.5941 GHz | 5.6257 GHz | 6.36 % | band 1, 0.306 V, 0.92 /V | 147 s |
+| ff, 0.665 V | 2.0683 GHz | 6.7797 GHz | 19.30 % | band 2, 0.311 V, 1.24 /V | 220 s |
+| ff, 0.735 V | 2.3072 GHz | 7.2318 GHz | 17.19 % | band 3, 0.331 V, 1.15 /V | 200 s |
+
+The capacitors move no band edge by more than 0.2 %. At ff the VCTRL 0.20 V point of band 7 stalled
+under trap at both supplies and ran again under gear.
 
 ![tuning curves at tt, 0.665 V](tuning_tt.png)
 
@@ -318,9 +336,14 @@ ngspice loop with fll_ctrl in it. The characterisation takes the settled bias at
 ring in all eight bands at VCTRL 0.20, 0.35 and 0.50 V, measures the OTA at 0.30 and 0.55 V common
 mode (gain, offset, gm1/Cc, the zero of Rz and Cc, the output's rails), takes the converter's hold,
 slope at lock and τ from the characterisation that the loop benches use (see Converter
-characterisation), and measures the divider's delay from CK to DIV at 4 GHz.
+characterisation), measures the divider's delay from CK to DIV at 4 GHz, and takes the bias lines' pole from an AC run
+of vco_ring from VCTRL at 0.20, 0.35 and 0.50 V (VBN and VBC held at the settled bias). VSP follows
+VSN through a second diode, so its lag holds both poles. The single pole that lags as much as VSP at
+1 MHz stands for the lines, which bounds the ring's own lag from above, and it is interpolated in
+VCTRL for each M.
 
-The loop holds a phase-domain Verilog-A oscillator fitted in every band, which drives a
+The loop holds a phase-domain Verilog-A oscillator fitted in every band, behind a first-order lag
+at the slowest of the three poles, which drives a
 behavioural divider that emits DIV edges after the measured delay, so the time points follow REF
 and DIV rather than the ring. XSPICE's `d_osc` ignores its own delays, so the delay is a buffer
 after it. The OTA is a B-source integrator with its gm1/Cc, DC gain, offset,
@@ -334,13 +357,13 @@ intercept T − hold/slope.
 Each M from 10 to 16 starts cold, runs band search and trim to cal_done within 56 000 REF cycles,
 which hold four trim passes, and is judged 3 µs later.
 The bandwidth and phase margin come from the loop's transfer function with the logic's final codes,
-K_vco/f at the settled VCTRL, the measured τ1 and divider delay, the OTA's zero, and the worst of 16
-DIV lags. They are cross-checked against the overshoot of the comparison errors after the trim's
+K_vco/f at the settled VCTRL, the measured τ1 and divider delay, the OTA's zero, the bias lines'
+pole, and the worst of 16 DIV lags. They are cross-checked against the overshoot of the comparison errors after the trim's
 last STEP release. At M = 12 the bench then writes M = 13, and `relock_us` runs from that write
 until the oscillator stays within 0.5 % of 3.25 GHz. The Python model's figures are printed beside
 each M. It has no zero, so its margin differs by a degree or two.
 
-Figures from the model bench, `signoff sim` on 8f74d88 at tt and ss and on e6163ac at ff (model, fitted at each corner to schematic block runs). The bench's code is the same in both. Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
+Figures from the model bench, `signoff sim` on 8f74d88 at tt and ss and on e6163ac at ff (model, fitted at each corner to schematic block runs), before the bias lines had their pole. The bench's code is the same in both. Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
 
 | M | tt | ss | ff |
 |---|---|---|---|
@@ -353,6 +376,15 @@ Figures from the model bench, `signoff sim` on 8f74d88 at tt and ss and on e6163
 | 16 | band 2, TRIM 15: 0.668 MHz, 83.7° (Python 0.668 MHz, 84.8°) | band 0, TRIM 17: 0.788 MHz, 85.6° (Python 0.788 MHz, 83.9°) | band 3, TRIM 15: 0.848 MHz, 80.0° (Python 0.847 MHz, 83.4°) |
 | relock 12 to 13 | 0.5829 µs, band 4 to 4 | 0.5554 µs, band 2 to 1 | 0.2702 µs, band 6 to 5 |
 | bench CPU | 920 s | 751 s | 1152 s |
+
+With CSN and CSP, the model bench at tt (`signoff sim` on e2e93c9, 660 CPU-s) measures the bias
+lines' pole at 27.5, 30.8 and 33.8 MHz at VCTRL 0.20, 0.35 and 0.50 V (VSN alone 59.4 to 73.2 MHz),
+and over M = 10 to 16 gives 0.717 to 0.816 MHz and a phase margin of 80.75° to 81.90°, 1.3° to 1.6°
+below the same loops without the pole (82.3° to 83.2°). Relock from M = 12 to 13 takes 0.573 µs.
+The settling run's fitted oscillator (`fll_osc`) does not carry the pole. The whole bench at tt (`signoff sim` on
+eae8e1c), whose transistor ring carries CSN and CSP and whose ngspice model carries the pole, gives
+`response_ok` 1 and `model_agreement` 6.96 % (VCTRL −1.714 mV against the model's −1.840 mV), in
+1 539 CPU-s with its own characterisation.
 
 The trim's toggles now leave an uncounted gap after each on window (see Logic). Before it, the
 model bench at ff ended M = 11 on TRIM 17 with 1.026 MHz, over the limit.
@@ -471,9 +503,8 @@ from the schematic.
 
 The bench takes cgm_bias's node voltages from the vco bench's settled bias run (33 to 39 CPU-s a
 corner). Three runs of the ring at fixed VCTRL, in the band of the vco bench's 4.0 GHz point, find
-the VCTRL for 4.0 GHz and K_vco. Each starts from its own operating point, because a run that steps
-VCTRL, as the tuning runs do, reads the ring before VSP and VSN have settled (1 % slow at ss
-0.12 ns after a step).
+the VCTRL for 4.0 GHz and K_vco. Each starts from its own operating point, as every tuning point
+does, because VSN and VSP follow a step of VCTRL with a time constant of several nanoseconds.
 
 One transient of the ring with vco_bias, cgm_bias, both fo4_buf loads and the divider's input, at
 200 steps a cycle, gives the impulse sensitivity. Current pulses of 60 aC, 4 ps long, are injected
@@ -504,13 +535,38 @@ weights the noise-modulating function inside Γ_rms, and only the cycle average 
 flicker. With white noise alone the period jitter is σ_T² = Γ_rms² (i_n²/Δf) T / (2 q_max² ω0²).
 
 vco_bias reaches all five stages through VSP and VSN. Its `.noise`, loaded by the five stages'
-stacks at the cycle's mean top and bot voltages, is read at c_P v(VSP) + c_N v(VSN), where
+stacks at the cycle's mean top and bot voltages and fed by cgm_bias, is read at c_P v(VSP) +
+c_N v(VSN), where
 c = 5 ⟨h g⟩ / 2π is the ring's frequency change per volt, with h of top or bot and g the stack's
-transconductance at the same instant. The same weights give a K_vco 10 to 16 % below the probes'.
+transconductance at the same instant. The same weights give a K_vco 5 to 40 % below the probes'.
 vco_bias's devices reach VSP and VSN through the same mirrors as VCTRL, so their noise is scaled by
 the square of that ratio. The five stages' weights add to a function of period T/10, so this
-baseband view holds well above f0, and vco_bias's noise, flat to about 1.5 GHz, is integrated to
-100 f0.
+baseband view holds well above f0, and the noise, which CSN and CSP roll off above some tens of
+megahertz, is integrated to 100 f0. cgm_bias's devices are read from the same run and booked as a source of their
+own.
+
+cgm_bias has no `.noise` operating point as built, because its resistors are capacitors switched by
+REF. The noise fixtures therefore hold a copy in which every node whose channels are all switches
+gated by ph1, ph2, ph1b or ph2b becomes the resistor 1/(f_ref C) between the switches' other ends,
+C being every capacitor on the node (the β-multiplier's 150 fF, the servo's 37.2 fF and the fast
+start's 10 fF pump). REF is held, the settled node voltages are nodesets, the operating point is
+found by source stepping, and the fixture must land within 10 mV of the settled VBN and VBC. A
+switched capacitor's noise is about that of its resistor.
+
+Each stage's band units (switch, capacitor and 1 MΩ bias resistor) are held with their ring node
+at its mean level, and `.noise` gives the current that they drive into it. That current rises as f²
+up to the unit's corner 1/(2π R_on C), so it is not white: harmonic n of h, with power P_n (so that
+Σ P_n = ⟨h²⟩), converts the noise near n f0, and the stage adds Σ P_n S(n f0) to the white rate.
+
+fo4_buf adds its noise to every CKOUT edge after the ring. For a CKOUT rise, every node on the way
+(OUT, mid, inb, and ina, which reaches inb through the latch) is taken at its threshold crossing in
+the kick run's unkicked cycle. Each of its drivers is held at its input's level of that instant with
+its output at VDD/2, and `.noise` gives its white current S and the op its current. A node's edge
+moves by the charge that the noise delivers while the node swings from 10 % to its threshold (t_w)
+over the net current i that slews it, σ² = S t_w / (2 i²). ina counts as if it drove the path, which
+bounds its share from above. The nodes are independent, and each period holds two edges, so the
+buffer's period jitter is √2 times its edge jitter. In the phase-noise sum it is a flat
+S_φ = 2 (ω0 σ)² / f0 up to f0/2, outside the loop.
 
 Noise at the amplifier's input reaches the ring through the locked loop, as
 
@@ -522,8 +578,14 @@ the holds' noise S_conv = 4 σ_hold² T_cmp with T_cmp = 17 T_ref, s = C1 / (C1 
 
     σ_ramp² = S_I T_ref / (2 C1²) + kT/C1,   σ_hold² = (s² σ_ramp² + kT/(C1 + C2)) / (1 − (1 − s)²)
 
-where S_I is the white noise of ichg_dac's output at TRIM 16. A whole REF period bounds the ramp
-from above.
+where S_I is the white noise of ichg_dac's output at TRIM 16. ichg_dac is held with VBC at the settled
+level, and its `.noise` from that source gives its own noise and its gain from VBC, at which
+cgm_bias's noise at VBC (read in the vco_bias fixture) is added. A whole REF period bounds the ramp
+from above. The charging current's flicker B/f ramps X and Y alike,
+so only its change between the two phases, half a comparison apart (Δ = 8.5 T_ref), reaches the
+input, as a share of the hold:
+
+    S_flicker(f) = V_hold² (B/f) / I_c² · 4 sin²(π f Δ)
 
 The loop removes the ring's own slow frequency noise, so those sources are weighted by
 f² / (f² + f_L²). f_L is 0.70 MHz, the lowest bandwidth of the model bench after trim, which lets
@@ -535,47 +597,56 @@ from 1 kHz to 100 f0. The sources are independent, so their variances add. The f
 FoM = −L(1 MHz) + 20 log(f0 / 1 MHz) − 10 log(P / 1 mW) is taken for the ring alone, its own sources
 without the loop, with P the power of its supply.
 
-The budget leaves out cgm_bias, whose switched-capacitor resistor has no `.noise` operating point
-(its outputs carry 2 pF at vco_bias), fo4_buf, the band switches, whose noise current closes through
-their own channel and capacitor, and the charging current's flicker, which X and Y share within a
-comparison.
+Every block in the clock path is in the budget: the ring's devices and band units, vco_bias,
+cgm_bias, fo4_buf to CKOUT, the amplifier, the holds and the charging current. The divider's own
+edge noise (the second fo4_buf, presc23 and divps), which the converter reads through its DIV
+windows, is not in it.
 
 ### Results
 
-Figures from run N of the Results (schematic, estimates).
+Figures from `signoff sim` of the noise bench on e4297ae at each corner (schematic, estimates).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, VCTRL | 2, 0.3408 V | 0, 0.2494 V | 3, 0.3312 V |
-| f0 in the kick run | 4.0004 GHz | 4.0011 GHz | 4.0001 GHz |
-| K_vco, probes / from the ISF | 3.939 / 3.388 GHz/V | 4.338 / 3.883 GHz/V | 4.667 / 3.935 GHz/V |
-| h of CKP, rms / mean | 0.1037 / +0.0044 rad/fC | 0.1682 / +0.0069 rad/fC | 0.0870 / +0.0050 rad/fC |
-| h of top / bot, rms | 0.0742 / 0.0725 rad/fC | 0.1067 / 0.1140 rad/fC | 0.0741 / 0.0620 rad/fC |
-| crossing residual of the fit | 3.7 fs | 6.5 fs | 2.8 fs |
-| linearity ratio (2q over q at the peak) | 2.042 | 1.984 | 2.015 |
-| ring devices, thermal | 0.2915 ps | 0.4664 ps | 0.2496 ps |
-| ring devices, flicker | 0.0036 ps | 0.0047 ps | 0.0025 ps |
-| starving sources, thermal | 0.2939 ps | 0.3811 ps | 0.2851 ps |
-| starving sources, flicker | 0.0042 ps | 0.0043 ps | 0.0036 ps |
-| vco_bias | 1.4716 ps | 1.9270 ps | 1.4731 ps |
+| band, VCTRL | 2, 0.3394 V | 0, 0.2484 V | 3, 0.3293 V |
+| f0 in the kick run | 3.9976 GHz | 3.9991 GHz | 3.9956 GHz |
+| K_vco, probes / from the ISF | 3.929 / 3.084 GHz/V | 4.331 / 4.103 GHz/V | 4.666 / 2.800 GHz/V |
+| h of CKP, rms / mean | 0.1034 / −0.0167 rad/fC | 0.1639 / −0.0067 rad/fC | 0.0987 / −0.0463 rad/fC |
+| h of top / bot, rms | 0.0792 / 0.0667 rad/fC | 0.1113 / 0.1158 rad/fC | 0.0748 / 0.0553 rad/fC |
+| crossing residual of the fit | 4.6 fs | 4.3 fs | 9.1 fs |
+| linearity ratio (2q over q at the peak) | 1.993 | 1.941 | 1.962 |
+| CKOUT edge jitter of fo4_buf | 155.4 fs | 242.5 fs | 113.4 fs |
+| ring devices, thermal | 0.3465 ps | 0.4869 ps | 0.5001 ps |
+| ring devices, flicker | 0.0043 ps | 0.0040 ps | 0.0069 ps |
+| starving sources, thermal | 0.2952 ps | 0.3941 ps | 0.2841 ps |
+| starving sources, flicker | 0.0037 ps | 0.0043 ps | 0.0024 ps |
+| band units | 0.0706 ps | 0.0146 ps | 0.0574 ps |
+| vco_bias | 0.2993 ps | 0.2967 ps | 0.3634 ps |
+| cgm_bias | 0.3763 ps | 0.5214 ps | 0.3944 ps |
+| fo4_buf | 0.2197 ps | 0.3428 ps | 0.1604 ps |
 | amplifier | 0.0285 ps | 0.0323 ps | 0.0258 ps |
-| converter | 0.3671 ps | 0.3519 ps | 0.4870 ps |
-| period jitter | 1.5724 ps | 2.0496 ps | 1.5973 ps |
-| L(1 MHz), ring alone | −66.68 dBc/Hz | −63.79 dBc/Hz | −66.98 dBc/Hz |
-| ring power | 0.1404 mW | 0.1013 mW | 0.1650 mW |
-| FoM | 147.25 dB | 145.78 dB | 146.85 dB |
-| CPU of the bench | 156 s | 149 s | 162 s |
+| converter | 0.3667 ps | 0.3517 ps | 0.4879 ps |
+| charging current, slow | 0.0304 ps | 0.0233 ps | 0.0528 ps |
+| period jitter | **0.7924 ps** | **0.9977 ps** | **0.9429 ps** |
+| L(1 MHz), ring alone | −50.96 dBc/Hz | −47.67 dBc/Hz | −51.17 dBc/Hz |
+| ring power | 0.1404 mW | 0.1012 mW | 0.1649 mW |
+| FoM | 131.52 dB | 129.66 dB | 131.03 dB |
+| CPU of the bench | 123 s | 125 s | 124 s |
 
-vco_bias sets 85 to 88 % of the variance at every corner, and the jitter row is not met. The fixed
-share of the starving current is the difference of 44 VBC units (NC1, NC2) and 20.5 VBN units (NB1,
-NB2). Their noise currents add while their currents subtract, and they reach VSN through the 8-fin
-diode NS1, NS2, filtered only by the stacks' gates and the wire, so the noise is flat to about
-1.5 GHz (NC1, NB2 and NS2 give about 28, 19 and 13 % of it at tt). The other sources together give
-0.55 ps at tt, 0.70 ps at ss and 0.62 ps at ff. Within the loop's bandwidth the holds' noise makes
-the FLL's frequency wander, which appears as the rise of L(f) below 1 MHz, and the ring's own
-flicker hardly reaches the period jitter because the loop removes it.
+The period jitter meets 1.5 ps at every corner and the 1.0 ps stretch as well, at ss by 0.002 ps.
+Before CSN and CSP, vco_bias alone gave 1.47 ps at tt and 1.93 ps at ss (noise bench, `signoff sim` on fb61b4c; see
+the failure note Bias line noise flat to 1.5 GHz). No source now sets more than 30 % of the variance. cgm_bias
+is the largest at tt and ss: its 30 kΩ filter resistors RF1 and RF2 and the VBN diode's devices put
+noise on VBC and VBN that the 2 pF at vco_bias passes up to a few megahertz, just above the loop's
+bandwidth. The ring's own thermal noise comes next, then the holds' noise inside the loop and
+vco_bias, now rolled off by the bias lines' pole. At ff the ISF predicts a K_vco 40 % below the
+probes' (5 to 22 % at tt and ss), so the bias sources there are scaled up by 2.8 in variance. The
+noise that cgm_bias passes below the loop's bandwidth makes the ring alone 16 dB noisier at 1 MHz
+than the earlier budget, which left cgm_bias out, and sets its figure of merit. The loop removes
+that part, and it does not reach the period jitter. Within the loop's bandwidth the holds' noise
+makes the FLL's frequency wander, which appears as the rise of L(f) below 1 MHz.
 
-![phase noise by source at tt, in the loop, and of the ring alone (estimate from the schematic; run N)](phase_noise_tt.png)
+![phase noise by source at tt, in the loop, and of the ring alone (estimate from the schematic; noise bench at tt on e4297ae)](phase_noise_tt.png)
 
 ## Logic
 
