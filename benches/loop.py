@@ -188,6 +188,13 @@ def characterise(corner):
     conv = converter_figures(corner, state)
     print_converter(conv)
 
+    # imported here because the model bench takes its blocks from this one
+    from benches import model as model_bench
+    poles = model_bench.line_poles(corner, state)
+    pole = min(frequency for _, frequency in poles)
+    print(f"bias lines: the slower of VSN and VSP lags VCTRL like a pole at {pole / 1e6:.1f} MHz or above "
+          f"over VCTRL {poles[0][0]:.2f} to {poles[-1][0]:.2f} V")
+
     # tau here is the ramp's intercept, so that the model's hold and slope are the converter's own
     slope = conv["slope"]
     tau = period - conv["hold_v"] / slope
@@ -196,7 +203,7 @@ def characterise(corner):
         fref=corner.fref, mdiv=MDIV, vdd=corner.vdd, c1=c1, c2=c2, ich=state["ic_a"],
         ramp_gain=slope * c1 / state["ic_a"], tau=tau, tau1=conv["tau1_s"],
         ramp_limit=corner.vdd, gm_over_cc=amp["gm_over_cc"], offset=amp["offset_v"],
-        dc_gain=amp["gain"], **oscillator)
+        dc_gain=amp["gain"], pole_hz=pole, **oscillator)
     kv = model.loop_gain(params)
     print(f"model: K_v {kv:.4g} /s, time constant {1 / kv / period:.1f} REF cycles, bandwidth "
           f"{model.bandwidth_hz(params) / 1e6:.3f} MHz, phase margin {model.phase_margin_deg(params):.1f} deg "
@@ -381,7 +388,8 @@ def settling_run(corner, params, state):
     """
     hold = model.lock_hold(params)
     vctrl = params.vctrl_for((1 + SETTLE_ERROR) * MDIV * params.fref)
-    oscillator = {"f0": params.f0, "v0": params.v0, "kv1": params.kv1, "kv2": params.kv2}
+    oscillator = {"f0": params.f0, "v0": params.v0, "kv1": params.kv1, "kv2": params.kv2,
+                  "tpole": 1 / (2 * np.pi * params.pole_hz)}
     cap = settle_cycles()
     period = params.period
     level, target = params.vdd / 2, MDIV * params.fref

@@ -40,7 +40,7 @@ cwvc vctrl 0 {cwire*cscale}
 
 * fitted oscillator and divider; its phase node counts oscillator cycles
 nosc vctrl divraw phase 0 osc
-.model osc fll_osc f0={f0} v0={v0} kv1={kv1} kv2={kv2} mdiv={mdiv} vdd={vdd} phase0={phase0}
+.model osc fll_osc f0={f0} v0={v0} kv1={kv1} kv2={kv2} mdiv={mdiv} vdd={vdd} phase0={phase0} tpole={tpole}
 + width=0.15 tedge=30p rout=100
 * DIV comes through a resistor and not through kit inverters, because Newton stalled at DIV
 * edges behind the inverters under trap

@@ -263,6 +263,11 @@ def bias_poles(corner, state):
     return tuple(poles)
 
 
+def line_poles(corner, state):
+    """bias_poles(), once a job."""
+    return once("bias_poles", lambda: bias_poles(corner, state), (corner.name, state["VBN"], state["VBC"]))
+
+
 def characterise(corner, held=False):
     """Block figures at the corner; with held, the band table holds only the band of the loop benches."""
     state = block("bias (settled cgm_bias and ichg_dac at TRIM 16, bias bench)", settled_bias, corner)
@@ -292,7 +297,7 @@ def characterise(corner, held=False):
     delay = block("divider (CK to DIV at 4 GHz, M = 16, divider bench chain)", divider_delay, corner)
     print(f"divider: delay {delay * 1e12:.1f} ps")
 
-    poles = block("bias lines (AC from VCTRL to VSN and VSP of vco_ring at POINTS)", bias_poles, corner, state)
+    poles = block("bias lines (AC from VCTRL to VSN and VSP of vco_ring at POINTS)", line_poles, corner, state)
     return Fit(corner=corner, state=state, table=table, amplifier=amp, converter=conv, delay=delay, poles=poles)
 
 

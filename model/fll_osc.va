@@ -6,6 +6,7 @@ module fll_osc(vctrl, div, phase, gnd);
     output div, phase;
     inout gnd;
     electrical vctrl, div, phase, gnd;
+    electrical tuned;
 
     parameter real f0 = 4e9 from (0:inf);
     parameter real v0 = 0.35;
@@ -17,13 +18,16 @@ module fll_osc(vctrl, div, phase, gnd);
     parameter real width = 0.15 from (0:1);
     parameter real tedge = 30e-12 from (0:inf);
     parameter real rout = 100.0 from (0:inf);
+    // lag of the ring's bias lines VSN and VSP behind VCTRL, as a single pole
+    parameter real tpole = 0.0 from [0:inf);
 
     real dv, fpoly, ffloor, freq, cycles, angle, slope, sharp, level;
     real place, ahead, behind;
 
     analog begin
-        // tuning polynomial
-        dv = V(vctrl, gnd) - v0;
+        // the bias lines' pole, then the tuning polynomial
+        I(tuned, gnd) <+ V(tuned, gnd) - V(vctrl, gnd) + tpole*ddt(V(tuned, gnd));
+        dv = V(tuned, gnd) - v0;
         fpoly = f0*(1.0 + kv1*dv + kv2*dv*dv);
 
         // A smooth floor at 5 % of f0 keeps the phase advancing where the fitted
