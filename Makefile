@@ -5,7 +5,7 @@ KIT_LIBRARY := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.sp
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-BENCH_KIT_CELLS := INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx4_ASAP7_75t_L AND2x2_ASAP7_75t_L TIEHIx1_ASAP7_75t_L TIELOx1_ASAP7_75t_L
+BENCH_KIT_CELLS := INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx4_ASAP7_75t_L AND2x2_ASAP7_75t_L TIEHIx1_ASAP7_75t_L TIELOx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L
 KIT_CELLS := $(sort $(notdir $(basename $(wildcard xschem/sym/kit/*.sym))) $(BENCH_KIT_CELLS))
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
