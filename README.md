@@ -52,6 +52,9 @@ analog block on transistors.
 | charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (I); schematic | met |
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (I); schematic | met |
 | amplifier_gain (project) | ≥ 521 V/V at tt | 7138.4 V/V | amplifier bench at tt (I); schematic | met |
+| window_high (project) | 0.47 to 0.53 V | 0.4753 (ss) to 0.5254 V (ff) | window comparator bench at every corner (W); schematic | met |
+| window_low (project) | 0.17 to 0.23 V | 0.1913 (ss) to 0.2094 V (ff) | window comparator bench (W); schematic | met |
+| window_latency (project) | ≤ 4 ns | 0.0460 (ff) to 0.0876 ns (ss) | window comparator bench (W); schematic | met |
 
 Run I is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
 revision eb086fb, eight jobs on eight cores. Its spec check met every row above that is marked met,
@@ -61,6 +64,11 @@ corner's netlist itself. The figures of those rows come from the model bench's o
 Revision 99794e1 makes the model bench run its own band table, and has not been through a whole
 sign-off run. Run I's faults check caught all three planted faults. The bench jobs and faults of run I took 282.5 CPU-minutes and the whole run
 283.5, over the budget of 180 (see the pending row `cpu_budget`).
+
+Run W is `signoff sim` of the window comparator bench alone at each corner in turn, on revision
+bb4c6b9. The window comparator came after run I. With it in the settling deck, the loop bench at tt on
+bb4c6b9 locked at +0.0169 % (spur −39.26 dBc); the loop bench at ss and ff and the whole bench
+have not been run with it.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,

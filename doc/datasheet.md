@@ -37,6 +37,8 @@ other, so the control ripple lies at about 14.7 MHz.
 | DIV | out | divided oscillator, one pulse per M cycles |
 | PHY | out | high during phase Y |
 | VCTRL | out | control voltage, for observation |
+| VC_HIGH | out | VCTRL above the window's top (0.50 V), decided at each falling edge of REF and held for the cycle |
+| VC_LOW | out | VCTRL below the window's bottom (0.20 V), decided and held the same way |
 
 ## Blocks
 
@@ -53,6 +55,7 @@ bench, and the bench runs at every corner in the sign-off.
 | vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 44 VBC charging units less 20.5 constant-gm units, plus a VCTRL branch (32-fin device, 28 kΩ) with its own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
 | presc23, divps | TSPC 2/3 prescaler; TSPC Johnson program counter with its decode and a swallow count | no miscount for M = 10 to 16 at 1.1 times the ring's top (divider bench) |
 | fll_ctrl | synthesisable SystemVerilog clocked by REF: start-up sequencer, band search, trim, lock detector and relock, DIV counted in its own Gray-coded domain (see the fll_ctrl reference page) | 21 cases of the logic bench pass, no unknown output after reset (logic bench, RTL) |
+| vc_window | two clocked latch comparators (NMOS inputs against 0.714·VDD for HIGH, PMOS inputs against 0.288·VDD for LOW) on a 349 kΩ divider, each followed by a ratioed set-reset latch; REF reaches them through one kit inverter and a NAND with EN; 41 devices | thresholds 0.4994 / 0.4753 / 0.5254 V and 0.1994 / 0.1913 / 0.2094 V, latency at most 65 / 88 / 46 ps (window comparator bench) |
 | fo4_buf | INVx1 on each ring node, a weak latch, INVx1 and INVx4 to 20 fF | 18.1 µW at 4 GHz into 20 fF at tt (divider bench) |
 
 ## Results
@@ -82,6 +85,9 @@ bench, and the bench runs at every corner in the sign-off.
 | charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (I); schematic | met |
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (I); schematic | met |
 | amplifier_gain (project) | ≥ 521 V/V at tt | 7138.4 V/V | amplifier bench at tt (I); schematic | met |
+| window_high (project) | 0.47 to 0.53 V | 0.4753 (ss) to 0.5254 V (ff) | window comparator bench at every corner (W); schematic | met |
+| window_low (project) | 0.17 to 0.23 V | 0.1913 (ss) to 0.2094 V (ff) | window comparator bench (W); schematic | met |
+| window_latency (project) | ≤ 4 ns | 0.0460 (ff) to 0.0876 ns (ss) | window comparator bench (W); schematic | met |
 
 Run I is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
 revision eb086fb, eight jobs on eight cores. Its spec check met every row above that is marked met,
@@ -91,6 +97,11 @@ corner's netlist itself. The figures of those rows come from the model bench's o
 Revision 99794e1 makes the model bench run its own band table, and has not been through a whole
 sign-off run. Run I's faults check caught all three planted faults. The bench jobs and faults of run I took 282.5 CPU-minutes and the whole run
 283.5, over the budget of 180 (see the pending row `cpu_budget`).
+
+Run W is `signoff sim` of the window comparator bench alone at each corner in turn, on revision
+bb4c6b9, with other simulations on the machine. The window comparator came after
+run I. With it in the settling deck, the loop bench at tt on bb4c6b9 locked at +0.0169 % (spur
+−39.26 dBc); the loop bench at ss and ff and the whole bench have not been run with it.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`.
@@ -678,6 +689,51 @@ bench code on a lighter load gave the same figures in 109 s at tt, 179 s at ss a
 the bench costs about 7 to 10 CPU-minutes where it runs at all three corners. The preset errors
 are several times those recorded when the preset was mended, before Cc was doubled to 20 pF, and
 are not yet understood.
+
+## Window comparator
+
+vc_window compares VCTRL with the two ends of the oscillator's control range once a REF cycle, and
+fll_ctrl re-picks the band when VC_HIGH or VC_LOW stays asserted through a lock window. Each end has
+its own clocked latch comparator. VC_HIGH comes from an NMOS-input latch against a tap at 0.714·VDD,
+and VC_LOW from a PMOS-input latch against a tap at 0.288·VDD, so that each input pair keeps its
+gate drive at the common mode where it works (0.5 and 0.2 V). Both decide on the falling edge of
+REF, half a cycle away from the rising edge that starts the converter's sequence, and reset while
+REF is high. A ratioed set-reset latch behind each comparator holds the decision through the
+reset, so the outputs change at most once a cycle and are steady at the rising edge where
+fll_ctrl's synchroniser samples them. With EN low the clock stays in reset and the divider carries
+no current, so no static current flows (not measured) and the outputs keep their last state.
+
+The thresholds are taps of a resistor divider (100, 149 and 99 kΩ, and a 4-fin foot switch of
+about 1.5 kΩ), so they follow VDD. A 5 % supply moves the top threshold by 25 mV, which leaves about
+5 mV of the project's ±30 mV to the comparator at ss and ff. The taps carry 100 fF each against
+the comparators' kickback. The block draws 2.7 to 3.6 µA, most of it the divider's.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| VC_HIGH threshold | 0.4994 V | 0.4753 V | 0.5254 V |
+| VC_LOW threshold | 0.1994 V | 0.1913 V | 0.2094 V |
+| latency, VC_HIGH / VC_LOW | 65 / 63 ps | 88 / 81 ps | 46 / 45 ps |
+| supply current | 3.02 µA | 2.74 µA | 3.56 µA |
+| CPU of the bench | 44 s | 35 s | 46 s |
+
+The figures are from the schematic, by `signoff sim` of the window comparator bench (`vc_window`)
+on bb4c6b9 (run W). The bench drives REF through 1 kΩ with 30 ps edges and brings VCTRL as the
+amplifier presents it at the REF rate: a slow ramp through Rz (2.7 kΩ), because Cc holds the
+second stage's gate, with 100 fF for the output devices' drains and vco_bias as the load. Each
+output drives a kit flip-flop clocked by REF. VCTRL ramps 0.5 mV a nanosecond through 50 mV either
+side of each threshold, so each threshold is the mean of the two decisions either side of the
+change and is known within 1 mV. The latency runs from the deciding REF edge to the output's
+mid-rail crossing. The bench starts from a supply ramp with every node at 0 V, because the
+operating point at ff and −40 °C is not found reliably, and repeats a run that stalls under trap
+with gear at a smaller step limit.
+
+The comparator sits on VCTRL in the whole transistor run and in the settling deck. A 40 ns piece
+of the settling deck at tt took 90.7 CPU-s with it and 83.1 without (9.2 % more, with 1.9 % more
+time points), above the aim of 5 % (see the attempts record of the window comparator's cost). The
+loop bench at tt on bb4c6b9 (`signoff sim`, schematic with the fitted oscillator) locked at
++0.0169 % with no stall and took 1 339 CPU-s, of which the settling run 957 CPU-s for 112 REF cycles
+(2.14 CPU-s a nanosecond). The whole transistor run has not been run with the comparator in the
+core.
 
 ## Planted faults
 
