@@ -67,8 +67,8 @@ sign-off run. Run I's faults check caught all three planted faults. The bench jo
 
 Run W is `signoff sim` of the window comparator bench alone at each corner in turn, on revision
 bb4c6b9. The window comparator came after run I. With it in the settling deck, the loop bench at tt on
-bb4c6b9 locked at +0.0169 % (spur −39.26 dBc); the loop bench at ss and ff and the whole bench
-have not been run with it.
+bb4c6b9 locked at +0.0169 % (spur −39.26 dBc); at ff the whole bench's converter decks
+lost their operating point and that run was stopped (pending row `vc_window_ff_operating_point`).
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,

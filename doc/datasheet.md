@@ -101,7 +101,8 @@ sign-off run. Run I's faults check caught all three planted faults. The bench jo
 Run W is `signoff sim` of the window comparator bench alone at each corner in turn, on revision
 bb4c6b9, with other simulations on the machine. The window comparator came after
 run I. With it in the settling deck, the loop bench at tt on bb4c6b9 locked at +0.0169 % (spur
-−39.26 dBc); the loop bench at ss and ff and the whole bench have not been run with it.
+−39.26 dBc); at ff the whole bench's converter decks lost
+their operating point and that run was stopped (pending row `vc_window_ff_operating_point`).
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`.
@@ -732,8 +733,10 @@ of the settling deck at tt took 90.7 CPU-s with it and 83.1 without (9.2 % more,
 time points), above the aim of 5 % (see the attempts record of the window comparator's cost). The
 loop bench at tt on bb4c6b9 (`signoff sim`, schematic with the fitted oscillator) locked at
 +0.0169 % with no stall and took 1 339 CPU-s, of which the settling run 957 CPU-s for 112 REF cycles
-(2.14 CPU-s a nanosecond). The whole transistor run has not been run with the comparator in the
-core.
+(2.14 CPU-s a nanosecond). At ff the converter's characterisation decks of the whole bench lost
+their operating point with the comparator in place, and that run was stopped (see the failure note
+on the window comparator and the ff operating point). The whole transistor run has not been run
+with the comparator in the core.
 
 ## Planted faults
 

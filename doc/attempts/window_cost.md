@@ -16,5 +16,6 @@ The added cost follows the device count, at about 0.2 % a device, because the ti
 change. Attempt 2 came closest, but its own bench stalled under trap at every corner (see the
 failure note on the window comparator's clock stalls), and a stall in the settling run costs a
 restart, so attempt 3 is kept. Of its 41 devices, 12 are the two output latches and 8 the clocks.
-The remaining lever is a comparator whose own latch holds the decision through the cycle, which
-needs a short reset pulse after REF's falling edge in place of the half-cycle reset.
+A comparator whose own latch holds the decision through the cycle would need a short reset pulse
+after REF's falling edge in place of the half-cycle reset. Counted on paper, its pulse generator
+and output buffers take about as many devices as the two latches, so it was not built.
