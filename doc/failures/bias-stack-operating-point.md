@@ -1,0 +1,25 @@
+# cgm_bias and ichg_dac: no cold operating point with long off stacks
+
+## Seen
+
+With the servo's mirror drawn as twelve PMOS devices in series and the DAC's bit 4 as twelve,
+the bias bench at ff_0v735_m40c stopped before its first time point ("Transient op failed,
+timestep too small", ngspice naming node `ref`). Dynamic gmin stepping, true gmin stepping and
+source stepping all failed, after 113 CPU-s. Either cell alone with the other at its old size
+failed the same way. At tt the operating point needed source stepping and cost about 80 CPU-s.
+
+## Cause
+
+While EN is low, vbci and VBC sit at VDD, so every device of these stacks is off and each middle
+node is held only by the leakage of its two neighbours. At −40 °C that leakage is so small that
+Newton finds no solution. A twelve-device off stack at ff and −40 °C, alone in a deck, converged
+with one middle at −5.8 kV.
+
+## Fix
+
+Every second middle node of each stack is tied towards VDD by a one-fin NMOS whose gate is the
+stack's own gate. While the stack is off its gate is at VDD and the tie holds the node near
+VDD − Vt. Once the stack conducts its gate is at VBC, about 0.2 V below the middle node, so the
+tie is off and leaks picoamperes. The standalone twelve-device stack then converged without
+stepping, and its on current moved by 5e-7 of itself. The bias bench's operating point at tt
+again converges in dynamic gmin stepping.
