@@ -1,0 +1,16 @@
+# Bias settling after EN
+
+Aim: Ic within 0.2 % of its final value within 100 ns of EN at every corner, so that the settled
+bias run (`settled_run` in the bias bench) can end at about 150 ns instead of 401 ns. Figures are
+the bias bench's settling times (cold start, TRIM 16, schematic) unless a row says otherwise.
+
+| attempt | revision | change | Ic settling after EN |
+|---|---|---|---|
+| 1 | aec3644 and before | pump-counter fast start, filter resistors bypassed for about ten REF cycles (see the failure note on the bias's fast start) | 240 / 240 / 188 ns at tt / ss / ff |
+| 2 | working tree before 34e7a7b | servo mirror and DAC drawn as stacks for matching, CD at 0.3 pF | 240 ns at tt and ff, still moving in the window; 305 ns at tt in the 401 ns settled run, which at ss ended with Ic still moving 0.09 % over its last ten periods, over the 0.05 % that the run allows |
+| 3 | 34e7a7b | as 2, CD at 0.22 pF so that VBC's filter carries the 0.6 pF it had before the DAC's 75 fF of stack gates | 240 / 240 / 200 ns; the settled run passes at every corner |
+
+Not met. The slowest part is VBC's two-section filter after the fast start ends. Its slow pole is
+about 45 ns, and the servo's own vbci is still 70 mV from its final level when the bypass opens at
+about 37 ns, because vbci has to slew the bypassed filter's 0.9 pF from VDD. The sampled-servo
+redesign that the fast-start failure note describes was not rebuilt here.
