@@ -23,3 +23,11 @@ VDD − Vt. Once the stack conducts its gate is at VBC, about 0.2 V below the mi
 tie is off and leaks picoamperes. The standalone twelve-device stack then converged without
 stepping, and its on current moved by 5e-7 of itself. The bias bench's operating point at tt
 again converges in dynamic gmin stepping.
+
+## Remaining stall at −40 °C
+
+The bias bench's −40 °C run at tt still stalls at the end of the fast start (40.6 ns), where
+`fast` falls in about 15 ps, first at a 40 ps and then at a 20 ps step limit, and finishes at
+10 ps. The three attempts cost 141 CPU-s against 56 before the stacks. With 5 fF on `fast` and
+`fastb` that run finished at 40 ps in 70 CPU-s, but the bias bench's −40 °C run at ss then found
+no operating point, so the capacitors were taken out again.
