@@ -321,7 +321,7 @@ C {lab_pin.sym} 1880 2430 0 1 {name=l225 sig_type=std_logic lab=vbci}
 C {lab_pin.sym} 1840 2400 0 0 {name=l226 sig_type=std_logic lab=pl}
 C {lab_pin.sym} 1880 2370 0 1 {name=l227 sig_type=std_logic lab=slb}
 C {lab_pin.sym} 1880 2400 0 1 {name=l228 sig_type=std_logic lab=VDD}
-T {twelve in series for matching; every second middle tied towards VDD while off} 2020 2450 0 0 0.15 0.15 {}
+T {twelve in series for matching; every second middle tied to VDD while EN is low} 2020 2450 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 100 2600 0 0 {name=NT3 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 120 2570 0 1 {name=l237 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 80 2600 0 0 {name=l238 sig_type=std_logic lab=ph1}
@@ -387,31 +387,31 @@ C {lab_pin.sym} 4520 5030 0 1 {name=l465 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 4480 5000 0 0 {name=l466 sig_type=std_logic lab=vbci}
 C {lab_pin.sym} 4520 4970 0 1 {name=l467 sig_type=std_logic lab=pr11}
 C {lab_pin.sym} 4520 5000 0 1 {name=l468 sig_type=std_logic lab=VDD}
-C {sym/nfet.sym} 2520 5150 0 0 {name=NPRT3 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2540 5120 0 1 {name=l469 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2500 5150 0 0 {name=l470 sig_type=std_logic lab=vbci}
-C {lab_pin.sym} 2540 5180 0 1 {name=l471 sig_type=std_logic lab=pr3}
-C {lab_pin.sym} 2540 5150 0 1 {name=l472 sig_type=std_logic lab=VSS}
-C {sym/nfet.sym} 2960 5150 0 0 {name=NPRT5 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2980 5120 0 1 {name=l473 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2940 5150 0 0 {name=l474 sig_type=std_logic lab=vbci}
-C {lab_pin.sym} 2980 5180 0 1 {name=l475 sig_type=std_logic lab=pr5}
-C {lab_pin.sym} 2980 5150 0 1 {name=l476 sig_type=std_logic lab=VSS}
-C {sym/nfet.sym} 3400 5150 0 0 {name=NPRT7 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 3420 5120 0 1 {name=l477 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3380 5150 0 0 {name=l478 sig_type=std_logic lab=vbci}
-C {lab_pin.sym} 3420 5180 0 1 {name=l479 sig_type=std_logic lab=pr7}
-C {lab_pin.sym} 3420 5150 0 1 {name=l480 sig_type=std_logic lab=VSS}
-C {sym/nfet.sym} 3840 5150 0 0 {name=NPRT9 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 3860 5120 0 1 {name=l481 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3820 5150 0 0 {name=l482 sig_type=std_logic lab=vbci}
-C {lab_pin.sym} 3860 5180 0 1 {name=l483 sig_type=std_logic lab=pr9}
-C {lab_pin.sym} 3860 5150 0 1 {name=l484 sig_type=std_logic lab=VSS}
-C {sym/nfet.sym} 4280 5150 0 0 {name=NPRT11 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 4300 5120 0 1 {name=l485 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4260 5150 0 0 {name=l486 sig_type=std_logic lab=vbci}
-C {lab_pin.sym} 4300 5180 0 1 {name=l487 sig_type=std_logic lab=pr11}
-C {lab_pin.sym} 4300 5150 0 1 {name=l488 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 2520 5150 0 0 {name=NPRT3 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2540 5180 0 1 {name=l502 sig_type=std_logic lab=pr3}
+C {lab_pin.sym} 2500 5150 0 0 {name=l503 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2540 5120 0 1 {name=l504 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2540 5150 0 1 {name=l505 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 2960 5150 0 0 {name=NPRT5 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2980 5180 0 1 {name=l506 sig_type=std_logic lab=pr5}
+C {lab_pin.sym} 2940 5150 0 0 {name=l507 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2980 5120 0 1 {name=l508 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2980 5150 0 1 {name=l509 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 3400 5150 0 0 {name=NPRT7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3420 5180 0 1 {name=l510 sig_type=std_logic lab=pr7}
+C {lab_pin.sym} 3380 5150 0 0 {name=l511 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3420 5120 0 1 {name=l512 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3420 5150 0 1 {name=l513 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 3840 5150 0 0 {name=NPRT9 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3860 5180 0 1 {name=l514 sig_type=std_logic lab=pr9}
+C {lab_pin.sym} 3820 5150 0 0 {name=l515 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3860 5120 0 1 {name=l516 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3860 5150 0 1 {name=l517 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 4280 5150 0 0 {name=NPRT11 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4300 5180 0 1 {name=l518 sig_type=std_logic lab=pr11}
+C {lab_pin.sym} 4260 5150 0 0 {name=l519 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 4300 5120 0 1 {name=l520 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4300 5150 0 1 {name=l521 sig_type=std_logic lab=VDD}
 T {transmission gate, x2 sits at mid-rail} 40 2650 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 320 2600 0 0 {name=NPT3 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 340 2630 0 1 {name=l241 sig_type=std_logic lab=c2}
