@@ -17,12 +17,18 @@ with one middle at −5.8 kV.
 
 ## Fix
 
-Every second middle node of each stack is tied towards VDD by a one-fin NMOS whose gate is the
-stack's own gate. While the stack is off its gate is at VDD and the tie holds the node near
-VDD − Vt. Once the stack conducts its gate is at VBC, about 0.2 V below the middle node, so the
-tie is off and leaks picoamperes. The standalone twelve-device stack then converged without
-stepping, and its on current moved by 5e-7 of itself. The bias bench's operating point at tt
-again converges in dynamic gmin stepping.
+Every second middle node of each stack is tied to VDD while the stack is off. In the servo's
+mirror a one-fin PMOS on EN does it, as NZPR does for the first middle. The DAC has no EN, so each
+of its ties is a one-fin NMOS from VDD whose gate is the stack's own gate. While the bit is off its
+gate is at VDD and the tie holds the node near VDD − Vt. Once the bit conducts its gate is at VBC,
+about 0.2 V below the middle node, so the tie is off and leaks picoamperes. The standalone
+twelve-device stack then converged without stepping, and its on current moved by 5e-7 of itself.
+The bias bench's operating point at tt again converges in dynamic gmin stepping.
+
+The mirror's middles were first tied by NMOS devices on vbci as well. The vco bench's bias run at
+ff then stopped at 22.35 ns with "Timestep too small" at its 50 ps step, where `fast` falls at the
+end of the fast start and kicks vbci while those ties sit near their threshold. With the PMOS ties
+on EN the same deck ran through.
 
 ## Remaining stall at −40 °C
 
