@@ -61,6 +61,9 @@ Drawing the servo's mirror and the DAC as series stacks for matching, with their
 the two cells to 168 transistors. The bias bench at tt then took 260 CPU-s against 168 (34e7a7b
 against eb086fb), 87 against 75 of it in the characterisation run, and the rest in the −40 °C run,
 which stalled at 40 and 20 ps before it ran at 10 ps.
+On 46cd37a, with the mirror's ties on EN and the REF nodeset, the bench took 380 CPU-s at tt, 222 at ss
+and 348 at ff, because runs stalled and were repeated at a smaller step (at tt the characterisation
+and both temperature runs, at ff both temperature runs, at ss the −40 °C run).
 
 ## Outcome
 
