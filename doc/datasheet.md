@@ -316,9 +316,8 @@ against the model bench's ngspice deck).
 | response_ok | 1 | 1 | 1 |
 | CPU of the run / job | 959 / 1453 s | 829 / 1424 s | 1270 / 2245 s |
 
-Each whole job computed its own characterisation and the model bench's figures (the eight-band
-table, the OTA, the converter's run and the divider's delay), which a sign-off run shares
-with the loop and model jobs.
+Each whole job computes its own characterisation, and takes the model's table of its one held
+band from its own ring fit.
 
 Three faults of the earlier runs were found and mended on the way to these figures. An open band
 switch's bottom plate floated, was pumped below VSS by the ring's swing and loaded the ring less and
@@ -341,6 +340,24 @@ and still gives VCTRL's change over the Y phase within 0.5 mV of the run's, so t
 without it.
 
 ![whole transistor run at tt, 12 REF cycles (schematic; the whole bench of run I)](lock_transient.png)
+
+### 48-cycle run
+
+The `whole48` bench of `sweeps/celfvc_long.toml` (`make loop48`) runs the same deck for 48 REF
+cycles, three comparisons. It was run at tt alone (`signoff sim` on 5b10fde, schematic, before the
+bias lines' pole, vc_window and the matched bias), in 4 026 CPU-s, of which the run itself took
+3 661 s. Every one of its 48 DIV periods counted 16, CKOUT ran at 4.0553 GHz and the whole core
+drew 0.3964 mW. VCTRL against the model bench's ngspice deck started at the run's state:
+
+| time into the first Y phase | VCTRL, transistors | VCTRL, model | difference |
+|---|---|---|---|
+| 31.92 ns | −1.858 mV | −1.978 mV | +0.120 mV |
+| 67.07 ns | −4.783 mV | −5.275 mV | +0.492 mV |
+| 102.74 ns | −7.970 mV | −8.183 mV | +0.213 mV |
+| 139.07 ns | −10.500 mV | −10.597 mV | +0.097 mV |
+| 173.92 ns | −12.744 mV | −12.588 mV | −0.156 mV |
+
+The runs at ss and ff were not made in this session of work.
 
 ## Model
 
