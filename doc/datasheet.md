@@ -357,7 +357,7 @@ drew 0.3964 mW. VCTRL against the model bench's ngspice deck started at the run'
 | 139.07 ns | −10.500 mV | −10.597 mV | +0.097 mV |
 | 173.92 ns | −12.744 mV | −12.588 mV | −0.156 mV |
 
-The runs at ss and ff were not made in this session of work.
+The runs at ss and ff have not been made.
 
 ## Model
 
