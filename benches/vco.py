@@ -32,10 +32,11 @@ GEAR = ".option method=gear\n"
 # band of a call (the loop bench fits one band); every later band takes each point's step and
 # window from the same point of the band before it, which is always faster
 FASTEST = 8.0e9
-SLOWEST = 3.5e9
+SLOWEST = 3.0e9
 FASTEST_RATIO = 1.1
 SLOWEST_RATIO = 1.2
 SLOWER_NEXT = 1.3
+WINDOW_RETRY = 2.5
 
 # cgm_bias settles on REF once on its own and every ring run starts from its node voltages. VBN
 # is there within 100 ns of EN, but VBC takes about 250 ns at ss. REF's edges set the step, and a
@@ -200,6 +201,15 @@ def run_points(corner, name, band, plan, initial, method=""):
     return done, cpu
 
 
+def point_frequency(data, stop):
+    """The point's frequency, or None where its window holds too few edges."""
+    try:
+        return curves.window_frequency(data["time"], data["v(CKP)"] - data["v(CKN)"], 0.0, START, stop,
+                                       PERIODS, "either")
+    except curves.MeasurementError:
+        return None
+
+
 def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None):
     """Run every band once and return the rows (band, vctrl, freq_hz) with the ring power.
 
@@ -227,6 +237,20 @@ def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None):
             print(f"band {band}: VCTRL {', '.join(f'{point[0]:.3f}' for _, point in stalled)} V stalled "
                   f"under trap and ran again under gear")
             done.update(again)
+        # a point slower than its estimate holds too few edges in its window; it runs again
+        # with the window lengthened to WINDOW_RETRY times
+        short = [(index, point) for index, point in plan if point_frequency(done[index], point[2]) is None]
+        if short:
+            longer = [(index, (vctrl, limit, START + WINDOW_RETRY * (stop - START)))
+                      for index, (vctrl, limit, stop) in short]
+            again, extra = run_points(corner, f"{name}w", band, longer, initial)
+            cpu += extra
+            if len(again) != len(longer):
+                raise spice.SimulationError(f"{name}: a lengthened point did not run to its end")
+            done.update(again)
+            plan = [(index, dict(longer).get(index, point)) for index, point in plan]
+            print(f"band {band}: VCTRL {', '.join(f'{point[0]:.3f}' for _, point in short)} V ran again "
+                  f"over a window {WINDOW_RETRY:g} times as long")
         measured = []
         for index, (vctrl, limit, stop) in plan:
             data = done[index]

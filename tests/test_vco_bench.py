@@ -53,3 +53,14 @@ def test_any_other_fault_fails_the_run(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run({0: 4e-10, 1: 1.02e-9}, log))
     with pytest.raises(spice.SimulationError):
         vco.run_points(Corner(tmp_path), "vco_band7", 7, PLAN, "")
+
+
+def test_point_frequency_reads_a_whole_period_or_gives_none():
+    import numpy as np
+    t = np.linspace(0, 2e-9, 4001)
+    wave = np.sin(2 * np.pi * 4e9 * t)
+    data = {"time": t, "v(CKP)": wave, "v(CKN)": -wave}
+    assert vco.point_frequency(data, 1.5e-9) == pytest.approx(4e9, rel=1e-3)
+    # a 1 GHz ring has no whole period between START and 0.6 ns
+    slow = np.sin(2 * np.pi * 1e9 * t)
+    assert vco.point_frequency({"time": t, "v(CKP)": slow, "v(CKN)": -slow}, 0.6e-9) is None
