@@ -749,8 +749,11 @@ def charging_noise(corner, levels, vbc_frequency, vbc_noise):
     for net, bit in zip(["t4", "t3", "t2", "t1", "t0", "stepy"], loop.bits(TRIM, 5) + [0]):
         lines += [f"v{net}src {net}src 0 {'0' if bit else '{vdd}'}",
                   f"x{net}drv 0 vbench {net}src {net} INVx1_ASAP7_75t_L"]
+    # The DAC's off stacks leave middle nodes with no DC path, and at ff the operating point then
+    # has no solution. 1 Tohm on every node draws picoamps against the charging current's 13 uA
+    # and adds no noise that the budget could see.
     lines += ["xdac vdd 0 vbc t4 t3 t2 t1 t0 stepy ich ichg_dac", "vic ich hold 0", f"vhold hold 0 {HOLD_LEVEL}",
-              "hout out 0 vic 1", NOISE_OPTION]
+              "hout out 0 vic 1", NOISE_OPTION, ".option rshunt=1e12"]
     data = corner.folder / "noise_dac.dat"
     analysis = (f"op\nlet charging=vic#branch\nprint charging\nnoise v(out) vbc {NOISE_POINTS} 1\n"
                 f"setplot noise1\nwrdata {data} all")
