@@ -47,11 +47,12 @@ BAND = ("b2", "b1", "b0")
 # STEP release is not resolved.
 CROSS_CHECK_DEG = 10
 OVERSHOOT_FLOOR = 1.0
-# temperature drift: the ring slows by DRIFT from -40 to 125 C against its fit; the part is
-# cold-started at one end and taken to the other over DRIFT_RAMP from DRIFT_WAIT after cal_done,
-# then held for DRIFT_HOLD. The ramp is far faster than any package heats, so the tracking error
+# temperature drift: the ring slows by DRIFT from -40 to 125 C, in proportion to temperature,
+# and its fit is at the corner's own temperature; the part is cold-started at one end and taken
+# to the other over DRIFT_RAMP from DRIFT_WAIT after cal_done, then held for DRIFT_HOLD. The ramp is far faster than any package heats, so the tracking error
 # is an upper bound.
 DRIFT = 0.12
+COLD, HOT = -40.0, 125.0
 DRIFT_RATIO = 16
 DRIFT_WAIT = 2e-6
 DRIFT_RAMP = 16e-6
@@ -657,10 +658,17 @@ def rail_dwell(t, vctrl, low, high, margin=10e-3):
     return longest
 
 
+def drift_speeds(temp):
+    """The ring's speed against its fit at the corner's temperature, at -40 and at 125 C."""
+    span = HOT - COLD
+    return 1.0 + DRIFT * (temp - COLD) / span, 1.0 - DRIFT * (HOT - temp) / span
+
+
 def drift_case(fit, heat):
     """Cold start and trim at one end of the temperature range, then the ring taken to the other."""
     vdd, period = fit.corner.vdd, fit.period
-    speeds = (1.0, 1.0 - DRIFT) if heat else (1.0 - DRIFT, 1.0)
+    speeds = drift_speeds(fit.corner.temp)
+    speeds = speeds if heat else speeds[::-1]
     label = "heated" if heat else "cooled"
     values = {**logic_values(DRIFT_RATIO, DRIFT_RATIO), "mwait": DRIFT_WAIT, "speed0": speeds[0],
               "speed1": speeds[1]}
@@ -715,13 +723,14 @@ def main():
         except (measure.MeasurementError, model.ModelError) as error:
             print(f"M {ratio}: {error}")
             failures.append(f"M {ratio}")
+    # a drift case that gives no figure leaves drift_error without a value, which fails that row
+    # alone, so the loop's other rows keep theirs
     worst = []
     for heat in (True, False):
         try:
             worst.append(drift_case(fit, heat)[0])
         except (measure.MeasurementError, model.ModelError) as error:
-            print(f"drift: {error}")
-            failures.append("drift")
+            print(f"drift: {error}; drift_error_pct is not printed")
     if len(worst) == 2:
         print(f"drift_error_pct = {max(worst):.4f}")
     if failures:

@@ -112,3 +112,12 @@ def test_fit_pole_is_straight_between_points_and_flat_beyond():
                           poles=poles)
         assert model.pole(0.275) == pytest.approx(16e6)
         assert model.pole(0.1) == pytest.approx(15e6) and model.pole(0.6) == pytest.approx(19e6)
+
+
+def test_drift_speeds_put_the_fit_at_the_corner_temperature():
+    cold, hot = bench.drift_speeds(-40.0)
+    assert (cold, hot) == pytest.approx((1.0, 0.88))
+    cold, hot = bench.drift_speeds(125.0)
+    assert (cold, hot) == pytest.approx((1.12, 1.0))
+    cold, hot = bench.drift_speeds(25.0)
+    assert cold > 1.0 > hot and cold - hot == pytest.approx(0.12)
