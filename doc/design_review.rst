@@ -263,9 +263,9 @@ Review of the second landing
 
 The second landing was read as a design review of its netlists, RTL, benches, logs and sign-off
 configuration. The loop locked at every corner, but the sign-off did not fit its CPU budget with the
-flow in it. The rows below are the faults found there and what was done about each. R26 (the
-oscillator bias's matching) and R33 and R34 (the doubled wire loads and the crossings) change the
-ring and its bias, and they are not repaired in this landing; each stands in the pending list.
+flow in it. The rows below are the faults found there and what was done about each. R33 and R34
+(the doubled wire loads and the crossings) change the ring, and they are not repaired yet; each
+stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -309,6 +309,20 @@ ring and its bias, and they are not repaired in this landing; each stands in the
        current's slow noise.
      - ``jitter`` at every corner (0.79, 1.00 and 0.94 ps at tt, ss and ff); ``phase_margin`` at tt
        with the pole (80.75° to 81.90°); the range rows at all six corner and supply points.
+   * - R26
+     - major
+     - Over 16 seeds of threshold mismatch the charging current at TRIM 16 spread from 7.3 to
+       17.8 µA (13.0 nominal), set by 2- to 8-fin devices in cgm_bias's servo and mirrors, and one
+       seed's hold lay below the OTA's 0.30 V input range. VBC also sets the ring's fixed starving
+       share, so the same spread moved the band edges.
+     - The servo's pair is 96 fins a side over 40 kΩ-degenerated 32-fin loads, its mirror twelve
+       51-fin devices in series, the DAC's largest bit twelve 200-fin devices in series and the
+       others four in series, each stack's middles tied on its own gate or on EN so that the
+       operating point has a path. VBC's filter capacitor is 0.22 pF, so that the DAC's stack gates
+       leave its pole where it was.
+     - ``charge_current_mismatch`` (worst seed at most 10 % from nominal) and ``trimmed_hold``
+       (every seed's hold at its trimmed code inside 0.30 to 0.55 V) on the mismatch bench. The
+       range ends under mismatch have no bench yet (``range_mismatch`` pending).
    * - R27
      - major
      - The whole bench judged ``model_agreement`` against a model whose converter gain was the chord
