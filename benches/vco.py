@@ -113,8 +113,16 @@ def settled_bias(corner):
 
 def _settle(corner):
     tail = BIAS_SETTLE - 20e-9
-    result = spice.run(corner, "vco_bias_settle",
-                       bias_deck() + CHARGE + f".tran {BIAS_STEP} {BIAS_SETTLE} {tail} {BIAS_STEP}\n", save=["all"])
+    body = bias_deck() + CHARGE + f".tran {BIAS_STEP} {BIAS_SETTLE} {tail} {BIAS_STEP}\n"
+    # the end of the bias's fast start can fall on a REF edge, where trap stalls at ff; gear goes on
+    try:
+        result = spice.run(corner, "vco_bias_settle", body, save=["all"])
+    except spice.SimulationError as error:
+        log = corner.folder / "vco_bias_settle.log"
+        if not (log.exists() and STALL.search(log.read_text())):
+            raise
+        print(f"vco_bias_settle: stalled under trap, {error.cpu_s:.0f} s CPU; repeating with gear")
+        result = spice.run(corner, "vco_bias_settle_gear", body + GEAR, save=["all"])
     for name in ("vbn", "vbc"):
         wave = result[name]
         if abs(wave[-1] - wave[0]) > BIAS_DRIFT * abs(wave[-1]):
