@@ -58,10 +58,7 @@ def common(period):
     lines = ["vip vdd 0 {vdd}",
              "vbench vbench 0 {vdd}",
              f"vrefsrc refsrc 0 pulse(0 {{vdd}} {half:.6e} 20p 20p {half - 20e-12:.6e} {period:.6e})",
-             "xrefdrv 0 vbench refsrc ref INVx2_ASAP7_75t_L",
-             # REF's driver at its level of time zero; without the hint the operating point at ss
-             # and -40 C fails at node ref for some netlists of cgm_bias, whatever stepping is tried
-             ".nodeset v(ref)={vdd} v(refsrc)=0"]
+             "xrefdrv 0 vbench refsrc ref INVx2_ASAP7_75t_L"]
     lines += driven("en", f"pwl(0 {{vdd}} {ENABLE:.6e} {{vdd}} {ENABLE + 20e-12:.6e} 0)")
     lines.append("xbias vdd 0 ref en vbn vbp vbc vpre cgm_bias")
 

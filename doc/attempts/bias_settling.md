@@ -14,3 +14,9 @@ Not met. The slowest part is VBC's two-section filter after the fast start ends.
 about 45 ns, and the servo's own vbci is still 70 mV from its final level when the bypass opens at
 about 37 ns, because vbci has to slew the bypassed filter's 0.9 pF from VDD. The sampled-servo
 redesign that the fast-start failure note describes was not rebuilt here.
+
+## Outcome
+
+The matched bias was taken out of the design again: with it, the noise bench's vco_bias fixture at tt
+and the whole transistor run at ff found no operating point in the sign-off run on 08106fa. The
+charging current's spread under mismatch stands in the pending list (`bias_mismatch_current`).

@@ -28,3 +28,9 @@ The mismatch bench on 34e7a7b gives Ic from 12.41 to 13.18 µA (12.88 µA nomina
 every hold at the code that the trim would take between 0.364 and 0.387 V. The nominal levels moved
 by less than 0.4 % from run I at every corner (settled bias runs, schematic). The constant-gm core
 that sets VBN is still built from 4- to 16-fin devices.
+
+## Outcome
+
+The matched bias was taken out of the design again: with it, the noise bench's vco_bias fixture at tt
+and the whole transistor run at ff found no operating point in the sign-off run on 08106fa. The
+charging current's spread under mismatch stands in the pending list (`bias_mismatch_current`).

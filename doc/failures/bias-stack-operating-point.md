@@ -37,3 +37,9 @@ The bias bench's −40 °C run at tt still stalls at the end of the fast start (
 10 ps. The three attempts cost 141 CPU-s against 56 before the stacks. With 5 fF on `fast` and
 `fastb` that run finished at 40 ps in 70 CPU-s, but the bias bench's −40 °C run at ss then found
 no operating point, so the capacitors were taken out again.
+
+## Outcome
+
+The matched bias was taken out of the design again: with it, the noise bench's vco_bias fixture at tt
+and the whole transistor run at ff found no operating point in the sign-off run on 08106fa. The
+charging current's spread under mismatch stands in the pending list (`bias_mismatch_current`).
