@@ -88,7 +88,7 @@ starts, with the span to simulate, and its CPU time when it ends. Other targets:
 | target | runs |
 |---|---|
 | `make settle` | the settling run at the corner, and writes `doc/settling_tt.png` |
-| `make -j3 loop48` | the 48-cycle whole transistor run at tt, ss and ff (about 80 CPU-minutes each), from `sweeps/celfvc_long.toml` |
+| `make -j3 loop48` | the 48-cycle whole transistor run at tt, ss and ff (67 CPU-minutes at tt), from `sweeps/celfvc_long.toml` |
 | `make model` | the behavioural loop with the logic at the corner |
 | `make logic` | the logic bench and the reset test |
 | `make noise` | the noise bench at the corner, and writes `doc/phase_noise_tt.png` |
