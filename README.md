@@ -29,46 +29,33 @@ analog block on transistors.
 
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.363 to 2.303 GHz | vco bench, every corner, both supplies (I); schematic | met |
-| range_high | ≥ 4.0 GHz | 5.055 to 7.216 GHz | vco bench (I); schematic | met |
-| band_overlap | ≥ 2 % | 6.29 % (ss, 0.735 V) to 19.29 % (ff, 0.665 V) | vco bench (I); schematic | met |
-| lock_tt | locked at tt | locked, +0.0110 % | loop bench, settling run at tt (I); schematic with the fitted oscillator | met |
-| lock_all | locked at every corner | locked at tt (+0.0110 %, one stall restarted), ss (+0.0820 %, one stall restarted) and ff (+0.0112 %, no stall) | loop bench (I) | met |
-| freq_error | within ±0.5 % | +0.0110 to +0.0820 % | loop bench (I) | met |
-| whole_response | 1 | 1 at tt, ss and ff, every DIV period counting 16 | whole bench, 12 REF cycles on transistors (I); schematic | met |
-| model_agreement | ≤ 20 % | 3.70 % at tt, 1.10 % at ss, 12.40 % at ff | whole bench (I); schematic against the model bench's ngspice deck started at the run's state | met |
-| power | ≤ 3 mW at tt | 0.398 mW at 4.08 GHz, logic not included (0.233 mW more for the logic, an estimate from the routed netlist in the flow bench of I, 0.631 mW in all) | whole bench at tt (I); schematic | met |
-| spur (stretch) | ≤ −35 dBc | −39.26 dBc at tt, −35.41 at ss, −34.01 at ff | loop bench (I) | printed |
-| freq_error_mismatch | within ±1 % | −0.2684 to +0.2338 % over 16 seeds | mismatch bench at tt (I); schematic | met |
-| bandwidth | 0.5 to 1 MHz | 0.6916 to 0.8479 MHz over M = 10 to 16 at every corner | model bench logs (I); model fitted at the corner | met in the logs, no value read at ss and ff |
-| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6916 to 0.7675 MHz | model bench at tt (I); model | met |
-| phase_margin | ≥ 50° | 79.98° to 86.04° over M = 10 to 16 at every corner | model bench logs (I); model | met in the logs, no value read at ss and ff |
-| relock | ≤ 4 µs | 0.2996 to 0.5560 µs from M = 12 to 13 | model bench logs (I); model | met in the logs, no value read at ss and ff |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (I); RTL | met |
-| jitter | ≤ 1.5 ps | 1.5724 ps at tt, 2.0496 ps at ss, 1.5973 ps at ff, estimate | noise bench (I); schematic | not met |
-| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (I); schematic | printed |
-| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8555 ns (slow corner), 0.0220 ns (fast corner), 0 violations | flow bench (I); routed layout with the flow's extracted parasitics | met |
-| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (I); schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (I); schematic | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (I); schematic | met |
-| amplifier_gain (project) | ≥ 521 V/V at tt | 7138.4 V/V | amplifier bench at tt (I); schematic | met |
-| window_high (project) | 0.47 to 0.53 V | 0.4753 (ss) to 0.5254 V (ff) | window comparator bench at every corner (W); schematic | met |
-| window_low (project) | 0.17 to 0.23 V | 0.1913 (ss) to 0.2094 V (ff) | window comparator bench (W); schematic | met |
-| window_latency (project) | ≤ 4 ns | 0.0460 (ff) to 0.0876 ns (ss) | window comparator bench (W); schematic | met |
+| range_low | ≤ 2.5 GHz | 1.365 to 2.307 GHz | vco bench, every corner, both supplies (J); schematic | met |
+| range_high | ≥ 4.0 GHz | 5.063 to 7.228 GHz | vco bench (J); schematic | met |
+| band_overlap | ≥ 2 % | 6.35 % (ss, 0.735 V) to 19.31 % (ff, 0.665 V) | vco bench (J); schematic | met |
+| lock_tt | locked at tt | locked, −0.0038 % | loop bench, settling run at tt (J); schematic with the fitted oscillator | met |
+| lock_all | locked at every corner | locked at tt (−0.0038 %), ss (+0.0779 %) and ff (+0.0061 %) | loop bench (J) | met |
+| freq_error | within ±0.5 % | −0.0038 to +0.0779 % | loop bench (J) | met |
+| whole_response | 1 | 1 at tt, ss and ff, every DIV period counting 16 | whole bench, 12 REF cycles on transistors (J); schematic | met |
+| model_agreement | ≤ 20 % | 6.38 % at tt, 3.78 % at ss, 18.56 % at ff | whole bench (J); schematic against the model bench's ngspice deck started at the run's state | met |
+| power | ≤ 3 mW at tt | 0.398 mW at 4.07 GHz, logic not included (0.233 mW more for the logic, an estimate from the routed netlist in the flow bench of J, 0.631 mW in all) | whole bench at tt (J); schematic | met |
+| spur (stretch) | ≤ −35 dBc | −39.35 dBc at tt, −35.67 at ss, −33.96 at ff | loop bench (J) | printed |
+| freq_error_mismatch | within ±1 % | −0.2684 to +0.2338 % over 16 seeds | mismatch bench at tt (J); schematic | met |
+| bandwidth | 0.5 to 1 MHz | 0.6284 to 0.8694 MHz over M = 10 to 16 at every corner | model bench (J); model fitted at the corner | met |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6284 to 0.7973 MHz | model bench at tt (J); model | met |
+| phase_margin | ≥ 50° | 78.70° to 83.59° | model bench (J); model with the bias lines' pole | met |
+| relock | ≤ 4 µs | 0.3150 to 0.5732 µs from M = 12 to 13 | model bench (J); model | met |
+| drift_error (project) | ≤ 0.5 % | 0.1717 to 0.2034 % outside relocks, heated and cooled | model bench (J); model | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (J); RTL | met |
+| jitter | ≤ 1.5 ps | 0.7918 ps at tt, 0.9977 ps at ss, 0.9454 ps at ff, estimate | noise bench (J); schematic | met |
+| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (J); schematic | printed, met |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8555 ns (slow corner), 0.0220 ns (fast corner), 0 violations | flow bench (J); routed layout with the flow's extracted parasitics | met |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (J); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (J); schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (J); schematic | met |
+| amplifier_gain (project) | ≥ 521 V/V at tt | 7138.4 V/V | amplifier bench at tt (J); schematic | met |
+| window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (J); schematic | met |
 
-Run I is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
-revision eb086fb, eight jobs on eight cores. Its spec check met every row above that is marked met,
-but signoff read no value for `bandwidth`, `phase_margin` and `relock` at ss and ff, because the
-model job there took every block figure from the other jobs of the run and simulated none of its
-corner's netlist itself. The figures of those rows come from the model bench's own logs of run I.
-Revision 99794e1 makes the model bench run its own band table, and has not been through a whole
-sign-off run. Run I's faults check caught all three planted faults. The bench jobs and faults of run I took 282.5 CPU-minutes and the whole run
-283.5, over the budget of 180 (see the pending row `cpu_budget`).
-
-Run W is `signoff sim` of the window comparator bench alone at each corner in turn, on revision
-bb4c6b9. The window comparator came after run I. With it in the settling deck, the loop bench at tt on
-bb4c6b9 locked at +0.0169 % (spur −39.26 dBc); at ff the whole bench's converter decks
-lost their operating point and that run was stopped (pending row `vc_window_ff_operating_point`).
+Run J is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of revision 7256f56, eight jobs on eight cores. Its spec check met all 29 items and its faults check caught all three planted faults. The bench jobs and faults took 300.2 CPU-minutes and the whole run 301.5, over the budget of 180, with the mismatch job (29.6) and the whole job at ff (25.8) over the 25 a job may take (pending row `cpu_budget`).
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,
@@ -82,7 +69,7 @@ whole transistor loop at the typical corner, and writes its transient to `doc/lo
     bash tools/setup.sh && make loop
 
 It characterises the blocks at tt and runs every block on transistors for 12 REF cycles from a
-preset Y phase, about 25 CPU-minutes on one core. It prints each stage and each ngspice run as it
+preset Y phase, about 20 CPU-minutes on one core. It prints each stage and each ngspice run as it
 starts, with the span to simulate, and its CPU time when it ends. Other targets:
 
 | target | runs |
