@@ -1,9 +1,12 @@
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from benches import vco
 from celfvc import spice
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_point_plan_steps_and_windows():
@@ -64,3 +67,11 @@ def test_point_frequency_reads_a_whole_period_or_gives_none():
     # a 1 GHz ring has no whole period between START and 0.6 ns
     slow = np.sin(2 * np.pi * 1e9 * t)
     assert vco.point_frequency({"time": t, "v(CKP)": slow, "v(CKN)": -slow}, 0.6e-9) is None
+
+
+def test_wire_load_patch_applies_to_the_ring():
+    patch = ROOT / "tests/cases/faults/ring_wire_load.patch"
+    check = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
+    assert check.returncode == 0, check.stderr
+    added = [line for line in patch.read_text().splitlines() if line.startswith("+cw")]
+    assert len(added) == 6 and all(line.endswith("{1.5f*cscale}") for line in added)
