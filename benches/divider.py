@@ -12,10 +12,10 @@ RAMP = 50e-12
 RELEASE = 0.3e-9
 STEP = 3e-12
 INCLUDES = ["spice/divider.sp"]
-# Highest ring frequency at each corner, fastest band. The vco bench reads 8.19, 6.65 and 8.89 GHz at
-# tt, ss and ff (0.735 V, VCTRL 0.5 V); VCTRL above 0.5 V is not measured, so the table holds about
-# 10 % above those tops.
-RING_TOP = {"tt": 9.0e9, "ss": 7.3e9, "ff": 9.8e9}
+# Highest ring frequency at each corner, fastest band with VCTRL at VDD. The vco bench reads 6.22 GHz
+# at tt and 6.02 GHz at ss (0.735 V, VCTRL 0.5 V); VCTRL above 0.5 V and the ff corner are not
+# measured, so the table holds a margin above the measured tops and ff is an estimate.
+RING_TOP = {"tt": 7.0e9, "ss": 6.5e9, "ff": 9.0e9}
 
 
 def codes(modulus):

@@ -31,7 +31,7 @@ GEAR = ".option method=gear\n"
 # a ceiling on a band's top and a floor under its bottom at every corner, used only for the first
 # band of a call (the loop bench fits one band); every later band takes each point's step and
 # window from the same point of the band before it, which is always faster
-FASTEST = 10.0e9
+FASTEST = 8.0e9
 SLOWEST = 3.0e9
 FASTEST_RATIO = 1.1
 SLOWEST_RATIO = 1.2

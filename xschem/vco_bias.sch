@@ -77,7 +77,7 @@ C {lab_pin.sym} 1080 180 0 1 {name=l46 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 1120 210 0 0 {name=l47 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 1120 180 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {32 fins, near weak inversion: at 0.5 V its drain dv still sits 0.11 V or more above vs} 1130 220 0 0 0.2 0.2 {}
-C {sym/res.sym} 100 360 0 0 {name=RDG value=26k}
+C {sym/res.sym} 100 360 0 0 {name=RDG value=28k}
 C {lab_pin.sym} 100 330 0 0 {name=l49 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 100 390 0 0 {name=l50 sig_type=std_logic lab=ve}
 T {sets the tuning slope with the 44 and 20.5 units} 130 400 0 0 0.2 0.2 {}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 120 510 0 0 {name=l71 sig_type=std_logic lab=VSN}
 C {lab_pin.sym} 80 540 0 1 {name=l72 sig_type=std_logic lab=VSN}
 C {lab_pin.sym} 120 570 0 0 {name=l73 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 120 540 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {sum diode: ring n sources copy it 3.1 times} 130 580 0 0 0.2 0.2 {}
+T {sum diode: ring n sources copy it 2.5 times} 130 580 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 300 540 0 0 {name=NS2 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 320 510 0 0 {name=l75 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 280 540 0 1 {name=l76 sig_type=std_logic lab=VSN}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 920 570 0 0 {name=l87 sig_type=std_logic lab=VSP}
 C {lab_pin.sym} 880 540 0 1 {name=l88 sig_type=std_logic lab=VSP}
 C {lab_pin.sym} 920 510 0 0 {name=l89 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 920 540 0 0 {name=l90 sig_type=std_logic lab=VDD}
-T {p diode: ring p sources copy it 3.3 times} 930 580 0 0 0.2 0.2 {}
+T {p diode: ring p sources copy it 2.6 times} 930 580 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1100 540 0 0 {name=NQ2 model=pmos_lvt l=20n nfin=10}
 C {lab_pin.sym} 1120 570 0 0 {name=l91 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 1080 540 0 1 {name=l92 sig_type=std_logic lab=VSP}

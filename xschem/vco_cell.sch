@@ -13,24 +13,24 @@ C {opin.sym} -200 150 0 0 {name=p6 lab=OUTN}
 C {ipin.sym} -200 180 0 0 {name=p7 lab=VSP}
 C {ipin.sym} -200 210 0 0 {name=p8 lab=VSN}
 C {ipin.sym} -200 240 0 0 {name=p9 lab=B[2:0]}
-C {sym/pfet.sym} 100 0 0 0 {name=NPS1 model=pmos_lvt l=20n nfin=33}
+C {sym/pfet.sym} 100 0 0 0 {name=NPS1 model=pmos_lvt l=20n nfin=26}
 C {lab_pin.sym} 120 30 0 0 {name=l1 sig_type=std_logic lab=pmid}
 C {lab_pin.sym} 80 0 0 1 {name=l2 sig_type=std_logic lab=VSP}
 C {lab_pin.sym} 120 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {stacked pair for a long channel (flicker); 33p/25n fins hold band 0 above 4.6 GHz at ss and 0.665 V with every wire load doubled, and the band unit grew with them to keep band 7 low at ff} 130 40 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 300 0 0 0 {name=NPS2 model=pmos_lvt l=20n nfin=33}
+T {stacked pair for a long channel (flicker)} 130 40 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 300 0 0 0 {name=NPS2 model=pmos_lvt l=20n nfin=26}
 C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=top}
 C {lab_pin.sym} 280 0 0 1 {name=l6 sig_type=std_logic lab=VSP}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=pmid}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sym/nfet.sym} 500 0 0 0 {name=NNS1 model=nmos_lvt l=20n nfin=25}
+C {sym/nfet.sym} 500 0 0 0 {name=NNS1 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=nmid}
 C {lab_pin.sym} 480 0 0 1 {name=l10 sig_type=std_logic lab=VSN}
 C {lab_pin.sym} 520 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {stacked pair, same current as the p source} 530 40 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 700 0 0 0 {name=NNS2 model=nmos_lvt l=20n nfin=25}
+C {sym/nfet.sym} 700 0 0 0 {name=NNS2 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 720 -30 0 0 {name=l13 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 680 0 0 1 {name=l14 sig_type=std_logic lab=VSN}
 C {lab_pin.sym} 720 30 0 0 {name=l15 sig_type=std_logic lab=nmid}
@@ -77,17 +77,17 @@ C {lab_pin.sym} 1120 150 0 0 {name=l45 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1080 180 0 1 {name=l46 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1120 210 0 0 {name=l47 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 1120 180 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sym/cap.sym} 100 360 0 0 {name=C0P value=0.845f}
+C {sym/cap.sym} 100 360 0 0 {name=C0P value=0.65f}
 C {lab_pin.sym} 100 330 0 0 {name=l49 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 100 390 0 0 {name=l50 sig_type=std_logic lab=x0p}
-T {0.845f unit: band 7 at ff and 0.735 V starts at 2.39 GHz, under 2.5, while bands 1 and 2 at ss and 0.735 V still overlap by 3 %} 130 400 0 0 0.2 0.2 {}
+T {0.65f unit: 2.3:1 from band 0 to band 7 at ff keeps fmin under 2.5 GHz, widest step 23 % at ss} 130 400 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 300 360 0 0 {name=NSW0P model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 320 330 0 0 {name=l51 sig_type=std_logic lab=x0p}
 C {lab_pin.sym} 280 360 0 1 {name=l52 sig_type=std_logic lab=B[0]}
 C {lab_pin.sym} 320 390 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 360 0 0 {name=l54 sig_type=std_logic lab=VSS}
 T {bottom-plate switch, fins scale with the bit} 330 400 0 0 0.2 0.2 {}
-C {sym/cap.sym} 500 360 0 0 {name=C1P value=1.69f}
+C {sym/cap.sym} 500 360 0 0 {name=C1P value=1.3f}
 C {lab_pin.sym} 500 330 0 0 {name=l55 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 500 390 0 0 {name=l56 sig_type=std_logic lab=x1p}
 C {sym/nfet.sym} 700 360 0 0 {name=NSW1P model=nmos_lvt l=20n nfin=2}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 720 330 0 0 {name=l57 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 680 360 0 1 {name=l58 sig_type=std_logic lab=B[1]}
 C {lab_pin.sym} 720 390 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 360 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sym/cap.sym} 900 360 0 0 {name=C2P value=3.38f}
+C {sym/cap.sym} 900 360 0 0 {name=C2P value=2.6f}
 C {lab_pin.sym} 900 330 0 0 {name=l61 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 900 390 0 0 {name=l62 sig_type=std_logic lab=x2p}
 C {sym/nfet.sym} 1100 360 0 0 {name=NSW2P model=nmos_lvt l=20n nfin=4}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1120 330 0 0 {name=l63 sig_type=std_logic lab=x2p}
 C {lab_pin.sym} 1080 360 0 1 {name=l64 sig_type=std_logic lab=B[2]}
 C {lab_pin.sym} 1120 390 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 360 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {sym/cap.sym} 100 540 0 0 {name=C0N value=0.845f}
+C {sym/cap.sym} 100 540 0 0 {name=C0N value=0.65f}
 C {lab_pin.sym} 100 510 0 0 {name=l67 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 100 570 0 0 {name=l68 sig_type=std_logic lab=x0n}
 C {sym/nfet.sym} 300 540 0 0 {name=NSW0N model=nmos_lvt l=20n nfin=1}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 320 510 0 0 {name=l69 sig_type=std_logic lab=x0n}
 C {lab_pin.sym} 280 540 0 1 {name=l70 sig_type=std_logic lab=B[0]}
 C {lab_pin.sym} 320 570 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 540 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sym/cap.sym} 500 540 0 0 {name=C1N value=1.69f}
+C {sym/cap.sym} 500 540 0 0 {name=C1N value=1.3f}
 C {lab_pin.sym} 500 510 0 0 {name=l73 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 500 570 0 0 {name=l74 sig_type=std_logic lab=x1n}
 C {sym/nfet.sym} 700 540 0 0 {name=NSW1N model=nmos_lvt l=20n nfin=2}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 720 510 0 0 {name=l75 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 680 540 0 1 {name=l76 sig_type=std_logic lab=B[1]}
 C {lab_pin.sym} 720 570 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 540 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {sym/cap.sym} 900 540 0 0 {name=C2N value=3.38f}
+C {sym/cap.sym} 900 540 0 0 {name=C2N value=2.6f}
 C {lab_pin.sym} 900 510 0 0 {name=l79 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 900 570 0 0 {name=l80 sig_type=std_logic lab=x2n}
 C {sym/nfet.sym} 1100 540 0 0 {name=NSW2N model=nmos_lvt l=20n nfin=4}
@@ -151,7 +151,7 @@ C {sym/cwire.sym} 900 900 0 0 {name=CW11}
 C {lab_pin.sym} 900 900 0 0 {name=l95 sig_type=std_logic lab=x1n}
 C {sym/cwire.sym} 1100 900 0 0 {name=CW12}
 C {lab_pin.sym} 1100 900 0 0 {name=l96 sig_type=std_logic lab=x2n}
-T {1 Meg across each band capacitor holds an open switch's bottom plate at the output's mean, so the swing never turns the switch on; at 2.5 GHz that is 13 times the reactance of the smallest unit} 100 1000 0 0 0.2 0.2 {}
+T {1 Meg across each band capacitor holds an open switch's bottom plate at the output's mean, so the swing never turns the switch on; at 2.5 GHz that is ten times the reactance of the smallest unit} 100 1000 0 0 0.2 0.2 {}
 C {sym/res.sym} 100 1100 0 0 {name=RB0P value=1meg}
 C {lab_pin.sym} 100 1070 0 0 {name=l200 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 100 1130 0 0 {name=l201 sig_type=std_logic lab=x0p}
