@@ -31,6 +31,7 @@ analog block on transistors.
 |---|---|---|---|---|
 | range_low | ≤ 2.5 GHz | 1.365 to 2.307 GHz | vco bench, every corner, both supplies (J); schematic | met |
 | range_high | ≥ 4.0 GHz | 5.063 to 7.228 GHz | vco bench (J); schematic | met |
+| range_high_ss (project) | ≥ 4.0 GHz at ss and 0.665 V, every wire load doubled | 4.0191 GHz | vco bench at ss with cwire 0.30 fF on 20a1ff5; schematic | met |
 | band_overlap | ≥ 2 % | 6.35 % (ss, 0.735 V) to 19.31 % (ff, 0.665 V) | vco bench (J); schematic | met |
 | lock_tt | locked at tt | locked, −0.0038 % | loop bench, settling run at tt (J); schematic with the fitted oscillator | met |
 | lock_all | locked at every corner | locked at tt (−0.0038 %), ss (+0.0779 %) and ff (+0.0061 %) | loop bench (J) | met |

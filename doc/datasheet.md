@@ -64,6 +64,7 @@ bench, and the bench runs at every corner in the sign-off.
 |---|---|---|---|---|
 | range_low | ≤ 2.5 GHz | 1.365 to 2.307 GHz | vco bench, every corner, both supplies (J); schematic | met |
 | range_high | ≥ 4.0 GHz | 5.063 to 7.228 GHz | vco bench (J); schematic | met |
+| range_high_ss (project) | ≥ 4.0 GHz at ss and 0.665 V, every wire load doubled | 4.0191 GHz | vco bench at ss with cwire 0.30 fF on 20a1ff5; schematic | met |
 | band_overlap | ≥ 2 % | 6.35 % (ss, 0.735 V) to 19.31 % (ff, 0.665 V) | vco bench (J); schematic | met |
 | lock_tt | locked at tt | locked, −0.0038 % | loop bench, settling run at tt (J); schematic with the fitted oscillator | met |
 | lock_all | locked at every corner | locked at tt (−0.0038 %), ss (+0.0779 %) and ff (+0.0061 %) | loop bench (J) | met |
@@ -146,6 +147,19 @@ The capacitors move no band edge by more than 0.2 %. At ff the VCTRL 0.20 V poin
 under trap at both supplies and ran again under gear.
 
 ![tuning curves at tt, 0.665 V](tuning_tt.png)
+
+### Wire loads doubled
+
+The layout step doubles every wire load (cwire 0.30 fF) and reports the margins at ss, where the
+ring is slowest. The vco bench at ss with cwire 0.30 fF (`signoff sim` on 20a1ff5, schematic) gives
+1.3196 to 4.0191 GHz and 11.63 % at 0.665 V (76 CPU-s), and 1.5409 to 4.4863 GHz and 7.89 % at
+0.735 V (82 CPU-s). The top at 0.665 V is 0.5 % above 4.0 GHz, against 5.063 GHz at the nominal
+wire load. Band 0 loses the most because every band switch is open in it, so each ring output
+carries, besides its own wire and that of the net between stages, the wire on the bottom plate of
+every band capacitor. The project row range_high_ss holds this top at 4.0 GHz. A ring with 15 %
+margin there has not been found, and the attempt record on the ring's top with the wire loads
+doubled gives what was tried. The loop, whole, model and mismatch benches have not been run with
+the wire loads doubled.
 
 ## Settling run
 
@@ -849,11 +863,18 @@ the row that its entry names must go from pass to fail.
 | ota_inputs_swapped | the gate labels of both input pairs exchanged in the OTA's schematic | amplifier_gain (amplifier bench at tt) |
 | ota_rz_high | the OTA's Rz entered as 15 kΩ for 2.7 kΩ | bandwidth_tt (model bench at tt) |
 | logic_step_phase | the band pick records the wrong side of the band centre, so STEP goes into the phase that moves the oscillator away from it | logic_bench |
+| ring_wire_load | the wire loads of the ring's six inner nets entered as 1.5 fF, ten times the nominal cwire | range_high_ss (vco bench at ss, 0.665 V, cwire 0.30 fF) |
 
 The input-pair slip makes the amplifier invert. With the patch applied to a copy of 4d0a738 and
 the netlists rebuilt, the amplifier bench at tt read −8330.6 V/V (−7934.0 at 0.30 V common mode)
 in 176 CPU-seconds, so amplifier_gain fails. The slip used to be planted in fll_core and judged
 on lock_tt, where the settling run took 23.4 CPU-minutes to run away (run G).
+
+The wire-load slip slows band 0 most, because no band capacitor is switched in there. With the
+patch applied to a copy of 9b3d08e and the netlists rebuilt, the vco bench at ss and 0.665 V with
+the wire loads doubled read a top of 3.1959 GHz (82 CPU-s), so range_high_ss fails. The row runs at
+the doubled load, which is the layout step's own check. At the nominal load the slip is not caught
+by a 4.0 GHz limit on every ring: on the stronger ring of the attempt record it left 4.3838 GHz.
 
 The Rz slip turns the amplifier's net lag at 1 MHz (an equivalent zero at −36 MHz at tt) into a
 lead from a zero of Rz and Cc at about 0.7 MHz, below the loop's crossover. The amplifier then adds
