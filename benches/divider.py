@@ -1,5 +1,6 @@
 import numpy as np
 
+from benches import vco
 from celfvc import counting, measure, spice
 
 MODULI = range(10, 17)
@@ -12,10 +13,6 @@ RAMP = 50e-12
 RELEASE = 0.3e-9
 STEP = 3e-12
 INCLUDES = ["spice/divider.sp"]
-# Highest ring frequency at each corner, fastest band with VCTRL at VDD. The vco bench reads 6.22 GHz
-# at tt and 6.02 GHz at ss (0.735 V, VCTRL 0.5 V); VCTRL above 0.5 V and the ff corner are not
-# measured, so the table holds a margin above the measured tops and ff is an estimate.
-RING_TOP = {"tt": 7.0e9, "ss": 6.5e9, "ff": 9.0e9}
 
 
 def codes(modulus):
@@ -112,11 +109,17 @@ def delay(corner):
     return delay_and_power(corner)[0]
 
 
+def ring_top(corner):
+    """The ring's highest frequency: band 0 with VCTRL at VDD, from the vco bench's settled bias."""
+    rows, _ = vco.tuning_table(corner, [0], [round(corner.vdd, 4)])
+    return rows[0][2]
+
+
 def main():
     corner = spice.Corner.from_env()
-    top = RING_TOP[corner.process]
+    top = ring_top(corner)
     test = MARGIN * top
-    print(f"ring top from the fixed table at process {corner.process}: {top / 1e9:.2f} GHz")
+    print(f"ring top: {top / 1e9:.4f} GHz in band 0 with VCTRL at VDD ({corner.vdd} V), vco bench deck")
     wrong = miscounts(corner, test)
     div_delay, divider_power, buffer_power = delay_and_power(corner)
     print(f"miscounts = {wrong}")

@@ -80,24 +80,62 @@ def codes(band):
     return values
 
 
+def points_above(points, vdd):
+    """Control points past the top of the tuning range at its own spacing, up to VDD."""
+    spacing = points[-1] - points[-2]
+    above = []
+    level = points[-1] + spacing
+    while level <= vdd + 1e-9:
+        above.append(round(level, 3))
+        level += spacing
+    if not above or vdd - above[-1] > spacing / 3:
+        above.append(round(vdd, 4))
+    return above
+
+
+def nearest_rows(rows, vctrl, count):
+    """The count rows nearest vctrl, in the order of their control voltage."""
+    chosen = sorted(rows, key=lambda row: abs(row[1] - vctrl))[:count]
+    return sorted(chosen, key=lambda row: row[1])
+
+
 def fit_oscillator(corner, state):
-    """Band that holds M*f_ref, its tuning polynomial and the band's tuning rows, from the transistor ring."""
+    """Band that holds M*f_ref, its tuning polynomial and the band's tuning rows, from the transistor ring.
+
+    Where even band 0 stays below M*f_ref over the tuning range, its points above the range up to
+    VDD are measured too, and the polynomial is fitted to the points nearest the lock.
+    """
     target = MDIV * corner.fref
     points = vco.VCTRL_POINTS
     band, tried = START_BAND, set()
     while True:
         rows = vco.tuning_table(corner, [band], points, initial=vco_initial(state))[0]
         tried.add(band)
-        volts = np.array([v for _, v, _ in rows])
         freqs = np.array([f for _, _, f in rows])
         step = -1 if target > freqs.max() else 1 if target < freqs.min() else 0
         if step == 0:
+            break
+        if step == -1 and band == 0:
+            above = points_above(points, corner.vdd)
+            rows = rows + vco.tuning_table(corner, [band], above, initial=vco_initial(state))[0]
+            print(f"oscillator: band 0 reaches {freqs.max() / 1e9:.4f} GHz at VCTRL {points[-1]} V, the top of "
+                  f"the tuning range; measured above it: "
+                  + ", ".join(f"{f / 1e9:.4f} GHz at {v} V" for _, v, f in rows[len(points):]))
             break
         if band + step in tried or not 0 <= band + step <= 7:
             raise measure.MeasurementError(f"no band holds {target / 1e9:.3f} GHz at {corner.name}")
         band += step
 
+    volts = np.array([v for _, v, _ in rows])
+    freqs = np.array([f for _, _, f in rows])
+    if not freqs.min() <= target <= freqs.max() or np.any(np.diff(freqs) <= 0):
+        raise measure.MeasurementError(
+            f"band {band} runs from {freqs.min() / 1e9:.4f} to {freqs.max() / 1e9:.4f} GHz over VCTRL "
+            f"{volts.min()} to {volts.max()} V, which does not rise through {target / 1e9:.3f} GHz")
     v0 = float(np.interp(target, freqs, volts))
+    near = nearest_rows(rows, v0, len(points))
+    volts = np.array([v for _, v, _ in near])
+    freqs = np.array([f for _, _, f in near])
     a2, a1, a0 = np.polyfit(volts - v0, freqs, 2)
     return band, {"f0": a0, "v0": v0, "kv1": a1 / a0, "kv2": a2 / a0}, rows
 

@@ -24,6 +24,11 @@ REF_RISE = 1.5e-9
 # OUT drives the gate of vco_bias's 32-fin control device in the core, about 1 fF
 VCTRL_LOAD = 1e-15
 HOLD_GUARD = 0.3e-9
+# a conversion run ends TAIL periods after its last window, or later where the redistributions of
+# the runs before it ended later; a run whose last redistribution is cut runs again with its own
+# measured lag plus LAG_MARGIN, because doubled wire loads lengthen the sequence
+TAIL = 0.15
+LAG_MARGIN = 0.1e-9
 # near the nominal balance at tt; the nominal X runs start NOMINAL_STEP either side of it
 HOLD_PRESET = 0.393
 NOMINAL_STEP = 0.003
@@ -196,18 +201,20 @@ def servo(corner, tag, state, hold, vctrl):
     return {"offset_v": offset, "out_v": out, "nodes": amplifier, "hold_v": hold, "cpu_s": run.cpu_s}
 
 
-def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None, limit=CONVERTER_LIMIT):
+def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None, limit=CONVERTER_LIMIT, tail=0.0):
     """Holds before and after each redistribution of one phase, from the start of that phase.
 
     An X phase starts from reset (EN low for ENABLE), a Y phase from the sequencer's preset Y
     start. Every run starts from the same bias, hold and amplifier state, and its first input
     edges fall within a period of each other, so a slow drift of the bias is nearly common to
-    X and Y. guess holds node voltages of a run of the same kind for the operating point, and
-    limit the index in STEP_LIMITS to start at.
+    X and Y. guess holds node voltages of a run of the same kind for the operating point, limit
+    is the index in STEP_LIMITS to start at, and tail the least time that the run goes on after its
+    last window before the hold guard.
     """
     period = 1.0 / corner.fref
     first = REF_RISE if phy == "x" else REF_RISE + phase * period
-    stop = first + (steps + 0.15) * period + HOLD_GUARD
+    tail = max(TAIL * period, tail)
+    stop = first + steps * period + tail + HOLD_GUARD
     hold = amplifier["hold_v"]
     values = {"ref_rise": REF_RISE, "div_rise": REF_RISE + phase * period, "div_period": period,
               "div_width": DIV_WIDTH - 20e-12, "enable": ENABLE, "reset": int(phy == "x"),
@@ -232,26 +239,34 @@ def conversion(corner, tag, state, amplifier, phase, phy, steps, guess=None, lim
         raise measure.MeasurementError(f"converter_{tag}: PHY does not hold the {phy.upper()} phase "
                                        "(for Y, the converter bench's Y-start preset may not fit fvc_seq)")
     values = mismatch.hold_steps(t, run[pulse], run[node], level, HOLD_GUARD)
+    lag = mismatch.pulse_lag(t, run[pulse], level, first + period * np.arange(1, steps + 1))
     if len(values) != steps + 1:
-        raise measure.MeasurementError(f"converter_{tag}: {len(values) - 1} redistributions, "
-                                       f"{steps} expected")
+        if lag + LAG_MARGIN <= tail:
+            raise measure.MeasurementError(f"converter_{tag}: {len(values) - 1} redistributions, "
+                                           f"{steps} expected")
+        print(f"converter_{tag}: a redistribution ends {lag * 1e9:.3f} ns after its window, past the "
+              f"run's end; repeating with {(lag + LAG_MARGIN) * 1e9:.3f} ns after the last window")
+        again = conversion(corner, tag, state, amplifier, phase, phy, steps, guess, run.limit_index,
+                           lag + LAG_MARGIN)
+        again["cpu_s"] += run.cpu_s
+        return again
     lows = holds.pulses(t, corner.vdd - run["v(int)"], level)
     if lows.size == 0:
         raise measure.MeasurementError(f"converter_{tag}: INT never falls and rises again")
     starts = holds.pulses(t, run[pulse], level)[:, 0]
     ramp = [holds.value_at(t, run["v(xfvc.ramp)"], start - 20e-12) for start in starts[:steps]]
     return {"values": values, "ramp": ramp, "tau_s": float(np.mean(np.diff(lows, axis=1))),
-            "limit": run.limit_index,
+            "limit": run.limit_index, "tail_s": tail,
             "solution": mismatch.initial_solution(run.log), "cpu_s": run.cpu_s}
 
 
-def phase_pair(corner, tag, state, amplifier, phase, guess):
+def phase_pair(corner, tag, state, amplifier, phase, guess, tail):
     """X and Y runs of one state at one step limit.
 
     A run that stalled went on at a smaller step limit, and the hold it reads moves with the
     limit by up to about 0.15 mV, so the other phase is repeated at the same limit.
     """
-    runs = {phy: conversion(corner, f"{tag}_{phy}", state, amplifier, phase, phy, STEPS, guess[phy])
+    runs = {phy: conversion(corner, f"{tag}_{phy}", state, amplifier, phase, phy, STEPS, guess[phy], tail=tail)
             for phy in ("x", "y")}
     finest = max(run["limit"] for run in runs.values())
     for phy, run in runs.items():
@@ -260,7 +275,7 @@ def phase_pair(corner, tag, state, amplifier, phase, guess):
                   f"other phase ran")
             cpu = run["cpu_s"]
             runs[phy] = conversion(corner, f"{tag}_{phy}", state, amplifier, phase, phy, STEPS,
-                                   guess[phy], finest)
+                                   guess[phy], finest, run["tail_s"])
             runs[phy]["cpu_s"] += cpu
     return runs
 
@@ -290,11 +305,11 @@ def nominal(corner, phase):
     state, current = settle_bias(corner, "nominal", start, HOLD_PRESET)
     cpu = cold["cpu_s"] + current["cpu_s"]
 
-    sides, guess = [], None
+    sides, guess, tail = [], None, 0.0
     for name, preset in (("low", HOLD_PRESET - NOMINAL_STEP), ("high", HOLD_PRESET + NOMINAL_STEP)):
         amplifier = servo(corner, f"nominal_{name}", state, preset, ota.OUT_HELD)
-        run = conversion(corner, f"nominal_x_{name}", state, amplifier, phase, "x", STEPS, guess)
-        guess = run["solution"]
+        run = conversion(corner, f"nominal_x_{name}", state, amplifier, phase, "x", STEPS, guess, tail=tail)
+        guess, tail = run["solution"], run["tail_s"]
         sides.append(run)
         cpu += amplifier["cpu_s"] + run["cpu_s"]
     hold, share = mismatch.balance_and_share(*(run["values"][1:3] for run in sides))
@@ -305,7 +320,7 @@ def nominal(corner, phase):
     # the first redistribution aims about 4 mV low, so every run starts from the upper side and
     # begins its second redistribution near the balance
     x = sides[1]
-    y = conversion(corner, "nominal_y", state, amplifier, phase, "y", STEPS, guess)
+    y = conversion(corner, "nominal_y", state, amplifier, phase, "y", STEPS, guess, tail=tail)
     vx, vy = balance(x, share), balance(y, share)
     offset = servo(corner, "nominal_balance", state, vx["value"], ota.OUT_HELD)
     cpu += y["cpu_s"] + offset["cpu_s"]
@@ -316,7 +331,7 @@ def nominal(corner, phase):
             "tau_s": tau, "gain_v": gain, "vx": vx, "vy": vy, "runs": (x, y),
             "error_pct": mismatch.frequency_error_pct(vy["value"] - vx["value"],
                                                       offset["offset_v"], gain),
-            "guess": {"x": x["solution"], "y": y["solution"]}, "cpu_s": cpu}
+            "guess": {"x": x["solution"], "y": y["solution"]}, "tail_s": max(tail, y["tail_s"]), "cpu_s": cpu}
 
 
 def sample(corner, seed, base):
@@ -328,7 +343,7 @@ def sample(corner, seed, base):
     # the hold follows the charging current, so each sample starts as far from its own balance
     hold = base["start_v"] * current["ich_a"] / base["ich_a"]
     amplifier = servo(sample_corner, tag, state, hold, ota.OUT_HELD)
-    runs = phase_pair(sample_corner, tag, state, amplifier, PHASE, base["guess"])
+    runs = phase_pair(sample_corner, tag, state, amplifier, PHASE, base["guess"], base["tail_s"])
     vx, vy = (balance(runs[phy], base["share"]) for phy in ("x", "y"))
     # the amplifier's offset where the holds settle, which the preset only approaches
     offset = servo(sample_corner, f"{tag}_balance", state, vx["value"], ota.OUT_HELD)["offset_v"]
@@ -408,7 +423,7 @@ def main_phase_sweep(corner):
     amplifier, state = base["amplifier"], base["state"]
     runs = {}
     for index, phase in enumerate(phases):
-        pair = phase_pair(corner, f"phase{index}", state, amplifier, phase, base["guess"])
+        pair = phase_pair(corner, f"phase{index}", state, amplifier, phase, base["guess"], base["tail_s"])
         runs.update({(phase, phy): run for phy, run in pair.items()})
     errors = []
     for phase in phases:

@@ -85,6 +85,7 @@ class Fit:
     converter: dict
     delay: float
     poles: tuple = ()
+    points: tuple = tuple(POINTS)
 
     @property
     def period(self):
@@ -113,7 +114,7 @@ class Fit:
 
     def curve(self, band):
         points = sorted((v, f) for b, v, f in self.table if b == band)
-        if len(points) != len(POINTS):
+        if len(points) != len(self.points):
             raise measure.MeasurementError(f"band {band} has {len(points)} tuning points")
         return np.array([v for v, _ in points]), np.array([f for _, f in points])
 
@@ -127,7 +128,7 @@ class Fit:
         real = [root.real for root in roots if abs(root.imag) < 1e-9 and 0 < root.real < self.corner.vdd]
         if not real:
             raise measure.MeasurementError(f"band {band} does not reach {target / 1e9:.3f} GHz")
-        return min(real, key=lambda root: abs(root - POINTS[1]))
+        return min(real, key=lambda root: abs(root - self.points[1]))
 
     def kvf(self, band, vctrl):
         poly = self.quadratic(band)
@@ -186,12 +187,36 @@ def band_table(corner, state):
     return vco.tuning_table(corner, BANDS, POINTS, initial=loop.vco_initial(state))[0]
 
 
+def held_points(volts, vctrl):
+    """Three of the measured control points, spaced as POINTS, that span vctrl with the middle one nearest it."""
+    spacing = POINTS[1] - POINTS[0]
+    volts = sorted(volts)
+
+    def measured(level):
+        near = [volt for volt in volts if abs(volt - level) < 1e-6]
+        return near[0] if near else None
+
+    spans = []
+    for low in volts:
+        middle, high = measured(low + spacing), measured(low + 2 * spacing)
+        if middle is not None and high is not None and low <= vctrl <= high:
+            spans.append((low, middle, high))
+    if not spans:
+        raise measure.MeasurementError(f"no three measured points {spacing:.3f} V apart span VCTRL {vctrl:.4f} V")
+    return min(spans, key=lambda span: abs(span[1] - vctrl))
+
+
 def held_band_table(corner, state):
-    """The tuning points at POINTS of the one band that the loop benches hold, from their own ring fit."""
-    band, _, rows = loop.ring_rows(corner, state)
-    table = [row for row in rows if any(abs(row[1] - point) < 1e-9 for point in POINTS)]
+    """Three tuning points of the one band that the loop benches hold, from their own ring fit.
+
+    They are the points of POINTS where the lock lies inside the tuning range, and otherwise the
+    measured points at the same spacing nearest the lock, so that the model never extrapolates there.
+    """
+    band, oscillator, rows = loop.ring_rows(corner, state)
+    points = held_points([row[1] for row in rows], oscillator["v0"])
+    table = [row for row in rows if row[1] in points]
     if len(table) != len(POINTS):
-        raise measure.MeasurementError(f"the ring fit of band {band} holds {len(table)} of the points {POINTS}")
+        raise measure.MeasurementError(f"the ring fit of band {band} holds {len(table)} rows at the points {points}")
     return table
 
 
@@ -299,7 +324,9 @@ def characterise(corner, held=False):
     print(f"divider: delay {delay * 1e12:.1f} ps")
 
     poles = block("bias lines (AC from VCTRL to VSN and VSP of vco_ring at POINTS)", line_poles, corner, state)
-    return Fit(corner=corner, state=state, table=table, amplifier=amp, converter=conv, delay=delay, poles=poles)
+    points = tuple(sorted({row[1] for row in table})) if held else tuple(POINTS)
+    return Fit(corner=corner, state=state, table=table, amplifier=amp, converter=conv, delay=delay, poles=poles,
+               points=points)
 
 
 # behavioural loop
@@ -337,7 +364,7 @@ def compile_logic(fit, top, sources, start_trim, extra=None):
 def loop_params(fit):
     amp = fit.amplifier
     tau = fit.converter["tau_s"]
-    values = {"vlow": POINTS[0], "vhigh": POINTS[-1], "vwlow": POINTS[0], "vwhigh": POINTS[-1],
+    values = {"vlow": fit.points[0], "vhigh": fit.points[-1], "vwlow": POINTS[0], "vwhigh": POINTS[-1],
               "divdelay": fit.delay, "tau1": tau / 2, "tau": tau, "holdfull": HOLD_FULL_SCALE,
               "gpre": PRESET_SIEMENS, "vpre": fit.state["VPRE"],
               "gm": amp["gm_over_cc"], "offset": amp["offset_v"], "dcgain": amp["gain"],

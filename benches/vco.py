@@ -218,6 +218,16 @@ def point_frequency(data, stop):
         return None
 
 
+def finer_points(plan, done):
+    """Points whose measured frequency is too fast for their step, each with the step it asks for."""
+    finer = []
+    for index, (vctrl, limit, stop) in plan:
+        freq = point_frequency(done[index], stop)
+        if freq is not None and freq * limit > 1.0 / (0.9 * STEPS_PER_CYCLE):
+            finer.append((index, (vctrl, 1.0 / (STEPS_PER_CYCLE * freq), stop)))
+    return finer
+
+
 def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None):
     """Run every band once and return the rows (band, vctrl, freq_hz) with the ring power.
 
@@ -259,6 +269,17 @@ def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None):
             plan = [(index, dict(longer).get(index, point)) for index, point in plan]
             print(f"band {band}: VCTRL {', '.join(f'{point[0]:.3f}' for _, point in short)} V ran again "
                   f"over a window {WINDOW_RETRY:g} times as long")
+        # a point faster than its estimate runs again with the step of its measured frequency
+        finer = finer_points(plan, done)
+        if finer:
+            again, extra = run_points(corner, f"{name}s", band, finer, initial)
+            cpu += extra
+            if len(again) != len(finer):
+                raise spice.SimulationError(f"{name}: a point with a finer step did not run to its end")
+            done.update(again)
+            plan = [(index, dict(finer).get(index, point)) for index, point in plan]
+            print(f"band {band}: VCTRL {', '.join(f'{point[0]:.3f}' for _, point in finer)} V ran again "
+                  f"with the step of its measured frequency")
         measured = []
         for index, (vctrl, limit, stop) in plan:
             data = done[index]

@@ -267,6 +267,26 @@ def hold_steps(t, pulse, hold, level, guard=0.3e-9):
             + [holds.value_at(t, hold, end + guard) for end in ends])
 
 
+def pulse_lag(t, pulse, level, edges):
+    """Longest time from an edge to the end of the first complete pulse that starts after it.
+
+    A pulse belongs to an edge when it starts before the next edge; an edge with no complete
+    pulse of its own is left out.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MismatchError("the edges must be one or more increasing times")
+    pairs = holds.pulses(t, pulse, level)
+    lags = []
+    for edge, following in zip(edges, np.append(edges[1:], np.inf)):
+        own = pairs[(pairs[:, 0] >= edge) & (pairs[:, 0] < following)]
+        if own.size:
+            lags.append(own[0, 1] - edge)
+    if not lags:
+        raise MismatchError("no complete pulse follows any of the edges")
+    return float(max(lags))
+
+
 def spread(values):
     values = np.asarray(values, dtype=float)
     if values.size < 2 or not np.all(np.isfinite(values)):

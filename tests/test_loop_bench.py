@@ -315,3 +315,65 @@ def test_div_source_steps_each_window_from_the_reference_fall():
     assert times[:-1][np.diff(levels) > 0] == pytest.approx(rises, abs=1e-15)
     assert np.diff(times)[np.diff(levels) > 0] == pytest.approx(30e-12, abs=1e-15)
     assert levels[0] == 0.0 and levels.max() == pytest.approx(0.7)
+
+
+def test_points_above_the_range_keep_its_spacing_up_to_the_supply():
+    points = [0.20, 0.275, 0.35, 0.425, 0.50]
+    assert loop.points_above(points, 0.665) == pytest.approx([0.575, 0.65])
+    assert loop.points_above(points, 0.70) == pytest.approx([0.575, 0.65, 0.70])
+    assert loop.points_above(points, 0.52) == pytest.approx([0.52])
+
+
+def test_nearest_rows_come_in_order_of_control_voltage():
+    rows = [(0, 0.20, 1.0), (0, 0.35, 2.0), (0, 0.50, 3.0), (0, 0.575, 3.5), (0, 0.65, 4.0)]
+    assert loop.nearest_rows(rows, 0.60, 3) == [rows[2], rows[3], rows[4]]
+    assert loop.nearest_rows(rows[::-1], 0.30, 2) == [rows[0], rows[1]]
+
+
+def ring_table(curves, calls):
+    """A stand-in for the vco bench's tuning table: each band's frequency is a line in VCTRL."""
+    def table(corner, bands, points, initial=None):
+        calls.append((bands[0], list(points)))
+        offset, slope = curves[bands[0]]
+        return [(bands[0], v, offset + slope * v) for v in points], []
+    return table
+
+
+class FitCorner:
+    fref = 250e6
+    vdd = 0.665
+    name = "ss_0v665_125c"
+
+
+def test_fit_measures_band_zero_above_the_range_when_it_falls_short(monkeypatch):
+    calls = []
+    # band 0 reaches 3.9 GHz at 0.5 V and 4.0 GHz at 0.54 V
+    curves = {2: (1.0e9, 2.0e9), 1: (1.5e9, 2.5e9), 0: (2.65e9, 2.5e9)}
+    monkeypatch.setattr(loop.vco, "tuning_table", ring_table(curves, calls))
+    monkeypatch.setattr(loop, "vco_initial", lambda state: "")
+    band, oscillator, rows = loop.fit_oscillator(FitCorner(), {})
+    assert band == 0
+    assert calls[-1] == (0, [0.575, 0.65])
+    assert oscillator["v0"] == pytest.approx(0.54, abs=1e-6)
+    assert oscillator["f0"] == pytest.approx(4.0e9, rel=1e-6)
+    assert oscillator["kv1"] == pytest.approx(2.5e9 / 4.0e9, rel=1e-6)
+    assert len(rows) == len(loop.vco.VCTRL_POINTS) + 2
+
+
+def test_fit_inside_the_range_measures_no_point_above_it(monkeypatch):
+    calls = []
+    curves = {2: (1.0e9, 2.0e9), 1: (2.0e9, 4.0e9)}
+    monkeypatch.setattr(loop.vco, "tuning_table", ring_table(curves, calls))
+    monkeypatch.setattr(loop, "vco_initial", lambda state: "")
+    band, oscillator, rows = loop.fit_oscillator(FitCorner(), {})
+    assert band == 1 and [call[0] for call in calls] == [2, 1]
+    assert oscillator["v0"] == pytest.approx(0.5, abs=1e-6)
+    assert len(rows) == len(loop.vco.VCTRL_POINTS)
+
+
+def test_fit_fails_where_band_zero_stays_short_up_to_the_supply(monkeypatch):
+    curves = {2: (1.0e9, 2.0e9), 1: (1.5e9, 2.5e9), 0: (2.0e9, 2.5e9)}
+    monkeypatch.setattr(loop.vco, "tuning_table", ring_table(curves, []))
+    monkeypatch.setattr(loop, "vco_initial", lambda state: "")
+    with pytest.raises(loop.measure.MeasurementError, match="does not rise through 4.000 GHz"):
+        loop.fit_oscillator(FitCorner(), {})

@@ -170,6 +170,43 @@ def test_holds_without_a_pulse_fail():
         mismatch.hold_steps(t, np.zeros_like(t), np.zeros_like(t), 0.35)
 
 
+# square() ramps its edges over 10 ps, so a fall crosses mid-level 5 ps after its time
+MIDPOINT = 5e-12
+
+
+def test_pulse_lag_is_the_latest_pulse_end_after_its_edge():
+    t = np.arange(0, 20e-9, 1e-12)
+    edges = [4e-9, 8e-9, 12e-9]
+    pulse = square(t, [(4.2e-9, 4.7e-9), (8.2e-9, 8.9e-9), (12.2e-9, 12.6e-9)])
+    assert mismatch.pulse_lag(t, pulse, 0.35, edges) == pytest.approx(0.9e-9 + MIDPOINT, abs=1e-12)
+    # the longest lag wins whichever edge it follows
+    pulse = square(t, [(4.2e-9, 4.9e-9), (8.2e-9, 8.7e-9), (12.2e-9, 12.6e-9)])
+    assert mismatch.pulse_lag(t, pulse, 0.35, edges) == pytest.approx(0.9e-9 + MIDPOINT, abs=1e-12)
+    pulse = square(t, [(4.2e-9, 4.5e-9), (8.2e-9, 8.5e-9), (12.2e-9, 12.9e-9)])
+    assert mismatch.pulse_lag(t, pulse, 0.35, edges) == pytest.approx(0.9e-9 + MIDPOINT, abs=1e-12)
+
+
+def test_pulse_lag_leaves_out_a_cut_pulse():
+    t = np.arange(0, 8.5e-9, 1e-12)
+    pulse = square(t, [(4.2e-9, 4.6e-9), (8.2e-9, 9.0e-9)])
+    assert mismatch.pulse_lag(t, pulse, 0.35, [4e-9, 8e-9]) == pytest.approx(0.6e-9 + MIDPOINT, abs=1e-12)
+
+
+def test_pulse_lag_takes_a_pulse_after_its_own_edge_only():
+    t = np.arange(0, 20e-9, 1e-12)
+    # a pulse before the first edge belongs to none, and the second edge has no pulse of its own
+    pulse = square(t, [(3.0e-9, 3.5e-9), (4.2e-9, 4.4e-9)])
+    assert mismatch.pulse_lag(t, pulse, 0.35, [4e-9, 8e-9]) == pytest.approx(0.4e-9 + MIDPOINT, abs=1e-12)
+
+
+@pytest.mark.parametrize("edges", [[], [8e-9, 4e-9], [4e-9, float("nan")], [16e-9]])
+def test_pulse_lag_without_edges_or_a_following_pulse_fails(edges):
+    t = np.arange(0, 20e-9, 1e-12)
+    pulse = square(t, [(4.2e-9, 4.7e-9), (8.2e-9, 8.9e-9)])
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.pulse_lag(t, pulse, 0.35, edges)
+
+
 SOLUTION = """Initial Transient Solution
 --------------------------
 

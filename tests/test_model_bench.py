@@ -13,6 +13,7 @@ def test_edge_phase_places_the_first_rising_edge():
 
 class Corner:
     fref = 250e6
+    vdd = 0.665
     params = {"cscale": 1.0}
 
 
@@ -33,7 +34,7 @@ def test_the_ramp_holds_the_converter_hold_and_slope():
 
 def test_held_band_table_takes_the_model_points_from_the_ring_fit(monkeypatch):
     rows = [(3, vctrl, 3.5e9 + 2e9 * vctrl) for vctrl in (0.20, 0.275, 0.35, 0.425, 0.50)]
-    monkeypatch.setattr(bench.loop, "ring_rows", lambda corner, state: (3, {}, rows))
+    monkeypatch.setattr(bench.loop, "ring_rows", lambda corner, state: (3, {"v0": 0.35}, rows))
     table = bench.held_band_table(Corner(), {})
     assert [row[1] for row in table] == [0.20, 0.35, 0.50]
     assert {row[0] for row in table} == {3}
@@ -41,9 +42,41 @@ def test_held_band_table_takes_the_model_points_from_the_ring_fit(monkeypatch):
 
 def test_held_band_table_fails_without_every_point(monkeypatch):
     rows = [(3, vctrl, 3.5e9) for vctrl in (0.20, 0.275, 0.425, 0.50)]
-    monkeypatch.setattr(bench.loop, "ring_rows", lambda corner, state: (3, {}, rows))
+    monkeypatch.setattr(bench.loop, "ring_rows", lambda corner, state: (3, {"v0": 0.35}, rows))
     with pytest.raises(bench.measure.MeasurementError):
         bench.held_band_table(Corner(), {})
+
+
+def test_held_band_table_moves_its_points_to_a_lock_above_the_range(monkeypatch):
+    volts = (0.20, 0.275, 0.35, 0.425, 0.50, 0.575, 0.65)
+    rows = [(0, vctrl, 2.9e9 + 2e9 * vctrl) for vctrl in volts]
+    monkeypatch.setattr(bench.loop, "ring_rows", lambda corner, state: (0, {"v0": 0.54}, rows))
+    assert [row[1] for row in bench.held_band_table(Corner(), {})] == [0.35, 0.50, 0.65]
+    monkeypatch.setattr(bench.loop, "ring_rows", lambda corner, state: (0, {"v0": 0.30}, rows))
+    assert [row[1] for row in bench.held_band_table(Corner(), {})] == [0.20, 0.35, 0.50]
+
+
+def test_held_points_span_the_lock_with_the_middle_nearest_it():
+    volts = [0.575, 0.20, 0.425, 0.35, 0.275, 0.50]
+    assert bench.held_points(volts, 0.47) == (0.275, 0.425, 0.575)
+    assert bench.held_points(volts, 0.36) == (0.20, 0.35, 0.50)
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.held_points(volts, 0.60)
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.held_points([0.20, 0.35], 0.30)
+
+
+def test_a_held_table_above_the_range_sets_the_deck_points_but_not_the_window():
+    table = [(0, 0.35, 3.4e9), (0, 0.50, 3.9e9), (0, 0.65, 4.25e9)]
+    model = bench.Fit(corner=Corner(), state={"VPRE": 0.35}, table=table,
+                      amplifier={"gm_over_cc": 1e7, "offset_v": 0.0, "gain": 5e3, "out_low_v": 0.1,
+                                 "out_high_v": 0.6, "zero_hz": 14e6},
+                      converter={"hold_v": 0.39, "slope": 0.105e9, "tau_s": 0.58e-9}, delay=50e-12,
+                      poles=((0.20, 30e6), (0.35, 25e6), (0.50, 20e6)), points=(0.35, 0.50, 0.65))
+    values = bench.loop_params(model)
+    assert (values["vlow"], values["vhigh"]) == (0.35, 0.65)
+    assert (values["vwlow"], values["vwhigh"]) == (0.20, 0.50)
+    assert model.lock_vctrl(0, 4.0e9) == pytest.approx(0.5369, abs=1e-4)
 
 
 def test_a_held_table_fills_every_band_of_the_deck_with_its_own_curve():

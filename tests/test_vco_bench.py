@@ -64,3 +64,28 @@ def test_point_frequency_reads_a_whole_period_or_gives_none():
     # a 1 GHz ring has no whole period between START and 0.6 ns
     slow = np.sin(2 * np.pi * 1e9 * t)
     assert vco.point_frequency({"time": t, "v(CKP)": slow, "v(CKN)": -slow}, 0.6e-9) is None
+
+
+def ring_data(freq, stop=2e-9):
+    import numpy as np
+    t = np.linspace(0, stop, 8001)
+    wave = np.sin(2 * np.pi * freq * t)
+    return {"time": t, "v(CKP)": wave, "v(CKN)": -wave}
+
+
+def test_a_point_faster_than_its_step_gets_the_step_of_its_frequency():
+    stop = vco.START + 1.5 / 3e9
+    plan = [(0, (0.5, 1 / (50 * 8e9), stop)), (1, (0.65, 1 / (50 * 8e9), stop))]
+    done = {0: ring_data(7e9), 1: ring_data(9.5e9)}
+    finer = vco.finer_points(plan, done)
+    assert [index for index, _ in finer] == [1]
+    assert finer[0][1] == pytest.approx((0.65, 1 / (50 * 9.5e9), stop), rel=2e-3)
+    # in the other order the other point is the fast one
+    assert [index for index, _ in vco.finer_points(plan, {0: ring_data(9.5e9), 1: ring_data(7e9)})] == [0]
+
+
+def test_a_point_without_a_frequency_gets_no_finer_step():
+    plan = [(0, (0.5, 1 / (50 * 8e9), 0.4e-9))]
+    assert vco.finer_points(plan, {0: ring_data(1e9)}) == []
+    with pytest.raises(KeyError):
+        vco.finer_points(plan, {})
