@@ -301,8 +301,9 @@ def characterise(corner, held=False):
           f"Ic {state['ic_a'] * 1e6:.3f} uA at TRIM {FITTED_TRIM}")
 
     if held:
-        table = block("oscillator (the held band at VCTRL 0.20, 0.35 and 0.50 V, from the loop bench's ring fit)",
+        table = block("oscillator (the held band at three points of the loop bench's ring fit)",
                       held_band_table, corner, state)
+        print("held band points: " + ", ".join(f"{row[1]:.3f}" for row in table) + " V")
     else:
         table = block("oscillator (8 bands at VCTRL 0.20, 0.35 and 0.50 V, vco bench runs)", band_table, corner, state)
     for band in sorted({row[0] for row in table}):

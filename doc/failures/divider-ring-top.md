@@ -20,3 +20,11 @@ had to settle again.
 The bench tests at 1.1 times a fixed table of ring tops (7.0 GHz at ff, 5.5 at tt,
 4.8 at ss) until the ring's top can be found within budget. The table lies above the
 transistor ring's tt top measured above, so the test is the stricter one.
+
+## Later fix
+
+The table was later replaced by a measured top. The bench now takes the vco bench's settled bias
+(cgm_bias alone on REF for 0.3 µs, every node voltage written back) and runs the ring once in
+band 0 with VCTRL at VDD from that state, which costs about 15 to 23 CPU-seconds a corner. The
+write-back of the bus nets that stopped the first attempt is the vco bench's own. The test is at
+1.1 times the measured top.
