@@ -75,3 +75,28 @@ def test_wire_load_patch_applies_to_the_ring():
     assert check.returncode == 0, check.stderr
     added = [line for line in patch.read_text().splitlines() if line.startswith("+cw")]
     assert len(added) == 6 and all(line.endswith("{1.5f*cscale}") for line in added)
+
+
+def ring_data(freq, stop=2e-9):
+    import numpy as np
+    t = np.linspace(0, stop, 8001)
+    wave = np.sin(2 * np.pi * freq * t)
+    return {"time": t, "v(CKP)": wave, "v(CKN)": -wave}
+
+
+def test_a_point_faster_than_its_step_gets_the_step_of_its_frequency():
+    stop = vco.START + 1.5 / 3e9
+    plan = [(0, (0.5, 1 / (50 * 8e9), stop)), (1, (0.65, 1 / (50 * 8e9), stop))]
+    done = {0: ring_data(7e9), 1: ring_data(9.5e9)}
+    finer = vco.finer_points(plan, done)
+    assert [index for index, _ in finer] == [1]
+    assert finer[0][1] == pytest.approx((0.65, 1 / (50 * 9.5e9), stop), rel=2e-3)
+    # in the other order the other point is the fast one
+    assert [index for index, _ in vco.finer_points(plan, {0: ring_data(9.5e9), 1: ring_data(7e9)})] == [0]
+
+
+def test_a_point_without_a_frequency_gets_no_finer_step():
+    plan = [(0, (0.5, 1 / (50 * 8e9), 0.4e-9))]
+    assert vco.finer_points(plan, {0: ring_data(1e9)}) == []
+    with pytest.raises(KeyError):
+        vco.finer_points(plan, {})
