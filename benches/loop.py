@@ -255,14 +255,42 @@ def preset_lines(corner, state, oscillator, vctrl, hold):
 
 
 def converter_preset(corner, state, vctrl, hold, top, conv):
-    """.ic values of a Y phase's start: holds, VCTRL, the settled bias, the sequencer and the OTA."""
+    """.ic values of a Y phase's start: holds, VCTRL, the settled bias, the sequencer, the window
+    comparator and the OTA."""
     # EN's driver too: a kit inverter left to the operating point can settle on a false solution
     preset = {"vctrl": vctrl, f"{conv}vx": hold, f"{conv}vy": hold, "en": corner.vdd}
     preset.update(bias_ic(state, top, conv))
     preset.update({f"{conv}{node}": level for node, level in converter.y_start(corner.vdd).items()})
+    preset.update(window_state(corner, vctrl, top))
     preset.update({f"{conv}{node}": level
                    for node, level in amplifier_balance(corner, state, vctrl, hold).items()})
     return preset
+
+
+def window_state(corner, vctrl, top):
+    """Every node of vc_window with REF high and EN high, its last decision inside the window, as
+    .ic values under the path top; the outputs are vc_high and vc_low.
+
+    With only the four latches held, Newton found no operating point of the decks at ff, so the
+    tap, stack and clock nodes are held too, at the comparator's own operating point.
+    """
+    vdd = corner.vdd
+    decision = {"xwindow.xa": vdd, "xwindow.xb": vdd, "xwindow.ya": 0.0, "xwindow.yb": 0.0,
+                "vc_high": 0.0, "xwindow.hb": vdd, "vc_low": 0.0, "xwindow.lb": vdd}
+    body = "\n".join(params_lines({"vctrl": vctrl}) + [f".include {DECKS / 'loop_window_state.sp'}"]
+                     + ic_lines(decision) + [TRAN])
+    # .ic holds its nodes only in a transient's operating point, so the state is read from one
+    run = spice.run(corner, "window_state", body, save=["all"], analysis="tran 1p 2p")
+    state = {}
+    for name, values in run.data.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if node.startswith("xwindow.") and "#" not in node:
+            state[f"{top}{node}"] = float(values[0])
+        elif node in ("vc_high", "vc_low"):
+            state[node] = float(values[0])
+    if len(state) <= len(decision):
+        raise spice.SimulationError("the window state run wrote too few comparator nodes")
+    return state
 
 
 def div_source(corner, steps):

@@ -34,9 +34,14 @@ xpre 0 vbench pres pre INVx1_ASAP7_75t_L
 
 xconv vdd 0 ref en pre t4 t3 t2 t1 t0 step stepy div vctrl vbn vbc phy fll_conv
 
-* the ring's bias stands on VCTRL as the amplifier's load
+* the ring's bias and the window comparator stand on VCTRL as the amplifier's load
 xload vdd 0 vctrl vbn vbc en vsp vsn vco_bias
+xwindow vdd 0 ref en vctrl vc_high vc_low vc_window
 cwvc vctrl 0 {cwire*cscale}
+cwhigh vc_high 0 {cwire*cscale}
+cwlow vc_low 0 {cwire*cscale}
+xhighin 0 vbench vc_high vc_high_in INVx1_ASAP7_75t_L
+xlowin 0 vbench vc_low vc_low_in INVx1_ASAP7_75t_L
 
 * DIV through a 1 kohm source resistance, the source's edges set by the script
 rdiv divsrc div {1k*rscale}

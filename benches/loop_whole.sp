@@ -46,5 +46,9 @@ xp1 0 vbench p1s p1 INVx1_ASAP7_75t_L
 xp0 0 vbench p0s p0 INVx1_ASAP7_75t_L
 xs 0 vbench ss s INVx1_ASAP7_75t_L
 
-xdut vdd 0 ref en pre b2 b1 b0 t4 t3 t2 t1 t0 step stepy p3 p2 p1 p0 s ckout div phy vctrl fll_core
+xdut vdd 0 ref en pre b2 b1 b0 t4 t3 t2 t1 t0 step stepy p3 p2 p1 p0 s ckout div phy vctrl vc_high vc_low fll_core
 cload ckout 0 {20f*cscale}
+
+* window outputs into gates like the D inputs of the logic's synchroniser flops
+xhighin 0 vbench vc_high vc_high_in INVx1_ASAP7_75t_L
+xlowin 0 vbench vc_low vc_low_in INVx1_ASAP7_75t_L

@@ -35,12 +35,15 @@ cw4 DVN VSS {cwire*cscale}
 cw5 CKD VSS {cwire*cscale}
 .ends fll_clock
 
-.subckt fll_core VDD VSS REF EN PRE B2 B1 B0 T4 T3 T2 T1 T0 STEP STEP_Y P3 P2 P1 P0 S CKOUT DIV PHY VCTRL
+.subckt fll_core VDD VSS REF EN PRE B2 B1 B0 T4 T3 T2 T1 T0 STEP STEP_Y P3 P2 P1 P0 S CKOUT DIV PHY VCTRL VC_HIGH VC_LOW
 xconv VDD VSS REF EN PRE T4 T3 T2 T1 T0 STEP STEP_Y DIV VCTRL VBN VBC PHY fll_conv
 xclock VDD VSS VCTRL VBN VBC EN B2 B1 B0 P3 P2 P1 P0 S CKOUT DIV fll_clock
+xwindow VDD VSS REF EN VCTRL VC_HIGH VC_LOW vc_window
 cw1 VCTRL VSS {cwire*cscale}
 cw2 VBN VSS {cwire*cscale}
 cw5 VBC VSS {cwire*cscale}
 cw3 DIV VSS {cwire*cscale}
 cw4 PHY VSS {cwire*cscale}
+cw6 VC_HIGH VSS {cwire*cscale}
+cw7 VC_LOW VSS {cwire*cscale}
 .ends fll_core
