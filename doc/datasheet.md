@@ -69,8 +69,8 @@ bench, and the bench runs at every corner in the sign-off.
 | lock_all | locked at every corner | locked at tt (−0.0038 %), ss (+0.0779 %) and ff (+0.0061 %) | loop bench (J) | met |
 | freq_error | within ±0.5 % | −0.0038 to +0.0779 % | loop bench (J) | met |
 | whole_response | 1 | 1 at tt, ss and ff, every DIV period counting 16 | whole bench, 12 REF cycles on transistors (J); schematic | met |
-| model_agreement | ≤ 20 % | 6.38 % at tt, 3.78 % at ss, 18.56 % at ff | whole bench (J); schematic against the model bench's ngspice deck started at the run's state | met |
-| power | ≤ 3 mW at tt | 0.398 mW at 4.07 GHz, logic not included (0.233 mW more for the logic, an estimate from the routed netlist in the flow bench of J, 0.631 mW in all) | whole bench at tt (J); schematic | met |
+| model_agreement | ≤ 20 % | 6.38 % at tt, 3.78 % at ss, 18.56 % at ff; with the window comparator on VCTRL 6.24 % at tt and 20.00 % at ff | whole bench (J, and `signoff sim` on d523d50 at tt and ff); schematic against the model bench's ngspice deck started at the run's state | met |
+| power | ≤ 3 mW at tt | 0.398 mW at 4.07 GHz, 0.3997 mW with the window comparator (`signoff sim` on d523d50), logic not included (0.233 mW more for the logic, an estimate from the routed netlist in the flow bench of J, 0.631 mW in all) | whole bench at tt (J); schematic | met |
 | spur (stretch) | ≤ −35 dBc | −39.35 dBc at tt, −35.67 at ss, −33.96 at ff | loop bench (J) | printed |
 | freq_error_mismatch | within ±1 % | −0.2684 to +0.2338 % over 16 seeds | mismatch bench at tt (J); schematic | met |
 | bandwidth | 0.5 to 1 MHz | 0.6284 to 0.8694 MHz over M = 10 to 16 at every corner | model bench (J); model fitted at the corner | met |
@@ -362,8 +362,10 @@ at the slowest of the three poles, which drives a
 behavioural divider that emits DIV edges after the measured delay, so the time points follow REF
 and DIV rather than the ring. XSPICE's `d_osc` ignores its own delays, so the delay is a buffer
 after it. The OTA is a B-source integrator with its gm1/Cc, DC gain, offset,
-zero and rails, and PRE pulls VCTRL to VPRE. A window comparator sets vc_high and vc_low at 0.50
-and 0.20 V. fll_ctrl is compiled from its source by Icarus and co-simulated through `d_cosim`. The
+zero and rails, and PRE pulls VCTRL to VPRE. It drives VCTRL through 100 Ω onto the wire load, so
+the few femtofarads of vco_bias and of the window comparator would add a time constant under a
+picosecond and are left out, as is the comparator's kickback. A window comparator sets vc_high and
+vc_low at 0.50 and 0.20 V. fll_ctrl is compiled from its source by Icarus and co-simulated through `d_cosim`. The
 converter's sequence and its update V_hold += share·(V_ramp − V_hold) run in Verilog beside
 fll_ctrl, from exact edge times, because a switched-capacitor B-source converter cost five times
 as much. The ramp is the slope at lock times the charging units times the window less the
@@ -826,18 +828,40 @@ mid-rail crossing. The bench starts from a supply ramp with every node at 0 V, b
 operating point at ff and −40 °C is not found reliably, and repeats a run that stalls under trap
 with gear at a smaller step limit.
 
-The comparator was tried on VCTRL in the whole transistor run and in the settling deck. A 40 ns piece
-of the settling deck at tt took 90.7 CPU-s with it and 83.1 without (9.2 % more, with 1.9 % more
-time points), above the aim of 5 % (see the attempts record of the window comparator's cost). The
-loop bench at tt on bb4c6b9 (`signoff sim`, schematic with the fitted oscillator) locked at
-+0.0169 % with no stall and took 1 339 CPU-s, of which the settling run 957 CPU-s for 112 REF cycles
-(2.14 CPU-s a nanosecond). At ff the converter's characterisation decks of the whole bench lost
-their operating point with the comparator in place, and that run was stopped (see the failure note
-on the window comparator and the ff operating point), and in a whole sign-off run on 08106fa the
-whole transistor run at ff found no operating point with it even at 1 000 iterations. It is
-therefore left off fll_core and the loop decks until that is found (pending row
-`vc_window_loop_decks`), and the logic's vc_high and vc_low are driven by the model's window in the
-model bench alone.
+vc_window sits in fll_core on VCTRL, and the settling and converter decks carry it beside vco_bias
+as part of the amplifier's load. VC_HIGH and VC_LOW each drive a kit INVx1, whose 3-fin gates stand
+for the D input of a synchroniser flop in the logic, and their wire load. Small-signal, the
+comparator in reset adds 0.15 fF to VCTRL at ff (ngspice AC run of the block alone). The loop decks
+hold every net of the comparator in their operating point (see Simulation notes).
+
+Each bench below was run by `signoff sim` with the comparator (d523d50) and without it (20a1ff5),
+schematic, the loop bench with the fitted oscillator. The two runs of a pair ran side by side while
+CI used the other cores, except the whole bench at ff, whose runs were made 20 minutes apart. No
+run stalled or repeated a deck with more iterations.
+
+| bench, corner | figures without | figures with | CPU of the job without / with | CPU of the run without / with |
+|---|---|---|---|---|
+| loop, tt | locked, −0.0038 %, −39.35 dBc | locked, +0.0066 %, −39.23 dBc | 510 / 566 s | 410 / 463 s |
+| loop, ff | locked, +0.0061 %, −33.96 dBc | locked, +0.0045 %, −33.92 dBc | 712 / 791 s | 569 / 643 s |
+| whole, tt | response_ok 1, 0.3976 mW, 6.38 % | response_ok 1, 0.3997 mW, 6.24 % | 542 / 572 s | 433 / 460 s |
+| whole, ff | response_ok 1, 0.3832 mW, 18.56 % | response_ok 1, 0.3858 mW, 20.00 % | 674 / 676 s | 534 / 534 s |
+
+The loop figures are locked, freq_error_pct and spur_dbc, and the whole figures response_ok,
+power_mw and agreement_pct. The run is the settling run or the whole transistor run. The settling
+run costs 13 % more with the comparator, while its time points rise by 1.4 to 2.2 %, so the cost
+follows the 45 devices added to the deck's 650 or so (see the attempts record of the window
+comparator's cost). The whole transistor run costs 0 to 6 % more. The power rises by the
+comparator's own 2 to 3 µW. At ff the agreement moves to the row's limit of 20 %: the converter's
+characterisation gives a 0.4 % steeper slope at lock (0.1084 against 0.1080 V/ns), which raises
+the model's change of VY from 5.997 to 6.027 mV, and the transistors' change falls from 4.884 to
+4.822 mV. VCTRL over each nanosecond stays within 0.1 mV of the run without the comparator.
+
+Each decision kicks VCTRL up, by 1.7 mV at ff for about 80 ps (0.74 mV for 12 ps at tt), and each
+reset kicks it down by nearly the same area (1.07e-13 against −0.99e-13 V·s at ff), read from the
+difference of the two whole runs. The ring therefore gains about 0.12 ps (K_vco/f times the area)
+between each falling edge of REF and the next rising edge at ff, and about 0.003 ps at tt. This
+periodic error at the REF rate is not in the noise bench's jitter estimate, and no row measures a
+spur at the REF rate.
 
 ## Planted faults
 
@@ -919,7 +943,10 @@ start, a quarter period after a rising edge of REF, and every loop deck starts i
 falls 1 ns after the start and DIV comes with it. A nanosecond's offset between the two kicked the
 bias servo's output by 2.3 mV and moved VBC through the whole run, which slowed the ring at ff from
 1.6 % to 1.0 % fast at constant VCTRL. A kit inverter left to the operating point can settle on a
-false solution, so EN's driver is held by `.ic` as well. The operating point uses ngspice's default Newton limit with 200
+false solution, so EN's driver is held by `.ic` as well. Every net of the window comparator is held too, at
+the comparator's own operating point with REF high, EN high, VCTRL at the deck's preset and its
+latches at a decision inside the window, taken from a small deck of the comparator alone (with
+only its latches held, the decks at ff found no operating point). The operating point uses ngspice's default Newton limit with 200
 gmin steps; a deck whose operating point is not found is repeated once with 1 000 iterations a
 step (`itl1`), which lets source stepping through at ff.
 

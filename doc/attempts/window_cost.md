@@ -19,3 +19,22 @@ restart, so attempt 3 is kept. Of its 41 devices, 12 are the two output latches 
 A comparator whose own latch holds the decision through the cycle would need a short reset pulse
 after REF's falling edge in place of the half-cycle reset. Counted on paper, its pulse generator
 and output buffers take about as many devices as the two latches, so it was not built.
+
+## On the loop benches
+
+With the design kept (attempt 3) in fll_core and the loop decks, each bench was run by `signoff
+sim` with the comparator (d523d50) and without it (20a1ff5) from the same tree, the two runs of a
+pair side by side while CI used the other cores (schematic, the loop bench with the fitted
+oscillator). The whole bench at ff was run 20 minutes apart.
+
+| bench, corner | run without | run with | added | time points added | job without / with |
+|---|---|---|---|---|---|
+| loop, tt (settling run) | 410 s | 463 s | 12.9 % | 2.2 % | 510 / 566 s |
+| loop, ff (settling run) | 569 s | 643 s | 13.0 % | 1.4 % | 712 / 791 s |
+| whole, tt (whole transistor run) | 433 s | 460 s | 6.2 % | 0.4 % | 542 / 572 s |
+| whole, ff (whole transistor run) | 534 s | 534 s | 0.0 % | −0.1 % | 674 / 676 s |
+
+The settling deck holds about 650 devices, and the comparator with its two output loads adds 45,
+so the settling run's cost again follows the device count. In the whole transistor run the ring
+and the divider set the time step, and the comparator's share is small. Over the CI's three
+corners this adds about 9 CPU-minutes to the settling runs and at most 3 to the whole runs.
