@@ -836,15 +836,19 @@ hold every net of the comparator in their operating point (see Simulation notes)
 
 Each bench below was run by `signoff sim` with the comparator (d523d50) and without it (20a1ff5),
 schematic, the loop bench with the fitted oscillator. The two runs of a pair ran side by side while
-CI used the other cores, except the whole bench at ff, whose runs were made 20 minutes apart. No
-run stalled or repeated a deck with more iterations.
+CI used the other cores, except the whole bench at ff, whose runs were made 20 minutes apart. At ss
+the benches were run with the comparator alone. The settling run at ss stalled once, at 68.03 ns
+(1 ns after a rising edge of REF, away from the comparator's decisions and resets), and went on from a gear
+restart as the bench provides. No other run stalled, and no deck was repeated with more iterations.
 
 | bench, corner | figures without | figures with | CPU of the job without / with | CPU of the run without / with |
 |---|---|---|---|---|
 | loop, tt | locked, −0.0038 %, −39.35 dBc | locked, +0.0066 %, −39.23 dBc | 510 / 566 s | 410 / 463 s |
 | loop, ff | locked, +0.0061 %, −33.96 dBc | locked, +0.0045 %, −33.92 dBc | 712 / 791 s | 569 / 643 s |
+| loop, ss | not run | locked, +0.0663 %, −36.10 dBc | − / 885 s | − / 760 s |
 | whole, tt | response_ok 1, 0.3976 mW, 6.38 % | response_ok 1, 0.3997 mW, 6.24 % | 542 / 572 s | 433 / 460 s |
 | whole, ff | response_ok 1, 0.3832 mW, 18.56 % | response_ok 1, 0.3858 mW, 20.00 % | 674 / 676 s | 534 / 534 s |
+| whole, ss | not run | response_ok 1, 0.4353 mW, 2.73 % | − / 557 s | − / 427 s |
 
 The loop figures are locked, freq_error_pct and spur_dbc, and the whole figures response_ok,
 power_mw and agreement_pct. The run is the settling run or the whole transistor run. The settling
@@ -862,6 +866,11 @@ difference of the two whole runs. The ring therefore gains about 0.12 ps (K_vco/
 between each falling edge of REF and the next rising edge at ff, and about 0.003 ps at tt. This
 periodic error at the REF rate is not in the noise bench's jitter estimate, and no row measures a
 spur at the REF rate.
+
+At ss the ring's band 1 gives 4.0 GHz at VCTRL 0.4707 V (loop bench's ring fit), 4.6 mV below the
+comparator's top threshold there (0.4753 V). The whole transistor run starts at 0.4923 V, above it,
+and the settling run at 0.4760 V, so near lock VC_HIGH can be asserted at ss, and fll_ctrl would
+then pick the band again. The runs here hold the codes and do not show it.
 
 ## Planted faults
 
