@@ -838,8 +838,9 @@ Each bench below was run by `signoff sim` with the comparator (d523d50) and with
 schematic, the loop bench with the fitted oscillator. The two runs of a pair ran side by side while
 CI used the other cores, except the whole bench at ff, whose runs were made 20 minutes apart. At ss
 the benches were run with the comparator alone. The settling run at ss stalled once, at 68.03 ns
-(1 ns after a rising edge of REF, away from the comparator's decisions and resets), and went on from a gear
-restart as the bench provides. No other run stalled, and no deck was repeated with more iterations.
+(1 ns after a rising edge of REF, away from the comparator's decisions and resets), and went on
+from a gear restart as the bench provides. No other run stalled, and no deck was repeated with more
+iterations.
 
 | bench, corner | figures without | figures with | CPU of the job without / with | CPU of the run without / with |
 |---|---|---|---|---|
