@@ -20,3 +20,17 @@ redesign that the fast-start failure note describes was not rebuilt here.
 The matched bias was taken out of the design again: with it, the noise bench's vco_bias fixture at tt
 and the whole transistor run at ff found no operating point in the sign-off run on 08106fa. The
 charging current's spread under mismatch stands in the pending list (`bias_mismatch_current`).
+
+The matched bias was built again on commits b3a3155 to 4eba1cb. Both operating points that had
+stopped it were found. The converter decks preset only cgm_bias's nodes and left the DAC's stack
+middles to Newton, and the noise bench's switched-capacitor conversion removed the four inverters
+of REF's phase generator with the capacitors and left the gates they drive floating. With both
+mended, every bench ran, and over the 16 mismatch seeds Ic stayed within 3.689 % of nominal
+(σ 1.98 %) with every trimmed hold between 0.3642 and 0.3873 V (mismatch bench at tt on b3a3155,
+schematic). The twelve-device mirror, however, sets VBC 1.6 mV higher at ss and 1.5 mV lower at
+ff than the single device did. VBC sets the ring's fixed starving share, so band 0's top at ss and
+0.665 V fell from 5.0626 to 4.9001 GHz and band 7's bottom at ff and 0.735 V rose from 2.3073 to
+2.4506 GHz (vco bench on 37e3526). Band 7 then reads more than an eighth above M·f_ref at VPRE for
+M = 10 at ff, and the model bench at ff ended that cold start in cal_fail (signoff sim on ae0f963
+with the matched bias merged, schematic). The matched bias therefore stays out of the design until
+the ring's band plan leaves room at both ends of the range.
