@@ -58,7 +58,10 @@ def common(period):
     lines = ["vip vdd 0 {vdd}",
              "vbench vbench 0 {vdd}",
              f"vrefsrc refsrc 0 pulse(0 {{vdd}} {half:.6e} 20p 20p {half - 20e-12:.6e} {period:.6e})",
-             "xrefdrv 0 vbench refsrc ref INVx2_ASAP7_75t_L"]
+             "xrefdrv 0 vbench refsrc ref INVx2_ASAP7_75t_L",
+             # REF's driver at its level of time zero; without the hint the operating point at ss
+             # and -40 C fails at node ref for some netlists of cgm_bias, whatever stepping is tried
+             ".nodeset v(ref)={vdd} v(refsrc)=0"]
     lines += driven("en", f"pwl(0 {{vdd}} {ENABLE:.6e} {{vdd}} {ENABLE + 20e-12:.6e} 0)")
     lines.append("xbias vdd 0 ref en vbn vbp vbc vpre cgm_bias")
 
@@ -176,15 +179,15 @@ def at_temperature(corner, temp, name):
             "cpu_s": result.cpu_s}
 
 
-def bias_nodes(netlist):
-    """Names of the nodes inside cgm_bias, read from the corner's netlist."""
+def bias_nodes(netlist, cell="cgm_bias"):
+    """Names of the nodes inside cell (cgm_bias unless named), read from the corner's netlist."""
     nodes, ports, inside = set(), set(), False
     for line in netlist.read_text().splitlines():
         fields = line.split()
         if not fields:
             continue
         if fields[0].lower() == ".subckt":
-            inside = fields[1] == "cgm_bias"
+            inside = fields[1] == cell
             if inside:
                 ports = {port.lower() for port in fields[2:]}
         elif fields[0].lower() == ".ends":
@@ -194,7 +197,7 @@ def bias_nodes(netlist):
             nodes.update(node.lower() for node in fields[1:1 + count])
     nodes -= ports
     if not nodes:
-        raise spice.SimulationError(f"no cgm_bias subcircuit in {netlist}")
+        raise spice.SimulationError(f"no {cell} subcircuit in {netlist}")
     return sorted(nodes)
 
 
@@ -207,13 +210,15 @@ def settled_run(corner, trim):
     """Settled node voltages of cgm_bias and the charging current at trim, after a cold start.
 
     Ports come as VBN, VBP, VBC and VPRE, the nodes inside cgm_bias by their own names
-    (xs, x2, vbci, ...), and the current into 0.42 V as ic_a. The run ends SETTLED_PHASE after
+    (xs, x2, vbci, ...), those inside ichg_dac under xdac. (xdac.u4m2, ...), and the current
+    into 0.42 V as ic_a. The run ends SETTLED_PHASE after
     a rising edge of REF, so a deck that starts with REF high and lets it fall SETTLED_PHASE
     before half a period takes the switched-capacitor nodes at their own phase.
     """
     period = 1.0 / corner.fref
     save = ["i(vic)"] + [f"v({node})" for node in STATE]
     save += [f"v(xbias.{node})" for node in bias_nodes(corner.netlist)]
+    save += [f"v(xdac.{node})" for node in bias_nodes(corner.netlist, "ichg_dac")]
     result = simulate(corner, "bias_settled", common(period) + charging(trim), SETTLED_END, save)
     t = result["time"]
     state = {}
@@ -223,6 +228,8 @@ def settled_run(corner, trim):
             state[node.upper()] = float(values[-1])
         elif node.startswith("xbias."):
             state[node[len("xbias."):]] = float(values[-1])
+        elif node.startswith("xdac."):
+            state[node] = float(values[-1])
     if not {"VBN", "VBP", "VBC", "VPRE", "xs", "x2"} <= state.keys() or "i(vic)" not in result.data:
         raise spice.SimulationError("bias_settled wrote no bias node voltages or no charging current")
 

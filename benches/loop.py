@@ -107,7 +107,20 @@ PORTS = ("VBN", "VBP", "VBC", "VPRE")
 
 def bias_nodes(state):
     """Node voltages of the settled bias: ports by their net names, the rest inside cgm_bias."""
-    return {key: value for key, value in state.items() if key not in ("ic_a", "cpu_s")}
+    return {key: value for key, value in state.items()
+            if key not in ("ic_a", "cpu_s") and not key.startswith("xdac.")}
+
+
+def dac_ic(state, conv):
+    """The settled DAC's inner nodes as .ic values under fll_conv's path.
+
+    The off bits' stack middles are held only by leakage, and at ff and -40 C the operating point
+    of a converter deck fails without them.
+    """
+    values = {f"{conv}{key}": value for key, value in state.items() if key.startswith("xdac.")}
+    if not values:
+        raise spice.SimulationError("the settled bias holds no node of ichg_dac")
+    return values
 
 
 def vco_initial(state):
@@ -259,6 +272,7 @@ def converter_preset(corner, state, vctrl, hold, top, conv):
     # EN's driver too: a kit inverter left to the operating point can settle on a false solution
     preset = {"vctrl": vctrl, f"{conv}vx": hold, f"{conv}vy": hold, "en": corner.vdd}
     preset.update(bias_ic(state, top, conv))
+    preset.update(dac_ic(state, conv))
     preset.update({f"{conv}{node}": level for node, level in converter.y_start(corner.vdd).items()})
     preset.update({f"{conv}{node}": level
                    for node, level in amplifier_balance(corner, state, vctrl, hold).items()})

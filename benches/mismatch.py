@@ -36,6 +36,10 @@ SETTLE_TARGET = 9e-4
 SETTLE_FIRST = 16
 SETTLE_LONGEST = 12
 SETTLE_CAP = 160
+# the run at the code that the trim would take starts from the settled state and reads Ic over
+# the last four of TRIMMED_PERIODS, which must agree with the four before within TRIMMED_DRIFT
+TRIMMED_PERIODS = 8
+TRIMMED_DRIFT = 2e-3
 STEPS = 2
 DECKS = Path(__file__).resolve().parent
 TRAN = ".option method=trap chgtol=1e-17 gminsteps=200"
@@ -129,14 +133,14 @@ def bias_preset(state):
     return {name if name in PORTS else f"xbias.{name}": value for name, value in state.items()}
 
 
-def settle_bias(corner, tag, state, hold):
+def settle_bias(corner, tag, state, hold, trim=TRIM):
     """cgm_bias and ichg_dac from a preset state, run whole REF periods until Ic has settled.
 
     The state at the end has REF REF_RISE before a rising edge, as every converter run starts.
     Returns the bias nodes, and Ic over the last four periods with its drift from the four before.
     """
     period = 1.0 / corner.fref
-    values = {"ref_rise": REF_RISE, "hold": hold, **trim_bits(TRIM)}
+    values = {"ref_rise": REF_RISE, "hold": hold, **trim_bits(trim)}
     save = [f"v({port})" for port in PORTS] + ["i(vich)"]
     save += [f"v(xbias.{node})" for node in bias.bias_nodes(corner.netlist)]
     times, currents, begun, length, cpu = [], [], 0, SETTLE_FIRST, 0.0
@@ -174,6 +178,20 @@ def settle_bias(corner, tag, state, hold):
                                            f"four REF periods after {begun}")
         length = min(mismatch.periods_to_settle(earlier, drift, SETTLE_TARGET), SETTLE_LONGEST,
                      SETTLE_CAP - begun)
+
+
+def trimmed_current(corner, tag, state, hold, code):
+    """Ic at another trim code, from the bias state settled at TRIM."""
+    period = 1.0 / corner.fref
+    values = {"ref_rise": REF_RISE, "hold": hold, **trim_bits(code)}
+    lines = (params_lines(values) + [f".include {DECKS / 'mismatch_bias.sp'}"]
+             + ic_lines(bias_preset(state)))
+    run = transient(corner, f"trimmed_{tag}", lines, TRIMMED_PERIODS * period, ["i(vich)"], SETTLE_TRAN)
+    _, ich, drift = mismatch.settled_current(run["time"], run["i(vich)"], period)
+    if abs(drift) > TRIMMED_DRIFT:
+        raise measure.MeasurementError(f"trimmed_{tag}: Ic at code {code} still moves "
+                                       f"{drift * 100:+.4f} % over four REF periods")
+    return ich, run.cpu_s
 
 
 def servo(corner, tag, state, hold, vctrl):
@@ -286,7 +304,7 @@ def nominal(corner, phase):
     period = 1.0 / corner.fref
     cold = bias.settled(corner, TRIM)
     start = {name.lower() if name.lower() in PORTS else name: value
-             for name, value in cold.items() if name not in ("ic_a", "cpu_s")}
+             for name, value in cold.items() if name not in ("ic_a", "cpu_s") and not name.startswith("xdac.")}
     state, current = settle_bias(corner, "nominal", start, HOLD_PRESET)
     cpu = cold["cpu_s"] + current["cpu_s"]
 
@@ -335,12 +353,20 @@ def sample(corner, seed, base):
     # the gain V*T/(T - tau) follows the sample's own hold, with T/(T - tau) from the nominal runs
     gain = base["gain_v"] * vx["value"] / base["hold_v"]
     dv = vy["value"] - vx["value"]
+
+    # the hold follows Ic, so at the trim's code it scales with the current there
+    code = mismatch.trimmed_code(current["ich_a"], base["ich_a"], TRIM)
+    ich_code = current["ich_a"]
+    if code != TRIM:
+        ich_code = trimmed_current(sample_corner, tag, state, hold, code)[0]
     return {"seed": seed, "devices": len(draws), "hold_v": vx["value"], "start_v": hold,
             "gain_v": gain, "dv": dv, "offset_v": offset, "x": vx, "y": vy, "runs": runs,
             "error_pct": mismatch.frequency_error_pct(dv, offset, gain),
             "extrapolated_pct": 100.0 * (vy["extrapolated"] - vx["extrapolated"]) / gain,
             "ich_a": current["ich_a"], "drift": current["drift"], "earlier": current["earlier"],
             "periods": current["periods"],
+            "ic_error_pct": mismatch.current_error_pct(current["ich_a"], base["ich_a"]),
+            "code": code, "ich_code_a": ich_code, "hold_code_v": vx["value"] * ich_code / current["ich_a"],
             "cpu_s": spice.children_cpu() - before}
 
 
@@ -377,6 +403,9 @@ def report_sample(result):
           f"the second redistribution, {result['extrapolated_pct']:+.4f} % of the error), "
           f"dV {result['dv'] * 1e3:+.4f} mV, Vos {result['offset_v'] * 1e3:+.4f} mV, "
           f"gain {result['gain_v']:.4f} V, error {result['error_pct']:+.4f} %, {result['cpu_s']:.0f} s CPU")
+    print(f"seed {result['seed']}: Ic {result['ic_error_pct']:.3f} % from nominal; the trim would take code "
+          f"{result['code']}, where Ic is {result['ich_code_a'] * 1e6:.4f} uA and the hold "
+          f"{result['hold_code_v']:.4f} V")
 
 
 def main_mismatch(corner):
@@ -388,16 +417,24 @@ def main_mismatch(corner):
     base = nominal(corner, PHASE)
     report_nominal(base)
 
-    errors, total = {}, base["cpu_s"]
+    errors, currents, holds_at_code, total = {}, {}, {}, base["cpu_s"]
     for seed in SEEDS:
         result = sample(corner, seed, base)
         errors[seed] = result["error_pct"]
+        currents[seed] = result["ic_error_pct"]
+        holds_at_code[seed] = result["hold_code_v"]
         total += result["cpu_s"]
         report_sample(result)
         print(f"freq_error_pct = {result['error_pct']:.4f}")
+        print(f"ic_error_pct = {result['ic_error_pct']:.4f}")
+        print(f"trimmed_hold_v = {result['hold_code_v']:.4f}")
     seed, value = mismatch.worst(errors)
     print(f"worst seed {seed}: {value:+.4f} %; {total:.0f} s CPU for the nominal runs and "
           f"{len(SEEDS)} seeds")
+    seed, value = mismatch.worst(currents)
+    print(f"Ic at TRIM {TRIM}: worst seed {seed}, {value:.3f} % from the nominal "
+          f"{base['ich_a'] * 1e6:.4f} uA; holds at the trimmed codes from "
+          f"{min(holds_at_code.values()):.4f} to {max(holds_at_code.values()):.4f} V")
     print(f"cpu_s = {total:.0f}")
 
 

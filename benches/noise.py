@@ -485,6 +485,10 @@ def switched_resistors(body, fref_expression="fref"):
         if node in others or node in RAILS or node not in capacitors:
             continue
         ends = sorted({other for _, other in attached})
+        # an inverter on a clock phase switches its output between the rails: it is logic, and
+        # taking it out leaves the gates that it drives floating
+        if set(ends) <= set(RAILS):
+            continue
         if len(ends) != 2:
             raise NoiseError(f"switched node {node} reaches {len(ends)} nodes, not two")
         values = []

@@ -372,3 +372,24 @@ def periods_to_settle(earlier, later, target, spacing=4, fallback=8):
     if not 0 < ratio < 1:
         return fallback
     return max(1, int(np.ceil(spacing * np.log(abs(later) / target) / -np.log(ratio))))
+
+
+def current_error_pct(current, nominal):
+    """Magnitude of a charging current's departure from the nominal one, in %."""
+    if not np.all(np.isfinite([current, nominal])) or not current > 0 or not nominal > 0:
+        raise MismatchError(f"no current error from {current} and {nominal}")
+    return 100.0 * abs(current / nominal - 1.0)
+
+
+def trimmed_code(current, nominal, trim, lowest=8, highest=31):
+    """The code that the bandwidth trim would take for a part whose current at trim is current.
+
+    The loop gain follows the charging current, so the trim scales the code by nominal/current
+    and rounds it. A code outside lowest to highest is a calibration failure.
+    """
+    if not np.all(np.isfinite([current, nominal])) or not current > 0 or not nominal > 0:
+        raise MismatchError(f"no trim code from {current} and {nominal}")
+    code = int(np.floor(trim * nominal / current + 0.5))
+    if not lowest <= code <= highest:
+        raise MismatchError(f"the trim would need code {code}, outside {lowest} to {highest}")
+    return code

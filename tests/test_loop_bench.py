@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import loop
-from celfvc import model
+from celfvc import model, spice
 from celfvc.spice import Result
 
 
@@ -315,3 +315,21 @@ def test_div_source_steps_each_window_from_the_reference_fall():
     assert times[:-1][np.diff(levels) > 0] == pytest.approx(rises, abs=1e-15)
     assert np.diff(times)[np.diff(levels) > 0] == pytest.approx(30e-12, abs=1e-15)
     assert levels[0] == 0.0 and levels.max() == pytest.approx(0.7)
+
+
+STATE = {"VBN": 0.26, "VBC": 0.45, "VBP": 0.41, "VPRE": 0.37, "x2": 0.35, "xdac.u4m2": 0.729,
+         "xdac.u0m3": 0.709, "ic_a": 12.9e-6, "cpu_s": 100.0}
+
+
+def test_the_dac_nodes_go_under_the_converter_alone():
+    assert loop.dac_ic(STATE, "xdut.xconv.") == {"xdut.xconv.xdac.u4m2": 0.729, "xdut.xconv.xdac.u0m3": 0.709}
+    values = loop.bias_ic(STATE, "xdut.", "xdut.xconv.")
+    assert values["xdut.vbc"] == 0.45 and values["xdut.xconv.xbias.x2"] == 0.35
+    assert not any("xdac" in name for name in values)
+    assert "xdac" not in loop.vco_initial(STATE)
+
+
+def test_a_state_without_dac_nodes_has_no_dac_preset():
+    state = {key: value for key, value in STATE.items() if not key.startswith("xdac.")}
+    with pytest.raises(spice.SimulationError):
+        loop.dac_ic(state, "xconv.")

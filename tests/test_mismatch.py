@@ -322,3 +322,34 @@ def test_settled_needs_the_window_before_as_well():
     assert not mismatch.settled(1.4e-3, 9e-4, 5e-4)
     with pytest.raises(mismatch.MismatchError):
         mismatch.settled(float("nan"), 1e-4, 1e-3)
+
+
+def test_current_error_is_a_magnitude_either_way():
+    assert mismatch.current_error_pct(13.65e-6, 13.0e-6) == pytest.approx(5.0)
+    assert mismatch.current_error_pct(12.35e-6, 13.0e-6) == pytest.approx(5.0)
+    # the nominal is the divisor, so swapping the two reads differently
+    assert mismatch.current_error_pct(13.0e-6, 6.5e-6) == pytest.approx(100.0)
+    assert mismatch.current_error_pct(6.5e-6, 13.0e-6) == pytest.approx(50.0)
+    assert mismatch.worst({seed: mismatch.current_error_pct(value, 13e-6)
+                           for seed, value in ((1, 12.0e-6), (2, 14.3e-6))}) == (2, pytest.approx(10.0))
+    assert mismatch.worst({seed: mismatch.current_error_pct(value, 13e-6)
+                           for seed, value in ((2, 14.3e-6), (1, 11.0e-6))})[0] == 1
+
+
+@pytest.mark.parametrize("current, nominal", [(float("nan"), 13e-6), (0.0, 13e-6), (13e-6, -1e-6)])
+def test_a_missing_current_gives_no_error(current, nominal):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.current_error_pct(current, nominal)
+
+
+def test_trimmed_code_scales_against_the_current():
+    assert mismatch.trimmed_code(13e-6, 13e-6, 16) == 16
+    # a part 10 % weak gets more units and one 10 % strong fewer
+    assert mismatch.trimmed_code(11.7e-6, 13e-6, 16) == 18
+    assert mismatch.trimmed_code(14.3e-6, 13e-6, 16) == 15
+    # half the current needs twice the code
+    assert mismatch.trimmed_code(6.5e-6, 13e-6, 15) == 30
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.trimmed_code(6.5e-6, 13e-6, 16)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.trimmed_code(float("nan"), 13e-6, 16)

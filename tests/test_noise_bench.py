@@ -151,6 +151,18 @@ def test_switched_capacitors_become_their_resistors():
         assert any(line.startswith(kept) for line in lines)
 
 
+def test_an_inverter_on_a_clock_phase_stays():
+    inverter = ("NC5N ph1b ph1 VSS VSS nmos_lvt l=20n nfin=2\n"
+                "NC5P ph1b ph1 VDD VDD pmos_lvt l=20n nfin=2\n"
+                "CW4 ph1b VSS {cwire*cscale}\n")
+    body, removed = noise.switched_resistors(inverter + BIAS)
+    assert sorted(removed) == ["c2", "ct"]
+    lines = body.splitlines()
+    for kept in ("NC5N", "NC5P", "CW4"):
+        assert any(line.startswith(kept) for line in lines)
+    assert not any("ph1b" in line and line.startswith("rsc") for line in lines)
+
+
 def test_switched_capacitors_need_their_clocks_and_two_ends():
     with pytest.raises(noise.NoiseError):
         noise.switched_resistors(BIAS.replace("ph", "clk"))

@@ -289,13 +289,13 @@ C {lab_pin.sym} 320 2430 0 1 {name=l202 sig_type=std_logic lab=VSS}
 C {sym/cap.sym} 540 2400 0 0 {name=CR value=1p}
 C {lab_pin.sym} 540 2370 0 1 {name=l203 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 540 2430 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {sym/nfet.sym} 760 2400 0 0 {name=NA model=nmos_lvt l=20n nfin=4}
+C {sym/nfet.sym} 760 2400 0 0 {name=NA model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 780 2370 0 1 {name=l205 sig_type=std_logic lab=pl}
 C {lab_pin.sym} 740 2400 0 0 {name=l206 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 780 2430 0 1 {name=l207 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 780 2400 0 1 {name=l208 sig_type=std_logic lab=VSS}
-T {pair in weak inversion} 700 2450 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 980 2400 0 0 {name=NC model=nmos_lvt l=20n nfin=4}
+T {wide pair in weak inversion, for matching} 700 2450 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 980 2400 0 0 {name=NC model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 1000 2370 0 1 {name=l209 sig_type=std_logic lab=vbci}
 C {lab_pin.sym} 960 2400 0 0 {name=l210 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1000 2430 0 1 {name=l211 sig_type=std_logic lab=tl}
@@ -311,32 +311,107 @@ C {lab_pin.sym} 1440 2370 0 1 {name=l217 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 1400 2400 0 0 {name=l218 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1440 2430 0 1 {name=l219 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1440 2400 0 1 {name=l220 sig_type=std_logic lab=VSS}
-C {sym/pfet.sym} 1640 2400 0 0 {name=NPLA model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1640 2400 0 0 {name=NPLA model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1660 2430 0 1 {name=l221 sig_type=std_logic lab=pl}
 C {lab_pin.sym} 1620 2400 0 0 {name=l222 sig_type=std_logic lab=pl}
-C {lab_pin.sym} 1660 2370 0 1 {name=l223 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1660 2370 0 1 {name=l223 sig_type=std_logic lab=sla}
 C {lab_pin.sym} 1660 2400 0 1 {name=l224 sig_type=std_logic lab=VDD}
-C {sym/pfet.sym} 1860 2400 0 0 {name=NPLB model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1860 2400 0 0 {name=NPLB model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1880 2430 0 1 {name=l225 sig_type=std_logic lab=vbci}
 C {lab_pin.sym} 1840 2400 0 0 {name=l226 sig_type=std_logic lab=pl}
-C {lab_pin.sym} 1880 2370 0 1 {name=l227 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1880 2370 0 1 {name=l227 sig_type=std_logic lab=slb}
 C {lab_pin.sym} 1880 2400 0 1 {name=l228 sig_type=std_logic lab=VDD}
-C {sym/pfet.sym} 2080 2400 0 0 {name=NPR1 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 2100 2430 0 1 {name=l229 sig_type=std_logic lab=pr}
-C {lab_pin.sym} 2060 2400 0 0 {name=l230 sig_type=std_logic lab=vbci}
-C {lab_pin.sym} 2100 2370 0 1 {name=l231 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2100 2400 0 1 {name=l232 sig_type=std_logic lab=VDD}
-T {four Iu unit stacks, lumped} 2020 2450 0 0 0.15 0.15 {}
-C {sym/pfet.sym} 2300 2400 0 0 {name=NPR2 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 2320 2430 0 1 {name=l233 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 2280 2400 0 0 {name=l234 sig_type=std_logic lab=vbci}
-C {lab_pin.sym} 2320 2370 0 1 {name=l235 sig_type=std_logic lab=pr}
-C {lab_pin.sym} 2320 2400 0 1 {name=l236 sig_type=std_logic lab=VDD}
+T {twelve in series for matching; every second middle tied to VDD while EN is low} 2020 2450 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 100 2600 0 0 {name=NT3 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 120 2570 0 1 {name=l237 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 80 2600 0 0 {name=l238 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 120 2630 0 1 {name=l239 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 120 2600 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {sym/pfet.sym} 2080 5000 0 0 {name=NPR1 model=pmos_lvt l=20n nfin=51}
+C {lab_pin.sym} 2100 5030 0 1 {name=l421 sig_type=std_logic lab=pr}
+C {lab_pin.sym} 2060 5000 0 0 {name=l422 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 2100 4970 0 1 {name=l423 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2100 5000 0 1 {name=l424 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 2300 5000 0 0 {name=NPR2 model=pmos_lvt l=20n nfin=51}
+C {lab_pin.sym} 2320 5030 0 1 {name=l425 sig_type=std_logic lab=pr2}
+C {lab_pin.sym} 2280 5000 0 0 {name=l426 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 2320 4970 0 1 {name=l427 sig_type=std_logic lab=pr}
+C {lab_pin.sym} 2320 5000 0 1 {name=l428 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 2520 5000 0 0 {name=NPR3 model=pmos_lvt l=20n nfin=51}
+C {lab_pin.sym} 2540 5030 0 1 {name=l429 sig_type=std_logic lab=pr3}
+C {lab_pin.sym} 2500 5000 0 0 {name=l430 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 2540 4970 0 1 {name=l431 sig_type=std_logic lab=pr2}
+C {lab_pin.sym} 2540 5000 0 1 {name=l432 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 2740 5000 0 0 {name=NPR4 model=pmos_lvt l=20n nfin=51}
+C {lab_pin.sym} 2760 5030 0 1 {name=l433 sig_type=std_logic lab=pr4}
+C {lab_pin.sym} 2720 5000 0 0 {name=l434 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 2760 4970 0 1 {name=l435 sig_type=std_logic lab=pr3}
+C {lab_pin.sym} 2760 5000 0 1 {name=l436 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 2960 5000 0 0 {name=NPR5 model=pmos_lvt l=20n nfin=51}
+C {lab_pin.sym} 2980 5030 0 1 {name=l437 sig_type=std_logic lab=pr5}
+C {lab_pin.sym} 2940 5000 0 0 {name=l438 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 2980 4970 0 1 {name=l439 sig_type=std_logic lab=pr4}
+C {lab_pin.sym} 2980 5000 0 1 {name=l440 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 3180 5000 0 0 {name=NPR6 model=pmos_lvt l=20n nfin=51}
+C {lab_pin.sym} 3200 5030 0 1 {name=l441 sig_type=std_logic lab=pr6}
+C {lab_pin.sym} 3160 5000 0 0 {name=l442 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 3200 4970 0 1 {name=l443 sig_type=std_logic lab=pr5}
+C {lab_pin.sym} 3200 5000 0 1 {name=l444 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 3400 5000 0 0 {name=NPR7 model=pmos_lvt l=20n nfin=51}
+C {lab_pin.sym} 3420 5030 0 1 {name=l445 sig_type=std_logic lab=pr7}
+C {lab_pin.sym} 3380 5000 0 0 {name=l446 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 3420 4970 0 1 {name=l447 sig_type=std_logic lab=pr6}
+C {lab_pin.sym} 3420 5000 0 1 {name=l448 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 3620 5000 0 0 {name=NPR8 model=pmos_lvt l=20n nfin=51}
+C {lab_pin.sym} 3640 5030 0 1 {name=l449 sig_type=std_logic lab=pr8}
+C {lab_pin.sym} 3600 5000 0 0 {name=l450 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 3640 4970 0 1 {name=l451 sig_type=std_logic lab=pr7}
+C {lab_pin.sym} 3640 5000 0 1 {name=l452 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 3840 5000 0 0 {name=NPR9 model=pmos_lvt l=20n nfin=51}
+C {lab_pin.sym} 3860 5030 0 1 {name=l453 sig_type=std_logic lab=pr9}
+C {lab_pin.sym} 3820 5000 0 0 {name=l454 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 3860 4970 0 1 {name=l455 sig_type=std_logic lab=pr8}
+C {lab_pin.sym} 3860 5000 0 1 {name=l456 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 4060 5000 0 0 {name=NPR10 model=pmos_lvt l=20n nfin=51}
+C {lab_pin.sym} 4080 5030 0 1 {name=l457 sig_type=std_logic lab=pr10}
+C {lab_pin.sym} 4040 5000 0 0 {name=l458 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 4080 4970 0 1 {name=l459 sig_type=std_logic lab=pr9}
+C {lab_pin.sym} 4080 5000 0 1 {name=l460 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 4280 5000 0 0 {name=NPR11 model=pmos_lvt l=20n nfin=51}
+C {lab_pin.sym} 4300 5030 0 1 {name=l461 sig_type=std_logic lab=pr11}
+C {lab_pin.sym} 4260 5000 0 0 {name=l462 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 4300 4970 0 1 {name=l463 sig_type=std_logic lab=pr10}
+C {lab_pin.sym} 4300 5000 0 1 {name=l464 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 4500 5000 0 0 {name=NPR12 model=pmos_lvt l=20n nfin=51}
+C {lab_pin.sym} 4520 5030 0 1 {name=l465 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 4480 5000 0 0 {name=l466 sig_type=std_logic lab=vbci}
+C {lab_pin.sym} 4520 4970 0 1 {name=l467 sig_type=std_logic lab=pr11}
+C {lab_pin.sym} 4520 5000 0 1 {name=l468 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 2520 5150 0 0 {name=NPRT3 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2540 5180 0 1 {name=l502 sig_type=std_logic lab=pr3}
+C {lab_pin.sym} 2500 5150 0 0 {name=l503 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2540 5120 0 1 {name=l504 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2540 5150 0 1 {name=l505 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 2960 5150 0 0 {name=NPRT5 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2980 5180 0 1 {name=l506 sig_type=std_logic lab=pr5}
+C {lab_pin.sym} 2940 5150 0 0 {name=l507 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2980 5120 0 1 {name=l508 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2980 5150 0 1 {name=l509 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 3400 5150 0 0 {name=NPRT7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3420 5180 0 1 {name=l510 sig_type=std_logic lab=pr7}
+C {lab_pin.sym} 3380 5150 0 0 {name=l511 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3420 5120 0 1 {name=l512 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3420 5150 0 1 {name=l513 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 3840 5150 0 0 {name=NPRT9 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3860 5180 0 1 {name=l514 sig_type=std_logic lab=pr9}
+C {lab_pin.sym} 3820 5150 0 0 {name=l515 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3860 5120 0 1 {name=l516 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3860 5150 0 1 {name=l517 sig_type=std_logic lab=VDD}
+C {sym/pfet.sym} 4280 5150 0 0 {name=NPRT11 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4300 5180 0 1 {name=l518 sig_type=std_logic lab=pr11}
+C {lab_pin.sym} 4260 5150 0 0 {name=l519 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 4300 5120 0 1 {name=l520 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4300 5150 0 1 {name=l521 sig_type=std_logic lab=VDD}
 T {transmission gate, x2 sits at mid-rail} 40 2650 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 320 2600 0 0 {name=NPT3 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 340 2630 0 1 {name=l241 sig_type=std_logic lab=c2}
@@ -619,3 +694,34 @@ C {sym/cwire.sym} 980 4800 0 0 {name=CW37}
 C {lab_pin.sym} 980 4800 0 1 {name=l414 sig_type=std_logic lab=fm}
 C {sym/cwire.sym} 1200 4800 0 0 {name=CW38}
 C {lab_pin.sym} 1200 4800 0 1 {name=l415 sig_type=std_logic lab=fast}
+C {sym/cwire.sym} 100 5200 0 0 {name=CW39}
+C {lab_pin.sym} 100 5200 0 1 {name=l489 sig_type=std_logic lab=sla}
+C {sym/cwire.sym} 320 5200 0 0 {name=CW40}
+C {lab_pin.sym} 320 5200 0 1 {name=l490 sig_type=std_logic lab=slb}
+C {sym/cwire.sym} 540 5200 0 0 {name=CW41}
+C {lab_pin.sym} 540 5200 0 1 {name=l491 sig_type=std_logic lab=pr2}
+C {sym/cwire.sym} 760 5200 0 0 {name=CW42}
+C {lab_pin.sym} 760 5200 0 1 {name=l492 sig_type=std_logic lab=pr3}
+C {sym/cwire.sym} 980 5200 0 0 {name=CW43}
+C {lab_pin.sym} 980 5200 0 1 {name=l493 sig_type=std_logic lab=pr4}
+C {sym/cwire.sym} 1200 5200 0 0 {name=CW44}
+C {lab_pin.sym} 1200 5200 0 1 {name=l494 sig_type=std_logic lab=pr5}
+C {sym/cwire.sym} 1420 5200 0 0 {name=CW45}
+C {lab_pin.sym} 1420 5200 0 1 {name=l495 sig_type=std_logic lab=pr6}
+C {sym/cwire.sym} 1640 5200 0 0 {name=CW46}
+C {lab_pin.sym} 1640 5200 0 1 {name=l496 sig_type=std_logic lab=pr7}
+C {sym/cwire.sym} 1860 5200 0 0 {name=CW47}
+C {lab_pin.sym} 1860 5200 0 1 {name=l497 sig_type=std_logic lab=pr8}
+C {sym/cwire.sym} 2080 5200 0 0 {name=CW48}
+C {lab_pin.sym} 2080 5200 0 1 {name=l498 sig_type=std_logic lab=pr9}
+C {sym/cwire.sym} 100 5300 0 0 {name=CW49}
+C {lab_pin.sym} 100 5300 0 1 {name=l499 sig_type=std_logic lab=pr10}
+C {sym/cwire.sym} 320 5300 0 0 {name=CW50}
+C {lab_pin.sym} 320 5300 0 1 {name=l500 sig_type=std_logic lab=pr11}
+C {sym/res.sym} 100 5600 0 0 {name=RLA value=40k}
+C {lab_pin.sym} 100 5570 0 1 {name=l417 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 5630 0 1 {name=l418 sig_type=std_logic lab=sla}
+C {sym/res.sym} 320 5600 0 0 {name=RLB value=40k}
+C {lab_pin.sym} 320 5570 0 1 {name=l419 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 5630 0 1 {name=l420 sig_type=std_logic lab=slb}
+T {degenerated servo load, 75 mV and gm R about 2.5 at tt} 40 5650 0 0 0.15 0.15 {}
