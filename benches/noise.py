@@ -69,6 +69,9 @@ HELD_TOLERANCE = 0.01
 # direct Newton and gmin stepping can fail on the held bias (at tt with ichg_dac behind it), and
 # source stepping then finds it, so the fixture goes straight there
 HELD_OPTION = ".option noopiter"
+# only the fast start's latch is nodeset: with every settled node as a nodeset the held bias at ff
+# and -40 C found no operating point, and with these four source stepping finds it
+FAST_START = ("acc", "accb", "fast", "fastb")
 # fo4_buf's edge: CKOUT rises; each node on the way counts from its 10 % point to its threshold
 BUFFER = "xbufo"
 BUFFER_PORTS = {"INP": "CKP", "INN": "CKN", "OUT": "CKOUT"}
@@ -509,18 +512,20 @@ def switched_resistors(body, fref_expression="fref"):
 def held_bias(corner, bias_lines):
     """cgm_bias as instance xcgm with its switched capacitors as resistors, at the settled state.
 
-    REF and EN are held, and the settled node voltages are nodesets, so the fast start's latch
+    REF and EN are held, and the fast start's latch has its settled levels as nodesets, so that it
     comes up off as it is in operation.
     """
     ports, body = subckt(corner.netlist.read_text(), "cgm_bias")
     held, removed = switched_resistors(body)
     lines = [f".subckt cgm_bias_held {' '.join(ports)}", held, ".ends cgm_bias_held",
              "vref ref 0 0", "xcgm vdd 0 ref en vbn vbp vbc vpre cgm_bias_held"]
-    for match in re.finditer(r"^\.ic v\(([\w.\[\]]+)\)=([-+0-9.eE]+)$", bias_lines, re.M):
-        node = match.group(1)
-        if node.lower().startswith("xcgm.") and node.split(".", 1)[1] in removed:
-            continue
-        lines.append(f".nodeset v({node})={match.group(2)}")
+    found = set()
+    for match in re.finditer(r"^\.ic v\(xcgm\.(\w+)\)=([-+0-9.eE]+)$", bias_lines, re.M):
+        if match.group(1) in FAST_START:
+            found.add(match.group(1))
+            lines.append(f".nodeset v(xcgm.{match.group(1)})={match.group(2)}")
+    if found != set(FAST_START):
+        raise NoiseError(f"the settled bias holds no {', '.join(sorted(set(FAST_START) - found))}")
     return "\n".join(lines), removed
 
 

@@ -206,6 +206,32 @@ def test_held_bias_must_land_on_the_settled_one():
             noise.held_levels(Held(**values), settled)
 
 
+class NetlistCorner:
+    def __init__(self, path):
+        self.netlist = path
+
+
+SETTLED = """.ic v(vbn)=0.2581
+.ic v(xcgm.x2)=0.3695
+.ic v(xcgm.acc)=0.700021
+.ic v(xcgm.accb)=9.55e-07
+.ic v(xcgm.fast)=1.05e-06
+.ic v(xcgm.fastb)=0.699998
+"""
+
+
+def test_held_bias_nodesets_the_fast_start_latch_alone(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cgm_bias VDD VSS REF EN VBN VBP VBC VPRE\n" + BIAS + ".ends\n")
+    text, removed = noise.held_bias(NetlistCorner(netlist), SETTLED)
+    nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert sorted(nodesets) == [".nodeset v(xcgm.acc)=0.700021", ".nodeset v(xcgm.accb)=9.55e-07",
+                                ".nodeset v(xcgm.fast)=1.05e-06", ".nodeset v(xcgm.fastb)=0.699998"]
+    assert sorted(removed) == ["c2", "ct"]
+    with pytest.raises(noise.NoiseError):
+        noise.held_bias(NetlistCorner(netlist), SETTLED.replace("xcgm.fastb", "xcgm.other"))
+
+
 def edge(t, start, slope, vdd, rising):
     ramp = np.clip((t - start) * slope, 0, vdd)
     return ramp if rising else vdd - ramp

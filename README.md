@@ -39,7 +39,9 @@ analog block on transistors.
 | model_agreement | ≤ 20 % | 6.38 % at tt, 3.78 % at ss, 18.56 % at ff | whole bench (J); schematic against the model bench's ngspice deck started at the run's state | met |
 | power | ≤ 3 mW at tt | 0.398 mW at 4.07 GHz, logic not included (0.233 mW more for the logic, an estimate from the routed netlist in the flow bench of J, 0.631 mW in all) | whole bench at tt (J); schematic | met |
 | spur (stretch) | ≤ −35 dBc | −39.35 dBc at tt, −35.67 at ss, −33.96 at ff | loop bench (J) | printed |
-| freq_error_mismatch | within ±1 % | −0.2684 to +0.2338 % over 16 seeds | mismatch bench at tt (J); schematic | met |
+| freq_error_mismatch | within ±1 % | −0.3084 to +0.1666 % over 16 seeds | mismatch bench at tt, `signoff sim` on b3a3155; schematic | met |
+| charge_current_mismatch (project) | ≤ 10 % | 0.075 to 3.689 % over 16 seeds (σ 1.98 %) | mismatch bench at tt, `signoff sim` on b3a3155; schematic | met |
+| trimmed_hold (project) | 0.30 to 0.55 V | 0.3642 to 0.3873 V over 16 seeds | mismatch bench at tt, `signoff sim` on b3a3155; schematic | met |
 | bandwidth | 0.5 to 1 MHz | 0.6284 to 0.8694 MHz over M = 10 to 16 at every corner | model bench (J); model fitted at the corner | met |
 | bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6284 to 0.7973 MHz | model bench at tt (J); model | met |
 | phase_margin | ≥ 50° | 78.70° to 83.59° | model bench (J); model with the bias lines' pole | met |
@@ -50,8 +52,8 @@ analog block on transistors.
 | jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (J); schematic | printed, met |
 | flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8555 ns (slow corner), 0.0220 ns (fast corner), 0 violations | flow bench (J); routed layout with the flow's extracted parasitics | met |
 | divider_speed (project) | 0 miscounts | 0 at tt, ss, ff | divider bench at 1.1 times the ring's top (J); schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (J); schematic | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (J); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 0.9728 to 0.9879 | bias bench, `signoff sim` at each corner on b3a3155; schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0030 to 0.0322 % | bias bench, `signoff sim` at each corner on b3a3155; schematic | met |
 | amplifier_gain (project) | ≥ 521 V/V at tt | 7138.4 V/V | amplifier bench at tt (J); schematic | met |
 | window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (J); schematic | met |
 

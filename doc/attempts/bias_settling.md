@@ -17,6 +17,14 @@ redesign that the fast-start failure note describes was not rebuilt here.
 
 ## Outcome
 
-The matched bias was taken out of the design again: with it, the noise bench's vco_bias fixture at tt
-and the whole transistor run at ff found no operating point in the sign-off run on 08106fa. The
-charging current's spread under mismatch stands in the pending list (`bias_mismatch_current`).
+The matched bias was taken out of the design on 7256f56, because with it the noise bench's vco_bias
+fixture at tt and the whole transistor run at ff found no operating point in the sign-off run on
+08106fa. Neither was caused by the stacks' settling. The noise fixture had lost the phase
+generator's inverters to its conversion of switched capacitors. The converter decks at ff lacked
+presets for the DAC's stack middles, so their first operating point failed, and the repeat with 1
+000 iterations failed as well while the window comparator was on VCTRL, as it was on 08106fa
+(without it the repeat went through). See the failure notes on the held bias's operating point and
+on long off stacks. With both mended the matched bias went back in on b3a3155, as in attempt 3, and
+its settling is that of attempt 3: Ic within 0.2 % 240, 240 and 200 ns after EN at tt, ss and ff
+(bias bench, `signoff sim` on b3a3155), against 240, 240 and 188 ns for the unmatched bias that
+stood in between. The aim of 100 ns is not met, for the reason above.

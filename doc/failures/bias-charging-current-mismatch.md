@@ -31,6 +31,9 @@ that sets VBN is still built from 4- to 16-fin devices.
 
 ## Outcome
 
-The matched bias was taken out of the design again: with it, the noise bench's vco_bias fixture at tt
-and the whole transistor run at ff found no operating point in the sign-off run on 08106fa. The
-charging current's spread under mismatch stands in the pending list (`bias_mismatch_current`).
+The matched bias was taken out on 7256f56 because two decks lost their operating point with it,
+and went back in on b3a3155 once those were mended (see the failure notes on the held bias's
+operating point and on long off stacks). The mismatch bench at tt on b3a3155 gives Ic from 12.41
+to 13.18 µA (12.88 µA nominal, σ 1.98 %, the worst seed 3.689 % from nominal), and every hold at
+the trimmed code between 0.3642 and 0.3873 V (`signoff sim`, schematic). The project rows
+`charge_current_mismatch` and `trimmed_hold` hold these figures.

@@ -32,3 +32,13 @@ No bias run uses `rshunt` any more. ichg_dac has no EN, so the middles of its un
 not tied. Its operating point converged at every corner in the bias bench with VBC at VDD, but a
 deck that adds further unit stacks on VBC at -40 C can still meet the same singular matrix, and
 then needs the same iteration limits or an `.ic` on those nodes.
+
+## REF driver at ss and −40 °C
+
+With the servo's mirror and the DAC drawn as long stacks (see the note on long off stacks), the
+bias bench's −40 °C run at ss again found no operating point for some versions of cgm_bias, with
+ngspice naming node `ref`, the output of the bench's REF driver, after every kind of stepping.
+A 1 TΩ shunt on every node did not help, nor did a `.nodeset` of REF alone. A `.nodeset` of
+REF at VDD and of the driver's input at 0 V, the levels of time zero, let dynamic gmin stepping
+converge in about 9 CPU-s, so every deck of the bias bench carries it. The vco, divider, amplifier
+and converter benches build their own decks and do not.

@@ -15,7 +15,9 @@ the edge of that.
 
 ## Fix
 
-Not fixed. The loop tolerates the sag, because X and Y ramp alike and the trim absorbs the loss
+Not fixed. With the DAC drawn as stacks of four and twelve devices for matching, the sag fell to
+3.45 % at tt, 6.81 % at ss and 4.25 % at ff (bias bench, `signoff sim` on b3a3155). The loop
+tolerates the sag, because X and Y ramp alike and the trim absorbs the loss
 of gain, but the hold must stay at or below 0.45 V so that the ramp never comes this close to
 VDD. A DAC that holds its current within a few percent at 0.125 V needs a separate cascode
 bias (the lower device of each stack on its own gate voltage, a few tens of millivolts below

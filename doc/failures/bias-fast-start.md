@@ -57,6 +57,15 @@ together (184 in the first loop, before the fast-start and tie devices were adde
 bench's deck at tt with a 20 ps step limit the first loop's netlists ran at 0.33 CPU-s a
 nanosecond, and the present ones at 0.23.
 
+Drawing the servo's mirror and the DAC as series stacks for matching, with their tie devices, took
+the two cells to 168 transistors. The bias bench at tt then took 260 CPU-s against 168 (34e7a7b
+against eb086fb), 87 against 75 of it in the characterisation run, and the rest in the −40 °C run,
+which stalled at 40 and 20 ps before it ran at 10 ps.
+On 46cd37a, with the mirror's ties on EN and the REF nodeset, the bench took 380 CPU-s at tt, 222 at ss
+and 348 at ff, because runs stalled and were repeated at a smaller step (at tt the characterisation
+and both temperature runs, at ff both temperature runs, at ss the −40 °C run). On b3a3155 it took
+157, 96 and 152 CPU-s at tt, ss and ff, with the same repeats.
+
 ## Outcome
 
 The sampled-servo redesign settled in 60, 108 and 72 ns at tt, ss and ff on the bias bench, but

@@ -38,8 +38,19 @@ The bias bench's −40 °C run at tt still stalls at the end of the fast start (
 `fastb` that run finished at 40 ps in 70 CPU-s, but the bias bench's −40 °C run at ss then found
 no operating point, so the capacitors were taken out again.
 
-## Outcome
+## Converter decks at ff
 
-The matched bias was taken out of the design again: with it, the noise bench's vco_bias fixture at tt
-and the whole transistor run at ff found no operating point in the sign-off run on 08106fa. The
-charging current's spread under mismatch stands in the pending list (`bias_mismatch_current`).
+The loop benches start their converter decks from `.ic` values of the settled bias, but the list
+held cgm_bias's nodes alone. The DAC's stack middles were left to the operating point, and at ff
+and −40 °C the converter's characterisation deck of the whole bench failed its first operating
+point (21 CPU-s) and passed only when repeated with 1 000 iterations (54 CPU-s). The whole
+transistor run did the same (37 CPU-s lost, then 655 CPU-s), whole bench at ff with the matched bias
+on 20a1ff5. The sign-off run on 08106fa, which also had the window comparator on VCTRL, found no
+operating point for the whole run even at 1 000 iterations.
+
+The bias bench's settled run now saves every inner node of ichg_dac as well, and each converter
+deck of the loop benches (characterisation, settling run and whole run) presets them under
+fll_conv's path. The characterisation deck at ff then converges at the first try, in 35 CPU-s
+against 75, and so does the whole run (whole bench at ff, `signoff sim` on b3a3155, schematic). The
+oscillator decks, which have no DAC, and the mismatch bench, which settles its own DAC, do not take
+these nodes.
