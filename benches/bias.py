@@ -211,9 +211,9 @@ def settled_run(corner, trim):
 
     Ports come as VBN, VBP, VBC and VPRE, the nodes inside cgm_bias by their own names
     (xs, x2, vbci, ...), those inside ichg_dac under xdac. (xdac.u4m2, ...), and the current
-    into 0.42 V as ic_a. The run ends SETTLED_PHASE after
-    a rising edge of REF, so a deck that starts with REF high and lets it fall SETTLED_PHASE
-    before half a period takes the switched-capacitor nodes at their own phase.
+    into 0.42 V as ic_a. The run ends SETTLED_PHASE after a rising edge of REF, so a deck that
+    starts with REF high and lets it fall SETTLED_PHASE before half a period takes the
+    switched-capacitor nodes at their own phase.
     """
     period = 1.0 / corner.fref
     save = ["i(vic)"] + [f"v({node})" for node in STATE]
