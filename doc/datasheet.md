@@ -95,28 +95,33 @@ Run J is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a cl
 The charging-current bias was matched after run J (servo pair, mirror and DAC drawn for matching,
 b3a3155; noise fixture's nodesets, 4409f31). The benches that it touches were run again with
 `signoff sim`, one corner at a time and two at once, beside other simulations on the machine, and
-the bias, noise and whole benches also on 20a1ff5 (the unmatched bias) in the same conditions.
-Schematic throughout.
+every run but the noise bench at ss also on 20a1ff5 (the unmatched bias) in the
+same conditions. Schematic throughout.
 
 | bench, corner | figures on the matched bias | CPU-s, matched / unmatched |
 |---|---|---|
-| mismatch, tt | errors −0.3084 to +0.1666 %; Ic within 0.075 to 3.689 % of 12.8831 µA; holds at the trimmed codes 0.3642 to 0.3873 V | 780 / not run |
+| mismatch, tt | errors −0.3084 to +0.1666 %; Ic within 0.075 to 3.689 % of 12.8831 µA; holds at the trimmed codes 0.3642 to 0.3873 V | 780 / 928 |
 | bias, tt / ss / ff | Ic 12.742 / 13.629 / 11.471 µA; VBN 0.2581 / 0.2602 / 0.2571 V; VBC 0.4410 / 0.4476 / 0.4528 V; VPRE 0.3500 / 0.3325 / 0.3675 V; Ic settled 240 / 240 / 200 ns after EN | 157 / 79 at tt, 96 / 91 at ss, 152 / 105 at ff |
 | noise, tt / ss / ff | period jitter 0.7191 / 0.949 / 0.8416 ps (0.7918 and 0.9454 ps at tt and ff unmatched) | 81 / 72 at tt, 72 at ss, 77 / 68 at ff |
 | whole, ff | response_ok 1, power 0.4021 mW, agreement 4.28 %, band 3, holds 0.4153 V (unmatched: 0.3832 mW, 18.56 %, band 2, 0.4444 V) | 742 / 694 |
-| loop (settling run), tt | locked, freq_error −0.0185 %, spur −48.62 dBc; one stall at 3.65 ns of a piece, restarted under gear | 649 / not run |
-| vco, ss | range_low 1.2819 / 1.5298 GHz, range_high 4.9001 / 5.494 GHz, band_overlap 12.84 / 7.97 % at 0.665 / 0.735 V | 78 + 79 / not run |
+| loop (settling run), tt | locked, freq_error −0.0185 %, spur −48.62 dBc, VCTRL ripple 28.69 µV (unmatched: −0.0038 %, −39.35 dBc, 83.17 µV); one stall at 3.65 ns of a piece, restarted under gear | 649 / 667 |
+| vco, ss | range_low 1.2819 / 1.5298 GHz, range_high 4.9001 / 5.494 GHz, band_overlap 12.84 / 7.97 % at 0.665 / 0.735 V (unmatched: 1.3649 / 1.5951, 5.0626 / 5.6276 GHz, 10.04 / 6.35 %) | 78 + 79 / 96 + 87 |
+| vco, ff | range_low 2.1648 / 2.4506 GHz, range_high 6.9636 / 7.5058 GHz, band_overlap 17.52 / 15 % at 0.665 / 0.735 V (unmatched: 2.0683 / 2.3073, 6.7789 / 7.2283 GHz, 19.31 / 17.22 %) | 143 + 140 / 135 + 132 |
 
 The matched servo mirror moves VBC by −0.1, +1.6 and −1.5 mV at tt, ss and ff against the unmatched
 bias (bias bench on both), and VBN, VPRE and Ic by less than 0.4 %. The ring's fixed share of 44 VBC
-units less 20.5 VBN units amplifies the VBC shift about twofold. Band 0's top at ss and 0.665 V is
-4.9001 GHz, against a lowest top of 5.063 GHz in run J, still above the 4.0 GHz of range_high. Band
-7's bottom at ff was not run on the matched bias. Every run that settles the bias costs more on the
-matched netlists. The bias bench's characterisation run at tt now stalls at the 20 ps step limit at
-the end of the fast start (40.6 ns, "trouble with node ref") and is repeated at 10 ps (13.7 and 70.5
-against 37.2 CPU-s), and the whole bench's settled bias run at ff does the same (14.4 and 117.1
-against 68.7 CPU-s). A one-fin driver for `fast` let the tt run through at 20 ps in 58 CPU-s, but
-the ff run took 137 CPU-s at 20 ps (standalone runs of the two decks), so it was not kept.
+units less 20.5 VBN units amplifies the VBC shift. Band 0's top at ss and 0.665 V is 4.9001 GHz,
+against 5.0626 GHz on the unmatched bias, well above the 4.0 GHz of range_high. Band 7's bottom at
+ff and 0.735 V is 2.4506 GHz, against 2.3073 GHz on the unmatched bias, so range_low (at most 2.5
+GHz) holds with 2 % to spare. The ring's faster band edges at ff also move the whole bench's lock
+band from 2 to 3.
+
+Every run that settles the bias costs more on the matched netlists. The bias bench's
+characterisation run at tt now stalls at the 20 ps step limit at the end of the fast start (40.6 ns,
+"trouble with node ref") and is repeated at 10 ps (13.7 and 70.5 against 37.2 CPU-s), and the whole
+bench's settled bias run at ff does the same (14.4 and 117.1 against 68.7 CPU-s). A one-fin driver
+for `fast` let the tt run through at 20 ps in 58 CPU-s, but the ff run took 137 CPU-s at 20 ps
+(standalone runs of the two decks), so it was not kept.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`.
