@@ -95,8 +95,8 @@ Run J is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a cl
 The charging-current bias was matched after run J (servo pair, mirror and DAC drawn for matching,
 b3a3155; noise fixture's nodesets, 4409f31). The benches that it touches were run again with
 `signoff sim`, one corner at a time and two at once, beside other simulations on the machine, and
-every run but the noise bench at ss also on 20a1ff5 (the unmatched bias) in the
-same conditions. Schematic throughout.
+every run but the noise bench at ss, the whole bench at ss and the settling run at ff also on
+20a1ff5 (the unmatched bias) in the same conditions. Schematic throughout.
 
 | bench, corner | figures on the matched bias | CPU-s, matched / unmatched |
 |---|---|---|
@@ -104,6 +104,8 @@ same conditions. Schematic throughout.
 | bias, tt / ss / ff | Ic 12.742 / 13.629 / 11.471 µA; VBN 0.2581 / 0.2602 / 0.2571 V; VBC 0.4410 / 0.4476 / 0.4528 V; VPRE 0.3500 / 0.3325 / 0.3675 V; Ic settled 240 / 240 / 200 ns after EN | 157 / 79 at tt, 96 / 91 at ss, 152 / 105 at ff |
 | noise, tt / ss / ff | period jitter 0.7191 / 0.949 / 0.8416 ps (0.7918 and 0.9454 ps at tt and ff unmatched) | 81 / 72 at tt, 72 at ss, 77 / 68 at ff |
 | whole, ff | response_ok 1, power 0.4021 mW, agreement 4.28 %, band 3, holds 0.4153 V (unmatched: 0.3832 mW, 18.56 %, band 2, 0.4444 V) | 742 / 694 |
+| whole, ss | response_ok 1, power 0.4145 mW, agreement 16.65 % (3.78 % in run J), band 0, holds 0.3153 V | 635 / not run |
+| loop (settling run), ff | locked, freq_error −0.0020 %, spur −35.1 dBc | 872 / not run |
 | loop (settling run), tt | locked, freq_error −0.0185 %, spur −48.62 dBc, VCTRL ripple 28.69 µV (unmatched: −0.0038 %, −39.35 dBc, 83.17 µV); one stall at 3.65 ns of a piece, restarted under gear | 649 / 667 |
 | vco, ss | range_low 1.2819 / 1.5298 GHz, range_high 4.9001 / 5.494 GHz, band_overlap 12.84 / 7.97 % at 0.665 / 0.735 V (unmatched: 1.3649 / 1.5951, 5.0626 / 5.6276 GHz, 10.04 / 6.35 %) | 78 + 79 / 96 + 87 |
 | vco, ff | range_low 2.1648 / 2.4506 GHz, range_high 6.9636 / 7.5058 GHz, band_overlap 17.52 / 15 % at 0.665 / 0.735 V (unmatched: 2.0683 / 2.3073, 6.7789 / 7.2283 GHz, 19.31 / 17.22 %) | 143 + 140 / 135 + 132 |
