@@ -356,7 +356,28 @@ drew 0.3964 mW. VCTRL against the model bench's ngspice deck started at the run'
 | 139.07 ns | −10.500 mV | −10.597 mV | +0.097 mV |
 | 173.92 ns | −12.744 mV | −12.588 mV | −0.156 mV |
 
-The runs at ss and ff have not been made.
+The runs at ss and ff were made on 20a1ff5 (`make loop48`, schematic, before the window
+comparator was placed on VCTRL). At both corners every one of the 48 DIV periods counted 16, and
+the first Y phase moved VX by about 0.29 of VY's change, which the model leaves out.
+
+| | ss | ff |
+|---|---|---|
+| CKOUT | 4.0521 GHz | 4.0326 GHz |
+| starting error from the first two DIV periods | +1.920 % | +1.454 % |
+| VY over the first Y phase, transistors / model | −6.695 / −6.958 mV | −4.884 / −5.997 mV |
+| VX over the first Y phase, transistors / model | −1.983 / 0 mV | −1.426 / 0 mV |
+| power of the whole core | 0.4325 mW | 0.3819 mW |
+| CPU of the run / job | 1 336 / 1 445 s | 2 266 / 2 405 s |
+
+VCTRL against the model at the ends of the phases (transistors, model, difference):
+
+| ss | | ff | |
+|---|---|---|---|
+| 32.36 ns | −1.920, −2.435, +0.516 mV | 31.90 ns | −0.990, −0.970, −0.020 mV |
+| 67.40 ns | −4.522, −5.134, +0.612 mV | 66.86 ns | −2.685, −3.375, +0.690 mV |
+| 103.27 ns | −6.888, −7.378, +0.490 mV | 99.16 ns | −4.775, −5.372, +0.597 mV |
+| 139.40 ns | −9.093, −9.454, +0.361 mV | 134.86 ns | −6.327, −6.915, +0.588 mV |
+| 174.47 ns | −10.820, −11.059, +0.239 mV | 170.68 ns | −7.951, −8.297, +0.346 mV |
 
 ## Model
 
