@@ -69,12 +69,12 @@ def sequencer_y_start(vdd):
     return converter.y_start(vdd, "xseq")
 
 
-def sampled(corner, seed):
+def sampled(corner, seed, cells=CELLS):
     """The corner with its netlist swapped for the mismatched copy of seed."""
     text, draws = mismatch.apply(corner.netlist.read_text(), [mismatch.expanded(corner.header)],
-                                 CELLS, corner.params["vt_sigma"], seed)
+                                 cells, corner.params["vt_sigma"], seed)
     definitions = mismatch.library([mismatch.expanded(corner.header), corner.netlist.read_text()])
-    expected = sum(mismatch.expanded_devices(definitions, cell) for cell in CELLS)
+    expected = sum(mismatch.expanded_devices(definitions, cell) for cell in cells)
     if len(draws) != expected:
         raise mismatch.MismatchError(f"{len(draws)} values drawn for {expected} devices")
     corner.folder.mkdir(parents=True, exist_ok=True)

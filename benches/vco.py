@@ -26,6 +26,8 @@ OPERATING_POINT = ".option noopiter\n"
 # (band 7 at ff and 0.665 V with 9 ps) runs again under gear, which passes there
 LONGEST_STEP = 10e-12
 STALL = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
+# ngspice adds this when every transient of a run stalled, so it is read as part of the stall
+NO_RUN = re.compile(r"^\s*error: incomplete or empty netlist\s*$", re.I | re.M)
 GEAR = ".option method=gear\n"
 
 # a ceiling on a band's top and a floor under its bottom at every corner, used only for the first
@@ -65,7 +67,13 @@ xend 0 VDD ens EN INVx1_ASAP7_75t_L
 """
 
 
-def bias_deck():
+def bias_deck(start=None):
+    if start is not None:
+        return f"""
+vdd VDD 0 {{vdd}}
+{drivers()}
+xcgm VDD 0 REF EN VBN vbp vbc vpre cgm_bias
+{start}"""
     # The bias starts cold: the operating point is found with EN low and the outputs at their
     # disabled levels, because with EN high at ss and -40 C Newton found no solution at all.
     return f"""
@@ -100,6 +108,10 @@ def ring_deck(band_nets=("B2", "B1", "B0"), vctrl="VCTRL", ring_supply="VDDR"):
     return "\n".join(lines) + "\n"
 
 
+class Unsettled(spice.SimulationError):
+    pass
+
+
 _settled = {}
 
 
@@ -111,22 +123,28 @@ def settled_bias(corner):
     return _settled[key]
 
 
-def _settle(corner):
-    tail = BIAS_SETTLE - 20e-9
-    body = bias_deck() + CHARGE + f".tran {BIAS_STEP} {BIAS_SETTLE} {tail} {BIAS_STEP}\n"
+def settled_from(corner, start, length):
+    """As settled_bias(), but with EN high from a start state (.ic lines) and a run of length."""
+    return _settle(corner, start, length)
+
+
+def _settle(corner, start=None, length=BIAS_SETTLE):
+    tail = length - 20e-9
+    body = bias_deck(start) + CHARGE + f".tran {BIAS_STEP} {length:.4e} {tail:.4e} {BIAS_STEP}\n"
+    name = "vco_bias_settle" if start is None else "vco_bias_resettle"
     # the end of the bias's fast start can fall on a REF edge, where trap stalls at ff; gear goes on
     try:
-        result = spice.run(corner, "vco_bias_settle", body, save=["all"])
+        result = spice.run(corner, name, body, save=["all"])
     except spice.SimulationError as error:
-        log = corner.folder / "vco_bias_settle.log"
+        log = corner.folder / f"{name}.log"
         if not (log.exists() and STALL.search(log.read_text())):
             raise
-        print(f"vco_bias_settle: stalled under trap, {error.cpu_s:.0f} s CPU; repeating with gear")
-        result = spice.run(corner, "vco_bias_settle_gear", body + GEAR, save=["all"])
+        print(f"{name}: stalled under trap, {error.cpu_s:.0f} s CPU; repeating with gear")
+        result = spice.run(corner, f"{name}_gear", body + GEAR, save=["all"])
     for name in ("vbn", "vbc"):
         wave = result[name]
         if abs(wave[-1] - wave[0]) > BIAS_DRIFT * abs(wave[-1]):
-            raise spice.SimulationError(
+            raise Unsettled(
                 f"{name.upper()} still moves from {wave[0]:.4f} to {wave[-1]:.4f} V in the last 20 ns")
     vbn = result["vbn"]
     print(f"bias settling run took {result.cpu_s:.1f} s of CPU, VBN {vbn[-1]:.4f} V, "
@@ -195,7 +213,8 @@ def run_points(corner, name, band, plan, initial, method=""):
                         analysis=point_analysis(corner.folder, name, plan)).cpu_s
     except spice.SimulationError as error:
         log = corner.folder / f"{name}.log"
-        problems = [match.group(0) for match in spice.FATAL.finditer(log.read_text())] if log.exists() else []
+        text = NO_RUN.sub("", log.read_text()) if log.exists() else ""
+        problems = [match.group(0) for match in spice.FATAL.finditer(text)]
         if not problems or not all(STALL.search(problem) for problem in problems):
             raise
         cpu = error.cpu_s
@@ -228,12 +247,13 @@ def finer_points(plan, done):
     return finer
 
 
-def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None):
+def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None, estimates=None):
     """Run every band once and return the rows (band, vctrl, freq_hz) with the ring power.
 
     Bands run in the order given; each one after the first takes its time steps and windows
     from the band before it, so a list should go from fast (band 0) to slow. A point that stalls
-    under trap runs again under gear.
+    under trap runs again under gear. estimates (fastest, slowest in Hz) narrow the first band's
+    step and window where the caller knows its points better than the general bounds.
     """
     if initial is None:
         initial = settled_bias(corner)
@@ -241,6 +261,8 @@ def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None):
     count = len(vctrl_points)
     fastest = [FASTEST / FASTEST_RATIO ** bands[0]] * count
     slowest = [SLOWEST / SLOWEST_RATIO ** bands[0]] * count
+    if estimates is not None:
+        fastest, slowest = [estimates[0]] * count, [estimates[1]] * count
     for band in bands:
         name = f"vco_band{band}"
         plan = list(enumerate(point_plan(vctrl_points, fastest, slowest)))
@@ -255,13 +277,19 @@ def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None):
             print(f"band {band}: VCTRL {', '.join(f'{point[0]:.3f}' for _, point in stalled)} V stalled "
                   f"under trap and ran again under gear")
             done.update(again)
+        # a point that stalled under trap stays under gear when it runs again below
+        geared = {index for index, _ in stalled}
+
+        def method(points):
+            return GEAR if any(index in geared for index, _ in points) else ""
+
         # a point slower than its estimate holds too few edges in its window; it runs again
         # with the window lengthened to WINDOW_RETRY times
         short = [(index, point) for index, point in plan if point_frequency(done[index], point[2]) is None]
         if short:
             longer = [(index, (vctrl, limit, START + WINDOW_RETRY * (stop - START)))
                       for index, (vctrl, limit, stop) in short]
-            again, extra = run_points(corner, f"{name}w", band, longer, initial)
+            again, extra = run_points(corner, f"{name}w", band, longer, initial, method(longer))
             cpu += extra
             if len(again) != len(longer):
                 raise spice.SimulationError(f"{name}: a lengthened point did not run to its end")
@@ -272,7 +300,7 @@ def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None):
         # a point faster than its estimate runs again with the step of its measured frequency
         finer = finer_points(plan, done)
         if finer:
-            again, extra = run_points(corner, f"{name}s", band, finer, initial)
+            again, extra = run_points(corner, f"{name}s", band, finer, initial, method(finer))
             cpu += extra
             if len(again) != len(finer):
                 raise spice.SimulationError(f"{name}: a point with a finer step did not run to its end")
