@@ -12,9 +12,11 @@ STAGES = 5
 STAGE_CELLS = tuple(f"vco_cell_stage{stage}" for stage in range(1, STAGES + 1))
 CELLS = ("cgm_bias", "vco_bias") + STAGE_CELLS
 RING = Path(__file__).resolve().parent.parent / "spice/vco_ring.sp"
-# each seed's bias runs on from the nominal settled state for this long, a third of the cold start;
-# a seed whose VBN or VBC still moves at its end runs again from cold
+# each seed's bias runs on from the nominal settled state in runs of RESETTLE, each from the end
+# of the one before, until VBN and VBC hold still over the last 20 ns of a run; a cold start took
+# 300 ns and left seed 21 at ff still moving
 RESETTLE = 100e-9
+RESETTLE_RUNS = 5
 
 
 @dataclasses.dataclass(frozen=True)
@@ -30,7 +32,7 @@ class End:
 
 ENDS = {
     "ff": End("low_worst_ghz", 7, 0.20, (3.2e9, 1.0e9), max, "at most 2.5 GHz"),
-    "ss": End("high_worst_ghz", 0, 0.50, (6.0e9, 2.8e9), min, "at least 4.0 GHz"),
+    "ss": End("high_worst_ghz", 0, 0.50, (7.0e9, 2.8e9), min, "at least 4.0 GHz"),
 }
 
 
@@ -74,13 +76,16 @@ def staged(netlist_text, ring_text):
 
 
 def seed_bias(sample, nominal):
-    """The seed's settled bias, run on from the nominal state, or from cold where that has not settled."""
-    try:
-        return vco.settled_from(sample, nominal, RESETTLE)
-    except vco.Unsettled as error:
-        print(f"{sample.folder.name}: {error} after {RESETTLE * 1e9:.0f} ns from the nominal state; "
-              f"settling from cold")
-        return vco.settled_bias(sample)
+    """The seed's settled bias, run on from the nominal state."""
+    state = nominal
+    for attempt in range(1, RESETTLE_RUNS + 1):
+        try:
+            return vco.settled_from(sample, state, RESETTLE)
+        except vco.Unsettled as error:
+            print(f"{sample.folder.name}: {error} of run {attempt}")
+            state = error.state
+    raise vco.Unsettled(f"{sample.folder.name}: the bias has not settled after {RESETTLE_RUNS} runs "
+                        f"of {RESETTLE * 1e9:.0f} ns")
 
 
 def seed_frequency(corner, seed, end, nominal):

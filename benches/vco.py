@@ -141,14 +141,6 @@ def _settle(corner, start=None, length=BIAS_SETTLE):
             raise
         print(f"{name}: stalled under trap, {error.cpu_s:.0f} s CPU; repeating with gear")
         result = spice.run(corner, f"{name}_gear", body + GEAR, save=["all"])
-    for name in ("vbn", "vbc"):
-        wave = result[name]
-        if abs(wave[-1] - wave[0]) > BIAS_DRIFT * abs(wave[-1]):
-            raise Unsettled(
-                f"{name.upper()} still moves from {wave[0]:.4f} to {wave[-1]:.4f} V in the last 20 ns")
-    vbn = result["vbn"]
-    print(f"bias settling run took {result.cpu_s:.1f} s of CPU, VBN {vbn[-1]:.4f} V, "
-          f"VBC {result['vbc'][-1]:.4f} V")
     lines = []
     for name, values in result.data.items():
         match = re.fullmatch(r"(?:v\()?(xcgm\.[\w\[\]]+|vbn|vbp|vbc|vpre)\)?", name, re.I)
@@ -158,7 +150,18 @@ def _settle(corner, start=None, length=BIAS_SETTLE):
     missing = [name for name in BIAS_OUTPUTS if name not in found]
     if missing:
         raise spice.SimulationError(f"bias settling run wrote no {', '.join(missing)}")
-    return "\n".join(lines) + "\n"
+    state = "\n".join(lines) + "\n"
+
+    for name in ("vbn", "vbc"):
+        wave = result[name]
+        if abs(wave[-1] - wave[0]) > BIAS_DRIFT * abs(wave[-1]):
+            error = Unsettled(
+                f"{name.upper()} still moves from {wave[0]:.4f} to {wave[-1]:.4f} V in the last 20 ns")
+            error.state = state
+            raise error
+    print(f"bias settling run took {result.cpu_s:.1f} s of CPU, VBN {result['vbn'][-1]:.4f} V, "
+          f"VBC {result['vbc'][-1]:.4f} V")
+    return state
 
 
 def band_lines(levels):
