@@ -74,6 +74,8 @@ bench, and the bench runs at every corner in the sign-off.
 | power | ≤ 3 mW at tt | 0.398 mW at 4.07 GHz, 0.3997 mW with the window comparator (`signoff sim` on d523d50), logic not included (0.233 mW more for the logic, an estimate from the routed netlist in the flow bench of J, 0.631 mW in all) | whole bench at tt (J); schematic | met |
 | spur (stretch) | ≤ −35 dBc | −39.35 dBc at tt, −35.67 at ss, −33.96 at ff | loop bench (J) | printed |
 | freq_error_mismatch | within ±1 % | −0.2684 to +0.2338 % over 16 seeds | mismatch bench at tt (J); schematic | met |
+| range_low_mismatch (project) | ≤ 2.5 GHz, band 7 at 0.20 V, ff and 0.735 V, every seed | 3.5868 GHz (seed 55), 1.0093 to 3.5868 GHz over 16 seeds | range_mismatch bench at ff on ec3f7cd; schematic | missed |
+| range_high_mismatch (project) | ≥ 4.0 GHz, band 0 at 0.50 V, ss and 0.665 V, every seed | 2.9826 GHz (seed 1), 2.9826 to 6.7165 GHz over 16 seeds | range_mismatch bench at ss on ec3f7cd; schematic | missed |
 | bandwidth | 0.5 to 1 MHz | 0.6284 to 0.8694 MHz over M = 10 to 16 at every corner | model bench (J); model fitted at the corner | met |
 | bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6284 to 0.7973 MHz | model bench at tt (J); model | met |
 | phase_margin | ≥ 50° | 78.70° to 83.59° | model bench (J); model with the bias lines' pole | met |
@@ -522,6 +524,50 @@ mode at tt on c2f22eb (schematic, 659 CPU-seconds).
 | static error (%) | +0.0086 | +0.0048 | +0.0183 | +0.0156 | +0.0105 | +0.0100 | +0.0077 | +0.0050 |
 
 The spread is 0.0135 %.
+
+### Range ends
+
+The range_mismatch bench (`range_mismatch`) measures the two ends of the tuning range with the
+16 seeds of the mismatch bench and `delvtrand` drawn in the same way, on cgm_bias, vco_bias and
+each of the five vco_cell stages. A cell draws from its own stream, so cgm_bias gets the values
+that it has on the mismatch bench. Every stage gets its own copy of vco_cell, so that no two stages
+share their draws. At ff and 0.735 V it reads band 7 at VCTRL 0.20 V and prints the highest
+frequency over the seeds (`low_worst_ghz`). At ss and 0.665 V it reads band 0 at VCTRL 0.50 V and
+prints the lowest (`high_worst_ghz`). The bench runs at those two corners only.
+
+The bias is settled once from cold without mismatch. Each seed's bias then runs on from that state
+in runs of 100 ns, each from the end of the one before, until VBN and VBC move by less than 0.05 %
+over the last 20 ns of a run, and a seed fails after five runs. A run costs about 4 to 10 CPU-s
+against 13 to 24 for a cold start of 300 ns, and a cold start left seed 21 at ff still moving. Note
+that a restart does not carry the states inside the kit cells of cgm_bias, so it can upset the
+bias. Seed 610 at ss jumped to a VBC of 0.64 V in its second run and settled again by its fourth.
+At ss every seed's frequency agrees within 0.23 % with a cold start of each seed (299 CPU-s). The
+ring point then starts from its own operating point, as in the vco bench, and reads one whole
+period.
+
+Figures from `signoff sim` of the range_mismatch bench on ec3f7cd (schematic, 247 CPU-s at ff and
+213 at ss). Both rows are missed: 8 seeds lie above 2.5 GHz at ff, and seeds 1 and 2 lie below
+4.0 GHz at ss. The spread follows each seed's settled VBN and VBC, because the starving current is
+the difference of the VBC and VBN legs.
+
+| seed | band 7 at 0.20 V, ff, 0.735 V (GHz) | band 0 at 0.50 V, ss, 0.665 V (GHz) |
+|---|---|---|
+| 1 | 1.4670 | 2.9826 |
+| 2 | 1.0093 | 3.9933 |
+| 3 | 1.7680 | 4.7074 |
+| 5 | 1.4889 | 5.0360 |
+| 8 | 1.6474 | 4.6098 |
+| 13 | 2.6272 | 6.4746 |
+| 21 | 2.5818 | 6.3579 |
+| 34 | 2.1349 | 5.4429 |
+| 55 | 3.5868 | 6.7165 |
+| 89 | 2.6120 | 5.5381 |
+| 144 | 2.7172 | 5.8076 |
+| 233 | 2.8629 | 5.8707 |
+| 377 | 2.0164 | 5.2250 |
+| 610 | 2.6274 | 5.3937 |
+| 987 | 2.5195 | 5.0663 |
+| 1597 | 2.3674 | 5.5177 |
 
 ## Noise and jitter
 
