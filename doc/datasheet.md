@@ -954,6 +954,32 @@ comparator's top threshold there (0.4753 V). The whole transistor run starts at 
 and the settling run at 0.4760 V, so near lock VC_HIGH can be asserted at ss, and fll_ctrl would
 then pick the band again. The runs here hold the codes and do not show it.
 
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the four crossings of process,
+temperature, supply and passives that the specification's ranges allow: the bias, vco, divider,
+amplifier and converter benches, with the vco bench's project row at 0.30 fF of wire as well. The
+run below is `make -j4 crossings JOBS=1` on 41c8b97 (schematic).
+
+| crossing | bias | vco | divider | amplifier | converter |
+|---|---|---|---|---|---|
+| ss, −40 °C, 0.665 V | no operating point (every node NaN in the first Newton iteration) | 1.8885 to 6.4130 GHz at 0.665 V with band_overlap −2.07 %; at 0.735 V the bias's settling run stalls at the end of the fast start under trap and gear | 0 miscounts | gain 8029.7 | no operating point, as the bias |
+| ff, 125 °C, 0.665 V | 1.0276, ripple 0.0228 % | 1.7945 to 6.1342 GHz, overlap 28.15 % | 0 miscounts | gain 1018.8 | τ 0.457 ns, hold 0.3942 V, offset −2.39 % |
+| ff, passives +15 % | 1.0259, ripple 0.0200 % | the bias's settling run stalls at 37.5 ns, under trap and gear, at both supplies | stops in the same bias run | gain 8213.1 | τ 0.463 ns, hold 0.4410 V, offset −1.09 % |
+| ss, passives −15 % | 1.0053, ripple 0.0213 % | 1.5705 to 6.1685 GHz, overlap 20.11 % | 0 miscounts | gain 1881.5 | τ 0.721 ns, hold 0.3602 V, offset −1.06 % |
+
+The bias column gives charge_current_temperature and charge_current_ripple, and the converter's
+offset is its equal-period error in the converter bench, whose bias still drifts within the run.
+With the wire loads doubled the top of range was 5.0319 GHz at ss and −40 °C, 5.2234 GHz at ff and
+125 °C, 5.4499 GHz with the passives high and 4.6849 GHz with them low, and at ss and −40 °C the
+band overlap at 0.30 fF was 0.12 %.
+
+Three crossings stop a block. At ss and −40 °C the bias's operating point with EN high has no
+solution, and the bands at 0.665 V leave gaps (band_overlap −2.07 %), all above 4.0 GHz. At ff with
+the passives high the vco bench's bias run stalls where the fast start ends, as it did at ff before
+the stacks' ties (see the failure note on the bias's stacks). These stand in the pending list
+(`crossings`).
+
 ## Planted faults
 
 Each planted slip is a patch in `tests/cases/faults/` that signoff applies to a copy of the project, and
