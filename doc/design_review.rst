@@ -264,8 +264,8 @@ Review of the second landing
 The second landing was read as a design review of its netlists, RTL, benches, logs and sign-off
 configuration. The loop locked at every corner, but the sign-off did not fit its CPU budget with the
 flow in it. The rows below are the faults found there and what was done about each. R33 and R34
-(the doubled wire loads and the crossings) change the ring, and they are not repaired yet; each
-stands in the pending list.
+(the doubled wire loads and the crossings) are measured by ``make wire2`` and ``make crossings``,
+and what they found stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -315,14 +315,14 @@ stands in the pending list.
        17.8 µA (13.0 nominal), set by 2- to 8-fin devices in cgm_bias's servo and mirrors, and one
        seed's hold lay below the OTA's 0.30 V input range. VBC also sets the ring's fixed starving
        share, so the same spread moved the band edges.
-     - The servo's pair is 96 fins a side over 40 kΩ-degenerated 32-fin loads, its mirror twelve
-       51-fin devices in series, the DAC's largest bit twelve 200-fin devices in series and the
-       others four in series, each stack's middles tied on its own gate or on EN so that the
-       operating point has a path. VBC's filter capacitor is 0.22 pF, so that the DAC's stack gates
-       leave its pole where it was.
-     - ``charge_current_mismatch`` (worst seed at most 10 % from nominal) and ``trimmed_hold``
-       (every seed's hold at its trimmed code inside 0.30 to 0.55 V) on the mismatch bench. The
-       range ends under mismatch have no bench yet (``range_mismatch`` pending).
+     - A matched bias was built (the servo's pair at 96 fins a side, its mirror twelve 51-fin
+       devices in series, the DAC's bits as stacks with their middles tied) and held every seed
+       within 3.69 % of nominal, but its mirror moves VBC by 1.6 mV at ss and −1.5 mV at ff, which
+       cost the ring's range at both ends and the calibration at M = 10 at ff. It is kept in the
+       history and out of the design until the ring's band plan leaves room at both ends.
+     - The range_mismatch bench gives both range ends over 16 seeds on cgm_bias, vco_bias and
+       every stage of vco_cell (``range_low_mismatch`` and ``range_high_mismatch``, both missed and
+       pending). The charging current's spread stays pending (``bias_mismatch_current``).
    * - R27
      - major
      - The whole bench judged ``model_agreement`` against a model whose converter gain was the chord
