@@ -373,3 +373,19 @@ and what they found stands in the pending list.
      - The expected sign comes from the run's own starting error, and a start within 0.5 % of lock
        fails the check.
      - Tests of ``response_ok`` with both signs of starting error.
+   * - R33
+     - major
+     - With every wire load doubled at ss, band 0's top at 0.665 V was 4.0 GHz with no margin, and the
+       loop, whole, mismatch and model benches stopped on windows sized for the nominal ring.
+     - Every bench sizes its windows from the ring and converter it measures. A ring raised to
+       4.698 GHz there put band 7 above the calibration's reach at M = 10 at ff, so the ring is
+       unchanged (attempt record on the ring's top with the wire loads doubled).
+     - ``range_high_ss`` (the top at ss, 0.665 V and 0.30 fF, 4.0191 GHz) and the planted
+       ``ring_wire_load`` slip; ``make wire2``; ``wire2_ring_top`` and ``wire_loads_doubled``
+       pending.
+   * - R34
+     - major
+     - At ss and −40 °C the bias, vco and converter benches found no operating point.
+     - Not mended. The vco bench starts its bias with EN low and finds its operating point at
+       0.665 V, but the bias with EN high still has none there.
+     - ``make crossings`` (datasheet, Crossings); ``crossings`` pending.
