@@ -288,8 +288,8 @@ and what they found stands in the pending list.
        the amplifier bench at tt. The flow bench runs a smaller fll_ctrl at 40 % utilisation. The
        bias's sampled-servo fast start was not carried through the benches and is not part of the
        design.
-     - The CI log's table of every bench job's and fault's CPU, and the whole run's CPU. The
-       settling jobs still take about 30 CPU-minutes each, so ``cpu_budget`` stays pending.
+     - The CI log's table of every bench job's and fault's CPU, and the whole run's CPU. Run L took
+       189.9 CPU-minutes with no job over 25, so ``cpu_budget`` stays pending.
    * - R24
      - major
      - A configuration inside ``signoff/`` held runs that CI did not make, and the flow rows stood
