@@ -1081,7 +1081,7 @@ the job's corners and supplies:
 | range_mismatch | not built | 9.2 |
 | bias | 4.6 | 6.0 |
 | noise | 3.3 | 4.6 |
-| window comparator, amplifier, logic | 3.5 | 4.2 |
+| window comparator, amplifier, logic | 3.3 | 4.2 |
 | planted faults | 7.2 (three) | 10.4 (four) |
 | in all | 135.6 | 189.9 |
 
