@@ -283,8 +283,15 @@ def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None, e
         # a point that stalled under trap stays under gear when it runs again below
         geared = {index for index, _ in stalled}
 
-        def method(points):
-            return GEAR if any(index in geared for index, _ in points) else ""
+        def again(suffix, points, how):
+            """Run points again; returns the plan with their new windows and steps, and the CPU."""
+            method = GEAR if any(index in geared for index, _ in points) else ""
+            rerun, extra = run_points(corner, f"{name}{suffix}", band, points, initial, method)
+            if len(rerun) != len(points):
+                raise spice.SimulationError(f"{name}: a point run again {how} did not run to its end")
+            done.update(rerun)
+            print(f"band {band}: VCTRL {', '.join(f'{point[0]:.3f}' for _, point in points)} V ran again {how}")
+            return [(index, dict(points).get(index, point)) for index, point in plan], extra
 
         # a point slower than its estimate holds too few edges in its window; it runs again
         # with the window lengthened to WINDOW_RETRY times
@@ -292,25 +299,13 @@ def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, initial=None, e
         if short:
             longer = [(index, (vctrl, limit, START + WINDOW_RETRY * (stop - START)))
                       for index, (vctrl, limit, stop) in short]
-            again, extra = run_points(corner, f"{name}w", band, longer, initial, method(longer))
+            plan, extra = again("w", longer, f"over a window {WINDOW_RETRY:g} times as long")
             cpu += extra
-            if len(again) != len(longer):
-                raise spice.SimulationError(f"{name}: a lengthened point did not run to its end")
-            done.update(again)
-            plan = [(index, dict(longer).get(index, point)) for index, point in plan]
-            print(f"band {band}: VCTRL {', '.join(f'{point[0]:.3f}' for _, point in short)} V ran again "
-                  f"over a window {WINDOW_RETRY:g} times as long")
         # a point faster than its estimate runs again with the step of its measured frequency
         finer = finer_points(plan, done)
         if finer:
-            again, extra = run_points(corner, f"{name}s", band, finer, initial, method(finer))
+            plan, extra = again("s", finer, "with the step of its measured frequency")
             cpu += extra
-            if len(again) != len(finer):
-                raise spice.SimulationError(f"{name}: a point with a finer step did not run to its end")
-            done.update(again)
-            plan = [(index, dict(finer).get(index, point)) for index, point in plan]
-            print(f"band {band}: VCTRL {', '.join(f'{point[0]:.3f}' for _, point in finer)} V ran again "
-                  f"with the step of its measured frequency")
         measured = []
         for index, (vctrl, limit, stop) in plan:
             data = done[index]
