@@ -100,3 +100,26 @@ def test_a_point_without_a_frequency_gets_no_finer_step():
     assert vco.finer_points(plan, {0: ring_data(1e9)}) == []
     with pytest.raises(KeyError):
         vco.finer_points(plan, {})
+
+
+def test_slow_and_fast_points_run_again_and_keep_their_own_frequencies(monkeypatch, tmp_path):
+    import numpy as np
+    # the 0.2 V point is slower than its window allows and the 0.5 V point faster than its step
+    speeds = {0.2: 1.2e9, 0.5: 9.5e9}
+    calls = []
+
+    def fake_run(corner, name, band, plan, initial, method=""):
+        calls.append((name, [index for index, _ in plan]))
+        done = {}
+        for index, (vctrl, limit, stop) in plan:
+            t = np.linspace(0, stop, 20001)
+            wave = np.sin(2 * np.pi * speeds[vctrl] * t)
+            done[index] = {"time": t, "v(CKP)": wave, "v(CKN)": -wave, "i(vring)": -1e-4 * np.ones_like(t)}
+        return done, 1.0
+
+    monkeypatch.setattr(vco, "run_points", fake_run)
+    rows, _ = vco.tuning_table(Corner(tmp_path), bands=[0], vctrl_points=[0.2, 0.5], initial="")
+    assert [name for name, _ in calls] == ["vco_band0", "vco_band0w", "vco_band0s"]
+    assert calls[1][1] == [0] and calls[2][1] == [1]
+    assert rows[0][2] == pytest.approx(1.2e9, rel=2e-3)
+    assert rows[1][2] == pytest.approx(9.5e9, rel=2e-3)
