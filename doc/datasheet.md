@@ -169,8 +169,35 @@ wire load. Band 0 loses the most because every band switch is open in it, so eac
 carries, besides its own wire and that of the net between stages, the wire on the bottom plate of
 every band capacitor. The project row range_high_ss holds this top at 4.0 GHz. A ring with 15 %
 margin there has not been found, and the attempt record on the ring's top with the wire loads
-doubled gives what was tried. The loop, whole, model and mismatch benches have not been run with
-the wire loads doubled.
+doubled gives what was tried. Every bench of the sign-off at ss with the wire loads doubled is one `make wire2` run on 77faff3
+(schematic, eight jobs, 2 892 CPU-s in all). The nominal column is run L at ss.
+
+| row | limit | 0.15 fF (run L) | 0.30 fF (make wire2) | margin moved |
+|---|---|---|---|---|
+| range_low | ≤ 2.5 GHz | 1.5951 GHz | 1.5409 GHz | 36.2 % to 38.4 % |
+| range_high | ≥ 4.0 GHz | 5.0626 GHz | 4.0191 GHz | 26.6 % to 0.5 % |
+| band_overlap | ≥ 2 % | 6.35 % | 7.89 % | 4.35 to 5.89 points |
+| lock_tt, lock_all | locked | locked | locked, band 0 at VCTRL 0.5314 V | none |
+| freq_error | within ±0.5 % | +0.0663 % | −0.0104 % | none to speak of |
+| spur (stretch) | ≤ −35 dBc | −36.10 dBc | −40.84 dBc | 1.1 to 5.8 dB |
+| whole_response | 1 | 1 | 1 | none |
+| power | ≤ 3 mW | 0.4353 mW | 0.4481 mW | 2.565 to 2.552 mW |
+| model_agreement | ≤ 20 % | 2.73 % | 4.09 % | 17.3 to 15.9 points |
+| freq_error_mismatch | within ±1 % | run at tt only | −0.3866 to +0.1388 % | 0.61 points left |
+| bandwidth | 0.5 to 1 MHz | 0.7126 to 0.8419 MHz | 0.6824 to 0.8650 MHz for M = 10 to 15; M = 16 ends in cal_fail | lost at M = 16 |
+| phase_margin | ≥ 50° | 82.24° to 83.63° | 81.90° to 83.83° for M = 10 to 15 | lost at M = 16 |
+| relock | ≤ 4 µs | 0.5739 µs | 0.4950 µs | none |
+| drift_error (project) | ≤ 0.5 % | 0.1849 % | heated run loses lock (26.1 %), cooled run never calibrates | lost |
+| range_high_ss (project) | ≥ 4.0 GHz | 4.0191 GHz (the row runs at 0.30 fF) | 4.0191 GHz | 0.5 % |
+| divider_speed (project) | 0 | 0 | 0 | none |
+| charge_current_temperature, charge_current_ripple (project) | 0.95 to 1.05, ≤ 0.05 % | 1.0185, 0.0057 % | 1.0186, 0.0058 % | none |
+
+Band 0 reaches only 3.9129 GHz at the top of the tuning range (VCTRL 0.50 V) in the loop bench's own
+ring fit, against 4.0191 GHz in the vco bench, whose settled bias differs. The settling and whole
+runs therefore lock with VCTRL at 0.53 V, above the window comparator's top threshold, and in the
+model with the logic the cold start at M = 16 reads every band short of 4.0 GHz and ends in
+cal_fail, as do both drift cases. These misses stand in the pending list (`wire_loads_doubled`,
+`wire2_ring_top`).
 
 ## Settling run
 
