@@ -1114,7 +1114,9 @@ the job's corners and supplies:
 
 Run K had other simulations beside it on the machine and run L had none, yet every job that did not
 change between the two took more CPU in run L (bias 30 %, noise 39 %, flow 26 %, logic 25 %), so the
-CPU time of a run on this machine moves by about a quarter from one run to the next. The window
+CPU time of a run on this machine moves by about a quarter from one run to the next. Run M,
+`.ci/run` again on 13fee22 (the design of run L, every row's figure the same), took 209.1
+CPU-minutes, 10 % more than run L, with no job over 25. The window
 comparator on VCTRL adds about 13 % to a settling run (45 devices on a deck of about 650), and the
 divider bench now measures the ring's top before it divides.
 
