@@ -43,8 +43,8 @@ analog block on transistors.
 | freq_error_mismatch | within ±1 % | −0.2684 to +0.2338 % over 16 seeds | mismatch bench at tt (L); schematic | met |
 | range_low_mismatch (project) | ≤ 2.5 GHz, band 7 at 0.20 V, ff and 0.735 V, every seed | 3.5868 GHz (seed 55), 1.0093 to 3.5868 GHz over 16 seeds | range_mismatch bench at ff (L); schematic | missed, pending |
 | range_high_mismatch (project) | ≥ 4.0 GHz, band 0 at 0.50 V, ss and 0.665 V, every seed | 2.9826 GHz (seed 1), 2.9826 to 6.7165 GHz over 16 seeds | range_mismatch bench at ss (L); schematic | missed, pending |
-| bandwidth | 0.5 to 1 MHz | 0.7126 to 0.8596 MHz over M = 10 to 16 at every corner | model bench (L); model fitted at the corner | met |
-| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7203 to 0.8019 MHz | model bench at tt (L); model | met |
+| bandwidth | 0.5 to 1 MHz | 0.7126 to 0.8596 MHz over M = 10 to 16 at every corner, the unity-gain frequency of the loop gain (the closed-loop −3 dB frequency lies above it) | model bench (L); model fitted at the corner | met |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7203 to 0.8019 MHz, unity-gain frequency as bandwidth | model bench at tt (L); model | met |
 | phase_margin | ≥ 50° | 78.85° to 83.63° | model bench (L); model with the bias lines' pole | met |
 | relock | ≤ 4 µs | 0.2996 to 0.5739 µs from M = 12 to 13 | model bench (L); model | met |
 | drift_error (project) | ≤ 0.5 % | 0.1704 to 0.1849 % outside relocks, heated and cooled | model bench (L); model | met |

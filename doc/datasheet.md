@@ -47,7 +47,7 @@ bench, and the bench runs at every corner in the sign-off.
 
 | block | design | figures (schematic) |
 |---|---|---|
-| cgm_bias | β-multiplier whose resistor is a 150 fF capacitor switched by REF, with start-up; VBC from a servo that forces a PMOS unit stack into a REF-switched capacitor at VDD/2; a REF-cycle pump counter bypasses the filter resistors for about ten cycles after EN; VPRE from an always-on 10 kΩ / 10 kΩ divider; every array one device of the summed fins | constant-gm unit 0.970 / 1.470 / 0.678 µA; settled 240 / 240 / 188 ns after EN; 35 µA drawn by the VPRE divider (bias bench) |
+| cgm_bias | β-multiplier whose resistor is a 150 fF capacitor switched by REF, with start-up; VBC from a servo that forces a PMOS unit stack into a REF-switched capacitor at VDD/2; a REF-cycle pump counter bypasses the filter resistors for about ten cycles after EN; VPRE from an always-on 10 kΩ / 10 kΩ divider; every array one device of the summed fins | constant-gm unit 0.970 / 1.470 / 0.678 µA; settled 240 / 240 / 188 ns after EN when EN rises with the supply already settled (bias bench). With EN raised together with the supply, the VDD/2 reference of the servo starts with the supply and the charging current settles later, and that case is not covered by the figure; 35 µA drawn by the VPRE divider (bias bench) |
 | ichg_dac | binary-weighted PMOS unit stacks, one device a bit, switched at the gate; the STEPY unit steered between ICH and a dump | Ic 12.77 / 13.61 / 11.51 µA at TRIM 16; Iu at 125 °C over −40 °C 1.0197 / 1.0185 / 1.0257; REF ripple on Ic 0.0158 / 0.0057 / 0.0426 %; Ic 7.7 / 8.4 / 10.7 % low at 0.125 V of headroom (bias bench) |
 | fvc | C1 = 120 fF, C2x = C2y = 100 fF, transmission gates with half-size complementary dummies, a 16-fin discharge switch, ICH steered to a dump node between ramps | hold 0.388 / 0.324 V at equal periods, τ 0.581 / 0.942 ns, gain V·T/(T − τ) 0.454 / 0.424 V per unit dT/T (loop benches' converter run in run A); the run stops at ff with "Timestep too small" |
 | fvc_seq | one edge-capture flop clocked by REF or DIV through a transmission-gate select, 20-device transmission-gate flops with the clear inside each latch, a five-flop twisted-ring count of nine states, τ1 and τ2 from a 22-stage line of its own (2 fF on 17 stages) whose every fourth stage is cleared by GO, 10 GΩ on each series-stack node for the operating point; 284 devices | τ (INT low) 0.581 / 0.944 / 0.357 ns (converter bench); 2.14 CPU-s a simulated nanosecond of the settling deck at tt against 3.72 for the sequencer before it |
@@ -76,8 +76,8 @@ bench, and the bench runs at every corner in the sign-off.
 | freq_error_mismatch | within ±1 % | −0.2684 to +0.2338 % over 16 seeds | mismatch bench at tt (L); schematic | met |
 | range_low_mismatch (project) | ≤ 2.5 GHz, band 7 at 0.20 V, ff and 0.735 V, every seed | 3.5868 GHz (seed 55), 1.0093 to 3.5868 GHz over 16 seeds | range_mismatch bench at ff (L); schematic | missed, pending |
 | range_high_mismatch (project) | ≥ 4.0 GHz, band 0 at 0.50 V, ss and 0.665 V, every seed | 2.9826 GHz (seed 1), 2.9826 to 6.7165 GHz over 16 seeds | range_mismatch bench at ss (L); schematic | missed, pending |
-| bandwidth | 0.5 to 1 MHz | 0.7126 to 0.8596 MHz over M = 10 to 16 at every corner | model bench (L); model fitted at the corner | met |
-| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7203 to 0.8019 MHz | model bench at tt (L); model | met |
+| bandwidth | 0.5 to 1 MHz | 0.7126 to 0.8596 MHz over M = 10 to 16 at every corner, the unity-gain frequency of the loop gain (the closed-loop −3 dB frequency lies above it) | model bench (L); model fitted at the corner | met |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7203 to 0.8019 MHz, unity-gain frequency as bandwidth | model bench at tt (L); model | met |
 | phase_margin | ≥ 50° | 78.85° to 83.63° | model bench (L); model with the bias lines' pole | met |
 | relock | ≤ 4 µs | 0.2996 to 0.5739 µs from M = 12 to 13 | model bench (L); model | met |
 | drift_error (project) | ≤ 0.5 % | 0.1704 to 0.1849 % outside relocks, heated and cooled | model bench (L); model | met |
@@ -446,6 +446,10 @@ intercept T − hold/slope.
 
 Each M from 10 to 16 starts cold, runs band search and trim to cal_done within 56 000 REF cycles,
 which hold four trim passes, and is judged 3 µs later.
+The bandwidth is the unity-gain frequency of the loop gain, where the open-loop gain falls to 1,
+and fll_ctrl's trim aims K_v at 2π·0.75 MHz. The closed-loop −3 dB frequency from the reference to
+the output lies above it, because the phase lag of the loop's sampling delays leaves the
+closed-loop gain above −3 dB at the unity-gain frequency.
 The bandwidth and phase margin come from the loop's transfer function with the logic's final codes,
 K_vco/f at the settled VCTRL, the measured τ1 and divider delay, the OTA's zero, the bias lines'
 pole, and the worst of 16 DIV lags. They are cross-checked against the overshoot of the comparison errors after the trim's
@@ -1011,7 +1015,12 @@ With the wire loads doubled the top of range was 5.0319 GHz at ss and −40 °C,
 band overlap at 0.30 fF was 0.12 %.
 
 Three crossings stop a block. At ss and −40 °C the bias's operating point with EN high has no
-solution, and the bands at 0.665 V leave gaps (band_overlap −2.07 %), all above 4.0 GHz. At ff with
+solution, and the bands at 0.665 V leave gaps (band_overlap −2.07 %). The vco bench takes VCTRL to
+0.50 V, above the window comparator's top threshold at that supply (0.714·VDD, 0.475 V), where
+fll_ctrl picks the band again. Over the span that the comparator lets the loop hold (0.192 to
+0.475 V), one gap lies inside 2.5 to 4.0 GHz, between band 4's top (3.074 GHz) and band 3's bottom
+(3.098 GHz), interpolated in the bench's tuning points (vco bench at ss, −40 °C and 0.665 V,
+`signoff sim` on 0ba575d, schematic, the same points as the crossings run). At ff with
 the passives high the vco bench's bias run stalls where the fast start ends, as it did at ff before
 the stacks' ties (see the failure note on the bias's stacks). These stand in the pending list
 (`crossings`).
