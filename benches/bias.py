@@ -21,6 +21,9 @@ END = 281e-9
 SETTLED_PHASE = 1e-9
 SETTLED_END = 400e-9 + SETTLED_PHASE
 SETTLED_DRIFT = 5e-4
+# At ss, 0.665 V and -40 C the servo slews VBC from VDD more slowly, and Ic still moved 0.65 % over
+# the last ten periods at 401 ns. A settled run that has not settled is repeated once this long.
+SETTLED_LONGER = 800e-9 + SETTLED_PHASE
 TEMPERATURE_END = 241e-9
 HEADROOM = 0.125
 LOAD_OHMS = 1e3
@@ -61,6 +64,11 @@ def common(period):
              "xrefdrv 0 vbench refsrc ref INVx2_ASAP7_75t_L"]
     lines += driven("en", f"pwl(0 {{vdd}} {ENABLE:.6e} {{vdd}} {ENABLE + 20e-12:.6e} 0)")
     lines.append("xbias vdd 0 ref en vbn vbp vbc vpre cgm_bias")
+
+    # Newton starts from the levels of time zero, EN low and the bias off. Without them the
+    # operating point at ss, 0.665 V and -40 C with ichg_dac in the deck is NaN at every node after
+    # gmin and source stepping, and REF's levels alone do not help.
+    lines.append(".nodeset v(en)=0 v(ref)={vdd} v(refsrc)=0 v(vbn)=0 v(vbp)={vdd} v(vbc)={vdd}")
 
     # consumers: unit stacks on VBN and VBP, one of each held at mid-rail and measured
     lines += ["vib ibd 0 {vdd/2}", "nibt ibd vbn ibm 0 nmos_lvt l=20n nfin=2",
@@ -211,10 +219,19 @@ def settled_run(corner, trim):
     a rising edge of REF, so a deck that starts with REF high and lets it fall SETTLED_PHASE
     before half a period takes the switched-capacitor nodes at their own phase.
     """
+    try:
+        return settled_for(corner, trim, SETTLED_END)
+    except measure.MeasurementError as error:
+        print(f"bias_settled: {error} at {SETTLED_END * 1e9:.0f} ns; repeating to {SETTLED_LONGER * 1e9:.0f} ns")
+    return settled_for(corner, trim, SETTLED_LONGER)
+
+
+def settled_for(corner, trim, end):
     period = 1.0 / corner.fref
     save = ["i(vic)"] + [f"v({node})" for node in STATE]
     save += [f"v(xbias.{node})" for node in bias_nodes(corner.netlist)]
-    result = simulate(corner, "bias_settled", common(period) + charging(trim), SETTLED_END, save)
+    run_name = "bias_settled" if end == SETTLED_END else "bias_settled_longer"
+    result = simulate(corner, run_name, common(period) + charging(trim), end, save)
     t = result["time"]
     state = {}
     for name, values in result.data.items():
@@ -227,7 +244,7 @@ def settled_run(corner, trim):
         raise spice.SimulationError("bias_settled wrote no bias node voltages or no charging current")
 
     # the last ten periods must agree, or the bias has not settled in the run
-    window = (SETTLED_END - 10 * period, SETTLED_END)
+    window = (end - 10 * period, end)
     state["ic_a"] = measure.window_mean(t, result["i(vic)"], *window)
     means = currents.period_means(t, result["v(vbc)"], period, *window)
     if abs(means[-1] - means[0]) > SETTLE_TOLERANCE * abs(means[-1]):

@@ -49,6 +49,8 @@ RESTART_TRAN = ".option method=trap chgtol=1e-18 gminsteps=200"
 GEAR_TRAN = ".option method=gear chgtol=1e-18 gminsteps=200"
 # Newton iterations a step of the operating point, where the default lets source stepping fail
 ITERATIONS = " itl1=1000 itl2=1000"
+# temperature of the operating point whose node voltages start Newton where the deck's own fails
+WARM = 25.0
 
 
 def bits(value, width):
@@ -57,19 +59,41 @@ def bits(value, width):
 
 def run_deck(corner, name, body, **options):
     """spice.run of a deck with a TRAN or GEAR_TRAN line, repeated once with more Newton iterations
-    where its operating point was not found.
+    where its operating point was not found, and then from nodesets at the same deck's operating
+    point at WARM.
 
     With every state node held by .ic, the operating point at ff now and then fails in gmin and
-    source stepping alike, and succeeds in source stepping with more iterations a step.
+    source stepping alike, and succeeds in source stepping with more iterations a step. At ss,
+    0.665 V and -40 C every node is NaN from Newton's first iteration on, with or without them.
     """
     try:
         return spice.run(corner, name, body, **options)
     except spice.SimulationError:
-        if "operating point could not be simulated" not in (corner.folder / f"{name}.log").read_text():
+        if not no_operating_point(corner, name):
             raise
     print(f"{name}: no operating point; repeating with{ITERATIONS}")
     lines = [line + ITERATIONS if line in (TRAN, RESTART_TRAN, GEAR_TRAN) else line for line in body.split("\n")]
-    return spice.run(corner, name, "\n".join(lines), **options)
+    body = "\n".join(lines)
+    try:
+        return spice.run(corner, name, body, **options)
+    except spice.SimulationError:
+        if not no_operating_point(corner, name):
+            raise
+    print(f"{name}: no operating point; repeating from nodesets at its operating point at {WARM:g} C")
+    warm = spice.run(corner, f"{name}_warm", f"{body}\n.temp {WARM:g}", save=["all"],
+                     includes=options.get("includes", ()), analysis="tran 1p 2p")
+    start = {key: values[0] for key, values in warm.data.items()}
+    body = "\n".join(spice.nodeset_lines(start, body) + [body])
+    try:
+        return spice.run(corner, name, body, **options)
+    except spice.SimulationError as error:
+        # a stall after the operating point is repeated by the caller from the same start
+        error.body = body
+        raise
+
+
+def no_operating_point(corner, name):
+    return "operating point could not be simulated" in (corner.folder / f"{name}.log").read_text()
 
 
 def codes(band):
@@ -368,14 +392,16 @@ def converter_phase(corner, state, oscillator, estimate, steps, name):
     waves = ["v(div)", "v(xconv.vx)", "v(xconv.vy)", "v(xconv.int)", "v(xconv.rdy)",
              "v(xconv.xfvc.ramp)", "v(vctrl)"]
     # Newton stalls at a DIV edge now and then under trap, as in the settling run; gear goes through
-    for option in (TRAN, GEAR_TRAN):
-        body = "\n".join(option if line == TRAN else line for line in deck)
-        try:
-            return run_deck(corner, name, body, save=waves, includes=["spice/fll_core.sp"])
-        except spice.SimulationError as error:
-            if option == GEAR_TRAN or "Timestep too small" not in str(error):
-                raise
-            print(f"{name}: stalled under trap, {error.cpu_s:.0f} s CPU; repeating with gear")
+    body = "\n".join(deck)
+    try:
+        return run_deck(corner, name, body, save=waves, includes=["spice/fll_core.sp"])
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"{name}: stalled under trap, {error.cpu_s:.0f} s CPU; repeating with gear")
+        body = getattr(error, "body", body)
+    lines = [GEAR_TRAN + line[len(TRAN):] if line.startswith(TRAN) else line for line in body.split("\n")]
+    return run_deck(corner, name, "\n".join(lines), save=waves, includes=["spice/fll_core.sp"])
 
 
 def characterise_converter(corner, state, oscillator, estimate):

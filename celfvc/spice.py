@@ -158,6 +158,29 @@ def run(corner, name, body, save=(), includes=(), analysis=None, may_stop=False)
     return result
 
 
+HELD = re.compile(r"v\(([^()\s]+)\)", re.I)
+
+
+def nodeset_lines(values, body):
+    """.nodeset lines of six node voltages each, for every node of a run's values (a "save all" run at
+    its first time point) that no .ic line of body holds; device internals and branches are left out."""
+    held = set()
+    for line in body.splitlines():
+        if line.lower().startswith(".ic "):
+            held.update(node.lower() for node in HELD.findall(line))
+    levels = {}
+    for name, value in values.items():
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        if name == "time" or "#" in node or node.lower() in held:
+            continue
+        if not np.isfinite(value):
+            raise SimulationError(f"node {node} is {value} in the run that gives the nodesets")
+        levels[node] = float(value)
+    if not levels:
+        raise SimulationError("the run that gives the nodesets holds no free node")
+    return [line.replace(".ic", ".nodeset", 1) for line in ic_lines(levels)]
+
+
 TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.I | re.M)
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 

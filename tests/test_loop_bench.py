@@ -124,6 +124,38 @@ def test_a_stall_after_the_operating_point_is_not_repeated(tmp_path, monkeypatch
     assert len(runner.bodies) == 1
 
 
+class FailingTwice:
+    """Two runs without an operating point, then the warm run and the last run."""
+
+    def __init__(self, folder):
+        self.folder, self.calls = folder, []
+
+    def __call__(self, corner, name, body, **options):
+        self.calls.append((name, body, options))
+        if len(self.calls) <= 2:
+            (self.folder / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise loop.spice.SimulationError(f"{name}: ngspice failed")
+        if name.endswith("_warm"):
+            return Result(name=name, data={"time": np.array([0.0, 1e-12]), "a": np.array([0.25, 0.3]),
+                                           "b": np.array([0.5, 0.5]), "vdd#branch": np.array([-1e-4, -1e-4])})
+        return Result(name=name)
+
+
+def test_an_operating_point_that_fails_twice_starts_from_the_warm_one(tmp_path, monkeypatch):
+    runner = FailingTwice(tmp_path)
+    monkeypatch.setattr(loop.spice, "run", runner)
+    body = "\n".join(["r1 a b 1k", ".ic v(b)=0.5", loop.TRAN, ".tran 1p 1n"])
+    loop.run_deck(Folder(tmp_path), "settle", body, includes=["spice/fll_core.sp"])
+    names = [name for name, _, _ in runner.calls]
+    assert names == ["settle", "settle", "settle_warm", "settle"]
+    warm = runner.calls[2]
+    assert warm[1].endswith(f".temp {loop.WARM:g}") and warm[2]["includes"] == ["spice/fll_core.sp"]
+    last = runner.calls[3][1].split("\n")
+    # the held node keeps its .ic, the free one starts at its warm level
+    assert last[0] == ".nodeset v(a)=0.250000000"
+    assert loop.TRAN + loop.ITERATIONS in last
+
+
 def phase_waves(begin, end, t):
     """DIV rising at begin and every 4 ns, PHY high until end, VY stepping down 1 mV a DIV period
     with VX following a quarter of it, and VCTRL falling 0.1 mV a nanosecond after end."""

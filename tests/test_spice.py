@@ -57,3 +57,18 @@ def test_simulated_span_reads_the_last_transient():
 def test_simulated_span_without_a_transient():
     assert spice.simulated_span(".param a=1\n* tran 1p 2n") is None
     assert spice.simulated_span(".tran 1p later") is None
+
+
+def test_nodeset_lines_leave_out_held_nodes_internals_and_branches():
+    values = {"time": 0.0, "vx": 0.34, "v(ref)": 0.665, "xconv.vy": 0.35, "n.xconv.m1#dint": 0.1,
+              "vdd#branch": -1e-4, "xseq.l1": 0.0}
+    body = "vdd vdd 0 {vdd}\n.ic v(xconv.vy)=0.35 v(VX)=0.34\n.tran 10p 1n"
+    lines = spice.nodeset_lines(values, body)
+    assert lines == [".nodeset v(ref)=0.665000000 v(xseq.l1)=0.000000000"]
+
+
+def test_nodeset_lines_fail_on_a_garbled_or_empty_run():
+    with pytest.raises(spice.SimulationError):
+        spice.nodeset_lines({"time": 0.0, "vx": float("nan")}, "")
+    with pytest.raises(spice.SimulationError):
+        spice.nodeset_lines({"time": 0.0, "vx": 0.3}, ".ic v(vx)=0.3")

@@ -32,3 +32,18 @@ No bias run uses `rshunt` any more. ichg_dac has no EN, so the middles of its un
 not tied. Its operating point converged at every corner in the bias bench with VBC at VDD, but a
 deck that adds further unit stacks on VBC at -40 C can still meet the same singular matrix, and
 then needs the same iteration limits or an `.ic` on those nodes.
+
+## Settled run at ss, 0.665 V and −40 °C
+
+The model bench's settled bias run (`bias.settled`, with ichg_dac at TRIM 16) found no operating
+point at ss, 0.665 V and −40 °C. Every node was NaN after gmin and source stepping, and a
+`.nodeset` of REF and its driver's input alone did not help. A `.nodeset` of EN at 0, REF at VDD,
+the driver's input at 0, VBN at 0 and VBP and VBC at VDD (the levels of time zero) lets dynamic
+gmin stepping converge, so every deck of the bias bench carries it. At tt the settled state moved
+by less than 1e-7 of Ic with it.
+
+A start from a supply ramp with every node at 0 V also converged there, but the 1 MΩ / 1 pF
+reference vr then takes several microseconds to reach VDD/2, and Ic was still 18 % below its
+settled value 1.2 µs after EN. With the operating point, VBC still slews from VDD for about 300 ns at that
+crossing, and Ic moved 0.65 % over the last ten periods at 401 ns. A settled run that has not
+settled is therefore repeated once to 801 ns, where Ic is 13.893 µA at TRIM 16.

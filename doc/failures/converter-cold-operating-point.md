@@ -61,3 +61,14 @@ a run that has no operating point with the holds preset 2 mV higher and then 2 m
 the first X phase's redistributions remove. A line of 1 fF stages, tried on the way, found no
 operating point in the converter bench at ff from the preset, and its loop bench run at ff
 stopped at 2.61 ns. A fix that holds at every preset is not found yet.
+
+## ss, 0.665 V and −40 °C
+
+At ss, 0.665 V and −40 °C the converter run of the loop benches, from its preset Y phase, had
+every node NaN from Newton's first iteration, with the default iterations and with
+`itl1=1000 itl2=1000` (12 and 133 CPU-s). A `.nodeset` of every kit inverter's output at its
+level did not help either. The same deck at 25 °C converged through source stepping in 29 CPU-s,
+and with every node that no `.ic` holds given as a `.nodeset` at its 25 °C level, the deck at
+−40 °C converged in direct Newton in under a second. A loop deck whose operating point fails with
+more iterations too is therefore run once at 25 °C for those nodesets and then again. The run
+then stalls at REF's first fall under trap, and gear from the same start goes through (70 CPU-s).
