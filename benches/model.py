@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 import sys
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import bias, divider, loop, ota, vco
-from celfvc import counting, dynamics, measure, model, spice, tuning
+from celfvc import amplifier, counting, dynamics, measure, model, spice, tuning
 from celfvc.once import once
 
 DECKS = Path(__file__).resolve().parent
@@ -41,6 +42,8 @@ COLD_CYCLES = 56000
 RELOCK_WAIT = 3e-6
 RELOCK_RUN = 8e-6
 COMPARISONS = 4
+# holds' common modes far outside any hold, where the amplifier's table is held at its end rows
+GUARD = (-1.0, 2.0)
 BAND = ("b2", "b1", "b0")
 # A margin and a transient overshoot agree when the margins or the overshoots are this close. The
 # comparison errors carry the hold codes' steps and the ripple, so an overshoot under 1 % of a
@@ -60,6 +63,10 @@ DRIFT_HOLD = 8e-6
 DRIFT_LIMIT_PCT = 0.5
 # level of a code bit read from the run
 BIT = 0.5
+# CELFVC_MODEL_CASES: all runs the cold starts, the relock and both drift cases, and stops the
+# bench on a ratio that does not calibrate; cold leaves out the drift cases and counts such a
+# ratio in calibrated_ratios, the figure that its own rows judge
+CASES = ("all", "cold")
 # the bias lines' lag is read at this frequency against a tenth of a kilohertz, and the single pole
 # that lags as much there stands for them
 POLE_PROBE = 1e6
@@ -73,6 +80,10 @@ STALL_CYCLES = 40
 # a pause that the deck's own stop condition asks for, and the line that each one prints
 PAUSE = re.compile(r"^doAnalyses: pause requested\s*\n\s*(run )?simulation interrupted\s*$", re.M)
 STOP = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when", re.M)
+
+
+class CalibrationMiss(measure.MeasurementError):
+    """A cold start that the logic ends without a calibration: cal_fail, or no lock after cal_done."""
 
 
 @dataclass
@@ -141,8 +152,12 @@ class Fit:
         volts, poles = zip(*sorted(self.poles))
         return float(np.interp(vctrl, volts, poles))
 
-    def loop(self, band, vctrl, trim):
-        amp = self.amplifier
+    def amplifier_at(self, common_mode):
+        """The amplifier's figures at the holds' common mode, from its table."""
+        return amplifier.at_common_mode(self.amplifier["rows"], common_mode)
+
+    def loop(self, band, vctrl, trim, common_mode):
+        amp = self.amplifier_at(common_mode)
         base = dynamics.Loop(
             kvf=self.kvf(band, vctrl), gm_over_cc=amp["gm_over_cc"], dc_gain=amp["gain"],
             zero_hz=amp["zero_hz"], slope=self.slope, period=self.period,
@@ -150,8 +165,9 @@ class Fit:
             tau=self.converter["tau_s"], delay=self.delay, pole_hz=self.pole(vctrl))
         return dynamics.with_trim(base, trim, FITTED_TRIM)
 
-    def python_model(self, ratio, band, trim):
-        """The project's sampled-data model at the same corner, band and trim."""
+    def python_model(self, ratio, band, trim, common_mode):
+        """The project's sampled-data model at the same corner, band, trim and common mode."""
+        amp = self.amplifier_at(common_mode)
         target = ratio * self.corner.fref
         v0 = self.lock_vctrl(band, target)
         volts, freqs = self.curve(band)
@@ -160,8 +176,8 @@ class Fit:
         return model.Params(
             fref=self.corner.fref, mdiv=ratio, vdd=self.corner.vdd, c1=self.c1, c2=self.c2,
             ich=ich, ramp_gain=1.0, tau=self.intercept, tau1=self.converter["tau_s"] / 2,
-            ramp_limit=self.corner.vdd, gm_over_cc=self.amplifier["gm_over_cc"],
-            offset=self.amplifier["offset_v"], dc_gain=self.amplifier["gain"],
+            ramp_limit=self.corner.vdd, gm_over_cc=amp["gm_over_cc"],
+            offset=amp["offset_v"], dc_gain=amp["gain"],
             f0=a0, v0=v0, kv1=a1 / a0, kv2=a2 / a0, pole_hz=self.pole(v0))
 
     def pick_band(self, ratio):
@@ -185,6 +201,29 @@ def settled_bias(corner):
 def band_table(corner, state):
     """The eight bands' tuning points at POINTS."""
     return vco.tuning_table(corner, BANDS, POINTS, initial=loop.vco_initial(state))[0]
+
+
+def amplifier_table(corner, state):
+    """The amplifier's table over the holds' common mode, and the output range over every row."""
+    levels = {"vbn": state["VBN"], "vbc": state["VBC"], "vpre": state["VPRE"]}
+    table = once("model_amplifier", lambda: ota.common_mode_table(corner, levels), (corner.name, levels))
+    rows = table["rows"]
+    amplifier.common_mode_rows(rows)
+    return {"rows": rows, "out_low_v": max(row["out_low_v"] for row in rows),
+            "out_high_v": min(row["out_high_v"] for row in rows), "cpu_s": table["cpu_s"]}
+
+
+def print_amplifier(amp):
+    print("amplifier over the holds' common mode (OUT balanced at "
+          f"{ota.OUT_HELD:.2f} V, gain the lowest over OUT {ota.OUT_LEVELS[0]:.2f} to {ota.OUT_LEVELS[-1]:.2f} V):")
+    print("  common mode V   gm1/Cc /s   zero MHz   offset mV   gain dB   OUT low V   OUT high V")
+    for row in amp["rows"]:
+        print(f"  {row['common_mode']:13.2f}   {row['gm_over_cc']:9.4g}   {row['zero_hz'] / 1e6:8.1f}   "
+              f"{row['offset_v'] * 1e3:9.3f}   {20 * math.log10(abs(row['gain'])):7.1f}   "
+              f"{row['out_low_v']:9.3f}   {row['out_high_v']:10.3f}")
+    print(f"amplifier: output {amp['out_low_v']:.3f} to {amp['out_high_v']:.3f} V at every common mode; the "
+          "model takes gm1/Cc, the offset, the zero's proportional path and the leak straight between rows "
+          "at the holds' common mode, flat beyond the table")
 
 
 def held_points(volts, vctrl):
@@ -310,12 +349,9 @@ def characterise(corner, held=False):
         freqs = [f for b, _, f in table if b == band]
         print(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in freqs) + " GHz")
 
-    estimate = loop.hold_estimate(corner, state)
-    amp = block("amplifier (DC and AC at 0.30 and 0.55 V common mode, ota bench runs)",
-                loop.amplifier, corner, state, estimate)
-    print(f"amplifier: gain {20 * math.log10(amp['gain']):.1f} dB, offset {amp['offset_v'] * 1e3:.3f} mV, "
-          f"gm1/Cc {amp['gm_over_cc']:.4g} /s, zero {amp['zero_hz'] / 1e6:.1f} MHz, "
-          f"output {amp['out_low_v']:.3f} to {amp['out_high_v']:.3f} V at a hold of {estimate:.3f} V")
+    modes = f"{ota.TABLE_MODES[0]:.2f} to {ota.TABLE_MODES[-1]:.2f} V"
+    amp = block(f"amplifier (DC and AC at common modes {modes}, ota bench fixture)", amplifier_table, corner, state)
+    print_amplifier(amp)
 
     conv = block("converter (Y phases of the settling deck either side of lock and at it, the loop benches' "
                  "characterisation)", loop.converter_figures, corner, state)
@@ -368,9 +404,7 @@ def loop_params(fit):
     values = {"vlow": fit.points[0], "vhigh": fit.points[-1], "vwlow": POINTS[0], "vwhigh": POINTS[-1],
               "divdelay": fit.delay, "tau1": tau / 2, "tau": tau, "holdfull": HOLD_FULL_SCALE,
               "gpre": PRESET_SIEMENS, "vpre": fit.state["VPRE"],
-              "gm": amp["gm_over_cc"], "offset": amp["offset_v"], "dcgain": amp["gain"],
               "vmid": ota.OUT_HELD, "outlow": amp["out_low_v"], "outhigh": amp["out_high_v"],
-              "zerogain": amp["gm_over_cc"] / (2 * math.pi * amp["zero_hz"]),
               "tpole": 1 / (2 * math.pi * min(pole for _, pole in fit.poles)),
               "refphase": 180, "divphase": 180, "speed0": 1.0, "speed1": 1.0, "driftramp": DRIFT_RAMP}
     # a table of the held band alone serves a run whose band codes never change, so the deck's
@@ -383,6 +417,24 @@ def loop_params(fit):
     return values
 
 
+def table_pwl(rows, key, scale=1.0):
+    """A B-source pwl of one amplifier figure against the holds' common mode, flat beyond the rows."""
+    points = [(GUARD[0], rows[0][key])] + [(row["common_mode"], row[key]) for row in rows]
+    points.append((GUARD[1], rows[-1][key]))
+    return "pwl(v(holdcm), " + ", ".join(f"{mode:.4f}, {value * scale:.9g}" for mode, value in points) + ")"
+
+
+def amplifier_lines(fit):
+    """Nodes of the behavioural amplifier that follow the holds' common mode: gm1/Cc and the leak in
+    1/us, the input offset and the zero's proportional path."""
+    rows = amplifier.common_mode_rows(fit.amplifier["rows"])
+    return ["bholdcm holdcm 0 v=(v(vx)+v(vy))/2",
+            f"brate rate 0 v={table_pwl(rows, 'gm_over_cc', 1e-6)}",
+            f"bleak leak 0 v={table_pwl(rows, 'leak', 1e-6)}",
+            f"binputoffset inputoffset 0 v={table_pwl(rows, 'offset_v')}",
+            f"bproportional proportional 0 v={table_pwl(rows, 'proportional_v')}"]
+
+
 def ic_lines(values):
     return [".ic " + " ".join(f"v({node})={level:.6f}" for node, level in values.items())]
 
@@ -390,12 +442,13 @@ def ic_lines(values):
 def behavioural_run(fit, name, values, stop, start_trim, halt=None, after=0.0):
     """One run of the behavioural loop with fll_ctrl co-simulated.
 
-    With halt, the run stops after more seconds once the condition first holds, or at stop.
+    With halt (a condition or several), the run stops after more seconds once one first holds, or
+    at stop.
     """
     corner = fit.corner
     compile_logic(fit, "model_logic", SOURCES, start_trim)
     params = {**loop_params(fit), **values}
-    lines = [f".param {key}={value:.9g}" for key, value in params.items()]
+    lines = [f".param {key}={value:.9g}" for key, value in params.items()] + amplifier_lines(fit)
     lines += [f".include {DECKS / 'model_loop.sp'}", f".include {DECKS / 'model_logic.sp'}"]
     lines += ic_lines({"vi": fit.state["VPRE"]})
     lines += [".option method=trap chgtol=1e-17", f".tran {GRID:.3e} {stop:.6e} 0 {MAX_STEP:.3e}"]
@@ -435,10 +488,11 @@ def held_run(fit, band, start, stop, name="model_held"):
     values["s"] = ratio % 2
     compile_logic(fit, "model_hold", SOURCES[:1], FITTED_TRIM,
                   {"HOLD": start["vx"], "HOLD_Y": start["vy"], "TRIM": FITTED_TRIM, "START_Y": 1})
-    lines = [f".param {key}={value:.9g}" for key, value in values.items()]
+    lines = [f".param {key}={value:.9g}" for key, value in values.items()] + amplifier_lines(fit)
     lines += [f".include {DECKS / 'model_loop.sp'}", f".include {DECKS / 'model_hold.sp'}"]
     # the zero's proportional path moves VCTRL off the integrator by the offset
-    lines += ic_lines({"vi": vctrl + values["zerogain"] * values["offset"]})
+    amp = fit.amplifier_at((start["vx"] + start["vy"]) / 2)
+    lines += ic_lines({"vi": vctrl + amp["proportional_v"] * amp["offset_v"]})
     stop += max(shift, 0.0)
     lines += [".option method=trap chgtol=1e-17", f".tran {HELD_GRID:.3e} {stop:.6e} 0 {HELD_STEP:.3e}"]
     save = ["v(vctrl)", "v(phase)", "v(freq)", "v(vx)", "v(vy)", "v(phy)", "v(div)", "v(ntrim)", "v(mdiv)"]
@@ -467,8 +521,11 @@ def run_deck(corner, name, body, save, stop, halt=None, after=0.0):
         stale.unlink(missing_ok=True)
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     if halt:
-        # pause at the condition, then run on for after seconds unless the stop comes first
-        control += [f"stop when {halt}", "run", "let tend = time[length(time)-1] + " + f"{after:.6e}",
+        # pause at the first condition that holds, then run on for after seconds unless the stop
+        # comes first
+        conditions = [halt] if isinstance(halt, str) else list(halt)
+        control += [f"stop when {condition}" for condition in conditions]
+        control += ["run", "let tend = time[length(time)-1] + " + f"{after:.6e}",
                     f"if tend < {stop:.6e}", 'set tendv = "$&tend"', "delete all",
                     "stop when time > $tendv", "resume", "end"]
     else:
@@ -522,18 +579,86 @@ def comparison_errors(data, vdd, fref, start):
     return measure.window_error_pct(t, data["v(phase)"], rises, fref), rises
 
 
-def loop_figures(fit, ratio, band, trim, vctrl):
+def settled_levels(data, start, stop):
+    """Mean VCTRL and mean common mode of the holds from start to stop."""
+    t = data["time"]
+    vctrl = measure.window_mean(t, data["v(vctrl)"], start, stop)
+    return vctrl, measure.window_mean(t, (data["v(vx)"] + data["v(vy)"]) / 2, start, stop)
+
+
+def loop_figures(fit, ratio, band, trim, vctrl, common_mode):
     """Bandwidth and margin of the ngspice model's loop and of the Python model at one point."""
-    loop = fit.loop(band, vctrl, trim)
+    loop = fit.loop(band, vctrl, trim, common_mode)
     bandwidth, margin = dynamics.margins(loop)
     _, unfiltered = dynamics.margins(replace(loop, pole_hz=math.inf))
-    python_bandwidth, python_margin = model.margins(fit.python_model(ratio, band, trim))
+    python_bandwidth, python_margin = model.margins(fit.python_model(ratio, band, trim, common_mode))
     return {"bandwidth": bandwidth, "margin": margin, "python_bandwidth": python_bandwidth,
-            "python_margin": python_margin, "pole": loop.pole_hz, "unfiltered": unfiltered}
+            "python_margin": python_margin, "pole": loop.pole_hz, "unfiltered": unfiltered,
+            "common_mode": common_mode, "gm_over_cc": loop.gm_over_cc}
+
+
+def held_codes(t, levels, least):
+    """(start, end, code) of each stretch over which the rounded levels hold one code, in time order.
+
+    A stretch shorter than least (the codes' first levels, or a code's bits changing) is left out
+    unless it is the last, which holds at the end.
+    """
+    t, levels = measure.checked(t, levels)
+    if not least > 0:
+        raise measure.MeasurementError("a code must be held for a positive time")
+    codes = np.round(levels).astype(int)
+    changes = np.nonzero(np.diff(codes))[0] + 1
+    bounds = [0, *changes, t.size - 1]
+    stretches = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        begin, end, code = float(t[first]), float(t[last]), int(codes[first])
+        if end - begin < least and last < t.size - 1:
+            continue
+        if stretches and stretches[-1][2] == code:
+            stretches[-1] = (stretches[-1][0], end, code)
+        else:
+            stretches.append((begin, end, code))
+    if stretches:
+        stretches[-1] = (stretches[-1][0], float(t[-1]), stretches[-1][2])
+    return stretches
+
+
+def band_levels(data, vdd):
+    value = np.zeros_like(data["time"])
+    for name in BAND:
+        value = 2 * value + (data[f"v({name})"] > BIT * vdd)
+    return value
+
+
+def trajectory(fit, ratio, data, until):
+    """The bands and trim codes of a cold start up to until, and the loop at the end of each trim code."""
+    vdd, period = fit.corner.vdd, fit.period
+    inside = data["time"] <= until
+    t = data["time"][inside]
+    bands = held_codes(t, band_levels(data, vdd)[inside], period)
+    trims = held_codes(t, data["v(ntrim)"][inside], period)
+    print(f"M {ratio}: bands " + ", ".join(f"{code} from {begin * 1e6:.2f} us" for begin, _, code in bands)
+          + "; TRIM " + ", ".join(f"{code} from {begin * 1e6:.2f} us" for begin, _, code in trims))
+    for begin, end, trim in trims:
+        when = max(begin, end - period)
+        band = code_at(data, when, BAND, vdd)
+        vctrl, vx, vy = (float(np.interp(when, data["time"], data[f"v({name})"])) for name in ("vctrl", "vx", "vy"))
+        amp = fit.amplifier_at((vx + vy) / 2)
+        line = (f"M {ratio}: TRIM {trim} to {end * 1e6:.2f} us: band {band}, VCTRL {vctrl:.4f} V, holds VX "
+                f"{vx:.4f} V and VY {vy:.4f} V (common mode {(vx + vy) / 2:.4f} V"
+                f"{'' if amp['inside'] else ', outside the table'}), gm1/Cc {amp['gm_over_cc']:.4g} /s, "
+                f"K_vco/f {fit.kvf(band, vctrl):.3f} /V")
+        try:
+            bandwidth, margin = dynamics.margins(fit.loop(band, vctrl, trim, (vx + vy) / 2))
+            line += f", transfer function {bandwidth / 1e6:.3f} MHz and {margin:.1f} deg there"
+        except measure.MeasurementError as error:
+            line += f", no transfer function figures there ({error})"
+        print(line)
 
 
 def report_ratio(ratio, band, trim, vctrl, figures, label):
-    print(f"M {ratio}: {label}, band {band}, TRIM {trim}, VCTRL {vctrl:.4f} V; ngspice model "
+    print(f"M {ratio}: {label}, band {band}, TRIM {trim}, VCTRL {vctrl:.4f} V, holds' common mode "
+          f"{figures['common_mode']:.4f} V, gm1/Cc {figures['gm_over_cc']:.4g} /s; ngspice model "
           f"{figures['bandwidth'] / 1e6:.3f} MHz, {figures['margin']:.1f} deg (transfer function with "
           f"the measured tau1, divider delay, amplifier zero and bias pole of {figures['pole'] / 1e6:.1f} MHz; "
           f"{figures['unfiltered']:.1f} deg without the pole); Python model "
@@ -571,35 +696,40 @@ def cold_start(fit, ratio):
     relock = ratio == RELOCK[0]
     second = RELOCK[1] if relock else ratio
     after = RELOCK_WAIT + RELOCK_RUN if relock else RELOCK_WAIT
-    run = behavioural_run(fit, f"model_m{ratio}", logic_values(ratio, second),
-                          COLD_CYCLES * period, FITTED_TRIM, halt=f"v(caldone) > {BIT * vdd:.4f}",
-                          after=after)
+    # a cal_fail ends the calibration as cal_done does, so the run goes on for the same time after it
+    halt = (f"v(caldone) > {BIT * vdd:.4f}", f"v(calfail) > {BIT * vdd:.4f}")
+    run = behavioural_run(fit, f"model_m{ratio}", logic_values(ratio, second), COLD_CYCLES * period,
+                          FITTED_TRIM, halt=halt, after=after)
     data = run.data
     t = data["time"]
     done = measure.crossings(t, data["v(caldone)"], BIT * vdd, "rise")
     if done.size == 0:
-        failed = level_at(data, "calfail", t[-1], vdd)
-        raise measure.MeasurementError(
-            f"M {ratio}: no cal_done within {COLD_CYCLES} REF cycles (cal_fail {int(failed)}, band "
-            f"{code_at(data, t[-1], BAND, vdd)}, TRIM {np.interp(t[-1], t, data['v(ntrim)']):.0f})")
+        trajectory(fit, ratio, data, t[-1])
+        codes = f"band {code_at(data, t[-1], BAND, vdd)}, TRIM {np.interp(t[-1], t, data['v(ntrim)']):.0f}"
+        failed = measure.crossings(t, data["v(calfail)"], BIT * vdd, "rise")
+        if failed.size:
+            raise CalibrationMiss(f"M {ratio}: cal_fail at {failed[0] * 1e6:.2f} us without cal_done ({codes})")
+        raise measure.MeasurementError(f"M {ratio}: neither cal_done nor cal_fail within {COLD_CYCLES} REF "
+                                       f"cycles ({codes})")
     check = done[0] + RELOCK_WAIT - period
     if check > t[-1]:
         raise measure.MeasurementError(f"M {ratio}: the run ends {(check - t[-1]) * 1e9:.0f} ns before "
                                        "the lock check")
+    trajectory(fit, ratio, data, check)
     state = {name: level_at(data, name, check, vdd) for name in ("caldone", "calfail", "lock")}
     if state["calfail"] or not state["caldone"] or not state["lock"]:
-        raise measure.MeasurementError(
+        raise CalibrationMiss(
             f"M {ratio}: {RELOCK_WAIT * 1e6:.1f} us after cal_done the logic shows cal_done "
             f"{int(state['caldone'])}, cal_fail {int(state['calfail'])} and lock {int(state['lock'])}")
     band = code_at(data, check, BAND, vdd)
     trim = int(round(np.interp(check, t, data["v(ntrim)"])))
-    vctrl = measure.window_mean(t, data["v(vctrl)"], check - COMPARISONS * 17 * period, check)
+    vctrl, common_mode = settled_levels(data, check - COMPARISONS * 17 * period, check)
     error = 100 * (np.interp(check, t, data["v(freq)"]) * 1e9 / (ratio * fit.corner.fref) - 1)
     rises = measure.crossings(t, data["v(phy)"], vdd / 2, "rise")
     lengths = np.round(np.diff(rises[(rises > done[0]) & (rises <= check)]) * fit.corner.fref)
     if lengths.size == 0:
         raise measure.MeasurementError(f"M {ratio}: no whole comparison between cal_done and the check")
-    figures = loop_figures(fit, ratio, band, trim, vctrl)
+    figures = loop_figures(fit, ratio, band, trim, vctrl, common_mode)
     report_ratio(ratio, band, trim, vctrl, figures,
                  f"cal_done at {done[0] * 1e6:.2f} us, lock, {error:+.4f} % from M*f_ref, comparisons of "
                  f"{', '.join(str(int(n)) for n in sorted(set(lengths)))} REF cycles (mean {lengths.mean():.2f})")
@@ -636,8 +766,8 @@ def relock_figures(fit, data, band_before, trim):
     releases = releases[releases > step]
     start = float(releases[0]) if releases.size else step
     errors, _ = comparison_errors(data, vdd, fit.corner.fref, start)
-    vctrl = measure.window_mean(t, data["v(vctrl)"], t[-1] - COMPARISONS * 17 * period, t[-1])
-    after = loop_figures(fit, RELOCK[1], band_after, trim, vctrl)
+    vctrl, common_mode = settled_levels(data, t[-1] - COMPARISONS * 17 * period, t[-1])
+    after = loop_figures(fit, RELOCK[1], band_after, trim, vctrl, common_mode)
     cross_check(errors, after["margin"], "the relock")
 
 
@@ -743,24 +873,34 @@ def main():
           "not the ring; fll_ctrl and the converter's arithmetic run in Icarus")
     # the bench runs its own band table, because a job whose every block figure came from the other
     # jobs of the corner would simulate none of this corner's netlist itself
+    cases = os.environ.get("CELFVC_MODEL_CASES", "all")
+    if cases not in CASES:
+        raise measure.MeasurementError(f"CELFVC_MODEL_CASES is {cases!r}, not one of {', '.join(CASES)}")
     fit = characterise(corner)
-    failures = []
+    calibrated, missed, failures = 0, [], []
     for ratio in RATIOS:
         try:
             cold_start(fit, ratio)
+            calibrated += 1
+        except CalibrationMiss as error:
+            print(f"M {ratio}: {error}")
+            missed.append(f"M {ratio}")
         except (measure.MeasurementError, model.ModelError) as error:
             print(f"M {ratio}: {error}")
             failures.append(f"M {ratio}")
-    # a drift case that gives no figure leaves drift_error without a value, which fails that row
-    # alone, so the loop's other rows keep theirs
-    worst = []
-    for heat in (True, False):
-        try:
-            worst.append(drift_case(fit, heat)[0])
-        except (measure.MeasurementError, model.ModelError) as error:
-            print(f"drift: {error}; drift_error_pct is not printed")
-    if len(worst) == 2:
-        print(f"drift_error_pct = {max(worst):.4f}")
+    print(f"calibrated_ratios = {calibrated}")
+    if cases == "all":
+        # a drift case that gives no figure leaves drift_error without a value, which fails that
+        # row alone, so the loop's other rows keep theirs
+        worst = []
+        for heat in (True, False):
+            try:
+                worst.append(drift_case(fit, heat)[0])
+            except (measure.MeasurementError, model.ModelError) as error:
+                print(f"drift: {error}; drift_error_pct is not printed")
+        if len(worst) == 2:
+            print(f"drift_error_pct = {max(worst):.4f}")
+        failures += missed
     if failures:
         raise measure.MeasurementError(f"no figures at {', '.join(map(str, failures))}")
 

@@ -1,6 +1,6 @@
 * celfvc behavioural loop: fitted oscillator and divider, amplifier, the converter's holds and
-* the bridges; the script sets the .param lines above this file and includes the digital part
-* (fll_ctrl and the converter in Icarus) below it
+* the bridges; the script sets the .param lines and the amplifier's table nodes above this file
+* and includes the digital part (fll_ctrl and the converter in Icarus) below it
 
 vip vdd 0 {vdd}
 
@@ -43,13 +43,15 @@ acodes [dphy] [phy] tolevel
 btrim ntrim 0 v=(16*v(t4)+8*v(t3)+4*v(t2)+2*v(t1)+v(t0))/{vdd}
 bratio mdiv 0 v=(16*v(p3)+8*v(p2)+4*v(p1)+2*v(p0)+v(s))/{vdd}
 
-* amplifier: gm1/Cc integrator with finite gain and the zero as a proportional path; PRE parks
-* the integrator and pulls it to VPRE; the output stops at its measured rails
+* amplifier: gm1/Cc integrator with the leak of its finite gain and the zero as a proportional
+* path, each at the holds' common mode (rate, leak, inputoffset and proportional come from the
+* script's table); PRE parks the integrator and pulls it to VPRE; the output stops at its
+* measured rails
 cint vi 0 1p
-bint 0 vi i=1p*{gm}*((v(vy)-v(vx)-{offset})*(1-v(pre)/{vdd})-(v(vi)-{vmid})/{dcgain})
+bint 0 vi i=1u*(v(rate)*(v(vy)-v(vx)-v(inputoffset))*(1-v(pre)/{vdd})-v(leak)*(v(vi)-{vmid}))
 + +{gpre}*v(pre)/{vdd}*({vpre}-v(vi))
 + +1m*(max({outlow}-v(vi),0)-max(v(vi)-{outhigh},0))
-bout vo 0 v=min(max(v(vi)+{zerogain}*(v(vy)-v(vx)-{offset})*(1-v(pre)/{vdd}),{outlow}),{outhigh})
+bout vo 0 v=min(max(v(vi)+v(proportional)*(v(vy)-v(vx)-v(inputoffset))*(1-v(pre)/{vdd}),{outlow}),{outhigh})
 rout vo vctrl 100
 cvc vctrl 0 {cwire*cscale}
 

@@ -15,6 +15,11 @@ SPAN = 0.003
 STEP = 1e-6
 RATE_FREQUENCY = 1e5
 CROSSOVER = 1e6
+AC = f"ac dec 20 {RATE_FREQUENCY / 10:g} {CROSSOVER * 10:g}"
+TRANSFER_WAVES = ["v(out)", "v(inp)", "v(inn)", "i(vdda)"]
+RESPONSE_WAVES = ["real(v(out))", "imag(v(out))", "real(v(inp))", "imag(v(inp))"]
+# common modes of the model's table, over the holds that the trim can give
+TABLE_MODES = tuple(round(0.25 + 0.05 * step, 2) for step in range(7))
 
 # bias run: EN rises at 10 ns; the outputs are averaged over ten REF cycles once settled
 ENABLE = 10
@@ -84,11 +89,18 @@ def transfer(corner, levels, common_mode, tag):
     """
     body = deck("ota_fixture.sp", **levels_for(levels, common_mode))
     body += f"vinp inp_src 0 {common_mode}\nvpre_drive pre 0 0\n.option gminsteps=200\n"
-    analysis = f"dc vinp {common_mode - SPAN:.6f} {common_mode + SPAN:.6f} {STEP:.3e}"
-    result = spice.run(corner, f"{tag}_dc", body,
-                       save=["v(out)", "v(inp)", "v(inn)", "i(vdda)"], analysis=analysis)
-    swept, out = measure.checked(result["v(inp)"], result["v(out)"])
-    difference = swept - measure.checked(swept, result["v(inn)"])[1]
+    result = spice.run(corner, f"{tag}_dc", body, save=TRANSFER_WAVES, analysis=sweep(common_mode))
+    return {**transfer_figures(result.data, tag), "cpu_s": result.cpu_s}
+
+
+def sweep(common_mode):
+    return f"dc vinp {common_mode - SPAN:.6f} {common_mode + SPAN:.6f} {STEP:.3e}"
+
+
+def transfer_figures(data, tag):
+    """Gain, offset, supply current and output range from one DC sweep of INP."""
+    swept, out = measure.checked(data["v(inp)"], data["v(out)"])
+    difference = swept - measure.checked(swept, data["v(inn)"])[1]
     order = np.argsort(out)
     if out.min() > OUT_LEVELS[0] or out.max() < OUT_LEVELS[-1]:
         raise measure.MeasurementError(f"{tag}: OUT spans only {out.min():.3f} to {out.max():.3f} V")
@@ -101,10 +113,9 @@ def transfer(corner, levels, common_mode, tag):
         "sweep": list(zip(out[inside], difference[inside])),
         "gain": amplifier.static_gain(held, OUT_LEVELS[0], OUT_LEVELS[-1]),
         "offset_v": amplifier.offset_at(held, OUT_HELD),
-        "current_a": -float(np.interp(OUT_HELD, out[order], result["i(vdda)"][order])),
+        "current_a": -float(np.interp(OUT_HELD, out[order], data["i(vdda)"][order])),
         "out_low_v": float(out.min()),
         "out_high_v": float(out.max()),
-        "cpu_s": result.cpu_s,
     }
 
 
@@ -113,18 +124,55 @@ def response(corner, levels, common_mode, static, tag):
     balanced = static["offset_v"] + common_mode
     body = deck("ota_fixture.sp", **levels_for(levels, common_mode))
     body += f"vinp inp_src 0 dc {balanced:.7f} ac 1\nvpre_drive pre 0 0\n.option gminsteps=200\n"
-    result = spice.run(corner, f"{tag}_ac", body,
-                       save=["real(v(out))", "imag(v(out))", "real(v(inp))", "imag(v(inp))"],
-                       analysis=f"ac dec 20 {RATE_FREQUENCY / 10:g} {CROSSOVER * 10:g}")
-    gain = ((result["real(v(out))"] + 1j * result["imag(v(out))"])
-            / (result["real(v(inp))"] + 1j * result["imag(v(inp))"]))
-    frequency = np.real(result["frequency"])
+    result = spice.run(corner, f"{tag}_ac", body, save=RESPONSE_WAVES, analysis=AC)
+    return {**response_figures(result.data), "cpu_s": result.cpu_s}
+
+
+def response_figures(data):
+    gain = ((data["real(v(out))"] + 1j * data["imag(v(out))"])
+            / (data["real(v(inp))"] + 1j * data["imag(v(inp))"]))
+    frequency = np.real(data["frequency"])
     # The sign is judged on the DC gain, so the zero is read with the integrator's sign taken
     # off (from the lowest frequency) and an inverting amplifier still gives its dynamics.
     polarity = -np.sign(gain[0].imag)
     return {"gm_over_cc": amplifier.rate_from_response(frequency, np.abs(gain), RATE_FREQUENCY),
-            "zero_hz": amplifier.zero_from_response(frequency, polarity * gain, CROSSOVER),
-            "cpu_s": result.cpu_s}
+            "zero_hz": amplifier.zero_from_response(frequency, polarity * gain, CROSSOVER)}
+
+
+def common_mode_table(corner, levels, modes=TABLE_MODES):
+    """Gain, offset, gm1/Cc and the zero at each common mode of modes.
+
+    Two ngspice runs serve every common mode: one DC deck that sweeps INP at each in turn, and one
+    AC deck that balances OUT at OUT_HELD from the DC deck's offsets.
+    """
+    folder = corner.folder
+    body = deck("ota_fixture.sp", **levels_for(levels, modes[0]))
+    body += f"vinp inp_src 0 dc {modes[0]:.6f} ac 1\nvpre_drive pre 0 0\n.option gminsteps=200\n"
+    files = [folder / f"ota_table_dc{index}.dat" for index in range(len(modes))]
+    lines = []
+    for mode, path in zip(modes, files):
+        path.unlink(missing_ok=True)
+        lines += [f"alter vinn dc = {mode:.6f}", sweep(mode), f"wrdata {path} " + " ".join(TRANSFER_WAVES)]
+    dc = spice.run(corner, "ota_table_dc", body, analysis="\n".join(lines))
+    statics = [transfer_figures(written(path), f"ota_table at {mode:.2f} V") for mode, path in zip(modes, files)]
+
+    files = [folder / f"ota_table_ac{index}.dat" for index in range(len(modes))]
+    lines = []
+    for mode, static, path in zip(modes, statics, files):
+        path.unlink(missing_ok=True)
+        lines += [f"alter vinn dc = {mode:.6f}", f"alter vinp dc = {mode + static['offset_v']:.7f}", AC,
+                  f"wrdata {path} " + " ".join(RESPONSE_WAVES)]
+    ac = spice.run(corner, "ota_table_ac", body, analysis="\n".join(lines))
+    rows = []
+    for mode, static, path in zip(modes, statics, files):
+        rows.append({"common_mode": mode, **static, **response_figures(written(path))})
+    return {"rows": rows, "cpu_s": dc.cpu_s + ac.cpu_s}
+
+
+def written(path):
+    if not path.exists():
+        raise spice.SimulationError(f"{path.name} was not written")
+    return spice.read_wrdata(path)
 
 
 def preset(corner, levels, common_mode, static, tag, start):

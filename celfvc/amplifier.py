@@ -122,3 +122,58 @@ def zero_from_response(frequency, gain, at):
     if phase == 0:
         return math.inf
     return at / math.tan(phase)
+
+
+COMMON_MODE_KEYS = ("common_mode", "gm_over_cc", "zero_hz", "offset_v", "gain")
+
+
+def common_mode_rows(rows):
+    """Amplifier figures at several common modes, checked and sorted by common mode.
+
+    Each row gives common_mode, gm_over_cc, zero_hz (signed, inf for none), offset_v and the
+    signed DC gain. Each row gains proportional_v (gm1/Cc over the zero in rad/s, the zero's
+    proportional path) and leak (gm1/Cc over the gain), the two figures that add linearly.
+    """
+    checked_rows = []
+    for row in rows:
+        try:
+            values = {key: float(row[key]) for key in COMMON_MODE_KEYS}
+        except (KeyError, TypeError, ValueError):
+            raise MeasurementError(f"amplifier row {row!r} lacks one of {', '.join(COMMON_MODE_KEYS)}") from None
+        finite = [values[key] for key in COMMON_MODE_KEYS if key != "zero_hz"]
+        if not all(math.isfinite(value) for value in finite) or math.isnan(values["zero_hz"]):
+            raise MeasurementError(f"amplifier row at {values['common_mode']} V holds a NaN or infinity")
+        if values["gm_over_cc"] <= 0 or values["gain"] == 0 or values["zero_hz"] == 0:
+            raise MeasurementError(f"amplifier row at {values['common_mode']} V has no integrator")
+        values["proportional_v"] = 0.0 if math.isinf(values["zero_hz"]) else \
+            values["gm_over_cc"] / (2 * math.pi * values["zero_hz"])
+        values["leak"] = values["gm_over_cc"] / values["gain"]
+        checked_rows.append(values)
+    checked_rows.sort(key=lambda values: values["common_mode"])
+    if len(checked_rows) < 2:
+        raise MeasurementError("the amplifier needs figures at two or more common modes")
+    modes = [values["common_mode"] for values in checked_rows]
+    if any(high - low <= 0 for low, high in zip(modes, modes[1:])):
+        raise MeasurementError(f"two amplifier rows share a common mode in {modes}")
+    return checked_rows
+
+
+def at_common_mode(rows, level):
+    """Amplifier figures at the common mode level, straight between rows and flat beyond them.
+
+    gm1/Cc, the offset, the proportional path and the leak are interpolated; the zero and the
+    gain are read back from them. inside says whether level lies within the rows.
+    """
+    rows = common_mode_rows(rows)
+    if not math.isfinite(level):
+        raise MeasurementError(f"common mode {level!r} is not a number")
+    modes = [row["common_mode"] for row in rows]
+
+    def between(key):
+        return float(np.interp(level, modes, [row[key] for row in rows]))
+
+    rate, proportional, leak = between("gm_over_cc"), between("proportional_v"), between("leak")
+    return {"common_mode": level, "gm_over_cc": rate, "offset_v": between("offset_v"),
+            "zero_hz": math.inf if proportional == 0 else rate / (2 * math.pi * proportional),
+            "gain": rate / leak, "proportional_v": proportional, "leak": leak,
+            "inside": modes[0] <= level <= modes[-1]}

@@ -162,3 +162,58 @@ def test_zero_rejects_garbled_input():
     gain[10] = np.nan
     with pytest.raises(MeasurementError):
         amplifier.zero_from_response(frequency, gain, 1e6)
+
+
+def common_mode_row(mode, rate, zero=-30e6, offset=0.0, gain=5000.0):
+    return {"common_mode": mode, "gm_over_cc": rate, "zero_hz": zero, "offset_v": offset, "gain": gain}
+
+
+def test_common_mode_figures_are_straight_between_rows_in_either_order():
+    rows = [common_mode_row(0.30, 1.2e7, offset=-20e-6, gain=6000.0),
+            common_mode_row(0.40, 0.6e7, offset=40e-6, gain=3000.0)]
+    for ordered in (rows, rows[::-1]):
+        middle = amplifier.at_common_mode(ordered, 0.35)
+        assert middle["gm_over_cc"] == pytest.approx(0.9e7)
+        assert middle["offset_v"] == pytest.approx(10e-6)
+        # the leak gm1/(Cc A) is what adds linearly: 2000 /s at both rows
+        assert middle["gain"] == pytest.approx(4500.0)
+        # the same zero at both rows stays put while gm1/Cc moves
+        assert middle["zero_hz"] == pytest.approx(-30e6)
+        assert middle["inside"]
+        assert not middle["gm_over_cc"] == pytest.approx(1.2e7, rel=0.2)
+
+
+def test_common_mode_figures_follow_the_proportional_path_of_the_zero():
+    rows = [common_mode_row(0.30, 1.0e7, zero=-100e6), common_mode_row(0.50, 1.0e7, zero=-25e6)]
+    # gm1/(Cc wz) is 1/(2 pi 10) and 1/(2 pi 2.5); half way it is 1/(2 pi 4), so the zero is 40 MHz
+    assert amplifier.at_common_mode(rows, 0.40)["zero_hz"] == pytest.approx(-40e6)
+    rows[1]["zero_hz"] = float("inf")
+    assert amplifier.at_common_mode(rows, 0.50)["zero_hz"] == float("inf")
+    assert amplifier.at_common_mode(rows, 0.40)["zero_hz"] == pytest.approx(-200e6)
+
+
+def test_common_mode_figures_are_flat_beyond_the_rows():
+    rows = [common_mode_row(0.25, 1.3e7), common_mode_row(0.55, 0.2e7)]
+    low, high = amplifier.at_common_mode(rows, 0.10), amplifier.at_common_mode(rows, 0.70)
+    assert low["gm_over_cc"] == pytest.approx(1.3e7) and not low["inside"]
+    assert high["gm_over_cc"] == pytest.approx(0.2e7) and not high["inside"]
+
+
+@pytest.mark.parametrize("rows", [
+    [common_mode_row(0.30, 1e7)],
+    [common_mode_row(0.30, 1e7), common_mode_row(0.30, 0.5e7)],
+    [common_mode_row(0.30, 1e7), common_mode_row(0.40, float("nan"))],
+    [common_mode_row(0.30, 1e7), common_mode_row(0.40, -1e7)],
+    [common_mode_row(0.30, 1e7), common_mode_row(0.40, 1e7, zero=float("nan"))],
+    [common_mode_row(0.30, 1e7), {"common_mode": 0.40, "gm_over_cc": 1e7}],
+    [common_mode_row(0.30, 1e7), "garbled"],
+])
+def test_garbled_common_mode_rows_fail(rows):
+    with pytest.raises(MeasurementError):
+        amplifier.at_common_mode(rows, 0.35)
+
+
+def test_a_common_mode_that_is_not_a_number_fails():
+    rows = [common_mode_row(0.30, 1e7), common_mode_row(0.40, 1e7)]
+    with pytest.raises(MeasurementError):
+        amplifier.at_common_mode(rows, float("nan"))

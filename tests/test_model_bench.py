@@ -154,3 +154,43 @@ def test_drift_speeds_put_the_fit_at_the_corner_temperature():
     assert (cold, hot) == pytest.approx((1.12, 1.0))
     cold, hot = bench.drift_speeds(25.0)
     assert cold > 1.0 > hot and cold - hot == pytest.approx(0.12)
+
+
+def test_held_codes_takes_each_held_code_and_skips_a_glitch():
+    import numpy as np
+    t = np.arange(0.0, 10.0, 0.5)
+    levels = np.array([0.0] + [16] * 5 + [17.0, 24.2] + [24] * 6 + [27] * 4 + [19.6, 20])
+    assert bench.held_codes(t, levels, 1.0) == [(0.5, 3.0, 16), (3.5, 7.0, 24), (7.0, 9.0, 27), (9.0, 9.5, 20)]
+    # a code held shorter than least is its own stretch only where least allows it
+    assert bench.held_codes(t, levels, 0.4)[:3] == [(0.0, 0.5, 0), (0.5, 3.0, 16), (3.0, 3.5, 17)]
+    assert bench.held_codes(t, np.full(t.size, 16.0), 1.0) == [(0.0, 9.5, 16)]
+
+
+def test_held_codes_fails_on_garbled_input():
+    import numpy as np
+    t = np.arange(0.0, 4.0, 1.0)
+    for levels in (np.array([16.0, np.nan, 16.0, 16.0]), np.array([16.0, 16.0])):
+        with pytest.raises(bench.measure.MeasurementError):
+            bench.held_codes(t, levels, 1.0)
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.held_codes(t, np.full(4, 16.0), 0.0)
+
+
+def amplifier_rows():
+    return [{"common_mode": 0.30, "gm_over_cc": 1.2e7, "zero_hz": -30e6, "offset_v": -20e-6, "gain": 6000.0},
+            {"common_mode": 0.50, "gm_over_cc": 0.4e7, "zero_hz": -10e6, "offset_v": 40e-6, "gain": 4000.0}]
+
+
+def test_the_deck_amplifier_takes_the_table_flat_beyond_its_ends():
+    model = bench.Fit(corner=Corner(), state={}, table=[], amplifier={"rows": amplifier_rows()},
+                      converter={}, delay=0.0)
+    lines = bench.amplifier_lines(model)
+    rate = next(line for line in lines if line.startswith("brate "))
+    # gm1/Cc in 1/us, with the end rows repeated at the guards
+    assert "pwl(v(holdcm), -1.0000, 12, 0.3000, 12, 0.5000, 4, 2.0000, 4)" in rate
+    assert lines[0] == "bholdcm holdcm 0 v=(v(vx)+v(vy))/2"
+    assert model.amplifier_at(0.40)["gm_over_cc"] == pytest.approx(0.8e7)
+    assert model.amplifier_at(0.60)["gm_over_cc"] == pytest.approx(0.4e7)
+    model.amplifier["rows"][1]["gain"] = float("nan")
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.amplifier_lines(model)
