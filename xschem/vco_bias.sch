@@ -38,13 +38,13 @@ C {lab_pin.sym} 920 30 0 0 {name=l17 sig_type=std_logic lab=dv}
 C {lab_pin.sym} 880 0 0 1 {name=l18 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 920 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sym/pfet.sym} 1100 0 0 0 {name=NC1 model=pmos_lvt l=20n nfin=88}
+C {sym/pfet.sym} 1100 0 0 0 {name=NC1 model=pmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 1120 30 0 0 {name=l21 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1080 0 0 1 {name=l22 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1120 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {44 charging units: fixed share, flat over temperature. Its noise is the channel's thermal noise at VBC's gm/I, so four in series at 176 fins (the same ratio) cut vco_bias's jitter by only 2.6 %, and CSN and CSP filter it instead} 1130 40 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 100 180 0 0 {name=NC2 model=pmos_lvt l=20n nfin=88}
+T {24 charging units, the part of the fixed share that is flat over temperature. Its noise is the channel's thermal noise at VBC's gm/I, which a longer stack does not lower, so CSN and CSP filter it} 1130 40 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 100 180 0 0 {name=NC2 model=pmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 120 210 0 0 {name=l25 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 80 180 0 1 {name=l26 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 120 150 0 0 {name=l27 sig_type=std_logic lab=c1}
@@ -60,27 +60,27 @@ C {lab_pin.sym} 520 150 0 0 {name=l33 sig_type=std_logic lab=VSN}
 C {lab_pin.sym} 480 180 0 1 {name=l34 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 520 210 0 0 {name=l35 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 520 180 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sym/nfet.sym} 700 180 0 0 {name=NB1 model=nmos_lvt l=20n nfin=41}
+C {sym/nfet.sym} 700 180 0 0 {name=NB1 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 720 150 0 0 {name=l37 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 680 180 0 1 {name=l38 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 720 210 0 0 {name=l39 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 720 180 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {41 fins (20.5 constant-gm units) taken back out: more at ss and 125 C, less at ff and -40 C, so the tuning gain holds over corners} 730 220 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 900 180 0 0 {name=NB2 model=nmos_lvt l=20n nfin=41}
+T {12 constant-gm units taken back out. The unit is largest at 125 C, so the fixed share shrinks where the hot slow ring would otherwise lose its tuning gain} 730 220 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 900 180 0 0 {name=NB2 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 920 150 0 0 {name=l41 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 880 180 0 1 {name=l42 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 210 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 180 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sym/nfet.sym} 1100 180 0 0 {name=NV1 model=nmos_lvt l=20n nfin=32}
+C {sym/nfet.sym} 1100 180 0 0 {name=NV1 model=nmos_lvt l=20n nfin=84}
 C {lab_pin.sym} 1120 150 0 0 {name=l45 sig_type=std_logic lab=dv}
 C {lab_pin.sym} 1080 180 0 1 {name=l46 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 1120 210 0 0 {name=l47 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 1120 180 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {32 fins, near weak inversion: at 0.5 V its drain dv still sits 0.11 V or more above vs} 1130 220 0 0 0.2 0.2 {}
-C {sym/res.sym} 100 360 0 0 {name=RDG value=28k}
+T {84 fins, wide enough that RDG sets the slope from 0.20 V even at ss and -40 C, where the threshold is highest} 1130 220 0 0 0.2 0.2 {}
+C {sym/res.sym} 100 360 0 0 {name=RDG value=30k}
 C {lab_pin.sym} 100 330 0 0 {name=l49 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 100 390 0 0 {name=l50 sig_type=std_logic lab=ve}
-T {sets the tuning slope with the 44 and 20.5 units} 130 400 0 0 0.2 0.2 {}
+T {sets the tuning slope against the fixed share} 130 400 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 300 360 0 0 {name=NVE model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 320 330 0 0 {name=l51 sig_type=std_logic lab=ve}
 C {lab_pin.sym} 280 360 0 1 {name=l52 sig_type=std_logic lab=EN}
@@ -185,3 +185,26 @@ T {to VDD, so that VSP holds its gate drive when VDD moves} 430 1540 0 0 0.2 0.2
 C {sym/cap.sym} 400 1500 0 0 {name=CSP value=0.75p}
 C {lab_pin.sym} 400 1470 0 0 {name=l116 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 1530 0 0 {name=l117 sig_type=std_logic lab=VSP}
+T {copy of the VCTRL branch held at 0.7 VDD: this share of the fixed current follows the resistors' spread and the NMOS threshold as the VCTRL share does, so the slow cold ring keeps its tuning gain. The VBC share alone moves the other way and left it at two thirds of the other corners} 100 1620 0 0 0.2 0.2 {}
+C {sym/res.sym} 100 1700 0 0 {name=RH value=120k}
+C {lab_pin.sym} 100 1670 0 0 {name=l118 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 1730 0 0 {name=l119 sig_type=std_logic lab=vh}
+C {sym/res.sym} 300 1700 0 0 {name=RL value=280k}
+C {lab_pin.sym} 300 1670 0 0 {name=l120 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 300 1730 0 0 {name=l121 sig_type=std_logic lab=VSS}
+C {sym/cap.sym} 500 1700 0 0 {name=CVH value=1p}
+C {lab_pin.sym} 500 1670 0 0 {name=l122 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 500 1730 0 0 {name=l123 sig_type=std_logic lab=VSS}
+T {keeps the divider's thermal noise out of the ring above 2 MHz} 530 1740 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 700 1700 0 0 {name=NVR model=nmos_lvt l=20n nfin=27}
+C {lab_pin.sym} 720 1670 0 0 {name=l124 sig_type=std_logic lab=dv}
+C {lab_pin.sym} 680 1700 0 1 {name=l125 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 720 1730 0 0 {name=l126 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 720 1700 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {sym/res.sym} 900 1700 0 0 {name=RDR value=41k}
+C {lab_pin.sym} 900 1670 0 0 {name=l128 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 900 1730 0 0 {name=l129 sig_type=std_logic lab=ve}
+C {sym/cwire.sym} 1100 1680 0 0 {name=CW16}
+C {lab_pin.sym} 1100 1680 0 0 {name=l130 sig_type=std_logic lab=vh}
+C {sym/cwire.sym} 1100 1760 0 0 {name=CW17}
+C {lab_pin.sym} 1100 1760 0 0 {name=l131 sig_type=std_logic lab=vr}
