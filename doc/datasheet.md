@@ -52,7 +52,7 @@ bench, and the bench runs at every corner in the sign-off.
 | fvc | C1 = 120 fF, C2x = C2y = 100 fF, transmission gates with half-size complementary dummies, a 16-fin discharge switch, ICH steered to a dump node between ramps | hold 0.388 / 0.324 V at equal periods, τ 0.581 / 0.942 ns, gain V·T/(T − τ) 0.454 / 0.424 V per unit dT/T (loop benches' converter run in run A); the run stops at ff with "Timestep too small" |
 | fvc_seq | one edge-capture flop clocked by REF or DIV through a transmission-gate select, 20-device transmission-gate flops with the clear inside each latch, a five-flop twisted-ring count of nine states, τ1 and τ2 from a 22-stage line of its own (2 fF on 17 stages) whose every fourth stage is cleared by GO, 10 GΩ on each series-stack node for the operating point; 284 devices | τ (INT low) 0.581 / 0.944 / 0.357 ns (converter bench); 2.14 CPU-s a simulated nanosecond of the settling deck at tt against 3.72 for the sequencer before it |
 | ota | two-stage Miller, complementary input pairs of 512 fins a side in four-device stacks, resistor-degenerated PMOS loads, a second stage biased from a filtered replica of the first stage's diode, Rz = 2.7 kΩ and Cc = 20 pF returned to the second stage's own output, PRE clamps OUT to VPRE from the side and parks Cc | gain 77.1 / 63.8 / 79.0 dB; offset −0.021 / −0.085 / −0.017 mV near the hold; gm1/Cc 1.13e7 / 1.11e7 / 1.15e7 /s (OTA characterisation in the loop benches of run A) |
-| vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 44 VBC charging units less 20.5 constant-gm units, plus a VCTRL branch (32-fin device, 28 kΩ) with its own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 0.75 pF on VSN (to VSS) and on VSP (to VDD), so that seen from VCTRL VSN lags like a pole at 34 to 73 MHz and VSP like one at 15 to 34 MHz (ss and tt, model bench); 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
+| vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 24 VBC charging units less 12 constant-gm units, plus a copy of the VCTRL branch (27 fins, 41 kΩ) with its gate at 0.7 VDD from a 120 kΩ / 280 kΩ divider, plus the VCTRL branch (84-fin device, 30 kΩ), both into their own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 0.75 pF on VSN (to VSS) and on VSP (to VDD), so that seen from VCTRL VSN lags like a pole at 34 to 73 MHz and VSP like one at 15 to 34 MHz (ss and tt, model bench); 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
 | presc23, divps | TSPC 2/3 prescaler; TSPC Johnson program counter with its decode and a swallow count | no miscount for M = 10 to 16 at 1.1 times the ring's top (divider bench) |
 | fll_ctrl | synthesisable SystemVerilog clocked by REF: start-up sequencer, band search, trim, lock detector and relock, DIV counted in its own Gray-coded domain (see the fll_ctrl reference page) | 21 cases of the logic bench pass, no unknown output after reset (logic bench, RTL) |
 | vc_window | two clocked latch comparators (NMOS inputs against 0.714·VDD for HIGH, PMOS inputs against 0.288·VDD for LOW) on a 349 kΩ divider, each followed by a ratioed set-reset latch; REF reaches them through one kit inverter and a NAND with EN; 41 devices | thresholds 0.4994 / 0.4753 / 0.5254 V and 0.1994 / 0.1913 / 0.2094 V, latency at most 65 / 88 / 46 ps (window comparator bench) |
@@ -138,9 +138,13 @@ The 4.0 GHz point at every corner and supply (run B):
 
 Band means of K_vco/f lie between 0.84 and 1.19 /V over every corner and supply (1.42:1). The
 4.0 GHz point at ff and 0.665 V is above the 1.2 /V aim, which stays in the pending list. The
-fixed share of the starving current is 44 charging units from VBC less 20.5 constant-gm units from
-VBN. The first cancels the passives' spread and the second the devices', so the oscillator gain
-follows VBN closely: three VBN units move K_vco/f at ss and 0.735 V by about 30 %.
+fixed share of the starving current was then 44 charging units from VBC less 20.5 constant-gm
+units from VBN, and it left K_vco/f at 0.58 to 0.64 /V at ss, -40 °C and 0.665 V. Part of it now
+comes from a copy of the VCTRL branch with its gate at 0.7 VDD, which follows the resistors' spread
+and the NMOS threshold as the VCTRL share does, and the rest from 24 VBC units less 12 VBN units.
+The failure note on the tuning gain at ss and -40 °C gives the new band gains. The oscillator gain
+still follows VBN closely. Three VBN units move K_vco/f at ss and 0.735 V by 21 to 32 %, an
+estimate from vco_bias operating points mapped onto the vco bench's tuning points.
 
 With CSN and CSP in place, the six vco jobs (`signoff sim` of the vco bench on e2e93c9 at tt and ss
 and on 0113cbd at ff, schematic) give:
