@@ -21,8 +21,9 @@ module fll_ctrl #(
     parameter logic [6:0] GAP_SEED = 7'h5a,
     // a new trim code is taken one step every RAMP_WAIT REF cycles
     parameter int RAMP_WAIT       = 16,
-    // 256 * DELTA_WINDOW * K_target / (TOGGLES * f_ref), K_target = 2*pi*0.75 MHz
-    parameter int LAG_SCALE       = 309
+    // 256 * DELTA_WINDOW * K_target / (TOGGLES * f_ref), K_target = 2*pi*0.70 MHz. The loop's
+    // unity-gain frequency lies up to 30 % above K_v, so this aim centres it in 0.5 to 1 MHz.
+    parameter int LAG_SCALE       = 288
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -645,7 +646,7 @@ module fll_ctrl #(
                     if (steps == 4'd0) state <= TRIM_APPLY;
                 end
 
-                // A code past either end is held at the end while that leaves 0.6 to 0.9 MHz. The
+                // A code past either end is held at the end while that leaves 0.82 to 1.14 of the aim. The
                 // lags are counted in whole DIV edges, so the last pass may still move the code by
                 // a few. It then takes the mean of its two estimates, and a wider move fails.
                 TRIM_APPLY: begin

@@ -349,8 +349,8 @@ C {sym/res.sym} 1700 1160 0 0 {name=RZ value=2.7k}
 C {lab_pin.sym} 1700 1130 0 0 {name=l245 lab=x}
 C {lab_pin.sym} 1700 1190 0 0 {name=l246 lab=xc}
 T {1/gm of the degenerated second stage} 1740 1160 0 0 0.15 0.15 {}
-T {20 pF: trimmed bandwidth near TRIM 16} 1740 1300 0 0 0.15 0.15 {}
-C {sym/cap.sym} 1700 1300 0 0 {name=CC value=20p}
+T {17 pF: trimmed codes 10 to 18 at the corners and at ss and -40 C} 1740 1300 0 0 0.15 0.15 {}
+C {sym/cap.sym} 1700 1300 0 0 {name=CC value=17p}
 C {lab_pin.sym} 1700 1270 0 0 {name=l247 lab=xc}
 C {lab_pin.sym} 1700 1330 0 0 {name=l248 lab=OUT}
 T {preset} 2000 1100 0 0 0.2 0.2 {}

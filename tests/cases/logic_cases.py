@@ -178,7 +178,7 @@ async def enable_off_and_on(dut):
 
 
 async def trim_case(dut, name, gain, tau, modulus=13, step_y=None, **ring):
-    """Trim from TRIM 16 at a loop gain of gain times target: 0.6 to 0.9 MHz, lock held."""
+    """Trim from TRIM 16 at a loop gain of gain times 0.75 MHz: 0.6 to 0.9 MHz, lock held."""
     case = Case(name, dut._log)
     bench = Bench(dut, plant(gain=gain, tau=tau, **ring))
     await cold_start(bench, case, modulus)
@@ -210,7 +210,7 @@ async def trim_case(dut, name, gain, tau, modulus=13, step_y=None, **ring):
 
 @cocotb.test()
 async def trim_gain_half(dut):
-    # target 32 is held at 31, 0.727 MHz
+    # code 30, 0.703 MHz
     await trim_case(dut, "trim_gain_half", 0.5, 1.0e-9, step_y=1)
 
 

@@ -21,7 +21,7 @@ STATES = ("IDLE", "BIAS", "SEARCH_SET", "SEARCH_COUNT", "SEARCH_STORE", "PICK", 
 
 
 def plant(gain=1.0, tau=0.7e-9, error=0.0, **ring):
-    """Plant whose loop gain at TRIM 16 is gain times the 0.75 MHz target."""
+    """Plant whose loop gain at TRIM 16 is gain times 2*pi*0.75 MHz."""
     # keep the hold at TRIM 16 where tau = 0.7 ns puts it
     params = Params(ich=9.12e-6 * 3.3e-9 / (4e-9 - tau), ramp_limit=0.65,
                     gm_over_cc=1.44e7 * gain * (4e-9 - tau) / 3.3e-9, tau=tau)

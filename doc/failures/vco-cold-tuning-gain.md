@@ -3,7 +3,7 @@
 ## Seen
 
 At ss models, -40 °C and 0.665 V, the band means of K_vco/f were 0.58 to 0.64 /V against 0.84 to
-1.19 /V at the three corners and both supplies, and bands 0 and 1 did not overlap (−2.07 %). With
+1.19 /V at the three corners and both supplies, and bands 1 and 2 did not overlap (−2.07 %). With
 so little oscillator gain the trim could not reach the loop bandwidth there. These figures are
 from `signoff sim signoff/celfvc.toml vco --corner ss_0v665_125c --at temp=-40 -j 1` and the same
 bench at the three corners on 0ba575d (schematic).
