@@ -724,7 +724,16 @@ def vco_bias_noise(corner, levels, bias_lines, vctrl, devices, means, sensitivit
     line = corner.folder / "noise_vbc.dat"
     analysis = (f"op\n{HELD_PRINT}\nnoise v(out) vctl {NOISE_POINTS} 1\nsetplot noise1\nwrdata {data} all\n"
                 f"noise v(vbc) vctl {NOISE_POINTS} 1\nsetplot noise3\nwrdata {line} all")
-    run = spice.run(corner, "noise_vco_bias", "\n".join(lines), analysis=analysis)
+    try:
+        run = spice.run(corner, "noise_vco_bias", "\n".join(lines), analysis=analysis)
+    except spice.SimulationError:
+        if "operating point could not be simulated" not in (corner.folder / "noise_vco_bias.log").read_text():
+            raise
+        # At tt the held bias with this load has no operating point from source stepping alone, and
+        # it has one from the levels that vco_bias and the stacks take with VBN and VBC held.
+        print("noise_vco_bias: no operating point; repeating from vco_bias's levels with VBN and VBC held")
+        start = vco_bias_levels(corner, levels, lines[2:])
+        run = spice.run(corner, "noise_vco_bias", "\n".join(lines[:2] + start + lines[2:]), analysis=analysis)
     held_levels(run, levels)
     columns = noise_columns(data)
     own = summed_noise(columns, r"onoise_[a-z]\.xbias\.[a-z0-9]+")
@@ -735,6 +744,22 @@ def vco_bias_noise(corner, levels, bias_lines, vctrl, devices, means, sensitivit
         raise NoiseError("the VBC noise run has its own frequencies")
     vbc_noise = summed_noise(vbc, r"onoise_[a-z]\.xcgm\.[a-z0-9]+")
     return columns["frequency"], own, behind, vbc_noise, gain, run.cpu_s
+
+
+def vco_bias_levels(corner, levels, load):
+    """Nodesets of vco_bias's nodes and its load's, from an operating point with VBN and VBC held by
+    sources at the settled levels."""
+    body = [f"vbnsrc vbn 0 {levels['vbn']:.6f}", f"vbcsrc vbc 0 {levels['vbc']:.6f}", "vdd vdd 0 {vdd}"]
+    body += [line for line in load if line not in (NOISE_OPTION, HELD_OPTION) and not line.startswith("eout ")]
+    run = spice.run(corner, "noise_vco_bias_levels", "\n".join(body), save=["all"], analysis="tran 1p 2p")
+    start = {}
+    for name, values in run.data.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node.startswith("xbias.") or node in ("vsp", "vsn") or re.fullmatch(r"[pn]mid\d+", node):
+            start[node] = values[0]
+    if not any(node.startswith("xbias.") for node in start):
+        raise NoiseError("the vco_bias operating point gave no node of vco_bias")
+    return spice.nodeset_lines(start, "")
 
 
 def charging_noise(corner, levels, vbc_frequency, vbc_noise):

@@ -386,6 +386,12 @@ and what they found stands in the pending list.
    * - R34
      - major
      - At ss and −40 °C the bias, vco and converter benches found no operating point.
-     - Not mended. The vco bench starts its bias with EN low and finds its operating point at
-       0.665 V, but the bias with EN high still has none there.
+     - The bias decks start Newton from the levels of EN low, and a converter deck without an
+       operating point starts from its own at 25 °C, so the model bench's characterisation runs
+       there. The crossings run has not been repeated.
      - ``make crossings`` (datasheet, Crossings); ``crossings`` pending.
+   * - R35
+     - major
+     - At ss, −40 °C and 0.665 V, K_vco/f was 0.58 to 0.64 /V and every cold start ended in cal_fail.
+     - VCTRL-branch copy in the fixed share, Cc 17 pF, trim aimed at 0.70 MHz.
+     - ``calibration_cold``, ``bandwidth_cold``, ``phase_margin_cold``.

@@ -425,8 +425,9 @@ VCTRL against the model at the ends of the phases (transistors, model, differenc
 
 The model bench (`model`) characterises the blocks at the corner and then runs the behavioural
 ngspice loop with fll_ctrl in it. The characterisation takes the settled bias at TRIM 16, tunes the
-ring in all eight bands at VCTRL 0.20, 0.35 and 0.50 V, measures the OTA at 0.30 and 0.55 V common
-mode (gain, offset, gm1/Cc, the zero of Rz and Cc, the output's rails), takes the converter's hold,
+ring in all eight bands at VCTRL 0.20, 0.35 and 0.50 V, measures the OTA at common modes from 0.25
+to 0.55 V in 0.05 V steps in one DC and one AC deck (gain, offset, gm1/Cc, the zero of Rz and Cc,
+the output's rails), takes the converter's hold,
 slope at lock and τ from the characterisation that the loop benches use (see Converter
 characterisation), measures the divider's delay from CK to DIV at 4 GHz, and takes the bias lines' pole from an AC run
 of vco_ring from VCTRL at 0.20, 0.35 and 0.50 V (VBN and VBC held at the settled bias). VSP follows
@@ -438,8 +439,9 @@ The loop holds a phase-domain Verilog-A oscillator fitted in every band, behind 
 at the slowest of the three poles, which drives a
 behavioural divider that emits DIV edges after the measured delay, so the time points follow REF
 and DIV rather than the ring. XSPICE's `d_osc` ignores its own delays, so the delay is a buffer
-after it. The OTA is a B-source integrator with its gm1/Cc, DC gain, offset,
-zero and rails, and PRE pulls VCTRL to VPRE. It drives VCTRL through 100 Ω onto the wire load, so
+after it. The OTA is a B-source integrator whose gm1/Cc, leak (its finite DC gain), offset and
+zero follow the holds' common mode (VX + VY)/2 through the measured table, held flat beyond its
+ends, and stop at the measured rails. PRE pulls VCTRL to VPRE. It drives VCTRL through 100 Ω onto the wire load, so
 the few femtofarads of vco_bias and of the window comparator would add a time constant under a
 picosecond and are left out, as is the comparator's kickback. A window comparator sets vc_high and
 vc_low at 0.50 and 0.20 V. fll_ctrl is compiled from its source by Icarus and co-simulated through `d_cosim`. The
@@ -449,13 +451,18 @@ as much. The ramp is the slope at lock times the charging units times the window
 intercept T − hold/slope.
 
 Each M from 10 to 16 starts cold, runs band search and trim to cal_done within 56 000 REF cycles,
-which hold four trim passes, and is judged 3 µs later.
-The bandwidth is the unity-gain frequency of the loop gain, where the open-loop gain falls to 1,
-and fll_ctrl's trim aims K_v at 2π·0.75 MHz. The closed-loop −3 dB frequency from the reference to
-the output lies above it, because the phase lag of the loop's sampling delays leaves the
-closed-loop gain above −3 dB at the unity-gain frequency.
-The bandwidth and phase margin come from the loop's transfer function with the logic's final codes,
-K_vco/f at the settled VCTRL, the measured τ1 and divider delay, the OTA's zero, the bias lines'
+which hold four trim passes, and is judged 3 µs later. The bench `model_cold` runs the same script
+at ss, −40 °C and 0.665 V without the drift cases. It counts each M that reaches cal_done with lock
+in `calibrated_ratios` (project row `calibration_cold`), and a ratio that ends in cal_fail is
+counted there rather than ending the run.
+
+The bandwidth is the unity-gain frequency of the loop gain, where the open-loop gain falls to 1.
+The closed-loop −3 dB frequency from the reference to the output lies above it, because the phase
+lag of the loop's sampling delays leaves the closed-loop gain above −3 dB at the unity-gain
+frequency. fll_ctrl's trim aims K_v at 2π·0.70 MHz. The unity-gain frequency lies 0 to 30 % above
+the K_v that the trim measures, most at ff, so that aim centres the trimmed bandwidths in 0.5 to
+1 MHz. The bandwidth and phase margin come from the loop's transfer function with the logic's
+final codes, gm1/Cc at the settled holds' common mode, K_vco/f at the settled VCTRL, the measured τ1 and divider delay, the OTA's zero, the bias lines'
 pole, and the worst of 16 DIV lags. They are cross-checked against the overshoot of the comparison errors after the trim's
 last STEP release. At M = 12 the bench then writes M = 13, and `relock_us` runs from that write
 until the oscillator stays within 0.5 % of 3.25 GHz. The Python model's figures are printed beside
@@ -1018,16 +1025,22 @@ With the wire loads doubled the top of range was 5.0319 GHz at ss and −40 °C,
 125 °C, 5.4499 GHz with the passives high and 4.6849 GHz with them low, and at ss and −40 °C the
 band overlap at 0.30 fF was 0.12 %.
 
-Three crossings stop a block. At ss and −40 °C the bias's operating point with EN high has no
-solution, and the bands at 0.665 V leave gaps (band_overlap −2.07 %). The vco bench takes VCTRL to
-0.50 V, above the window comparator's top threshold at that supply (0.714·VDD, 0.475 V), where
-fll_ctrl picks the band again. Over the span that the comparator lets the loop hold (0.192 to
-0.475 V), one gap lies inside 2.5 to 4.0 GHz, between band 4's top (3.074 GHz) and band 3's bottom
-(3.098 GHz), interpolated in the bench's tuning points (vco bench at ss, −40 °C and 0.665 V,
-`signoff sim` on 0ba575d, schematic, the same points as the crossings run). At ff with
-the passives high the vco bench's bias run stalls where the fast start ends, as it did at ff before
-the stacks' ties (see the failure note on the bias's stacks). These stand in the pending list
-(`crossings`).
+Three crossings stopped a block in that run. At ss and −40 °C the bias's operating point with EN
+high had no solution, and the bands at 0.665 V left gaps (band_overlap −2.07 %). The vco bench
+takes VCTRL to 0.50 V, above the window comparator's top threshold at that supply (0.714·VDD,
+0.475 V), where fll_ctrl picks the band again. Over the span that the comparator lets the loop hold
+(0.192 to 0.475 V), one gap lay inside 2.5 to 4.0 GHz, between band 4's top (3.074 GHz) and band
+3's bottom (3.098 GHz), interpolated in the bench's tuning points (vco bench at ss, −40 °C and
+0.665 V, `signoff sim` on 0ba575d, schematic, the same points as the crossings run). At ff with the
+passives high the vco bench's bias run stalled where the fast start ends, as it did at ff before
+the stacks' ties (see the failure note on the bias's stacks).
+
+Since then the bias decks start Newton from the levels of EN low, and the ring's fixed share
+carries a copy of the VCTRL branch. At ss, −40 °C and 0.665 V the vco bench on f877194 (schematic)
+gives 1.5235 to 5.5973 GHz with band_overlap 4.18 %, and over the comparator's span the least
+overlap is 2.2 %, between bands 1 and 2 (the 0.20 V point standing for 0.192 V). The model_cold
+bench characterises every block there (see Model). The crossings run has not been repeated on
+this design, so the crossings stand in the pending list (`crossings`).
 
 ## Planted faults
 

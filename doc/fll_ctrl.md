@@ -2,7 +2,7 @@
 
 fll_ctrl is the loop's controller, written in synthesisable SystemVerilog (`rtl/fll_ctrl.sv`) and
 clocked by REF at 250 MHz. It enables the analog core, finds the oscillator band for the divide
-ratio M, trims the charging current so that the loop bandwidth sits near 0.75 MHz, and then watches
+ratio M, trims the charging current so that the loop gain K_v sits near 2π·0.70 MHz, and then watches
 lock. Every decision is taken from DIV counts over windows of REF cycles, so the logic needs no
 analog measurement beyond the two window comparators on VCTRL.
 
@@ -82,7 +82,7 @@ The defaults are the values below, and the logic bench runs them.
 | DELTA_MIN | 8 | smallest step effect, in DIV counts over DELTA_WINDOW |
 | GAP_SEED | 0x5a | seed of the 7-bit LFSR (x⁷ + x⁶ + 1) that sets the uncounted gap of 1 to 127 REF cycles after each on window of the toggles |
 | RAMP_WAIT | 16 | REF cycles between the steps of one code that take a new trim code |
-| LAG_SCALE | 309 | 256 · DELTA_WINDOW · K_target / (TOGGLES · f_ref), with K_target = 2π · 0.75 MHz |
+| LAG_SCALE | 288 | 256 · DELTA_WINDOW · K_target / (TOGGLES · f_ref), with K_target = 2π · 0.70 MHz |
 
 ## Cold start
 
@@ -126,9 +126,9 @@ cycles to spare. L times TRIM·LAG_SCALE is formed by shift and add over the 12 
 restoring division by |N_on − N_off| then gives seven bits of twice the quotient, one bit a cycle,
 from which the code is rounded. The same adder forms the band table's count × M in five cycles
 during the search. The trim stops when the code moves by one or less. A code computed
-below 8 or above 31 is held at 8 or 31 as long as the bandwidth there stays within 0.6 to 0.9 MHz,
-that is for computed codes from 7 to 38. This matters at the top, where a loop gain of half the
-target at TRIM 16 needs code 32. Any of these raises cal_fail, holds the codes and leaves lock low:
+below 8 or above 31 is held at 8 or 31 as long as K_v there stays within 0.82 to 1.14 times the
+aim, that is for computed codes from 7 to 38. This matters at the top, where a loop gain of half
+the aim at TRIM 16 needs code 32. Any of these raises cal_fail, holds the codes and leaves lock low:
 
 - a computed code below 7 or above 38 (a quotient of 64 or more is refused before the division),
 - a step effect of fewer than 8 counts, or one of the wrong sign for step_y,
@@ -200,7 +200,7 @@ unknown levels, and counts unknown output bits during reset and for 16 cycles af
 | relock_m12_to_m13 | band 4 to 3 with one preset and no search, lock within 1000 cycles, trim kept |
 | relock_same_band | M from 13 to 14 in band 3: no preset, lock within 1000 cycles |
 | enable_off_and_on | core off and reset codes at once with en low, then a new cold start |
-| trim_gain_half | gain 0.5 at TRIM 16, τ = 1 ns: TRIM 31 held, 0.6 to 0.9 MHz, lock low from the first STEP to cal_done, every window while locked within 5 |
+| trim_gain_half | gain 0.5 at TRIM 16, τ = 1 ns: TRIM near 30, 0.6 to 0.9 MHz, lock low from the first STEP to cal_done, every window while locked within 5 |
 | trim_gain_one | gain 1, τ = 0.7 ns: as trim_gain_half, one pass |
 | trim_gain_double_high_in_band | gain 2, τ = 0.5 ns, M·f_ref 7 % above its band centre: as trim_gain_half, step_y = 0, VCTRL inside the tuning range |
 | temperature_ramp_window | −40 to 125 °C: re-pick on vc_high before the count moves, band 4 to 3, lock again |
@@ -221,21 +221,23 @@ unknown levels, and counts unknown output bits during reset and for 16 cycles af
 | m_write_in_fail | every band too slow for M = 16, then M = 10: cal_fail cleared, band from the table without a search, locked and trimmed |
 | en_low_in_band_count | EN low inside band 2's count, then high: counting clear with EN low, table within 14 and the same band as a clean cold start, locked and trimmed |
 
-Results of the logic bench, run by `signoff sim` as the bench `logic` on 3a1b6b1
-(RTL simulation, no corner applies):
+Results of the logic bench, run by its command (`python3 -m benches.logic`) on b394b49 (RTL
+simulation, no corner applies):
 
 | figure | result |
 |---|---|
 | failures | 0 |
 | cases | 27 |
-| reset_unknowns | 0 in 433 checks |
-| CPU | 90.2 s |
+| reset_unknowns | 0 |
+| CPU | 59 s |
 
-The trimmed bandwidths were 0.799 MHz (TRIM 17) at M = 10 and 13 with gain 1, 0.705 MHz (TRIM 15)
-at M = 16, 0.729 MHz (TRIM 31) at gain 0.5, 0.752 MHz (TRIM 8) at gain 2 and 0.847 MHz (TRIM 18)
-with the loop 0.7 % fast. Lock returned 539 REF cycles (2.2 µs) after M went from 12 to 13 and 779
-cycles after M went from 13 to 14. These are figures of the plant, and the loop's own bandwidth and
-relock come from the model bench.
+The plant's loop gain at TRIM 16 is 2π·0.75 MHz times the case's gain, a little above the aim, so
+a trimmed code near 15 is expected at gain 1. The trimmed bandwidths were 0.752 MHz (TRIM 16) at
+M = 10, 0.658 MHz (TRIM 14) at M = 13 and 0.705 MHz (TRIM 15) at M = 16 with gain 1, 0.705 MHz
+(TRIM 30) at gain 0.5, 0.847 MHz (TRIM 9) at gain 2 and 0.799 MHz (TRIM 17) with the loop 0.7 %
+fast. Lock returned 539 REF cycles (2.2 µs) after M went from 12 to 13 and 779 cycles after M went
+from 13 to 14. These are figures of the plant, and the loop's own bandwidth and relock come from
+the model bench.
 
 The planted slip of the logic records the wrong side of the band centre at the pick, so STEP goes
 to the phase that moves the oscillator away from the centre. With it applied to a copy of 3a1b6b1,

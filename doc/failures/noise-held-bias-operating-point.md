@@ -20,3 +20,13 @@ The charging-current fixture holds VBC at the settled level again, and `.noise` 
 gives ichg_dac's own noise and its gain from VBC. The vco_bias fixture runs a second `.noise` at
 VBC, and cgm_bias's share of it passes to the charging current at that gain. VBC there carries
 vco_bias's gates rather than ichg_dac's.
+
+## The vco_bias fixture after the fixed-share copy
+
+Once vco_bias took part of its fixed share from a copy of the VCTRL branch (24 VBC units and 12
+VBN units on the held bias instead of 44 and 20.5), the vco_bias fixture found no operating point
+at tt either, with every node NaN from the first iteration under source stepping (the sign-off run
+of b394b49). Direct Newton without `noopiter` did no better. The fixture now repeats a run that
+has no operating point with nodesets at the levels that vco_bias and the starving stacks take when
+VBN and VBC are held by sources at the settled bias, and the held bias then lands within 1 mV of it
+(VBN 0.2590 against 0.2581 V at tt, noise bench by `signoff sim`, schematic, 0.7469 ps).
