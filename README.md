@@ -29,45 +29,46 @@ analog block on transistors.
 
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.3649 to 2.3073 GHz | vco bench, every corner, both supplies (L); schematic | met |
-| range_high | ≥ 4.0 GHz | 5.0626 to 7.2283 GHz | vco bench (L); schematic | met |
-| range_high_ss (project) | ≥ 4.0 GHz at ss and 0.665 V, every wire load doubled | 4.0191 GHz | vco bench at ss with cwire 0.30 fF (L); schematic | met, 0.5 % of margin |
-| band_overlap | ≥ 2 % | 6.35 % (ss, 0.735 V) to 19.31 % (ff, 0.665 V) | vco bench (L); schematic | met |
-| lock_tt | locked at tt | locked, +0.0066 % | loop bench, settling run at tt (L); schematic with the fitted oscillator | met |
-| lock_all | locked at every corner | locked at tt (+0.0066 %), ss (+0.0663 %) and ff (+0.0045 %) | loop bench (L) | met |
-| freq_error | within ±0.5 % | +0.0045 to +0.0663 % | loop bench (L) | met |
-| whole_response | 1 | 1 at tt, ss and ff, every DIV period counting 16 | whole bench, 12 REF cycles on transistors (L); schematic | met |
-| model_agreement | ≤ 20 % | 6.24 % at tt, 2.73 % at ss, 20.00 % at ff | whole bench (L); schematic against the model bench's ngspice deck started at the run's state | met, no margin at ff |
-| power | ≤ 3 mW at tt | 0.3997 mW at 4.07 GHz, logic not included (0.2330 mW more for the logic, an estimate from the routed netlist in the flow bench of L, 0.633 mW in all) | whole bench at tt (L); schematic | met |
-| spur (stretch) | ≤ −35 dBc | −39.23 dBc at tt, −36.10 at ss, −33.92 at ff | loop bench (L) | printed |
-| freq_error_mismatch | within ±1 % | −0.2684 to +0.2338 % over 16 seeds | mismatch bench at tt (L); schematic | met |
-| range_low_mismatch (project) | ≤ 2.5 GHz, band 7 at 0.20 V, ff and 0.735 V, every seed | 3.5868 GHz (seed 55), 1.0093 to 3.5868 GHz over 16 seeds | range_mismatch bench at ff (L); schematic | missed, pending |
-| range_high_mismatch (project) | ≥ 4.0 GHz, band 0 at 0.50 V, ss and 0.665 V, every seed | 2.9826 GHz (seed 1), 2.9826 to 6.7165 GHz over 16 seeds | range_mismatch bench at ss (L); schematic | missed, pending |
-| bandwidth | 0.5 to 1 MHz | 0.7126 to 0.8596 MHz over M = 10 to 16 at every corner, the unity-gain frequency of the loop gain (the closed-loop −3 dB frequency lies above it) | model bench (L); model fitted at the corner | met |
-| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7203 to 0.8019 MHz, unity-gain frequency as bandwidth | model bench at tt (L); model | met |
-| phase_margin | ≥ 50° | 78.85° to 83.63° | model bench (L); model with the bias lines' pole | met |
-| relock | ≤ 4 µs | 0.2996 to 0.5739 µs from M = 12 to 13 | model bench (L); model | met |
-| drift_error (project) | ≤ 0.5 % | 0.1704 to 0.1849 % outside relocks, heated and cooled | model bench (L); model | met |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (L); RTL | met |
-| jitter | ≤ 1.5 ps | 0.7918 ps at tt, 0.9977 ps at ss, 0.9454 ps at ff, estimate | noise bench (L); schematic | met |
-| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (L); schematic | printed, met |
-| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8555 ns (slow corner), 0.0220 ns (fast corner), 0 violations | flow bench (L); routed layout with the flow's extracted parasitics | met |
-| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff, at 1.1 times the ring's measured top (7.2275, 5.4850 and 8.3576 GHz) | divider bench (L); schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (L); schematic | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (L); schematic | met |
-| amplifier_gain (project) | ≥ 521 V/V at tt | 7138.4 V/V | amplifier bench at tt (L); schematic | met |
-| window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (L); schematic | met |
+| range_low | ≤ 2.5 GHz | 1.4560 to 2.2748 GHz | vco bench, every corner, both supplies (N); schematic | met |
+| range_high | ≥ 4.0 GHz | 5.1768 to 7.0423 GHz | vco bench (N); schematic | met |
+| range_high_ss (project) | ≥ 4.0 GHz at ss and 0.665 V, every wire load doubled | 4.1013 GHz | vco bench at ss with cwire 0.30 fF (N); schematic | met, 2.5 % of margin |
+| band_overlap | ≥ 2 % | 3.74 % (ss, 0.735 V) to 18.98 % (ff, 0.665 V) | vco bench (N); schematic | met |
+| lock_tt | locked at tt | locked, −0.0002 % | loop bench, settling run at tt (N); schematic with the fitted oscillator | met |
+| lock_all | locked at every corner | locked at tt (−0.0002 %), ss (+0.0665 %) and ff (+0.0093 %) | loop bench (N) | met |
+| freq_error | within ±0.5 % | −0.0002 to +0.0665 % | loop bench (N) | met |
+| whole_response | 1 | 1 at tt, ss and ff, every DIV period counting 16 | whole bench, 12 REF cycles on transistors (N); schematic | met |
+| model_agreement | ≤ 20 % | 4.09 % at tt, 2.02 % at ss, 13.89 % at ff | whole bench (N); schematic against the model bench's ngspice deck started at the run's state | met |
+| power | ≤ 3 mW at tt | 0.4007 mW at 4.075 GHz, logic not included (0.2280 mW more for the logic, an estimate from the routed netlist in the flow bench of N, 0.629 mW in all) | whole bench at tt (N); schematic | met |
+| spur (stretch) | ≤ −35 dBc | −38.26 dBc at tt, −36.11 at ss, −33.05 at ff | loop bench (N) | printed |
+| freq_error_mismatch | within ±1 % | −0.2693 to +0.2375 % over 16 seeds | mismatch bench at tt (N); schematic | met |
+| range_low_mismatch (project) | ≤ 2.5 GHz, band 7 at 0.20 V, ff and 0.735 V, every seed | 2.8973 GHz (seed 55), 1.4217 to 2.8973 GHz over 16 seeds | range_mismatch bench at ff (N); schematic | missed, pending |
+| range_high_mismatch (project) | ≥ 4.0 GHz, band 0 at 0.50 V, ss and 0.665 V, every seed | 4.0315 GHz (seed 1), 4.0315 to 6.2022 GHz over 16 seeds | range_mismatch bench at ss (N); schematic | met, 0.8 % of margin |
+| bandwidth | 0.5 to 1 MHz | 0.6786 to 0.9043 MHz over M = 10 to 16 at every corner, the unity-gain frequency of the loop gain (the closed-loop −3 dB frequency lies above it) | model bench (N); model fitted at the corner | met |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6786 to 0.8512 MHz, unity-gain frequency as bandwidth | model bench at tt (N); model | met |
+| phase_margin | ≥ 50° | 80.06° to 83.91° | model bench (N); model with the bias lines' pole | met |
+| relock | ≤ 4 µs | 0.0499 to 0.6189 µs from M = 12 to 13 | model bench (N); model | met |
+| drift_error (project) | ≤ 0.5 % | 0.1651 to 0.1946 % outside relocks, heated and cooled | model bench (N); model | met |
+| calibration_cold, bandwidth_cold, phase_margin_cold (project) | 7 ratios, 0.5 to 1 MHz, ≥ 50° at ss, −40 °C and 0.665 V | 7 of 7 calibrated and locked, 0.6729 to 0.7897 MHz, 82.26° to 83.78° | model_cold bench (N); model fitted at that point | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (N); RTL | met |
+| jitter | ≤ 1.5 ps | 0.7469 ps at tt, 0.7741 ps at ss, 0.9206 ps at ff, estimate | noise bench (tt: `signoff sim` on 084ce18; ss and ff: N); schematic | met |
+| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench; schematic | printed, met |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.9134 ns (slow corner), 0.0216 ns (fast corner), 0 violations | flow bench (N); routed layout with the flow's extracted parasitics | met |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff, at 1.1 times the ring's measured top (7.5048, 5.9612 and 8.7176 GHz) | divider bench (N); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (N); schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (N); schematic | met |
+| amplifier_gain (project) | ≥ 521 V/V at tt | 7138.2 V/V | amplifier bench at tt (N); schematic | met |
+| window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (N); schematic | met |
 
-Run L is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
-revision 5599362, eight jobs on eight cores and nothing else on the machine. Its spec check met 30
-of 32 items, the two missed being the range ends under mismatch on the pending list, so it ended
-SIGNOFF OPEN, and its faults check caught all four planted faults. The bench jobs and faults took
-189.9 CPU-minutes and the whole run 190.7, over the budget of 180, with no job over 25 (pending
-row `cpu_budget`). The same machine ran run K, the same `.ci/run` on a clean clone of 20a1ff5
-(before the window comparator, the range-mismatch bench and the layout row), in 135.6 CPU-minutes
-with other simulations beside it, and the jobs that did not change between the two (bias, noise,
-amplifier, logic, flow) took 27 % more CPU in run L, so a job's CPU time moves by about that much
-from one run to the next on this machine. Run J, on an earlier machine, took 301.5.
+Run N is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
+revision b394b49, eight jobs on eight cores and nothing else on the machine. Its spec check met 33
+of 35 items. range_low_mismatch is missed and on the pending list, and the noise bench at tt found
+no operating point in its vco_bias fixture, so jitter gave no value at tt. Revision 084ce18 mends
+that fixture, and its `signoff sim` of the noise bench at tt gives 0.7469 ps. The faults check
+caught all four planted faults. The bench jobs and faults took 224.6 CPU-minutes and the whole run
+225.4, over the budget of 180, and the whole transistor run at ff took 27.3, over 25, after a stall
+and restart (pending row `cpu_budget`). Run L, the same command on 5599362 before the ring's
+fixed-share copy, Cc of 17 pF, the trim's new aim and the model_cold bench, took 189.9, and a job's
+CPU time moves by about a quarter from one run to the next on this machine.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,

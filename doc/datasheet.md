@@ -51,7 +51,7 @@ bench, and the bench runs at every corner in the sign-off.
 | ichg_dac | binary-weighted PMOS unit stacks, one device a bit, switched at the gate; the STEPY unit steered between ICH and a dump | Ic 12.77 / 13.61 / 11.51 µA at TRIM 16; Iu at 125 °C over −40 °C 1.0197 / 1.0185 / 1.0257; REF ripple on Ic 0.0158 / 0.0057 / 0.0426 %; Ic 7.7 / 8.4 / 10.7 % low at 0.125 V of headroom (bias bench) |
 | fvc | C1 = 120 fF, C2x = C2y = 100 fF, transmission gates with half-size complementary dummies, a 16-fin discharge switch, ICH steered to a dump node between ramps | hold 0.388 / 0.324 V at equal periods, τ 0.581 / 0.942 ns, gain V·T/(T − τ) 0.454 / 0.424 V per unit dT/T (loop benches' converter run in run A); the run stops at ff with "Timestep too small" |
 | fvc_seq | one edge-capture flop clocked by REF or DIV through a transmission-gate select, 20-device transmission-gate flops with the clear inside each latch, a five-flop twisted-ring count of nine states, τ1 and τ2 from a 22-stage line of its own (2 fF on 17 stages) whose every fourth stage is cleared by GO, 10 GΩ on each series-stack node for the operating point; 284 devices | τ (INT low) 0.581 / 0.944 / 0.357 ns (converter bench); 2.14 CPU-s a simulated nanosecond of the settling deck at tt against 3.72 for the sequencer before it |
-| ota | two-stage Miller, complementary input pairs of 512 fins a side in four-device stacks, resistor-degenerated PMOS loads, a second stage biased from a filtered replica of the first stage's diode, Rz = 2.7 kΩ and Cc = 20 pF returned to the second stage's own output, PRE clamps OUT to VPRE from the side and parks Cc | gain 77.1 / 63.8 / 79.0 dB; offset −0.021 / −0.085 / −0.017 mV near the hold; gm1/Cc 1.13e7 / 1.11e7 / 1.15e7 /s (OTA characterisation in the loop benches of run A) |
+| ota | two-stage Miller, complementary input pairs of 512 fins a side in four-device stacks, resistor-degenerated PMOS loads, a second stage biased from a filtered replica of the first stage's diode, Rz = 2.7 kΩ and Cc = 17 pF returned to the second stage's own output, PRE clamps OUT to VPRE from the side and parks Cc | at 0.30 V common mode gain 77.1 / 65.6 / 79.0 dB, offset −0.021 / −0.079 / −0.017 mV, gm1/Cc 1.50e7 / 1.41e7 / 1.60e7 /s, and 1.36e7 /s at ss, −40 °C and 0.665 V; gm1/Cc stays within 8 % of that up to 0.40 V at all four and falls above 0.45 V (the model benches' amplifier table in run N) |
 | vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 24 VBC charging units less 12 constant-gm units, plus a copy of the VCTRL branch (27 fins, 41 kΩ) with its gate at 0.7 VDD from a 120 kΩ / 280 kΩ divider, plus the VCTRL branch (84-fin device, 30 kΩ), both into their own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 0.75 pF on VSN (to VSS) and on VSP (to VDD), so that seen from VCTRL VSN lags like a pole at 34 to 73 MHz and VSP like one at 15 to 34 MHz (ss and tt, model bench); 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
 | presc23, divps | TSPC 2/3 prescaler; TSPC Johnson program counter with its decode and a swallow count | no miscount for M = 10 to 16 at 1.1 times the ring's top (divider bench) |
 | fll_ctrl | synthesisable SystemVerilog clocked by REF: start-up sequencer, band search, trim, lock detector and relock, DIV counted in its own Gray-coded domain (see the fll_ctrl reference page) | 21 cases of the logic bench pass, no unknown output after reset (logic bench, RTL) |
@@ -62,45 +62,46 @@ bench, and the bench runs at every corner in the sign-off.
 
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.3649 to 2.3073 GHz | vco bench, every corner, both supplies (L); schematic | met |
-| range_high | ≥ 4.0 GHz | 5.0626 to 7.2283 GHz | vco bench (L); schematic | met |
-| range_high_ss (project) | ≥ 4.0 GHz at ss and 0.665 V, every wire load doubled | 4.0191 GHz | vco bench at ss with cwire 0.30 fF (L); schematic | met, 0.5 % of margin |
-| band_overlap | ≥ 2 % | 6.35 % (ss, 0.735 V) to 19.31 % (ff, 0.665 V) | vco bench (L); schematic | met |
-| lock_tt | locked at tt | locked, +0.0066 % | loop bench, settling run at tt (L); schematic with the fitted oscillator | met |
-| lock_all | locked at every corner | locked at tt (+0.0066 %), ss (+0.0663 %) and ff (+0.0045 %) | loop bench (L) | met |
-| freq_error | within ±0.5 % | +0.0045 to +0.0663 % | loop bench (L) | met |
-| whole_response | 1 | 1 at tt, ss and ff, every DIV period counting 16 | whole bench, 12 REF cycles on transistors (L); schematic | met |
-| model_agreement | ≤ 20 % | 6.24 % at tt, 2.73 % at ss, 20.00 % at ff | whole bench (L); schematic against the model bench's ngspice deck started at the run's state | met, no margin at ff |
-| power | ≤ 3 mW at tt | 0.3997 mW at 4.07 GHz, logic not included (0.2330 mW more for the logic, an estimate from the routed netlist in the flow bench of L, 0.633 mW in all) | whole bench at tt (L); schematic | met |
-| spur (stretch) | ≤ −35 dBc | −39.23 dBc at tt, −36.10 at ss, −33.92 at ff | loop bench (L) | printed |
-| freq_error_mismatch | within ±1 % | −0.2684 to +0.2338 % over 16 seeds | mismatch bench at tt (L); schematic | met |
-| range_low_mismatch (project) | ≤ 2.5 GHz, band 7 at 0.20 V, ff and 0.735 V, every seed | 3.5868 GHz (seed 55), 1.0093 to 3.5868 GHz over 16 seeds | range_mismatch bench at ff (L); schematic | missed, pending |
-| range_high_mismatch (project) | ≥ 4.0 GHz, band 0 at 0.50 V, ss and 0.665 V, every seed | 2.9826 GHz (seed 1), 2.9826 to 6.7165 GHz over 16 seeds | range_mismatch bench at ss (L); schematic | missed, pending |
-| bandwidth | 0.5 to 1 MHz | 0.7126 to 0.8596 MHz over M = 10 to 16 at every corner, the unity-gain frequency of the loop gain (the closed-loop −3 dB frequency lies above it) | model bench (L); model fitted at the corner | met |
-| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7203 to 0.8019 MHz, unity-gain frequency as bandwidth | model bench at tt (L); model | met |
-| phase_margin | ≥ 50° | 78.85° to 83.63° | model bench (L); model with the bias lines' pole | met |
-| relock | ≤ 4 µs | 0.2996 to 0.5739 µs from M = 12 to 13 | model bench (L); model | met |
-| drift_error (project) | ≤ 0.5 % | 0.1704 to 0.1849 % outside relocks, heated and cooled | model bench (L); model | met |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (L); RTL | met |
-| jitter | ≤ 1.5 ps | 0.7918 ps at tt, 0.9977 ps at ss, 0.9454 ps at ff, estimate | noise bench (L); schematic | met |
-| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench (L); schematic | printed, met |
-| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.8555 ns (slow corner), 0.0220 ns (fast corner), 0 violations | flow bench (L); routed layout with the flow's extracted parasitics | met |
-| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff, at 1.1 times the ring's measured top (7.2275, 5.4850 and 8.3576 GHz) | divider bench (L); schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (L); schematic | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (L); schematic | met |
-| amplifier_gain (project) | ≥ 521 V/V at tt | 7138.4 V/V | amplifier bench at tt (L); schematic | met |
-| window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (L); schematic | met |
+| range_low | ≤ 2.5 GHz | 1.4560 to 2.2748 GHz | vco bench, every corner, both supplies (N); schematic | met |
+| range_high | ≥ 4.0 GHz | 5.1768 to 7.0423 GHz | vco bench (N); schematic | met |
+| range_high_ss (project) | ≥ 4.0 GHz at ss and 0.665 V, every wire load doubled | 4.1013 GHz | vco bench at ss with cwire 0.30 fF (N); schematic | met, 2.5 % of margin |
+| band_overlap | ≥ 2 % | 3.74 % (ss, 0.735 V) to 18.98 % (ff, 0.665 V) | vco bench (N); schematic | met |
+| lock_tt | locked at tt | locked, −0.0002 % | loop bench, settling run at tt (N); schematic with the fitted oscillator | met |
+| lock_all | locked at every corner | locked at tt (−0.0002 %), ss (+0.0665 %) and ff (+0.0093 %) | loop bench (N) | met |
+| freq_error | within ±0.5 % | −0.0002 to +0.0665 % | loop bench (N) | met |
+| whole_response | 1 | 1 at tt, ss and ff, every DIV period counting 16 | whole bench, 12 REF cycles on transistors (N); schematic | met |
+| model_agreement | ≤ 20 % | 4.09 % at tt, 2.02 % at ss, 13.89 % at ff | whole bench (N); schematic against the model bench's ngspice deck started at the run's state | met |
+| power | ≤ 3 mW at tt | 0.4007 mW at 4.075 GHz, logic not included (0.2280 mW more for the logic, an estimate from the routed netlist in the flow bench of N, 0.629 mW in all) | whole bench at tt (N); schematic | met |
+| spur (stretch) | ≤ −35 dBc | −38.26 dBc at tt, −36.11 at ss, −33.05 at ff | loop bench (N) | printed |
+| freq_error_mismatch | within ±1 % | −0.2693 to +0.2375 % over 16 seeds | mismatch bench at tt (N); schematic | met |
+| range_low_mismatch (project) | ≤ 2.5 GHz, band 7 at 0.20 V, ff and 0.735 V, every seed | 2.8973 GHz (seed 55), 1.4217 to 2.8973 GHz over 16 seeds | range_mismatch bench at ff (N); schematic | missed, pending |
+| range_high_mismatch (project) | ≥ 4.0 GHz, band 0 at 0.50 V, ss and 0.665 V, every seed | 4.0315 GHz (seed 1), 4.0315 to 6.2022 GHz over 16 seeds | range_mismatch bench at ss (N); schematic | met, 0.8 % of margin |
+| bandwidth | 0.5 to 1 MHz | 0.6786 to 0.9043 MHz over M = 10 to 16 at every corner, the unity-gain frequency of the loop gain (the closed-loop −3 dB frequency lies above it) | model bench (N); model fitted at the corner | met |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6786 to 0.8512 MHz, unity-gain frequency as bandwidth | model bench at tt (N); model | met |
+| phase_margin | ≥ 50° | 80.06° to 83.91° | model bench (N); model with the bias lines' pole | met |
+| relock | ≤ 4 µs | 0.0499 to 0.6189 µs from M = 12 to 13 | model bench (N); model | met |
+| drift_error (project) | ≤ 0.5 % | 0.1651 to 0.1946 % outside relocks, heated and cooled | model bench (N); model | met |
+| calibration_cold, bandwidth_cold, phase_margin_cold (project) | 7 ratios, 0.5 to 1 MHz, ≥ 50° at ss, −40 °C and 0.665 V | 7 of 7 calibrated and locked, 0.6729 to 0.7897 MHz, 82.26° to 83.78° | model_cold bench (N); model fitted at that point | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (N); RTL | met |
+| jitter | ≤ 1.5 ps | 0.7469 ps at tt, 0.7741 ps at ss, 0.9206 ps at ff, estimate | noise bench (tt: `signoff sim` on 084ce18; ss and ff: N); schematic | met |
+| jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench; schematic | printed, met |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.9134 ns (slow corner), 0.0216 ns (fast corner), 0 violations | flow bench (N); routed layout with the flow's extracted parasitics | met |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff, at 1.1 times the ring's measured top (7.5048, 5.9612 and 8.7176 GHz) | divider bench (N); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (N); schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (N); schematic | met |
+| amplifier_gain (project) | ≥ 521 V/V at tt | 7138.2 V/V | amplifier bench at tt (N); schematic | met |
+| window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (N); schematic | met |
 
-Run L is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
-revision 5599362, eight jobs on eight cores and nothing else on the machine. Its spec check met 30
-of 32 items, the two missed being the range ends under mismatch on the pending list, so it ended
-SIGNOFF OPEN, and its faults check caught all four planted faults. The bench jobs and faults took
-189.9 CPU-minutes and the whole run 190.7, over the budget of 180, with no job over 25 (pending
-row `cpu_budget`). The same machine ran run K, the same `.ci/run` on a clean clone of 20a1ff5
-(before the window comparator, the range-mismatch bench and the layout row), in 135.6 CPU-minutes
-with other simulations beside it, and the jobs that did not change between the two (bias, noise,
-amplifier, logic, flow) took 27 % more CPU in run L, so a job's CPU time moves by about that much
-from one run to the next on this machine. Run J, on an earlier machine, took 301.5.
+Run N is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
+revision b394b49, eight jobs on eight cores and nothing else on the machine. Its spec check met 33
+of 35 items. range_low_mismatch is missed and on the pending list, and the noise bench at tt found
+no operating point in its vco_bias fixture, so jitter gave no value at tt. Revision 084ce18 mends
+that fixture, and its `signoff sim` of the noise bench at tt gives 0.7469 ps. The faults check
+caught all four planted faults. The bench jobs and faults took 224.6 CPU-minutes and the whole run
+225.4, over the budget of 180, and the whole transistor run at ff took 27.3, over 25, after a stall
+and restart (pending row `cpu_budget`). Run L, the same command on 5599362 before the ring's
+fixed-share copy, Cc of 17 pF, the trim's new aim and the model_cold bench, took 189.9, and a job's
+CPU time moves by about a quarter from one run to the next on this machine.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`.
@@ -110,71 +111,63 @@ reason in `signoff/pending`.
 The vco bench runs one ngspice run a band. Each of its five VCTRL points (0.20 to 0.50 V) starts the
 ring from its own operating point, because CSN and CSP hold VSN and VSP for several nanoseconds
 after a step of VCTRL, and reads one whole period from 0.3 ns on, at 50 trap steps a cycle of the
-same point of the band before (at most 10 ps). Band table from the vco bench at tt in run B of the
-Results, the ring loaded by both buffers, the wire loads of its port nets and 20 fF on CKOUT
+same point of the band before (at most 10 ps). Band table from the vco bench at tt in run N (the
+Results), the ring loaded by both buffers, the wire loads of its port nets and 20 fF on CKOUT
 (schematic).
 
 | band | 0.665 V (GHz) | 0.735 V (GHz) | mean K_vco/f (/V), 0.665 / 0.735 V |
 |---|---|---|---|
-| 0 | 4.707 to 6.246 | 5.243 to 6.795 | 0.94 / 0.86 |
-| 1 | 3.946 to 5.290 | 4.410 to 5.770 | 0.98 / 0.90 |
-| 2 | 3.270 to 4.402 | 3.668 to 4.812 | 0.99 / 0.90 |
-| 3 | 2.879 to 3.881 | 3.235 to 4.249 | 1.00 / 0.91 |
-| 4 | 2.426 to 3.268 | 2.734 to 3.587 | 0.99 / 0.91 |
-| 5 | 2.205 to 2.971 | 2.488 to 3.264 | 0.99 / 0.90 |
-| 6 | 1.977 to 2.663 | 2.234 to 2.928 | 0.99 / 0.90 |
-| 7 | 1.829 to 2.462 | 2.068 to 2.710 | 0.99 / 0.90 |
+| 0 | 4.548 to 6.041 | 5.087 to 6.582 | 0.95 / 0.86 |
+| 1 | 3.807 to 5.111 | 4.274 to 5.582 | 0.98 / 0.89 |
+| 2 | 3.154 to 4.249 | 3.554 to 4.653 | 0.99 / 0.90 |
+| 3 | 2.777 to 3.744 | 3.134 to 4.108 | 1.00 / 0.90 |
+| 4 | 2.339 to 3.154 | 2.649 to 3.468 | 1.00 / 0.90 |
+| 5 | 2.126 to 2.866 | 2.411 to 3.155 | 1.00 / 0.90 |
+| 6 | 1.907 to 2.569 | 2.164 to 2.831 | 0.99 / 0.90 |
+| 7 | 1.763 to 2.376 | 2.004 to 2.619 | 0.99 / 0.89 |
 
-The 4.0 GHz point at every corner and supply (run B):
+The six vco jobs of run N (schematic) give:
 
-| corner, supply | band | VCTRL | from the nearer band edge | K_vco/f there | ring power |
-|---|---|---|---|---|---|
-| tt, 0.665 V | 2 | 0.395 V | 9.6 % | 0.97 /V | 0.127 mW |
-| tt, 0.735 V | 2 | 0.294 V | 8.7 % | 0.94 /V | 0.154 mW |
-| ss, 0.665 V | 0 | 0.256 V | 5.5 % | 1.03 /V | 0.101 mW |
-| ss, 0.735 V | 1 | 0.311 V | 10.2 % | 0.93 /V | 0.146 mW |
-| ff, 0.665 V | 2 | 0.313 V | 13.8 % | 1.24 /V | 0.118 mW |
-| ff, 0.735 V | 3 | 0.333 V | 15.1 % | 1.15 /V | 0.165 mW |
+| corner, supply | fmin | fmax | least overlap | band K_vco/f | 4.0 GHz point | ring power there | CPU |
+|---|---|---|---|---|---|---|---|
+| tt, 0.665 V | 1.7634 GHz | 6.0413 GHz | 10.99 % | 0.95 to 1.00 /V | band 2, 0.431 V, 6.0 % from the nearer edge, 0.92 /V | 0.128 mW | 112 s |
+| tt, 0.735 V | 2.0041 GHz | 6.5825 GHz | 8.49 % | 0.86 to 0.90 /V | band 2, 0.326 V, 11.8 %, 0.93 /V | 0.156 mW | 101 s |
+| ss, 0.665 V | 1.4560 GHz | 5.1768 GHz | 5.98 % | 0.83 to 0.89 /V | band 1, 0.397 V, 7.7 %, 0.82 /V | 0.118 mW | 105 s |
+| ss, 0.735 V | 1.6614 GHz | 5.7037 GHz | 3.74 % | 0.75 to 0.81 /V | band 1, 0.269 V, 6.0 %, 0.85 /V | 0.143 mW | 88 s |
+| ff, 0.665 V | 1.9985 GHz | 6.5356 GHz | 18.98 % | 1.15 to 1.18 /V | band 2, 0.337 V, 17.1 %, 1.22 /V | 0.121 mW | 140 s |
+| ff, 0.735 V | 2.2748 GHz | 7.0423 GHz | 15.93 % | 1.04 to 1.06 /V | band 3, 0.348 V, 15.5 %, 1.10 /V | 0.169 mW | 135 s |
 
-Band means of K_vco/f lie between 0.84 and 1.19 /V over every corner and supply (1.42:1). The
-4.0 GHz point at ff and 0.665 V is above the 1.2 /V aim, which stays in the pending list. The
-fixed share of the starving current was then 44 charging units from VBC less 20.5 constant-gm
-units from VBN, and it left K_vco/f at 0.58 to 0.64 /V at ss, -40 °C and 0.665 V. Part of it now
-comes from a copy of the VCTRL branch with its gate at 0.7 VDD, which follows the resistors' spread
-and the NMOS threshold as the VCTRL share does, and the rest from 24 VBC units less 12 VBN units.
-The failure note on the tuning gain at ss and -40 °C gives the new band gains. The oscillator gain
-still follows VBN closely. Three VBN units move K_vco/f at ss and 0.735 V by 21 to 32 %, an
-estimate from vco_bias operating points mapped onto the vco bench's tuning points.
+Band means of K_vco/f lie between 0.75 and 1.18 /V over every corner and supply (1.57:1), and
+between 0.80 and 0.86 /V at ss, −40 °C and 0.665 V (vco bench on f877194). The 4.0 GHz point at ff
+and 0.665 V is above the 1.2 /V aim, which stays in the pending list. The fixed share of the
+starving current is a copy of the VCTRL branch with its gate at 0.7 VDD, which follows the
+resistors' spread and the NMOS threshold as the VCTRL share does, plus 24 VBC units less 12 VBN
+units. With 44 VBC units less 20.5 VBN units and no copy it left K_vco/f at 0.58 to 0.64 /V at ss,
+−40 °C and 0.665 V (see the failure note on the tuning gain there). The oscillator gain still
+follows VBN closely. Three VBN units move K_vco/f at ss and 0.735 V by 21 to 32 %, an estimate from
+vco_bias operating points mapped onto the vco bench's tuning points.
 
-With CSN and CSP in place, the six vco jobs (`signoff sim` of the vco bench on e2e93c9 at tt and ss
-and on 0113cbd at ff, schematic) give:
-
-| corner, supply | fmin | fmax | least overlap | 4.0 GHz point | CPU |
-|---|---|---|---|---|---|
-| tt, 0.665 V | 1.8304 GHz | 6.2535 GHz | 10.94 % | band 2, 0.393 V, 0.97 /V | 161 s |
-| tt, 0.735 V | 2.0701 GHz | 6.8053 GHz | 8.72 % | band 2, 0.291 V, 0.94 /V | 153 s |
-| ss, 0.665 V | 1.3645 GHz | 5.0620 GHz | 10.05 % | band 0, 0.249 V, 1.08 /V | 151 s |
-| ss, 0.735 V | 1.5941 GHz | 5.6257 GHz | 6.36 % | band 1, 0.306 V, 0.92 /V | 147 s |
-| ff, 0.665 V | 2.0683 GHz | 6.7797 GHz | 19.30 % | band 2, 0.311 V, 1.24 /V | 220 s |
-| ff, 0.735 V | 2.3072 GHz | 7.2318 GHz | 17.19 % | band 3, 0.331 V, 1.15 /V | 200 s |
-
-The capacitors move no band edge by more than 0.2 %. At ff the VCTRL 0.20 V point of band 7 stalled
-under trap at both supplies and ran again under gear.
+The capacitors move no band edge by more than 0.2 %. In run N band 7's lowest points stalled under
+trap at ff and 0.735 V (0.20 and 0.275 V) and at tt and 0.665 V (0.20 V), and ran again under gear.
 
 ![tuning curves at tt, 0.665 V](tuning_tt.png)
 
 ### Wire loads doubled
 
 The layout step doubles every wire load (cwire 0.30 fF) and reports the margins at ss, where the
-ring is slowest. The vco bench at ss with cwire 0.30 fF (`signoff sim` on 20a1ff5, schematic) gives
-1.3196 to 4.0191 GHz and 11.63 % at 0.665 V (76 CPU-s), and 1.5409 to 4.4863 GHz and 7.89 % at
-0.735 V (82 CPU-s). The top at 0.665 V is 0.5 % above 4.0 GHz, against 5.063 GHz at the nominal
-wire load. Band 0 loses the most because every band switch is open in it, so each ring output
+ring is slowest. The vco bench at ss and 0.665 V with cwire 0.30 fF (run N, schematic) gives 1.4017
+to 4.1013 GHz and 7.77 % (88 CPU-s), so the top is 2.5 % above 4.0 GHz, against 5.1768 GHz at the
+nominal wire load, and the 4.0 GHz point lies in band 0 at VCTRL 0.463 V, 12 mV below the window
+comparator's top threshold there. Before the ring's fixed-share copy the same run (`signoff sim`
+on 20a1ff5) gave 1.3196 to 4.0191 GHz and 11.63 % at 0.665 V, and 1.5409 to 4.4863 GHz and 7.89 %
+at 0.735 V. Band 0 loses the most because every band switch is open in it, so each ring output
 carries, besides its own wire and that of the net between stages, the wire on the bottom plate of
 every band capacitor. The project row range_high_ss holds this top at 4.0 GHz. A ring with 15 %
 margin there has not been found, and the attempt record on the ring's top with the wire loads
 doubled gives what was tried. Every bench of the sign-off at ss with the wire loads doubled is one `make wire2` run on 77faff3
-(schematic, eight jobs, 2 892 CPU-s in all). The nominal column is run L at ss.
+(schematic, eight jobs, 2 892 CPU-s in all), before the ring's fixed-share copy, Cc of 17 pF and
+the trim's 0.70 MHz aim, and it has not been repeated on this design. The nominal column is run L
+at ss, of the same revision's design.
 
 | row | limit | 0.15 fF (run L) | 0.30 fF (make wire2) | margin moved |
 |---|---|---|---|---|
@@ -256,8 +249,7 @@ The slope at lock is 0.91, 0.92 and 0.88 of the mean slope hold / (T − τ) at 
 charging current sags as C1 rises towards the end of its ramp. The model bench took that mean
 slope before this revision, so its loop gain before trim was high by up to a fifth, while the loop
 benches took the chord of C1's level over the whole run's 2 % step (0.105 V/ns at tt), which lies
-close to the slope at lock. The settling run's figures below are still run G's, with that chord,
-because the settling run has not been run with the slope at lock.
+close to the slope at lock. The settling run's figures below are run N's, with the slope at lock.
 
 The run starts from an operating point with the sequencer at the start of a Y phase, the holds at
 the measured lock hold, VCTRL 0.5 % fast on the fitted curve, DIV half a REF period away from REF,
@@ -293,32 +285,29 @@ comparison rate over the last three comparisons, times K_vco. A run that stalls 
 small" is restarted on the last REF rising edge before the stall from the node voltages held there
 (see Simulation notes), and the table gives each stall.
 
-Figures from `signoff sim` of the loop bench on a1a4787 at each corner (schematic with the fitted
-oscillator).
+Figures from the loop bench in run N at each corner (schematic with the fitted oscillator).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, K_vco/f | band 2, 0.950 /V | band 1, 0.959 /V | band 2, 1.167 /V |
-| hold at equal periods, τ | 0.3924 V, 0.581 ns | 0.3263 V, 0.943 ns | 0.4444 V, 0.357 ns |
-| converter gain over the 2 % step | 0.4209 V | 0.3980 V | 0.4360 V |
-| OTA gain, gm1/Cc | 77.1 dB, 1.129e+07 /s | 63.8 dB, 1.098e+07 /s | 79.0 dB, 1.152e+07 /s |
-| model time constant, bandwidth at TRIM 16 | 55.4 cycles, 0.717 MHz | 59.7 cycles, 0.665 MHz | 42.7 cycles, 0.928 MHz |
+| band, K_vco/f | band 2, 0.924 /V | band 1, 0.820 /V | band 2, 1.121 /V |
+| hold at equal periods, τ | 0.3924 V, 0.582 ns | 0.3263 V, 0.943 ns | 0.4443 V, 0.357 ns |
+| converter gain at lock | 0.4174 V | 0.3946 V | 0.4315 V |
+| OTA gain, gm1/Cc | 77.1 dB, 1.325e+07 /s | 63.8 dB, 1.288e+07 /s | 79.0 dB, 1.351e+07 /s |
+| model time constant, bandwidth at TRIM 16 | 49.0 cycles, 0.809 MHz | 60.1 cycles, 0.660 MHz | 38.2 cycles, 1.035 MHz |
 | REF cycles run, segments | 112 in 3 segments | 114 in 3 segments | 112 in 3 segments |
-| stalls restarted | none | 101.59 ns | none |
-| error per comparison (%) | +0.3970 +0.2752 +0.1854 +0.1259 +0.0851 +0.0593 | +0.3910 +0.2844 +0.2005 +0.1418 +0.1149 +0.0987 | +0.3838 +0.2368 +0.1323 +0.0730 +0.0436 +0.0293 |
-| model from the same start (%) | +0.3799 +0.2727 +0.1959 +0.1410 +0.1016 +0.0737 | +0.3866 +0.2833 +0.2072 +0.1502 +0.1079 +0.0776 | +0.3485 +0.2239 +0.1446 +0.0942 +0.0622 |
-| static error | +0.0097 % (extrapolated by −0.0497 %) | +0.0804 % (extrapolated by −0.0184 %) | +0.0154 % (extrapolated by −0.0139 %) |
-| VCTRL ripple, spur | 84.01 µV, −39.29 dBc | 123.07 µV, −35.40 dBc | 126.17 µV, −33.97 dBc |
+| stalls restarted | none | none | none |
+| error per comparison (%) | +0.3923 +0.2527 +0.1554 +0.0952 +0.0594 +0.0365 | +0.4086 +0.2936 +0.2065 +0.1462 +0.1160 +0.0956 | +0.3789 +0.2145 +0.1024 +0.0473 +0.0249 +0.0157 |
+| model from the same start (%) | +0.3654 +0.2495 +0.1705 +0.1167 +0.0801 +0.0554 | +0.3901 +0.2892 +0.2146 +0.1586 +0.1169 +0.0869 | +0.3329 +0.2014 +0.1227 +0.0757 +0.0478 |
+| static error | −0.0002 % (extrapolated by −0.0368 %) | +0.0665 % (extrapolated by −0.0291 %) | +0.0093 % (extrapolated by −0.0064 %) |
+| VCTRL ripple, spur | 97.37 µV, −38.26 dBc | 132.92 µV, −36.11 dBc | 145.97 µV, −33.05 dBc |
 | locked | 1 | 1 | 1 |
-| CPU of the run / job | 949 / 1 257 s | 1 247 / 1 614 s | 1 163 / 1 618 s |
+| CPU of the run / job | 661 / 792 s | 605 / 747 s | 763 / 939 s |
 
-The runs shared the machine's eight cores with four to eight other simulations, and each job
-computed its own characterisation (308 to 455 CPU-s). At every corner the change per comparison
-first fell below 0.05 % at the fifth comparison, so each run ended after six. The one stall at ss
-came 0.28 ns after PHY fell, inside the converter's own switching, and cost three REF cycles under
-gear and the rest of its segment at a charge tolerance of 1e-18.
+Each job computed its own characterisation. The run holds TRIM 16, where the model's bandwidth is
+0.660 to 1.035 MHz, above the trimmed loop's at tt and ff, and every run ended after six
+comparisons with no stall.
 
-![settling run at tt (schematic with the fitted oscillator; the loop bench of run I)](settling_tt.png)
+![settling run at tt (schematic with the fitted oscillator; the loop bench of run N)](settling_tt.png)
 
 ## Whole transistor run
 
@@ -339,23 +328,27 @@ the Y phase and VCTRL's change at the end of each of the model's phases against 
 IP's power is taken with the oscillator near 4.0 GHz without the logic, whose own power comes from
 the flow bench (see Logic implementation).
 
-Figures from the whole bench, `signoff sim` on e6163ac at tt and on f2d1b33 at ss and ff (schematic
-against the model bench's ngspice deck).
+Figures from the whole bench in run N (schematic against the model bench's ngspice deck).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| CKOUT over the run | 4.0798 GHz | 4.0778 GHz | 4.0596 GHz |
+| band, preset VCTRL | 2, 0.3979 V | 1, 0.4422 V | 2, 0.2641 V |
+| CKOUT over the run | 4.0746 GHz | 4.0761 GHz | 4.0585 GHz |
 | DIV counts | 12 of 12 periods count 16 | 12 of 12 periods count 16 | 12 of 12 periods count 16 |
-| error of the first two DIV periods, where the model starts | +2.156 % | +2.092 % | +1.631 % |
-| change of VY over the Y phase, transistors / model | −8.037 / −8.286 mV | −7.413 / −7.324 mV | −5.798 / −6.790 mV |
-| agreement | 3.00 % | 1.21 % | 14.62 % |
-| change of VX over the Y phase, transistors / model | −2.195 / +0.000 mV | −2.163 / +0.000 mV | −1.700 / +0.000 mV |
-| VCTRL after the Y phase | −1.105 mV | −1.048 mV | −0.730 mV |
+| error of the first two DIV periods, where the model starts | +2.032 % | +2.064 % | +1.622 % |
+| change of VY over the Y phase, transistors / model | −7.405 / −7.721 mV | −7.236 / −7.385 mV | −5.505 / −6.394 mV |
+| agreement | 4.09 % | 2.02 % | 13.89 % |
+| change of VX over the Y phase, transistors / model | −2.020 / +0.000 mV | −2.119 / +0.000 mV | −1.612 / +0.000 mV |
+| VCTRL after the Y phase | −1.189 mV | −1.199 mV | −0.810 mV |
 | VBC first / last REF period | 440.80 / 440.81 mV | 445.28 / 445.28 mV | 454.26 / 454.27 mV |
 | VBN first / last REF period | 258.03 / 258.05 mV | 260.11 / 260.13 mV | 257.02 / 257.04 mV |
-| power | 0.3981 mW | 0.4337 mW | 0.3838 mW |
+| power | 0.4007 mW | 0.4317 mW | 0.3898 mW |
 | response_ok | 1 | 1 | 1 |
-| CPU of the run / job | 959 / 1453 s | 829 / 1424 s | 1270 / 2245 s |
+| CPU of the run / job | 660 / 866 s | 492 / 684 s | 1 434 / 1 638 s |
+
+The run at ff stalled at 2.74 ns and went on from its start with gear to the second REF cycle and
+then with trap at a charge tolerance of 1e-18, against 534 CPU-s for the run at ff in run L, which
+did not stall.
 
 Each whole job computes its own characterisation, and takes the model's table of its one held
 band from its own ring fit.
@@ -372,7 +365,7 @@ The bias holds still through the run (VBC within 0.01 mV), because the decks sta
 bias's phase of REF. At ff the ring inside the core runs 0.4 % slower than the band run's fit at
 the preset VCTRL, so the run's step there is 1.6 %. The model starts at the step that the run's
 first two DIV periods give, and the difference of the band run's deck from the core is listed as
-pending (`whole_step_ff`). At ff the transistors' correction is 0.85 of the model's, because C1's
+pending (`whole_step_ff`). At ff the transistors' correction is 0.86 of the model's, because C1's
 level bends over the run's 1.6 % step (see Converter characterisation).
 
 VX, which no redistribution touches in Y, follows about a quarter of every step of VY through the
@@ -380,7 +373,7 @@ OTA's input capacitance (512 fins a side against 100 fF holds). The model leaves
 and still gives VCTRL's change over the Y phase within 0.5 mV of the run's, so the row is met
 without it.
 
-![whole transistor run at tt, 12 REF cycles (schematic; the whole bench of run I)](lock_transient.png)
+![whole transistor run at tt, 12 REF cycles (schematic; the whole bench of run N)](lock_transient.png)
 
 ### 48-cycle run
 
@@ -459,57 +452,37 @@ counted there rather than ending the run.
 The bandwidth is the unity-gain frequency of the loop gain, where the open-loop gain falls to 1.
 The closed-loop −3 dB frequency from the reference to the output lies above it, because the phase
 lag of the loop's sampling delays leaves the closed-loop gain above −3 dB at the unity-gain
-frequency. fll_ctrl's trim aims K_v at 2π·0.70 MHz. The unity-gain frequency lies 0 to 30 % above
-the K_v that the trim measures, most at ff, so that aim centres the trimmed bandwidths in 0.5 to
-1 MHz. The bandwidth and phase margin come from the loop's transfer function with the logic's
+frequency. fll_ctrl's trim aims K_v at 2π·0.70 MHz. After trim the unity-gain frequency lands from
+4 % below to 29 % above that aim (run N), most above it at ff, so the aim sits below the middle of
+0.5 to 1 MHz. The bandwidth and phase margin come from the loop's transfer function with the logic's
 final codes, gm1/Cc at the settled holds' common mode, K_vco/f at the settled VCTRL, the measured τ1 and divider delay, the OTA's zero, the bias lines'
 pole, and the worst of 16 DIV lags. They are cross-checked against the overshoot of the comparison errors after the trim's
 last STEP release. At M = 12 the bench then writes M = 13, and `relock_us` runs from that write
 until the oscillator stays within 0.5 % of 3.25 GHz. The Python model's figures are printed beside
 each M. It has no zero, so its margin differs by a degree or two.
 
-Figures from the model bench, `signoff sim` on 8f74d88 at tt and ss and on e6163ac at ff (model, fitted at each corner to schematic block runs), before the bias lines had their pole. The bench's code is the same in both. Each cell gives the band and TRIM after the trim, the bandwidth and phase margin of the ngspice model and, in brackets, the Python model's.
+Figures from the model and model_cold benches in run N (model, fitted at each point to schematic
+block runs). Each cell gives the band and TRIM after the trim, the holds' common mode there, and
+the bandwidth and phase margin of the ngspice model's transfer function. The Python model agrees
+on the bandwidth within 0.001 MHz.
 
-| M | tt | ss | ff |
-|---|---|---|---|
-| 10 | band 6, TRIM 16: 0.699 MHz, 83.4° (Python 0.699 MHz, 84.6°) | band 3, TRIM 16: 0.761 MHz, 85.8° (Python 0.760 MHz, 84.1°) | band 7, TRIM 15: 0.867 MHz, 79.7° (Python 0.866 MHz, 83.3°) |
-| 11 | band 5, TRIM 17: 0.751 MHz, 82.9° (Python 0.750 MHz, 84.1°) | band 2, TRIM 17: 0.843 MHz, 85.3° (Python 0.842 MHz, 83.4°) | band 7, TRIM 15: 0.834 MHz, 80.1° (Python 0.832 MHz, 83.5°) |
-| 12 | band 4, TRIM 16: 0.712 MHz, 83.3° (Python 0.711 MHz, 84.5°) | band 2, TRIM 17: 0.766 MHz, 85.7° (Python 0.766 MHz, 84.0°) | band 6, TRIM 16: 0.882 MHz, 79.6° (Python 0.881 MHz, 83.2°) |
-| 13 | band 4, TRIM 17: 0.719 MHz, 83.2° (Python 0.719 MHz, 84.4°) | band 1, TRIM 15: 0.769 MHz, 85.7° (Python 0.769 MHz, 84.0°) | band 5, TRIM 15: 0.835 MHz, 80.1° (Python 0.834 MHz, 83.5°) |
-| 14 | band 3, TRIM 18: 0.811 MHz, 82.3° (Python 0.810 MHz, 83.7°) | band 1, TRIM 15: 0.706 MHz, 86.1° (Python 0.706 MHz, 84.5°) | band 4, TRIM 15: 0.840 MHz, 80.1° (Python 0.839 MHz, 83.5°) |
-| 15 | band 3, TRIM 21: 0.904 MHz, 81.5° (Python 0.904 MHz, 82.9°) | band 1, TRIM 17: 0.739 MHz, 85.9° (Python 0.738 MHz, 84.3°) | band 4, TRIM 16: 0.870 MHz, 79.7° (Python 0.869 MHz, 83.3°) |
-| 16 | band 2, TRIM 15: 0.668 MHz, 83.7° (Python 0.668 MHz, 84.8°) | band 0, TRIM 17: 0.788 MHz, 85.6° (Python 0.788 MHz, 83.9°) | band 3, TRIM 15: 0.848 MHz, 80.0° (Python 0.847 MHz, 83.4°) |
-| relock 12 to 13 | 0.5829 µs, band 4 to 4 | 0.5554 µs, band 2 to 1 | 0.2702 µs, band 6 to 5 |
-| bench CPU | 920 s | 751 s | 1152 s |
+| M | tt | ss | ff | ss, −40 °C, 0.665 V |
+|---|---|---|---|---|
+| 10 | band 6, TRIM 15, 0.368 V: 0.821 MHz, 81.7° | band 3, TRIM 13, 0.265 V: 0.719 MHz, 83.4° | band 7, TRIM 11, 0.306 V: 0.817 MHz, 81.1° | band 4, TRIM 15, 0.323 V: 0.673 MHz, 83.8° |
+| 11 | band 5, TRIM 12, 0.294 V: 0.679 MHz, 83.2° | band 3, TRIM 16, 0.326 V: 0.772 MHz, 83.1° | band 7, TRIM 13, 0.361 V: 0.904 MHz, 80.1° | band 3, TRIM 18, 0.388 V: 0.790 MHz, 82.3° |
+| 12 | band 4, TRIM 13, 0.319 V: 0.737 MHz, 82.6° | band 2, TRIM 14, 0.286 V: 0.727 MHz, 83.4° | band 6, TRIM 10, 0.278 V: 0.709 MHz, 82.3° | band 3, TRIM 16, 0.345 V: 0.717 MHz, 83.3° |
+| 13 | band 3, TRIM 14, 0.343 V: 0.851 MHz, 81.3° | band 2, TRIM 15, 0.306 V: 0.689 MHz, 83.9° | band 5, TRIM 11, 0.306 V: 0.781 MHz, 81.5° | band 2, TRIM 16, 0.345 V: 0.725 MHz, 83.2° |
+| 14 | band 3, TRIM 12, 0.294 V: 0.695 MHz, 83.0° | band 1, TRIM 15, 0.306 V: 0.833 MHz, 82.3° | band 4, TRIM 11, 0.306 V: 0.787 MHz, 81.4° | band 2, TRIM 17, 0.366 V: 0.738 MHz, 83.0° |
+| 15 | band 2, TRIM 13, 0.319 V: 0.781 MHz, 82.0° | band 1, TRIM 14, 0.286 V: 0.696 MHz, 83.8° | band 4, TRIM 11, 0.306 V: 0.760 MHz, 81.8° | band 1, TRIM 15, 0.323 V: 0.689 MHz, 83.5° |
+| 16 | band 2, TRIM 12, 0.294 V: 0.687 MHz, 83.1° | band 1, TRIM 17, 0.347 V: 0.755 MHz, 83.3° | band 3, TRIM 10, 0.278 V: 0.729 MHz, 82.1° | band 1, TRIM 17, 0.366 V: 0.743 MHz, 82.9° |
+| relock 12 to 13 | 0.5457 µs, band 4 to 3 | 0.6189 µs, band 2 to 2 | 0.0499 µs, band 6 to 5 | 0.0712 µs, band 3 to 2 |
+| drift_error | 0.1808 % | 0.1651 % | 0.1946 % | not run |
+| bench CPU | 557 s | 449 s | 746 s | 924 s |
 
-With CSN and CSP, the model bench at tt (`signoff sim` on e2e93c9, 660 CPU-s) measures the bias
-lines' pole at 27.5, 30.8 and 33.8 MHz at VCTRL 0.20, 0.35 and 0.50 V (VSN alone 59.4 to 73.2 MHz),
-and over M = 10 to 16 gives 0.717 to 0.816 MHz and a phase margin of 80.75° to 81.90°, 1.3° to 1.6°
-below the same loops without the pole (82.3° to 83.2°). Relock from M = 12 to 13 takes 0.573 µs.
-The settling run's fitted oscillator (`fll_osc`) does not carry the pole. The whole bench at tt (`signoff sim` on
-eae8e1c), whose transistor ring carries CSN and CSP and whose ngspice model carries the pole, gives
-`response_ok` 1 and `model_agreement` 6.96 % (VCTRL −1.714 mV against the model's −1.840 mV), in
-1 539 CPU-s with its own characterisation.
-
-The trim's toggles now leave an uncounted gap after each on window (see Logic). Before it, the
-model bench at ff ended M = 11 on TRIM 17 with 1.026 MHz, over the limit.
-
-The slope at lock lowers the model's loop gain at TRIM 16 by about a tenth against run G, and the
-trim makes most of it up. At tt the trim took three or four passes at M = 10, 13 and 15 (cal_done
-near 197 µs, where a single pass ends near 55 µs), with its code moving by 3 to 6 between passes,
-and it ended M = 15 on TRIM 21 at 0.904 MHz. At ss and ff one or two passes sufficed. The parts of
-the bench at tt, run alone with its own characterisation, were:
-
-| part | CPU (s) |
-|---|---|
-| settled bias (cgm_bias and ichg_dac at TRIM 16) | 81 |
-| oscillator, 8 bands at 3 VCTRL points | 71 |
-| amplifier, DC and AC at 2 common modes | 16 |
-| converter, the ring's fit at 4 GHz and three Y phases | 328 |
-| divider delay | 21 |
-| 7 cold starts, with the relock at M = 12 | 388 |
-| Python model, transfer functions and data reading | 15 |
-| whole bench | 920 |
+The trim takes one to four passes (cal_done near 55, 103, 150 or 197 µs). Its codes span 10 to 18
+over the four points, so the holds after trim stay between 0.265 and 0.388 V, where gm1/Cc is
+within 6 % of its peak at every point. At ff and at ss, −40 °C the oscillator enters 0.5 % of
+3.25 GHz within 0.07 µs of the write of M = 13, through the band change and its preset.
 
 Each of the loop, whole and model jobs runs its own characterisation.
 
@@ -561,8 +534,11 @@ the seeds that ran at one step limit in both runs gave errors within 0.018 % of 
 seeds 377 and 1597, repeated here at 5 ps, moved by 0.031 and 0.023 %. That is the resolution of
 the figures.
 
-Figures from `signoff sim` of the mismatch bench at tt on aec3644 (schematic, 1 663 CPU-seconds and
-1 664 s of wall time for the bench). The worst seed is 1597 at −0.2684 %, against the 1 % limit.
+On the present design (Cc of 17 pF and the ring's fixed-share copy) the mismatch bench in run N
+(schematic, 971 CPU-s) gives −0.2693 to +0.2375 %, worst seed 1597 at −0.2693 % against the 1 %
+limit, and every seed's error within 0.021 % of the table below. The table is from `signoff sim`
+of the mismatch bench at tt on aec3644 (schematic, 1 663 CPU-seconds and 1 664 s of wall time for
+the bench), where the worst seed was 1597 at −0.2684 %.
 The nominal seed gives +0.0096 %, with the second redistribution closing 0.4169 of the gap and a
 balance of 0.39349 V. The extrapolation beyond the second redistribution reaches at most 0.0280 %
 of a seed's error.
@@ -617,29 +593,31 @@ At ss every seed's frequency agrees within 0.23 % with a cold start of each seed
 ring point then starts from its own operating point, as in the vco bench, and reads one whole
 period.
 
-Figures from `signoff sim` of the range_mismatch bench on ec3f7cd (schematic, 247 CPU-s at ff and
-213 at ss). Both rows are missed: 8 seeds lie above 2.5 GHz at ff, and seeds 1 and 2 lie below
-4.0 GHz at ss. The spread follows each seed's settled VBN and VBC, because the starving current is
-the difference of the VBC and VBN legs.
+Figures from the range_mismatch bench in run N (schematic, 253 CPU-s at ff and 228 at ss). The top
+at ss holds at every seed, 0.8 % above 4.0 GHz at seed 1. The bottom at ff is missed: seeds 55, 144
+and 233 lie above 2.5 GHz. The spread follows each seed's settled VBN and VBC. With the fixed share
+of 44 VBC units less 20.5 VBN units and no copy of the VCTRL branch the same bench (`signoff sim` on
+ec3f7cd) gave 1.0093 to 3.5868 GHz at ff with 8 seeds above 2.5 GHz, and 2.9826 to 6.7165 GHz at ss
+with two seeds below 4.0 GHz.
 
 | seed | band 7 at 0.20 V, ff, 0.735 V (GHz) | band 0 at 0.50 V, ss, 0.665 V (GHz) |
 |---|---|---|
-| 1 | 1.4670 | 2.9826 |
-| 2 | 1.0093 | 3.9933 |
-| 3 | 1.7680 | 4.7074 |
-| 5 | 1.4889 | 5.0360 |
-| 8 | 1.6474 | 4.6098 |
-| 13 | 2.6272 | 6.4746 |
-| 21 | 2.5818 | 6.3579 |
-| 34 | 2.1349 | 5.4429 |
-| 55 | 3.5868 | 6.7165 |
-| 89 | 2.6120 | 5.5381 |
-| 144 | 2.7172 | 5.8076 |
-| 233 | 2.8629 | 5.8707 |
-| 377 | 2.0164 | 5.2250 |
-| 610 | 2.6274 | 5.3937 |
-| 987 | 2.5195 | 5.0663 |
-| 1597 | 2.3674 | 5.5177 |
+| 1 | 1.7706 | 4.0315 |
+| 2 | 1.4217 | 4.5314 |
+| 3 | 1.8534 | 4.8510 |
+| 5 | 1.7264 | 5.0604 |
+| 8 | 1.8848 | 4.8997 |
+| 13 | 2.2608 | 5.9630 |
+| 21 | 2.2357 | 5.8478 |
+| 34 | 1.9126 | 5.1674 |
+| 55 | 2.8973 | 6.2022 |
+| 89 | 2.2774 | 5.3247 |
+| 144 | 2.7094 | 5.7332 |
+| 233 | 2.6274 | 5.6898 |
+| 377 | 1.9691 | 5.1380 |
+| 610 | 2.4412 | 5.3092 |
+| 987 | 2.3437 | 5.1279 |
+| 1597 | 2.3455 | 5.4634 |
 
 ## Noise and jitter
 
@@ -737,8 +715,9 @@ input, as a share of the hold:
     S_flicker(f) = V_hold² (B/f) / I_c² · 4 sin²(π f Δ)
 
 The loop removes the ring's own slow frequency noise, so those sources are weighted by
-f² / (f² + f_L²). f_L is 0.70 MHz, the lowest bandwidth of the model bench after trim, which lets
-the most of every source through. Then S_φ = S_ω / (2π f)², L(f) = S_φ / 2 and
+f² / (f² + f_L²). f_L is 0.70 MHz, which was the lowest bandwidth of the model bench after trim
+and lets the most of every source through. In run N the lowest is 0.679 MHz at the corners and
+0.673 MHz at ss, −40 °C, so f_L lies 3 to 4 % above it (pending row `noise_loop_bandwidth`). Then S_φ = S_ω / (2π f)², L(f) = S_φ / 2 and
 
     σ_T² = ∫ S_φ(f) 4 sin²(π f / f0) / ω0² df
 
@@ -753,49 +732,48 @@ windows, is not in it.
 
 ### Results
 
-Figures from `signoff sim` of the noise bench on e4297ae at each corner (schematic, estimates).
+Figures from the noise bench at each corner (schematic, estimates): at tt from `signoff sim` on
+084ce18, at ss and ff from run N.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, VCTRL | 2, 0.3394 V | 0, 0.2484 V | 3, 0.3293 V |
-| f0 in the kick run | 3.9976 GHz | 3.9991 GHz | 3.9956 GHz |
-| K_vco, probes / from the ISF | 3.929 / 3.084 GHz/V | 4.331 / 4.103 GHz/V | 4.666 / 2.800 GHz/V |
-| h of CKP, rms / mean | 0.1034 / −0.0167 rad/fC | 0.1639 / −0.0067 rad/fC | 0.0987 / −0.0463 rad/fC |
-| h of top / bot, rms | 0.0792 / 0.0667 rad/fC | 0.1113 / 0.1158 rad/fC | 0.0748 / 0.0553 rad/fC |
-| crossing residual of the fit | 4.6 fs | 4.3 fs | 9.1 fs |
-| linearity ratio (2q over q at the peak) | 1.993 | 1.941 | 1.962 |
-| CKOUT edge jitter of fo4_buf | 155.4 fs | 242.5 fs | 113.4 fs |
-| ring devices, thermal | 0.3465 ps | 0.4869 ps | 0.5001 ps |
-| ring devices, flicker | 0.0043 ps | 0.0040 ps | 0.0069 ps |
-| starving sources, thermal | 0.2952 ps | 0.3941 ps | 0.2841 ps |
-| starving sources, flicker | 0.0037 ps | 0.0043 ps | 0.0024 ps |
-| band units | 0.0706 ps | 0.0146 ps | 0.0574 ps |
-| vco_bias | 0.2993 ps | 0.2967 ps | 0.3634 ps |
-| cgm_bias | 0.3763 ps | 0.5214 ps | 0.3944 ps |
-| fo4_buf | 0.2197 ps | 0.3428 ps | 0.1604 ps |
-| amplifier | 0.0285 ps | 0.0323 ps | 0.0258 ps |
-| converter | 0.3667 ps | 0.3517 ps | 0.4879 ps |
-| charging current, slow | 0.0304 ps | 0.0233 ps | 0.0528 ps |
-| period jitter | **0.7924 ps** | **0.9977 ps** | **0.9429 ps** |
-| L(1 MHz), ring alone | −50.96 dBc/Hz | −47.67 dBc/Hz | −51.17 dBc/Hz |
-| ring power | 0.1404 mW | 0.1012 mW | 0.1649 mW |
-| FoM | 131.52 dB | 129.66 dB | 131.03 dB |
-| CPU of the bench | 123 s | 125 s | 124 s |
+| band, VCTRL | 2, 0.3752 V | 1, 0.3941 V | 3, 0.3464 V |
+| f0 in the kick run | 3.9975 GHz | 3.9988 GHz | 3.9955 GHz |
+| K_vco, probes / from the ISF | 3.720 / 2.882 GHz/V | 3.312 / 2.948 GHz/V | 4.394 / 2.532 GHz/V |
+| h of CKP, rms / mean | 0.1033 / −0.0174 rad/fC | 0.1326 / −0.0057 rad/fC | 0.0981 / −0.0466 rad/fC |
+| h of top / bot, rms | 0.0790 / 0.0665 rad/fC | 0.0866 / 0.0878 rad/fC | 0.0753 / 0.0554 rad/fC |
+| crossing residual of the fit | 4.7 fs | 2.7 fs | 9.1 fs |
+| linearity ratio (2q over q at the peak) | 1.997 | 1.961 | 1.970 |
+| CKOUT edge jitter of fo4_buf | 155.4 fs | 237.1 fs | 113.3 fs |
+| ring devices, thermal | 0.3496 ps | 0.3980 ps | 0.5121 ps |
+| ring devices, flicker | 0.0043 ps | 0.0042 ps | 0.0070 ps |
+| starving sources, thermal | 0.2945 ps | 0.3354 ps | 0.2863 ps |
+| starving sources, flicker | 0.0036 ps | 0.0041 ps | 0.0024 ps |
+| band units | 0.0708 ps | 0.0882 ps | 0.0570 ps |
+| vco_bias | 0.2840 ps | 0.2335 ps | 0.3582 ps |
+| cgm_bias | 0.2166 ps | 0.2289 ps | 0.2267 ps |
+| fo4_buf | 0.2197 ps | 0.3352 ps | 0.1603 ps |
+| amplifier | 0.0294 ps | 0.0278 ps | 0.0268 ps |
+| converter | 0.4073 ps | 0.3164 ps | 0.5390 ps |
+| charging current, slow | 0.0338 ps | 0.0210 ps | 0.0585 ps |
+| period jitter | **0.7469 ps** | **0.7741 ps** | **0.9206 ps** |
+| L(1 MHz), ring alone | −55.59 dBc/Hz | −54.73 dBc/Hz | −55.78 dBc/Hz |
+| ring power | 0.1413 mW | 0.1179 mW | 0.1687 mW |
+| FoM | 136.12 dB | 136.05 dB | 135.54 dB |
+| CPU of the bench | 147 s | 96 s | 96 s |
 
-The period jitter meets 1.5 ps at every corner and the 1.0 ps stretch as well, at ss by 0.002 ps.
-Before CSN and CSP, vco_bias alone gave 1.47 ps at tt and 1.93 ps at ss (noise bench, `signoff sim` on fb61b4c; see
-the failure note Bias line noise flat to 1.5 GHz). No source now sets more than 30 % of the variance. cgm_bias
-is the largest at tt and ss: its 30 kΩ filter resistors RF1 and RF2 and the VBN diode's devices put
-noise on VBC and VBN that the 2 pF at vco_bias passes up to a few megahertz, just above the loop's
-bandwidth. The ring's own thermal noise comes next, then the holds' noise inside the loop and
-vco_bias, now rolled off by the bias lines' pole. At ff the ISF predicts a K_vco 40 % below the
-probes' (5 to 22 % at tt and ss), so the bias sources there are scaled up by 2.8 in variance. The
-noise that cgm_bias passes below the loop's bandwidth makes the ring alone 16 dB noisier at 1 MHz
-than the earlier budget, which left cgm_bias out, and sets its figure of merit. The loop removes
-that part, and it does not reach the period jitter. Within the loop's bandwidth the holds' noise
-makes the FLL's frequency wander, which appears as the rise of L(f) below 1 MHz.
+The period jitter meets 1.5 ps at every corner and the 1.0 ps stretch as well, at ff by 0.08 ps.
+Before CSN and CSP, vco_bias alone gave 1.47 ps at tt and 1.93 ps at ss (noise bench, `signoff sim`
+on fb61b4c; see the failure note Bias line noise flat to 1.5 GHz). The converter's holds set the
+largest share at tt and ff (30 and 34 % of the variance) and the ring's own thermal noise at ss
+(26 %). Since the ring's fixed share took a copy of the VCTRL branch, fewer of its devices hang on
+VBC and VBN, so cgm_bias's noise on those lines sets about 0.22 ps at every corner, against 0.38 to
+0.52 ps before, and the ring alone is 4.6 to 7.1 dB quieter at 1 MHz. At ff the ISF predicts a
+K_vco 42 % below the probes' (11 to 23 % at tt and ss), so the bias sources there are scaled up by
+3.0 in variance. Within the loop's bandwidth the holds' noise makes the FLL's frequency wander,
+which appears as the rise of L(f) below 1 MHz.
 
-![phase noise by source at tt, in the loop, and of the ring alone (estimate from the schematic; noise bench at tt on e4297ae)](phase_noise_tt.png)
+![phase noise by source at tt, in the loop, and of the ring alone (estimate from the schematic; noise bench at tt on 084ce18)](phase_noise_tt.png)
 
 ## Logic
 
@@ -852,14 +830,14 @@ the worse corner differs from the flow's own figure by more than 1 ps. The power
 the typical library, with DIV at 250 MHz (its rate in lock) and every other net toggling in a tenth
 of the REF cycles.
 
-| figure | result (flow bench in run I, routed layout with the flow's extracted parasitics) |
+| figure | result (flow bench in run N, routed layout with the flow's extracted parasitics) |
 |---|---|
-| setup slack, slow / fast | 1.8555 / 2.1104 ns |
-| hold slack, slow / fast | 0.0510 / 0.0220 ns |
+| setup slack, slow / fast | 1.9134 / 2.1102 ns |
+| hold slack, slow / fast | 0.0506 / 0.0216 ns |
 | routing violations | 0 |
-| cells | 2 939 after routing, besides tap and fill cells |
-| area | 371.76 µm² of cells in a core of 870.89 µm² |
-| power at 250 MHz | 0.233 mW at the typical library (estimate) |
+| cells | 2 753 after routing, besides tap and fill cells |
+| area | 354.13 µm² of cells in a core of 826.83 µm² |
+| power at 250 MHz | 0.228 mW at the typical library (estimate) |
 | CPU | 1224 s, wall 1227 s |
 
 The core is placed at 40 % utilisation with a placement density of 0.55, every cell is padded by
@@ -872,7 +850,7 @@ flop with an asynchronous reset, DFFASRHQNx1, whose unused input is tied high th
 ![fll_ctrl routed](fll_ctrl_routed.png)
 
 The picture shows M2 (blue), M3 (orange), M4 (red) and M5 (green) of the routed block, drawn from
-run I's GDS by `tools/routed_png.py` (`make routed_png`). The M2 rails and M5 stripes are the
+run N's GDS by `tools/routed_png.py` (`make routed_png`). The M2 rails and M5 stripes are the
 power grid.
 
 The flow's `make lvs` fails as installed, so the bench does not run it and the routed layout is not
@@ -888,7 +866,7 @@ below with the flow's own variables.
 | repair after global routing | `SKIP_INCREMENTAL_REPAIR=1` | about 20 s |
 | IR-drop analysis in the final report | `PWR_NETS_VOLTAGES`, `GND_NETS_VOLTAGES` empty | not measured |
 
-The bench took 20.4 CPU-minutes in run I, within the 25 that a job may take and over its share of 10. The
+The bench took 8.0 CPU-minutes in run N (20.4 in run I), within the 25 that a job may take and its share of 10. The
 detailed router takes about two thirds of it. The settings and the smaller controller that brought
 it down from 26.9 CPU-minutes are recorded with their figures in the flow bench's CPU attempt record.
 
@@ -1054,6 +1032,11 @@ the row that its entry names must go from pass to fail.
 | logic_step_phase | the band pick records the wrong side of the band centre, so STEP goes into the phase that moves the oscillator away from it | logic_bench |
 | ring_wire_load | the wire loads of the ring's six inner nets entered as 1.5 fF, ten times the nominal cwire | range_high_ss (vco bench at ss, 0.665 V, cwire 0.30 fF) |
 
+In run N the faults check caught all four (729 s of wall time). The patched benches read an
+amplifier gain of −8339.0 V/V, five failures of the logic bench, a top of 3.2625 GHz with the wire
+loads doubled at ss and 0.665 V, and 1.0437 to 2.9038 MHz with margins of 132.7° to 137.7° from the
+model bench at tt. The paragraphs below give the runs in which each slip was first checked.
+
 The input-pair slip makes the amplifier invert. With the patch applied to a copy of 4d0a738 and
 the netlists rebuilt, the amplifier bench at tt read −8330.6 V/V (−7934.0 at 0.30 V common mode)
 in 176 CPU-seconds, so amplifier_gain fails. The slip used to be planted in fll_core and judged
@@ -1066,7 +1049,7 @@ the doubled load, which is the layout step's own check. At the nominal load the 
 by a 4.0 GHz limit on every ring: on the stronger ring of the attempt record it left 4.3838 GHz.
 
 The Rz slip turns the amplifier's net lag at 1 MHz (an equivalent zero at −36 MHz at tt) into a
-lead from a zero of Rz and Cc at about 0.7 MHz, below the loop's crossover. The amplifier then adds
+lead from a zero of Rz and Cc at about 0.7 MHz with Cc of 20 pF (0.8 MHz with 17 pF), below the loop's crossover. The amplifier then adds
 a proportional path, which the trim cannot take out because it sets the integrating gain. The
 patched model bench gave these figures (`signoff sim`, model, at tt on a copy of 3c11e07 with the
 shared converter characterisation, at ff on a revision before it):
@@ -1097,7 +1080,7 @@ away.
 | pulses of about 2 ns | τ of 0.4 to 0.9 ns over the corners | the faster process |
 | charging current from the bias | charging current from VDD·f_ref·Cs | a constant-gm current rises 1.76 times from −40 to 125 °C (bias bench), which would push the hold voltage out of the OTA's range after a cold trim |
 | a comparison of 16 cycles | 17 or 18 reference cycles | each phase starts at the first edge of its input after the other phase ends |
-| vco_bias without bias input | vco_bias takes VBC less a share of VBN for its fixed current | the charging-unit current follows the capacitor spread and the constant-gm share cancels the devices' spread, so the oscillator gain stays within 1.43:1 over corners |
+| vco_bias without bias input | vco_bias takes VBC less a share of VBN, and a copy of its VCTRL branch with the gate at 0.7 VDD, for its fixed current | the charging-unit current follows the capacitor spread, the constant-gm share cancels the devices' spread where they are hot, and the copy shrinks where the devices are slow and cold, so the oscillator gain stays within 1.57:1 over the corners and supplies (0.75 to 1.18 /V) and at 0.80 to 0.86 /V at ss, −40 °C |
 | cgm_bias with VBN, VBP, VPRE | adds VBC | the temperature-flat charging-current bias |
 
 ## Simulation notes

@@ -44,18 +44,18 @@ Three changes share the work, each at its own cause.
   tuning gain at ss and −40 °C). K_vco/f at this crossing rises to 0.80 to 0.86 /V.
 - Cc goes from 20 to 17 pF, which raises gm1/Cc by 1.18 at every corner, so the trim reaches the
   loop gain with the holds below 0.40 V, where gm1/Cc is still flat.
-- fll_ctrl aims K_v at 2π·0.70 MHz instead of 2π·0.75 MHz (LAG_SCALE 288). The transfer
-  function's unity-gain frequency lies 0 to 30 % above the K_v that the trim measures, most at
-  ff, where Cc alone left M = 12 at 1.011 MHz.
+- fll_ctrl aims K_v at 2π·0.70 MHz instead of 2π·0.75 MHz (LAG_SCALE 288). After trim the
+  transfer function's unity-gain frequency lands up to 30 % above the aim, most at ff, where Cc
+  alone left M = 12 at 1.011 MHz.
 
-On the fixed design (model_cold and model benches, `signoff sim` of b394b49's design, model
-fitted to schematic block runs) every M from 10 to 16 at this crossing ends in cal_done with
-lock, at TRIM 15 to 18 with the holds between 0.32 and 0.39 V, and 0.67 to 0.79 MHz. The three
-corners trim to codes 10 to 17 with 0.68 to 0.90 MHz.
+In run N (`.ci/run` on a clean clone of b394b49, model fitted to schematic block runs) every M from
+10 to 16 at this crossing ends in cal_done with lock, at TRIM 15 to 18 with the holds' common mode
+between 0.323 and 0.388 V, at 0.673 to 0.790 MHz and 82.3° to 83.8°. The three corners trim to
+codes 10 to 17 with 0.679 to 0.904 MHz.
 
 Two other settings were run and left. With Cc at 18 pF the first trim pass at ss and M = 12
 read the loop gain 45 % low and jumped from TRIM 16 to 23, whatever the aim. With Cc at 17 pF
 and a 0.65 MHz aim, the cooled drift case at tt ended without cal_done, its trim still moving
-after four passes (16, 14, 13, 12) while VCTRL reached 0.61 V as STEP toggled. A PMOS input pair of the kit's super-low
-threshold devices would have kept gm1/Cc flat to 0.46 V here, but the design stays on the
-low-threshold devices.
+after four passes (16, 14, 13, 12) while VCTRL reached 0.61 V as STEP toggled. A PMOS input
+pair of the kit's super-low threshold devices would have kept gm1/Cc flat to 0.46 V here, but the
+design stays on the low-threshold devices.
