@@ -50,7 +50,7 @@ analog block on transistors.
 | drift_error (project) | ≤ 0.5 % | 0.1651 to 0.1946 % outside relocks, heated and cooled | model bench (N); model | met |
 | calibration_cold, bandwidth_cold, phase_margin_cold (project) | 7 ratios, 0.5 to 1 MHz, ≥ 50° at ss, −40 °C and 0.665 V | 7 of 7 calibrated and locked, 0.6729 to 0.7897 MHz, 82.26° to 83.78° | model_cold bench (N); model fitted at that point | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (N); RTL | met |
-| jitter | ≤ 1.5 ps | 0.7469 ps at tt, 0.7741 ps at ss, 0.9206 ps at ff, estimate | noise bench (tt: `signoff sim` on 084ce18; ss and ff: N); schematic | met |
+| jitter | ≤ 1.5 ps | 0.7469 ps at tt, 0.7741 ps at ss, 0.9206 ps at ff, estimate | noise bench (O); schematic | met |
 | jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench; schematic | printed, met |
 | flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.9134 ns (slow corner), 0.0216 ns (fast corner), 0 violations | flow bench (N); routed layout with the flow's extracted parasitics | met |
 | divider_speed (project) | 0 miscounts | 0 at tt, ss, ff, at 1.1 times the ring's measured top (7.5048, 5.9612 and 8.7176 GHz) | divider bench (N); schematic | met |
@@ -59,16 +59,17 @@ analog block on transistors.
 | amplifier_gain (project) | ≥ 521 V/V at tt | 7138.2 V/V | amplifier bench at tt (N); schematic | met |
 | window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (N); schematic | met |
 
-Run N is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
-revision b394b49, eight jobs on eight cores and nothing else on the machine. Its spec check met 33
-of 35 items. range_low_mismatch is missed and on the pending list, and the noise bench at tt found
-no operating point in its vco_bias fixture, so jitter gave no value at tt. Revision 084ce18 mends
-that fixture, and its `signoff sim` of the noise bench at tt gives 0.7469 ps. The faults check
-caught all four planted faults. The bench jobs and faults took 224.6 CPU-minutes and the whole run
-225.4, over the budget of 180, and the whole transistor run at ff took 27.3, over 25, after a stall
-and restart (pending row `cpu_budget`). Run L, the same command on 5599362 before the ring's
-fixed-share copy, Cc of 17 pF, the trim's new aim and the model_cold bench, took 189.9, and a job's
-CPU time moves by about a quarter from one run to the next on this machine.
+Run O is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
+revision 4219c00, eight jobs on eight cores and nothing else on the machine. Its spec check met 34
+of 35 items, the one missed being range_low_mismatch on the pending list, so it ended SIGNOFF OPEN,
+and its faults check caught all four planted faults. Every figure of run O equals that of run N,
+the same command on b394b49, whose noise bench at tt found no operating point in its vco_bias
+fixture (mended in 084ce18), so the tables name run N, and the jitter row run O. The bench jobs and
+faults took 224.2 CPU-minutes and the whole run 225.0, over the budget of 180, and the whole
+transistor run at ff took 26.6, over 25, after a stall and restart (pending row `cpu_budget`). Run
+L, the same command on 5599362 before the ring's fixed-share copy, Cc of 17 pF, the trim's new aim
+and the model_cold bench, took 189.9, and a job's CPU time moves by about a quarter from one run
+to the next on this machine.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) gives the blocks,

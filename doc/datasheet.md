@@ -83,7 +83,7 @@ bench, and the bench runs at every corner in the sign-off.
 | drift_error (project) | ≤ 0.5 % | 0.1651 to 0.1946 % outside relocks, heated and cooled | model bench (N); model | met |
 | calibration_cold, bandwidth_cold, phase_margin_cold (project) | 7 ratios, 0.5 to 1 MHz, ≥ 50° at ss, −40 °C and 0.665 V | 7 of 7 calibrated and locked, 0.6729 to 0.7897 MHz, 82.26° to 83.78° | model_cold bench (N); model fitted at that point | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (N); RTL | met |
-| jitter | ≤ 1.5 ps | 0.7469 ps at tt, 0.7741 ps at ss, 0.9206 ps at ff, estimate | noise bench (tt: `signoff sim` on 084ce18; ss and ff: N); schematic | met |
+| jitter | ≤ 1.5 ps | 0.7469 ps at tt, 0.7741 ps at ss, 0.9206 ps at ff, estimate | noise bench (O); schematic | met |
 | jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench; schematic | printed, met |
 | flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.9134 ns (slow corner), 0.0216 ns (fast corner), 0 violations | flow bench (N); routed layout with the flow's extracted parasitics | met |
 | divider_speed (project) | 0 miscounts | 0 at tt, ss, ff, at 1.1 times the ring's measured top (7.5048, 5.9612 and 8.7176 GHz) | divider bench (N); schematic | met |
@@ -92,16 +92,17 @@ bench, and the bench runs at every corner in the sign-off.
 | amplifier_gain (project) | ≥ 521 V/V at tt | 7138.2 V/V | amplifier bench at tt (N); schematic | met |
 | window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (N); schematic | met |
 
-Run N is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
-revision b394b49, eight jobs on eight cores and nothing else on the machine. Its spec check met 33
-of 35 items. range_low_mismatch is missed and on the pending list, and the noise bench at tt found
-no operating point in its vco_bias fixture, so jitter gave no value at tt. Revision 084ce18 mends
-that fixture, and its `signoff sim` of the noise bench at tt gives 0.7469 ps. The faults check
-caught all four planted faults. The bench jobs and faults took 224.6 CPU-minutes and the whole run
-225.4, over the budget of 180, and the whole transistor run at ff took 27.3, over 25, after a stall
-and restart (pending row `cpu_budget`). Run L, the same command on 5599362 before the ring's
-fixed-share copy, Cc of 17 pF, the trim's new aim and the model_cold bench, took 189.9, and a job's
-CPU time moves by about a quarter from one run to the next on this machine.
+Run O is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
+revision 4219c00, eight jobs on eight cores and nothing else on the machine. Its spec check met 34
+of 35 items, the one missed being range_low_mismatch on the pending list, so it ended SIGNOFF OPEN,
+and its faults check caught all four planted faults. Every figure of run O equals that of run N,
+the same command on b394b49, whose noise bench at tt found no operating point in its vco_bias
+fixture (mended in 084ce18), so the tables name run N, and the jitter row run O. The bench jobs and
+faults took 224.2 CPU-minutes and the whole run 225.0, over the budget of 180, and the whole
+transistor run at ff took 26.6, over 25, after a stall and restart (pending row `cpu_budget`). Run
+L, the same command on 5599362 before the ring's fixed-share copy, Cc of 17 pF, the trim's new aim
+and the model_cold bench, took 189.9, and a job's CPU time moves by about a quarter from one run
+to the next on this machine.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`.
@@ -732,8 +733,7 @@ windows, is not in it.
 
 ### Results
 
-Figures from the noise bench at each corner (schematic, estimates): at tt from `signoff sim` on
-084ce18, at ss and ff from run N.
+Figures from the noise bench at each corner in run O (schematic, estimates).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -773,7 +773,7 @@ K_vco 42 % below the probes' (11 to 23 % at tt and ss), so the bias sources ther
 3.0 in variance. Within the loop's bandwidth the holds' noise makes the FLL's frequency wander,
 which appears as the rise of L(f) below 1 MHz.
 
-![phase noise by source at tt, in the loop, and of the ring alone (estimate from the schematic; noise bench at tt on 084ce18)](phase_noise_tt.png)
+![phase noise by source at tt, in the loop, and of the ring alone (estimate from the schematic; noise bench at tt, `signoff sim` on 084ce18, the same figures as run O)](phase_noise_tt.png)
 
 ## Logic
 
@@ -887,19 +887,19 @@ at which the offset is taken, and 0.15 V / 0.288 mV gives 521.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| gain, lowest of both common modes | 7138.4 V/V (77.07 dB) | 1542.3 V/V (63.76 dB) | 8905.7 V/V (78.99 dB) |
-| gain at 0.30 / 0.55 V common mode | 7138.4 / 7548.0 V/V | 1908.8 / 1542.3 V/V | 8905.7 / 9827.7 V/V |
+| gain, lowest of both common modes | 7138.2 V/V (77.07 dB) | 1542.5 V/V (63.76 dB) | 8905.6 V/V (78.99 dB) |
+| gain at 0.30 / 0.55 V common mode | 7138.2 / 7549.4 V/V | 1908.8 / 1542.5 V/V | 8905.6 / 9827.2 V/V |
 | offset at OUT = 0.35 V, larger of both common modes | −0.0221 mV | −0.1204 mV | −0.0172 mV |
-| gm1/Cc at the 0.42 V hold | 9.98e6 /s | 8.87e6 /s | 1.06e7 /s |
-| preset error from 0.15 V away / from a rail | 10.81 / 118.31 mV | 13.76 / 43.59 mV | 9.81 / 180.13 mV |
-| CPU of the bench | 168 s | 244 s | 169 s |
+| gm1/Cc at the 0.42 V hold | 1.171e7 /s | 1.041e7 /s | 1.247e7 /s |
+| preset error from 0.15 V away / from a rail | 7.66 / 91.01 mV | 10.22 / 32.95 mV | 6.53 / 154.06 mV |
+| CPU of the bench | 90 s | 137 s | 101 s |
 
-The figures are from the schematic, by `signoff sim` of the amplifier bench on 4d0a738, one corner
-at a time while the machine carried other jobs (load about 8 on 8 cores). Earlier runs of the same
-bench code on a lighter load gave the same figures in 109 s at tt, 179 s at ss and 159 s at ff, so
-the bench costs about 7 to 10 CPU-minutes where it runs at all three corners. The preset errors
-are several times those recorded when the preset was mended, before Cc was doubled to 20 pF, and
-are not yet understood.
+The figures are from the schematic with Cc of 17 pF: at tt from run O, at ss and ff from
+`signoff sim` of the amplifier bench on c7b2ba1, one corner at a time. The bench costs about 5 to
+7 CPU-minutes where it runs at all three corners. The trimmed holds now sit at 0.27 to 0.39 V
+(model bench), below the 0.55 V common mode that the bench also reads, and the model benches read
+the amplifier at 0.25 to 0.55 V in 0.05 V steps (see Model). The preset errors are several times
+those recorded when the preset was mended, with Cc of 10 pF, and are not yet understood.
 
 ## Window comparator
 
