@@ -978,10 +978,10 @@ between each falling edge of REF and the next rising edge at ff, and about 0.003
 periodic error at the REF rate is not in the noise bench's jitter estimate, and no row measures a
 spur at the REF rate.
 
-At ss the ring's band 1 gives 4.0 GHz at VCTRL 0.4707 V (loop bench's ring fit), 4.6 mV below the
-comparator's top threshold there (0.4753 V). The whole transistor run starts at 0.4923 V, above it,
-and the settling run at 0.4760 V, so near lock VC_HIGH can be asserted at ss, and fll_ctrl would
-then pick the band again. The runs here hold the codes and do not show it.
+At ss the ring's band 1 gives 4.0 GHz at VCTRL 0.4164 V (loop bench's ring fit in run N), 59 mV
+below the comparator's top threshold there (0.4753 V), and the whole transistor and settling runs
+start at 0.4422 and 0.4237 V. Before the ring's fixed-share copy the lock point there sat 4.6 mV
+below the threshold, and both runs started above it.
 
 ## Crossings
 
