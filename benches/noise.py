@@ -727,7 +727,7 @@ def vco_bias_noise(corner, levels, bias_lines, vctrl, devices, means, sensitivit
     try:
         run = spice.run(corner, "noise_vco_bias", "\n".join(lines), analysis=analysis)
     except spice.SimulationError:
-        if "operating point could not be simulated" not in (corner.folder / "noise_vco_bias.log").read_text():
+        if not loop.no_operating_point(corner, "noise_vco_bias"):
             raise
         # At tt the held bias with this load has no operating point from source stepping alone, and
         # it has one from the levels that vco_bias and the stacks take with VBN and VBC held.
