@@ -67,6 +67,7 @@ BIT = 0.5
 # bench on a ratio that does not calibrate; cold leaves out the drift cases and counts such a
 # ratio in calibrated_ratios, the figure that its own rows judge
 CASES = ("all", "cold")
+# CELFVC_MODEL_RATIOS: the ratios M whose cold start runs, as a comma list (default every one)
 # the bias lines' lag is read at this frequency against a tenth of a kilohertz, and the single pole
 # that lags as much there stands for them
 POLE_PROBE = 1e6
@@ -866,6 +867,20 @@ def drift_case(fit, heat):
     return worst, dwell
 
 
+def ratios_from(text):
+    """The ratios M named in a comma list, each one of RATIOS, in the order given."""
+    if text is None:
+        return list(RATIOS)
+    chosen = []
+    for item in text.split(","):
+        item = item.strip()
+        if not item.isdigit() or int(item) not in RATIOS or int(item) in chosen:
+            raise measure.MeasurementError(
+                f"CELFVC_MODEL_RATIOS is {text!r}: each item must be a ratio from {RATIOS[0]} to {RATIOS[-1]}, once")
+        chosen.append(int(item))
+    return chosen
+
+
 def main():
     corner = spice.Corner.from_env()
     print(f"model at {corner.name}: the oscillator is a phase-domain Verilog-A model fitted per band "
@@ -876,9 +891,10 @@ def main():
     cases = os.environ.get("CELFVC_MODEL_CASES", "all")
     if cases not in CASES:
         raise measure.MeasurementError(f"CELFVC_MODEL_CASES is {cases!r}, not one of {', '.join(CASES)}")
+    ratios = ratios_from(os.environ.get("CELFVC_MODEL_RATIOS"))
     fit = characterise(corner)
     calibrated, missed, failures = 0, [], []
-    for ratio in RATIOS:
+    for ratio in ratios:
         try:
             cold_start(fit, ratio)
             calibrated += 1

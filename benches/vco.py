@@ -8,6 +8,10 @@ from celfvc import tuning as curves
 VCTRL_POINTS = [round(0.20 + 0.075 * step, 3) for step in range(5)]
 BANDS = list(range(8))
 TARGET = 4.0e9
+# vc_window's lower tap: VCTRL below this share of VDD sets VC_LOW, so the slowest band there is
+# the lowest frequency that the loop holds (the window comparator bench measures the threshold
+# within 2.5 mV of it at every corner)
+WINDOW_LOW_SHARE = 0.288
 
 # 50 trap steps a cycle of the point's fastest estimate; one whole period is measured per point,
 # between rising or between falling crossings, so a window of 1.5 periods always holds one
@@ -332,7 +336,7 @@ def tuning(corner, bands=BANDS, vctrl_points=VCTRL_POINTS):
     return tuning_table(corner, bands, vctrl_points)[0]
 
 
-def report(rows, power):
+def report(rows, power, vdd):
     """Print the band table, the 4.0 GHz point and the figures."""
     by_band = {}
     for band, vctrl, freq in rows:
@@ -358,6 +362,15 @@ def report(rows, power):
               f"kvco/f there {gain:.2f} /V, ring power {watts * 1e3:.3f} mW")
 
     print(f"fmin_ghz = {min(f for _, _, f in rows) / 1e9:.4f}")
+    # at 0.665 V the threshold lies below the lowest control point, and the figure is not printed
+    low = WINDOW_LOW_SHARE * vdd
+    try:
+        floor = curves.lowest_at(rows, low)
+    except curves.MeasurementError as outside:
+        print(f"fmin_window_ghz is not printed: {outside}")
+    else:
+        print(f"lowest frequency held: {floor / 1e9:.4f} GHz, slowest band at the window's low threshold {low:.4f} V")
+        print(f"fmin_window_ghz = {floor / 1e9:.4f}")
     print(f"fmax_ghz = {max(f for _, _, f in rows) / 1e9:.4f}")
     print(f"overlap_pct = {curves.overlap_pct(rows):.2f}")
 
@@ -366,7 +379,7 @@ def main():
     corner = spice.Corner.from_env()
     rows, power = tuning_table(corner)
     curves.write_csv(corner.folder / "tuning.csv", rows)
-    report(rows, power)
+    report(rows, power, corner.vdd)
 
 
 if __name__ == "__main__":

@@ -88,6 +88,21 @@ def local_gain(vctrl, freq, at):
     return float(np.interp(at, vctrl, slope))
 
 
+def lowest_at(table, at):
+    """Lowest frequency over the bands at one control voltage, interpolated in ln f.
+
+    The slowest band at the window comparator's low threshold is the lowest frequency that the
+    loop can hold, because VCTRL below it sets VC_LOW.
+    """
+    lowest = None
+    for band, (vctrl, freq) in _curves(table).items():
+        if not vctrl[0] <= at <= vctrl[-1]:
+            raise MeasurementError(f"{at} V lies outside band {band}'s points ({vctrl[0]} to {vctrl[-1]} V)")
+        value = float(np.exp(np.interp(at, vctrl, np.log(freq))))
+        lowest = value if lowest is None else min(lowest, value)
+    return lowest
+
+
 def locate(table, target):
     """Band that holds target farthest from its edges: (band, vctrl, margin in percent)."""
     best = None

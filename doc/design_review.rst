@@ -395,3 +395,8 @@ and what they found stands in the pending list.
      - At ss, −40 °C and 0.665 V, K_vco/f was 0.58 to 0.64 /V and every cold start ended in cal_fail.
      - VCTRL-branch copy in the fixed share, Cc 17 pF, trim aimed at 0.70 MHz.
      - ``calibration_cold``, ``bandwidth_cold``, ``phase_margin_cold``.
+   * - R36
+     - major
+     - At ff, 125 °C and 0.735 V, band 7 sat above 2.5 GHz inside the window, and M = 10 failed calibration.
+     - Not mended after four attempts (attempt record on the ring's bottom, fast and hot).
+     - ``range_low_hot``, ``calibration_hot`` (pending).

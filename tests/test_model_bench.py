@@ -1,6 +1,7 @@
 import pytest
 
 from benches import model as bench
+from celfvc import measure
 
 
 def test_edge_phase_places_the_first_rising_edge():
@@ -194,3 +195,12 @@ def test_the_deck_amplifier_takes_the_table_flat_beyond_its_ends():
     model.amplifier["rows"][1]["gain"] = float("nan")
     with pytest.raises(bench.measure.MeasurementError):
         bench.amplifier_lines(model)
+
+
+def test_ratios_from_reads_a_comma_list_and_refuses_a_garbled_one():
+    assert bench.ratios_from(None) == list(range(10, 17))
+    assert bench.ratios_from("10") == [10]
+    assert bench.ratios_from("16, 10") == [16, 10]
+    for text in ("", "9", "17", "10,10", "ten", "10;11", "10.5"):
+        with pytest.raises(measure.MeasurementError):
+            bench.ratios_from(text)

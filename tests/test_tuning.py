@@ -118,3 +118,25 @@ def test_csv_header_and_units(tmp_path):
     path = tmp_path / "tuning.csv"
     tuning.write_csv(path, [(3, 0.35, 4.0e9)])
     assert path.read_text().splitlines() == ["band,vctrl_v,freq_ghz", "3,0.350,4.00000"]
+
+
+def test_lowest_at_interpolates_the_slowest_band():
+    # ln f is linear in VCTRL here, so the interpolation is exact
+    slow, fast = curve(7, 2.0e9, 1.0, (0.2, 0.275)), curve(6, 2.3e9, 1.0, (0.2, 0.275))
+    expected = 2.0e9 * math.exp(1.0 * 0.012)
+    for table in (slow + fast, fast + slow):
+        assert tuning.lowest_at(table, 0.212) == pytest.approx(expected, rel=1e-9)
+    # the bottom point and the threshold differ by 1.2 %, the two bands by 15 %
+    assert tuning.lowest_at(slow + fast, 0.2) == pytest.approx(2.0e9, rel=1e-9)
+
+
+def test_lowest_at_refuses_a_point_outside_the_curves_or_a_garbled_row():
+    table = curve(7, 2.0e9, 1.0, (0.2, 0.275))
+    with pytest.raises(MeasurementError):
+        tuning.lowest_at(table, 0.19)
+    with pytest.raises(MeasurementError):
+        tuning.lowest_at(table, 0.3)
+    with pytest.raises(MeasurementError):
+        tuning.lowest_at([], 0.212)
+    with pytest.raises(MeasurementError):
+        tuning.lowest_at([(7, 0.2, float("nan")), (7, 0.275, 2.1e9)], 0.212)

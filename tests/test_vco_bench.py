@@ -123,3 +123,17 @@ def test_slow_and_fast_points_run_again_and_keep_their_own_frequencies(monkeypat
     assert calls[1][1] == [0] and calls[2][1] == [1]
     assert rows[0][2] == pytest.approx(1.2e9, rel=2e-3)
     assert rows[1][2] == pytest.approx(9.5e9, rel=2e-3)
+
+
+def test_report_prints_the_window_floor_only_inside_the_control_points(capsys):
+    rows = [(band, v, 2.0e9 * 1.15 ** (7 - band) * (1 + v)) for band in (6, 7) for v in (0.2, 0.35, 0.5)]
+    power = [(band, v, 1e-4) for band, v, _ in rows]
+    vco.report(rows, power, 0.735)
+    text = capsys.readouterr().out
+    low = 0.288 * 0.735
+    # band 7 runs 2.0 GHz * (1 + VCTRL), interpolated in ln f between 0.20 and 0.35 V
+    line = [entry for entry in text.splitlines() if entry.startswith("fmin_window_ghz = ")]
+    expected = 2.0 * 1.2 * (1.35 / 1.2) ** ((low - 0.2) / 0.15)
+    assert len(line) == 1 and float(line[0].split("=")[1]) == pytest.approx(expected, abs=1e-4)
+    vco.report(rows, power, 0.665)
+    assert "fmin_window_ghz = " not in capsys.readouterr().out
