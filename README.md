@@ -49,6 +49,8 @@ analog block on transistors.
 | relock | ≤ 4 µs | 0.0499 to 0.6189 µs from M = 12 to 13 | model bench (N); model | met |
 | drift_error (project) | ≤ 0.5 % | 0.1651 to 0.1946 % outside relocks, heated and cooled | model bench (N); model | met |
 | calibration_cold, bandwidth_cold, phase_margin_cold (project) | 7 ratios, 0.5 to 1 MHz, ≥ 50° at ss, −40 °C and 0.665 V | 7 of 7 calibrated and locked, 0.6729 to 0.7897 MHz, 82.26° to 83.78° | model_cold bench (N); model fitted at that point | met |
+| range_low_hot (project) | ≤ 2.5 GHz, slowest band at the window comparator's low threshold, ff, 125 °C and 0.735 V | 2.6286 GHz (band 7 at 0.2117 V; 2.5978 GHz at 0.20 V) | vco bench at that crossing (Q); schematic | missed, pending |
+| calibration_hot (project) | M = 10 calibrated and locked at ff, 125 °C and 0.735 V | 0: cal_fail at 5.88 µs, at the band pick | model_hot bench (Q); model fitted at that point | missed, pending |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (N); RTL | met |
 | jitter | ≤ 1.5 ps | 0.7469 ps at tt, 0.7741 ps at ss, 0.9206 ps at ff, estimate | noise bench (O); schematic | met |
 | jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench; schematic | printed, met |
@@ -58,6 +60,15 @@ analog block on transistors.
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (N); schematic | met |
 | amplifier_gain (project) | ≥ 521 V/V at tt | 7138.2 V/V | amplifier bench at tt (N); schematic | met |
 | window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (N); schematic | met |
+
+Run Q is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
+c016d35, eight jobs on eight cores and nothing else on the machine. That revision adds the rows range_low_hot and
+calibration_hot at fast devices, 125 °C and 0.735 V with the design unchanged. Its spec check met 34
+of 37 items, the three missed (range_low_mismatch, range_low_hot and calibration_hot) being on the
+pending list, so it ended SIGNOFF OPEN, and its faults check caught all four planted faults. Every
+row that run O also had gave the same figure. The bench jobs and faults took 215.6 CPU-minutes and
+the whole run 216.3 (the model_hot job 3.9 and the vco job at that crossing 1.8), and the whole
+transistor run at ff took 25.9, over 25.
 
 Run O is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
 revision 4219c00, eight jobs on eight cores and nothing else on the machine. Its spec check met 34

@@ -82,6 +82,8 @@ bench, and the bench runs at every corner in the sign-off.
 | relock | ≤ 4 µs | 0.0499 to 0.6189 µs from M = 12 to 13 | model bench (N); model | met |
 | drift_error (project) | ≤ 0.5 % | 0.1651 to 0.1946 % outside relocks, heated and cooled | model bench (N); model | met |
 | calibration_cold, bandwidth_cold, phase_margin_cold (project) | 7 ratios, 0.5 to 1 MHz, ≥ 50° at ss, −40 °C and 0.665 V | 7 of 7 calibrated and locked, 0.6729 to 0.7897 MHz, 82.26° to 83.78° | model_cold bench (N); model fitted at that point | met |
+| range_low_hot (project) | ≤ 2.5 GHz, slowest band at the window comparator's low threshold, ff, 125 °C and 0.735 V | 2.6286 GHz (band 7 at 0.2117 V; 2.5978 GHz at 0.20 V) | vco bench at that crossing (Q); schematic | missed, pending |
+| calibration_hot (project) | M = 10 calibrated and locked at ff, 125 °C and 0.735 V | 0: cal_fail at 5.88 µs, at the band pick | model_hot bench (Q); model fitted at that point | missed, pending |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (N); RTL | met |
 | jitter | ≤ 1.5 ps | 0.7469 ps at tt, 0.7741 ps at ss, 0.9206 ps at ff, estimate | noise bench (O); schematic | met |
 | jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench; schematic | printed, met |
@@ -91,6 +93,15 @@ bench, and the bench runs at every corner in the sign-off.
 | charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (N); schematic | met |
 | amplifier_gain (project) | ≥ 521 V/V at tt | 7138.2 V/V | amplifier bench at tt (N); schematic | met |
 | window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (N); schematic | met |
+
+Run Q is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
+c016d35, eight jobs on eight cores and nothing else on the machine. That revision adds the rows range_low_hot and
+calibration_hot at fast devices, 125 °C and 0.735 V with the design unchanged. Its spec check met 34
+of 37 items, the three missed (range_low_mismatch, range_low_hot and calibration_hot) being on the
+pending list, so it ended SIGNOFF OPEN, and its faults check caught all four planted faults. Every
+row that run O also had gave the same figure. The bench jobs and faults took 215.6 CPU-minutes and
+the whole run 216.3 (the model_hot job 3.9 and the vco job at that crossing 1.8), and the whole
+transistor run at ff took 25.9, over 25.
 
 Run O is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
 revision 4219c00, eight jobs on eight cores and nothing else on the machine. Its spec check met 34
@@ -152,6 +163,23 @@ The capacitors move no band edge by more than 0.2 %. In run N band 7's lowest po
 trap at ff and 0.735 V (0.20 and 0.275 V) and at tt and 0.665 V (0.20 V), and ran again under gear.
 
 ![tuning curves at tt, 0.665 V](tuning_tt.png)
+
+### The fast hot crossing
+
+At ff, 125 °C and 0.735 V, a crossing of the supply and temperature ranges outside the three
+corners, the vco bench (run Q, schematic) gives band 7 at 2.5978 GHz at VCTRL 0.20 V and 2.6286 GHz
+at the window comparator's low threshold (0.288·VDD, 0.2117 V), so no band holds 2.5 GHz inside
+the window, and the model's cold start at M = 10 there ends in cal_fail at the band pick, because
+band 7's table entry lies more than an eighth above 2.5 GHz (model_hot bench, run Q). The project
+rows range_low_hot and calibration_hot judge this crossing and stand in the pending list. At fast
+devices the ring's starving current at the bottom of the window is the same cold and hot (19.70
+and 19.79 µA, DC operating points of vco_bias alone with VBN and VBC held at the vco bench's
+settled values, a deck run outside the benches), while the ring runs about
+14 % faster hot at the same current. The copy of the VCTRL branch grows with the resistors' spread
+and the low threshold, so the fixed share no longer falls when hot (see the failure note on the
+slowest band with fast devices hot). Four variants of vco_bias lowered the bottom there, and each
+lost another row: M = 10 at this crossing, the cold rows at ss and −40 °C, or the top of range at ss
+under mismatch. The attempt record on the ring's bottom with fast devices hot gives them.
 
 ### Wire loads doubled
 
@@ -448,7 +476,8 @@ Each M from 10 to 16 starts cold, runs band search and trim to cal_done within 5
 which hold four trim passes, and is judged 3 µs later. The bench `model_cold` runs the same script
 at ss, −40 °C and 0.665 V without the drift cases. It counts each M that reaches cal_done with lock
 in `calibrated_ratios` (project row `calibration_cold`), and a ratio that ends in cal_fail is
-counted there rather than ending the run.
+counted there rather than ending the run. The bench `model_hot` runs the cold start at M = 10 alone, at ff,
+125 °C and 0.735 V, and counts it the same way (project row `calibration_hot`).
 
 The bandwidth is the unity-gain frequency of the loop gain, where the open-loop gain falls to 1.
 The closed-loop −3 dB frequency from the reference to the output lies above it, because the phase
@@ -1019,6 +1048,10 @@ gives 1.5235 to 5.5973 GHz with band_overlap 4.18 %, and over the comparator's s
 overlap is 2.2 %, between bands 1 and 2 (the 0.20 V point standing for 0.192 V). The model_cold
 bench characterises every block there (see Model). The crossings run has not been repeated on
 this design, so the crossings stand in the pending list (`crossings`).
+
+Fast devices at 125 °C and 0.735 V are not among the four crossings. The sign-off runs that crossing
+for the vco bench and the model's cold start at M = 10 (project rows range_low_hot and
+calibration_hot; see Oscillator tuning), and both miss there.
 
 ## Planted faults
 

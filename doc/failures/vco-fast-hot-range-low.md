@@ -7,13 +7,14 @@ ran, band 7 ran at 2.5978 GHz at VCTRL 0.20 V and 2.6286 GHz at the window compa
 threshold (0.288·VDD, 0.2117 V), so no band held 2.5 GHz inside the window. The model's cold
 start at M = 10 there ended in cal_fail at 5.88 µs, at the band pick: band 7's table entry lay more
 than an eighth above 2.5 GHz. These are the project rows range_low_hot and calibration_hot
-(`signoff sim signoff/celfvc.toml vco` and `model_hot --corner ff_0v735_m40c --at temp=125`, on
-327173a with the two rows' bench code, schematic). At ff and −40 °C band 7 started at 2.2748 GHz,
+(vco and model_hot benches at that crossing in run Q, `.ci/run` on a clean clone of c016d35,
+schematic; the same figures came from `signoff sim` of both benches before the rows were committed). At ff and −40 °C band 7 started at 2.2748 GHz,
 so the bottom of range rose by about 14 % from cold to hot at fast devices.
 
 ## Cause
 
-DC operating points of vco_bias with VBN and VBC at their settled values (schematic, 327173a):
+DC operating points of vco_bias alone, with VBN and VBC held at the values that the vco bench's
+settling run gives, from a deck run outside the project's benches (schematic, 327173a):
 
 | point, VCTRL at the window's low threshold | VBC share | VBN share | NVR copy | VCTRL share | VSN diode |
 |---|---|---|---|---|---|
@@ -31,10 +32,10 @@ at the fast hot point.
 
 ## Fix
 
-Not found yet. Lowering the fixed share at fast hot devices lowers it at fast cold devices too,
-so K_vco/f rises at ff and the trim at M = 10 reads a code below its accepted range; a larger RDG
-brings K_vco/f back at ff but lowers it at ss, −40 °C, where the trim raises the holds into the
-OTA's upper common mode and fails; and moving the fixed share from the copy to VBC units, which
-keeps both, spreads the top of range under mismatch at ss. The four attempts and their figures are
-in the attempt record on the ring's bottom with fast devices hot. The design stays as it was, and
-the rows range_low_hot and calibration_hot stand in the pending list.
+Not found yet. Lowering the fixed share at fast hot devices lowers it at fast cold devices too, so
+K_vco/f rises at ff and the trim at M = 10 there fails; a larger RDG brings K_vco/f back at ff but
+lowers it at ss and −40 °C, where the trim's codes rise to 20 to 24 and cold starts fail; and moving
+the fixed share from the copy to VBC units, which keeps both, takes the worst mismatch seed's top at
+ss below 4.0 GHz. The four attempts and their figures are in the attempt record on the ring's
+bottom with fast devices hot. The design stays as it was, and the rows range_low_hot and
+calibration_hot stand in the pending list.
