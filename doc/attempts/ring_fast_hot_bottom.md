@@ -17,7 +17,7 @@ figures are `signoff sim` runs of the model_hot, model_cold and range_mismatch b
 | 3 | NVR 7 fins on 158 kΩ, 31 VBC units, RDG 33 kΩ | 2.397 GHz | 1.07 /V | 1.215 | M = 10 at ff, 125 °C calibrates (TRIM 10, 0.798 MHz), but at ss, −40 °C M = 10 ends in cal_fail at TRIM 24 |
 | 4 | NVR 14 fins on 79 kΩ, 27 VBC units, RDG 30 kΩ | 2.396 GHz (vco bench: 2.3928 GHz, range_low_hot met) | 1.14 /V | 1.270 | M = 10 at ff, 125 °C calibrates (TRIM 9, 0.774 MHz), band_overlap at ss 4.65 %, range_high_ss 4.1004 GHz, but the worst mismatch seed's band 0 at ss and 0.50 V falls from 4.0315 to 3.9097 GHz (range_high_mismatch, 4.0 GHz at least); the cold model bench was stopped before its end |
 
-Not met. Attempt 4 comes nearest: it meets both new rows and every row that was run, except
+Not met. Attempt 4 comes nearest, and its schematic is kept on the branch ring-fast-hot (b5e0482): it meets both new rows and every row that was run, except
 range_high_mismatch. It also took range_low_mismatch from 2.8973 to 2.8414 GHz and left the jitter
 at ff at 0.9351 ps (noise bench). The fast hot bottom and the slow top are both set by the
 difference of the VBC and VBN shares and by the VCTRL branch, whose resistor and threshold spread
