@@ -60,13 +60,13 @@ C {lab_pin.sym} 520 150 0 0 {name=l33 sig_type=std_logic lab=VSN}
 C {lab_pin.sym} 480 180 0 1 {name=l34 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 520 210 0 0 {name=l35 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 520 180 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sym/nfet.sym} 700 180 0 0 {name=NB1 model=nmos_lvt l=20n nfin=24}
+C {sym/nfet.sym} 700 180 0 0 {name=NB1 model=nmos_lvt l=20n nfin=18}
 C {lab_pin.sym} 720 150 0 0 {name=l37 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 680 180 0 1 {name=l38 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 720 210 0 0 {name=l39 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 720 180 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {12 constant-gm units taken back out. The unit is largest at 125 C, so the fixed share shrinks where the hot slow ring would otherwise lose its tuning gain} 730 220 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 900 180 0 0 {name=NB2 model=nmos_lvt l=20n nfin=24}
+T {9 constant-gm units taken back out. The unit is largest at 125 C, so the fixed share shrinks where the hot slow ring would otherwise lose its tuning gain; 12 units left band 0's top at ss and 125 C too close to 4 GHz under mismatch once the copy below was cut} 730 220 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 900 180 0 0 {name=NB2 model=nmos_lvt l=20n nfin=18}
 C {lab_pin.sym} 920 150 0 0 {name=l41 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 880 180 0 1 {name=l42 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 210 0 0 {name=l43 sig_type=std_logic lab=VSS}
@@ -185,7 +185,7 @@ T {to VDD, so that VSP holds its gate drive when VDD moves} 430 1540 0 0 0.2 0.2
 C {sym/cap.sym} 400 1500 0 0 {name=CSP value=0.75p}
 C {lab_pin.sym} 400 1470 0 0 {name=l116 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 1530 0 0 {name=l117 sig_type=std_logic lab=VSP}
-T {copy of the VCTRL branch held at 0.7 VDD: this share of the fixed current follows the resistors' spread and the NMOS threshold as the VCTRL share does, so the slow cold ring keeps its tuning gain. The VBC share alone moves the other way and left it at two thirds of the other corners} 100 1620 0 0 0.2 0.2 {}
+T {copy of the VCTRL branch held at 0.7 VDD: this share of the fixed current follows the resistors' spread and the NMOS threshold as the VCTRL share does, so the slow cold ring keeps its tuning gain. The VBC share alone moves the other way and left it at two thirds of the other corners. 10 fins on 110k keep it small: it is largest with fast devices hot, where 27 fins on 41k put band 7 above 2.5 GHz across the whole window} 100 1620 0 0 0.2 0.2 {}
 C {sym/res.sym} 100 1700 0 0 {name=RH value=120k}
 C {lab_pin.sym} 100 1670 0 0 {name=l118 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 1730 0 0 {name=l119 sig_type=std_logic lab=vh}
@@ -196,12 +196,12 @@ C {sym/cap.sym} 500 1700 0 0 {name=CVH value=1p}
 C {lab_pin.sym} 500 1670 0 0 {name=l122 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 500 1730 0 0 {name=l123 sig_type=std_logic lab=VSS}
 T {keeps the divider's thermal noise out of the ring above 2 MHz} 530 1740 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 700 1700 0 0 {name=NVR model=nmos_lvt l=20n nfin=27}
+C {sym/nfet.sym} 700 1700 0 0 {name=NVR model=nmos_lvt l=20n nfin=10}
 C {lab_pin.sym} 720 1670 0 0 {name=l124 sig_type=std_logic lab=dv}
 C {lab_pin.sym} 680 1700 0 1 {name=l125 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 720 1730 0 0 {name=l126 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 720 1700 0 0 {name=l127 sig_type=std_logic lab=VSS}
-C {sym/res.sym} 900 1700 0 0 {name=RDR value=41k}
+C {sym/res.sym} 900 1700 0 0 {name=RDR value=110k}
 C {lab_pin.sym} 900 1670 0 0 {name=l128 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 900 1730 0 0 {name=l129 sig_type=std_logic lab=ve}
 C {sym/cwire.sym} 1100 1680 0 0 {name=CW16}
