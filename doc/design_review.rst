@@ -398,5 +398,5 @@ and what they found stands in the pending list.
    * - R36
      - major
      - At ff, 125 °C and 0.735 V, band 7 sat above 2.5 GHz inside the window, and M = 10 failed calibration.
-     - Not mended after four attempts (attempt record on the ring's bottom, fast and hot).
-     - ``range_low_hot``, ``calibration_hot`` (pending).
+     - The VCTRL-branch copy cut to 10 fins on 110 kΩ and three fewer VBN units taken back out.
+     - ``range_low_hot``, ``calibration_hot``.

@@ -52,7 +52,7 @@ bench, and the bench runs at every corner in the sign-off.
 | fvc | C1 = 120 fF, C2x = C2y = 100 fF, transmission gates with half-size complementary dummies, a 16-fin discharge switch, ICH steered to a dump node between ramps | hold 0.388 / 0.324 V at equal periods, τ 0.581 / 0.942 ns, gain V·T/(T − τ) 0.454 / 0.424 V per unit dT/T (loop benches' converter run in run A); the run stops at ff with "Timestep too small" |
 | fvc_seq | one edge-capture flop clocked by REF or DIV through a transmission-gate select, 20-device transmission-gate flops with the clear inside each latch, a five-flop twisted-ring count of nine states, τ1 and τ2 from a 22-stage line of its own (2 fF on 17 stages) whose every fourth stage is cleared by GO, 10 GΩ on each series-stack node for the operating point; 284 devices | τ (INT low) 0.581 / 0.944 / 0.357 ns (converter bench); 2.14 CPU-s a simulated nanosecond of the settling deck at tt against 3.72 for the sequencer before it |
 | ota | two-stage Miller, complementary input pairs of 512 fins a side in four-device stacks, resistor-degenerated PMOS loads, a second stage biased from a filtered replica of the first stage's diode, Rz = 2.7 kΩ and Cc = 17 pF returned to the second stage's own output, PRE clamps OUT to VPRE from the side and parks Cc | at 0.30 V common mode gain 77.1 / 65.6 / 79.0 dB, offset −0.021 / −0.079 / −0.017 mV, gm1/Cc 1.50e7 / 1.41e7 / 1.60e7 /s, and 1.36e7 /s at ss, −40 °C and 0.665 V; gm1/Cc stays within 8 % of that up to 0.40 V at all four and falls above 0.45 V (the model benches' amplifier table in run N) |
-| vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 24 VBC charging units less 12 constant-gm units, plus a copy of the VCTRL branch (27 fins, 41 kΩ) with its gate at 0.7 VDD from a 120 kΩ / 280 kΩ divider, plus the VCTRL branch (84-fin device, 30 kΩ), both into their own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 0.75 pF on VSN (to VSS) and on VSP (to VDD), so that seen from VCTRL VSN lags like a pole at 34 to 73 MHz and VSP like one at 15 to 34 MHz (ss and tt, model bench); 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
+| vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 24 VBC charging units less 9 constant-gm units, plus a copy of the VCTRL branch (10 fins, 110 kΩ) with its gate at 0.7 VDD from a 120 kΩ / 280 kΩ divider, plus the VCTRL branch (84-fin device, 30 kΩ), both into their own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 0.75 pF on VSN (to VSS) and on VSP (to VDD), so that seen from VCTRL VSN lags like a pole at 35 to 68 MHz and VSP like one at 15 to 32 MHz (ss and tt, model bench in run R); 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
 | presc23, divps | TSPC 2/3 prescaler; TSPC Johnson program counter with its decode and a swallow count | no miscount for M = 10 to 16 at 1.1 times the ring's top (divider bench) |
 | fll_ctrl | synthesisable SystemVerilog clocked by REF: start-up sequencer, band search, trim, lock detector and relock, DIV counted in its own Gray-coded domain (see the fll_ctrl reference page) | 21 cases of the logic bench pass, no unknown output after reset (logic bench, RTL) |
 | vc_window | two clocked latch comparators (NMOS inputs against 0.714·VDD for HIGH, PMOS inputs against 0.288·VDD for LOW) on a 349 kΩ divider, each followed by a ratioed set-reset latch; REF reaches them through one kit inverter and a NAND with EN; 41 devices | thresholds 0.4994 / 0.4753 / 0.5254 V and 0.1994 / 0.1913 / 0.2094 V, latency at most 65 / 88 / 46 ps (window comparator bench) |
@@ -62,58 +62,47 @@ bench, and the bench runs at every corner in the sign-off.
 
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.4560 to 2.2748 GHz | vco bench, every corner, both supplies (N); schematic | met |
-| range_high | ≥ 4.0 GHz | 5.1768 to 7.0423 GHz | vco bench (N); schematic | met |
-| range_high_ss (project) | ≥ 4.0 GHz at ss and 0.665 V, every wire load doubled | 4.1013 GHz | vco bench at ss with cwire 0.30 fF (N); schematic | met, 2.5 % of margin |
-| band_overlap | ≥ 2 % | 3.74 % (ss, 0.735 V) to 18.98 % (ff, 0.665 V) | vco bench (N); schematic | met |
-| lock_tt | locked at tt | locked, −0.0002 % | loop bench, settling run at tt (N); schematic with the fitted oscillator | met |
-| lock_all | locked at every corner | locked at tt (−0.0002 %), ss (+0.0665 %) and ff (+0.0093 %) | loop bench (N) | met |
-| freq_error | within ±0.5 % | −0.0002 to +0.0665 % | loop bench (N) | met |
-| whole_response | 1 | 1 at tt, ss and ff, every DIV period counting 16 | whole bench, 12 REF cycles on transistors (N); schematic | met |
-| model_agreement | ≤ 20 % | 4.09 % at tt, 2.02 % at ss, 13.89 % at ff | whole bench (N); schematic against the model bench's ngspice deck started at the run's state | met |
-| power | ≤ 3 mW at tt | 0.4007 mW at 4.075 GHz, logic not included (0.2280 mW more for the logic, an estimate from the routed netlist in the flow bench of N, 0.629 mW in all) | whole bench at tt (N); schematic | met |
-| spur (stretch) | ≤ −35 dBc | −38.26 dBc at tt, −36.11 at ss, −33.05 at ff | loop bench (N) | printed |
-| freq_error_mismatch | within ±1 % | −0.2693 to +0.2375 % over 16 seeds | mismatch bench at tt (N); schematic | met |
-| range_low_mismatch (project) | ≤ 2.5 GHz, band 7 at 0.20 V, ff and 0.735 V, every seed | 2.8973 GHz (seed 55), 1.4217 to 2.8973 GHz over 16 seeds | range_mismatch bench at ff (N); schematic | missed, pending |
-| range_high_mismatch (project) | ≥ 4.0 GHz, band 0 at 0.50 V, ss and 0.665 V, every seed | 4.0315 GHz (seed 1), 4.0315 to 6.2022 GHz over 16 seeds | range_mismatch bench at ss (N); schematic | met, 0.8 % of margin |
-| bandwidth | 0.5 to 1 MHz | 0.6786 to 0.9043 MHz over M = 10 to 16 at every corner, the unity-gain frequency of the loop gain (the closed-loop −3 dB frequency lies above it) | model bench (N); model fitted at the corner | met |
-| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.6786 to 0.8512 MHz, unity-gain frequency as bandwidth | model bench at tt (N); model | met |
-| phase_margin | ≥ 50° | 80.06° to 83.91° | model bench (N); model with the bias lines' pole | met |
-| relock | ≤ 4 µs | 0.0499 to 0.6189 µs from M = 12 to 13 | model bench (N); model | met |
-| drift_error (project) | ≤ 0.5 % | 0.1651 to 0.1946 % outside relocks, heated and cooled | model bench (N); model | met |
-| calibration_cold, bandwidth_cold, phase_margin_cold (project) | 7 ratios, 0.5 to 1 MHz, ≥ 50° at ss, −40 °C and 0.665 V | 7 of 7 calibrated and locked, 0.6729 to 0.7897 MHz, 82.26° to 83.78° | model_cold bench (N); model fitted at that point | met |
-| range_low_hot (project) | ≤ 2.5 GHz, slowest band at the window comparator's low threshold, ff, 125 °C and 0.735 V | 2.6286 GHz (band 7 at 0.2117 V; 2.5978 GHz at 0.20 V) | vco bench at that crossing (Q); schematic | missed, pending |
-| calibration_hot (project) | M = 10 calibrated and locked at ff, 125 °C and 0.735 V | 0: cal_fail at 5.88 µs, at the band pick | model_hot bench (Q); model fitted at that point | missed, pending |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (N); RTL | met |
-| jitter | ≤ 1.5 ps | 0.7469 ps at tt, 0.7741 ps at ss, 0.9206 ps at ff, estimate | noise bench (O); schematic | met |
+| range_low | ≤ 2.5 GHz | 1.5022 to 1.9836 GHz | vco bench, every corner, both supplies (R); schematic | met |
+| range_high | ≥ 4.0 GHz | 5.3024 to 6.5270 GHz | vco bench (R); schematic | met |
+| range_high_ss (project) | ≥ 4.0 GHz at ss and 0.665 V, every wire load doubled | 4.2001 GHz | vco bench at ss with cwire 0.30 fF (R); schematic | met, 5.0 % of margin |
+| band_overlap | ≥ 2 % | 4.02 % (ss, 0.735 V) to 24.71 % (ff, 0.665 V) | vco bench (R); schematic | met |
+| lock_tt | locked at tt | locked, +0.0017 % | loop bench, settling run at tt (R); schematic with the fitted oscillator | met |
+| lock_all | locked at every corner | locked at tt (+0.0017 %), ss (+0.0813 %) and ff (+0.0086 %) | loop bench (R) | met |
+| freq_error | within ±0.5 % | +0.0017 to +0.0813 % | loop bench (R) | met |
+| whole_response | 1 | 1 at tt, ss and ff, every DIV period counting 16 | whole bench, 12 REF cycles on transistors (R); schematic | met |
+| model_agreement | ≤ 20 % | 4.26 % at tt, 0.37 % at ss, 11.62 % at ff | whole bench (R); schematic against the model bench's ngspice deck started at the run's state | met |
+| power | ≤ 3 mW at tt | 0.3965 mW at 4.075 GHz, logic not included (0.2280 mW more for the logic, an estimate from the routed netlist in the flow bench of R, 0.625 mW in all) | whole bench at tt (R); schematic | met |
+| spur (stretch) | ≤ −35 dBc | −37.58 dBc at tt, −35.73 at ss, −31.80 at ff | loop bench (R) | printed |
+| freq_error_mismatch | within ±1 % | −0.2693 to +0.2375 % over 16 seeds | mismatch bench at tt (R); schematic | met |
+| range_low_mismatch (project) | ≤ 2.5 GHz, band 7 at 0.20 V, ff and 0.735 V, every seed | 2.5887 GHz (seed 55), 1.2124 to 2.5887 GHz over 16 seeds | range_mismatch bench at ff (R); schematic | missed, pending |
+| range_high_mismatch (project) | ≥ 4.0 GHz, band 0 at 0.50 V, ss and 0.665 V, every seed | 4.2212 GHz (seed 1), 4.2212 to 6.1468 GHz over 16 seeds | range_mismatch bench at ss (R); schematic | met, 5.5 % of margin |
+| bandwidth | 0.5 to 1 MHz | 0.6799 to 0.8501 MHz over M = 10 to 16 at every corner, the unity-gain frequency of the loop gain (the closed-loop −3 dB frequency lies above it) | model bench (R); model fitted at the corner | met |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7273 to 0.8414 MHz, unity-gain frequency as bandwidth | model bench at tt (R); model | met |
+| phase_margin | ≥ 50° | 81.30° to 83.99° | model bench (R); model with the bias lines' pole | met |
+| relock | ≤ 4 µs | 0.2617 to 0.5093 µs from M = 12 to 13 | model bench (R); model | met |
+| drift_error (project) | ≤ 0.5 % | 0.1874 to 0.2066 % outside relocks, heated and cooled | model bench (R); model | met |
+| calibration_cold, bandwidth_cold, phase_margin_cold (project) | 7 ratios, 0.5 to 1 MHz, ≥ 50° at ss, −40 °C and 0.665 V | 7 of 7 calibrated and locked, 0.6866 to 0.7935 MHz, 82.32° to 83.65° | model_cold bench (R); model fitted at that point | met |
+| range_low_hot (project) | ≤ 2.5 GHz, slowest band at the window comparator's low threshold, ff, 125 °C and 0.735 V | 2.3665 GHz (band 7 at 0.2117 V; 2.3330 GHz at 0.20 V) | vco bench at that crossing (R); schematic | met, 5.3 % of margin |
+| calibration_hot (project) | M = 10 calibrated and locked at ff, 125 °C and 0.735 V | 1: band 7, TRIM 9, 0.7856 MHz, 82.23° | model_hot bench (R); model fitted at that point | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (R); RTL | met |
+| jitter | ≤ 1.5 ps | 0.7521 ps at tt, 0.7647 ps at ss, 0.9405 ps at ff, estimate | noise bench (R); schematic | met |
 | jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench; schematic | printed, met |
-| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.9134 ns (slow corner), 0.0216 ns (fast corner), 0 violations | flow bench (N); routed layout with the flow's extracted parasitics | met |
-| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff, at 1.1 times the ring's measured top (7.5048, 5.9612 and 8.7176 GHz) | divider bench (N); schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (N); schematic | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (N); schematic | met |
-| amplifier_gain (project) | ≥ 521 V/V at tt | 7138.2 V/V | amplifier bench at tt (N); schematic | met |
-| window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (N); schematic | met |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.9134 ns (slow corner), 0.0216 ns (fast corner), 0 violations | flow bench (R); routed layout with the flow's extracted parasitics | met |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff, at 1.1 times the ring's measured top (7.3912, 6.1378 and 8.2745 GHz) | divider bench (R); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (R); schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (R); schematic | met |
+| amplifier_gain (project) | ≥ 521 V/V at tt | 7137.6 V/V | amplifier bench at tt (R); schematic | met |
+| window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (R); schematic | met |
 
-Run Q is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
-c016d35, eight jobs on eight cores and nothing else on the machine. That revision adds the rows range_low_hot and
-calibration_hot at fast devices, 125 °C and 0.735 V with the design unchanged. Its spec check met 34
-of 37 items, the three missed (range_low_mismatch, range_low_hot and calibration_hot) being on the
-pending list, so it ended SIGNOFF OPEN, and its faults check caught all four planted faults. Every
-row that run O also had gave the same figure. The bench jobs and faults took 215.6 CPU-minutes and
-the whole run 216.3 (the model_hot job 3.9 and the vco job at that crossing 1.8), and the whole
-transistor run at ff took 25.9, over 25.
-
-Run O is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
-revision 4219c00, eight jobs on eight cores and nothing else on the machine. Its spec check met 34
-of 35 items, the one missed being range_low_mismatch on the pending list, so it ended SIGNOFF OPEN,
-and its faults check caught all four planted faults. Every figure of run O equals that of run N,
-the same command on b394b49, whose noise bench at tt found no operating point in its vco_bias
-fixture (mended in 084ce18), so the tables name run N, and the jitter row run O. The bench jobs and
-faults took 224.2 CPU-minutes and the whole run 225.0, over the budget of 180, and the whole
-transistor run at ff took 26.6, over 25, after a stall and restart (pending row `cpu_budget`). Run
-L, the same command on 5599362 before the ring's fixed-share copy, Cc of 17 pF, the trim's new aim
-and the model_cold bench, took 189.9, and a job's CPU time moves by about a quarter from one run
-to the next on this machine.
+Run R is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
+d0a0756, eight jobs on eight cores, with up to three more ngspice jobs beside it in its first 20
+minutes. Its spec check met 36 of 37 items, the one missed being range_low_mismatch on the pending list, so it ended
+SIGNOFF OPEN, and its faults check caught all four planted faults. The bench jobs and faults took
+224.3 CPU-minutes and the whole run 225.0, over the budget of 180 (pending row `cpu_budget`), and
+no job took over 25: the whole transistor run at ff took 18.2 without a stall. A job's CPU time
+moves by about a quarter from one run to the next on this machine. Runs N (the same command on
+b394b49) and O (on 4219c00) ran an earlier vco_bias; the sections whose figures that does not
+touch still name them.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`.
@@ -123,70 +112,72 @@ reason in `signoff/pending`.
 The vco bench runs one ngspice run a band. Each of its five VCTRL points (0.20 to 0.50 V) starts the
 ring from its own operating point, because CSN and CSP hold VSN and VSP for several nanoseconds
 after a step of VCTRL, and reads one whole period from 0.3 ns on, at 50 trap steps a cycle of the
-same point of the band before (at most 10 ps). Band table from the vco bench at tt in run N (the
+same point of the band before (at most 10 ps). Band table from the vco bench at tt in run R (the
 Results), the ring loaded by both buffers, the wire loads of its port nets and 20 fF on CKOUT
 (schematic).
 
 | band | 0.665 V (GHz) | 0.735 V (GHz) | mean K_vco/f (/V), 0.665 / 0.735 V |
 |---|---|---|---|
-| 0 | 4.548 to 6.041 | 5.087 to 6.582 | 0.95 / 0.86 |
-| 1 | 3.807 to 5.111 | 4.274 to 5.582 | 0.98 / 0.89 |
-| 2 | 3.154 to 4.249 | 3.554 to 4.653 | 0.99 / 0.90 |
-| 3 | 2.777 to 3.744 | 3.134 to 4.108 | 1.00 / 0.90 |
-| 4 | 2.339 to 3.154 | 2.649 to 3.468 | 1.00 / 0.90 |
-| 5 | 2.126 to 2.866 | 2.411 to 3.155 | 1.00 / 0.90 |
-| 6 | 1.907 to 2.569 | 2.164 to 2.831 | 0.99 / 0.90 |
-| 7 | 1.763 to 2.376 | 2.004 to 2.619 | 0.99 / 0.89 |
+| 0 | 4.332 to 5.912 | 4.760 to 6.354 | 1.04 / 0.96 |
+| 1 | 3.623 to 4.996 | 3.992 to 5.378 | 1.07 / 0.99 |
+| 2 | 3.000 to 4.151 | 3.319 to 4.481 | 1.08 / 1.00 |
+| 3 | 2.641 to 3.658 | 2.927 to 3.956 | 1.09 / 1.00 |
+| 4 | 2.226 to 3.081 | 2.475 to 3.340 | 1.08 / 1.00 |
+| 5 | 2.023 to 2.800 | 2.252 to 3.038 | 1.08 / 1.00 |
+| 6 | 1.813 to 2.510 | 2.023 to 2.727 | 1.08 / 1.00 |
+| 7 | 1.679 to 2.321 | 1.873 to 2.524 | 1.08 / 0.99 |
 
-The six vco jobs of run N (schematic) give:
+The six vco jobs of run R (schematic) give:
 
 | corner, supply | fmin | fmax | least overlap | band K_vco/f | 4.0 GHz point | ring power there | CPU |
 |---|---|---|---|---|---|---|---|
-| tt, 0.665 V | 1.7634 GHz | 6.0413 GHz | 10.99 % | 0.95 to 1.00 /V | band 2, 0.431 V, 6.0 % from the nearer edge, 0.92 /V | 0.128 mW | 112 s |
-| tt, 0.735 V | 2.0041 GHz | 6.5825 GHz | 8.49 % | 0.86 to 0.90 /V | band 2, 0.326 V, 11.8 %, 0.93 /V | 0.156 mW | 101 s |
-| ss, 0.665 V | 1.4560 GHz | 5.1768 GHz | 5.98 % | 0.83 to 0.89 /V | band 1, 0.397 V, 7.7 %, 0.82 /V | 0.118 mW | 105 s |
-| ss, 0.735 V | 1.6614 GHz | 5.7037 GHz | 3.74 % | 0.75 to 0.81 /V | band 1, 0.269 V, 6.0 %, 0.85 /V | 0.143 mW | 88 s |
-| ff, 0.665 V | 1.9985 GHz | 6.5356 GHz | 18.98 % | 1.15 to 1.18 /V | band 2, 0.337 V, 17.1 %, 1.22 /V | 0.121 mW | 140 s |
-| ff, 0.735 V | 2.2748 GHz | 7.0423 GHz | 15.93 % | 1.04 to 1.06 /V | band 3, 0.348 V, 15.5 %, 1.10 /V | 0.169 mW | 135 s |
+| tt, 0.665 V | 1.6789 GHz | 5.9117 GHz | 13.58 % | 1.04 to 1.09 /V | band 1, 0.284 V, 9.9 %, 1.15 /V | 0.104 mW | 125 s |
+| tt, 0.735 V | 1.8729 GHz | 6.3536 GHz | 11.54 % | 0.96 to 1.00 /V | band 2, 0.378 V, 11.4 %, 0.99 /V | 0.152 mW | 118 s |
+| ss, 0.665 V | 1.5022 GHz | 5.3024 GHz | 5.46 % | 0.81 to 0.87 /V | band 1, 0.363 V, 10.3 %, 0.85 /V | 0.112 mW | 107 s |
+| ss, 0.735 V | 1.6773 GHz | 5.7697 GHz | 4.02 % | 0.76 to 0.82 /V | band 1, 0.257 V, 5.0 %, 0.87 /V | 0.136 mW | 97 s |
+| ff, 0.665 V | 1.7733 GHz | 6.1521 GHz | 24.71 % | 1.35 to 1.37 /V | band 1, 0.287 V, 12.9 %, 1.47 /V | 0.103 mW | 159 s |
+| ff, 0.735 V | 1.9836 GHz | 6.5270 GHz | 21.94 % | 1.25 to 1.26 /V | band 2, 0.343 V, 18.6 %, 1.30 /V | 0.147 mW | 167 s |
 
-Band means of K_vco/f lie between 0.75 and 1.18 /V over every corner and supply (1.57:1), and
-between 0.80 and 0.86 /V at ss, −40 °C and 0.665 V (vco bench on f877194). The 4.0 GHz point at ff
-and 0.665 V is above the 1.2 /V aim, which stays in the pending list. The fixed share of the
-starving current is a copy of the VCTRL branch with its gate at 0.7 VDD, which follows the
-resistors' spread and the NMOS threshold as the VCTRL share does, plus 24 VBC units less 12 VBN
-units. With 44 VBC units less 20.5 VBN units and no copy it left K_vco/f at 0.58 to 0.64 /V at ss,
+Band means of K_vco/f lie between 0.76 and 1.37 /V over every corner and supply (1.80:1), and
+between 0.83 and 0.90 /V at ss, −40 °C and 0.665 V (vco bench on d0a0756; at 0.735 V that point's
+bias run stops with "Timestep too small", see Crossings). At ff the band means (1.25 to 1.37 /V) and
+the 4.0 GHz point at 0.665 V (1.47 /V) lie above the 1.2 /V aim, which stays in the pending list:
+the fixed share is kept small at ff so that band 7 stays within 2.5 GHz with fast devices hot. The
+fixed share of the starving current is a copy of the VCTRL branch with its gate at 0.7 VDD,
+which follows the resistors' spread and the NMOS threshold as the VCTRL share does, plus 24 VBC
+units less 9 VBN units. With 44 VBC units less 20.5 VBN units and no copy it left K_vco/f at 0.58 to 0.64 /V at ss,
 −40 °C and 0.665 V (see the failure note on the tuning gain there). The oscillator gain still
 follows VBN closely. Three VBN units move K_vco/f at ss and 0.735 V by 21 to 32 %, an estimate from
-vco_bias operating points mapped onto the vco bench's tuning points.
+vco_bias operating points mapped onto the vco bench's tuning points on f877194.
 
-The capacitors move no band edge by more than 0.2 %. In run N band 7's lowest points stalled under
-trap at ff and 0.735 V (0.20 and 0.275 V) and at tt and 0.665 V (0.20 V), and ran again under gear.
+The capacitors move no band edge by more than 0.2 %. In run R the lowest points of bands 5 to 7
+stalled under trap at ff (band 7 at 0.20 to 0.35 V at 0.735 V, at 0.20 and 0.275 V at 0.665 V) and
+band 6 at 0.20 V at tt and 0.665 V, and ran again under gear.
 
-![tuning curves at tt, 0.665 V](tuning_tt.png)
+![tuning curves at tt, 0.665 V (schematic; the vco bench of run R)](tuning_tt.png)
 
 ### The fast hot crossing
 
 At ff, 125 °C and 0.735 V, a crossing of the supply and temperature ranges outside the three
-corners, the vco bench (run Q, schematic) gives band 7 at 2.5978 GHz at VCTRL 0.20 V and 2.6286 GHz
-at the window comparator's low threshold (0.288·VDD, 0.2117 V), so no band holds 2.5 GHz inside
-the window, and the model's cold start at M = 10 there ends in cal_fail at the band pick, because
-band 7's table entry lies more than an eighth above 2.5 GHz (model_hot bench, run Q). The project
-rows range_low_hot and calibration_hot judge this crossing and stand in the pending list. At fast
-devices the ring's starving current at the bottom of the window is the same cold and hot (19.70
-and 19.79 µA, DC operating points of vco_bias alone with VBN and VBC held at the vco bench's
-settled values, a deck run outside the benches), while the ring runs about
-14 % faster hot at the same current. The copy of the VCTRL branch grows with the resistors' spread
-and the low threshold, so the fixed share no longer falls when hot (see the failure note on the
-slowest band with fast devices hot). Four variants of vco_bias lowered the bottom there, and each
-lost another row: M = 10 at this crossing, the cold rows at ss and −40 °C, or the top of range at ss
-under mismatch. The attempt record on the ring's bottom with fast devices hot gives them.
+corners, the vco bench (run R, schematic) gives band 7 at 2.333 GHz at VCTRL 0.20 V and 2.3665 GHz
+at the window comparator's low threshold (0.288·VDD, 0.2117 V), and the model's cold start at
+M = 10 there calibrates and locks at band 7 and TRIM 9 with 0.7856 MHz and 82.23° (model_hot bench,
+run R). The project rows range_low_hot and calibration_hot judge this crossing. The ring runs about
+14 % faster hot than cold at the same current with fast devices, so the fixed share of its
+starving current must fall when hot there. The copy of the VCTRL branch in that share grows with
+the resistors' spread and the low threshold, so it is 10 fins on 110 kΩ, and the VBN units that
+come back out, which grow hot and are largest at slow devices, are 9. DC operating points of
+vco_bias alone (VBN and VBC held at the vco bench's settled values, a deck run outside the benches)
+put the VSN diode current at the window's low threshold at 16.77 µA cold and 17.12 µA hot at ff and
+0.735 V (see the failure note on the slowest band with fast devices hot, and the attempt record on
+the ring's bottom with fast devices hot).
 
 ### Wire loads doubled
 
 The layout step doubles every wire load (cwire 0.30 fF) and reports the margins at ss, where the
-ring is slowest. The vco bench at ss and 0.665 V with cwire 0.30 fF (run N, schematic) gives 1.4017
-to 4.1013 GHz and 7.77 % (88 CPU-s), so the top is 2.5 % above 4.0 GHz, against 5.1768 GHz at the
-nominal wire load, and the 4.0 GHz point lies in band 0 at VCTRL 0.463 V, 12 mV below the window
+ring is slowest. The vco bench at ss and 0.665 V with cwire 0.30 fF (run R, schematic) gives 1.4457
+to 4.2001 GHz and 7.24 % (94 CPU-s), so the top is 5.0 % above 4.0 GHz, against 5.3024 GHz at the
+nominal wire load, and the 4.0 GHz point lies in band 0 at VCTRL 0.426 V, 49 mV below the window
 comparator's top threshold there. Before the ring's fixed-share copy the same run (`signoff sim`
 on 20a1ff5) gave 1.3196 to 4.0191 GHz and 11.63 % at 0.665 V, and 1.5409 to 4.4863 GHz and 7.89 %
 at 0.735 V. Band 0 loses the most because every band switch is open in it, so each ring output
@@ -278,7 +269,7 @@ The slope at lock is 0.91, 0.92 and 0.88 of the mean slope hold / (T − τ) at 
 charging current sags as C1 rises towards the end of its ramp. The model bench took that mean
 slope before this revision, so its loop gain before trim was high by up to a fifth, while the loop
 benches took the chord of C1's level over the whole run's 2 % step (0.105 V/ns at tt), which lies
-close to the slope at lock. The settling run's figures below are run N's, with the slope at lock.
+close to the slope at lock. The settling run's figures below are run R's, with the slope at lock.
 
 The run starts from an operating point with the sequencer at the start of a Y phase, the holds at
 the measured lock hold, VCTRL 0.5 % fast on the fitted curve, DIV half a REF period away from REF,
@@ -314,29 +305,29 @@ comparison rate over the last three comparisons, times K_vco. A run that stalls 
 small" is restarted on the last REF rising edge before the stall from the node voltages held there
 (see Simulation notes), and the table gives each stall.
 
-Figures from the loop bench in run N at each corner (schematic with the fitted oscillator).
+Figures from the loop bench in run R at each corner (schematic with the fitted oscillator).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, K_vco/f | band 2, 0.924 /V | band 1, 0.820 /V | band 2, 1.121 /V |
-| hold at equal periods, τ | 0.3924 V, 0.582 ns | 0.3263 V, 0.943 ns | 0.4443 V, 0.357 ns |
-| converter gain at lock | 0.4174 V | 0.3946 V | 0.4315 V |
+| band, K_vco/f | band 2, 0.977 /V | band 1, 0.839 /V | band 2, 1.264 /V |
+| hold at equal periods, τ | 0.3924 V, 0.581 ns | 0.3263 V, 0.943 ns | 0.4444 V, 0.357 ns |
+| converter gain at lock | 0.4185 V | 0.3893 V | 0.4320 V |
 | OTA gain, gm1/Cc | 77.1 dB, 1.325e+07 /s | 63.8 dB, 1.288e+07 /s | 79.0 dB, 1.351e+07 /s |
-| model time constant, bandwidth at TRIM 16 | 49.0 cycles, 0.809 MHz | 60.1 cycles, 0.660 MHz | 38.2 cycles, 1.035 MHz |
+| model time constant, bandwidth at TRIM 16 | 46.2 cycles, 0.857 MHz | 59.4 cycles, 0.668 MHz | 33.9 cycles, 1.165 MHz |
 | REF cycles run, segments | 112 in 3 segments | 114 in 3 segments | 112 in 3 segments |
-| stalls restarted | none | none | none |
-| error per comparison (%) | +0.3923 +0.2527 +0.1554 +0.0952 +0.0594 +0.0365 | +0.4086 +0.2936 +0.2065 +0.1462 +0.1160 +0.0956 | +0.3789 +0.2145 +0.1024 +0.0473 +0.0249 +0.0157 |
-| model from the same start (%) | +0.3654 +0.2495 +0.1705 +0.1167 +0.0801 +0.0554 | +0.3901 +0.2892 +0.2146 +0.1586 +0.1169 +0.0869 | +0.3329 +0.2014 +0.1227 +0.0757 +0.0478 |
-| static error | −0.0002 % (extrapolated by −0.0368 %) | +0.0665 % (extrapolated by −0.0291 %) | +0.0093 % (extrapolated by −0.0064 %) |
-| VCTRL ripple, spur | 97.37 µV, −38.26 dBc | 132.92 µV, −36.11 dBc | 145.97 µV, −33.05 dBc |
+| stalls restarted | none | one at 33.85 ns | none |
+| error per comparison (%) | +0.3874 +0.2418 +0.1438 +0.0846 +0.0508 +0.0305 | +0.4043 +0.2872 +0.1974 +0.1353 +0.1086 +0.0944 | +0.3661 +0.1858 +0.0718 +0.0216 +0.0091 +0.0087 |
+| model from the same start (%) | +0.3577 +0.2375 +0.1578 +0.1049 +0.0698 +0.0468 | +0.3904 +0.2900 +0.2159 +0.1605 +0.1194 +0.0900 | +0.3134 +0.1745 +0.0977 +0.0555 +0.0323 |
+| static error | +0.0017 % (extrapolated by −0.0288 %) | +0.0813 % (extrapolated by −0.0131 %) | +0.0086 % (extrapolated by −0.0001 %) |
+| VCTRL ripple, spur | 99.57 µV, −37.58 dBc | 135.35 µV, −35.73 dBc | 149.45 µV, −31.80 dBc |
 | locked | 1 | 1 | 1 |
-| CPU of the run / job | 661 / 792 s | 605 / 747 s | 763 / 939 s |
+| CPU of the run / job | 598 / 745 s | 800 / 945 s | 660 / 843 s |
 
 Each job computed its own characterisation. The run holds TRIM 16, where the model's bandwidth is
-0.660 to 1.035 MHz, above the trimmed loop's at tt and ff, and every run ended after six
-comparisons with no stall.
+0.668 to 1.165 MHz, above the trimmed loop's at tt and ff, and every run ended after six
+comparisons. The run at ss stalled once, at 33.85 ns, and went on from REF cycle 7 under gear.
 
-![settling run at tt (schematic with the fitted oscillator; the loop bench of run N)](settling_tt.png)
+![settling run at tt (schematic with the fitted oscillator; the loop bench of run R)](settling_tt.png)
 
 ## Whole transistor run
 
@@ -357,27 +348,25 @@ the Y phase and VCTRL's change at the end of each of the model's phases against 
 IP's power is taken with the oscillator near 4.0 GHz without the logic, whose own power comes from
 the flow bench (see Logic implementation).
 
-Figures from the whole bench in run N (schematic against the model bench's ngspice deck).
+Figures from the whole bench in run R (schematic against the model bench's ngspice deck).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, preset VCTRL | 2, 0.3979 V | 1, 0.4422 V | 2, 0.2641 V |
-| CKOUT over the run | 4.0746 GHz | 4.0761 GHz | 4.0585 GHz |
+| band, preset VCTRL | 2, 0.4373 V | 1, 0.4081 V | 2, 0.3577 V |
+| CKOUT over the run | 4.0747 GHz | 4.0746 GHz | 4.0687 GHz |
 | DIV counts | 12 of 12 periods count 16 | 12 of 12 periods count 16 | 12 of 12 periods count 16 |
-| error of the first two DIV periods, where the model starts | +2.032 % | +2.064 % | +1.622 % |
-| change of VY over the Y phase, transistors / model | −7.405 / −7.721 mV | −7.236 / −7.385 mV | −5.505 / −6.394 mV |
-| agreement | 4.09 % | 2.02 % | 13.89 % |
-| change of VX over the Y phase, transistors / model | −2.020 / +0.000 mV | −2.119 / +0.000 mV | −1.612 / +0.000 mV |
-| VCTRL after the Y phase | −1.189 mV | −1.199 mV | −0.810 mV |
+| error of the first two DIV periods, where the model starts | +2.040 % | +2.013 % | +1.926 % |
+| change of VY over the Y phase, transistors / model | −7.421 / −7.752 mV | −7.084 / −7.111 mV | −6.649 / −7.523 mV |
+| agreement | 4.26 % | 0.37 % | 11.62 % |
+| change of VX over the Y phase, transistors / model | −2.025 / +0.000 mV | −2.080 / +0.000 mV | −1.954 / +0.000 mV |
+| VCTRL after the Y phase | −1.193 mV | −1.173 mV | −1.017 mV |
 | VBC first / last REF period | 440.80 / 440.81 mV | 445.28 / 445.28 mV | 454.26 / 454.27 mV |
 | VBN first / last REF period | 258.03 / 258.05 mV | 260.11 / 260.13 mV | 257.02 / 257.04 mV |
-| power | 0.4007 mW | 0.4317 mW | 0.3898 mW |
+| power | 0.3965 mW | 0.4260 mW | 0.3874 mW |
 | response_ok | 1 | 1 | 1 |
-| CPU of the run / job | 660 / 866 s | 492 / 684 s | 1 434 / 1 638 s |
+| CPU of the run / job | 584 / 779 s | 448 / 646 s | 809 / 1092 s |
 
-The run at ff stalled at 2.74 ns and went on from its start with gear to the second REF cycle and
-then with trap at a charge tolerance of 1e-18, against 534 CPU-s for the run at ff in run L, which
-did not stall.
+No run stalled.
 
 Each whole job computes its own characterisation, and takes the model's table of its one held
 band from its own ring fit.
@@ -391,18 +380,18 @@ over 28 ns and keeps the bias's cold start within the logic's wait. The band run
 oscillator lacked the wire loads of the ring's port nets, which made the fit 1.7 % fast.
 
 The bias holds still through the run (VBC within 0.01 mV), because the decks start in the settled
-bias's phase of REF. At ff the ring inside the core runs 0.4 % slower than the band run's fit at
-the preset VCTRL, so the run's step there is 1.6 %. The model starts at the step that the run's
-first two DIV periods give, and the difference of the band run's deck from the core is listed as
-pending (`whole_step_ff`). At ff the transistors' correction is 0.86 of the model's, because C1's
-level bends over the run's 1.6 % step (see Converter characterisation).
+bias's phase of REF. At ff the ring inside the core runs 0.07 % slower than the band run's fit at
+the preset VCTRL, so the run's step there is 1.93 %. The model starts at the step that the run's first two DIV periods
+give, and the difference of the band run's deck from the core is listed as pending
+(`whole_step_ff`). At ff the transistors' correction is 0.88 of the model's, because C1's level
+bends over the run's step (see Converter characterisation).
 
 VX, which no redistribution touches in Y, follows about a quarter of every step of VY through the
 OTA's input capacitance (512 fins a side against 100 fF holds). The model leaves that coupling out
 and still gives VCTRL's change over the Y phase within 0.5 mV of the run's, so the row is met
 without it.
 
-![whole transistor run at tt, 12 REF cycles (schematic; the whole bench of run N)](lock_transient.png)
+![whole transistor run at tt, 12 REF cycles (schematic; the whole bench of run R)](lock_transient.png)
 
 ### 48-cycle run
 
@@ -483,36 +472,40 @@ The bandwidth is the unity-gain frequency of the loop gain, where the open-loop 
 The closed-loop −3 dB frequency from the reference to the output lies above it, because the phase
 lag of the loop's sampling delays leaves the closed-loop gain above −3 dB at the unity-gain
 frequency. fll_ctrl's trim aims K_v at 2π·0.70 MHz. After trim the unity-gain frequency lands from
-4 % below to 29 % above that aim (run N), most above it at ff, so the aim sits below the middle of
-0.5 to 1 MHz. The bandwidth and phase margin come from the loop's transfer function with the logic's
+3 % below to 21 % above that aim (run R), most above it at tt and ss, so the aim sits below the
+middle of 0.5 to 1 MHz. The bandwidth and phase margin come from the loop's transfer function with the logic's
 final codes, gm1/Cc at the settled holds' common mode, K_vco/f at the settled VCTRL, the measured τ1 and divider delay, the OTA's zero, the bias lines'
 pole, and the worst of 16 DIV lags. They are cross-checked against the overshoot of the comparison errors after the trim's
 last STEP release. At M = 12 the bench then writes M = 13, and `relock_us` runs from that write
 until the oscillator stays within 0.5 % of 3.25 GHz. The Python model's figures are printed beside
 each M. It has no zero, so its margin differs by a degree or two.
 
-Figures from the model and model_cold benches in run N (model, fitted at each point to schematic
+Figures from the model and model_cold benches in run R (model, fitted at each point to schematic
 block runs). Each cell gives the band and TRIM after the trim, the holds' common mode there, and
 the bandwidth and phase margin of the ngspice model's transfer function. The Python model agrees
 on the bandwidth within 0.001 MHz.
 
 | M | tt | ss | ff | ss, −40 °C, 0.665 V |
 |---|---|---|---|---|
-| 10 | band 6, TRIM 15, 0.368 V: 0.821 MHz, 81.7° | band 3, TRIM 13, 0.265 V: 0.719 MHz, 83.4° | band 7, TRIM 11, 0.306 V: 0.817 MHz, 81.1° | band 4, TRIM 15, 0.323 V: 0.673 MHz, 83.8° |
-| 11 | band 5, TRIM 12, 0.294 V: 0.679 MHz, 83.2° | band 3, TRIM 16, 0.326 V: 0.772 MHz, 83.1° | band 7, TRIM 13, 0.361 V: 0.904 MHz, 80.1° | band 3, TRIM 18, 0.388 V: 0.790 MHz, 82.3° |
-| 12 | band 4, TRIM 13, 0.319 V: 0.737 MHz, 82.6° | band 2, TRIM 14, 0.286 V: 0.727 MHz, 83.4° | band 6, TRIM 10, 0.278 V: 0.709 MHz, 82.3° | band 3, TRIM 16, 0.345 V: 0.717 MHz, 83.3° |
-| 13 | band 3, TRIM 14, 0.343 V: 0.851 MHz, 81.3° | band 2, TRIM 15, 0.306 V: 0.689 MHz, 83.9° | band 5, TRIM 11, 0.306 V: 0.781 MHz, 81.5° | band 2, TRIM 16, 0.345 V: 0.725 MHz, 83.2° |
-| 14 | band 3, TRIM 12, 0.294 V: 0.695 MHz, 83.0° | band 1, TRIM 15, 0.306 V: 0.833 MHz, 82.3° | band 4, TRIM 11, 0.306 V: 0.787 MHz, 81.4° | band 2, TRIM 17, 0.366 V: 0.738 MHz, 83.0° |
-| 15 | band 2, TRIM 13, 0.319 V: 0.781 MHz, 82.0° | band 1, TRIM 14, 0.286 V: 0.696 MHz, 83.8° | band 4, TRIM 11, 0.306 V: 0.760 MHz, 81.8° | band 1, TRIM 15, 0.323 V: 0.689 MHz, 83.5° |
-| 16 | band 2, TRIM 12, 0.294 V: 0.687 MHz, 83.1° | band 1, TRIM 17, 0.347 V: 0.755 MHz, 83.3° | band 3, TRIM 10, 0.278 V: 0.729 MHz, 82.1° | band 1, TRIM 17, 0.366 V: 0.743 MHz, 82.9° |
-| relock 12 to 13 | 0.5457 µs, band 4 to 3 | 0.6189 µs, band 2 to 2 | 0.0499 µs, band 6 to 5 | 0.0712 µs, band 3 to 2 |
-| drift_error | 0.1808 % | 0.1651 % | 0.1946 % | not run |
-| bench CPU | 557 s | 449 s | 746 s | 924 s |
+| 10 | band 5, TRIM 13, 0.319 V: 0.841 MHz, 81.4° | band 3, TRIM 15, 0.306 V: 0.850 MHz, 82.1° | band 7, TRIM 9, 0.250 V: 0.758 MHz, 81.8° | band 4, TRIM 16, 0.345 V: 0.734 MHz, 83.2° |
+| 11 | band 4, TRIM 13, 0.319 V: 0.841 MHz, 81.4° | band 3, TRIM 14, 0.285 V: 0.684 MHz, 83.9° | band 6, TRIM 9, 0.250 V: 0.747 MHz, 81.9° | band 3, TRIM 15, 0.323 V: 0.720 MHz, 83.2° |
+| 12 | band 4, TRIM 14, 0.343 V: 0.834 MHz, 81.5° | band 2, TRIM 16, 0.326 V: 0.840 MHz, 82.3° | band 5, TRIM 9, 0.250 V: 0.754 MHz, 81.8° | band 3, TRIM 15, 0.323 V: 0.696 MHz, 83.5° |
+| 13 | band 3, TRIM 12, 0.294 V: 0.786 MHz, 82.0° | band 2, TRIM 17, 0.347 V: 0.784 MHz, 83.0° | band 4, TRIM 9, 0.250 V: 0.757 MHz, 81.8° | band 2, TRIM 15, 0.323 V: 0.709 MHz, 83.4° |
+| 14 | band 3, TRIM 12, 0.294 V: 0.736 MHz, 82.6° | band 1, TRIM 14, 0.285 V: 0.785 MHz, 82.8° | band 3, TRIM 9, 0.250 V: 0.798 MHz, 81.3° | band 2, TRIM 15, 0.323 V: 0.687 MHz, 83.7° |
+| 15 | band 2, TRIM 12, 0.294 V: 0.771 MHz, 82.2° | band 1, TRIM 15, 0.306 V: 0.757 MHz, 83.2° | band 3, TRIM 9, 0.250 V: 0.762 MHz, 81.7° | band 1, TRIM 17, 0.366 V: 0.793 MHz, 82.3° |
+| 16 | band 2, TRIM 12, 0.294 V: 0.727 MHz, 82.7° | band 1, TRIM 15, 0.306 V: 0.680 MHz, 84.0° | band 2, TRIM 9, 0.250 V: 0.785 MHz, 81.5° | band 1, TRIM 16, 0.345 V: 0.740 MHz, 83.0° |
+| relock 12 to 13 | 0.2617 µs, band 4 to 3 | 0.5093 µs, band 2 to 2 | 0.3487 µs, band 5 to 4 | 0.1552 µs, band 3 to 2 |
+| drift_error | 0.2066 % | 0.1886 % | 0.1874 % | not run |
+| bench CPU | 594 s | 465 s | 817 s | 840 s |
 
-The trim takes one to four passes (cal_done near 55, 103, 150 or 197 µs). Its codes span 10 to 18
-over the four points, so the holds after trim stay between 0.265 and 0.388 V, where gm1/Cc is
-within 6 % of its peak at every point. At ff and at ss, −40 °C the oscillator enters 0.5 % of
-3.25 GHz within 0.07 µs of the write of M = 13, through the band change and its preset.
+The trim takes one to four passes (cal_done near 55, 103, 150 or 197 µs). Its codes span 9 to 17
+over the four points, so the holds after trim stay between 0.250 and 0.366 V, where gm1/Cc is
+within 3 % of its peak at every point. At ff every M ends at TRIM 9 with the holds at 0.250 V, the
+amplifier table's lowest common mode, and with fast devices at 125 °C and 0.735 V M = 10 ends at
+TRIM 9 with the holds at 0.2416 V, below it, where the model holds gm1/Cc at the table's value
+(1.695e7 /s, which rises towards the table's low end there; model_hot bench, run R). The relock
+from M = 12 to 13 takes 0.16 to 0.51 µs over the four points, through the band change and its
+preset.
 
 Each of the loop, whole and model jobs runs its own characterisation.
 
@@ -564,8 +557,8 @@ the seeds that ran at one step limit in both runs gave errors within 0.018 % of 
 seeds 377 and 1597, repeated here at 5 ps, moved by 0.031 and 0.023 %. That is the resolution of
 the figures.
 
-On the present design (Cc of 17 pF and the ring's fixed-share copy) the mismatch bench in run N
-(schematic, 971 CPU-s) gives −0.2693 to +0.2375 %, worst seed 1597 at −0.2693 % against the 1 %
+On the present design (Cc of 17 pF and the ring's fixed-share copy) the mismatch bench in run R
+(schematic, 955 CPU-s) gives −0.2693 to +0.2375 %, worst seed 1597 at −0.2693 % against the 1 %
 limit, and every seed's error within 0.021 % of the table below. The table is from `signoff sim`
 of the mismatch bench at tt on aec3644 (schematic, 1 663 CPU-seconds and 1 664 s of wall time for
 the bench), where the worst seed was 1597 at −0.2684 %.
@@ -623,31 +616,31 @@ At ss every seed's frequency agrees within 0.23 % with a cold start of each seed
 ring point then starts from its own operating point, as in the vco bench, and reads one whole
 period.
 
-Figures from the range_mismatch bench in run N (schematic, 253 CPU-s at ff and 228 at ss). The top
-at ss holds at every seed, 0.8 % above 4.0 GHz at seed 1. The bottom at ff is missed: seeds 55, 144
-and 233 lie above 2.5 GHz. The spread follows each seed's settled VBN and VBC. With the fixed share
+Figures from the range_mismatch bench in run R (schematic, 279 CPU-s at ff and 233 at ss). The top
+at ss holds at every seed, 5.5 % above 4.0 GHz at seed 1. The bottom at ff is missed at seed 55
+alone, 3.5 % above 2.5 GHz. The spread follows each seed's settled VBN and VBC. With the fixed share
 of 44 VBC units less 20.5 VBN units and no copy of the VCTRL branch the same bench (`signoff sim` on
 ec3f7cd) gave 1.0093 to 3.5868 GHz at ff with 8 seeds above 2.5 GHz, and 2.9826 to 6.7165 GHz at ss
 with two seeds below 4.0 GHz.
 
 | seed | band 7 at 0.20 V, ff, 0.735 V (GHz) | band 0 at 0.50 V, ss, 0.665 V (GHz) |
 |---|---|---|
-| 1 | 1.7706 | 4.0315 |
-| 2 | 1.4217 | 4.5314 |
-| 3 | 1.8534 | 4.8510 |
-| 5 | 1.7264 | 5.0604 |
-| 8 | 1.8848 | 4.8997 |
-| 13 | 2.2608 | 5.9630 |
-| 21 | 2.2357 | 5.8478 |
-| 34 | 1.9126 | 5.1674 |
-| 55 | 2.8973 | 6.2022 |
-| 89 | 2.2774 | 5.3247 |
-| 144 | 2.7094 | 5.7332 |
-| 233 | 2.6274 | 5.6898 |
-| 377 | 1.9691 | 5.1380 |
-| 610 | 2.4412 | 5.3092 |
-| 987 | 2.3437 | 5.1279 |
-| 1597 | 2.3455 | 5.4634 |
+| 1 | 1.3878 | 4.2212 |
+| 2 | 1.2124 | 4.6652 |
+| 3 | 1.6924 | 5.0783 |
+| 5 | 1.3709 | 4.9965 |
+| 8 | 1.7397 | 5.1213 |
+| 13 | 1.9817 | 5.8184 |
+| 21 | 1.8968 | 5.7230 |
+| 34 | 1.6425 | 5.2323 |
+| 55 | 2.5887 | 6.1468 |
+| 89 | 2.0027 | 5.4000 |
+| 144 | 2.3400 | 5.7635 |
+| 233 | 2.4619 | 5.8364 |
+| 377 | 1.8421 | 5.3061 |
+| 610 | 2.1155 | 5.3650 |
+| 987 | 2.1974 | 5.3770 |
+| 1597 | 2.0307 | 5.5224 |
 
 ## Noise and jitter
 
@@ -746,8 +739,8 @@ input, as a share of the hold:
 
 The loop removes the ring's own slow frequency noise, so those sources are weighted by
 f² / (f² + f_L²). f_L is 0.70 MHz, which was the lowest bandwidth of the model bench after trim
-and lets the most of every source through. In run N the lowest is 0.679 MHz at the corners and
-0.673 MHz at ss, −40 °C, so f_L lies 3 to 4 % above it (pending row `noise_loop_bandwidth`). Then S_φ = S_ω / (2π f)², L(f) = S_φ / 2 and
+and lets the most of every source through. In run R the lowest is 0.680 MHz at the corners (ss)
+and 0.687 MHz at ss, −40 °C, so f_L lies 2 to 3 % above it (pending row `noise_loop_bandwidth`). Then S_φ = S_ω / (2π f)², L(f) = S_φ / 2 and
 
     σ_T² = ∫ S_φ(f) 4 sin²(π f / f0) / ω0² df
 
@@ -762,47 +755,46 @@ windows, is not in it.
 
 ### Results
 
-Figures from the noise bench at each corner in run O (schematic, estimates).
+Figures from the noise bench at each corner in run R (schematic, estimates).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, VCTRL | 2, 0.3752 V | 1, 0.3941 V | 3, 0.3464 V |
-| f0 in the kick run | 3.9975 GHz | 3.9988 GHz | 3.9955 GHz |
-| K_vco, probes / from the ISF | 3.720 / 2.882 GHz/V | 3.312 / 2.948 GHz/V | 4.394 / 2.532 GHz/V |
-| h of CKP, rms / mean | 0.1033 / −0.0174 rad/fC | 0.1326 / −0.0057 rad/fC | 0.0981 / −0.0466 rad/fC |
-| h of top / bot, rms | 0.0790 / 0.0665 rad/fC | 0.0866 / 0.0878 rad/fC | 0.0753 / 0.0554 rad/fC |
-| crossing residual of the fit | 4.7 fs | 2.7 fs | 9.1 fs |
+| band, VCTRL | 2, 0.4151 V | 1, 0.3614 V | 3, 0.4300 V |
+| f0 in the kick run | 3.9974 GHz | 3.9987 GHz | 3.9954 GHz |
+| K_vco, probes / from the ISF | 3.960 / 2.980 GHz/V | 3.426 / 2.992 GHz/V | 4.772 / 2.696 GHz/V |
+| h of CKP, rms / mean | 0.1032 / −0.0177 rad/fC | 0.1325 / −0.0058 rad/fC | 0.0987 / −0.0476 rad/fC |
+| h of top / bot, rms | 0.0789 / 0.0663 rad/fC | 0.0866 / 0.0876 rad/fC | 0.0749 / 0.0558 rad/fC |
+| crossing residual of the fit | 4.6 fs | 2.7 fs | 8.8 fs |
 | linearity ratio (2q over q at the peak) | 1.997 | 1.961 | 1.970 |
 | CKOUT edge jitter of fo4_buf | 155.4 fs | 237.1 fs | 113.3 fs |
-| ring devices, thermal | 0.3496 ps | 0.3980 ps | 0.5121 ps |
-| ring devices, flicker | 0.0043 ps | 0.0042 ps | 0.0070 ps |
-| starving sources, thermal | 0.2945 ps | 0.3354 ps | 0.2863 ps |
+| ring devices, thermal | 0.3499 ps | 0.3983 ps | 0.5082 ps |
+| ring devices, flicker | 0.0044 ps | 0.0042 ps | 0.0069 ps |
+| starving sources, thermal | 0.2942 ps | 0.3350 ps | 0.2862 ps |
 | starving sources, flicker | 0.0036 ps | 0.0041 ps | 0.0024 ps |
-| band units | 0.0708 ps | 0.0882 ps | 0.0570 ps |
-| vco_bias | 0.2840 ps | 0.2335 ps | 0.3582 ps |
-| cgm_bias | 0.2166 ps | 0.2289 ps | 0.2267 ps |
+| band units | 0.0708 ps | 0.0881 ps | 0.0570 ps |
+| vco_bias | 0.2778 ps | 0.2213 ps | 0.3543 ps |
+| cgm_bias | 0.1899 ps | 0.1902 ps | 0.2063 ps |
 | fo4_buf | 0.2197 ps | 0.3352 ps | 0.1603 ps |
-| amplifier | 0.0294 ps | 0.0278 ps | 0.0268 ps |
-| converter | 0.4073 ps | 0.3164 ps | 0.5390 ps |
-| charging current, slow | 0.0338 ps | 0.0210 ps | 0.0585 ps |
-| period jitter | **0.7469 ps** | **0.7741 ps** | **0.9206 ps** |
-| L(1 MHz), ring alone | −55.59 dBc/Hz | −54.73 dBc/Hz | −55.78 dBc/Hz |
-| ring power | 0.1413 mW | 0.1179 mW | 0.1687 mW |
-| FoM | 136.12 dB | 136.05 dB | 135.54 dB |
-| CPU of the bench | 147 s | 96 s | 96 s |
+| amplifier | 0.0312 ps | 0.0288 ps | 0.0287 ps |
+| converter | 0.4334 ps | 0.3277 ps | 0.5851 ps |
+| charging current, slow | 0.0359 ps | 0.0217 ps | 0.0635 ps |
+| period jitter | **0.7521 ps** | **0.7647 ps** | **0.9405 ps** |
+| L(1 MHz), ring alone | −56.50 dBc/Hz | −56.13 dBc/Hz | −56.41 dBc/Hz |
+| ring power | 0.1373 mW | 0.1121 mW | 0.1657 mW |
+| FoM | 137.16 dB | 137.67 dB | 136.25 dB |
+| CPU of the bench | 87 s | 92 s | 96 s |
 
-The period jitter meets 1.5 ps at every corner and the 1.0 ps stretch as well, at ff by 0.08 ps.
+The period jitter meets 1.5 ps at every corner and the 1.0 ps stretch as well, at ff by 0.06 ps.
 Before CSN and CSP, vco_bias alone gave 1.47 ps at tt and 1.93 ps at ss (noise bench, `signoff sim`
 on fb61b4c; see the failure note Bias line noise flat to 1.5 GHz). The converter's holds set the
-largest share at tt and ff (30 and 34 % of the variance) and the ring's own thermal noise at ss
-(26 %). Since the ring's fixed share took a copy of the VCTRL branch, fewer of its devices hang on
-VBC and VBN, so cgm_bias's noise on those lines sets about 0.22 ps at every corner, against 0.38 to
-0.52 ps before, and the ring alone is 4.6 to 7.1 dB quieter at 1 MHz. At ff the ISF predicts a
-K_vco 42 % below the probes' (11 to 23 % at tt and ss), so the bias sources there are scaled up by
-3.0 in variance. Within the loop's bandwidth the holds' noise makes the FLL's frequency wander,
+largest share at tt and ff (33 and 39 % of the variance) and the ring's own thermal noise at ss
+(27 %). The ring's fixed share hangs on VBC and VBN through 24 VBC units less 9 VBN units, and
+cgm_bias's noise on those lines sets 0.19 to 0.21 ps, against 0.38 to 0.52 ps before the fixed
+share took a copy of the VCTRL branch. At ff the ISF predicts a K_vco 44 % below the probes' (13 to
+25 % at tt and ss), so the bias sources there are scaled up by 3.1 in variance. Within the loop's bandwidth the holds' noise makes the FLL's frequency wander,
 which appears as the rise of L(f) below 1 MHz.
 
-![phase noise by source at tt, in the loop, and of the ring alone (estimate from the schematic; noise bench at tt, `signoff sim` on 084ce18, the same figures as run O)](phase_noise_tt.png)
+![phase noise by source at tt, in the loop, and of the ring alone (estimate from the schematic; noise bench at tt in run R)](phase_noise_tt.png)
 
 ## Logic
 
@@ -1007,9 +999,9 @@ between each falling edge of REF and the next rising edge at ff, and about 0.003
 periodic error at the REF rate is not in the noise bench's jitter estimate, and no row measures a
 spur at the REF rate.
 
-At ss the ring's band 1 gives 4.0 GHz at VCTRL 0.4164 V (loop bench's ring fit in run N), 59 mV
+At ss the ring's band 1 gives 4.0 GHz at VCTRL 0.3840 V (loop bench's ring fit in run R), 91 mV
 below the comparator's top threshold there (0.4753 V), and the whole transistor and settling runs
-start at 0.4422 and 0.4237 V. Before the ring's fixed-share copy the lock point there sat 4.6 mV
+start at 0.4081 and 0.3901 V. Before the ring's fixed-share copy the lock point there sat 4.6 mV
 below the threshold, and both runs started above it.
 
 ## Crossings
@@ -1043,15 +1035,15 @@ passives high the vco bench's bias run stalled where the fast start ends, as it 
 the stacks' ties (see the failure note on the bias's stacks).
 
 Since then the bias decks start Newton from the levels of EN low, and the ring's fixed share
-carries a copy of the VCTRL branch. At ss, −40 °C and 0.665 V the vco bench on f877194 (schematic)
-gives 1.5235 to 5.5973 GHz with band_overlap 4.18 %, and over the comparator's span the least
-overlap is 2.2 %, between bands 1 and 2 (the 0.20 V point standing for 0.192 V). The model_cold
+carries a copy of the VCTRL branch. At ss, −40 °C and 0.665 V the vco bench on d0a0756 (schematic)
+gives 1.5022 to 5.5761 GHz with band_overlap 5.14 %; the least overlap over the comparator's span
+was 2.2 % on f877194, with a larger copy, and has not been read again. The model_cold
 bench characterises every block there (see Model). The crossings run has not been repeated on
 this design, so the crossings stand in the pending list (`crossings`).
 
 Fast devices at 125 °C and 0.735 V are not among the four crossings. The sign-off runs that crossing
 for the vco bench and the model's cold start at M = 10 (project rows range_low_hot and
-calibration_hot; see Oscillator tuning), and both miss there.
+calibration_hot; see Oscillator tuning), and both are met there.
 
 ## Planted faults
 
@@ -1065,9 +1057,9 @@ the row that its entry names must go from pass to fail.
 | logic_step_phase | the band pick records the wrong side of the band centre, so STEP goes into the phase that moves the oscillator away from it | logic_bench |
 | ring_wire_load | the wire loads of the ring's six inner nets entered as 1.5 fF, ten times the nominal cwire | range_high_ss (vco bench at ss, 0.665 V, cwire 0.30 fF) |
 
-In run N the faults check caught all four (729 s of wall time). The patched benches read an
-amplifier gain of −8339.0 V/V, five failures of the logic bench, a top of 3.2625 GHz with the wire
-loads doubled at ss and 0.665 V, and 1.0437 to 2.9038 MHz with margins of 132.7° to 137.7° from the
+In run R the faults check caught all four (796 s of wall time). The patched benches read an
+amplifier gain of −8336.3 V/V, five failures of the logic bench, a top of 3.3427 GHz with the wire
+loads doubled at ss and 0.665 V, and 0.8676 to 2.6955 MHz with margins of 129.2° to 138.2° from the
 model bench at tt. The paragraphs below give the runs in which each slip was first checked.
 
 The input-pair slip makes the amplifier invert. With the patch applied to a copy of 4d0a738 and

@@ -25,12 +25,14 @@ point and at ff and 0.665 V by nearly the same factor, so their ratio stayed nea
 
 ## Fix
 
-Part of the fixed share now comes from NVR (27 fins, RDR 41 kΩ), a copy of the VCTRL branch whose
+Part of the fixed share comes from NVR (27 fins, RDR 41 kΩ in this fix), a copy of the VCTRL branch whose
 gate is held at 0.7 VDD by RH and RL (120 kΩ and 280 kΩ, 1 pF on the tap). It follows the
 resistors' spread and the NMOS threshold in the same way as the VCTRL share, and it is weakest at
 slow and cold. The VBC units go down to 24 and the VBN units to 12 to hold both range ends. NV1 goes
 to 84 fins, so that RDG sets its slope from 0.20 V when cold. RDG goes to 30 kΩ, which keeps the
-gain at ff and 0.665 V below 1.2 /V.
+gain at ff and 0.665 V below 1.2 /V. The copy later became 10 fins on 110 kΩ with 9 VBN units, because at
+fast devices and 125 °C it lifted band 7 above 2.5 GHz (see the failure note on the slowest band
+with fast devices hot).
 
 The vco bench on f877194 (schematic, `signoff sim signoff/celfvc.toml vco --corner NAME -j 1`, the
 slow cold point with `--at temp=-40 --at vdd=0.665`) gives:

@@ -32,10 +32,23 @@ at the fast hot point.
 
 ## Fix
 
-Not found yet. Lowering the fixed share at fast hot devices lowers it at fast cold devices too, so
-K_vco/f rises at ff and the trim at M = 10 there fails; a larger RDG brings K_vco/f back at ff but
-lowers it at ss and −40 °C, where the trim's codes rise to 20 to 24 and cold starts fail; and moving
-the fixed share from the copy to VBC units, which keeps both, takes the worst mismatch seed's top at
-ss below 4.0 GHz. The four attempts and their figures are in the attempt record on the ring's
-bottom with fast devices hot. The design stays as it was, and the rows range_low_hot and
-calibration_hot stand in the pending list.
+NVR is cut from 27 fins on 41 kΩ to 10 fins on 110 kΩ, and the VBN units taken back out of the
+fixed share fall from 12 to 9 (NB1 and NB2 at 18 fins). The copy's share fell most at fast hot
+devices; the VBN share that no longer comes out is largest at slow hot devices, so it returns the
+slow hot top that the smaller copy took, lifts the slow cold ratio over the window, and shrinks the
+part of the fixed share that the bias lines' mismatch moves. The same deck gives, at the window's
+low threshold:
+
+| point | VBC share | VBN share | NVR copy | VCTRL share | VSN diode |
+|---|---|---|---|---|---|
+| ff, −40 °C, 0.735 V | 17.92 µA | −6.01 µA | 2.96 µA | 1.52 µA | 16.77 µA |
+| ff, 125 °C, 0.735 V | 18.39 µA | −10.52 µA | 3.68 µA | 4.61 µA | 17.12 µA |
+| ss, 125 °C, 0.665 V | 21.61 µA | −13.14 µA | 2.25 µA | 2.56 µA | 13.60 µA |
+| ss, −40 °C, 0.665 V | 21.13 µA | −7.59 µA | 1.72 µA | 0.52 µA | 15.84 µA |
+
+Band 7 now runs at 2.3665 GHz at the low threshold at ff, 125 °C and 0.735 V, and the cold start
+at M = 10 there calibrates at TRIM 9 (vco and model_hot benches, `signoff sim` on d0a0756,
+schematic). The smaller fixed share at ff raises K_vco/f there (band means 1.25 to 1.37 /V against
+1.04 to 1.18 before), further above the 1.2 /V aim, which stays in the pending list. Replacing the copy by VBC units, a share that does not follow the resistors' spread,
+also met both rows but took the worst mismatch seed's top at ss to 3.8522 GHz. The seven attempts
+are in the attempt record on the ring's bottom with fast devices hot.
