@@ -8,7 +8,8 @@ working trees on 327173a: band 7 and K_vco/f at the fast hot point and the band 
 window at ss, −40 °C come from ring runs of the variant outside signoff (band 0 and band 7 at the
 window's thresholds and 0.35 V, each point from its own operating point, the vco bench's deck).
 Attempts 4 to 7 ran as `signoff sim` of the vco bench at ff, 125 °C, the model_hot bench, and the
-range_mismatch bench at ss, in working trees on 00418fc; the ratio at ss, −40 °C for them is band
+range_mismatch bench at ss, in working trees on 327173a (attempt 4) and 00418fc (attempts 5 to 7,
+and attempt 4's model_cold run); the ratio at ss, −40 °C for them is band
 7's top over its bottom in the model_cold bench's ring table (the window comparator's two
 thresholds), and K_vco/f at the fast hot point is the model_hot bench's value at the trimmed lock.
 

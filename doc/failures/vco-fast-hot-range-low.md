@@ -47,8 +47,8 @@ low threshold:
 | ss, −40 °C, 0.665 V | 21.13 µA | −7.59 µA | 1.72 µA | 0.52 µA | 15.84 µA |
 
 Band 7 now runs at 2.3665 GHz at the low threshold at ff, 125 °C and 0.735 V, and the cold start
-at M = 10 there calibrates at TRIM 9 (vco and model_hot benches, `signoff sim` on d0a0756,
-schematic). The smaller fixed share at ff raises K_vco/f there (band means 1.25 to 1.37 /V against
+at M = 10 there calibrates at TRIM 9 (vco and model_hot benches in run R, `.ci/run` on a clean
+clone of d0a0756, schematic). The smaller fixed share at ff raises K_vco/f there (band means 1.25 to 1.37 /V against
 1.04 to 1.18 before), further above the 1.2 /V aim, which stays in the pending list. Replacing the copy by VBC units, a share that does not follow the resistors' spread,
 also met both rows but took the worst mismatch seed's top at ss to 3.8522 GHz. The seven attempts
 are in the attempt record on the ring's bottom with fast devices hot.
