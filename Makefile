@@ -11,7 +11,7 @@ VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 wire2 crossings plots logic model noise phase_sweep flow routed_png clean
+.PHONY: all netlists kit osdi build test pytest signoff loop settle loop48 wire2 crossings trim_spread plots logic model noise phase_sweep flow routed_png clean
 all: build
 
 build: netlists kit osdi
@@ -94,6 +94,18 @@ crossings: $(CROSSINGS:%=crossing-%)
 crossing-%: build
 	-$(SIGNOFF) sim sweeps/celfvc_long.toml $(CROSSING_BENCHES) $(crossing_$*) -j $(JOBS) --out build/crossings/$*
 	cat build/crossings/$*/spec/table.md
+
+# the trim's spread with fast devices, at -40 and at 125 C: twelve cold starts at every M that
+# differ only in where the DIV edges fall against the trim's windows, SPREAD_WORKERS starts at a
+# time in each of the two jobs; signoff sim exits 1 where a row misses, so the table is printed
+# either way
+SPREAD_WORKERS ?= 4
+
+trim_spread: build
+	-CELFVC_WORKERS=$(SPREAD_WORKERS) $(SIGNOFF) sim sweeps/celfvc_long.toml trim_spread \
+	  --corner ff_0v735_m40c -j 2 --out build/trim_spread
+	grep -h "^  M 1[0-6]: \| bench: wall " build/trim_spread/spec/trim_spread/*/command.log
+	cat build/trim_spread/spec/table.md
 
 # the behavioural loop with fll_ctrl at the corner: cold start at every M, trim and relock
 model: build

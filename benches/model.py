@@ -1,4 +1,8 @@
+import concurrent.futures
+import contextlib
+import io
 import math
+import multiprocessing
 import os
 import re
 import subprocess
@@ -65,8 +69,16 @@ DRIFT_LIMIT_PCT = 0.5
 BIT = 0.5
 # CELFVC_MODEL_CASES: all runs the cold starts, the relock and both drift cases, and stops the
 # bench on a ratio that does not calibrate; cold leaves out the drift cases and counts such a
-# ratio in calibrated_ratios, the figure that its own rows judge
-CASES = ("all", "cold")
+# ratio in calibrated_ratios, the figure that its own rows judge; spread runs SPREAD_STARTS cold
+# starts at each ratio, without the relock, and counts those that do not calibrate
+CASES = ("all", "cold", "spread")
+# The spread's starts differ only in the ring's speed, shifted evenly over SPREAD_SHIFT either way
+# of its fit. The shift moves the lock by well under a band's step and VCTRL by a few mV, but it
+# moves where the DIV edges fall against the trim's windows, each counted to within one edge.
+SPREAD_STARTS = 12
+SPREAD_SHIFT = 0.002
+# CELFVC_WORKERS: spread starts run side by side in this many processes, each start in a run
+# folder of its own and each ngspice run on one thread
 # CELFVC_MODEL_RATIOS: the ratios M whose cold start runs, as a comma list (default every one)
 # the bias lines' lag is read at this frequency against a tenth of a kilohertz, and the single pole
 # that lags as much there stands for them
@@ -84,7 +96,15 @@ STOP = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when", re.M)
 
 
 class CalibrationMiss(measure.MeasurementError):
-    """A cold start that the logic ends without a calibration: cal_fail, or no lock after cal_done."""
+    """A cold start that the logic ends without a calibration: cal_fail, or no lock after cal_done.
+
+    loops holds (trim, bandwidth, margin) of each trim code that the start held, the last one held
+    at its end.
+    """
+
+    def __init__(self, message, loops=()):
+        super().__init__(message)
+        self.loops = list(loops)
 
 
 @dataclass
@@ -632,7 +652,11 @@ def band_levels(data, vdd):
 
 
 def trajectory(fit, ratio, data, until):
-    """The bands and trim codes of a cold start up to until, and the loop at the end of each trim code."""
+    """The bands and trim codes of a cold start up to until, and the loop at the end of each trim code.
+
+    Returns (trim, bandwidth, margin) of each code in time order, with None where the transfer
+    function gives no figures.
+    """
     vdd, period = fit.corner.vdd, fit.period
     inside = data["time"] <= until
     t = data["time"][inside]
@@ -640,6 +664,7 @@ def trajectory(fit, ratio, data, until):
     trims = held_codes(t, data["v(ntrim)"][inside], period)
     print(f"M {ratio}: bands " + ", ".join(f"{code} from {begin * 1e6:.2f} us" for begin, _, code in bands)
           + "; TRIM " + ", ".join(f"{code} from {begin * 1e6:.2f} us" for begin, _, code in trims))
+    loops = []
     for begin, end, trim in trims:
         when = max(begin, end - period)
         band = code_at(data, when, BAND, vdd)
@@ -653,8 +678,11 @@ def trajectory(fit, ratio, data, until):
             bandwidth, margin = dynamics.margins(fit.loop(band, vctrl, trim, (vx + vy) / 2))
             line += f", transfer function {bandwidth / 1e6:.3f} MHz and {margin:.1f} deg there"
         except measure.MeasurementError as error:
+            bandwidth = margin = None
             line += f", no transfer function figures there ({error})"
+        loops.append((trim, bandwidth, margin))
         print(line)
+    return loops
 
 
 def report_ratio(ratio, band, trim, vctrl, figures, label):
@@ -691,37 +719,40 @@ def level_at(data, name, when, vdd):
     return bool(np.interp(when, data["time"], data[f"v({name})"]) > BIT * vdd)
 
 
-def cold_start(fit, ratio):
-    """Cold start of fll_ctrl at M = ratio, and for the relock's first ratio the step after it."""
+def cold_start(fit, ratio, speed=1.0, name=None, relock=True):
+    """Cold start of fll_ctrl at M = ratio, and with relock, for the relock's first ratio, the step
+    after it; speed is the ring's speed against its fit."""
     vdd, period = fit.corner.vdd, fit.period
-    relock = ratio == RELOCK[0]
+    relock = relock and ratio == RELOCK[0]
     second = RELOCK[1] if relock else ratio
     after = RELOCK_WAIT + RELOCK_RUN if relock else RELOCK_WAIT
     # a cal_fail ends the calibration as cal_done does, so the run goes on for the same time after it
     halt = (f"v(caldone) > {BIT * vdd:.4f}", f"v(calfail) > {BIT * vdd:.4f}")
-    run = behavioural_run(fit, f"model_m{ratio}", logic_values(ratio, second), COLD_CYCLES * period,
+    values = {**logic_values(ratio, second), "speed0": speed, "speed1": speed}
+    run = behavioural_run(fit, name or f"model_m{ratio}", values, COLD_CYCLES * period,
                           FITTED_TRIM, halt=halt, after=after)
     data = run.data
     t = data["time"]
     done = measure.crossings(t, data["v(caldone)"], BIT * vdd, "rise")
     if done.size == 0:
-        trajectory(fit, ratio, data, t[-1])
+        loops = trajectory(fit, ratio, data, t[-1])
         codes = f"band {code_at(data, t[-1], BAND, vdd)}, TRIM {np.interp(t[-1], t, data['v(ntrim)']):.0f}"
         failed = measure.crossings(t, data["v(calfail)"], BIT * vdd, "rise")
         if failed.size:
-            raise CalibrationMiss(f"M {ratio}: cal_fail at {failed[0] * 1e6:.2f} us without cal_done ({codes})")
+            raise CalibrationMiss(f"M {ratio}: cal_fail at {failed[0] * 1e6:.2f} us without cal_done ({codes})",
+                                  loops)
         raise measure.MeasurementError(f"M {ratio}: neither cal_done nor cal_fail within {COLD_CYCLES} REF "
                                        f"cycles ({codes})")
     check = done[0] + RELOCK_WAIT - period
     if check > t[-1]:
         raise measure.MeasurementError(f"M {ratio}: the run ends {(check - t[-1]) * 1e9:.0f} ns before "
                                        "the lock check")
-    trajectory(fit, ratio, data, check)
+    loops = trajectory(fit, ratio, data, check)
     state = {name: level_at(data, name, check, vdd) for name in ("caldone", "calfail", "lock")}
     if state["calfail"] or not state["caldone"] or not state["lock"]:
         raise CalibrationMiss(
             f"M {ratio}: {RELOCK_WAIT * 1e6:.1f} us after cal_done the logic shows cal_done "
-            f"{int(state['caldone'])}, cal_fail {int(state['calfail'])} and lock {int(state['lock'])}")
+            f"{int(state['caldone'])}, cal_fail {int(state['calfail'])} and lock {int(state['lock'])}", loops)
     band = code_at(data, check, BAND, vdd)
     trim = int(round(np.interp(check, t, data["v(ntrim)"])))
     vctrl, common_mode = settled_levels(data, check - COMPARISONS * 17 * period, check)
@@ -744,7 +775,100 @@ def cold_start(fit, ratio):
     cross_check(errors[starts[1:] <= check], figures["margin"], "the last STEP release")
     if relock:
         relock_figures(fit, data, band, trim)
-    return figures
+    return {**figures, "band": band, "trim": trim}
+
+
+# the spread of the trim's outcome over starts that differ only in where the DIV edges fall
+
+def spread_shifts(starts=SPREAD_STARTS, shift=SPREAD_SHIFT):
+    """The ring's speed shifts of the spread's starts, evenly from -shift to +shift."""
+    if starts < 2 or not shift > 0:
+        raise measure.MeasurementError(f"a spread needs two starts or more and a positive shift, not {starts} and {shift}")
+    return [shift * (2 * index / (starts - 1) - 1) for index in range(starts)]
+
+
+def spread_start(task):
+    """One start of the spread, in a run folder of its own; returns its outcome and its printed lines."""
+    fit, ratio, index, shift = task
+    name = f"spread_m{ratio}_s{index:02d}"
+    fit = replace(fit, corner=replace(fit.corner, folder=fit.corner.folder / name))
+    fit.corner.folder.mkdir(parents=True, exist_ok=True)
+    outcome = {"ratio": ratio, "index": index, "shift": shift}
+    text = io.StringIO()
+    with contextlib.redirect_stdout(text):
+        print(f"{name}: ring speed {1 + shift:.5f} of its fit")
+        try:
+            figures = cold_start(fit, ratio, speed=1 + shift, name=name, relock=False)
+            outcome.update(calibrated=True, trim=figures["trim"], band=figures["band"],
+                           bandwidth=figures["bandwidth"], margin=figures["margin"])
+        except CalibrationMiss as error:
+            print(f"{name}: {error}")
+            trim, bandwidth, margin = error.loops[-1] if error.loops else (None, None, None)
+            outcome.update(calibrated=False, reason=str(error), trim=trim, bandwidth=bandwidth, margin=margin)
+        except (measure.MeasurementError, model.ModelError) as error:
+            print(f"{name}: {error}")
+            outcome.update(calibrated=None, reason=str(error))
+        finally:
+            # the start's waveforms (about 70 MB) are read; its deck and log stay
+            (fit.corner.folder / f"{name}.dat").unlink(missing_ok=True)
+    outcome["text"] = text.getvalue()
+    return outcome
+
+
+def run_spread(fit, ratios, workers):
+    """Every ratio's spread starts, workers at a time, printed in order."""
+    tasks = [(fit, ratio, index, shift) for ratio in ratios for index, shift in enumerate(spread_shifts())]
+    if workers == 1:
+        outcomes = [spread_start(task) for task in tasks]
+    else:
+        with concurrent.futures.ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
+            outcomes = list(pool.map(spread_start, tasks))
+    for outcome in outcomes:
+        print(outcome.pop("text"), end="")
+    return outcomes
+
+
+def spread_summary(outcomes):
+    """Starts, starts that did not calibrate, and the extremes of the calibrated starts' loops.
+
+    A start without an outcome (calibrated None) is an error, never a pass.
+    """
+    if not outcomes:
+        raise measure.MeasurementError("the spread ran no start")
+    broken = [outcome for outcome in outcomes if outcome.get("calibrated") is None]
+    if broken:
+        raise measure.MeasurementError(
+            "spread starts without an outcome: " + ", ".join(f"M {o['ratio']} start {o['index']}" for o in broken))
+    done = [outcome for outcome in outcomes if outcome["calibrated"]]
+    summary = {"starts": len(outcomes), "missed": len(outcomes) - len(done)}
+    if done:
+        summary.update(bandwidth_low=min(o["bandwidth"] for o in done), bandwidth_high=max(o["bandwidth"] for o in done),
+                       margin_low=min(o["margin"] for o in done),
+                       trims=sorted({o["trim"] for o in done}))
+    return summary
+
+
+def print_spread(outcomes):
+    """A line for each ratio, and the spread's figures."""
+    print("spread: M, starts, missed, final TRIM codes of the calibrated starts, their bandwidth and margin, "
+          "and each missed start's held TRIM and the transfer function there")
+    for ratio in sorted({o["ratio"] for o in outcomes}):
+        mine = [o for o in outcomes if o["ratio"] == ratio]
+        part = spread_summary(mine)
+        line = f"  M {ratio}: {part['starts']} starts, {part['missed']} missed"
+        if part["missed"] < part["starts"]:
+            line += (f"; TRIM {', '.join(map(str, part['trims']))}, {part['bandwidth_low'] / 1e6:.3f} to "
+                     f"{part['bandwidth_high'] / 1e6:.3f} MHz, {part['margin_low']:.1f} deg or more")
+        for o in mine:
+            if not o["calibrated"]:
+                held = (f"TRIM {o['trim']}, {o['bandwidth'] / 1e6:.3f} MHz there" if o["bandwidth"] is not None
+                        else f"TRIM {o['trim']}")
+                line += f"; start {o['index']} ({o['shift'] * 100:+.4f} %) missed, held at {held}"
+        print(line)
+    whole = spread_summary(outcomes)
+    print(f"spread_starts = {whole['starts']}")
+    print(f"missed_starts = {whole['missed']}")
+    return whole
 
 
 def relock_figures(fit, data, band_before, trim):
@@ -881,6 +1005,15 @@ def ratios_from(text):
     return chosen
 
 
+def workers_from(text):
+    """The number of spread starts run side by side (default 1)."""
+    if text is None:
+        return 1
+    if not text.strip().isdigit() or not 1 <= int(text) <= 64:
+        raise measure.MeasurementError(f"CELFVC_WORKERS is {text!r}, not a count from 1 to 64")
+    return int(text)
+
+
 def main():
     corner = spice.Corner.from_env()
     print(f"model at {corner.name}: the oscillator is a phase-domain Verilog-A model fitted per band "
@@ -892,7 +1025,13 @@ def main():
     if cases not in CASES:
         raise measure.MeasurementError(f"CELFVC_MODEL_CASES is {cases!r}, not one of {', '.join(CASES)}")
     ratios = ratios_from(os.environ.get("CELFVC_MODEL_RATIOS"))
+    workers = workers_from(os.environ.get("CELFVC_WORKERS"))
     fit = characterise(corner)
+    if cases == "spread":
+        print(f"spread: {SPREAD_STARTS} cold starts at each M, the ring's speed shifted evenly from "
+              f"{-SPREAD_SHIFT:+.2%} to {SPREAD_SHIFT:+.2%} of its fit, {workers} at a time")
+        print_spread(run_spread(fit, ratios, workers))
+        return
     calibrated, missed, failures = 0, [], []
     for ratio in ratios:
         try:

@@ -204,3 +204,60 @@ def test_ratios_from_reads_a_comma_list_and_refuses_a_garbled_one():
     for text in ("", "9", "17", "10,10", "ten", "10;11", "10.5"):
         with pytest.raises(measure.MeasurementError):
             bench.ratios_from(text)
+
+
+def test_spread_shifts_run_evenly_from_one_end_to_the_other():
+    shifts = bench.spread_shifts(12, 0.002)
+    assert len(shifts) == 12
+    assert shifts[0] == pytest.approx(-0.002) and shifts[-1] == pytest.approx(0.002)
+    steps = [later - earlier for earlier, later in zip(shifts, shifts[1:])]
+    assert steps == pytest.approx([0.004 / 11] * 11)
+    assert bench.spread_shifts(3, 0.001) == pytest.approx([-0.001, 0.0, 0.001])
+    for starts, shift in ((1, 0.002), (12, 0.0), (12, -0.002)):
+        with pytest.raises(measure.MeasurementError):
+            bench.spread_shifts(starts, shift)
+
+
+def outcome(ratio, index, calibrated, bandwidth=None, margin=None, trim=9):
+    return {"ratio": ratio, "index": index, "shift": 0.0, "calibrated": calibrated, "trim": trim,
+            "bandwidth": bandwidth, "margin": margin}
+
+
+def test_spread_summary_counts_misses_and_takes_the_extremes_in_either_order():
+    first = outcome(10, 0, True, 0.70e6, 82.0, trim=9)
+    second = outcome(10, 1, True, 0.85e6, 79.5, trim=10)
+    missed = outcome(10, 2, False, 1.40e6, 76.0, trim=16)
+    for order in ([first, second, missed], [missed, second, first]):
+        summary = bench.spread_summary(order)
+        assert summary["starts"] == 3 and summary["missed"] == 1
+        assert summary["bandwidth_low"] == 0.70e6 and summary["bandwidth_high"] == 0.85e6
+        assert summary["margin_low"] == 79.5
+        assert summary["trims"] == [9, 10]
+
+
+def test_spread_summary_fails_on_no_start_or_a_start_without_an_outcome():
+    with pytest.raises(measure.MeasurementError):
+        bench.spread_summary([])
+    with pytest.raises(measure.MeasurementError):
+        bench.spread_summary([outcome(10, 0, True, 0.7e6, 82.0), outcome(10, 1, None)])
+    with pytest.raises(measure.MeasurementError):
+        bench.spread_summary([{"ratio": 10, "index": 0}])
+
+
+def test_print_spread_prints_each_ratio_and_the_missed_count(capsys):
+    outcomes = [outcome(10, 0, True, 0.78e6, 81.3), outcome(10, 1, False, 1.338e6, 77.0, trim=16),
+                outcome(11, 0, True, 0.80e6, 81.0)]
+    whole = bench.print_spread(outcomes)
+    text = capsys.readouterr().out
+    assert whole["missed"] == 1
+    assert "M 10: 2 starts, 1 missed" in text and "held at TRIM 16, 1.338 MHz there" in text
+    assert "M 11: 1 starts, 0 missed" in text
+    assert "spread_starts = 3\n" in text and "missed_starts = 1\n" in text
+
+
+def test_workers_from_reads_a_count_and_refuses_a_garbled_one():
+    assert bench.workers_from(None) == 1
+    assert bench.workers_from("4") == 4
+    for text in ("0", "", "four", "-2", "65"):
+        with pytest.raises(measure.MeasurementError):
+            bench.workers_from(text)
