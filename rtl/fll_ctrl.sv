@@ -46,6 +46,8 @@ module fll_ctrl #(
 );
 
     localparam logic [4:0] M_RESET = 5'd16;
+    // the lowest trim code in use
+    localparam logic [4:0] TRIM_FLOOR = 5'd8;
     localparam int DELTA_SHARE = TOGGLES * TOGGLE_WINDOW / (2 * DELTA_WINDOW);
     localparam logic signed [12:0] LOCK_TARGET = 13'(LOCK_WINDOW);
     localparam logic signed [12:0] ENTER_LIMIT = 13'(LOCK_ENTER);
@@ -279,7 +281,7 @@ module fll_ctrl #(
     assign delta_size = delta_count[12] ? 12'(-delta_count) : 12'(delta_count);
     assign lag_size   = lag_sum[16] ? 17'(-lag_sum) : 17'(lag_sum);
 
-    assign trim_new  = (quotient < 7'd8) ? 5'd8 : (quotient > 7'd31) ? 5'd31 : quotient[4:0];
+    assign trim_new  = (quotient < 7'(TRIM_FLOOR)) ? TRIM_FLOOR : (quotient > 7'd31) ? 5'd31 : quotient[4:0];
     assign trim_move = (trim_new > trim) ? 7'(trim_new - trim) : 7'(trim - trim_new);
     assign trim_mean = 5'((6'(trim) + 6'(trim_new) + 6'd1) >> 1);
 
@@ -649,12 +651,25 @@ module fll_ctrl #(
                 // A code past either end is held at the end while that leaves 0.82 to 1.14 of the aim. The
                 // lags are counted in whole DIV edges, so the last pass may still move the code by
                 // a few. It then takes the mean of its two estimates, and a wider move fails.
+                // The summed lag falls as the square of the code that it is measured at, while the
+                // count error of each window does not, so an estimate taken at TRIM 16 spreads about
+                // four times as many codes as one taken at TRIM 8. An estimate below TRIM_LOWEST
+                // ends the calibration only when it was measured at the lowest code or in the last
+                // pass; measured higher, it takes the trim to the lowest code, and the next pass
+                // measures there.
                 TRIM_APPLY: begin
-                    if (quotient < 7'(TRIM_LOWEST) || quotient > 7'(TRIM_HIGHEST)
+                    if ((quotient < 7'(TRIM_LOWEST) && (trim <= TRIM_FLOOR || pass == 3'(TRIM_PASSES - 1)))
+                        || quotient > 7'(TRIM_HIGHEST)
                         || (trim_move > 7'(TRIM_SPREAD) && pass == 3'(TRIM_PASSES - 1))) begin
                         lock     <= 1'b0;
                         cal_fail <= 1'b1;
                         state    <= FAIL;
+                    end else if (quotient < 7'(TRIM_LOWEST)) begin
+                        trim_goal  <= TRIM_FLOOR;
+                        pass       <= pass + 3'd1;
+                        trim_final <= 1'b0;
+                        timer      <= 11'(RAMP_WAIT - 1);
+                        state      <= TRIM_RAMP;
                     end else if (trim_move > 7'd1 && pass == 3'(TRIM_PASSES - 1)) begin
                         trim_goal  <= trim_mean;
                         pass       <= pass + 3'd1;

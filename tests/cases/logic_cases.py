@@ -409,9 +409,9 @@ async def cal_fail_band_reach(dut):
     case.finish()
 
 
-async def trim_fail_case(dut, name, path, gain=1.0, view=None):
+async def trim_fail_case(dut, name, path, gain=1.0, view=None, trim_at_fail=None):
     """The trim cannot succeed: cal_fail from the state named by path, lock low from then on,
-    codes held and STEP off."""
+    codes held and STEP off, and with trim_at_fail, the codes held at that trim code."""
     case = Case(name, dut._log)
     bench = Bench(dut, plant(gain=gain))
     bench.plant_view = view
@@ -431,6 +431,9 @@ async def trim_fail_case(dut, name, path, gain=1.0, view=None):
     case.check("codes held", len({(c["band"], c["trim"], c["step"], c["pre"]) for c in held}) == 1)
     case.check("step off", bench.trace[-1]["step"] == 0)
     case.check("no cal_done", not any(bench.series("cal_done")))
+    if trim_at_fail is not None:
+        case.check(f"cal_fail at TRIM {trim_at_fail}", bench.trace[-1]["trim"] == trim_at_fail,
+                   f"TRIM {bench.trace[-1]['trim']}")
     check_lock_after_fail(bench, case)
     case.finish()
 
@@ -445,8 +448,35 @@ async def cal_fail_trim_range(dut):
 
 @cocotb.test()
 async def cal_fail_trim_low(dut):
-    # gain 3 needs TRIM 5, below TRIM_LOWEST
-    await trim_fail_case(dut, "cal_fail_trim_low", "TRIM_APPLY", gain=3.0)
+    # gain 3 needs TRIM 5, below TRIM_LOWEST; the estimate taken at TRIM 16 sends the trim to the
+    # lowest code, and the one taken there ends the calibration
+    await trim_fail_case(dut, "cal_fail_trim_low", "TRIM_APPLY", gain=3.0, trim_at_fail=8)
+
+
+@cocotb.test()
+async def trim_low_first_estimate(dut):
+    # The plant's charging current at code 16 is that of code 22, as a top bit too large by 3/8
+    # would give, so the estimate taken at TRIM 16 lies near 6, below TRIM_LOWEST, while gain 1.87
+    # needs code 8 (7.98 on the plant's straight current). That estimate must not end the
+    # calibration: the trim goes to code 8, measures there, and ends at 8.
+    case = Case("trim_low_first_estimate", dut._log)
+    bench = Bench(dut, plant(gain=1.87, tau=0.5e-9))
+    bench.plant_view = lambda codes: {**codes, "trim": 22 if codes["trim"] == 16 else codes["trim"]}
+    await cold_start(bench, case, 13)
+    trim = check_bandwidth(bench, case)
+    case.check("TRIM 8", trim == 8, f"TRIM {trim}")
+    start = bench.first("step", 1)
+    if start is not None:
+        codes = [c["trim"] for c in bench.trace[start:]]
+        case.check("TRIM falls from 16 to 8 one code at a time",
+                   all(later in (earlier, earlier - 1) for earlier, later in zip(codes, codes[1:]))
+                   and codes[0] == 16 and codes[-1] == 8, f"{sorted(set(codes), reverse=True)}")
+        steps = bench.rises("step", start - 1)
+        case.check("two passes, one at 16 and one at 8", steps == 18, f"{steps} STEP rises")
+    await bench.run(LOCK_WINDOW)
+    check_lock_error(bench, case)
+    check_lock_windows(bench, case)
+    case.finish()
 
 
 @cocotb.test()

@@ -78,7 +78,7 @@ The defaults are the values below, and the logic bench runs them.
 | TOGGLE_WINDOW, TOGGLES | 512, 16 | the lag measurement |
 | TRIM_START | 16 | first trim code |
 | TRIM_PASSES | 4 | trim passes before cal_fail |
-| TRIM_LOWEST, TRIM_HIGHEST | 7, 38 | accepted range of the computed code |
+| TRIM_LOWEST, TRIM_HIGHEST | 7, 38 | accepted range of the computed code (a code below TRIM_LOWEST computed above code 8, before the last pass, sends the trim to 8; see Trim) |
 | DELTA_MIN | 8 | smallest step effect, in DIV counts over DELTA_WINDOW |
 | GAP_SEED | 0x5a | seed of the 7-bit LFSR (x⁷ + x⁶ + 1) that sets the uncounted gap of 1 to 127 REF cycles after each on window of the toggles |
 | RAMP_WAIT | 16 | REF cycles between the steps of one code that take a new trim code |
@@ -128,9 +128,22 @@ from which the code is rounded. The same adder forms the band table's count × M
 during the search. The trim stops when the code moves by one or less. A code computed
 below 8 or above 31 is held at 8 or 31 as long as K_v there stays within 0.82 to 1.14 times the
 aim, that is for computed codes from 7 to 38. This matters at the top, where a loop gain of half
-the aim at TRIM 16 needs code 32. Any of these raises cal_fail, holds the codes and leaves lock low:
+the aim at TRIM 16 needs code 32.
 
-- a computed code below 7 or above 38 (a quotient of 64 or more is refused before the division),
+The summed lag falls as the square of the code at which it is measured, because δ falls as 1/TRIM
+and K_v rises as TRIM, while each window's count error stays within one DIV edge. An estimate taken
+at TRIM 16 therefore spreads over about four times as many codes as one taken at TRIM 8. With fast
+devices the trim needs codes 8 to 10, one to three above the bound, so the first pass's estimate,
+taken at TRIM 16, can fall below 7 for a part that code 8 or 9 serves (the datasheet's trim spread
+at fast devices gives the starts' outcomes). A computed code
+below 7 therefore ends the calibration only when it was measured at code 8 or in the last pass.
+Measured at a higher code before the last pass, it takes the trim straight to code 8, and the next
+pass measures there.
+
+Any of these raises cal_fail, holds the codes and leaves lock low:
+
+- a computed code below 7 measured at code 8 or in the last pass, or one above 38 (a quotient of 64
+  or more is refused before the division),
 - a step effect of fewer than 8 counts, or one of the wrong sign for step_y,
 - a code that still moves by more than one after four passes.
 
@@ -212,7 +225,8 @@ unknown levels, and counts unknown output bits during reset and for 16 cycles af
 | m_out_of_range | M = 9, 17, 0, 31 refused, lock held |
 | cal_fail_band_reach | every band far too slow: cal_fail from the pick, codes held, no lock |
 | cal_fail_trim_range | gain 0.2: cal_fail from TRIM_APPLY, codes held, STEP off, lock low from cal_fail on |
-| cal_fail_trim_low | gain 3: as cal_fail_trim_range, the code computed below 7 |
+| cal_fail_trim_low | gain 3: as cal_fail_trim_range, the code computed below 7 at TRIM 16 and again at TRIM 8, the codes held at TRIM 8 |
+| trim_low_first_estimate | gain 1.87 with the charging current at code 16 that of code 22, so the estimate at TRIM 16 lies below 7 while code 8 serves: TRIM from 16 to 8 one code at a time, two passes, cal_done at TRIM 8, 0.6 to 0.9 MHz, every window while locked within 5 |
 | cal_fail_step_lost | STEP kept from the plant: cal_fail from TRIM_LAG, codes held, lock low from cal_fail on |
 | reset_in_trim | reset values while rst_n is low, then a new cold start |
 | div_dropping | divider halving above 0.98·M·f_ref: search, no lock while dropping, lock after repair |
