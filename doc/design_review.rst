@@ -400,3 +400,8 @@ and what they found stands in the pending list.
      - At ff, 125 °C and 0.735 V, band 7 sat above 2.5 GHz inside the window, and M = 10 failed calibration.
      - The VCTRL-branch copy cut to 10 fins on 110 kΩ and three fewer VBN units taken back out.
      - ``range_low_hot``, ``calibration_hot``.
+   * - R37
+     - major
+     - With fast devices the first trim estimate fell below 7 in 4 of 168 starts, ending in cal_fail.
+     - Such an estimate above code 8 sends the trim to 8 to measure again.
+     - ``trim_spread`` rows, logic case ``trim_low_first_estimate``.

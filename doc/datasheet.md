@@ -54,7 +54,7 @@ bench, and the bench runs at every corner in the sign-off.
 | ota | two-stage Miller, complementary input pairs of 512 fins a side in four-device stacks, resistor-degenerated PMOS loads, a second stage biased from a filtered replica of the first stage's diode, Rz = 2.7 kΩ and Cc = 17 pF returned to the second stage's own output, PRE clamps OUT to VPRE from the side and parks Cc | at 0.30 V common mode gain 77.1 / 65.6 / 79.0 dB, offset −0.021 / −0.079 / −0.017 mV, gm1/Cc 1.50e7 / 1.41e7 / 1.60e7 /s, and 1.36e7 /s at ss, −40 °C and 0.665 V; gm1/Cc stays within 8 % of that up to 0.40 V at all four and falls above 0.45 V (the model benches' amplifier table in run N) |
 | vco_bias, vco_cell | five differential starved stages with a cross-coupled pair; starving current from 24 VBC charging units less 9 constant-gm units, plus a copy of the VCTRL branch (10 fins, 110 kΩ) with its gate at 0.7 VDD from a 120 kΩ / 280 kΩ divider, plus the VCTRL branch (84-fin device, 30 kΩ), both into their own diode and mirror; 2 pF on VBC and on VBN at vco_bias; 0.75 pF on VSN (to VSS) and on VSP (to VDD), so that seen from VCTRL VSN lags like a pole at 35 to 68 MHz and VSP like one at 15 to 32 MHz (ss and tt, model bench in run R); 9p/8n-fin inverters; 3-bit bottom-plate bank of 0.65 fF units, 1 MΩ across each capacitor | see the tuning table |
 | presc23, divps | TSPC 2/3 prescaler; TSPC Johnson program counter with its decode and a swallow count | no miscount for M = 10 to 16 at 1.1 times the ring's top (divider bench) |
-| fll_ctrl | synthesisable SystemVerilog clocked by REF: start-up sequencer, band search, trim, lock detector and relock, DIV counted in its own Gray-coded domain (see the fll_ctrl reference page) | 21 cases of the logic bench pass, no unknown output after reset (logic bench, RTL) |
+| fll_ctrl | synthesisable SystemVerilog clocked by REF: start-up sequencer, band search, trim, lock detector and relock, DIV counted in its own Gray-coded domain (see the fll_ctrl reference page) | 28 cases of the logic bench pass, no unknown output after reset (logic bench in run S, RTL) |
 | vc_window | two clocked latch comparators (NMOS inputs against 0.714·VDD for HIGH, PMOS inputs against 0.288·VDD for LOW) on a 349 kΩ divider, each followed by a ratioed set-reset latch; REF reaches them through one kit inverter and a NAND with EN; 41 devices | thresholds 0.4994 / 0.4753 / 0.5254 V and 0.1994 / 0.1913 / 0.2094 V, latency at most 65 / 88 / 46 ps (window comparator bench) |
 | fo4_buf | INVx1 on each ring node, a weak latch, INVx1 and INVx4 to 20 fF | 18.1 µW at 4 GHz into 20 fF at tt (divider bench) |
 
@@ -62,47 +62,50 @@ bench, and the bench runs at every corner in the sign-off.
 
 | row | limit | result | run and source | status |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.5022 to 1.9836 GHz | vco bench, every corner, both supplies (R); schematic | met |
-| range_high | ≥ 4.0 GHz | 5.3024 to 6.5270 GHz | vco bench (R); schematic | met |
-| range_high_ss (project) | ≥ 4.0 GHz at ss and 0.665 V, every wire load doubled | 4.2001 GHz | vco bench at ss with cwire 0.30 fF (R); schematic | met, 5.0 % of margin |
-| band_overlap | ≥ 2 % | 4.02 % (ss, 0.735 V) to 24.71 % (ff, 0.665 V) | vco bench (R); schematic | met |
-| lock_tt | locked at tt | locked, +0.0017 % | loop bench, settling run at tt (R); schematic with the fitted oscillator | met |
-| lock_all | locked at every corner | locked at tt (+0.0017 %), ss (+0.0813 %) and ff (+0.0086 %) | loop bench (R) | met |
-| freq_error | within ±0.5 % | +0.0017 to +0.0813 % | loop bench (R) | met |
-| whole_response | 1 | 1 at tt, ss and ff, every DIV period counting 16 | whole bench, 12 REF cycles on transistors (R); schematic | met |
-| model_agreement | ≤ 20 % | 4.26 % at tt, 0.37 % at ss, 11.62 % at ff | whole bench (R); schematic against the model bench's ngspice deck started at the run's state | met |
-| power | ≤ 3 mW at tt | 0.3965 mW at 4.075 GHz, logic not included (0.2280 mW more for the logic, an estimate from the routed netlist in the flow bench of R, 0.625 mW in all) | whole bench at tt (R); schematic | met |
-| spur (stretch) | ≤ −35 dBc | −37.58 dBc at tt, −35.73 at ss, −31.80 at ff | loop bench (R) | printed |
-| freq_error_mismatch | within ±1 % | −0.2693 to +0.2375 % over 16 seeds | mismatch bench at tt (R); schematic | met |
-| range_low_mismatch (project) | ≤ 2.5 GHz, band 7 at 0.20 V, ff and 0.735 V, every seed | 2.5887 GHz (seed 55), 1.2124 to 2.5887 GHz over 16 seeds | range_mismatch bench at ff (R); schematic | missed, pending |
-| range_high_mismatch (project) | ≥ 4.0 GHz, band 0 at 0.50 V, ss and 0.665 V, every seed | 4.2212 GHz (seed 1), 4.2212 to 6.1468 GHz over 16 seeds | range_mismatch bench at ss (R); schematic | met, 5.5 % of margin |
-| bandwidth | 0.5 to 1 MHz | 0.6799 to 0.8501 MHz over M = 10 to 16 at every corner, the unity-gain frequency of the loop gain (the closed-loop −3 dB frequency lies above it) | model bench (R); model fitted at the corner | met |
-| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7273 to 0.8414 MHz, unity-gain frequency as bandwidth | model bench at tt (R); model | met |
-| phase_margin | ≥ 50° | 81.30° to 83.99° | model bench (R); model with the bias lines' pole | met |
-| relock | ≤ 4 µs | 0.2617 to 0.5093 µs from M = 12 to 13 | model bench (R); model | met |
-| drift_error (project) | ≤ 0.5 % | 0.1874 to 0.2066 % outside relocks, heated and cooled | model bench (R); model | met |
-| calibration_cold, bandwidth_cold, phase_margin_cold (project) | 7 ratios, 0.5 to 1 MHz, ≥ 50° at ss, −40 °C and 0.665 V | 7 of 7 calibrated and locked, 0.6866 to 0.7935 MHz, 82.32° to 83.65° | model_cold bench (R); model fitted at that point | met |
-| range_low_hot (project) | ≤ 2.5 GHz, slowest band at the window comparator's low threshold, ff, 125 °C and 0.735 V | 2.3665 GHz (band 7 at 0.2117 V; 2.3330 GHz at 0.20 V) | vco bench at that crossing (R); schematic | met, 5.3 % of margin |
-| calibration_hot (project) | M = 10 calibrated and locked at ff, 125 °C and 0.735 V | 1: band 7, TRIM 9, 0.7856 MHz, 82.23° | model_hot bench (R); model fitted at that point | met |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 27 cases, 0 unknown outputs after reset | logic bench (R); RTL | met |
-| jitter | ≤ 1.5 ps | 0.7521 ps at tt, 0.7647 ps at ss, 0.9405 ps at ff, estimate | noise bench (R); schematic | met |
+| range_low | ≤ 2.5 GHz | 1.5022 to 1.9836 GHz | vco bench, every corner, both supplies (S); schematic | met |
+| range_high | ≥ 4.0 GHz | 5.3024 to 6.5270 GHz | vco bench (S); schematic | met |
+| range_high_ss (project) | ≥ 4.0 GHz at ss and 0.665 V, every wire load doubled | 4.2001 GHz | vco bench at ss with cwire 0.30 fF (S); schematic | met, 5.0 % of margin |
+| band_overlap | ≥ 2 % | 4.02 % (ss, 0.735 V) to 24.71 % (ff, 0.665 V) | vco bench (S); schematic | met |
+| lock_tt | locked at tt | locked, +0.0017 % | loop bench, settling run at tt (S); schematic with the fitted oscillator | met |
+| lock_all | locked at every corner | locked at tt (+0.0017 %), ss (+0.0813 %) and ff (+0.0086 %) | loop bench (S) | met |
+| freq_error | within ±0.5 % | +0.0017 to +0.0813 % | loop bench (S) | met |
+| whole_response | 1 | 1 at tt, ss and ff, every DIV period counting 16 | whole bench, 12 REF cycles on transistors (S); schematic | met |
+| model_agreement | ≤ 20 % | 4.26 % at tt, 0.37 % at ss, 11.62 % at ff | whole bench (S); schematic against the model bench's ngspice deck started at the run's state | met |
+| power | ≤ 3 mW at tt | 0.3965 mW at 4.075 GHz, logic not included (0.2290 mW more for the logic, an estimate from the routed netlist in the flow bench of S, 0.626 mW in all) | whole bench at tt (S); schematic | met |
+| spur (stretch) | ≤ −35 dBc | −37.58 dBc at tt, −35.73 at ss, −31.80 at ff | loop bench (S) | printed |
+| freq_error_mismatch | within ±1 % | −0.2693 to +0.2375 % over 16 seeds | mismatch bench at tt (S); schematic | met |
+| range_low_mismatch (project) | ≤ 2.5 GHz, band 7 at 0.20 V, ff and 0.735 V, every seed | 2.5887 GHz (seed 55), 1.2124 to 2.5887 GHz over 16 seeds | range_mismatch bench at ff (S); schematic | missed, pending |
+| range_high_mismatch (project) | ≥ 4.0 GHz, band 0 at 0.50 V, ss and 0.665 V, every seed | 4.2212 GHz (seed 1), 4.2212 to 6.1468 GHz over 16 seeds | range_mismatch bench at ss (S); schematic | met, 5.5 % of margin |
+| bandwidth | 0.5 to 1 MHz | 0.6799 to 0.8501 MHz over M = 10 to 16 at every corner, the unity-gain frequency of the loop gain (the closed-loop −3 dB frequency lies above it) | model bench (S); model fitted at the corner | met |
+| bandwidth_tt (project) | 0.5 to 1 MHz at tt | 0.7273 to 0.8414 MHz, unity-gain frequency as bandwidth | model bench at tt (S); model | met |
+| phase_margin | ≥ 50° | 81.30° to 83.99° | model bench (S); model with the bias lines' pole | met |
+| relock | ≤ 4 µs | 0.2617 to 0.5093 µs from M = 12 to 13 | model bench (S); model | met |
+| drift_error (project) | ≤ 0.5 % | 0.1874 to 0.2066 % outside relocks, heated and cooled | model bench (S); model | met |
+| calibration_cold, bandwidth_cold, phase_margin_cold (project) | 7 ratios, 0.5 to 1 MHz, ≥ 50° at ss, −40 °C and 0.665 V | 7 of 7 calibrated and locked, 0.6866 to 0.7935 MHz, 82.32° to 83.65° | model_cold bench (S); model fitted at that point | met |
+| range_low_hot (project) | ≤ 2.5 GHz, slowest band at the window comparator's low threshold, ff, 125 °C and 0.735 V | 2.3665 GHz (band 7 at 0.2117 V; 2.3330 GHz at 0.20 V) | vco bench at that crossing (S); schematic | met, 5.3 % of margin |
+| calibration_hot (project) | M = 10 calibrated and locked at ff, 125 °C and 0.735 V | 1: band 7, TRIM 9, 0.7856 MHz, 82.23° | model_hot bench (S); model fitted at that point | met |
+| trim_spread_calibration, trim_spread_bandwidth, trim_spread_margin (project, outside CI) | every cold start calibrated and locked, 0.5 to 1 MHz, ≥ 50°, over twelve starts at every M at ff and at ff, 125 °C and 0.735 V, the ring shifted −0.2 to +0.2 % | 168 of 168, 0.6536 to 0.9288 MHz, 80.35° to 83.73° | trim_spread sweep (`make trim_spread` on 71f6d9a); model fitted at those points | met |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 0 failures in 28 cases, 0 unknown outputs after reset | logic bench (S); RTL | met |
+| jitter | ≤ 1.5 ps | 0.7521 ps at tt, 0.7647 ps at ss, 0.9405 ps at ff, estimate | noise bench (S); schematic | met |
 | jitter_stretch (stretch) | ≤ 1.0 ps | as jitter | noise bench; schematic | printed, met |
-| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.9134 ns (slow corner), 0.0216 ns (fast corner), 0 violations | flow bench (R); routed layout with the flow's extracted parasitics | met |
-| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff, at 1.1 times the ring's measured top (7.3912, 6.1378 and 8.2745 GHz) | divider bench (R); schematic | met |
-| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (R); schematic | met |
-| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (R); schematic | met |
-| amplifier_gain (project) | ≥ 521 V/V at tt | 7137.6 V/V | amplifier bench at tt (R); schematic | met |
-| window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (R); schematic | met |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 1.9135 ns (slow corner), 0.0239 ns (fast corner), 0 violations | flow bench (S); routed layout with the flow's extracted parasitics | met |
+| divider_speed (project) | 0 miscounts | 0 at tt, ss, ff, at 1.1 times the ring's measured top (7.3912, 6.1378 and 8.2745 GHz) | divider bench (S); schematic | met |
+| charge_current_temperature (project) | 0.95 to 1.05 | 1.0185 to 1.0257 | bias bench (S); schematic | met |
+| charge_current_ripple (project) | ≤ 0.05 % | 0.0057 to 0.0426 % | bias bench (S); schematic | met |
+| amplifier_gain (project) | ≥ 521 V/V at tt | 7137.6 V/V | amplifier bench at tt (S); schematic | met |
+| window_high, window_low, window_latency (project) | 0.47 to 0.53 V, 0.17 to 0.23 V, ≤ 4 ns | 0.4753 to 0.5254 V, 0.1913 to 0.2094 V, at most 0.0876 ns | window comparator bench (S); schematic | met |
 
-Run R is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
-d0a0756, eight jobs on eight cores, with up to three more ngspice jobs beside it in its first 20
-minutes. Its spec check met 36 of 37 items, the one missed being range_low_mismatch on the pending list, so it ended
-SIGNOFF OPEN, and its faults check caught all four planted faults. The bench jobs and faults took
-224.3 CPU-minutes and the whole run 225.0, over the budget of 180 (pending row `cpu_budget`), and
-no job took over 25: the whole transistor run at ff took 18.2 without a stall. A job's CPU time
-moves by about a quarter from one run to the next on this machine. Runs N (the same command on
-b394b49) and O (on 4219c00) ran an earlier vco_bias; the sections whose figures that does not
-touch still name them.
+Run S is the `signoff run` of `make test` (`.ci/run` with an empty HOME) on a clean clone of
+71f6d9a, eight jobs on eight cores with no other simulation running beside it. Its spec check met 36 of 37 items, the
+one missed being range_low_mismatch on the pending list, so it ended SIGNOFF OPEN, and its faults
+check caught all four planted faults. The bench jobs and faults took 202.0 CPU-minutes and the
+whole run 202.8, over the budget of 180 (pending row `cpu_budget`), and no job took over 25: the
+whole transistor run at ff took 15.9. A job's CPU time moves by about a quarter from one run to the
+next on this machine. Every row figure of run S equals that of run R (the same command on d0a0756,
+whose circuits are those of 71f6d9a) except the logic bench's case count and the flow's slack and power,
+so the sections below still name run R where they give its figures; runs N (on b394b49) and O (on
+4219c00) ran an earlier vco_bias, and the sections whose figures that does not touch still name
+them.
 
 Each unmet row, and every part of the specification that is not built yet, is listed with its
 reason in `signoff/pending`.
@@ -503,11 +506,45 @@ over the four points, so the holds after trim stay between 0.250 and 0.366 V, wh
 within 3 % of its peak at every point. At ff every M ends at TRIM 9 with the holds at 0.250 V, the
 amplifier table's lowest common mode, and with fast devices at 125 °C and 0.735 V M = 10 ends at
 TRIM 9 with the holds at 0.2416 V, below it, where the model holds gm1/Cc at the table's value
-(1.695e7 /s, which rises towards the table's low end there; model_hot bench, run R). The relock
+(1.695e7 /s, which rises towards the table's low end there; model_hot bench, run R). Over the trim
+spread below, the starts at ff end at TRIM 8 to 10, and the four at TRIM 8 leave the holds at
+0.2222 V. The relock
 from M = 12 to 13 takes 0.16 to 0.51 µs over the four points, through the band change and its
 preset.
 
 Each of the loop, whole and model jobs runs its own characterisation.
+
+### Trim spread at fast devices
+
+The model bench starts each M once, so it samples one phase of the DIV edges against the trim's
+count windows for each ratio. Each window is counted to within one DIV edge, and with fast devices
+the trim needs its lowest codes, where its first estimate, taken at TRIM 16 on the shortest summed
+lag, lies nearest the lowest code it accepts (see the Trim section of the fll_ctrl reference page).
+The bench `trim_spread` (`make trim_spread`, in `sweeps/celfvc_long.toml`, outside CI) runs the
+model bench's cold start twelve times at every M, with the ring's speed shifted evenly from −0.2
+to +0.2 % of its fit. The shift moves VCTRL at lock by about 2 mV, and it moves where the
+DIV edges fall against the windows. Each start is judged 3 µs after cal_done, without the relock,
+and counts as missed unless it shows cal_done and lock there. Figures from `make trim_spread` on
+71f6d9a (model fitted to schematic block runs at each point; 65.7 and 61.6 CPU-minutes, four starts
+at a time in each of the two jobs):
+
+| M | ff, −40 °C, 0.735 V | ff, 125 °C, 0.735 V |
+|---|---|---|
+| 10 | 12 of 12, TRIM 8 to 10, 0.674 to 0.835 MHz, ≥ 80.9° | 12 of 12, TRIM 9 and 10, 0.784 to 0.870 MHz, ≥ 81.3° |
+| 11 | 12 of 12, TRIM 9 and 10, 0.746 to 0.824 MHz, ≥ 81.0° | 12 of 12, TRIM 10 to 12, 0.778 to 0.929 MHz, ≥ 80.8° |
+| 12 | 12 of 12, TRIM 8 and 9, 0.671 to 0.755 MHz, ≥ 81.8° | 12 of 12, TRIM 9 to 11, 0.689 to 0.842 MHz, ≥ 81.7° |
+| 13 | 12 of 12, TRIM 9 and 10, 0.756 to 0.834 MHz, ≥ 80.9° | 12 of 12, TRIM 9 to 11, 0.702 to 0.857 MHz, ≥ 81.6° |
+| 14 | 12 of 12, TRIM 9 and 10, 0.797 to 0.881 MHz, ≥ 80.3° | 12 of 12, TRIM 9 to 11, 0.710 to 0.866 MHz, ≥ 81.5° |
+| 15 | 12 of 12, TRIM 8 and 9, 0.677 to 0.763 MHz, ≥ 81.7° | 12 of 12, TRIM 9 to 11, 0.654 to 0.797 MHz, ≥ 82.2° |
+| 16 | 12 of 12, TRIM 9 and 10, 0.784 to 0.867 MHz, ≥ 80.5° | 12 of 12, TRIM 9 to 11, 0.721 to 0.879 MHz, ≥ 81.3° |
+| all | 84 of 84, 0.6712 to 0.8810 MHz, 80.35° to 82.73° | 84 of 84, 0.6536 to 0.9288 MHz, 80.81° to 83.73° |
+
+In four starts (M = 12 and 16 at −40 °C, M = 10 and 14 at 125 °C) an estimate below 7, taken at
+TRIM 16 or 14, sent the trim to code 8, and the next pass ended them at TRIM 8 or 9. The widest
+bandwidth, 0.929 MHz at M = 11 at 125 °C, comes from a start whose second pass, at TRIM 13,
+computed 12 and ended there. The four starts at TRIM 8 leave the holds' common mode at 0.2222 V,
+below the amplifier table, where the model holds gm1/Cc at its value at 0.25 V (pending row
+`ota_input_range`).
 
 ### Temperature drift
 
@@ -806,14 +843,17 @@ failure. After each on window of the trim's toggles the loop stays on for an unc
 127 REF cycles from an LFSR, so that the DIV edge errors of the window counts average out, and a new
 trim code is taken one step every 16 REF cycles. A trim pass whose estimate lies more than one code
 away moves halfway to it, because the lag measured at one code overshoots at the next (at ss and
-M = 15 the estimates swung between 16 and 18 until the fourth pass failed). The self-checking
+M = 15 the estimates swung between 16 and 18 until the fourth pass failed). The estimate's scatter
+in codes grows with the square of the code at which it is measured, so an estimate below 7 taken
+above code 8 before the last pass takes the trim to code 8, where the next pass measures again;
+only one taken at code 8 or in the last pass raises cal_fail. The self-checking
 bench closes the loop around the Python loop model in cocotb with Icarus, and the reset test in
 Icarus counts unknown outputs after reset. Both run as the bench `logic` (RTL, no corner applies).
 
-| figure | result (logic bench in run I, RTL) |
+| figure | result (logic bench in run S, RTL) |
 |---|---|
 | failures | 0 |
-| cases | 27 |
+| cases | 28 |
 | reset_unknowns | 0 |
 
 ## Logic implementation
@@ -851,15 +891,15 @@ the worse corner differs from the flow's own figure by more than 1 ps. The power
 the typical library, with DIV at 250 MHz (its rate in lock) and every other net toggling in a tenth
 of the REF cycles.
 
-| figure | result (flow bench in run N, routed layout with the flow's extracted parasitics) |
+| figure | result (flow bench in run S, routed layout with the flow's extracted parasitics) |
 |---|---|
-| setup slack, slow / fast | 1.9134 / 2.1102 ns |
-| hold slack, slow / fast | 0.0506 / 0.0216 ns |
+| setup slack, slow / fast | 1.9135 / 2.1096 ns |
+| hold slack, slow / fast | 0.0535 / 0.0239 ns |
 | routing violations | 0 |
-| cells | 2 753 after routing, besides tap and fill cells |
-| area | 354.13 µm² of cells in a core of 826.83 µm² |
-| power at 250 MHz | 0.228 mW at the typical library (estimate) |
-| CPU | 1224 s, wall 1227 s |
+| cells | 2 843 after routing, besides tap and fill cells |
+| area | 361.31 µm² of cells in a core of 842.43 µm² |
+| power at 250 MHz | 0.229 mW at the typical library (estimate) |
+| CPU | 486 s, wall 490 s |
 
 The core is placed at 40 % utilisation with a placement density of 0.55, every cell is padded by
 two sites in global placement and one in detailed placement, and global routing keeps half of M2
@@ -871,7 +911,7 @@ flop with an asynchronous reset, DFFASRHQNx1, whose unused input is tied high th
 ![fll_ctrl routed](fll_ctrl_routed.png)
 
 The picture shows M2 (blue), M3 (orange), M4 (red) and M5 (green) of the routed block, drawn from
-run N's GDS by `tools/routed_png.py` (`make routed_png`). The M2 rails and M5 stripes are the
+run S's GDS by `tools/routed_png.py` (`make routed_png`). The M2 rails and M5 stripes are the
 power grid.
 
 The flow's `make lvs` fails as installed, so the bench does not run it and the routed layout is not
@@ -887,7 +927,7 @@ below with the flow's own variables.
 | repair after global routing | `SKIP_INCREMENTAL_REPAIR=1` | about 20 s |
 | IR-drop analysis in the final report | `PWR_NETS_VOLTAGES`, `GND_NETS_VOLTAGES` empty | not measured |
 
-The bench took 8.0 CPU-minutes in run N (20.4 in run I), within the 25 that a job may take and its share of 10. The
+The bench took 8.1 CPU-minutes in run S (8.0 in run N, 20.4 in run I), within the 25 that a job may take and its share of 10. The
 detailed router takes about two thirds of it. The settings and the smaller controller that brought
 it down from 26.9 CPU-minutes are recorded with their figures in the flow bench's CPU attempt record.
 
@@ -1057,10 +1097,10 @@ the row that its entry names must go from pass to fail.
 | logic_step_phase | the band pick records the wrong side of the band centre, so STEP goes into the phase that moves the oscillator away from it | logic_bench |
 | ring_wire_load | the wire loads of the ring's six inner nets entered as 1.5 fF, ten times the nominal cwire | range_high_ss (vco bench at ss, 0.665 V, cwire 0.30 fF) |
 
-In run R the faults check caught all four (796 s of wall time). The patched benches read an
-amplifier gain of −8336.3 V/V, five failures of the logic bench, a top of 3.3427 GHz with the wire
-loads doubled at ss and 0.665 V, and 0.8676 to 2.6955 MHz with margins of 129.2° to 138.2° from the
-model bench at tt. The paragraphs below give the runs in which each slip was first checked.
+In run S the faults check caught all four (931 s of wall time). The patched benches read an
+amplifier gain of −8336.3 V/V, six failures of the logic bench (in the three trim-gain cases and in
+trim_low_first_estimate), a top of 3.3427 GHz with the wire loads doubled at ss and 0.665 V, and
+0.8676 to 2.6955 MHz with margins of 129.2° to 138.2° from the model bench at tt. The paragraphs below give the runs in which each slip was first checked.
 
 The input-pair slip makes the amplifier invert. With the patch applied to a copy of 4d0a738 and
 the netlists rebuilt, the amplifier bench at tt read −8330.6 V/V (−7934.0 at 0.30 V common mode)

@@ -235,22 +235,22 @@ unknown levels, and counts unknown output bits during reset and for 16 cycles af
 | m_write_in_fail | every band too slow for M = 16, then M = 10: cal_fail cleared, band from the table without a search, locked and trimmed |
 | en_low_in_band_count | EN low inside band 2's count, then high: counting clear with EN low, table within 14 and the same band as a clean cold start, locked and trimmed |
 
-Results of the logic bench, run by its command (`python3 -m benches.logic`) on b394b49 (RTL
+Results of the logic bench in run S, the sign-off of `make test` on a clean clone of 71f6d9a (RTL
 simulation, no corner applies):
 
 | figure | result |
 |---|---|
 | failures | 0 |
-| cases | 27 |
+| cases | 28 |
 | reset_unknowns | 0 |
-| CPU | 59 s |
+| CPU | 41 s |
 
 The plant's loop gain at TRIM 16 is 2π·0.75 MHz times the case's gain, a little above the aim, so
 a trimmed code near 15 is expected at gain 1. The trimmed bandwidths were 0.752 MHz (TRIM 16) at
 M = 10, 0.658 MHz (TRIM 14) at M = 13 and 0.705 MHz (TRIM 15) at M = 16 with gain 1, 0.705 MHz
 (TRIM 30) at gain 0.5, 0.847 MHz (TRIM 9) at gain 2 and 0.799 MHz (TRIM 17) with the loop 0.7 %
-fast. Lock returned 539 REF cycles (2.2 µs) after M went from 12 to 13 and 779 cycles after M went
-from 13 to 14. These are figures of the plant, and the loop's own bandwidth and relock come from
+fast, and trim_low_first_estimate ended at TRIM 8 with 0.704 MHz after two passes. Lock returned
+539 REF cycles (2.2 µs) after M went from 12 to 13 and 779 cycles after M went from 13 to 14. These are figures of the plant, and the loop's own bandwidth and relock come from
 the model bench.
 
 The planted slip of the logic records the wrong side of the band centre at the pick, so STEP goes

@@ -29,4 +29,12 @@ at TRIM 14 in the second pass, fell below 7. Any such estimate raised cal_fail.
 
 ## Fix
 
-Open: listed in the pending list.
+A computed code below 7 now ends the calibration only when it was measured at code 8 or in the
+last pass. Measured at a higher code before the last pass, it takes the trim straight to code 8,
+where the next pass measures on the longest summed lag (71f6d9a). Estimates of 7 or more take the
+path they took before. The same sweep on 71f6d9a ended all 168 starts in cal_done with lock, at
+TRIM 8 to 12 with 0.6536 to 0.9288 MHz and 80.35° or more. The four starts above went to code 8
+and ended at TRIM 8 (M = 12, 0.671 MHz) or 9 (0.711 to 0.786 MHz). The holds of the starts that end
+at TRIM 8 sit at 0.222 V, below the model's amplifier table (see the pending row on the OTA's input
+range). A part that needs a code below 7 still ends in cal_fail, at TRIM 8 (logic bench case
+cal_fail_trim_low), and the logic bench case trim_low_first_estimate checks the move to code 8.
